@@ -1,0 +1,107 @@
+"""Shared plumbing for the command benches: write a deck into the run folder, run ngspice on one
+thread, and read back the figures it printed as 'name = number'.
+
+Every deck includes the corner's header and the cells exactly as signoff hands them over
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST). A deck that errors, or a measure that failed, raises: a
+figure that was not simulated is never printed.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+HEADER = os.environ.get("SIGNOFF_HEADER", "")
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+RUNDIR = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "bench"))
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
+SEED = os.environ.get("SIGNOFF_SEED", "")
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(" + _NUM + r")\b")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def top(path):
+    """Absolute path of a project file (top/coil.sp, top/powlo_analog.sp)."""
+    return os.path.join(ROOT, path)
+
+
+def includes():
+    """The two lines every deck starts with after its title."""
+    if not HEADER or not NETLIST:
+        raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    return f".include {HEADER}\n.include {NETLIST}\n"
+
+
+def run(name, deck):
+    """Write DECK as RUNDIR/NAME.sp, run ngspice in batch mode, return (figures, log text, stats).
+
+    figures: every 'name = number' line the deck printed (last one wins).
+    Raises SimError on an ngspice error, a failed measure, or a non-zero exit.
+    """
+    os.makedirs(RUNDIR, exist_ok=True)
+    path = os.path.join(RUNDIR, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log_path = os.path.join(RUNDIR, name + ".log")
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", path], cwd=RUNDIR, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    seconds = time.time() - t0
+    text = p.stdout
+    with open(log_path, "w") as f:
+        f.write(text)
+    bad = [l for l in text.splitlines()
+           if re.search(r"\berror\b|failed|singular matrix|timestep too small|no such vector|"
+                        r"could not find|unknown subckt|not found", l, re.I)
+           and not re.search(r"no error|warning", l, re.I)]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice exit {p.returncode}; " + "; ".join(bad[:5]) +
+                       f" (log {log_path})")
+    figs = {}
+    for line in text.splitlines():
+        m = _LINE.match(line)
+        if m:
+            figs[m.group(1).lower()] = float(m.group(2))
+    # 'rusage all' in a deck's .control makes ngspice print its accepted time points
+    pts = [int(x) for x in re.findall(r"Transient timepoints\s*=\s*(\d+)", text)]
+    stats = {"seconds": seconds, "points": sum(pts) if pts else None}
+    return figs, text, stats
+
+
+def need(figs, *names):
+    """Return the values of NAMES from FIGS, raising when one was not printed."""
+    out = []
+    for n in names:
+        if n.lower() not in figs:
+            raise SimError(f"figure {n} was not printed by the simulation")
+        out.append(figs[n.lower()])
+    return out if len(out) > 1 else out[0]
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """Print one figure for signoff."""
+    print(f"{name} = " + fmt.format(value))
+    sys.stdout.flush()
+
+
+def log(msg):
+    """A note for the run's log (stderr), never read as a figure."""
+    print(msg, file=sys.stderr)
+    sys.stderr.flush()
+
+
+def main(fn):
+    """Run a bench's main function; any SimError ends the bench with a non-zero exit."""
+    try:
+        fn()
+    except SimError as e:
+        print(f"bench error: {e}", file=sys.stderr)
+        sys.exit(1)
