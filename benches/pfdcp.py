@@ -1,0 +1,465 @@
+"""Detector and pump bench (signoff bench `pfdcp`).
+
+Every run (nominal and each mismatch sample) prints
+  static_phase_error_ps  worst |zero-charge input offset| at vctrl 0.5, 0.9 and 1.3 V:
+                         pfd + cp (+ hold_switch off, as leakage, once it is a transistor
+                         switch) with the real bias cell, vctrl held by a source, ref and fb at
+                         150 MHz. One ngspice process: a .control loop runs, at each vctrl, two
+                         offsets and then secant steps on the net charge the source takes in one
+                         cycle after settling, and reports the zero crossing.
+The nominal run (SIGNOFF_SEED empty) also prints
+  kvco_mhz_v             oscillator gain at vtune 0.9 V in the band nearest 4.8 GHz (real vco,
+                         coil and bias; short transients); kvco_0p5_mhz_v, kvco_1p3_mhz_v too
+  spur_dbc               20 log10(Kvco A1 / (2 fref)), A1 the fref line of vtune in the balanced
+                         state (pump fed by pfd at the zero-charge offset, into lpf and the
+                         oscillator's varactor load), worst over vctrl 0.5, 0.9, 1.3 V
+  a1_vtune_uv, a1_vctrl_uv  that line on both nodes (worst)
+  icp_ua                 pump current at code 7 (mean of up and down at vctrl 0.9 V)
+  icp_r1_v_m40, _27, _125  Icp x R1 (R1 the filter's own res_high_po) at -40, 27, 125 C
+  lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz  from an AC run of lpf with the varactor load
+  reset_ps               width of the up pulse at the zero-charge offset, vctrl 0.9 V
+  points_per_s           transient points a second of the static-phase-error deck
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+
+FREF = 150e6
+T = 1.0 / FREF
+VCS = (0.5, 0.9, 1.3)
+CODE = 7                      # pump code of the design point (400 uA)
+TD = 1e-9                     # first reference edge
+SETTLE = 0                    # cycles before the measured one
+STEP = "100p"                 # largest step of the detector runs (edges refine it)
+
+
+def netlist_text():
+    with open(spice.NETLIST) as f:
+        return f.read()
+
+
+def has_subckt(text, name):
+    return re.search(r"^\s*\.subckt\s+" + name + r"\s", text, re.I | re.M) is not None
+
+
+def subckt_body(text, name):
+    m = re.search(r"^\s*\.subckt\s+" + name + r"\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    return m.group(0) if m else ""
+
+
+def code_sources(vdd_expr="{vdd}"):
+    bits = [(CODE >> k) & 1 for k in range(4)]
+    return "\n".join(f"Vicp{k} icp{k} 0 {vdd_expr if b else 0}" for k, b in enumerate(bits))
+
+
+def common(text):
+    """Supply, bias cell with its unused outputs terminated, clocks, pfd and cp."""
+    hold_real = "sky130_fd_pr__" in subckt_body(text, "hold_switch")
+    deck = f"""
+.param toff=0 vc=0.9 per={T:.6e}
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Vtv ib_vco 0 0.7
+Vtb ib_buf 0 0.7
+Vtc ib_cmp 0 0.7
+Vref ref 0 pulse(0 {{vdd}} {TD:.4e} 100p 100p {{per/2-100p}} {{per}})
+Vfb fb 0 pulse(0 {{vdd}} {{{TD:.4e}+toff}} 100p 100p {{per/2-100p}} {{per}})
+Vhold hold 0 0
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0
+{code_sources()}
+Vpc vdd vddpc 0
+Xpfd vddpc 0 ref fb hold up upb dn dnb pfd
+Xcp vddpc 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
+"""
+    if hold_real:
+        deck += "Xhold vdd 0 hold vmid vctrl hold_switch\n"
+    return deck, hold_real
+
+
+def spe_deck(text, settle=SETTLE, step=STEP, reltol="1e-4"):
+    """Static phase offset: vctrl held; zero-charge offset at each vctrl in three runs."""
+    body, hold_real = common(text)
+    # the detector's two states start cleared (.ic), so the pump starts idle; one cycle settles
+    t0 = settle * T + TD - 0.5e-9
+    t1 = t0 + T
+    tstop = t1
+    iest = 50e-6 * (1 + CODE)
+    run = [f"tran 1p {tstop:.5e} 0 {step}",
+           f"meas tran qx integ i(vc) from={t0:.5e} to={t1:.5e}",
+           # the bias must be steady: ib_cp the same at the window's start and end
+           "meas tran ib0 find v(ib_cp) at=1e-10",
+           f"meas tran ib1 find v(ib_cp) at={t1 - 1e-11:.5e}",
+           "let npt = length(time)",
+           "let dib = abs(ib1 - ib0)",
+           "echo ibdrift = $&dib"]
+    ctl = [".control", "set num_threads=1"]
+    for i, vc in enumerate(VCS):
+        ctl.append(f"alterparam vc = {vc}")
+        # run a at offset 0, run b one pump-current estimate away; when b neither brackets
+        # the zero with a nor lands within 3 ps of it, run c at their secant zero. Q is linear
+        # in the offset on each side of 0, so the last secant is an interpolation on one side.
+        ctl += ["alterparam toff = 0", "reset"] + run + [
+                "set qa = \"$&qx\"",
+                f"echo probe_{i}_a = 0 $qa $&npt",
+                f"let ob = -$qa / {iest:.4e}",
+                # at least 5 ps away, so that the secant has a baseline
+                "if abs(ob) < 5e-12",
+                "  let ob = 5e-12",
+                "end",
+                "set ob = \"$&ob\"",
+                "destroy all",
+                "alterparam toff = $ob", "reset"] + run + [
+                "set qb = \"$&qx\"",
+                f"echo probe_{i}_b = $ob $qb $&npt",
+                "let sl = ($qb - $qa) / $ob",
+                "let far = abs($qb) - 3e-12 * abs(sl)",
+                "let same = $qa * $qb",
+                "if (far > 0) & (same > 0)",
+                "  let oc = $ob - $qb / sl",
+                "  set oc = \"$&oc\"",
+                "  destroy all",
+                "  alterparam toff = $oc",
+                "  reset"] + ["  " + x for x in run] + [
+                "  set qc = \"$&qx\"",
+                f"  echo probe_{i}_c = $oc $qc $&npt",
+                "end",
+                # up pulse at the last offset: from up's rise to its fall
+                f"meas tran upr when v(up)={spice.VDD / 2} rise=1 from={t0:.5e}",
+                f"meas tran upf when v(up)={spice.VDD / 2} fall=1 from={t0:.5e}",
+                "let wup = upf - upr",
+                f"echo pulse_{i} = $&wup",
+                "destroy all"]
+    ctl += [".endc"]
+    deck = ("* pfdcp: zero-charge offset of pfd + cp, vctrl held\n" + spice.includes() + body +
+            "Vc vc 0 {vc}\nVm vctrl vc 0\n" +
+            f".options method=trap reltol={reltol} abstol=1e-14 chgtol=1e-17\n" +
+            "\n".join(ctl) + "\n.end\n")
+    return deck, hold_real
+
+
+def parse_spe(textlog):
+    probes = {}
+    npts = 0
+    for m in re.finditer(r"^probe_(\d)_(\w)\s*=\s*(\S+)\s+(\S+)\s+(\S+)", textlog, re.M):
+        probes.setdefault(int(m.group(1)), []).append((float(m.group(3)), float(m.group(4))))
+        npts += int(float(m.group(5)))
+    pulses = {int(m.group(1)): float(m.group(2))
+              for m in re.finditer(r"^pulse_(\d)\s*=\s*(\S+)", textlog, re.M)}
+    drift = [float(x) for x in re.findall(r"^ibdrift\s*=\s*(\S+)", textlog, re.M)]
+    if len(drift) < 2 * len(VCS) or max(drift) > 2e-3:
+        raise spice.SimError(f"bias not steady in the detector runs (ib_cp moved {max(drift + [0]):.3g} V)")
+    out = []
+    for i, vc in enumerate(VCS):
+        pts = probes.get(i)
+        if not pts or len(pts) not in (2, 3) or i not in pulses:
+            raise spice.SimError(f"zero-charge probes missing at vctrl {vc}")
+        (o1, q1), (o2, q2) = pts[-2], pts[-1]
+        slope = (q2 - q1) / (o2 - o1)
+        oz = o2 - q2 / slope
+        # the answer must lie between the last two offsets, or within 3 ps of the last one
+        inside = min(o1, o2) <= oz <= max(o1, o2)
+        if not (math.isfinite(slope) and slope > 0) or not (inside or abs(oz - o2) < 3e-12):
+            raise spice.SimError(f"zero-charge search did not converge at vctrl {vc}: {pts}")
+        out.append((vc, oz, slope, pulses[i]))
+    return out, npts
+
+
+def vco_deck(text, tag, runs):
+    """Short oscillator transients: real vco, top/coil.sp, bias. RUNS: list of (code, vtune)."""
+    ctl = [".control", "set num_threads=1", "rusage all"]
+    for j, (code, vt) in enumerate(runs):
+        for k in range(5):
+            ctl.append(f"alter vb{k} dc = {spice.VDD if (code >> k) & 1 else 0}")
+        ctl += [f"alter vtn dc = {vt}",
+                "tran 4p 14n 0 4p",
+                "let vd = v(tankp) - v(tankn)",
+                "meas tran ta when vd=0 rise=20",
+                "meas tran tb when vd=0 rise=50",
+                "let f = 30/(tb-ta)",
+                f"echo fosc_{j} = $&f",
+                "destroy all"]
+    ctl += ["rusage all", ".endc"]
+    deck = f"""* pfdcp: oscillator gain from short transients
+{spice.includes()}.include {spice.top('top/coil.sp')}
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Vtb ib_buf 0 0.7
+Vtc ib_cmp 0 0.7
+Vtp ib_cp 0 0.7
+Vtn vtune 0 0.9
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 0
+Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+Xcoil tankp tankn vdd coil
+Ikick tankp 0 pulse(0 200u 10p 10p 10p 50p 1)
+.options method=trap reltol=1e-4
+""" + "\n".join(ctl) + "\n.end\n"
+    figs, log, stats = spice.run(tag, deck)
+    f = {int(m.group(1)): float(m.group(2))
+         for m in re.finditer(r"^fosc_(\d+)\s*=\s*(\S+)", log, re.M)}
+    if len(f) != len(runs) or not all(math.isfinite(v) and v > 1e9 for v in f.values()):
+        raise spice.SimError(f"{tag}: oscillator frequency missing or wrong: {f}")
+    return [f[j] for j in range(len(runs))], stats
+
+
+def kvco(text):
+    """Band nearest 4.8 GHz at vtune 0.9 V, then its slope at 0.5, 0.9 and 1.3 V (Hz/V)."""
+    # code 0 is the highest band; the band's frequency falls as the code rises
+    fs, _ = vco_deck(text, "vco_bands", [(c, 0.9) for c in (0, 8, 16, 24, 31)])
+    # coarse map, then the codes around the interpolated crossing
+    codes = np.array([0, 8, 16, 24, 31], float)
+    fa = np.array(fs)
+    if not (fa[0] >= 4.8e9 >= fa[-1]):
+        raise spice.SimError(f"4.8 GHz outside the bands at vtune 0.9 V: {fs}")
+    c_est = float(np.interp(4.8e9, fa[::-1], codes[::-1]))
+    cand = sorted({max(0, min(31, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)})
+    dv = 0.05
+    runs = [(c, 0.9) for c in cand]
+    f2, _ = vco_deck(text, "vco_near", runs)
+    band = cand[int(np.argmin([abs(x - 4.8e9) for x in f2]))]
+    runs = [(band, v + s * dv) for v in VCS for s in (-1, 1)]
+    f3, stats = vco_deck(text, "vco_slope", runs)
+    k = {v: (f3[2 * i + 1] - f3[2 * i]) / (2 * dv) for i, v in enumerate(VCS)}
+    return band, k, stats
+
+
+def balanced_deck(text, band, offsets):
+    """pfd + cp into lpf and the oscillator's varactor load, fed at the zero-charge offset."""
+    body, _ = common(text)
+    ncyc = 14
+    tstop = TD + ncyc * T
+    bits = "\n".join(f"Vb{k} b{k} 0 {spice.VDD if (band >> k) & 1 else 0}" for k in range(5))
+    t_end = TD + ncyc * T - 0.5 * T
+    ctl = [".control", "set num_threads=1"]
+    for i, vc in enumerate(VCS):
+        ctl += [f"alterparam vc = {vc}", f"alterparam toff = {offsets[i]:.6e}", "reset",
+                f"tran 1p {tstop:.5e} 0 10p",
+                f"meas tran ipc avg i(vpc) from={t_end - 6 * T:.5e} to={t_end:.5e}",
+                f"echo pfdcp_supply_{i} = $&ipc",
+                f"linearize v(vtune) v(vctrl)",
+                f"wrdata bal_{i}.txt v(vtune) v(vctrl)",
+                f"echo balanced_{i} = 1",
+                "destroy all"]
+    ctl += [".endc"]
+    deck = ("* pfdcp: balanced ripple on vtune and vctrl\n" + spice.includes() +
+            f".include {spice.top('top/coil.sp')}\n" + body + bits + "\n" +
+            "Xlpf vctrl vtune 0 lpf\n"
+            "Xvco vdd 0 vtune 0 b0 b1 b2 b3 b4 tankp tankn vco\n"
+            "Xcoil tankp tankn vdd coil\n"
+            ".ic v(vctrl)={vc} v(vtune)={vc} v(xlpf.vz)={vc}\n"
+            # gear: the idle tank (coil and varactors, no tail current) rings under trap
+            ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17\n" +
+            "\n".join(ctl) + "\n.end\n")
+    figs, log, stats = spice.run("balanced", deck)
+    res = []
+    for i, vc in enumerate(VCS):
+        path = os.path.join(spice.RUNDIR, f"bal_{i}.txt")
+        if not re.search(rf"^balanced_{i}\s*=\s*1", log, re.M) or not os.path.exists(path):
+            raise spice.SimError(f"balanced run at vctrl {vc} missing")
+        d = np.loadtxt(path)
+        t, vt, vcr = d[:, 0], d[:, 1], d[:, 3]
+        # the last 6 whole reference cycles, linear drift removed, fref line by DFT
+        sel = (t >= t_end - 6 * T) & (t < t_end)
+        a = []
+        for y in (vt, vcr):
+            ts, ys = t[sel], y[sel]
+            ys = ys - np.polyval(np.polyfit(ts, ys, 1), ts)
+            dt = np.gradient(ts)
+            c = np.sum(ys * np.exp(-2j * np.pi * FREF * ts) * dt) / (ts[-1] - ts[0] + dt[-1])
+            a.append(2 * abs(c))
+        m = re.search(rf"^pfdcp_supply_{i}\s*=\s*(\S+)", log, re.M)
+        if not m:
+            raise spice.SimError(f"balanced run at vctrl {vc}: supply current missing")
+        res.append((vc, a[0], a[1], float(np.mean(vt[sel])), abs(float(m.group(1)))))
+    return res, stats
+
+
+def misc_deck(text):
+    """DC: Icp up and down at vctrl 0.9 V and R1 at -40, 27, 125 C; AC: lpf with the varactors."""
+    body = subckt_body(text, "lpf")
+    m = re.search(r"^\s*(XR1\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_high_po\S*)\s+(.*?))\s*(\$.*)?$",
+                  body, re.M | re.I)
+    if not m:
+        raise spice.SimError("lpf: R1 (XR1, a res_high_po) not found in the netlist")
+    r1_line = f"XR1t r1a 0 0 {m.group(2)} {m.group(3)}"
+    bits = [(CODE >> k) & 1 for k in range(4)]
+    deck = f"""* pfdcp: pump current, Icp x R1 over temperature, AC of the filter
+{spice.includes()}.include {spice.top('top/coil.sp')}
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Vtv ib_vco 0 0.7
+Vtb ib_buf 0 0.7
+Vtc ib_cmp 0 0.7
+{code_sources()}
+* the pump with up or dn held on, into a held 0.9 V
+Vu1 u1 0 {{vdd}}
+Vu1b u1b 0 0
+Vd1 d1 0 0
+Vd1b d1b 0 {{vdd}}
+Xcp vdd 0 u1 u1b d1 d1b ib_cp icp0 icp1 icp2 icp3 vcu cp
+Vcu vcu 0 0.9
+* R1, the same device as the filter's XR1
+{r1_line}
+Ir1 0 r1a 100u
+* the filter with the oscillator's varactor load, biased at 0.9 V through 1 GOhm
+Iac 0 xv dc 0 ac 1
+Rbias xv vbia 1g
+Vbia vbia 0 0.9
+Xlpf xv vtune 0 lpf
+Xvco vdd 0 vtune 0 0 0 0 0 0 tankp tankn vco
+Xcoil tankp tankn vdd coil
+.options reltol=1e-5
+.control
+set num_threads=1
+foreach tc -40 27 125
+  option temp = $tc
+  alter vu1 dc = {spice.VDD}
+  alter vu1b dc = 0
+  alter vd1 dc = 0
+  alter vd1b dc = {spice.VDD}
+  op
+  let iu = i(vcu)
+  let r1 = v(r1a)/100u
+  echo r1_$tc = $&r1
+  echo icpup_$tc = $&iu
+  destroy all
+  alter vu1 dc = 0
+  alter vu1b dc = {spice.VDD}
+  alter vd1 dc = {spice.VDD}
+  alter vd1b dc = 0
+  op
+  let id = i(vcu)
+  echo icpdn_$tc = $&id
+  destroy all
+end
+option temp = {spice.TEMP}
+ac dec 200 10k 2g
+let z = v(vtune)
+wrdata lpf_ac.txt real(z) imag(z)
+echo ac_done = 1
+.endc
+.end
+"""
+    figs, log, stats = spice.run("misc", deck)
+    vals = {}
+    for tc in ("-40", "27", "125"):
+        for k in ("icpup", "icpdn", "r1"):
+            m2 = re.search(rf"^{k}_{re.escape(tc)}\s*=\s*(\S+)", log, re.M)
+            if not m2:
+                raise spice.SimError(f"misc: {k} at {tc} C missing")
+            vals[(k, tc)] = float(m2.group(1))
+        iu, idn = vals[("icpup", tc)], vals[("icpdn", tc)]
+        # the held source takes the pump's current: up and down must come out opposite
+        if not iu * idn < 0:
+            raise spice.SimError(f"misc: up and down currents not opposite at {tc} C: {iu} {idn}")
+        vals[("icpup", tc)], vals[("icpdn", tc)] = abs(iu), abs(idn)
+        # Icp is the sink's current: the up current is trimmed to it by the pump's matching loop
+        # in operation, while here, with the sink idle, that loop sits at its limit
+        vals[("icpr1", tc)] = abs(idn) * vals[("r1", tc)]
+    path = os.path.join(spice.RUNDIR, "lpf_ac.txt")
+    if "ac_done = 1" not in log or not os.path.exists(path):
+        raise spice.SimError("misc: AC run of lpf missing")
+    d = np.loadtxt(path)
+    f, z = d[:, 0], d[:, 1] + 1j * d[:, 3]
+    return vals, fit_lpf(f, z)
+
+
+def fit_lpf(f, z):
+    """Fit vtune/I = (K + b s) / (s (1 + a1 s + a2 s^2)) up to 300 MHz (above it the resistors'
+    own capacitance adds poles): zero K/b, poles the roots of 1 + a1 s + a2 s^2."""
+    sel = f <= 3e8
+    f, z = f[sel], z[sel]
+    w0 = 2 * np.pi * 1e7                      # frequency scale for conditioning
+    sn = 2j * np.pi * f / w0
+    # z sn + a1 z sn^2 + a2 z sn^3 - K - b sn = 0, each row weighted by 1 / |z sn|
+    w = 1.0 / np.abs(z * sn)
+    A = np.stack([z * sn ** 2, z * sn ** 3, -np.ones_like(sn), -sn], axis=1) * w[:, None]
+    y = -(z * sn) * w
+    x, *_ = np.linalg.lstsq(np.vstack([A.real, A.imag]), np.concatenate([y.real, y.imag]),
+                            rcond=None)
+    a1, a2, K, b = x
+    zf = (K + b * sn) / (sn * (1 + a1 * sn + a2 * sn ** 2))
+    err = float(np.max(np.abs(zf / z - 1)))
+    p = np.roots([a2, a1, 1.0])
+    if err > 0.05 or np.any(np.abs(p.imag) > 1e-3 * np.abs(p)):
+        raise spice.SimError(f"lpf fit off by {err:.3f} or complex poles {p}")
+    poles = sorted(abs(p.real) * w0 / (2 * np.pi))
+    return K / b * w0 / (2 * np.pi), poles[0], poles[1]
+
+
+def main():
+    text = netlist_text()
+    for name in ("pfd", "cp", "bias"):
+        if not has_subckt(text, name):
+            raise spice.SimError(f"cell {name} missing from the netlist")
+    nominal = spice.SEED == ""
+
+    deck, hold_real = spe_deck(text)
+    figs, log, stats = spice.run("spe", deck)
+    spice.log(f"hold_switch {'included as leakage' if hold_real else 'left out (not a transistor switch yet)'}")
+    res, npts = parse_spe(log)
+    spe = 0.0
+    for vc, o, slope, wup in res:
+        spice.log(f"vctrl {vc}: zero-charge offset {o * 1e12:.2f} ps, slope {slope:.3e} A, "
+                  f"up pulse {wup * 1e12:.1f} ps")
+        spe = max(spe, abs(o) * 1e12)
+    spice.emit("static_phase_error_ps", spe)
+    spice.emit("points_per_s", npts / stats["seconds"])
+    spice.log(f"zero-charge deck: {npts} points in {stats['seconds']:.1f} s")
+    if not nominal:
+        return
+    spice.emit("reset_ps", res[1][3] * 1e12)
+    spice.emit("icp_slope_ua", res[1][2] * 1e6)
+
+    for name in ("lpf", "vco"):
+        if not has_subckt(text, name):
+            raise spice.SimError(f"cell {name} missing from the netlist")
+    band, k, _ = kvco(text)
+    spice.log(f"band nearest 4.8 GHz at vtune 0.9 V: code {band}")
+    spice.emit("band_code", band)
+    spice.emit("kvco_mhz_v", k[0.9] / 1e6)
+    spice.emit("kvco_0p5_mhz_v", k[0.5] / 1e6)
+    spice.emit("kvco_1p3_mhz_v", k[1.3] / 1e6)
+
+    bal, _ = balanced_deck(text, band, [o for _, o, _, _ in res])
+    spur = -1e9
+    a1t = a1c = 0.0
+    for vc, at, ac, mean, isup in bal:
+        sp = 20 * math.log10(abs(k[vc]) * at / (2 * FREF))
+        spice.log(f"vctrl {vc}: A1 vtune {at * 1e6:.2f} uV, vctrl {ac * 1e6:.2f} uV, "
+                  f"spur {sp:.1f} dBc (Kvco {k[vc] / 1e6:.1f} MHz/V, mean vtune {mean:.3f} V)")
+        spur = max(spur, sp)
+        a1t, a1c = max(a1t, at), max(a1c, ac)
+    spice.emit("spur_dbc", spur)
+    spice.emit("pfdcp_power_mw", bal[1][4] * spice.VDD * 1e3)
+    spice.emit("a1_vtune_uv", a1t * 1e6)
+    spice.emit("a1_vctrl_uv", a1c * 1e6)
+
+    vals, (fz, fp2, fp3) = misc_deck(text)
+    tkey = {-40: "-40", 27: "27", 125: "125"}.get(int(round(spice.TEMP)))
+    if tkey is None:
+        raise spice.SimError(f"corner temperature {spice.TEMP} C is not one of the DC points")
+    spice.emit("icp_ua", vals[("icpdn", tkey)] * 1e6)
+    for tc, nm in (("-40", "m40"), ("27", "27"), ("125", "125")):
+        spice.emit(f"icp_r1_v_{nm}", vals[("icpr1", tc)])
+        spice.log(f"{tc} C: Icp {vals[('icpdn', tc)] * 1e6:.1f} uA, "
+                  f"R1 {vals[('r1', tc)] / 1e3:.3f} kOhm")
+    spice.emit("lpf_zero_mhz", fz / 1e6)
+    spice.emit("lpf_pole2_mhz", fp2 / 1e6)
+    spice.emit("lpf_pole3_mhz", fp3 / 1e6)
+
+
+if __name__ == "__main__":
+    spice.main(main)

@@ -1,0 +1,241 @@
+"""Oscillator bench (signoff bench `vco`): every band at vtune 0.5, 0.9 and 1.3 V, with its real loads.
+
+Deck: the oscillator (cells vco) on its coil (top/coil.sp, centre tap to vdd), fed by the bias
+cell (ib_vco, ib_buf, vb_div); the 50-Ohm buffer (buf50) into 10 nF and 50 Ohm; the first divider
+(cmldiv_a) on the tank. vtune is a DC source (in DC, vtune = vctrl). A short differential current
+kick starts each run; the frequency is the average over 32 periods of tankp - tankn (zero crossings,
+interpolated by .meas) after 14 periods of start-up, and is checked settled: the two halves of the
+window must agree within 0.05 %, and the swing within 2 %.
+
+Two ngspice processes, codes 0-15 and 16-31, each one .control loop of 48 transients (alter on the
+band sources and vtune; the models load once). A third short deck runs the band nearest 4.8 GHz at
+vtune 0.5, 0.7, 0.9, 1.1 and 1.3 V for the Kvco slope, and an AC run gives vtune's input capacitance.
+
+Figures (architecture.md "Figures"): fmin_ghz, fmax_ghz, overlap_pct; extras kvco_min_mhz_v,
+kvco_max_mhz_v, swing_min_mv, band_width_min_mhz, band_width_lock_min_mhz (bands holding a lock
+point), step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and buf50 supply),
+vtune_cap_ff, points_per_s. Also writes $SIGNOFF_DIR/bands.csv and kvco_fine.csv.
+"""
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+
+VT = (0.5, 0.9, 1.3)              # tuning points of every band
+VT_FINE = (0.5, 0.7, 0.9, 1.1, 1.3)  # the band nearest 4.8 GHz
+LOCK_LO, LOCK_HI = 4.68, 4.92     # GHz, the output range (fref 146.25 to 153.75 MHz x 32)
+N_SKIP, N_AVG = 14, 32            # start-up periods skipped, periods averaged
+T_STOP = "12.5n"                  # 50 periods at 4.0 GHz, the lowest band at the slow corner
+T_STEP = "4p"                     # about 50 steps a period at 5 GHz
+SETTLE_TOL = 5e-4                 # the window's two halves agree within 0.05 %
+SWING_TOL = 0.02                  # and the swing within 2 %
+
+
+def deck(title, runs):
+    """A deck with one .control loop over RUNS = [(code, vtune), ...]."""
+    vdd = spice.VDD
+    lines = [f"* {title}", spice.includes().rstrip(), f".include {spice.top('top/coil.sp')}", f"""
+* supplies: the oscillator, its coil and the buffer on their own source, to read their current
+Vosc vdd_osc 0 {vdd}
+Vaux vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+* the pump's and comparators' bias inputs: their diode-connected NMOS
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+Xvco vdd_osc 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+Xcoil tankp tankn vdd_osc coil
+Xbuf vdd_osc 0 ib_buf tankp tankn out buf50
+Cac out pad 10n
+Rload pad 0 50
+Xdiv vdd 0 vb_div tankp tankn divp divn cmldiv_a
+Vt vtune 0 0.9
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 0
+* start-up kick: 2 mA for 50 ps across the tank (100 fC, about 70 mV)
+Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+"""]
+    for code, vt in runs:
+        tag = f"c{code}_v{int(round(vt * 10))}"
+        n1, n2, n3 = N_SKIP, N_SKIP + N_AVG // 2, N_SKIP + N_AVG
+        lines.append(f"alter vt dc = {vt}")
+        for b in range(5):
+            lines.append(f"alter vb{b} dc = {vdd if (code >> b) & 1 else 0}")
+        lines.append(f"""tran {T_STEP} {T_STOP} 0 {T_STEP}
+let npl = length(time)
+let vd = v(tankp) - v(tankn)
+meas tran ta when vd=0 rise={n1}
+meas tran tb when vd=0 rise={n2}
+meas tran tc when vd=0 rise={n3}
+meas tran va1 max vd from=$&ta to=$&tb
+meas tran vb1 min vd from=$&ta to=$&tb
+meas tran va2 max vd from=$&tb to=$&tc
+meas tran vb2 min vd from=$&tb to=$&tc
+meas tran iosc avg i(vosc) from=$&ta to=$&tc
+echo "{tag}_t1 = $&ta"
+echo "{tag}_t2 = $&tb"
+echo "{tag}_t3 = $&tc"
+echo "{tag}_s1hi = $&va1"
+echo "{tag}_s1lo = $&vb1"
+echo "{tag}_s2hi = $&va2"
+echo "{tag}_s2lo = $&vb2"
+echo "{tag}_i = $&iosc"
+echo "{tag}_n = $&npl"
+destroy all""")
+    lines.append('.endc\n.end\n')
+    return "\n".join(lines)
+
+
+def cap_deck():
+    """vtune's small-signal input capacitance at the operating point, code 16."""
+    vdd = spice.VDD
+    return f"""* vco: vtune input capacitance
+{spice.includes().rstrip()}
+.include {spice.top('top/coil.sp')}
+Vosc vdd_osc 0 {vdd}
+Vaux vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+Xvco vdd_osc 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+Xcoil tankp tankn vdd_osc coil
+Xbuf vdd_osc 0 ib_buf tankp tankn out buf50
+Cac out pad 10n
+Rload pad 0 50
+Xdiv vdd 0 vb_div tankp tankn divp divn cmldiv_a
+Vt vtune 0 0.9 ac 1
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 {vdd}
+.control
+set num_threads=1
+foreach vt 0.5 0.9 1.3
+alter vt dc = $vt
+ac lin 1 1e6 1e6
+let cin = -imag(i(vt))/(2*pi*1e6)*1e15
+echo "cin_$vt = $&cin"
+end
+.endc
+.end
+"""
+
+
+def parse(figs, runs):
+    """{(code, vt): (f_GHz, swing_V, i_A)} from a deck's printed times, checked."""
+    out = {}
+    for code, vt in runs:
+        tag = f"c{code}_v{int(round(vt * 10))}"
+        t1, t2, t3 = spice.need(figs, tag + "_t1", tag + "_t2", tag + "_t3")
+        hi1, lo1, hi2, lo2 = spice.need(figs, tag + "_s1hi", tag + "_s1lo", tag + "_s2hi", tag + "_s2lo")
+        i = spice.need(figs, tag + "_i")
+        if not (t1 < t2 < t3):
+            raise spice.SimError(f"{tag}: zero crossings out of order")
+        fa = (N_AVG // 2) / (t2 - t1)
+        fb = (N_AVG - N_AVG // 2) / (t3 - t2)
+        f = N_AVG / (t3 - t1)
+        sa, sb = (hi1 - lo1) / 2, (hi2 - lo2) / 2
+        if abs(fa - fb) / f > SETTLE_TOL:
+            raise spice.SimError(f"{tag}: frequency not settled ({fa/1e9:.5f} then {fb/1e9:.5f} GHz)")
+        if abs(sa - sb) / max(sa, sb) > SWING_TOL:
+            raise spice.SimError(f"{tag}: swing not settled ({sa:.4f} then {sb:.4f} V)")
+        out[(code, vt)] = (f / 1e9, min(sa, sb), -i)
+    return out
+
+
+def main():
+    t0 = time.time()
+    halves = [[(c, v) for c in range(0, 16) for v in VT], [(c, v) for c in range(16, 32) for v in VT]]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = [ex.submit(spice.run, f"vco_bands{k}", deck(f"vco: bands, part {k}", r))
+                for k, r in enumerate(halves)]
+        results = [j.result() for j in jobs]   # re-raises a SimError
+    meas, points, proc_s = {}, 0, 0.0
+    for (figs, _, stats), runs in zip(results, halves):
+        meas.update(parse(figs, runs))
+        points += sum(int(spice.need(figs, f"c{c}_v{int(round(v * 10))}_n")) for c, v in runs)
+        proc_s += stats["seconds"]
+
+    f = {k: v[0] for k, v in meas.items()}
+    # the band nearest 4.8 GHz at 0.9 V, on a fine vtune grid; and the vtune input capacitance
+    near = min(range(32), key=lambda c: abs(f[(c, 0.9)] - 4.8))
+    fine_runs = [(near, v) for v in VT_FINE]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        jf = ex.submit(spice.run, "vco_fine", deck(f"vco: band {near}, fine vtune", fine_runs))
+        jc = ex.submit(spice.run, "vco_cin", cap_deck())
+        figs_f, _, st_f = jf.result()
+        figs_c, _, _ = jc.result()
+    fine = parse(figs_f, fine_runs)
+    points += sum(int(spice.need(figs_f, f"c{c}_v{int(round(v * 10))}_n")) for c, v in fine_runs)
+    proc_s += st_f["seconds"]
+    cin = [spice.need(figs_c, f"cin_{v}") for v in ("0.5", "0.9", "1.3")]
+
+    # ---- figures ----
+    fmin = min(f.values())
+    fmax = max(f.values())
+    lo = {c: min(f[(c, 0.5)], f[(c, 1.3)]) for c in range(32)}
+    hi = {c: max(f[(c, 0.5)], f[(c, 1.3)]) for c in range(32)}
+    width = {c: hi[c] - lo[c] for c in range(32)}
+    for c in range(32):
+        if not f[(c, 0.5)] < f[(c, 0.9)] < f[(c, 1.3)]:
+            raise spice.SimError(f"band {c}: frequency does not rise with vtune")
+    overlap, step_ratio = [], []
+    for c in range(31):
+        upper, lower = c, c + 1       # code 0 is the highest band
+        narrow = min(width[upper], width[lower])
+        overlap.append((hi[lower] - lo[upper]) / narrow * 100)
+        step_ratio.append(abs(f[(upper, 0.9)] - f[(lower, 0.9)]) / narrow)
+    # Kvco: every segment of the fine grid in the band nearest 4.8 GHz, and at every lock point
+    kv = [(fine[(near, b)][0] - fine[(near, a)][0]) / (b - a) * 1e3
+          for a, b in zip(VT_FINE[:-1], VT_FINE[1:])]
+    for c in range(32):
+        for a, b in ((0.5, 0.9), (0.9, 1.3)):
+            if LOCK_LO <= f[(c, a)] <= LOCK_HI or LOCK_LO <= f[(c, b)] <= LOCK_HI:
+                kv.append((f[(c, b)] - f[(c, a)]) / (b - a) * 1e3)
+    # bands that hold a lock point (some vtune in 0.5 to 1.3 V gives 4.68 to 4.92 GHz)
+    lock_bands = [c for c in range(32) if lo[c] <= LOCK_HI and hi[c] >= LOCK_LO]
+    if not lock_bands:
+        raise spice.SimError("no band reaches 4.68 to 4.92 GHz")
+    swing = min(v[1] for v in meas.values())
+    ivdd = max(v[2] for v in meas.values())
+
+    os.makedirs(spice.RUNDIR, exist_ok=True)
+    with open(os.path.join(spice.RUNDIR, "bands.csv"), "w") as fh:
+        fh.write("code,f_0v5_ghz,f_0v9_ghz,f_1v3_ghz,swing_min_mv\n")
+        for c in range(32):
+            sw = min(meas[(c, v)][1] for v in VT) * 1e3
+            fh.write(f"{c},{f[(c, 0.5)]:.5f},{f[(c, 0.9)]:.5f},{f[(c, 1.3)]:.5f},{sw:.0f}\n")
+    with open(os.path.join(spice.RUNDIR, "kvco_fine.csv"), "w") as fh:
+        fh.write("code,vtune_v,f_ghz\n")
+        for v in VT_FINE:
+            fh.write(f"{near},{v},{fine[(near, v)][0]:.5f}\n")
+    spice.log(f"vco bench: band nearest 4.8 GHz at 0.9 V is {near}; {points} points in "
+              f"{proc_s:.0f} process-seconds, {time.time() - t0:.0f} s wall")
+
+    spice.emit("fmin_ghz", fmin, "{:.4f}")
+    spice.emit("fmax_ghz", fmax, "{:.4f}")
+    spice.emit("overlap_pct", min(overlap), "{:.1f}")
+    spice.emit("kvco_min_mhz_v", min(kv), "{:.1f}")
+    spice.emit("kvco_max_mhz_v", max(kv), "{:.1f}")
+    spice.emit("swing_min_mv", swing * 1e3, "{:.0f}")
+    spice.emit("band_width_min_mhz", min(width.values()) * 1e3, "{:.1f}")
+    spice.emit("band_width_lock_min_mhz", min(width[c] for c in lock_bands) * 1e3, "{:.1f}")
+    spice.emit("step_ratio_max", max(step_ratio), "{:.3f}")
+    spice.emit("margin_low_pct", (LOCK_LO - fmin) / LOCK_LO * 100, "{:.2f}")
+    spice.emit("margin_high_pct", (fmax - LOCK_HI) / LOCK_HI * 100, "{:.2f}")
+    spice.emit("ivdd_ma", ivdd * 1e3, "{:.2f}")
+    spice.emit("vtune_cap_ff", max(cin), "{:.0f}")
+    spice.emit("points_per_s", points / proc_s, "{:.0f}")
+
+
+if __name__ == "__main__":
+    spice.main(main)
