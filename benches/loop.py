@@ -33,8 +33,11 @@ FTARGET = NDIV * FREF       # 4.8 GHz
 TSTEP = 4e-12               # max step: about 50 a tank cycle at 4.8 GHz
 HOLD_CYCLES = 15            # 0.1 us held at vmid: the transient starts from the bias's operating
                             # point, so only the oscillator and dividers start (about 20 ns)
-LOCK_CYCLES = 210           # 1.4 us to lock (a shortened transistor run at tt: -188 ppm and 91 ps
-                            # 1 us after release, still settling; behavioural loop 1.25 us)
+LOCK_CYCLES = 210           # 1.4 us to lock: the transistor loop settled vtune within 2 mV
+                            # 0.84 us after release at tt, 1.14 us at slow and 1.31 us at fast
+                            # (this bench, 20 Dec 2026; at fast the release phase sent vtune to
+                            # the rail for 0.3 us of cycle slips first); the transient costs about
+                            # 26 minutes a simulated microsecond on one loaded core
 POWER_CYCLES = 75           # 0.5 us in lock: power, final error, spur
 PUMP_CODE = 7               # 400 uA, the design point
 BAND_TSTOP = 8e-9           # one oscillator run: start-up, then 10 cycles measured after 5 ns
