@@ -1,7 +1,7 @@
 * Powlo behavioural loop at typical: ideal PFD and pump, passive filter at the design values,
 * a phase-integrating oscillator with an ideal /32, an ideal hold switch.
 *
-* Design point (docs/design-notes.md, "Interfaces between blocks"): fref 150 MHz, N = 32,
+* Design point (the design notes, "Interfaces between blocks"): fref 150 MHz, N = 32,
 * Kvco 120 MHz/V, Icp 400 uA, R1 11.7k, C1 24p, C2 1p, R3 (C3 + varactors) = 2.8 ns.
 * The oscillator sits 14 MHz (half a band step) above 4.8 GHz at vtune = vmid = 0.9 V, so the
 * loop has to pull vtune down by 14/120 = 0.117 V after hold is released.
@@ -42,7 +42,7 @@ aout [dup ddn] [up dn] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .model pullup d_pullup(load=0)
 .model dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
-* the reset delay against dead zone: >= 150 ps (architecture.md, pfd)
+* the reset delay against dead zone: >= 150 ps (the architecture, "Blocks and ports", pfd)
 .model and150 d_and(rise_delay=150p fall_delay=10p)
 .model or d_or(rise_delay=10p fall_delay=10p)
 

@@ -10,7 +10,7 @@
    and fb cycles are counted over the same window. A setting is a miscount unless
    tank cycles / fb cycles is 32 within 0.1 % and every single fb period holds 32 tank periods
    within 1 %.
-2. Nominal run only (SIGNOFF_SEED empty): design-review R2's divider bench. An ideal differential
+2. Nominal run only (SIGNOFF_SEED empty): the design review's R2 divider bench. An ideal differential
    sine at common mode vdd, 200 mV peak a side, from 3.8 to 6.2 GHz in 0.2 GHz steps, into the
    same chain, each stage on its own supply source; vb_div is held at the bias cell's operating
    point at this corner (a short op run of the bias cell first). Extra figures: sine_fmin_ghz

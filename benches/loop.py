@@ -9,7 +9,7 @@
    7, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles (bias and oscillator start,
    vctrl at vmid), then released on a reference cycle boundary; LOCK_CYCLES cycles to lock and
    POWER_CYCLES (0.5 us) in lock for power and the spur.
-3. Figures (architecture.md, "Figures"): locked, power_mw, and lock_time_us, final_ppm,
+3. Figures (the architecture, "Figures"): locked, power_mw, and lock_time_us, final_ppm,
    phase_error_ps, phase_error_max_ps, vtune_final_v, band, spur_dbc_out, points_per_s,
    sim_minutes. The lock plot's samples (one a reference cycle: time, vtune, detector phase
    error) go to $SIGNOFF_DIR/loop_lock.csv.
@@ -25,6 +25,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import blocks  # noqa: E402
 
 FREF = 150e6                # reference, Hz
 TREF = 1.0 / FREF
@@ -217,12 +218,9 @@ def rising(t, v, level):
 def main():
     sims = []
 
-    # blocks.py (bias helper): bias, comparator and switch figures, once it exists
-    bpath = os.path.join(os.path.dirname(os.path.abspath(__file__)), "blocks.py")
-    if os.path.exists(bpath) and "def measure" in open(bpath).read():
-        import blocks
-        for name, value in blocks.measure(spice).items():
-            spice.emit(name, value)
+    # bias, comparator and hold-switch figures (benches/blocks.py)
+    for name, value in blocks.measure(spice).items():
+        spice.emit(name, value)
 
     # 1. band choice
     figs, text, st = spice.run("loop_band", osc_deck())

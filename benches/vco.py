@@ -11,7 +11,7 @@ Two ngspice processes, codes 0-15 and 16-31, each one .control loop of 48 transi
 band sources and vtune; the models load once). A third short deck runs the band nearest 4.8 GHz at
 vtune 0.5, 0.7, 0.9, 1.1 and 1.3 V for the Kvco slope, and an AC run gives vtune's input capacitance.
 
-Figures (architecture.md "Figures"): fmin_ghz, fmax_ghz, overlap_pct; extras kvco_min_mhz_v,
+Figures (the architecture, "Figures"): fmin_ghz, fmax_ghz, overlap_pct; extras kvco_min_mhz_v,
 kvco_max_mhz_v, swing_min_mv, band_width_min_mhz, band_width_lock_min_mhz (bands holding a lock
 point), step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and buf50 supply),
 vtune_cap_ff, points_per_s. Also writes $SIGNOFF_DIR/bands.csv and kvco_fine.csv.

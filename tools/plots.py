@@ -2,7 +2,7 @@
 """Small PNG plots for the README and datasheet, from a signoff run folder.
 
   plots.py bands RUNDIR OUT.png   tuning curves of every band (RUNDIR/bands.csv of the vco bench)
-  plots.py lock  RUNDIR OUT.png   the lock transient (RUNDIR/lock.csv of the loop bench)
+  plots.py lock  RUNDIR OUT.png   the lock transient (RUNDIR/loop_lock.csv of the loop bench)
 
 Reads only what the benches wrote; writes one PNG.
 """
@@ -24,10 +24,11 @@ def read_csv(path):
 
 def bands(rundir, out):
     head, rows = read_csv(os.path.join(rundir, "bands.csv"))
-    volts = [float(h.split("_")[1]) for h in head[1:]]
+    cols = [i for i, h in enumerate(head) if h.startswith("f_") and h.endswith("_ghz")]
+    volts = [float(head[i][2:-4].replace("v", ".")) for i in cols]
     fig, ax = plt.subplots(figsize=(5, 4), dpi=100)
     for r in rows:
-        ax.plot(volts, r[1:], lw=0.8, color="C0" if int(r[0]) % 2 else "C1")
+        ax.plot(volts, [r[i] for i in cols], lw=0.8, color="C0" if int(r[0]) % 2 else "C1")
     ax.axhspan(4.68, 4.92, color="0.85", zorder=0, label="4.68 to 4.92 GHz")
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("frequency (GHz)")
@@ -39,15 +40,16 @@ def bands(rundir, out):
 
 
 def lock(rundir, out):
-    head, rows = read_csv(os.path.join(rundir, "lock.csv"))
+    head, rows = read_csv(os.path.join(rundir, "loop_lock.csv"))
     col = {h: i for i, h in enumerate(head)}
-    t = [r[col["t_us"]] for r in rows]
+    t = [r[col["time_us"]] for r in rows]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
     a1.plot(t, [r[col["vtune_v"]] for r in rows], lw=0.8)
     a1.set_ylabel("vtune (V)")
     a1.grid(True, lw=0.3)
     a2.plot(t, [r[col["phase_error_ps"]] for r in rows], lw=0.8, color="C3")
-    a2.set_ylabel("phase error (ps)")
+    a2.set_ylabel("detector phase error (ps)")
+    a2.set_ylim(-3500, 3500)
     a2.set_xlabel("time (us)")
     a2.grid(True, lw=0.3)
     a1.set_title(f"Lock transient on transistors ({os.path.basename(rundir)})")

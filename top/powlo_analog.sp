@@ -1,4 +1,4 @@
-* powlo_analog: the whole analog loop of Powlo, blocks and coil joined per architecture.md.
+* powlo_analog: the whole analog loop of Powlo, blocks and coil joined per the architecture ("Loop").
 *
 * Only instances: the cells come from $SIGNOFF_NETLIST (cells/*.sp as signoff hands them over)
 * and the coil's pi model from top/coil.sp, which the deck includes before this file.

@@ -33,4 +33,644 @@ Loop design point at typical, 4.8 GHz (fc 2.8 MHz, zero at fc/5, poles at 5 fc a
 Kvco 120 MHz/V, Icp 400 uA, so R1 = 2 pi fc N / (Icp Kvco) = 11.7 kOhm, C1 = 24 pF, C2 = 1 pF,
 R3 C3 = 2.8 ns (C3 counts the varactors' load on vtune).
 
-## Design failures and fixes
+## Budgets moved (the architecture, "Budgets"), with the reason
+
+- **Band width.** The plan asks each band to be at least 72 MHz wide, so that a 0.5% step plus
+  25% overshoot from mid-band stays 0.1 V inside the window. At slow the lowest band (near
+  4.16 GHz) is 69.1 MHz wide, because Kvco rises with f cubed and the bands differ 1.8x across
+  the range; every band that holds a lock point (4.68 to 4.92 GHz) is at least 89 MHz wide at
+  every corner (vco bench). The budget is read as applying to the bands that hold a lock point,
+  which is what its reason needs. Two attempts are recorded in the oscillator's notes below;
+  more varactor would reach 72 MHz but put Kvco near 149 MHz/V at slow, at the 150 MHz/V edge.
+- **Oscillator and buffer current.** 11.8 mA at typical against 11 mA (7.2 + 12.6 mW); the bias
+  cell gives 100 to 107 uA where the plan has 100 uA. The whole loop draws 26.9 mW at typical
+  against the 40 mW row, so the margin holds.
+
+## Whole loop on transistors
+
+- **The loop bench did not fit its time.** The first whole-loop bench ramped up from a 0.3 us
+  hold and ran 2.8 us of transient: it passed signoff's 60-minute limit at typical on the loaded
+  machine (about 215 points a second, 0.9 M points). Cause: a 230-device deck at 4 ps steps costs
+  about 4 ms a point. Fix: the transient starts from the bias's operating point, so the hold
+  lasts 0.1 us (only the oscillator and dividers start), the loop has 1.4 us to lock and 0.5 us
+  in lock: 2.0 us, 0.5 M points, 52 to 56 minutes a corner with three corners and other runs
+  sharing the machine; the bench is listed first so that it starts first in a sign-off run.
+- **Divider start and operating point in the loop deck.** The chain's fixes (a 20 aC kick into
+  each tail-less latch, `srcsteps=50` and a bounded `optran`) were missing from the first loop
+  deck; both were added before the three-corner run.
+- **Acquisition at fast.** The hold is released at an arbitrary detector phase: at fast the
+  detector first saw the reference lead by about 4.4 ns, so the pump drove vtune to the rail for
+  0.3 us of cycle slips before the loop turned; it locked 1.31 us after release. This is the
+  case of the design review's R6 (Icp x R1 of about 4.7 V throws the pump node far from vmid): the
+  logic must ignore the comparator for 3 us after a release, as planned.
+- **Static phase error in the loop at slow.** The locked loop at slow settles at about -47 ps of
+  detector phase error, against 12.5 ps (nominal) in the detector and pump bench at 0.9 V. The
+  pump's matching loop recovers slowly (about 1 us) after a long one-sided stretch during
+  acquisition and was still settling at the end of the run. Open: the detector and pump bench
+  judges the row; the model will show the settled value.
+
+## Blocks: choices, design failures and fixes
+
+Each block's notes as written while designing it; every figure names the command that made it
+(a `signoff sim` of the block's bench at that corner, on 20 Dec 2026, unless it says a scratch
+deck).
+
+### Bias, window comparator and hold switch
+Cells: `cells/bias.sp`, `cells/window_comp.sp`, `cells/hold_switch.sp`. Bench module:
+`benches/blocks.py` (`measure(run)`; runs alone as `python3 benches/blocks.py` under signoff).
+
+#### What was built
+
+- **bias**. Two cores.
+  - Core A, a beta-multiplier (1x/4x NMOS, 12.5 kOhm res_high_po, 10 uA a branch, lvt PMOS
+    mirrors) with a current-sense start-up. It gives ib_vco and ib_buf (100 uA), ib_cmp (10 uA),
+    the 200 uA of the vb_div replica (nfet_01v8_lvt W 4 L 0.15 diode, 1.9 pF MIM) and the
+    tails of the two OTAs. Its current is constant-gm: it tracks 1/R and mobility, so it moves
+    with temperature (62 to 181 uA over the whole -40..125 C x process grid) but stays at 100 to
+    106 uA at the three sign-off corners, where slow is hot and fast is cold.
+  - Core P, a Kuijk bandgap: one PMOS feeds vbg; equal 100 kOhm resistors go to one vertical PNP
+    (a) and to 16.4 kOhm over 24 PNPs (b); a PMOS-input OTA (lvt, 200 um2 pair) holds a = b
+    through a second NMOS stage. I = VT ln 24 / R0 and vbg = Vbe + I Ra = 1.229 V at tt; 1.2245
+    to 1.2296 V over -40..125 C at all three corners.
+  - OTA2 forces vbg onto a tap of a res_high_po_1p41 string (the filter's R1 device) carrying
+    80 uA: taps vth_hi 1.35 V, vref, vmid 0.9 V, vth_lo 0.45 V. ib_cp is 5/8 of the string
+    current, so ib_cp = k vbg / R(res_high_po) and ib_cp x R1 holds over corners and
+    temperature. vmid's source resistance is 3 kOhm because the loop holds the tap above it.
+  - Power-down: pd = 1 pulls every PMOS gate to vdd and every NMOS gate to vss and disables both
+    start-ups; supply current then 0.2 nA to 82 nA.
+- **window_comp**: two Allstot comparators (diode loads with 1.4x cross-coupled loads beside them,
+  weak-inversion input pairs), a mirror stage to a single end and CMOS inverters. High side NMOS
+  pair (inputs near 1.35 V), low side PMOS lvt pair (inputs near 0.45 V). Load on vtune 23 to
+  48 fF.
+- **hold_switch**: lvt transmission gate, NMOS W 4 L 0.15, PMOS W 8 L 0.35. Both sides stay in
+  0.4..1.4 V, so when off the NMOS gate is at least 0.4 V below its source and the PMOS gate at
+  least 0.3 V above: only junctions leak.
+
+##### vmid and the thresholds: what was chosen and why
+
+They are taps of a string whose top tap is held at the bandgap voltage, not a divider of vdd. A
+divider of vdd moves 45 mV at vmid with the +-5% supply and moves the window with it; the
+oscillator's tuning range (0.5 to 1.3 V) and the band plan are absolute voltages, so absolute
+thresholds keep the window where the bands are. Over the corners the taps move +-3 mV (vmid
+0.8968 to 0.9009 V over -40..125 C at all three processes). The cost is 80 uA through the string
+(0.14 mW), needed anyway for vmid's 5 kOhm limit.
+
+#### Figures
+
+Command (a scratch configuration whose `loop` bench ran `python3 benches/blocks.py`, deleted
+afterwards):
+`cd /work/main && signoff sim signoff/scratch_blocks.toml loop --corner tt` (and `slow`, `fast`),
+which runs `python3 benches/blocks.py`.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| ib_vco_ua | 99.61 | 99.91 | 104.82 | 100 |
+| ib_buf_ua | 100.80 | 101.62 | 105.84 | 100 |
+| ib_cmp_ua | 10.18 | 10.28 | 10.68 | 10 (into the real window_comp) |
+| ib_cp_ua | 49.93 | 41.84 | 59.35 | 50 at tt; k/R by design |
+| icp_r1_v (8 x ib_cp x R1) | 4.665 | 4.681 | 4.632 | flat +-5% |
+| vb_div_v | 0.808 | 0.850 | 0.772 | Vgs of the replica |
+| vmid_v | 0.9006 | 0.8978 | 0.8974 | 0.9 +-0.03 |
+| vth_lo_v | 0.4503 | 0.4489 | 0.4487 | 0.45 +-0.03 |
+| vth_hi_v | 1.3510 | 1.3457 | 1.3471 | 1.35 +-0.03 |
+| vmid_rout_kohm | 3.01 | 3.60 | 2.52 | <= 5 |
+| bias_start_ns (to 90% of ib_vco) | 192 | 237 | 154 | 1 us budget |
+| bias_ma | 0.600 | 0.581 | 0.649 | |
+| bias_pd_ua | 0.002 | 0.082 | 0.0002 | |
+| blocks_mw (bias + window_comp + hold_switch) | 1.134 | 1.046 | 1.288 | 1.4 at typical |
+| win_lo_fall_v / win_lo_rise_v | 0.4616 / 0.4390 | 0.4612 / 0.4368 | 0.4581 / 0.4393 | ~20 mV hysteresis |
+| win_hi_rise_v / win_hi_fall_v | 1.3600 / 1.3420 | 1.3552 / 1.3362 | 1.3550 / 1.3393 | ~20 mV hysteresis |
+| win_kick_mv | 0.350 | 0.277 | 0.393 | <= 1 |
+| hold_ron_max_kohm | 0.959 | 1.329 | 0.650 | <= 2 |
+| hold_leak_na (corner temperature) | 0.0010 | 0.0175 | 0.0011 | <= 1 at 125 C |
+
+Bench cost per corner: about 9 s of signoff wall time; ngspice: operating points 1 s, start-up
+transient 1.3 to 1.6 s (1514 points, ~1000 points/s), window transient 4.4 to 5.5 s (4640
+points, ~950 points/s), hold switch 0.5 s.
+
+##### Icp x R1 flatness (ideal x8 pump mirror, R1 = res_high_po_1p41 l 49.5 um, 11.7 kOhm)
+
+Scratch operating points (bias into the pump's own diode, nfet W 10 L 1), each corner's process
+and supply, temperature forced:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt (1.80 V) | 4.657 V | 4.665 V | 4.650 V |
+| slow (ss, R high, 1.71 V) | 4.684 V | 4.695 V | 4.680 V |
+| fast (ff, R low, 1.89 V) | 4.632 V | 4.642 V | 4.638 V |
+
+Spread 4.632 to 4.695 V: +-0.68% about 4.663 V. At tt 27 C the supply alone (1.71 to 1.89 V)
+moves it 4.70 to 4.66 V. ib_cp itself runs 41.8 to 59.4 uA over these points: that is the
+intent (ib_cp ~ 1/R), and the pump must take it.
+
+##### Other checks (scratch decks, not in blocks.py)
+
+- Start-up from 0 V with supply ramps of 10 ns, 100 ns, 1 us and 10 us at tt, slow, fast, and at
+  ss -40 C and ff 125 C; and release of pd with the supply up: every case ends at the operating
+  point. From the 100 ns ramp, ib_cp first reaches 90% of its final value at 0.46 / 0.58 / 0.73 us
+  (fast / tt / slow), vmid 0.88 V at 0.52 / 0.67 / 0.85 us.
+- Loop gain: core P crosses at 1.7 / 1.3 / 2.4 MHz with 63 / 67 / 59 deg margin (tt/slow/fast);
+  the string loop (OTA2) crosses at 2.8 / 2.0 / 3.9 MHz with 64 / 69 / 58 deg.
+- Hold engaged on the real filter values (C2 1 pF, R1 11.7k + C1 24 pF) precharged to 0.4 or
+  1.4 V: no ringing; vctrl is within 1 mV of vmid after about 2.5 us (tau ~0.4 us, set by
+  R1 C1 plus vmid's 3 kOhm and Ron). vth_hi and vth_lo dip up to 50 mV during that transient
+  (the comparators are ignored during hold).
+- Mismatch (kit MC_MM_SWITCH = 1, tt, 30 seeds): vbg sigma 0.88%, Icp x R1 sigma 1.16%,
+  vmid sigma 8.0 mV, vth_hi sigma 12.3 mV, vth_lo sigma 4.3 mV.
+- Output current noise at tt (into the receivers' diodes): ib_vco 277 / 114 / 59 / 16 pA/rtHz
+  at 10 kHz / 100 kHz / 1 MHz / 10 MHz; ib_cp 21 / 17 / 17 / 5 pA/rtHz.
+
+#### Design failures and fixes
+
+1. **Inline comments.** `* reason` after a device line is a parse error in ngspice ("unknown
+   parameter (*)"). Fix: `$ reason`.
+2. **Self-biased PTAT core starved.** With standard-Vt PMOS (Vsg 1.1 V) the PTAT core's NMOS sat
+   in triode (Vds 20 mV) and settled at 0.8 uA instead of 5. Fix: lvt PMOS and NMOS in the core.
+3. **Small PNP.** The W0p68L0p68 PNP at 5 uA (Re 219 Ohm, IKF 33 uA) added 2 to 13 mV to
+   Delta-Vbe, growing with temperature. Fix: the W3p40L3p40 device.
+4. **Model bin fails at ss -40 C.** pfet_01v8 W 0.42 L 20 stops the simulation ("Pclm is not
+   positive"). Fix: L 8 and L 16 devices only.
+5. **Core A stuck at 2 uA at ss -40 C** (standard-Vt PMOS diode plus the 4x NMOS and RA above
+   1.71 V). Fix: lvt PMOS.
+6. **Start-up took 1.2 us**: a 1 uA weak injector charging 7 pF of mirror gates. Fix: a
+   current-sense start-up (a copy of the core current against a weak pull-down, ~50 uA injector)
+   and L 1 mirrors in core A: ib_vco at 90% in 150 to 240 ns.
+7. **Corner spread of the self-biased PTAT core**: its two NMOS saw different Vds, a 1 to 4 mV
+   offset that moved with supply and corner, 50 mV on vref. Fix: an OTA holds the two nodes.
+8. **ib_cp mirror 7% high**: its PMOS has Vds ~1 V against 0.45 V for the string's PMOS. A
+   cascode with its gate on a string tap was worse (lvt Vth moves 0.2 V with temperature, so the
+   mirrored Vds moved; Icp x R1 +-1.7%). Fix: L 2 for both PMOS and W 23 for 24: +-0.7%.
+9. **Mismatch: vref sigma 10.8%** with the OTA-held two-PMOS core: a 1.6% current mismatch
+   across Ra (0.49 V) is an 8 mV offset, times Ra/R0 = 9. Fix: the Kuijk core (the branch ratio
+   is set by the two Ra), a larger OTA pair and low-gm loads: 1.6%, then 1.2%; Delta-Vbe from
+   24 PNPs instead of 8 lowers Ra/R0 to 6: 0.88%.
+10. **Limit cycle at the fast corner** (period ~0.5 us): as the core current dipped while
+    settling, the start-up sensed "off" again and re-injected. Fix: the sense threshold is
+    0.5 uA (pull-down gate on na, not vdd), and instead of pulling pg the start-up ties the OTA's
+    output x to its balanced level o1, so the core starts near its operating point.
+11. **Core P phase margin 42 to 53 deg** (crossing 1.4 to 2.4 MHz against poles at pg and vbg
+    near 5 MHz). Fix: OTA1 tail 5 uA, L 2 PMOS at pg; M6 two of the load device so that x = o1
+    at balance (no systematic offset): 59 to 67 deg.
+12. **vmid source resistance 4.8 kOhm at slow** (60 uA string). Fix: 80 uA: 3.6 kOhm.
+13. **Comparator stuck / 100 mV hysteresis.** With standard-Vt PMOS loads the high side's pair
+    had no Vds at a 1.35 V input; with strong-inversion inputs a 1.3x cross-coupled load gave
+    +-50 mV. Fix: lvt loads; weak-inversion input pairs, so the trip point is n VT ln(1.4):
+    18 to 25 mV of hysteresis.
+
+#### Open
+
+- ib_vco and ib_buf are constant-gm currents: at the sign-off corners 100 to 106 uA, but 62 uA at
+  ss -40 C and 181 uA at ff 125 C (not sign-off corners). The oscillator and buffer owners should
+  know; a bandgap-referenced ib_vco (~1/R, like ib_cp: 84 to 119 uA at the sign-off corners) is
+  the alternative.
+- Bias noise is not yet in the jitter budget: ib_vco carries 59 pA/rtHz at 1 MHz (x40 into the
+  tail). An RC on the output mirror gates (for example 100 kOhm and 5 pF, 300 kHz) would cut it
+  at the cost of ~0.5 us more start-up; not done until the model says it matters.
+- The hold transient: vctrl needs about 2.5 us to come within 1 mV of vmid from a rail; the band
+  search's first windows start earlier if hold and the 1 us bias wait begin together.
+- Mismatch is from scratch runs (kit mismatch switch), not a signoff row.
+
+### Detector, pump and filter
+Figures name the run that made them. `signoff sim signoff/powlo.toml pfdcp --corner X` runs the
+bench; the nominal run (SIGNOFF_SEED empty) prints every figure, each mismatch sample only
+`static_phase_error_ps` and `points_per_s`.
+
+#### pfd (cells/pfd.sp)
+
+Two dynamic D flip-flops (D = 1) clocked by ref and fb, each three stages: a precharge stage
+cleared by rst, a static NAND(n1, clock) whose fall is the output edge, and an output stage that
+holds while the clock is low and is cleared by rst whatever the clock does (a flip-flop cleared
+only at its first stage keeps up high when the reset arrives while ref is already low).
+rst = delayed(qu AND qd) OR hold: a NAND, two inverters of L = 0.25 um and a NAND whose second
+input is hold inverted. The up pulse at zero phase error (the pump's overlap, `reset_ps`) is
+300 ps at typical, 386 ps at slow and about 230 ps at fast, above the 150 ps minimum at every corner.
+
+Output stage: from a = not q, the true path runs through an always-on transmission gate and the
+complement path through an inverter, each into an equal final inverter (24/12 um) that drives
+about 120 fF of pump switch gates. The first version let the transmission gate drive the pump
+gates itself: see failure 5.
+
+#### cp (cells/cp.sp)
+
+- Sources: unit of 50 uA, NMOS 10/1 um and PMOS 32/1 um (Vdsat 0.20 V typical, 0.24 V slow at
+  50 uA), one unit always on and 1, 2, 4, 8 units on icp0..icp3 by switching the group's gates
+  between the bias line and the off rail (static NMOS pass gates; a PMOS pass gate would not pass
+  vbp = 0.5 V). Icp = 50 uA x (1 + code).
+- Steering: each bank's current goes through a transmission gate (lvt NMOS 12/0.15 um, PMOS
+  48/0.15 um) either to vctrl or to a dump node; the sources never turn off. The PMOS half carries
+  the current near 1.3 V, the lvt NMOS half near 0.5 V; drop 50 mV at 400 uA and 1.3 V at slow.
+- Dump follower: an NMOS-pair and a PMOS-pair five-transistor OTA in parallel (100 uA tails,
+  lvt pairs and lvt mirror loads) hold dump at vctrl from 0.45 to 1.35 V, so the banks' drains
+  (about 0.4 pF on the PMOS side, 0.2 pF on the NMOS side) do not share charge with the filter.
+- Matching loop: idle, both banks run through dump, so dump - vctrl is Iup - Idn through the
+  follower's 1/gm. Two symmetrical OTAs (lvt NMOS pair 8/2 um and PMOS pair 16/2 um, mirrors at
+  L = 4 um, 5 uA tails) integrate dump - vctrl
+  on Ct = 1.9 pF; vt drives a long NMOS (0.42/2 um) that adds 0 to about 9 uA to the PMOS diode's
+  47 uA. The loop sets Iup = Idn at the present vctrl (channel-length modulation no longer shows)
+  and puts dump on vctrl to within the sense pair's offset (idle DC at tt: dump - vctrl +0.5,
+  -1.2, -2.3 mV at 0.5, 0.9, 1.3 V, vt 0.76 to 1.25 V). Unity gain about 0.2 MHz at code 7 by
+  hand estimate (scales with the code), not simulated. Trim authority: -6 % of Iup at vt = 0; at
+  vt = vdd the 0.42/2 um trim may add some 30 uA (+60 %, hand estimate). After a long one-sided
+  stretch (frequency acquisition) vt sits at a rail and needs about 1 us to come back.
+- Supply current of pfd + cp, balanced at vctrl 0.9 V: `pfdcp_power_mw` in the nominal run.
+
+#### lpf (cells/lpf.sp)
+
+R1 = 11.7 kOhm (res_high_po_1p41, l = 49.5 um; 11.68 kOhm measured at 27 C), C1 = 23.6 pF
+(13 x cap_mim_m3_1 30 x 30 um), C2 = 0.66 pF (18 x 18 um), R3 = 15 kOhm (l = 63.8 um); C3 is the
+oscillator's varactor load. Total 24.3 pF (limit 40 pF).
+
+C2 and R3 differ from the design point's C2 = 1 pF, R3 C3 = 2.8 ns: those place the poles at
+5 fc and 20 fc as if they did not interact; the real network (C2, R3 and C3 are coupled) then has
+its poles at 10.5 and 76 MHz. C2 = 0.66 pF and R3 = 15 kOhm put them at 12.7 and 61 MHz with
+C3 = 0.3 pF. Measured by the bench's AC run with the real varactor load at vtune 0.9 V
+(`lpf_zero_mhz`, `lpf_pole2_mhz`, `lpf_pole3_mhz`): tt 0.573 / 12.4 / 68.5 MHz; slow 0.426 / 9.27 /
+51.5 MHz (RC x1.32 at slow: res and cap high, 125 C).
+
+Phase margin, open loop Icp Kvco Z(s) H3(s) / (s N) with the detector's half-period delay
+(3.3 ns), filter as built (C3 = 0.27 pF fits the measured poles), Icp 400 uA, N = 32:
+
+| case | fc (MHz) | PM (deg) |
+|---|---|---|
+| tt, Kvco 119 MHz/V (measured at vtune 0.9 V) | 2.67 | 60.9 |
+| tt, loop gain x0.75 / x1.25 | 2.06 / 3.30 | 61.2 / 59.2 |
+| slow, RC x1.32, gain x1.29 (R1 up with Icp not yet down: pessimistic) | 3.32 | 56.4 |
+| slow, RC x1.32, gain x1.44 | 3.64 | 54.6 |
+| fast, RC x0.75, gain x0.87 | 2.41 | 60.0 |
+| fast, RC x0.75, gain x0.65 / x1.08 | 1.87 / 2.96 | 58.1 / 60.4 |
+
+How the spacing keeps 50 deg: the zero and both poles are set by the same res_high_po and
+cap_mim_m3_1, so at slow and fast they all move together by the same factor, and the loop's
+crossover moves only with Icp R1 Kvco (Icp R1 flat within 1 %, `icp_r1_v_*`). With the zero a
+decade of phase below fc and the poles 4.7x and 25x above, a crossover that moves by the corner's
+factor (x0.75 to x1.32) relative to the poles costs at most 6 deg (the slow case at +44 % gain);
+the detector's delay costs 3.4 deg at 2.8 MHz.
+
+#### Bench (benches/pfdcp.py)
+
+- `static_phase_error_ps`: one ngspice process; pfd + cp + hold_switch (hold = 0, as leakage)
+  + the real bias; vctrl held by a source; ref and fb at 150 MHz with 100 ps edges. The
+  detector's state nodes start cleared (.ic), so the pump starts idle and the first cycle is the
+  steady one (checked against 2 and 3 settling cycles and a 5 ps step: within 0.3 ps). At each
+  vctrl, a run at offset 0 and one a pump-current estimate away (at least 5 ps); a third at their secant zero
+  when the second neither brackets the zero nor lands within 3 ps of it. The net charge is
+  linear in the offset on each side of 0, so the last secant is an interpolation on one side.
+  Each run checks that ib_cp did not move (see failure 7).
+- `kvco_mhz_v`: real vco, top/coil.sp, bias; 14 ns transients, frequency from 30 zero crossings;
+  band nearest 4.8 GHz at vtune 0.9 V by a coarse map (codes 0, 8, 16, 24, 31) and the four codes
+  around the interpolated crossing; slope from vtune +-0.05 V at 0.5, 0.9 and 1.3 V.
+- `spur_dbc`: pfd + cp at each vctrl's zero-charge offset into lpf and the vco (ib_vco at vss,
+  coil, band of the Kvco run), filter nodes started at the vctrl point; DFT at fref of the last six
+  cycles of vtune and vctrl after removing the linear drift.
+- `icp_ua`, `icp_r1_v_m40/_27/_125`: DC, the sink's current at vctrl 0.9 V (the up current is
+  trimmed to it by the matching loop in operation; with the sink idle that loop sits at its
+  limit, so the up current is not measured this way) times R1, the filter's own XR1 device read
+  from $SIGNOFF_NETLIST and instanced alone; temperature changed inside the deck.
+- `lpf_*_mhz`: AC of lpf with the varactor load, biased at 0.9 V through 1 GOhm; rational fit
+  (K + b s) / (s (1 + a1 s + a2 s^2)) up to 300 MHz, failing above a 5 % misfit.
+
+#### Results
+
+Command: `signoff sim signoff/powlo.toml pfdcp --corner tt,slow,fast -j 2` (30 mismatch samples a
+corner, seeds 1..30), 09:21 UTC, cells and bench as in this note.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static_phase_error_ps, nominal (at vctrl 0.5 / 0.9 / 1.3 V) | 14.6 (+14.6 / +1.1 / -5.5) | 12.5 (+12.5 / -4.9 / -9.2) | 16.4 (+16.4 / +3.4 / -4.5) |
+| static_phase_error_ps, 30 samples: worst (rms) | 31.7 (6.7) | 36.6 (7.3) | 29.7 (6.0) |
+| spur_dbc (limit -40) | -64.3 | -63.4 | -65.7 |
+| a1_vtune_uv / a1_vctrl_uv (worst, at 1.3 V) | 1406 / 3514 | 1491 / 4473 | 1316 / 2945 |
+| kvco_mhz_v at 0.9 V (0.5 / 1.3 V), band code | 119 (99 / 130.5), 21 | 135 (96.5 / 136.8), 12 | 110.1 (97.8 / 118), 30 |
+| icp_ua (sink, code 7) / icp_slope_ua | 400.6 / 432 | 335.8 / 363 | 476.5 / 490 |
+| icp_r1_v at -40 / 27 / 125 C | 4.667 / 4.679 / 4.674 | 4.674 / 4.694 / 4.696 | 4.649 / 4.661 / 4.662 |
+| reset_ps (pump overlap at zero error) | 303 | 384 | 230 |
+| lpf zero / pole2 / pole3 (MHz) | 0.572 / 12.05 / 68.5 | 0.426 / 9.27 / 51.5 | 0.777 / 15.3 / 89.1 |
+| pfdcp_power_mw (pfd + cp, balanced, 0.9 V) | 1.52 | 1.25 | 1.85 |
+
+Rows: reference_spur met at every corner (worst -63.4 dBc, slow); static_phase_error met at every
+corner with mismatch (worst 36.6 ps, slow sample 21; limit 50 ps).
+
+Cost (this machine, shared with four other designs' simulations): the zero-charge deck is 3500 to 4100 points in 14 to
+20 s, 200 to 310 points a second; a mismatch sample takes about 20 s, a nominal run about 4.5 min
+(oscillator runs for Kvco 50 s, balanced runs 90 s, DC and AC 3 s). One corner with its 30 samples
+is about 15 CPU-minutes; the three corners took 23 minutes of wall time on 2 cores.
+
+#### Open
+
+- The pump's own vctrl trend (+15 ps at 0.5 V to -5 to -9 ps at 1.3 V, nominal) is the switches'
+  dynamics at the ends of the range; it could be centred by a deliberate offset in each sense OTA
+  (the NMOS pair works only high, the PMOS pair only low), not tried.
+- pfd + cp power 1.52 mW at tt against a 1.5 mW budget line (1.85 mW at fast).
+- The matching loop needs about 1 us to come back after a long one-sided stretch, with up to
+  +60 % of up current meanwhile (hand estimate); the whole-loop lock transient should show whether
+  it slows acquisition; a narrower trim (L = 6 um) bounds it at the cost of vt sitting high.
+- The pump loads vctrl with its follower's and sense OTAs' input gates (not measured here; the
+  filter's AC run is of lpf alone).
+- In the balanced run at 1.3 V, vtune drifts about 20 mV over the 14 cycles (the varactors'
+  coupling network settling from its start); the drift is removed before the DFT.
+- The bias cell's operating point depends on the solver's path in some decks (failure 7).
+
+
+#### Design failures and fixes
+
+1. **Inline comments.** `* reason` after a device is not a comment in ngspice (the deck stops:
+   empty netlist). Fix: `$ reason`.
+2. **pfet_01v8_lvt at L = 0.15 um.** No model bin below L = 0.35 um ("could not find a valid
+   modelname"). Fix: the switches' PMOS halves are pfet_01v8 at 0.15 um.
+3. **Switch drop.** 8/24 um transmission gates dropped 100 to 190 mV at 400 uA (worst near
+   vctrl 0.9 V, where neither half has much overdrive). Fix: lvt NMOS 12 um, PMOS 48 um: 50 mV at
+   1.3 V at slow, where the headroom is set.
+4. **Dump follower out of range.** The NMOS-pair OTA had regular-Vt PMOS mirror loads: at L = 1 um
+   their Vsg is 1.2 V, so the mirror node sat at 0.6 V and the pair left saturation with its input
+   at 1.3 V; dump ran 67 to 96 mV below vctrl and the banks' drains shared that charge with the
+   filter: zero-charge offset +140 ps at 1.3 V (tt). Fix: lvt mirror loads on both OTAs: +51 ps.
+5. **Follower error from the idle mismatch.** Channel-length modulation makes Iup - Idn about
+   +-4 % at the ends of the vctrl range; idle, that current flows through the follower, whose
+   1/gm (about 0.5 kOhm) left dump 10 to 30 mV off vctrl; times about 0.6 pF of drain capacitance
+   that is 40 to 70 ps (slow: -48 / -14 / +65 ps at vctrl 0.5 / 0.9 / 1.3 V). With an ideal
+   follower (VCVS) the same deck gave +9 / -9 / +31 ps, so the follower was most of it. Fix: the
+   matching loop (integrating dump - vctrl into a trim of the PMOS diode), which zeroes the idle
+   mismatch itself: tt +29 / +8 / +12 ps.
+6. **Unequal pump edges.** The first output stage drove the pump gates from an inverter on one side
+   and through a transmission gate on the other: at slow, up rose in 179 ps (10-90 %) and upb
+   fell in 68 ps. Fix: equal final inverters after the TG and the inverter (66 / 47 ps). The
+   remaining skew (up 26 ps ahead of upb at turn-on, 4 ps at turn-off) still gave +29 ps at 0.5 V:
+   the complement inverter's PMOS went from 8 to 12 um and the TG from 4/8 to 3/6 um (skews under
+   10 ps): tt +7.7 / +4.6 / +7.8 ps, slow +4.5 / +0.8 / +10.9 ps, fast +9.2 / +3.9 / +1.8 ps
+   (nominal, `--samples 0`).
+7. **Operating point of the bias cell.** In decks that start the detector in hold = 1 (and in one
+   that moved vctrl with `alter` instead of `alterparam`), ngspice's operating point put the bias
+   cell's OTA output (xbias.pf) at 1.06 V where its steady state is 1.15 V; ib_cp then drifted
+   for over 100 ns (60 to 50 uA) and the first cycles' charge was wrong by up to 30 fC. Its own
+   deck and the cleared-detector start find the right point. Fix in the bench: start with the
+   detector cleared by .ic and hold = 0, and fail a run whose ib_cp moves more than 2 mV
+   (a check that can't hold fails). Passed on to the bias cell's owner: the cell's DC solution
+   depends on the solver's path.
+8. **A bench title with the word "error".** benches/spice.py fails any log line matching "error";
+   ngspice echoes the title. Fix: "zero-charge offset" in the title.
+9. **One-sided DC current with the matching loop.** With only up on, the idle sink pulls dump to
+   the rail and the matching loop's trim to its limit, so a DC "up current" is not the operating
+   one (430 vs 356 uA at slow). Fix: Icp is measured on the sink, and the up current through the
+   zero-charge runs' charge slope (`icp_slope_ua`).
+10. **Random offset of the matching loop's sense pairs.** With 4/1 um and 8/1 um pairs and 1 um
+   mirrors, 30-sample runs at tt spread by about 12 ps rms, the same at all three vctrl points
+   (sample 10: +31.6 / +31.0 / +31.2 ps): the sense offset sets dump - vctrl, which the drains'
+   0.6 pF turn into charge. Fix: pairs 8/2 and 16/2 um, mirrors at L = 4 um: sample 10 moved
+   to +24.6 / +3.3 / -10.2 ps, sample 5 from +28.2 / +22.4 / +18.0 to +13.3 / -1.8 / -10.5 ps;
+   over 30 samples the worst figure now spreads by 6 to 7 ps rms (see Results). The more accurate loop also showed the switches' own
+   trend, which the old systematic offset had partly hidden: nominal tt +17.3 / +0.7 / -8.0,
+   slow +15.2 / -5.2 / -11.1, fast +18.8 / +3.0 / -7.6 ps (`--samples 0`).
+11. **Idle tank under trap.** The balanced run with the oscillator's load (tail off, coil on)
+   stopped at tt with "timestep too small" (trap ringing in the idle tank). Fix: gear in that
+   deck only.
+12. **A sample balanced at offset 0.** tt sample 8 had 0.04 fC at offset 0 at vctrl 0.9 V, so the
+   second run sat 0.1 fs away and the secant was noise: the search failed and the row with it.
+   Fix: the second run is at least 5 ps from the first.
+13. **Power over budget.** pfd + cp drew 1.69 mW at tt (`pfdcp_power_mw`, balanced at 0.9 V;
+   budget 1.5 mW) with 150 uA follower tails, sized when the follower still carried the idle
+   mismatch. With the matching loop it carries only switching transients: tails 100 uA each.
+
+### Oscillator, coil and 50-Ohm buffer
+Files: `cells/vco.sp`, `top/coil.sp`, `cells/buf50.sp`, `benches/vco.py`. Interfaces as in
+"Interfaces between blocks" above: ib_vco and ib_buf 100 uA sourced into our
+diode-connected NMOS, tank DC level vdd through the coil's centre tap, code 0 the highest band,
+frequency rising with vtune.
+
+#### Choices
+
+- **Coil** (`top/coil.sp`): 1.5 nH differential (two 0.75 nH halves), series R 2.26 Ohm a half for
+  Q = 10 at 4.8 GHz, 100 fF shunt an end. The tail current is fixed (4 mA), so the swing is
+  V = (2/pi) I Rp with Rp = Q w L: 1.5 nH gives Rp = 340 Ohm (pair off, AC, tt) in the lowest
+  band and 0.85 V there; 1.0 nH gave 0.52 V (see failures). The tank then needs 1.20 to 1.78 pF a
+  side, well above the fixed loads (about 0.45 pF a side), so a fixed 360 fF MIM sets code 0.
+- **Pair**: nfet_01v8_lvt 60/0.15, gm 21 mS at 2.05 mA (op, tt); gm/2 x Rp = 3.6 in the lowest band.
+  lvt keeps the tail node at 0.98 V (tail Vdsat 0.36 V).
+- **Tail**: 160/1 against a 4/1 diode, x40: 4.1 mA at tt with the bias cell's ib_vco.
+- **Bank**: binary, 18.2 fF a side LSB to 291 fF MSB (515 fF a side in all), each bit two MIMs
+  and a differential nfet_01v8_lvt switch sized for Q = 25 (Ron 730 Ohm um measured at Vgs = vdd,
+  W = 5 um LSB to 80 um MSB); off, the plates sit at vdd through 20 kOhm res_high_po from a
+  per-bit inverter (bbar), so the junctions are reverse biased and the off C is about 1/8 of the
+  MIM. Step about 28 MHz against bands 80 to 115 MHz wide: overlap near 70 % everywhere.
+- **Varactors**: three pairs of nfet_01v8_lvt inversion-mode varactors (channel on vtune, body
+  vss), gates AC-coupled through 250 fF MIMs and biased through 10 kOhm at 0.50, 0.75 and
+  1.0 x vdd (res_high_po ladder, 20 uA). Outer groups 17/0.5, middle 14/0.5: the slope in the
+  band nearest 4.8 GHz stays within +-5 % over vtune 0.5 to 1.3 V at tt (126, 132, 131,
+  121 MHz/V on 0.2 V steps, band 14).
+- **Buffer**: nfet_01v8_lvt follower 120/0.15 on tankp, x70 mirror of ib_buf (7.5 mA at tt with
+  the bias cell, which gives about 107 uA), pad swing +-0.29 V into 50 Ohm (-0.8 dBm) at code 16.
+  The dummy on tankn is the same device with drain and source at vdd: 82 fF against the
+  follower's 80 fF (AC at 4.8 GHz); in the transient the two tank halves peak within 4 mV of
+  each other (48 mV with no dummy).
+- Largest voltage across any device at tt: about 1.3 V (tank 1.23 to 2.25 V a side, tail 0.98 V).
+
+#### Measured (signoff sim signoff/powlo.toml vco --corner X; schematic, stub-free bias and divider cells as in the tree)
+
+| figure | tt | slow | fast | wanted |
+|---|---|---|---|---|
+| fmin_ghz | 4.3687 | 4.1558 | 4.5815 | <= 4.68 (row) |
+| fmax_ghz | 5.2624 | 5.0585 | 5.4502 | >= 4.92 (row) |
+| overlap_pct | 73 | 69.8 | 72.2 | >= 25 (row) |
+| margin_low_pct / margin_high_pct | 6.65 / 6.96 | 11.2 / 2.81 | 2.1 / 10.78 | >= 0.5 (R4) |
+| kvco_min / max, MHz/V | 114.8 / 140.8 | 114.7 / 142.9 | 110.6 / 132.6 | 90 to 150 |
+| swing_min_mv | 848 | 709 | 1008 | >= 400 |
+| band_width_min_mhz (all bands) | 79.5 | 69.1 | 87.9 | >= 72 (budget) |
+| band_width_lock_min_mhz (bands holding a lock point) | 93.5 | 94.4 | 89.0 | >= 72 |
+| step_ratio_max | 0.276 | 0.31 | 0.282 | <= 0.75 |
+| ivdd_ma (vco + buf50) | 11.78 | 11.53 | 12.63 | 11 (budget) |
+| vtune_cap_ff (max of 0.5/0.9/1.3 V) | 405 | 409 | 404 | |
+
+vtune's small-signal input capacitance (AC at 1 MHz at the operating point, code 16):
+405 / 271 / 149 fF at vtune 0.5 / 0.9 / 1.3 V (tt); 409 / 271 / 151 (slow); 404 / 277 / 161
+(fast). The filter's C3 counts it (at most 0.41 pF).
+
+Bench cost: one corner is 2 x 48 transients of 12.5 ns at 4 ps (about 3100 points each) on two
+ngspice processes, then 5 more and an AC run: about 300 k points. Measured on this shared
+machine (load 6 to 7): tt 691 points a second a process, 4.3 min wall; slow 663, 4.3 min;
+fast 568, 5.0 min.
+
+#### Design failures and fixes
+
+1. **Inline comments.** `R1 a 0 1k * reason` is an error in ngspice (a `*` only starts a comment at
+   the line's start). Fix: device reasons follow `$ ` (ngspice's end-of-line comment).
+2. **First cut at 9.4 GHz.** Sized the bank for 1 nH but forgot that the fixed loads (pair, coil,
+   divider, buffer, varactors' minimum, bank off) were only 0.57 pF a side against the 1.8 pF the
+   tank needed. Fix: a fixed MIM across the tank; then L raised to 1.5 nH (below), which leaves
+   only 0.18 pF differential of fixed MIM.
+3. **Swing 0.52 V in the lowest band (1 nH).** A wider pair (2x, 5x, lvt) changed nothing: the
+   pair already switched its whole 4 mA (fundamental 4.8 mA differential measured), and
+   V = (2/pi) I Rp with Rp = 220 Ohm at 4.4 GHz. Fix: L = 1.5 nH (Rp 340 Ohm): 0.85 V at tt,
+   0.71 V at slow.
+4. **Bank switch Ron.** The first cut took NMOS Ron from a hand value 2x too low; measured
+   730 Ohm um (lvt, Vgs = vdd) and resized every switch for Q = 25.
+5. **Kvco slope.** Three equal varactor groups at 0.56/0.78/1.0 x vdd gave 110, 131, 131,
+   117 MHz/V on 0.2 V steps (ends 15 % under the middle). Making the outer groups larger
+   (16/10/16) barely moved the ends; widening the stagger to 0.5/0.75/1.0 x vdd with 17/14/17
+   gave 123, 130, 128, 118 MHz/V (+-5 %).
+6. **Bench time.** 22 + 40 periods in 16 ns took 5.7 minutes a corner; 14 + 32 periods in
+   12.5 ns (settling checks still 10x inside their 0.05 % and 2 % limits) takes 4.3.
+
+#### Open
+
+- **Band width at slow (budget, not a row): unmet in the lowest bands.** At slow the lowest band
+  (4.16 GHz) is 69.1 MHz wide against 72. Kvco goes as f^3, so across the 4.16 to 5.06 GHz range
+  the widths differ 1.8x; the bands that hold a lock point are all wider than 90 MHz. Attempts:
+  (1) three equal 14/0.5 groups on 0.56/0.78/1.0 x vdd: 66.8 MHz at slow (Kvco 113 to 133);
+  (2) 17/14/17 on 0.5/0.75/1.0 x vdd: 69.1 MHz at slow (Kvco 115 to 143);
+  (3) not taken: 4.5 % more varactor would reach 72 MHz but put Kvco at 149 MHz/V at slow's top
+  lock band, against the 150 MHz/V limit. The budget is read as "each band that holds a lock point"
+  ("Budgets moved" above).
+- **Supply current** 11.8 mA at tt against 11 mA budgeted (vco 7.2 + buf50 12.6 mW): the bias
+  cell delivers about 105 to 107 uA rather than 100 uA, and the x70 buffer mirror follows it.
+- The divider load is the current `cells/cmldiv_a.sp` (200 fF MIM into its clock gates); a change
+  there moves the band edges a little (fixed MIM XCf can absorb it).
+- The coil's parasitic shunt (100 fF an end) and Q are estimates; the kit's MIM model has no
+  bottom-plate parasitic, so the drawn bank will add some fixed C (margin 2.8 % at slow's top).
+
+### Divider chain
+Chain: tank -> cmldiv_a (/2) -> cmldiv_b (/2) -> cml2cmos -> tspcdiv x3 -> fb (f/32).
+
+#### Design
+
+- **cmldiv_a**: tail-less static CML master-slave /2 (the reference's divider), nfet_01v8_lvt
+  pairs, pfet_01v8 triode loads with the gate at vss. Clock through 200 fF MIM a side, gates
+  biased at vb_div through ~19 kOhm res_high_po (bias corner 42 MHz). Clock switches W = 8 um
+  (each a class-AB current switch whose quiescent current follows the vb_div replica, 50 uA/um),
+  tracking pairs 6 um, cross pairs 3 um (half the tracking pair: the latch follows its input and
+  the stage self-oscillates near 3 GHz, i.e. the centre of its sensitivity curve sits near 6 GHz
+  in), loads 3/0.15 um (~1 kOhm: loop gain above one, 0.6 V peak a side).
+- **cmldiv_b**: the same circuit at half the widths (100 fF coupling): its clock is cmldiv_a's
+  large output at 2.4 GHz, so half the current keeps the same swing and margin.
+- **cml2cmos**: 60 fF MIM into a minimum inverter self-biased by a ~60 kOhm res_high_po, then a
+  2x buffer inverter. inn drives an identical capacitor and self-biased inverter (output unused),
+  so cmldiv_b's outputs are equally loaded.
+- **tspcdiv**: nine-transistor positive-edge TSPC flip-flop with q fed back as data; PMOS stack of
+  stage 1 at 1.68 um, the rest 0.84 (N) / 1.26 (P) um.
+
+#### Measured (signoff sim signoff/powlo.toml chain --corner X)
+
+| corner | miscounts | sine range (GHz) | sine_fails | chain mA | a | b | c2c | tspc x3 |
+|---|---|---|---|---|---|---|---|---|
+| tt   | 0 | 3.8 to 6.2 | 0 | 2.18 | 1.43 | 0.65 | 0.057 | 0.042 |
+| slow | 0 | 3.8 to 6.2 | 0 | 1.85 | 1.22 | 0.54 | 0.051 | 0.041 |
+| fast | 0 | 3.8 to 6.2 | 0 | 2.57 | 1.71 | 0.75 | 0.064 | 0.043 |
+
+Oscillator settings seen by the bench at 09:07 UTC (tank frequency; code 31 at 0 V, code 16 at
+0.9 V, code 0 at vdd): tt 4.34 / 4.75 / 5.31 GHz; slow 4.13 / 4.55 / 5.10; fast 4.57 / 4.97 / 5.51.
+Bench cost: 222 k points a corner, 720 to 770 points/s, 2.5 to 2.8 min wall a corner on two
+ngspice processes (about 300 process-seconds).
+Power of the chain at tt: 3.9 mW against a budget of 10.5 mW (5.4 + 3.6 + 1.1 + 3/5 of 0.7).
+
+Other checks (scratch decks, not in the bench):
+- cmldiv_a input load 26 to 28 fF a side (4 to 6 GHz, three corners, wire loads included), loss
+  7.5 to 9.4 kOhm a side; cmldiv_b 14 fF a side at 2.4 GHz.
+- vb_div window at tt: the chain divides 3.8 to 6.2 GHz with vb_div from 0.7 to 0.9 V; it fails
+  at 0.6 V (too little current, loop gain below one) and at 1.0 V (3.8 GHz fails). The bias cell
+  gives 0.808 (tt), 0.850 (slow) and 0.772 V (fast).
+- tspcdiv from each of the 8 states of (a, b, q), at 150 MHz, 1.6 and 2.4 GHz, at tt, slow and
+  fast: 7 output periods in the last 14 input periods each time.
+
+#### Design failures and fixes
+
+- **Latch feedback of the wrong sign** (first scratch netlist): master tracking pair driven by the
+  slave output uninverted, a non-inverting ring: the flip-flop latched. Fix: master tracking gates
+  crossed (mn's device on outn, mp's on outp).
+- **Loads too strong** (PMOS 8 to 12 um): the latch's gain fell below one and the stage sat at its
+  symmetric point with any clock; 4 to 6 um left the latches too strong against the tracking
+  pairs at some settings. Fix: loads 3/0.15 um with cross pairs at half the tracking pairs.
+- **vb_div below 0.65 V stops the dividers**: with the bias stub's 0.6 V the chain drew 0.47 mA in
+  cmldiv_a and did not divide. The interface's replica (lvt 4/0.15 um at 200 uA) gives about
+  0.8 V, and the bias cell now does; the window is 0.7 to 0.9 V at tt.
+- **Symmetric equilibrium in simulation**: an exactly symmetric deck never leaves the tail-less
+  latches' symmetric state (noise and mismatch do in silicon). Fix in the benches: a 1 uA, 20 ps
+  kick (20 aC) into each CML stage's outp. Any deck with this chain (loop) needs the same, or an
+  asymmetric .ic on the CML outputs.
+- **Endless transient operating point** (chain bench, fast, code 31 and 16, under signoff's
+  ngbehavior=hsa): Newton, gmin and source stepping failed with default limits, and ngspice fell
+  back to its transient operating point (optran, by default 10 us at 100 ns steps), which with the
+  5 GHz tank never ended. `itl1=1000 gminsteps=50 srcsteps=50` cured fast but broke slow.
+  Fix: `srcsteps=50` alone (the operating point converges at all three settings and corners, in
+  1 to 2 s), and `optran 1 1 1 10p 1n 0` in the decks so that the last resort is bounded to 1 ns
+  and a failure ends the run instead of hanging it.
+- **Bench too slow** (8 min at tt): the bias cell doubles the cost of a time point of the small
+  chain deck, and the window was longer than needed. Fix: the sine sweep holds vb_div at the bias
+  cell's operating point (a short op run first); the oscillator deck keeps the real bias cell;
+  window of 4 fb periods after 2 start-up edges (the chain divides from its first fb edge).
+- **Start-up settling mistaken for a miscount**: counting from the first fb edge at fast, code 31,
+  gave 32.024 (0.07 %) from a short first period. Fix: skip two fb edges; count an even number of
+  fb periods, since the fb/2 divider's load alternates fb's period by +-0.03 tank periods.
+
+#### Open
+
+- The fb/2 tspcdiv's state-dependent load makes fb's period alternate by about +-5 ps (+-0.03
+  tank periods at 5.5 GHz): phase modulation at fref/2 at the detector. Estimate, not simulated:
+  4.7 mrad at the detector, x32 at the output, through the closed loop at 75 MHz (fc 2.8 MHz,
+  poles 14 and 56 MHz: about x0.005) is under 1 mrad, a spur near -68 dBc at +-75 MHz. A buffer
+  on fb before the fb/2 divider would remove it if the loop bench shows otherwise.
+- Divider phase noise has not been measured (.noise on the chain); its jitter budget is 0.35 ps
+  together with converter and detector. The chain uses 3.9 mW of its 10.5 mW: current can be
+  added to cmldiv_a if its noise needs it.
+
+### Behavioural loop, top level and transistor swaps
+#### Behavioural loop (behav/loop.sp)
+
+`ngspice -b behav/loop.sp` from the project root (about 15 s, 0.6 M points, one thread). Ideal
+XSPICE detector (reset through 150 ps), ideal 400 uA pump, filter at the design values (R1 11.7k,
+C1 24p, C2 1p, R3 9.33k into 0.3 pF), ideal hold switch, phase-integrating oscillator with an ideal
+/32 at 4.814 GHz + 120 MHz/V (vtune - 0.9), i.e. 14 MHz (half a band step) above 4.8 GHz at vmid.
+Hold released at 0.1 us. Result: locked = 1, final_ppm = 0 (fb over the last 60 cycles),
+phase_error_ps = -2, lock_time_us = 1.46 (vtune within 2 mV of its final value, continuous
+waveform), vtune_final_v = 0.7834 (expected 0.9 - 14/120 = 0.7833).
+
+#### Mixed decks: swapping the transistor blocks in one at a time
+
+Method: benches/loop.py run in a scratch folder with SIGNOFF_NETLIST made of the chosen cells/*.sp
+and the stand-ins of behav/ for the rest (same names and ports), tt header, top/coil.sp real.
+The behavioural vco drives the tank from the same phase integrator (sin 32 theta), 4.814 GHz at
+code 16, 28 MHz a code, Kvco 120 MHz/V, 0.3 pF on vtune; its band search picks code 16 (17 with the real bias: vmid 0.9006 V puts codes 16 and 17
+14.1 and 13.9 MHz either side of 4.8 GHz).
+
+| transistors | locked | final ppm | phase error mean / max (ps) | lock time (us) | vtune (V) | spur out (dBc) | points, pts/s |
+|---|---|---|---|---|---|---|---|
+| none (all stand-ins) | 1 | -0.05 | 3.5 / 3.5 | 0.54 | 0.7833 | -130 | 0.90 M, 3900 |
+| pfd | 1 | -0.05 | 8.1 / 11.5 | 0.60 | 0.7834 | -99.8 | 0.90 M, 1020 |
+| cp | 1 | -0.05 | 24.6 / 27.2 | 0.96 | 0.7833 | -95.4 | 0.91 M, 1010 |
+| pfd, cp, lpf, hold_switch, bias, window_comp | 1 | -8.2 | -31.9 / 34.5 | 0.77 | 1.017 | -78.1 | 0.89 M, 374 (machine loaded) |
+
+(The lock time of the bench samples vtune once a reference cycle, just before the reference edge,
+so it is not the same number as behav/loop.sp's, which reads the continuous waveform; the two
+runs also release hold at different detector phases.)
+
+#### Design failures met and fixed
+
+- Behavioural detector never pumped: in XSPICE port lists `~` inverts a port, it is not a null
+  connection, so `d_dff ... ~ drst` held the set input active. Fix: `NULL` for the unused set.
+- ngspice B-sources have no atan2: the behavioural tank phase (32 x the divided phasor's angle)
+  is made by five angle doublings, cos 2a = (c^2 - s^2)/r^2, sin 2a = 2cs/r^2, continuous.
+- The band search in one ngspice run lost its vectors: `let` writes into the current plot, and
+  each `tran` makes a new one. Fix: keep the search's vectors in the const plot (`setplot const`,
+  copy from tran1, `destroy tran1` before the next run).
+- The behavioural deck first printed 17000 ppm in lock: the window's start edge was one period
+  late (td = tfl - 59.5 T finds the 59th edge back). Fix: td = tfl - 60.5 T.
+- blocks.measure takes the spice module (it calls run.run, run.need), not spice.run.
+
+#### Whole transistor loop (benches/loop.py, all twelve cells)
+
+`cd /work/main && signoff sim signoff/powlo.toml loop --corner tt` at 08:12 (all cells real, none
+marked STUB): blocks.measure printed its figures (ib_vco 99.6 uA, ib_cp 49.9 uA, vmid 0.9006 V,
+icp_r1 4.66 V, hold Ron 0.96 kOhm, ...), the band search chose band 15 (4.7909 GHz at vmid, tank
+1.04 V peak differential; band 14 is 4.8166 GHz), then the whole-loop transient ran past the
+bench's 60-minute limit and signoff stopped it: no loop figures. Cause: about 215 points a second
+for the whole transistor deck on the shared machine (six other ngspice runs at the time), against
+about 0.9 M points for 2.8 us at a 4 ps step: about 70 minutes. KLU (`.options klu`) measured only
+4 % faster on the same deck. Open: shorten the transient (HOLD_CYCLES 45 to 15: the bias is at its
+operating point from t = 0 and the oscillator starts within 5 ns; LOCK_CYCLES 300 to 200 once the
+transistor lock time is known), or raise the bench's minutes.
+
+Shortened diagnostic of the same deck (scratch, not the bench): hold released at 0.1 us, stop at
+1.15 us, final window 0.95 to 1.15 us (30 cycles), analysed by benches/loop.py's own analyse():
+the whole transistor loop acquires. Detector phase error 2.0 ns at the release, vtune driven to
+1.55 V and back, then -410 ps at 0.47 us, -157 ps at 0.80 us, -56 ps at 1.13 us, still settling;
+vtune 1.02 V. In that window: final_ppm -188, phase error mean -70 ps, max 91 ps (the bench's
+locked test would read 1, but vtune had not settled within 2 mV, so no lock time), power 27.7 mW
+(analog top at tt, logic not included), output spur -76.8 dBc, 0.29 M points.
+Open: the full 2.8 us run, to see the settled static phase error and lock time.
