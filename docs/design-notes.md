@@ -53,8 +53,11 @@ R3 C3 = 2.8 ns (C3 counts the varactors' load on vtune).
   machine (about 215 points a second, 0.9 M points). Cause: a 230-device deck at 4 ps steps costs
   about 4 ms a point. Fix: the transient starts from the bias's operating point, so the hold
   lasts 0.1 us (only the oscillator and dividers start), the loop has 1.4 us to lock and 0.5 us
-  in lock: 2.0 us, 0.5 M points, 52 to 56 minutes a corner with three corners and other runs
-  sharing the machine; the bench is listed first so that it starts first in a sign-off run.
+  in lock: 2.0 us, 0.5 M points, 57 to 61 minutes a corner in the CI run (cost table). Listing
+  the bench first in the configuration did not make it start first: the runs follow the
+  specification's row order, so the loop starts about 12 minutes in and the whole run took
+  72 min 48 s, over the 70-minute target. Still open: cut the transient before the model's
+  bench is added.
 - **Divider start and operating point in the loop deck.** The chain's fixes (a 20 aC kick into
   each tail-less latch, `srcsteps=50` and a bounded `optran`) were missing from the first loop
   deck; both were added before the three-corner run.
