@@ -7,7 +7,8 @@
    neighbours, keeping the one nearest 4.8 GHz.
 2. One transient of top/powlo_analog.sp in that band: ref 150 MHz CMOS with 100 ps edges, pump code
    7, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles (bias and oscillator start,
-   vctrl at vmid), then released on a reference cycle boundary; LOCK_CYCLES cycles to lock and
+   vctrl at vmid), then released mid-way through a low half-cycle of ref, a quarter period
+   before a rising edge; LOCK_CYCLES cycles to lock and
    POWER_CYCLES (0.5 us) in lock for power and the spur.
 3. Figures (the architecture, "Figures"): locked, power_mw, and lock_time_us, final_ppm,
    phase_error_ps, phase_error_max_ps, vtune_final_v, band, spur_dbc_out, points_per_s,
