@@ -35,3 +35,7 @@ behav: setup
 plots: setup-plot
 	$(PYTHON) tools/plots.py bands build/signoff/powlo.sim.vco/spec/vco/tt docs/img/bands_tt.png
 	$(PYTHON) tools/plots.py lock build/signoff/powlo.sim.loop/spec/loop/tt docs/img/lock_tt.png
+
+# ---- The logic (rtl/pll_ctrl.sv) and its bench: targets logic-bench ----
+
+# ---- The loop model (model/): target model ----
