@@ -1,0 +1,460 @@
+// tb_pll_ctrl.cpp: the logic bench. pll_ctrl (Verilated) against the behavioural loop of loop.h.
+// Prints one line per case, `case NAME: pass|MISS detail`, then `failures = N`. Fixed seeds.
+// Cases: the design review's R1 and R6, the review L7 with the second review's rule 1 (pump dead),
+// rule 3 (five reference edges dropped), lock from cold and relock, and each bad input.
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <vector>
+#include <algorithm>
+#include <memory>
+#include "verilated.h"
+#include "loop.h"
+
+static VerilatedContext* ctx;
+static int failures = 0;
+static Corner corners[3] = {
+  {"tt", 4.369e9, 5.262e9, 128e6},
+  {"slow", 4.156e9, 5.059e9, 129e6},
+  {"fast", 4.582e9, 5.450e9, 122e6},
+};
+static const double CLK_146 = 2.0 / 146.25e6;     // clk period at the lowest reference, 13.68 ns
+static const long BUDGET_CYC = 1827;              // 25 us in those cycles (the architecture, Budgets)
+
+static void report(const char* name, bool pass, const std::string& detail) {
+  std::printf("case %s: %s %s\n", name, pass ? "pass" : "MISS", detail.c_str());
+  std::fflush(stdout);
+  if (!pass) failures++;
+}
+
+// what a run saw, cycle by cycle
+struct Trace {
+  long search_cyc = 0, first_search_cyc = 0;  // cycles in S_SEARCH (all; the first search)
+  int searches = 0, steps = 0, releases = 0;
+  int prev_st = -1;
+  long release_cyc = -1;       // first cycle of the first S_RUN
+  int band_at_release = -1;
+  long lock_rise = -1;         // first cycle with lock high
+  double lock_rise_us = -1;
+  long lock_cycles = 0;        // cycles with lock high
+  int lock_falls = 0;
+  bool prev_lock = false;
+  std::vector<int> bands;      // band in use at each cycle
+  std::vector<char> locks;
+  std::vector<char> sts;
+  double pulse_at_lock = 0;    // detector pulse (s) when lock first rose
+  bool icp_ok = true; int icp_want = -1;
+  void on(Loop& L) {
+    int st = L.st();
+    if (st == S_SEARCH) { search_cyc++; if (searches <= 1) first_search_cyc++; }
+    if (st != prev_st) {
+      if (st == S_SEARCH) searches++;
+      if (st == S_STEP) steps++;
+      if (st == S_RUN) { releases++; if (release_cyc < 0) { release_cyc = L.cyc; band_at_release = L.dut->band; } }
+    }
+    prev_st = st;
+    bool lk = L.dut->lock;
+    if (lk && lock_rise < 0) { lock_rise = L.cyc; lock_rise_us = L.us(); pulse_at_lock = std::fabs(L.last_pulse); }
+    if (lk) lock_cycles++;
+    if (prev_lock && !lk) lock_falls++;
+    prev_lock = lk;
+    bands.push_back(L.dut->band); locks.push_back(lk); sts.push_back((char)st);
+    if (icp_want >= 0 && L.dut->icp != icp_want) icp_ok = false;
+  }
+  int band_changes_from(long c0) const {
+    int n = 0;
+    for (long c = std::max(1L, c0); c < (long)bands.size(); c++) if (bands[c] != bands[c - 1]) n++;
+    return n;
+  }
+  int count_st_from(long c0, int s) const {  // entries into state s from cycle c0
+    int n = 0;
+    for (long c = std::max(1L, c0); c < (long)sts.size(); c++) if (sts[c] == s && sts[c - 1] != s) n++;
+    return n;
+  }
+};
+
+struct Bench {
+  std::unique_ptr<Vpll_ctrl> dut;
+  std::unique_ptr<Loop> L;
+  Trace tr;
+  Bench(const Corner& c, double fref, uint64_t seed) {
+    dut.reset(new Vpll_ctrl{ctx});
+    L.reset(new Loop(dut.get(), c, fref, seed));
+    L->on_cycle = [this](Loop& l) { tr.on(l); };
+  }
+  // run until lock rises or the time limit (us after reset release)
+  bool run_to_lock(double limit_us) {
+    while (L->us() < limit_us || !L->rst_n) { L->period(); if (tr.lock_rise >= 0) return true; }
+    return false;
+  }
+  void run_until(double us_after_reset) { while (L->us() < us_after_reset || !L->rst_n) L->period(); }
+  void run_us(double u) { L->run_us(u); }
+  int read(int a) { return L->read(a); }
+};
+
+static char buf[512];
+
+// ---------------------------------------------------------------------------------------------
+// R1: band search over the reference range at each corner, random counter phases
+static void case_r1() {
+  int runs = 0, off1 = 0, bad = 0; long maxc = 0; std::string worst;
+  for (auto& c : corners) {
+    std::vector<double> fr;
+    for (int k = 0; k <= 50; k++) fr.push_back(146.25e6 * std::pow(1.001, k));
+    fr.push_back(153.75e6);
+    int seed = 0;
+    for (double f : fr) for (int s = 0; s < 3; s++) {
+      Bench b(c, f, 1000 + seed++);
+      while (b.tr.release_cyc < 0 && b.L->cyc < 4000) b.L->period();
+      runs++;
+      int nb = c.nearest(f), kb = b.tr.band_at_release;
+      long cy = b.tr.first_search_cyc;
+      maxc = std::max(maxc, cy);
+      if (kb != nb) off1++;
+      if (kb < 0 || std::abs(kb - nb) > 1 || cy > 1000) {
+        bad++;
+        if (worst.empty()) { std::snprintf(buf, sizeof buf, "; first miss %s %.4f MHz kept %d nearest %d in %ld cycles", c.name, f / 1e6, kb, nb, cy); worst = buf; }
+      }
+    }
+  }
+  std::snprintf(buf, sizeof buf, "%d searches (3 corners, 52 references 146.25 to 153.75 MHz, 3 phases each): "
+                "kept code the nearest in %d, one off in %d, further or over 1000 cycles in %d; search cycles max %ld (limit 1000)%s",
+                runs, runs - off1, off1 - bad, bad, maxc, worst.c_str());
+  report("R1", bad == 0 && maxc <= 1000, buf);
+}
+
+// ---------------------------------------------------------------------------------------------
+// lock from cold, within 25 us in cycles at 146.25 MHz; genuine (detector pulse small at lock)
+static void case_cold() {
+  bool ok = true; std::string d; double worst_us = 0; long worst_c = 0;
+  for (auto& c : corners) for (double f : {146.25e6, 150e6, 153.75e6}) {
+    Bench b(c, f, 77);
+    b.run_to_lock(40);
+    long lc = b.tr.lock_rise;
+    bool good = lc >= 0 && lc <= BUDGET_CYC && b.tr.pulse_at_lock < 20e-12 &&
+                b.tr.band_at_release >= 0 && std::abs(b.tr.band_at_release - c.nearest(f)) <= 1;
+    if (!good) ok = false;
+    if (lc > worst_c) { worst_c = lc; worst_us = b.tr.lock_rise_us; }
+    std::snprintf(buf, sizeof buf, " %s@%.2f:%ld(%ld after release)", c.name, f / 1e6, lc, lc - b.tr.release_cyc); d += buf;
+    if (!good) { std::snprintf(buf, sizeof buf, "(pulse %.0f ps)", b.tr.pulse_at_lock * 1e12); d += buf; }
+  }
+  std::snprintf(buf, sizeof buf, "lock cycles from reset release (limit %ld, 25 us at 146.25 MHz), detector pulse under 20 ps at lock;"
+                " worst %ld cycles (%.1f us):", BUDGET_CYC, worst_c, worst_us);
+  report("lock_from_cold", ok, std::string(buf) + d);
+}
+
+// relock after a +-0.5% reference step: band kept, no search, lock stays high
+static void case_relock() {
+  bool ok = true; std::string d; double maxpulse = 0;
+  for (auto& c : corners) for (double sgn : {+1.0, -1.0}) {
+    Bench b(c, 150e6, 78);
+    if (!b.run_to_lock(40)) { ok = false; d += " no lock before the step;"; continue; }
+    b.run_us(2);
+    long c0 = b.L->cyc;
+    b.L->max_pulse_since = 0;
+    b.L->fref *= 1.0 + sgn * 0.005;
+    b.run_us(15);
+    int bc = b.tr.band_changes_from(c0), ns = b.tr.count_st_from(c0, S_SEARCH) + b.tr.count_st_from(c0, S_STEP);
+    bool lock_end = b.dut->lock;
+    int falls = 0; for (long k = c0; k < (long)b.tr.locks.size(); k++) if (k > 0 && b.tr.locks[k - 1] && !b.tr.locks[k]) falls++;
+    maxpulse = std::max(maxpulse, b.L->max_pulse_since);
+    bool good = bc == 0 && ns == 0 && lock_end && falls == 0;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " %s%+.1f%%: band changes %d, lock falls %d, peak pulse %.2f ns;", c.name, sgn * 0.5, bc, falls,
+                  b.L->max_pulse_since * 1e9);
+    d += buf;
+  }
+  report("relock_0.5pct", ok, "150 MHz, +-0.5% step 2 us into lock, 15 us watched:" + d);
+}
+
+// ---------------------------------------------------------------------------------------------
+// R6: win_hi for 5, 20 and 60 cycles after a release (and after the 3 us blank): no band step;
+// 80 cycles after the blank (past 1 us): one step, as designed
+static void case_r6() {
+  bool ok = true; std::string d;
+  for (int when = 0; when < 2; when++) for (int n : {5, 20, 60, 80}) {
+    if (when == 0 && n == 80) continue;
+    Bench b(corners[0], 150e6, 90 + n);
+    long rel = -1, start = -1;
+    b.L->on_cycle = [&](Loop& l) {
+      b.tr.on(l);
+      if (rel < 0 && b.tr.release_cyc >= 0) { rel = b.tr.release_cyc; start = rel + (when ? 225 : 0); }
+      if (start >= 0) l.force_whi = (l.cyc >= start && l.cyc < start + n) ? 1 : -1;
+    };
+    b.run_until(40);
+    int steps = b.tr.count_st_from(0, S_STEP), searches = b.tr.searches;
+    bool want_step = (n == 80);
+    bool good = (steps == (want_step ? 1 : 0)) && searches == 1 && b.dut->lock;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " %ld cycles %s: steps %d, searches %d, lock %d;", (long)n,
+                  when ? "at 3.1 us" : "at release", steps, searches, (int)b.dut->lock);
+    d += buf;
+  }
+  report("R6", ok, "tt 150 MHz, win_hi forced (no step wanted under 73 cycles, one step at 80):" + d);
+}
+
+// ---------------------------------------------------------------------------------------------
+// L7 / second review rule 1: pump dead after release, band residual 0.05, 0.15, 0.29%: lock low
+static void case_pumpdead() {
+  bool ok = true; int runs = 0, bad = 0; std::string d;
+  for (auto& c : corners) for (double r : {0.0005, 0.0015, 0.0029}) for (double sgn : {+1.0, -1.0}) for (int s = 0; s < 3; s++) {
+    int b0 = c.nearest(150e6);
+    double f = c.f(b0, 0.9) * (1.0 + sgn * r) / 32.0;
+    Bench b(c, f, 300 + s + runs);
+    b.L->pump_dead = true;
+    b.L->write(1, b0);
+    b.L->write(0, 0x05);        // enable, band override: the band and its residual are fixed
+    b.run_until(45);             // about 40 us after the first release
+    runs++;
+    if (b.tr.lock_cycles > 0 || b.tr.band_at_release != b0 || b.tr.releases < 2) {
+      bad++;
+      std::snprintf(buf, sizeof buf, " %s %+.2f%% seed %d: lock high %ld cycles, band %d (set %d), releases %d;", c.name, sgn * r * 100, s, b.tr.lock_cycles,
+                    b.tr.band_at_release, b0, b.tr.releases);
+      d += buf;
+    }
+  }
+  ok = bad == 0;
+  std::snprintf(buf, sizeof buf, "%d runs (3 corners, residual +-0.05/0.15/0.29%%, 3 phases), 45 us each: lock high in %d", runs, bad);
+  report("L7_pump_dead", ok, buf + d);
+}
+
+// second review rule 3: five reference edges dropped while locked, comparator in range
+static void case_drop5() {
+  bool ok = true; std::string d;
+  for (auto& c : corners) {
+    Bench b(c, 150e6, 400);
+    if (!b.run_to_lock(40)) { ok = false; d += " no lock;"; continue; }
+    b.run_us(2);
+    long c0 = b.L->cyc;
+    double T = 1.0 / b.L->fref;
+    b.L->ref_gaps.push_back({b.L->t + 0.5 * T, b.L->t + 5.5 * T});   // the next five edges
+    double vmin = 9, vmax = 0; bool oor = false;
+    long back = -1; double t0 = b.L->t;
+    while (b.L->t - t0 < 20e-6) {
+      b.L->period();
+      vmin = std::min(vmin, b.L->v3); vmax = std::max(vmax, b.L->v3);
+      if (b.L->wlo || b.L->whi) oor = true;
+      if (b.L->cyc > c0 + 4 && back < 0 && b.dut->lock && b.tr.lock_falls > 0) back = b.L->cyc;
+    }
+    int bc = b.tr.band_changes_from(c0), ns = b.tr.count_st_from(c0, S_SEARCH), nst = b.tr.count_st_from(c0, S_STEP);
+    bool good = b.dut->lock && bc == 0 && ns == 0 && nst == 0;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " %s: lock fell %d, back after %.2f us, band changes %d, searches %d, vtune %.2f to %.2f V%s;",
+                  c.name, b.tr.lock_falls, back >= 0 ? (back - c0) * 2 * T * 1e6 : -1.0, bc, ns, vmin, vmax,
+                  oor ? " (comparator tripped)" : "");
+    d += buf;
+  }
+  report("rule3_drop5", ok, "150 MHz:" + d);
+}
+
+// ---------------------------------------------------------------------------------------------
+// bad inputs
+static void case_restart() {
+  Bench b(corners[0], 150e6, 500);
+  bool done = false;
+  b.L->on_cycle = [&](Loop& l) {
+    b.tr.on(l);
+    if (!done && b.tr.first_search_cyc == 300) { l.write(0, 0x03); done = true; }
+  };
+  b.run_until(50);
+  int nb = corners[0].nearest(150e6);
+  bool good = done && b.tr.searches == 2 && b.dut->lock && std::abs(b.dut->band - nb) <= 1 && (b.read(3) & 0x10) == 0;
+  std::snprintf(buf, sizeof buf, "tt 150 MHz, restart written 300 cycles into the search: searches %d, lock %d at %.1f us, band %d (nearest %d), lost_lock %d",
+                b.tr.searches, (int)b.dut->lock, b.tr.lock_rise_us, (int)b.dut->band, nb, (b.read(3) >> 4) & 1);
+  report("restart_in_search", good, buf);
+}
+
+static void case_regwrites() {
+  Bench ref(corners[1], 151e6, 510);
+  ref.run_to_lock(40);
+  Bench b(corners[1], 151e6, 510);
+  b.tr.icp_want = -1;
+  long wcyc = -1;
+  b.L->on_cycle = [&](Loop& l) {
+    b.tr.on(l);
+    long k = b.tr.first_search_cyc;
+    if (b.tr.searches == 1 && l.st() == S_SEARCH) {
+      if (k == 100) l.write(2, 9);
+      if (k == 200) l.write(1, 3);
+      if (k == 300) l.write(3, 0xff);
+      if (k == 400) l.write(4, 0x1f);
+      if (k == 500) l.write(0, 0x01);
+    }
+    if (k == 102 && wcyc < 0) { wcyc = l.cyc; b.tr.icp_want = 9; }
+  };
+  b.run_to_lock(40);
+  b.run_us(2);
+  bool good = b.tr.band_at_release == ref.tr.band_at_release && b.tr.lock_rise >= 0 && b.tr.icp_ok && b.dut->icp == 9 &&
+              b.tr.searches == 1 && b.read(1) == 3;
+  std::snprintf(buf, sizeof buf, "slow 151 MHz, writes to pump code, override value, status, band (read only) and ctrl during the search: "
+                "band %d (undisturbed run %d), icp %d from the write on, lock at %.1f us, searches %d",
+                b.tr.band_at_release, ref.tr.band_at_release, (int)b.dut->icp, b.tr.lock_rise_us, b.tr.searches);
+  report("writes_in_search", good, buf);
+}
+
+static void case_override() {
+  Bench b(corners[2], 150e6, 520);
+  bool good = b.run_to_lock(40);
+  b.run_us(2);
+  int b0 = b.dut->band;
+  long c0 = b.L->cyc;
+  b.L->write(1, b0 + 1);
+  b.L->write(0, 0x05);
+  b.run_us(0.2);
+  bool band_now = b.dut->band == b0 + 1, hold_now = b.dut->hold;
+  bool changed = band_now && !b.dut->lock && hold_now;
+  b.run_us(12);
+  bool relocked = b.dut->lock && b.dut->band == b0 + 1 && b.tr.count_st_from(c0, S_SEARCH) == 0 && (b.read(3) & 0x10) == 0;
+  long c1 = b.L->cyc;
+  b.L->write(0, 0x01);
+  b.run_us(25);
+  bool back = b.dut->lock && b.dut->band == b0 && b.tr.count_st_from(c1, S_SEARCH) == 1;
+  good = good && changed && relocked && back;
+  std::snprintf(buf, sizeof buf, "fast 150 MHz, locked in band %d: override on to %d -> band changed at once %d, hold %d, lock again %d with no search and lost_lock clear;"
+                " override off -> one search, band %d, lock %d",
+                b0, b0 + 1, (int)band_now, (int)hold_now, (int)relocked, (int)b.dut->band, (int)b.dut->lock);
+  report("override_locked", good, buf);
+}
+
+static void case_pumpcode() {
+  bool ok = true; std::string d;
+  for (int code : {0, 15}) for (auto& c : corners) {
+    Bench b(c, 150e6, 530 + code);
+    b.L->write(2, code);
+    bool lk = b.run_to_lock(60);
+    b.tr.icp_want = code;
+    b.run_us(3);
+    bool good = lk && b.tr.icp_ok && b.dut->icp == code && b.tr.pulse_at_lock < 20e-12 && b.tr.searches == 1 &&
+                b.tr.count_st_from(0, S_STEP) == 0 && b.dut->lock;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " code %d %s: lock at %.1f us, pulse %.0f ps, steps %d, searches %d;", code, c.name,
+                  b.tr.lock_rise_us, b.tr.pulse_at_lock * 1e12, b.tr.count_st_from(0, S_STEP), b.tr.searches);
+    d += buf;
+  }
+  report("pump_code_0_15", ok, "150 MHz, icp output follows, the loop locks in the searched band:" + d);
+}
+
+static void case_refstop() {
+  bool ok = true; std::string d;
+  {  // locked, the reference stops 5 us
+    Bench b(corners[0], 150e6, 540);
+    b.run_to_lock(40);
+    b.run_us(2);
+    long c0 = b.L->cyc;
+    b.L->ref_gaps.push_back({b.L->t + 1e-9, b.L->t + 5e-6});
+    b.run_us(5);
+    double v_after = b.L->v3;
+    b.run_us(20);
+    int st3 = b.read(3);
+    bool good = b.dut->lock && (st3 & 0x80) && (st3 & 0x10) && b.tr.count_st_from(c0, S_SEARCH) == 0;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " locked, 5 us stop: vtune %.2f V on return, lock %d after 20 us, ref_gap %d, lost_lock %d, band changes %d, searches %d;",
+                  v_after, (int)b.dut->lock, (st3 >> 7) & 1, (st3 >> 4) & 1, b.tr.band_changes_from(c0), b.tr.count_st_from(c0, S_SEARCH));
+    d += buf;
+  }
+  {  // in the search, the reference stops 3 us
+    Bench r(corners[1], 148e6, 541);
+    r.run_to_lock(45);
+    Bench b(corners[1], 148e6, 541);
+    bool done = false;
+    b.L->on_cycle = [&](Loop& l) {
+      b.tr.on(l);
+      if (!done && b.tr.first_search_cyc == 300) { l.ref_gaps.push_back({l.t + 1e-9, l.t + 3e-6}); done = true; }
+    };
+    b.run_to_lock(45);
+    int nb = corners[1].nearest(148e6);
+    bool good = b.tr.lock_rise >= 0 && std::abs(b.tr.band_at_release - nb) <= 1 && b.tr.searches == 1;
+    if (!good) ok = false;
+    int st3 = b.read(3);
+    // the decision whose window held the stop (the third, search cycles 273 to 408) is counted
+    // again at the same code; undisturbed, the fourth decision's code differs from the third's
+    auto code_at = [](const Trace& t, int k) {
+      long s0 = std::find(t.sts.begin(), t.sts.end(), (char)S_SEARCH) - t.sts.begin();
+      return t.bands[s0 + 136 * k + 70];
+    };
+    bool redo = code_at(b.tr, 2) == code_at(b.tr, 3) && code_at(r.tr, 2) != code_at(r.tr, 3);
+    good = good && (st3 & 0x80) && redo;
+    if (!good) ok = false;
+    std::snprintf(buf, sizeof buf, " 3 us stop 300 cycles into the search: ref_gap %d, third decision counted again %d, search %ld cycles (undisturbed %ld), band %d (nearest %d), lock at %.1f us;",
+                  (st3 >> 7) & 1, (int)redo, b.tr.first_search_cyc, r.tr.first_search_cyc, b.tr.band_at_release, nb, b.tr.lock_rise_us);
+    d += buf;
+  }
+  report("ref_stop", ok, d.substr(1));
+}
+
+static void case_nofb() {
+  Bench b(corners[0], 150e6, 550);
+  b.L->fb_dead = true;
+  b.run_until(40);
+  int st3 = b.read(3);
+  bool good = b.tr.lock_cycles == 0 && (st3 & 0x20) && b.tr.searches >= 3 && b.dut->hold;
+  std::snprintf(buf, sizeof buf, "tt 150 MHz, no fb edge, 40 us: lock high %ld cycles, no_fb %d, searches %d (retried every 8 us), hold %d",
+                b.tr.lock_cycles, (st3 >> 5) & 1, b.tr.searches, (int)b.dut->hold);
+  report("no_fb", good, buf);
+}
+
+static void case_cmpstuck(const char* name, bool hi) {
+  Bench b(corners[0], 150e6, hi ? 560 : 561);
+  if (hi) b.L->force_whi = 1; else b.L->force_wlo = 1;
+  b.run_until(40);
+  int st3 = b.read(3);
+  bool good = b.tr.lock_cycles == 0 && (st3 & 0x40) && b.tr.steps == 0 && b.tr.searches >= 2;
+  std::snprintf(buf, sizeof buf, "tt 150 MHz, %s stuck high, 40 us: lock high %ld cycles, cmp_fault %d, band steps %d, searches %d",
+                hi ? "win_hi" : "win_lo", b.tr.lock_cycles, (st3 >> 6) & 1, b.tr.steps, b.tr.searches);
+  report(name, good, buf);
+}
+
+// a pump stuck on after lock (the loop itself broken): at most MAX_STEPS (2) band steps between
+// searches, searches repeat, lock stays low, nothing hangs
+static void case_pumpstuck() {
+  Bench b(corners[0], 150e6, 570);
+  bool lk = b.run_to_lock(40);
+  b.run_us(1);
+  long c0 = b.L->cyc;
+  b.L->pump_stuck = 1;
+  b.run_us(80);
+  int maxsteps = 0, cur = 0, searches = 0; long lock_after = 0;
+  for (long k = c0 + 1; k < (long)b.tr.sts.size(); k++) {
+    if (b.tr.sts[k] == S_STEP && b.tr.sts[k - 1] != S_STEP) { cur++; maxsteps = std::max(maxsteps, cur); }
+    if (b.tr.sts[k] == S_SEARCH && b.tr.sts[k - 1] != S_SEARCH) { cur = 0; searches++; }
+    if (k > c0 + 150 && b.tr.locks[k]) lock_after++;
+  }
+  bool good = lk && maxsteps <= 2 && searches >= 2 && lock_after == 0;
+  std::snprintf(buf, sizeof buf, "tt 150 MHz, up current stuck on 1 us into lock, 80 us: band steps between searches at most %d (limit 2), searches %d, lock high %ld cycles after the first 2 us",
+                maxsteps, searches, lock_after);
+  report("pump_stuck_on", good, buf);
+}
+
+int main(int argc, char** argv) {
+  ctx = new VerilatedContext;
+  ctx->commandArgs(argc, argv);
+  for (auto& c : corners) c.fit();
+  for (auto& c : corners) {
+    double wmin = 1e12, ov = 1;
+    for (int k = 0; k < 31; k++) {
+      double w = 0.8 * c.kv(c.F(k));
+      wmin = std::min(wmin, w);
+      ov = std::min(ov, 1 - (c.F(k) - c.F(k + 1)) / w);
+    }
+    std::printf("law %s: F0 %.4f GHz, a %.5f, band nearest 4.8 GHz at vmid %d (%.3f GHz), narrowest band %.0f MHz, worst overlap %.1f%%\n",
+                c.name, c.F0 / 1e9, c.a, c.nearest(150e6), c.F(c.nearest(150e6)) / 1e9, wmin / 1e6, ov * 100);
+  }
+  case_r1();
+  case_cold();
+  case_relock();
+  case_r6();
+  case_pumpdead();
+  case_drop5();
+  case_restart();
+  case_regwrites();
+  case_override();
+  case_pumpcode();
+  case_refstop();
+  case_nofb();
+  case_pumpstuck();
+  case_cmpstuck("cmp_stuck_high", true);
+  case_cmpstuck("cmp_stuck_low", false);
+  std::printf("failures = %d\n", failures);
+  delete ctx;
+  return 0;
+}

@@ -1,9 +1,207 @@
-# pll_ctrl: the logic still to be built
+# pll_ctrl: the logic of the synthesizer
 
-The logic is not built yet; it comes after the whole loop locks at typical on transistors. Its plan
-is that of the architecture ("Logic (pll_ctrl)"); the rules below are added to it by the project's
-reviews and must hold in the RTL, its bench and the model when they are written. Each rule's case
-is on the pending list until its test exists and passes.
+`rtl/pll_ctrl.sv` is the synthesizer's control logic: start-up sequencer, band search, lock detect
+with the phase check, loss of lock, relock and registers, in synthesisable SystemVerilog for
+sky130_fd_sc_hd. It follows the architecture (section "Logic (pll_ctrl)"), the design review's R1
+and R6, the review of the first landing's L5 and L7, and the second review's three rules (the last
+section here). Its bench is `make -s logic-bench` (bench `logic`): the RTL in Verilator against a
+behavioural loop in C++ (`benches/logic/`).
+
+Status (run of `make -s logic-bench` and Yosys 0.69 on 20 Dec 2026, working tree before its
+commit): the bench's 15 cases pass (`failures = 0`); `verilator --lint-only -Wall` is clean;
+`yosys -p "read_verilog -sv rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 1551 generic cells,
+259 of them flip-flops, no latch (1557 through `read_slang`); mapped on the tt Liberty file
+(`dfflibmap`, `abc`, no cell excluded) 1284 cells, 13 046 um2. Not done yet: the OpenROAD flow
+(rows logic_setup_slack, logic_hold_slack, logic_drc).
+
+## Ports
+
+| port | dir | what it is |
+|---|---|---|
+| `clk` | in | clk_logic = ref/2, 73.1 to 76.9 MHz, from the transistor tspcdiv |
+| `rst_n` | in | reset, active low; asserted asynchronously, released on a clk edge through two flip-flops |
+| `fb_half` | in | fb/2 from the transistor tspcdiv. Both edges counted by two free-running 8-bit counters clocked by fb_half itself (rising and falling edge), each with a registered Gray copy; clk reads the Gray copies through two flip-flops. Never sampled as data by clk. Those counters are reset by `rst_n` directly: only their differences are used |
+| `win_lo`, `win_hi` | in | window comparator on vtune (below vth_lo, above vth_hi); asynchronous, two flip-flops each |
+| `pe_wide` | in | phase check (the future analog cell phase_check beside the pfd): a latch set when up or dn stays high longer than PC_WIDTH (1.0 ns to start) since the last `pe_clr`; asynchronous, two flip-flops |
+| `pe_clr` | out | clears that latch; high for one clk cycle: in the second cycle after each hold release and two cycles before each lock-detect window starts |
+| `reg_we`, `reg_addr[2:0]`, `reg_wdata[7:0]` | in | register write, synchronous to clk |
+| `reg_rdata[7:0]` | out | combinational read of `reg_addr` |
+| `band[4:0]` | out | band code to the oscillator; code 0 is the highest band (a larger code lowers f) |
+| `hold` | out | 1: pump off, vctrl held at vmid. Changes on a clk edge only |
+| `icp[3:0]` | out | pump code, Icp = 50 uA x (1 + icp); the register's value at all times |
+| `lock` | out | lock detect |
+
+Every output but `reg_rdata` comes straight from a flip-flop.
+
+## Registers
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | ctrl | 0 enable; 1 restart (self-clearing, reads 0); 2 band_override_en | 0x01 | read/write |
+| 1 | band override | [4:0] the band used while band_override_en is set | 16 | read/write |
+| 2 | pump code | [3:0] drives `icp` at once | 7 (400 uA, the design point) | read/write |
+| 3 | status | 0 lock; 1 busy (bias wait, search, no-fb wait or band-step hold); 2 win_lo; 3 win_hi (both after their synchronisers); 4 lost_lock (sticky); 5 no_fb (the last search saw no fb); 6 cmp_fault (the comparator read out of range while vtune was held at vmid); 7 ref_gap (sticky: clk stopped while counting) | 0 | read; writing 1 to bit 4 or 7 clears it (restart also clears bit 4) |
+| 4 | band in use | [4:0] the `band` output | 16 | read only |
+| 5 to 7 | | reserved | | read 0, writes ignored |
+
+Register accesses take effect from the third clk cycle after `rst_n` rises (the reset
+synchroniser holds the logic two cycles longer).
+
+## Counts
+
+Every wait is a count of clk cycles, chosen at the lowest reference, 146.25 MHz (13.68 ns a cycle),
+where it is longest in time.
+
+| name | cycles | time | why |
+|---|---|---|---|
+| BIAS_WAIT | 110 | 1.50 us | bias and oscillator start before the first count. A placeholder: to be set from the slowest corner's measured bias_ready_ns (the architecture's bias_ready, the model's bias.ready_s) with margin (rule 2 below) |
+| SETTLE | 8 | 109 ns | after each band change, before a count: the bank settles in ns; the synchronisers lag 2 to 3 cycles |
+| SWIN | 128 | 1.75 us | a search count: 256 fb edges expected, +-1 edge = +-0.39%, below one band step |
+| NOFB_MIN | 128 edges | | a search count under half the target means no fb (the lowest band at slow still gives 0.85 of the target at 153.75 MHz) |
+| WALK_MAX | 2 steps | | 5 binary + 2 walk decisions x 136 cycles = 952, within 1000 |
+| ACQ_WAIT | 292 | 4.0 us | acquisition budget after a hold release, before the count windows |
+| LWIN | 32 | 438 ns | lock-detect window: 64 fb edges expected |
+| LOCK_WINS | 4 | 1.75 us | count windows with the running sum within +-2 for lock |
+| PH_WINS | 12 | 5.25 us | windows in a row with the phase check clean for lock (the first 8 run at the end of the acquisition budget) |
+| SUM_IN, SUM_OUT | 2, 4 edges | | lock needs the sum within +-2; +-4 is a loss of lock |
+| BLANK | 219 | 3.0 us | win_lo and win_hi ignored after each hold release (review R6) |
+| OOR_T | 73 | 1.0 us | comparator out of range this long: loss of lock and a band step |
+| STEP_HOLD | 73 | 1.0 us | a band step holds vctrl at vmid (R1 C1 = 0.28 us); also the first wait of a search begun from the running loop |
+| UNLOCK_T | 585 | 8.0 us | unlocked this long since the last hold release: a full search |
+| MAX_STEPS | 2 | | band steps in a row without lock; the next out-of-range verdict starts a full search |
+| NOFB_RETRY | 585 | 8.0 us | after a search that found no fb, hold, then search again |
+| GAP_EDGES | 5 edges | | fb edges read in one clk cycle that mean clk stopped (normal running gives at most 3: the highest band at fast over the lowest reference is 1.18 x 2 edges a cycle; one more if a synchroniser resolves late) |
+
+## Sequencer
+
+States: OFF, BIAS, SEARCH, NOFB, STEP, RUN; `hold` = 1 in every state but RUN.
+
+- Reset (and enable written 0 then 1, and restart) -> BIAS: wait BIAS_WAIT -> SEARCH.
+- SEARCH: the band search below. Its result is set on `band` one cycle before the hold release;
+  the release (-> RUN) is on a clk edge, with `pe_clr` in the next cycle. No fb -> NOFB: hold,
+  no_fb set, wait NOFB_RETRY -> SEARCH again.
+- RUN: the lock detector and the relock timers run. A band step -> STEP: hold STEP_HOLD at the new
+  band -> RUN. Unlocked for UNLOCK_T in a row (the count starts afresh at each hold release), or a
+  third band step due -> SEARCH.
+- enable written 0 -> OFF from any state: hold, lock low, band kept, busy low.
+
+## Band search
+
+Hold = 1 throughout. Every decision: SETTLE cycles at the trial code, then a count of both fb_half
+edges (every fb edge) over SWIN cycles, compared with 256.
+
+1. Binary search, MSB first: trial bit set (a larger code: lower f); kept if the count is above 256
+   (f still above the target). Five decisions.
+2. Walk: from the last measured code, one code toward the target (up if its count was above 256)
+   while the count error keeps its sign, at most WALK_MAX steps; when the sign changes, the code of
+   the two last measured with the smaller |error| is kept (a zero error ends the search at once).
+3. At most 952 cycles plus two of hand-over (954 in the bench, R1). With band_override_en set,
+   the search is one count at the override band (fb checked), then release at that band.
+
+A count under NOFB_MIN ends the search with no_fb. A clk gap inside a count window (the reference
+stopped) voids that count and the same code is counted again. The comparator's reading during
+the search's last window sets or clears cmp_fault (vtune is held at vmid then, so it must read in
+range). A search begun from the running loop (a full search) holds STEP_HOLD cycles before its
+first count, so that C1 has come back to vmid.
+
+## Lock detect (with the phase check)
+
+After a hold release, windows of 32 cycles run back to back from cycle 36 (PH_START = ACQ_WAIT -
+8 x 32); the windows from cycle 292 (ACQ_WAIT) on are count windows. At each window's last cycle:
+
+- phase: the synchronised `pe_wide`. `pe_clr` is high in each window's second-last cycle (30) and
+  two cycles before the first window starts; the latch read through the two flip-flops at a
+  window's last cycle (31) is its state at the end of cycle 29, so it covers the 31 cycles since
+  the clear: the phase check's window trails the count window by the synchronisers' two cycles,
+  and only the clear's own cycle is not seen (a drifting phase stays past PC_WIDTH for many
+  cycles, so one blind cycle in 32 does not matter).
+- count windows: the fb edges in the window minus 64 are added to the running sum. While unlocked,
+  a window with the sum within +-2, the comparator in range in every cycle of it, no clk gap and
+  the phase clean adds one to the good-window count; any other count window clears the sum and
+  the good-window count (the four-window count restarts).
+- lock rises when the good-window count reaches 4 and the phase check has been clean for the last
+  12 windows. With a loop that has acquired by cycle 36 after the release, that is at cycle 420
+  (5.75 us), as in the architecture's budget (bench: 420 cycles after release at every corner and
+  reference).
+
+The sum is cleared at each hold release, at each loss of lock, and, while unlocked, whenever it
+leaves +-2.
+
+## Loss of lock
+
+While locked: the sum reaching +-4 at a window's end, the phase check set in a window, a clk gap
+in a window, or the comparator out of range for OOR_T (1 us) in a row. lock falls, lost_lock is
+set, the sum and counts are cleared; the windows keep running (no hold release), so lock returns
+after four good count windows and twelve clean phase windows once the loop has pulled back.
+
+## Relock
+
+- After each hold release win_lo and win_hi are ignored for BLANK (3 us).
+- Comparator in range: the band is kept; the loop is left to relock.
+- Out of range for OOR_T (1 us) in a row: loss of lock and one band step toward the centre (win_hi:
+  code - 1, a higher band; win_lo: code + 1), hold STEP_HOLD (1 us) at vmid, release. No step past
+  either end of the bank, none while band_override_en is set, none while cmp_fault is set.
+- Unlocked for UNLOCK_T (8 us) in a row, the count starting afresh at each hold release, or an
+  out-of-range verdict after MAX_STEPS (2) band steps without lock: a full search.
+
+## Responses to bad inputs
+
+| input | response | bench case |
+|---|---|---|
+| restart written during a search | back to BIAS at once (lost_lock cleared, registers kept), then a fresh search | restart_in_search |
+| other register writes during a search | pump code drives `icp` at once; override value stored; status write-1-to-clear works; writes to band in use and reserved addresses ignored; the search is undisturbed | writes_in_search |
+| band_override_en set, or the override value changed while set, in SEARCH, STEP or RUN | the band changes at once to the override, lock falls (lost_lock not set: the change was asked for), hold STEP_HOLD at vmid, release, lock detect; no search. In BIAS or NOFB the write is kept for the search, which then makes one count at that band | override_locked |
+| band_override_en cleared in SEARCH, STEP or RUN | a full search (the searched band may be stale) | override_locked |
+| pump code 0 or 15 | `icp` follows; the sequence is unchanged and the loop locks in the searched band (the bench: 18.0 to 21.1 us from reset at 150 MHz) | pump_code_0_15 |
+| the reference stops (clk stops) and returns | the logic stands still while clk stops; on return the fb counts of the first cycle are a gap (ref_gap set). In a search: that count is voided and done again at the same code. Locked: the window with the gap is a loss of lock; no hold, the loop relocks in its band (a band step only if the comparator stays out of range 1 us, a search only after 8 us) | ref_stop, rule3_drop5 |
+| no fb at all | every search ends at its first count with no_fb set; hold stays, lock never rises, another search every NOFB_RETRY (8 us) | no_fb |
+| comparator stuck high or stuck low (either output stuck at 1) | read out of range at vmid at the end of the search: cmp_fault set; lock never rises (it needs the comparator in range), no band steps; a full search every 8 us, which clears cmp_fault if the comparator reads in range again | cmp_stuck_high, cmp_stuck_low |
+| comparator outputs stuck at 0 | cannot be seen; the loop locks on count and phase; a relock that needs another band falls to the 8 us full search | (none) |
+| pump stuck on (the loop itself broken) | loss of lock, at most two band steps, then full searches; lock stays low | pump_stuck_on |
+| both win_lo and win_hi at once | no band step (no direction) | (none) |
+
+Nothing hangs: every state but RUN and OFF leaves by a count; RUN leaves by a count (UNLOCK_T)
+whenever lock is low; OFF is left only by a register write, as asked.
+
+## The logic bench (bench `logic`)
+
+`make -s logic-bench`: lints the RTL, builds `benches/logic/tb_pll_ctrl.cpp` with Verilator
+(`--cc --exe --build -O2`, g++ -O2) into build/logic/, runs it, prints one line per case and
+`failures = N`; a failed lint, build or run exits non-zero. About 25 s on one core.
+
+The behavioural loop (`benches/logic/loop.h`, which states its sources): time steps of 1/16 of a
+reference period; clk = ref/2 and fb_half = fb/2 evaluated at their edges in time order, with random
+initial divider and oscillator phases from fixed seeds; an oscillator law per corner fitted to the
+README's results (the CI run of commit 25ebd37, 20 Dec 2026: range_low, range_high, Kvco over lock
+points): f(code, vtune) = F0 / sqrt(1 + a code) + Kvco (vtune - 0.9 V), Kvco = K48 (f / 4.8 GHz)^3;
+no fb for 1 us after reset release; an ideal three-state detector; the pump (50 uA x (1 + icp))
+into the lpf cell's R1 C1, C2, R3 C3; the hold switch as 2 kOhm to vmid; the window comparator
+at 0.45 and 1.35 V with 20 mV hysteresis; the phase check latch at PC_WIDTH 1.0 ns.
+
+Cases (run of 20 Dec 2026, working tree): R1 (468 searches over three corners, 52 references from
+146.25 to 153.75 MHz in 0.1% steps and 3 phases: kept code the nearest in 357, one off in 111,
+never further; search cycles max 954); lock_from_cold (worst 1486 cycles, 20.3 us, against 1827);
+relock_0.5pct (band kept, lock never falls, detector pulse peak 0.24 to 0.25 ns); R6; L7_pump_dead;
+rule3_drop5; restart_in_search; writes_in_search; override_locked; pump_code_0_15; ref_stop; no_fb;
+pump_stuck_on; cmp_stuck_high; cmp_stuck_low.
+
+## Departures from the architecture's plan, with reasons
+
+- Phase check over 12 windows, 8 of them inside the acquisition budget. With the phase check over
+  the 4 count windows only (the plan) the bench's pump-dead case raised lock in 12 of 54 runs, all
+  at a residual of 0.05%: the phase drifts 0.5 ns/us, so it stays under PC_WIDTH (1.0 ns) for up to
+  2 x 1.0 ns / 0.0005 = 4.0 us, longer than four windows (1.75 us). Twelve windows last 5.0 us at
+  153.75 MHz (25% margin). Lock still comes 420 cycles after a release; a relock after a loss of
+  lock takes 12 windows (5.1 to 5.5 us) instead of 4, and a 0.5% relock must not drop lock (its
+  detector pulse peaks at 0.25 ns in the bench against 1.0 ns). By hand, a dead pump at a band
+  residual under 2 x 1.0 ns / 5.0 us = 0.04% can still stay under PC_WIDTH for twelve windows and
+  show lock until its phase drifts past 1 ns; the bench runs 0.05% and above, as review L7 asks.
+- UNLOCK_T counted from each hold release, a band step's included, with at most 2 steps before a
+  search: otherwise a genuine one-code relock (1 us out of range + 1 us hold + 420 cycles) ends
+  past 8 us counted from the loss of lock, in a full search.
+- BIAS_WAIT 110 cycles (1.5 us) instead of the first guess 73, until the measured figure.
+- A full search begun from the running loop holds 1 us before its first count.
+- cmp_fault, ref_gap and no_fb are this design's status bits 6, 7 and 5.
 
 ## Rules added by the second review of the plan
 
@@ -13,16 +211,27 @@ is on the pending list until its test exists and passes.
    loop has acquired, even with the pump dead. The lock windows start only after the acquisition
    budget (292 clk_logic cycles after hold release), and the model's lock time fails any run in
    which lock is high while the frequency error or the detector's phase error exceeds the relock
-   figure's limits (10 ppm, 50 ps). Test to come: model.lock_us with that check, and a logic-bench
-   case with the pump dead after release (lock must stay low).
+   figure's limits (10 ppm, 50 ps).
+   *How the RTL meets it:* count windows start at ACQ_WAIT (292) after each release; lock also
+   needs the phase check clean over the last 12 windows (PH_WINS), longer than the longest clean
+   stretch of a dead pump at a 0.05% residual (review L7). *Tested by:* L7_pump_dead (pump dead
+   after release, band residuals +-0.05, 0.15 and 0.29% at each corner, 3 phases each, 45 us: lock
+   never high) and lock_from_cold (detector pulse under 20 ps when lock rises). The model's half
+   of the rule (model.lock_us with that check) is the model's.
 2. **The sequencer's bias wait is measured, not assumed.** The wait before the first band-search
    count is set from the slowest corner's measured start-up of the bias and the oscillator (from
    power-down and from a supply ramp, in ngspice), with margin; the model gives no valid fb before
-   the start-up time measured at its corner. Test to come: the start-up figures printed at every
-   corner by the whole-loop bench, and model.lock_us at 146.25 MHz on the fast corner at -40 C.
+   the start-up time measured at its corner.
+   *How the RTL meets it:* not yet: BIAS_WAIT is one localparam, 110 cycles (1.5 us), a placeholder
+   to be set from the slowest corner's measured bias_ready_ns with margin once the whole-loop bench
+   prints it. *Tested by:* the model's case (model.lock_us at 146.25 MHz, fast, -40 C); the logic
+   bench gives no fb for 1 us after reset release and every lock_from_cold run locks.
 3. **The running sum restarts.** The lock detector's running sum of (count - 64) is cleared at each
    hold release and, while unlocked, whenever it leaves +-2, restarting the four-window count; so a
    relock after slipped reference cycles, with the comparator in range, ends in lock and keeps the
-   band instead of a full search after 8 us. Test to come: a logic-bench case that drops five
-   reference edges while locked with the comparator in range: lock returns, no band change, no
-   full search.
+   band instead of a full search after 8 us.
+   *How the RTL meets it:* the sum is cleared at each release, at each loss of lock and, while
+   unlocked, at every count window that leaves +-2 (or sees the comparator out of range, a clk gap
+   or the phase check); the windows keep running after a loss of lock without a hold release.
+   *Tested by:* rule3_drop5 (five reference edges dropped while locked at each corner: lock falls,
+   returns after 5.68 us, no band change, no search).
