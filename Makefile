@@ -20,9 +20,21 @@ setup:
 setup-plot: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
+# The lock job makes its plot and prints its figures from whatever ran, then names the unmet rows;
+# its exit status is the simulation's (rows gate in `make test`).
+LOOP_TT = build/signoff/powlo.sim.loop/spec/loop/tt
 lock: setup-plot
-	signoff sim signoff/powlo.toml loop --corner tt
-	$(PYTHON) tools/plots.py lock build/signoff/powlo.sim.loop/spec/loop/tt docs/img/lock_tt.png
+	@status=0; signoff sim signoff/powlo.toml loop --corner tt || status=$$?; \
+	echo "--- lock plot ---"; \
+	$(PYTHON) tools/plots.py lock $(LOOP_TT) docs/img/lock_tt.png && echo "docs/img/lock_tt.png" || status=1; \
+	echo "--- figures of the loop bench at tt ($(LOOP_TT)/command.log) ---"; \
+	grep -E '^[A-Za-z_][A-Za-z0-9_.]* = [-+0-9.eE]+$$' $(LOOP_TT)/command.log || echo "(the bench printed no figure)"; \
+	echo "--- rows of the loop bench at tt ---"; \
+	awk -F'|' 'NR > 2 { r = $$2; s = $$9; gsub(/^ +| +$$/, "", r); gsub(/^ +| +$$/, "", s); \
+	  print ((s ~ /^met/) ? "met:     " : (s ~ /stretch/) ? "stretch: " : "UNMET:   ") r " (" s ")" }' build/signoff/powlo.sim.loop/spec/table.md \
+	  || echo "(no row table: the run did not get that far)"; \
+	if [ $$status -ne 0 ]; then echo "make lock: the run ended with status $$status (rows above marked UNMET are not met yet)"; fi; \
+	exit $$status
 
 test: setup
 	signoff run signoff/powlo.toml
@@ -37,5 +49,41 @@ plots: setup-plot
 	$(PYTHON) tools/plots.py lock build/signoff/powlo.sim.loop/spec/loop/tt docs/img/lock_tt.png
 
 # ---- The logic (rtl/pll_ctrl.sv) and its bench: targets logic-bench ----
+# logic-bench: lint the RTL, build the Verilator bench (benches/logic/) into build/logic/, run it.
+# The bench prints one line per case and `failures = N`; a failed lint, build or run exits non-zero.
+LOGIC_BUILD := build/logic
+.PHONY: logic-bench
+logic-bench:
+	@mkdir -p $(LOGIC_BUILD)
+	@verilator --lint-only -Wall rtl/pll_ctrl.sv >$(LOGIC_BUILD)/lint.log 2>&1 \
+	  || { cat $(LOGIC_BUILD)/lint.log; echo "logic-bench: lint failed"; exit 1; }
+	@verilator --cc --exe --build -O2 -Wall -j 2 --Mdir $(LOGIC_BUILD) -o tb_pll_ctrl \
+	  -CFLAGS "-O2 -Wall -I$(CURDIR)/benches/logic" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2" \
+	  rtl/pll_ctrl.sv benches/logic/tb_pll_ctrl.cpp >$(LOGIC_BUILD)/build.log 2>&1 \
+	  || { cat $(LOGIC_BUILD)/build.log; echo "logic-bench: build failed"; exit 1; }
+	@$(LOGIC_BUILD)/tb_pll_ctrl
+
 
 # ---- The loop model (model/): target model ----
+# The Verilated logic (rtl/pll_ctrl.sv) inside the C++17 loop model: build/model/powlo_model.
+# MODEL_RTL may name another file with the same ports (the model's own stand-in while testing).
+MODEL_RTL ?= rtl/pll_ctrl.sv
+MODEL_OBJ := build/model/obj
+MODEL_SRC := $(wildcard model/*.cpp) $(wildcard model/*.h)
+VERILATOR ?= verilator
+VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+.PHONY: model
+model: build/model/powlo_model build/model/powlo_model_selftest
+
+$(MODEL_OBJ)/Vpll_ctrl__ALL.a: $(MODEL_RTL)
+	rm -rf $(MODEL_OBJ)
+	$(VERILATOR) --cc --build --build-jobs 2 -O2 -CFLAGS "-O2 -std=c++17" --top-module pll_ctrl --Mdir $(MODEL_OBJ) $(MODEL_RTL)
+
+build/model/powlo_model: $(MODEL_OBJ)/Vpll_ctrl__ALL.a $(MODEL_SRC)
+	g++ -O2 -std=c++17 -Wall -isystem $(MODEL_OBJ) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd \
+	  model/main.cpp model/logic.cpp $(MODEL_OBJ)/Vpll_ctrl__ALL.a $(MODEL_OBJ)/libverilated.a -pthread -o $@
+
+build/model/powlo_model_selftest: $(MODEL_SRC)
+	mkdir -p build/model
+	g++ -O2 -std=c++17 -Wall model/selftest.cpp -o $@

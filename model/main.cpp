@@ -1,0 +1,347 @@
+// main.cpp: the loop model's command line (the lead's contract 3).
+//   powlo_model PARAMS all [NOISE_CSV]   every model figure (the architecture, Figures)
+//   powlo_model PARAMS band FREF         the logic's band search at FREF from reset release
+//   powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV   the transistor loop bench's step case
+// Figures print as `name = number`. A failed case prints its figure as the run's end time with a
+// `..._failed = 1` line, and the program then exits with status 2; a missing key stops the part of
+// `all` that needs it (the other parts still run) and the program exits with 1.
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <string>
+#include "ac.h"
+#include "judge.h"
+#include "loop.h"
+
+static double seconds_since(std::chrono::steady_clock::time_point t0) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+static bool failed = false;
+static void fail(const std::string& msg) { std::fprintf(stderr, "powlo_model: FAILED: %s\n", msg.c_str()); failed = true; }
+
+// the pump code the logic sets at reset (register 2 read from the Verilated logic)
+static int default_code() {
+  Logic l;
+  l.reset(true);
+  l.reset(false);
+  int reg = l.read(2) & 15;
+  if (reg != l.icp()) throw std::runtime_error("logic: register 2 and the icp port differ at reset");
+  return reg;
+}
+
+// noise spectra interpolated in log-log (dB against log f for dBc/Hz)
+static double loglog(const std::vector<double>& f, const std::vector<double>& y, double x, bool db) {
+  std::vector<double> lf, ly;
+  for (size_t i = 0; i < f.size(); ++i) { lf.push_back(std::log10(f[i])); ly.push_back(db ? y[i] : std::log10(y[i])); }
+  double v = interp(lf, ly, std::log10(x));
+  return db ? v : std::pow(10, v);
+}
+
+static void ac_figures(const Params& p, const Oscillator& osc, const ChargePump& cp, int code) {
+  double fcmin = 1e99, fcmax = 0, pmmin = 1e99;
+  std::string wmin, wmax, wpm;
+  struct Pt { int b; double v, k, icp; } pmin{}, pmax{}, ppm{};
+  int npts = 0;
+  for (int b = 0; b < 32; ++b)
+    for (double v : {0.5, 0.7, 0.9, 1.1, 1.3}) {
+      double f = osc.freq(b, v);
+      if (f < 4.68e9 || f > 4.92e9) continue;
+      ++npts;
+      double k = osc.kvco(b, v), icp = cp.Icp(v, code);
+      LinearLoop L(p, icp, k, Divider::N / f);
+      double fc = L.fc(), pm = L.phase_margin_deg();
+      char buf[200];
+      std::snprintf(buf, sizeof buf, "band %d, vtune %.1f V, f %.4f GHz, Kvco %.1f MHz/V, Icp %.1f uA", b, v, f / 1e9, k / 1e6, icp * 1e6);
+      if (fc < fcmin) { fcmin = fc; wmin = buf; pmin = {b, v, k, icp}; }
+      if (fc > fcmax) { fcmax = fc; wmax = buf; pmax = {b, v, k, icp}; }
+      if (pm < pmmin) { pmmin = pm; wpm = buf; ppm = {b, v, k, icp}; }
+    }
+  if (!npts) { fail("no lock point of any band lies within 4.68 to 4.92 GHz"); return; }
+  std::printf("ac_pump_code = %d\nac_lock_points = %d\n", code, npts);
+  std::printf("bandwidth_mhz = %.4f\nbandwidth_mhz = %.4f\nphase_margin_deg = %.3f\n", fcmin / 1e6, fcmax / 1e6, pmmin);
+  std::fprintf(stderr, "# lowest bandwidth at: %s\n# highest bandwidth at: %s\n# lowest phase margin at: %s\n", wmin.c_str(), wmax.c_str(), wpm.c_str());
+  for (auto& w : {std::make_pair("bw_min", pmin), std::make_pair("bw_max", pmax), std::make_pair("pm_min", ppm)})
+    std::printf("%s_band = %d\n%s_vtune_v = %.2f\n%s_kvco_mhz_v = %.2f\n%s_icp_ua = %.2f\n", w.first, w.second.b, w.first, w.second.v,
+                w.first, w.second.k / 1e6, w.first, w.second.icp * 1e6);
+}
+
+// the band nearest 4.8 GHz at vtune 0.9 V
+static int band_nearest(const Oscillator& osc, double f0) {
+  int best = 0;
+  for (int b = 1; b < 32; ++b)
+    if (std::fabs(osc.freq(b, 0.9) - f0) < std::fabs(osc.freq(best, 0.9) - f0)) best = b;
+  return best;
+}
+// vtune at which band b gives f0 (bisection over 0 to vdd)
+static double vtune_for(const Oscillator& osc, int b, double f0, double vdd) {
+  double lo = 0, hi = vdd;
+  for (int i = 0; i < 80; ++i) { double m = 0.5 * (lo + hi); (osc.freq(b, m) < f0 ? lo : hi) = m; }
+  return 0.5 * (lo + hi);
+}
+
+static void noise_figures(const Params& p, const Oscillator& osc, const ChargePump& cp, int code, const char* csv) {
+  const double f0 = 4.8e9, fref = f0 / Divider::N, kB = 1.380649e-23;
+  int b = band_nearest(osc, f0);
+  double v = vtune_for(osc, b, f0, p.get("vdd"));
+  double k = osc.kvco(b, v), icp = cp.Icp(v, code), T = p.get("temp_c") + 273.15;
+  LinearLoop L(p, icp, k, 1 / fref);
+  const auto& nf = p.vec("noise.f");
+  const auto &nv = p.vec("noise.vco_dbc"), &nc = p.vec("noise.cp_a2hz"), &nd = p.vec("noise.div_s2hz"), &nr = p.vec("noise.ref_dbc");
+  for (auto* y : {&nv, &nc, &nd, &nr})
+    if (y->size() != nf.size()) throw std::runtime_error("noise spectra: a list's length differs from noise.f");
+  for (auto* y : {&nf, &nc, &nd})
+    for (double v : *y)
+      if (!(v > 0)) throw std::runtime_error("noise.f, noise.cp_a2hz, noise.div_s2hz: a value not above zero");
+  double sr1 = 4 * kB * T * L.r1, sr3 = 4 * kB * T * L.r3;
+  std::FILE* out = csv ? std::fopen(csv, "w") : nullptr;
+  if (csv && !out) throw std::runtime_error(std::string("cannot write ") + csv);
+  if (out) std::fprintf(out, "f_hz,total_dbc_hz,vco_dbc_hz,cp_dbc_hz,r_dbc_hz,div_dbc_hz,ref_dbc_hz\n");
+  // integrate 10 kHz to 75 MHz, trapezoids on a grid of 200 points a decade
+  double acc[5] = {0, 0, 0, 0, 0}, prev[5] = {0, 0, 0, 0, 0}, fprev = 0, pn1m = 0;
+  const double fa = 1e4, fb = 75e6;
+  int n = int(std::ceil(200 * std::log10(fb / fa)));
+  for (int i = 0; i <= n; ++i) {
+    double f = fa * std::pow(fb / fa, double(i) / n);
+    auto c = L.out(f, 2 * std::pow(10, loglog(nf, nv, f, true) / 10), loglog(nf, nc, f, false), sr1, sr3,
+                   loglog(nf, nd, f, false), 2 * std::pow(10, loglog(nf, nr, f, true) / 10), fref);
+    double cur[5] = {c.vco, c.cp, c.r, c.div, c.ref};
+    if (i) for (int j = 0; j < 5; ++j) acc[j] += 0.5 * (cur[j] + prev[j]) * (f - fprev);
+    for (int j = 0; j < 5; ++j) prev[j] = cur[j];
+    fprev = f;
+    if (out) {
+      double tot = c.vco + c.cp + c.r + c.div;
+      std::fprintf(out, "%.6g,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", f, 10 * std::log10(tot / 2), 10 * std::log10(c.vco / 2),
+                   10 * std::log10(c.cp / 2), 10 * std::log10(c.r / 2), 10 * std::log10(c.div / 2), 10 * std::log10(c.ref / 2));
+    }
+  }
+  {
+    auto c = L.out(1e6, 2 * std::pow(10, loglog(nf, nv, 1e6, true) / 10), loglog(nf, nc, 1e6, false), sr1, sr3,
+                   loglog(nf, nd, 1e6, false), 0, fref);
+    pn1m = 10 * std::log10((c.vco + c.cp + c.r + c.div) / 2);
+  }
+  if (out) std::fclose(out);
+  auto ps = [&](double s2) { return std::sqrt(s2) / (2 * M_PI * f0) * 1e12; };
+  std::printf("noise_band = %d\nnoise_vtune_v = %.4f\nnoise_kvco_mhz_v = %.2f\nnoise_icp_ua = %.2f\n", b, v, k / 1e6, icp * 1e6);
+  std::printf("jitter_ps = %.4f\n", ps(acc[0] + acc[1] + acc[2] + acc[3]));
+  std::printf("jitter_vco_ps = %.4f\njitter_cp_ps = %.4f\njitter_r_ps = %.4f\njitter_div_ps = %.4f\n", ps(acc[0]), ps(acc[1]), ps(acc[2]), ps(acc[3]));
+  std::printf("jitter_ref_ps = %.4f\n", ps(acc[4]));
+  std::printf("pn_1mhz_dbc_hz = %.2f\n", pn1m);
+}
+
+struct LockRun { LockResult L; Record rec; bool win_lo, win_hi; };
+static LockRun cold_lock(const Params& p, double fref) {
+  RunConfig c;
+  c.fref = fref;
+  c.stop_after_lock = 3e-6;
+  c.tend = 60e-6;
+  Loop loop(p, c);
+  loop.run();
+  LockRun r{judge_lock(loop.rec), loop.rec, loop.win_lo_out, loop.win_hi_out};
+  return r;
+}
+
+static void lock_figures(const Params& p) {
+  double worst = 0;
+  bool all_ok = true;
+  for (auto fr : {std::make_pair(146.25e6, "146"), std::make_pair(150e6, "150"), std::make_pair(153.75e6, "154")}) {
+    LockRun r = cold_lock(p, fr.first);
+    const auto& L = r.L;
+    double fig = L.locked ? L.t_lock : r.rec.tend;
+    bool ok = L.locked && L.check_ok;
+    std::printf("lock_us_%s = %.4f\nband_%s = %d\n", fr.second, fig * 1e6, fr.second, r.rec.ref_band.empty() ? -1 : r.rec.ref_band.back());
+    std::fprintf(stderr, "# lock at %s: locked %d, cycles failing the check %d (first at %.4f us, -1: none), worst |ferr| %.3g ppm, worst |e - settled| %.3g ps, settled phase error %.2f ps\n",
+                fr.second, int(L.locked), L.bad_cycles, L.t_bad < 0 ? -1.0 : L.t_bad * 1e6, L.worst_ferr * 1e6, L.worst_de * 1e12, L.e_settled * 1e12);
+    if (fr.first != 150e6) {
+      std::printf("vtune_locked_%s = %.4f\nwin_lo_%s = %d\nwin_hi_%s = %d\n", fr.second, L.vt_end, fr.second, int(r.win_lo), fr.second, int(r.win_hi));
+    }
+    if (!ok) {
+      all_ok = false;
+      std::printf("lock_check_failed_%s = 1\n", fr.second);
+      fail(std::string("lock at ") + fr.second + (L.locked ? " MHz: lock high while the frequency or phase error was out of its limits" : " MHz: not locked by the run's end"));
+    }
+    worst = std::max(worst, fig);
+  }
+  std::printf("lock_us = %.4f\n", worst * 1e6);
+  if (!all_ok) std::printf("lock_check_failed = 1\n");
+}
+
+struct RelockRun { RelockResult R; bool stepped; double vmin, vmax; };
+// Cold lock at fref0, 1 us in lock, then the reference steps by ratio; 10 us more.
+static RelockRun relock_run(const Params& p, double fref0, double ratio) {
+  RunConfig c;
+  c.fref = fref0;
+  c.freq_step_after_lock = 1e-6;
+  c.freq_step_ratio = ratio;
+  c.tend_after_step = 10e-6;
+  Loop loop(p, c);
+  loop.run();
+  RelockRun r{judge_relock(loop.rec), loop.rec.t_step >= 0, 1e9, -1e9};
+  if (!r.stepped) r.R.relock = loop.rec.tend;
+  for (size_t k = 0; k < loop.rec.ref_t.size(); ++k)
+    if (r.stepped && loop.rec.ref_t[k] >= loop.rec.t_step) { r.vmin = std::min(r.vmin, loop.rec.ref_vt[k]); r.vmax = std::max(r.vmax, loop.rec.ref_vt[k]); }
+  return r;
+}
+
+static void relock_figures(const Params& p, const Oscillator& osc) {
+  int b0 = band_nearest(osc, 4.8e9);
+  double fref0 = osc.freq(b0, 0.9) / Divider::N;
+  std::printf("relock_band = %d\nrelock_fref_mhz = %.4f\n", b0, fref0 / 1e6);
+  double worst = 0;
+  int changes = 0;
+  bool ok = true, stepped = true;
+  for (double ratio : {1.005, 0.995}) {
+    RelockRun r = relock_run(p, fref0, ratio);
+    stepped = stepped && r.stepped;
+    const char* tag = ratio > 1 ? "up" : "dn";
+    if (!r.stepped) { fail(std::string("relock ") + tag + ": the loop never locked before the step"); ok = false; }
+    else if (!r.R.ok) { fail(std::string("relock ") + tag + ": not relocked by the run's end"); ok = false; }
+    std::printf("relock_us_%s = %.4f\n", tag, r.R.relock * 1e6);
+    if (r.stepped)
+      std::printf("relock_band_changes_%s = %d\nrelock_vtune_min_%s = %.4f\nrelock_vtune_max_%s = %.4f\n", tag, r.R.band_changes, tag, r.vmin, tag, r.vmax);
+    worst = std::max(worst, r.R.relock);
+    changes += r.R.band_changes;
+  }
+  std::printf("relock_us = %.4f\n", worst * 1e6);
+  if (stepped) std::printf("relock_band_changes = %d\n", changes);
+  if (!ok) std::printf("relock_failed = 1\n");
+  // review R6's last case: +-0.5 % from vtune 0.9 V in the lowest-Kvco lockable band (the lowest
+  // band whose f at 0.9 V is at least 4.68 GHz): vtune's extremes against the comparator's thresholds
+  int bl = -1;
+  for (int b = 0; b < 32; ++b) if (osc.freq(b, 0.9) >= 4.68e9) bl = b;
+  if (bl < 0) { fail("no band reaches 4.68 GHz at vtune 0.9 V"); return; }
+  double fl = osc.freq(bl, 0.9) / Divider::N;
+  std::printf("lowkvco_band = %d\nlowkvco_kvco_mhz_v = %.2f\nlowkvco_fref_mhz = %.4f\n", bl, osc.kvco(bl, 0.9) / 1e6, fl / 1e6);
+  for (double ratio : {1.005, 0.995}) {
+    RelockRun r = relock_run(p, fl, ratio);
+    const char* tag = ratio > 1 ? "up" : "dn";
+    if (!r.stepped || !r.R.ok) fail(std::string("low-Kvco relock ") + tag + ": not locked before the step or not relocked");
+    std::printf("lowkvco_relock_us_%s = %.4f\n", tag, r.R.relock * 1e6);
+    if (r.stepped)
+      std::printf("lowkvco_band_changes_%s = %d\nlowkvco_vtune_min_%s = %.4f\nlowkvco_vtune_max_%s = %.4f\n", tag, r.R.band_changes, tag, r.vmin, tag, r.vmax);
+  }
+}
+
+// R6: locked in band b0 at vtune 0.9 V, the reference steps so that b0 would need vtune 50 mV
+// beyond the window (high side: vtune win.hi_rise + 0.05; low side: win.lo_fall - 0.05): the band in
+// use is one code off the nearest band that holds the lock inside the window. When hold engages for
+// the band step, the divider's phase is set to k/64 of its 32 cycles, so the 64 runs of each side
+// release hold at 64 evenly spread detector phases. Expected: exactly one band change, then relock.
+static void r6_figures(const Params& p, const Oscillator& osc, int phases) {
+  int b0 = band_nearest(osc, 4.8e9);
+  double fref0 = osc.freq(b0, 0.9) / Divider::N;
+  WindowComparator w(p);
+  int chmax = 0, chmin = 1 << 30, nfail = 0;
+  double tmax = 0;
+  for (int side = 0; side < 2; ++side) {
+    double vneed = side == 0 ? w.hi_rise + 0.05 : w.lo_fall - 0.05;
+    double fref1 = osc.freq(b0, vneed) / Divider::N;
+    for (int k = 0; k < phases; ++k) {
+      RunConfig c;
+      c.fref = fref0;
+      c.freq_step_after_lock = 1e-6;
+      c.freq_step_ratio = fref1 / fref0;
+      c.tend_after_step = 20e-6;
+      c.phase_at_hold = Divider::N * double(k) / phases;
+      Loop loop(p, c);
+      loop.run();
+      auto R = judge_relock(loop.rec);
+      if (loop.rec.t_step < 0) R.relock = loop.rec.tend;
+      chmax = std::max(chmax, R.band_changes);
+      chmin = std::min(chmin, R.band_changes);
+      bool ok = loop.rec.t_step >= 0 && R.ok && R.band_changes == 1;
+      if (!ok) ++nfail;
+      tmax = std::max(tmax, R.relock);
+      if (k == 0) std::fprintf(stderr, "# r6 %s side: fref %.4f -> %.4f MHz (step %.3f %%), band %d\n", side ? "low" : "high", fref0 / 1e6, fref1 / 1e6, (fref1 / fref0 - 1) * 100, b0);
+      if (!ok) std::fprintf(stderr, "# r6 %s side, phase %d/%d: band changes %d, relocked %d, relock %.3f us\n", side ? "low" : "high", k, phases, R.band_changes, int(R.ok), R.relock * 1e6);
+    }
+  }
+  std::printf("r6_runs = %d\nr6_band_changes_max = %d\nr6_band_changes_min = %d\nr6_relock_us_max = %.4f\nr6_failed_runs = %d\n", 2 * phases, chmax, chmin, tmax * 1e6, nfail);
+  if (nfail) fail("R6: " + std::to_string(nfail) + " runs without exactly one band change and a relock");
+}
+
+static int cmd_all(const Params& p, const char* csv) {
+  auto t0 = std::chrono::steady_clock::now();
+  Oscillator osc(p);
+  ChargePump cp(p);
+  int code = default_code();
+  std::fprintf(stderr, "# corner %s, parameters %s\n", p.str("corner").c_str(), p.path.c_str());
+  // each part runs on its own: a key missing for one part (say a noise spectrum) stops that part
+  // with a message naming the key, the others still run, and the program then exits with 1
+  bool missing = false;
+  auto part = [&](const char* name, const std::function<void()>& f) {
+    try { f(); } catch (const std::exception& e) {
+      std::fprintf(stderr, "powlo_model: %s: %s\n", name, e.what());
+      std::printf("%s_failed = 1\n", name);
+      missing = true;
+    }
+  };
+  part("ac", [&] { ac_figures(p, osc, cp, code); });
+  part("noise", [&] { noise_figures(p, osc, cp, code, csv); });
+  part("lock", [&] { lock_figures(p); });
+  part("relock", [&] { relock_figures(p, osc); });
+  part("r6", [&] { r6_figures(p, osc, 64); });
+  std::printf("model_seconds = %.2f\n", seconds_since(t0));
+  return missing ? 1 : failed ? 2 : 0;
+}
+
+static int cmd_band(const Params& p, double fref) {
+  RunConfig c;
+  c.fref = fref;
+  c.stop_on_release = true;
+  c.tend = 60e-6;
+  Loop loop(p, c);
+  loop.run();
+  if (loop.rec.hold_fall.empty()) { fail("band search did not end by 60 us"); std::printf("search_us = %.4f\n", loop.rec.tend * 1e6); return 2; }
+  std::printf("band = %d\nsearch_us = %.4f\n", loop.band, loop.rec.hold_fall.front() * 1e6);
+  return 0;
+}
+
+static int cmd_step(const Params& p, double fref, int band, double trel, double tstep, double tend, const char* csv) {
+  RunConfig c;
+  c.fref = fref;
+  c.use_logic = false;
+  c.force_band = band;
+  c.force_code = 7;
+  c.hold_release = trel;
+  c.t_first_ref = 1e-9;
+  c.cold = false;
+  c.osc_start = 0;
+  // the oscillator starts at t = 0 in a phase that puts the first fb edge on the first reference
+  // edge (at vmid, its frequency during hold), as the transistor step deck starts its edges together
+  {
+    Oscillator osc(p);
+    double fv = osc.freq(band, p.get("hold.vmid")), dt = c.t_first_ref - p.get("div.delay_s");
+    c.osc_phase0 = std::fmod(Divider::N - std::fmod(fv * dt, Divider::N) + Divider::N, Divider::N);
+  }
+  c.delay_step_at = tstep;
+  c.tend = tend;
+  Loop loop(p, c);
+  loop.run();
+  Series s = series(loop.rec);
+  std::FILE* out = std::fopen(csv, "w");
+  if (!out) throw std::runtime_error(std::string("cannot write ") + csv);
+  std::fprintf(out, "time_s,vtune_v,phase_error_s\n");
+  for (size_t k = 0; k < s.n; ++k)  // cycles whose fb edge is known; phase error = fb edge - ref edge
+    std::fprintf(out, "%.12e,%.9f,%.6e\n", loop.rec.ref_t[k], loop.rec.ref_vt[k], s.e[k]);
+  std::fclose(out);
+  std::printf("step_cycles = %zu\n", s.n);
+  return 0;
+}
+
+int main(int argc, char** argv) {
+  try {
+    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | step FREF BAND TREL TSTEP TEND CSV");
+    Params p(argv[1]);
+    std::string cmd = argv[2];
+    if (cmd == "all") return cmd_all(p, argc > 3 ? argv[3] : nullptr);
+    if (cmd == "band" && argc == 4) return cmd_band(p, std::atof(argv[3]));
+    if (cmd == "step" && argc == 9)
+      return cmd_step(p, std::atof(argv[3]), std::atoi(argv[4]), std::atof(argv[5]), std::atof(argv[6]), std::atof(argv[7]), argv[8]);
+    throw std::runtime_error("unknown command or wrong number of arguments: " + cmd);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "powlo_model: %s\n", e.what());
+    return 1;
+  }
+}
