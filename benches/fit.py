@@ -1,0 +1,627 @@
+"""Measurements that fit the loop model at one corner (the architecture, "Model"; the parameter
+file's keys are those of the model's parameter file, fixed between the benches and the model).
+
+Every function writes plain ngspice decks through benches/spice.py ($SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, one thread a process), checks every printed figure with spice.need, and returns a
+dict of parameter-file keys (plus a few keys starting with '_' that are notes for the log, never
+written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
+
+  osc_curves(codes)   osc.f.N on the grid osc.vt: the oscillator with its real loads (vco on
+                      top/coil.sp, bias, buf50 into 10 pF and 50 Ohm, cmldiv_a on the tank, kicked
+                      so that it divides; checked dividing at every point). One short transient a
+                      point, each from its own operating point, so the varactors' gate bias is
+                      settled (a vtune step inside one transient settles with about 18 ns through
+                      the varactor bias ladder, far longer than the measurement). The frequency is
+                      the mean over 2 x N_HALF periods after T_SKIP; the two halves must agree
+                      within 0.05 %.
+  bias_ready()        bias.ready_s, and the three starts it is the slowest of (10 ns and 10 us
+                      supply ramps, pd release), on the bias cell with its real receivers.
+  chain_delay(band)   div.delay_s and the time from the oscillator's kick to the first valid fb
+                      edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv).
+  pump()              cp.* (matching loop settled, DC), hold.ron, hold.vmid.
+  detector(vmid)      pfd.reset_s, pfd.offset_s, pfd.delay_s (the detector and pump bench's
+                      zero-charge search, at vctrl = vmid only).
+  filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar.
+  window()            win.* thresholds (benches/blocks.py's ramp deck) and win.delay_s.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+
+VT_GRID = [round(0.45 + 0.1 * k, 2) for k in range(10)]   # osc.vt, V
+CP_VC = [round(0.3 + 0.1 * k, 2) for k in range(13)]      # cp.vc, V
+CODE_FIT = 7                   # pump code of the design point (400 uA)
+PC_WIDTH = 1.0e-9              # phase check set width: a design value of the phase_check cell
+                               # (not drawn yet), written as given, not measured
+TSTEP = 4e-12                  # oscillator decks: 50 steps a period at 5 GHz, trap
+T_SKIP = 3e-9                  # oscillator start from its operating point and a 100 fC kick
+N_HALF = 6                     # periods in each half of the measuring window
+T_OSC = 6.4e-9                 # covers T_SKIP + 2 N_HALF + 1.5 periods down to 4.0 GHz
+SETTLE_TOL = 5e-4              # the two halves agree within 0.05 %
+DIV_TOL = 2e-3                 # cmldiv_a's output at f/2 within 0.2 %
+FREF = 150e6
+
+
+def _netlist_text():
+    with open(spice.NETLIST) as f:
+        return f.read()
+
+
+def _subckt_body(name):
+    m = re.search(r"^\s*\.subckt\s+" + name + r"\s.*?^\s*\.ends", _netlist_text(), re.I | re.M | re.S)
+    if not m:
+        raise spice.SimError(f"cell {name} missing from the netlist")
+    return m.group(0)
+
+
+def _head(title, coil=True):
+    s = f"* {title}\n{spice.includes()}"
+    if coil:
+        s += f".include {spice.top('top/coil.sp')}\n"
+    return s
+
+
+def osc_fixture(vt="0.9", tank_kick=True):
+    """The oscillator with its real loads; band sources vb0..vb4 at 0 (alter them)."""
+    vdd = spice.VDD
+    s = f"""Vvdd vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+* the pump's and comparators' bias inputs: diodes like their own (cp W 10 L 1, window_comp W 2 L 2)
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+Xcoil tankp tankn vdd coil
+Xbuf vdd 0 ib_buf tankp tankn out buf50
+Cac out pad 10p
+Rload pad 0 50
+Xdiva vdd 0 vb_div tankp tankn d2p d2n cmldiv_a
+Vt vtune 0 {vt}
+"""
+    s += "\n".join(f"Vb{k} b{k} 0 0" for k in range(5)) + "\n"
+    if tank_kick:
+        s += "* start-up kick: 2 mA for 50 ps across the tank (100 fC)\n"
+        s += "Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)\n"
+    s += ("* 20 aC picks a side of the tail-less latch's symmetric equilibrium, so that it divides\n"
+          "Ika 0 d2p PULSE(0 1u 20p 1p 1p 20p 1)\n")
+    return s
+
+
+def _band_alters(code):
+    return [f"alter vb{k} dc = {spice.VDD if (code >> k) & 1 else 0}" for k in range(5)]
+
+
+def osc_deck(codes, vts, tag):
+    lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}") + osc_fixture(),
+             ".options method=trap reltol=1e-4", ".control", "set num_threads=1"]
+    n1, n2, n3 = 1, 1 + N_HALF, 1 + 2 * N_HALF
+    for c in codes:
+        lines += _band_alters(c)
+        for v in vts:
+            t = f"c{c}_v{int(round(v * 100))}"
+            lines += [f"alter vt dc = {v}",
+                      f"tran {TSTEP} {T_OSC} 0 {TSTEP}",
+                      "let npl = length(time)",
+                      "let vd = v(tankp) - v(tankn)",
+                      "let dd = v(d2p) - v(d2n)",
+                      f"meas tran ta when vd=0 rise={n1} td={T_SKIP}",
+                      f"meas tran tb when vd=0 rise={n2} td={T_SKIP}",
+                      f"meas tran tc when vd=0 rise={n3} td={T_SKIP}",
+                      f"meas tran da when dd=0 rise=1 td={T_SKIP}",
+                      f"meas tran db when dd=0 rise={1 + N_HALF} td={T_SKIP}",
+                      f"meas tran sw max vd from={T_SKIP}",
+                      f'set r_{t} = "$&ta $&tb $&tc $&da $&db $&sw $&npl"',
+                      "destroy all"]
+    # printed after every run, so that no note of an operating point (stderr) splits a line
+    for c in codes:
+        for v in vts:
+            t = f"c{c}_v{int(round(v * 100))}"
+            lines.append(f'echo "{t}_t = $r_{t}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def osc_curves(codes, vts=VT_GRID, tag="osc"):
+    """{code: [f at each vt]} in Hz, with points and seconds."""
+    figs, log, st = spice.run(tag, osc_deck(codes, vts, tag))
+    out, swing, pts = {}, [], 0
+    for c in codes:
+        row = []
+        for v in vts:
+            t = f"c{c}_v{int(round(v * 100))}"
+            m = re.search(rf"^{t}_t = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+            if not m:
+                raise spice.SimError(f"{tag}: band {c} vtune {v}: crossings missing")
+            ta, tb, tc, da, db, sw, npl = (float(x) for x in m.groups())
+            pts += int(npl)
+            if not ta < tb < tc:
+                raise spice.SimError(f"{tag}: band {c} vtune {v}: crossings out of order")
+            fa, fb = N_HALF / (tb - ta), N_HALF / (tc - tb)
+            f = 2 * N_HALF / (tc - ta)
+            if abs(fa - fb) / f > SETTLE_TOL:
+                raise spice.SimError(f"{tag}: band {c} vtune {v}: not settled "
+                                     f"({fa / 1e9:.5f} then {fb / 1e9:.5f} GHz)")
+            fd = 2 * N_HALF / (db - da)
+            if abs(fd / f - 1) > DIV_TOL:
+                raise spice.SimError(f"{tag}: band {c} vtune {v}: cmldiv_a not dividing "
+                                     f"(2 x its output {fd / 1e9:.4f} GHz, tank {f / 1e9:.4f} GHz)")
+            row.append(f)
+            swing.append(sw)
+        out[c] = row
+    return out, {"points": pts, "seconds": st["seconds"], "swing_min": min(swing)}
+
+
+# ---------------------------------------------------------------- bias ready (review L4)
+def _bias_receivers(vdd_node="vdd", hold=True):
+    """The bias cell with its real receivers: cp (idle, code 7), lpf with the hold switch on
+    (vctrl held at vmid, as at reset), window_comp on vtune, the oscillator (band 16, its vtune
+    from the filter; not kicked, the tank's start is taken from the chain deck), buf50 into
+    50 Ohm, cmldiv_a and cmldiv_b on vb_div. Ammeters on ib_cp and the oscillator's supply."""
+    v = vdd_node
+    bits = [(CODE_FIT >> k) & 1 for k in range(4)]
+    icp = " ".join(v if b else "0" for b in bits)
+    return f"""Xbias {v} 0 pd ib_vco ibcp_b ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Vmcp ibcp_b ib_cp 0
+Xcp {v} 0 0 {v} 0 {v} ib_cp {icp} vctrl cp
+Xlpf vctrl vtune 0 lpf
+Xhold {v} 0 {v if hold else 0} vmid vctrl hold_switch
+Xwin {v} 0 ib_cmp vtune vth_lo vth_hi win_lo win_hi window_comp
+Vmosc {v} vdd_osc 0
+Xvco vdd_osc 0 vtune ib_vco 0 0 0 0 {v} tankp tankn vco
+Xcoil tankp tankn vdd_osc coil
+Xbuf vdd_osc 0 ib_buf tankp tankn out buf50
+Cac out pad 10p
+Rload pad 0 50
+Xdiva {v} 0 vb_div tankp tankn d2p d2n cmldiv_a
+Xdivb {v} 0 vb_div d2p d2n d4p d4n cmldiv_b
+"""
+
+
+BIAS_CASES = {   # name: (supply source, pd source, reference time (s), stop (s), max step (s))
+    "ramp10ns": ("pwl(0 0 10n {vdd})", "0", 10e-9, 4e-6, 2e-9),
+    "ramp10us": ("pwl(0 0 10u {vdd})", "0", 10e-6, 14e-6, 5e-9),
+    "pd": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 4.1e-6, 2e-9),
+    # a diagnostic only (not in bias.ready_s): pd release with hold = 0, so the filter does not
+    # load vmid (review, lesser point on engaging hold)
+    "pd_nohold": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 4.1e-6, 2e-9),
+}
+BIAS_SIGNALS = [("ib_cp", "i(vmcp)", "rel", 0.02), ("vmid", "v(vmid)", "abs", 5e-3),
+                ("vth_lo", "v(vth_lo)", "abs", 5e-3), ("vth_hi", "v(vth_hi)", "abs", 5e-3),
+                ("vb_div", "v(vb_div)", "rel", 0.02), ("i_osc", "i(vmosc)", "rel", 0.10)]
+
+
+def bias_case(name):
+    vdd = spice.VDD
+    src, pd, tref, tstop, tmax = BIAS_CASES[name]
+    data = os.path.join(spice.RUNDIR, f"fit_bias_{name}.txt")
+    deck = (_head(f"fit: bias start, {name}") +
+            f"Vvdd vdd 0 {src.format(vdd=vdd)}\nVpd pd 0 {pd.format(vdd=vdd)}\n" +
+            _bias_receivers(hold=(name != "pd_nohold")) +
+            "* gear: the idle tank (not kicked) rings under trap\n"
+            ".options method=gear reltol=1e-4\n.control\nset num_threads=1\n" +
+            f"tran {tmax / 4:.3e} {tstop:.4e} 0 {tmax:.3e}\n" +
+            "let npts = length(time)\n" +
+            f"wrdata {data} " + " ".join(s[1] for s in BIAS_SIGNALS) + "\n" +
+            'echo "npts = $&npts"\n.endc\n.end\n')
+    figs, _, st = spice.run(f"fit_bias_{name}", deck)
+    d = np.loadtxt(data)
+    t = d[:, 0]
+    os.remove(data)
+    out = {}
+    for k, (sig, _, kind, tol) in enumerate(BIAS_SIGNALS):
+        y = d[:, 2 * k + 1]
+        yend = y[-1]
+        band = tol * abs(yend) if kind == "rel" else tol
+        # settled: the last 10 % of the run stays within a fifth of the band
+        late = t >= t[-1] - 0.1 * (t[-1] - tref)
+        if np.max(np.abs(y[late] - yend)) > 0.2 * band:
+            raise spice.SimError(f"bias {name}: {sig} not settled by the end of the run")
+        outside = np.nonzero(np.abs(y - yend) > band)[0]
+        tlast = t[min(outside[-1] + 1, len(t) - 1)] if len(outside) else 0.0
+        out[sig] = max(0.0, tlast - tref)
+    out["_points"] = int(spice.need(figs, "npts"))
+    out["_seconds"] = st["seconds"]
+    return out
+
+
+# ---------------------------------------------------------------- divider chain
+def chain_deck(band, vt, data, tstop):
+    vdd = spice.VDD
+    return (_head(f"fit: divider chain delay and first valid fb, band {band}") + osc_fixture(vt) +
+            "* the rest of the chain, and fb's loads (the fb/2 divider, the detector's input)\n"
+            "Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b\n"
+            "Xc2c vdd 0 d4p d4n d4 cml2cmos\n"
+            "Xt1 vdd 0 d4 d8 tspcdiv\nXt2 vdd 0 d8 d16 tspcdiv\nXt3 vdd 0 d16 fb tspcdiv\n"
+            "Xtfb vdd 0 fb fb_half tspcdiv\nCpfd fb 0 5f\n"
+            "Ikb 0 d4p PULSE(0 1u 20p 1p 1p 20p 1)\n"
+            ".options method=trap reltol=1e-4\n.options srcsteps=50\n"
+            ".control\nset num_threads=1\noptran 1 1 1 10p 1n 0\n" +
+            "\n".join(_band_alters(band)) + "\n" +
+            f"tran {TSTEP} {tstop:.4e} 0 {TSTEP}\n"
+            "let npts = length(time)\n"
+            "let vd = v(tankp) - v(tankn)\nlet v2 = v(d2p) - v(d2n)\nlet v4 = v(d4p) - v(d4n)\n"
+            f"wrdata {data} vd v2 v4 v(d4) v(d8) v(d16) v(fb)\n"
+            'echo "npts = $&npts"\n.endc\n.end\n')
+
+
+def _crossings(t, y, level, edge=0):
+    a, b = y[:-1] - level, y[1:] - level
+    if edge > 0:
+        i = np.nonzero((a < 0) & (b >= 0))[0]
+    elif edge < 0:
+        i = np.nonzero((a >= 0) & (b < 0))[0]
+    else:
+        i = np.nonzero(((a < 0) & (b >= 0)) | ((a >= 0) & (b < 0)))[0]
+    return t[i] - a[i] * (t[i + 1] - t[i]) / (b[i] - a[i])
+
+
+def chain_delay(band, vt):
+    """div.delay_s (mean over the settled fb edges) and the first valid fb edge after the kick."""
+    vdd = spice.VDD
+    tstop = 60.13e-9     # not a round number: band 14 at tt stopped with 'timestep too small' at exactly 60 ns
+    data = os.path.join(spice.RUNDIR, "fit_chain.txt")
+    figs, _, st = spice.run("fit_chain", chain_deck(band, vt, data, tstop))
+    d = np.loadtxt(data)
+    os.remove(data)
+    t = d[:, 0]
+    vd, v2, v4, d4, d8, d16, fb = (d[:, 2 * k + 1] for k in range(7))
+    tz_r = _crossings(t, vd, 0.0, +1)
+    stages = [("tank", _crossings(t, vd, 0.0)), ("cmldiv_a", _crossings(t, v2, 0.0)),
+              ("cmldiv_b", _crossings(t, v4, 0.0)), ("cml2cmos", _crossings(t, d4, vdd / 2)),
+              ("tspc1", _crossings(t, d8, vdd / 2)), ("tspc2", _crossings(t, d16, vdd / 2))]
+    tfb = _crossings(t, fb, vdd / 2, +1)
+    if len(tfb) < 4:
+        raise spice.SimError(f"chain: fb gave {len(tfb)} rising edges in {tstop * 1e9:.0f} ns")
+    # valid fb periods: 32 rising tank crossings between successive fb edges
+    ok = [np.count_nonzero((tz_r >= a) & (tz_r < b)) == 32 for a, b in zip(tfb[:-1], tfb[1:])]
+    bad = [i for i, v in enumerate(ok) if not v]
+    first = 0 if not bad else bad[-1] + 1
+    if first > len(tfb) - 3:
+        raise spice.SimError(f"chain: fb does not divide by 32 (periods ok: {ok})")
+    t_valid = tfb[first]
+    # stage delays: walk back from each settled fb edge through the chain
+    delays, parts = [], []
+    for tf in tfb[first + 1:]:
+        tcur, part = tf, []
+        for name, cr in reversed(stages):
+            prev = cr[cr < tcur]
+            if not len(prev):
+                raise spice.SimError(f"chain: no {name} edge before {tcur * 1e9:.3f} ns")
+            part.append(tcur - prev[-1])
+            tcur = prev[-1]
+        delays.append(tf - tcur)
+        parts.append(part[::-1])
+    # each stage's delay must be under half its input's period (else the walk-back is ambiguous)
+    f = 32 * (len(tfb) - 1 - first) / (tfb[-1] - tfb[first])
+    halfper = [0.5 / f * m for m in (1, 1, 2, 4, 4, 8, 16)]
+    pmean = np.mean(parts, axis=0)
+    for k, (p, h) in enumerate(zip(pmean, halfper[1:])):
+        if p >= 0.9 * h:
+            raise spice.SimError(f"chain: stage {k} delay {p * 1e12:.0f} ps near its input's half period")
+    # the tank's start: the first tank period whose peak reaches 90 % of the settled peak
+    tzr = tz_r
+    pk = np.array([np.max(vd[(t >= a) & (t < b)]) for a, b in zip(tzr[:-1], tzr[1:])])
+    settled = np.mean(pk[tzr[1:] >= t[-1] - 10e-9])
+    t_swing90 = float(tzr[1:][np.nonzero(pk >= 0.9 * settled)[0][0]])
+    return {"div.delay_s": float(np.mean(delays)), "_t_first_fb": float(t_valid),
+            "_t_swing90": t_swing90,
+            "_stage_ps": [float(p * 1e12) for p in pmean], "_f_chain": f,
+            "_points": int(spice.need(figs, "npts")), "_seconds": st["seconds"]}
+
+
+# ---------------------------------------------------------------- pump, hold (DC)
+TRIM_NODE = "vt"   # the pump's matching-loop integrator node (cells/cp.sp, Ct)
+
+
+def pump():
+    vdd = spice.VDD
+    body = _subckt_body("cp")
+    # the freeze needs the integrator node; a pump without it is not measured (fix TRIM_NODE)
+    trim = re.search(r"^\s*X\S+\s[^$\n]*\b" + TRIM_NODE + r"\b", body, re.M | re.I) is not None
+    if not trim:
+        raise spice.SimError(f"pump: no node {TRIM_NODE} (the matching loop's integrator) in cp")
+    icp = "\n".join(f"Vicp{k} icp{k} 0 {vdd if (CODE_FIT >> k) & 1 else 0}" for k in range(4))
+    lines = [_head("fit: pump currents, code gains, leakage; hold switch", coil=False) + f"""Vvdd vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Rlv ib_vco 0 7k
+Rlb ib_buf 0 7k
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+{icp}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp vdd 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
+Vc vctrl 0 0.9
+* the hold switch, off, on the pump node as in the top level
+Vhold hold 0 0
+Xhold vdd 0 hold vmid vctrl hold_switch
+* the matching loop's integrator: frozen at its idle value while a switch is held on
+Rfz xcp.{TRIM_NODE} fz 1e15
+Vfz fz 0 0
+* the hold switch alone, on, between two sources at vmid and vmid + 10 mV
+Vh2 h2 0 {vdd}
+Vm2 m2 0 0.9
+Vc2 c2 0 0.91
+Xhold2 vdd 0 h2 m2 c2 hold_switch
+.options reltol=1e-6 abstol=1e-14
+.control
+set num_threads=1
+op
+let vm = v(vmid)
+set vmv = "$&vm"
+let vm2p = vm + 0.01
+alter vm2 dc = $vmv
+alter vc2 dc = $&vm2p
+op
+let ih = i(vc2)
+set ihv = "$&ih"
+"""]
+
+    def point(tag, vc, code):
+        out = [f"alter vc dc = {vc}"]
+        out += [f"alter vicp{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
+        out += ["alter rfz = 1e15", "alter vup dc = 0", f"alter vupb dc = {vdd}",
+                "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op",
+                "let il = i(vc)", f"let vtr = v(xcp.{TRIM_NODE})", f'set r_{tag}_l = "$&il $&vtr"',
+                "alter vfz dc = $&vtr", "alter rfz = 1",
+                f"alter vup dc = {vdd}", "alter vupb dc = 0", "op", "let iu = i(vc)",
+                f'set r_{tag}_u = "$&iu"',
+                "alter vup dc = 0", f"alter vupb dc = {vdd}",
+                f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", "let idn = i(vc)",
+                f'set r_{tag}_d = "$&idn"']
+        tags.append(tag)
+        return out
+
+    tags = []
+    for v in CP_VC:
+        lines += point(f"vc{int(round(v * 100))}", v, CODE_FIT)
+    for c in range(16):
+        lines += point(f"code{c}", "$vmv", c)
+    # printed after every operating point, so that no note (stderr) splits a line
+    lines += ['echo "vmid = $vmv"', 'echo "ihold = $ihv"']
+    for tag in tags:
+        lines += [f'echo "{tag}_{k} = $r_{tag}_{k}"' for k in "lud"]
+    lines += [".endc", ".end", ""]
+    figs, log, st = spice.run("fit_pump", "\n".join(lines))
+    vmid = spice.need(figs, "vmid")
+
+    def get(tag):
+        m = re.search(rf"^{tag}_l = (\S+) (\S+)\s*$", log, re.M)
+        if not m:
+            raise spice.SimError(f"pump: {tag} idle point missing")
+        il, vtr = float(m.group(1)), float(m.group(2))
+        iu, idn = spice.need(figs, tag + "_u", tag + "_d")
+        # a held source takes the pump's current: up flows into it, down out of it
+        if not (iu > 0 and idn < 0):
+            raise spice.SimError(f"pump: {tag}: up {iu:.3e} A, down {idn:.3e} A have the wrong sign")
+        return il, iu, -idn, vtr
+
+    iup, idn = [], []
+    for v in CP_VC:
+        _, u, d, _ = get(f"vc{int(round(v * 100))}")
+        iup.append(u)
+        idn.append(d)
+    icp = []
+    leak = None
+    for c in range(16):
+        il, u, d, vtr = get(f"code{c}")
+        icp.append(0.5 * (u + d))
+        if c == CODE_FIT:
+            leak = il
+            vtrim = vtr
+    ih = -spice.need(figs, "ihold")      # the +10 mV source drives current out into the switch
+    if not ih > 0:
+        raise spice.SimError("hold switch: no current at +10 mV")
+    return {"cp.vc": CP_VC, "cp.iup": iup, "cp.idn": idn, "cp.code_fit": CODE_FIT,
+            "cp.code_gain": [x / icp[CODE_FIT] for x in icp], "cp.leak": leak,
+            "hold.ron": 0.01 / ih, "hold.vmid": vmid, "_trim_frozen": trim, "_vtrim": vtrim,
+            "_seconds": st["seconds"]}
+
+
+# ---------------------------------------------------------------- detector (reuses pfdcp's deck)
+def detector(vmid):
+    import pfdcp
+    text = _netlist_text()
+    pfdcp.VCS = (round(vmid, 4),)      # the zero-charge search at vctrl = vmid only
+    deck, _ = pfdcp.spe_deck(text)
+    th = spice.VDD / 2
+    t0 = pfdcp.SETTLE * pfdcp.T + pfdcp.TD - 0.5e-9
+    # add the input-to-switch delay: ref's rising edge to up's, at the last offset
+    deck = deck.replace("echo pulse_0 = $&wup",
+                        "echo pulse_0 = $&wup\n"
+                        f"meas tran trr when v(ref)={th} rise=1 from={t0:.5e}\n"
+                        "let pdl = upr - trr\necho pdelay_0 = $&pdl")
+    if "pdelay_0" not in deck:
+        raise spice.SimError("detector: the detector and pump bench's deck changed shape")
+    figs, log, st = spice.run("fit_pfd", deck)
+    res, npts = pfdcp.parse_spe(log)
+    _, oz, slope, wup = res[0]
+    return {"pfd.reset_s": wup, "pfd.offset_s": oz, "pfd.delay_s": spice.need(figs, "pdelay_0"),
+            "_slope": slope, "_points": npts, "_seconds": st["seconds"]}
+
+
+# ---------------------------------------------------------------- filter (AC)
+def _lpf_model(p, s):
+    r1, c1, c2, r3, c3 = np.exp(p)
+    y1 = 1 / (r1 + 1 / (s * c1)) + s * c2
+    za = 1 / (y1 + 1 / r3)
+    zb = 1 / (y1 + 1 / (r3 + 1 / (s * c3)))
+    zc = 1 / (s * c3 + 1 / r3)
+    return za, zb, zc
+
+
+def _fit_lpf(f, za, zb, zc, p0):
+    s = 2j * np.pi * f
+    meas = (za, zb, zc)
+
+    def res(p):
+        m = _lpf_model(p, s)
+        r = np.concatenate([mi / zi - 1 for mi, zi in zip(m, meas)])
+        return np.concatenate([r.real, r.imag])
+
+    p = np.log(np.array(p0, float))
+    lam = 1e-3
+    r = res(p)
+    for _ in range(200):
+        J = np.empty((len(r), len(p)))
+        for k in range(len(p)):
+            dp = np.zeros_like(p)
+            dp[k] = 1e-6
+            J[:, k] = (res(p + dp) - r) / 1e-6
+        A = J.T @ J
+        g = J.T @ r
+        step = np.linalg.solve(A + lam * np.diag(np.diag(A)), -g)
+        rn = res(p + step)
+        if rn @ rn < r @ r:
+            p, r, lam = p + step, rn, lam / 3
+            if np.max(np.abs(step)) < 1e-10:
+                break
+        else:
+            lam *= 5
+    m = _lpf_model(p, s)
+    err = max(float(np.max(np.abs(mi / zi - 1))) for mi, zi in zip(m, meas))
+    return np.exp(p), err
+
+
+def filter_ac(vmid=0.9):
+    vdd = spice.VDD
+    data = os.path.join(spice.RUNDIR, "fit_lpf_{}.txt")
+    deck = _head("fit: filter impedances, varactor load") + f"""* three copies of the filter, each with a test current into one port, the other shorted to its
+* DC bias or open; DC bias through 1 TOhm
+Va va 0 {vmid}
+Iaa 0 a1 dc 0 ac 1
+Rba a1 va 1e12
+Xla a1 a2 0 lpf
+Vsa a2 0 {vmid}
+Iab 0 b1 dc 0 ac 1
+Rbb b1 va 1e12
+Xlb b1 b2 0 lpf
+Iac 0 c2 dc 0 ac 1
+Rbc c2 va 1e12
+Xlc c1 c2 0 lpf
+Vsc c1 0 {vmid}
+* the oscillator's vtune input at vmid, band 16 (not oscillating: its operating point)
+Vvdd vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Xvco vdd 0 vtv ib_vco 0 0 0 0 vdd tankp tankn vco
+Xcoil tankp tankn vdd coil
+Vtv vtv 0 {vmid} ac 1
+.control
+set num_threads=1
+ac dec 20 10k 1g
+wrdata {data.format('a')} real(v(a1)) imag(v(a1))
+wrdata {data.format('b')} real(v(b1)) imag(v(b1))
+wrdata {data.format('c')} real(v(c2)) imag(v(c2))
+let cvr = -imag(i(vtv))/(2*pi*frequency)
+meas ac cv find cvr at=1meg
+echo "cvar = $&cv"
+.endc
+.end
+"""
+    figs, _, st = spice.run("fit_lpf", deck)
+    z = {}
+    for k in "abc":
+        d = np.loadtxt(data.format(k))
+        os.remove(data.format(k))
+        z[k] = d[:, 1] + 1j * d[:, 3]
+        f = d[:, 0]
+    # start from the cell's own design values (cells/lpf.sp comments)
+    p, err = _fit_lpf(f, z["a"], z["b"], z["c"], [11.7e3, 23.6e-12, 0.66e-12, 15e3, 30e-15])
+    r1, c1, c2, r3, c3 = (float(x) for x in p)
+    return {"lpf.r1": r1, "lpf.c1": c1, "lpf.c2": c2, "lpf.r3": r3, "lpf.c3": c3,
+            "lpf.cvar": spice.need(figs, "cvar"), "_fit_err": err, "_seconds": st["seconds"]}
+
+
+# ---------------------------------------------------------------- window comparator
+def window():
+    import blocks
+    figs, _, st1 = spice.run("fit_win_thr", blocks._window_deck(spice))
+    thr = {k: spice.need(figs, f"win_{k}_v") for k in ("lo_fall", "lo_rise", "hi_rise", "hi_fall")}
+    vdd = spice.VDD
+    # delay: vtune ramped across each threshold at 10 mV/ns (the pump slewing the filter:
+    # 400 uA into 24 pF is 17 mV/ns), from the crossing of the measured threshold to the output
+    # at vdd/2; the largest of the four
+    deck = _head("fit: window comparator delay", coil=False) + f"""Vvdd vdd 0 {vdd}
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Rl_vco ib_vco 0 5k
+Rl_buf ib_buf 0 5k
+Rl_cp ib_cp 0 10k
+XW vdd 0 ib_cmp vt vth_lo vth_hi win_lo win_hi window_comp
+Vs vt 0 pwl(0 0.9 100n 0.9 150n 1.4 300n 1.4 350n 0.9 500n 0.9 550n 0.4 700n 0.4 750n 0.9 900n 0.9)
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+tran 10p 900n 0 100p
+meas tran a1 when v(vt)={thr['hi_rise']} rise=1
+meas tran b1 when v(win_hi)={vdd / 2} rise=1
+meas tran a2 when v(vt)={thr['hi_fall']} fall=1
+meas tran b2 when v(win_hi)={vdd / 2} fall=1
+meas tran a3 when v(vt)={thr['lo_rise']} fall=1
+meas tran b3 when v(win_lo)={vdd / 2} rise=1
+meas tran a4 when v(vt)={thr['lo_fall']} rise=1 td=600n
+meas tran b4 when v(win_lo)={vdd / 2} fall=1 td=600n
+let d1 = b1 - a1
+let d2 = b2 - a2
+let d3 = b3 - a3
+let d4 = b4 - a4
+echo "wdelays = $&d1 $&d2 $&d3 $&d4"
+.endc
+.end
+"""
+    figs, log, st2 = spice.run("fit_win_delay", deck)
+    m = re.search(r"^wdelays = (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if not m:
+        raise spice.SimError("window: delays missing")
+    dl = [float(x) for x in m.groups()]
+    if min(dl) <= 0:
+        raise spice.SimError(f"window: a negative delay {dl}")
+    out = {f"win.{k}": v for k, v in thr.items()}
+    out["win.delay_s"] = max(dl)
+    out["_delays"] = dl
+    out["_seconds"] = st1["seconds"] + st2["seconds"]
+    return out
+
+
+# ---------------------------------------------------------------- area estimate
+LAYOUT_FACTOR = 3.0      # drawn area over bare device area (routing, guard rings, spacing)
+COIL_MM2 = 0.09          # the 1.5 nH spiral (top/coil.sp: about 250 um across) with its
+                         # keep-out: 300 um x 300 um
+
+
+def area_estimate():
+    """Device area from the netlist (W x L of MOS, MIM w x l, resistor w x l, PNP), in mm2."""
+    text = _netlist_text()
+    inst = {}
+    # the cells' instance counts in the top level
+    top = open(spice.top("top/powlo_analog.sp")).read()
+    for m in re.finditer(r"^x\S+\s+.*?\s(\w+)\s*$", top, re.M | re.I):
+        inst[m.group(1).lower()] = inst.get(m.group(1).lower(), 0) + 1
+    total = 0.0
+    for m in re.finditer(r"^\s*\.subckt\s+(\w+)\s.*?^\s*\.ends", text, re.I | re.M | re.S):
+        cell = m.group(1).lower()
+        a = 0.0
+        for line in m.group(0).splitlines():
+            if not line.lower().startswith("x"):
+                continue
+            p = dict((k.lower(), float(v)) for k, v in
+                     re.findall(r"\b(w|l|mult|m|mf)\s*=\s*([0-9.eE+-]+)", line.split("$")[0], re.I))
+            mult = p.get("mult", p.get("m", p.get("mf", 1.0)))
+            if "cap_mim" in line:
+                a += (p.get("w", 0) + 2) * (p.get("l", 0) + 2) * mult   # with the MIM spacing
+            elif "pnp" in line:
+                a += 12.0 * 12.0 * mult            # a 3.4 um PNP with its well and ring
+            elif "res_high_po" in line:
+                w = 1.41 if "1p41" in line else (0.35 if "0p35" in line else p.get("w", 0.35))
+                a += (w + 1.0) * (p.get("l", 0) + 4) * mult
+            elif "fet" in line:
+                a += p.get("w", 0) * (p.get("l", 0) + 0.5) * mult       # with source and drain
+        total += a * inst.get(cell, 0)
+    return total * LAYOUT_FACTOR / 1e6 + COIL_MM2

@@ -1,0 +1,293 @@
+"""The `model` bench (benches/loop.py model): fit the loop model at this corner from this corner's
+own ngspice runs (benches/fit.py), write $SIGNOFF_DIR/model_params.txt, build and run the model
+(build/model/powlo_model PARAMS all) and print its figures.
+
+Figures printed here besides the model's own (passed through as the model printed them, a leading
+"model." dropped, since signoff names a figure BENCH.NAME):
+  bias_ready_ns            the architecture's bias_ready_ns: the slowest of the three starts below
+  bias_ready_ramp10ns_ns   from the end of a 10 ns supply ramp
+  bias_ready_ramp10us_ns   from the end of a 10 us supply ramp
+  bias_ready_pd_ns         from pd release (supply up)
+  fit_minutes              wall minutes of the fits (two ngspice processes at most at once)
+  fit_noise_minutes        the same with benches/noise.py's measurement, run after the fits
+  fit_points_per_s         accepted time points a second of one process, oscillator decks
+  lpf_fit_err_pct          worst error of the fitted filter network against the cell's AC runs
+  area_mm2                 an estimate (see fit.area_estimate): device area from the netlist
+                           times a layout factor, plus the coil
+A failed simulation, a missing model binary or a failed model run exits non-zero.
+
+fit_band_choice() is the loop mode's share: only what the model's band search and the step
+comparison need (the oscillator at vtune 0.85 and 0.95 V in every band, pump, detector, filter,
+hold, comparator, divider delay and start-up).
+"""
+import fcntl
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+import fit  # noqa: E402
+
+PARAMS = "model_params.txt"
+MODEL = os.path.join(spice.ROOT, "build", "model", "powlo_model")
+LOCK = os.path.join(spice.ROOT, "build", "model_make.lock")
+OSC_CHUNKS = 4                       # oscillator decks (8 bands each), two at a time
+BAND_CHOICE_VT = [0.85, 0.95]        # the grid points either side of vmid
+
+
+def _noise():
+    """noise.* keys from benches/noise.py when it is there, else {} (said on stderr)."""
+    try:
+        import noise  # noqa: F401
+    except ImportError as e:
+        spice.log(f"model bench: benches/noise.py not importable ({e}): noise.* keys left out")
+        return {}
+    if not hasattr(noise, "measure"):
+        spice.log("model bench: benches/noise.py has no measure(): noise.* keys left out")
+        return {}
+    return noise.measure(spice)
+
+
+def run_fits(band_choice=False):
+    """Every fit, two processes at a time. Returns (params, notes)."""
+    t0 = time.time()
+    vts = BAND_CHOICE_VT if band_choice else fit.VT_GRID
+    chunks = 2 if band_choice else OSC_CHUNKS
+    per = 32 // chunks
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        osc = [ex.submit(fit.osc_curves, list(range(k * per, (k + 1) * per)), vts, f"fit_osc{k}")
+               for k in range(chunks)]
+        bias = {c: ex.submit(fit.bias_case, c) for c in fit.BIAS_CASES}
+        pump = ex.submit(fit.pump)
+        pfd = ex.submit(lambda: fit.detector(pump.result()["hold.vmid"]))
+        lpf = ex.submit(lambda: fit.filter_ac(pump.result()["hold.vmid"]))
+        win = ex.submit(fit.window)
+
+        def chain():
+            f = {}
+            for j in osc:
+                f.update(j.result()[0])
+            # the band nearest 4.8 GHz at vmid (mean of the grid points 0.85 and 0.95 V)
+            i85, i95 = vts.index(0.85), vts.index(0.95)
+            band = min(f, key=lambda c: abs(0.5 * (f[c][i85] + f[c][i95]) - 4.8e9))
+            return band, fit.chain_delay(band, pump.result()["hold.vmid"])
+        chn = ex.submit(chain)
+
+        p = {"corner": spice.CORNER, "vdd": spice.VDD, "temp_c": spice.TEMP, "osc.vt": vts}
+        notes = {}
+        pts = secs = 0
+        swing = []
+        for j in osc:
+            f, st = j.result()
+            for c, row in f.items():
+                p[f"osc.f.{c}"] = row
+            pts += st["points"]
+            secs += st["seconds"]
+            swing.append(st["swing_min"])
+        notes["osc_points"], notes["osc_seconds"] = pts, secs
+        notes["swing_min"] = min(swing)
+        for k, j in [("pump", pump), ("pfd", pfd), ("lpf", lpf), ("win", win)]:
+            r = j.result()
+            notes[k] = {a: b for a, b in r.items() if a.startswith("_")}
+            p.update({a: b for a, b in r.items() if not a.startswith("_")})
+        ready = {}
+        for c, j in bias.items():
+            r = j.result()
+            notes["bias_" + c] = r
+            if c == "pd_nohold":
+                continue
+            t_tank = r["i_osc"]
+            ready[c] = max(r["ib_cp"], r["vmid"], r["vth_lo"], r["vth_hi"], r["vb_div"], t_tank)
+        band, ch = chn.result()
+        notes["chain"], notes["chain_band"] = ch, band
+        # the tank at 90 % of its swing: the oscillator's supply current (its tail) within 10 %
+        # of its settled value, plus the tank's own start from a kick (chain deck)
+        for c in ready:
+            r = notes["bias_" + c]
+            ready[c] = max(ready[c], r["i_osc"] + ch["_t_swing90"])
+        notes["ready"] = ready
+        p["bias.ready_s"] = max(ready.values())
+        # no valid fb before the slowest bias start plus the chain's first valid fb edge after
+        # the oscillator's kick (the two added: a bound, not a joint simulation)
+        p["osc.start_s"] = p["bias.ready_s"] + ch["_t_first_fb"]
+        p["div.delay_s"] = ch["div.delay_s"]
+        p["pc.width_s"] = fit.PC_WIDTH
+    notes["fit_minutes"] = (time.time() - t0) / 60
+    # the noise measurement after the pool: it may run two processes of its own
+    if not band_choice:
+        nz = _noise()
+        extra = {k: v for k, v in nz.items() if not k.startswith("noise.")}
+        p.update({k: v for k, v in nz.items() if k.startswith("noise.")})
+        notes["noise_extra"] = extra
+    notes["minutes"] = (time.time() - t0) / 60      # with the noise measurement
+    return p, notes
+
+
+COMMENTS = {
+    "osc.vt": "vtune grid, V",
+    "osc.f.0": "oscillator frequency, Hz, band code N at each osc.vt: vco on its coil, bias, buf50 "
+               "into 10 pF and 50 Ohm, cmldiv_a on the tank, kicked and checked dividing; one "
+               "transient a point from its own operating point",
+    "osc.start_s": "bias.ready_s plus the chain's first valid fb edge after the oscillator's kick",
+    "div.delay_s": "tank zero crossing to fb rising edge through the whole chain (mean)",
+    "cp.vc": "vctrl grid, V",
+    "cp.iup": "up current into vctrl at code cp.code_fit, A; DC, with the matching loop's "
+              "integrator frozen at its idle value at that vctrl",
+    "cp.idn": "down current out of vctrl, A (same conditions)",
+    "cp.code_gain": "Icp(code)/Icp(code_fit) at vctrl = vmid, Icp the mean of up and down",
+    "cp.leak": "net current into vctrl, both switches idle, hold switch off, at vmid, A",
+    "pfd.reset_s": "up pulse width at the zero-charge offset, vctrl = vmid",
+    "pfd.offset_s": "zero-charge input offset (fb minus ref) at vctrl = vmid, interpolated",
+    "pfd.delay_s": "ref rising edge to up rising edge (vdd/2), at that offset",
+    "lpf.r1": "R1, C1, C2, R3, C3 fitted to AC impedances of the cell (ports shorted and open)",
+    "lpf.cvar": "the oscillator's vtune input capacitance at vmid, AC at 1 MHz, not oscillating",
+    "hold.ron": "hold switch alone, on, between vmid and vmid + 10 mV (DC)",
+    "hold.vmid": "bias output vmid with its receivers, V",
+    "win.lo_fall": "vtune at which the comparator outputs change (ramped at 10 mV/us)",
+    "win.delay_s": "largest of the four: threshold crossing to output at vdd/2, vtune at 10 mV/ns",
+    "bias.ready_s": "slowest of the 10 ns ramp, 10 us ramp and pd release starts (the architecture's "
+                    "bias_ready_ns), s",
+    "pc.width_s": "design value of the phase check (not drawn yet): not measured",
+}
+
+
+def _fmt(v):
+    if isinstance(v, str):
+        return v
+    if isinstance(v, (list, tuple)):
+        return " ".join(_fmt(x) for x in v)
+    if isinstance(v, int) and not isinstance(v, bool):
+        return str(v)
+    return f"{float(v):.10g}"
+
+
+def write_params(path, p, extra_comment=""):
+    order = ["corner", "vdd", "temp_c", "osc.vt"] + [f"osc.f.{c}" for c in range(32)] + [
+        "osc.start_s", "div.delay_s", "cp.vc", "cp.iup", "cp.idn", "cp.code_fit", "cp.code_gain",
+        "cp.leak", "pfd.reset_s", "pfd.offset_s", "pfd.delay_s", "lpf.r1", "lpf.c1", "lpf.c2",
+        "lpf.r3", "lpf.c3", "lpf.cvar", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
+        "win.hi_rise", "win.hi_fall", "win.delay_s", "bias.ready_s", "pc.width_s"]
+    keys = [k for k in order if k in p] + sorted(k for k in p if k not in order)
+    with open(path, "w") as f:
+        f.write(f"# generated by benches/modelbench.py at corner {spice.CORNER}; every value "
+                f"simulated at this corner except pc.width_s\n")
+        if extra_comment:
+            f.write(f"# {extra_comment}\n")
+        for k in keys:
+            if k in COMMENTS:
+                f.write(f"# {COMMENTS[k]}\n")
+            f.write(f"{k} = {_fmt(p[k])}\n")
+
+
+def fit_band_choice():
+    """The loop mode's fits. Returns (params, writer); writer(path) writes the parameter file."""
+    p, notes = run_fits(band_choice=True)
+    _log_notes(p, notes)
+    return p, lambda path: write_params(
+        path, p, "loop mode: the oscillator at vtune 0.85 and 0.95 V only (band choice)")
+
+
+def _log_notes(p, n):
+    spice.log(f"fit: oscillator {n['osc_points']} points in {n['osc_seconds']:.0f} process-s "
+              f"({n['osc_points'] / n['osc_seconds']:.0f} points/s), tank swing min "
+              f"{n['swing_min']:.3f} V differential peak")
+    ch = n["chain"]
+    spice.log(f"fit: chain in band {n['chain_band']} ({ch['_f_chain'] / 1e9:.4f} GHz): stage delays "
+              f"(cmldiv_a, cmldiv_b, cml2cmos, tspc x3) "
+              + ", ".join(f"{x:.0f}" for x in ch["_stage_ps"]) +
+              f" ps; first valid fb {ch['_t_first_fb'] * 1e9:.2f} ns and tank at 90 % swing "
+              f"{ch['_t_swing90'] * 1e9:.2f} ns after the kick")
+    for c in fit.BIAS_CASES:
+        r = n["bias_" + c]
+        spice.log(f"fit: bias {c}: " + ", ".join(
+            f"{k} {r[k] * 1e9:.0f}" for k in ("ib_cp", "vmid", "vth_lo", "vth_hi", "vb_div", "i_osc"))
+            + " ns after the reference time (supply at its value, or pd release)")
+    spice.log(f"fit: pump trim node {'frozen' if n['pump']['_trim_frozen'] else 'NOT FOUND, not frozen'}"
+              f" (idle value {n['pump']['_vtrim']:.3f} V at code 7, vmid)")
+    spice.log(f"fit: detector zero-charge slope {n['pfd']['_slope'] * 1e6:.1f} uA (charge/time)")
+    spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")
+    spice.log("fit: comparator delays (hi rise, hi fall, lo rise, lo fall) " +
+              ", ".join(f"{x * 1e9:.2f}" for x in n["win"]["_delays"]) + " ns")
+    spice.log(f"fit: {n['fit_minutes']:.1f} minutes for the fits, {n['minutes']:.1f} with the noise")
+
+
+def build_model():
+    """make -s model under a lock (three corners run at once)."""
+    os.makedirs(os.path.dirname(LOCK), exist_ok=True)
+    with open(LOCK, "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        try:
+            p = subprocess.run(["make", "-s", "model"], cwd=spice.ROOT, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+        finally:
+            fcntl.flock(lk, fcntl.LOCK_UN)
+    if p.returncode != 0:
+        raise spice.SimError("make -s model failed:\n" + p.stdout[-2000:])
+    if not os.access(MODEL, os.X_OK):
+        raise spice.SimError(f"model binary {MODEL} missing after make")
+
+
+def run_model(params_path):
+    p = subprocess.run([MODEL, os.path.basename(params_path), "all"], cwd=os.path.dirname(params_path),
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with open(os.path.join(spice.RUNDIR, "model_all.log"), "w") as f:
+        f.write(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    line = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+    figs = []
+    for l in p.stdout.splitlines():
+        m = line.match(l)
+        if m:
+            name = m.group(1)
+            if name.startswith("model."):
+                name = name[len("model."):]
+            figs.append((name, m.group(2)))
+        else:
+            spice.log("model: " + l)
+    for l in p.stderr.splitlines():
+        spice.log("model: " + l)
+    if p.returncode != 0:
+        raise spice.SimError(f"the model exited {p.returncode}: {p.stderr.strip()[-500:]}")
+    return figs
+
+
+def main():
+    p, n = run_fits()
+    _log_notes(p, n)
+    os.makedirs(spice.RUNDIR, exist_ok=True)
+    path = os.path.join(spice.RUNDIR, PARAMS)
+    write_params(path, p)
+    spice.log(f"model bench: parameters in {path}")
+    missing = [k for k in ("noise.f", "noise.vco_dbc", "noise.cp_a2hz", "noise.div_s2hz",
+                           "noise.ref_dbc") if k not in p]
+    if missing:
+        spice.log("model bench: not measured here: " + ", ".join(missing))
+
+    r = n["ready"]
+    spice.emit("bias_ready_ns", p["bias.ready_s"] * 1e9, "{:.0f}")
+    spice.emit("bias_ready_ramp10ns_ns", r["ramp10ns"] * 1e9, "{:.0f}")
+    spice.emit("bias_ready_ramp10us_ns", r["ramp10us"] * 1e9, "{:.0f}")
+    spice.emit("bias_ready_pd_ns", r["pd"] * 1e9, "{:.0f}")
+    spice.emit("fit_minutes", n["fit_minutes"], "{:.2f}")
+    spice.emit("fit_noise_minutes", n["minutes"], "{:.2f}")
+    spice.emit("fit_points_per_s", n["osc_points"] / n["osc_seconds"], "{:.0f}")
+    spice.emit("lpf_fit_err_pct", n["lpf"]["_fit_err"] * 100, "{:.3g}")
+    for k, v in n.get("noise_extra", {}).items():
+        if isinstance(v, (int, float)):
+            spice.emit(k, v)
+        else:
+            spice.log(f"noise: {k} = {v}")
+    area = fit.area_estimate()
+    spice.log(f"model bench: area_mm2 is an ESTIMATE: device area from the netlist's W x L, MIM, "
+              f"resistor and PNP sizes (each with a spacing allowance) times a layout factor "
+              f"{fit.LAYOUT_FACTOR}, plus the coil {fit.COIL_MM2} mm2 (300 x 300 um); the logic's "
+              f"standard cells are not counted")
+    spice.emit("area_mm2", area, "{:.3f}")
+
+    build_model()
+    for name, value in run_model(path):
+        print(f"{name} = {value}")
+        sys.stdout.flush()
