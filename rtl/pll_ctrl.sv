@@ -30,9 +30,13 @@ module pll_ctrl (
   // ---------------------------------------------------------------------------------------------
   // Counts (clk cycles; time at 146.25 MHz, 13.68 ns a cycle)
   // ---------------------------------------------------------------------------------------------
-  // Bias and oscillator start-up before the first count: 110 cycles = 1.50 us. A placeholder: to
-  // be set from the slowest corner's measured bias_ready_ns, with margin (the second review's rule 2).
-  localparam logic [9:0] BIAS_WAIT  = 10'd110;
+  // Bias and oscillator start-up before the first count: 240 cycles, 3.12 us at the highest
+  // reference (13.0 ns a cycle), 3.28 us at the lowest. The model bench measured bias_ready_ns
+  // 2008 ns at tt and 2523 ns at slow from pd release (the filter's C1 charging through the hold
+  // switch pulls vmid and ib_cp; 20 Dec 2026, signoff sim of the model bench): 24% margin over
+  // the slowest (the second review's rule 2). With 110 cycles the first search window counted a
+  // half-started oscillator and the search kept a code two off at slow.
+  localparam logic [9:0] BIAS_WAIT  = 10'd240;
   // After each band change, before a count: 8 cycles = 109 ns (the bank settles in a few ns; the
   // Gray-code synchronisers lag 2 to 3 cycles).
   localparam logic [9:0] SETTLE     = 10'd8;

@@ -54,7 +54,7 @@ where it is longest in time.
 
 | name | cycles | time | why |
 |---|---|---|---|
-| BIAS_WAIT | 110 | 1.50 us | bias and oscillator start before the first count. A placeholder: to be set from the slowest corner's measured bias_ready_ns (the architecture's bias_ready, the model's bias.ready_s) with margin (rule 2 below) |
+| BIAS_WAIT | 240 | 3.12 to 3.28 us | bias and oscillator start before the first count: the model bench's bias_ready_ns, slowest at slow (2523 ns from pd release; 2008 ns at tt), with 24% margin at the highest reference (rule 2 below) |
 | SETTLE | 8 | 109 ns | after each band change, before a count: the bank settles in ns; the synchronisers lag 2 to 3 cycles |
 | SWIN | 128 | 1.75 us | a search count: 256 fb edges expected, +-1 edge = +-0.39%, below one band step |
 | NOFB_MIN | 128 edges | | a search count under half the target means no fb (the lowest band at slow still gives 0.85 of the target at 153.75 MHz) |
@@ -199,7 +199,7 @@ pump_stuck_on; cmp_stuck_high; cmp_stuck_low.
 - UNLOCK_T counted from each hold release, a band step's included, with at most 2 steps before a
   search: otherwise a genuine one-code relock (1 us out of range + 1 us hold + 420 cycles) ends
   past 8 us counted from the loss of lock, in a full search.
-- BIAS_WAIT 110 cycles (1.5 us) instead of the first guess 73, until the measured figure.
+- BIAS_WAIT 240 cycles (3.1 to 3.3 us) instead of the first guess 73: the measured start-up is 2.0 us at tt and 2.5 us at slow, as the filter's C1 charges through the hold switch and pulls vmid.
 - A full search begun from the running loop holds 1 us before its first count.
 - cmp_fault, ref_gap and no_fb are this design's status bits 6, 7 and 5.
 
@@ -222,9 +222,10 @@ pump_stuck_on; cmp_stuck_high; cmp_stuck_low.
    count is set from the slowest corner's measured start-up of the bias and the oscillator (from
    power-down and from a supply ramp, in ngspice), with margin; the model gives no valid fb before
    the start-up time measured at its corner.
-   *How the RTL meets it:* not yet: BIAS_WAIT is one localparam, 110 cycles (1.5 us), a placeholder
-   to be set from the slowest corner's measured bias_ready_ns with margin once the whole-loop bench
-   prints it. *Tested by:* the model's case (model.lock_us at 146.25 MHz, fast, -40 C); the logic
+   *How the RTL meets it:* BIAS_WAIT is 240 cycles (3.12 us at the highest reference), 24% over
+   the slowest measured bias_ready_ns (2523 ns at slow, from pd release; the model bench, 20 Dec
+   2026). With the first placeholder (110 cycles) the model's search at slow counted a half-started
+   oscillator, kept a code two off, and lock_us was 28.3 us. *Tested by:* the model's case (model.lock_us at 146.25 MHz, fast, -40 C); the logic
    bench gives no fb for 1 us after reset release and every lock_from_cold run locks.
 3. **The running sum restarts.** The lock detector's running sum of (count - 64) is cleared at each
    hold release and, while unlocked, whenever it leaves +-2, restarting the four-window count; so a
