@@ -19,11 +19,22 @@ The nominal run (SIGNOFF_SEED empty) also prints
   lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz  from an AC run of lpf with the varactor load
   reset_ps               width of the up pulse at the zero-charge offset, vctrl 0.9 V
   points_per_s           transient points a second of the static-phase-error deck
+  offset_after_0p5us_ps, offset_after_1us_ps, offset_after_2us_ps  (review L1) pfd + cp on the
+                         real filter with the varactors on vtune: after a 1 us stretch with ref
+                         1 ns ahead of fb (a long up pulse each cycle; 1 kOhm to 0.9 V on the
+                         filter's input takes their charge), fb returns to the zero-charge deck's
+                         offset at 0.9 V; the zero-charge offset 0.5, 1 and 2 us later is that
+                         offset less the net charge a cycle (mean of 8 cycles) over the charge
+                         slope. offset_ref_*_ps: the zero-charge deck's offset at the vctrl of each
+                         reading (linear between 0.5, 0.9, 1.3 V); offset_recovery_ps the largest
+                         difference. This deck runs in a second ngspice process beside the
+                         oscillator, balanced and DC decks.
 """
 import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -285,6 +296,94 @@ def balanced_deck(text, band, offsets):
     return res, stats
 
 
+STRETCH = 1e-6               # one-sided stretch of the recovery deck
+STRETCH_OFF = 1e-9           # ref leads fb by 1 ns in it: a long up pulse every cycle
+AFTER = (0.5e-6, 1e-6, 2e-6)  # zero-charge offset read this long after the stretch
+AVG = 8                      # reference cycles averaged at each reading
+REC_BAND = 16                # the bank's code in it (the tank is tied to vdd there)
+
+
+def edges_pwl(t_first, t_end, shift):
+    """A 150 MHz clock as PWL: rising edges at t_first + k T + shift(t), 100 ps edges, 50 % duty."""
+    pts, k = ["0 0"], 0
+    while True:
+        t = t_first + k * T + shift(t_first + k * T)
+        if t + T > t_end:
+            break
+        pts += [f"{t:.6e} 0", f"{t + 100e-12:.6e} {{vdd}}", f"{t + T / 2:.6e} {{vdd}}",
+                f"{t + T / 2 + 100e-12:.6e} 0"]
+        k += 1
+    return "\n+ ".join(" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8))
+
+
+def recovery_deck(text, band, o_bal, vc0=0.9, stretch_off=STRETCH_OFF, name="recovery"):
+    """Review L1: pfd + cp on the real filter (lpf) with the oscillator's varactors on vtune, from
+    vctrl = vc0. For STRETCH the reference leads fb by STRETCH_OFF (a long up pulse each cycle);
+    meanwhile 1 kOhm to vc0 on the filter's input takes the charge those pulses add, so vctrl
+    stays near vc0 with some 0.4 V of ripple from the pulses on it (the pump's one-sided charge is
+    not linear in the offset: the idle bank's drain slews with dump and shares charge). Then fb
+    returns to the balanced offset O_BAL and the net charge into the filter is averaged over AVG
+    cycles at each AFTER. The oscillator's tank is tied to vdd (the coil is a short at fref): vtune
+    sees the varactors and their coupling network, without an idle 5 GHz tank to step through."""
+    t_ret = TD + round(STRETCH / T) * T         # a reference edge: fb returns here
+    t_end = t_ret + AFTER[-1] + (AVG + 1) * T
+    ref = edges_pwl(TD, t_end, lambda t: 0.0)
+    fb = edges_pwl(TD, t_end, lambda t: stretch_off if t < t_ret - T / 2 else o_bal)
+    bits = "\n".join(f"Vb{k} b{k} 0 {spice.VDD if (band >> k) & 1 else 0}" for k in range(5))
+    ctl = [".control", "set num_threads=1", "rusage all",
+           f"tran 1p {t_end:.5e} 0 200p", "rusage all", "let npt = length(time)",
+           "echo rec_points = $&npt"]
+    for j, ta in enumerate(AFTER):
+        t0 = t_ret + ta - 0.5e-9
+        ctl += [f"meas tran q{j} integ i(vm) from={t0:.5e} to={t0 + AVG * T:.5e}",
+                f"meas tran vc{j} avg v(vctrl) from={t0:.5e} to={t0 + AVG * T:.5e}",
+                f"meas tran vt{j} find v(xcp.vt) at={t0:.5e}",
+                f"echo rec_{j} = $&q{j} $&vc{j} $&vt{j}"]
+    ctl += [f"meas tran vts find v(xcp.vt) at={t_ret:.5e}",
+            f"meas tran vt0 find v(xcp.vt) at={TD:.5e}",
+            f"meas tran vcs avg v(vctrl) from={t_ret - 10 * T:.5e} to={t_ret:.5e}",
+            "echo rec_stretch = $&vt0 $&vts $&vcs", ".endc"]
+    deck = f"""* pfdcp: offset after a one-sided stretch (review L1)
+{spice.includes()}Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+Vtv ib_vco 0 0.7
+Vtb ib_buf 0 0.7
+Vtc ib_cmp 0 0.7
+Vref ref 0 PWL({ref})
+Vfb fb 0 PWL({fb})
+Vhold hold 0 0
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0
+{code_sources()}
+Vpc vdd vddpc 0
+Xpfd vddpc 0 ref fb hold up upb dn dnb pfd
+Xcp vddpc 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
+Vm vctrl vf 0
+Xlpf vf vtune 0 lpf
+{bits}
+Xvco vdd 0 vtune 0 b0 b1 b2 b3 b4 vdd vdd vco
+* the stretch's sink: 1 kOhm from the filter's input to vc0 until fb returns (the pulses still
+* move vctrl by some 0.4 V), then open
+Vhc hc 0 {vc0}
+Vsw swc 0 PWL(0 1 {t_ret - 2e-9:.5e} 1 {t_ret - 1e-9:.5e} 0)
+Shc vf hc swc 0 swmod
+.model swmod sw vt=0.5 vh=0 ron=1k roff=1e12
+.ic v(vf)={vc0} v(vctrl)={vc0} v(vtune)={vc0} v(xlpf.vz)={vc0}
+.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
+""" + "\n".join(ctl) + "\n.end\n"
+    figs, log, stats = spice.run(name, deck)
+    out = []
+    for j, ta in enumerate(AFTER):
+        m = re.search(rf"^rec_{j}\s*=\s*(\S+)\s+(\S+)\s+(\S+)", log, re.M)
+        if not m:
+            raise spice.SimError(f"recovery deck: reading {j} missing")
+        out.append((ta, float(m.group(1)) / AVG, float(m.group(2)), float(m.group(3))))
+    m = re.search(r"^rec_stretch\s*=\s*(\S+)\s+(\S+)\s+(\S+)", log, re.M)
+    if not m:
+        raise spice.SimError("recovery deck: stretch readings missing")
+    return out, [float(x) for x in m.groups()], stats
+
+
 def misc_deck(text):
     """DC: Icp up and down at vctrl 0.9 V and R1 at -40, 27, 125 C; AC: lpf with the varactors."""
     body = subckt_body(text, "lpf")
@@ -426,6 +525,10 @@ def main():
     for name in ("lpf", "vco"):
         if not has_subckt(text, name):
             raise spice.SimError(f"cell {name} missing from the netlist")
+    # the recovery deck (review L1) runs beside the oscillator, balanced and DC decks
+    o_bal, slope = res[1][1], res[1][2]
+    pool = ThreadPoolExecutor(max_workers=1)
+    rec_job = pool.submit(recovery_deck, text, REC_BAND, o_bal)
     band, k, _ = kvco(text)
     spice.log(f"band nearest 4.8 GHz at vtune 0.9 V: code {band}")
     spice.emit("band_code", band)
@@ -459,6 +562,26 @@ def main():
     spice.emit("lpf_zero_mhz", fz / 1e6)
     spice.emit("lpf_pole2_mhz", fp2 / 1e6)
     spice.emit("lpf_pole3_mhz", fp3 / 1e6)
+
+    rec, (vt0, vts, vcs), rstats = rec_job.result()
+    pool.shutdown()
+    spice.log(f"recovery deck: trim vt {vt0:.3f} V at the start, {vts:.3f} V at the stretch's end "
+              f"(vctrl {vcs:.3f} V); {rstats['points']} points in {rstats['seconds']:.0f} s")
+    worst = 0.0
+    vcs_all, oz_all = [r[0] for r in res], [r[1] for r in res]
+    for ta, q, vc, vt in rec:
+        oz = o_bal - q / slope
+        # the zero-charge deck's offset at this vctrl (linear between its three points)
+        ref = float(np.interp(vc, vcs_all, oz_all))
+        worst = max(worst, abs(oz - ref))
+        spice.log(f"{ta * 1e6:.1f} us after the stretch: net charge {q * 1e15:+.2f} fC a cycle at "
+                  f"offset {o_bal * 1e12:+.2f} ps, zero-charge offset {oz * 1e12:+.2f} ps against "
+                  f"{ref * 1e12:+.2f} ps held (vctrl {vc:.3f} V, trim vt {vt:.3f} V)")
+        spice.emit(f"offset_after_{str(round(ta * 1e6, 3)).rstrip('0').rstrip('.').replace('.', 'p')}us_ps",
+                   oz * 1e12)
+        spice.emit(f"offset_ref_{str(round(ta * 1e6, 3)).rstrip('0').rstrip('.').replace('.', 'p')}us_ps",
+                   ref * 1e12)
+    spice.emit("offset_recovery_ps", worst * 1e12)
 
 
 if __name__ == "__main__":

@@ -11,12 +11,21 @@ Two ngspice processes, codes 0-15 and 16-31, each one .control loop of 48 transi
 band sources and vtune; the models load once). A third short deck runs the band nearest 4.8 GHz at
 vtune 0.5, 0.7, 0.9, 1.1 and 1.3 V for the Kvco slope, and an AC run gives vtune's input capacitance.
 
-Figures (the architecture, "Figures"): fmin_ghz, fmax_ghz, overlap_pct; extras kvco_min_mhz_v,
+Device voltage (row device_voltage, review L3): every 1.8 V MOSFET of vco, buf50 and cmldiv_a is
+read from $SIGNOFF_NETLIST (through any subcircuit levels below them); each band deck saves only the
+tank, the supply current and those devices' terminals, and at vtune 0.5 and 1.3 V measures over the
+same settled window the largest and smallest difference across each node pair that is some device's
+gate-source, gate-drain or drain-source. max_device_v is the largest magnitude; the device(s), band
+and vtune go to stderr, max_device_band and max_device_vtune are printed as extras, and
+$SIGNOFF_DIR/device_v.csv lists each device's largest value.
+
+Figures (the architecture, "Figures"): fmin_ghz, fmax_ghz, overlap_pct, max_device_v; extras kvco_min_mhz_v,
 kvco_max_mhz_v, swing_min_mv, band_width_min_mhz, band_width_lock_min_mhz (bands holding a lock
 point), step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and buf50 supply),
 vtune_cap_ff, points_per_s. Also writes $SIGNOFF_DIR/bands.csv and kvco_fine.csv.
 """
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,8 +43,80 @@ SETTLE_TOL = 5e-4                 # the window's two halves agree within 0.05 %
 SWING_TOL = 0.02                  # and the swing within 2 %
 
 
-def deck(title, runs):
-    """A deck with one .control loop over RUNS = [(code, vtune), ...]."""
+DEV_CELLS = (("xvco", "vco", {"vdd": "vdd_osc", "vss": "0", "vtune": "vtune", "ib_vco": "ib_vco",
+                                "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "b4": "b4",
+                                "tankp": "tankp", "tankn": "tankn"}),
+             ("xbuf", "buf50", {"vdd": "vdd_osc", "vss": "0", "ib_buf": "ib_buf", "tankp": "tankp",
+                                "tankn": "tankn", "out": "out"}),
+             ("xdiv", "cmldiv_a", {"vdd": "vdd", "vss": "0", "vb_div": "vb_div", "inp": "tankp",
+                                   "inn": "tankn", "outp": "divp", "outn": "divn"}))
+DEV_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
+DEV_VT = (0.5, 1.3)               # the device-voltage figure's tuning points
+
+
+def subckts(text):
+    """{name: (ports, [lines])} of every .subckt in TEXT, continuation lines joined."""
+    lines, out, cur = [], {}, None
+    for raw in text.splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    for l in lines:
+        tok = l.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            out[cur] = ([t.lower() for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower().startswith(".ends"):
+            cur = None
+        elif cur:
+            out[cur][1].append(l)
+    return out
+
+
+def devices(text):
+    """[(device path, (d, g, s) as top-level node names)] of every 1.8 V MOSFET in the cells
+    that the device-voltage row covers, through any subcircuit levels below them."""
+    subs = subckts(text)
+    found = []
+
+    def walk(cell, path, nodemap):
+        if cell not in subs:
+            raise spice.SimError(f"cell {cell} missing from the netlist")
+        ports, body = subs[cell]
+        for l in body:
+            tok = [t for t in l.split() if "=" not in t]
+            if not tok[0].lower().startswith("x"):
+                continue
+            # X name node ... model (params dropped above): the model is the last token
+            name, model, nodes = tok[0].lower(), tok[-1].lower(), [t.lower() for t in tok[1:-1]]
+            full = [nodemap.get(n, n if n in ("0", "gnd") else f"{path}.{n}") for n in nodes]
+            if model in subs:
+                walk(model, f"{path}.{name}", dict(zip(subs[model][0], full)))
+            elif DEV_MODEL.match(model):
+                if len(full) < 3:
+                    raise spice.SimError(f"{path}.{name}: too few terminals")
+                found.append((f"{path}.{name}", tuple(full[:3])))
+
+    for inst, cell, ports in DEV_CELLS:
+        cports = subs.get(cell, ([], []))[0]
+        if set(cports) != set(ports):
+            raise spice.SimError(f"{cell}: ports {cports} are not the bench's {sorted(ports)}")
+        walk(cell, inst, ports)
+    if not found:
+        raise spice.SimError("no 1.8 V device found in vco, buf50 and cmldiv_a")
+    return found
+
+
+def vexpr(n):
+    return "0" if n in ("0", "gnd") else f"v({n})"
+
+
+def deck(title, runs, pairs=(), devfile=None):
+    """A deck with one .control loop over RUNS = [(code, vtune), ...]; at the device-voltage
+    points (vtune in DEV_VT) also the extremes of each node pair of PAIRS over the window, written
+    to DEVFILE in the run folder (a file, since ngspice's stderr may split a long stdout line)."""
     vdd = spice.VDD
     lines = [f"* {title}", spice.includes().rstrip(), f".include {spice.top('top/coil.sp')}", f"""
 * supplies: the oscillator, its coil and the buffer on their own source, to read their current
@@ -63,6 +144,10 @@ Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)
 .control
 set num_threads=1
 """]
+    if pairs:
+        # save only what is read: the tank, the supply current and every device terminal
+        nodes = sorted({n for p in pairs for n in p if n not in ("0", "gnd")} | {"tankp", "tankn"})
+        lines.append("save i(vosc) " + " ".join(f"v({n})" for n in nodes))
     for code, vt in runs:
         tag = f"c{code}_v{int(round(vt * 10))}"
         n1, n2, n3 = N_SKIP, N_SKIP + N_AVG // 2, N_SKIP + N_AVG
@@ -89,7 +174,14 @@ echo "{tag}_s2hi = $&va2"
 echo "{tag}_s2lo = $&vb2"
 echo "{tag}_i = $&iosc"
 echo "{tag}_n = $&npl"
-destroy all""")
+""")
+        if pairs and vt in DEV_VT:
+            for k, (a, b) in enumerate(pairs):
+                lines.append(f"let dv = {vexpr(a)} - {vexpr(b)}\n"
+                             f"meas tran dx max dv from=$&ta to=$&tc\n"
+                             f"meas tran dn min dv from=$&ta to=$&tc\n"
+                             f"echo \"{tag}_p{k} = $&dx $&dn\" >> {devfile}")
+        lines.append("destroy all")
     lines.append('.endc\n.end\n')
     return "\n".join(lines)
 
@@ -154,14 +246,52 @@ def parse(figs, runs):
 
 def main():
     t0 = time.time()
+    with open(spice.NETLIST) as fh:
+        devs = devices(fh.read())
+    # every node pair across which a device's Vgs, Vgd or Vds is read, with the devices it covers
+    pair_devs = {}
+    for name, (d, g, s) in devs:
+        for kind, (a, b) in (("Vgs", (g, s)), ("Vgd", (g, d)), ("Vds", (d, s))):
+            if a == b:
+                continue
+            key = tuple(sorted((a, b)))
+            pair_devs.setdefault(key, []).append(f"{name} {kind}")
+    pairs = sorted(pair_devs)
+    spice.log(f"vco bench: {len(devs)} devices of 1.8 V in vco, buf50 and cmldiv_a, {len(pairs)} node pairs")
     halves = [[(c, v) for c in range(0, 16) for v in VT], [(c, v) for c in range(16, 32) for v in VT]]
+    devfiles = [f"device_v{k}.txt" for k in range(2)]
+    os.makedirs(spice.RUNDIR, exist_ok=True)
+    for name in devfiles:
+        if os.path.exists(os.path.join(spice.RUNDIR, name)):
+            os.remove(os.path.join(spice.RUNDIR, name))
     with ThreadPoolExecutor(max_workers=2) as ex:
-        jobs = [ex.submit(spice.run, f"vco_bands{k}", deck(f"vco: bands, part {k}", r))
+        jobs = [ex.submit(spice.run, f"vco_bands{k}",
+                          deck(f"vco: bands, part {k}", r, pairs, devfiles[k]))
                 for k, r in enumerate(halves)]
         results = [j.result() for j in jobs]   # re-raises a SimError
     meas, points, proc_s = {}, 0, 0.0
-    for (figs, _, stats), runs in zip(results, halves):
+    worst = (-1.0, None, None, None)       # (volts, pair, code, vtune)
+    per_pair = {}                           # pair: (volts, code, vtune), its largest
+    for (figs, _, stats), runs, devfile in zip(results, halves, devfiles):
         meas.update(parse(figs, runs))
+        with open(os.path.join(spice.RUNDIR, devfile)) as fh:
+            log_text = fh.read()
+        for c, v in runs:
+            if v not in DEV_VT:
+                continue
+            tag = f"c{c}_v{int(round(v * 10))}"
+            for k, pr in enumerate(pairs):
+                m = re.search(rf"^{tag}_p{k}\s*=\s*(\S+)\s+(\S+)\s*$", log_text, re.M)
+                if not m:
+                    raise spice.SimError(f"{tag}: device voltage of {pr} not printed")
+                hi, lo = float(m.group(1)), float(m.group(2))
+                if not (hi >= lo):
+                    raise spice.SimError(f"{tag}: device voltage of {pr} not measured ({hi}, {lo})")
+                vmax = max(abs(hi), abs(lo))
+                if vmax > per_pair.get(pr, (-1.0,))[0]:
+                    per_pair[pr] = (vmax, c, v)
+                if vmax > worst[0]:
+                    worst = (vmax, pr, c, v)
         points += sum(int(spice.need(figs, f"c{c}_v{int(round(v * 10))}_n")) for c, v in runs)
         proc_s += stats["seconds"]
 
@@ -221,6 +351,20 @@ def main():
     spice.log(f"vco bench: band nearest 4.8 GHz at 0.9 V is {near}; {points} points in "
               f"{proc_s:.0f} process-seconds, {time.time() - t0:.0f} s wall")
 
+    with open(os.path.join(spice.RUNDIR, "device_v.csv"), "w") as fh:
+        fh.write("device,terminals,max_v,band,vtune_v\n")
+        rows = []
+        for pr, (v, c, vt) in per_pair.items():
+            for dv in pair_devs[pr]:
+                rows.append((v, dv, c, vt))
+        for v, dv, c, vt in sorted(rows, reverse=True):
+            fh.write(f"{dv.split()[0]},{dv.split()[1]},{v:.4f},{c},{vt}\n")
+    vmax, pr, wc, wv = worst
+    spice.log(f"largest device voltage {vmax:.3f} V: {', '.join(pair_devs[pr])} "
+              f"(nodes {pr[0]}, {pr[1]}), band {wc}, vtune {wv} V")
+    spice.emit("max_device_v", vmax, "{:.3f}")
+    spice.emit("max_device_band", wc, "{:d}")
+    spice.emit("max_device_vtune", wv, "{:.1f}")
     spice.emit("fmin_ghz", fmin, "{:.4f}")
     spice.emit("fmax_ghz", fmax, "{:.4f}")
     spice.emit("overlap_pct", min(overlap), "{:.1f}")

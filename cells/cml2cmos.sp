@@ -12,7 +12,7 @@
 .subckt cml2cmos vdd vss inp inn out
 * ---- signal path ----
 XCp a inp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1       $ 60 fF, 20 times the inverter gate: 95 % of the swing reaches a
-XRp a b vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1        $ ~60 kOhm feedback: sets a at the trip point; with 60 fF the high-pass corner stays under 100 MHz after Miller
+XRp a b vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1        $ ~60 kOhm feedback: sets a at the trip point; seen from a it is 60 kOhm over (1 + the inverter's gain), so with 60 fF the input high-pass corner is near 300 MHz (the design review's estimate), a quarter of the 1.2 GHz input
 XN1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1    $ minimum width: the crowbar current at the trip point is ~20 uA
 XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1    $ twice the NMOS: trip point near vdd/2
 XN2 out b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  $ buffer: edges under 60 ps into a tspcdiv clock input

@@ -5,7 +5,11 @@
 * transmission gates (lvt NMOS, regular PMOS halves) either into vctrl or into a dump node that a rail-to-rail follower (an NMOS
 * and a PMOS input pair in parallel) holds at vctrl, so the sources' drains stay at vctrl and no
 * charge is shared into the filter when the switches turn over. A slow matching loop trims the up
-* current to the down current at the present vctrl, which also puts dump on vctrl.
+* current to the down current at the present vctrl, which also puts dump on vctrl. It senses only
+* while both switches have been idle for a blanking time (about 3 ns), through a sample-and-hold
+* on both of its inputs, so the loop's own phase error (one-sided pulses, when dump slews because
+* the idle bank draws more than the follower gives) does not reach it; its authority is bounded
+* to a 20 % span of the up current (-5 to +15 %) by a steered trim current.
 * Headroom at vdd 1.71 V, vctrl 1.3 V: PMOS source Vdsat <= 0.25 V, its TG drop under 50 mV.
 * Ports: vdd vss supply; up/upb (1/0 = source Icp into vctrl), dn/dnb (1/0 = sink Icp from vctrl);
 *        ib_cp: 50 uA sourced by bias into this cell's diode NMOS; icp0..icp3 code, CMOS levels;
@@ -14,8 +18,8 @@
 
 * ---------------- bias: vbn from ib_cp, vbp from one NMOS unit ----------------
 XB1 ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ NMOS unit diode, Vdsat 0.2 V at 50 uA, L = 1 um for output resistance
-XB2 vbp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=1 ad=2.7 as=2.7 pd=19.4 ps=19.4 $ 47 uA from the PMOS diode: 6 % under a unit; the trim (XTR) adds what the matching loop asks
-XB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ PMOS unit diode, Vdsat 0.2 V at 50 uA (0.24 V at slow)
+XB2 vbp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.8 as=2.8 pd=19.6 ps=19.6 $ 47.5 uA from the PMOS diode: 5 % under a unit; the trim pair (XTA) adds 0 to 10 uA, so the up current moves within -5 to +15 % (a 20 % span centred where vctrl 0.5 to 1.3 V needs it: the PMOS bank loses Vsd at the top)
+XB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ PMOS unit diode, Vdsat 0.2 V at 50 uA (0.24 V at slow); vbp measured 0.57 to 0.59 V at tt (Vsg 1.21 to 1.23 V)
 Cdb1 ib_cp vss 20f $ wire load: vbn line along the NMOS bank
 Cdb2 vbp vdd 20f $ wire load: vbp line along the PMOS bank
 
@@ -30,7 +34,7 @@ XI3P icp3b icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ code inverter
 XI3N icp3b icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ code inverter
 XG0A gn0 icp0 ib_cp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ pass vbn (0.8 V) when on: Vgs 0.9 V, static
 XG0B gn0 icp0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ group gate to vss when off
-XG0C gp0 icp0 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ pass vbp (0.5 V) when on: NMOS, since a PMOS would not pass it
+XG0C gp0 icp0 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ pass vbp (about 0.58 V at tt) when on: NMOS, since a PMOS with its gate at vss would not pass it
 XG0D gp0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 $ group gate to vdd when off
 XG1A gn1 icp1 ib_cp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ as XG0A
 XG1B gn1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ as XG0B
@@ -84,15 +88,41 @@ XF9 fpb fpb vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 $ NMOS mirror load, dio
 XF10 dump fpb vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 $ NMOS mirror load, output
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 $ 0.5 pF: holds dump through one-sided pulses
 
-* ---------------- matching loop: Iup = Idn at the present vctrl ----------------
+* ---------------- matching loop: Iup = Idn at the present vctrl, sensed only while idle ----------------
 * Idle, both banks run through dump, so dump - vctrl measures Iup - Idn there (through the
-* follower's 1/gm). A rail-to-rail transconductor (a symmetrical OTA on an NMOS pair and one on a
-* PMOS pair, 5 uA tails) integrates dump - vctrl on Ct; vt sets a trim current XTR that adds to
-* the PMOS diode's current, so the up current follows the down current at every vctrl and dump
-* settles on vctrl. Unity gain near 0.2 MHz at code 7 (hand estimate); trim -6 % of Iup at vt = 0.
+* follower's 1/gm). During a one-sided pulse the idle bank draws the whole Icp from dump, the
+* follower gives about 200 uA, and dump slews (and recovers about as long after); vctrl itself
+* jumps on C2. So the sense reads dump and vctrl through two equal sample-and-hold switches (vcs,
+* dms) that close only when up and dn have both been off for a blanking time: xo = up OR dn resets
+* a timing node (tb) that a 7.5 uA copy of the PMOS unit current recharges; tb past the inverter's
+* threshold closes the switches. While any pulse or its recovery lasts, the sense pairs hold the
+* last idle difference. A rail-to-rail transconductor (a symmetrical OTA on an NMOS pair and one on
+* a PMOS pair, 5 uA tails) integrates vcs - dms on Ct; vt steers a 10 uA tail between the PMOS
+* diode and vdd (XTA, XTB against the NMOS diode's vbn, about 0.8 V), so the up current follows
+* the down current within its bounds (-5 to +15 %) and dump settles on vctrl. Unity gain near 0.2 MHz at code 7
+* (hand estimate).
+XND1 xo upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ xo = NAND(upb, dnb) = up OR dn: minimum gates on upb, dnb
+XND2 xo dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NAND pull-up
+XND3 xo upb xnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series pair
+XND4 xnd dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series pair
+XDU1 xdo up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ dummy NAND(up, dn), output unused: up and dn see the gate load that upb and dnb see
+XDU2 xdo dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ dummy
+XDU3 xdo up xdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ dummy
+XDU4 xdd dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ dummy
+XBC tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 $ 7.5 uA (0.15 of a PMOS unit) recharges tb: blanking = Ctb x 0.9 V / 7.5 uA, about 3 ns (3.0 ns at tt in a scratch transient)
+XBR tb xo vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ resets tb fast at a pulse's start, so the switches open before dump has moved far
+XCB tb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=1 $ Ctb about 25 fF with the gates: sets the blanking time
+XBI1 smpb tb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ tb's threshold inverter: smpb low once tb passes about 0.9 V
+XBI2 smpb tb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ threshold inverter
+XBI3 smp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ smp = not smpb
+XBI4 smp smpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ smp = not smpb
+XH1 vctrl smp vcs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ sample switch on vctrl, NMOS half; long, so the hold tracks with about 1.5 ns against the gates' 0.3 pF (hand estimate) and little of a pulse's first 150 ps gets through before it opens
+XH2 vctrl smpb vcs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 $ PMOS half: conducts near 1.3 V
+XH3 dump smp dms vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ sample switch on dump, the same as XH1: its charge injection is common to both inputs
+XH4 dump smpb dms vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 $ the same as XH2
 XT1 tsn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 $ NMOS pair tail, 1/10 unit: 5 uA
-XS1 san vctrl tsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 $ + input; lvt for the input range; 16 um2: its offset times 0.6 pF of drains is the static error's random part
-XS2 sbn dump tsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 $ - input
+XS1 san vcs tsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 $ + input (vctrl held); lvt for the input range; 16 um2: its offset times 0.6 pF of drains is the static error's random part; its gate holds the sample
+XS2 sbn dms tsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 $ - input (dump held)
 XS3 san san vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ diode, vctrl side; L = 4 um: mirrors match and keep their current as vt moves
 XS4 sbn sbn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ diode, dump side
 XS5 vt san vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ sources the vctrl-side current into vt
@@ -100,8 +130,8 @@ XS6 scn sbn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ copies the dump-side c
 XS7 scn scn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ NMOS diode; L = 4 um as XS3
 XS8 vt scn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ sinks the dump-side current from vt
 XT2 tsp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 $ PMOS pair tail, 1/10 unit: 5 uA
-XS9 sap vctrl tsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 $ + input; lvt for the high input range; 32 um2 for a low offset
-XS10 sbp dump tsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 $ - input
+XS9 sap vcs tsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 $ + input (vctrl held); lvt for the high input range; 32 um2 for a low offset
+XS10 sbp dms tsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 $ - input (dump held)
 XS11 sap sap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ diode, vctrl side
 XS12 sbp sbp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ diode, dump side
 XS13 vt sap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ sinks the vctrl-side current from vt
@@ -109,11 +139,14 @@ XS14 scp sbp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ copies the dump-side 
 XS15 scp scp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ PMOS diode
 XS16 vt scp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ sources the dump-side current into vt
 XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mult=1 $ Ct 1.9 pF: the loop's integrator
-XTR vbp vt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 $ trim: about 5 uA at vt 1 V, so vt sits mid-rail where both OTAs swing; long to bound it
+XTT ttr ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 $ trim tail, 1/5 unit: 10 uA, the whole authority (20 % of a unit)
+XTA vbp vt ttr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 $ trim into the PMOS diode as vt rises above vbn: more up current
+XTB vdd ib_cp ttr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 $ the other half of the trim to vdd; its gate at vbn sets vt's middle
 
 * ---------------- wire loads ----------------
 Cw1 vctrl vss 20f $ wire load: pump output to the filter
 Cw2 sp vss 10f $ wire load: PMOS bank drains
 Cw3 sn vss 10f $ wire load: NMOS bank drains
 Cw4 dump vss 10f $ wire load: dump node
+Cw5 tb vss 2f $ wire load: blanking node
 .ends cp

@@ -36,55 +36,62 @@ XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ 10 kOhm gate bias:
 XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ matches XRvp1; the p and n halves meet at vb1, a virtual ground
 XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
 XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
-XRvp3 gp3 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1; this group's gates sit at vdd
+XRvp3 gp3 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1; this group's gates sit at vdd: with the swing they reach 1.88 V above vtune 0.5 V at fast (oscillator bench, code 0), under 1.95 V; a vtune below about 0.43 V would pass it
 XRvn3 gn3 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
+* bias ladder, 20 uA: vb2 = 0.75, vpl = 0.56 and vb1 = 0.5 x vdd
 XRl2 vdd vb2 vss sky130_fd_pr__res_high_po w=0.35 l=23.6   $ ladder 22.8 kOhm: vb2 = 0.75 vdd
-XRl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=23.6   $ ladder 22.8 kOhm: vb1 = 0.50 vdd
+XRlp vb2 vpl vss sky130_fd_pr__res_high_po w=0.35 l=17.4   $ 17.1 kOhm: vpl = 0.56 vdd (1.0 V), the off bank plates' bias
+XRl1 vpl vb1 vss sky130_fd_pr__res_high_po w=0.35 l=4.7   $ 5.4 kOhm: vb1 = 0.50 vdd
 XRl0 vb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=47.6   $ ladder 44.9 kOhm: 20 uA in all
+XCpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF: holds vpl against the plates' ripple through the bias resistors
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
 XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23   $ 360 fF differential: code 0 reaches 5.28 GHz at vtune 1.3 V (typical)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
-* the two MIMs across the tank. Off: the plates sit at vdd, so the switch's junctions are reverse
-* biased and its off C (0.42 fF/um) is 1/8 of the MIM. Switch Ron 730 Ohm um (lvt, Vgs = vdd):
-* each bit's Q = 2/(w C Ron) = 25 at 4.8 GHz. The bank's 515 fF a side spans 4.36 to 5.30 GHz
-* with the varactors; the LSB (18 fF) steps about 28 MHz against bands about 95 MHz wide.
+* the two MIMs across the tank. Off: bbar = vpl (0.56 vdd, about 1.0 V), so the plates swing
+* about 1.0 V with most of the tank's swing: in the oscillator bench (code 0, the largest swing)
+* they stay above 0.42 V, so the junctions stay reverse biased, and the off switch sees at most
+* 1.65 V gate to plate and 1.21 V plate to plate at fast (plates at vdd gave 2.5 V). An on switch
+* has vdd on its gate and its plates dip 45 mV below vss: 1.94 V at fast, the oscillator's largest.
+* Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 25 at 4.8 GHz.
+* The bank's 515 fF a side spans 4.36 to 5.30 GHz with the varactors; the LSB (18 fF) steps about
+* 28 MHz against bands about 95 MHz wide.
 XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=2.67   $ LSB, 18.2 fF a side
 XCn0 tankn xn0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=2.67   $ matches XCp0
 XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.7 as=0.7 pd=3.2 ps=3.2   $ Ron 146 Ohm: Q 25
 XRp0 xp0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias: loads the tank less than 1 %
 XRn0 xn0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias
-XIp0 bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter: drives only the bias resistors
+XIp0 bb0 b0 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter from vpl: drives only the bias resistors; lvt, its well at vpl, so 1.0 V of drive turns it on
 XIn0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp1 tankp xp1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=3.87   $ 36.4 fF a side, 2 LSB
 XCn1 tankn xn1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=3.87   $ matches XCp1
 XS1 xp1 b1 xn1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4 ad=1.4 as=1.4 pd=4.4 ps=4.4   $ Ron 73 Ohm: Q 25
 XRp1 xp1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn1 xn1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
-XIp1 bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
+XIp1 bb1 b1 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp2 tankp xp2 sky130_fd_pr__cap_mim_m3_1 w=6.0 l=5.7   $ 72.8 fF a side, 4 LSB
 XCn2 tankn xn2 sky130_fd_pr__cap_mim_m3_1 w=6.0 l=5.7   $ matches XCp2
 XS2 xp2 b2 xn2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=8 ad=2.9 as=2.9 pd=6.8 ps=6.8   $ Ron 36 Ohm: Q 25
 XRp2 xp2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn2 xn2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
-XIp2 bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
+XIp2 bb2 b2 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp3 tankp xp3 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.19   $ 146 fF a side, 8 LSB
 XCn3 tankn xn3 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.19   $ matches XCp3
 XS3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=16 ad=5.8 as=5.8 pd=11.6 ps=11.6   $ Ron 18 Ohm: Q 25
 XRp3 xp3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn3 xn3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
-XIp3 bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
+XIp3 bb3 b3 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp4 tankp xp4 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=11.66   $ MSB, 291 fF a side, 16 LSB
 XCn4 tankn xn4 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=11.66   $ matches XCp4
 XS4 xp4 b4 xn4 vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=32 ad=11.6 as=11.6 pd=21.2 ps=21.2   $ Ron 9 Ohm: Q 25
 XRp4 xp4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn4 xn4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
-XIp4 bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
+XIp4 bb4 b4 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn4 bb4 b4 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 
 * ---- wire loads ----
