@@ -249,7 +249,12 @@ def run_model(params_path):
             spice.log("model: " + l)
     for l in p.stderr.splitlines():
         spice.log("model: " + l)
-    if p.returncode != 0:
+    # Exit 2: a case ran and failed; the model printed its figure as the run's end time with a
+    # `..._failed = 1` line, so the figure itself misses its row. Any other non-zero exit (1: a
+    # missing key; a crash) is an error: no figure is passed on.
+    if p.returncode == 2:
+        spice.log("model: a case failed (exit 2); its figure is the run's end time and misses its row")
+    elif p.returncode != 0:
         raise spice.SimError(f"the model exited {p.returncode}: {p.stderr.strip()[-500:]}")
     return figs
 
