@@ -10,10 +10,13 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup setup-plot lock test behav plots
 
-# Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Python 3 with NumPy.
+# Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Verilator, g++, Python 3
+# with NumPy.
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff not found"; exit 1; }
+	@command -v verilator >/dev/null || { echo "setup: verilator not found"; exit 1; }
+	@command -v g++ >/dev/null || { echo "setup: g++ not found"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 

@@ -13,14 +13,69 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
+FREF = 150e6   # the loop bench's reference (the architecture, Figures: loop.locked)
+
+
+def model_cmd(params_path, *args):
+    """Run build/model/powlo_model on PARAMS_PATH with ARGS in the run folder; its figures as a
+    dict. Any non-zero exit is an error here: the loop bench's cases must all run."""
+    import re
+    import subprocess
+    import modelbench  # noqa: E402
+    p = subprocess.run([modelbench.MODEL, os.path.basename(params_path)] + [str(a) for a in args],
+                       cwd=os.path.dirname(params_path), stdout=subprocess.PIPE,
+                       stderr=subprocess.PIPE, text=True)
+    for line in p.stderr.splitlines():
+        spice.log("model: " + line)
+    if p.returncode != 0:
+        raise spice.SimError(f"powlo_model {' '.join(str(a) for a in args)} exited "
+                             f"{p.returncode}: {p.stderr.strip()[-400:]}")
+    figs = {}
+    for line in p.stdout.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$", line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def loop_main():
+    """Loop mode: fit what the band choice and the step comparison need, let the model's band
+    search (the Verilated logic) pick the band, run the corner's whole transistor deck in it
+    (cold lock and the 100 ps step, benches/looptran.py), run the model's step case at the same
+    band and corner, and print loop.step_error_pct."""
+    import time
+    import modelbench  # noqa: E402
+    import looptran  # noqa: E402
+
+    t0 = time.time()
+    params, write = modelbench.fit_band_choice()
+    os.makedirs(spice.RUNDIR, exist_ok=True)
+    ppath = os.path.join(spice.RUNDIR, "loop_params.txt")
+    write(ppath)
+    modelbench.build_model()
+    band = int(round(model_cmd(ppath, "band", f"{FREF:.6e}")["band"]))
+    spice.emit("band_model", band, "{:d}")
+    spice.emit("fit_minutes", (time.time() - t0) / 60, "{:.2f}")
+
+    looptran.main(band=band)
+
+    t1 = time.time()
+    mcsv = os.path.join(spice.RUNDIR, "model_step.csv")
+    model_cmd(ppath, "step", f"{FREF:.6e}", band, f"{looptran.TREL:.9e}", f"{looptran.TSTEP:.9e}",
+              f"{looptran.TEND:.9e}", mcsv)
+    model_s = time.time() - t1
+    tcsv = os.path.join(spice.RUNDIR, "loop_step.csv")
+    spice.emit("step_error_pct", looptran.step_error_pct(tcsv, mcsv, looptran.TSTEP))
+    spice.emit("model_step_seconds", model_s, "{:.2f}")
+
+
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode == "model":
         import modelbench  # noqa: E402
         spice.main(modelbench.main)
     elif mode == "loop":
-        import looptran  # noqa: E402
-        spice.main(looptran.main)
+        spice.main(loop_main)
     else:
         print("usage: python3 benches/loop.py model|loop", file=sys.stderr)
         sys.exit(2)

@@ -1,26 +1,53 @@
 """Whole-loop bench `loop`: the transistor loop of Powlo at one corner.
 
-1. Band choice from this corner's own oscillator: short transients of vco + coil + bias + buf50
-   (into its 50 Ohm load) + cmldiv_a (as the tank's load) with vtune tied to vmid, one band code
-   at a time in one ngspice run: a binary search MSB first (code 0 is the highest band, each set
-   bit lowers f; a bit stays set while f stays at or above 4.8 GHz), then the code and its two
-   neighbours, keeping the one nearest 4.8 GHz.
-2. One transient of top/powlo_analog.sp in that band: ref 150 MHz CMOS with 100 ps edges, pump code
-   7, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles (bias and oscillator start,
-   vctrl at vmid), then released mid-way through a low half-cycle of ref, a quarter period
-   before a rising edge; LOCK_CYCLES cycles to lock and
-   POWER_CYCLES (0.5 us) in lock for power and the spur.
-3. Figures (the architecture, "Figures"): locked, power_mw, and lock_time_us, final_ppm,
-   phase_error_ps, phase_error_max_ps, vtune_final_v, band, spur_dbc_out, points_per_s,
-   sim_minutes. The lock plot's samples (one a reference cycle: time, vtune, detector phase
-   error) go to $SIGNOFF_DIR/loop_lock.csv.
+1. Block figures of bias, window comparator and hold switch (benches/blocks.py), and the hold's
+   disturbance of vmid (hold_disturbance): bias + hold_switch + lpf with the pump node left at a
+   window edge (1.35 V and 0.45 V, held by the filter's capacitors), then hold engaging.
+2. Band choice from this corner's own oscillator (band_direct): short transients of vco + coil +
+   bias + buf50 (into its 50 Ohm load) + cmldiv_a (as the tank's load) with vtune tied to vmid,
+   one band code at a time in one ngspice run: a binary search MSB first (code 0 is the highest
+   band, each set bit lowers f; a bit stays set while f stays at or above 4.8 GHz), then the code
+   and its two neighbours, keeping the one nearest 4.8 GHz. main(band) may be given another band
+   (the model's band search); band_direct is then printed as the check.
+3. Two transients of top/powlo_analog.sp in that band, side by side (two ngspice processes, each
+   at most about 1.8 us of transient: the architecture, "Benches and cost"), ref 150 MHz CMOS
+   with 100 ps edges, pump code 7, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles
+   (bias and oscillator start, vctrl at vmid):
+   cold  hold released mid-way through a low half-cycle of ref, a quarter period before a rising
+         edge; LOCK_CYCLES cycles to lock and POWER_CYCLES (0.3 us) in lock for power, the final
+         error and the spur. Figures: locked, power_mw, lock_time_us, final_ppm, phase_error_ps,
+         phase_error_max_ps, phase_error_win1_ps and phase_error_win2_ps (the mean detector phase
+         error over the first and the second half of the locked window, the design review's L1),
+         vtune_final_v, f_osc_ghz, spur_dbc_out (the tank's sideband at fref) and
+         spur_half_dbc_out (at fref/2: the locked detector phase error alternates from one
+         reference cycle to the next). Samples (one a reference cycle: time, vtune,
+         detector phase error) go to $SIGNOFF_DIR/loop_lock.csv.
+   step  a short held run first finds fb's edges in the hold; the reference is then delayed so
+         that one of its rising edges falls on fb's first predicted edge at least a quarter period
+         after the release (the first detector edges together, so acquisition is short); hold is
+         released at TREL (as in the cold case), the loop locks until TSTEP, then every
+         reference edge from TSTEP on is delayed by STEP_DELAY (100 ps) and the loop is watched
+         until TEND = TSTEP + 1.2 us. Samples (time_s, vtune_v just before each reference edge,
+         phase_error_s) go to $SIGNOFF_DIR/loop_step.csv, the same form as the model's step case
+         (`powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV`). Figures: step_locked_before
+         (fb within 0.05%, phase error under 200 ps and vtune within 2 mV of its mean over the
+         last 0.1 us before the step), step_peak_mv (peak vtune deviation after the step against
+         that mean), and checks of the step itself.
+   step_error_pct(trans_csv, model_csv, tstep) gives loop.step_error_pct from the two CSVs.
+4. Cost: points_per_s_cold, points_per_s_step (accepted time points a second of each whole-loop
+   process), sim_minutes_cold, sim_minutes_step (each process's wall minutes, the step's held
+   pre-run included), sim_minutes (the bench's whole wall time in ngspice) and points_per_s (the
+   cold process's, as before).
 
 Every figure comes from a simulation run here at this corner; a missing measure ends the bench
-with a non-zero exit.
+with a non-zero exit, after the figures of what did run are printed.
 """
+import concurrent.futures
+import csv
 import math
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -32,7 +59,8 @@ FREF = 150e6                # reference, Hz
 TREF = 1.0 / FREF
 NDIV = 32
 FTARGET = NDIV * FREF       # 4.8 GHz
-TSTEP = 4e-12               # max step: about 50 a tank cycle at 4.8 GHz
+DT_MAX = 4e-12              # max time step: about 50 a tank cycle at 4.8 GHz
+T0 = 1e-9                   # the first reference edge (cold case; the model's step case too)
 HOLD_CYCLES = 15            # 0.1 us held at vmid: the transient starts from the bias's operating
                             # point, so only the oscillator and dividers start (about 20 ns)
 LOCK_CYCLES = 210           # 1.4 us to lock: the transistor loop settled vtune within 2 mV
@@ -40,12 +68,31 @@ LOCK_CYCLES = 210           # 1.4 us to lock: the transistor loop settled vtune 
                             # (this bench, 20 Dec 2026; at fast the release phase sent vtune to
                             # the rail for 0.3 us of cycle slips first); the transient costs about
                             # 26 minutes a simulated microsecond on one loaded core
-POWER_CYCLES = 75           # 0.5 us in lock: power, final error, spur
+POWER_CYCLES = 45           # 0.3 us in lock: power, final error, spur; cold total 270 cycles,
+                            # 1.8 us
 PUMP_CODE = 7               # 400 uA, the design point
 BAND_TSTOP = 8e-9           # one oscillator run: start-up, then 10 cycles measured after 5 ns
 LOCK_PPM = 500.0            # 0.05 %
 LOCK_PS = 200.0
 SETTLE_V = 2e-3             # lock time: vtune within 2 mV (about 50 ppm) of its final value
+
+# The step case (its times are passed as they are to the model's step case)
+TREL = T0 + HOLD_CYCLES * TREF - TREF / 4       # hold release, s (the cold case's too)
+STEP_LOCK_CYCLES = 90       # 0.6 us from release to the step, edges together at release
+TSTEP = T0 + (HOLD_CYCLES + STEP_LOCK_CYCLES) * TREF - TREF / 2   # mid-way between two
+                            # reference edges of a reference whose first edge is at T0
+STEP_WATCH = 1.2e-6         # the step is watched 1.2 us (the architecture, loop.step_error_pct)
+TEND = TSTEP + STEP_WATCH   # 1.898 us: at most 1.8 us after the hold
+STEP_DELAY = 100e-12        # the reference's phase step
+STEP_PRE = 0.1e-6           # the pre-step window: the deviation's reference and the lock check
+FB_FIT_FROM = 0.04e-6       # fb edges in the hold used to predict the first edge after release
+
+# hold engaging from a window edge (the design review, lesser points)
+HOLD_T_ON = 20e-9           # hold rises at this time
+HOLD_TSTOP = 4e-6           # about ten times the filter's time constant through the hold
+HOLD_RECOVER = 0.01         # ib_cp back within 1 % of its value before hold
+HOLD_T_LATE = 50e-9         # after the hold switch has emptied C2 (a few ns), C1 still pulls
+VARACTOR_C = 0.3e-12        # the varactors' load on vtune as the filter's design assumes
 
 
 def osc_deck():
@@ -83,7 +130,7 @@ def osc_deck():
         "let bit = 16",
     ]
     run = [
-        f"tran {TSTEP} {BAND_TSTOP} 0 {TSTEP}",
+        f"tran {DT_MAX} {BAND_TSTOP} 0 {DT_MAX}",
         "meas tran ta when v(vd)=0 rise=1 td=5n",
         "meas tran tb when v(vd)=0 rise=11 td=5n",
         "meas tran vpk max v(vd) from=5n",
@@ -130,28 +177,43 @@ def osc_deck():
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(band, rawfile):
+def ref_pwl(delay, tstop, tstep=None, dstep=0.0):
+    """The reference as a PWL source: 100 ps edges, 50 % duty, its first rising edge starting at
+    DELAY; every edge that starts at or after TSTEP is delayed by DSTEP."""
     vdd = spice.VDD
-    trel = HOLD_CYCLES * TREF
-    tstop = (HOLD_CYCLES + LOCK_CYCLES + POWER_CYCLES) * TREF
-    tpow = tstop - POWER_CYCLES * TREF
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        s = delay + k * TREF
+        if s > tstop:
+            break
+        for start, v0, v1 in ((s, 0.0, vdd), (s + TREF / 2, vdd, 0.0)):
+            if tstep is not None and start >= tstep:
+                start += dstep
+            pts += [(start, v0), (start + 100e-12, v1)]
+        k += 1
+    body = [f"{t:.7e} {v:g}" for t, v in pts]
+    rows = ["+ " + " ".join(body[i:i + 6]) for i in range(0, len(body), 6)]
+    return ["Vref ref 0 pwl("] + rows + ["+ )"]
+
+
+def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control=()):
+    """A deck of the whole analog loop (top/powlo_analog.sp) in band BAND, pump code 7; writes
+    VECTORS to RAWFILE (binary) after the transient."""
+    vdd = spice.VDD
     bits = [(band >> k) & 1 for k in range(5)]
     icp = [(PUMP_CODE >> k) & 1 for k in range(4)]
-    # the first reference edge at 1 ns; the hold falls in the middle of a low half-cycle, well
-    # clear of a reference edge
-    t0 = 1e-9
-    trel_edge = t0 + trel - TREF / 4
     lines = [
-        "* loop bench, whole loop: top/powlo_analog.sp in the chosen band, from vmid to lock",
+        f"* loop bench, whole loop: {title}",
         spice.includes().rstrip("\n"),
         f".include {spice.top('top/coil.sp')}",
         f".include {spice.top('top/powlo_analog.sp')}",
         ".options method=trap reltol=1e-3",
         f"Vvdd vdd 0 {vdd}",
         "Vpd pd 0 0",
-        f"Vref ref 0 pulse(0 {vdd} {t0} 100p 100p {TREF/2 - 100e-12:.6e} {TREF:.6e})",
-        f"Vhold hold 0 pwl(0 {vdd} {trel_edge:.6e} {vdd} {trel_edge + 100e-12:.6e} 0)",
     ]
+    lines += list(ref_lines)
+    lines.append(hold_line)
     lines += [f"Vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(bits)]
     lines += [f"Vicp{k} icp{k} 0 {vdd * b}" for k, b in enumerate(icp)]
     lines += [
@@ -166,7 +228,7 @@ def loop_deck(band, rawfile):
         "* bench does); noise does this in silicon",
         "Ika 0 xtop.d2p pulse(0 1u 20p 1p 1p 20p 1)",
         "Ikb 0 xtop.d4p pulse(0 1u 20p 1p 1p 20p 1)",
-        ".save v(vtune) v(vctrl) v(ref) v(fb) v(tankp) v(tankn) v(win_lo) v(win_hi) i(vvdd)",
+        ".save " + " ".join(vectors) + " i(vvdd)",
         "* the operating point of tank, latches and TSPC loops needs finer source stepping at",
         "* some settings; optran bounds ngspice's last resort, a transient to the operating",
         "* point, to 1 ns (by default 10 us, endless with the tank)",
@@ -174,17 +236,43 @@ def loop_deck(band, rawfile):
         ".control",
         "set num_threads=1",
         "optran 1 1 1 10p 1n 0",
-        f"tran {TSTEP} {tstop:.6e} 0 {TSTEP}",
+        f"tran {DT_MAX} {tstop:.7e} 0 {DT_MAX}",
         "rusage all",
-        f"meas tran iavg avg i(vvdd) from={tpow:.6e} to={tstop:.6e}",
-        f"let power_mw_sim = -iavg*{vdd}*1e3",
-        "print power_mw_sim",
+    ]
+    lines += list(control)
+    lines += [
         "set filetype=binary",
-        f"write {rawfile} v(vtune) v(vctrl) v(ref) v(fb) v(tankp) v(tankn) v(win_lo) v(win_hi)",
+        f"write {rawfile} " + " ".join(vectors),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", trel_edge, tpow, tstop
+    return "\n".join(lines) + "\n"
+
+
+def hold_pwl(trel):
+    vdd = spice.VDD
+    return f"Vhold hold 0 pwl(0 {vdd} {trel:.7e} {vdd} {trel + 100e-12:.7e} 0)"
+
+
+def ref_pulse(delay):
+    vdd = spice.VDD
+    return [f"Vref ref 0 pulse(0 {vdd} {delay:.7e} 100p 100p {TREF/2 - 100e-12:.7e} {TREF:.7e})"]
+
+
+def cold_deck(band, rawfile):
+    tstop = (HOLD_CYCLES + LOCK_CYCLES + POWER_CYCLES) * TREF
+    tpow = tstop - POWER_CYCLES * TREF
+    vdd = spice.VDD
+    control = [
+        f"meas tran iavg avg i(vvdd) from={tpow:.7e} to={tstop:.7e}",
+        f"let power_mw_sim = -iavg*{vdd}*1e3",
+        "print power_mw_sim",
+    ]
+    vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)", "v(tankp)", "v(tankn)", "v(win_lo)",
+           "v(win_hi)"]
+    deck = top_deck("the cold lock, from vmid in the chosen band", band, ref_pulse(T0),
+                    hold_pwl(TREL), tstop, rawfile, vec, control)
+    return deck, tpow, tstop
 
 
 def read_raw(path):
@@ -209,6 +297,14 @@ def read_raw(path):
     return {n: arr[:, i].copy() for i, n in enumerate(names)}
 
 
+def take_raw(rawfile, what):
+    if not os.path.exists(rawfile):
+        raise spice.SimError(f"the {what} transient wrote no waveforms")
+    w = read_raw(rawfile)
+    os.remove(rawfile)  # waveforms are never kept
+    return w
+
+
 def rising(t, v, level):
     """Times where V crosses LEVEL upward, linearly interpolated."""
     a, b = v[:-1] - level, v[1:] - level
@@ -216,82 +312,47 @@ def rising(t, v, level):
     return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
-def main():
-    sims = []
-
-    # bias, comparator and hold-switch figures (benches/blocks.py)
-    for name, value in blocks.measure(spice).items():
-        spice.emit(name, value)
-
-    # 1. band choice
-    figs, text, st = spice.run("loop_band", osc_deck())
-    sims.append(st)
-    band, fband, vpk = spice.need(figs, "band", "band_f_ghz", "band_vpk_v")
-    if band < 0:
-        raise spice.SimError("band search found no oscillating code")
-    band = int(round(band))
-    spice.log(f"band {band}: {fband:.4f} GHz at vtune = vmid, tank {vpk:.3f} V peak differential")
-
-    # 2. whole loop
-    rawfile = os.path.join(spice.RUNDIR, "loop_tran.raw")
-    deck, trel, tpow, tstop = loop_deck(band, rawfile)
-    figs, text, st = spice.run("loop_tran", deck)
-    sims.append(st)
-    power_mw = spice.need(figs, "power_mw_sim")
-    if not os.path.exists(rawfile):
-        raise spice.SimError("the loop transient wrote no waveforms")
-    w = read_raw(rawfile)
-    os.remove(rawfile)  # waveforms are never kept
-    r = analyse(w, trel, tpow, tstop, os.path.join(spice.RUNDIR, "loop_lock.csv"))
-
-    pts = sum(s["points"] or 0 for s in sims)
-    secs = sum(s["seconds"] for s in sims)
-    tran_pts = st["points"] or 0
-
-    spice.emit("locked", r["locked"], "{:d}")
-    spice.emit("power_mw", power_mw)
-    if r["lock_time_us"] is not None:
-        spice.emit("lock_time_us", r["lock_time_us"])
-    else:
-        spice.log("vtune had not settled within 2 mV before the final window: no lock time")
-    for name in ("final_ppm", "phase_error_ps", "phase_error_max_ps", "vtune_final_v"):
-        spice.emit(name, r[name])
-    spice.emit("band", band, "{:d}")
-    spice.emit("band_f_ghz", fband)
-    spice.emit("f_osc_ghz", r["f_osc_ghz"])
-    spice.emit("spur_dbc_out", r["spur_dbc_out"])
-    spice.emit("points_per_s", tran_pts / st["seconds"] if st["seconds"] > 0 else 0)
-    spice.emit("sim_minutes", secs / 60)
-    spice.log(f"{pts} time points in {secs:.0f} s over {len(sims)} runs")
-
-
-def analyse(w, trel, tpow, tstop, csvfile):
-    """Figures of one whole-loop transient W (from read_raw): hold released at TREL, the final
-    window TPOW to TSTOP. Writes the lock plot's samples to CSVFILE."""
+def cycle_samples(w):
+    """Reference edges TR, fb edges TF, and per reference edge the detector phase error (the fb
+    edge nearest, fb - ref) and vtune just before the edge."""
     vdd = spice.VDD
     t = w["time"]
     tr = rising(t, w["v(ref)"], vdd / 2)
     tf = rising(t, w["v(fb)"], vdd / 2)
-    if len(tf) < POWER_CYCLES:
-        raise spice.SimError(f"fb has only {len(tf)} rising edges: the divider chain did not run")
-
-    # detector phase error per reference cycle: the fb edge nearest each ref edge, fb - ref
+    if len(tf) < 20 or len(tr) < 20:
+        raise spice.SimError(f"ref has {len(tr)} and fb {len(tf)} rising edges: "
+                             "the divider chain did not run")
     j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
     near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
     pe = near - tr
-    # vtune one sample a reference cycle, just before the reference edge
     vt = np.interp(tr - 0.05 * TREF, t, w["v(vtune)"])
+    return tr, tf, pe, vt
 
-    # the final window: power, frequency, phase, spur
+
+def fb_ppm(tf, t1, t2):
+    f = tf[(tf >= t1) & (tf <= t2)]
+    if len(f) < 10:
+        raise spice.SimError(f"only {len(f)} fb edges between {t1:.3e} and {t2:.3e} s")
+    return ((len(f) - 1) / (f[-1] - f[0]) / FREF - 1) * 1e6
+
+
+def analyse(w, trel, tpow, tstop, csvfile):
+    """Figures of the cold whole-loop transient W (from read_raw): hold released at TREL, the
+    final window TPOW to TSTOP. Writes the lock plot's samples to CSVFILE."""
+    t = w["time"]
+    tr, tf, pe, vt = cycle_samples(w)
+
+    # the final window: frequency, phase, spur
     win = tr >= tpow
-    fwin = tf[(tf >= tpow) & (tf <= tstop)]
-    if win.sum() < POWER_CYCLES - 2 or len(fwin) < 10:
+    if win.sum() < POWER_CYCLES - 2:
         raise spice.SimError("too few edges in the final window")
-    ffb = (len(fwin) - 1) / (fwin[-1] - fwin[0])
-    final_ppm = (ffb / FREF - 1) * 1e6
+    final_ppm = fb_ppm(tf, tpow, tstop)
     pe_win = pe[win]
+    half = len(pe_win) // 2
     phase_error_ps = float(np.mean(pe_win)) * 1e12
     phase_error_max_ps = float(np.max(np.abs(pe_win))) * 1e12
+    win1_ps = float(np.mean(pe_win[:half])) * 1e12
+    win2_ps = float(np.mean(pe_win[half:])) * 1e12
     vtune_final = float(np.mean(vt[win]))
     locked = 1 if (abs(final_ppm) < LOCK_PPM and phase_error_max_ps < LOCK_PS) else 0
 
@@ -304,18 +365,16 @@ def analyse(w, trel, tpow, tstop, csvfile):
     elif tr[off[-1]] < tpow:
         lock_time_us = (tr[off[-1]] + TREF - trel) * 1e6
 
-    # output spur (R5): the tank's zero-crossing phase over the locked window, its fref component
+    # output spur (R5): the tank's zero-crossing phase over the locked window, its fref component;
+    # and its fref/2 component over the window's first whole number of fref/2 periods
     vd = w["v(tankp)"] - w["v(tankn)"]
-    tz = rising(t, vd, 0.0)
-    tz = tz[(tz >= tpow) & (tz < tpow + POWER_CYCLES * TREF)]
+    tz_all = rising(t, vd, 0.0)
+    tz = tz_all[(tz_all >= tpow) & (tz_all < tpow + POWER_CYCLES * TREF)]
     if len(tz) < 100:
         raise spice.SimError("too few tank crossings in the locked window")
-    k = np.arange(len(tz))
-    fit = np.polyfit(k, tz, 1)
-    f_osc = 1.0 / fit[0]
-    phi = 2 * math.pi * f_osc * (tz - np.polyval(fit, k))
-    a1 = 2 * abs(np.mean(phi * np.exp(-2j * math.pi * FREF * tz)))
-    spur_dbc = 20 * math.log10(max(a1, 1e-30) / 2)
+    f_osc, spur_dbc = sideband_dbc(tz, FREF)
+    tzh = tz_all[(tz_all >= tpow) & (tz_all < tpow + 2 * (POWER_CYCLES // 2) * TREF)]
+    _, spur_half_dbc = sideband_dbc(tzh, FREF / 2)
 
     # the lock plot's samples
     with open(csvfile, "w") as f:
@@ -325,8 +384,392 @@ def analyse(w, trel, tpow, tstop, csvfile):
 
     return {"locked": locked, "lock_time_us": lock_time_us, "final_ppm": final_ppm,
             "phase_error_ps": phase_error_ps, "phase_error_max_ps": phase_error_max_ps,
-            "vtune_final_v": vtune_final, "f_osc_ghz": f_osc / 1e9, "spur_dbc_out": spur_dbc}
+            "phase_error_win1_ps": win1_ps, "phase_error_win2_ps": win2_ps,
+            "vtune_final_v": vtune_final, "f_osc_ghz": f_osc / 1e9, "spur_dbc_out": spur_dbc,
+            "spur_half_dbc_out": spur_half_dbc}
+
+
+def sideband_dbc(tz, f):
+    """From the tank's rising zero crossings TZ: the oscillator frequency (a line fitted to the
+    crossings) and the sideband at offset F, 20 log10(A/2) with A the amplitude of the phase
+    deviation's component at F (narrow-band phase modulation), in dBc."""
+    k = np.arange(len(tz))
+    fit = np.polyfit(k, tz, 1)
+    f_osc = 1.0 / fit[0]
+    phi = 2 * math.pi * f_osc * (tz - np.polyval(fit, k))
+    a1 = 2 * abs(np.mean(phi * np.exp(-2j * math.pi * f * tz)))
+    return f_osc, 20 * math.log10(max(a1, 1e-30) / 2)
+
+
+def run_cold(band):
+    """The cold-lock process: returns its figures and its run statistics."""
+    rawfile = os.path.join(spice.RUNDIR, "loop_cold.raw")
+    deck, tpow, tstop = cold_deck(band, rawfile)
+    figs, _, st = spice.run("loop_cold", deck)
+    power_mw = spice.need(figs, "power_mw_sim")
+    w = take_raw(rawfile, "cold-lock")
+    r = analyse(w, TREL, tpow, tstop, os.path.join(spice.RUNDIR, "loop_lock.csv"))
+    r["power_mw"] = power_mw
+    r["stats"] = st
+    return r
+
+
+def predict_fb(w):
+    """From a held run: fb's rising edges after FB_FIT_FROM fitted to a line; returns the first
+    predicted edge at least a quarter period after TREL, and fb's period."""
+    vdd = spice.VDD
+    tf = rising(w["time"], w["v(fb)"], vdd / 2)
+    tf = tf[tf >= FB_FIT_FROM]
+    if len(tf) < 4:
+        raise spice.SimError(f"the held run gave {len(tf)} fb edges after "
+                             f"{FB_FIT_FROM * 1e9:.0f} ns: the divider chain did not run")
+    k = np.arange(len(tf))
+    per, t0 = np.polyfit(k, tf, 1)
+    resid = float(np.max(np.abs(tf - (t0 + per * k))))
+    n = math.ceil((TREL + TREF / 4 - t0) / per)
+    return t0 + n * per, per, resid
+
+
+def step_deck(band, rawfile, ref_delay):
+    vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)"]
+    title = (f"the step case: edges together at release, a {STEP_DELAY * 1e12:.0f} ps reference "
+             f"delay at {TSTEP * 1e6:.4f} us")
+    return top_deck(title, band, ref_pwl(ref_delay, TEND, TSTEP, STEP_DELAY), hold_pwl(TREL),
+                    TEND, rawfile, vec)
+
+
+def held_deck(band, rawfile):
+    tstop = T0 + HOLD_CYCLES * TREF
+    vdd = spice.VDD
+    return top_deck("held at vmid (the step case's fb phase)", band, ref_pulse(T0),
+                    f"Vhold hold 0 {vdd}", tstop, rawfile, ["v(fb)", "v(vtune)"])
+
+
+def analyse_step(w, csvfile):
+    """Figures of the step transient W; writes its samples (time_s, vtune_v, phase_error_s)."""
+    tr, tf, pe, vt = cycle_samples(w)
+    with open(csvfile, "w") as f:
+        f.write("time_s,vtune_v,phase_error_s\n")
+        for ti, vi, pi in zip(tr, vt, pe):
+            f.write(f"{ti:.6e},{vi:.6f},{pi:.4e}\n")
+    pre = (tr >= TSTEP - STEP_PRE) & (tr < TSTEP)
+    post = (tr > TSTEP) & (tr <= TSTEP + STEP_WATCH)
+    if pre.sum() < 10 or post.sum() < 170:
+        raise spice.SimError(f"step case: {pre.sum()} samples before and {post.sum()} after "
+                             "the step")
+    v0 = float(np.mean(vt[pre]))
+    span = float(np.max(np.abs(vt[pre] - v0)))
+    ppm = fb_ppm(tf, TSTEP - STEP_PRE, TSTEP)
+    pe_pre_max = float(np.max(np.abs(pe[pre])))
+    locked = 1 if (abs(ppm) < LOCK_PPM and pe_pre_max * 1e12 < LOCK_PS
+                   and span < SETTLE_V) else 0
+    dev = vt[post] - v0
+    ipk = int(np.argmax(np.abs(dev)))
+    pe_post = pe[post]
+    end = tr[post] > TSTEP + STEP_WATCH - STEP_PRE
+    # the release: the first detector edges
+    first = np.nonzero(tr > TREL)[0][0]
+    return {"step_locked_before": locked,
+            "step_peak_mv": float(abs(dev[ipk])) * 1e3,
+            "step_peak_sign": 1 if dev[ipk] > 0 else -1,
+            "step_peak_at_ns": float(tr[post][ipk] - TSTEP) * 1e9,
+            "step_pre_ppm": ppm,
+            "step_pre_span_mv": span * 1e3,
+            "step_vtune_pre_v": v0,
+            "step_pe_pre_ps": float(np.mean(pe[pre])) * 1e12,
+            "step_pe_first_ps": float(pe_post[0]) * 1e12,
+            "step_pe_end_ps": float(np.mean(pe_post[end])) * 1e12,
+            "step_vtune_end_mv": float(np.mean(dev[end])) * 1e3,
+            "step_release_pe_ps": float(pe[first]) * 1e12}
+
+
+def run_step(band):
+    """The step process: a held run for fb's phase, then the step transient."""
+    t_start = time.time()
+    raw0 = os.path.join(spice.RUNDIR, "loop_step_held.raw")
+    _, _, st0 = spice.run("loop_step_held", held_deck(band, raw0))
+    w0 = take_raw(raw0, "held")
+    tfb, per, resid = predict_fb(w0)
+    # the reference's 50 % crossing (50 ps into its 100 ps edge) on fb's predicted edge
+    ref_delay = T0 + ((tfb - 50e-12 - T0) % TREF)
+    spice.log(f"step case: fb period {per * 1e9:.4f} ns in the hold (fit residual "
+              f"{resid * 1e12:.1f} ps), first aligned edge {tfb * 1e9:.3f} ns, reference "
+              f"delayed to {ref_delay * 1e9:.4f} ns")
+    rawfile = os.path.join(spice.RUNDIR, "loop_step.raw")
+    _, _, st = spice.run("loop_step", step_deck(band, rawfile, ref_delay))
+    w = take_raw(rawfile, "step")
+    r = analyse_step(w, os.path.join(spice.RUNDIR, "loop_step.csv"))
+    r["step_ref_delay_ns"] = ref_delay * 1e9
+    r["step_fb_period_ns"] = per * 1e9
+    r["stats"] = st
+    r["stats_held"] = st0
+    r["wall"] = time.time() - t_start
+    return r
+
+
+def read_step_csv(path):
+    with open(path) as f:
+        rows = list(csv.reader(f))
+    head = [h.strip() for h in rows[0]]
+    need = ("time_s", "vtune_v")
+    if any(h not in head for h in need):
+        raise spice.SimError(f"{path}: header {head}, expected time_s,vtune_v,phase_error_s")
+    it, iv = head.index("time_s"), head.index("vtune_v")
+    t, v = [], []
+    for r in rows[1:]:
+        if not r or r[0].startswith("#"):
+            continue
+        t.append(float(r[it]))
+        v.append(float(r[iv]))
+    return np.array(t), np.array(v)
+
+
+def step_deviation(t, v, tstep, what):
+    """vtune deviation one sample a reference cycle over the STEP_WATCH after TSTEP, against the
+    mean over the STEP_PRE before it."""
+    pre = (t >= tstep - STEP_PRE) & (t < tstep)
+    post = (t > tstep) & (t <= tstep + STEP_WATCH)
+    if pre.sum() < 10:
+        raise spice.SimError(f"{what}: {pre.sum()} samples in the {STEP_PRE * 1e6:.1f} us "
+                             "before the step")
+    n_need = int(STEP_WATCH / TREF) - 2
+    if post.sum() < n_need:
+        raise spice.SimError(f"{what}: {post.sum()} samples after the step, expected "
+                             f"{n_need} or more")
+    return v[post] - np.mean(v[pre])
+
+
+def step_error_pct(trans_csv, model_csv, tstep):
+    """loop.step_error_pct (the architecture, Figures): the largest difference of the vtune
+    deviations after the step, model against transistors, samples aligned by reference cycle
+    index (the first sample after TSTEP is index 0 in each), over the STEP_WATCH after the step,
+    as a share of the transistors' peak deviation, in %. Each deviation is against its own mean
+    over the STEP_PRE before the step."""
+    tt, vt = read_step_csv(trans_csv)
+    tm, vm = read_step_csv(model_csv)
+    dt = step_deviation(tt, vt, tstep, "transistor step")
+    dm = step_deviation(tm, vm, tstep, "model step")
+    n = min(len(dt), len(dm))
+    peak = float(np.max(np.abs(dt)))
+    if peak <= 0:
+        raise spice.SimError("the transistor step shows no vtune deviation")
+    return float(np.max(np.abs(dm[:n] - dt[:n]))) / peak * 100.0
+
+
+def hold_deck(rawfile):
+    """bias + hold_switch + lpf (with the varactors' load) twice: the pump node and filter left
+    at vth_hi (1.35 V) and at vth_lo (0.45 V), then hold engaging at HOLD_T_ON."""
+    vdd = spice.VDD
+    lines = [
+        "* loop bench: vmid and ib_cp as hold engages with the pump node at a window edge",
+        spice.includes().rstrip("\n"),
+        ".options method=trap reltol=1e-4",
+        f"Vdd vdd 0 {vdd}",
+        "Vpd pd 0 0",
+        f"Vhold hold 0 pwl(0 0 {HOLD_T_ON:.4e} 0 {HOLD_T_ON + 100e-12:.4e} {vdd})",
+    ]
+    for c, v in (("h", 1.35), ("l", 0.45)):
+        lines += [
+            f"XB{c} vdd 0 pd ib_vco_{c} ib_cp_{c} ib_buf_{c} ib_cmp_{c} vb_div_{c} vmid_{c} "
+            f"vth_lo_{c} vth_hi_{c} bias",
+            "* diode loads like the receivers' own (benches/blocks.py)",
+            f"Vm_vco_{c} ib_vco_{c} dv_{c} 0",
+            f"Xd_vco_{c} dv_{c} dv_{c} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
+            f"Vm_buf_{c} ib_buf_{c} db_{c} 0",
+            f"Xd_buf_{c} db_{c} db_{c} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+            f"Vm_cp_{c} ib_cp_{c} dc_{c} 0",
+            f"Xd_cp_{c} dc_{c} dc_{c} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1",
+            f"Xd_cmp_{c} ib_cmp_{c} ib_cmp_{c} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2",
+            f"XH{c} vdd 0 hold vmid_{c} vctrl_{c} hold_switch",
+            f"XL{c} vctrl_{c} vtune_{c} 0 lpf",
+            f"Cvar_{c} vtune_{c} 0 {VARACTOR_C:g}",
+            f".ic v(vctrl_{c})={v} v(vtune_{c})={v} v(xl{c}.vz)={v}",
+        ]
+    vec = ["v(vmid_h)", "v(vmid_l)", "v(vctrl_h)", "v(vctrl_l)", "i(vm_cp_h)", "i(vm_cp_l)",
+           "i(vm_vco_h)", "i(vm_vco_l)"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 0.2n {HOLD_TSTOP:.4e} 0 2n",
+        "rusage all",
+        "set filetype=binary",
+        f"write {rawfile} " + " ".join(vec),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def hold_disturbance():
+    """The hold engaging from a window edge (the design review, lesser points), with the pump
+    node and filter left at 1.35 V (_hi) and at 0.45 V (_lo): vmid's largest excursion (mV, in
+    the first few ns, while the hold switch empties C2 and the wire loads) and at HOLD_T_LATE
+    after engaging (C1's share through R1, decaying with the filter's time constant); ib_cp's
+    largest change and its change at HOLD_T_LATE (%); the time until ib_cp is back within
+    HOLD_RECOVER of its value before hold (us); ib_vco's largest change (%)."""
+    rawfile = os.path.join(spice.RUNDIR, "loop_hold.raw")
+    _, _, st = spice.run("loop_hold", hold_deck(rawfile))
+    w = take_raw(rawfile, "hold")
+    t = w["time"]
+
+    def vec(name):
+        for k in w:
+            if k == name or k.replace("#branch", "") in (name, f"i({name})"):
+                return w[k]
+        raise spice.SimError(f"hold deck: no vector {name} in {sorted(w)}")
+
+    out = {}
+    before = t < HOLD_T_ON - 1e-9
+    after = t >= HOLD_T_ON
+    if before.sum() < 3 or after.sum() < 100:
+        raise spice.SimError("hold deck: too few time points")
+    ta = t[after] - HOLD_T_ON
+    for c, tag in (("h", "hi"), ("l", "lo")):
+        vm = vec(f"v(vmid_{c})")
+        ib = np.abs(vec(f"vm_cp_{c}"))
+        iv = np.abs(vec(f"vm_vco_{c}"))
+        vm0 = float(np.mean(vm[before]))
+        ib0 = float(np.mean(ib[before]))
+        iv0 = float(np.mean(iv[before]))
+        dv = vm[after] - vm0
+        di = (ib[after] - ib0) / ib0
+        dvco = (iv[after] - iv0) / iv0
+        kv, ki, kc = (int(np.argmax(np.abs(x))) for x in (dv, di, dvco))
+        bad = np.nonzero(np.abs(di) > HOLD_RECOVER)[0]
+        if len(bad) and bad[-1] == len(di) - 1:
+            raise spice.SimError(f"hold deck ({tag}): ib_cp not back within "
+                                 f"{HOLD_RECOVER * 100:.0f}% by {HOLD_TSTOP * 1e6:.0f} us")
+        rec = ta[bad[-1] + 1] if len(bad) else 0.0
+        out[f"hold_{tag}_vmid_mv"] = float(dv[kv]) * 1e3
+        out[f"hold_{tag}_vmid_late_mv"] = float(np.interp(HOLD_T_LATE, ta, dv)) * 1e3
+        out[f"hold_{tag}_ibcp_pct"] = float(di[ki]) * 100
+        out[f"hold_{tag}_ibcp_late_pct"] = float(np.interp(HOLD_T_LATE, ta, di)) * 100
+        out[f"hold_{tag}_recover_us"] = rec * 1e6
+        out[f"hold_{tag}_ibvco_pct"] = float(dvco[kc]) * 100
+    spice.log(f"hold deck: {st['seconds']:.1f} s, {st['points']} time points")
+    return out, st
+
+
+def main(band=None):
+    """The loop bench. BAND: the band to lock in (the model's band search); None takes the
+    direct oscillator search's."""
+    t_all = time.time()
+    secs = 0.0
+
+    # bias, comparator and hold-switch figures (benches/blocks.py)
+    t1 = time.time()
+    for name, value in blocks.measure(spice).items():
+        spice.emit(name, value)
+    hold_figs, _ = hold_disturbance()
+    for name, value in hold_figs.items():
+        spice.emit(name, value)
+
+    # 1. band choice
+    figs, text, st = spice.run("loop_band", osc_deck())
+    bd, fband, vpk = spice.need(figs, "band", "band_f_ghz", "band_vpk_v")
+    if bd < 0:
+        raise spice.SimError("band search found no oscillating code")
+    bd = int(round(bd))
+    spice.log(f"band_direct {bd}: {fband:.4f} GHz at vtune = vmid, tank {vpk:.3f} V peak "
+              "differential")
+    spice.emit("band_direct", bd, "{:d}")
+    spice.emit("band_f_ghz", fband)
+    if band is None:
+        band = bd
+    band = int(band)
+    spice.emit("band", band, "{:d}")
+    secs += time.time() - t1
+
+    # 2. the two whole-loop processes side by side
+    t2 = time.time()
+    spice.log(f"cold and step processes start at {time.strftime('%H:%M:%S')}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        fc = ex.submit(run_cold, band)
+        fs = ex.submit(run_step, band)
+        concurrent.futures.wait([fc, fs])
+    secs += time.time() - t2
+    errors = [f.exception() for f in (fc, fs) if f.exception() is not None]
+    for e in errors:
+        if not isinstance(e, spice.SimError):
+            raise e
+
+    if fc.exception() is None:
+        r = fc.result()
+        st = r["stats"]
+        spice.emit("locked", r["locked"], "{:d}")
+        spice.emit("power_mw", r["power_mw"])
+        if r["lock_time_us"] is not None:
+            spice.emit("lock_time_us", r["lock_time_us"])
+        else:
+            spice.log("vtune had not settled within 2 mV before the final window: no lock time")
+        for name in ("final_ppm", "phase_error_ps", "phase_error_max_ps", "phase_error_win1_ps",
+                     "phase_error_win2_ps", "vtune_final_v", "f_osc_ghz", "spur_dbc_out",
+                     "spur_half_dbc_out"):
+            spice.emit(name, r[name])
+        pps = (st["points"] or 0) / st["seconds"] if st["seconds"] > 0 else 0
+        spice.emit("points_per_s", pps)
+        spice.emit("points_per_s_cold", pps)
+        spice.emit("sim_minutes_cold", st["seconds"] / 60)
+        spice.log(f"cold: {st['points']} time points in {st['seconds']:.0f} s")
+    if fs.exception() is None:
+        r = fs.result()
+        st = r["stats"]
+        spice.emit("step_locked_before", r["step_locked_before"], "{:d}")
+        for name in ("step_peak_mv", "step_peak_sign", "step_peak_at_ns", "step_pre_ppm",
+                     "step_pre_span_mv", "step_vtune_pre_v", "step_pe_pre_ps",
+                     "step_pe_first_ps", "step_pe_end_ps", "step_vtune_end_mv",
+                     "step_release_pe_ps", "step_ref_delay_ns", "step_fb_period_ns"):
+            spice.emit(name, r[name])
+        pps = (st["points"] or 0) / st["seconds"] if st["seconds"] > 0 else 0
+        spice.emit("points_per_s_step", pps)
+        spice.emit("sim_minutes_step", r["wall"] / 60)
+        spice.log(f"step: {st['points']} time points in {st['seconds']:.0f} s, held pre-run "
+                  f"{r['stats_held']['seconds']:.0f} s")
+    spice.emit("sim_minutes", secs / 60)
+    spice.log(f"bench wall time {(time.time() - t_all) / 60:.1f} min")
+    if errors:
+        raise spice.SimError("; ".join(str(e) for e in errors))
+
+
+def step_error_selftest(folder):
+    """step_error_pct on synthetic step responses (no simulation): a model 20 % larger must give
+    20 %, the same response sampled 0.3 ns later about 1 %, a model that ends its samples early
+    must fail. Prints each case; exits non-zero on a miss."""
+    os.makedirs(folder, exist_ok=True)
+
+    def write(name, phase, amp, n=285):
+        path = os.path.join(folder, name)
+        with open(path, "w") as f:
+            f.write("time_s,vtune_v,phase_error_s\n")
+            for k in range(n):
+                t = T0 + phase + k * TREF
+                t += STEP_DELAY if t >= TSTEP else 0.0
+                x = max(t - TSTEP, 0.0)
+                v = 0.93 + amp * (math.exp(-x / 0.3e-6) - math.exp(-x / 0.06e-6))
+                f.write(f"{t:.6e},{v:.6f},0\n")
+        return path
+
+    tr = write("trans.csv", 0.3e-9, -0.01)
+    cases = [("same response, 0.3 ns later", write("same.csv", 0.0, -0.01), 0.0, 1.5),
+             ("model 20 % larger", write("big.csv", 0.0, -0.012), 19.5, 20.5)]
+    bad = 0
+    for what, path, lo, hi in cases:
+        e = step_error_pct(tr, path, TSTEP)
+        ok = lo <= e <= hi
+        bad += not ok
+        print(f"{what}: step_error_pct {e:.2f} (expected {lo} to {hi}): {'ok' if ok else 'MISS'}")
+    try:
+        step_error_pct(tr, write("short.csv", 0.0, -0.01, n=200), TSTEP)
+        print("model samples ending early: no error: MISS")
+        bad += 1
+    except spice.SimError as e:
+        print(f"model samples ending early: fails ({e}): ok")
+    sys.exit(1 if bad else 0)
 
 
 if __name__ == "__main__":
-    spice.main(main)
+    if sys.argv[1:2] == ["step-error-test"]:
+        step_error_selftest(sys.argv[2] if len(sys.argv) > 2 else
+                            os.path.join("build", "step_error_test"))
+    else:
+        spice.main(main)

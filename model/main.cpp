@@ -308,11 +308,14 @@ static int cmd_step(const Params& p, double fref, int band, double trel, double 
   c.t_first_ref = 1e-9;
   c.cold = false;
   c.osc_start = 0;
-  // the oscillator starts at t = 0 in a phase that puts the first fb edge on the first reference
-  // edge (at vmid, its frequency during hold), as the transistor step deck starts its edges together
+  // the oscillator starts at t = 0 in a phase that puts fb's first edge a quarter period or more
+  // after the release on a reference edge (at vmid, its frequency during hold), as the transistor
+  // step deck puts its first detector edges together after the release
   {
     Oscillator osc(p);
-    double fv = osc.freq(band, p.get("hold.vmid")), dt = c.t_first_ref - p.get("div.delay_s");
+    const double tref = 1.0 / fref;
+    const double tmeet = c.t_first_ref + std::ceil((trel + 0.25 * tref - c.t_first_ref) / tref) * tref;
+    double fv = osc.freq(band, p.get("hold.vmid")), dt = tmeet - p.get("div.delay_s");
     c.osc_phase0 = std::fmod(Divider::N - std::fmod(fv * dt, Divider::N) + Divider::N, Divider::N);
   }
   c.delay_step_at = tstep;
