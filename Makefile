@@ -81,6 +81,7 @@ model: build/model/powlo_model build/model/powlo_model_selftest
 
 $(MODEL_OBJ)/Vpll_ctrl__ALL.a: $(MODEL_RTL)
 	rm -rf $(MODEL_OBJ)
+	mkdir -p $(MODEL_OBJ)
 	$(VERILATOR) --cc --build --build-jobs 2 -O2 -CFLAGS "-O2 -std=c++17" --top-module pll_ctrl --Mdir $(MODEL_OBJ) $(MODEL_RTL)
 
 build/model/powlo_model: $(MODEL_OBJ)/Vpll_ctrl__ALL.a $(MODEL_SRC)
