@@ -1,5 +1,6 @@
 * vco: the synthesizer's 4.8 GHz LC oscillator core (the coil is top/coil.sp, centre tap to vdd).
-* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 4 mA, 7.2 mW); three pairs of
+* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 4 mA, 7.2 mW) whose gate is
+* filtered by an RC after the diode (the bias cell's and the diode's noise cut above 0.3 MHz); three pairs of
 * AC-coupled inversion-mode MOS varactors on staggered gate bias, their channels on vtune, so the
 * frequency rises with vtune; a 5-bit binary MIM bank with differential NMOS switches (b = 1
 * switches its capacitance in; code 0 is the highest band); a fixed MIM across the tank.
@@ -12,7 +13,22 @@
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ gm 21 mS at 2 mA: gm/2 x Rp = 3.6 in the lowest band (Rp 340 Ohm diff); lvt keeps the tail node near 1 V
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ matches XM1
 XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.45 V at 100 uA; L = 1 um against flicker noise in the tail
-XMt tail ib_vco vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 4.1 mA; Vdsat 0.36 V, and its Vds (0.98 V) near the diode's (1.04 V) holds the ratio
+XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 4.1 mA; Vdsat 0.36 V, and its Vds (0.98 V) near the diode's (1.04 V) holds the ratio; gate on the filtered node gt
+* Tail gate filter. Unfiltered, the bias cell's noise on ib_vco (its core A devices, 62 pA/rtHz at
+* 1 MHz) and the diode's own reach the tail x40, and through the oscillator's pushing (-1.1 MHz/uA)
+* they set L(1 MHz) near -86.5 dBc/Hz, 1/f^3 up to about 3 MHz, inside the loop's 2 to 4 MHz region.
+* R from the diode to the tail's gate and a MIM on the gate: no DC current flows in R but the
+* tail's gate leakage (2.7 mV across R at slow, 125 C: tail -0.8 %), so the mirror ratio holds.
+* Pole: R x (MIM + XMt's gate, about 1.5 pF) = 0.55 us, 290 kHz at typical (the transfer from
+* ib_vco to the tail falls 3.6x at 1 MHz, 10x at 3 MHz), about x1.32 at slow (the architecture's
+* res_high_po and MIM corners). The pole is as low as the start allows: the swing follows the tail
+* current (V = (2/pi) I Rp), and the tail comes within 10 % of its current 1.9 us (typical) and
+* 2.2 us (slow) after pd release, the bias cell's own start included: under the 2.5 us of the
+* bias cell's other outputs at slow, and the logic's bias wait (240 cycles, 3.12 us at most).
+* R's own noise, 4kTR = 40 nV/rtHz on the gate, is 18 pA/rtHz referred to ib_vco (the diode's
+* 1/gm, 2.3 kOhm): below the bias cell's, and filtered by the same pole above 290 kHz.
+XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 99 kOhm: with 4 pF of MIM a 0.55 us pole; larger R would raise its noise and the gate-leakage drop
+XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with XMt's gate the pole's C; larger would slow the start past the bias wait
 
 * ---- varactors: gates AC-coupled from the tank, channel (S/D) on vtune, body vss ----
 * Each group's C falls from Cox*W*L (inverted) to about a quarter as vtune rises past its gate

@@ -677,3 +677,172 @@ vtune 1.02 V. In that window: final_ppm -188, phase error mean -70 ps, max 91 ps
 locked test would read 1, but vtune had not settled within 2 mV, so no lock time), power 27.7 mW
 (analog top at tt, logic not included), output spur -76.8 dBc, 0.29 M points.
 Open: the full 2.8 us run, to see the settled static phase error and lock time.
+
+## Logic, model and corners
+
+Runs named here are `signoff sim signoff/powlo.toml BENCH --corner X` on 20 Dec 2026, in the
+working tree of this issue as it stood at that hour (the cells named with each); the whole-run
+figures are those of the CI run in README's results table.
+
+### The logic (rtl/pll_ctrl.sv, bench `logic`)
+
+Built as the architecture plans it ("Logic (pll_ctrl)"), with the phase check of review L7 as a
+new input pair (pe_wide from an analog latch beside the detector, pe_clr back); its document is
+docs/logic.md. Yosys `synth -top pll_ctrl`: 1551 cells, 259 flip-flops, no latch. The bench
+(Verilator, a behavioural loop whose tuning law spans the three corners' bands of the first
+landing's CI run) runs 15 cases in about 25 s; `failures = 0`.
+
+Design failures met and fixed:
+- **A dead pump could show lock.** With the phase check over the 4 count windows only, the
+  pump-dead case raised lock in 12 of 54 runs, all at 0.05% band residual: the phase drifts
+  0.5 ns/us and stays under the 1.0 ns set width for up to 4 us, longer than the 4 windows
+  (1.75 us). Fix: the phase must be clean over 12 windows (5.0 us at 153.75 MHz), the first 8
+  inside the 292-cycle acquisition wait, so lock still comes 420 cycles after a release; 0 of 54.
+- **Override switched off while running gave the wrong band.** The new search started from the
+  old override value and kept band 19 where 22 was right. Fix: the search starts from the value
+  being written.
+- **Bench writes lost.** Writes in the first two cycles after reset are dropped (the reset
+  synchroniser holds the logic two cycles longer), so the pump-code and pump-dead set-ups did
+  nothing. Fix: the bench writes from the third cycle; docs/logic.md states it.
+- **The 8 us full-search timer clashed with a band step.** Counted from the loss of lock, a
+  genuine one-code relock (1 us out of range, 1 us hold, 420 cycles) ended in a full search.
+  Fix: counted afresh from each hold release, with at most 2 band steps without lock.
+- **The bias wait was a guess.** 110 cycles (1.5 us) against a measured start of 2.0 us (tt) and
+  2.5 us (slow) from pd release (model bench, bias_ready_ns): the first search window counted a
+  half-started oscillator, and at slow the model's search kept a code two off and locked in
+  28.3 us (row: 25). Fix: 240 cycles, 24% over the slowest; the model then locks at slow in
+  20.2 us. The start is long because the filter's C1 charges through the hold switch and pulls
+  vmid, the string that also sets ib_cp (the lesser point of the review, measured below).
+
+### The loop model (model/, bench `model`)
+
+Event-driven C++17 around the Verilated pll_ctrl, one header a block; the filter advanced exactly
+in its modes (against a 10 fs Runge-Kutta: 2e-13 V), the oscillator's phase integrated on the
+filter's exact vtune, fb edges found by Newton's method. Fitted at each corner by
+benches/modelbench.py and benches/fit.py; noise sources by benches/noise.py.
+
+Design failures met and fixed:
+- **Reset in a two-state simulator.** The logic's internal reset flip-flop starts at 0 in
+  Verilator, so its falling edge never came and hold read 0 from the start. Fix: the model holds
+  rst_n low over two clk cycles (not a hardware fault).
+- **False lock-check failures.** The last reference edges of a run had no fb edge yet and were
+  paired with the previous one (−Tref phase errors). Fix: only cycles whose nearest fb edge is
+  known are judged.
+- **Pump current constant over an interval.** vctrl moves about 0.6 V/ns during one-sided
+  pulses: 0.7 mV of vtune error. Fix: the current is made linear in vctrl over each interval,
+  which the exact advance takes: 4 uV.
+- **Step case not started as the transistor deck starts.** The model first put its first fb edge
+  on the first reference edge at 1 ns, the transistor deck on the first reference edge a quarter
+  period after the release. Fix: the model's step case aligns at the release, as the deck does.
+
+Fitting (benches/fit.py):
+- **Notes split result lines.** ngspice's notes ("Starting dynamic gmin stepping") land inside
+  lines printed to stdout. Fix: results kept in variables and echoed after the last analysis.
+- **vtune steps settle slowly.** Inside one transient the frequency settles with τ ≈ 18 ns after a
+  vtune step (the varactor gate-bias ladder vb1, vb2 has no decoupling): a staircase would shift
+  the curve by about 3 MHz. Fix: one transient a point, each from its own operating point.
+- **A transient stopped at exactly tstop.** The chain deck stopped with "timestep too small" at
+  exactly 60 ns; cause not found; tstop = 60.13 ns.
+- **Runs outside signoff differ.** signoff's .spiceinit sets ngbehavior=hsa; a plain run does not
+  read it. Fix: scratch drivers run with HOME at the run's spice folder.
+
+Noise (benches/noise.py):
+- **The oscillator's noise is the bias cell's.** L(1 MHz) free-running −86.5 dBc/Hz at tt, 30 dB
+  over its white part (−115.8; Leeson with F = 2: −120.4). The bias cell's noise on ib_vco
+  (62 pA/rtHz at 1 MHz) goes x40 into the tail and is turned into phase by the oscillator's
+  pushing, −1.13 MHz/uA measured by a DC step against −1.07 from the ISF. In the model this
+  gives jitter 1.355 / 1.288 / 1.583 ps (tt / slow / fast; row 1.5: missed at fast). Fix
+  (cells/vco.sp): an RC low-pass after the diode XMd on the tail's gate, 99 kOhm res_high_po and
+  a 4.0 pF MIM, pole 290 kHz at tt (the transfer from ib_vco to the tail falls 3.6x at 1 MHz and
+  10x at 3 MHz), as low as the start allows: the tail comes within 10% of its current 1.86 /
+  2.19 / 1.50 us after pd release (tt / slow / fast) and 2.38 us after the 10 ns supply ramp at
+  slow, under the logic's 3.12 us wait. Model benches at the three corners with the filter
+  (build/g/model_*, 17:00): free-running L(1 MHz) −97.0 / −99.6 / −93.9 dBc/Hz, jitter 0.565 /
+  0.618 / 0.594 ps, closed-loop L(1 MHz) −105.1 / −105.9 / −102.5 dBc/Hz; vco bench at tt moved
+  less than 0.5% (fmin 4.3697, fmax 5.2523 GHz, Kvco 114.3 to 140.7 MHz/V, max_device_v 1.869 V).
+  Tried and dropped: a bypass NMOS across R to speed the start (0.5 us gained, tail current 3%
+  low at slow). Open: the fit's "tank at 90% swing" reads the oscillator's whole supply current
+  (buf50's 7.5 mA included), so it prints 1.28 / 1.48 us where the tail alone takes 1.86 / 2.19 us
+  (tt / slow); bias_ready_ns is still set by vmid (2.52 us at slow), but an ammeter on the coil's
+  centre tap is the right measure, and the start margin at slow is thin (2.38 us against 2.5).
+- **Pump operating points with the trim railed.** The matching loop's integrator is open at DC;
+  its node railed at 1.8 V (523 uA up against 405). Fix: held at its idle value in the .noise
+  decks.
+- **ISF copies misaligned.** The operating point sits on tankp − tankn = 0, a false crossing at
+  t = 0. Fix: the first 10 cycles are skipped.
+- **Pump noise in lock.** Splitting the both-on spectrum into white and flicker at 100 MHz was
+  wrong (it falls there by bandwidth); replaced by the sampled sum (sinc² fold about multiples of
+  fref): 5.4 pA/rtHz at 1 MHz at tt, against 19.8 by the plain duty-cycle rule (printed beside).
+
+### Pump matching (review L1, cells/cp.sp)
+
+The sense now reads dump and vctrl through two equal sample-and-hold switches that close only
+after up and dn have both been idle for a blanking time (3.0 ns at tt), set by a 7.5 uA copy of
+the PMOS unit into a small capacitor; the trim steers a 10 uA tail into the PMOS diode, so the up
+current moves only −5% to +15%. pfdcp at tt / slow / fast (30 samples): static phase error worst
+24.0 / 35.8 / 24.9 ps (row 50), spur −62.5 / −61.8 / −70.7 dBc. The recovery deck (1 us of ref
+1 ns ahead, then balanced) gives the offset 0.5, 1 and 2 us later −11.3 / −12.7 / −15.7 ps at tt
+against −3.8 to −4.7 ps with vctrl held (same deck without the stretch: already 2.4 to 3.6 ps
+apart); during the stretch the trim moved 19 mV (tt) where the old loop moved 0.51 V.
+
+Design failures met and fixed:
+- **A ±10% trim about 50 uA railed at vctrl 1.3 V** (dump 11 mV below vctrl, +15.8 ps). Fix: span
+  −5% to +15% (XB2 at 47.5 uA), as vctrl 0.5 to 1.3 V needs about +5%.
+- **A node named cp in cmldiv_a was taken for an instance of the cell cp** in the bench's parser.
+  Fix: the model is the last token of an X line.
+- **An ideal sink sized from the zero-charge slope drove vctrl to 0 V** in the recovery deck:
+  one-sided charge is not linear in the offset (the idle bank's drain slews with dump). Fix: 1 kOhm
+  to 0.9 V on the filter input in that deck.
+
+Open: at slow, vctrl 1.3 V, the nominal offset went from −8.8 ps (old pump) to −22.2 ps; isolating
+runs rule out the sample-and-hold, the blanking source and the trim's authority; the old single
+trim device gives −11.7 ps; the cause is dynamic and not found. The sense still reads the
+follower's lag while vctrl relaxes after pulses (R1 × C2 = 7.7 ns): in the transistor loop's step
+case the settled phase offset moves by about 18 ps after the 100 ps step (below).
+
+### Device voltage (review L3, cells/vco.sp)
+
+Off bank plates now sit at a ladder tap vpl = 0.56 vdd (about 1.0 V) through the bbar inverters,
+whose PMOS is an lvt device with source and well at vpl. vco bench (every band at vtune 0.5 and
+1.3 V, 45 devices of vco, buf50 and cmldiv_a): max_device_v 1.867 / 1.789 / 1.937 V (tt / slow /
+fast; row 1.95; the same bench on the old cell: 2.237 V tt, 2.498 V fast). The worst device is
+an ON bank switch (band 31, vtune 1.3 V), gate at vdd and plates 45 mV below vss: 13 mV of margin
+at fast. Bands, Kvco (110.7 to 143.1 MHz/V), swing (709 mV smallest, slow) and overlap (70.2%
+worst) moved less than 0.5%.
+
+Design failures met and fixed:
+- **Off plates at vdd**: 2.50 V gate to plate at fast. Fix: plates at vpl; now 1.65 V.
+- **Varactor group 3 moved to 0.9 vdd raised Kvco's middle to 155 MHz/V** at tt (budget 150;
+  0.95 vdd gave 143, still too high at slow). Reverted: group 3 at vdd sees 1.88 V at vtune 0.5 V
+  at fast; below vtune 0.43 V it would pass 1.95 V.
+- **ngspice's stderr split a long echo line** and cut one device out of the log. Fix: the pair
+  values go to a file.
+
+### Whole loop in two processes (reviews L6, L8)
+
+The loop bench now runs the cold lock (15 + 210 + 45 reference cycles, 1.8 us; the last 0.3 us
+for power, spur and two phase-error windows) and the step case (edges put together at release
+from a 0.1 us held run's fit of fb's edges, the reference delayed 100 ps at 0.698 us, watched to
+1.898 us) side by side. At tt (20 Dec 2026, 15:52, cells with the new pump and oscillator):
+locked, 26.96 mW, lock 0.92 us, phase error −16.40 ps (windows −16.36 / −16.43), spur −85.2 dBc;
+step: peak vtune deviation −34.6 mV; cold 46.5 min at 162 points a second, step 51.0 min.
+
+- **The locked detector phase alternates 6 ps from cycle to cycle** (−19.3 / −13.3 ps), a sideband
+  at fref/2 of −72.5 dBc (at fref −85.2). Not simulated further; a likely cause is the fb/2
+  divider loading fb differently in its two states. Open.
+- **Hold engaging from a window edge** moves vmid by +312 / −376 mV for a few ns and ib_cp by
+  −26.7 / +30.6%, back within 1% after 1.2 us (the hold switch empties C2 through vmid's 3 kOhm;
+  then C1 drains through R1, τ ≈ 0.38 us). The logic's band step holds 1 us (STEP_HOLD), and the
+  search's first count comes after that; a buffered vmid, or the hold level off the ib_cp string,
+  would remove it. Open.
+
+### Model against transistors on the step (row model_agreement)
+
+Attempt 1 (model and deck released alike, same band 14 and corner tt, transistor step of the run
+above against the model fitted at tt by the model bench at 16:00): step_error_pct 90 (row 20).
+The transistors' vtune falls to −34.6 mV at cycle 8 and returns with a +10 mV tail that lasts over
+1 us; the model falls to −52.7 mV at cycle 4 and returns within about 0.3 us. The transistors'
+settled phase offset moves from −16.4 ps before the step to about +2 ps after it, which only a
+moving pump balance explains: the matching loop still follows vctrl's relaxation after the
+one-sided pulses (above); the model has no matching loop. Open: model the trim, or make the pump's
+sense blind to the relaxation too, then compare again.
