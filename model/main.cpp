@@ -1,6 +1,7 @@
 // main.cpp: the loop model's command line (the lead's contract 3).
 //   powlo_model PARAMS all [NOISE_CSV]   every model figure (the architecture, Figures)
 //   powlo_model PARAMS band FREF         the logic's band search at FREF from reset release
+//   powlo_model PARAMS trace FREF CSV    the cold lock of `all` at FREF, one CSV row a reference cycle
 //   powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV   the transistor loop bench's step case
 // Figures print as `name = number`. A failed case prints its figure as the run's end time with a
 // `..._failed = 1` line, and the program then exits with status 2; a missing key stops the part of
@@ -130,11 +131,14 @@ static void noise_figures(const Params& p, const Oscillator& osc, const ChargePu
   std::printf("pn_1mhz_dbc_hz = %.2f\n", pn1m);
 }
 
+// The cold lock (the architecture, Figures, model.lock_us): reset release at t = 0, the filter at
+// 0 V, vmid 0 V until bias.ready_s, no oscillator before osc.start_s, the Verilated logic from its
+// reset values; the run stops after_lock after lock rises, or at 60 us. `all` and `trace` both run it.
 struct LockRun { LockResult L; Record rec; bool win_lo, win_hi; };
-static LockRun cold_lock(const Params& p, double fref) {
+static LockRun cold_lock(const Params& p, double fref, double after_lock) {
   RunConfig c;
   c.fref = fref;
-  c.stop_after_lock = 3e-6;
+  c.stop_after_lock = after_lock;
   c.tend = 60e-6;
   Loop loop(p, c);
   loop.run();
@@ -142,17 +146,24 @@ static LockRun cold_lock(const Params& p, double fref) {
   return r;
 }
 
+// the lock figure of a run: the time lock rose, or the run's end when not locked
+static double lock_time(const LockRun& r) { return r.L.locked ? r.L.t_lock : r.rec.tend; }
+static int final_band(const LockRun& r) { return r.rec.ref_band.empty() ? -1 : r.rec.ref_band.back(); }
+static void lock_note(const char* tag, const LockResult& L) {
+  std::fprintf(stderr, "# lock at %s: locked %d, cycles failing the check %d (first at %.4f us, -1: none), worst |ferr| %.3g ppm, worst |e - settled| %.3g ps, settled phase error %.2f ps\n",
+               tag, int(L.locked), L.bad_cycles, L.t_bad < 0 ? -1.0 : L.t_bad * 1e6, L.worst_ferr * 1e6, L.worst_de * 1e12, L.e_settled * 1e12);
+}
+
 static void lock_figures(const Params& p) {
   double worst = 0;
   bool all_ok = true;
   for (auto fr : {std::make_pair(146.25e6, "146"), std::make_pair(150e6, "150"), std::make_pair(153.75e6, "154")}) {
-    LockRun r = cold_lock(p, fr.first);
+    LockRun r = cold_lock(p, fr.first, 3e-6);
     const auto& L = r.L;
-    double fig = L.locked ? L.t_lock : r.rec.tend;
+    double fig = lock_time(r);
     bool ok = L.locked && L.check_ok;
-    std::printf("lock_us_%s = %.4f\nband_%s = %d\n", fr.second, fig * 1e6, fr.second, r.rec.ref_band.empty() ? -1 : r.rec.ref_band.back());
-    std::fprintf(stderr, "# lock at %s: locked %d, cycles failing the check %d (first at %.4f us, -1: none), worst |ferr| %.3g ppm, worst |e - settled| %.3g ps, settled phase error %.2f ps\n",
-                fr.second, int(L.locked), L.bad_cycles, L.t_bad < 0 ? -1.0 : L.t_bad * 1e6, L.worst_ferr * 1e6, L.worst_de * 1e12, L.e_settled * 1e12);
+    std::printf("lock_us_%s = %.4f\nband_%s = %d\n", fr.second, fig * 1e6, fr.second, final_band(r));
+    lock_note(fr.second, L);
     if (fr.first != 150e6) {
       std::printf("vtune_locked_%s = %.4f\nwin_lo_%s = %d\nwin_hi_%s = %d\n", fr.second, L.vt_end, fr.second, int(r.win_lo), fr.second, int(r.win_hi));
     }
@@ -333,13 +344,43 @@ static int cmd_step(const Params& p, double fref, int band, double trel, double 
   return 0;
 }
 
+// trace: the cold lock of `all` at FREF, run on until 5 us after lock rises (or the run's end at
+// 60 us); one row a reference cycle: vtune just before the edge, the band, hold and lock the logic
+// drives then, and the phase error (fb edge nearest the reference edge - reference edge) where it
+// is known: empty before the oscillator's first fb edge and in the run's last cycles (judge.h)
+static int cmd_trace(const Params& p, double fref, const char* csv) {
+  LockRun r = cold_lock(p, fref, 5e-6);
+  const Record& rec = r.rec;
+  Series s = series(rec);
+  std::FILE* out = std::fopen(csv, "w");
+  if (!out) throw std::runtime_error(std::string("cannot write ") + csv);
+  std::fprintf(out, "time_s,vtune_v,band,hold,lock,phase_error_s\n");
+  for (size_t k = 0; k < rec.ref_t.size(); ++k) {
+    std::fprintf(out, "%.12e,%.9f,%d,%d,%d,", rec.ref_t[k], rec.ref_vt[k], rec.ref_band[k], int(rec.ref_hold[k]), int(rec.ref_lock[k]));
+    if (k < s.n && rec.ref_t[k] + 0.5 * rec.ref_period[k] >= rec.fb_t.front()) std::fprintf(out, "%.6e", s.e[k]);
+    std::fprintf(out, "\n");
+  }
+  std::fclose(out);
+  std::printf("lock_us = %.4f\nband = %d\n", lock_time(r) * 1e6, final_band(r));
+  char tag[32];
+  std::snprintf(tag, sizeof tag, "%.4f MHz", fref / 1e6);
+  lock_note(tag, r.L);
+  if (!(r.L.locked && r.L.check_ok)) {
+    std::printf("lock_check_failed = 1\n");
+    fail(std::string("lock at ") + tag + (r.L.locked ? ": lock high while the frequency or phase error was out of its limits" : ": not locked by the run's end"));
+    return 2;
+  }
+  return 0;
+}
+
 int main(int argc, char** argv) {
   try {
-    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | step FREF BAND TREL TSTEP TEND CSV");
+    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | trace FREF CSV | step FREF BAND TREL TSTEP TEND CSV");
     Params p(argv[1]);
     std::string cmd = argv[2];
     if (cmd == "all") return cmd_all(p, argc > 3 ? argv[3] : nullptr);
     if (cmd == "band" && argc == 4) return cmd_band(p, std::atof(argv[3]));
+    if (cmd == "trace" && argc == 5) return cmd_trace(p, std::atof(argv[3]), argv[4]);
     if (cmd == "step" && argc == 9)
       return cmd_step(p, std::atof(argv[3]), std::atoi(argv[4]), std::atof(argv[5]), std::atof(argv[6]), std::atof(argv[7]), argv[8]);
     throw std::runtime_error("unknown command or wrong number of arguments: " + cmd);

@@ -8,8 +8,9 @@ contract 2); a key the model needs and the file lacks stops the model with a mes
 ## Build and run
 
     make model                                   # build/model/powlo_model (Verilator --cc -O2, g++ -O2 -std=c++17)
-    build/model/powlo_model PARAMS all [CSV]     # every model figure; CSV: L(f) by source
+    build/model/powlo_model PARAMS all [CSV]     # every model figure; CSV: L(f) by source (tools/plots.py pn)
     build/model/powlo_model PARAMS band FREF     # the logic's band search at FREF (Hz): band, search_us
+    build/model/powlo_model PARAMS trace FREF CSV  # the cold lock of `all` at FREF, one CSV row a reference cycle
     build/model/powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV
     build/model/powlo_model_selftest PARAMS      # the exact parts against brute force
 
@@ -70,6 +71,18 @@ reference period apart).
   a relock in every run. (The band override cannot make this case: with band_override_en set the
   logic takes no band step, and clearing it starts a full search.)
 - `model_seconds`: the model's own run time.
+
+`trace` runs the cold lock of `all`'s lock case at FREF (the same function and run configuration:
+reset release, supply and bias from zero, the Verilated logic from its reset values, band search,
+acquisition, lock), but on until 5 us after lock rises (or to the run's end at 60 us), and writes
+`time_s,vtune_v,band,hold,lock,phase_error_s` one row a reference cycle: vtune just before the
+edge; band, hold and lock as the logic drives them just before the edge (a change the logic makes
+on an edge shows in the next row); the phase error (fb edge nearest the reference edge − reference
+edge, as the lock check takes it) where it is known, empty before the oscillator's first fb edge
+and in the last cycles whose nearest fb edge the run did not reach. It prints `lock_us` (the time
+lock rose, or the run's end when not locked) and `band` (the band at the run's end); the lock check
+of `all` is applied to this longer run and a failure prints `lock_check_failed = 1` and exits 2.
+`tools/plots.py modellock` draws it beside the transistor loop's lock transient.
 
 `step` forces band BAND and pump code 7, starts the filter at vmid, the oscillator at t = 0 in the
 phase that puts the first fb edge on the first reference edge (1 ns), releases hold at TREL, delays
