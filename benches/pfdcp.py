@@ -269,8 +269,12 @@ def balanced_deck(text, band, offsets):
             "Xvco vdd 0 vtune 0 b0 b1 b2 b3 b4 tankp tankn vco\n"
             "Xcoil tankp tankn vdd coil\n"
             ".ic v(vctrl)={vc} v(vtune)={vc} v(xlpf.vz)={vc}\n"
-            # gear: the idle tank (coil and varactors, no tail current) rings under trap
-            ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17\n" +
+            # gear: the idle tank (coil and varactors, no tail current) rings under trap.
+            # abstol 1e-13 and chgtol 1e-16: with 1e-14 and 1e-17 the run at vctrl 0.9 V stopped
+            # at tt ("timestep too small" at 14.43 ns, the third reference edge) once the
+            # oscillator's tail gate got its RC filter; A1 on vtune moved under 0.1 % at slow
+            # and fast with the looser pair (1812 against 1813 uV, 744 against 744 uV)
+            ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16\n" +
             "\n".join(ctl) + "\n.end\n")
     figs, log, stats = spice.run("balanced", deck)
     res = []
