@@ -47,6 +47,7 @@ def loop_main():
     import modelbench  # noqa: E402
     import looptran  # noqa: E402
 
+    spice.NICE = False   # the whole run's critical path keeps its priority (benches/spice.py)
     t0 = time.time()
     params, write = modelbench.fit_band_choice()
     os.makedirs(spice.RUNDIR, exist_ok=True)

@@ -24,6 +24,14 @@ _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(" + _NUM + r")\b")
 
 
+# Scheduling in a whole run: the loop bench's two transistor-loop processes a corner (about 50
+# minutes each) are the run's critical path, and signoff starts eight commands at once, some of
+# which start two ngspice processes: 16 or so processes on 8 cores slowed the loop past 100 minutes
+# (the CI run of commit fcbbfc0). Every other ngspice run therefore yields the processor to the
+# loop's (nice 19); the loop bench sets NICE = False for its own. This moves no figure.
+NICE = True
+
+
 class SimError(RuntimeError):
     pass
 
@@ -52,7 +60,8 @@ def run(name, deck):
         f.write(deck)
     log_path = os.path.join(RUNDIR, name + ".log")
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", path], cwd=RUNDIR, stdout=subprocess.PIPE,
+    cmd = (["nice", "-n", "19"] if NICE else []) + ["ngspice", "-b", path]
+    p = subprocess.run(cmd, cwd=RUNDIR, stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
     seconds = time.time() - t0
     text = p.stdout
