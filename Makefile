@@ -2,7 +2,7 @@
 #   make lock    the main job: the typical whole-loop lock transient on transistors, and its plot
 #   make test    the tests: the whole sign-off run (what .ci/run calls), then the pending list
 #   make behav   the behavioural loop deck
-#   make plots   the tuning-curve and lock plots from the latest vco and loop runs
+#   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 # Both lock and test do their own set-up on a fresh machine (make setup).
 
 PYTHON ?= python3
@@ -47,9 +47,20 @@ test: setup
 behav: setup
 	cd behav && ngspice -b loop.sp
 
-plots: setup-plot
-	$(PYTHON) tools/plots.py bands build/signoff/powlo.sim.vco/spec/vco/tt docs/img/bands_tt.png
-	$(PYTHON) tools/plots.py lock build/signoff/powlo.sim.loop/spec/loop/tt docs/img/lock_tt.png
+# RUN names the sign-off run folder the plots are made from: a `signoff run` (build/signoff/powlo)
+# or, by default, the latest `signoff sim` of each bench. The model's noise CSV and lock trace are
+# remade from that run's fitted parameter file (the model runs in seconds).
+RUN ?=
+VCO_RUN = $(if $(RUN),$(RUN)/spec/vco/tt,build/signoff/powlo.sim.vco/spec/vco/tt)
+LOOP_RUN = $(if $(RUN),$(RUN)/spec/loop/tt,build/signoff/powlo.sim.loop/spec/loop/tt)
+MODEL_RUN = $(if $(RUN),$(RUN)/spec/model/tt,build/signoff/powlo.sim.model/spec/model/tt)
+plots: setup-plot model
+	$(PYTHON) tools/plots.py bands $(VCO_RUN) docs/img/bands_tt.png
+	$(PYTHON) tools/plots.py lock $(LOOP_RUN) docs/img/lock_tt.png
+	build/model/powlo_model $(MODEL_RUN)/model_params.txt all $(MODEL_RUN)/model_pn.csv > /dev/null || true
+	$(PYTHON) tools/plots.py pn $(MODEL_RUN)/model_pn.csv docs/img/pn_tt.png
+	build/model/powlo_model $(MODEL_RUN)/model_params.txt trace 150e6 $(MODEL_RUN)/model_trace.csv
+	$(PYTHON) tools/plots.py modellock $(MODEL_RUN)/model_trace.csv $(LOOP_RUN)/loop_lock.csv docs/img/model_lock_tt.png
 
 # ---- The logic (rtl/pll_ctrl.sv) and its bench: targets logic-bench ----
 # logic-bench: lint the RTL, build the Verilator bench (benches/logic/) into build/logic/, run it.

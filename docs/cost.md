@@ -1,9 +1,46 @@
 # Cost of the benches
 
-Measured in one whole `signoff run signoff/powlo.toml` (through `.ci/run`) on a clean clone of
-commit 25ebd37, 20 Dec 2026, on eight cores, every bench and corner sharing the machine as
-signoff scheduled them. Wall time is from a run folder's header to its log; points a second are
-accepted transient time points a second of one ngspice process, as the bench printed them.
+## The CI run of commit fcbbfc0 (20 Dec 2026, 17:08; logic, model and corners)
+
+One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,
+eight cores (AMD EPYC, one thread a core). It ended SIGNOFF FAIL after 100 min 1 s wall
+(320 CPU-minutes counted by `time`): the loop bench timed out at its 100-minute limit at all three
+corners, with both transistor processes of each corner still running, and the pfdcp bench at tt
+stopped on a convergence failure of its balanced deck (fixed since, design notes). Every other
+bench finished. Other work of this session shared the machine for parts of the run (a vco and a
+model bench until about 17:25, scratch decks of the pfdcp fix from 18:17, a pfdcp and a vco bench
+from 18:32): the figures below are not those of an idle machine.
+
+Wall minutes a command, from its folder's start to its last line (samples: 90 commands):
+
+| bench | tt | slow | fast | processes a command | notes |
+|---|---|---|---|---|---|
+| loop | over 100 (timed out) | over 100 | over 100 | 1 (fits), then 2 (cold lock and step, 1.8 us each) | fits and band choice 16 to 18 min under load (about 3 alone); the two transients started at 17:15 and had not ended at 18:48 |
+| model | 32 | 31 | 38 | 2 | fits 18 to 24 min, noise 12 to 14 min, the model 30 to 38 s |
+| vco | 9 | 8 | 13 | 2 | 214 to 329 points a second |
+| chain | 8 | 9 | 8 | 2 | 227 to 249 points a second |
+| pfdcp, nominal | 14 (error) | 28 | 30 | 2 (the recovery deck beside the others) | the recovery deck (3 us) 10 to 11 min alone |
+| pfdcp, mismatch samples | 30 | 30 | 30 | 1 | 50 s each on average, 75 minutes in all |
+| logic | under 1 | | | 1 | no corners |
+
+What it showed: signoff started eight commands at once, and the loop's, the model's and the vco's
+two processes each made about 16 ngspice processes on 8 cores for the first hour (load average 14
+to 16). The loop's transients, about 47 to 51 minutes each on a lightly loaded machine (the loop
+bench at tt, 15:52, load 5 to 7: cold 46.5 min at 162 points a second, step 51.0 min), ran at well
+under half speed, and only from 18:15 on alone.
+
+## What changed after it
+
+Every ngspice run except the loop bench's own now runs at nice 19 (benches/spice.py), so the
+loop's six processes keep six cores and the other benches share the rest; their time-outs are
+110 minutes. By count: the loop's critical path is its fits (about 4 min) and its 51-minute step
+process, about 58 minutes; the other benches' work is about 205 CPU-minutes (model 3 x 20, pfdcp
+3 x 25 with samples, chain 3 x 14, vco 3 x 9), of which about 110 fit on the two free cores beside
+the loop, and the rest on eight cores after it (about 12 minutes): about 70 to 75 minutes in all.
+This estimate is NOT measured yet: the next CI run is the measurement, and the project's 70-minute
+target is unmet until it shows otherwise (pending, review-L6).
+
+## The first CI run (commit 25ebd37, the whole loop on transistors)
 
 | bench | corner | runs | processes a run | points a second | minutes a run (wall) |
 |---|---|---|---|---|---|
@@ -13,9 +50,4 @@ accepted transient time points a second of one ngspice process, as the bench pri
 | pfdcp, mismatch samples | tt / slow / fast | 30 each | 1 | about 90 to 130 | 0.2 to 0.4 each |
 | loop | tt / slow / fast | 1 | 1 | 143 / 149 / 139 (whole-loop transient) | 59.3 / 56.8 / 61.0 |
 
-Whole run: 72 min 48 s wall, 267 CPU-minutes. The loop bench is the critical path: the row order
-of the specification puts the oscillator, chain and detector benches first, so the three loop
-runs start about 12 minutes in and then run alone, each a 2.0 us transient of about 0.5 M points
-at 4 ps (the whole deck costs about 7 ms a point). The run is over the 70-minute target (CI's
-limit is 120); the next step is to cut the loop's transient (a shorter window once the model
-takes over the step comparison, or a start from a settled hold) before the model bench is added.
+Whole run: 72 min 48 s wall, 267 CPU-minutes.

@@ -846,3 +846,26 @@ settled phase offset moves from −16.4 ps before the step to about +2 ps after 
 moving pump balance explains: the matching loop still follows vctrl's relaxation after the
 one-sided pulses (above); the model has no matching loop. Open: model the trim, or make the pump's
 sense blind to the relaxation too, then compare again.
+
+### The CI run of this issue and what it showed
+
+The CI run of commit fcbbfc0 (17:08, clean clone, empty HOME) ended SIGNOFF FAIL after 100
+minutes. Two causes, both fixed since and the fixes checked bench by bench, not yet by a whole run:
+- **The pfdcp bench's balanced deck stopped at tt** ("timestep too small" at 14.43 ns, the third
+  reference edge, node vb4#branch) once the oscillator's tail gate had its RC filter: the run at
+  vctrl 0.9 V failed alone too, deterministically. With abstol 1e-13 and chgtol 1e-16 (from 1e-14
+  and 1e-17; gear and reltol 1e-4 kept) all three corners run, and A1 on vtune moved under 0.1%
+  at slow and fast (1812 against 1813 uV, 744 against 744 uV). The pfdcp bench at tt with the fix
+  (18:32, 30 samples): static phase error worst 24.0 ps, spur −62.57 dBc.
+- **The loop bench timed out** at its 100-minute limit at every corner with both transistor
+  processes still running: signoff started eight commands at once, the two-process benches made
+  about 16 ngspice processes on 8 cores for an hour, and the loop's 1.8 us transients (46.5 and
+  51.0 min on a lightly loaded machine) ran at well under half speed. Fix: every other ngspice run
+  at nice 19 (benches/spice.py), the loop's at normal priority, time-outs of the waiting benches
+  110 min (docs/cost.md gives the count behind the 70 to 75 minutes expected; not measured yet).
+
+Also found in that run's folders:
+- **The loop mode's oscillator grid is 0.85 and 0.95 V only**, and the loop at slow locks near
+  1.0 V in band 7 (the model's pick; the direct search picks 6): the model's step case there runs
+  on a chord extrapolated past the grid. Open: a grid covering the locked vtune (0.75 to 1.15 V)
+  before the step comparison is judged at slow.
