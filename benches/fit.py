@@ -19,8 +19,9 @@ written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
   chain_delay(band)   div.delay_s and the time from the oscillator's kick to the first valid fb
                       edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv).
   pump()              cp.* (matching loop settled, DC), hold.ron, hold.vmid.
-  detector(vmid)      pfd.reset_s, pfd.offset_s, pfd.delay_s (the detector and pump bench's
-                      zero-charge search, at vctrl = vmid only).
+  detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge deck),
+                      zero-charge search at vctrl = vmid only); pfd.offset_s and cp.share
+                      from the pump on its real filter (that bench's filter charge deck).
   filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar.
   window()            win.* thresholds (benches/blocks.py's ramp deck) and win.delay_s.
 """
@@ -36,7 +37,7 @@ import spice  # noqa: E402
 
 VT_GRID = [round(0.45 + 0.1 * k, 2) for k in range(10)]   # osc.vt, V
 CP_VC = [round(0.3 + 0.1 * k, 2) for k in range(13)]      # cp.vc, V
-CODE_FIT = 7                   # pump code of the design point (400 uA)
+CODE_FIT = spice.PUMP_CODE     # pump code of the design point
 PC_WIDTH = 1.0e-9              # phase check set width: a design value of the phase_check cell
                                # (not drawn yet), written as given, not measured
 TSTEP = 4e-12                  # oscillator decks: 50 steps a period at 5 GHz, trap
@@ -158,7 +159,7 @@ def osc_curves(codes, vts=VT_GRID, tag="osc"):
 
 # ---------------------------------------------------------------- bias ready (review L4)
 def _bias_receivers(vdd_node="vdd", hold=True):
-    """The bias cell with its real receivers: cp (idle, code 7), lpf with the hold switch on
+    """The bias cell with its real receivers: cp (idle, the design code), lpf with the hold switch on
     (vctrl held at vmid, as at reset), window_comp on vtune, the oscillator (band 16, its vtune
     from the filter; not kicked, the tank's start is taken from the chain deck), buf50 into
     50 Ohm, cmldiv_a and cmldiv_b on vb_div. Ammeters on ib_cp and the oscillator's supply."""
@@ -442,8 +443,18 @@ def detector(vmid):
     figs, log, st = spice.run("fit_pfd", deck)
     res, npts = pfdcp.parse_spe(log)
     _, oz, slope, wup = res[0]
-    return {"pfd.reset_s": wup, "pfd.offset_s": oz, "pfd.delay_s": spice.need(figs, "pdelay_0"),
-            "_slope": slope, "_points": npts, "_seconds": st["seconds"]}
+    # the same on the real filter: the charge that stays on it, and its zero-charge offset
+    offs = [oz - pfdcp.FQ_SPAN, oz, oz + pfdcp.FQ_SPAN]
+    figs_f, _, st_f = spice.run("fit_pfd_filter", pfdcp.filter_charge_deck(offs, vmid))
+    q = pfdcp.parse_filter_charge(figs_f, offs)
+    slope_f, q0 = np.polyfit(offs, q, 1)
+    if not (slope_f > 0 and slope > 0):
+        raise spice.SimError(f"detector on its filter: charge slope {slope_f:.3e} A (held "
+                             f"{slope:.3e} A) is not positive")
+    return {"pfd.reset_s": wup, "pfd.offset_s": -q0 / slope_f,
+            "pfd.delay_s": spice.need(figs, "pdelay_0"), "cp.share": slope_f / slope,
+            "_offset_held": oz, "_slope": slope, "_slope_filter": slope_f,
+            "_points": npts, "_seconds": st["seconds"] + st_f["seconds"]}
 
 
 # ---------------------------------------------------------------- filter (AC)

@@ -17,25 +17,10 @@ FREF = 150e6   # the loop bench's reference (the architecture, Figures: loop.loc
 
 
 def model_cmd(params_path, *args):
-    """Run build/model/powlo_model on PARAMS_PATH with ARGS in the run folder; its figures as a
-    dict. Any non-zero exit is an error here: the loop bench's cases must all run."""
-    import re
-    import subprocess
+    """The model's figures of one command as a dict; any non-zero exit is an error here: the
+    loop bench's cases must all run."""
     import modelbench  # noqa: E402
-    p = subprocess.run([modelbench.MODEL, os.path.basename(params_path)] + [str(a) for a in args],
-                       cwd=os.path.dirname(params_path), stdout=subprocess.PIPE,
-                       stderr=subprocess.PIPE, text=True)
-    for line in p.stderr.splitlines():
-        spice.log("model: " + line)
-    if p.returncode != 0:
-        raise spice.SimError(f"powlo_model {' '.join(str(a) for a in args)} exited "
-                             f"{p.returncode}: {p.stderr.strip()[-400:]}")
-    figs = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$", line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-    return figs
+    return {k: float(v) for k, v in modelbench.model(params_path, *args)}
 
 
 def loop_main():
@@ -56,6 +41,8 @@ def loop_main():
     modelbench.build_model()
     band = int(round(model_cmd(ppath, "band", f"{FREF:.6e}")["band"]))
     spice.emit("band_model", band, "{:d}")
+    modelbench.fit_step_band(params, band)
+    write(ppath)
     spice.emit("fit_minutes", (time.time() - t0) / 60, "{:.2f}")
 
     looptran.main(band=band)

@@ -11,7 +11,7 @@
    (the model's band search); band_direct is then printed as the check.
 3. Two transients of top/powlo_analog.sp in that band, side by side (two ngspice processes, each
    at most about 1.8 us of transient: the architecture, "Benches and cost"), ref 150 MHz CMOS
-   with 100 ps edges, pump code 7, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles
+   with 100 ps edges, the design pump code, pd = 0, hold = 1 for the first HOLD_CYCLES reference cycles
    (bias and oscillator start, vctrl at vmid):
    cold  hold released mid-way through a low half-cycle of ref, a quarter period before a rising
          edge; LOCK_CYCLES cycles to lock and POWER_CYCLES (0.3 us) in lock for power, the final
@@ -70,7 +70,7 @@ LOCK_CYCLES = 210           # 1.4 us to lock: the transistor loop settled vtune 
                             # 26 minutes a simulated microsecond on one loaded core
 POWER_CYCLES = 45           # 0.3 us in lock: power, final error, spur; cold total 270 cycles,
                             # 1.8 us
-PUMP_CODE = 7               # 400 uA, the design point
+PUMP_CODE = spice.PUMP_CODE # the design point
 BAND_TSTOP = 8e-9           # one oscillator run: start-up, then 10 cycles measured after 5 ns
 LOCK_PPM = 500.0            # 0.05 %
 LOCK_PS = 200.0
@@ -198,7 +198,7 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0):
 
 
 def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control=()):
-    """A deck of the whole analog loop (top/powlo_analog.sp) in band BAND, pump code 7; writes
+    """A deck of the whole analog loop (top/powlo_analog.sp) in band BAND, the design pump code; writes
     VECTORS to RAWFILE (binary) after the transient."""
     vdd = spice.VDD
     bits = [(band >> k) & 1 for k in range(5)]

@@ -141,7 +141,10 @@ COMMENTS = {
     "cp.code_gain": "Icp(code)/Icp(code_fit) at vctrl = vmid, Icp the mean of up and down",
     "cp.leak": "net current into vctrl, both switches idle, hold switch off, at vmid, A",
     "pfd.reset_s": "up pulse width at the zero-charge offset, vctrl = vmid",
-    "pfd.offset_s": "zero-charge input offset (fb minus ref) at vctrl = vmid, interpolated",
+    "pfd.offset_s": "zero-charge input offset (fb minus ref) of the pump on its real filter from vmid, "
+                    "a line through three offsets 20 ps apart",
+    "cp.share": "charge a cycle that stays on the real filter over the charge with vctrl held, "
+                "per unit offset (the bank drains ride on vctrl during a pulse)",
     "pfd.delay_s": "ref rising edge to up rising edge (vdd/2), at that offset",
     "lpf.r1": "R1, C1, C2, R3, C3 fitted to AC impedances of the cell (ports shorted and open)",
     "lpf.cvar": "the oscillator's vtune input capacitance at vmid, AC at 1 MHz, not oscillating",
@@ -168,7 +171,7 @@ def _fmt(v):
 def write_params(path, p, extra_comment=""):
     order = ["corner", "vdd", "temp_c", "osc.vt"] + [f"osc.f.{c}" for c in range(32)] + [
         "osc.start_s", "div.delay_s", "cp.vc", "cp.iup", "cp.idn", "cp.code_fit", "cp.code_gain",
-        "cp.leak", "pfd.reset_s", "pfd.offset_s", "pfd.delay_s", "lpf.r1", "lpf.c1", "lpf.c2",
+        "cp.leak", "cp.share", "pfd.reset_s", "pfd.offset_s", "pfd.delay_s", "lpf.r1", "lpf.c1", "lpf.c2",
         "lpf.r3", "lpf.c3", "lpf.cvar", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
         "win.hi_rise", "win.hi_fall", "win.delay_s", "bias.ready_s", "pc.width_s"]
     keys = [k for k in order if k in p] + sorted(k for k in p if k not in order)
@@ -188,7 +191,17 @@ def fit_band_choice():
     p, notes = run_fits(band_choice=True)
     _log_notes(p, notes)
     return p, lambda path: write_params(
-        path, p, "loop mode: the oscillator at vtune 0.85 and 0.95 V only (band choice)")
+        path, p, "loop mode: the oscillator at vtune 0.85 and 0.95 V only (band choice), but a band "
+                 "with a grid of its own, osc.vt.B (the step case's band, on the whole grid)")
+
+
+def fit_step_band(p, band):
+    """The step case's band on the whole vtune grid (its own osc.vt.BAND), so that the model's
+    step runs on measured points about the lock point, not on the band choice's chord."""
+    f, st = fit.osc_curves([band], fit.VT_GRID, "fit_osc_step")
+    p[f"osc.vt.{band}"] = fit.VT_GRID
+    p[f"osc.f.{band}"] = f[band]
+    spice.log(f"fit: band {band} on the whole grid, {st['points']} points in {st['seconds']:.0f} s")
 
 
 def _log_notes(p, n):
@@ -207,8 +220,11 @@ def _log_notes(p, n):
             f"{k} {r[k] * 1e9:.0f}" for k in ("ib_cp", "vmid", "vth_lo", "vth_hi", "vb_div", "i_osc"))
             + " ns after the reference time (supply at its value, or pd release)")
     spice.log(f"fit: pump trim node {'frozen' if n['pump']['_trim_frozen'] else 'NOT FOUND, not frozen'}"
-              f" (idle value {n['pump']['_vtrim']:.3f} V at code 7, vmid)")
-    spice.log(f"fit: detector zero-charge slope {n['pfd']['_slope'] * 1e6:.1f} uA (charge/time)")
+              f" (idle value {n['pump']['_vtrim']:.3f} V at code {fit.CODE_FIT}, vmid)")
+    d = n["pfd"]
+    spice.log(f"fit: detector zero-charge slope {d['_slope'] * 1e6:.1f} uA (charge/time) and offset "
+              f"{d['_offset_held'] * 1e12:.2f} ps with vctrl held; on the real filter "
+              f"{d['_slope_filter'] * 1e6:.1f} uA and {p['pfd.offset_s'] * 1e12:.2f} ps (cp.share {p['cp.share']:.3f})")
     spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")
     spice.log("fit: comparator delays (hi rise, hi fall, lo rise, lo fall) " +
               ", ".join(f"{x * 1e9:.2f}" for x in n["win"]["_delays"]) + " ns")
@@ -231,31 +247,36 @@ def build_model():
         raise spice.SimError(f"model binary {MODEL} missing after make")
 
 
-def run_model(params_path):
-    p = subprocess.run([MODEL, os.path.basename(params_path), "all"], cwd=os.path.dirname(params_path),
-                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    with open(os.path.join(spice.RUNDIR, "model_all.log"), "w") as f:
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def model(params_path, *args, failed_case_ok=False):
+    """Run build/model/powlo_model on PARAMS_PATH with ARGS in the parameter file's folder; its
+    `name = number` lines as a list of (name, text), in order, `model.` taken off each name; every
+    other line of its output goes to the log. Exit 2 (a case ran and failed: the model printed its
+    figure as the run's end time with a `..._failed = 1` line, so the figure misses its row) is
+    passed on when FAILED_CASE_OK; any other non-zero exit (1: a missing key; a crash) is an
+    error, and no figure is passed on."""
+    p = subprocess.run([MODEL, os.path.basename(params_path)] + [str(a) for a in args],
+                       cwd=os.path.dirname(params_path), stdout=subprocess.PIPE,
+                       stderr=subprocess.PIPE, text=True)
+    with open(os.path.join(spice.RUNDIR, f"model_{args[0]}.log"), "w") as f:
         f.write(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    line = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
     figs = []
     for l in p.stdout.splitlines():
-        m = line.match(l)
+        m = _FIGURE.match(l)
         if m:
             name = m.group(1)
-            if name.startswith("model."):
-                name = name[len("model."):]
-            figs.append((name, m.group(2)))
+            figs.append((name[len("model."):] if name.startswith("model.") else name, m.group(2)))
         else:
             spice.log("model: " + l)
     for l in p.stderr.splitlines():
         spice.log("model: " + l)
-    # Exit 2: a case ran and failed; the model printed its figure as the run's end time with a
-    # `..._failed = 1` line, so the figure itself misses its row. Any other non-zero exit (1: a
-    # missing key; a crash) is an error: no figure is passed on.
-    if p.returncode == 2:
+    if p.returncode == 2 and failed_case_ok:
         spice.log("model: a case failed (exit 2); its figure is the run's end time and misses its row")
     elif p.returncode != 0:
-        raise spice.SimError(f"the model exited {p.returncode}: {p.stderr.strip()[-500:]}")
+        raise spice.SimError(f"powlo_model {' '.join(str(a) for a in args)} exited "
+                             f"{p.returncode}: {p.stderr.strip()[-500:]}")
     return figs
 
 
@@ -293,6 +314,6 @@ def main():
     spice.emit("area_mm2", area, "{:.3f}")
 
     build_model()
-    for name, value in run_model(path):
+    for name, value in model(path, "all", failed_case_ok=True):
         print(f"{name} = {value}")
         sys.stdout.flush()

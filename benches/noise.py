@@ -43,7 +43,7 @@ prints the extra figures and each source at 1 MHz, and writes noise.csv into $SI
      term, so it compares with the white (1/f^2) part. The slow path's gain is checked by the
      oscillator's pushing: two probes with +-PUSH_I on ib_vco give df/di, against the ISF's
      Gamma_eff,dc,tail / (2 pi q_max).
-2. Pump. .noise of cp fed by the bias cell (its noise on ib_cp included), code 7, vctrl held at
+2. Pump. .noise of cp fed by the bias cell (its noise on ib_cp included), the design code, vctrl held at
    vmid (0.9 V) by a source whose current is the output: idle, up on, down on, both on. In lock
    both switches are on for the detector's reset pulse t_r (measured here on the pfd with
    coincident ref and fb edges) once a reference period T = 1/fref: the pump's charge per period
@@ -67,6 +67,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice as _spice_module  # noqa: E402  (the design code only; the runs take spice as passed)
 
 K_B = 1.380649e-23
 
@@ -79,7 +80,7 @@ M_KICK = 10               # cycles between kicks
 READ_FROM, READ_TO = 6, 9.5   # cycles after a kick over which its phase step is read
 Q_KICK = 5e-15            # C, the small kick; the second process uses twice it
 N_BIAS = 16               # bias points over the cycle for .noise
-CP_CODE = 7
+CP_CODE = _spice_module.PUMP_CODE   # the design code
 VMID = 0.9
 GRID = [10 ** (3 + k / 10) for k in range(51)]   # 1 kHz to 100 MHz, 10 points a decade
 
@@ -503,7 +504,7 @@ CP_STATES = (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1), ("both", 1, 1))
 
 
 def cp_deck(spice):
-    """cp at code 7 fed by the bias cell, vctrl held at vmid; .noise of the current in the holding
+    """cp at the design code fed by the bias cell, vctrl held at vmid; .noise of the current in the holding
     source (1 V per A through a noiseless CCVS) in each switch state."""
     v = spice.VDD
     code = "\n".join(f"Vi{b} icp{b} 0 {v if (CP_CODE >> b) & 1 else 0}" for b in range(4))
@@ -556,7 +557,7 @@ destroy all""")
 
 
 def pfd_deck(spice):
-    """The detector's reset pulse: pfd driving the pump (code 7, vctrl held at vmid), ref and fb
+    """The detector's reset pulse: pfd driving the pump (the design code, vctrl held at vmid), ref and fb
     from one 150 MHz source with 100 ps edges (coincident edges); up and dn widths at vdd/2 on
     the second cycle. 2 ps steps."""
     v = spice.VDD
@@ -738,7 +739,7 @@ Vsp tp 0 SIN({v} {vd / 2:.5f} {f0:.6e} 0 0 0)
 Vsn tn 0 SIN({v} {vd / 2:.5f} {f0:.6e} 0 0 180)
 {inst}
 Cpfd fb 0 1f
-* the detector's load: the pump at code 7, vctrl held at vmid
+* the detector's load: the pump at the design code, vctrl held at vmid
 Xcp vdd 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
 {code}
 Vh hold 0 0

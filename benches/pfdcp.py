@@ -14,7 +14,7 @@ The nominal run (SIGNOFF_SEED empty) also prints
                          state (pump fed by pfd at the zero-charge offset, into lpf and the
                          oscillator's varactor load), worst over vctrl 0.5, 0.9, 1.3 V
   a1_vtune_uv, a1_vctrl_uv  that line on both nodes (worst)
-  icp_ua                 pump current at code 7 (mean of up and down at vctrl 0.9 V)
+  icp_ua                 pump current at the design code (mean of up and down at vctrl 0.9 V)
   icp_r1_v_m40, _27, _125  Icp x R1 (R1 the filter's own res_high_po) at -40, 27, 125 C
   lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz  from an AC run of lpf with the varactor load
   reset_ps               width of the up pulse at the zero-charge offset, vctrl 0.9 V
@@ -22,13 +22,18 @@ The nominal run (SIGNOFF_SEED empty) also prints
   offset_after_0p5us_ps, offset_after_1us_ps, offset_after_2us_ps  (review L1) pfd + cp on the
                          real filter with the varactors on vtune: after a 1 us stretch with ref
                          1 ns ahead of fb (a long up pulse each cycle; 1 kOhm to 0.9 V on the
-                         filter's input takes their charge), fb returns to the zero-charge deck's
-                         offset at 0.9 V; the zero-charge offset 0.5, 1 and 2 us later is that
+                         filter's input takes their charge), fb returns to the filter's own
+                         zero (offset_filter_ps); the zero-charge offset 0.5, 1 and 2 us later is that
                          offset less the net charge a cycle (mean of 8 cycles) over the charge
-                         slope. offset_ref_*_ps: the zero-charge deck's offset at the vctrl of each
-                         reading (linear between 0.5, 0.9, 1.3 V); offset_recovery_ps the largest
+                         slope on the filter. offset_ref_*_ps: the undisturbed zero on the filter
+                         (offset_filter_ps) moved as the held zero-charge deck's offset moves from
+                         0.9 V to the vctrl of each reading; offset_recovery_ps the largest
                          difference. This deck runs in a second ngspice process beside the
                          oscillator, balanced and DC decks.
+  offset_filter_ps, icp_share  the pump on its real filter (with the varactors, from 0.9 V): the
+                         zero-charge offset, and the charge slope over the held deck's slope (the
+                         share of a pulse's charge that stays on the filter: the bank drains ride
+                         on vctrl during a pulse)
 """
 import math
 import os
@@ -44,7 +49,7 @@ import spice  # noqa: E402
 FREF = 150e6
 T = 1.0 / FREF
 VCS = (0.5, 0.9, 1.3)
-CODE = 7                      # pump code of the design point (400 uA)
+CODE = spice.PUMP_CODE        # pump code of the design point
 TD = 1e-9                     # first reference edge
 SETTLE = 0                    # cycles before the measured one
 STEP = "100p"                 # largest step of the detector runs (edges refine it)
@@ -69,19 +74,15 @@ def code_sources(vdd_expr="{vdd}"):
     return "\n".join(f"Vicp{k} icp{k} 0 {vdd_expr if b else 0}" for k, b in enumerate(bits))
 
 
-def common(text):
-    """Supply, bias cell with its unused outputs terminated, clocks, pfd and cp."""
-    hold_real = "sky130_fd_pr__" in subckt_body(text, "hold_switch")
-    deck = f"""
-.param toff=0 vc=0.9 per={T:.6e}
-Vdd vdd 0 {{vdd}}
+def detector_pump():
+    """Supply, the bias cell with its unused outputs terminated, pfd (hold low, both states
+    cleared) and cp at the design code; ref and fb are the caller's."""
+    return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
 Vtv ib_vco 0 0.7
 Vtb ib_buf 0 0.7
 Vtc ib_cmp 0 0.7
-Vref ref 0 pulse(0 {{vdd}} {TD:.4e} 100p 100p {{per/2-100p}} {{per}})
-Vfb fb 0 pulse(0 {{vdd}} {{{TD:.4e}+toff}} 100p 100p {{per/2-100p}} {{per}})
 Vhold hold 0 0
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0
 {code_sources()}
@@ -89,6 +90,16 @@ Vpc vdd vddpc 0
 Xpfd vddpc 0 ref fb hold up upb dn dnb pfd
 Xcp vddpc 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
 """
+
+
+def common(text):
+    """detector_pump() with ref and fb pulses, fb toff after ref."""
+    hold_real = "sky130_fd_pr__" in subckt_body(text, "hold_switch")
+    deck = f"""
+.param toff=0 vc=0.9 per={T:.6e}
+Vref ref 0 pulse(0 {{vdd}} {TD:.4e} 100p 100p {{per/2-100p}} {{per}})
+Vfb fb 0 pulse(0 {{vdd}} {{{TD:.4e}+toff}} 100p 100p {{per/2-100p}} {{per}})
+{detector_pump()}"""
     if hold_real:
         deck += "Xhold vdd 0 hold vmid vctrl hold_switch\n"
     return deck, hold_real
@@ -301,6 +312,7 @@ def balanced_deck(text, band, offsets):
 
 
 STRETCH = 1e-6               # one-sided stretch of the recovery deck
+FQ_SPAN = 20e-12             # filter charge deck: offsets 20 ps either side of the held zero
 STRETCH_OFF = 1e-9           # ref leads fb by 1 ns in it: a long up pulse every cycle
 AFTER = (0.5e-6, 1e-6, 2e-6)  # zero-charge offset read this long after the stretch
 AVG = 8                      # reference cycles averaged at each reading
@@ -320,6 +332,50 @@ def edges_pwl(t_first, t_end, shift):
     return "\n+ ".join(" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8))
 
 
+def filter_fixture(band, vc0):
+    """pfd + cp (the real bias cell) into the real filter through the ammeter Vm (vctrl to vf),
+    with the oscillator's varactors on vtune (its tank tied to vdd: the coil is a short at fref),
+    everything starting at vc0; the ref and fb sources are the caller's."""
+    bits = "\n".join(f"Vb{k} b{k} 0 {spice.VDD if (band >> k) & 1 else 0}" for k in range(5))
+    return f"""{spice.includes()}{detector_pump()}Vm vctrl vf 0
+Xlpf vf vtune 0 lpf
+{bits}
+Xvco vdd 0 vtune 0 b0 b1 b2 b3 b4 vdd vdd vco
+.ic v(vf)={vc0} v(vctrl)={vc0} v(vtune)={vc0} v(xlpf.vz)={vc0}
+.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
+"""
+
+
+FQ_CYCLES = (1, 3)       # the filter charge deck: net charge read over cycles 1 to 3 (from 0)
+
+
+def filter_charge_deck(offsets, vc0, band=REC_BAND):
+    """The pump's charge on its filter: with fb OFFSETS after ref (one run each, the filter
+    starting at vc0), the net charge into the filter a cycle, mean over FQ_CYCLES. Against the
+    zero-charge deck (vctrl held by a source), a one-sided pulse leaves only part of its charge on
+    the filter: the bank drains ride on vctrl during the pulse and take their share back to dump
+    after it. Returns (the offsets, the charges)."""
+    t0 = TD - 0.5e-9 + FQ_CYCLES[0] * T
+    t1 = TD - 0.5e-9 + FQ_CYCLES[1] * T
+    n = FQ_CYCLES[1] - FQ_CYCLES[0]
+    ctl = [".control", "set num_threads=1"]
+    for i, o in enumerate(offsets):
+        ctl += [f"alterparam toff = {o:.5e}", "reset", f"tran 1p {t1:.5e} 0 100p",
+                f"meas tran q{i} integ i(vm) from={t0:.5e} to={t1:.5e}",
+                f"let qc = q{i} / {n}", f"echo fq_{i} = $&qc", "destroy all"]
+    ctl += [".endc"]
+    deck = f"""* pfdcp: the pump's net charge a cycle on its filter at fb offsets around zero
+{filter_fixture(band, vc0)}.param toff=0
+Vref ref 0 pulse(0 {{vdd}} {TD:.4e} 100p 100p {T / 2 - 100e-12:.6e} {T:.6e})
+Vfb fb 0 pulse(0 {{vdd}} {{{TD:.4e}+toff}} 100p 100p {T / 2 - 100e-12:.6e} {T:.6e})
+""" + "\n".join(ctl) + "\n.end\n"
+    return deck
+
+
+def parse_filter_charge(figs, offsets):
+    return [spice.need(figs, f"fq_{i}") for i in range(len(offsets))]
+
+
 def recovery_deck(text, band, o_bal, vc0=0.9, stretch_off=STRETCH_OFF, name="recovery"):
     """Review L1: pfd + cp on the real filter (lpf) with the oscillator's varactors on vtune, from
     vctrl = vc0. For STRETCH the reference leads fb by STRETCH_OFF (a long up pulse each cycle);
@@ -333,7 +389,6 @@ def recovery_deck(text, band, o_bal, vc0=0.9, stretch_off=STRETCH_OFF, name="rec
     t_end = t_ret + AFTER[-1] + (AVG + 1) * T
     ref = edges_pwl(TD, t_end, lambda t: 0.0)
     fb = edges_pwl(TD, t_end, lambda t: stretch_off if t < t_ret - T / 2 else o_bal)
-    bits = "\n".join(f"Vb{k} b{k} 0 {spice.VDD if (band >> k) & 1 else 0}" for k in range(5))
     ctl = [".control", "set num_threads=1", "rusage all",
            f"tran 1p {t_end:.5e} 0 200p", "rusage all", "let npt = length(time)",
            "echo rec_points = $&npt"]
@@ -348,32 +403,14 @@ def recovery_deck(text, band, o_bal, vc0=0.9, stretch_off=STRETCH_OFF, name="rec
             f"meas tran vcs avg v(vctrl) from={t_ret - 10 * T:.5e} to={t_ret:.5e}",
             "echo rec_stretch = $&vt0 $&vts $&vcs", ".endc"]
     deck = f"""* pfdcp: offset after a one-sided stretch (review L1)
-{spice.includes()}Vdd vdd 0 {{vdd}}
-Vpd pd 0 0
-Xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
-Vtv ib_vco 0 0.7
-Vtb ib_buf 0 0.7
-Vtc ib_cmp 0 0.7
-Vref ref 0 PWL({ref})
+{filter_fixture(band, vc0)}Vref ref 0 PWL({ref})
 Vfb fb 0 PWL({fb})
-Vhold hold 0 0
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0
-{code_sources()}
-Vpc vdd vddpc 0
-Xpfd vddpc 0 ref fb hold up upb dn dnb pfd
-Xcp vddpc 0 up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
-Vm vctrl vf 0
-Xlpf vf vtune 0 lpf
-{bits}
-Xvco vdd 0 vtune 0 b0 b1 b2 b3 b4 vdd vdd vco
 * the stretch's sink: 1 kOhm from the filter's input to vc0 until fb returns (the pulses still
 * move vctrl by some 0.4 V), then open
 Vhc hc 0 {vc0}
 Vsw swc 0 PWL(0 1 {t_ret - 2e-9:.5e} 1 {t_ret - 1e-9:.5e} 0)
 Shc vf hc swc 0 swmod
 .model swmod sw vt=0.5 vh=0 ron=1k roff=1e12
-.ic v(vf)={vc0} v(vctrl)={vc0} v(vtune)={vc0} v(xlpf.vz)={vc0}
-.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
 """ + "\n".join(ctl) + "\n.end\n"
     figs, log, stats = spice.run(name, deck)
     out = []
@@ -529,10 +566,22 @@ def main():
     for name in ("lpf", "vco"):
         if not has_subckt(text, name):
             raise spice.SimError(f"cell {name} missing from the netlist")
-    # the recovery deck (review L1) runs beside the oscillator, balanced and DC decks
     o_bal, slope = res[1][1], res[1][2]
+    # the pump on its real filter from 0.9 V: the charge a cycle that stays on it, and its zero
+    offs = [o_bal - FQ_SPAN, o_bal, o_bal + FQ_SPAN]
+    figs_f, _, _ = spice.run("filter_charge", filter_charge_deck(offs, VCS[1]))
+    slope_f, q0 = np.polyfit(offs, parse_filter_charge(figs_f, offs), 1)
+    if not slope_f > 0:
+        raise spice.SimError(f"filter charge deck: slope {slope_f:.3e} A is not positive")
+    o_f = -q0 / slope_f
+    spice.log(f"vctrl 0.9 on the real filter: zero-charge offset {o_f * 1e12:.2f} ps, slope "
+              f"{slope_f:.3e} A, {slope_f / slope:.3f} of the held slope")
+    spice.emit("offset_filter_ps", o_f * 1e12)
+    spice.emit("icp_share", slope_f / slope)
+    # the recovery deck (review L1), beside the oscillator, balanced and DC decks: fb returns to
+    # the filter's own zero, so that vctrl stays near 0.9 V after the stretch
     pool = ThreadPoolExecutor(max_workers=1)
-    rec_job = pool.submit(recovery_deck, text, REC_BAND, o_bal)
+    rec_job = pool.submit(recovery_deck, text, REC_BAND, o_f)
     band, k, _ = kvco(text)
     spice.log(f"band nearest 4.8 GHz at vtune 0.9 V: code {band}")
     spice.emit("band_code", band)
@@ -574,13 +623,14 @@ def main():
     worst = 0.0
     vcs_all, oz_all = [r[0] for r in res], [r[1] for r in res]
     for ta, q, vc, vt in rec:
-        oz = o_bal - q / slope
-        # the zero-charge deck's offset at this vctrl (linear between its three points)
-        ref = float(np.interp(vc, vcs_all, oz_all))
+        oz = o_f - q / slope_f
+        # the zero on the filter at 0.9 V, moved as the held zero-charge deck's offset moves
+        # between 0.9 V and this vctrl (linear between its three points)
+        ref = o_f + float(np.interp(vc, vcs_all, oz_all)) - o_bal
         worst = max(worst, abs(oz - ref))
         spice.log(f"{ta * 1e6:.1f} us after the stretch: net charge {q * 1e15:+.2f} fC a cycle at "
-                  f"offset {o_bal * 1e12:+.2f} ps, zero-charge offset {oz * 1e12:+.2f} ps against "
-                  f"{ref * 1e12:+.2f} ps held (vctrl {vc:.3f} V, trim vt {vt:.3f} V)")
+                  f"offset {o_f * 1e12:+.2f} ps, zero-charge offset {oz * 1e12:+.2f} ps against "
+                  f"{ref * 1e12:+.2f} ps undisturbed (vctrl {vc:.3f} V, trim vt {vt:.3f} V)")
         spice.emit(f"offset_after_{str(round(ta * 1e6, 3)).rstrip('0').rstrip('.').replace('.', 'p')}us_ps",
                    oz * 1e12)
         spice.emit(f"offset_ref_{str(round(ta * 1e6, 3)).rstrip('0').rstrip('.').replace('.', 'p')}us_ps",

@@ -19,6 +19,10 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 SEED = os.environ.get("SIGNOFF_SEED", "")
+# The pump code of the design point, the logic's reset value (rtl/pll_ctrl.sv): 650 uA, of which
+# about 60 % reaches the filter in a one-sided pulse (the bank drains ride on vctrl during a pulse
+# and leave with their share), so about 400 uA in effect, as the filter was designed for
+PUMP_CODE = 12
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(" + _NUM + r")\b")

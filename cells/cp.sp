@@ -1,16 +1,21 @@
 * cp: switched charge pump of the Powlo synthesizer.
 * Long-channel (L = 1 um) unit sources of 50 uA mirror ib_cp: one unit always on and 1, 2, 4 and 8
-* units enabled by icp0..icp3, so Icp = 50 uA x (1 + code), 50 to 800 uA; code 7 (400 uA) is the
+* units enabled by icp0..icp3, so Icp = 50 uA x (1 + code), 50 to 800 uA; code 12 (650 uA) is the
 * design point. The sources never turn off: each side's current is steered by a pair of
-* transmission gates (lvt NMOS, regular PMOS halves) either into vctrl or into a dump node that a rail-to-rail follower (an NMOS
-* and a PMOS input pair in parallel) holds at vctrl, so the sources' drains stay at vctrl and no
-* charge is shared into the filter when the switches turn over. A slow matching loop trims the up
+* transmission gates (lvt NMOS, regular PMOS halves) either into vctrl or into a dump node that a
+* rail-to-rail follower (an NMOS and a PMOS input pair in parallel) holds at vctrl, so the
+* sources' drains start each pulse at vctrl and no charge is shared into the filter when a switch
+* turns on. During a pulse the switched drains ride on vctrl's step on C2 and take their part of
+* the charge back to dump when the switch turns back: on the real filter 0.60 of the held charge
+* slope stays (tt, the detector and pump bench), so code 12 puts about 400 uA in effect on the
+* filter, as it was designed for. A slow matching loop trims the up
 * current to the down current at the present vctrl, which also puts dump on vctrl. It senses only
 * while both switches have been idle for a blanking time (about 3 ns), through a sample-and-hold
 * on both of its inputs, so the loop's own phase error (one-sided pulses, when dump slews because
 * the idle bank draws more than the follower gives) does not reach it; its authority is bounded
 * to a 20 % span of the up current (-5 to +15 %) by a steered trim current.
-* Headroom at vdd 1.71 V, vctrl 1.3 V: PMOS source Vdsat <= 0.25 V, its TG drop under 50 mV.
+* Headroom at vdd 1.71 V, vctrl 1.3 V: PMOS source Vdsat <= 0.25 V, its TG drop 50 mV at 400 uA
+* (about 80 mV at 650 uA by scale, not simulated alone).
 * Ports: vdd vss supply; up/upb (1/0 = source Icp into vctrl), dn/dnb (1/0 = sink Icp from vctrl);
 *        ib_cp: 50 uA sourced by bias into this cell's diode NMOS; icp0..icp3 code, CMOS levels;
 *        vctrl: the pump node (the filter's R1-C1 and C2).
@@ -65,7 +70,7 @@ XP4 sp gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.
 
 * ---------------- steering switches (transmission gates: lvt NMOS, regular PMOS, same size both ways) ----------------
 XSU1 vctrl up sp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ up to vctrl, NMOS half: conducts at low vctrl
-XSU2 vctrl upb sp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=14 as=14 pd=96.6 ps=96.6 $ up to vctrl, PMOS half: 50 mV at 1.3 V, 400 uA, slow
+XSU2 vctrl upb sp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=14 as=14 pd=96.6 ps=96.6 $ up to vctrl, PMOS half: 50 mV at 1.3 V, 400 uA, slow (about 80 mV at 650 uA by scale)
 XSU3 dump upb sp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ idle to dump, matches XSU1
 XSU4 dump up sp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=14 as=14 pd=96.6 ps=96.6 $ idle to dump, matches XSU2
 XSD1 sn dn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ vctrl to sink, NMOS half
@@ -99,8 +104,10 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 $ 0.5 pF: holds dump th
 * last idle difference. A rail-to-rail transconductor (a symmetrical OTA on an NMOS pair and one on
 * a PMOS pair, 5 uA tails) integrates vcs - dms on Ct; vt steers a 10 uA tail between the PMOS
 * diode and vdd (XTA, XTB against the NMOS diode's vbn, about 0.8 V), so the up current follows
-* the down current within its bounds (-5 to +15 %) and dump settles on vctrl. Unity gain near 0.2 MHz at code 7
-* (hand estimate).
+* the down current within its bounds (-5 to +15 %) and dump settles on vctrl. Unity gain near 0.3 MHz at code 12
+* (hand estimate: 0.2 MHz at code 7). The sense still sees vctrl relax through R1 x C2 (7.7 ns,
+* longer than a reference cycle) after every one-sided pulse: it is blind to the pulses, not to
+* what they leave on vctrl (docs/design-notes.md).
 XND1 xo upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ xo = NAND(upb, dnb) = up OR dn: minimum gates on upb, dnb
 XND2 xo dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NAND pull-up
 XND3 xo upb xnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series pair

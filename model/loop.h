@@ -30,7 +30,7 @@ struct RunConfig {
   double osc_phase0 = 0;         // divider phase at the oscillator's start, cycles (0 to 32)
   bool cold = true;              // filter from 0 V (supply and bias from zero) or from vmid
   bool use_logic = true;
-  int force_band = -1, force_code = 7;  // without logic: controls forced
+  int force_band = -1, force_code = -1;  // without logic: controls forced (a code must be given)
   double hold_release = 0;       // without logic: hold = 1 until this time
   double tend = 60e-6;
   double stop_after_lock = -1;   // > 0: stop once lock has been high this long
@@ -97,6 +97,7 @@ struct Loop {
     } else {
       band = cfg.force_band;
       code = cfg.force_code;
+      if (code < 0 || code > 15) throw std::runtime_error("loop without logic: no pump code forced");
       hold = true;
       osc.band = band;
     }

@@ -314,7 +314,7 @@ static int cmd_step(const Params& p, double fref, int band, double trel, double 
   c.fref = fref;
   c.use_logic = false;
   c.force_band = band;
-  c.force_code = 7;
+  c.force_code = default_code();  // the logic's reset value, as the transistor deck's
   c.hold_release = trel;
   c.t_first_ref = 1e-9;
   c.cold = false;

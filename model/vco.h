@@ -1,5 +1,6 @@
 // vco.h: the oscillator. f(band, vtune) interpolated piecewise-linearly on the fitted grid
-// (osc.vt, osc.f.B), its end segments extended past the grid (vtune swings wider during
+// (osc.vt, osc.f.B; a band may have a grid of its own, osc.vt.B), its end segments extended past
+// the grid (vtune swings wider during
 // acquisition); the local slope at a lock point v is the difference of the grid points
 // 0.05 V either side, (f(v + 0.05) - f(v - 0.05)) / 0.1, which is also the slope of the
 // interpolation on that grid segment. Its phase, in cycles, is
@@ -16,19 +17,22 @@
 #include "params.h"
 
 struct Oscillator {
-  std::vector<double> vt;
-  std::vector<std::vector<double>> f;  // f[band][i]
+  std::vector<std::vector<double>> vt;  // vt[band][i]
+  std::vector<std::vector<double>> f;   // f[band][i]
   double start_s;
   int band = 0;
   static constexpr double dv_max = 0.5e-3;
 
-  explicit Oscillator(const Params& p) : vt(p.vec("osc.vt")), start_s(p.get("osc.start_s")) {
+  explicit Oscillator(const Params& p) : start_s(p.get("osc.start_s")) {
     for (int b = 0; b < 32; ++b) {
+      const std::string own = "osc.vt." + std::to_string(b);
+      vt.push_back(p.has(own) ? p.vec(own) : p.vec("osc.vt"));
       f.push_back(p.vec("osc.f." + std::to_string(b)));
-      if (f.back().size() != vt.size()) throw std::runtime_error("osc.f." + std::to_string(b) + ": length differs from osc.vt");
+      if (f.back().size() != vt.back().size() || vt.back().size() < 2)
+        throw std::runtime_error("osc.f." + std::to_string(b) + ": length differs from its vtune grid");
     }
   }
-  double freq(int b, double v) const { return interp(vt, f[b], v); }
+  double freq(int b, double v) const { return interp(vt[b], f[b], v); }
   double freq(double v) const { return freq(band, v); }
   double kvco(int b, double v) const { return (freq(b, v + 0.05) - freq(b, v - 0.05)) / 0.1; }
 

@@ -161,7 +161,7 @@ module pll_ctrl (
       en_r <= 1'b1;            // the loop starts itself at reset release
       ovr_en_r <= 1'b0;
       ovr_band_r <= 5'd16;
-      icp_r <= 4'd7;           // 400 uA, the design point
+      icp_r <= 4'd12;          // 650 uA, the design point: about 400 uA reach the filter
     end else begin
       if (wr_ctrl) begin en_r <= reg_wdata[0]; ovr_en_r <= reg_wdata[2]; end
       if (wr_ovr)  ovr_band_r <= reg_wdata[4:0];

@@ -847,6 +847,69 @@ moving pump balance explains: the matching loop still follows vctrl's relaxation
 one-sided pulses (above); the model has no matching loop. Open: model the trim, or make the pump's
 sense blind to the relaxation too, then compare again.
 
+### The pump on its filter, and the design code (attempt 2 on model_agreement; review L2)
+
+Given the transistor loop's own phase error, cycle by cycle, as the detector's input, the fitted
+filter with an ideal 427 uA pump gives vtune −25.9, −42.4, −53.5 mV over the first three cycles
+after the step where the transistor deck shows −10.9, −17.7, −22.2 mV (loop bench at tt, 15:52):
+the pump leaves less than half its charge on the filter. Scratch decks of pfd + cp into the real
+filter with the varactors' load (the recovery deck's fixture, 3 cycles a run, tt cells of 15:32
+to 15:58) give the net charge a cycle against the offset:
+
+| | vctrl held by a source | on the real filter |
+|---|---|---|
+| slope about the zero, tt, code 7 | 427 uA | 256 uA (0.60) |
+| slope, slow / fast, code 7 | | 232 / 281 uA |
+| slope, tt, code 12 | 694 uA (by code) | 418 uA (0.60) |
+| charge at −100 ps, tt, code 7 | −33.0 fC | −20 fC |
+| zero-charge offset, tt, code 7 | −2.6 ps | −9.5 ps |
+
+Cause: a bank's drain is switched onto vctrl with the pulse, rides on vctrl's step on C2 and,
+when the switch turns back to dump, takes its part of the charge with it (the follower then
+restores it from dump): about C2 / (C2 + Cs) stays, Cs the switched drains and switch junctions,
+some 0.4 pF against C2's 0.66 pF. The share does not depend on the code. The held deck, which the
+model's pump tables and the detector's fit came from, cannot see it, so the model's loop gain was
+1.6 times the transistors': with the measured share the lock points' bandwidth at code 7 would be
+1.52 to 1.99 MHz at tt (row: at least 2).
+
+Fixes:
+- **Model.** The fit (benches/fit.py, detector) runs the pump on its real filter at three offsets
+  20 ps apart about the held zero (the detector and pump bench's filter charge deck) and writes
+  cp.share, the filter slope over the held slope, and pfd.offset_s, the zero on the filter; the
+  model's pump (model/cp.h) multiplies its currents by cp.share. Model bench at tt with this
+  (21:07): cp.share 0.617, offset −10.88 ps against −4.96 ps held.
+- **Design code 12** (650 uA, rtl/pll_ctrl.sv's reset value, benches/spice.py PUMP_CODE for every
+  bench), so that about 400 uA reach the filter as it was designed for (review L2 allows the
+  default code to move). Model benches at code 12 (21:07 tt, 21:16 slow and fast): bandwidth
+  2.35 to 3.12 / 2.26 to 3.19 / 2.19 to 2.82 MHz, phase margin at least 58.99 / 56.77 / 58.22 deg,
+  jitter 0.662 / 0.736 / 0.706 ps (the pump's share 0.536 / 0.641 / 0.474 ps: its noise current is
+  not multiplied by cp.share, a bound), L(1 MHz) −104.39 / −104.58 / −101.63 dBc/Hz (row −100),
+  lock 19.72 / 21.53 / 21.53 us, relock 1.194 / 1.525 / 0.864 us with no band change. pfdcp at tt
+  (21:10, 30 samples): static phase error worst 23.6 ps (nominal 7.2), spur −62.24 dBc, Icp
+  649.4 uA; power in the loop deck 27.38 mW. The logic bench passes all 15 cases at code 12.
+- **The loop mode's grid.** The model's step case ran on the band choice's two-point chord
+  (0.85 and 0.95 V). The loop bench now fits the chosen band again on the whole grid (its own
+  osc.vt.B in the parameter file; model/vco.h takes a band's own grid), 25 s.
+
+Tried and reverted: the matching loop made 5 times slower (its transconductor's tails 1 uA
+instead of 5 uA), so that it would follow the step's transients less. The runs of 21:07 to 21:43
+named in this section had it. The recovery deck at code 12 (pfdcp at tt, 21:43, fb returning to
+the filter's own zero) moved the trim 38 mV during the stretch and read the offset 10.2 to
+13.7 ps off the undisturbed zero 0.5 to 2 us later, and the step's late vtune tail below stayed
+(+12 mV): no gain shown, and its settling (about 12 us by hand) not simulated, so the 5 uA tails
+are back; the CI run measures the pump as committed.
+
+Loop bench at tt with the pump at code 12 and the model with cp.share (21:07, the slower matching
+loop above; its step case still on the two-point chord): locked, lock 1.00 us, power 27.38 mW, phase windows −17.40 / −17.19 ps,
+step peak −51.2 mV at 45 ns, **step_error_pct 29.6** (attempt 1: 90; the same transistor run
+against the model on the whole grid of band 14: 30.7). The phase error after the step now agrees
+within about 5 ps of its 100 ps all the way; vtune does not: from about 130 ns to 400 ns after the
+step the transistors' vtune sits up to 12 mV above the model's while their frequency (read from
+the slope of the phase error) is only 3.8 to 4.8 mV of Kvco above it. So about 7 mV of vtune there
+buys no frequency: something else moves the oscillator's frequency slowly against vtune. The
+pump's trim cannot do this (it moves charge, so vtune and frequency together); the oscillator's
+tail, whose gate filter has a 0.55 us pole and whose pushing is −1.1 MHz/uA, is the first suspect.
+
 ### The CI run of this issue and what it showed
 
 The CI run of commit fcbbfc0 (17:08, clean clone, empty HOME) ended SIGNOFF FAIL after 100

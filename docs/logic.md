@@ -39,7 +39,7 @@ Every output but `reg_rdata` comes straight from a flip-flop.
 |---|---|---|---|---|
 | 0 | ctrl | 0 enable; 1 restart (self-clearing, reads 0); 2 band_override_en | 0x01 | read/write |
 | 1 | band override | [4:0] the band used while band_override_en is set | 16 | read/write |
-| 2 | pump code | [3:0] drives `icp` at once | 7 (400 uA, the design point) | read/write |
+| 2 | pump code | [3:0] drives `icp` at once | 12 (650 uA, the design point: about 400 uA of it stays on the filter, the bank drains taking the rest, docs/design-notes.md) | read/write |
 | 3 | status | 0 lock; 1 busy (bias wait, search, no-fb wait or band-step hold); 2 win_lo; 3 win_hi (both after their synchronisers); 4 lost_lock (sticky); 5 no_fb (the last search saw no fb); 6 cmp_fault (the comparator read out of range while vtune was held at vmid); 7 ref_gap (sticky: clk stopped while counting) | 0 | read; writing 1 to bit 4 or 7 clears it (restart also clears bit 4) |
 | 4 | band in use | [4:0] the `band` output | 16 | read only |
 | 5 to 7 | | reserved | | read 0, writes ignored |
@@ -152,7 +152,7 @@ after four good count windows and twelve clean phase windows once the loop has p
 | other register writes during a search | pump code drives `icp` at once; override value stored; status write-1-to-clear works; writes to band in use and reserved addresses ignored; the search is undisturbed | writes_in_search |
 | band_override_en set, or the override value changed while set, in SEARCH, STEP or RUN | the band changes at once to the override, lock falls (lost_lock not set: the change was asked for), hold STEP_HOLD at vmid, release, lock detect; no search. In BIAS or NOFB the write is kept for the search, which then makes one count at that band | override_locked |
 | band_override_en cleared in SEARCH, STEP or RUN | a full search (the searched band may be stale) | override_locked |
-| pump code 0 or 15 | `icp` follows; the sequence is unchanged and the loop locks in the searched band (the bench: 18.0 to 21.1 us from reset at 150 MHz) | pump_code_0_15 |
+| pump code 0 or 15 | `icp` follows; the sequence is unchanged and the loop locks in the searched band (the bench: 17.9 to 21.5 us from reset at 150 MHz) | pump_code_0_15 |
 | the reference stops (clk stops) and returns | the logic stands still while clk stops; on return the fb counts of the first cycle are a gap (ref_gap set). In a search: that count is voided and done again at the same code. Locked: the window with the gap is a loss of lock; no hold, the loop relocks in its band (a band step only if the comparator stays out of range 1 us, a search only after 8 us) | ref_stop, rule3_drop5 |
 | no fb at all | every search ends at its first count with no_fb set; hold stays, lock never rises, another search every NOFB_RETRY (8 us) | no_fb |
 | comparator stuck high or stuck low (either output stuck at 1) | read out of range at vmid at the end of the search: cmp_fault set; lock never rises (it needs the comparator in range), no band steps; a full search every 8 us, which clears cmp_fault if the comparator reads in range again | cmp_stuck_high, cmp_stuck_low |
@@ -174,7 +174,8 @@ reference period; clk = ref/2 and fb_half = fb/2 evaluated at their edges in tim
 initial divider and oscillator phases from fixed seeds; an oscillator law per corner fitted to the
 README's results (the CI run of commit 25ebd37, 20 Dec 2026: range_low, range_high, Kvco over lock
 points): f(code, vtune) = F0 / sqrt(1 + a code) + Kvco (vtune - 0.9 V), Kvco = K48 (f / 4.8 GHz)^3;
-no fb for 1 us after reset release; an ideal three-state detector; the pump (50 uA x (1 + icp))
+no fb for 1 us after reset release; an ideal three-state detector; the pump (50 uA x (1 + icp),
+the code's whole current: the transistor pump leaves about 0.6 of it on the filter, below)
 into the lpf cell's R1 C1, C2, R3 C3; the hold switch as 2 kOhm to vmid; the window comparator
 at 0.45 and 1.35 V with 20 mV hysteresis; the phase check latch at PC_WIDTH 1.0 ns.
 
@@ -184,6 +185,13 @@ never further; search cycles max 954); lock_from_cold (worst 1486 cycles, 20.3 u
 relock_0.5pct (band kept, lock never falls, detector pulse peak 0.24 to 0.25 ns); R6; L7_pump_dead;
 rule3_drop5; restart_in_search; writes_in_search; override_locked; pump_code_0_15; ref_stop; no_fb;
 pump_stuck_on; cmp_stuck_high; cmp_stuck_low.
+
+Open (20 Dec 2026, evening): with the pump's measured share in the bench's pump (0.6 of the code's
+current on the filter, the detector and pump bench at tt) the case pump_code_0_15 misses at code 0,
+tt: 30 uA in effect gives a loop near 0.2 MHz whose phase is not clean within the 8 us full-search
+timer, so a second search runs and lock comes at 37.9 us (slow and fast, and code 15, still pass).
+The bench keeps the code's whole current, as above; the timer does not scale with the pump code
+(signoff/pending, logic-pump-code-0).
 
 ## Departures from the architecture's plan, with reasons
 

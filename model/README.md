@@ -84,7 +84,7 @@ lock rose, or the run's end when not locked) and `band` (the band at the run's e
 of `all` is applied to this longer run and a failure prints `lock_check_failed = 1` and exits 2.
 `tools/plots.py modellock` draws it beside the transistor loop's lock transient.
 
-`step` forces band BAND and pump code 7, starts the filter at vmid, the oscillator at t = 0 in the
+`step` forces band BAND and the logic's reset pump code (12), starts the filter at vmid, the oscillator at t = 0 in the
 phase that puts the first fb edge on the first reference edge (1 ns), releases hold at TREL, delays
 every reference edge from TSTEP on by 100 ps and writes `time_s,vtune_v,phase_error_s` one row a
 reference cycle (vtune just before the edge; phase error = fb edge − reference edge).
