@@ -39,56 +39,55 @@ yet (on `signoff/pending`).
 
 ## Results
 
-Figures from the CI run of commit fcbbfc0 (one whole `signoff run signoff/powlo.toml` through
-`.ci/run`, clean clone, empty HOME, 20 Dec 2026, 17:08), schematic netlists with estimated wire
-loads, at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C) and fast (ff, 1.89 V, -40 C,
-low R and C). That run ended SIGNOFF FAIL: the loop bench timed out at 100 minutes at all three
-corners (its processes now keep their priority: docs/cost.md), and the pfdcp bench at tt stopped
-on a convergence failure of its balanced deck (its tolerances since moved; the tt figures marked
-(b) are from `signoff sim ... pfdcp --corner tt` at 18:32 with the fix). The loop's figures marked
-(a) are from `signoff sim signoff/powlo.toml loop --corner tt` at 15:52 (cells with the new pump,
-before the oscillator's tail filter); the loop at slow and fast has no figure from this issue.
+Figures from the CI run of commit 495c45b (one whole `signoff run signoff/powlo.toml` through
+`.ci/run`, clean clone, empty HOME, 20 Dec 2026, started 22:18, 93 min 41 s, SIGNOFF OPEN),
+schematic netlists with estimated wire loads, at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high
+R and C) and fast (ff, 1.89 V, -40 C, low R and C). The pump runs at its design code 12 (650 uA,
+of which about 0.6 stays on the filter: docs/design-notes.md, "The pump on its filter").
 
 | row (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| lock_typical, loop_locks (loop) | locked = 1 | 1 (a) | not measured | not measured | timed out in the CI run |
-| model_agreement (loop) | <= 20 % | about 90 (a, by hand) | | | unmet: pending, attempt 1 of 3 |
-| power, analog deck (loop) | <= 40 mW at tt | 26.96 (a) | | | met at tt (a); the logic's power not in it yet |
-| jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.565 | 0.618 | 0.594 | met |
-| bandwidth, every lock point (model) | 2 to 4 MHz | 2.36 to 3.13 | 2.24 to 3.16 | 2.31 to 3.01 | met |
-| phase_margin, every lock point (model) | >= 50 deg | 58.97 | 56.93 | 58.51 | met |
+| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | 1 | met |
+| model_agreement (loop) | <= 20 % | 27.5 | 28.0 | 101.1 | unmet: pending, attempt 2 of 3 (at fast the step came before the transistor loop had settled) |
+| power, analog deck (loop) | <= 40 mW at tt | 27.41 | (24.98) | (31.18) | met at tt; the logic's power not in it yet (pending) |
+| jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.769 | 0.850 | 0.779 | met |
+| bandwidth, every lock point (model) | 2 to 4 MHz | 2.32 to 3.08 | 2.29 to 3.23 | 2.17 to 2.80 | met |
+| phase_margin, every lock point (model) | >= 50 deg | 59.12 | 56.54 | 58.18 | met |
 | lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 19.72 | 21.53 | 21.53 | met |
-| relock_time, +-0.5 % (model) | <= 2.5 us | 1.194 | 1.529 | 0.884 | met |
+| relock_time, +-0.5 % (model) | <= 2.5 us | 1.194 | 1.525 | 0.864 | met |
 | relock_keeps_band (model) | 0 | 0 | 0 | 0 | met |
 | range_low (vco) | <= 4.68 GHz | 4.370 | 4.156 | 4.583 | met |
 | range_high (vco) | >= 4.92 GHz | 5.252 | 5.048 | 5.440 | met |
 | band_overlap, worst pair (vco) | >= 25 % | 73.3 | 70.0 | 72.6 | met |
 | device_voltage (vco) | <= 1.95 V | 1.869 | 1.791 | 1.938 | met |
 | divider_chain, miscounts (chain) | 0 | 0 | 0 | 0 | met |
-| reference_spur (pfdcp) | <= -40 dBc | -62.57 (b) | -61.84 | -70.91 | met |
-| static_phase_error, worst of 30 samples (pfdcp) | <= 50 ps | 24.0 | 35.8 | 24.9 | met |
-| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.565 | | | met |
-| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -105.05 | (-105.90) | (-102.54) | met |
+| reference_spur (pfdcp) | <= -40 dBc | -62.32 | -61.91 | -69.07 | met |
+| static_phase_error, worst of 30 samples (pfdcp) | <= 50 ps | 21.7 | 32.6 | 18.6 | met |
+| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.769 | | | met |
+| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.01 | (-104.46) | (-101.41) | met |
 | area (model bench, reported) | | 0.197 mm2 | | | an estimate: device areas x 3 plus a 0.09 mm2 coil, no logic |
 | logic_bench (logic) | 0 failures | 0 of 15 cases | | | met |
 | logic_setup_slack, logic_hold_slack, logic_drc (flow) | | | | | the flow is not built yet: pending |
 
-More figures of the same runs:
+Figures in brackets are printed at a corner the row does not judge.
+
+More figures of the same run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 14; 14 | 7; 6 | 23; 23 |
-| lock time after hold release, transistors (a) (us) | 0.92 | | |
-| locked detector phase error, two successive windows (a) (ps) | -16.36 / -16.43 | | |
-| output sideband at fref / fref/2 in lock (a) (dBc) | -85.2 / -72.5 | | |
-| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.358 / 0.410 / 0.073 / 0.131 | 0.298 / 0.499 / 0.096 / 0.189 | 0.465 / 0.336 / 0.056 / 0.142 |
-| model: the stated reference profile's jitter, shown apart (ps) | 3.81 | 3.85 | 3.76 |
+| transistor loop: lock time after hold release (us) | 1.03 | not settled within 2 mV by the run's end | not settled within 2 mV by the run's end |
+| transistor loop: locked detector phase error, two successive windows (ps) | -16.93 / -16.69 | -44.46 / -42.81 | +6.35 / +2.74 |
+| transistor loop: step, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -51.7; -17.8 / -15.8 | -47.8; -16.4 / -35.6 | not locked before the step |
+| transistor loop: output sideband at fref / fref/2 (dBc) | -83.3 / -68.2 | -75.4 / -72.6 | -73.7 / -67.7 |
+| pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.607; -10.1 | 0.630; -25.2 | 0.551; +15.7 |
+| pfdcp: offset 0.5 / 1 / 2 us after a 1 us one-sided stretch, against the undisturbed zero (ps) | -19.9 / -21.6 / -25.3 against -10.8 | -9.3 / -7.4 / -5.9 against -25.3 | -21.8 / -31.4 / -31.3 against 12.6 |
+| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.364 / 0.661 / 0.074 / 0.130 | 0.290 / 0.770 / 0.095 / 0.191 | 0.504 / 0.575 / 0.058 / 0.138 |
+| model: the stated reference profile's jitter, shown apart (ps) | 3.78 | 3.90 | 3.64 |
 | oscillator alone, L(1 MHz) (dBc/Hz) | -97.0 | -99.6 | -93.9 |
-| bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 2008 | 2521 | 1578 |
-| model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.856 / 1.032 | 0.763 / 0.843 | 0.927 / 1.013 |
-| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 7.99 | 1, 8.20 | 1, 7.81 |
-| Kvco over lock points, vco bench chords (MHz/V) | 114 to 141 | 115 to 142 | 110 to 133 |
-| pfdcp: offset 0.5 / 1 / 2 us after a 1 us one-sided stretch (ps) | -11.3 / -12.7 / -15.7 (b) | -19.3 / -12.0 / -16.3 | -0.27 / -0.47 / -0.93 |
+| bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 2007 | 2521 | 1578 |
+| model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.927 / 1.013 | 0.763 / 0.843 | 0.856 / 1.032 |
+| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 7.99 | 1, 8.20 | 1, 8.24 |
 | divider sweep, ideal 200 mV sine (GHz, divides by 32) | 3.8 to 6.2 | 3.8 to 6.2 | 3.8 to 6.2 |
 
 The reference's own noise is not counted in the jitter row (the architecture, Loop); with the
@@ -101,11 +100,10 @@ the synthesizer's own.
 ![The model's cold lock beside the transistors' at tt](docs/img/model_lock_tt.png)
 ![Phase noise by source, model, tt](docs/img/pn_tt.png)
 
-The plots are made by `tools/plots.py` (`make plots`): the tuning curves from the vco bench of
-the first CI run (commit 25ebd37; the bands moved under 0.5 % since), the transistor lock and
-step from the loop bench at tt of 15:52 (a), with the model's step from the model bench's fit at
-tt of 16:00 (attempt 1 of the row model_agreement), and the model's plots from the model bench's fitted
-parameters of the CI run of fcbbfc0 at tt. Design notes, the review table, the logic's document
+The plots are made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of
+commit 495c45b at tt: the tuning curves from its vco bench, the transistor lock and the 100 ps step
+from its loop bench (the model's step beside it, as the loop bench compares them: attempt 2 of
+the row model_agreement), and the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
 ## Commands

@@ -1,6 +1,35 @@
 # Cost of the benches
 
-## The CI run of commit fcbbfc0 (20 Dec 2026, 17:08; logic, model and corners)
+## The CI run of commit 495c45b (20 Dec 2026, 22:18; logic, model and corners, pump at code 12)
+
+One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,
+eight cores (AMD EPYC, one thread a core). It ended SIGNOFF OPEN after 93 min 41 s wall
+(`time`: 731 CPU-minutes user). Nothing else ran on the machine during it but reading its
+folders (seconds). Every ngspice run but
+the loop bench's ran at nice 19.
+
+Wall minutes a command, from its folder's start to its last line (minutes from the run's start):
+
+| bench | tt | slow | fast | processes a command | notes |
+|---|---|---|---|---|---|
+| loop | 85.4 (0 to 85.4) | 82.1 | 87.8 | 2 for the fits (3.5 to 4.2 min), then 2 (cold lock and step, 1.8 us each) | cold / step process 75.5 / 81.2, 67.8 / 78.0, 74.7 / 82.7 min at 100 to 111 points a second (132 to 139 alone at tt, 21:07) |
+| model | 71.1 | 69.8 | 79.6 | 2 | fits 42.5 to 54.9 min, with the noise 69.5 to 79.3, on the cores the loop left |
+| vco | 20.9 | 19.6 | 29.3 | 2 | |
+| chain | 19.0 | 17.4 | 17.4 | 2 | started at 20.9, 39.8 and 49.0 min |
+| pfdcp, nominal | 33.9 | 25.9 | 23.8 | 2 (the recovery deck beside the others) | started at 57.2, 66.4 and 69.8 min |
+| pfdcp, mismatch samples | 14.6 (30 runs) | 4.0 | 3.1 | 1 each | 0.5 to 0.8 min a sample |
+| logic | 0.3 | | | 1 | no corners; started at 91.6 min |
+
+What it showed: the loop's six transistor processes kept six cores, but under the whole run's
+load each ran about 25 % slower than alone (100 to 111 points a second against 132 to 139), so
+the loop bench alone took 82 to 88 minutes; the other benches, about 300 CPU-minutes, shared the
+two remaining cores for that time and finished within 6 minutes after it. The whole run's
+critical path is the loop's longest process: 1.8 us of the whole transistor loop at about
+0.0095 s a time point under load. The 70-minute target is unmet (pending review-L6): it needs
+either a cheaper whole-loop transient (fewer time points than 50 a tank cycle over 1.8 us, or a
+shorter step case started near lock) or fewer CPU-minutes elsewhere so the loop runs alone.
+
+## The earlier CI run of commit fcbbfc0 (20 Dec 2026, 17:08; logic, model and corners)
 
 One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,
 eight cores (AMD EPYC, one thread a core). It ended SIGNOFF FAIL after 100 min 1 s wall
@@ -39,6 +68,7 @@ process, about 58 minutes; the other benches' work is about 205 CPU-minutes (mod
 the loop, and the rest on eight cores after it (about 12 minutes): about 70 to 75 minutes in all.
 This estimate is NOT measured yet: the next CI run is the measurement, and the project's 70-minute
 target is unmet until it shows otherwise (pending, review-L6).
+The CI run of commit 495c45b above measured it: 93 min 41 s.
 
 ## The first CI run (commit 25ebd37, the whole loop on transistors)
 

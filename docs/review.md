@@ -4,8 +4,11 @@ Each finding of the project's reviews, the test or run that answers it, the resu
 that made it. Two whole runs are named below, each one `signoff run signoff/powlo.toml` (the
 README's test command, through `.ci/run`) on a clean clone with an empty HOME, eight cores:
 - **first CI run**: commit 25ebd37, 20 Dec 2026 (the whole loop on transistors);
-- **CI run**: commit fcbbfc0, 20 Dec 2026, started 17:08 (this issue: logic, model and corners);
-  its figures are in `build/signoff/powlo/spec/BENCH/CORNER/command.log` of that clone.
+- **earlier CI run**: commit fcbbfc0, 20 Dec 2026, started 17:08 (this issue, pump at code 7;
+  SIGNOFF FAIL: the loop bench timed out);
+- **CI run**: commit 495c45b, 20 Dec 2026, started 22:18, 93 min 41 s, SIGNOFF OPEN (this issue,
+  pump at its design code 12); its figures are in `build/signoff/powlo/spec/BENCH/CORNER/command.log`
+  of that clone.
 Other runs are `signoff sim signoff/powlo.toml BENCH --corner X` of the same day, named with
 their hour: the loop bench at tt of 15:52 (cells with the new pump, before the oscillator's tail
 filter) and the pfdcp bench at tt of 18:32 (with the balanced deck's fix) are named where used. Corners: tt; slow = ss, 1.71 V, 125 C, high R and C; fast = ff, 1.89 V, -40 C, low R
@@ -18,12 +21,12 @@ and C. Everything is schematic with estimated wire loads; nothing is drawn yet.
 | R1 band search too slow and too coarse | (a) logic bench, case R1: the three corners' tuning laws, fref 146.25 to 153.75 MHz in 0.1% steps, three random counter phases each (fixed seeds); (b) model.lock_us at 146.25, 150 and 153.75 MHz at every corner, with the real logic | (a) 468 searches: kept code the nearest in 366, one off in 102, further in 0; at most 954 cycles (limit 1000). (b) lock_us 19.72 / 21.53 / 21.53 us (tt / slow / fast; worst of the three references; row 25); every run passes the lock check (frequency within 10 ppm, phase within 10 ps of settled, while lock is high) | (a) logic bench in the CI run; (b) CI run, model bench |
 | R2 the tail-less divider's clock sits at the tank's DC level | (a) chain bench, nominal run: an ideal differential sine at common mode vdd, 200 mV a side, 3.8 to 6.2 GHz in 0.2 GHz steps, into cmldiv_a, cmldiv_b, cml2cmos and three TSPC stages, counting cycles and reading the supply current; (b) row divider_chain: the oscillator driving the real chain at code 0 / vtune = vdd, code 31 / vtune = 0, code 16 / vmid | (a) divides by 32 over the whole sweep at all three corners: sine_fmin_ghz 3.8, sine_fmax_ghz 6.2, sine_fails 0; chain current 2.18 / 1.85 / 2.57 mA (tt / slow / fast). The oscillator spans 4.16 to 5.45 GHz over the corners (vco bench), inside the sweep. (b) miscounts 0 at tt, slow and fast | first CI run, chain bench |
 | R3 loop-gain spread (block parts) | (a) Icp x R1 of the bias cell and the pump (code 7) with the filter's own res_high_po, at -40, 27 and 125 C, in the pfdcp bench's nominal run; (b) AC run of lpf with the varactors' load at each corner; (c) Kvco over vtune 0.5 to 1.3 V at every lock point, vco bench | (a) tt 4.667 / 4.679 / 4.674 V; slow 4.674 / 4.694 / 4.696 V; fast 4.649 / 4.661 / 4.661 V: all within 4.649 to 4.696 V, +-0.5% about 4.672 V (budget +-5%). (b) zero / second pole / third pole: tt 0.572 / 12.05 / 68.5 MHz; slow 0.426 / 9.27 / 51.5 MHz; fast 0.777 / 15.3 / 89.1 MHz. (c) Kvco 114.8 to 140.8 MHz/V (tt), 114.7 to 142.9 (slow), 110.6 to 132.6 (fast): within the 90 to 150 MHz/V budget | first CI run, pfdcp and vco benches |
-| R3 (model part) | model: bandwidth and phase margin at every lock point (each band at vtune 0.5, 0.7, 0.9, 1.1, 1.3 V within 4.68 to 4.92 GHz; local Kvco over +-0.05 V; Icp from the fitted tables at the pump code the logic's register holds at reset, 7; the detector's half-period delay included) | 45 / 40 / 54 lock points (tt / slow / fast): bandwidth 2.36 to 3.13 / 2.24 to 3.16 / 2.31 to 3.01 MHz (row 2 to 4); phase margin at least 58.97 / 56.93 / 58.51 deg (row 50). Lowest bandwidth at slow: band 12, vtune 1.3 V, 4.689 GHz, Kvco 96.4 MHz/V, Icp 350.5 uA | CI run, model bench |
+| R3 (model part) | model: bandwidth and phase margin at every lock point (each band at vtune 0.5, 0.7, 0.9, 1.1, 1.3 V within 4.68 to 4.92 GHz; local Kvco over +-0.05 V; Icp from the fitted tables at the pump code the logic's register holds at reset, 12, times the share of its charge that stays on the real filter, cp.share; the detector's half-period delay included) | 45 / 40 / 54 lock points (tt / slow / fast): bandwidth 2.32 to 3.08 / 2.29 to 3.23 / 2.17 to 2.80 MHz (row 2 to 4); phase margin at least 59.12 / 56.54 / 58.18 deg (row 50); cp.share 0.608 / 0.635 / 0.572. Lowest bandwidth at fast: band 25, vtune 0.5 V, 4.700 GHz, Kvco 104.0 MHz/V, Icp 427.1 uA on the filter | CI run, model bench |
 | R4 band span margin for its own corner shift | vco bench: fmax at slow and fmin at fast with at least 0.5% margin | fmax 5.0585 GHz at slow (2.81% over 4.92); fmin 4.5815 GHz at fast (2.10% under 4.68); tt 6.65% / 6.96% | first CI run, vco bench |
-| R4 (model part) | model lock at 153.75 MHz on slow and 146.25 MHz on fast (all three references at every corner), printing the locked vtune and the comparator state | slow at 153.75 MHz: band 2, vtune 0.843 V, win_lo 0, win_hi 0; fast at 146.25 MHz: band 28, vtune 0.927 V, win_lo 0, win_hi 0; every corner and reference locks with the comparator in range (vtune 0.76 to 1.03 V) | CI run, model bench |
+| R4 (model part) | model lock at 153.75 MHz on slow and 146.25 MHz on fast (all three references at every corner), printing the locked vtune and the comparator state | slow at 153.75 MHz: band 2, vtune 0.843 V, win_lo 0, win_hi 0; fast at 146.25 MHz: band 28, vtune 0.856 V, win_lo 0, win_hi 0; every corner and reference locks with the comparator in range (vtune 0.76 to 1.03 V) | CI run, model bench |
 | R5 the spur figure read the pump node | (a) pfdcp prints A1 on both nodes; (b) the typical whole loop's output sideband at +-150 MHz (tank zero-crossing phase over the locked 0.5 us) against pfdcp.spur_dbc | (a) A1 on vtune 1406 / 1491 / 1316 uV, on vctrl 3514 / 4473 / 2945 uV (tt / slow / fast); spur_dbc from vtune -64.3 / -63.4 / -65.7 dBc. (b) the locked loop's sideband at +-150 MHz is -89.5 dBc at tt (-76.3 slow, -95.8 fast), below pfdcp.spur_dbc's -64.3 dBc (tt): the bench figure is the pessimistic one, as intended. The loop's oscillator is in a different band from the pfdcp bench's Kvco run (14 against 21 at tt: the pfdcp bench's oscillator carries no buffer or divider load), which moves Kvco only through f cubed | first CI run, pfdcp and loop benches |
-| R6 hold release trips the window comparator | (a) logic bench, case R6: win_hi for 5, 20 and 60 cycles at a release and 3.1 us after it, and 80 cycles (a genuine trip); (b) model at every corner: locked, the reference stepped so the band in use needs vtune 50 mV past the window on each side, the divider's phase set to k/64 at the hold (64 release phases a side) | (a) no band step for 5, 20, 60 cycles; one step and lock for 80. (b) 128 runs a corner, exactly one band change in every run; slowest relock 7.99 / 8.20 / 7.81 us (tt / slow / fast). The band override cannot set this case (with override on, the logic takes no band step), hence the reference step | (a) logic bench in the CI run; (b) CI run, model bench |
-| R7 the benches may not fit CI | points a second and minutes for each bench and corner, measured in each CI run: `docs/cost.md` | the first CI run took 72 min 48 s (over the 70-minute target); the CI run of fcbbfc0 took 100 min and timed out the loop bench (L6 below); the priority change since is not measured yet | first CI run; CI run |
+| R6 hold release trips the window comparator | (a) logic bench, case R6: win_hi for 5, 20 and 60 cycles at a release and 3.1 us after it, and 80 cycles (a genuine trip); (b) model at every corner: locked, the reference stepped so the band in use needs vtune 50 mV past the window on each side, the divider's phase set to k/64 at the hold (64 release phases a side) | (a) no band step for 5, 20, 60 cycles; one step and lock for 80. (b) 128 runs a corner, exactly one band change in every run; slowest relock 7.99 / 8.20 / 8.24 us (tt / slow / fast). The band override cannot set this case (with override on, the logic takes no band step), hence the reference step | (a) logic bench in the CI run; (b) CI run, model bench |
+| R7 the benches may not fit CI | points a second and minutes for each bench and corner, measured in each CI run: `docs/cost.md` | the first CI run took 72 min 48 s (over the 70-minute target); the earlier CI run timed out the loop bench at 100 min; the CI run took 93 min 41 s (L6 below) | first CI run; earlier CI run; CI run |
 
 ## Second review of the plan (three cases, read from the plan)
 
@@ -33,23 +36,23 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 | case | what held | test or run | result | run |
 |---|---|---|---|---|
 | 1 lock detect rises after every band search | four 32-cycle windows resolve only 0.78% while the search leaves the oscillator within about 0.3% at vmid, so lock would rise whether or not the loop acquired | (a) logic bench, case L7_pump_dead: pump dead after release, band residuals +-0.05, 0.15, 0.29%, three phases, three corners' laws, 45 us each; (b) the model's lock check on every lock_us run (lock high while the frequency error is over 10 ppm or the phase error more than 10 ps from settled fails the figure) | (a) lock high in 0 of 54 runs (with the phase checked over 4 windows only, 12 of 54: hence 12 phase-clean windows, design notes); (b) no run failed the check at any corner | (a) logic bench in the CI run; (b) CI run, model bench |
-| 2 cold start assumes the bias is ready in 1 us | no bench measured start-up | bias_ready_ns (the architecture, Figures) from 10 ns and 10 us supply ramps and pd release, printed by the model bench; the sequencer's wait set from the slowest; the model gives no fb before the measured start | bias_ready_ns 2008 / 2521 / 1578 ns (tt / slow / fast; pd release the slowest start at each); the logic waits 240 cycles, 3.12 us at the highest reference, 24% over slow; with the first 110-cycle wait the model's search at slow kept a code two off and locked in 28.3 us, now 21.53 us | CI run, model bench; the 28.3 us from the model bench at slow, 16:00 |
+| 2 cold start assumes the bias is ready in 1 us | no bench measured start-up | bias_ready_ns (the architecture, Figures) from 10 ns and 10 us supply ramps and pd release, printed by the model bench; the sequencer's wait set from the slowest; the model gives no fb before the measured start | bias_ready_ns 2007 / 2521 / 1578 ns (tt / slow / fast; pd release the slowest start at each); the logic waits 240 cycles, 3.12 us at the highest reference, 24% over slow; with the first 110-cycle wait the model's search at slow kept a code two off and locked in 28.3 us, now 21.53 us | CI run, model bench; the 28.3 us from the model bench at slow, 16:00 |
 | 3 the running sum cannot return after a loss of lock by count | nothing in the plan cleared the running sum | logic bench, case rule3_drop5: five reference edges dropped while locked, comparator in range, at each corner's law | lock falls and returns after 5.68 us, no band change, no search, at all three | logic bench in the CI run |
 
 ## Review of the first landing (L1 to L8 and the lesser points)
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then balanced: the zero-charge offset 0.5, 1 and 2 us later against the same deck's figure with vctrl held; (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against pfdcp.static_phase_error at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) offsets after the stretch -11.3 / -12.7 / -15.7 ps at tt (the pfdcp bench at tt, 18:32) against -3.8 to -4.7 with vctrl held; -19.3 / -12.0 / -16.3 against -12.6 to -12.9 at slow; -0.27 / -0.47 / -0.93 against 0.0 to -0.19 at fast. The same deck without the stretch already sits 2.4 to 3.6 ps from the held figure at tt, so the stretch leaves about 7 to 11 ps at tt and up to 7 at slow: not yet within the few ps asked; during the stretch the trim moved 19 mV at tt (the old loop 0.51 V). (b) at tt (the loop bench at tt, 15:52) the two windows read -16.36 and -16.43 ps, within 5 ps of each other, but 13.8 ps from pfdcp's -2.6 ps at vctrl 0.9 V (asked: within 10): unmet at tt; at slow, where the review asks it, the loop bench timed out in the CI run: not measured. (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration yet (pending fault-pump-mismatch). Still open: after the transistor loop's 100 ps step the settled offset moves by about 18 ps at tt, as the sense still follows vctrl's relaxation after one-sided pulses (pending review-L1) | (a) CI run, pfdcp bench at slow and fast; (b) at tt the pfdcp bench of 18:32 and the loop bench of 15:52; (c) pfdcp deck by hand at tt, 16:40 |
-| L2 bandwidth near 2.0 MHz at the lowest-gain lock points; chords hide it | the model fitted from local slopes (+-0.05 V about each lock point) on the oscillator with buf50 and a dividing cmldiv_a (each band at vtune 0.45 to 1.35 V in 0.1 V steps, one transient a point) | lowest local Kvco at a lock point 100.2 / 96.4 / 104.0 MHz/V (tt / slow / fast); bandwidth at least 2.36 / 2.24 / 2.31 MHz, phase margin at least 58.97 / 56.93 / 58.51 deg: every lock point within 2 to 4 MHz and over 50 deg with pump code 7, so neither the varactor stagger nor the default code was moved | CI run, model bench |
+| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7) |
+| L2 bandwidth near 2.0 MHz at the lowest-gain lock points; chords hide it | the model fitted from local slopes (+-0.05 V about each lock point) on the oscillator with buf50 and a dividing cmldiv_a (each band at vtune 0.45 to 1.35 V in 0.1 V steps, one transient a point), with the share of the pump's charge that stays on its real filter (cp.share) | with the share measured, code 7 gave 1.52 to 1.99 MHz at tt (model at tt on the tt fit, 21:00): the default pump code moved to 12 (one register value, no band table). With it: lowest local Kvco at a lock point 100.2 / 96.4 / 104.0 MHz/V (tt / slow / fast); bandwidth at least 2.32 / 2.29 / 2.17 MHz, phase margin at least 59.12 / 56.54 / 58.18 deg: every lock point within 2 to 4 MHz and over 50 deg | CI run, model bench |
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
-| L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2008 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
-| L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.529 / 0.884 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -16.7 to +2.5 ps across corners and references | CI run, model bench |
-| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every bench's minutes in docs/cost.md | the CI run of fcbbfc0 took 100 min and timed the loop bench out at 100 at every corner: about 16 ngspice processes on 8 cores slowed its two 1.8 us processes (46.5 and 51.0 min on a lightly loaded machine) past that. Since then every other ngspice run yields to the loop's (nice 19); the run is estimated at 70 to 75 min by count and NOT measured yet: unmet, pending review-L6 | CI run |
+| L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
+| L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.525 / 0.864 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -21.4 to +3.1 ps across corners and references | CI run, model bench |
+| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) | CI run |
 | L7 a count cannot tell a dead pump from a lock | the phase check (pe_wide from a latch beside the detector, set by a pulse over 1.0 ns) over 12 windows; logic bench pump-dead case at residuals 0.05, 0.15, 0.29%; lock_us within 25 us | lock high in 0 of 54 pump-dead runs; lock_us 19.72 / 21.53 / 21.53 us; a 0.5% relock keeps lock (peak detector pulse 0.25 ns in the logic bench). The transistor latch is not built yet (pending phase_check) | logic bench and model bench in the CI run |
 | L8 the README's main command fails for a new user | `make lock` plots and prints its figures from whatever ran, then names the unmet rows | `make lock` ran in the working tree at 15:52 (loop bench at tt): it made docs/img/lock_tt.png, printed the bench's figures and the rows of the bench with model_agreement marked unmet, and exited 1. Not yet tried on a fresh clone with an empty HOME (pending review-L8) | make lock at 15:52, working tree |
 | lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, open) | loop bench at tt, 15:52 |
 | lesser: comments that said what the circuit does not | cp.sp and cml2cmos.sp comments | vbp in the pump measured 0.57 to 0.59 V at tt (Vsg 1.21 to 1.23 V: the review's "1.0 to 1.2 V" is Vsg), now stated; the converter's input high-pass corner stated near 300 MHz | read |
 | lesser: the tuning curves need the divider dividing | the model's oscillator fit runs cmldiv_a dividing (checked within 0.2% at every point) | every point of every band at every corner | CI run, model bench |
-| lesser: the pfdcp spur is an upper bound of the output sideband | both printed | pfdcp.spur_dbc -62.57 (tt, pfdcp bench of 18:32) / -61.84 / -70.91 dBc (slow / fast); the locked loop's output sideband at fref is -85.2 dBc at tt (loop bench of 15:52), and -72.5 dBc at fref/2 (a cycle-to-cycle alternation of the detector phase, design notes) | CI run, pfdcp and loop benches |
+| lesser: the pfdcp spur is an upper bound of the output sideband | both printed | pfdcp.spur_dbc -62.32 / -61.91 / -69.07 dBc (tt / slow / fast); the locked loop's output sideband at fref -83.3 / -75.4 / -73.7 dBc, and at fref/2 -68.2 / -72.6 / -67.7 dBc (a cycle-to-cycle alternation of the detector phase, design notes) | CI run, pfdcp and loop benches |
 
