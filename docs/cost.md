@@ -29,6 +29,11 @@ critical path is the loop's longest process: 1.8 us of the whole transistor loop
 either a cheaper whole-loop transient (fewer time points than 50 a tank cycle over 1.8 us, or a
 shorter step case started near lock) or fewer CPU-minutes elsewhere so the loop runs alone.
 
+The README's main command, `make lock`, on a fresh clone of the same commit with an empty HOME
+(23:56 to 01:06, beside one diagnostic ngspice process for its first 36 minutes): 70 min 9 s,
+the loop bench at tt alone (fits 3 min, cold lock 57.8 min at 131 points a second, step 66.2 min
+at 127).
+
 ## The earlier CI run of commit fcbbfc0 (20 Dec 2026, 17:08; logic, model and corners)
 
 One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,

@@ -905,10 +905,10 @@ step peak −51.2 mV at 45 ns, **step_error_pct 29.6** (attempt 1: 90; the same 
 against the model on the whole grid of band 14: 30.7). The phase error after the step now agrees
 within about 5 ps of its 100 ps all the way; vtune does not: from about 130 ns to 400 ns after the
 step the transistors' vtune sits up to 12 mV above the model's while their frequency (read from
-the slope of the phase error) is only 3.8 to 4.8 mV of Kvco above it. So about 7 mV of vtune there
-buys no frequency: something else moves the oscillator's frequency slowly against vtune. The
-pump's trim cannot do this (it moves charge, so vtune and frequency together); the oscillator's
-tail, whose gate filter has a 0.55 us pole and whose pushing is −1.1 MHz/uA, is the first suspect.
+the slope of the phase error) is only 3.8 to 4.8 mV of Kvco above it. So about 7 mV of the
+sampled vtune there buys no frequency. The first guess, the oscillator's tail drifting through
+its gate filter, was tested after the CI run and is not it (the last part of this chapter): the
+sampled vtune's place within the cycle moves.
 
 ### The earlier CI run of this issue (commit fcbbfc0) and what it showed
 
@@ -939,17 +939,28 @@ SIGNOFF OPEN after 93 min 41 s (docs/cost.md); every row measured at tt, slow an
 but model_agreement (pending). Figures are in README's results table. What it showed beyond the
 rows:
 - **model_agreement 27.5 / 28.0 / 101.1 % (tt / slow / fast).** At tt and slow as at 21:07 (the
-  late vtune tail that buys no frequency). At fast the step process was not locked when its step
+  late excess of the sampled vtune, below). At fast the step process was not locked when its step
   came (0.6 us after release: 142 ppm, 87 ps, vtune still moving), so its comparison means
   nothing there; the cold lock at fast shows why: after 0.4 us of cycle slips vtune creeps from
   0.85 V (0.72 us) to 0.95 V (1.7 us) while the phase error decays from +47 ps to 0 ps, about
-  11 MHz of slow frequency drift that the loop follows. The same slow term as at tt, larger. Open
-  (attempt 3): find it (the oscillator's tail, whose gate filter has a 0.4 to 0.7 us pole across
-  corners, is the first suspect) and either remove it from the circuit or start the step case
-  from a settled oscillator.
+  11 MHz of slow drift that the loop follows. Not diagnosed (open).
 - **L1 at slow: unmet.** The cold lock's two windows agree (−44.46 / −42.81 ps), but the step
   process sat at −16.4 ps before its step and −35.6 ps after it, and the filter's zero at 0.9 V
   is −25.2 ps: the locked offset depends on the acquisition's history by up to 28 ps, the
   matching loop's sense still reading vctrl's relaxation after one-sided pulses.
 - **Lock time on transistors** is printed only at tt (1.03 us): at slow and fast vtune had not
-  settled within 2 mV by the run's end (the same slow term).
+  settled within 2 mV by the run's end.
+- **A diagnostic run after the CI run** (the loop bench's step deck at tt, cells of 495c45b, the
+  same reference delay, watched 0.4 us after the step, with the oscillator's tail gate, the trim,
+  the bias lines and the tank saved; 00:32): (a) the frequency read from the tank's zero crossings
+  a reference cycle at a time and vtune averaged over the same cycle agree with the local Kvco
+  within 0.1 MHz before and after the step; (b) vtune sampled as the row samples it (a twentieth
+  of a cycle before the reference edge) sits up to 8.8 mV above that cycle mean from 100 to 250 ns
+  after the step, against its place before the step. So the late excess is in the shape of vtune
+  within a cycle, not in the oscillator. The first suspect is the matching loop's sense: from
+  about 3 ns after each pulse to the next, its sample switch hangs the sense pairs' gates (about
+  0.3 pF, cells/cp.sp) on vctrl beside C2's 0.66 pF, and they hold the previous cycle's vctrl;
+  the model has no such load. (c) The tail gate node starts 1.1 mV above its settled value and
+  relaxes with 0.56 us, which moves the frequency about 0.2 MHz over the first microsecond at tt:
+  small there; the 11 MHz creep at fast was not diagnosed. Attempt 3 on model_agreement starts
+  from (b): either give the model that sampled load or take the sense's load off vctrl.

@@ -24,10 +24,10 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 |---|---|---|
 | `params.h` | parameter file | `key = v1 v2 ...` lines; `get`/`vec` fail naming a missing key; piecewise-linear `interp` |
 | `pfd.h` | detector | a ref edge sets up, an fb edge sets dn; both set: both clear `pfd.reset_s` later; inputs delayed `pfd.delay_s`; `hold` clears it. The measured `pfd.offset_s` is reproduced by a skew of one input: skew = e0 − offset, e0 the zero-charge offset of the model's own pump (mismatch, reset pulse, leak) at vmid |
-| `cp.h` | pump | I = leak + up·Iup(vc)·k − dn·Idn(vc)·k, k = code_gain[code]/code_gain[code_fit]; past the table the current falls linearly to zero at its rail |
+| `cp.h` | pump | I = leak + share·(up·Iup(vc)·k − dn·Idn(vc)·k), k = code_gain[code]/code_gain[code_fit], share = `cp.share`, the part of a pulse's charge that stays on the real filter (the bank drains ride on vctrl during a pulse and take the rest back to dump); past the table the current falls linearly to zero at its rail |
 | `lpf.h` | filter, hold switch's conductance | C2 vc' = I + gh(vmid − vc) − (vc − vz)/R1 − (vc − vt)/R3; C1 vz' = (vc − vz)/R1; C3 vt' = (vc − vt)/R3, C3 = lpf.c3 + lpf.cvar. Exact advance in the modes of the symmetric C^−½ G C^−½: z(t) = e^(−μt) z0 + t φ1(−μt) w, ∫z = t φ1 z0 + t² φ2 w |
 | `hold.h` | hold switch | gh = 1/hold.ron to hold.vmid while hold = 1 |
-| `vco.h` | oscillator | f(band, vtune) piecewise linear on the fitted grid; Kvco at v = (f(v+0.05) − f(v−0.05))/0.1; phase += ∫ f(vtune(t)) dt on the filter's exact vtune(t), cut into pieces of at most 0.5 mV of vtune, each at the exact mean vtune of its piece |
+| `vco.h` | oscillator | f(band, vtune) piecewise linear on the fitted grid (`osc.vt`, or a band's own `osc.vt.B`); Kvco at v = (f(v+0.05) − f(v−0.05))/0.1; phase += ∫ f(vtune(t)) dt on the filter's exact vtune(t), cut into pieces of at most 0.5 mV of vtune, each at the exact mean vtune of its piece |
 | `div.h` | dividers | fb rising edge `div.delay_s` after the phase passes each 32 cycles; fb_half toggles on each fb edge |
 | `win.h` | window comparator | win_lo sets below win.lo_fall, clears above win.lo_rise; win_hi sets above win.hi_rise, clears below win.hi_fall; outputs win.delay_s after the decision |
 | `pc.h` | phase check latch | pe_wide set when up or dn is still high pc.width_s after it rose; cleared while pe_clr is high |
