@@ -19,9 +19,9 @@ written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
   chain_delay(band)   div.delay_s and the time from the oscillator's kick to the first valid fb
                       edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv).
   pump()              cp.* (matching loop settled, DC), hold.ron, hold.vmid.
-  detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge deck),
-                      zero-charge search at vctrl = vmid only); pfd.offset_s and cp.share
-                      from the pump on its real filter (that bench's filter charge deck).
+  detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge
+                      search, at vctrl = vmid only); pfd.offset_s and cp.share from the pump on
+                      its real filter (that bench's filter charge deck).
   filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar.
   window()            win.* thresholds (benches/blocks.py's ramp deck) and win.delay_s.
 """
@@ -443,18 +443,14 @@ def detector(vmid):
     figs, log, st = spice.run("fit_pfd", deck)
     res, npts = pfdcp.parse_spe(log)
     _, oz, slope, wup = res[0]
+    if not slope > 0:
+        raise spice.SimError(f"detector: held charge slope {slope:.3e} A is not positive")
     # the same on the real filter: the charge that stays on it, and its zero-charge offset
-    offs = [oz - pfdcp.FQ_SPAN, oz, oz + pfdcp.FQ_SPAN]
-    figs_f, _, st_f = spice.run("fit_pfd_filter", pfdcp.filter_charge_deck(offs, vmid))
-    q = pfdcp.parse_filter_charge(figs_f, offs)
-    slope_f, q0 = np.polyfit(offs, q, 1)
-    if not (slope_f > 0 and slope > 0):
-        raise spice.SimError(f"detector on its filter: charge slope {slope_f:.3e} A (held "
-                             f"{slope:.3e} A) is not positive")
-    return {"pfd.reset_s": wup, "pfd.offset_s": -q0 / slope_f,
+    slope_f, o_f = pfdcp.filter_zero(oz, vmid, "fit_pfd_filter")
+    return {"pfd.reset_s": wup, "pfd.offset_s": o_f,
             "pfd.delay_s": spice.need(figs, "pdelay_0"), "cp.share": slope_f / slope,
             "_offset_held": oz, "_slope": slope, "_slope_filter": slope_f,
-            "_points": npts, "_seconds": st["seconds"] + st_f["seconds"]}
+            "_points": npts, "_seconds": st["seconds"]}
 
 
 # ---------------------------------------------------------------- filter (AC)

@@ -354,7 +354,7 @@ def filter_charge_deck(offsets, vc0, band=REC_BAND):
     starting at vc0), the net charge into the filter a cycle, mean over FQ_CYCLES. Against the
     zero-charge deck (vctrl held by a source), a one-sided pulse leaves only part of its charge on
     the filter: the bank drains ride on vctrl during the pulse and take their share back to dump
-    after it. Returns (the offsets, the charges)."""
+    after it. Returns the deck; filter_zero() runs it."""
     t0 = TD - 0.5e-9 + FQ_CYCLES[0] * T
     t1 = TD - 0.5e-9 + FQ_CYCLES[1] * T
     n = FQ_CYCLES[1] - FQ_CYCLES[0]
@@ -372,8 +372,16 @@ Vfb fb 0 pulse(0 {{vdd}} {{{TD:.4e}+toff}} 100p 100p {T / 2 - 100e-12:.6e} {T:.6
     return deck
 
 
-def parse_filter_charge(figs, offsets):
-    return [spice.need(figs, f"fq_{i}") for i in range(len(offsets))]
+def filter_zero(o_held, vc0, name="filter_charge"):
+    """The pump on its real filter from vc0: the filter charge deck at O_HELD and FQ_SPAN either
+    side, a line through the three charges. Returns (its slope, charge per second of offset; its
+    zero-charge offset, s)."""
+    offs = [o_held - FQ_SPAN, o_held, o_held + FQ_SPAN]
+    figs, _, _ = spice.run(name, filter_charge_deck(offs, vc0))
+    slope, q0 = np.polyfit(offs, [spice.need(figs, f"fq_{i}") for i in range(len(offs))], 1)
+    if not slope > 0:
+        raise spice.SimError(f"{name}: charge slope {slope:.3e} A on the filter is not positive")
+    return slope, -q0 / slope
 
 
 def recovery_deck(text, band, o_bal, vc0=0.9, stretch_off=STRETCH_OFF, name="recovery"):
@@ -568,12 +576,7 @@ def main():
             raise spice.SimError(f"cell {name} missing from the netlist")
     o_bal, slope = res[1][1], res[1][2]
     # the pump on its real filter from 0.9 V: the charge a cycle that stays on it, and its zero
-    offs = [o_bal - FQ_SPAN, o_bal, o_bal + FQ_SPAN]
-    figs_f, _, _ = spice.run("filter_charge", filter_charge_deck(offs, VCS[1]))
-    slope_f, q0 = np.polyfit(offs, parse_filter_charge(figs_f, offs), 1)
-    if not slope_f > 0:
-        raise spice.SimError(f"filter charge deck: slope {slope_f:.3e} A is not positive")
-    o_f = -q0 / slope_f
+    slope_f, o_f = filter_zero(o_bal, VCS[1])
     spice.log(f"vctrl 0.9 on the real filter: zero-charge offset {o_f * 1e12:.2f} ps, slope "
               f"{slope_f:.3e} A, {slope_f / slope:.3f} of the held slope")
     spice.emit("offset_filter_ps", o_f * 1e12)
