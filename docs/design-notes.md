@@ -887,6 +887,15 @@ Fixes:
   lock 19.72 / 21.53 / 21.53 us, relock 1.194 / 1.525 / 0.864 us with no band change. pfdcp at tt
   (21:10, 30 samples): static phase error worst 23.6 ps (nominal 7.2), spur −62.24 dBc, Icp
   649.4 uA; power in the loop deck 27.38 mW. The logic bench passes all 15 cases at code 12.
+- **The recovery deck drifted off its own reference.** With fb back at the held zero after the
+  stretch, the pump on the filter still put 8 to 10 fC a cycle on it and vctrl climbed 0.2 V in
+  2 us, so the reading mixed the trim's displacement with vctrl's move. Fix: fb returns to the
+  filter's own zero (offset_filter_ps), and the reference is that zero moved with vctrl as the
+  held zero moves.
+- **The noise script's design code was read before its module had `spice`.** benches/noise.py
+  takes `spice` as an argument, so `spice.PUMP_CODE` at import failed (a NameError the model
+  bench would have met after its fits; found by an import check before any run). Fix: the code
+  is read from the module imported once at the top.
 - **The loop mode's grid.** The model's step case ran on the band choice's two-point chord
   (0.85 and 0.95 V). The loop bench now fits the chosen band again on the whole grid (its own
   osc.vt.B in the parameter file; model/vco.h takes a band's own grid), 25 s.
