@@ -22,7 +22,9 @@ written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
   detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge
                       search, at vctrl = vmid only); pfd.offset_s and cp.share from the pump on
                       its real filter (that bench's filter charge deck).
-  filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar.
+  filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar; and what the
+                      pump (idle, the design code) and the hold switch (off) hang on vctrl: cp.cout,
+                      their capacitance there from an AC run.
   window()            win.* thresholds (benches/blocks.py's ramp deck) and win.delay_s.
 """
 import math
@@ -499,6 +501,7 @@ def _fit_lpf(f, za, zb, zc, p0):
 def filter_ac(vmid=0.9):
     vdd = spice.VDD
     data = os.path.join(spice.RUNDIR, "fit_lpf_{}.txt")
+    icp = "\n".join(f"Vicp{k} icp{k} 0 {vdd if (CODE_FIT >> k) & 1 else 0}" for k in range(4))
     deck = _head("fit: filter impedances, varactor load") + f"""* three copies of the filter, each with a test current into one port, the other shorted to its
 * DC bias or open; DC bias through 1 TOhm
 Va va 0 {vmid}
@@ -516,8 +519,14 @@ Vsc c1 0 {vmid}
 * the oscillator's vtune input at vmid, band 16 (not oscillating: its operating point)
 Vvdd vdd 0 {vdd}
 Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
-XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+* the pump, idle at the design code, and the hold switch, off, on a pump node held at vmid
+Vz0 z0 0 0
+Vo1 o1 0 {vdd}
+{icp}
+Xcpy vdd 0 z0 o1 z0 o1 ib_cp icp0 icp1 icp2 icp3 vcy cp
+Xhy vdd 0 z0 vmid vcy hold_switch
+Vcy vcy 0 {vmid} ac 1
 Xvco vdd 0 vtv ib_vco 0 0 0 0 vdd tankp tankn vco
 Xcoil tankp tankn vdd coil
 Vtv vtv 0 {vmid} ac 1
@@ -527,6 +536,7 @@ ac dec 20 10k 1g
 wrdata {data.format('a')} real(v(a1)) imag(v(a1))
 wrdata {data.format('b')} real(v(b1)) imag(v(b1))
 wrdata {data.format('c')} real(v(c2)) imag(v(c2))
+wrdata {data.format('y')} real(i(vcy)) imag(i(vcy))
 let cvr = -imag(i(vtv))/(2*pi*frequency)
 meas ac cv find cvr at=1meg
 echo "cvar = $&cv"
@@ -535,7 +545,7 @@ echo "cvar = $&cv"
 """
     figs, _, st = spice.run("fit_lpf", deck)
     z = {}
-    for k in "abc":
+    for k in "abcy":
         d = np.loadtxt(data.format(k))
         os.remove(data.format(k))
         z[k] = d[:, 1] + 1j * d[:, 3]
@@ -543,8 +553,24 @@ echo "cvar = $&cv"
     # start from the cell's own design values (cells/lpf.sp comments)
     p, err = _fit_lpf(f, z["a"], z["b"], z["c"], [11.7e3, 23.6e-12, 0.66e-12, 15e3, 30e-15])
     r1, c1, c2, r3, c3 = (float(x) for x in p)
+    cout, cmin, cmax = _fit_cp_out(f, -z["y"])   # the source's current is out of the node
     return {"lpf.r1": r1, "lpf.c1": c1, "lpf.c2": c2, "lpf.r3": r3, "lpf.c3": c3,
-            "lpf.cvar": spice.need(figs, "cvar"), "_fit_err": err, "_seconds": st["seconds"]}
+            "lpf.cvar": spice.need(figs, "cvar"), "cp.cout": cout, "_fit_err": err,
+            "_cp_cout_span_f": (cmin, cmax), "_seconds": st["seconds"]}
+
+
+def _fit_cp_out(f, y):
+    """The capacitance C = Im(Y) / w that the idle pump and the hold switch put on vctrl (Y their
+    admittance), as its mean over 3 to 300 MHz, where the pulses' charge and the filter's ripple
+    live (the follower's inputs, partly bootstrapped, and the sense gates through their sample
+    switches make it move some 10 % over that span). Returns (the mean, its smallest and largest
+    value there)."""
+    sel = (f >= 3e6) & (f <= 300e6)
+    c = y[sel].imag / (2 * np.pi * f[sel])
+    if not (sel.sum() >= 10 and np.all(c > 0) and c.max() < 1.5 * c.min()):
+        raise spice.SimError(f"pump output admittance: capacitance {c.min():.3e} to {c.max():.3e} F "
+                             "from 3 to 300 MHz, not a capacitance")
+    return float(np.mean(c)), float(c.min()), float(c.max())
 
 
 # ---------------------------------------------------------------- window comparator

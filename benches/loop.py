@@ -45,15 +45,15 @@ def loop_main():
     write(ppath)
     spice.emit("fit_minutes", (time.time() - t0) / 60, "{:.2f}")
 
-    looptran.main(band=band)
+    st = looptran.main(band=band)
 
     t1 = time.time()
     mcsv = os.path.join(spice.RUNDIR, "model_step.csv")
-    model_cmd(ppath, "step", f"{FREF:.6e}", band, f"{looptran.TREL:.9e}", f"{looptran.TSTEP:.9e}",
-              f"{looptran.TEND:.9e}", mcsv)
+    model_cmd(ppath, "step", f"{1.0 / st['period']:.9e}", band, f"{looptran.TREL:.9e}",
+              f"{st['tstep']:.9e}", f"{st['tend']:.9e}", mcsv, f"{st['tref1']:.9e}")
     model_s = time.time() - t1
     tcsv = os.path.join(spice.RUNDIR, "loop_step.csv")
-    spice.emit("step_error_pct", looptran.step_error_pct(tcsv, mcsv, looptran.TSTEP))
+    spice.emit("step_error_pct", looptran.step_error_pct(tcsv, mcsv, st["tstep"]))
     spice.emit("model_step_seconds", model_s, "{:.2f}")
 
 

@@ -22,14 +22,16 @@
          spur_half_dbc_out (at fref/2: the locked detector phase error alternates from one
          reference cycle to the next). Samples (one a reference cycle: time, vtune,
          detector phase error) go to $SIGNOFF_DIR/loop_lock.csv.
-   step  a short held run first finds fb's edges in the hold; the reference is then delayed so
-         that one of its rising edges falls on fb's first predicted edge at least a quarter period
-         after the release (the first detector edges together, so acquisition is short); hold is
-         released at TREL (as in the cold case), the loop locks until TSTEP, then every
+   step  a short held run first finds fb's edges and period in the hold; the step's reference
+         runs at that period (within the reference's range) and one of its rising edges falls
+         on fb's first predicted edge at least a quarter period after the release, so the loop
+         starts at its lock point with the first detector edges together; hold is released at
+         TREL (as in the cold case), the loop runs STEP_LOCK_CYCLES (0.3 us), then every
          reference edge from TSTEP on is delayed by STEP_DELAY (100 ps) and the loop is watched
-         until TEND = TSTEP + 1.2 us. Samples (time_s, vtune_v just before each reference edge,
-         phase_error_s) go to $SIGNOFF_DIR/loop_step.csv, the same form as the model's step case
-         (`powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV`). Figures: step_locked_before
+         until TEND = TSTEP + 1.2 us (step_times). Samples (time_s, vtune_v just before each
+         reference edge, phase_error_s) go to $SIGNOFF_DIR/loop_step.csv, the same form as the
+         model's step case, run with the same reference (`powlo_model PARAMS step FREF BAND TREL
+         TSTEP TEND CSV TREF1`). Figures: step_locked_before
          (fb within 0.05%, phase error under 200 ps and vtune within 2 mV of its mean over the
          last 0.1 us before the step), step_peak_mv (peak vtune deviation after the step against
          that mean), and checks of the step itself.
@@ -46,6 +48,7 @@ import concurrent.futures
 import csv
 import math
 import os
+import re
 import sys
 import time
 
@@ -78,12 +81,16 @@ SETTLE_V = 2e-3             # lock time: vtune within 2 mV (about 50 ppm) of its
 
 # The step case (its times are passed as they are to the model's step case)
 TREL = T0 + HOLD_CYCLES * TREF - TREF / 4       # hold release, s (the cold case's too)
-STEP_LOCK_CYCLES = 90       # 0.6 us from release to the step, edges together at release
-TSTEP = T0 + (HOLD_CYCLES + STEP_LOCK_CYCLES) * TREF - TREF / 2   # mid-way between two
-                            # reference edges of a reference whose first edge is at T0
+STEP_LOCK_CYCLES = 45       # 0.3 us from release to the step: the step's reference runs at fb's
+                            # own rate in the hold, edges together at release, so the loop
+                            # starts locked (at 150 MHz vtune had to move up to 0.15 V from vmid,
+                            # and at fast it had not settled 0.6 us after release)
 STEP_WATCH = 1.2e-6         # the step is watched 1.2 us (the architecture, loop.step_error_pct)
-TEND = TSTEP + STEP_WATCH   # 1.898 us: at most 1.8 us after the hold
+TSTEP = T0 + (HOLD_CYCLES + STEP_LOCK_CYCLES) * TREF - TREF / 2   # nominal (at 150 MHz, first
+TEND = TSTEP + STEP_WATCH   # edge at T0): 1.598 us; each run places its own (step_times)
 STEP_DELAY = 100e-12        # the reference's phase step
+VT_BEFORE = 0.05 * TREF     # vtune is read a twentieth of a reference cycle before each edge,
+VT_WINDOW = 5 / FTARGET     # as its mean over five tank periods (1.04 ns): no tank ripple
 STEP_PRE = 0.1e-6           # the pre-step window: the deviation's reference and the lock check
 FB_FIT_FROM = 0.04e-6       # fb edges in the hold used to predict the first edge after release
 
@@ -177,17 +184,17 @@ def osc_deck():
     return "\n".join(lines) + "\n"
 
 
-def ref_pwl(delay, tstop, tstep=None, dstep=0.0):
-    """The reference as a PWL source: 100 ps edges, 50 % duty, its first rising edge starting at
-    DELAY; every edge that starts at or after TSTEP is delayed by DSTEP."""
+def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF):
+    """The reference as a PWL source: 100 ps edges, 50 % duty, PERIOD, its first rising edge
+    starting at DELAY; every edge that starts at or after TSTEP is delayed by DSTEP."""
     vdd = spice.VDD
     pts = [(0.0, 0.0)]
     k = 0
     while True:
-        s = delay + k * TREF
+        s = delay + k * period
         if s > tstop:
             break
-        for start, v0, v1 in ((s, 0.0, vdd), (s + TREF / 2, vdd, 0.0)):
+        for start, v0, v1 in ((s, 0.0, vdd), (s + period / 2, vdd, 0.0)):
             if tstep is not None and start >= tstep:
                 start += dstep
             pts += [(start, v0), (start + 100e-12, v1)]
@@ -197,9 +204,11 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0):
     return ["Vref ref 0 pwl("] + rows + ["+ )"]
 
 
-def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control=()):
+def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control=(), nodesets=(),
+             op_only=False):
     """A deck of the whole analog loop (top/powlo_analog.sp) in band BAND, the design pump code; writes
-    VECTORS to RAWFILE (binary) after the transient."""
+    VECTORS to RAWFILE (binary) after the transient. NODESETS (op_nodesets) start its operating
+    point; OP_ONLY: the operating point alone, every node printed."""
     vdd = spice.VDD
     bits = [(band >> k) & 1 for k in range(5)]
     icp = [(PUMP_CODE >> k) & 1 for k in range(4)]
@@ -228,14 +237,27 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
         "* bench does); noise does this in silicon",
         "Ika 0 xtop.d2p pulse(0 1u 20p 1p 1p 20p 1)",
         "Ikb 0 xtop.d4p pulse(0 1u 20p 1p 1p 20p 1)",
-        ".save " + " ".join(vectors) + " i(vvdd)",
+    ]
+    if not op_only:
+        lines.append(".save " + " ".join(vectors) + " i(vvdd)")
+    lines += [
         "* the operating point of tank, latches and TSPC loops needs finer source stepping at",
         "* some settings; optran bounds ngspice's last resort, a transient to the operating",
         "* point, to 1 ns (by default 10 us, endless with the tank)",
         ".options srcsteps=50",
+        "* KLU: the same 5053 time points of a held run 18 % faster than the default solver",
+        "* (tt, 21 Dec 2026); these decks have no .noise, which KLU would break",
+        ".options klu",
+    ]
+    lines += list(nodesets)
+    lines += [
         ".control",
         "set num_threads=1",
         "optran 1 1 1 10p 1n 0",
+    ]
+    if op_only:
+        return "\n".join(lines + ["op", "print all", ".endc", ".end"]) + "\n"
+    lines += [
         f"tran {DT_MAX} {tstop:.7e} 0 {DT_MAX}",
         "rusage all",
     ]
@@ -249,6 +271,45 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
     return "\n".join(lines) + "\n"
 
 
+def op_nodesets(band, tries=3):
+    """The whole loop's DC operating point in BAND with hold = 1 and ref low, as every loop
+    transient starts, as .nodeset lines for every node (device internals, with '#', left out).
+    ngspice's own operating point can fail gmin and source stepping (it did for the transient
+    decks at fast) and fall back to a 1 ns transient, which leaves the filter's C1, vmid and the
+    oscillator's tail gate far from DC: vmid rose from 0.59 V to 0.89 V and the oscillator drifted
+    11 MHz over the first 1.5 us of the cold lock at fast (design notes). So `op` is run again from
+    the last answer's nodes until one ends without that fallback: from the fallback's state, with
+    the latches resolved, gmin stepping converges."""
+    nodesets = []
+    for k in range(tries):
+        deck = top_deck("the operating point, hold = 1", band, ref_pulse(T0),
+                        f"Vhold hold 0 {spice.VDD}", 0, None, [], nodesets=nodesets, op_only=True)
+        _, log, _ = spice.run(f"loop_op{k}", deck)
+        vals = [(m.group(1), float(m.group(2))) for m in
+                re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", log, re.M) if "#" not in m.group(1)]
+        names = {n for n, _ in vals}
+        for need in ("vtune", "vctrl", "xtop.vmid", "xtop.xlpf.vz", "xtop.xvco.gt"):
+            if need not in names:
+                raise spice.SimError(f"operating point: node {need} not printed")
+        items = [f"v({n})={v:.7g}" for n, v in vals]
+        nodesets = [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        if "Transient op started" not in log:
+            d = dict(vals)
+            spice.log(f"operating point (op {k + 1}): vmid {d['xtop.vmid']:.4f} V, C1 "
+                      f"{d['xtop.xlpf.vz']:.4f} V, tail gate {d['xtop.xvco.gt']:.4f} V")
+            return nodesets
+        spice.log(f"operating point, op {k + 1}: gmin and source stepping failed, a 1 ns "
+                  "transient stood in; op again from its nodes")
+    raise spice.SimError(f"no DC operating point of the whole loop in {tries} tries")
+
+
+def fallback_note(name, log):
+    """Says in the bench's log when a transient's own operating point fell back to ngspice's
+    1 ns transient despite the nodesets."""
+    if "Transient op started" in log:
+        spice.log(f"{name}: the transient's operating point fell back to a 1 ns transient")
+
+
 def hold_pwl(trel):
     vdd = spice.VDD
     return f"Vhold hold 0 pwl(0 {vdd} {trel:.7e} {vdd} {trel + 100e-12:.7e} 0)"
@@ -259,7 +320,7 @@ def ref_pulse(delay):
     return [f"Vref ref 0 pulse(0 {vdd} {delay:.7e} 100p 100p {TREF/2 - 100e-12:.7e} {TREF:.7e})"]
 
 
-def cold_deck(band, rawfile):
+def cold_deck(band, rawfile, nodesets=()):
     tstop = (HOLD_CYCLES + LOCK_CYCLES + POWER_CYCLES) * TREF
     tpow = tstop - POWER_CYCLES * TREF
     vdd = spice.VDD
@@ -271,7 +332,7 @@ def cold_deck(band, rawfile):
     vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)", "v(tankp)", "v(tankn)", "v(win_lo)",
            "v(win_hi)"]
     deck = top_deck("the cold lock, from vmid in the chosen band", band, ref_pulse(T0),
-                    hold_pwl(TREL), tstop, rawfile, vec, control)
+                    hold_pwl(TREL), tstop, rawfile, vec, control, nodesets)
     return deck, tpow, tstop
 
 
@@ -314,7 +375,10 @@ def rising(t, v, level):
 
 def cycle_samples(w):
     """Reference edges TR, fb edges TF, and per reference edge the detector phase error (the fb
-    edge nearest, fb - ref) and vtune just before the edge."""
+    edge nearest, fb - ref) and vtune just before the edge: its mean over VT_WINDOW (five tank
+    periods) centred VT_BEFORE before the edge. vtune carries the tank's ripple through the
+    varactors (about +-7 mV at tt); a point sample takes it at a phase that moves with the loop's
+    phase and reads it as a vtune deviation (design notes: attempt 3 on model_agreement)."""
     vdd = spice.VDD
     t = w["time"]
     tr = rising(t, w["v(ref)"], vdd / 2)
@@ -325,15 +389,18 @@ def cycle_samples(w):
     j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
     near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
     pe = near - tr
-    vt = np.interp(tr - 0.05 * TREF, t, w["v(vtune)"])
+    v = w["v(vtune)"]
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    tc = tr - VT_BEFORE
+    vt = (np.interp(tc + VT_WINDOW / 2, t, cum) - np.interp(tc - VT_WINDOW / 2, t, cum)) / VT_WINDOW
     return tr, tf, pe, vt
 
 
-def fb_ppm(tf, t1, t2):
+def fb_ppm(tf, t1, t2, fref=FREF):
     f = tf[(tf >= t1) & (tf <= t2)]
     if len(f) < 10:
         raise spice.SimError(f"only {len(f)} fb edges between {t1:.3e} and {t2:.3e} s")
-    return ((len(f) - 1) / (f[-1] - f[0]) / FREF - 1) * 1e6
+    return ((len(f) - 1) / (f[-1] - f[0]) / fref - 1) * 1e6
 
 
 def analyse(w, trel, tpow, tstop, csvfile):
@@ -401,11 +468,12 @@ def sideband_dbc(tz, f):
     return f_osc, 20 * math.log10(max(a1, 1e-30) / 2)
 
 
-def run_cold(band):
+def run_cold(band, nodesets):
     """The cold-lock process: returns its figures and its run statistics."""
     rawfile = os.path.join(spice.RUNDIR, "loop_cold.raw")
-    deck, tpow, tstop = cold_deck(band, rawfile)
-    figs, _, st = spice.run("loop_cold", deck)
+    deck, tpow, tstop = cold_deck(band, rawfile, nodesets)
+    figs, log, st = spice.run("loop_cold", deck)
+    fallback_note("cold lock", log)
     power_mw = spice.need(figs, "power_mw_sim")
     w = take_raw(rawfile, "cold-lock")
     r = analyse(w, TREL, tpow, tstop, os.path.join(spice.RUNDIR, "loop_lock.csv"))
@@ -430,49 +498,64 @@ def predict_fb(w):
     return t0 + n * per, per, resid
 
 
-def step_deck(band, rawfile, ref_delay):
+def step_times(tfb, per):
+    """The step case's reference from a held run's fb prediction (predict_fb): period PER (fb's
+    own in the hold), its first rising edge's 50 % crossing TREF1 at or after T0 on fb's
+    predicted edge TFB; the step TSTEP mid-way between two of its edges STEP_LOCK_CYCLES after
+    the release; the run's end TEND."""
+    tref1 = tfb - per * math.floor((tfb - T0) / per)
+    k = math.ceil((TREL - tref1) / per) + STEP_LOCK_CYCLES
+    tstep = tref1 + (k - 0.5) * per
+    return {"period": per, "tref1": tref1, "tstep": tstep, "tend": tstep + STEP_WATCH}
+
+
+def step_deck(band, rawfile, st, nodesets):
     vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)"]
-    title = (f"the step case: edges together at release, a {STEP_DELAY * 1e12:.0f} ps reference "
-             f"delay at {TSTEP * 1e6:.4f} us")
-    return top_deck(title, band, ref_pwl(ref_delay, TEND, TSTEP, STEP_DELAY), hold_pwl(TREL),
-                    TEND, rawfile, vec)
+    title = (f"the step case: reference at fb's rate in the hold, edges together at release, a "
+             f"{STEP_DELAY * 1e12:.0f} ps reference delay at {st['tstep'] * 1e6:.4f} us")
+    # the reference's 50 % crossing is 50 ps into its 100 ps edge
+    ref = ref_pwl(st["tref1"] - 50e-12, st["tend"], st["tstep"], STEP_DELAY, st["period"])
+    return top_deck(title, band, ref, hold_pwl(TREL), st["tend"], rawfile, vec, (), nodesets)
 
 
-def held_deck(band, rawfile):
+def held_deck(band, rawfile, nodesets):
     tstop = T0 + HOLD_CYCLES * TREF
     vdd = spice.VDD
     return top_deck("held at vmid (the step case's fb phase)", band, ref_pulse(T0),
-                    f"Vhold hold 0 {vdd}", tstop, rawfile, ["v(fb)", "v(vtune)"])
+                    f"Vhold hold 0 {vdd}", tstop, rawfile, ["v(fb)", "v(vtune)"], (), nodesets)
 
 
-def analyse_step(w, csvfile):
-    """Figures of the step transient W; writes its samples (time_s, vtune_v, phase_error_s)."""
+def analyse_step(w, csvfile, st):
+    """Figures of the step transient W (times and reference ST, step_times); writes its samples
+    (time_s, vtune_v, phase_error_s)."""
+    tstep = st["tstep"]
     tr, tf, pe, vt = cycle_samples(w)
     with open(csvfile, "w") as f:
         f.write("time_s,vtune_v,phase_error_s\n")
+        f.write(f"# tstep_s = {tstep:.9e}\n")
         for ti, vi, pi in zip(tr, vt, pe):
             f.write(f"{ti:.6e},{vi:.6f},{pi:.4e}\n")
-    pre = (tr >= TSTEP - STEP_PRE) & (tr < TSTEP)
-    post = (tr > TSTEP) & (tr <= TSTEP + STEP_WATCH)
+    pre = (tr >= tstep - STEP_PRE) & (tr < tstep)
+    post = (tr > tstep) & (tr <= tstep + STEP_WATCH)
     if pre.sum() < 10 or post.sum() < 170:
         raise spice.SimError(f"step case: {pre.sum()} samples before and {post.sum()} after "
                              "the step")
     v0 = float(np.mean(vt[pre]))
     span = float(np.max(np.abs(vt[pre] - v0)))
-    ppm = fb_ppm(tf, TSTEP - STEP_PRE, TSTEP)
+    ppm = fb_ppm(tf, tstep - STEP_PRE, tstep, 1.0 / st["period"])
     pe_pre_max = float(np.max(np.abs(pe[pre])))
     locked = 1 if (abs(ppm) < LOCK_PPM and pe_pre_max * 1e12 < LOCK_PS
                    and span < SETTLE_V) else 0
     dev = vt[post] - v0
     ipk = int(np.argmax(np.abs(dev)))
     pe_post = pe[post]
-    end = tr[post] > TSTEP + STEP_WATCH - STEP_PRE
+    end = tr[post] > tstep + STEP_WATCH - STEP_PRE
     # the release: the first detector edges
     first = np.nonzero(tr > TREL)[0][0]
     return {"step_locked_before": locked,
             "step_peak_mv": float(abs(dev[ipk])) * 1e3,
             "step_peak_sign": 1 if dev[ipk] > 0 else -1,
-            "step_peak_at_ns": float(tr[post][ipk] - TSTEP) * 1e9,
+            "step_peak_at_ns": float(tr[post][ipk] - tstep) * 1e9,
             "step_pre_ppm": ppm,
             "step_pre_span_mv": span * 1e3,
             "step_vtune_pre_v": v0,
@@ -480,26 +563,33 @@ def analyse_step(w, csvfile):
             "step_pe_first_ps": float(pe_post[0]) * 1e12,
             "step_pe_end_ps": float(np.mean(pe_post[end])) * 1e12,
             "step_vtune_end_mv": float(np.mean(dev[end])) * 1e3,
-            "step_release_pe_ps": float(pe[first]) * 1e12}
+            "step_release_pe_ps": float(pe[first]) * 1e12,
+            "step_at_us": tstep * 1e6}
 
 
-def run_step(band):
+def run_step(band, nodesets):
     """The step process: a held run for fb's phase, then the step transient."""
     t_start = time.time()
     raw0 = os.path.join(spice.RUNDIR, "loop_step_held.raw")
-    _, _, st0 = spice.run("loop_step_held", held_deck(band, raw0))
+    _, log0, st0 = spice.run("loop_step_held", held_deck(band, raw0, nodesets))
+    fallback_note("step case, held run", log0)
     w0 = take_raw(raw0, "held")
     tfb, per, resid = predict_fb(w0)
-    # the reference's 50 % crossing (50 ps into its 100 ps edge) on fb's predicted edge
-    ref_delay = T0 + ((tfb - 50e-12 - T0) % TREF)
+    if abs(1.0 / (per * FREF) - 1) > 0.025:
+        raise spice.SimError(f"step case: fb at {1e-6 / per:.3f} MHz in the hold, outside the "
+                             "reference's range (146.25 to 153.75 MHz)")
+    times = step_times(tfb, per)
     spice.log(f"step case: fb period {per * 1e9:.4f} ns in the hold (fit residual "
-              f"{resid * 1e12:.1f} ps), first aligned edge {tfb * 1e9:.3f} ns, reference "
-              f"delayed to {ref_delay * 1e9:.4f} ns")
+              f"{resid * 1e12:.1f} ps), first aligned edge {tfb * 1e9:.3f} ns; the reference at "
+              f"{1e-6 / per:.4f} MHz from {times['tref1'] * 1e9:.4f} ns, step at "
+              f"{times['tstep'] * 1e6:.4f} us, end {times['tend'] * 1e6:.4f} us")
     rawfile = os.path.join(spice.RUNDIR, "loop_step.raw")
-    _, _, st = spice.run("loop_step", step_deck(band, rawfile, ref_delay))
+    _, log, st = spice.run("loop_step", step_deck(band, rawfile, times, nodesets))
+    fallback_note("step case", log)
     w = take_raw(rawfile, "step")
-    r = analyse_step(w, os.path.join(spice.RUNDIR, "loop_step.csv"))
-    r["step_ref_delay_ns"] = ref_delay * 1e9
+    r = analyse_step(w, os.path.join(spice.RUNDIR, "loop_step.csv"), times)
+    r["times"] = times
+    r["step_ref_delay_ns"] = times["tref1"] * 1e9
     r["step_fb_period_ns"] = per * 1e9
     r["stats"] = st
     r["stats_held"] = st0
@@ -532,7 +622,7 @@ def step_deviation(t, v, tstep, what):
     if pre.sum() < 10:
         raise spice.SimError(f"{what}: {pre.sum()} samples in the {STEP_PRE * 1e6:.1f} us "
                              "before the step")
-    n_need = int(STEP_WATCH / TREF) - 2
+    n_need = int(STEP_WATCH / np.median(np.diff(t))) - 2   # the step's own reference period
     if post.sum() < n_need:
         raise spice.SimError(f"{what}: {post.sum()} samples after the step, expected "
                              f"{n_need} or more")
@@ -652,7 +742,7 @@ def hold_disturbance():
 
 def main(band=None):
     """The loop bench. BAND: the band to lock in (the model's band search); None takes the
-    direct oscillator search's."""
+    direct oscillator search's. Returns the step case's reference and times (step_times)."""
     t_all = time.time()
     secs = 0.0
 
@@ -680,12 +770,13 @@ def main(band=None):
     spice.emit("band", band, "{:d}")
     secs += time.time() - t1
 
-    # 2. the two whole-loop processes side by side
+    # 2. the two whole-loop processes side by side, from the loop's operating point
     t2 = time.time()
+    nodesets = op_nodesets(band)
     spice.log(f"cold and step processes start at {time.strftime('%H:%M:%S')}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        fc = ex.submit(run_cold, band)
-        fs = ex.submit(run_step, band)
+        fc = ex.submit(run_cold, band, nodesets)
+        fs = ex.submit(run_step, band, nodesets)
         concurrent.futures.wait([fc, fs])
     secs += time.time() - t2
     errors = [f.exception() for f in (fc, fs) if f.exception() is not None]
@@ -718,7 +809,8 @@ def main(band=None):
         for name in ("step_peak_mv", "step_peak_sign", "step_peak_at_ns", "step_pre_ppm",
                      "step_pre_span_mv", "step_vtune_pre_v", "step_pe_pre_ps",
                      "step_pe_first_ps", "step_pe_end_ps", "step_vtune_end_mv",
-                     "step_release_pe_ps", "step_ref_delay_ns", "step_fb_period_ns"):
+                     "step_release_pe_ps", "step_ref_delay_ns", "step_fb_period_ns",
+                     "step_at_us"):
             spice.emit(name, r[name])
         pps = (st["points"] or 0) / st["seconds"] if st["seconds"] > 0 else 0
         spice.emit("points_per_s_step", pps)
@@ -729,6 +821,7 @@ def main(band=None):
     spice.log(f"bench wall time {(time.time() - t_all) / 60:.1f} min")
     if errors:
         raise spice.SimError("; ".join(str(e) for e in errors))
+    return fs.result()["times"]
 
 
 def step_error_selftest(folder):

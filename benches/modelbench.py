@@ -148,6 +148,8 @@ COMMENTS = {
     "pfd.delay_s": "ref rising edge to up rising edge (vdd/2), at that offset",
     "lpf.r1": "R1, C1, C2, R3, C3 fitted to AC impedances of the cell (ports shorted and open)",
     "lpf.cvar": "the oscillator's vtune input capacitance at vmid, AC at 1 MHz, not oscillating",
+    "cp.cout": "the idle pump's (design code) and the off hold switch's capacitance on vctrl at vmid, "
+               "mean over 3 to 300 MHz of an AC run; the model adds it to lpf.c2",
     "hold.ron": "hold switch alone, on, between vmid and vmid + 10 mV (DC)",
     "hold.vmid": "bias output vmid with its receivers, V",
     "win.lo_fall": "vtune at which the comparator outputs change (ramped at 10 mV/us)",
@@ -172,7 +174,7 @@ def write_params(path, p, extra_comment=""):
     order = ["corner", "vdd", "temp_c", "osc.vt"] + [f"osc.f.{c}" for c in range(32)] + [
         "osc.start_s", "div.delay_s", "cp.vc", "cp.iup", "cp.idn", "cp.code_fit", "cp.code_gain",
         "cp.leak", "cp.share", "pfd.reset_s", "pfd.offset_s", "pfd.delay_s", "lpf.r1", "lpf.c1", "lpf.c2",
-        "lpf.r3", "lpf.c3", "lpf.cvar", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
+        "lpf.r3", "lpf.c3", "lpf.cvar", "cp.cout", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
         "win.hi_rise", "win.hi_fall", "win.delay_s", "bias.ready_s", "pc.width_s"]
     keys = [k for k in order if k in p] + sorted(k for k in p if k not in order)
     with open(path, "w") as f:
@@ -226,6 +228,10 @@ def _log_notes(p, n):
               f"{d['_offset_held'] * 1e12:.2f} ps with vctrl held; on the real filter "
               f"{d['_slope_filter'] * 1e6:.1f} uA and {p['pfd.offset_s'] * 1e12:.2f} ps (cp.share {p['cp.share']:.3f})")
     spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")
+    cmin, cmax = n["lpf"]["_cp_cout_span_f"]
+    spice.log(f"fit: the idle pump and hold switch on vctrl: {p['cp.cout'] * 1e15:.1f} fF (from "
+              f"{cmin * 1e15:.1f} to {cmax * 1e15:.1f} fF over 3 to 300 MHz), added to C2 "
+              f"{p['lpf.c2'] * 1e15:.1f} fF")
     spice.log("fit: comparator delays (hi rise, hi fall, lo rise, lo fall) " +
               ", ".join(f"{x * 1e9:.2f}" for x in n["win"]["_delays"]) + " ns")
     spice.log(f"fit: {n['fit_minutes']:.1f} minutes for the fits, {n['minutes']:.1f} with the noise")
@@ -301,6 +307,7 @@ def main():
     spice.emit("fit_noise_minutes", n["minutes"], "{:.2f}")
     spice.emit("fit_points_per_s", n["osc_points"] / n["osc_seconds"], "{:.0f}")
     spice.emit("lpf_fit_err_pct", n["lpf"]["_fit_err"] * 100, "{:.3g}")
+    spice.emit("cp_cout_ff", p["cp.cout"] * 1e15)
     for k, v in n.get("noise_extra", {}).items():
         if isinstance(v, (int, float)):
             spice.emit(k, v)

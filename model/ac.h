@@ -1,5 +1,6 @@
 // ac.h: the linear continuous-time loop at a lock point, and its noise (the architecture, Model).
-// Filter transfers from the nodal equations (sC + G) x = b, hold off:
+// Filter transfers from the nodal equations (sC + G) x = b (C2 with the pump's and the hold
+// switch's cp.cout, as lpf.h), hold off:
 //   pump current into vctrl:            b = (1, 0, 0)          -> Z(s)  = vtune / I
 //   R1's noise voltage e1 in its branch: b = (g1, -g1, 0) e1   -> H1(s) = vtune / e1
 //   R3's noise voltage e3 in its branch: b = (g3, 0, -g3) e3   -> H3(s) = vtune / e3
@@ -20,7 +21,7 @@ struct LinearLoop {
   double r1, c1, c2, r3, c3, icp, kvco, tref;
   static constexpr int N = 32;
   LinearLoop(const Params& p, double icp_a, double kvco_hz_v, double tref_s)
-      : r1(p.get("lpf.r1")), c1(p.get("lpf.c1")), c2(p.get("lpf.c2")), r3(p.get("lpf.r3")),
+      : r1(p.get("lpf.r1")), c1(p.get("lpf.c1")), c2(p.get("lpf.c2") + p.get("cp.cout")), r3(p.get("lpf.r3")),
         c3(p.get("lpf.c3") + p.get("lpf.cvar")), icp(icp_a), kvco(kvco_hz_v), tref(tref_s) {}
 
   // vtune for the input vector b at s (Cramer's rule on the 3x3 nodal matrix)

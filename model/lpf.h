@@ -1,6 +1,8 @@
 // lpf.h: the loop filter (R1-C1 and C2 on vctrl, R3 to vtune with C3 plus the varactors' cvar),
-// with the hold switch's conductance gh to vmid on vctrl. States x = (vc, vz, vt):
-//   C2 dvc/dt = I + gh vmid - (vc - vz)/R1 - (vc - vt)/R3 - gh vc
+// with what the pump and the hold switch hang on vctrl (their idle capacitance Co = cp.cout: the
+// follower's inputs, the sense gates through their sample switches, the switches' junctions) and
+// the hold switch's conductance gh to vmid on vctrl. States x = (vc, vz, vt):
+//   (C2 + Co) dvc/dt = I + gh vmid - (vc - vz)/R1 - (vc - vt)/R3 - gh vc
 //   C1 dvz/dt = (vc - vz)/R1
 //   C3 dvt/dt = (vc - vt)/R3,          C3 = lpf.c3 + lpf.cvar
 // i.e. C x' = -G x + u with G symmetric. With y = C^(1/2) x the system matrix
@@ -59,7 +61,7 @@ inline void eigsym3(Mat3 a, Vec3& mu, Mat3& v) {
 }
 
 struct LoopFilter {
-  double r1, c1, c2, r3, c3;  // c3 includes the varactors' cvar
+  double r1, c1, c2, r3, c3;  // c2 includes the pump's and the hold switch's cp.cout, c3 cvar
   Vec3 x{0, 0, 0};            // vc, vz, vt
   Vec3 csq;                   // C^(1/2) per node: (C2, C1, C3)
   struct Modes { Vec3 mu; Mat3 v; };
@@ -67,7 +69,7 @@ struct LoopFilter {
   double vmid;
 
   LoopFilter(const Params& p, const HoldSwitch& hs)
-      : r1(p.get("lpf.r1")), c1(p.get("lpf.c1")), c2(p.get("lpf.c2")), r3(p.get("lpf.r3")),
+      : r1(p.get("lpf.r1")), c1(p.get("lpf.c1")), c2(p.get("lpf.c2") + p.get("cp.cout")), r3(p.get("lpf.r3")),
         c3(p.get("lpf.c3") + p.get("lpf.cvar")), vmid(hs.vmid) {
     csq = {std::sqrt(c2), std::sqrt(c1), std::sqrt(c3)};
     for (int h = 0; h < 2; ++h) modes[h] = make_modes(hs.g(h));

@@ -2,7 +2,7 @@
 //   powlo_model PARAMS all [NOISE_CSV]   every model figure (the architecture, Figures)
 //   powlo_model PARAMS band FREF         the logic's band search at FREF from reset release
 //   powlo_model PARAMS trace FREF CSV    the cold lock of `all` at FREF, one CSV row a reference cycle
-//   powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV   the transistor loop bench's step case
+//   powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV TREF1   the transistor loop bench's step case
 // Figures print as `name = number`. A failed case prints its figure as the run's end time with a
 // `..._failed = 1` line, and the program then exits with status 2; a missing key stops the part of
 // `all` that needs it (the other parts still run) and the program exits with 1.
@@ -309,14 +309,16 @@ static int cmd_band(const Params& p, double fref) {
   return 0;
 }
 
-static int cmd_step(const Params& p, double fref, int band, double trel, double tstep, double tend, const char* csv) {
+// The reference's first edge at TREF1 and its period 1/FREF, as the transistor step deck's.
+static int cmd_step(const Params& p, double fref, int band, double trel, double tstep, double tend, const char* csv,
+                    double tref1) {
   RunConfig c;
   c.fref = fref;
   c.use_logic = false;
   c.force_band = band;
   c.force_code = default_code();  // the logic's reset value, as the transistor deck's
   c.hold_release = trel;
-  c.t_first_ref = 1e-9;
+  c.t_first_ref = tref1;
   c.cold = false;
   c.osc_start = 0;
   // the oscillator starts at t = 0 in a phase that puts fb's first edge a quarter period or more
@@ -375,14 +377,15 @@ static int cmd_trace(const Params& p, double fref, const char* csv) {
 
 int main(int argc, char** argv) {
   try {
-    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | trace FREF CSV | step FREF BAND TREL TSTEP TEND CSV");
+    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | trace FREF CSV | step FREF BAND TREL TSTEP TEND CSV TREF1");
     Params p(argv[1]);
     std::string cmd = argv[2];
     if (cmd == "all") return cmd_all(p, argc > 3 ? argv[3] : nullptr);
     if (cmd == "band" && argc == 4) return cmd_band(p, std::atof(argv[3]));
     if (cmd == "trace" && argc == 5) return cmd_trace(p, std::atof(argv[3]), argv[4]);
-    if (cmd == "step" && argc == 9)
-      return cmd_step(p, std::atof(argv[3]), std::atoi(argv[4]), std::atof(argv[5]), std::atof(argv[6]), std::atof(argv[7]), argv[8]);
+    if (cmd == "step" && argc == 10)
+      return cmd_step(p, std::atof(argv[3]), std::atoi(argv[4]), std::atof(argv[5]), std::atof(argv[6]), std::atof(argv[7]), argv[8],
+                      std::atof(argv[9]));
     throw std::runtime_error("unknown command or wrong number of arguments: " + cmd);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "powlo_model: %s\n", e.what());

@@ -2,7 +2,8 @@
 //   1. the filter's exact advance against a fine-step Runge-Kutta integration (fs steps)
 //   2. the oscillator's phase integral against a fine trapezoid sum on the exact vtune(t)
 //   3. the open loop's Z(s) from the nodal solve against the hand formula
-//      Z = 1 / (s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/(s C3))) / (1 + s R3 C3), and fc, PM from it
+//      Z = 1 / (s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/(s C3))) / (1 + s R3 C3), C2 with cp.cout,
+//      and fc, PM from it
 #include <cstdio>
 #include "ac.h"
 #include "loop.h"

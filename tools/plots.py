@@ -18,6 +18,7 @@ Reads only what the benches wrote; writes one PNG.
 """
 import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -99,11 +100,14 @@ def lock(rundir, out):
         sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..",
                                         "benches"))
         from looptran import TSTEP, STEP_DELAY
+        with open(step_csv) as f:   # each run's own step time, on a comment line (else nominal)
+            m = re.search(r"^# tstep_s = (\S+)", f.read(), re.M)
+        tstep = float(m.group(1)) if m else TSTEP
         a3 = axes[-1]
-        x, y = step_deviation(step_csv, TSTEP)
+        x, y = step_deviation(step_csv, tstep)
         a3.plot(x, y, lw=0.9, label="transistors")
         if os.path.exists(model_csv):
-            xm, ym = step_deviation(model_csv, TSTEP)
+            xm, ym = step_deviation(model_csv, tstep)
             a3.plot(xm, ym, lw=0.9, ls="--", color="C2", label="model")
         a3.axvline(0, color="0.5", lw=0.5)
         a3.set_ylabel("vtune deviation (mV)")

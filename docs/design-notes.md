@@ -973,3 +973,85 @@ rows:
   relaxes with 0.56 us, which moves the frequency about 0.2 MHz over the first microsecond at tt:
   small there; the 11 MHz creep at fast was not diagnosed. Attempt 3 on model_agreement starts
   from (b): either give the model that sampled load or take the sense's load off vctrl.
+
+### Third attempts (21 Dec 2026): model_agreement, review L1, review L6, and the fast corner's creep
+
+Runs named here: `signoff sim signoff/powlo.toml BENCH --corner X` on 21 Dec 2026 in a scratch
+worktree of this issue's tree at that hour, and scratch decks on the CI run of 495c45b's folders.
+
+**The creep at fast was the transient's operating point.** A held run of the loop deck at fast
+(hold = 1 for 0.8 us, internal nodes saved, 03:20) showed vmid at 0.79 V at 30 ns, falling to
+0.59 V at 0.18 us and back to 0.89 V only by 0.8 us, the filter's C1 node with it, and the
+oscillator's tail gate 80 mV under the diode's node, still rising after 0.8 us (its 0.55 us
+filter); the tank's swing grew from 0.77 to 1.06 V and fb's rate moved by 17 MHz of the
+oscillator. The transient's own operating point had failed gmin and source stepping at fast
+(CI run of 495c45b: loop_cold, loop_step and loop_step_held at fast; also chain_osc, pfdcp's
+balanced and filter charge decks at fast) and fallen back to ngspice's 1 ns transient, which
+settles the fast nodes and leaves the slow ones (C1 through R1, 0.28 us; the tail gate, 0.55 us;
+vmid, which the hold switch ties to vctrl) far from DC. `op` on the same deck converges by source
+stepping at one setting and fails at another (a PWL hold source against a DC one); `op` again
+from the fallback's nodes, with the latches resolved, converges by gmin stepping to vmid 0.8974 V,
+C1 0.8974 V, tail gate 1.0103 V = the diode's node. Fix (benches/looptran.py, op_nodesets): the
+loop bench finds the whole loop's DC operating point by `op`, again from the last answer's nodes
+while the fallback stood in (at most three), and starts every loop transient from it by
+.nodeset; a transient whose own operating point still falls back says so in the bench's log.
+With it the held run at fast gives fb at 149.79 MHz (4.7934 GHz; the band search's direct
+oscillator run 4.7943 GHz), against 150.20 MHz before.
+Not changed: the chain and pfdcp decks at fast that fell back the same way (their filter nodes
+are set by .ic; the oscillator's tail gate and vmid are not); open.
+
+**model_agreement, attempt 3.** Three findings on the diagnostic step run at tt (00:32, cells of
+495c45b) and the CI run's model parameters; the model runs in a second, so each was tried on the
+stored transistor samples first:
+- *The tank's ripple on vtune.* vtune carries the tank's swing through the varactors, about
+  +-7 mV within a reference cycle while vctrl is flat to 0.4 mV; a point sample a twentieth of a
+  cycle before the edge takes it at a phase that moves with the loop's phase (the 100 ps step
+  moves it by half a tank period), which was the "sampled vtune above the cycle mean" of the
+  diagnostic. The loop bench now reads vtune as its mean over five tank periods (1.04 ns) centred
+  at the same instant. On the diagnostic run: step_error_pct 27.5 % with point samples, 18.1 %
+  with the mean (0.4 us watched).
+- *The pump's own capacitance on vctrl.* The idle pump and the hold switch put 223 to 275 fF on
+  vctrl from 3 to 300 MHz (an AC run at each corner, 21 Dec 2026: the follower's inputs, the sense
+  gates through their sample switches, the switches' junctions), a third of C2, and the model's
+  filter was fitted from the filter cell alone. The fit now measures it (cp.cout, the mean over
+  3 to 300 MHz, 250 / 248 / 258 fF at tt / slow / fast) and the model adds it to C2 (lpf.h,
+  ac.h). On the diagnostic run: 11.4 % with the mean samples. The model bench's figures with it
+  (the CI run's parameters plus the fit's first form, 233 to 243 fF and a small RC branch): phase margin 56.4 / 53.7 / 56.3 deg (59.1 / 56.5 /
+  58.2 without), bandwidth 2.28 to 3.01 / 2.24 to 3.14 / 2.14 to 2.75 MHz, jitter 0.774 /
+  0.853 / 0.787 ps: every row still met.
+- *The step case now starts at its lock point.* Its reference runs at fb's own rate in the hold
+  (149.4 to 150.0 MHz, within the reference's range) instead of 150 MHz, so vtune need not move
+  from vmid after release (at slow it had to move 0.15 V, and at fast the step came before the
+  loop had settled: 101 %); the model's step case gets the same reference, period and first
+  edge (powlo_model ... step FREF BAND TREL TSTEP TEND CSV TREF1). The step comes 0.3 us after
+  release, not 0.6 us.
+- Tried and not adopted: the pump's charge on the filter is not linear in a one-sided pulse
+  (scratch deck at tt, 9 offsets: 0.78 of the line's charge 110 ps below the zero, 0.98 above
+  it); a charge correction at each pulse's end from that table brought the model's first dip
+  onto the transistors' (-40.2 against -39.8 mV) but not the rest (29.6 % point, 18.3 % mean,
+  against 27.5 / 18.1 % without), so the model keeps one share.
+
+**Review L1, attempt 3 (reverted).** The follower's and the sense's input moved from vctrl to
+vlp, vctrl through a 99 kOhm, 0.52 pF lowpass (52 ns), so that neither reads vctrl's relaxation
+after a pulse. pfdcp at slow (03:22): the recovery deck's offset 2 us after the stretch came to
+7.5 ps off the undisturbed zero (18.8 ps before), but the pump's share of a pulse's charge on the
+filter fell from 0.630 to 0.479 (tt, scratch deck: 0.608 to 0.45): with dump on vlp, the switched
+drains start each pulse at vctrl's mean, not at vctrl, and share charge with vctrl in proportion
+to the lag whenever vctrl moves, some 0.4 pF / T, an 8 kOhm load from vctrl to vlp at the loop's
+frequencies. That cuts the loop's gain by a quarter (bandwidth under 2 MHz at slow) and one of
+the 30 mismatch samples at slow stopped on a time step. Reverted; the follower must keep dump on
+vctrl itself, and a sense blind to the relaxation needs another structure (for example sensing
+the follower's output current over whole cycles); open.
+
+Loop benches with the three changes above (the step at its lock point, vtune's mean, the step
+band on the whole grid as before), the model with the pump's capacitance, 03:34 to 04:58 (the
+fast corner from 03:45 with the operating point fix; all three beside each other and a pfdcp
+bench): step_error_pct 11.0 % at tt (the transistor samples of that run against the model as
+committed, cp.cout 251 fF: the run itself used a first form of the fit, 239 fF and one RC
+branch), 8.6 % at slow (that run's own figure); at fast no figure: the step transient stopped at 1.035 us on "timestep too small" at an internal node of the matching loop's XS14 (the default solver; the same cells ran 1.9 us at fast in the CI run of 495c45b), while the cold lock there locked in 0.74 us with no creep (windows -6.31 / -6.40 ps, vtune 0.944 V). The CI run below, with KLU, is the fast corner's measurement.
+
+**Review L6, attempt 3.** Two changes shorten the critical path: the step process now runs
+1.6 us, not 1.9 (the step 0.3 us after release, from its lock point), and every loop transient
+uses ngspice's KLU solver (`.options klu`; a held run at tt: the same 5053 time points in
+42.1 s against 51.3 s with the default solver). The loop's operating point adds one or two `op`
+runs (17 to 22 s at fast). The CI run below measures the whole.

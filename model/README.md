@@ -11,7 +11,7 @@ contract 2); a key the model needs and the file lacks stops the model with a mes
     build/model/powlo_model PARAMS all [CSV]     # every model figure; CSV: L(f) by source (tools/plots.py pn)
     build/model/powlo_model PARAMS band FREF     # the logic's band search at FREF (Hz): band, search_us
     build/model/powlo_model PARAMS trace FREF CSV  # the cold lock of `all` at FREF, one CSV row a reference cycle
-    build/model/powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV
+    build/model/powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV TREF1
     build/model/powlo_model_selftest PARAMS      # the exact parts against brute force
 
 Figures go to standard output as `name = number`; notes (the corner, the worst lock points in
@@ -25,7 +25,7 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 | `params.h` | parameter file | `key = v1 v2 ...` lines; `get`/`vec` fail naming a missing key; piecewise-linear `interp` |
 | `pfd.h` | detector | a ref edge sets up, an fb edge sets dn; both set: both clear `pfd.reset_s` later; inputs delayed `pfd.delay_s`; `hold` clears it. The measured `pfd.offset_s` is reproduced by a skew of one input: skew = e0 − offset, e0 the zero-charge offset of the model's own pump (mismatch, reset pulse, leak) at vmid |
 | `cp.h` | pump | I = leak + share·(up·Iup(vc)·k − dn·Idn(vc)·k), k = code_gain[code]/code_gain[code_fit], share = `cp.share`, the part of a pulse's charge that stays on the real filter (the bank drains ride on vctrl during a pulse and take the rest back to dump); past the table the current falls linearly to zero at its rail |
-| `lpf.h` | filter, hold switch's conductance | C2 vc' = I + gh(vmid − vc) − (vc − vz)/R1 − (vc − vt)/R3; C1 vz' = (vc − vz)/R1; C3 vt' = (vc − vt)/R3, C3 = lpf.c3 + lpf.cvar. Exact advance in the modes of the symmetric C^−½ G C^−½: z(t) = e^(−μt) z0 + t φ1(−μt) w, ∫z = t φ1 z0 + t² φ2 w |
+| `lpf.h` | filter, what the pump and hold switch hang on vctrl, hold switch's conductance | (C2 + Co) vc' = I + gh(vmid − vc) − (vc − vz)/R1 − (vc − vt)/R3; C1 vz' = (vc − vz)/R1; C3 vt' = (vc − vt)/R3, C3 = lpf.c3 + lpf.cvar; Co = `cp.cout`, the idle pump's and hold switch's capacitance on vctrl. Exact advance in the modes of the symmetric C^−½ G C^−½: z(t) = e^(−μt) z0 + t φ1(−μt) w, ∫z = t φ1 z0 + t² φ2 w |
 | `hold.h` | hold switch | gh = 1/hold.ron to hold.vmid while hold = 1 |
 | `vco.h` | oscillator | f(band, vtune) piecewise linear on the fitted grid (`osc.vt`, or a band's own `osc.vt.B`); Kvco at v = (f(v+0.05) − f(v−0.05))/0.1; phase += ∫ f(vtune(t)) dt on the filter's exact vtune(t), cut into pieces of at most 0.5 mV of vtune, each at the exact mean vtune of its piece |
 | `div.h` | dividers | fb rising edge `div.delay_s` after the phase passes each 32 cycles; fb_half toggles on each fb edge |
@@ -34,7 +34,7 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 | `logic.h`, `logic.cpp` | logic | the Verilated pll_ctrl: clk = ref/2 (toggles on each reference edge), fb_half, win_lo, win_hi, pe_wide in; band, hold, icp, lock, pe_clr out |
 | `loop.h` | the loop | a priority queue of events: reference edges, fb edges, the detector's delayed inputs and reset, phase-check times, comparator outputs, oscillator start. Between events the pump current is constant, or, while a switch is on, linear in vctrl about the interval's start (re-linearised every 5 mV of vctrl), which the exact advance takes as a conductance; an fb crossing inside an interval is found by Newton on the exact phase integral |
 | `judge.h` | the figures' checks | phase error e_k = nearest fb edge − reference edge; frequency error over 16 fb periods; settled value = mean of the last 64 cycles |
-| `ac.h` | linear loop, noise | G(s) = Icp/(2π)·Z(s)·2πKvco/(N s)·e^(−s Tref/2), Z, H1, H3 from the nodal matrix; closed-loop transfer of each noise source |
+| `ac.h` | linear loop, noise | G(s) = Icp/(2π)·Z(s)·2πKvco/(N s)·e^(−s Tref/2), Z, H1, H3 from the nodal matrix of lpf.h; closed-loop transfer of each noise source |
 | `main.cpp` | command line | the cases below |
 | `selftest.cpp` | checks | filter against Runge-Kutta at 10 fs steps; phase integral against a fine trapezoid sum; Z(s) against the hand formula |
 
@@ -84,7 +84,9 @@ lock rose, or the run's end when not locked) and `band` (the band at the run's e
 of `all` is applied to this longer run and a failure prints `lock_check_failed = 1` and exits 2.
 `tools/plots.py modellock` draws it beside the transistor loop's lock transient.
 
-`step` forces band BAND and the logic's reset pump code (12), starts the filter at vmid, the oscillator at t = 0 in the
-phase that puts the first fb edge on the first reference edge (1 ns), releases hold at TREL, delays
-every reference edge from TSTEP on by 100 ps and writes `time_s,vtune_v,phase_error_s` one row a
-reference cycle (vtune just before the edge; phase error = fb edge − reference edge).
+`step` forces band BAND and the logic's reset pump code (12), starts the filter at vmid and the
+reference (period 1/FREF) with its first edge at TREF1, as the transistor step deck's, the
+oscillator at t = 0 in the phase that puts an fb edge on the first reference edge a quarter period
+or more after the release, releases hold at TREL, delays every reference edge from TSTEP on by
+100 ps and writes `time_s,vtune_v,phase_error_s` one row a reference cycle (vtune at the edge:
+the model's vtune has no tank ripple; phase error = fb edge − reference edge).
