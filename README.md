@@ -39,22 +39,24 @@ yet (on `signoff/pending`).
 
 ## Results
 
-Figures from the CI run of commit 495c45b (one whole `signoff run signoff/powlo.toml` through
-`.ci/run`, clean clone, empty HOME, 20 Dec 2026, started 22:18, 93 min 41 s, SIGNOFF OPEN),
+Figures from the CI run of commit e14686d (one whole `signoff run signoff/powlo.toml` through
+`.ci/run`, clean clone, empty HOME, 21 Dec 2026, started 05:12, 101 min 23 s, SIGNOFF FAIL: the
+loop bench's step transient at fast stopped on a time step, so that bench gave no value at fast;
+both rows it judges there are on `signoff/pending`),
 schematic netlists with estimated wire loads, at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high
 R and C) and fast (ff, 1.89 V, -40 C, low R and C). The pump runs at its design code 12 (650 uA,
 of which about 0.6 stays on the filter: docs/design-notes.md, "The pump on its filter").
 
 | row (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | 1 | met |
-| model_agreement (loop) | <= 20 % | 27.5 | 28.0 | 101.1 | unmet: pending, attempt 2 of 3 (at fast the step came before the transistor loop had settled) |
+| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | (1) | met at tt and slow; at fast the cold lock locked but the bench exited 1 (its step process stopped): pending |
+| model_agreement (loop) | <= 20 % | 11.0 | 8.4 | no figure | met at tt and slow; at fast the step transient stops at 1.035 us ("timestep too small"): pending, three attempts recorded |
 | power, analog deck (loop) | <= 40 mW at tt | 27.41 | (24.98) | (31.18) | met at tt; the logic's power not in it yet (pending) |
-| jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.769 | 0.850 | 0.779 | met |
-| bandwidth, every lock point (model) | 2 to 4 MHz | 2.32 to 3.08 | 2.29 to 3.23 | 2.17 to 2.80 | met |
-| phase_margin, every lock point (model) | >= 50 deg | 59.12 | 56.54 | 58.18 | met |
+| jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.773 | 0.854 | 0.787 | met |
+| bandwidth, every lock point (model) | 2 to 4 MHz | 2.28 to 3.02 | 2.25 to 3.16 | 2.15 to 2.75 | met |
+| phase_margin, every lock point (model) | >= 50 deg | 56.54 | 53.67 | 56.37 | met |
 | lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 19.72 | 21.53 | 21.53 | met |
-| relock_time, +-0.5 % (model) | <= 2.5 us | 1.194 | 1.525 | 0.864 | met |
+| relock_time, +-0.5 % (model) | <= 2.5 us | 1.194 | 1.525 | 0.857 | met |
 | relock_keeps_band (model) | 0 | 0 | 0 | 0 | met |
 | range_low (vco) | <= 4.68 GHz | 4.370 | 4.156 | 4.583 | met |
 | range_high (vco) | >= 4.92 GHz | 5.252 | 5.048 | 5.440 | met |
@@ -63,8 +65,8 @@ of which about 0.6 stays on the filter: docs/design-notes.md, "The pump on its f
 | divider_chain, miscounts (chain) | 0 | 0 | 0 | 0 | met |
 | reference_spur (pfdcp) | <= -40 dBc | -62.32 | -61.91 | -69.07 | met |
 | static_phase_error, worst of 30 samples (pfdcp) | <= 50 ps | 21.7 | 32.6 | 18.6 | met |
-| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.769 | | | met |
-| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.01 | (-104.46) | (-101.41) | met |
+| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.773 | | | met |
+| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -103.89 | (-104.36) | (-101.26) | met |
 | area (model bench, reported) | | 0.197 mm2 | | | an estimate: device areas x 3 plus a 0.09 mm2 coil, no logic |
 | logic_bench (logic) | 0 failures | 0 of 15 cases | | | met |
 | logic_setup_slack, logic_hold_slack, logic_drc (flow) | | | | | the flow is not built yet: pending |
@@ -76,18 +78,19 @@ More figures of the same run:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 14; 14 | 7; 6 | 23; 23 |
-| transistor loop: lock time after hold release (us) | 1.03 | not settled within 2 mV by the run's end | not settled within 2 mV by the run's end |
-| transistor loop: locked detector phase error, two successive windows (ps) | -16.93 / -16.69 | -44.46 / -42.81 | +6.35 / +2.74 |
-| transistor loop: step, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -51.7; -17.8 / -15.8 | -47.8; -16.4 / -35.6 | not locked before the step |
-| transistor loop: output sideband at fref / fref/2 (dBc) | -83.3 / -68.2 | -75.4 / -72.6 | -73.7 / -67.7 |
+| transistor loop: lock time after hold release (us; vtune read as its mean over five tank periods) | 0.71 | 1.28 | 0.74 |
+| transistor loop: locked detector phase error, two successive windows (ps) | -16.93 / -16.69 | -44.46 / -42.81 | -6.31 / -6.40 |
+| transistor loop: step from its lock point, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -48.9; -19.4 / -16.7 | -49.4; -39.7 / -27.1 | stopped at 1.035 us |
+| the idle pump's and hold switch's capacitance on vctrl, in the model's C2 (fF) | 251 | 249 | 258 |
+| transistor loop: output sideband at fref / fref/2 (dBc) | -83.3 / -68.2 | -75.4 / -72.6 | -85.5 / -67.3 |
 | pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.607; -10.1 | 0.630; -25.2 | 0.551; +15.7 |
 | pfdcp: offset 0.5 / 1 / 2 us after a 1 us one-sided stretch, against the undisturbed zero (ps) | -19.9 / -21.6 / -25.3 against -10.8 | -9.3 / -7.4 / -5.9 against -25.3 | -21.8 / -31.4 / -31.3 against 12.6 |
-| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.364 / 0.661 / 0.074 / 0.130 | 0.290 / 0.770 / 0.095 / 0.191 | 0.504 / 0.575 / 0.058 / 0.138 |
-| model: the stated reference profile's jitter, shown apart (ps) | 3.78 | 3.90 | 3.64 |
+| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.371 / 0.662 / 0.075 / 0.131 | 0.295 / 0.772 / 0.097 / 0.192 | 0.514 / 0.576 / 0.059 / 0.138 |
+| model: the stated reference profile's jitter, shown apart (ps) | 3.80 | 3.93 | 3.67 |
 | oscillator alone, L(1 MHz) (dBc/Hz) | -97.0 | -99.6 | -93.9 |
 | bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 2007 | 2521 | 1578 |
 | model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.927 / 1.013 | 0.763 / 0.843 | 0.856 / 1.032 |
-| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 7.99 | 1, 8.20 | 1, 8.24 |
+| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 7.99 | 1, 8.20 | 1, 8.21 |
 | divider sweep, ideal 200 mV sine (GHz, divides by 32) | 3.8 to 6.2 | 3.8 to 6.2 | 3.8 to 6.2 |
 
 The reference's own noise is not counted in the jitter row (the architecture, Loop); with the
@@ -101,9 +104,9 @@ the synthesizer's own.
 ![Phase noise by source, model, tt](docs/img/pn_tt.png)
 
 The plots are made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of
-commit 495c45b at tt: the tuning curves from its vco bench, the transistor lock and the 100 ps step
-from its loop bench (the model's step beside it, as the loop bench compares them: attempt 2 of
-the row model_agreement), and the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
+commit e14686d at tt: the tuning curves from its vco bench, the transistor lock and the 100 ps step
+from its loop bench (the model's step beside it, as the loop bench compares them: 11.0 %), and
+the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
 ## Commands

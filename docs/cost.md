@@ -1,5 +1,32 @@
 # Cost of the benches
 
+## The CI run of commit e14686d (21 Dec 2026, 05:12; third attempt on L6)
+
+One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,
+eight cores. It ended SIGNOFF FAIL (the loop bench at fast exited 1: design notes) after 101 min
+23 s wall (`time`: 758 CPU-minutes user). One scratch ngspice process (a copy of the fast step
+deck) shared the machine from 87 to 101 minutes. What changed for cost: the step process 1.6 us
+(from 1.9 us), KLU in every loop transient, one or two `op` runs before them.
+
+Wall minutes a command, from its folder's start to its last line (minutes from the run's start):
+
+| bench | tt | slow | fast | notes |
+|---|---|---|---|---|
+| loop | 83.7 (0 to 83.7) | 78.3 | 86.8 | cold / step process 78.6 / 72.5, 73.3 / 69.5, 80.7 / (stopped at 1.035 us after 45 min) at 93.5 to 103 points a second |
+| model | 78.5 | 77.6 | 83.3 | 2 processes beside the loop |
+| vco | 27.4 | 24.8 | 34.6 | started at 0, 0 and 24.8 min |
+| chain | 24.5 | 16.4 | 16.4 | started at 27.4, 52.0 and 59.4 min |
+| pfdcp, nominal | 29.9 | 22.2 | 23.8 | started at 68.3, 75.8 and 77.6 min |
+| pfdcp, mismatch samples | 8.9 (30 runs) | 5.1 | 4.6 | 0.7 to 0.8 min a sample |
+| logic | 0.3 | | | started at 95.2 min |
+
+What it showed: the loop's cold processes (1.8 us, unchanged) are the critical path, and under
+the whole run's load KLU did not make them faster (93.5 to 103 points a second against 100 to
+111 in the run of 495c45b; on a held run alone at tt it had saved 18 %). The other benches,
+about 300 CPU-minutes at nice 19, ran on the cores the loop left and finished 15 minutes after
+it. Three attempts on the 70-minute target are now recorded (design notes); it stays unmet
+(pending review-L6).
+
 ## The CI run of commit 495c45b (20 Dec 2026, 22:18; logic, model and corners, pump at code 12)
 
 One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,

@@ -1055,3 +1055,36 @@ branch), 8.6 % at slow (that run's own figure); at fast no figure: the step tran
 uses ngspice's KLU solver (`.options klu`; a held run at tt: the same 5053 time points in
 42.1 s against 51.3 s with the default solver). The loop's operating point adds one or two `op`
 runs (17 to 22 s at fast). The CI run below measures the whole.
+
+### The CI run of commit e14686d (21 Dec 2026, 05:12): SIGNOFF FAIL at the fast step
+
+One whole `.ci/run` on a clean clone of e14686d with an empty HOME: SIGNOFF FAIL after 101 min
+23 s (758 CPU-minutes), because the loop bench at fast exited 1, so that its rows loop_locks and
+model_agreement gave no value there. Every other row measured and met at every corner.
+- **model_agreement: 11.0 % at tt, 8.4 % at slow** (row 20 %; 27.5 and 28.0 % in the CI run of
+  495c45b), the deviations of this run's step at tt in docs/img/lock_tt.png. **At fast: no
+  figure.** The step transient stopped at 1.03455 us, 0.634 us after its step, on "timestep too
+  small" (trouble at the pump's vicp3 branch; with the default solver at 04:58 the same deck
+  stopped at the same time, trouble at an internal node of the matching loop's XS14). The last
+  point accepted is the reference's falling edge's first PWL corner (1.0345547 us), while fb is
+  falling through vdd/2 within the same few picoseconds; the loop was locked (vctrl 0.8939 V,
+  phase error within 10 ps). The same cells ran 1.9 us at fast in the CI run of 495c45b with a
+  150 MHz pulse source for the reference. Not diagnosed: a scratch run of the same deck with the
+  reference's falling edges 0.1 period earlier (40 % duty, the detector and the ref/2 divider use
+  rising edges only) started at 06:39. Open, on signoff/pending.
+- **The creep at fast is gone**: from the DC operating point (op 2 at fast, op 1 at tt and slow)
+  the cold lock at fast locks in 0.74 us (lock time on transistors now printed at every corner:
+  0.71 / 1.28 / 0.74 us), its windows -6.31 / -6.40 ps, where the run of 495c45b had +6.35 /
+  +2.74 ps while it crept.
+- **Review L1 at slow, unchanged**: windows -44.46 / -42.81 ps against the zero on the filter
+  -25.2 ps; the step process, from its lock point, at -39.7 ps before its step and -27.1 ps
+  1.1 us after it.
+- **Review L6, attempt 3 not met**: 101 min 23 s (93 min 41 s before). KLU gave the same figures
+  as the default solver (tt and slow against the scratch runs of 03:34, to the printed digits)
+  but no speed under the whole run's load: 93.5 to 103 points a second in the loop's
+  processes, against 100 to 111 before; the cold processes, 1.8 us as before, ran 73 to 81
+  minutes and stayed the critical path, and the model bench's fits ran 78 to 83 minutes beside
+  them. A scratch deck (the run above) shared the machine for the run's last 19 minutes.
+- The model's rows with the pump's capacitance in C2 (cp.cout 251 / 249 / 258 fF): phase margin
+  56.54 / 53.67 / 56.37 deg, bandwidth 2.28 to 3.02 / 2.25 to 3.16 / 2.15 to 2.75 MHz, jitter
+  0.773 / 0.854 / 0.787 ps, L(1 MHz) -103.89 dBc/Hz at tt: all met.

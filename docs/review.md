@@ -43,12 +43,12 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7) |
+| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) Attempt 3 (the follower and the sense on vctrl's 52 ns mean): the recovery came to 7.5 ps off at slow but the pump's share on the filter fell from 0.63 to 0.48 (a quarter of the loop's gain); reverted. The CI run of e14686d, step process from its lock point: at slow -39.7 ps before the step and -27.1 ps 1.1 us after it; windows unchanged; unmet at slow (pending review-L1) | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7); attempt 3: pfdcp at slow in a scratch worktree, 21 Dec 2026 03:22; CI run of e14686d |
 | L2 bandwidth near 2.0 MHz at the lowest-gain lock points; chords hide it | the model fitted from local slopes (+-0.05 V about each lock point) on the oscillator with buf50 and a dividing cmldiv_a (each band at vtune 0.45 to 1.35 V in 0.1 V steps, one transient a point), with the share of the pump's charge that stays on its real filter (cp.share) | with the share measured, code 7 gave 1.52 to 1.99 MHz at tt (model at tt on the tt fit, 21:00): the default pump code moved to 12 (one register value, no band table). With it: lowest local Kvco at a lock point 100.2 / 96.4 / 104.0 MHz/V (tt / slow / fast); bandwidth at least 2.32 / 2.29 / 2.17 MHz, phase margin at least 59.12 / 56.54 / 58.18 deg: every lock point within 2 to 4 MHz and over 50 deg | CI run, model bench |
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
 | L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
 | L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.525 / 0.864 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -21.4 to +3.1 ps across corners and references | CI run, model bench |
-| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) | CI run |
+| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet | CI run; CI run of e14686d |
 | L7 a count cannot tell a dead pump from a lock | the phase check (pe_wide from a latch beside the detector, set by a pulse over 1.0 ns) over 12 windows; logic bench pump-dead case at residuals 0.05, 0.15, 0.29%; lock_us within 25 us | lock high in 0 of 54 pump-dead runs; lock_us 19.72 / 21.53 / 21.53 us; a 0.5% relock keeps lock (peak detector pulse 0.25 ns in the logic bench). The transistor latch is not built yet (pending phase_check) | logic bench and model bench in the CI run |
 | L8 the README's main command fails for a new user | `make lock` plots and prints its figures from whatever ran, then names the unmet rows; both README commands on a fresh clone with an empty HOME | `make test` through `.ci/run` on a clean clone of 495c45b with an empty HOME: SIGNOFF OPEN in 93 min 41 s (the CI run). `make lock` on another fresh clone of 495c45b with an empty HOME (20 Dec 2026, 23:56 to 01:06, 70 min 9 s, nothing else running but a one-process diagnostic deck for its first 36 minutes): it ran the loop bench at tt, made docs/img/lock_tt.png, printed the bench's figures (the same as the CI run's at tt: locked, 27.41 mW, step_error_pct 27.51) and its four rows with model against transistors marked UNMET, and exited 1 as its status is the simulation's | CI run; make lock on a fresh clone, 23:56 |
 | lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, open) | loop bench at tt, 15:52 |
