@@ -184,9 +184,9 @@ def osc_deck():
     return "\n".join(lines) + "\n"
 
 
-def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF):
-    """The reference as a PWL source: 100 ps edges, 50 % duty, PERIOD, its first rising edge
-    starting at DELAY; every edge that starts at or after TSTEP is delayed by DSTEP."""
+def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF, high=0.5):
+    """The reference as a PWL source: 100 ps edges, high for HIGH of PERIOD, its first rising
+    edge starting at DELAY; every edge that starts at or after TSTEP is delayed by DSTEP."""
     vdd = spice.VDD
     pts = [(0.0, 0.0)]
     k = 0
@@ -194,7 +194,7 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF):
         s = delay + k * period
         if s > tstop:
             break
-        for start, v0, v1 in ((s, 0.0, vdd), (s + period / 2, vdd, 0.0)):
+        for start, v0, v1 in ((s, 0.0, vdd), (s + high * period, vdd, 0.0)):
             if tstep is not None and start >= tstep:
                 start += dstep
             pts += [(start, v0), (start + 100e-12, v1)]
@@ -513,8 +513,11 @@ def step_deck(band, rawfile, st, nodesets):
     vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)"]
     title = (f"the step case: reference at fb's rate in the hold, edges together at release, a "
              f"{STEP_DELAY * 1e12:.0f} ps reference delay at {st['tstep'] * 1e6:.4f} us")
-    # the reference's 50 % crossing is 50 ps into its 100 ps edge
-    ref = ref_pwl(st["tref1"] - 50e-12, st["tend"], st["tstep"], STEP_DELAY, st["period"])
+    # the reference's 50 % crossing is 50 ps into its 100 ps edge. It is high for 40 % of its
+    # period: the detector and the ref/2 divider take its rising edges only, and with 50 % its
+    # falling edges met fb's in lock, where the fast corner's step transient stopped on
+    # "timestep too small" at one such coincidence (1.035 us, CI run of e14686d; design notes)
+    ref = ref_pwl(st["tref1"] - 50e-12, st["tend"], st["tstep"], STEP_DELAY, st["period"], 0.4)
     return top_deck(title, band, ref, hold_pwl(TREL), st["tend"], rawfile, vec, (), nodesets)
 
 

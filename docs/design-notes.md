@@ -1088,3 +1088,15 @@ model_agreement gave no value there. Every other row measured and met at every c
 - The model's rows with the pump's capacitance in C2 (cp.cout 251 / 249 / 258 fF): phase margin
   56.54 / 53.67 / 56.37 deg, bandwidth 2.28 to 3.02 / 2.25 to 3.16 / 2.15 to 2.75 MHz, jitter
   0.773 / 0.854 / 0.787 ps, L(1 MHz) -103.89 dBc/Hz at tt: all met.
+
+**The fast step transient, fixed after the CI run (not yet by a whole run).** The scratch copy of
+the CI run's fast step deck with the reference high for 40 % of its period (its falling edges
+0.1 period before fb's; the detector and the ref/2 divider take rising edges only) ran the whole
+1.6 us without a time-step failure (06:39 to 07:25). The loop bench now writes the step case's
+reference so (benches/looptran.py, step_deck; the deck it writes for that run is the scratch
+deck's, checked point by point to 0.1 ps). On that run: step_error_pct 13.1 % at fast (the CI
+run's fitted model). But its step came before the loop had settled: the release's first detector
+edges were 239 ps apart (0.4 ps at tt and slow), so vtune was still moving (6.6 mV over the last
+0.1 us before the step, step_locked_before = 0). Why fb's phase in the held run and in the step
+run differ at fast only is not known (open); the next whole CI run measures all three corners
+with the 40 % reference.
