@@ -1071,7 +1071,7 @@ model_agreement gave no value there. Every other row measured and met at every c
   phase error within 10 ps). The same cells ran 1.9 us at fast in the CI run of 495c45b with a
   150 MHz pulse source for the reference. Not diagnosed: a scratch run of the same deck with the
   reference's falling edges 0.1 period earlier (40 % duty, the detector and the ref/2 divider use
-  rising edges only) started at 06:39. Open, on signoff/pending.
+  rising edges only) started at 06:39; it ran through (the last part of this chapter).
 - **The creep at fast is gone**: from the DC operating point (op 2 at fast, op 1 at tt and slow)
   the cold lock at fast locks in 0.74 us (lock time on transistors now printed at every corner:
   0.71 / 1.28 / 0.74 us), its windows -6.31 / -6.40 ps, where the run of 495c45b had +6.35 /
