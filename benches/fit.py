@@ -321,6 +321,11 @@ def chain_delay(band, vt):
 TRIM_NODE = "vt"   # the pump's matching-loop integrator node (cells/cp.sp, Ct)
 
 
+def _icp_sources():
+    """The pump code's four sources at the design code CODE_FIT."""
+    return "\n".join(f"Vicp{k} icp{k} 0 {spice.VDD if (CODE_FIT >> k) & 1 else 0}" for k in range(4))
+
+
 def pump():
     vdd = spice.VDD
     body = _subckt_body("cp")
@@ -328,7 +333,7 @@ def pump():
     trim = re.search(r"^\s*X\S+\s[^$\n]*\b" + TRIM_NODE + r"\b", body, re.M | re.I) is not None
     if not trim:
         raise spice.SimError(f"pump: no node {TRIM_NODE} (the matching loop's integrator) in cp")
-    icp = "\n".join(f"Vicp{k} icp{k} 0 {vdd if (CODE_FIT >> k) & 1 else 0}" for k in range(4))
+    icp = _icp_sources()
     lines = [_head("fit: pump currents, code gains, leakage; hold switch", coil=False) + f"""Vvdd vdd 0 {vdd}
 Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
 Rlv ib_vco 0 7k
@@ -501,7 +506,7 @@ def _fit_lpf(f, za, zb, zc, p0):
 def filter_ac(vmid=0.9):
     vdd = spice.VDD
     data = os.path.join(spice.RUNDIR, "fit_lpf_{}.txt")
-    icp = "\n".join(f"Vicp{k} icp{k} 0 {vdd if (CODE_FIT >> k) & 1 else 0}" for k in range(4))
+    icp = _icp_sources()
     deck = _head("fit: filter impedances, varactor load") + f"""* three copies of the filter, each with a test current into one port, the other shorted to its
 * DC bias or open; DC bias through 1 TOhm
 Va va 0 {vmid}

@@ -48,7 +48,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import sys
 import time
 
@@ -245,8 +244,8 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
         "* some settings; optran bounds ngspice's last resort, a transient to the operating",
         "* point, to 1 ns (by default 10 us, endless with the tank)",
         ".options srcsteps=50",
-        "* KLU: the same 5053 time points of a held run 18 % faster than the default solver",
-        "* (tt, 21 Dec 2026); these decks have no .noise, which KLU would break",
+        "* KLU: the same figures as the default solver; a held run alone at tt 18 % faster, the",
+        "* whole CI run's loop processes no faster (21 Dec 2026); no .noise here, which KLU breaks",
         ".options klu",
     ]
     lines += list(nodesets)
@@ -273,7 +272,7 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
 
 def op_nodesets(band, tries=3):
     """The whole loop's DC operating point in BAND with hold = 1 and ref low, as every loop
-    transient starts, as .nodeset lines for every node (device internals, with '#', left out).
+    transient starts, as .nodeset lines for every node (device internals, named with '#', are not read as figures).
     ngspice's own operating point can fail gmin and source stepping (it did for the transient
     decks at fast) and fall back to a 1 ns transient, which leaves the filter's C1, vmid and the
     oscillator's tail gate far from DC: vmid rose from 0.59 V to 0.89 V and the oscillator drifted
@@ -284,17 +283,14 @@ def op_nodesets(band, tries=3):
     for k in range(tries):
         deck = top_deck("the operating point, hold = 1", band, ref_pulse(T0),
                         f"Vhold hold 0 {spice.VDD}", 0, None, [], nodesets=nodesets, op_only=True)
-        _, log, _ = spice.run(f"loop_op{k}", deck)
-        vals = [(m.group(1), float(m.group(2))) for m in
-                re.finditer(r"^(\S+) = ([-+0-9.eE]+)\s*$", log, re.M) if "#" not in m.group(1)]
-        names = {n for n, _ in vals}
+        # `print all` lists every node as "name = value", which spice.run reads as figures
+        d, log, _ = spice.run(f"loop_op{k}", deck)
         for need in ("vtune", "vctrl", "xtop.vmid", "xtop.xlpf.vz", "xtop.xvco.gt"):
-            if need not in names:
+            if need not in d:
                 raise spice.SimError(f"operating point: node {need} not printed")
-        items = [f"v({n})={v:.7g}" for n, v in vals]
+        items = [f"v({n})={v:.7g}" for n, v in d.items()]
         nodesets = [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
-        if "Transient op started" not in log:
-            d = dict(vals)
+        if not fell_back(log):
             spice.log(f"operating point (op {k + 1}): vmid {d['xtop.vmid']:.4f} V, C1 "
                       f"{d['xtop.xlpf.vz']:.4f} V, tail gate {d['xtop.xvco.gt']:.4f} V")
             return nodesets
@@ -303,10 +299,15 @@ def op_nodesets(band, tries=3):
     raise spice.SimError(f"no DC operating point of the whole loop in {tries} tries")
 
 
+def fell_back(log):
+    """True when ngspice's operating point fell back to its 1 ns transient (the LOG of a run)."""
+    return "Transient op started" in log
+
+
 def fallback_note(name, log):
     """Says in the bench's log when a transient's own operating point fell back to ngspice's
     1 ns transient despite the nodesets."""
-    if "Transient op started" in log:
+    if fell_back(log):
         spice.log(f"{name}: the transient's operating point fell back to a 1 ns transient")
 
 
