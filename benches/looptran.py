@@ -198,8 +198,14 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF, high=0.5):
                 start += dstep
             pts += [(start, v0), (start + 100e-12, v1)]
         k += 1
-    body = [f"{t:.7e} {v:g}" for t, v in pts]
-    rows = ["+ " + " ".join(body[i:i + 6]) for i in range(0, len(body), 6)]
+    # Corners at full precision. Rounded to 8 digits (0.1 ps near 1 us), a falling edge at
+    # slow lay 2.578 ns = 6 ps + 643 steps of 4 ps after the rising edge before it: the steps
+    # ngspice takes after a corner (0.4, 0.8, 1.6, 3.2 ps, then its 4 ps maximum) met that
+    # corner to within rounding, and the deck stopped there on "timestep too small" (the design
+    # notes, "The CI run of commit 3a2f282"); at full precision none of the step decks' intervals
+    # at tt, slow or fast is such a sum to within 1e-18 s (checked on the three decks' parameters)
+    body = [f"{t:.15e} {v:g}" for t, v in pts]
+    rows = ["+ " + " ".join(body[i:i + 4]) for i in range(0, len(body), 4)]
     return ["Vref ref 0 pwl("] + rows + ["+ )"]
 
 

@@ -1097,6 +1097,42 @@ reference so (benches/looptran.py, step_deck; the deck it writes for that run is
 deck's, checked point by point to 0.1 ps). On that run: step_error_pct 13.1 % at fast (the CI
 run's fitted model). But its step came before the loop had settled: the release's first detector
 edges were 239 ps apart (0.4 ps at tt and slow), so vtune was still moving (6.6 mV over the last
-0.1 us before the step, step_locked_before = 0). Why fb's phase in the held run and in the step
-run differ at fast only is not known (open); the next whole CI run measures all three corners
-with the 40 % reference.
+0.1 us before the step, step_locked_before = 0). The cause was the scratch run's environment, not the
+loop: it ran ngspice without signoff's `.spiceinit` (the run folder's spice/ folder, with
+`ngbehavior=hsa`, one thread, `numdgt=10`), while the reference's phase came from the bench's held
+run, made with it. Without that file fb's period in the hold at fast is 6.6905 ns, with it
+6.6758 ns (0.2 %). Rerun with `SPICE_USERINIT_DIR` set to a bench run's spice/ folder (21 Dec,
+09:16 to 09:20, the first 150 ns of the bench's fast step deck and its held deck): held and step
+fb edges the same, reference and fb rising edges 1 to 5 ps apart at the release (103.228 and
+103.229 ns). So the 13.1 % and the 239 ps above are figures of a mis-set scratch run, not of the
+bench; scratch decks are run here only with `SPICE_USERINIT_DIR` set so. The CI run of commit
+3a2f282 (the 40 % reference) failed on a row not on the pending list; the run below names it.
+
+### The CI run of commit 3a2f282 (21 Dec 2026, 09:37): SIGNOFF FAIL at the slow step
+
+One whole `.ci/run` on a clean clone of 3a2f282 with an empty HOME: SIGNOFF FAIL after 96 min 9 s.
+Every row that ran gave the figures of the run of e14686d to the printed digits (the circuits are
+the same). **The fast step, fixed above, ran through**: step_error_pct **11.41 %** at fast (row
+20 %), the step process locked before its step (step_locked_before = 1, release edges 0.8 ps
+apart, phase error -4.9 ps before the step); tt 11.00 %. The cold lock at fast locked in
+0.735 us. **The slow step stopped instead**: "timestep too small" at 1.00302 us, so the loop bench
+exited 1 at slow and loop_locks and model_agreement gave no value there (the cold lock at slow had
+locked, 1.275 us).
+
+Cause, found on scratch copies of the slow step deck run with the bench's `.spiceinit`
+(`SPICE_USERINIT_DIR`), 10:52 to 12:02: the deck stops at the same time with itl4 = 50, with
+gear, with rshunt = 1e12 and with minbreak = 1e-13 or 1e-14, so it is no matter of the circuit's
+convergence. 1.0030207 us is the first corner of a reference falling edge, 2.578 ns after the
+last corner of the rising edge before it. After a corner ngspice takes 0.4, 0.8, 1.6 and 3.2 ps
+(a tenth of the step before, then doubling) and then its 4 ps maximum: 6 ps + 643 × 4 ps =
+2.578 ns, and a run ending at 1.003 us showed the time points on that 4 ps grid (1.0029967 us,
+24 ps before the corner). The grid met the corner only to within rounding, and the sliver left
+was a step that no iteration converged on. The PWL corners were written to 8 digits (0.1 ps near
+1 us), so one interval in 40 can be such a sum: at slow 63 of the deck's 956 intervals were, and
+1.0030207 us is the first of them after the release; the fast and tt decks of this run had none
+(with the 50 % reference of the run of e14686d, the fast deck stopped the same way).
+
+Fix: the step deck's reference corners are written at full precision (benches/looptran.py,
+ref_pwl); none of the three decks' intervals is then such a sum to within 1e-18 s. The cold and
+held decks' pulse source has intervals of 100 ps and 3.2333 ns, neither such a sum. The corners
+move by under 0.05 ps. Not yet measured by a whole run: the next CI run is the test.
