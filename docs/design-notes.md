@@ -1129,8 +1129,10 @@ last corner of the rising edge before it. After a corner ngspice takes 0.4, 0.8,
 24 ps before the corner). The grid met the corner only to within rounding, and the sliver left
 was a step that no iteration converged on. The PWL corners were written to 8 digits (0.1 ps near
 1 us), so one interval in 40 can be such a sum: at slow 63 of the deck's 956 intervals were, and
-1.0030207 us is the first of them after the release; the fast and tt decks of this run had none
-(with the 50 % reference of the run of e14686d, the fast deck stopped the same way).
+1.0030207 us is the first of them after the release; the fast and tt decks of this run had none.
+The fast deck of the run of e14686d, its 50 % reference rebuilt from this run's fast delay and
+period, has 13 such intervals, the first ending at 1.0345547 us: the corner where that deck
+stopped.
 
 Fix: the step deck's reference corners are written at full precision (benches/looptran.py,
 ref_pwl); none of the three decks' intervals is then such a sum to within 1e-18 s. The cold and
