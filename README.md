@@ -39,21 +39,18 @@ yet (on `signoff/pending`).
 
 ## Results
 
-Figures from the CI run of commit e14686d (one whole `signoff run signoff/powlo.toml` through
-`.ci/run`, clean clone, empty HOME, 21 Dec 2026, started 05:12, 101 min 23 s, SIGNOFF FAIL: the
-loop bench's step transient at fast stopped on a time step, so that bench gave no value at fast;
-fixed after it, design notes), and the CI run of commit 3a2f282 (started 09:37, 96 min 9 s,
-SIGNOFF FAIL: the same figures to the printed digits, and the fast step's; its slow step stopped
-on a time step, fixed after it), on
+Figures from the CI run of commit 9ad258b (one whole `signoff run signoff/powlo.toml` through
+`.ci/run`, clean clone, empty HOME, 21 Dec 2026, started 12:04, 69 min 41 s, SIGNOFF OPEN: only
+rows on `signoff/pending` unmet), on
 schematic netlists with estimated wire loads, at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high
 R and C) and fast (ff, 1.89 V, -40 C, low R and C). The pump runs at its design code 12 (650 uA,
 of which about 0.6 stays on the filter: docs/design-notes.md, "The pump on its filter").
 
 | row (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | 1 | met at tt and slow (run of e14686d) and at fast (run of 3a2f282); in the run of 3a2f282 the bench exited 1 at slow when its step process stopped on a time step (fixed after it, not yet measured by a whole run) |
-| model_agreement (loop) | <= 20 % | 11.0 | 8.4 | 11.4 | met; tt and slow from the run of e14686d, fast from the run of 3a2f282 (its 40 % reference), whose slow step stopped at 1.003 us on "timestep too small" (a reference corner met by the 4 ps step grid to within rounding; fixed after it, design notes) |
-| power, analog deck (loop) | <= 40 mW at tt | 27.41 | (24.98) | (31.18) | met at tt; the logic's power not in it yet (pending) |
+| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | 1 | met |
+| model_agreement (loop) | <= 20 % | 11.0 | 8.4 | 11.4 | met (the runs of e14686d and 3a2f282 each lost one corner to a time-step stop, a reference corner met by the 4 ps step grid to within rounding; fixed in 9ad258b, design notes) |
+| power, analog deck (loop) | <= 40 mW at tt | 27.41 | (24.98) | (31.26) | met at tt; the logic's power not in it yet (pending) |
 | jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.773 | 0.854 | 0.787 | met |
 | bandwidth, every lock point (model) | 2 to 4 MHz | 2.28 to 3.02 | 2.25 to 3.16 | 2.15 to 2.75 | met |
 | phase_margin, every lock point (model) | >= 50 deg | 56.54 | 53.67 | 56.37 | met |
@@ -82,7 +79,7 @@ More figures of the same run:
 | band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 14; 14 | 7; 6 | 23; 23 |
 | transistor loop: lock time after hold release (us; vtune read as its mean over five tank periods) | 0.71 | 1.28 | 0.74 |
 | transistor loop: locked detector phase error, two successive windows (ps) | -16.93 / -16.69 | -44.46 / -42.81 | -6.31 / -6.40 |
-| transistor loop: step from its lock point, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -48.9; -19.4 / -16.7 | -49.4; -39.7 / -27.1 | stopped at 1.035 us |
+| transistor loop: step from its lock point, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -48.9; -19.4 / -16.7 | -49.4; -39.5 / -27.0 | -48.0; -4.9 / -2.1 |
 | the idle pump's and hold switch's capacitance on vctrl, in the model's C2 (fF) | 251 | 249 | 258 |
 | transistor loop: output sideband at fref / fref/2 (dBc) | -83.3 / -68.2 | -75.4 / -72.6 | -85.5 / -67.3 |
 | pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.607; -10.1 | 0.630; -25.2 | 0.551; +15.7 |

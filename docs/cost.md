@@ -1,5 +1,32 @@
 # Cost of the benches
 
+## The CI run of commit 9ad258b (21 Dec 2026, 12:04)
+
+One whole `.ci/run` on a clean clone with an empty HOME, eight cores: SIGNOFF OPEN after 69 min
+41 s wall (`time`: 509 CPU-minutes user; the spec check 4179 s). The same benches and the same
+number of time points as the run of 3a2f282 just before it (09:37, 96 min 9 s, 661 CPU-minutes),
+whose loop processes at fast ran at 114 (cold) and 113 (step) points a second; here 152 to 174. Nothing in the project
+changed between them but the step deck's reference corners (under 0.05 ps); the first run began
+two minutes after the machine had started. Three helpers drawing the divider cells (Magic, short
+ngspice runs at nice 19) shared the machine from 52 minutes to the end.
+
+Wall minutes a command, from the first to the last file of its folder (minutes from the run's
+start):
+
+| bench | tt | slow | fast | notes |
+|---|---|---|---|---|
+| loop | 50.4 (0 to 50.4) | 47.3 | 52.4 | cold / step process 46.4 / 42.3 (tt), 43.3 / 40.8 (slow), 48.0 / 44.3 (fast) minutes at 151.7 to 174.3 points a second |
+| model | 55.5 | 54.8 | 58.5 | beside the loop |
+| vco | 19.9 | 18.9 | 26.1 | started at 0, 0 and 18.9 min |
+| chain | 16.2 | 14.0 | 8.9 | started at 20.0, 36.1 and 45.0 min |
+| pfdcp, nominal | 20.9 | 18.1 | 19.3 | started at 47.4, 50.1 and 50.4 min |
+| pfdcp, mismatch samples | 0.4 to 0.8 a sample | 0.3 to 0.9 | 0.3 to 1.3 | 30 a corner |
+| logic | 0.3 | | | started at 66.0 min |
+
+What it showed: the same work took 69.7 minutes here and 96.2 in the run before it; the figure
+moves with the machine's speed by more than the 70-minute target's margin, so one run under it
+does not meet review L6 (pending, with both runs).
+
 ## The CI run of commit e14686d (21 Dec 2026, 05:12; third attempt on L6)
 
 One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,

@@ -1112,7 +1112,7 @@ bench; scratch decks are run here only with `SPICE_USERINIT_DIR` set so. The CI 
 
 One whole `.ci/run` on a clean clone of 3a2f282 with an empty HOME: SIGNOFF FAIL after 96 min 9 s.
 Every row that ran gave the figures of the run of e14686d to the printed digits (the circuits are
-the same). **The fast step, fixed above, ran through**: step_error_pct **11.41 %** at fast (row
+the same), but for the power at fast, a corner the row does not judge: 31.26 mW against 31.18. **The fast step, fixed above, ran through**: step_error_pct **11.41 %** at fast (row
 20 %), the step process locked before its step (step_locked_before = 1, release edges 0.8 ps
 apart, phase error -4.9 ps before the step); tt 11.00 %. The cold lock at fast locked in
 0.735 us. **The slow step stopped instead**: "timestep too small" at 1.00302 us, so the loop bench
@@ -1137,4 +1137,15 @@ stopped.
 Fix: the step deck's reference corners are written at full precision (benches/looptran.py,
 ref_pwl); none of the three decks' intervals is then such a sum to within 1e-18 s. The cold and
 held decks' pulse source has intervals of 100 ps and 3.2333 ns, neither such a sum. The corners
-move by under 0.05 ps. Not yet measured by a whole run: the next CI run is the test.
+move by under 0.05 ps. Measured by the run below.
+
+### The CI run of commit 9ad258b (21 Dec 2026, 12:04): SIGNOFF OPEN
+
+One whole `.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN after 69 min 41 s; every
+row measured at tt, slow and fast, and only rows on `signoff/pending` unmet (the flow's three).
+All three step processes ran their whole 1.6 us (the closest of their reference intervals to the
+6 ps + 4k ps pattern was 0.03 ps off, at slow). **model_agreement 11.00 / 8.36 / 11.41 %** at
+tt / slow / fast (row 20 %), loop_locks 1 at every corner; every other figure as in the run of
+3a2f282. The whole run took 69.7 minutes against 96.2 for the same work in the run before it (the
+loop's processes at 152 to 174 points a second against 113 to 114 at fast): review L6 stays
+pending, since the machine's speed alone moves the figure across the target (docs/cost.md).

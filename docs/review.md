@@ -48,7 +48,7 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
 | L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
 | L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.525 / 0.864 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -21.4 to +3.1 ps across corners and references | CI run, model bench |
-| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet | CI run; CI run of e14686d |
+| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet. The CI run of 3a2f282 took 96 min 9 s and that of 9ad258b, the same work, 69 min 41 s (its loop at 152 to 174 points a second, against 113 to 114 for the fast processes of the run before): the machine's speed alone moves it across the target, so it stays pending | CI run; CI runs of e14686d, 3a2f282 and 9ad258b |
 | L7 a count cannot tell a dead pump from a lock | the phase check (pe_wide from a latch beside the detector, set by a pulse over 1.0 ns) over 12 windows; logic bench pump-dead case at residuals 0.05, 0.15, 0.29%; lock_us within 25 us | lock high in 0 of 54 pump-dead runs; lock_us 19.72 / 21.53 / 21.53 us; a 0.5% relock keeps lock (peak detector pulse 0.25 ns in the logic bench). The transistor latch is not built yet (pending phase_check) | logic bench and model bench in the CI run |
 | L8 the README's main command fails for a new user | `make lock` plots and prints its figures from whatever ran, then names the unmet rows; both README commands on a fresh clone with an empty HOME | `make test` through `.ci/run` on a clean clone of 495c45b with an empty HOME: SIGNOFF OPEN in 93 min 41 s (the CI run). `make lock` on another fresh clone of 495c45b with an empty HOME (20 Dec 2026, 23:56 to 01:06, 70 min 9 s, nothing else running but a one-process diagnostic deck for its first 36 minutes): it ran the loop bench at tt, made docs/img/lock_tt.png, printed the bench's figures (the same as the CI run's at tt: locked, 27.41 mW, step_error_pct 27.51) and its four rows with model against transistors marked UNMET, and exited 1 as its status is the simulation's | CI run; make lock on a fresh clone, 23:56 |
 | lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, open) | loop bench at tt, 15:52 |
