@@ -1,0 +1,185 @@
+# cml2cmos layout: the CML-to-CMOS converter of cells/cml2cmos.sp, drawn from the kit's device
+# generators and wired by hand. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cml2cmos.tcl
+# writes build/layout/cml2cmos.mag (with its device cells beside it) and build/layout/cml2cmos.gds.
+#
+# Floorplan (um, cell centred on x = 0, the axis of symmetry):
+#   x < 0: the matched load on inn (XCn, XRn, XN1d, XP1d); x > 0: the signal path on inp (XCp, XRp,
+#   XN1, XP1) mirrored about x = 0, then the buffer XN2/XP2 further right.
+#   y -6.0          MIM coupling capacitors, under the rows, inputs at the bottom edge
+#   y -1.3 .. -0.7  vss rail (met1)        y  0      NMOS row       y 4.5  PMOS row
+#   y  5.5 ..  6.0  vdd rail (met1)
+#   x +-8.48        the feedback resistors, standing right beside the rows, contacts at the bottom.
+# b (the first inverter's output) carries most of the block's speed: the buffer gates, the drains
+# and the resistor end are all on it, so its wire is the shortest (4.2 um to the resistor); a is
+# behind a 60 fF capacitor, where 1 fF of wire costs under 2 % of the swing.
+# Supply current is 57 uA (64 uA fast): 0.5 um of met1 carries 0.5 mA, so the rails are 0.52 to 0.57 um
+# of met1 with the device guard rings' own metal beside them.
+
+file mkdir build/layout
+cd build/layout
+file delete -force cml2cmos.mag cml2cmos.gds   ;# start from an empty cell every run
+load cml2cmos -force
+snap internal
+select top cell
+# all coordinates below are in um; magic's internal unit here is 5 nm
+proc um {x} { return [expr {round($x * 200)}] }
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+# one cut of each via, with metal enclosing it on every side by the larger rule
+proc via1 {x y} {
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect m2contact [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect m3contact [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+proc mcon {x y} {
+    rect metal1 [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
+    rect viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
+# place a kit generator with its origin (the device's centre) at (cx, cy); flip = 1 mirrors it
+# left to right. gencell puts the cell's FIXED_BBOX corner at the box, so the origin is known.
+proc place {gen name cx cy flip args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    set cn [lindex [lindex [lindex [what -list] 2] 0] 1]
+    set fb [cellname property $cn FIXED_BBOX]
+    set ox [expr {-[lindex $fb 0]}]
+    set oy [expr {-[lindex $fb 1]}]
+    if {$flip} {
+        set bb [box values]
+        sideways
+        set ox [expr {[lindex $bb 0] + [lindex $bb 2] - $ox}]
+    }
+    move e [expr {([um $cx] - $ox) / 200.0}]um
+    move n [expr {([um $cy] - $oy) / 200.0}]um
+    select clear
+}
+
+# ---- devices ----
+# NMOS: gate contact on top only (toward the PMOS), guard ring's metal on the bottom (to vss).
+# PMOS: gate contact on the bottom only (toward the NMOS), n-tap ring's metal on top (to vdd).
+set nopt {l 0.15 nf 1 topc 1 botc 0 viagb 100}
+set popt {l 0.15 nf 1 topc 0 botc 1 viagt 100}
+# the two first inverters, the matched pair: side by side, same orientation, 2.6 um either side of the axis
+place sky130_fd_pr__nfet_01v8 XN1d -1.3 0 0 w 0.42 {*}$nopt  ;# dummy-side NMOS, mirror of XN1
+place sky130_fd_pr__nfet_01v8 XN1   1.3 0 0 w 0.42 {*}$nopt  ;# signal-side NMOS of the self-biased inverter
+place sky130_fd_pr__pfet_01v8 XP1d -1.3 4.5 0 w 0.84 {*}$popt ;# dummy-side PMOS over its NMOS
+place sky130_fd_pr__pfet_01v8 XP1   1.3 4.5 0 w 0.84 {*}$popt ;# signal-side PMOS over its NMOS
+# the buffer next to XN1/XP1, so b stays short; centres offset so the guard metals line up with the rails
+place sky130_fd_pr__nfet_01v8 XN2 3.9 0.21 0 w 0.84 {*}$nopt  ;# buffer NMOS, drives out
+place sky130_fd_pr__pfet_01v8 XP2 3.9 4.08 0 w 1.68 {*}$popt  ;# buffer PMOS, drives out
+# coupling capacitors under the rows, mirrored about the axis; top plates (a, ad) face the axis and
+# the inverter gates just above them, bottom plates (the CML inputs) take the inputs at the bottom edge
+place sky130_fd_pr__cap_mim_m3_1 XCp  4.5 -6.0 0 w 5.5 l 5.5 bconnect 0 ;# inp -> a
+place sky130_fd_pr__cap_mim_m3_1 XCn -4.5 -6.0 1 w 5.5 l 5.5 bconnect 0 ;# inn -> ad, mirror of XCp
+# feedback resistors folded in six legs, both contacts at the bottom, right beside the buffer; legs of
+# 11.25 um because magic extracts each bend short, so 64 um as the schematic. Their own p-tap
+# ring (metal on the vss rail) ties the body to vss
+place sky130_fd_pr__res_high_po_0p35 XRp  8.48 5.45 0 l 11.25 nx 6 snake 1 viagb 100 ;# b (inner leg) - a (outer leg)
+place sky130_fd_pr__res_high_po_0p35 XRn -8.48 5.45 1 l 11.25 nx 6 snake 1 viagb 100 ;# bd - ad, mirror of XRp
+
+# ---- supply rails ----
+# device metal (one-sided gate contacts shift each device's drawing): NMOS w 0.42 pads y -0.365 ..
+# 0.055, gate contact 0.215 .. 0.445, ring metal -0.955 .. -0.725; PMOS w 0.84 (at y 4.5) pads
+# 4.26 .. 5.10, gate contact 3.825 .. 4.055, ring metal 5.46 .. 5.69. XN2 and XP2 sit 0.21 up and
+# 0.42 down so that their ring metal lines up with the others.
+rect metal1 -11.3 -1.30 11.3 -0.725  ;# vss: over the NMOS and resistor ring metal, the width of the cell
+rect metal1  -2.4  5.46  5.0  5.98   ;# vdd: over the PMOS n-tap ring metal
+
+# ---- each half: sources to the rails, drains strapped, gate strap ----
+# s = +1 for the signal side (x > 0), -1 for the dummy side; pads mirror with it
+foreach {s} {1 -1} {
+    set cx [expr {$s * 1.3}]
+    # NMOS source pad (the inner one) down to its ring metal and the vss rail
+    rect metal1 [expr {$cx - $s*0.335}] -0.725 [expr {$cx - $s*0.105}] -0.365
+    # PMOS source pad up to its n-tap ring metal and the vdd rail
+    rect metal1 [expr {$cx - $s*0.335}] 5.10 [expr {$cx - $s*0.105}] 5.46
+    # drains (the outer pads) joined by a strap 0.75 um clear of the gate strap, so that the
+    # Miller capacitance from b to a stays small
+    rect metal1 [expr {$cx + $s*0.105}] -0.365 [expr {$cx + $s*1.2}] 0.055
+    rect metal1 [expr {$cx + $s*0.105}] 4.26 [expr {$cx + $s*1.2}] 5.10
+    rect metal1 [expr {$cx + $s*0.9}] -0.365 [expr {$cx + $s*1.2}] 5.10
+    # gate strap from the NMOS gate contact to the PMOS gate contact: node a / ad
+    rect metal1 [expr {$cx - 0.145}] 0.215 [expr {$cx + 0.145}] 4.055
+}
+# buffer: source pads to the rails, drains to the out strap, gate strap
+rect metal1 3.565 -0.725 3.795 -0.365
+rect metal1 3.565 5.10 3.795 5.46
+rect metal1 4.005 -0.365 4.65 0.475
+rect metal1 4.005 3.42 4.65 5.10
+rect metal1 4.35 -0.365 4.65 5.10     ;# out strap
+rect metal1 3.755 0.635 4.045 3.215   ;# buffer gate strap (b)
+# one n-well under all four PMOS (separate wells would need 1.27 um between them)
+rect nwell -2.355 2.32 4.955 5.84
+
+# ---- node a / ad: gate strap, coupling capacitor top plate, resistor outer leg ----
+foreach {s} {1 -1} {
+    set gx [expr {$s * 1.3}]
+    via1 $gx 0.6                                       ;# gate strap to the a line
+    rect metal2 [expr {$gx - $s*0.16}] 0.45 [expr {$s*10.72}] 0.75 ;# a line to the resistor
+    rect metal2 [expr {$gx - 0.15}] -1.85 [expr {$gx + 0.15}] 0.75 ;# a down across the vss rail
+    via2 $gx -1.6                                      ;# 1.4 um from the MIM (capm.11: 1.34)
+    via3 $gx -1.6
+    rect metal4 [expr {$gx - 0.25}] -3.8 [expr {$gx + 0.25}] -1.35
+    rect metal4 [expr {$gx - 0.25}] -3.8 [expr {$s*2.6}] -3.3     ;# onto the top plate
+    # resistor outer leg contact (x 10.38 .. 10.73 from the axis, y -0.405 .. 1.755)
+    set rx [expr {$s * 10.555}]
+    rect metal1 [expr {$rx - 0.165}] 0.44 [expr {$rx + 0.165}] 1.15
+    mcon $rx 1.0
+    via1 $rx 0.6
+}
+# ---- node b / bd: drain strap, buffer gate (signal side), resistor inner leg ----
+foreach {s} {1 -1} {
+    set dx [expr {$s * 2.35}]
+    via1 $dx 1.6
+    rect metal2 [expr {$dx - $s*0.16}] 1.45 [expr {$s*6.565}] 1.75 ;# b line to the resistor
+    set rx [expr {$s * 6.405}]
+    rect metal1 [expr {$rx - 0.165}] 1.05 [expr {$rx + 0.165}] 1.76
+    mcon $rx 1.2
+    via1 $rx 1.6
+}
+via1 3.9 1.6                          ;# b onto the buffer gate strap
+
+# ---- inputs: met3 tabs on the bottom plates, at the bottom edge ----
+rect metal3  4.0 -9.95  5.0 -8.85
+rect metal3 -5.0 -9.95 -4.0 -8.85
+
+# ---- labels: ports in the .subckt's order, then the inner nets ----
+proc portlabel {name layer x1 y1 x2 y2 idx} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $idx
+}
+portlabel vdd metal1 0.0 5.52 0.5 5.92 1
+portlabel vss metal1 0.0 -1.25 0.5 -0.85 2
+portlabel inp metal3 4.1 -9.9 4.9 -9.5 3
+portlabel inn metal3 -4.9 -9.9 -4.1 -9.5 4
+portlabel out metal1 4.4 2.0 4.6 2.3 5
+foreach {n layer x y} {a metal2 8.0 0.6 ad metal2 -8.0 0.6 b metal2 5.5 1.6 bd metal2 -5.5 1.6} {
+    box values [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
+    label $n c $layer
+}
+
+select top cell
+drc check
+drc catchup
+puts "cml2cmos: magic drc count [drc count total]"
+writeall force
+gds write cml2cmos.gds
+puts "cml2cmos: wrote build/layout/cml2cmos.mag and cml2cmos.gds"
+quit -noprompt

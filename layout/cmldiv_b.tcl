@@ -1,0 +1,243 @@
+# cmldiv_b layout: the second CML divide-by-2 (cells/cmldiv_b.sp), drawn from the kit's device
+# generators and wired by hand with explicit paths and vias.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cmldiv_b.tcl
+# writes build/layout/cmldiv_b.mag (with its device cells) and build/layout/cmldiv_b.gds.
+#
+# Floor plan (um, origin on the symmetry axis, y up):
+#   MIM coupling caps XCp | XCn at the bottom, the clock tracks cp | cn just above them;
+#   four device rows mirrored about x = 0, every device in the same orientation with its own
+#   guard ring (substrate or n-well taps beside every device), neighbours' rings shared:
+#     R1 clock switches  XM5 XS6 | XM6 XS5     (cp gates left, cn gates right)
+#     R2 master latch    XM3 XM1 | XM2 XM4     (mn drains left, mp drains right, sme on the axis)
+#     R3 slave latch     XS3 XS1 | XS2 XS4     (outn drains left, outp drains right, sse on the axis)
+#     R4 triode loads    XL4 XL2 | XL1 XL3     (under the vdd rail)
+#   Every transistor has its gate contact below and its source/drain strips rising into the
+#   channel above; channels hold horizontal metal2 tracks, metal3 verticals in the margins join
+#   a net's tracks (left: sme ssh mn outn, right: sse smh mp outp), metal1 vss spines run up
+#   both outer edges, and the bias resistors XRp | XRn stand outside them with vb_div on top.
+
+file mkdir build/layout
+cd build/layout
+file delete -force cmldiv_b.mag cmldiv_b.gds
+load cmldiv_b
+select top cell
+edit
+snap internal
+
+# ---- small drawing helpers: a rectangle in um, and via stacks with their metal pads ----
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x1 y1 x2 y2} {
+    set a [expr {min($x1,$x2)}]; set b [expr {min($y1,$y2)}]
+    set c [expr {max($x1,$x2)}]; set d [expr {max($y1,$y2)}]
+    box [q $a]um [q $b]um [q $c]um [q $d]um
+    paint $layer
+}
+proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc mc {x y} { sq li $x $y 0.085; sq mcon $x $y 0.085; rect m1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}] }
+proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
+proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.2; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.22; sq via3 $x $y 0.16 }
+proc hw {layer x1 x2 y w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc vw {layer x y1 y2 w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc lbl {name layer x y {port 0}} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    label $name c $layer
+    if {$port > 0} { port make $port }
+}
+# place a generator with its origin at (x, y); hx, hy: half its fixed bounding box
+proc dev {gen name hx hy x y args} {
+    box [q [expr {$x-$hx}]]um [q [expr {$y-$hy}]]um [q [expr {$x-$hx}]]um [q [expr {$y-$hy}]]um
+    eval magic::gencell sky130::$gen $name $args
+}
+set N sky130_fd_pr__nfet_01v8_lvt
+set P sky130_fd_pr__pfet_01v8
+set FET {l 0.15 nf 1 topc 0 botc 1}
+
+# Columns of the device array, mirrored about x = 0: outer, inner | inner, outer. Rows of equal
+# devices share guard-ring sides (1.58 um pitch); in the latch rows the outer cross pair (w 1.5)
+# is shorter than the tracking pair (w 3), and rings of unequal height may not overlap, so it
+# stands 0.3 um apart, its ring bridged in local interconnect.
+set xc {-2.37 -0.79 0.79 2.37}
+set xo {-2.84 -0.79 0.79 2.84}
+# Metal3 verticals (left | right) and vss spines.
+array set xv {sme -3.9 ssh -4.7 mn -5.5 outn -6.3 sse 3.9 smh 4.7 mp 5.5 outp 6.3}
+set xsp 7.2
+set xres 8.6
+
+# Per-device geometry from the generators (origin-relative): gate pad bottom, source/drain strip top.
+array set gpad {n4 -2.235 n3 -1.735 n15 -0.985 p15 -1.005}
+array set sdtop {n4 2.155 n3 1.655 n15 0.905 p15 0.93}
+array set ringtop {n4 2.715 n3 2.215 n15 1.465 p15 1.49}
+array set hy {n4 2.63 n3 2.13 n15 1.38 p15 1.405}
+array set wid {n4 4 n3 3 n15 1.5 p15 1.5}
+
+# One transistor, placed with its gate pad bottom at yg: the gate in metal1 down to the via on
+# its track yG; each source/drain strip (left, right) up to its track y, or, given "ring", tied
+# by a tap contact to the guard ring's top bar (the switches' sources at vss), or, given
+# "ring Y", tied to the ring and carried on up to a rail at Y (the loads' sources at vdd).
+# The net names in the call are the schematic's, for the reader. Returns the origin y.
+proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
+    global gpad sdtop hy wid ringtop N P FET
+    set y [expr {$yg - $gpad($kind)}]
+    set gen [expr {$kind eq "p15" ? $P : $N}]
+    eval dev $gen $name 0.79 $hy($kind) $x $y w $wid($kind) $FET
+    vw m1 $x [expr {$yG - 0.16}] [expr {$yg + 0.1}] 0.29
+    v1 $x $yG
+    foreach side {-1 1} spec [list $lspec $rspec] {
+        set xs [expr {$x + $side * 0.22}]
+        set ys [expr {$y + $sdtop($kind) - 0.1}]
+        if {[lindex $spec 0] eq "ring"} {
+            set yb [expr {$y + $ringtop($kind) - 0.085}]
+            if {[llength $spec] == 2} { set yt [lindex $spec 1] } else { set yt [expr {$yb + 0.145}] }
+            vw m1 $xs $ys $yt 0.23
+            mc $xs $yb
+        } else {
+            vw m1 $xs $ys [expr {$spec + 0.16}] 0.23
+            v1 $xs $spec
+        }
+    }
+    return $y
+}
+
+# ---- tracks (y of each metal2 track, um) ----
+set y_clk 0.0                       ;# cp | cn, right above the coupling capacitors
+set yC1 {6.4 7.0 7.6 8.2 8.8}       ;# sme|sse, ssh|smh (R1 drains); outn|outp, mp, mn (R2 gates)
+set yC2 {13.6 14.2 14.8 15.4 16.0 16.6 17.2} ;# mn|mp, sme, smh (R2 strips); mp, mn, outp, outn (R3 gates)
+set yC3 {22.0 22.6 23.2 23.8}       ;# outn|outp, sse, ssh (R3 strips); vss (R4 gates)
+set yC4 {27.2 27.8}                 ;# outn|outp, mn|mp (R4 drains)
+set y_vdd 28.9                      ;# vdd rail centre, 1 um wide
+set y_vb 30.2                       ;# vb_div track across the top
+
+# ---- R1: clock switches, w 4. Gates on cp (left pair) and cn (right pair); sources on the
+# guard ring at vss; drains to the tail tracks. Same orientation, mirrored positions.
+set g1 1.065
+set y1 [fet XM5 n4 [lindex $xc 0] $g1 cp $y_clk  vss ring  sme [lindex $yC1 0]]  ;# master track switch: outer left, nearest its tail's vertical
+fet XS6 n4 [lindex $xc 1] $g1 cp $y_clk  vss ring  ssh [lindex $yC1 1]           ;# slave hold switch, also clocked by cp: inner left
+fet XM6 n4 [lindex $xc 2] $g1 cn $y_clk  smh [lindex $yC1 1] vss ring                 ;# master hold switch: mirror of XS6
+fet XS5 n4 [lindex $xc 3] $g1 cn $y_clk  sse [lindex $yC1 0] vss ring                 ;# slave track switch: mirror of XM5
+
+# ---- R2: master latch, tracking pair (w 3) inside, cross pair (w 1.5) outside ----
+set g2 9.25
+set y2o [fet XM3 n15 [lindex $xo 0] $g2 mp [lindex $yC1 3]  smh [lindex $yC2 2] mn [lindex $yC2 0]]  ;# cross pair, left: drain mn beside XM1's
+set y2i [fet XM1 n3 [lindex $xo 1] $g2 outn [lindex $yC1 2] mn [lindex $yC2 0] sme [lindex $yC2 1]] ;# tracking pair, left: shares sme with XM2 at the axis
+fet XM2 n3 [lindex $xo 2] $g2 outp [lindex $yC1 2] sme [lindex $yC2 1] mp [lindex $yC2 0]             ;# tracking pair, right: mirror of XM1
+fet XM4 n15 [lindex $xo 3] $g2 mn [lindex $yC1 4]  mp [lindex $yC2 0] smh [lindex $yC2 2]            ;# cross pair, right: mirror of XM3
+
+# ---- R3: slave latch, same arrangement ----
+set g3 17.65
+set y3o [fet XS3 n15 [lindex $xo 0] $g3 outp [lindex $yC2 5] ssh [lindex $yC3 2] outn [lindex $yC3 0]] ;# cross pair, left
+fet XS1 n3 [lindex $xo 1] $g3 mp [lindex $yC2 3] outn [lindex $yC3 0] sse [lindex $yC3 1]              ;# tracking pair, left
+fet XS2 n3 [lindex $xo 2] $g3 mn [lindex $yC2 4] sse [lindex $yC3 1] outp [lindex $yC3 0]              ;# tracking pair, right: mirror of XS1
+fet XS4 n15 [lindex $xo 3] $g3 outn [lindex $yC2 6] outp [lindex $yC3 0] ssh [lindex $yC3 2]           ;# cross pair, right: mirror of XS3
+
+# ---- R4: triode loads, gates on the vss track, sources on their n-well ring and the vdd rail ----
+set g4 24.25
+set vrail [list ring [expr {$y_vdd - 0.4}]]
+set y4 [fet XL4 p15 [lindex $xc 0] $g4 vss [lindex $yC3 3] vdd $vrail outn [lindex $yC4 0]]  ;# load of outn, outer left
+fet XL2 p15 [lindex $xc 1] $g4 vss [lindex $yC3 3] vdd $vrail mn [lindex $yC4 1]              ;# load of mn, inner left
+fet XL1 p15 [lindex $xc 2] $g4 vss [lindex $yC3 3] mp [lindex $yC4 1] vdd $vrail              ;# load of mp: mirror of XL2
+fet XL3 p15 [lindex $xc 3] $g4 vss [lindex $yC3 3] outp [lindex $yC4 0] vdd $vrail            ;# load of outp: mirror of XL4
+
+# ---- metal2 tracks: each from its stubs to its net's metal3 vertical (via2 there) ----
+proc track {net y x1 x2} {
+    global xv
+    set a [expr {min($x1,$x2) - 0.16}]; set b [expr {max($x1,$x2) + 0.16}]
+    if {[info exists xv($net)]} {
+        set a [expr {min($a, $xv($net) - 0.2)}]; set b [expr {max($b, $xv($net) + 0.2)}]
+        v2 $xv($net) $y
+    }
+    hw m2 $a $b $y 0.3
+}
+foreach {net y x1 x2} {
+    sme  6.4 -2.15 -2.15   sse  6.4  2.15  2.15
+    ssh  7.0 -0.57 -0.57   smh  7.0  0.57  0.57
+    outn 7.6 -0.79 -0.79   outp 7.6  0.79  0.79
+    mp   8.2 -2.84 -2.84
+    mn   8.8  2.84  2.84
+    mn  13.6 -2.62 -1.01   mp  13.6  1.01  2.62
+    sme 14.2 -0.57  0.57
+    smh 14.8 -3.06  3.06
+    mp  15.4 -0.79 -0.79
+    mn  16.0  0.79  0.79
+    outp 16.6 -2.84 -2.84
+    outn 17.2  2.84  2.84
+    outn 22.0 -2.62 -1.01  outp 22.0  1.01  2.62
+    sse 22.6 -0.57  0.57
+    ssh 23.2 -3.06  3.06
+    outn 27.2 -2.15 -2.15  outp 27.2  2.15  2.15
+    mn  27.8 -0.57 -0.57   mp  27.8  0.57  0.57
+} { track $net $y $x1 $x2 }
+
+# ---- metal3 verticals in the margins, one a net, joining its tracks ----
+foreach {net y1v y2v} {
+    sme 6.4 14.2   ssh 7.0 23.2   mn 8.8 27.8   outn 7.6 27.2
+    sse 6.4 22.6   smh 7.0 14.8   mp 8.2 27.8   outp 7.6 27.2
+} { vw m3 $xv($net) [expr {$y1v - 0.2}] [expr {$y2v + 0.2}] 0.4 }
+
+# ---- vss: metal1 spines on both edges, the loads' gate track, and the guard rings of each row
+# tied to the spines at their outer sides (rings of neighbours overlap, so a row is one tap) ----
+foreach s {-1 1} {
+    vw m1 [expr {$s * $xsp}] 3.0 24.0 0.5
+    foreach yr [list $y1 $y2o $y3o] xr [list [expr {$s * 3.16}] [expr {$s * 3.63}] [expr {$s * 3.63}]] {
+        mc $xr $yr
+        hw m1 [expr {$s * $xsp}] $xr $yr 0.3
+    }
+    # local-interconnect bridges from the cross pairs' rings to the tracking pairs' rings
+    foreach yr [list $y2o $y3o] { hw li [expr {$s * 2.1}] [expr {$s * 1.53}] $yr 0.3 }
+    v1 [expr {$s * $xsp}] [lindex $yC3 3]
+}
+hw m2 [expr {-$xsp - 0.16}] [expr {$xsp + 0.16}] [lindex $yC3 3] 0.3
+
+# ---- vdd rail over the loads: 1 um of metal1, for 0.75 mA at most (fast corner) ----
+hw m1 -3.6 3.6 $y_vdd 1.0
+
+# ---- clock: coupling capacitors under the array, one a side, their top plates (cp, cn) lifted
+# in metal4 to a via stack on the clock track right above them: the shortest path to the gates ----
+set ycap -6.0
+dev sky130_fd_pr__cap_mim_m3_1 XCp 4.43 3.70 -5.0 $ycap w 7 l 7   ;# 100 fF, bottom plate (inp) on metal3, left
+dev sky130_fd_pr__cap_mim_m3_1 XCn 4.43 3.70  5.0 $ycap w 7 l 7   ;# mirror position, same orientation (inn)
+foreach xs {-5.73 4.27} {
+    vw m4 $xs [expr {$ycap + 2.8}] 0.25 0.6
+    v3 $xs $y_clk
+    v2 $xs $y_clk
+}
+track cp $y_clk -8.6 -0.79
+track cn $y_clk 0.79 8.6
+
+# ---- gate bias resistors outside the vss spines: bottom end on the clock net, top end on vb_div;
+# their guard rings tied to the spines ----
+foreach s {-1 1} name {XRp XRn} {
+    set xr [expr {$s * $xres}]
+    dev sky130_fd_pr__res_high_po_0p35 $name 0.74 12.645 $xr 19.2 l 20   ;# ~19 kOhm bias feed
+    v1 $xr 8.2
+    vw m2 $xr [expr {$y_clk - 0.15}] 8.36 0.32
+    v1 $xr $y_vb
+    mc [expr {$s * 7.86}] 19.2
+    hw m1 [expr {$s * $xsp}] [expr {$s * 7.86}] 19.2 0.3
+}
+hw m2 [expr {-$xres - 0.16}] [expr {$xres + 0.16}] $y_vb 0.3
+
+# ---- labels: the ports in the .subckt's order, then the inner nets with the schematic's names ----
+lbl vdd    m1 0.0 $y_vdd 1
+lbl vss    m1 [expr {-$xsp}] 12.0 2
+lbl vb_div m2 0.0 $y_vb 3
+# inp and inn on the capacitors' metal4 bottom-plate straps (drawn again in the top cell)
+foreach xs {-0.83 9.17} { vw m4 $xs [expr {$ycap - 3.0}] [expr {$ycap + 3.0}] 0.48 }
+lbl inp    m4 -0.83 $ycap 4
+lbl inn    m4 9.17 $ycap 5
+lbl outp   m3 $xv(outp) 20.0 6
+lbl outn   m3 $xv(outn) 20.0 7
+lbl cp  m2 -4.0 $y_clk
+lbl cn  m2  6.5 $y_clk
+foreach net {sme ssh mn sse smh mp} { lbl $net m3 $xv($net) 11.0 }
+
+# Magic's own DRC, printed for the designer (signoff runs the kit's decks on the GDS)
+select top cell
+drc check
+drc catchup
+puts "DRCCOUNT [drc list count total]"
+foreach {why boxes} [drc listall why] { foreach b $boxes { puts "DRCERR $why :: [lmap v $b {expr {$v*0.005}}]" } }
+save cmldiv_b
+writeall force
+gds write cmldiv_b.gds
+quit -noprompt

@@ -108,6 +108,19 @@ from its loop bench (the model's step beside it, as the loop bench compares them
 the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
+### Drawn blocks (first drawings; not yet in the synthesizer's run)
+
+`make layout` builds the three drawn blocks (Magic Tcl scripts in layout/, the kit's device
+generators) and their plots. Each block's own configuration, run on 21 Dec 2026 on a tree with
+the schematic's wire loads deleted (which lvs needs; they leave the schematics when the
+synthesizer's run takes the extracted blocks, still pending): drc 0 and lvs matched for all three;
+sensitivity at tt / slow / fast cmldiv_a 57.5 / 110 / 35 mV (row 200), cmldiv_b 65 / 80 / 65 mV
+(row 300), cml2cmos 200 / 327.5 / 117.5 mV (row 300: unmet at slow, pending).
+
+![cmldiv_a](docs/img/layout_cmldiv_a.png)
+![cmldiv_b](docs/img/layout_cmldiv_b.png)
+![cml2cmos](docs/img/layout_cml2cmos.png)
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator,

@@ -1149,3 +1149,66 @@ tt / slow / fast (row 20 %), loop_locks 1 at every corner; every other figure as
 3a2f282. The whole run took 69.7 minutes against 96.2 for the same work in the run before it (the
 loop's processes at 152 to 174 points a second against 113 to 114 at fast): review L6 stays
 pending, since the machine's speed alone moves the figure across the target (docs/cost.md).
+
+## Drawn blocks, first drawings (issue 3/4 of the plan, begun 21 Dec 2026)
+
+cmldiv_a, cmldiv_b and cml2cmos are drawn by layout/CELL.tcl (Magic, the kit's generators placed
+with `magic::gencell`, wired with explicit rectangles and vias; `make layout` builds them into
+build/layout and draws docs/img/layout_CELL.png). Each has its configuration signoff/CELL.toml
+(the locked row `sensitivity`) and its deck benches/sens_CELL.sp: a sine in antiphase at each
+frequency of the row's range, one run at 500 mV, then six bisection steps between 20 and 500 mV
+(7.5 mV), a pass being exactly 64 crossings of each of four thresholds in a 64-output-cycle window
+(cmldiv_a adds a half-window phase test, since its latches run on their own near 1.9 GHz and a
+count alone would pass an unlocked output). The neighbour's input is a fixture written once in
+benches/fixtures/ (cmldiv_b's and cml2cmos's input networks as their schematics have them, the
+whole tspcdiv for cml2cmos's load); vb_div comes from a replica fixture (200 uA ideal into the
+diode-connected nfet_01v8_lvt, so it follows the corner's threshold but not the bias cell's
+current spread). The input common mode of cmldiv_b and cml2cmos is taken as 1.4 V (both are
+AC-coupled, so it sets only their capacitors' bottom plates).
+
+Runs (21 Dec 2026, 13:00 to 13:36; `signoff run signoff/CELL.toml` on a tree with the schematic's
+wire-load capacitors deleted, which lvs needs; the drawings rebuilt by `make layout` and drc, lvs
+and pex run again at 13:34 with the same result):
+
+| block | drc | lvs | pex wiring | area | sensitivity tt / slow / fast | row | verdict |
+|---|---|---|---|---|---|---|---|
+| cmldiv_a | 0 | match | 123.8 fF | 1696 um2 | 57.5 / 110 / 35 mV | <= 200 | SIGNOFF PASS |
+| cmldiv_b | 0 | match | 79.9 fF | 797.5 um2 | 65 / 80 / 65 mV | <= 300 | SIGNOFF PASS |
+| cml2cmos | 0 | match | 26.6 fF | 501.6 um2 | 200 / 327.5 / 117.5 mV | <= 300 | SIGNOFF FAIL (slow) |
+
+Not yet done: the wire loads leave the schematics and the layout keys enter signoff/powlo.toml in
+one change, measured by a whole run on the extracted blocks; the three configurations are not
+yet run by `make test`.
+
+**cml2cmos misses its row at slow** (327.5 mV at 1.6 GHz; 192.5 mV on the schematic alone).
+Cause: the first inverter's output b drives the buffer through about 3.2 fF of wiring plus the
+drawn drain junctions. Attempt 1, the layout: b drawn as short as it goes, 335 to 327.5 mV.
+A netlist trial on the extracted block with XN1/XP1 (and their matched copies) doubled to
+0.84 / 1.68 um gave 140 mV at slow, 1.6 GHz, for about 40 uA more: the next attempt, a change of
+the schematic to be measured with the whole chain.
+
+Design failures met while drawing (cause, fix):
+- Magic with -dnull sets no edit cell after `load`, so the first gencell left an unplaced
+  instance: `select top cell; edit` after `load`.
+- A rerun read the previous run's .mag and drew over it: the script deletes its .mag and .gds
+  first.
+- Guard rings of devices of unequal width overlapped in part, which Magic refuses between
+  subcells: groups of equal width stand 0.3 to 0.45 um apart, their rings bridged by local
+  interconnect or strapped to vss.
+- A MIM top plate's via stack broke capm.11 and capm.2b_a (1.34 and 1.2 um to the plate): the via
+  moved 1.9 um clear and its metal3 pad enlarged (met3.6).
+- Port labels on a generator's own shapes were not seen: labels on top-cell shapes (a metal4 strap
+  over the bottom plate).
+- One-sided gate contacts shift a generator's drawing off its origin: placed by the cell's
+  FIXED_BBOX origin.
+- PMOS wells 0.6 um apart broke nwell.2a: one n-well under the four PMOS.
+- A bent res_high_po extracted at 60.23 um against the schematic's 64: six legs of 11.25 um
+  (extracts 63.99 um), each on the 0.01 um grid (an off-grid leg gave slivers).
+- Bench: `let` vectors stay in the plot that was current, which `tran` changes: thresholds held in
+  `set` variables; each run `reset` and its window placed clear of the thresholds at both ends (a
+  crossing at the window's edge had given 147.5 mV for 80 at slow, 5.4 GHz).
+
+Read in the extractions: cmldiv_b's mp, mn, outp and outn carry 10 to 11.5 fF each (2 to 4 fF
+estimated), cmldiv_a's top-plate exit adds 9.65 fF across each 200 fF capacitor, and cmldiv_a
+extracted runs on its own near 1.89 GHz at tt (its schematic's comment says near 3 GHz for the
+bare schematic; not yet measured again on the schematic).
