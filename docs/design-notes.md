@@ -1212,3 +1212,11 @@ Read in the extractions: cmldiv_b's mp, mn, outp and outn carry 10 to 11.5 fF ea
 estimated), cmldiv_a's top-plate exit adds 9.65 fF across each 200 fF capacitor, and cmldiv_a
 extracted runs on its own near 1.89 GHz at tt (its schematic's comment says near 3 GHz for the
 bare schematic; not yet measured again on the schematic).
+
+First look at the chain on the extracted blocks (a scratch worktree of fe7c53d with the wire loads
+deleted and the three layout keys in signoff/powlo.toml; `signoff sim signoff/powlo.toml chain
+--corner tt`, 13:34 to 13:41), against the chain at tt in the CI run of 9ad258b (schematic with
+wire loads): miscounts 0 and 0; the ideal-sine sweep divides by 32 from 3.8 to 6.2 GHz in both;
+supply current cmldiv_a 1.507 against 1.426 mA (+5.7 %), cmldiv_b 0.710 against 0.651 mA
+(+9.1 %), cml2cmos 0.061 against 0.057 mA, the dividers together 2.320 against 2.176 mA. Slow,
+fast and every other bench on the extracted blocks not run yet.
