@@ -3,32 +3,59 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cmldiv_a.tcl
 # writes build/layout/cmldiv_a.mag (with its device cells) and build/layout/cmldiv_a.gds.
 #
+# Drawn for its current at 125 C (ff, 1.89 V: 1.59 mA in all, 0.54 mA at most in one terminal).
+# Every source and drain carries a column of via1 cuts along its whole width under a metal2 strap;
+# the straps run straight up to horizontal metal3 tracks and land there on via2 arrays. Ratings
+# (the kit's technology LEF at 90 C, taken to 125 C by x0.28): via1 0.081 mA a cut, via2 0.135 mA a
+# cut, metal2 0.79 mA/um, metal3 1.9 mA/um.
+#
 # Floor plan (um, origin on the symmetry axis at the NMOS row's centre), bottom to top:
-#   y -31 .. -4   coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside them,
-#                 vb_div (m2) joining the resistors' far ends, inp/inn leaving the bottom plates on m3
-#   y -10 .. -6   gate tracks (m2): cp cn mp mn outp outn, one net a track
-#   y  -5 .. 5    one NMOS row, master latch left, slave right, mirrored about x = 0; equal widths
-#                 share guard-ring sides
-#   y  5.4 .. 13  drain/source tracks (m2): vss (1.2 um) sme smh sse ssh mp mn outp outn
-#   y  14 .. 19   PMOS loads in one n-well, gates to a vss line (m1)
-#   y  20 .. 22   vdd rail (m2, 2 um)
-# m1 runs vertically from each device terminal to its track (via1 there); m3 jumps join the gate
-# tracks to the drain tracks of the same net. Nothing else crosses.
+#   y -29 .. -7   coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
+#                 them, vb_div (m2) joining the resistors' far ends, inp/inn leaving on m3
+#   y -10 .. -5   gate tracks (m2): cp cn mp mn outp outn; m4 jumps at the row's ends join mp mn
+#                 outp outn to their drain tracks
+#   y  -4 .. 4    one NMOS row of six mirrored pairs, master left, slave right, mirror images about
+#                 x = 0; each pair shares its inner terminal (one wide strap) and its guard-ring
+#                 side; the four clock switches take the middle, their vss straps tie the rings
+#   y 5.6 .. 19.6 metal3 tracks: vss (2 um), sme smh sse ssh (1.4 um), mn mp outp outn (1 um)
+#   y 20 .. 25    PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
+#   y 25.4 .. 27.4 vdd rail (m3, 2 um)
+# The clock switches' gates are contacted at both ends: the top contact runs on metal1 through the
+# gap beside its pair down to the same clock track as the bottom contact.
 
+file mkdir build/layout
+cd build/layout
+file delete -force cmldiv_a.mag cmldiv_a.gds
+load cmldiv_a
+select top cell
+edit
 drc off
 snap internal
-load cmldiv_a
 box 0 0 0 0
 
-# ---- drawing helpers: a rectangle in um, and the vias with their metal pads ----
-proc um {v} { return [format %.3fum $v] }
-proc r {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+# ---- drawing helpers: a rectangle in um (corners in any order), vias with their metal pads ----
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc r {layer x1 y1 x2 y2} {
+    set a [expr {min($x1,$x2)}]; set b [expr {min($y1,$y2)}]
+    set c [expr {max($x1,$x2)}]; set d [expr {max($y1,$y2)}]
+    box [q $a]um [q $b]um [q $c]um [q $d]um
+    paint $layer
+}
 proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc mc {x y} { sq viali $x $y 0.085; r metal1 [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}] }
 proc v1 {x y} { sq metal1 $x $y 0.17; sq metal2 $x $y 0.17; sq via1 $x $y 0.13 }
 proc v2 {x y} { sq metal2 $x $y 0.24; sq metal3 $x $y 0.24; sq via2 $x $y 0.16 }
 proc v3 {x y} { sq metal3 $x $y 0.3; sq metal4 $x $y 0.3; sq via3 $x $y 0.2 }
-# place a generated device with its own origin (the device centre) at (cx, cy)
+# a column of via1 cuts along a source or drain (x, from y1 to y2): metal1 widened to 0.29 um
+# (0.055 um around the cuts), the via area 0.26 um wide; Magic fills it with 0.15 um cuts at 0.32 um
+proc col1 {x y1 y2} {
+    r metal1 [expr {$x-0.145}] $y1 [expr {$x+0.145}] $y2
+    r via1 [expr {$x-0.13}] [expr {$y1+0.03}] [expr {$x+0.13}] [expr {$y2-0.03}]
+}
+# a via2 array where a metal2 strap (x1..x2) lands on a metal3 track (y1..y2), 0.1 um inside both
+proc arr2 {x1 x2 y1 y2} {
+    r via2 [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+}
+# place a generated device with its centre at (cx, cy)
 proc place {gen name cx cy args} {
     box 0 0 0 0
     eval magic::gencell sky130::sky130_fd_pr__$gen $name $args
@@ -44,107 +71,137 @@ proc lbl {name layer x y {port 0}} {
     label $name c $layer
     if {$port > 0} { port make $port }
 }
+proc um {v} { return [format %.3fum $v] }
 
-# ---- tracks: the y of each net's horizontal m2 ----
-set P 1.58                   ;# NMOS pitch: two guard-ring halves, so neighbours share one ring side
-array set up {vss 6.0 sme 7.4 smh 8.2 sse 9.0 ssh 9.8 mp 10.6 mn 11.4 outp 12.2 outn 13.0}
-array set dn {cp -6.0 cn -6.8 mp -7.6 mn -8.4 outp -9.2 outn -10.0}
-# x extent of each track, grown as terminals land on it
-proc use {side net x} {
+# ---- metal3 tracks above the NMOS row: y from, y to (um) ----
+# vss carries the whole block (1.59 mA at ff, 125 C); each switch node up to 0.54 mA (XS5's drain):
+# 1.4 um gives three rows of via2 (6 cuts, 0.81 mA) under a 1 um strap; the load nodes 0.41 mA.
+array set tk {
+    vss  {5.6 7.6}
+    sme  {7.9 9.3}    smh  {9.6 11.0}   sse  {11.3 12.7}  ssh  {13.0 14.4}
+    mn   {14.7 15.7}  mp   {16.0 17.0}  outp {17.3 18.3}  outn {18.6 19.6}
+}
+# x extent of each metal3 track, grown as straps land on it
+proc use {net x1 x2} {
     global xs
-    lappend xs($side,$net) $x
+    lappend xs($net) $x1 $x2
+}
+# a strap from a device edge (y0) up or down to its net's track, with its via2 array there
+proc strap {net x1 x2 y0} {
+    global tk
+    lassign $tk($net) t1 t2
+    if {$y0 < $t1} { r metal2 $x1 $y0 $x2 $t2 } else { r metal2 $x1 $t1 $x2 $y0 }
+    arr2 $x1 $x2 $t1 $t2
+    use $net $x1 $x2
 }
 
-# ---- NMOS row: index, name, width, left diffusion net, right diffusion net, gate net ----
-# Master (left) and slave (right) mirror each other about x = 0; each pair sits side by side in one
-# orientation; the four clock switches take the middle, nearest the coupling capacitors below.
-set nmos {
-    {0  XM3 3 mn   smh mp}
-    {1  XM4 3 mp   smh mn}
-    {2  XM1 6 mn   sme outn}
-    {3  XM2 6 mp   sme outp}
-    {4  XM6 8 smh  vss cn}
-    {5  XM5 8 sme  vss cp}
-    {6  XS6 8 ssh  vss cp}
-    {7  XS5 8 sse  vss cn}
-    {8  XS1 6 outn sse mp}
-    {9  XS2 6 outp sse mn}
-    {10 XS3 3 outn ssh outp}
-    {11 XS4 3 outp ssh outn}
+# ---- NMOS row: six pairs; each pair: left device, right device; left outer net, shared inner
+# net, right outer net; gates of the left and right device; width ----
+set P 1.58                ;# device pitch in a pair: the two share one guard-ring side
+set Q 3.93                ;# pair pitch: rings 0.6 um apart, room for 1 um outer straps
+set e 0.87                ;# outer strap: from 0.13 um inside its column to 0.87 um outside it
+set pairs {
+    {XM3 XM4 mn   smh mp   mp   mn   3}
+    {XM1 XM2 mn   sme mp   outn outp 6}
+    {XM6 XM5 smh  vss sme  cn   cp   8}
+    {XS5 XS6 sse  vss ssh  cn   cp   8}
+    {XS2 XS1 outp sse outn mn   mp   6}
+    {XS4 XS3 outp ssh outn outn outp 3}
 }
-# Equal widths share a ring side; where the width changes, rings of two heights would overlap in
-# part, so the groups (3, 6, 8 um) stand 0.45 um further apart (taps 0.28 apart, diff/tap.3).
-set G 0.45
-proc xn {i} {
-    global P G
-    set g [expr {$i <= 1 ? -2 : $i <= 3 ? -1 : $i <= 7 ? 0 : $i <= 9 ? 1 : 2}]
-    return [expr {($i - 5.5) * $P + $g * $G}]
+# gate tracks below the row (m2, 0.3 um): their y
+array set gt {cp -5.6 cn -6.4 mp -7.2 mn -8.0 outp -8.8 outn -9.6}
+proc gtuse {net x} {
+    global gx
+    lappend gx($net) $x
 }
-foreach d $nmos {
-    lassign $d i name w nl nr ng
-    set x [xn $i]
-    # device centred on the row; no top gate contact, so both diffusions leave upward on m1
-    place nfet_01v8_lvt $name $x 0 w $w l 0.15 nf 1 topc 0
-    foreach {net xx} [list $nl [expr {$x - 0.22}] $nr [expr {$x + 0.22}]] {
-        set ty $up($net)
-        r metal1 [expr {$xx-0.115}] 0 [expr {$xx+0.115}] $ty   ;# diffusion up to its track
-        v1 $xx $ty
-        use up $net $xx
+set k 0
+foreach p $pairs {
+    lassign $p nl nr ol in or gl gr w
+    set X [expr {($k - 2.5) * $Q}]
+    set hw [expr {$w / 2.0}]
+    foreach {name xd g} [list $nl [expr {$X - $P/2}] $gl $nr [expr {$X + $P/2}] $gr] {
+        place nfet_01v8_lvt $name $xd 0 w $w l 0.15 nf 1 topc 1 botc 1
+        r metal1 [expr {$xd-0.145}] [expr {$hw+0.16}] [expr {$xd+0.145}] [expr {$hw+0.48}]  ;# top contact pad to the minimum m1 area
+        col1 [expr {$xd - 0.22}] -$hw $hw
+        col1 [expr {$xd + 0.22}] -$hw $hw
+        # bottom gate contact down to its gate track
+        set yb [expr {-$hw - 0.16}]
+        r metal1 [expr {$xd-0.145}] $gt($g) [expr {$xd+0.145}] $yb
+        v1 $xd $gt($g)
+        gtuse $g $xd
     }
-    # gate: bottom poly contact, down to its gate track
-    set top [expr {-$w/2.0 - 0.005}]
-    set ty $dn($ng)
-    r metal1 [expr {$x-0.145}] $ty [expr {$x+0.145}] $top
-    v1 $x $ty
-    use dn $ng $x
+    # straps: the shared inner one (both inner columns and the ring side between) and the outer two
+    strap $in [expr {$X - 0.7}] [expr {$X + 0.7}] -$hw
+    strap $ol [expr {$X - $P/2 - 0.22 - $e}] [expr {$X - $P/2 - 0.09}] -$hw
+    strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $P/2 + 0.22 + $e}] -$hw
+    # the shared ring side under a vss strap: a column of mcon and via1 ties the rings to vss
+    if {$in eq "vss"} {
+        set yt [expr {$hw - 0.2}]
+        r viali [expr {$X-0.085}] -$yt [expr {$X+0.085}] $yt
+        r metal1 [expr {$X-0.16}] [expr {-$yt-0.06}] [expr {$X+0.16}] [expr {$yt+0.06}]
+        r via1 [expr {$X-0.13}] -$yt [expr {$X+0.13}] $yt
+    }
+    # the rings of neighbouring pairs joined by local interconnect across the 0.6 um gap
+    if {$k < 5} {
+        r locali [expr {$X + $P/2 + 0.705}] -1.0 [expr {$X + $Q - $P/2 - 0.705}] 1.0
+    }
+    incr k
 }
-# substrate: each group's shared ring side (on the axis for the 8 um group) tied up to the vss track
-foreach {i w} {0 3 2 6 5 8 8 6 10 3} {
-    set xr [expr {[xn $i] + $P/2}]
-    set yr [expr {$w/2.0 + 0.2}]
-    mc $xr $yr
-    r metal1 [expr {$xr-0.145}] $yr [expr {$xr+0.145}] $up(vss)
-    v1 $xr $up(vss)
-    use up vss $xr
+# clock switches: the top gate contact (y = 4.275) out to the gap beside the pair, then down on m1
+# to the same clock track as the bottom contact. XM6 left, XM5 and XS5 into the middle gap, XS6 right.
+set X2 [expr {-0.5 * $Q}]
+set X3 [expr {0.5 * $Q}]
+set yt 4.275
+foreach {xd xg net} [list \
+        [expr {$X2 - $P/2}] [expr {$X2 - $Q/2}] cn \
+        [expr {$X2 + $P/2}] -0.3 cp \
+        [expr {$X3 - $P/2}] 0.3 cn \
+        [expr {$X3 + $P/2}] [expr {$X3 + $Q/2}] cp] {
+    r metal1 $xd [expr {$yt-0.115}] $xg [expr {$yt+0.115}]
+    r metal1 [expr {$xg-0.115}] $gt($net) [expr {$xg+0.115}] [expr {$yt+0.115}]
+    v1 $xg $gt($net)
+    gtuse $net $xg
 }
 
-# ---- PMOS loads: one n-well, side by side, drains down to the master and slave outputs ----
-# Offset 0.57 um from the NMOS grid, so their drain stubs fall between the NMOS stubs.
-set yP 16.5
-set pmos {{0 XL1 mp} {1 XL2 mn} {2 XL3 outp} {3 XL4 outn}}
-foreach d $pmos {
-    lassign $d j name net
-    set x [expr {($j - 1.5) * $P + 0.57}]
-    place pfet_01v8 $name $x $yP w 3 l 0.15 nf 1 botc 0      ;# gate contact on top only
-    # drain (right) down to its track
-    r metal1 [expr {$x+0.22-0.115}] $up($net) [expr {$x+0.22+0.115}] $yP
-    v1 [expr {$x+0.22}] $up($net)
-    use up $net [expr {$x+0.22}]
-    # source (left) up to the vdd rail on m2, over the gate contact
-    v1 [expr {$x-0.22}] [expr {$yP-0.18}]
-    r metal2 [expr {$x-0.22-0.15}] [expr {$yP-0.18}] [expr {$x-0.22+0.15}] 20.0
-    # gate up to the vss line
-    r metal1 [expr {$x-0.145}] [expr {$yP+1.525}] [expr {$x+0.145}] 19.2
+# ---- PMOS loads: two mirrored pairs in one n-well; drains (outer) down to their tracks, the shared
+# sources (inner) up to the vdd rail; gates (top contacts) on one metal1 line to vss ----
+set yP 22.5
+set XA -1.9
+set eP 0.8                ;# PMOS outer strap: 0.93 um, two via2 columns
+set vdd1 25.4
+set vdd2 27.4
+foreach {XP nl nr ol or} [list $XA XL1 XL2 mp mn [expr {-$XA}] XL3 XL4 outp outn] {
+    foreach {name xd} [list $nl [expr {$XP - $P/2}] $nr [expr {$XP + $P/2}]] {
+        place pfet_01v8 $name $xd $yP w 3 l 0.15 nf 1 topc 1 botc 1
+        r metal1 [expr {$xd-0.145}] [expr {$yP-2.02}] [expr {$xd+0.145}] [expr {$yP-1.705}]  ;# bottom contact pad to the minimum m1 area
+        col1 [expr {$xd - 0.22}] [expr {$yP-1.5}] [expr {$yP+1.5}]
+        col1 [expr {$xd + 0.22}] [expr {$yP-1.5}] [expr {$yP+1.5}]
+    }
+    strap $ol [expr {$XP - $P/2 - 0.22 - $eP}] [expr {$XP - $P/2 - 0.09}] [expr {$yP+1.5}]
+    strap $or [expr {$XP + $P/2 + 0.09}] [expr {$XP + $P/2 + 0.22 + $eP}] [expr {$yP+1.5}]
+    # shared source strap up to the vdd rail, its via2 array there
+    r metal2 [expr {$XP-0.7}] [expr {$yP-1.5}] [expr {$XP+0.7}] $vdd2
+    arr2 [expr {$XP-0.7}] [expr {$XP+0.7}] $vdd1 $vdd2
+    # the shared n-well ring side tied to the vdd strap
+    r viali [expr {$XP-0.085}] [expr {$yP-1.3}] [expr {$XP+0.085}] [expr {$yP+1.3}]
+    r metal1 [expr {$XP-0.16}] [expr {$yP-1.36}] [expr {$XP+0.16}] [expr {$yP+1.36}]
+    r via1 [expr {$XP-0.13}] [expr {$yP-1.3}] [expr {$XP+0.13}] [expr {$yP+1.3}]
 }
-set xL0 [expr {-1.5 * $P + 0.57}]
-set xL3 [expr {1.5 * $P + 0.57}]
-# vss line over the PMOS gates (m1), taken down to the vss track by an m3 jump at x = -4
-r metal1 -4.17 18.9 [expr {$xL3+0.145}] 19.5
-v1 -4.0 19.2
-v2 -4.0 19.2
-r metal3 -4.2 $up(vss) -3.8 19.2
-v2 -4.0 $up(vss)
-use up vss -4.0
-# n-well tap: the left ring side of XL1 to the vdd rail
-set xt [expr {$xL0 - 0.79}]
-mc $xt $yP
-v1 $xt $yP
-r metal2 [expr {$xt-0.15}] $yP [expr {$xt+0.15}] 20.0
-# vdd rail: 2 um of m2 for the 1.7 mA of the fast corner
-r metal2 -16.0 20.0 16.0 22.0
+# one n-well under both pairs
+r nwell [expr {$XA - $P/2 - 1.055}] [expr {$yP-2.595}] [expr {-$XA + $P/2 + 1.055}] [expr {$yP+2.595}]
+# gates: a metal1 line over the four top contacts, to vss by a stack and a metal4 drop at x = -4.6
+set yg [expr {$yP + 1.82}]
+r metal1 -4.77 [expr {$yg-0.115}] [expr {-$XA + $P/2 + 0.145}] [expr {$yg+0.115}]
+v1 -4.6 $yg
+v2 -4.6 $yg
+v3 -4.6 $yg
+r metal4 -4.9 6.6 -4.3 $yg
+v3 -4.6 6.6
+# vdd rail (m3, 2 um: 3.8 mA at 125 C)
+r metal3 -13.6 $vdd1 13.6 $vdd2
 
 # ---- coupling capacitors and bias resistors, mirrored about x = 0 ----
-set yC -17.0
+set yC -18.0
 place cap_mim_m3_1 XCp -7.0 $yC w 10 l 10     ;# cp on its top plate (m4), inp on its bottom plate (m3)
 place cap_mim_m3_1 XCn 7.0 $yC w 10 l 10
 select cell XCn
@@ -154,64 +211,70 @@ place res_high_po_0p35 XRp -15.0 $yC l 20      ;# vb_div to cp, beside its capac
 place res_high_po_0p35 XRn 15.0 $yC l 20
 # top plates: short m4 exits up, via3 and m3 to the clock tracks
 foreach {net x} {cp -8.0 cn 8.0} {
-    # via3 1.4 um clear of the plates (capm.11: 1.34 um from the MIM to other m3)
-    r metal4 [expr {$x-0.5}] [expr {$yC+4.0}] [expr {$x+0.5}] -9.6
-    v3 $x -9.9
-    r metal3 [expr {$x-0.25}] -9.9 [expr {$x+0.25}] $dn($net)
-    v2 $x $dn($net)
-    use dn $net $x
+    # via3 1.9 um clear of the plates (capm.11: 1.34 um from the MIM to other m3)
+    r metal4 [expr {$x-0.5}] [expr {$yC+4.0}] [expr {$x+0.5}] -10.6
+    v3 $x -10.9
+    r metal3 [expr {$x-0.25}] -10.9 [expr {$x+0.25}] $gt($net)
+    v2 $x $gt($net)
+    gtuse $net $x
 }
-# resistors: the top end on its clock track, the bottom ends joined by vb_div
-v1 -15.0 $dn(cp)
-use dn cp -15.0
-r metal1 -15.125 $dn(cp) -14.875 -7.0
-v1 15.0 $dn(cn)
-use dn cn 15.0
-v1 -15.0 -28.0
-v1 15.0 -28.0
-r metal2 -15.17 -28.25 15.17 -27.75
+# resistors: the top end up to its clock track, the bottom ends joined by vb_div
+v1 -15.0 $gt(cp)
+gtuse cp -15.0
+r metal1 -15.125 $gt(cp) -14.875 -8.0
+v1 15.0 $gt(cn)
+gtuse cn 15.0
+v1 -15.0 -29.0
+v1 15.0 -29.0
+r metal2 -15.17 -29.25 15.17 -28.75
 # bottom plates to the cell's lower edge (the tank feed)
-r metal3 -7.5 -31.0 -6.5 [expr {$yC-5.0}]
-r metal3 6.5 -31.0 7.5 [expr {$yC-5.0}]
+r metal3 -7.5 -32.0 -6.5 [expr {$yC-5.0}]
+r metal3 6.5 -32.0 7.5 [expr {$yC-5.0}]
 
-# ---- m3 jumps: gate tracks to drain tracks of the same net, outside the NMOS row ----
-foreach {net x} {mp -10.6 mn -11.4 outp 10.6 outn 11.4} {
-    r metal3 [expr {$x-0.2}] $dn($net) [expr {$x+0.2}] $up($net)
-    v2 $x $dn($net)
-    v2 $x $up($net)
-    use dn $net $x
-    use up $net $x
+# ---- metal4 jumps at the row's ends: gate tracks to the drain tracks of the same net ----
+foreach {net x} {mp -12.4 mn -13.4 outp 12.4 outn 13.4} {
+    v2 $x $gt($net)
+    v3 $x $gt($net)
+    gtuse $net $x
+    lassign $tk($net) t1 t2
+    set ym [expr {($t1 + $t2) / 2.0}]
+    r metal4 [expr {$x-0.3}] $gt($net) [expr {$x+0.3}] $ym
+    v3 $x $ym
+    use $net [expr {$x-0.3}] [expr {$x+0.3}]
 }
+use vss -4.9 -4.3
 
 # ---- the tracks themselves ----
-foreach key [array names xs] {
-    lassign [split $key ,] side net
-    set xl [tcl::mathfunc::min {*}$xs($key)]
-    set xr [tcl::mathfunc::max {*}$xs($key)]
-    if {$side eq "up"} { set y $up($net) } else { set y $dn($net) }
-    set h [expr {$net eq "vss" && $side eq "up" ? 0.6 : 0.15}]
-    r metal2 [expr {$xl-0.17}] [expr {$y-$h}] [expr {$xr+0.17}] [expr {$y+$h}]
+foreach net [array names xs] {
+    lassign $tk($net) t1 t2
+    set xl [tcl::mathfunc::min {*}$xs($net)]
+    set xr [tcl::mathfunc::max {*}$xs($net)]
+    r metal3 $xl $t1 $xr $t2
+}
+foreach net [array names gx] {
+    set xl [tcl::mathfunc::min {*}$gx($net)]
+    set xr [tcl::mathfunc::max {*}$gx($net)]
+    r metal2 [expr {$xl-0.17}] [expr {$gt($net)-0.15}] [expr {$xr+0.17}] [expr {$gt($net)+0.15}]
 }
 
 # ---- labels: ports in the .subckt's order, then the inner nets by their schematic names ----
-lbl vdd metal2 0 21.0 1
-lbl vss metal2 -3.0 $up(vss) 2
-lbl vb_div metal2 0 -28.0 3
-lbl inp metal3 -7.0 -30.5 4
-lbl inn metal3 7.0 -30.5 5
-lbl outp metal2 9.5 $up(outp) 6
-lbl outn metal2 10.3 $up(outn) 7
+lbl vdd metal3 0 [expr {($vdd1 + $vdd2) / 2.0}] 1
+lbl vss metal3 0 6.6 2
+lbl vb_div metal2 0 -29.0 3
+lbl inp metal3 -7.0 -31.5 4
+lbl inn metal3 7.0 -31.5 5
+lbl outp metal3 10.0 17.8 6
+lbl outn metal3 10.0 19.1 7
 foreach net {sme smh sse ssh mp mn} {
-    set xm [expr {([tcl::mathfunc::min {*}$xs(up,$net)] + [tcl::mathfunc::max {*}$xs(up,$net)]) / 2.0}]
-    lbl $net metal2 $xm $up($net)
+    lassign $tk($net) t1 t2
+    set xm [expr {([tcl::mathfunc::min {*}$xs($net)] + [tcl::mathfunc::max {*}$xs($net)]) / 2.0}]
+    lbl $net metal3 $xm [expr {($t1 + $t2) / 2.0}]
 }
-lbl cp metal2 -12.0 $dn(cp)
-lbl cn metal2 12.0 $dn(cn)
+lbl cp metal2 -12.0 $gt(cp)
+lbl cn metal2 12.0 $gt(cn)
 
 # ---- write ----
 select top cell
-file mkdir build/layout
-cd build/layout
 save cmldiv_a
 writeall force
 gds write cmldiv_a.gds
