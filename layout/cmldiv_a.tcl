@@ -12,14 +12,15 @@
 # Floor plan (um, origin on the symmetry axis at the NMOS row's centre), bottom to top:
 #   y -29 .. -7   coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
 #                 them, vb_div (m2) joining the resistors' far ends, inp/inn leaving on m3
-#   y -10 .. -5   gate tracks (m2): cp cn mp mn outp outn; m4 jumps at the row's ends join mp mn
+#   y -10 .. -5   gate tracks (m2): cp cn mp outp mn outn; m4 jumps at the row's ends join mp mn
 #                 outp outn to their drain tracks
 #   y  -4 .. 4    one NMOS row of six mirrored pairs, master left, slave right, mirror images about
 #                 x = 0; each pair shares its inner terminal (one wide strap) and its guard-ring
 #                 side; the four clock switches take the middle, their vss straps tie the rings
-#   y 5.6 .. 19.6 metal3 tracks: vss (2 um), sme smh sse ssh (1.4 um), mn mp outp outn (1 um)
-#   y 20 .. 25    PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
-#   y 25.4 .. 27.4 vdd rail (m3, 2 um)
+#   y 5.6 .. 14.4 metal3 tracks, 1.4 um (vss 2 um), a master net left and its slave image right in
+#                 one row: vss; sme | sse; smh | ssh; mn | outn; mp | outp
+#   y 14.7 .. 19.9 PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
+#   y 20.2 .. 22.2 vdd rail (m3, 2 um)
 # The clock switches' gates are contacted at both ends: the top contact runs on metal1 through the
 # gap beside its pair down to the same clock track as the bottom contact.
 
@@ -74,12 +75,17 @@ proc lbl {name layer x y {port 0}} {
 proc um {v} { return [format %.3fum $v] }
 
 # ---- metal3 tracks above the NMOS row: y from, y to (um) ----
-# vss carries the whole block (1.59 mA at ff, 125 C); each switch node up to 0.54 mA (XS5's drain):
-# 1.4 um gives three rows of via2 (6 cuts, 0.81 mA) under a 1 um strap; the load nodes 0.41 mA.
+# The master's net and its mirror image in the slave share a row (sme | sse and so on), so the
+# stack is five rows high and the load nodes' straps stay short. vss carries the whole block
+# (1.59 mA at ff, 125 C); a switch node up to 0.54 mA (XS5's drain): 1.4 um rows give three rows of
+# via2 (6 cuts, 0.81 mA) under a 0.92 um strap; a load node 0.41 mA (its PMOS), 0.27 mA at most
+# from one NMOS drain (3 cuts under a 0.6 um strap).
 array set tk {
     vss  {5.6 7.6}
-    sme  {7.9 9.3}    smh  {9.6 11.0}   sse  {11.3 12.7}  ssh  {13.0 14.4}
-    mn   {14.7 15.7}  mp   {16.0 17.0}  outp {17.3 18.3}  outn {18.6 19.6}
+    sme  {7.9 9.3}    sse  {7.9 9.3}
+    smh  {9.6 11.0}   ssh  {9.6 11.0}
+    mn   {11.3 12.7}  outn {11.3 12.7}
+    mp   {13.0 14.4}  outp {13.0 14.4}
 }
 # x extent of each metal3 track, grown as straps land on it
 proc use {net x1 x2} {
@@ -99,17 +105,20 @@ proc strap {net x1 x2 y0} {
 # net, right outer net; gates of the left and right device; width ----
 set P 1.58                ;# device pitch in a pair: the two share one guard-ring side
 set Q 3.93                ;# pair pitch: rings 0.6 um apart, room for 1 um outer straps
-set e 0.87                ;# outer strap: from 0.13 um inside its column to 0.87 um outside it
+# outer strap: from 0.13 um inside its column to e outside it; 0.92 um for a switch node (two via2
+# columns), 0.6 um for a load node (its current is half a switch's, and it keeps its capacitance low)
+proc ext {net} { return [expr {[lsearch {sme smh sse ssh} $net] >= 0 ? 0.79 : 0.47}] }
+# pairs 0 and 1 (4 and 5) face each other with the same net (mn, outn): one strap across the gap
 set pairs {
-    {XM3 XM4 mn   smh mp   mp   mn   3}
+    {XM4 XM3 mp   smh mn   mn   mp   3}
     {XM1 XM2 mn   sme mp   outn outp 6}
     {XM6 XM5 smh  vss sme  cn   cp   8}
     {XS5 XS6 sse  vss ssh  cn   cp   8}
     {XS2 XS1 outp sse outn mn   mp   6}
-    {XS4 XS3 outp ssh outn outn outp 3}
+    {XS3 XS4 outn ssh outp outp outn 3}
 }
 # gate tracks below the row (m2, 0.3 um): their y
-array set gt {cp -5.6 cn -6.4 mp -7.2 mn -8.0 outp -8.8 outn -9.6}
+array set gt {cp -5.6 cn -6.4 mp -7.2 outp -8.0 mn -8.8 outn -9.6}   ;# no two nets in antiphase side by side
 proc gtuse {net x} {
     global gx
     lappend gx($net) $x
@@ -132,8 +141,11 @@ foreach p $pairs {
     }
     # straps: the shared inner one (both inner columns and the ring side between) and the outer two
     strap $in [expr {$X - 0.7}] [expr {$X + 0.7}] -$hw
-    strap $ol [expr {$X - $P/2 - 0.22 - $e}] [expr {$X - $P/2 - 0.09}] -$hw
-    strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $P/2 + 0.22 + $e}] -$hw
+    strap $ol [expr {$X - $P/2 - 0.22 - [ext $ol]}] [expr {$X - $P/2 - 0.09}] -$hw
+    strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $P/2 + 0.22 + [ext $or]}] -$hw
+    if {$k < 5 && $or eq [lindex $pairs [expr {$k+1}] 2]} {
+        strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $Q - $P/2 - 0.09}] -$hw
+    }
     # the shared ring side under a vss strap: a column of mcon and via1 ties the rings to vss
     if {$in eq "vss"} {
         set yt [expr {$hw - 0.2}]
@@ -165,11 +177,11 @@ foreach {xd xg net} [list \
 
 # ---- PMOS loads: two mirrored pairs in one n-well; drains (outer) down to their tracks, the shared
 # sources (inner) up to the vdd rail; gates (top contacts) on one metal1 line to vss ----
-set yP 22.5
-set XA -1.9
+set yP 17.3
+set XA -2.2
 set eP 0.8                ;# PMOS outer strap: 0.93 um, two via2 columns
-set vdd1 25.4
-set vdd2 27.4
+set vdd1 20.2
+set vdd2 22.2
 foreach {XP nl nr ol or} [list $XA XL1 XL2 mp mn [expr {-$XA}] XL3 XL4 outp outn] {
     foreach {name xd} [list $nl [expr {$XP - $P/2}] $nr [expr {$XP + $P/2}]] {
         place pfet_01v8 $name $xd $yP w 3 l 0.15 nf 1 topc 1 botc 1
@@ -263,8 +275,8 @@ lbl vss metal3 0 6.6 2
 lbl vb_div metal2 0 -29.0 3
 lbl inp metal3 -7.0 -31.5 4
 lbl inn metal3 7.0 -31.5 5
-lbl outp metal3 10.0 17.8 6
-lbl outn metal3 10.0 19.1 7
+lbl outp metal3 10.0 13.7 6
+lbl outn metal3 10.0 12.0 7
 foreach net {sme smh sse ssh mp mn} {
     lassign $tk($net) t1 t2
     set xm [expr {([tcl::mathfunc::min {*}$xs($net)] + [tcl::mathfunc::max {*}$xs($net)]) / 2.0}]
