@@ -5,22 +5,22 @@
 #
 # Drawn for its current at 125 C (ff, 1.89 V: 1.59 mA in all, 0.54 mA at most in one terminal).
 # Every source and drain carries a column of via1 cuts along its whole width under a metal2 strap;
-# the straps run straight up to horizontal metal3 tracks and land there on via2 arrays. Ratings
+# the straps run straight up or down to horizontal metal3 tracks and land there on via2 arrays. Ratings
 # (the kit's technology LEF at 90 C, taken to 125 C by x0.28): via1 0.081 mA a cut, via2 0.135 mA a
 # cut, metal2 0.79 mA/um, metal3 1.9 mA/um.
 #
 # Floor plan (um, origin on the symmetry axis at the NMOS row's centre), bottom to top:
-#   y -29 .. -7   coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
+#   y -35 .. -10  coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
 #                 them, vb_div (m2) joining the resistors' far ends, inp/inn leaving on m3
-#   y -10 .. -5   gate tracks (m2): cp cn mp outp mn outn; m4 jumps at the row's ends join mp mn
-#                 outp outn to their drain tracks
+#   y -13 .. -9   gate tracks (m2): cp cn mp outp mn outn; m4 jumps at the row's ends join mp mn
+#                 outp outn to their drain rows
+#   y -8.4 .. -5.3 metal3 rows of the switch nodes, 1.4 um: smh | ssh; sme | sse
 #   y  -4 .. 4    one NMOS row of six mirrored pairs, master left, slave right, mirror images about
 #                 x = 0; each pair shares its inner terminal (one wide strap) and its guard-ring
 #                 side; the four clock switches take the middle, their vss straps tie the rings
-#   y 5.6 .. 14.4 metal3 tracks, 1.4 um (vss 2 um), a master net left and its slave image right in
-#                 one row: vss; sme | sse; smh | ssh; mn | outn; mp | outp
-#   y 14.7 .. 19.9 PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
-#   y 20.2 .. 22.2 vdd rail (m3, 2 um)
+#   y 5.6 .. 10.4 metal3 rows, 1.4 um: vss; mn | outn; mp | outp
+#   y 10.7 .. 15.9 PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
+#   y 16.2 .. 18.2 vdd rail (m3, 2 um)
 # The clock switches' gates are contacted at both ends: the top contact runs on metal1 through the
 # gap beside its pair down to the same clock track as the bottom contact.
 
@@ -74,29 +74,32 @@ proc lbl {name layer x y {port 0}} {
 }
 proc um {v} { return [format %.3fum $v] }
 
-# ---- metal3 tracks above the NMOS row: y from, y to (um) ----
-# The master's net and its mirror image in the slave share a row (sme | sse and so on), so the
-# stack is five rows high and the load nodes' straps stay short. vss carries the whole block
-# (1.59 mA at ff, 125 C); a switch node up to 0.54 mA (XS5's drain): 1.4 um rows give three rows of
+# ---- metal3 tracks: y from, y to (um) ----
+# The master's net and its mirror image in the slave share a row (sme | sse and so on). The switch
+# nodes run under the NMOS row, vss and the load nodes over it, so that the load nodes' straps
+# (the latches' outputs, where capacitance costs the most) reach from the NMOS to the PMOS over
+# three rows only. vss carries the whole block (1.59 mA at ff, 125 C) between the two switch pairs
+# (1.4 um of m3: 2.7 mA); a switch node up to 0.54 mA (XS5's drain): 1.4 um rows give three rows of
 # via2 (6 cuts, 0.81 mA) under a 0.92 um strap; a load node 0.41 mA (its PMOS), 0.27 mA at most
 # from one NMOS drain (3 cuts under a 0.6 um strap).
 array set tk {
-    vss  {5.6 7.6}
-    sme  {7.9 9.3}    sse  {7.9 9.3}
-    smh  {9.6 11.0}   ssh  {9.6 11.0}
-    mn   {11.3 12.7}  outn {11.3 12.7}
-    mp   {13.0 14.4}  outp {13.0 14.4}
+    sme  {-6.7 -5.3}  sse  {-6.7 -5.3}
+    smh  {-8.4 -7.0}  ssh  {-8.4 -7.0}
+    vss  {5.6 7.0}
+    mn   {7.3 8.7}    outn {7.3 8.7}
+    mp   {9.0 10.4}   outp {9.0 10.4}
 }
 # x extent of each metal3 track, grown as straps land on it
 proc use {net x1 x2} {
     global xs
     lappend xs($net) $x1 $x2
 }
-# a strap from a device edge (y0) up or down to its net's track, with its via2 array there
-proc strap {net x1 x2 y0} {
+# a strap over a device's column (ylo..yhi) and on up or down to its net's track, with its via2
+# array there
+proc strap {net x1 x2 ylo yhi} {
     global tk
     lassign $tk($net) t1 t2
-    if {$y0 < $t1} { r metal2 $x1 $y0 $x2 $t2 } else { r metal2 $x1 $t1 $x2 $y0 }
+    r metal2 $x1 [expr {min($ylo,$t1)}] $x2 [expr {max($yhi,$t2)}]
     arr2 $x1 $x2 $t1 $t2
     use $net $x1 $x2
 }
@@ -108,7 +111,7 @@ set Q 3.93                ;# pair pitch: rings 0.6 um apart, room for 1 um outer
 # outer strap: from 0.13 um inside its column to e outside it; 0.92 um for a switch node (two via2
 # columns), 0.6 um for a load node (its current is half a switch's, and it keeps its capacitance low)
 proc ext {net} { return [expr {[lsearch {sme smh sse ssh} $net] >= 0 ? 0.79 : 0.47}] }
-# pairs 0 and 1 (4 and 5) face each other with the same net (mn, outn): one strap across the gap
+# pairs 0 and 1 (4 and 5) face each other with the same net (mn, outn), not two nets in antiphase
 set pairs {
     {XM4 XM3 mp   smh mn   mn   mp   3}
     {XM1 XM2 mn   sme mp   outn outp 6}
@@ -117,8 +120,8 @@ set pairs {
     {XS2 XS1 outp sse outn mn   mp   6}
     {XS3 XS4 outn ssh outp outp outn 3}
 }
-# gate tracks below the row (m2, 0.3 um): their y
-array set gt {cp -5.6 cn -6.4 mp -7.2 outp -8.0 mn -8.8 outn -9.6}   ;# no two nets in antiphase side by side
+# gate tracks below the switch-node rows (m2, 0.3 um): their y
+array set gt {cp -9.0 cn -9.8 mp -10.6 outp -11.4 mn -12.2 outn -13.0}   ;# no two nets in antiphase side by side
 proc gtuse {net x} {
     global gx
     lappend gx($net) $x
@@ -140,12 +143,9 @@ foreach p $pairs {
         gtuse $g $xd
     }
     # straps: the shared inner one (both inner columns and the ring side between) and the outer two
-    strap $in [expr {$X - 0.7}] [expr {$X + 0.7}] -$hw
-    strap $ol [expr {$X - $P/2 - 0.22 - [ext $ol]}] [expr {$X - $P/2 - 0.09}] -$hw
-    strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $P/2 + 0.22 + [ext $or]}] -$hw
-    if {$k < 5 && $or eq [lindex $pairs [expr {$k+1}] 2]} {
-        strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $Q - $P/2 - 0.09}] -$hw
-    }
+    strap $in [expr {$X - 0.7}] [expr {$X + 0.7}] -$hw $hw
+    strap $ol [expr {$X - $P/2 - 0.22 - [ext $ol]}] [expr {$X - $P/2 - 0.09}] -$hw $hw
+    strap $or [expr {$X + $P/2 + 0.09}] [expr {$X + $P/2 + 0.22 + [ext $or]}] -$hw $hw
     # the shared ring side under a vss strap: a column of mcon and via1 ties the rings to vss
     if {$in eq "vss"} {
         set yt [expr {$hw - 0.2}]
@@ -177,11 +177,11 @@ foreach {xd xg net} [list \
 
 # ---- PMOS loads: two mirrored pairs in one n-well; drains (outer) down to their tracks, the shared
 # sources (inner) up to the vdd rail; gates (top contacts) on one metal1 line to vss ----
-set yP 17.3
+set yP 13.3
 set XA -2.2
 set eP 0.8                ;# PMOS outer strap: 0.93 um, two via2 columns
-set vdd1 20.2
-set vdd2 22.2
+set vdd1 16.2
+set vdd2 18.2
 foreach {XP nl nr ol or} [list $XA XL1 XL2 mp mn [expr {-$XA}] XL3 XL4 outp outn] {
     foreach {name xd} [list $nl [expr {$XP - $P/2}] $nr [expr {$XP + $P/2}]] {
         place pfet_01v8 $name $xd $yP w 3 l 0.15 nf 1 topc 1 botc 1
@@ -189,8 +189,8 @@ foreach {XP nl nr ol or} [list $XA XL1 XL2 mp mn [expr {-$XA}] XL3 XL4 outp outn
         col1 [expr {$xd - 0.22}] [expr {$yP-1.5}] [expr {$yP+1.5}]
         col1 [expr {$xd + 0.22}] [expr {$yP-1.5}] [expr {$yP+1.5}]
     }
-    strap $ol [expr {$XP - $P/2 - 0.22 - $eP}] [expr {$XP - $P/2 - 0.09}] [expr {$yP+1.5}]
-    strap $or [expr {$XP + $P/2 + 0.09}] [expr {$XP + $P/2 + 0.22 + $eP}] [expr {$yP+1.5}]
+    strap $ol [expr {$XP - $P/2 - 0.22 - $eP}] [expr {$XP - $P/2 - 0.09}] [expr {$yP-1.5}] [expr {$yP+1.5}]
+    strap $or [expr {$XP + $P/2 + 0.09}] [expr {$XP + $P/2 + 0.22 + $eP}] [expr {$yP-1.5}] [expr {$yP+1.5}]
     # shared source strap up to the vdd rail, its via2 array there
     r metal2 [expr {$XP-0.7}] [expr {$yP-1.5}] [expr {$XP+0.7}] $vdd2
     arr2 [expr {$XP-0.7}] [expr {$XP+0.7}] $vdd1 $vdd2
@@ -201,19 +201,19 @@ foreach {XP nl nr ol or} [list $XA XL1 XL2 mp mn [expr {-$XA}] XL3 XL4 outp outn
 }
 # one n-well under both pairs
 r nwell [expr {$XA - $P/2 - 1.055}] [expr {$yP-2.595}] [expr {-$XA + $P/2 + 1.055}] [expr {$yP+2.595}]
-# gates: a metal1 line over the four top contacts, to vss by a stack and a metal4 drop at x = -4.6
+# gates: a metal1 line over the four top contacts, to vss by a stack and a metal4 drop at x = 0
 set yg [expr {$yP + 1.82}]
-r metal1 -4.77 [expr {$yg-0.115}] [expr {-$XA + $P/2 + 0.145}] [expr {$yg+0.115}]
-v1 -4.6 $yg
-v2 -4.6 $yg
-v3 -4.6 $yg
-r metal4 -4.9 6.6 -4.3 $yg
-v3 -4.6 6.6
+r metal1 [expr {$XA - $P/2 - 0.145}] [expr {$yg-0.115}] [expr {-$XA + $P/2 + 0.145}] [expr {$yg+0.115}]
+v1 0 $yg
+v2 0 $yg
+v3 0 $yg
+r metal4 -0.3 6.3 0.3 $yg
+v3 0 6.3
 # vdd rail (m3, 2 um: 3.8 mA at 125 C)
 r metal3 -13.6 $vdd1 13.6 $vdd2
 
 # ---- coupling capacitors and bias resistors, mirrored about x = 0 ----
-set yC -18.0
+set yC -21.0
 place cap_mim_m3_1 XCp -7.0 $yC w 10 l 10     ;# cp on its top plate (m4), inp on its bottom plate (m3)
 place cap_mim_m3_1 XCn 7.0 $yC w 10 l 10
 select cell XCn
@@ -224,24 +224,25 @@ place res_high_po_0p35 XRn 15.0 $yC l 20
 # top plates: short m4 exits up, via3 and m3 to the clock tracks
 foreach {net x} {cp -8.0 cn 8.0} {
     # via3 1.9 um clear of the plates (capm.11: 1.34 um from the MIM to other m3)
-    r metal4 [expr {$x-0.5}] [expr {$yC+4.0}] [expr {$x+0.5}] -10.6
-    v3 $x -10.9
-    r metal3 [expr {$x-0.25}] -10.9 [expr {$x+0.25}] $gt($net)
+    r metal4 [expr {$x-0.5}] [expr {$yC+4.0}] [expr {$x+0.5}] [expr {$yC+7.2}]
+    v3 $x [expr {$yC+6.9}]
+    r metal3 [expr {$x-0.25}] [expr {$yC+6.9}] [expr {$x+0.25}] $gt($net)
     v2 $x $gt($net)
     gtuse $net $x
 }
 # resistors: the top end up to its clock track, the bottom ends joined by vb_div
 v1 -15.0 $gt(cp)
 gtuse cp -15.0
-r metal1 -15.125 $gt(cp) -14.875 -8.0
+r metal1 -15.125 $gt(cp) -14.875 [expr {$yC+10.0}]
 v1 15.0 $gt(cn)
 gtuse cn 15.0
-v1 -15.0 -29.0
-v1 15.0 -29.0
-r metal2 -15.17 -29.25 15.17 -28.75
+set yb [expr {$yC - 11.0}]
+v1 -15.0 $yb
+v1 15.0 $yb
+r metal2 -15.17 [expr {$yb-0.25}] 15.17 [expr {$yb+0.25}]
 # bottom plates to the cell's lower edge (the tank feed)
-r metal3 -7.5 -32.0 -6.5 [expr {$yC-5.0}]
-r metal3 6.5 -32.0 7.5 [expr {$yC-5.0}]
+r metal3 -7.5 [expr {$yC-14.0}] -6.5 [expr {$yC-5.0}]
+r metal3 6.5 [expr {$yC-14.0}] 7.5 [expr {$yC-5.0}]
 
 # ---- metal4 jumps at the row's ends: gate tracks to the drain tracks of the same net ----
 foreach {net x} {mp -12.4 mn -13.4 outp 12.4 outn 13.4} {
@@ -254,7 +255,7 @@ foreach {net x} {mp -12.4 mn -13.4 outp 12.4 outn 13.4} {
     v3 $x $ym
     use $net [expr {$x-0.3}] [expr {$x+0.3}]
 }
-use vss -4.9 -4.3
+use vss -0.3 0.3
 
 # ---- the tracks themselves ----
 foreach net [array names xs] {
@@ -271,12 +272,12 @@ foreach net [array names gx] {
 
 # ---- labels: ports in the .subckt's order, then the inner nets by their schematic names ----
 lbl vdd metal3 0 [expr {($vdd1 + $vdd2) / 2.0}] 1
-lbl vss metal3 0 6.6 2
-lbl vb_div metal2 0 -29.0 3
-lbl inp metal3 -7.0 -31.5 4
-lbl inn metal3 7.0 -31.5 5
-lbl outp metal3 10.0 13.7 6
-lbl outn metal3 10.0 12.0 7
+lbl vss metal3 1.5 6.3 2
+lbl vb_div metal2 0 $yb 3
+lbl inp metal3 -7.0 [expr {$yC-13.5}] 4
+lbl inn metal3 7.0 [expr {$yC-13.5}] 5
+lbl outp metal3 10.0 9.7 6
+lbl outn metal3 10.0 8.0 7
 foreach net {sme smh sse ssh mp mn} {
     lassign $tk($net) t1 t2
     set xm [expr {([tcl::mathfunc::min {*}$xs($net)] + [tcl::mathfunc::max {*}$xs($net)]) / 2.0}]
