@@ -12,7 +12,7 @@
 # Floor plan (um, origin on the symmetry axis at the NMOS row's centre), bottom to top:
 #   y -35 .. -10  coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
 #                 them, vb_div (m2) joining the resistors' far ends, inp/inn leaving on m3
-#   y -13 .. -9   gate tracks (m2): cp cn mp outp mn outn; m4 jumps at the row's ends join mp mn
+#   y -13 .. -9   gate tracks (m2): cp cn mp outp mn outn; m4 jumps over the row join mp mn
 #                 outp outn to their drain rows
 #   y -8.4 .. -5.3 metal3 rows of the switch nodes, 1.4 um: smh | ssh; sme | sse
 #   y  -4 .. 4    one NMOS row of six mirrored pairs, master left, slave right, mirror images about
@@ -244,8 +244,10 @@ r metal2 -15.17 [expr {$yb-0.25}] 15.17 [expr {$yb+0.25}]
 r metal3 -7.5 [expr {$yC-14.0}] -6.5 [expr {$yC-5.0}]
 r metal3 6.5 [expr {$yC-14.0}] 7.5 [expr {$yC-5.0}]
 
-# ---- metal4 jumps at the row's ends: gate tracks to the drain tracks of the same net ----
-foreach {net x} {mp -12.4 mn -13.4 outp 12.4 outn 13.4} {
+# ---- metal4 jumps: gate tracks up to the drain rows of the same net, within the span of both;
+# mn and outn over the vss straps, mp and outp in the gaps beside the switch pairs, so that no two
+# nets in antiphase run side by side ----
+foreach {net x} [list mp [expr {-0.5*$Q - 2.235}] mn [expr {-0.5*$Q}] outp [expr {0.5*$Q + 2.235}] outn [expr {0.5*$Q}]] {
     v2 $x $gt($net)
     v3 $x $gt($net)
     gtuse $net $x
@@ -277,7 +279,7 @@ lbl vb_div metal2 0 $yb 3
 lbl inp metal3 -7.0 [expr {$yC-13.5}] 4
 lbl inn metal3 7.0 [expr {$yC-13.5}] 5
 lbl outp metal3 10.0 9.7 6
-lbl outn metal3 10.0 8.0 7
+lbl outn metal3 6.0 8.0 7
 foreach net {sme smh sse ssh mp mn} {
     lassign $tk($net) t1 t2
     set xm [expr {([tcl::mathfunc::min {*}$xs($net)] + [tcl::mathfunc::max {*}$xs($net)]) / 2.0}]
