@@ -21,8 +21,9 @@
 #   y 5.6 .. 10.4 metal3 rows, 1.4 um: vss; mn | outn; mp | outp
 #   y 10.7 .. 15.9 PMOS loads, two mirrored pairs in one n-well, vdd straps up, drains down
 #   y 16.2 .. 18.2 vdd rail (m3, 2 um)
-# The clock switches' gates are contacted at both ends: the top contact runs on metal1 through the
-# gap beside its pair down to the same clock track as the bottom contact.
+# Gates are wired from their bottom contacts (the generator's top contacts stay unwired): joining
+# the clock switches' top contacts to their clock tracks, tried, cost more in wiring on cp and cn
+# than it saved in gate resistance (the design notes, "Redrawn: cmldiv_a").
 
 file mkdir build/layout
 cd build/layout
@@ -159,22 +160,6 @@ foreach p $pairs {
     }
     incr k
 }
-# clock switches: the top gate contact (y = 4.275) out to the gap beside the pair, then down on m1
-# to the same clock track as the bottom contact. XM6 left, XM5 and XS5 into the middle gap, XS6 right.
-set X2 [expr {-0.5 * $Q}]
-set X3 [expr {0.5 * $Q}]
-set yt 4.275
-foreach {xd xg net} [list \
-        [expr {$X2 - $P/2}] [expr {$X2 - $Q/2}] cn \
-        [expr {$X2 + $P/2}] -0.3 cp \
-        [expr {$X3 - $P/2}] 0.3 cn \
-        [expr {$X3 + $P/2}] [expr {$X3 + $Q/2}] cp] {
-    r metal1 $xd [expr {$yt-0.115}] $xg [expr {$yt+0.115}]
-    r metal1 [expr {$xg-0.115}] $gt($net) [expr {$xg+0.115}] [expr {$yt+0.115}]
-    v1 $xg $gt($net)
-    gtuse $net $xg
-}
-
 # ---- PMOS loads: two mirrored pairs in one n-well; drains (outer) down to their tracks, the shared
 # sources (inner) up to the vdd rail; gates (top contacts) on one metal1 line to vss ----
 set yP 13.3
