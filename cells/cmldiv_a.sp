@@ -10,10 +10,12 @@
 *   vb_div        clock-gate bias from bias (about 0.8 V)
 *   inp, inn      clock from the tank (tankp, tankn), DC level vdd, >= 200 mV peak a side
 *   outp, outn    CML output, f/2, about 0.6 V peak a side, to cmldiv_b's coupling capacitors
-* Supply current 1.43 mA at typical, 1.22 mA slow, 1.71 mA fast (budget 3 mA). Input load
-* 26 to 28 fF a side over 4 to 6 GHz and corners, wire loads included, with 7.5 to 9.4 kOhm
-* of loss (budget 40 fF). Divides 3.8 to 6.2 GHz with 200 mV a side at tt, slow and fast
-* (benches/chain.py), and with vb_div from 0.7 to 0.9 V at tt.
+* Supply current 1.43 mA at typical, 1.22 mA slow, 1.71 mA fast (budget 3 mA); the drawing,
+* extracted: 1.60 mA at tt and 1.79 mA at ff, 1.89 V, 125 C. Input load at 4.8 GHz, tt: 20.2 fF a
+* side with 13 kOhm of loss on this schematic, 32.5 fF and 21 kOhm on the extracted drawing
+* (budget 40 fF). Drawn by layout/cmldiv_a.tcl; its wiring comes from the extraction. Divides
+* 3.8 to 6.2 GHz with 200 mV a side at tt, slow and fast (benches/chain.py, with the earlier
+* estimated wire loads), and with vb_div from 0.7 to 0.9 V at tt.
 .subckt cmldiv_a vdd vss vb_div inp inn outp outn
 * ---- clock coupling and bias ----
 XCp cp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1  $ 200 fF against ~25 fF of gates: 89 % of the tank swing reaches cp; bottom plate (c1) on the tank side

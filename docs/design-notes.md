@@ -1220,3 +1220,170 @@ wire loads): miscounts 0 and 0; the ideal-sine sweep divides by 32 from 3.8 to 6
 supply current cmldiv_a 1.507 against 1.426 mA (+5.7 %), cmldiv_b 0.710 against 0.651 mA
 (+9.1 %), cml2cmos 0.061 against 0.057 mA, the dividers together 2.320 against 2.176 mA. Slow,
 fast and every other bench on the extracted blocks not run yet.
+
+### Redrawn: cmldiv_a (third review, T6, T7)
+
+The third review's T7 found one via1 cut (0.15 um) on each terminal stub of the first drawing, about
+0.38 mA (tt) to 0.43 mA (fast) through each clock switch and load terminal against the kit's
+0.29 mA a cut at 90 C, and 0.23 um metal1 stubs at 1.3 to 1.9 mA/um; its lesser point, the NMOS
+gates contacted at one end only. layout/cmldiv_a.tcl is redrawn (still one script placing the
+kit's generators with explicit rectangles and vias), and cells/cmldiv_a.sp has lost its estimated
+wire-load capacitors (lvs compares it with the drawing; the extraction carries the wiring).
+All runs below on 21 Dec 2026; "scratch" decks lived under build/ and are not committed.
+
+**The drawing.** One NMOS row of six mirrored pairs (master left, slave right, mirror images about
+the axis; the clock switches in the middle, the tracking pairs beside them, the cross pairs
+outside); the two devices of a pair share their inner terminal and a guard-ring side, the rings of
+neighbouring pairs are joined by local interconnect, and the rings are tied to vss by columns of
+mcon and via1 under the two vss straps (taps beside the devices). Every source and drain has a
+via1 column along its whole width (9, 18 and 25 cuts on the 3, 6 and 8 um devices) under a metal2
+strap (1.4 um where a pair shares it, 0.92 um on a switch node, 0.6 um on a load node) that runs
+straight to a metal3 row and lands on a via2 array (3 to 12 cuts). A master net and its slave image
+share one row (sme | sse, smh | ssh, mn | outn, mp | outp). The switch-node rows lie under the
+NMOS row, vss and the load-node rows over it, then the PMOS loads (two mirrored pairs in one
+n-well, shared vdd straps up to a 2 um metal3 vdd rail, their n-well rings tied under those straps,
+gates on one metal1 line to vss by a metal4 drop). The gate tracks (metal2) lie under the
+switch-node rows in the order cp cn mp outp mn outn (no two nets in antiphase side by side);
+metal4 jumps join mp mn outp outn to their drain rows over the row, mn and outn over the vss
+straps, mp and outp in the gaps beside the switch pairs. The coupling capacitors and bias
+resistors stay below as in the first drawing.
+
+**(a) Current against rating at 125 C.** Corner of largest current at 125 C: ff, 1.89 V, 125 C
+(the fastest devices at the highest supply; on the schematic 1.59 mA, against 1.40 mA at tt,
+1.8 V, 125 C, run 19:28; ss at 125 C not run; the extracted block 1.79 mA). Currents:
+a scratch deck with a 0 V source in series with every source and drain of the extracted block
+(transistors given their schematic names), the sens bench's fixtures (cmldiv_b's input, the vb_div
+replica), a 4.8 GHz sine of 0.5 V peak a side about vdd, averages over the last 32 output cycles
+of 64 (run 19:51 to 19:52). Ratings: the kit's technology LEF (sky130_fd_sc_hd__nom.tlef under
+$PDK_ROOT), DCCURRENTDENSITY AVERAGE at Tj = 90 C: mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a
+cut; metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um. Taken to 125 C by Black's equation for the
+same lifetime, J125/J90 = exp(-(Ea/(n k))(1/363 K - 1/398 K)) with Ea = 0.9 eV and n = 2: x0.282
+(Ea = 0.7 eV would give x0.374; the lower is used). So at 125 C: mcon 0.102, via1 0.082, via2
+0.136 mA a cut; metal2 0.79 mA/um, metal3 1.92 mA/um. Cuts counted in build/layout/cmldiv_a.gds
+(KLayout, scratch). A shared strap and its via2 array carry both devices' currents. The LEF gives
+no rating for local interconnect and licon; the generator's columns of licon and mcon along each
+terminal are its own.
+
+| device | terminal | net | I avg (mA) | mcon (rating mA) | via1 cuts (rating mA) | m2 strap um (rating mA) | via2 cuts at its row (rating mA) | worst use |
+|---|---|---|---|---|---|---|---|---|
+| XM4 | drain | mp | 0.164 | 8 (0.81) | 9 (0.74) | 0.60 (0.47) | 3 (0.41) | 40 % |
+| XM4 | source | smh | 0.164 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XM3: 0.328 | 9 (1.22) | 30 % |
+| XM3 | source | smh | 0.165 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XM4: 0.328 | 9 (1.22) | 30 % |
+| XM3 | drain | mn | 0.165 | 8 (0.81) | 9 (0.74) | 0.60 (0.47) | 3 (0.41) | 41 % |
+| XM1 | drain | mn | 0.273 | 16 (1.62) | 18 (1.47) | 0.60 (0.47) | 3 (0.41) | 67 % |
+| XM1 | source | sme | 0.273 | 16 (1.62) | 18 (1.47) | 1.40 (1.11) shared with XM2: 0.545 | 9 (1.22) | 49 % |
+| XM2 | source | sme | 0.271 | 16 (1.62) | 18 (1.47) | 1.40 (1.11) shared with XM1: 0.545 | 9 (1.22) | 49 % |
+| XM2 | drain | mp | 0.271 | 16 (1.62) | 18 (1.47) | 0.60 (0.47) | 3 (0.41) | 67 % |
+| XM6 | drain | smh | 0.329 | 22 (2.23) | 25 (2.04) | 0.92 (0.73) | 6 (0.81) | 45 % |
+| XM6 | source | vss | 0.329 | 22 (2.23) | 25 (2.04) | 1.40 (1.11) shared with XM5: 0.873 | 9 (1.22) | 79 % |
+| XM5 | source | vss | 0.544 | 22 (2.23) | 25 (2.04) | 1.40 (1.11) shared with XM6: 0.873 | 9 (1.22) | 79 % |
+| XM5 | drain | sme | 0.545 | 22 (2.23) | 25 (2.04) | 0.92 (0.73) | 6 (0.81) | 75 % |
+| XS5 | drain | sse | 0.583 | 22 (2.23) | 25 (2.04) | 0.92 (0.73) | 6 (0.81) | 80 % |
+| XS5 | source | vss | 0.583 | 22 (2.23) | 25 (2.04) | 1.40 (1.11) shared with XS6: 0.921 | 9 (1.22) | 83 % |
+| XS6 | source | vss | 0.339 | 22 (2.23) | 25 (2.04) | 1.40 (1.11) shared with XS5: 0.921 | 9 (1.22) | 83 % |
+| XS6 | drain | ssh | 0.339 | 22 (2.23) | 25 (2.04) | 0.92 (0.73) | 6 (0.81) | 47 % |
+| XS2 | drain | outp | 0.290 | 16 (1.62) | 18 (1.47) | 0.60 (0.47) | 3 (0.41) | 71 % |
+| XS2 | source | sse | 0.290 | 16 (1.62) | 18 (1.47) | 1.40 (1.11) shared with XS1: 0.583 | 9 (1.22) | 53 % |
+| XS1 | source | sse | 0.292 | 16 (1.62) | 18 (1.47) | 1.40 (1.11) shared with XS2: 0.583 | 9 (1.22) | 53 % |
+| XS1 | drain | outn | 0.292 | 16 (1.62) | 18 (1.47) | 0.60 (0.47) | 3 (0.41) | 72 % |
+| XS3 | drain | outn | 0.169 | 8 (0.81) | 9 (0.74) | 0.60 (0.47) | 3 (0.41) | 42 % |
+| XS3 | source | ssh | 0.169 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XS4: 0.339 | 9 (1.22) | 31 % |
+| XS4 | source | ssh | 0.169 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XS3: 0.339 | 9 (1.22) | 31 % |
+| XS4 | drain | outp | 0.169 | 8 (0.81) | 9 (0.74) | 0.60 (0.47) | 3 (0.41) | 42 % |
+| XL1 | drain | mp | 0.435 | 8 (0.81) | 9 (0.74) | 0.93 (0.73) | 6 (0.81) | 59 % |
+| XL1 | source | vdd | 0.435 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XL2: 0.873 | 12 (1.62) | 79 % |
+| XL2 | source | vdd | 0.438 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XL1: 0.873 | 12 (1.62) | 79 % |
+| XL2 | drain | mn | 0.438 | 8 (0.81) | 9 (0.74) | 0.93 (0.73) | 6 (0.81) | 60 % |
+| XL3 | drain | outp | 0.459 | 8 (0.81) | 9 (0.74) | 0.93 (0.73) | 6 (0.81) | 63 % |
+| XL3 | source | vdd | 0.459 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XL4: 0.921 | 12 (1.62) | 83 % |
+| XL4 | source | vdd | 0.461 | 8 (0.81) | 9 (0.74) | 1.40 (1.11) shared with XL3: 0.921 | 12 (1.62) | 83 % |
+| XL4 | drain | outn | 0.461 | 8 (0.81) | 9 (0.74) | 0.93 (0.73) | 6 (0.81) | 63 % |
+
+Rails and rows (metal3): vss row 1.4 um (2.69 mA) against the block's 1.79 mA (67 %); vdd rail
+2 um (3.84 mA) against 1.79 mA (47 %); switch-node rows 1.4 um against at most 0.58 mA; load-node
+rows 1.4 um against at most 0.46 mA. Metal1 in each column carries only the current between
+neighbouring cuts (at most 0.58 mA / 25 on an 8 um switch). Worst use of any rating: 83 %, the
+shared vss strap of XS5 and XS6 and the shared vdd strap of XL3 and XL4 (0.92 mA in 1.4 um of
+metal2). In the first drawing the same terminals had one via1 cut each (0.29 mA at 90 C).
+
+**(b) Clock switches' sources to vss** (Magic's extraction with resistance, scratch: the drawing
+flattened, `extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist
+tolerance 1`, `extresist all`, `ext2spice extresist on`; the resistor network solved for the
+resistance from each source terminal to the node of the vss label, other terminals open):
+XM5 11.88, XM6 11.88, XS5 11.78, XS6 11.78 Ohm (run 19:46), under 20 Ohm; of each, 10.82 Ohm is
+the lumped resistance Magic gives between the device terminal and its metal. The first drawing by
+the same flow (its script from commit f7ce022, run 19:31): 18.38 to 18.87 Ohm (terminal part
+18.29 Ohm), as the review's 18 Ohm.
+
+**Gates at both ends (the review's lesser point), measured.** The capacitance-only extraction has
+no gate resistance, so it was added as a lumped resistor in series with each gate: poly 48.2
+Ohm/sq over W/L squares, divided by 3 for a contact at one end and by 12 for both ends (a
+distributed line's equivalent). On the first drawing's extraction at tt (sens deck, scratch,
+19:26 to 19:28): 65 mV with all gates at one end, 50 mV with all at both, 57.5 mV with none. The
+redrawing first joined the clock switches' top contacts to their clock tracks (metal1 down the
+gaps beside the switch pairs): that cost 5.5 fF of wiring on cp and on cn (23.1 against 17.6 fF).
+At slow, on the near-final drawing (sens deck on its extraction, scratch, 19:44 to 19:46): with
+the top contacts joined and the gate resistors (switches /12, others /3) 192.5 mV; without them
+and all gates /3, 177.5 mV; without any gate resistor 147.5 and 132.5 mV. Joining the top contacts
+costs more on cp and cn than it saves, so the drawing wires the gates from their bottom contacts
+(the generator's top contacts stay, unwired). What gate resistance costs (7.5 mV at tt on the first drawing, 45 mV at
+slow on this one, in this lumped estimate) is not in the sensitivity row (capacitance-only
+extraction); multi-finger clock switches would cut it, a
+change of the schematic not made here.
+
+**Sensitivity row: the attempts** (the first drawing gave 57.5 mV at tt with the wire loads
+deleted, `signoff sim signoff/cmldiv_a.toml sens --corner tt`, 19:24 to 19:25). Wiring of the load
+nodes below is the sum of the extracted capacitors on mp (Magic, capacitance only, scratch); the
+first drawing had 15.3 to 16.3 fF on mp mn outp outn.
+1. Straps up to nine metal3 rows above the row, one net a row, PMOS above them, gates joined at
+   both ends (commit 4e25320; its message gives the hour of its lvs run as 20:19, it was 19:30):
+   drc 0, lvs match; 170 mV at tt (`signoff sim ... --corner tt`, 19:31 to 19:32) and 1000 mV
+   at slow (5.7 and 6.0 GHz did not divide at 500 mV; 19:33 to 19:35). Load nodes 24.4 to 27.3 fF:
+   straps 15 to 19 um long, mn beside mp and outp beside outn over their whole length (8.4 and
+   8.9 fF between them, counted twice since they swing in antiphase).
+2. Master and slave nets sharing rows (five rows, not nine), the pairs at the row's ends mirrored
+   so that the straps facing each other carry the same net (commit ce0b304): 237.5 mV at slow
+   (19:36 to 19:37); load nodes 21.2 to 21.7 fF.
+3. Switch-node rows moved under the NMOS row, so that the load nodes span only vss and their own
+   rows between NMOS and PMOS (commit 95a8e40): 215 mV at slow (19:39 to 19:41); 19.5 to 20.9 fF.
+4. The metal4 jumps from the gate tracks moved from the row's ends (where mp ran 0.4 um beside mn
+   for 20 um) to over the row, antiphase jumps 2.2 um apart (commit 6f0b6e4): 147.5 mV at slow
+   (scratch, the sens deck on the extraction, 19:42 to 19:44); 18.5 to 19.8 fF.
+5. The clock switches' top contacts left unwired (above; commit 9b8e656): 132.5 mV at slow
+   (scratch, 19:42 to 19:44, and the sign-off run below).
+The cause throughout: the latches' load nodes set the divider's top frequency, and wide straps
+carry capacitance in proportion to their length and to the neighbours they run beside, so the
+cure was short straps and no antiphase neighbours rather than narrower metal.
+
+**Sign-off** (`signoff run signoff/cmldiv_a.toml`, commit 9b8e656 with the PNG of 9274bda, 19:46 to
+19:48): SIGNOFF PASS. drc 0 (the kit's KLayout deck and Magic's full rules), lvs match, pex wiring
+142.1 fF (first drawing 123.8 fF), area 1697.1 um2 (1696). Sensitivity (3.9 to 6.0 GHz):
+
+| corner | 3.9 | 4.2 | 4.5 | 4.8 | 5.1 | 5.4 | 5.7 | 6.0 GHz | worst | first drawing |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.5 | 27.5 | 27.5 | 27.5 | 27.5 | 35 | 42.5 | 57.5 | 57.5 mV | 57.5 |
+| slow | 27.5 | 27.5 | 42.5 | 50 | 65 | 87.5 | 110 | 132.5 | 132.5 mV | 110 |
+| fast | 27.5 | 27.5 | 27.5 | 27.5 | 27.5 | 27.5 | 27.5 | 35 | 35 mV | 35 |
+
+**Schematic against extracted, at tt** (scratch deck at tt, 1.8 V, 27 C, the sens bench's fixtures,
+4.8 GHz sine of 0.5 V peak a side about vdd, the last 64 input cycles of a 13.3 ns run, 19:48;
+the sensitivity of the schematic by the sens deck with the schematic in place of the extraction,
+scratch, 19:49 to 19:51):
+
+| figure | schematic (no wire loads) | extracted drawing |
+|---|---|---|
+| supply current | 1.40 mA | 1.60 mA |
+| input load, inp / inn | 20.2 / 20.5 fF, 75 / 80 uS | 32.5 / 32.5 fF, 48 / 53 uS |
+| sensitivity, worst over 3.9 to 6.0 GHz | 50 mV (at 3.9 GHz) | 57.5 mV (at 6.0 GHz) (sign-off run) |
+| sensitivity at slow | 72.5 mV (at 3.9 GHz) | 132.5 mV (at 6.0 GHz) (sign-off run) |
+| delay, input crossing (v(inp) - v(inn) falling through 0) to output crossing | 35 ps | 60 ps |
+| output swing, differential peak | 1.46 V | 1.24 V |
+
+The extracted block draws 14 % more: its outputs swing 15 % less, so its pairs spend longer
+between their states with both sides conducting. Its input load (32.5 fF) stays under the 40 fF
+budget; the tank sees it through the coupling capacitors' top-plate exits (9.65 fF across each
+capacitor, as in the first drawing).
+
+Not done here: the layout key of cmldiv_a in signoff/powlo.toml and the whole loop on the extracted
+block (the loop's and CI's work); with the wire loads gone, the synthesizer's benches simulate this
+schematic with no wiring until that key is in.
