@@ -3,11 +3,12 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cmldiv_a.tcl
 # writes build/layout/cmldiv_a.mag (with its device cells) and build/layout/cmldiv_a.gds.
 #
-# Drawn for its current at 125 C (ff, 1.89 V: 1.59 mA in all, 0.54 mA at most in one terminal).
+# Drawn for its current at 125 C (ff, 1.89 V, extracted: 1.79 mA in all, 0.58 mA at most in one
+# terminal).
 # Every source and drain carries a column of via1 cuts along its whole width under a metal2 strap;
 # the straps run straight up or down to horizontal metal3 tracks and land there on via2 arrays. Ratings
-# (the kit's technology LEF at 90 C, taken to 125 C by x0.28): via1 0.081 mA a cut, via2 0.135 mA a
-# cut, metal2 0.79 mA/um, metal3 1.9 mA/um.
+# (the kit's technology LEF at 90 C, taken to 125 C by x0.282): via1 0.082 mA a cut, via2 0.136 mA
+# a cut, metal2 0.79 mA/um, metal3 1.92 mA/um.
 #
 # Floor plan (um, origin on the symmetry axis at the NMOS row's centre), bottom to top:
 #   y -35 .. -10  coupling capacitors XCp (left) and XCn (right, mirrored), bias resistors outside
@@ -79,10 +80,10 @@ proc um {v} { return [format %.3fum $v] }
 # The master's net and its mirror image in the slave share a row (sme | sse and so on). The switch
 # nodes run under the NMOS row, vss and the load nodes over it, so that the load nodes' straps
 # (the latches' outputs, where capacitance costs the most) reach from the NMOS to the PMOS over
-# three rows only. vss carries the whole block (1.59 mA at ff, 125 C) between the two switch pairs
-# (1.4 um of m3: 2.7 mA); a switch node up to 0.54 mA (XS5's drain): 1.4 um rows give three rows of
-# via2 (6 cuts, 0.81 mA) under a 0.92 um strap; a load node 0.41 mA (its PMOS), 0.27 mA at most
-# from one NMOS drain (3 cuts under a 0.6 um strap).
+# three rows only. vss carries the whole block (1.79 mA at ff, 125 C) between the two switch pairs
+# (1.4 um of m3: 2.7 mA); a switch node up to 0.58 mA (XS5's drain): 1.4 um rows give three rows of
+# via2 (6 cuts, 0.81 mA) under a 0.92 um strap; a load node 0.46 mA (its PMOS: 6 cuts), 0.29 mA at
+# most from one NMOS drain (3 cuts, 0.41 mA, under a 0.6 um strap).
 array set tk {
     sme  {-6.7 -5.3}  sse  {-6.7 -5.3}
     smh  {-8.4 -7.0}  ssh  {-8.4 -7.0}

@@ -1357,7 +1357,9 @@ cure was short straps and no antiphase neighbours rather than narrower metal.
 
 **Sign-off** (`signoff run signoff/cmldiv_a.toml`, commit 9b8e656 with the PNG of 9274bda, 19:46 to
 19:48): SIGNOFF PASS. drc 0 (the kit's KLayout deck and Magic's full rules), lvs match, pex wiring
-142.1 fF (first drawing 123.8 fF), area 1697.1 um2 (1696). Sensitivity (3.9 to 6.0 GHz):
+142.1 fF (first drawing 123.8 fF), area 1697.1 um2 (1696). Run again on commit 137f2c8
+(only the schematic's header comments changed since), 19:52 to 19:54: the same verdict and figures.
+Sensitivity (3.9 to 6.0 GHz):
 
 | corner | 3.9 | 4.2 | 4.5 | 4.8 | 5.1 | 5.4 | 5.7 | 6.0 GHz | worst | first drawing |
 |---|---|---|---|---|---|---|---|---|---|---|
