@@ -1304,7 +1304,10 @@ Rails and rows (metal3): vss row 1.4 um (2.69 mA) against the block's 1.79 mA (6
 rows 1.4 um against at most 0.46 mA. Metal1 in each column carries only the current between
 neighbouring cuts (at most 0.58 mA / 25 on an 8 um switch). Worst use of any rating: 83 %, the
 shared vss strap of XS5 and XS6 and the shared vdd strap of XL3 and XL4 (0.92 mA in 1.4 um of
-metal2). In the first drawing the same terminals had one via1 cut each (0.29 mA at 90 C).
+metal2). In the first drawing the same terminals had one via1 cut each (0.29 mA at 90 C). RMS
+currents (same run) are at most 0.82 mA (XS5's source), so 0.82 plus 0.46 mA at most in a shared
+1.4 um strap, against the LEF's ACCURRENTDENSITY RMS of 6.1 mA/um for metal1 and metal2 (8.5 mA
+in 1.4 um): the average rating is the one that binds.
 
 **(b) Clock switches' sources to vss** (Magic's extraction with resistance, scratch: the drawing
 flattened, `extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist
