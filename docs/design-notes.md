@@ -1389,6 +1389,14 @@ between their states with both sides conducting. Its input load (32.5 fF) stays 
 budget; the tank sees it through the coupling capacitors' top-plate exits (9.65 fF across each
 capacitor, as in the first drawing).
 
+**The chain on the redrawn block** (scratch: a copy of signoff/powlo.toml under build/ with
+cmldiv_a's layout key, the other blocks on their schematics with their wire loads; `signoff sim
+COPY chain --corner X`, 19:55 to 20:01): miscounts 0 and the sine sweep dividing from 3.8 to 6.2
+GHz at tt, slow and fast; cmldiv_a draws 1.506 / 1.248 / 1.829 mA (tt / slow / fast; the first
+drawing's extraction 1.507 mA at tt). The fast corner is at -40 C, where the ratings are far above
+those at 125 C; the table above takes the sens bench's vb_div replica at ff, 125 C, and the bias
+cell itself at ff, 125 C was not simulated with it.
+
 Not done here: the layout key of cmldiv_a in signoff/powlo.toml and the whole loop on the extracted
 block (the loop's and CI's work); with the wire loads gone, the synthesizer's benches simulate this
 schematic with no wiring until that key is in.
