@@ -1254,9 +1254,9 @@ resistors stay below as in the first drawing.
 a scratch deck with a 0 V source in series with every source and drain of the extracted block
 (transistors given their schematic names), the sens bench's fixtures (cmldiv_b's input, the vb_div
 replica), a 4.8 GHz sine of 0.5 V peak a side about vdd, averages over the last 32 output cycles
-of 64 (run 19:51 to 19:52). Ratings: the kit's technology LEF (sky130_fd_sc_hd, nominal), DCCURRENTDENSITY
-AVERAGE of layers mcon, via, via2, met1 to met3, given at Tj = 90 C: mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a
-cut; metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um. Taken to 125 C by Black's equation for the
+of 64 (run 19:51 to 19:52). Ratings: the kit's technology LEF (sky130_fd_sc_hd, nominal),
+DCCURRENTDENSITY AVERAGE of layers mcon, via, via2, met1 to met3, given at Tj = 90 C: mcon
+0.36 mA, via1 0.29 mA, via2 0.48 mA a cut; metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um. Taken to 125 C by Black's equation for the
 same lifetime, J125/J90 = exp(-(Ea/(n k))(1/363 K - 1/398 K)) with Ea = 0.9 eV and n = 2: x0.282
 (Ea = 0.7 eV would give x0.374; the lower is used). So at 125 C: mcon 0.102, via1 0.082, via2
 0.136 mA a cut; metal2 0.79 mA/um, metal3 1.92 mA/um. Cuts counted in build/layout/cmldiv_a.gds
@@ -1329,15 +1329,15 @@ At slow, on the near-final drawing (sens deck on its extraction, scratch, 19:44 
 the top contacts joined and the gate resistors (switches /12, others /3) 192.5 mV; without them
 and all gates /3, 177.5 mV; without any gate resistor 147.5 and 132.5 mV. Joining the top contacts
 costs more on cp and cn than it saves, so the drawing wires the gates from their bottom contacts
-(the generator's top contacts stay, unwired). What gate resistance costs (7.5 mV at tt on the first drawing, 45 mV at
-slow on this one, in this lumped estimate) is not in the sensitivity row (capacitance-only
-extraction); multi-finger clock switches would cut it, a
-change of the schematic not made here.
+(the generator's top contacts stay, unwired). What gate resistance costs (7.5 mV at tt on the
+first drawing, 45 mV at slow on this one, in this lumped estimate) is not in the sensitivity row
+(capacitance-only extraction); multi-finger clock switches would cut it, a change of the
+schematic not made here.
 
 **Sensitivity row: the attempts** (the first drawing gave 57.5 mV at tt with the wire loads
 deleted, `signoff sim signoff/cmldiv_a.toml sens --corner tt`, 19:24 to 19:25). Wiring of the load
-nodes below is the sum of the extracted capacitors on mp (Magic, capacitance only, scratch); the
-first drawing had 15.3 to 16.3 fF on mp mn outp outn.
+nodes below: the sum of the extracted capacitors on each of mp, mn, outp and outn (Magic,
+capacitance only, scratch); the first drawing had 15.3 to 16.3 fF.
 1. Straps up to nine metal3 rows above the row, one net a row, PMOS above them, gates joined at
    both ends (commit 4e25320; its message gives the hour of its lvs run as 20:19, it was 19:30):
    drc 0, lvs match; 170 mV at tt (`signoff sim ... --corner tt`, 19:31 to 19:32) and 1000 mV
@@ -1384,8 +1384,9 @@ scratch, 19:49 to 19:51):
 | delay, input crossing (v(inp) - v(inn) falling through 0) to output crossing | 35 ps | 60 ps |
 | output swing, differential peak | 1.46 V | 1.24 V |
 
-The extracted block draws 14 % more: its outputs swing 15 % less, so its pairs spend longer
-between their states with both sides conducting. Its input load (32.5 fF) stays under the 40 fF
+The extracted block draws 14 % more and its outputs swing 15 % less (a likely cause, not
+checked: with more capacitance its pairs spend longer between their states with both sides
+conducting). Its input load (32.5 fF) stays under the 40 fF
 budget; the tank sees it through the coupling capacitors' top-plate exits (9.65 fF across each
 capacitor, as in the first drawing).
 
