@@ -1257,12 +1257,12 @@ replica), a 4.8 GHz sine of 0.5 V peak a side about vdd, averages over the last 
 of 64 (run 19:51 to 19:52). Ratings: the kit's technology LEF (sky130_fd_sc_hd, nominal),
 DCCURRENTDENSITY AVERAGE of layers mcon, via, via2, met1 to met3, given at Tj = 90 C: mcon
 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut; metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um.
-Taken to 125 C by Black's equation for the same lifetime, J125/J90 = exp(-(Ea/(n k))(1/363 K - 1/398 K)) with Ea = 0.9 eV and n = 2: x0.282
-(Ea = 0.7 eV would give x0.374; the lower is used). So at 125 C: mcon 0.102, via1 0.082, via2
-0.136 mA a cut; metal2 0.79 mA/um, metal3 1.92 mA/um. Cuts counted in build/layout/cmldiv_a.gds
-(KLayout, scratch). A shared strap and its via2 array carry both devices' currents. The LEF gives
-no rating for local interconnect and licon; the generator's columns of licon and mcon along each
-terminal are its own.
+Taken to 125 C by Black's equation for the same lifetime, J125/J90 = exp(-(Ea/(n k))(1/363 K - 1/398
+K)) with Ea = 0.9 eV and n = 2: x0.282 (Ea = 0.7 eV would give x0.374; the lower is used). So at 125
+C: mcon 0.102, via1 0.082, via2 0.136 mA a cut; metal2 0.79 mA/um, metal3 1.92 mA/um. Cuts counted
+in build/layout/cmldiv_a.gds (KLayout, scratch). A shared strap and its via2 array carry both
+devices' currents. The LEF gives no rating for local interconnect and licon; the generator's columns
+of licon and mcon along each terminal are its own.
 
 | device | terminal | net | I avg (mA) | mcon (rating mA) | via1 cuts (rating mA) | m2 strap um (rating mA) | via2 cuts at its row (rating mA) | worst use |
 |---|---|---|---|---|---|---|---|---|
