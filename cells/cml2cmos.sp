@@ -2,32 +2,29 @@
 * corners). inp is AC-coupled through a MIM capacitor into an inverter self-biased at its own
 * trip point by a res_high_po feedback resistor, so it amplifies the CML swing around its
 * threshold whatever the CML common mode; a second inverter restores rail-to-rail edges.
-* inn sees an identical capacitor and self-biased inverter (output unused), so cmldiv_b's two
-* outputs stay equally loaded and its duty cycle and crossing stay symmetric.
+* inn sees an identical capacitor, self-biased inverter and buffer inverter (its output outd is
+* left as a matched dummy, inside the block), so cmldiv_b's two outputs stay equally loaded, its
+* duty cycle and crossing symmetric.
+* Drawn (layout/cml2cmos.tcl): no estimated wire loads here; the extraction carries the wiring.
 * Ports:
 *   vdd, vss      supply
 *   inp, inn      CML input from cmldiv_b (outp, outn), about 0.75 V peak a side
 *   out           CMOS clock, f/8, to the first tspcdiv
-* Supply current 57 uA at typical, 51 uA slow, 64 uA fast, at 1.2 GHz (budget 0.6 mA).
+* Supply current: the design notes, "Redrawn: cml2cmos (third review, T6, T7)" (about 0.1 mA,
+* budget 0.6 mA).
 .subckt cml2cmos vdd vss inp inn out
 * ---- signal path ----
-XCp a inp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1       $ 60 fF, 20 times the inverter gate: 95 % of the swing reaches a
-XRp a b vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1        $ ~60 kOhm feedback: sets a at the trip point; seen from a it is 60 kOhm over (1 + the inverter's gain), so with 60 fF the input high-pass corner is near 300 MHz (the design review's estimate), a quarter of the 1.2 GHz input
-XN1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1    $ minimum width: the crowbar current at the trip point is ~20 uA
-XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1    $ twice the NMOS: trip point near vdd/2
+XCp a inp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1       $ 60 fF, about 10 times the inverter's gate with its Miller part: 90 % of the swing reaches a
+XRp a b vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1        $ ~60 kOhm feedback: sets a at the trip point; seen from a it is 60 kOhm over (1 + the inverter's gain), so with 60 fF the input high-pass corner sits well under the 0.9 GHz input
+XN1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1    $ twice the minimum: b must drive the buffer's gates and its drawn wiring at 1.6 GHz at slow (0.42 um missed the row there, the design notes); crowbar ~40 uA
+XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1    $ twice the NMOS: trip point near vdd/2
 XN2 out b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  $ buffer: edges under 60 ps into a tspcdiv clock input
 XP2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  $ twice the NMOS: balanced rise and fall
-* ---- matched load on inn ----
+* ---- matched load on inn: the same four devices and capacitor, drawn as the mirror image ----
 XCn ad inn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1      $ same as XCp
 XRn ad bd vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1      $ same as XRp
-XN1d bd ad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  $ same as XN1: same Miller input capacitance
-XP1d bd ad vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1  $ same as XP1
-Cw_bd bd vss 1f       $ wire load: stands for the buffer gate XN2 and XP2 put on b
-* ---- estimated wire loads ----
-Cw_inp inp vss 2f     $ wire load: route from cmldiv_b and the capacitor bottom plate
-Cw_inn inn vss 2f     $ wire load
-Cw_a a vss 1f         $ wire load
-Cw_ad ad vss 1f       $ wire load
-Cw_b b vss 1f         $ wire load
-Cw_out out vss 3f     $ wire load: route to the first tspcdiv
+XN1d bd ad vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  $ same as XN1: same Miller input capacitance
+XP1d bd ad vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  $ same as XP1
+XN2d outd bd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  $ same as XN2: bd carries the same gate load as b (the third review's lesser point)
+XP2d outd bd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  $ same as XP2; outd drives only its own drawn strap
 .ends cml2cmos

@@ -75,14 +75,18 @@ proc place {gen name cx cy flip args} {
 # PMOS: gate contact on the bottom only (toward the NMOS), n-tap ring's metal on top (to vdd).
 set nopt {l 0.15 nf 1 topc 1 botc 0 viagb 100}
 set popt {l 0.15 nf 1 topc 0 botc 1 viagt 100}
-# the two first inverters, the matched pair: side by side, same orientation, 2.6 um either side of the axis
-place sky130_fd_pr__nfet_01v8 XN1d -1.3 0 0 w 0.42 {*}$nopt  ;# dummy-side NMOS, mirror of XN1
-place sky130_fd_pr__nfet_01v8 XN1   1.3 0 0 w 0.42 {*}$nopt  ;# signal-side NMOS of the self-biased inverter
-place sky130_fd_pr__pfet_01v8 XP1d -1.3 4.5 0 w 0.84 {*}$popt ;# dummy-side PMOS over its NMOS
-place sky130_fd_pr__pfet_01v8 XP1   1.3 4.5 0 w 0.84 {*}$popt ;# signal-side PMOS over its NMOS
-# the buffer next to XN1/XP1, so b stays short; centres offset so the guard metals line up with the rails
-place sky130_fd_pr__nfet_01v8 XN2 3.9 0.21 0 w 0.84 {*}$nopt  ;# buffer NMOS, drives out
-place sky130_fd_pr__pfet_01v8 XP2 3.9 4.08 0 w 1.68 {*}$popt  ;# buffer PMOS, drives out
+# all eight transistors are 0.84 / 1.68 um, so every NMOS sits at y 0.21 and every PMOS at 4.08 (their
+# ring metal on the rails). The two halves are mirror images about x = 0: first inverters 1.3 um
+# either side of the axis, buffers 3.9 um, so a and ad, b and bd see the same drawing.
+place sky130_fd_pr__nfet_01v8 XN1d -1.3 0.21 0 w 0.84 {*}$nopt  ;# dummy-side NMOS, mirror of XN1
+place sky130_fd_pr__nfet_01v8 XN1   1.3 0.21 0 w 0.84 {*}$nopt  ;# signal-side NMOS of the self-biased inverter
+place sky130_fd_pr__pfet_01v8 XP1d -1.3 4.08 0 w 1.68 {*}$popt  ;# dummy-side PMOS over its NMOS
+place sky130_fd_pr__pfet_01v8 XP1   1.3 4.08 0 w 1.68 {*}$popt  ;# signal-side PMOS over its NMOS
+# the buffers next to the first inverters, so b and bd stay short
+place sky130_fd_pr__nfet_01v8 XN2d -3.9 0.21 0 w 0.84 {*}$nopt ;# dummy buffer NMOS, mirror of XN2, drives outd
+place sky130_fd_pr__nfet_01v8 XN2   3.9 0.21 0 w 0.84 {*}$nopt ;# buffer NMOS, drives out
+place sky130_fd_pr__pfet_01v8 XP2d -3.9 4.08 0 w 1.68 {*}$popt ;# dummy buffer PMOS, mirror of XP2
+place sky130_fd_pr__pfet_01v8 XP2   3.9 4.08 0 w 1.68 {*}$popt ;# buffer PMOS, drives out
 # coupling capacitors under the rows, mirrored about the axis; top plates (a, ad) face the axis and
 # the inverter gates just above them, bottom plates (the CML inputs) take the inputs at the bottom edge
 place sky130_fd_pr__cap_mim_m3_1 XCp  4.5 -6.0 0 w 5.5 l 5.5 bconnect 0 ;# inp -> a
@@ -94,66 +98,61 @@ place sky130_fd_pr__res_high_po_0p35 XRp  8.48 5.45 0 l 11.25 nx 6 snake 1 viagb
 place sky130_fd_pr__res_high_po_0p35 XRn -8.48 5.45 1 l 11.25 nx 6 snake 1 viagb 100 ;# bd - ad, mirror of XRp
 
 # ---- supply rails ----
-# device metal (one-sided gate contacts shift each device's drawing): NMOS w 0.42 pads y -0.365 ..
-# 0.055, gate contact 0.215 .. 0.445, ring metal -0.955 .. -0.725; PMOS w 0.84 (at y 4.5) pads
-# 4.26 .. 5.10, gate contact 3.825 .. 4.055, ring metal 5.46 .. 5.69. XN2 and XP2 sit 0.21 up and
-# 0.42 down so that their ring metal lines up with the others.
-rect metal1 -11.3 -1.30 11.3 -0.725  ;# vss: over the NMOS and resistor ring metal, the width of the cell
-rect metal1  -2.4  5.46  5.0  5.98   ;# vdd: over the PMOS n-tap ring metal
+# device metal (every NMOS w 0.84 at y 0.21, every PMOS w 1.68 at y 4.08): NMOS pads y -0.365 ..
+# 0.475, gate contact from 0.635, ring metal -0.955 .. -0.725; PMOS pads 3.42 .. 5.10, gate contact
+# up to 3.215, ring metal 5.46 .. 5.69. Rails of 1.0 um of met1 (the design notes give each
+# rail's current against its rating at 125 C), each over its devices' ring metal, so every
+# source reaches its rail through 0.36 um of its own pad's met1 and the ring's contacts.
+rect metal1 -11.3 -1.725 11.3 -0.725  ;# vss: the width of the cell, over the NMOS and resistor ring metal
+rect metal1  -5.0  5.46  5.0  6.46    ;# vdd: over the PMOS n-tap ring metal
 
-# ---- each half: sources to the rails, drains strapped, gate strap ----
-# s = +1 for the signal side (x > 0), -1 for the dummy side; pads mirror with it
+# ---- each half: s = +1 the signal side (x > 0), -1 the dummy side; the halves are mirror images ----
 foreach {s} {1 -1} {
-    set cx [expr {$s * 1.3}]
-    # NMOS source pad (the inner one) down to its ring metal and the vss rail
-    rect metal1 [expr {$cx - $s*0.335}] -0.725 [expr {$cx - $s*0.105}] -0.365
-    # PMOS source pad up to its n-tap ring metal and the vdd rail
-    rect metal1 [expr {$cx - $s*0.335}] 5.10 [expr {$cx - $s*0.105}] 5.46
-    # drains (the outer pads) joined by a strap 0.75 um clear of the gate strap, so that the
-    # Miller capacitance from b to a stays small
-    rect metal1 [expr {$cx + $s*0.105}] -0.365 [expr {$cx + $s*1.2}] 0.055
-    rect metal1 [expr {$cx + $s*0.105}] 4.26 [expr {$cx + $s*1.2}] 5.10
-    rect metal1 [expr {$cx + $s*0.9}] -0.365 [expr {$cx + $s*1.2}] 5.10
-    # gate strap from the NMOS gate contact to the PMOS gate contact: node a / ad
-    rect metal1 [expr {$cx - 0.145}] 0.215 [expr {$cx + 0.145}] 4.055
+    # first inverter (XN1/XP1, XN1d/XP1d) at x = 1.3 s, buffer (XN2/XP2, XN2d/XP2d) at 3.9 s; each
+    # source is its device's inner pad (toward the axis), each drain its outer pad
+    foreach {cx dstrap} [list [expr {$s*1.3}] 1.2 [expr {$s*3.9}] 0.75] {
+        # NMOS source pad down to its ring metal and the vss rail, PMOS source pad up to the vdd rail
+        rect metal1 [expr {$cx - $s*0.335}] -0.725 [expr {$cx - $s*0.105}] -0.365
+        rect metal1 [expr {$cx - $s*0.335}] 5.10 [expr {$cx - $s*0.105}] 5.46
+        # drains joined by a strap on the outer side; the first inverter's runs 0.75 um clear of its
+        # gate strap, so that the Miller capacitance from b to a stays small
+        rect metal1 [expr {$cx + $s*0.105}] -0.365 [expr {$cx + $s*$dstrap}] 0.475
+        rect metal1 [expr {$cx + $s*0.105}] 3.42 [expr {$cx + $s*$dstrap}] 5.10
+        rect metal1 [expr {$cx + $s*($dstrap - 0.3)}] -0.365 [expr {$cx + $s*$dstrap}] 5.10
+        # gate strap from the NMOS gate contact to the PMOS gate contact
+        rect metal1 [expr {$cx - 0.145}] 0.635 [expr {$cx + 0.145}] 3.215
+    }
 }
-# buffer: source pads to the rails, drains to the out strap, gate strap
-rect metal1 3.565 -0.725 3.795 -0.365
-rect metal1 3.565 5.10 3.795 5.46
-rect metal1 4.005 -0.365 4.65 0.475
-rect metal1 4.005 3.42 4.65 5.10
-rect metal1 4.35 -0.365 4.65 5.10     ;# out strap
-rect metal1 3.755 0.635 4.045 3.215   ;# buffer gate strap (b)
-# one n-well under all four PMOS (separate wells would need 1.27 um between them)
-rect nwell -2.355 2.32 4.955 5.84
+# one n-well under all eight PMOS (separate wells would need 1.27 um between them)
+rect nwell -4.955 2.32 4.955 5.84
 
 # ---- node a / ad: gate strap, coupling capacitor top plate, resistor outer leg ----
 foreach {s} {1 -1} {
     set gx [expr {$s * 1.3}]
-    via1 $gx 0.6                                       ;# gate strap to the a line
-    rect metal2 [expr {$gx - $s*0.16}] 0.45 [expr {$s*10.72}] 0.75 ;# a line to the resistor
-    rect metal2 [expr {$gx - 0.15}] -1.85 [expr {$gx + 0.15}] 0.75 ;# a down across the vss rail
+    via1 $gx 1.0                                       ;# gate strap to the a line
+    rect metal2 [expr {$gx - $s*0.16}] 0.85 [expr {$s*10.72}] 1.15 ;# a line to the resistor
+    rect metal2 [expr {$gx - 0.15}] -1.85 [expr {$gx + 0.15}] 1.15 ;# a down across the vss rail
     via2 $gx -1.6                                      ;# 1.4 um from the MIM (capm.11: 1.34)
     via3 $gx -1.6
     rect metal4 [expr {$gx - 0.25}] -3.8 [expr {$gx + 0.25}] -1.35
     rect metal4 [expr {$gx - 0.25}] -3.8 [expr {$s*2.6}] -3.3     ;# onto the top plate
     # resistor outer leg contact (x 10.38 .. 10.73 from the axis, y -0.405 .. 1.755)
     set rx [expr {$s * 10.555}]
-    rect metal1 [expr {$rx - 0.165}] 0.44 [expr {$rx + 0.165}] 1.15
-    mcon $rx 1.0
-    via1 $rx 0.6
+    rect metal1 [expr {$rx - 0.165}] 0.44 [expr {$rx + 0.165}] 1.16
+    mcon $rx 0.6
+    via1 $rx 1.0
 }
-# ---- node b / bd: drain strap, buffer gate (signal side), resistor inner leg ----
+# ---- node b / bd: drain strap, buffer gate, resistor inner leg (the same on both sides) ----
 foreach {s} {1 -1} {
     set dx [expr {$s * 2.35}]
     via1 $dx 1.6
     rect metal2 [expr {$dx - $s*0.16}] 1.45 [expr {$s*6.565}] 1.75 ;# b line to the resistor
+    via1 [expr {$s * 3.9}] 1.6                     ;# b onto the buffer gate strap
     set rx [expr {$s * 6.405}]
     rect metal1 [expr {$rx - 0.165}] 1.05 [expr {$rx + 0.165}] 1.76
     mcon $rx 1.2
     via1 $rx 1.6
 }
-via1 3.9 1.6                          ;# b onto the buffer gate strap
 
 # ---- inputs: met3 tabs on the bottom plates, at the bottom edge ----
 rect metal3  4.0 -9.95  5.0 -8.85
@@ -170,7 +169,7 @@ portlabel vss metal1 0.0 -1.25 0.5 -0.85 2
 portlabel inp metal3 4.1 -9.9 4.9 -9.5 3
 portlabel inn metal3 -4.9 -9.9 -4.1 -9.5 4
 portlabel out metal1 4.4 2.0 4.6 2.3 5
-foreach {n layer x y} {a metal2 8.0 0.6 ad metal2 -8.0 0.6 b metal2 5.5 1.6 bd metal2 -5.5 1.6} {
+foreach {n layer x y} {a metal2 8.0 1.0 ad metal2 -8.0 1.0 b metal2 5.5 1.6 bd metal2 -5.5 1.6 outd metal1 -4.5 2.15} {
     box values [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
     label $n c $layer
 }
