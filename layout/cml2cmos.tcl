@@ -3,18 +3,22 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cml2cmos.tcl
 # writes build/layout/cml2cmos.mag (with its device cells beside it) and build/layout/cml2cmos.gds.
 #
-# Floorplan (um, cell centred on x = 0, the axis of symmetry):
-#   x < 0: the matched load on inn (XCn, XRn, XN1d, XP1d); x > 0: the signal path on inp (XCp, XRp,
-#   XN1, XP1) mirrored about x = 0, then the buffer XN2/XP2 further right.
-#   y -6.0          MIM coupling capacitors, under the rows, inputs at the bottom edge
-#   y -1.3 .. -0.7  vss rail (met1)        y  0      NMOS row       y 4.5  PMOS row
-#   y  5.5 ..  6.0  vdd rail (met1)
-#   x +-8.48        the feedback resistors, standing right beside the rows, contacts at the bottom.
-# b (the first inverter's output) carries most of the block's speed: the buffer gates, the drains
-# and the resistor end are all on it, so its wire is the shortest (4.2 um to the resistor); a is
-# behind a 60 fF capacitor, where 1 fF of wire costs under 2 % of the swing.
-# Supply current is 57 uA (64 uA fast): 0.5 um of met1 carries 0.5 mA, so the rails are 0.52 to 0.57 um
-# of met1 with the device guard rings' own metal beside them.
+# Floorplan (um, cell centred on x = 0, the axis of symmetry; the two halves are mirror images):
+#   x < 0: the matched load on inn (XCn, XRn, XN1d, XP1d and the dummy buffer XN2d, XP2d, whose
+#   output outd is a strap of its own); x > 0: the signal path on inp (XCp, XRp, XN1, XP1, then the
+#   buffer XN2, XP2 driving out).
+#   y -6.0            MIM coupling capacitors, under the rows, inputs at the bottom edge
+#   y -1.725 .. -0.725  vss rail (met1, 1 um)   y 0.21  NMOS row     y 4.08  PMOS row
+#   y  5.46 ..  6.46    vdd rail (met1, 1 um)
+#   x +-1.3 first inverters, x +-3.9 buffers, x +-8.48 the feedback resistors, contacts at the bottom.
+# b and bd (the first inverters' outputs) carry most of the block's speed: the buffer gates, the
+# drains and the resistor end are all on them, so their wires are the shortest (4.2 um to the
+# resistor), the same on both sides; a is behind a 60 fF capacitor, where 1 fF of wire costs under
+# 2 % of the swing.
+# Current (the design notes give the table): at most 0.36 mA from vdd (ff, 1.89 V, 125 C, no input,
+# all four inverters at their trip points; 0.14 mA converting 1.6 GHz). A 1 um met1 rail carries
+# 0.79 mA at 125 C (the kit's 2.8 mA/um at 90 C, derated), and every source reaches its rail in met1
+# (no via in any supply path); each drain pad has the generator's 2 (NMOS) or 4 (PMOS) mcon cuts.
 
 file mkdir build/layout
 cd build/layout
