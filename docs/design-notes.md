@@ -1220,3 +1220,134 @@ wire loads): miscounts 0 and 0; the ideal-sine sweep divides by 32 from 3.8 to 6
 supply current cmldiv_a 1.507 against 1.426 mA (+5.7 %), cmldiv_b 0.710 against 0.651 mA
 (+9.1 %), cml2cmos 0.061 against 0.057 mA, the dividers together 2.320 against 2.176 mA. Slow,
 fast and every other bench on the extracted blocks not run yet.
+
+### Redrawn: cml2cmos (third review, T6, T7)
+
+What changed (commits on this issue's branch, 21 Dec 2026):
+- **Schematic** (cells/cml2cmos.sp): the estimated wire loads are gone (the extraction carries the
+  wiring); the first inverters XN1/XP1 and their matched copies XN1d/XP1d doubled to 0.84 / 1.68 um
+  (the attempt the first drawing's notes named); a **dummy buffer** XN2d/XP2d on bd, the same sizes
+  as the buffer XN2/XP2, its output outd left as a matched dummy inside the block (the third
+  review's lesser point: the dummy side had no buffer). Ports unchanged.
+- **Layout** (layout/cml2cmos.tcl): all eight transistors are now 0.84 / 1.68 um, so the two halves
+  are exact mirror images about the cell's axis: first inverters at +-1.3 um, buffers at +-3.9 um,
+  each source on its device's inner pad, each drain on its outer pad, b and bd drawn alike (4.2 um
+  of met2 to the resistor, one via1 onto the buffer gate). Rails widened to 1.0 um of met1 (0.52
+  to 0.57 um before). Every source reaches its rail in met1 (no via in any supply path). Area
+  unchanged (the capacitors and resistors set it).
+- **Fixture** benches/fixtures/cml2cmos_input.sp (cmldiv_b's load) follows the schematic: doubled
+  first inverters, dummy buffer in place of the 1 fF that stood for the missing buffer gate.
+
+#### Sign-off of the block
+`signoff run signoff/cml2cmos.toml` (21 Dec 2026, 19:34 to 19:35, commit 911549b): **SIGNOFF PASS**,
+lock, drc, lvs, pex and spec passed; area 501.62 um2, wiring 31.3 fF (26.6 fF on the first
+drawing); sensitivity **110 / 140 / 72.5 mV at tt / slow / fast** (row <= 300 mV, worst at slow,
+1.6 GHz). The same figures came from `signoff sim signoff/cml2cmos.toml sens --corner X` at
+19:25 (tt), 19:26 (slow) and 19:27 (fast) on commit 6ea1e3e (same geometry). Sensitivity at slow
+by frequency: 57.5, 65, 72.5, 87.5, 95, 110, 125, 140 mV from 0.9 to 1.6 GHz.
+
+#### Attempts on the row at slow (the first drawing's miss, 327.5 mV)
+| attempt | change | sensitivity at slow | run |
+|---|---|---|---|
+| 1 (first drawing) | b drawn as short as it goes | 335 to 327.5 mV | the first drawing's notes |
+| check | the first drawing's extraction again (Magic, same rules as signoff's extraction, the scratch sensitivity deck at slow) | 327.5 mV | scratch deck, 19:31 |
+| 2a (netlist trial) | attempt 1's extraction plus a dummy buffer on bd, no wiring | 327.5 mV: the dummy buffer alone does not move the row | scratch deck, 19:33 |
+| 2 (drawn) | first inverters doubled to 0.84 / 1.68 um, dummy buffer drawn, rails 1 um | **140 mV** | signoff run above |
+
+Cause of the miss, seen again: b must slew the buffer's gates plus its drawn wiring and drain
+junctions at 1.6 GHz; the minimum-width first inverter had too little current for that at ss,
+1.71 V, 125 C. Doubling it halves b's time constant; the dummy buffer matters for the inputs'
+symmetry, not for the row.
+
+#### Schematic against extracted (scratch decks: signoff's corner header, the schematic or the extraction of 6ea1e3e, the first tspcdiv as load on its own supply)
+Input 0.6 V peak a side at 1.2 GHz about 1.4 V; current averaged over input cycles 16 to 48; delay
+from inp crossing 1.4 V to out crossing vdd/2, rising and falling; input load as the fundamental
+of each input's current over its voltage (large signal), and as the small-signal admittance at the
+self-biased point (AC, one input driven). Runs 21 Dec 2026, 19:28 to 19:33.
+
+| tt (1.8 V, 27 C) | schematic | extracted |
+|---|---|---|
+| supply current, converting 1.2 GHz | 56.4 uA | 84.5 uA |
+| supply current, no input (all four inverters at their trip points) | 87.0 uA | 87.0 uA |
+| input load, large signal, inp / inn | 3.20 / 3.17 fF, 38.6 / 38.6 uS | 9.20 / 9.15 fF, 37.3 / 37.4 uS |
+| input load, small signal, inp / inn | 0.31 / -1.09 fF, 86.8 / 68.9 uS | 7.27 / 7.15 fF, 57.7 / 34.8 uS |
+| sensitivity (row's definition) | 50 mV | 110 mV |
+| delay, out rising / falling | 94.1 / 102.3 ps | 149.5 / 159.5 ps |
+
+At slow: sensitivity 57.5 (schematic) against 140 mV (extracted), delay 124.8 / 124.8 against
+188.6 / 191.6 ps, 53.8 against 81.6 uA converting; at fast: sensitivity 35 against 72.5 mV, delay
+65.9 / 75.9 against 113.2 / 124.3 ps, 64.1 against 91.7 uA. The extraction's junctions and wiring
+cost about 1.5 times the schematic's delay and twice its sensitivity; the row keeps 160 mV of
+margin at slow.
+
+**The inputs' balance** (the review's lesser point). The first drawing, extracted the same way,
+at tt: inp 6.90 fF / 29.4 uS against inn 7.64 fF / 36.2 uS in large signal (|Y| 59.8 against 68.0
+uS, 13 % apart), 6.28 fF / 31.4 uS against 5.18 fF / 60.9 uS in small signal (the review read 7.09
+against 5.75 fF, 25.8 against 60.3 uS on the pex netlist). Redrawn: 9.20 against 9.15 fF and 37.3
+against 37.4 uS in large signal (|Y| 78.8 against 78.5 uS, 0.4 % apart); the capacitance is matched
+in small signal too (7.27 against 7.15 fF) but the conductance is not (57.7 against 34.8 uS), since
+only out carries the tspcdiv's gates, which damp the buffer's Miller feedback at the self-biased
+point. A netlist trial with 8 fF on outd (19:28) gave 7.66 fF / 53.0 uS on inn (closer in
+conductance, farther in capacitance) for 17.7 uA more: not drawn, because cmldiv_b drives the
+converter in large signal, where the two inputs are already equal. cmldiv_b (its first drawing,
+in this tree) with the new fixture as load: 80 mV at slow, as with the old fixture
+(`signoff sim signoff/cmldiv_b.toml sens --corner slow`, 19:36).
+
+#### The converter's added current (for the chain's and the loop's power)
+The same scratch deck on the first drawing's extraction and on the redrawn one (19:33):
+- tt, converting 1.2 GHz at 0.6 V: 57.6 uA before, **84.5 uA** now (**+26.9 uA**, +0.048 mW at 1.8 V).
+- tt, no input: 44.6 uA before, 87.0 uA now (+42.4 uA).
+- ff, 1.89 V, 125 C, converting 1.6 GHz at 0.75 V: 93.6 uA before, 139.1 uA now (+45.5 uA);
+  no input 132.8 before, 252.4 uA now.
+The chain bench measures the converter on the whole chain; that figure comes with the whole run
+on the extracted blocks (not run here). Budget 0.6 mA: met at every point above.
+
+#### Currents against ratings at 125 C (own check; signoff does not judge it)
+Ratings: the kit's technology LEF (sky130_fd_sc_hd, nominal) gives average currents at Tj = 90 C:
+mcon 0.36 mA a cut, via1 0.29, via2 and via3 0.48 mA a cut; met1 and met2 2.8 mA/um (RMS 6.1 mA/um),
+met3 and met4 6.8 mA/um (RMS 14.9). Taken to 125 C by Black's law at equal life with Ea = 0.9 eV and
+current exponent 2: a factor exp(-(Ea/2k)(1/363.15 K - 1/398.15 K)) = 0.28, so mcon 0.10 mA a cut,
+via1 0.082, via2/via3 0.135 mA a cut, met1/met2 0.79 mA/um. RMS limits (self-heating) are used as
+the LEF gives them. The LEF gives no li1 or licon rating; the li1 in each pad is the generator's own
+0.17 um x 0.72 um (NMOS) or 1.56 um (PMOS) strip over its licon column.
+Currents: scratch deck at the corner of largest current at 125 C, ff, 1.89 V, 125 C (its quiescent
+current, 252.4 uA, is twice that at ff, -40 C, 125.6 uA), extracted netlist, 1.6 GHz at 0.75 V a
+side, averages and RMS over input cycles 16 to 48 (19:29); the no-input operating point of the same
+deck (19:33), where every inverter sits at its trip point, is the larger average for every supply
+terminal; b's via onto the buffer gates measured with a 0 V source in a copy of the extraction
+(19:35).
+
+| terminal (each side) | drawn path | rating at 125 C (avg) | avg converting | avg, no input | RMS converting (rating) |
+|---|---|---|---|---|---|
+| XN1, XN1d source (vss) | pad of 2 licon, 2 mcon; met1 0.23 um wide, 0.36 um long, onto the ring metal under the vss rail | 0.18 mA (met1 0.23 um; 2 mcon 0.20) | 46.6 uA | 63.1 uA | 75.7 / 76.9 uA (1.40 mA) |
+| XN1, XN1d drain (b, bd) | pad of 2 licon, 2 mcon; drain strap met1 0.30 um | 0.18 mA | 46.6 uA | 63.1 uA | 75.7 / 76.9 uA |
+| XP1, XP1d source (vdd) | pad of 5 licon, 4 mcon; met1 0.23 um, 0.36 um long, onto the n-tap ring metal under the vdd rail | 0.18 mA (4 mcon 0.40) | 46.6 uA | 63.1 uA | 67.5 / 68.2 uA (1.40 mA) |
+| XP1, XP1d drain | pad of 5 licon, 4 mcon; drain strap met1 0.30 um | 0.18 mA | 46.6 uA | 63.1 uA | 67.5 / 68.2 uA |
+| XN2 / XN2d source and drain | as XN1; drain onto the out (outd) strap, met1 0.30 um | 0.18 mA | 32.6 / 15.5 uA | 63.1 uA | 79.5 / 42.5 uA |
+| XP2 / XP2d source and drain | as XP1; drain onto the out (outd) strap | 0.18 mA | 34.4 / 17.4 uA | 63.1 uA | 75.8 / 40.5 uA |
+| out (strap to the port, into the tspcdiv) | met1 0.30 um | 0.24 mA | 0.001 uA (capacitive) | 0 | 67.6 uA, peak 184 uA (1.83 mA) |
+| b onto the buffer gates | one via1 cut | 0.082 mA | 0.001 uA (capacitive) | 0 | 27.5 uA, peak 54.6 uA |
+| b, a resistor ends; a's via1, via2, via3 to the top plate | one cut each | 0.082 to 0.135 mA | no DC path (a feeds only gates) | 0 | under b's |
+| vdd rail | met1 1.0 um | 0.79 mA | 139.0 uA | 252.4 uA | 180.4 uA (6.1 mA) |
+| vss rail | met1 1.0 um | 0.79 mA | 139.0 uA (the same return) | 252.4 uA | not measured apart; about vdd's (6.1 mA) |
+
+The largest use of a rating is a first inverter's source or drain with no input: 63.1 uA against
+0.18 mA (35 %). The block's current is small: no terminal needs more than the generator's own
+cuts, and no via carries supply current.
+
+#### Resistance of each source to its rail (own check)
+Magic's extraction with resistance (a flattened copy of the drawing: `extract do resistance`,
+`ext2sim`, `extresist all`, `ext2spice extresist on`; the network then reduced between each
+device terminal and the port; 19:28): XN1, XN1d 118.4 Ohm to vss, XN2, XN2d 118.8 Ohm; XP1, XP1d
+137.1 Ohm to vdd, XP2, XP2d 137.4 Ohm. Of each, 118.3 Ohm (NMOS) or 137.0 Ohm (PMOS) is one
+element from the device terminal to its own pad, i.e. the pad's contacts and diffusion (Magic's
+rules give 185 Ohm a licon on n-diffusion; two of them on a 0.84 um NMOS); the metal from the pad
+to the port is 0.13 to 0.47 Ohm. The block has no clock switch (the 20 Ohm aim is for those): at
+the largest average source current, 63.1 uA, 118 Ohm is 7.5 mV, against the kilo-ohms of a
+0.84 um channel, and it is the device's own, not the wiring's.
+
+#### Open
+- The converter on the whole chain and loop (its layout key in the synthesizer's configuration,
+  the chain's current) waits for the whole run on the extracted blocks.
+- outd is unloaded: the small-signal conductance of inn stays 40 % under inp's at the self-biased
+  point (large signal equal); a load on outd would cost about 18 uA.
