@@ -14,7 +14,7 @@
 * budget 0.6 mA).
 .subckt cml2cmos vdd vss inp inn out
 * ---- signal path ----
-XCp a inp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1       $ 60 fF, about 10 times the inverter's gate with its Miller part: 90 % of the swing reaches a
+XCp a inp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1       $ 60 fF: 90 % of the swing reaches a on the drawn block at 1.2 GHz (95 % on this netlist alone), with the doubled inverter's gate and Miller part
 XRp a b vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1        $ ~60 kOhm feedback: sets a at the trip point; seen from a it is 60 kOhm over (1 + the inverter's gain), so with 60 fF the input high-pass corner sits well under the 0.9 GHz input
 XN1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1    $ twice the minimum: b must drive the buffer's gates and its drawn wiring at 1.6 GHz at slow (0.42 um missed the row there, the design notes); crowbar ~40 uA
 XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1    $ twice the NMOS: trip point near vdd/2

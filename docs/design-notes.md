@@ -1249,7 +1249,7 @@ by frequency: 57.5, 65, 72.5, 87.5, 95, 110, 125, 140 mV from 0.9 to 1.6 GHz.
 #### Attempts on the row at slow (the first drawing's miss, 327.5 mV)
 | attempt | change | sensitivity at slow | run |
 |---|---|---|---|
-| 1 (first drawing) | b drawn as short as it goes | 335 to 327.5 mV | the first drawing's notes |
+| 1 (first drawing) | b drawn as short as it goes | 335 to 327.5 mV | the design notes, "Drawn blocks, first drawings" |
 | check | the first drawing's extraction again (Magic, same rules as signoff's extraction, the scratch sensitivity deck at slow) | 327.5 mV | scratch deck, 19:31 |
 | 2a (netlist trial) | attempt 1's extraction plus a dummy buffer on bd, no wiring | 327.5 mV: the dummy buffer alone does not move the row | scratch deck, 19:33 |
 | 2 (drawn) | first inverters doubled to 0.84 / 1.68 um, dummy buffer drawn, rails 1 um | **140 mV** | signoff run above |
@@ -1273,6 +1273,7 @@ self-biased point (AC, one input driven). Runs 21 Dec 2026, 19:28 to 19:33.
 | input load, small signal, inp / inn | 0.31 / -1.09 fF, 86.8 / 68.9 uS | 7.27 / 7.15 fF, 57.7 / 34.8 uS |
 | sensitivity (row's definition) | 50 mV | 110 mV |
 | delay, out rising / falling | 94.1 / 102.3 ps | 149.5 / 159.5 ps |
+| swing at a (fundamental, share of the input's) | 95.3 % | 90.1 % |
 
 At slow: sensitivity 57.5 (schematic) against 140 mV (extracted), delay 124.8 / 124.8 against
 188.6 / 191.6 ps, 53.8 against 81.6 uA converting; at fast: sensitivity 35 against 72.5 mV, delay
