@@ -1242,7 +1242,8 @@ What changed (commits on this issue's branch, 21 Dec 2026):
 `signoff run signoff/cml2cmos.toml` (21 Dec 2026, 19:34 to 19:35, commit 911549b): **SIGNOFF PASS**,
 lock, drc, lvs, pex and spec passed; area 501.62 um2, wiring 31.3 fF (26.6 fF on the first
 drawing); sensitivity **110 / 140 / 72.5 mV at tt / slow / fast** (row <= 300 mV, worst at slow,
-1.6 GHz). The same figures came from `signoff sim signoff/cml2cmos.toml sens --corner X` at
+1.6 GHz); repeated on commit 5f22889 (19:38 to 19:39, comments changed only): the same verdict
+and figures. The same figures came from `signoff sim signoff/cml2cmos.toml sens --corner X` at
 19:25 (tt), 19:26 (slow) and 19:27 (fast) on commit 6ea1e3e (same geometry). Sensitivity at slow
 by frequency: 57.5, 65, 72.5, 87.5, 95, 110, 125, 140 mV from 0.9 to 1.6 GHz.
 
