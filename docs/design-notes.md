@@ -1339,7 +1339,7 @@ deleted, `signoff sim signoff/cmldiv_a.toml sens --corner tt`, 19:24 to 19:25). 
 nodes below: the sum of the extracted capacitors on each of mp, mn, outp and outn (Magic,
 capacitance only, scratch); the first drawing had 15.3 to 16.3 fF.
 1. Straps up to nine metal3 rows above the row, one net a row, PMOS above them, gates joined at
-   both ends (commit 4e25320; its message gives the hour of its lvs run as 20:19, it was 19:30):
+   both ends (commit 89d7d32, lvs run about 19:30):
    drc 0, lvs match; 170 mV at tt (`signoff sim ... --corner tt`, 19:31 to 19:32) and 1000 mV
    at slow (5.7 and 6.0 GHz did not divide at 500 mV; 19:33 to 19:35). Load nodes 24.4 to 27.3 fF:
    straps 15 to 19 um long, mn beside mp and outp beside outn over their whole length (8.4 and
