@@ -12,9 +12,20 @@
 #     R3 slave latch     XS3 XS1 | XS2 XS4     (outn drains left, outp drains right, sse on the axis)
 #     R4 triode loads    XL4 XL2 | XL1 XL3     (under the vdd rail)
 #   Every transistor has its gate contact below and its source/drain strips rising into the
-#   channel above; channels hold horizontal metal2 tracks, metal3 verticals in the margins join
-#   a net's tracks (left: sme ssh mn outn, right: sse smh mp outp), metal1 vss spines run up
-#   both outer edges, and the bias resistors XRp | XRn stand outside them with vb_div on top.
+#   channel above. Each strip is strapped in metal1 and metal2 over its full length with a column
+#   of via1 cuts (the kit's generator gives the contacts and mcon column under it). Channels hold
+#   horizontal metal2 tracks, metal3 verticals in the margins join a net's tracks (left: sme ssh
+#   mn outn, right: sse smh mp outp).
+#   vss (third review, T6 and T7): a 1.2 um metal2 track right above the switch row carries the
+#   port; the four switch sources rise into it on their own 0.5 um metal2 straps (no cut between
+#   strip and track), and it ends on both metal1 spines (outer edges) through six via1 cuts each.
+#
+# Current ratings used for the sizes (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, Tj =
+# 90 C: metal1/metal2 2.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut), taken to 125 C
+# by Black's law (Ea 0.9 eV, n 2: x 0.28): metal1/metal2 0.79 mA/um, via1 0.082 mA, via2 0.136 mA.
+# Largest terminal current (ff, 1.89 V, 125 C, 3.1 GHz in): 0.232 mA average in a clock switch.
+# Hence: every current-carrying stub 0.29 um of metal1 (0.5 um on the switches' drains), three
+# via1 cuts onto its 1 um track, two via2 cuts from each 1 um track to its metal3 vertical.
 
 file mkdir build/layout
 cd build/layout
@@ -39,6 +50,27 @@ proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.2; sq via2 $x $y 0.14 }
 proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.22; sq via3 $x $y 0.16 }
 proc hw {layer x1 x2 y w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
 proc vw {layer x y1 y2 w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+# A column of n via1 cuts (0.15 um, pitch 0.32) from y1 to y2 on x, with its metal1 and metal2
+# 0.29 wide. Magic draws a contact as its area (cut plus 0.055 um each side) and writes the cuts
+# into the GDS: n cuts are an area 0.26 wide and 0.32 n - 0.06 tall.
+proc v1col {x y1 y2} {
+    set n [expr {int(floor(($y2 - $y1) / 0.32 + 1e-6))}]
+    if {$n < 1} { set n 1 }
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set h [expr {(0.32 * $n - 0.06) / 2.0}]
+    vw m1 $x $y1 $y2 0.29
+    vw m2 $x $y1 $y2 0.29
+    rect via1 [expr {$x - 0.13}] [expr {$ym - $h}] [expr {$x + 0.13}] [expr {$ym + $h}]
+    return $n
+}
+# three via1 cuts in a column at (x, y): a current-carrying stub onto its 1 um track
+proc v1x3 {x y} { v1col $x [expr {$y - 0.48}] [expr {$y + 0.48}] }
+# two via2 cuts in a column at (x, y): a 1 um track onto its metal3 vertical (area 0.28 x 0.68)
+proc v2x2 {x y} {
+    rect m2 [expr {$x-0.25}] [expr {$y-0.45}] [expr {$x+0.25}] [expr {$y+0.45}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.4}] [expr {$x+0.2}] [expr {$y+0.4}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.34}] [expr {$x+0.14}] [expr {$y+0.34}]
+}
 proc lbl {name layer x y {port 0}} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
     label $name c $layer
@@ -59,25 +91,32 @@ set FET {l 0.15 nf 1 topc 0 botc 1}
 # stands 0.3 um apart, its ring bridged in local interconnect.
 set xc {-2.37 -0.79 0.79 2.37}
 set xo {-2.84 -0.79 0.79 2.84}
-# Metal3 verticals (left | right) and vss spines.
+# Metal3 verticals (left | right) and vss spines (metal1, 1 um wide).
 array set xv {sme -3.9 ssh -4.7 mn -5.5 outn -6.3 sse 3.9 smh 4.7 mp 5.5 outp 6.3}
 set xsp 7.2
 set xres 8.6
 
-# Per-device geometry from the generators (origin-relative): gate pad bottom, source/drain strip top.
+# Per-device geometry from the generators (origin-relative): gate pad bottom, source/drain strip
+# top and bottom, guard-ring top.
 array set gpad {n4 -2.235 n3 -1.735 n15 -0.985 p15 -1.005}
 array set sdtop {n4 2.155 n3 1.655 n15 0.905 p15 0.93}
+array set sdbot {n4 -1.845 n3 -1.345 n15 -0.595 p15 -0.57}
 array set ringtop {n4 2.715 n3 2.215 n15 1.465 p15 1.49}
 array set hy {n4 2.63 n3 2.13 n15 1.38 p15 1.405}
 array set wid {n4 4 n3 3 n15 1.5 p15 1.5}
 
 # One transistor, placed with its gate pad bottom at yg: the gate in metal1 down to the via on
-# its track yG; each source/drain strip (left, right) up to its track y, or, given "ring", tied
-# by a tap contact to the guard ring's top bar (the switches' sources at vss), or, given
-# "ring Y", tied to the ring and carried on up to a rail at Y (the loads' sources at vdd).
+# its track yG (no DC current: one cut); each source/drain strip (left, right) strapped in
+# metal1 and metal2 over its length with a via1 column, then, by its spec:
+#   Y         a metal1 stub up to its 1 um track at Y, three via1 cuts there
+#   "drain Y" the same with the stub 0.5 um wide above the strip (a clock switch's drain)
+#   "vss Y"   the metal2 strap widened to 0.5 um (outward) and carried on up into the vss track
+#             at Y (a clock switch's source)
+#   "ring Y"  tied by a tap contact to the n-well ring's top bar and carried on in metal1 up to
+#             the vdd rail at Y (a load's source)
 # The net names in the call are the schematic's, for the reader. Returns the origin y.
 proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
-    global gpad sdtop hy wid ringtop N P FET
+    global gpad sdtop sdbot hy wid ringtop N P FET
     set y [expr {$yg - $gpad($kind)}]
     set gen [expr {$kind eq "p15" ? $P : $N}]
     eval dev $gen $name 0.79 $hy($kind) $x $y w $wid($kind) $FET
@@ -85,99 +124,131 @@ proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
     v1 $x $yG
     foreach side {-1 1} spec [list $lspec $rspec] {
         set xs [expr {$x + $side * 0.22}]
-        set ys [expr {$y + $sdtop($kind) - 0.1}]
-        if {[lindex $spec 0] eq "ring"} {
-            set yb [expr {$y + $ringtop($kind) - 0.085}]
-            if {[llength $spec] == 2} { set yt [lindex $spec 1] } else { set yt [expr {$yb + 0.145}] }
-            vw m1 $xs $ys $yt 0.23
-            mc $xs $yb
-        } else {
-            vw m1 $xs $ys [expr {$spec + 0.16}] 0.23
-            v1 $xs $spec
+        set yb [expr {$y + $sdbot($kind)}]
+        set yt [expr {$y + $sdtop($kind)}]
+        v1col $xs $yb $yt
+        set what [lindex $spec 0]
+        set to [lindex $spec end]
+        switch -- $what {
+            ring {
+                mc $xs [expr {$y + $ringtop($kind) - 0.085}]
+                vw m1 $xs [expr {$yt - 0.1}] $to 0.29
+            }
+            vss {
+                set xi [expr {$xs - $side * 0.145}]
+                set xo [expr {$xs + $side * 0.355}]
+                rect m2 $xi $yb $xo $to
+            }
+            drain {
+                vw m1 $xs [expr {$yt - 0.1}] [expr {$yt + 0.3}] 0.29
+                vw m1 $xs [expr {$yt + 0.3}] [expr {$to + 0.48}] 0.5
+                v1x3 $xs $to
+            }
+            default {
+                vw m1 $xs [expr {$yt - 0.1}] [expr {$to + 0.48}] 0.29
+                v1x3 $xs $to
+            }
         }
     }
     return $y
 }
 
-# ---- tracks (y of each metal2 track, um) ----
-set y_clk 0.0                       ;# cp | cn, right above the coupling capacitors
-set yC1 {6.4 7.0 7.6 8.2 8.8}       ;# sme|sse, ssh|smh (R1 drains); outn|outp, mp, mn (R2 gates)
-set yC2 {13.6 14.2 14.8 15.4 16.0 16.6 17.2} ;# mn|mp, sme, smh (R2 strips); mp, mn, outp, outn (R3 gates)
-set yC3 {22.0 22.6 23.2 23.8}       ;# outn|outp, sse, ssh (R3 strips); vss (R4 gates)
-set yC4 {27.2 27.8}                 ;# outn|outp, mn|mp (R4 drains)
-set y_vdd 28.9                      ;# vdd rail centre, 1 um wide
-set y_vb 30.2                       ;# vb_div track across the top
+# ---- channels: metal2 tracks stacked upward from a row's ring top, 0.25 um apart; each entry a
+# name and a width (1 um for a track that carries current, 0.3 um for a gate track, 1.2 um for
+# vss). Returns the list of centres and sets ::ctop to the channel's top edge.
+proc chan {ybot widths} {
+    set ys {}
+    set y [expr {$ybot + 0.25}]
+    foreach w $widths {
+        lappend ys [expr {$y + $w / 2.0}]
+        set y [expr {$y + $w + 0.25}]
+    }
+    set ::ctop [expr {$y - 0.25}]
+    return $ys
+}
 
-# ---- R1: clock switches, w 4. Gates on cp (left pair) and cn (right pair); sources on the
-# guard ring at vss; drains to the tail tracks. Same orientation, mirrored positions.
+# ---- R1: clock switches, w 4. Gates on cp (left pair) and cn (right pair); sources up into the
+# vss track; drains to the tail tracks. Same orientation, mirrored positions.
+set y_clk 0.0                       ;# cp | cn, right above the coupling capacitors
 set g1 1.065
-set y1 [fet XM5 n4 [lindex $xc 0] $g1 cp $y_clk  vss ring  sme [lindex $yC1 0]]  ;# master track switch: outer left, nearest its tail's vertical
-fet XS6 n4 [lindex $xc 1] $g1 cp $y_clk  vss ring  ssh [lindex $yC1 1]           ;# slave hold switch, also clocked by cp: inner left
-fet XM6 n4 [lindex $xc 2] $g1 cn $y_clk  smh [lindex $yC1 1] vss ring                 ;# master hold switch: mirror of XS6
-fet XS5 n4 [lindex $xc 3] $g1 cn $y_clk  sse [lindex $yC1 0] vss ring                 ;# slave track switch: mirror of XM5
+set y1 [expr {$g1 - $gpad(n4)}]
+# C1: vss | sme,sse | ssh,smh (R1 drains); outn,outp | mp | mn (R2 gates)
+set yC1 [chan [expr {$y1 + $ringtop(n4)}] {1.2 1.0 1.0 0.3 0.3 0.3}]
+set y_vss [lindex $yC1 0]
+set g2 [expr {$ctop + 0.3}]
+fet XM5 n4 [lindex $xc 0] $g1 cp $y_clk  vss [list vss $y_vss]  sme [list drain [lindex $yC1 1]]  ;# master track switch: outer left, nearest its tail's vertical
+fet XS6 n4 [lindex $xc 1] $g1 cp $y_clk  vss [list vss $y_vss]  ssh [list drain [lindex $yC1 2]]  ;# slave hold switch, also clocked by cp: inner left
+fet XM6 n4 [lindex $xc 2] $g1 cn $y_clk  smh [list drain [lindex $yC1 2]]  vss [list vss $y_vss]  ;# master hold switch: mirror of XS6
+fet XS5 n4 [lindex $xc 3] $g1 cn $y_clk  sse [list drain [lindex $yC1 1]]  vss [list vss $y_vss]  ;# slave track switch: mirror of XM5
 
 # ---- R2: master latch, tracking pair (w 3) inside, cross pair (w 1.5) outside ----
-set g2 9.25
-set y2o [fet XM3 n15 [lindex $xo 0] $g2 mp [lindex $yC1 3]  smh [lindex $yC2 2] mn [lindex $yC2 0]]  ;# cross pair, left: drain mn beside XM1's
-set y2i [fet XM1 n3 [lindex $xo 1] $g2 outn [lindex $yC1 2] mn [lindex $yC2 0] sme [lindex $yC2 1]] ;# tracking pair, left: shares sme with XM2 at the axis
-fet XM2 n3 [lindex $xo 2] $g2 outp [lindex $yC1 2] sme [lindex $yC2 1] mp [lindex $yC2 0]             ;# tracking pair, right: mirror of XM1
-fet XM4 n15 [lindex $xo 3] $g2 mn [lindex $yC1 4]  mp [lindex $yC2 0] smh [lindex $yC2 2]            ;# cross pair, right: mirror of XM3
+set y2i [expr {$g2 - $gpad(n3)}]
+# C2: mn,mp | sme | smh (R2 strips); mp | mn | outp | outn (R3 gates)
+set yC2 [chan [expr {$y2i + $ringtop(n3)}] {1.0 1.0 1.0 0.3 0.3 0.3 0.3}]
+set g3 [expr {$ctop + 0.3}]
+set y2o [fet XM3 n15 [lindex $xo 0] $g2 mp [lindex $yC1 4]  smh [lindex $yC2 2] mn [lindex $yC2 0]]  ;# cross pair, left: drain mn beside XM1's
+fet XM1 n3 [lindex $xo 1] $g2 outn [lindex $yC1 3] mn [lindex $yC2 0] sme [lindex $yC2 1]             ;# tracking pair, left: shares sme with XM2 at the axis
+fet XM2 n3 [lindex $xo 2] $g2 outp [lindex $yC1 3] sme [lindex $yC2 1] mp [lindex $yC2 0]             ;# tracking pair, right: mirror of XM1
+fet XM4 n15 [lindex $xo 3] $g2 mn [lindex $yC1 5]  mp [lindex $yC2 0] smh [lindex $yC2 2]            ;# cross pair, right: mirror of XM3
 
 # ---- R3: slave latch, same arrangement ----
-set g3 17.65
+set y3i [expr {$g3 - $gpad(n3)}]
+# C3: outn,outp | sse | ssh (R3 strips); vss (R4 gates)
+set yC3 [chan [expr {$y3i + $ringtop(n3)}] {1.0 1.0 1.0 0.3}]
+set g4 [expr {$ctop + 0.3}]
 set y3o [fet XS3 n15 [lindex $xo 0] $g3 outp [lindex $yC2 5] ssh [lindex $yC3 2] outn [lindex $yC3 0]] ;# cross pair, left
 fet XS1 n3 [lindex $xo 1] $g3 mp [lindex $yC2 3] outn [lindex $yC3 0] sse [lindex $yC3 1]              ;# tracking pair, left
 fet XS2 n3 [lindex $xo 2] $g3 mn [lindex $yC2 4] sse [lindex $yC3 1] outp [lindex $yC3 0]              ;# tracking pair, right: mirror of XS1
 fet XS4 n15 [lindex $xo 3] $g3 outn [lindex $yC2 6] outp [lindex $yC3 0] ssh [lindex $yC3 2]           ;# cross pair, right: mirror of XS3
 
 # ---- R4: triode loads, gates on the vss track, sources on their n-well ring and the vdd rail ----
-set g4 24.25
-set vrail [list ring [expr {$y_vdd - 0.4}]]
-set y4 [fet XL4 p15 [lindex $xc 0] $g4 vss [lindex $yC3 3] vdd $vrail outn [lindex $yC4 0]]  ;# load of outn, outer left
-fet XL2 p15 [lindex $xc 1] $g4 vss [lindex $yC3 3] vdd $vrail mn [lindex $yC4 1]              ;# load of mn, inner left
-fet XL1 p15 [lindex $xc 2] $g4 vss [lindex $yC3 3] mp [lindex $yC4 1] vdd $vrail              ;# load of mp: mirror of XL2
-fet XL3 p15 [lindex $xc 3] $g4 vss [lindex $yC3 3] outp [lindex $yC4 0] vdd $vrail            ;# load of outp: mirror of XL4
+set y4 [expr {$g4 - $gpad(p15)}]
+# C4: outn,outp | mn,mp (R4 drains); then the vdd rail, 1.2 um of metal1 (0.78 mA at most, 0.95 rated)
+set yC4 [chan [expr {$y4 + $ringtop(p15)}] {1.0 1.0}]
+set y_vdd [expr {$ctop + 0.25 + 0.6}]
+set y_vb [expr {$y_vdd + 1.3}]
+set vrail [list ring [expr {$y_vdd - 0.5}]]
+fet XL4 p15 [lindex $xc 0] $g4 vss [lindex $yC3 3] vdd $vrail outn [lindex $yC4 0]  ;# load of outn, outer left
+fet XL2 p15 [lindex $xc 1] $g4 vss [lindex $yC3 3] vdd $vrail mn [lindex $yC4 1]    ;# load of mn, inner left
+fet XL1 p15 [lindex $xc 2] $g4 vss [lindex $yC3 3] mp [lindex $yC4 1] vdd $vrail    ;# load of mp: mirror of XL2
+fet XL3 p15 [lindex $xc 3] $g4 vss [lindex $yC3 3] outp [lindex $yC4 0] vdd $vrail  ;# load of outp: mirror of XL4
 
-# ---- metal2 tracks: each from its stubs to its net's metal3 vertical (via2 there) ----
-proc track {net y x1 x2} {
+# ---- metal2 tracks: each from its stubs to its net's metal3 vertical (two via2 cuts there on a
+# 1 um track, one on a gate track) ----
+proc track {net y x1 x2 {w 0.3}} {
     global xv
     set a [expr {min($x1,$x2) - 0.16}]; set b [expr {max($x1,$x2) + 0.16}]
     if {[info exists xv($net)]} {
-        set a [expr {min($a, $xv($net) - 0.2)}]; set b [expr {max($b, $xv($net) + 0.2)}]
-        v2 $xv($net) $y
+        set a [expr {min($a, $xv($net) - 0.25)}]; set b [expr {max($b, $xv($net) + 0.25)}]
+        if {$w >= 1.0} { v2x2 $xv($net) $y } else { v2 $xv($net) $y }
     }
-    hw m2 $a $b $y 0.3
+    hw m2 $a $b $y $w
 }
-foreach {net y x1 x2} {
-    sme  6.4 -2.15 -2.15   sse  6.4  2.15  2.15
-    ssh  7.0 -0.57 -0.57   smh  7.0  0.57  0.57
-    outn 7.6 -0.79 -0.79   outp 7.6  0.79  0.79
-    mp   8.2 -2.84 -2.84
-    mn   8.8  2.84  2.84
-    mn  13.6 -2.62 -1.01   mp  13.6  1.01  2.62
-    sme 14.2 -0.57  0.57
-    smh 14.8 -3.06  3.06
-    mp  15.4 -0.79 -0.79
-    mn  16.0  0.79  0.79
-    outp 16.6 -2.84 -2.84
-    outn 17.2  2.84  2.84
-    outn 22.0 -2.62 -1.01  outp 22.0  1.01  2.62
-    sse 22.6 -0.57  0.57
-    ssh 23.2 -3.06  3.06
-    outn 27.2 -2.15 -2.15  outp 27.2  2.15  2.15
-    mn  27.8 -0.57 -0.57   mp  27.8  0.57  0.57
-} { track $net $y $x1 $x2 }
+set t {}
+foreach {net i x1 x2} {sme 1 -2.15 -2.15  sse 1 2.15 2.15  ssh 2 -0.57 -0.57  smh 2 0.57 0.57} { lappend t $net [lindex $yC1 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {outn 3 -0.79 -0.79  outp 3 0.79 0.79  mp 4 -2.84 -2.84  mn 5 2.84 2.84} { lappend t $net [lindex $yC1 $i] $x1 $x2 0.3 }
+foreach {net i x1 x2} {mn 0 -2.62 -1.01  mp 0 1.01 2.62  sme 1 -0.57 0.57  smh 2 -3.06 3.06} { lappend t $net [lindex $yC2 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {mp 3 -0.79 -0.79  mn 4 0.79 0.79  outp 5 -2.84 -2.84  outn 6 2.84 2.84} { lappend t $net [lindex $yC2 $i] $x1 $x2 0.3 }
+foreach {net i x1 x2} {outn 0 -2.62 -1.01  outp 0 1.01 2.62  sse 1 -0.57 0.57  ssh 2 -3.06 3.06} { lappend t $net [lindex $yC3 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {outn 0 -2.15 -2.15  outp 0 2.15 2.15  mn 1 -0.57 -0.57  mp 1 0.57 0.57} { lappend t $net [lindex $yC4 $i] $x1 $x2 1.0 }
+foreach {net y x1 x2 w} $t { track $net $y $x1 $x2 $w }
 
-# ---- metal3 verticals in the margins, one a net, joining its tracks ----
-foreach {net y1v y2v} {
-    sme 6.4 14.2   ssh 7.0 23.2   mn 8.8 27.8   outn 7.6 27.2
-    sse 6.4 22.6   smh 7.0 14.8   mp 8.2 27.8   outp 7.6 27.2
-} { vw m3 $xv($net) [expr {$y1v - 0.2}] [expr {$y2v + 0.2}] 0.4 }
+# ---- metal3 verticals in the margins, one a net, joining its tracks (0.4 um: 0.77 mA rated) ----
+foreach {net a b} [list \
+    sme [lindex $yC1 1] [lindex $yC2 1]   ssh [lindex $yC1 2] [lindex $yC3 2] \
+    mn [lindex $yC1 5] [lindex $yC4 1]    outn [lindex $yC1 3] [lindex $yC4 0] \
+    sse [lindex $yC1 1] [lindex $yC3 1]   smh [lindex $yC1 2] [lindex $yC2 2] \
+    mp [lindex $yC1 4] [lindex $yC4 1]    outp [lindex $yC1 3] [lindex $yC4 0]] {
+    vw m3 $xv($net) [expr {$a - 0.45}] [expr {$b + 0.45}] 0.4
+}
 
-# ---- vss: metal1 spines on both edges, the loads' gate track, and the guard rings of each row
-# tied to the spines at their outer sides (rings of neighbours overlap, so a row is one tap) ----
+# ---- vss: the metal2 track over the switch row, ending on both metal1 spines (1 um wide) through
+# six via1 cuts each; the loads' gate track; the guard rings of each row tied to the spines at
+# their outer sides (rings of neighbours overlap, so a row is one tap) ----
+hw m2 [expr {-$xsp - 0.5}] [expr {$xsp + 0.5}] $y_vss 1.2
 foreach s {-1 1} {
-    vw m1 [expr {$s * $xsp}] 3.0 24.0 0.5
+    vw m1 [expr {$s * $xsp}] [expr {$y1 - 2.0}] [expr {[lindex $yC3 3] + 0.5}] 1.0
+    rect via1 [expr {$s * $xsp - 0.29}] [expr {$y_vss - 0.45}] [expr {$s * $xsp + 0.29}] [expr {$y_vss + 0.45}]  ;# 2 x 3 cuts
     foreach yr [list $y1 $y2o $y3o] xr [list [expr {$s * 3.16}] [expr {$s * 3.63}] [expr {$s * 3.63}]] {
         mc $xr $yr
         hw m1 [expr {$s * $xsp}] $xr $yr 0.3
@@ -188,8 +259,8 @@ foreach s {-1 1} {
 }
 hw m2 [expr {-$xsp - 0.16}] [expr {$xsp + 0.16}] [lindex $yC3 3] 0.3
 
-# ---- vdd rail over the loads: 1 um of metal1, for 0.75 mA at most (fast corner) ----
-hw m1 -3.6 3.6 $y_vdd 1.0
+# ---- vdd rail over the loads ----
+hw m1 -3.6 3.6 $y_vdd 1.2
 
 # ---- clock: coupling capacitors under the array, one a side, their top plates (cp, cn) lifted
 # in metal4 to a via stack on the clock track right above them: the shortest path to the gates ----
@@ -206,30 +277,32 @@ track cn $y_clk 0.79 8.6
 
 # ---- gate bias resistors outside the vss spines: bottom end on the clock net, top end on vb_div;
 # their guard rings tied to the spines ----
+set yres [expr {$y_vb - 11.0}]
 foreach s {-1 1} name {XRp XRn} {
     set xr [expr {$s * $xres}]
-    dev sky130_fd_pr__res_high_po_0p35 $name 0.74 12.645 $xr 19.2 l 20   ;# ~19 kOhm bias feed
-    v1 $xr 8.2
-    vw m2 $xr [expr {$y_clk - 0.15}] 8.36 0.32
+    dev sky130_fd_pr__res_high_po_0p35 $name 0.74 12.645 $xr $yres l 20   ;# ~19 kOhm bias feed
+    v1 $xr [expr {$yres - 11.0}]
+    vw m2 $xr [expr {$y_clk - 0.15}] [expr {$yres - 10.84}] 0.32
     v1 $xr $y_vb
-    mc [expr {$s * 7.86}] 19.2
-    hw m1 [expr {$s * $xsp}] [expr {$s * 7.86}] 19.2 0.3
+    mc [expr {$s * 7.86}] $yres
+    hw m1 [expr {$s * $xsp}] [expr {$s * 7.86}] $yres 0.3
 }
 hw m2 [expr {-$xres - 0.16}] [expr {$xres + 0.16}] $y_vb 0.3
 
 # ---- labels: the ports in the .subckt's order, then the inner nets with the schematic's names ----
 lbl vdd    m1 0.0 $y_vdd 1
-lbl vss    m1 [expr {-$xsp}] 12.0 2
+lbl vss    m2 0.0 $y_vss 2
 lbl vb_div m2 0.0 $y_vb 3
 # inp and inn on the capacitors' metal4 bottom-plate straps (drawn again in the top cell)
 foreach xs {-0.83 9.17} { vw m4 $xs [expr {$ycap - 3.0}] [expr {$ycap + 3.0}] 0.48 }
 lbl inp    m4 -0.83 $ycap 4
 lbl inn    m4 9.17 $ycap 5
-lbl outp   m3 $xv(outp) 20.0 6
-lbl outn   m3 $xv(outn) 20.0 7
+lbl outp   m3 $xv(outp) [lindex $yC3 2] 6
+lbl outn   m3 $xv(outn) [lindex $yC3 2] 7
 lbl cp  m2 -4.0 $y_clk
 lbl cn  m2  6.5 $y_clk
-foreach net {sme ssh mn sse smh mp} { lbl $net m3 $xv($net) 11.0 }
+foreach net {sme ssh mn sse smh mp} { lbl $net m3 $xv($net) [expr {([lindex $yC1 5] + [lindex $yC2 0]) / 2.0}] }
+puts "ROWS y1 $y1 y2 $y2i y3 $y3i y4 $y4 vss $y_vss vdd $y_vdd vb $y_vb"
 
 # Magic's own DRC, printed for the designer (signoff runs the kit's decks on the GDS)
 select top cell
