@@ -63,13 +63,13 @@ proc v1col {x y1 y2} {
     rect via1 [expr {$x - 0.13}] [expr {$ym - $h}] [expr {$x + 0.13}] [expr {$ym + $h}]
     return $n
 }
-# three via1 cuts in a column at (x, y): a current-carrying stub onto its 1 um track
-proc v1x3 {x y} { v1col $x [expr {$y - 0.48}] [expr {$y + 0.48}] }
-# two via2 cuts in a column at (x, y): a 1 um track onto its metal3 vertical (area 0.28 x 0.68)
-proc v2x2 {x y} {
-    rect m2 [expr {$x-0.25}] [expr {$y-0.45}] [expr {$x+0.25}] [expr {$y+0.45}]
-    rect m3 [expr {$x-0.2}] [expr {$y-0.4}] [expr {$x+0.2}] [expr {$y+0.4}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.34}] [expr {$x+0.14}] [expr {$y+0.34}]
+# four via1 cuts in a column at (x, y): a current-carrying stub onto its 1.3 um track
+proc v1x4 {x y} { v1col $x [expr {$y - 0.64}] [expr {$y + 0.64}] }
+# three via2 cuts in a column at (x, y): a 1.3 um track onto its metal3 vertical (area 0.28 x 1.08)
+proc v2x3 {x y} {
+    rect m2 [expr {$x-0.25}] [expr {$y-0.6}] [expr {$x+0.25}] [expr {$y+0.6}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.6}] [expr {$x+0.2}] [expr {$y+0.6}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.54}] [expr {$x+0.14}] [expr {$y+0.54}]
 }
 proc lbl {name layer x y {port 0}} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
@@ -108,8 +108,9 @@ array set wid {n4 4 n3 3 n15 1.5 p15 1.5}
 # One transistor, placed with its gate pad bottom at yg: the gate in metal1 down to the via on
 # its track yG (no DC current: one cut); each source/drain strip (left, right) strapped in
 # metal1 and metal2 over its length with a via1 column, then, by its spec:
-#   Y         a metal1 stub up to its 1 um track at Y, three via1 cuts there
-#   "drain Y" the same with the stub 0.5 um wide above the strip (a clock switch's drain)
+#   Y         a metal1 stub up to its 1.3 um track at Y, four via1 cuts there; the stub is 0.5 um
+#             wide, widened away from the device's other strip (0.15 um from it, as the strips)
+#   "drain Y" the same (a clock switch's drain)
 #   "vss Y"   the metal2 strap widened to 0.5 um (outward) and carried on up into the vss track
 #             at Y (a clock switch's source)
 #   "ring Y"  tied by a tap contact to the n-well ring's top bar and carried on in metal1 up to
@@ -132,21 +133,16 @@ proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
         switch -- $what {
             ring {
                 mc $xs [expr {$y + $ringtop($kind) - 0.085}]
-                vw m1 $xs [expr {$yt - 0.1}] $to 0.29
+                rect m1 [expr {$xs - $side * 0.145}] [expr {$yt - 0.1}] [expr {$xs + $side * 0.355}] $to
             }
             vss {
                 set xi [expr {$xs - $side * 0.145}]
                 set xo [expr {$xs + $side * 0.355}]
                 rect m2 $xi $yb $xo $to
             }
-            drain {
-                vw m1 $xs [expr {$yt - 0.1}] [expr {$yt + 0.3}] 0.29
-                vw m1 $xs [expr {$yt + 0.3}] [expr {$to + 0.48}] 0.5
-                v1x3 $xs $to
-            }
             default {
-                vw m1 $xs [expr {$yt - 0.1}] [expr {$to + 0.48}] 0.29
-                v1x3 $xs $to
+                rect m1 [expr {$xs - $side * 0.145}] [expr {$yt - 0.1}] [expr {$xs + $side * 0.355}] [expr {$to + 0.64}]
+                v1x4 $xs $to
             }
         }
     }
@@ -154,8 +150,8 @@ proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
 }
 
 # ---- channels: metal2 tracks stacked upward from a row's ring top, 0.25 um apart; each entry a
-# name and a width (1 um for a track that carries current, 0.3 um for a gate track, 1.2 um for
-# vss). Returns the list of centres and sets ::ctop to the channel's top edge.
+# name and a width (1.3 um for a track that carries current, 0.3 um for a gate track, 1.4 um
+# for vss). Returns the list of centres and sets ::ctop to the channel's top edge.
 proc chan {ybot widths} {
     set ys {}
     set y [expr {$ybot + 0.25}]
@@ -173,7 +169,7 @@ set y_clk 0.0                       ;# cp | cn, right above the coupling capacit
 set g1 1.065
 set y1 [expr {$g1 - $gpad(n4)}]
 # C1: vss | sme,sse | ssh,smh (R1 drains); outn,outp | mp | mn (R2 gates)
-set yC1 [chan [expr {$y1 + $ringtop(n4)}] {1.2 1.0 1.0 0.3 0.3 0.3}]
+set yC1 [chan [expr {$y1 + $ringtop(n4)}] {1.4 1.3 1.3 0.3 0.3 0.3}]
 set y_vss [lindex $yC1 0]
 set g2 [expr {$ctop + 0.3}]
 fet XM5 n4 [lindex $xc 0] $g1 cp $y_clk  vss [list vss $y_vss]  sme [list drain [lindex $yC1 1]]  ;# master track switch: outer left, nearest its tail's vertical
@@ -184,7 +180,7 @@ fet XS5 n4 [lindex $xc 3] $g1 cn $y_clk  sse [list drain [lindex $yC1 1]]  vss [
 # ---- R2: master latch, tracking pair (w 3) inside, cross pair (w 1.5) outside ----
 set y2i [expr {$g2 - $gpad(n3)}]
 # C2: mn,mp | sme | smh (R2 strips); mp | mn | outp | outn (R3 gates)
-set yC2 [chan [expr {$y2i + $ringtop(n3)}] {1.0 1.0 1.0 0.3 0.3 0.3 0.3}]
+set yC2 [chan [expr {$y2i + $ringtop(n3)}] {1.3 1.3 1.3 0.3 0.3 0.3 0.3}]
 set g3 [expr {$ctop + 0.3}]
 set y2o [fet XM3 n15 [lindex $xo 0] $g2 mp [lindex $yC1 4]  smh [lindex $yC2 2] mn [lindex $yC2 0]]  ;# cross pair, left: drain mn beside XM1's
 fet XM1 n3 [lindex $xo 1] $g2 outn [lindex $yC1 3] mn [lindex $yC2 0] sme [lindex $yC2 1]             ;# tracking pair, left: shares sme with XM2 at the axis
@@ -194,7 +190,7 @@ fet XM4 n15 [lindex $xo 3] $g2 mn [lindex $yC1 5]  mp [lindex $yC2 0] smh [linde
 # ---- R3: slave latch, same arrangement ----
 set y3i [expr {$g3 - $gpad(n3)}]
 # C3: outn,outp | sse | ssh (R3 strips); vss (R4 gates)
-set yC3 [chan [expr {$y3i + $ringtop(n3)}] {1.0 1.0 1.0 0.3}]
+set yC3 [chan [expr {$y3i + $ringtop(n3)}] {1.3 1.3 1.3 0.3}]
 set g4 [expr {$ctop + 0.3}]
 set y3o [fet XS3 n15 [lindex $xo 0] $g3 outp [lindex $yC2 5] ssh [lindex $yC3 2] outn [lindex $yC3 0]] ;# cross pair, left
 fet XS1 n3 [lindex $xo 1] $g3 mp [lindex $yC2 3] outn [lindex $yC3 0] sse [lindex $yC3 1]              ;# tracking pair, left
@@ -203,34 +199,34 @@ fet XS4 n15 [lindex $xo 3] $g3 outn [lindex $yC2 6] outp [lindex $yC3 0] ssh [li
 
 # ---- R4: triode loads, gates on the vss track, sources on their n-well ring and the vdd rail ----
 set y4 [expr {$g4 - $gpad(p15)}]
-# C4: outn,outp | mn,mp (R4 drains); then the vdd rail, 1.2 um of metal1 (0.78 mA at most, 0.95 rated)
-set yC4 [chan [expr {$y4 + $ringtop(p15)}] {1.0 1.0}]
-set y_vdd [expr {$ctop + 0.25 + 0.6}]
-set y_vb [expr {$y_vdd + 1.3}]
-set vrail [list ring [expr {$y_vdd - 0.5}]]
+# C4: outn,outp | mn,mp (R4 drains); then the vdd rail, 1.4 um of metal1 (0.89 mA at most, 1.1 rated)
+set yC4 [chan [expr {$y4 + $ringtop(p15)}] {1.3 1.3}]
+set y_vdd [expr {$ctop + 0.25 + 0.7}]
+set y_vb [expr {$y_vdd + 1.4}]
+set vrail [list ring [expr {$y_vdd - 0.6}]]
 fet XL4 p15 [lindex $xc 0] $g4 vss [lindex $yC3 3] vdd $vrail outn [lindex $yC4 0]  ;# load of outn, outer left
 fet XL2 p15 [lindex $xc 1] $g4 vss [lindex $yC3 3] vdd $vrail mn [lindex $yC4 1]    ;# load of mn, inner left
 fet XL1 p15 [lindex $xc 2] $g4 vss [lindex $yC3 3] mp [lindex $yC4 1] vdd $vrail    ;# load of mp: mirror of XL2
 fet XL3 p15 [lindex $xc 3] $g4 vss [lindex $yC3 3] outp [lindex $yC4 0] vdd $vrail  ;# load of outp: mirror of XL4
 
-# ---- metal2 tracks: each from its stubs to its net's metal3 vertical (two via2 cuts there on a
-# 1 um track, one on a gate track) ----
+# ---- metal2 tracks: each from its stubs to its net's metal3 vertical (three via2 cuts there on a
+# 1.3 um track, one on a gate track) ----
 proc track {net y x1 x2 {w 0.3}} {
     global xv
     set a [expr {min($x1,$x2) - 0.16}]; set b [expr {max($x1,$x2) + 0.16}]
     if {[info exists xv($net)]} {
         set a [expr {min($a, $xv($net) - 0.25)}]; set b [expr {max($b, $xv($net) + 0.25)}]
-        if {$w >= 1.0} { v2x2 $xv($net) $y } else { v2 $xv($net) $y }
+        if {$w >= 1.0} { v2x3 $xv($net) $y } else { v2 $xv($net) $y }
     }
     hw m2 $a $b $y $w
 }
 set t {}
-foreach {net i x1 x2} {sme 1 -2.15 -2.15  sse 1 2.15 2.15  ssh 2 -0.57 -0.57  smh 2 0.57 0.57} { lappend t $net [lindex $yC1 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {sme 1 -2.15 -2.15  sse 1 2.15 2.15  ssh 2 -0.57 -0.57  smh 2 0.57 0.57} { lappend t $net [lindex $yC1 $i] $x1 $x2 1.3 }
 foreach {net i x1 x2} {outn 3 -0.79 -0.79  outp 3 0.79 0.79  mp 4 -2.84 -2.84  mn 5 2.84 2.84} { lappend t $net [lindex $yC1 $i] $x1 $x2 0.3 }
-foreach {net i x1 x2} {mn 0 -2.62 -1.01  mp 0 1.01 2.62  sme 1 -0.57 0.57  smh 2 -3.06 3.06} { lappend t $net [lindex $yC2 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {mn 0 -2.62 -1.01  mp 0 1.01 2.62  sme 1 -0.57 0.57  smh 2 -3.06 3.06} { lappend t $net [lindex $yC2 $i] $x1 $x2 1.3 }
 foreach {net i x1 x2} {mp 3 -0.79 -0.79  mn 4 0.79 0.79  outp 5 -2.84 -2.84  outn 6 2.84 2.84} { lappend t $net [lindex $yC2 $i] $x1 $x2 0.3 }
-foreach {net i x1 x2} {outn 0 -2.62 -1.01  outp 0 1.01 2.62  sse 1 -0.57 0.57  ssh 2 -3.06 3.06} { lappend t $net [lindex $yC3 $i] $x1 $x2 1.0 }
-foreach {net i x1 x2} {outn 0 -2.15 -2.15  outp 0 2.15 2.15  mn 1 -0.57 -0.57  mp 1 0.57 0.57} { lappend t $net [lindex $yC4 $i] $x1 $x2 1.0 }
+foreach {net i x1 x2} {outn 0 -2.62 -1.01  outp 0 1.01 2.62  sse 1 -0.57 0.57  ssh 2 -3.06 3.06} { lappend t $net [lindex $yC3 $i] $x1 $x2 1.3 }
+foreach {net i x1 x2} {outn 0 -2.15 -2.15  outp 0 2.15 2.15  mn 1 -0.57 -0.57  mp 1 0.57 0.57} { lappend t $net [lindex $yC4 $i] $x1 $x2 1.3 }
 foreach {net y x1 x2 w} $t { track $net $y $x1 $x2 $w }
 
 # ---- metal3 verticals in the margins, one a net, joining its tracks (0.4 um: 0.77 mA rated) ----
@@ -239,16 +235,16 @@ foreach {net a b} [list \
     mn [lindex $yC1 5] [lindex $yC4 1]    outn [lindex $yC1 3] [lindex $yC4 0] \
     sse [lindex $yC1 1] [lindex $yC3 1]   smh [lindex $yC1 2] [lindex $yC2 2] \
     mp [lindex $yC1 4] [lindex $yC4 1]    outp [lindex $yC1 3] [lindex $yC4 0]] {
-    vw m3 $xv($net) [expr {$a - 0.45}] [expr {$b + 0.45}] 0.4
+    vw m3 $xv($net) [expr {$a - 0.6}] [expr {$b + 0.6}] 0.4
 }
 
 # ---- vss: the metal2 track over the switch row, ending on both metal1 spines (1 um wide) through
 # six via1 cuts each; the loads' gate track; the guard rings of each row tied to the spines at
 # their outer sides (rings of neighbours overlap, so a row is one tap) ----
-hw m2 [expr {-$xsp - 0.5}] [expr {$xsp + 0.5}] $y_vss 1.2
+hw m2 [expr {-$xsp - 0.5}] [expr {$xsp + 0.5}] $y_vss 1.4
 foreach s {-1 1} {
     vw m1 [expr {$s * $xsp}] [expr {$y1 - 2.0}] [expr {[lindex $yC3 3] + 0.5}] 1.0
-    rect via1 [expr {$s * $xsp - 0.29}] [expr {$y_vss - 0.45}] [expr {$s * $xsp + 0.29}] [expr {$y_vss + 0.45}]  ;# 2 x 3 cuts
+    rect via1 [expr {$s * $xsp - 0.29}] [expr {$y_vss - 0.61}] [expr {$s * $xsp + 0.29}] [expr {$y_vss + 0.61}]  ;# 2 x 4 cuts
     foreach yr [list $y1 $y2o $y3o] xr [list [expr {$s * 3.16}] [expr {$s * 3.63}] [expr {$s * 3.63}]] {
         mc $xr $yr
         hw m1 [expr {$s * $xsp}] $xr $yr 0.3
@@ -260,7 +256,7 @@ foreach s {-1 1} {
 hw m2 [expr {-$xsp - 0.16}] [expr {$xsp + 0.16}] [lindex $yC3 3] 0.3
 
 # ---- vdd rail over the loads ----
-hw m1 -3.6 3.6 $y_vdd 1.2
+hw m1 -3.6 3.6 $y_vdd 1.4
 
 # ---- clock: coupling capacitors under the array, one a side, their top plates (cp, cn) lifted
 # in metal4 to a via stack on the clock track right above them: the shortest path to the gates ----
