@@ -8,8 +8,9 @@
 *   vb_div        clock-gate bias from bias (about 0.8 V)
 *   inp, inn      clock from cmldiv_a (outp, outn)
 *   outp, outn    CML output, f/4, about 0.75 V peak a side, to cml2cmos
-* Supply current 0.65 mA at typical, 0.54 mA slow, 0.75 mA fast (budget 2 mA). Input load
-* 14 fF a side at 2.4 GHz.
+* At tt, 2.4 GHz in at 0.6 V peak a side, cml2cmos's input as load: supply current 0.62 mA on this
+* schematic, 0.75 mA drawn (extracted, budget 2 mA); input load a side 10.6 fF and 45 uS here,
+* 17.3 fF and 43 uS drawn (design notes, "Redrawn: cmldiv_b").
 .subckt cmldiv_b vdd vss vb_div inp inn outp outn
 * ---- clock coupling and bias ----
 XCp cp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1          $ 100 fF against ~12 fF of gates: 89 % of the swing reaches cp

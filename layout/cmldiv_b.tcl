@@ -16,16 +16,18 @@
 #   of via1 cuts (the kit's generator gives the contacts and mcon column under it). Channels hold
 #   horizontal metal2 tracks, metal3 verticals in the margins join a net's tracks (left: sme ssh
 #   mn outn, right: sse smh mp outp).
-#   vss (third review, T6 and T7): a 1.2 um metal2 track right above the switch row carries the
+#   vss (third review, T6 and T7): a 1.4 um metal2 track right above the switch row carries the
 #   port; the four switch sources rise into it on their own 0.5 um metal2 straps (no cut between
-#   strip and track), and it ends on both metal1 spines (outer edges) through six via1 cuts each.
+#   strip and track), and it ends on both 1 um metal1 spines (outer edges) through eight via1
+#   cuts each. The level above joins vss on this track.
 #
 # Current ratings used for the sizes (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, Tj =
 # 90 C: metal1/metal2 2.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut), taken to 125 C
-# by Black's law (Ea 0.9 eV, n 2: x 0.28): metal1/metal2 0.79 mA/um, via1 0.082 mA, via2 0.136 mA.
-# Largest terminal current (ff, 1.89 V, 125 C, 3.1 GHz in): 0.232 mA average in a clock switch.
-# Hence: every current-carrying stub 0.29 um of metal1 (0.5 um on the switches' drains), three
-# via1 cuts onto its 1 um track, two via2 cuts from each 1 um track to its metal3 vertical.
+# by Black's law (Ea 0.9 eV, current exponent 2: x 0.28): metal1/metal2 0.79 mA/um, via1 0.082 mA,
+# via2 0.136 mA. Largest average currents of the extracted block (ff, 1.89 V, 125 C, 3.1 GHz
+# in): 0.29 mA in a clock switch, 0.23 mA in a load, 0.90 mA in all. Hence: current stubs 0.5 um
+# of metal1, four via1 cuts (0.33 mA) onto 1.3 um tracks, three via2 cuts (0.41 mA) to the
+# 0.4 um metal3 verticals; vss track and vdd rail 1.4 um (1.1 mA).
 
 file mkdir build/layout
 cd build/layout
