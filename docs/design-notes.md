@@ -1220,3 +1220,127 @@ wire loads): miscounts 0 and 0; the ideal-sine sweep divides by 32 from 3.8 to 6
 supply current cmldiv_a 1.507 against 1.426 mA (+5.7 %), cmldiv_b 0.710 against 0.651 mA
 (+9.1 %), cml2cmos 0.061 against 0.057 mA, the dividers together 2.320 against 2.176 mA. Slow,
 fast and every other bench on the extracted blocks not run yet.
+
+### Redrawn: cmldiv_b (third review, T6, T7)
+
+All runs on 21 Dec 2026 (machine time, UTC), in a tree with cells/cmldiv_b.sp free of its
+estimated wire loads (they left it in this change; lvs needs that).
+
+**What changed in the drawing** (layout/cmldiv_b.tcl; same floor plan, rows and clock path):
+- vss (T6): a 1.4 um metal2 track right above the switch row carries the vss port; each switch
+  source rises into it on its own 0.5 um metal2 strap over a via1 column along the whole source
+  strip (12 cuts), with no cut between strap and track; the track ends on both metal1 spines
+  (now 1 um wide) through 2 x 4 via1 cuts each. The right half's return no longer crosses a
+  0.3 um track with one cut at each end (T7): the loads' gate track is now only a gate track.
+- Every source/drain strip of every transistor is strapped in metal1 (0.29 um) and metal2 over
+  its length with a via1 column (12 / 9 / 4 cuts for w 4 / 3 / 1.5); each current-carrying stub
+  is 0.5 um of metal1 (widened away from its device's other strip, 0.15 um from it) and lands on
+  its 1.3 um metal2 track with four via1 cuts; each such track meets its 0.4 um metal3 vertical
+  with three via2 cuts; gate tracks (no average current) keep 0.3 um and one cut.
+- vdd rail 1.4 um of metal1. Block 1007.8 um2 (797.5 before), wiring 108.5 fF (79.9 before).
+
+**Bench** (benches/sens_cmldiv_b.sp): each run now starts from the deck as written (`reset`) and
+the pass needs the phase test of cmldiv_a's deck (the window placed clear of the thresholds at
+both ends; its second half repeats its first within 10 % rms). One bisection a frequency as
+before. On the first drawing the mended deck gives the first drawing's figures unchanged
+(`signoff sim signoff/cmldiv_b.toml sens --corner X`, 19:24 to 19:27):
+
+| drawing, deck | tt | slow | fast |
+|---|---|---|---|
+| first drawing, old deck (13:00 to 13:36, "Drawn blocks, first drawings") | 65 | 80 | 65 mV |
+| first drawing, mended deck (19:24 to 19:27) | 65 | 80 | 65 mV |
+| redrawn, attempt 1 (commit 0eba25b; 19:29 to 19:35, `signoff sim`) | 57.5 | 72.5 | 65 mV |
+| redrawn, final (commit 3397b51, geometry of 5daf042; `signoff run signoff/cmldiv_b.toml`, 19:37 to 19:39) | 57.5 | 65 | 65 mV |
+
+Per frequency, final (1.9, 2.1 ... 3.1 GHz): tt 57.5 50 42.5 42.5 35 27.5 27.5; slow 65 57.5
+42.5 35 27.5 27.5 27.5; fast 65 57.5 50 50 42.5 42.5 35 mV. The worst stays at 1.9 GHz, the low
+end: the latches on their own (scratch deck, tt, inputs held at 1.4 V, 20 output periods; 19:44)
+run at 2.00 GHz redrawn (2.33 GHz first drawing, 4.95 GHz on the bare schematic), so the input
+that suits them best lies near 4 GHz, above the range.
+
+**Judgement**: `signoff run signoff/cmldiv_b.toml`, 19:37:18 to 19:39:30: SIGNOFF PASS; drc
+passed (kit deck and Magic), lvs matched, pex 108.5 fF, sensitivity 57.5 / 65 / 65 mV at tt /
+slow / fast (row <= 300 mV), lock passed.
+
+**Attempts** (sizes against the currents):
+1. Sized from the schematic's currents (ff, 1.89 V, 125 C, 3.1 GHz: 0.232 mA in a clock switch,
+   0.76 mA in all): 0.29 um stubs, three via1 cuts on 1 um tracks, two via2 cuts, vss track
+   1.2 um. The extracted block then drew more (0.289 mA in a switch, 0.898 mA in all, below):
+   three via1 cuts (0.246 mA at 125 C) and two via2 cuts (0.27 mA) fell short.
+2. Sized from the extracted block's currents: the drawing above. Every terminal and rail within
+   its rating (table below).
+
+**Own check (a): each drawn terminal and rail against its rating at 125 C.** Currents: scratch
+deck on the extracted block (final drawing; `signoff extract`), ff models, 1.89 V, 125 C,
+res/cap low, input 0.6 V peak a side (cmldiv_a's output) at 3.1 GHz (the larger of 2.4 and
+3.1 GHz), cml2cmos's input as load, averages over input cycles 32 to 96 (19:35). Ratings: the
+kit's technology LEF (sky130_fd_sc_hd__nom.tlef: DCCURRENTDENSITY AVERAGE at Tj = 90 C: metal1 and
+metal2 2.8 mA/um, metal3 6.8 mA/um, mcon 0.36, via1 0.29, via2 0.48 mA a cut), taken to 125 C by
+Black's law with Ea 0.9 eV and current exponent 2 (factor exp(-0.9 eV / 2k x (1/363 K - 1/398 K))
+= 0.28; the kit gives no derating of its own): metal1/metal2 0.79 mA/um, metal3 1.92 mA/um,
+mcon 0.102, via1 0.082, via2 0.136 mA a cut. Contact counts from the drawn pitch; licon has no
+rating in the LEF, and each strip has as many licon as mcon cuts.
+
+| terminal or rail | average current (mA) | drawn | rating at 125 C (mA) |
+|---|---|---|---|
+| clock switch source (XM5, XS5 / XS6, XM6) | 0.287, 0.289 / 0.169, 0.154 | strip: 11 mcon, 12 via1, metal1 0.29 + metal2 0.29; strap 0.5 um metal2 into the vss track | mcon 1.12, via1 0.98, strap 0.40 |
+| clock switch drain (same devices) | same | strip as above; 0.5 um metal1 stub; 4 via1 on its track | stub 0.40, cuts 0.33 |
+| tail tracks sme, sse, smh, ssh | <= 0.289 | 1.3 um metal2, 3 via2, 0.4 um metal3 | 1.03, 0.41, 0.77 |
+| tracking pairs XM1, XM2, XS1, XS2 (source, drain) | <= 0.147 | strip: 8 mcon, 9 via1; 0.5 um stub, 4 via1 | 0.33 |
+| cross pairs XM3, XM4, XS3, XS4 | <= 0.096 | strip: 4 mcon, 4 via1; 0.5 um stub, 4 via1 | 0.33 (mcon 0.41) |
+| loads XL1 to XL4, drain | <= 0.231 | strip: 4 mcon, 4 via1; 0.5 um stub, 4 via1 | 0.33 (mcon 0.41, stub 0.40) |
+| loads, source to the vdd rail | <= 0.231 | strip: 4 mcon; 0.5 um metal1 stub into the rail | 0.40 (mcon 0.41) |
+| mn, mp, outn, outp tracks | <= 0.231 | 1.3 um metal2, 3 via2 | 1.03, 0.41 |
+| vss track (port at its centre) | 0.898 in all, about 0.45 each half | 1.4 um metal2 | 1.11 |
+| vss spines | taps only, with vss joined on the track | 1 um metal1, 8 via1 each | 0.79; 0.66 a spine |
+| vdd rail | 0.898 | 1.4 um metal1 | 1.11 |
+
+Gate terminals carry no average current (one cut each). If the level above took vss from one
+spine alone, its eight cuts (0.66 mA) would not carry the block's 0.898 mA: vss is joined on the
+metal2 track, where the port is labelled.
+
+**Own check (b): each clock switch's source to the vss port, Magic's extraction with resistance**
+(scratch: the GDS flattened, `extract do resistance`, `extract all`, `ext2sim`, `extresist
+tolerance 1`, `extresist all`, `ext2spice extresist on`; the vss network solved for the DC
+resistance from each switch's source terminal to the port's node; 19:35):
+
+| drawing | XM5 | XS6 | XM6 | XS5 | of which wiring |
+|---|---|---|---|---|---|
+| first drawing (same flow) | 129.7 | 127.3 | 130.5 | 137.7 Ohm | 93.7 to 104.6 Ohm |
+| redrawn, final | 23.45 | 23.31 | 23.31 | 23.45 Ohm | 2.34 to 2.48 Ohm |
+| cmldiv_a as drawn (w 8 switches, same flow) | 17.8 to 18.3 Ohm | | | | 0.09 to 0.58 Ohm |
+
+"Of which wiring": the same network with the diffusion contacts (185 Ohm each in Magic's
+technology file) and the device terminal's own resistor shorted. The flow gives the review's
+figures for the first drawing (127 to 138 Ohm) and cmldiv_a (18 Ohm). **Under 20 Ohm is missed
+by 3.3 to 3.5 Ohm.** The drawn metal and cuts are 2.3 to 2.5 Ohm; the rest, about 21 Ohm, is the
+4 um single-finger source itself: one licon column (9 contact tiles of 185 Ohm in Magic's model)
+plus the terminal's spreading resistor (4.35 Ohm). No wiring removes it: a second contact column
+needs a wider source diffusion than the generator's guard ring leaves, and a wider switch
+changes the circuit (current, and the load cmldiv_a's deck takes from its fixture). Its effect,
+measured: the sensitivity deck on the final extraction with these four resistors in series with
+the switch sources (scratch copies of the signoff run's decks and netlist, ngspice alone): tt
+57.5 mV (19:40 to 19:41), slow 65 mV (19:42 to 19:44), as without them. The same lumped
+resistors on the first drawing's extraction give 80 mV at slow (19:42 to 19:44), against the
+review's 95 mV with the whole ring network: series resistors leave out the ring shared by the
+four sources. In the redrawn block the shared part is the metal2 track, within the 2.3 to 2.5 Ohm
+of wiring. At 0.289 mA, 23.45 Ohm lifts a source by 6.8 mV (the first drawing's 52 to 59 mV, by
+the review).
+
+**Schematic against extracted, at tt** (scratch deck, tt, 1.8 V, 27 C, 2.4 GHz at 0.6 V peak a
+side, cml2cmos's input as load; averages and the input current's fundamental over input cycles
+64 to 96; 19:36; sensitivity from `signoff sim signoff/cmldiv_b.toml sens --corner tt
+--schematic`, 19:39 to 19:41, and the signoff run above):
+
+| | schematic (no wire loads) | redrawn, extracted | first drawing, extracted |
+|---|---|---|---|
+| supply current | 0.624 mA | 0.745 mA | 0.720 mA |
+| input load, a side | 10.6 fF, 45 uS | 17.3 fF, 43 uS | 16.5 fF, 44 to 45 uS |
+| sensitivity (worst, 1.9 to 3.1 GHz) | 95 mV | 57.5 mV | 65 mV |
+| delay, inp - inn falling through 0 to outp - outn through 0 | 34.1 ps | 65.7 ps (63.8 to 67.5) | 59.8 ps |
+
+Every output crossing follows a falling input crossing (the slave is transparent while cn is
+high). The drawn block draws 19 % more than its bare schematic and loads cmldiv_a with 6.7 fF
+more a side. Its sensitivity is better than the schematic's: the drawn capacitance brings the
+latches' own oscillation down (4.95 to 2.00 GHz, above) toward the range, whose worst is at its
+low end.
