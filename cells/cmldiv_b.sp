@@ -8,7 +8,7 @@
 *   vb_div        clock-gate bias from bias (about 0.8 V)
 *   inp, inn      clock from cmldiv_a (outp, outn)
 *   outp, outn    CML output, f/4, about 0.75 V peak a side, to cml2cmos
-* At tt, 2.4 GHz in at 0.6 V peak a side, cml2cmos's input as load: supply current 0.62 mA on this
+* At tt, 2.4 GHz in at 0.6 V peak a side, cml2cmos's input as load: supply current 0.63 mA on this
 * schematic, 0.75 mA drawn (extracted, budget 2 mA); input load a side 10.6 fF and 45 uS here,
 * 17.3 fF and 43 uS drawn (design notes, "Redrawn: cmldiv_b").
 .subckt cmldiv_b vdd vss vb_div inp inn outp outn
@@ -18,7 +18,7 @@ XCn cn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1          $ same as XCp, keeps
 XRp vb_div cp vss sky130_fd_pr__res_high_po_0p35 l=20 mult=1  $ ~19 kOhm: with 100 fF the bias corner is 84 MHz, over a decade under the clock
 XRn vb_div cn vss sky130_fd_pr__res_high_po_0p35 l=20 mult=1  $ same as XRp
 * ---- master latch: tracks on cp, holds on cn; its input is the slave's output, inverted ----
-XM5 sme cp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1     $ clock switch: ~0.16 mA average at vb_div, half of cmldiv_a
+XM5 sme cp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1     $ clock switch: ~0.16 mA average at vb_div, half of cmldiv_a; w 5, tried for a lower source resistance, took slow sensitivity from 65 to 95 mV
 XM6 smh cn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1     $ hold switch, same as XM5
 XM1 mn outn sme vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1    $ tracking pair: gm twice the cross pair, the latch follows its input
 XM2 mp outp sme vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1    $ tracking pair, same as XM1

@@ -20,6 +20,8 @@
 #   port; the four switch sources rise into it on their own 0.5 um metal2 straps (no cut between
 #   strip and track), and it ends on both 1 um metal1 spines (outer edges) through eight via1
 #   cuts each. The level above joins vss on this track.
+#   Each switch source is 23.3 to 23.5 Ohm from the vss port by Magic's extraction with resistance,
+#   2.3 to 2.5 of it drawn wiring and the rest the w 4 device's own contacts (design notes).
 #
 # Current ratings used for the sizes (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, Tj =
 # 90 C: metal1/metal2 2.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut), taken to 125 C

@@ -1344,3 +1344,70 @@ high). The drawn block draws 19 % more than its bare schematic and loads cmldiv_
 more a side. Its sensitivity is better than the schematic's: the drawn capacitance brings the
 latches' own oscillation down (4.95 to 2.00 GHz, above) toward the range, whose worst is at its
 low end.
+
+**Attempt 2 on the clock switches' source resistance (under 20 Ohm, third review T6)**, 21 Dec
+2026, 19:45 to 20:10. The load in the bench changed first: cml2cmos's new input (first inverters
+0.84 / 1.68 um, a dummy buffer on bd) replaced the fixture (commit "fixture from the converter's
+redraw"); every figure below is on that load.
+
+*Options, on the generator's device alone* (scratch: one `sky130_fd_pr__nfet_01v8_lvt` from
+`magic::gencell`, l 0.15, every source strip strapped by a via1 column to a metal2 bar carrying
+the label; the flow of own check (b); resistance from the device's source terminal(s), tied, to
+the label; 19:46 to 19:53):
+
+| switch | w 4, nf 1 (as drawn) | 2 x 2 | 4 x 1 | w 4, nf 1, second contact column | 4.5 | 5 | 2 x 2.5 | 2 x 3 | 6 |
+|---|---|---|---|---|---|---|---|---|---|
+| Ohm | 23.56 | 22.17 | 28.56 | 20.25 | 20.50 | 19.04 | 18.64 | 16.22 | 16.22 |
+
+Cause: Magic's technology file gives 185 Ohm a diffusion contact cut, and one column of cuts sits
+on every 0.34 um of source strip. Splitting w 4 into fingers does not lengthen the contacted
+source: two fingers (source, drain, source) have two 2 um strips, 4 um as before (1.4 Ohm less, from
+the ends of the columns); four fingers have 3 um of source and are worse. A second column (source
+diffusion widened 0.34 um away from the gate, contact 0.51 wide; the test ignores the guard ring,
+which would have to move out) gave 3.3 Ohm. At this device, under 20 Ohm needs about 5 um of
+contacted source.
+
+*Attempt 2 drawn: the four clock switches w 5 (nf 1)*, the drain tracks 1.6 um with five via1
+cuts, the rest of the drawing as before (scratch patch, never committed). Magic drc 0; `signoff
+run signoff/cmldiv_b.toml --only drc,lvs,pex --out build/signoff/w5_checks` (19:58): drc, lvs,
+pex pass, wiring 111.0 fF, block 1038.4 um2. Figures:
+
+| | w 4 (kept) | w 5 (attempt 2) | run |
+|---|---|---|---|
+| source to the vss port, own check (b)'s flow | 23.31 to 23.45 Ohm | 91.0 to 91.2 Ohm | Magic, 19:54 (w 4 again, same GDS) and 19:50 |
+| the same network, the channel's current spread evenly over the source contacts, terminal resistor left out | 18.96 to 19.10 Ohm | 16.27 to 16.41 Ohm | same extractions |
+| sensitivity tt / slow / fast | 50 / 65 / 57.5 mV | 57.5 / 95 / 50 mV | w 4: the judgement below; w 5: `signoff sim signoff/cmldiv_b.toml sens --corner X --out build/signoff/w5_X`, 19:58 to 20:03 |
+| block current, largest switch current (ff, 1.89 V, 125 C, 3.1 GHz) | 0.902, 0.292 mA | 0.930, 0.309 mA | scratch deck of own check (a), 19:57 to 20:02 |
+| at tt, 2.4 GHz: supply current; input load a side; delay | 0.748 mA; 17.2 to 17.3 fF, 42.8 to 43.2 uS; 67.5 ps | 0.767 mA; 19.4 fF, 42.8 to 43.3 uS; 63.2 ps | scratch deck of the comparison below, 20:03 |
+
+Why 91 Ohm: with w 5 the extraction models each switch source as every other transistor of the
+block in both drawings (w 3 and 1.5: their terminals sit on two 70.3 Ohm half-steps): a point at
+the middle of a ladder along the source strip, 140.7 Ohm of diffusion a 0.34 um step (0.29 um
+wide) with one 185 Ohm cut at each node, as if the channel's current entered at one point. With
+w 4 it gave the switches instead one 4.35 Ohm terminal resistor into a node holding all the
+cuts. The second row puts both on the same footing (current in at the contacts, evenly): w 5 is
+2.7 Ohm lower, about 20 Ohm with its spreading under the contacts (120 Ohm a square x 0.145 um /
+5 um = 3.5 Ohm; an estimate, not measured). Kept w 4: by the review's flow w 5 reads 91 Ohm, its
+slow sensitivity rises from 65 to 95 mV, it loads cmldiv_a with 2.2 fF more a side, and the
+2.7 Ohm it saves is 0.8 mV at 0.3 mA. **Under 20 Ohm stays missed: best figure 23.31 to 23.45
+Ohm** (w 4, as drawn; wiring 2.34 to 2.48 Ohm of it). The schematic is unchanged, so the block's
+input load is too (the new converter load moves it by under 0.05 fF, below).
+
+*Judgement on the new load* (the kept drawing): `signoff run signoff/cmldiv_b.toml`, 19:53:42 to
+19:57:34: SIGNOFF PASS; drc passed, lvs matched, pex 108.5 fF, area 1007.8 um2, sensitivity
+50 / 65 / 57.5 mV at tt / slow / fast (row <= 300 mV). Per frequency (1.9, 2.1 ... 3.1 GHz): tt 50
+50 42.5 35 35 27.5 27.5; slow 65 50 42.5 27.5 27.5 27.5 27.5; fast 57.5 57.5 50 50 42.5 35 35 mV.
+On the old load it was 57.5 / 65 / 65 mV (19:37 to 19:39, above).
+
+*Own check (a) on the new load* (the same scratch deck and averages as above, 19:57 to 19:58):
+3.1 GHz, block 0.902 mA, clock switches 0.286 / 0.170 / 0.154 / 0.292 mA (XM5, XS6, XM6, XS5),
+tracking pairs <= 0.147, cross pairs <= 0.095, loads <= 0.234 mA; 2.4 GHz, block 0.866 mA. Every
+terminal and rail stays within its rating at 125 C in the table of own check (a) (largest: a
+switch drain's four via1 cuts, 0.292 of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA).
+
+*Schematic against extracted at tt on the new load* (the same scratch deck, 20:03 to 20:04):
+supply current 0.628 mA schematic, 0.748 mA extracted; input load a side 10.5 to 10.6 fF and
+45.3 to 45.4 uS schematic, 17.2 to 17.3 fF and 42.8 to 43.2 uS extracted (17.2 to 17.3 fF on the
+old load); delay 36.7 ps schematic, 67.5 ps extracted (65.6 to 69.4); sensitivity (worst, 1.9 to
+3.1 GHz) 95 mV schematic (`signoff sim signoff/cmldiv_b.toml sens --corner tt --schematic`, 20:04 to
+20:05), 50 mV extracted (the judgement above).
