@@ -1398,6 +1398,8 @@ input load is too (the new converter load moves it by under 0.05 fF, below).
 50 / 65 / 57.5 mV at tt / slow / fast (row <= 300 mV). Per frequency (1.9, 2.1 ... 3.1 GHz): tt 50
 50 42.5 35 35 27.5 27.5; slow 65 50 42.5 27.5 27.5 27.5 27.5; fast 57.5 57.5 50 50 42.5 35 35 mV.
 On the old load it was 57.5 / 65 / 65 mV (19:37 to 19:39, above).
+The committed state (commit cbcff12: the same drawing and circuit, comments changed) judged again,
+`signoff run signoff/cmldiv_b.toml`, 20:05:43 to 20:08:18: SIGNOFF PASS, the same figures.
 
 *Own check (a) on the new load* (the same scratch deck and averages as above, 19:57 to 19:58):
 3.1 GHz, block 0.902 mA, clock switches 0.286 / 0.170 / 0.154 / 0.292 mA (XM5, XS6, XM6, XS5),
