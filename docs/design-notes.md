@@ -1534,3 +1534,196 @@ the largest average source current, 63.1 uA, 118 Ohm is 7.5 mV, against the kilo
   the chain's current) waits for the whole run on the extracted blocks.
 - outd is unloaded: the small-signal conductance of inn stays 40 % under inp's at the self-biased
   point (large signal equal); a load on outd would cost about 18 uA.
+
+### Redrawn: cmldiv_b (third review, T6, T7)
+
+All runs on 21 Dec 2026 (machine time, UTC), in a tree with cells/cmldiv_b.sp free of its
+estimated wire loads (they left it in this change; lvs needs that).
+
+**What changed in the drawing** (layout/cmldiv_b.tcl; same floor plan, rows and clock path):
+- vss (T6): a 1.4 um metal2 track right above the switch row carries the vss port; each switch
+  source rises into it on its own 0.5 um metal2 strap over a via1 column along the whole source
+  strip (12 cuts), with no cut between strap and track; the track ends on both metal1 spines
+  (now 1 um wide) through 2 x 4 via1 cuts each. The right half's return no longer crosses a
+  0.3 um track with one cut at each end (T7): the loads' gate track is now only a gate track.
+- Every source/drain strip of every transistor is strapped in metal1 (0.29 um) and metal2 over
+  its length with a via1 column (12 / 9 / 4 cuts for w 4 / 3 / 1.5); each current-carrying stub
+  is 0.5 um of metal1 (widened away from its device's other strip, 0.15 um from it) and lands on
+  its 1.3 um metal2 track with four via1 cuts; each such track meets its 0.4 um metal3 vertical
+  with three via2 cuts; gate tracks (no average current) keep 0.3 um and one cut.
+- vdd rail 1.4 um of metal1. Block 1007.8 um2 (797.5 before), wiring 108.5 fF (79.9 before).
+
+**Bench** (benches/sens_cmldiv_b.sp): each run now starts from the deck as written (`reset`) and
+the pass needs the phase test of cmldiv_a's deck (the window placed clear of the thresholds at
+both ends; its second half repeats its first within 10 % rms). One bisection a frequency as
+before. On the first drawing the mended deck gives the first drawing's figures unchanged
+(`signoff sim signoff/cmldiv_b.toml sens --corner X`, 19:24 to 19:27):
+
+| drawing, deck | tt | slow | fast |
+|---|---|---|---|
+| first drawing, old deck (13:00 to 13:36, "Drawn blocks, first drawings") | 65 | 80 | 65 mV |
+| first drawing, mended deck (19:24 to 19:27) | 65 | 80 | 65 mV |
+| redrawn, attempt 1 (commit 0eba25b; 19:29 to 19:35, `signoff sim`) | 57.5 | 72.5 | 65 mV |
+| redrawn, final (commit 3397b51, geometry of 5daf042; `signoff run signoff/cmldiv_b.toml`, 19:37 to 19:39) | 57.5 | 65 | 65 mV |
+
+Per frequency, final (1.9, 2.1 ... 3.1 GHz): tt 57.5 50 42.5 42.5 35 27.5 27.5; slow 65 57.5
+42.5 35 27.5 27.5 27.5; fast 65 57.5 50 50 42.5 42.5 35 mV. The worst stays at 1.9 GHz, the low
+end: the latches on their own (scratch deck, tt, inputs held at 1.4 V, 20 output periods; 19:44)
+run at 2.00 GHz redrawn (2.33 GHz first drawing, 4.95 GHz on the bare schematic), so the input
+that suits them best lies near 4 GHz, above the range.
+
+**Judgement**: `signoff run signoff/cmldiv_b.toml`, 19:37:18 to 19:39:30: SIGNOFF PASS; drc
+passed (kit deck and Magic), lvs matched, pex 108.5 fF, sensitivity 57.5 / 65 / 65 mV at tt /
+slow / fast (row <= 300 mV), lock passed.
+
+**Attempts** (sizes against the currents):
+1. Sized from the schematic's currents (ff, 1.89 V, 125 C, 3.1 GHz: 0.232 mA in a clock switch,
+   0.76 mA in all): 0.29 um stubs, three via1 cuts on 1 um tracks, two via2 cuts, vss track
+   1.2 um. The extracted block then drew more (0.289 mA in a switch, 0.898 mA in all, below):
+   three via1 cuts (0.246 mA at 125 C) and two via2 cuts (0.27 mA) fell short.
+2. Sized from the extracted block's currents: the drawing above. Every terminal and rail within
+   its rating (table below).
+
+**Own check (a): each drawn terminal and rail against its rating at 125 C.** Currents: scratch
+deck on the extracted block (final drawing; `signoff extract`), ff models, 1.89 V, 125 C,
+res/cap low, input 0.6 V peak a side (cmldiv_a's output) at 3.1 GHz (the larger of 2.4 and
+3.1 GHz), cml2cmos's input as load, averages over input cycles 32 to 96 (19:35). Ratings: the
+kit's technology LEF (sky130_fd_sc_hd__nom.tlef: DCCURRENTDENSITY AVERAGE at Tj = 90 C: metal1 and
+metal2 2.8 mA/um, metal3 6.8 mA/um, mcon 0.36, via1 0.29, via2 0.48 mA a cut), taken to 125 C by
+Black's law with Ea 0.9 eV and current exponent 2 (factor exp(-0.9 eV / 2k x (1/363 K - 1/398 K))
+= 0.28; the kit gives no derating of its own): metal1/metal2 0.79 mA/um, metal3 1.92 mA/um,
+mcon 0.102, via1 0.082, via2 0.136 mA a cut. Contact counts from the drawn pitch; licon has no
+rating in the LEF, and each strip has as many licon as mcon cuts.
+
+| terminal or rail | average current (mA) | drawn | rating at 125 C (mA) |
+|---|---|---|---|
+| clock switch source (XM5, XS5 / XS6, XM6) | 0.287, 0.289 / 0.169, 0.154 | strip: 11 mcon, 12 via1, metal1 0.29 + metal2 0.29; strap 0.5 um metal2 into the vss track | mcon 1.12, via1 0.98, strap 0.40 |
+| clock switch drain (same devices) | same | strip as above; 0.5 um metal1 stub; 4 via1 on its track | stub 0.40, cuts 0.33 |
+| tail tracks sme, sse, smh, ssh | <= 0.289 | 1.3 um metal2, 3 via2, 0.4 um metal3 | 1.03, 0.41, 0.77 |
+| tracking pairs XM1, XM2, XS1, XS2 (source, drain) | <= 0.147 | strip: 8 mcon, 9 via1; 0.5 um stub, 4 via1 | 0.33 |
+| cross pairs XM3, XM4, XS3, XS4 | <= 0.096 | strip: 4 mcon, 4 via1; 0.5 um stub, 4 via1 | 0.33 (mcon 0.41) |
+| loads XL1 to XL4, drain | <= 0.231 | strip: 4 mcon, 4 via1; 0.5 um stub, 4 via1 | 0.33 (mcon 0.41, stub 0.40) |
+| loads, source to the vdd rail | <= 0.231 | strip: 4 mcon; 0.5 um metal1 stub into the rail | 0.40 (mcon 0.41) |
+| mn, mp, outn, outp tracks | <= 0.231 | 1.3 um metal2, 3 via2 | 1.03, 0.41 |
+| vss track (port at its centre) | 0.898 in all, about 0.45 each half | 1.4 um metal2 | 1.11 |
+| vss spines | taps only, with vss joined on the track | 1 um metal1, 8 via1 each | 0.79; 0.66 a spine |
+| vdd rail | 0.898 | 1.4 um metal1 | 1.11 |
+
+Gate terminals carry no average current (one cut each). If the level above took vss from one
+spine alone, its eight cuts (0.66 mA) would not carry the block's 0.898 mA: vss is joined on the
+metal2 track, where the port is labelled.
+
+**Own check (b): each clock switch's source to the vss port, Magic's extraction with resistance**
+(scratch: the GDS flattened, `extract do resistance`, `extract all`, `ext2sim`, `extresist
+tolerance 1`, `extresist all`, `ext2spice extresist on`; the vss network solved for the DC
+resistance from each switch's source terminal to the port's node; 19:35):
+
+| drawing | XM5 | XS6 | XM6 | XS5 | of which wiring |
+|---|---|---|---|---|---|
+| first drawing (same flow) | 129.7 | 127.3 | 130.5 | 137.7 Ohm | 93.7 to 104.6 Ohm |
+| redrawn, final | 23.45 | 23.31 | 23.31 | 23.45 Ohm | 2.34 to 2.48 Ohm |
+| cmldiv_a as drawn (w 8 switches, same flow) | 17.8 to 18.3 Ohm | | | | 0.09 to 0.58 Ohm |
+
+"Of which wiring": the same network with the diffusion contacts (185 Ohm each in Magic's
+technology file) and the device terminal's own resistor shorted. The flow gives the review's
+figures for the first drawing (127 to 138 Ohm) and cmldiv_a (18 Ohm). **Under 20 Ohm is missed
+by 3.3 to 3.5 Ohm.** The drawn metal and cuts are 2.3 to 2.5 Ohm; the rest, about 21 Ohm, is the
+4 um single-finger source itself: one licon column (9 contact tiles of 185 Ohm in Magic's model)
+plus the terminal's spreading resistor (4.35 Ohm). No wiring removes it: a second contact column
+needs a wider source diffusion than the generator's guard ring leaves, and a wider switch
+changes the circuit (current, and the load cmldiv_a's deck takes from its fixture). Its effect,
+measured: the sensitivity deck on the final extraction with these four resistors in series with
+the switch sources (scratch copies of the signoff run's decks and netlist, ngspice alone): tt
+57.5 mV (19:40 to 19:41), slow 65 mV (19:42 to 19:44), as without them. The same lumped
+resistors on the first drawing's extraction give 80 mV at slow (19:42 to 19:44), against the
+review's 95 mV with the whole ring network: series resistors leave out the ring shared by the
+four sources. In the redrawn block the shared part is the metal2 track, within the 2.3 to 2.5 Ohm
+of wiring. At 0.289 mA, 23.45 Ohm lifts a source by 6.8 mV (the first drawing's 52 to 59 mV, by
+the review).
+
+**Schematic against extracted, at tt** (scratch deck, tt, 1.8 V, 27 C, 2.4 GHz at 0.6 V peak a
+side, cml2cmos's input as load; averages and the input current's fundamental over input cycles
+64 to 96; 19:36; sensitivity from `signoff sim signoff/cmldiv_b.toml sens --corner tt
+--schematic`, 19:39 to 19:41, and the signoff run above):
+
+| | schematic (no wire loads) | redrawn, extracted | first drawing, extracted |
+|---|---|---|---|
+| supply current | 0.624 mA | 0.745 mA | 0.720 mA |
+| input load, a side | 10.6 fF, 45 uS | 17.3 fF, 43 uS | 16.5 fF, 44 to 45 uS |
+| sensitivity (worst, 1.9 to 3.1 GHz) | 95 mV | 57.5 mV | 65 mV |
+| delay, inp - inn falling through 0 to outp - outn through 0 | 34.1 ps | 65.7 ps (63.8 to 67.5) | 59.8 ps |
+
+Every output crossing follows a falling input crossing (the slave is transparent while cn is
+high). The drawn block draws 19 % more than its bare schematic and loads cmldiv_a with 6.7 fF
+more a side. Its sensitivity is better than the schematic's: the drawn capacitance brings the
+latches' own oscillation down (4.95 to 2.00 GHz, above) toward the range, whose worst is at its
+low end.
+
+**Attempt 2 on the clock switches' source resistance (under 20 Ohm, third review T6)**, 21 Dec
+2026, 19:45 to 20:10. The load in the bench changed first: cml2cmos's new input (first inverters
+0.84 / 1.68 um, a dummy buffer on bd) replaced the fixture (commit "fixture from the converter's
+redraw"); every figure below is on that load.
+
+*Options, on the generator's device alone* (scratch: one `sky130_fd_pr__nfet_01v8_lvt` from
+`magic::gencell`, l 0.15, every source strip strapped by a via1 column to a metal2 bar carrying
+the label; the flow of own check (b); resistance from the device's source terminal(s), tied, to
+the label; 19:46 to 19:53):
+
+| switch | w 4, nf 1 (as drawn) | 2 x 2 | 4 x 1 | w 4, nf 1, second contact column | 4.5 | 5 | 2 x 2.5 | 2 x 3 | 6 |
+|---|---|---|---|---|---|---|---|---|---|
+| Ohm | 23.56 | 22.17 | 28.56 | 20.25 | 20.50 | 19.04 | 18.64 | 16.22 | 16.22 |
+
+Cause: Magic's technology file gives 185 Ohm a diffusion contact cut, and one column of cuts sits
+on every 0.34 um of source strip. Splitting w 4 into fingers does not lengthen the contacted
+source: two fingers (source, drain, source) have two 2 um strips, 4 um as before (1.4 Ohm less, from
+the ends of the columns); four fingers have 3 um of source and are worse. A second column (source
+diffusion widened 0.34 um away from the gate, contact 0.51 wide; the test ignores the guard ring,
+which would have to move out) gave 3.3 Ohm. At this device, under 20 Ohm needs about 5 um of
+contacted source.
+
+*Attempt 2 drawn: the four clock switches w 5 (nf 1)*, the drain tracks 1.6 um with five via1
+cuts, the rest of the drawing as before (scratch patch, never committed). Magic drc 0; `signoff
+run signoff/cmldiv_b.toml --only drc,lvs,pex --out build/signoff/w5_checks` (19:58): drc, lvs,
+pex pass, wiring 111.0 fF, block 1038.4 um2. Figures:
+
+| | w 4 (kept) | w 5 (attempt 2) | run |
+|---|---|---|---|
+| source to the vss port, own check (b)'s flow | 23.31 to 23.45 Ohm | 91.0 to 91.2 Ohm | Magic, 19:54 (w 4 again, same GDS) and 19:50 |
+| the same network, the channel's current spread evenly over the source contacts, terminal resistor left out | 18.96 to 19.10 Ohm | 16.27 to 16.41 Ohm | same extractions |
+| sensitivity tt / slow / fast | 50 / 65 / 57.5 mV | 57.5 / 95 / 50 mV | w 4: the judgement below; w 5: `signoff sim signoff/cmldiv_b.toml sens --corner X --out build/signoff/w5_X`, 19:58 to 20:03 |
+| block current, largest switch current (ff, 1.89 V, 125 C, 3.1 GHz) | 0.902, 0.292 mA | 0.930, 0.309 mA | scratch deck of own check (a), 19:57 to 20:02 |
+| at tt, 2.4 GHz: supply current; input load a side; delay | 0.748 mA; 17.2 to 17.3 fF, 42.8 to 43.2 uS; 67.5 ps | 0.767 mA; 19.4 fF, 42.8 to 43.3 uS; 63.2 ps | scratch deck of the comparison below, 20:03 |
+
+Why 91 Ohm: with w 5 the extraction models each switch source as every other transistor of the
+block in both drawings (w 3 and 1.5: their terminals sit on two 70.3 Ohm half-steps): a point at
+the middle of a ladder along the source strip, 140.7 Ohm of diffusion a 0.34 um step (0.29 um
+wide) with one 185 Ohm cut at each node, as if the channel's current entered at one point. With
+w 4 it gave the switches instead one 4.35 Ohm terminal resistor into a node holding all the
+cuts. The second row puts both on the same footing (current in at the contacts, evenly): w 5 is
+2.7 Ohm lower, about 20 Ohm with its spreading under the contacts (120 Ohm a square x 0.145 um /
+5 um = 3.5 Ohm; an estimate, not measured). Kept w 4: by the review's flow w 5 reads 91 Ohm, its
+slow sensitivity rises from 65 to 95 mV, it loads cmldiv_a with 2.2 fF more a side, and the
+2.7 Ohm it saves is 0.8 mV at 0.3 mA. **Under 20 Ohm stays missed: best figure 23.31 to 23.45
+Ohm** (w 4, as drawn; wiring 2.34 to 2.48 Ohm of it). The schematic is unchanged, so the block's
+input load is too (the new converter load moves it by under 0.05 fF, below).
+
+*Judgement on the new load* (the kept drawing): `signoff run signoff/cmldiv_b.toml`, 19:53:42 to
+19:57:34: SIGNOFF PASS; drc passed, lvs matched, pex 108.5 fF, area 1007.8 um2, sensitivity
+50 / 65 / 57.5 mV at tt / slow / fast (row <= 300 mV). Per frequency (1.9, 2.1 ... 3.1 GHz): tt 50
+50 42.5 35 35 27.5 27.5; slow 65 50 42.5 27.5 27.5 27.5 27.5; fast 57.5 57.5 50 50 42.5 35 35 mV.
+On the old load it was 57.5 / 65 / 65 mV (19:37 to 19:39, above).
+The committed state (commit cbcff12: the same drawing and circuit, comments changed) judged again,
+`signoff run signoff/cmldiv_b.toml`, 20:05:43 to 20:08:18: SIGNOFF PASS, the same figures.
+
+*Own check (a) on the new load* (the same scratch deck and averages as above, 19:57 to 19:58):
+3.1 GHz, block 0.902 mA, clock switches 0.286 / 0.170 / 0.154 / 0.292 mA (XM5, XS6, XM6, XS5),
+tracking pairs <= 0.147, cross pairs <= 0.095, loads <= 0.234 mA; 2.4 GHz, block 0.866 mA. Every
+terminal and rail stays within its rating at 125 C in the table of own check (a) (largest: a
+switch drain's four via1 cuts, 0.292 of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA).
+
+*Schematic against extracted at tt on the new load* (the same scratch deck, 20:03 to 20:04):
+supply current 0.628 mA schematic, 0.748 mA extracted; input load a side 10.5 to 10.6 fF and
+45.3 to 45.4 uS schematic, 17.2 to 17.3 fF and 42.8 to 43.2 uS extracted (17.2 to 17.3 fF on the
+old load); delay 36.7 ps schematic, 67.5 ps extracted (65.6 to 69.4); sensitivity (worst, 1.9 to
+3.1 GHz) 95 mV schematic (`signoff sim signoff/cmldiv_b.toml sens --corner tt --schematic`, 20:04 to
+20:05), 50 mV extracted (the judgement above).
