@@ -1727,3 +1727,85 @@ supply current 0.628 mA schematic, 0.748 mA extracted; input load a side 10.5 to
 old load); delay 36.7 ps schematic, 67.5 ps extracted (65.6 to 69.4); sensitivity (worst, 1.9 to
 3.1 GHz) 95 mV schematic (`signoff sim signoff/cmldiv_b.toml sens --corner tt --schematic`, 20:04 to
 20:05), 50 mV extracted (the judgement above).
+
+### The divider-chain bench as a plain deck
+
+The chain bench was a Python script that wrote three decks (the bias cell's operating point, the
+oscillator at three settings, the ideal-sine sweep), ran the last two side by side and counted the
+waveforms itself; the oscillator's fixture was written out in it again. It is now two plain
+ngspice decks that signoff runs, with the fixtures written once and included:
+
+- benches/fixtures/oscillator.sp: the oscillator as it sits in the synthesizer (vco on the coil,
+  centre tap at the oscillator's supply; the bias cell with the pump's and comparators' diode
+  loads; buf50 through 10 nF into 50 Ohm), a subcircuit for the oscillator and model benches too.
+- benches/fixtures/divider_chain.sp: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv, fb's loads (the
+  fb/2 tspcdiv and 5 fF), each stage on its own supply port, and the two 20 aC start kicks.
+- benches/chain.sp (bench `chain`, row divider_chain): the three oscillator settings in a
+  `.control` loop, the same stimulus, step, stop time and kicks as before.
+- benches/chain_sine.sp (bench `chain_sine`): the design review's R2 sweep, 3.8 to 6.2 GHz in a
+  `.control` loop; the supply currents at 4.8 GHz are averaged in the deck.
+- benches/chain_count.py, the post script of both: the interpolated crossing counts and the
+  per-period check over the window (arithmetic the control language lacks: finding crossings and
+  interpolating between them), the contiguous range, and points_per_s.
+
+The two parts need two processes to keep the old wall time, and a deck is one process, so they
+are two benches; the sine figures are now chain_sine.* (no locked row reads them; the row
+divider_chain reads chain.miscounts as before). The `SIGNOFF_SEED` switch is gone: no row of the
+chain has samples.
+
+Attempt at keeping the sine sweep as cheap as before: the old bench ran the bias cell's
+operating point in its own short process and held vb_div at that value in the sweep. One deck
+cannot do that without the bias cell in every transient: a `.if` on a parameter (set to take the
+bias cell out, then `alterparam` and `reset`) makes ngspice evaluate the kit's parameters in
+file order, and the kit's resistor and capacitor models use parameters that its later files
+define (`Undefined parameter [rrdl]`, fatal; scratch deck under build/, 20:18). So the bias cell
+stays in the sweep on its own supply, with vb_div on its own node and an ideal source set to its
+operating point: the same vb_div (0.808086 V at tt, as before) at about 1.55 times the cost of a
+point (one 4.8 GHz point, scratch decks, 20:20: 15.2 s with the bias cell, 9.8 s without, the
+same 12026 time points and 40934 iterations). The chain bench's wall time is therefore set by the
+sine deck and is longer than before (below): not met.
+
+Equivalence, `signoff sim signoff/powlo.toml chain --corner X` with benches/chain.py (old; commit
+e0e475c's configuration) against `signoff sim signoff/powlo.toml chain --corner X` and
+`... chain_sine --corner X` with the decks (new), the same cells (schematics), 21 Dec 2026, on a
+machine shared with other runs (load 6 to 8 on 8 cores):
+
+| figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| chain.miscounts | 0 | 0 | 0 | 0 | 0 | 0 |
+| sine_fmin_ghz | 3.8 | 3.8 | 3.8 | 3.8 | 3.8 | 3.8 |
+| sine_fmax_ghz | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 |
+| sine_fails | 0 | 0 | 0 | 0 | 0 | 0 |
+| idd_div_ma | 2.130 | 2.1301 | 1.811 | 1.8113 | 2.519 | 2.5188 |
+| idd_cmldiv_a_ma | 1.394 | 1.3935 | 1.187 | 1.1870 | 1.677 | 1.6772 |
+| idd_cmldiv_b_ma | 0.635 | 0.63467 | 0.529 | 0.5291 | 0.730 | 0.73036 |
+| idd_cml2cmos_ma | 0.061 | 0.061251 | 0.056 | 0.056009 | 0.068 | 0.067732 |
+| idd_tspc3_ma | 0.041 | 0.040627 | 0.039 | 0.039196 | 0.044 | 0.043555 |
+| vb_div (V) | 0.8081 (log) | 0.80809 | 0.8504 (log) | 0.85042 | 0.7719 (log) | 0.77189 |
+| wall time a corner | 103 s | 120 s + 213 s side by side | 110 s | 130 s + 204 s | 142 s | 131 s + 215 s |
+
+Runs: old tt 20:08:57 to 20:10:40, old slow 20:10:40 to 20:12:30, old fast 20:19:47 to 20:22:10
+(the old configuration put back for that run); new chain tt 20:14:55 to 20:16:55, chain_sine tt
+20:16:06 to 20:19:39, chain slow 20:22:47 to 20:24:57, chain_sine slow 20:22:47 to 20:26:10,
+chain fast 20:25:49 to 20:28:00, chain_sine fast 20:26:13 to 20:29:48 (and an earlier chain fast,
+20:12:30 to 20:14:31, miscounts 0, the same 66123 time points).
+Every figure is within 1 %, the counts equal. The old bench printed the currents to 1 uA, so the
+small ones differ from the new by their rounding alone (idd_tspc3_ma 0.044 against 0.043555 is
+1.0 %, and 0.043555 rounds to 0.044). The counting itself gives the same numbers: the ratios and
+worst single-period errors of the three oscillator settings at slow (31.99819 / 31.99929 /
+31.99882; 0.00117 / 0.00089 / 0.00101) and fast (31.99970 / 31.99990 / 31.99982; 0.00102 /
+0.00083 / 0.00091) are those of the old bench's log to the last digit, and so are the sine
+ratios at fast (13 points) and slow (3.8 to 5.0 GHz, the part of the old log that was kept) to
+within 1e-5 (the sine points' step and stop time are now computed in the deck, not rounded to five
+digits). The oscillator deck took the same 66123 to 66126 time
+points as before; the sine deck 156340 (the old sine deck's share of its 222464).
+
+Speed (not met): the oscillator deck runs in 120 to 131 s a corner, as before (the old one ran
+inside the 103 to 142 s of the whole old bench); the sine deck, with the bias cell now in each
+transient, in 204 to 215 s, so a corner takes about 3.5 minutes on two processes against 1.7 to
+2.4 before (the same load, 6 to 8 on 8 cores), and 335 to 346 process-seconds against about
+275 (old fast: 274). Also, signoff starts a deck's ngspice at the ordinary priority, where
+benches/spice.py started every ngspice run but the loop's at nice 19; the chain decks now share
+the processor evenly with the loop bench's processes in a whole run.
+
+benches/chain.py is removed; nothing imported it.
