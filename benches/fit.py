@@ -4,7 +4,7 @@ file's keys are those of the model's parameter file, fixed between the benches a
 Every function writes plain ngspice decks through benches/spice.py ($SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, one thread a process), checks every printed figure with spice.need, and returns a
 dict of parameter-file keys (plus a few keys starting with '_' that are notes for the log, never
-written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
+written). Nothing is typed in.
 
   osc_curves(codes)   osc.f.N on the grid osc.vt: the oscillator with its real loads (vco on
                       top/coil.sp, bias, buf50 into 10 pF and 50 Ohm, cmldiv_a on the tank, kicked
@@ -26,6 +26,10 @@ written). Nothing is typed in except pc.width_s, a design value (see PC_WIDTH).
                       pump (idle, the design code) and the hold switch (off) hang on vctrl: cp.cout,
                       their capacitance there from an AC run.
   window()            win.* thresholds (benches/blocks.py's ramp deck) and win.delay_s.
+  phase_check_width() pc.width_s: the phase check bench's own deck (benches/pcheck.sp, row
+                      phase_check_width) run again here at this corner: the pfd's own drive
+                      into the pump and phase_check, the widest of the smallest up and dn pulses
+                      that set pe_wide.
 """
 import math
 import os
@@ -40,8 +44,6 @@ import spice  # noqa: E402
 VT_GRID = [round(0.45 + 0.1 * k, 2) for k in range(10)]   # osc.vt, V
 CP_VC = [round(0.3 + 0.1 * k, 2) for k in range(13)]      # cp.vc, V
 CODE_FIT = spice.PUMP_CODE     # pump code of the design point
-PC_WIDTH = 1.0e-9              # phase check set width: a design value of the phase_check cell
-                               # (not drawn yet), written as given, not measured
 TSTEP = 4e-12                  # oscillator decks: 50 steps a period at 5 GHz, trap
 T_SKIP = 3e-9                  # oscillator start from its operating point and a 100 fC kick
 N_HALF = 6                     # periods in each half of the measuring window
@@ -626,6 +628,20 @@ echo "wdelays = $&d1 $&d2 $&d3 $&d4"
     out["_delays"] = dl
     out["_seconds"] = st1["seconds"] + st2["seconds"]
     return out
+
+
+# ---------------------------------------------------------------- phase check
+def phase_check_width():
+    """pc.width_s from the phase check bench's deck, benches/pcheck.sp, as it stands: its title,
+    this corner's header and cells, then its body (benches share no results, so the model bench
+    runs the measurement again). The deck prints width_ns only when its own checks held (the latch
+    set at the widest try and not at the narrowest, and every clear worked)."""
+    with open(os.path.join(spice.ROOT, "benches", "pcheck.sp")) as f:
+        title, body = f.read().split("\n", 1)
+    figs, _, st = spice.run("fit_pcheck", title + "\n" + spice.includes() + body)
+    w, wu, wd = spice.need(figs, "width_ns", "width_up_ns", "width_dn_ns")
+    return {"pc.width_s": w * 1e-9, "_width_up_ns": wu, "_width_dn_ns": wd,
+            "_seconds": st["seconds"]}
 
 
 # ---------------------------------------------------------------- area estimate

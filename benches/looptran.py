@@ -232,7 +232,9 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
     lines += [f"Vicp{k} icp{k} 0 {vdd * b}" for k, b in enumerate(icp)]
     lines += [
         "xtop vdd 0 pd ref hold b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 out fb clk_logic fb_half",
-        "+ win_lo win_hi vtune vctrl tankp tankn powlo_analog",
+        "+ win_lo win_hi vtune vctrl tankp tankn pe_clr pe_wide powlo_analog",
+        "* the phase check's clear held low (the logic is not in this deck); pe_wide is an output",
+        "Vpeclr pe_clr 0 0",
         "* off-chip AC coupling into 50 Ohm",
         "Cout out outc 10p",
         "Rload outc 0 50",

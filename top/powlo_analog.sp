@@ -17,12 +17,15 @@
 *   win_lo win_hi        window comparator: vtune below vth_lo, above vth_hi
 *   vtune vctrl          filter output (varactors) and pump node, brought out for benches
 *   tankp tankn          the tank, brought out for benches
+*   pe_clr               in: clears the phase check's latch while high (pll_ctrl, CMOS)
+*   pe_wide              out: the phase check's latch, 1 = a detector pulse wider than its width
+*                        since the last clear (to pll_ctrl, CMOS)
 *
 * Loop: ref, fb -> pfd -> cp -> vctrl -> lpf -> vtune -> vco (tank with coil) -> cmldiv_a ->
 * cmldiv_b -> cml2cmos -> tspcdiv x3 -> fb.
 
 .subckt powlo_analog vdd vss pd ref hold b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 out fb clk_logic
-+ fb_half win_lo win_hi vtune vctrl tankp tankn
++ fb_half win_lo win_hi vtune vctrl tankp tankn pe_clr pe_wide
 
 * bias: every reference current and voltage of the loop
 xbias vdd vss pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
@@ -32,6 +35,12 @@ xpfd vdd vss ref fb hold up upb dn dnb pfd
 xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
 xlpf vctrl vtune vss lpf
 xhold vdd vss hold vmid vctrl hold_switch
+
+* phase check beside the detector on up and dn (review L7); its NOR loads up and dn equally. A
+* second one on upb and dnb, cleared for good and its output open, gives the complements the same
+* load, as the pump's dummy NAND does, so each true/complement pair still turns over together
+xpc vdd vss up dn pe_clr pe_wide phase_check
+xpcd vdd vss upb dnb vdd pe_dummy phase_check
 
 * oscillator: core, bank and varactors; the coil's centre tap at vdd
 xvco vdd vss vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco

@@ -25,8 +25,11 @@
 // Detector: an ideal three-state PFD (no dead zone, no offset); hold forces it idle.
 // Window comparator on vtune: win_lo rises below 0.44 V and falls above 0.46 V; win_hi rises
 // above 1.36 V and falls below 1.34 V (0.45 and 1.35 V with 20 mV hysteresis).
-// Phase check: a latch set when up or dn has been high for PC_WIDTH = 1.0 ns since the last
-// pe_clr; cleared while pe_clr is high.
+// Phase check: a latch set when up or dn has been high for pc_width since the last pe_clr;
+// cleared while pe_clr is high. pc_width is 1.0 ns (the stated design value) except in the
+// pump-dead case, which runs at the narrowest and the widest width that the phase_check cell
+// measured over the five corners (benches/pcheck.sp; the widths and their runs in
+// tb_pll_ctrl.cpp).
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -72,7 +75,7 @@ struct Loop {
   static constexpr int NSUB = 16;
   static constexpr double VDD = 1.8, VMID = 0.9;
   static constexpr double R1 = 11.7e3, C1 = 23.6e-12, C2 = 0.67e-12, R3 = 15e3, C3 = 0.33e-12, RON = 2e3;
-  static constexpr double PC_WIDTH = 1.0e-9;
+  double pc_width = 1.0e-9;     // the phase check's set width, s
 
   Vpll_ctrl* dut;
   Corner cor;
@@ -132,7 +135,7 @@ struct Loop {
     double w = te - pfd_t0;
     last_pulse = pfd > 0 ? w : -w;
     if (w > max_pulse_since) max_pulse_since = w;
-    if (w >= PC_WIDTH && !pe_clr_on) pe = true;
+    if (w >= pc_width && !pe_clr_on) pe = true;
   }
   void ref_edge(double te) {
     if (!dut->hold) {
@@ -187,7 +190,7 @@ struct Loop {
       if (v2 < 0) v2 = 0;
       if (v2 > VDD) v2 = VDD;
     }
-    if (pfd != 0 && tend - pfd_t0 >= PC_WIDTH && !pe_clr_on) pe = true;
+    if (pfd != 0 && tend - pfd_t0 >= pc_width && !pe_clr_on) pe = true;
   }
   // one reference period
   void period() {
