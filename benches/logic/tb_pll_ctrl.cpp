@@ -194,13 +194,21 @@ static void case_r6() {
 }
 
 // ---------------------------------------------------------------------------------------------
-// L7 / second review rule 1: pump dead after release, band residual 0.05, 0.15, 0.29%: lock low
+// L7 / second review rule 1: pump dead after release, band residual 0.05, 0.15, 0.29%: lock low.
+// Run at the narrowest and the widest set width that the phase_check cell measured over the five
+// corners (row phase_check_width, benches/pcheck.sp): PC_NARROW_RUN and PC_WIDE_RUN name the runs.
+static const double PC_NARROW = 0.84876e-9;
+static const char* PC_NARROW_RUN = "fast, signoff sim signoff/powlo.toml pcheck --corner fast, 21 Dec 2026 20:04";
+static const double PC_WIDE = 1.1809e-9;
+static const char* PC_WIDE_RUN = "slow, signoff sim signoff/powlo.toml pcheck --corner slow, 21 Dec 2026 20:02";
 static void case_pumpdead() {
   bool ok = true; int runs = 0, bad = 0; std::string d;
+  for (double w : {PC_NARROW, PC_WIDE})
   for (auto& c : corners) for (double r : {0.0005, 0.0015, 0.0029}) for (double sgn : {+1.0, -1.0}) for (int s = 0; s < 3; s++) {
     int b0 = c.nearest(150e6);
     double f = c.f(b0, 0.9) * (1.0 + sgn * r) / 32.0;
-    Bench b(c, f, 300 + s + runs);
+    Bench b(c, f, 300 + s + runs % 54);
+    b.L->pc_width = w;
     b.L->pump_dead = true;
     b.L->write(1, b0);
     b.L->write(0, 0x05);        // enable, band override: the band and its residual are fixed
@@ -208,13 +216,14 @@ static void case_pumpdead() {
     runs++;
     if (b.tr.lock_cycles > 0 || b.tr.band_at_release != b0 || b.tr.releases < 2) {
       bad++;
-      std::snprintf(buf, sizeof buf, " %s %+.2f%% seed %d: lock high %ld cycles, band %d (set %d), releases %d;", c.name, sgn * r * 100, s, b.tr.lock_cycles,
+      std::snprintf(buf, sizeof buf, " width %.3f ns %s %+.2f%% seed %d: lock high %ld cycles, band %d (set %d), releases %d;", w * 1e9, c.name, sgn * r * 100, s, b.tr.lock_cycles,
                     b.tr.band_at_release, b0, b.tr.releases);
       d += buf;
     }
   }
   ok = bad == 0;
-  std::snprintf(buf, sizeof buf, "%d runs (3 corners, residual +-0.05/0.15/0.29%%, 3 phases), 45 us each: lock high in %d", runs, bad);
+  std::snprintf(buf, sizeof buf, "%d runs (phase check width %.3f ns, %s, and %.3f ns, %s; 3 corners, residual +-0.05/0.15/0.29%%, 3 phases), 45 us each: lock high in %d",
+                runs, PC_NARROW * 1e9, PC_NARROW_RUN, PC_WIDE * 1e9, PC_WIDE_RUN, bad);
   report("L7_pump_dead", ok, buf + d);
 }
 

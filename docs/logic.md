@@ -22,7 +22,7 @@ commit): the bench's 15 cases pass (`failures = 0`); `verilator --lint-only -Wal
 | `rst_n` | in | reset, active low; asserted asynchronously, released on a clk edge through two flip-flops |
 | `fb_half` | in | fb/2 from the transistor tspcdiv. Both edges counted by two free-running 8-bit counters clocked by fb_half itself (rising and falling edge), each with a registered Gray copy; clk reads the Gray copies through two flip-flops. Never sampled as data by clk. Those counters are reset by `rst_n` directly: only their differences are used |
 | `win_lo`, `win_hi` | in | window comparator on vtune (below vth_lo, above vth_hi); asynchronous, two flip-flops each |
-| `pe_wide` | in | phase check (the future analog cell phase_check beside the pfd): a latch set when up or dn stays high longer than PC_WIDTH (1.0 ns to start) since the last `pe_clr`; asynchronous, two flip-flops |
+| `pe_wide` | in | phase check (the transistor cell phase_check beside the pfd, a port of powlo_analog): a latch set when up or dn stays high longer than its set width since the last `pe_clr`; the width is measured, 0.8 to 1.25 ns at every corner (row phase_check_width, bench pcheck); asynchronous, two flip-flops |
 | `pe_clr` | out | clears that latch; high for one clk cycle: in the second cycle after each hold release and two cycles before each lock-detect window starts |
 | `reg_we`, `reg_addr[2:0]`, `reg_wdata[7:0]` | in | register write, synchronous to clk |
 | `reg_rdata[7:0]` | out | combinational read of `reg_addr` |
@@ -113,7 +113,7 @@ After a hold release, windows of 32 cycles run back to back from cycle 36 (PH_ST
   two cycles before the first window starts; the latch read through the two flip-flops at a
   window's last cycle (31) is its state at the end of cycle 29, so it covers the 31 cycles since
   the clear: the phase check's window trails the count window by the synchronisers' two cycles,
-  and only the clear's own cycle is not seen (a drifting phase stays past PC_WIDTH for many
+  and only the clear's own cycle is not seen (a drifting phase stays past the set width for many
   cycles, so one blind cycle in 32 does not matter).
 - count windows: the fb edges in the window minus 64 are added to the running sum. While unlocked,
   a window with the sum within +-2, the comparator in range in every cycle of it, no clk gap and
@@ -177,7 +177,12 @@ points): f(code, vtune) = F0 / sqrt(1 + a code) + Kvco (vtune - 0.9 V), Kvco = K
 no fb for 1 us after reset release; an ideal three-state detector; the pump (50 uA x (1 + icp),
 the code's whole current: the transistor pump leaves about 0.6 of it on the filter, below)
 into the lpf cell's R1 C1, C2, R3 C3; the hold switch as 2 kOhm to vmid; the window comparator
-at 0.45 and 1.35 V with 20 mV hysteresis; the phase check latch at PC_WIDTH 1.0 ns.
+at 0.45 and 1.35 V with 20 mV hysteresis; the phase check latch at a set width of 1.0 ns, except
+in the pump-dead case (L7_pump_dead), which runs at the narrowest and at the widest width that the
+transistor cell phase_check measured over the five corners (bench pcheck, benches/pcheck.sp; the
+two widths and the runs that measured them are named in the bench's source and printed in its
+line). The loop model takes the width measured at its own corner (pc.width_s, the model bench
+runs the same deck).
 
 Cases (run of 20 Dec 2026, working tree): R1 (468 searches over three corners, 52 references from
 146.25 to 153.75 MHz in 0.1% steps and 3 phases: kept code the nearest in 357, one off in 111,
