@@ -1150,6 +1150,88 @@ tt / slow / fast (row 20 %), loop_locks 1 at every corner; every other figure as
 loop's processes at 152 to 174 points a second against 113 to 114 at fast): review L6 stays
 pending, since the machine's speed alone moves the figure across the target (docs/cost.md).
 
+### The phase check on transistors (third review, T5)
+
+Review L7 gave pll_ctrl a phase input, pe_wide; the third review (T5) found that no transistor
+cell drove it. cells/phase_check.sp (ports `vdd vss up dn pe_clr pe_wide`) now sits beside the pfd
+in top/powlo_analog.sp, whose ports gain `pe_clr` (in) and `pe_wide` (out); the transistor-loop
+decks (benches/looptran.py) drive pe_clr low and leave pe_wide open.
+
+**Circuit.** x = up OR dn (a NOR and two inverters) opens a timer: while x is high the timing node
+charges from vdd through Rt (res_xhigh_po, about 22 kOhm) onto Ct (the gate of an lvt PMOS, w 3.05
+l 2 um, about 50 fF, its channel at vdd); while x is low an NMOS holds it at vss. A differential
+pair compares the node with vref = vdd/2 from two equal res_xhigh_po (3.6 uA, the cell's only
+static current); the pair's tail is a switch on x, so its 0.1 mA or so flows only while a pulse is
+timed. Its trip sets a NOR latch (pe_wide); pe_clr high holds the latch clear and wins over a set.
+The width is Rt Ct ln 2 (about 0.75 ns at tt) plus the gates' and the comparator's delay.
+
+**Why the spread holds.** The trip is a ratio of like resistors, so vdd and the thresholds drop out
+of ln(vdd / (vdd - vref)); Ct follows the gate oxide (an nfet_01v8 gate of 10 um2 at 1.8 V measured
+81.0 to 82.4 fF over the five corners, scratch AC deck on the kit's corner files, against 180 to
+234 fF for a 100 um2 MIM capacitor, which moves with the resistors); Rt is flat in temperature and moves
++-15 % with the process (18.6 to 25.1 kOhm over the corners for l 3 um, the same scratch deck).
+That resistor spread is what is left, with a few per cent from the gates.
+
+**Width at the five corners** (`signoff sim signoff/powlo.toml pcheck --corner X`, 21 Dec 2026,
+Ct w 3.05 um; bench pcheck: the pfd's own drive into the pump, the phase check and its dummy,
+bisection on tau to 6 ps; the larger of the up and dn widths):
+
+| corner | width_ns (up / dn) | widest not setting, up | reset pulse | run |
+|---|---|---|---|---|
+| tt | **1.0083** (1.0083 / 1.0045) | 1.0020 | 0.300 | 20:00 to 20:02 |
+| slow | **1.1809** (1.1809 / 1.1647) | 1.1746 | 0.387 | 20:02 to 20:04 |
+| fast | **0.8488** (0.8488 / 0.8443) | 0.8424 | 0.227 | 20:04 to 20:06 |
+| fast_hot | **0.8586** (0.8586 / 0.8498) | 0.8523 | 0.251 | 20:06 to 20:09 |
+| slow_cold | **1.1301** (1.1301 / 1.1278) | 1.1238 | 0.398 | 20:09 to 20:11 |
+
+Row 0.8 to 1.25 ns: margins 6.1 % at fast and 5.5 % at slow. Every try's clear brought the latch
+(set at the start) low, and the widest try set it and the narrowest did not (clr_ok, set_ok 1 at
+every corner). The narrowest width stays above the widest relock pulse of the review's hand
+estimate (0.75 ns with the reset pulse at its widest; the bench measured the reset pulse at up to
+0.398 ns, slow_cold).
+
+**The logic and the model.** The logic bench's pump-dead case runs at 0.849 ns (fast) and 1.181 ns
+(slow): 108 runs, lock high in 0, `failures = 0` (`make -s logic-bench`, 20:12); with 1.181 ns the
+phase stays under the width for up to 4.7 us at a 0.05 % residual, inside the twelve windows'
+5.0 us (docs/logic.md). The model bench now runs the same deck at its corner and writes pc.width_s
+from it (benches/fit.py, phase_check_width), and prints the width it used (model.pc_width_ns).
+
+**Design failures met, with cause and fix** (scratch decks under build/, the kit's corner files
+as signoff writes them; ideal pulses on up unless said):
+- *Comparator too slow.* A pair with a 10 uA tail from an own bias (vdd through res_xhigh_po into
+  an NMOS diode) took 0.57 ns from the node's crossing to the set at tt and never set within a
+  1.5 ns pulse at slow. Fix: more current, but only while timing (below).
+- *Switched tail starved by its own bias.* An 80 uA tail (8:1 from that diode) behind a switch on x:
+  the tail's gate capacitance pulled the 10 uA diode node from 0.75 to 0.55 V as the switch closed,
+  and it took nanoseconds to come back: no set at slow. Fix: the tail is the switch alone; the trip
+  is still where both halves carry the same current, tn = vref, whatever that current is.
+- *Width 16 % longer hot than cold.* With Ct a regular-threshold PMOS (w 4 l 2): 1.048 (tt, dn),
+  1.260 (slow), 0.882 (fast), 0.960 (fast_hot), 1.085 ns (slow_cold) with the pfd's drive. At
+  slow_cold the gate sits only 0.85 V from the channel at the trip, not far above the threshold of
+  a cold ss device, so Ct shrinks cold and grows hot. Fix: an lvt PMOS: the node's time to vref (ideal drive) became
+  1.311 ns at slow and 1.313 at slow_cold (0.98 and 0.97 at fast and fast_hot), flat.
+- *A stronger pair made it worse.* Pair w 2, mirror w 4: the extra gate on the timing node, not in
+  strong inversion, widened the spread (time to set, largest over smallest of the four outer
+  corners: 1.45 against 1.40). Reverted to w 1 / 2.
+- *vref's decoupling device was an off transistor.* Written drain on vref and gate at vss, it held
+  nothing: vref dipped 25 to 60 mV as the pair's tail switched on, so the comparator tripped early
+  (scratch, Ct w 3.2: 1.185 ns at slow). Wired as a gate capacitor, the first signoff runs gave
+  1.0458 / 1.2248 / 0.8818 ns at tt / slow / fast (19:53 to 20:00, 2 % under the row's top at slow).
+  Fix: Ct w 3.2 to 3.05 um, which centred the five corners (the table above).
+- *The bench's pfd started on the wrong side.* From its operating point both flip-flops sat half
+  set, the first reference edge cleared them, and the detector then read fb as leading by the
+  period less tau: dn pulses of 5.9 ns. Fix: the pfd starts idle (.ic on its two states), as in the
+  detector and pump bench.
+- *ngspice control-language slips in the bench*: `if $side = up` compared a saved vector named up,
+  and `let` results lived in the run's plot and were gone after the next run. Fix: loop over
+  numbers, and keep results as variables.
+
+Load on the detector: the NOR gives up and dn equal gates (a 1 um PMOS and a 0.42 um NMOS each). A
+second phase_check on upb and dnb, cleared for good and its output left open, gives the
+complements the same load, as the pump's dummy NAND does, so each true/complement pair still
+turns over together; it costs its divider's 3.6 uA. Not run here: the whole transistor loop
+(`loop` bench) with the two cells added, and any corner of the model bench but tt.
+
 ## Drawn blocks, first drawings (issue 3/4 of the plan, begun 21 Dec 2026)
 
 cmldiv_a, cmldiv_b and cml2cmos are drawn by layout/CELL.tcl (Magic, the kit's generators placed
