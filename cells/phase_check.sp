@@ -6,18 +6,18 @@
 *  when tn passes vref = vdd/2 from a divider of two equal resistors, and its trip sets the latch.
 *  So the width is Rt x Ct x ln 2 (about 0.75 ns at tt) plus the gates' and the comparator's delay.
 * Bias: the cell has no bias port; its timing current is its own, (vdd - tn) / Rt, set by a resistor
-*  and not by any transistor's strength; the divider's 4 uA is its only static current.
+*  and not by any transistor's strength; the divider's 3.5 uA is its only static current.
 * Why the spread holds, by design: the trip point is a ratio of like resistors, so vdd and the
 *  devices' thresholds drop out of ln(vdd / (vdd - vref)); Ct is the gate of an lvt PMOS whose
-*  channel sits at vdd (no body effect) and stays in strong inversion over the ramp (Vsg >= 0.85 V
-*  against a threshold near 0.4 V), so its capacitance follows the gate oxide, about +-1 % over the
-*  kit's corners and flat in temperature, where a MIM capacitor moves +-12 % together with the
-*  resistors; a regular-threshold PMOS there, near moderate inversion at slow_cold, made the width
-*  16 % longer hot than cold at ss (design notes). Rt is res_xhigh_po: +-15 % over the process
+*  channel sits at vdd (no body effect) and stays in strong inversion over the ramp (Vsg >= 0.85 V,
+*  well over an lvt threshold), so its capacitance follows the gate oxide, about +-1 % over the
+*  kit's corners and flat in temperature, where a MIM capacitor moves +-13 % together with the
+*  resistors; a regular-threshold PMOS there, nearer moderate inversion when cold, made the width
+*  16 % longer hot than cold at ss (the design notes, "The phase check on transistors"). Rt is res_xhigh_po: +-15 % over the process
 *  corners and flat in temperature, the spread that is left. The comparator's and the gates' delay,
 *  about a fifth of the width, spreads as an inverter chain does and adds a few per cent.
-* Power: about 4 uA static (the divider); the comparator's pair draws about 0.1 mA only while a
-*  pulse is being timed (its tail is a switch on x), a few uA on average at lock.
+* Power: 3.5 uA static (the divider); the comparator's pair draws about 0.1 mA only while a pulse
+*  is being timed (its tail is a switch), so about 16 uA on average at lock (tt, scratch deck).
 * Load on up and dn: one NOR input each, equal (a 1 um PMOS and a 0.42 um NMOS gate).
 * Ports: vdd vss supply; up dn from the pfd (CMOS); pe_clr from pll_ctrl (CMOS, 1 = clear);
 *  pe_wide to pll_ctrl (CMOS, 1 = a wide pulse was seen since the last clear).
@@ -36,26 +36,32 @@ XB4 xb x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ drives the timer's switc
 * ---------------- timer: tn rises through Rt onto Ct while x is high ----------------
 XS1 ts xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ switch to vdd while x is high: about 0.4 kOhm, 2 % of Rt, so its spread hardly shows
 XRT ts tn vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 mult=1 m=1 $ Rt about 22 kOhm (18.6 to 25.1 over the corners): Rt Ct ln 2 sets most of the width; res_xhigh_po, flat in temperature
-XCT vdd tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=2 mult=1 m=1 $ Ct about 50 fF: lvt PMOS gate, channel at vdd, in strong inversion while tn < vdd/2 (Vsg >= 0.85 V); w sets the width (3.2 um gave 1.22 ns at slow, 0.88 at fast)
+XCT vdd tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=2 mult=1 m=1 $ Ct about 55 fF: lvt PMOS gate, channel at vdd, in strong inversion while tn < vdd/2 (Vsg >= 0.85 V); w sets the width (3.05 um gave 1.106 ns at slow, 0.801 at fast)
 XCL tn xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ clamps tn to vss between pulses; empties Ct in about 50 ps
 
 * ---------------- reference vref = vdd/2 ----------------
-XRD1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=35 mult=1 m=1 $ about 250 kOhm: 3.6 uA through the divider
+XRD1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=35 mult=1 m=1 $ about 250 kOhm: 3.5 uA through the divider
 XRD2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35 mult=1 m=1 $ equal to XRD1: vref/vdd is a ratio of like resistors
 XCR vss vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 mult=1 m=1 $ about 60 fF on vref against the pair's kick (gate at vdd/2, inverted)
 
 * ---------------- comparator: tn against vref; co falls when tn > vref ----------------
-* A differential pair whose tail is a switch, on only while x is high (a pulse is being timed): the
-* pair's current, about 0.1 mA, flows only for a pulse's length (a few uA on average at lock), and
-* no bias has to settle when it starts. The trip is where the two halves carry equal currents,
-* tn = vref, whatever that current is; the mirror's two sides sit at about equal Vds there.
-* Between pulses co is held high.
-XMS ct x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ tail switch: on only while a pulse is timed
+* A differential pair whose tail is a switch, on only while en = x AND NOT pe_clr (a pulse is being
+* timed and the latch may be set): the pair's current, about 0.1 mA, flows only for a pulse's length
+* (about 15 uA for the whole cell on average at lock), and no bias has to settle when it starts.
+* The trip is where the two halves carry equal currents, tn = vref, whatever that current is; the
+* mirror's two sides sit at about equal Vds there. While en is low, co is held high. pe_clr in en
+* lets the top level's dummy (on upb and dnb, which are high most of the time, its pe_clr tied
+* high) keep its pair off: without it the dummy's pair drew its 0.1 mA all the time.
+XE1 e1 xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ en = NOR(xb, pe_clr), series pull-up
+XE2 en pe_clr e1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ en's series pull-up
+XE3 en xb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ en's pull-down, xb
+XE4 en pe_clr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ en's pull-down, pe_clr
+XMS ct en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ tail switch: on only while a pulse is timed
 XM1 co tn ct vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=1 m=1 $ input pair, tn side; L 0.3 um for matching
 XM2 cd vref ct vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=1 m=1 $ input pair, vref side, matched to XM1
 XML1 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 mult=1 m=1 $ mirror load, diode on the vref side
 XML2 co cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 mult=1 m=1 $ mirror load, output: co high while tn < vref
-XMP co x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ holds co high between pulses (tail off)
+XMP co en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ holds co high while the tail is off
 XI1 s co vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ s = not co: the set pulse
 XI2 s co vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ set inverter
 

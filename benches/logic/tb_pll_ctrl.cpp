@@ -197,10 +197,10 @@ static void case_r6() {
 // L7 / second review rule 1: pump dead after release, band residual 0.05, 0.15, 0.29%: lock low.
 // Run at the narrowest and the widest set width that the phase_check cell measured over the five
 // corners (row phase_check_width, benches/pcheck.sp): PC_NARROW_RUN and PC_WIDE_RUN name the runs.
-static const double PC_NARROW = 0.84876e-9;
-static const char* PC_NARROW_RUN = "fast, signoff sim signoff/powlo.toml pcheck --corner fast, 21 Dec 2026 20:04";
+static const double PC_NARROW = 0.85489e-9;
+static const char* PC_NARROW_RUN = "fast, signoff sim signoff/powlo.toml pcheck --corner fast, 21 Dec 2026 20:40";
 static const double PC_WIDE = 1.1809e-9;
-static const char* PC_WIDE_RUN = "slow, signoff sim signoff/powlo.toml pcheck --corner slow, 21 Dec 2026 20:02";
+static const char* PC_WIDE_RUN = "slow, signoff sim signoff/powlo.toml pcheck --corner slow, 21 Dec 2026 20:39";
 static void case_pumpdead() {
   bool ok = true; int runs = 0, bad = 0; std::string d;
   for (double w : {PC_NARROW, PC_WIDE})

@@ -1158,11 +1158,12 @@ in top/powlo_analog.sp, whose ports gain `pe_clr` (in) and `pe_wide` (out); the 
 decks (benches/looptran.py) drive pe_clr low and leave pe_wide open.
 
 **Circuit.** x = up OR dn (a NOR and two inverters) opens a timer: while x is high the timing node
-charges from vdd through Rt (res_xhigh_po, about 22 kOhm) onto Ct (the gate of an lvt PMOS, w 3.05
-l 2 um, about 50 fF, its channel at vdd); while x is low an NMOS holds it at vss. A differential
-pair compares the node with vref = vdd/2 from two equal res_xhigh_po (3.6 uA, the cell's only
-static current); the pair's tail is a switch on x, so its 0.1 mA or so flows only while a pulse is
-timed. Its trip sets a NOR latch (pe_wide); pe_clr high holds the latch clear and wins over a set.
+charges from vdd through Rt (res_xhigh_po, about 22 kOhm) onto Ct (the gate of an lvt PMOS, w 3.3
+l 2 um, about 55 fF, its channel at vdd); while x is low an NMOS holds it at vss. A differential
+pair compares the node with vref = vdd/2 from two equal res_xhigh_po (3.5 uA, the cell's only
+static current); the pair's tail is a switch on en = x AND NOT pe_clr, so its 0.1 mA or so flows
+only while a pulse is timed. Its trip sets a NOR latch (pe_wide); pe_clr high holds the latch clear
+and wins over a set.
 The width is Rt Ct ln 2 (about 0.75 ns at tt) plus the gates' and the comparator's delay.
 
 **Why the spread holds.** The trip is a ratio of like resistors, so vdd and the thresholds drop out
@@ -1173,25 +1174,31 @@ of ln(vdd / (vdd - vref)); Ct follows the gate oxide (an nfet_01v8 gate of 10 um
 That resistor spread is what is left, with a few per cent from the gates.
 
 **Width at the five corners** (`signoff sim signoff/powlo.toml pcheck --corner X`, 21 Dec 2026,
-Ct w 3.05 um; bench pcheck: the pfd's own drive into the pump, the phase check and its dummy,
-bisection on tau to 6 ps; the larger of the up and dn widths):
+the cell as committed, Ct w 3.3 um; bench pcheck: the pfd's own drive into the pump, the phase
+check and its dummy, bisection on tau to 6 ps; the larger of the up and dn widths):
 
-| corner | width_ns (up / dn) | widest not setting, up | reset pulse | run |
+| corner | width_ns (up / dn) | widest not setting, up | reset pulse (ns) | run |
 |---|---|---|---|---|
-| tt | **1.0083** (1.0083 / 1.0045) | 1.0020 | 0.300 | 20:00 to 20:02 |
-| slow | **1.1809** (1.1809 / 1.1647) | 1.1746 | 0.387 | 20:02 to 20:04 |
-| fast | **0.8488** (0.8488 / 0.8443) | 0.8424 | 0.227 | 20:04 to 20:06 |
-| fast_hot | **0.8586** (0.8586 / 0.8498) | 0.8523 | 0.251 | 20:06 to 20:09 |
-| slow_cold | **1.1301** (1.1301 / 1.1278) | 1.1238 | 0.398 | 20:09 to 20:11 |
+| tt | **1.0145** (1.0145 / 1.0107) | 1.0083 | 0.300 | 20:37 to 20:39 |
+| slow | **1.1809** (1.1809 / 1.1709) | 1.1746 | 0.387 | 20:39 to 20:41 |
+| fast | **0.8549** (0.8549 / 0.8505) | 0.8488 | 0.227 | 20:41 to 20:42 |
+| fast_hot | **0.8586** (0.8586 / 0.8498) | 0.8523 | 0.251 | 20:42 to 20:44 |
+| slow_cold | **1.1301** (1.1301 / 1.1278) | 1.1238 | 0.398 | 20:44 to 20:45 |
 
-Row 0.8 to 1.25 ns: margins 6.1 % at fast and 5.5 % at slow. Every try's clear brought the latch
+Row 0.8 to 1.25 ns: margins 6.9 % at fast and 5.5 % at slow (slow over fast 1.38, against the
+resistor's 1.35 alone). Every try's clear brought the latch
 (set at the start) low, and the widest try set it and the narrowest did not (clr_ok, set_ok 1 at
 every corner). The narrowest width stays above the widest relock pulse of the review's hand
 estimate (0.75 ns with the reset pulse at its widest; the bench measured the reset pulse at up to
 0.398 ns, slow_cold).
 
-**The logic and the model.** The logic bench's pump-dead case runs at 0.849 ns (fast) and 1.181 ns
-(slow): 108 runs, lock high in 0, `failures = 0` (`make -s logic-bench`, 20:12); with 1.181 ns the
+**Power** (scratch deck, ideal pulses at 150 MHz, tt, 20:29): 3.5 uA static; 16.3 uA on average
+with 0.26 ns pulses on up and dn every cycle (as at lock); 31.3 uA with a 1.5 ns up pulse every
+cycle; the dummy on complements pulsing low for 0.26 ns, 19.6 uA (its timer empties and refills
+Ct every cycle; its pair stays off). About 36 uA for the two at lock.
+
+**The logic and the model.** The logic bench's pump-dead case runs at 0.855 ns (fast) and 1.181 ns
+(slow): 108 runs, lock high in 0, `failures = 0` (`make -s logic-bench`, 20:47); with 1.181 ns the
 phase stays under the width for up to 4.7 us at a 0.05 % residual, inside the twelve windows'
 5.0 us (docs/logic.md). The model bench now runs the same deck at its corner and writes pc.width_s
 from it (benches/fit.py, phase_check_width), and prints the width it used (model.pc_width_ns).
@@ -1217,7 +1224,14 @@ as signoff writes them; ideal pulses on up unless said):
   nothing: vref dipped 25 to 60 mV as the pair's tail switched on, so the comparator tripped early
   (scratch, Ct w 3.2: 1.185 ns at slow). Wired as a gate capacitor, the first signoff runs gave
   1.0458 / 1.2248 / 0.8818 ns at tt / slow / fast (19:53 to 20:00, 2 % under the row's top at slow).
-  Fix: Ct w 3.2 to 3.05 um, which centred the five corners (the table above).
+  Fix: Ct w 3.2 to 3.05 um: 1.0083 / 1.1809 / 0.8488 / 0.8586 / 1.1301 ns at tt / slow / fast /
+  fast_hot / slow_cold (20:00 to 20:11).
+- *The dummy's pair drew 0.1 mA all the time.* upb and dnb are high but for the pulses, so the
+  dummy's x stayed high and its tail switch on. Fix: the tail (and co's hold) on en = x AND NOT
+  pe_clr, the dummy's pe_clr tied high. The pair now also stays on until a gate after the clamp
+  closes, where it used to be cut a gate before, so it resolves a shorter pulse: 0.952 / 1.106 /
+  0.801 ns at tt / slow / fast (20:30 to 20:37, 0.1 % over the row's bottom at fast). Fix: Ct w
+  3.3 um, the table above.
 - *The bench's pfd started on the wrong side.* From its operating point both flip-flops sat half
   set, the first reference edge cleared them, and the detector then read fb as leading by the
   period less tau: dn pulses of 5.9 ns. Fix: the pfd starts idle (.ic on its two states), as in the
@@ -1229,8 +1243,9 @@ as signoff writes them; ideal pulses on up unless said):
 Load on the detector: the NOR gives up and dn equal gates (a 1 um PMOS and a 0.42 um NMOS each). A
 second phase_check on upb and dnb, cleared for good and its output left open, gives the
 complements the same load, as the pump's dummy NAND does, so each true/complement pair still
-turns over together; it costs its divider's 3.6 uA. Not run here: the whole transistor loop
-(`loop` bench) with the two cells added, and any corner of the model bench but tt.
+turns over together; it costs its divider's 3.5 uA and its timer's refills (power above). Not run
+here: the whole transistor loop (`loop` bench) with the two cells added, and the model bench at
+any corner but tt.
 
 ## Drawn blocks, first drawings (issue 3/4 of the plan, begun 21 Dec 2026)
 

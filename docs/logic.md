@@ -209,11 +209,11 @@ The bench keeps the code's whole current, as above; the timer does not scale wit
   detector pulse peaks at 0.25 ns in the bench against 1.0 ns). By hand, a dead pump at a band
   residual under 2 x 1.0 ns / 5.0 us = 0.04% can still stay under PC_WIDTH for twelve windows and
   show lock until its phase drifts past 1 ns; the bench runs 0.05% and above, as review L7 asks.
-  With the width the transistor cell measured (0.849 ns at fast to 1.181 ns at slow, bench pcheck,
+  With the width the transistor cell measured (0.855 ns at fast to 1.181 ns at slow, bench pcheck,
   21 Dec 2026) the phase stays under the widest for up to 2 x 1.181 ns / 0.0005 = 4.7 us, still
   inside the twelve windows' 5.0 us (6% margin, where 1.0 ns had 25%); the hand bound on the
   residual becomes 2 x 1.181 ns / 5.0 us = 0.047%. The pump-dead case passes at both widths
-  (108 runs, lock high in 0; `make -s logic-bench`, 21 Dec 2026 20:12).
+  (108 runs, lock high in 0; `make -s logic-bench`, 21 Dec 2026 20:47).
 - UNLOCK_T counted from each hold release, a band step's included, with at most 2 steps before a
   search: otherwise a genuine one-code relock (1 us out of range + 1 us hold + 420 cycles) ends
   past 8 us counted from the loss of lock, in a full search.
