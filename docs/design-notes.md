@@ -1192,16 +1192,21 @@ every corner). The narrowest width stays above the widest relock pulse of the re
 estimate (0.75 ns with the reset pulse at its widest; the bench measured the reset pulse at up to
 0.398 ns, slow_cold).
 
-**Power** (scratch deck, ideal pulses at 150 MHz, tt, 20:29): 3.5 uA static; 16.3 uA on average
-with 0.26 ns pulses on up and dn every cycle (as at lock); 31.3 uA with a 1.5 ns up pulse every
-cycle; the dummy on complements pulsing low for 0.26 ns, 19.6 uA (its timer empties and refills
-Ct every cycle; its pair stays off). About 36 uA for the two at lock.
+**Power** (scratch deck build/scr/pw_tt.sp, the cell as committed, ideal pulses at 150 MHz, tt,
+20:54): 3.5 uA static; 16.3 uA on average with 0.26 ns pulses on up and dn every cycle (as at
+lock); 31.6 uA with a 1.5 ns up pulse every cycle; the dummy on complements pulsing low for 0.26 ns,
+20.2 uA (its timer empties and refills Ct every cycle; its pair stays off). About 37 uA for the two
+at lock.
 
 **The logic and the model.** The logic bench's pump-dead case runs at 0.855 ns (fast) and 1.181 ns
 (slow): 108 runs, lock high in 0, `failures = 0` (`make -s logic-bench`, 20:47); with 1.181 ns the
 phase stays under the width for up to 4.7 us at a 0.05 % residual, inside the twelve windows'
 5.0 us (docs/logic.md). The model bench now runs the same deck at its corner and writes pc.width_s
-from it (benches/fit.py, phase_check_width), and prints the width it used (model.pc_width_ns).
+from it (benches/fit.py, phase_check_width; 86 s of one process among its fits), and prints the
+width it used: `signoff sim signoff/powlo.toml model --corner tt` (20:47 to 20:53) took
+pc_width_ns 1.0145 (up 1.0145, dn 1.0107) and gave lock_us 19.721, relock_us 1.1939,
+relock_band_changes 0, bandwidth 2.2833 MHz, phase margin 56.544 deg, jitter 0.7734 ps, as with
+the stated 1.0 ns (README's tt column: 19.72 and 1.194 us).
 
 **Design failures met, with cause and fix** (scratch decks under build/, the kit's corner files
 as signoff writes them; ideal pulses on up unless said):
