@@ -47,7 +47,7 @@ XCR vss vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 mult=1 m=1 $ about 60 fF on
 * ---------------- comparator: tn against vref; co falls when tn > vref ----------------
 * A differential pair whose tail is a switch, on only while en = x AND NOT pe_clr (a pulse is being
 * timed and the latch may be set): the pair's current, about 0.1 mA, flows only for a pulse's length
-* (about 15 uA for the whole cell on average at lock), and no bias has to settle when it starts.
+* (about 16 uA for the whole cell on average at lock), and no bias has to settle when it starts.
 * The trip is where the two halves carry equal currents, tn = vref, whatever that current is; the
 * mirror's two sides sit at about equal Vds there. While en is low, co is held high. pe_clr in en
 * lets the top level's dummy (on upb and dnb, which are high most of the time, its pe_clr tied
