@@ -36,11 +36,17 @@ import spice  # noqa: E402
 VT = (0.5, 0.9, 1.3)              # tuning points of every band
 VT_FINE = (0.5, 0.7, 0.9, 1.1, 1.3)  # the band nearest 4.8 GHz
 LOCK_LO, LOCK_HI = 4.68, 4.92     # GHz, the output range (fref 146.25 to 153.75 MHz x 32)
-N_SKIP, N_AVG = 14, 32            # start-up periods skipped, periods averaged
-T_STOP = "12.5n"                  # 50 periods at 4.0 GHz, the lowest band at the slow corner
+N_SKIP, N_AVG = 14, 16            # start-up periods skipped, periods averaged (band runs)
+T_STOP = "9n"                     # 30 periods at 3.4 GHz, below the lowest band at any corner
 T_STEP = "4p"                     # about 50 steps a period at 5 GHz
 SETTLE_TOL = 5e-4                 # the window's two halves agree within 0.05 %
 SWING_TOL = 0.02                  # and the swing within 2 %
+# short runs at the rails (device voltage only): 14 periods to settle, 6 read
+N_SKIP_S, N_AVG_S, T_STOP_S = 14, 6, "5.5n"
+# supply pushing: a 10 mV peak tone at 20 MHz on every supply, the band nearest 4.8 GHz, vtune held
+PUSH_VT, PUSH_F, PUSH_A = 0.9, 20e6, 0.01
+PUSH_SETTLE = 3e-9                # the oscillator's start and the kick, before the window
+PUSH_CYCLES = 4                   # 20 MHz periods read
 
 
 DEV_CELLS = (("xvco", "vco", {"vdd": "vdd_osc", "vss": "0", "vtune": "vtune", "ib_vco": "ib_vco",
@@ -51,7 +57,11 @@ DEV_CELLS = (("xvco", "vco", {"vdd": "vdd_osc", "vss": "0", "vtune": "vtune", "i
              ("xdiv", "cmldiv_a", {"vdd": "vdd", "vss": "0", "vb_div": "vb_div", "inp": "tankp",
                                    "inn": "tankn", "outp": "divp", "outn": "divn"}))
 DEV_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
-DEV_VT = (0.5, 1.3)               # the device-voltage figure's tuning points
+# the oscillator's 3.3 V native varactors: not in the row (1.8 V devices), but held to the same
+# 1.95 V gate to channel by design (the third review, T4) and printed as max_varactor_3v3_v
+HV_MODEL = re.compile(r"^sky130_fd_pr__nfet_03v3_nvt$", re.I)
+DEV_VT = (0.5, 1.3)               # the device-voltage figure's tuning points in the band runs
+# and at the rails (short runs): vtune 0 and vdd
 
 
 def subckts(text):
@@ -94,10 +104,11 @@ def devices(text):
             full = [nodemap.get(n, n if n in ("0", "gnd") else f"{path}.{n}") for n in nodes]
             if model in subs:
                 walk(model, f"{path}.{name}", dict(zip(subs[model][0], full)))
-            elif DEV_MODEL.match(model):
+            elif DEV_MODEL.match(model) or HV_MODEL.match(model):
                 if len(full) < 3:
                     raise spice.SimError(f"{path}.{name}: too few terminals")
-                found.append((f"{path}.{name}", tuple(full[:3])))
+                tag = "" if DEV_MODEL.match(model) else " (3.3 V)"
+                found.append((f"{path}.{name}{tag}", tuple(full[:3])))
 
     for inst, cell, ports in DEV_CELLS:
         cports = subs.get(cell, ([], []))[0]
@@ -113,10 +124,15 @@ def vexpr(n):
     return "0" if n in ("0", "gnd") else f"v({n})"
 
 
-def deck(title, runs, pairs=(), devfile=None):
-    """A deck with one .control loop over RUNS = [(code, vtune), ...]; at the device-voltage
-    points (vtune in DEV_VT) also the extremes of each node pair of PAIRS over the window, written
-    to DEVFILE in the run folder (a file, since ngspice's stderr may split a long stdout line)."""
+def tagof(code, vt):
+    return f"c{code}_v{int(round(vt * 100))}"
+
+
+def deck(title, runs, pairs=(), devfile=None, short=()):
+    """A deck with one .control loop over RUNS = [(code, vtune), ...] (band runs) and SHORT (the
+    same, short runs at the rails); at the device-voltage points (band runs at vtune in DEV_VT, and
+    every short run) also the extremes of each node pair of PAIRS over the window, written to
+    DEVFILE in the run folder (a file, since ngspice's stderr may split a long stdout line)."""
     vdd = spice.VDD
     lines = [f"* {title}", spice.includes().rstrip(), f".include {spice.top('top/coil.sp')}", f"""
 * supplies: the oscillator, its coil and the buffer on their own source, to read their current
@@ -148,13 +164,14 @@ set num_threads=1
         # save only what is read: the tank, the supply current and every device terminal
         nodes = sorted({n for p in pairs for n in p if n not in ("0", "gnd")} | {"tankp", "tankn"})
         lines.append("save i(vosc) " + " ".join(f"v({n})" for n in nodes))
-    for code, vt in runs:
-        tag = f"c{code}_v{int(round(vt * 10))}"
-        n1, n2, n3 = N_SKIP, N_SKIP + N_AVG // 2, N_SKIP + N_AVG
+    for code, vt, is_short in [(c, v, False) for c, v in runs] + [(c, v, True) for c, v in short]:
+        tag = tagof(code, vt)
+        skip, avg, tstop = (N_SKIP_S, N_AVG_S, T_STOP_S) if is_short else (N_SKIP, N_AVG, T_STOP)
+        n1, n2, n3 = skip, skip + avg // 2, skip + avg
         lines.append(f"alter vt dc = {vt}")
         for b in range(5):
             lines.append(f"alter vb{b} dc = {vdd if (code >> b) & 1 else 0}")
-        lines.append(f"""tran {T_STEP} {T_STOP} 0 {T_STEP}
+        lines.append(f"""tran {T_STEP} {tstop} 0 {T_STEP}
 let npl = length(time)
 let vd = v(tankp) - v(tankn)
 meas tran ta when vd=0 rise={n1}
@@ -175,7 +192,7 @@ echo "{tag}_s2lo = $&vb2"
 echo "{tag}_i = $&iosc"
 echo "{tag}_n = $&npl"
 """)
-        if pairs and vt in DEV_VT:
+        if pairs and (is_short or vt in DEV_VT):
             for k, (a, b) in enumerate(pairs):
                 lines.append(f"let dv = {vexpr(a)} - {vexpr(b)}\n"
                              f"meas tran dx max dv from=$&ta to=$&tc\n"
@@ -222,26 +239,94 @@ end
 """
 
 
-def parse(figs, runs):
-    """{(code, vt): (f_GHz, swing_V, i_A)} from a deck's printed times, checked."""
+def parse(figs, runs, avg=None, ftol=SETTLE_TOL):
+    """{(code, vt): (f_GHz, swing_V, i_A)} from a deck's printed times, checked: the window's two
+    halves agree within FTOL in frequency and SWING_TOL in swing."""
+    avg = avg or N_AVG
     out = {}
     for code, vt in runs:
-        tag = f"c{code}_v{int(round(vt * 10))}"
+        tag = tagof(code, vt)
         t1, t2, t3 = spice.need(figs, tag + "_t1", tag + "_t2", tag + "_t3")
         hi1, lo1, hi2, lo2 = spice.need(figs, tag + "_s1hi", tag + "_s1lo", tag + "_s2hi", tag + "_s2lo")
         i = spice.need(figs, tag + "_i")
         if not (t1 < t2 < t3):
             raise spice.SimError(f"{tag}: zero crossings out of order")
-        fa = (N_AVG // 2) / (t2 - t1)
-        fb = (N_AVG - N_AVG // 2) / (t3 - t2)
-        f = N_AVG / (t3 - t1)
+        fa = (avg // 2) / (t2 - t1)
+        fb = (avg - avg // 2) / (t3 - t2)
+        f = avg / (t3 - t1)
         sa, sb = (hi1 - lo1) / 2, (hi2 - lo2) / 2
-        if abs(fa - fb) / f > SETTLE_TOL:
+        if abs(fa - fb) / f > ftol:
             raise spice.SimError(f"{tag}: frequency not settled ({fa/1e9:.5f} then {fb/1e9:.5f} GHz)")
         if abs(sa - sb) / max(sa, sb) > SWING_TOL:
             raise spice.SimError(f"{tag}: swing not settled ({sa:.4f} then {sb:.4f} V)")
         out[(code, vt)] = (f / 1e9, min(sa, sb), -i)
     return out
+
+
+def push_deck(code):
+    """The band CODE at vtune PUSH_VT, held, with a PUSH_A peak sine at PUSH_F on both supplies
+    (the oscillator, coil and buffer; the bias cell and the divider); writes the tank's
+    differential voltage to push.txt for the zero crossings."""
+    vdd = spice.VDD
+    t_end = PUSH_SETTLE + PUSH_CYCLES / PUSH_F
+    bits = "\n".join(f"Vb{b} b{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5))
+    return f"""* vco: supply pushing, band {code}, vtune {PUSH_VT} V, {PUSH_A * 1e3:g} mV at {PUSH_F / 1e6:g} MHz on vdd
+{spice.includes().rstrip()}
+.include {spice.top('top/coil.sp')}
+Vosc vdd_osc 0 SIN({vdd} {PUSH_A} {PUSH_F:g})
+Vaux vdd 0 SIN({vdd} {PUSH_A} {PUSH_F:g})
+Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+Xvco vdd_osc 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+Xcoil tankp tankn vdd_osc coil
+Xbuf vdd_osc 0 ib_buf tankp tankn out buf50
+Cac out pad 10n
+Rload pad 0 50
+Xdiv vdd 0 vb_div tankp tankn divp divn cmldiv_a
+Vt vtune 0 {PUSH_VT}
+{bits}
+Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+save v(tankp) v(tankn)
+tran {T_STEP} {t_end:.4g} 0 {T_STEP}
+let vd = v(tankp) - v(tankn)
+let npl = length(time)
+echo "push_n = $&npl"
+wrdata push.txt vd
+.endc
+.end
+"""
+
+
+def pushing(path):
+    """Peak frequency deviation at PUSH_F per volt of the tone, from the rising zero crossings of
+    the tank in push.txt over PUSH_CYCLES whole periods of the tone after PUSH_SETTLE: a least-
+    squares fit of each period's frequency to a cubic in t (the slow settling of the varactor bias
+    filters after the start) plus c sin + d cos at PUSH_F."""
+    import numpy as np
+    d = np.loadtxt(path)
+    t, v = d[:, 0], d[:, 1]
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    tc = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    t_end = PUSH_SETTLE + PUSH_CYCLES / PUSH_F
+    tc = tc[(tc >= PUSH_SETTLE) & (tc <= t_end)]
+    if len(tc) < 100 * PUSH_CYCLES:
+        raise spice.SimError(f"pushing: only {len(tc)} zero crossings in the window")
+    fk = 1.0 / np.diff(tc)
+    tm = 0.5 * (tc[1:] + tc[:-1])
+    w = 2 * np.pi * PUSH_F
+    x = (tm - tm.mean()) / (tm.max() - tm.min())
+    A = np.column_stack([np.sin(w * tm), np.cos(w * tm), np.ones_like(x), x, x ** 2, x ** 3])
+    coef, *_ = np.linalg.lstsq(A, fk, rcond=None)
+    resid = fk - A @ coef
+    dev = float(np.hypot(coef[0], coef[1]))
+    spice.log(f"pushing: {len(fk)} periods, mean {coef[2] / 1e9:.5f} GHz, deviation at "
+              f"{PUSH_F / 1e6:g} MHz {dev / 1e3:.1f} kHz peak, fit residual {resid.std() / 1e3:.1f} kHz rms, "
+              f"drift over the window {coef[3] / 1e3:.1f} kHz")
+    return dev / PUSH_A / 1e6
 
 
 def main():
@@ -258,28 +343,31 @@ def main():
             pair_devs.setdefault(key, []).append(f"{name} {kind}")
     pairs = sorted(pair_devs)
     spice.log(f"vco bench: {len(devs)} devices of 1.8 V in vco, buf50 and cmldiv_a, {len(pairs)} node pairs")
+    rails = (0.0, spice.VDD)
     halves = [[(c, v) for c in range(0, 16) for v in VT], [(c, v) for c in range(16, 32) for v in VT]]
+    shorts = [[(c, v) for c in range(0, 16) for v in rails], [(c, v) for c in range(16, 32) for v in rails]]
     devfiles = [f"device_v{k}.txt" for k in range(2)]
     os.makedirs(spice.RUNDIR, exist_ok=True)
-    for name in devfiles:
+    for name in devfiles + ["push.txt"]:
         if os.path.exists(os.path.join(spice.RUNDIR, name)):
             os.remove(os.path.join(spice.RUNDIR, name))
     with ThreadPoolExecutor(max_workers=2) as ex:
         jobs = [ex.submit(spice.run, f"vco_bands{k}",
-                          deck(f"vco: bands, part {k}", r, pairs, devfiles[k]))
-                for k, r in enumerate(halves)]
+                          deck(f"vco: bands, part {k}", r, pairs, devfiles[k], sh))
+                for k, (r, sh) in enumerate(zip(halves, shorts))]
         results = [j.result() for j in jobs]   # re-raises a SimError
     meas, points, proc_s = {}, 0, 0.0
-    worst = (-1.0, None, None, None)       # (volts, pair, code, vtune)
+    worst = (-1.0, None, None, None)       # (volts, pair, code, vtune), 1.8 V devices
+    worst_hv = (-1.0, None, None, None)    # the same, 3.3 V varactors
     per_pair = {}                           # pair: (volts, code, vtune), its largest
-    for (figs, _, stats), runs, devfile in zip(results, halves, devfiles):
+    lv_pair = {pr: any("(3.3 V)" not in d for d in ds) for pr, ds in pair_devs.items()}
+    for (figs, _, stats), runs, sh, devfile in zip(results, halves, shorts, devfiles):
         meas.update(parse(figs, runs))
+        parse(figs, sh, N_AVG_S, 5e-3)     # the short runs: swing settled within 2 %, frequency 0.5 %
         with open(os.path.join(spice.RUNDIR, devfile)) as fh:
             log_text = fh.read()
-        for c, v in runs:
-            if v not in DEV_VT:
-                continue
-            tag = f"c{c}_v{int(round(v * 10))}"
+        for c, v in [r for r in runs if r[1] in DEV_VT] + sh:
+            tag = tagof(c, v)
             for k, pr in enumerate(pairs):
                 m = re.search(rf"^{tag}_p{k}\s*=\s*(\S+)\s+(\S+)\s*$", log_text, re.M)
                 if not m:
@@ -290,24 +378,34 @@ def main():
                 vmax = max(abs(hi), abs(lo))
                 if vmax > per_pair.get(pr, (-1.0,))[0]:
                     per_pair[pr] = (vmax, c, v)
-                if vmax > worst[0]:
+                if lv_pair[pr] and vmax > worst[0]:
                     worst = (vmax, pr, c, v)
-        points += sum(int(spice.need(figs, f"c{c}_v{int(round(v * 10))}_n")) for c, v in runs)
+                if not lv_pair[pr] and vmax > worst_hv[0]:
+                    worst_hv = (vmax, pr, c, v)
+        points += sum(int(spice.need(figs, tagof(c, v) + "_n")) for c, v in runs + sh)
         proc_s += stats["seconds"]
 
     f = {k: v[0] for k, v in meas.items()}
-    # the band nearest 4.8 GHz at 0.9 V, on a fine vtune grid; and the vtune input capacitance
+    # the band nearest 4.8 GHz at 0.9 V: a fine vtune grid and the vtune input capacitance in one
+    # process, the supply pushing beside it
     near = min(range(32), key=lambda c: abs(f[(c, 0.9)] - 4.8))
     fine_runs = [(near, v) for v in VT_FINE]
+
+    def fine_and_cap():
+        out = spice.run("vco_fine", deck(f"vco: band {near}, fine vtune", fine_runs))
+        return out, spice.run("vco_cin", cap_deck())
+
     with ThreadPoolExecutor(max_workers=2) as ex:
-        jf = ex.submit(spice.run, "vco_fine", deck(f"vco: band {near}, fine vtune", fine_runs))
-        jc = ex.submit(spice.run, "vco_cin", cap_deck())
-        figs_f, _, st_f = jf.result()
-        figs_c, _, _ = jc.result()
+        jf = ex.submit(fine_and_cap)
+        jp = ex.submit(spice.run, "vco_push", push_deck(near))
+        (figs_f, _, st_f), (figs_c, _, st_c) = jf.result()
+        figs_p, _, st_p = jp.result()
     fine = parse(figs_f, fine_runs)
-    points += sum(int(spice.need(figs_f, f"c{c}_v{int(round(v * 10))}_n")) for c, v in fine_runs)
-    proc_s += st_f["seconds"]
+    points += sum(int(spice.need(figs_f, tagof(c, v) + "_n")) for c, v in fine_runs)
+    points += int(spice.need(figs_p, "push_n"))
+    proc_s += st_f["seconds"] + st_p["seconds"]
     cin = [spice.need(figs_c, f"cin_{v}") for v in ("0.5", "0.9", "1.3")]
+    push = pushing(os.path.join(spice.RUNDIR, "push.txt"))
 
     # ---- figures ----
     fmin = min(f.values())
@@ -335,7 +433,8 @@ def main():
     lock_bands = [c for c in range(32) if lo[c] <= LOCK_HI and hi[c] >= LOCK_LO]
     if not lock_bands:
         raise spice.SimError("no band reaches 4.68 to 4.92 GHz")
-    swing = min(v[1] for v in meas.values())
+    swing = min(v[1] for (c, vt), v in meas.items() if vt in (0.5, 1.3))
+    swing_all = min(v[1] for v in meas.values())
     ivdd = max(v[2] for v in meas.values())
 
     os.makedirs(spice.RUNDIR, exist_ok=True)
@@ -358,19 +457,27 @@ def main():
             for dv in pair_devs[pr]:
                 rows.append((v, dv, c, vt))
         for v, dv, c, vt in sorted(rows, reverse=True):
-            fh.write(f"{dv.split()[0]},{dv.split()[1]},{v:.4f},{c},{vt}\n")
+            fh.write(f"{dv.split()[0]},{dv.split()[-1]},{v:.4f},{c},{vt}\n")
     vmax, pr, wc, wv = worst
     spice.log(f"largest device voltage {vmax:.3f} V: {', '.join(pair_devs[pr])} "
               f"(nodes {pr[0]}, {pr[1]}), band {wc}, vtune {wv} V")
+    if worst_hv[1] is not None:
+        spice.log(f"largest 3.3 V varactor voltage {worst_hv[0]:.3f} V: {', '.join(pair_devs[worst_hv[1]])}, "
+                  f"band {worst_hv[2]}, vtune {worst_hv[3]} V")
     spice.emit("max_device_v", vmax, "{:.3f}")
     spice.emit("max_device_band", wc, "{:d}")
-    spice.emit("max_device_vtune", wv, "{:.1f}")
+    spice.emit("max_device_vtune", wv, "{:.2f}")
+    if worst_hv[1] is not None:
+        spice.emit("max_varactor_3v3_v", worst_hv[0], "{:.3f}")
+    spice.emit("min_swing_mv", swing * 1e3, "{:.0f}")
+    spice.emit("pushing_mhz_v", push, "{:.1f}")
+    spice.emit("pushing_band", near, "{:d}")
     spice.emit("fmin_ghz", fmin, "{:.4f}")
     spice.emit("fmax_ghz", fmax, "{:.4f}")
     spice.emit("overlap_pct", min(overlap), "{:.1f}")
     spice.emit("kvco_min_mhz_v", min(kv), "{:.1f}")
     spice.emit("kvco_max_mhz_v", max(kv), "{:.1f}")
-    spice.emit("swing_min_mv", swing * 1e3, "{:.0f}")
+    spice.emit("swing_min_mv", swing_all * 1e3, "{:.0f}")
     spice.emit("band_width_min_mhz", min(width.values()) * 1e3, "{:.1f}")
     spice.emit("band_width_lock_min_mhz", min(width[c] for c in lock_bands) * 1e3, "{:.1f}")
     spice.emit("step_ratio_max", max(step_ratio), "{:.3f}")

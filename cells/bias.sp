@@ -36,8 +36,6 @@ XPDa1 pa pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down:
 XPDa2 na pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: NMOS gates to vss
 
 * ---- outputs of core A (unit: one 10 uA PMOS, same W/L as XPA1) ----
-XOV ib_vco pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 mult=10 m=10 $ 100 uA to the oscillator
-XOB ib_buf pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 mult=10 m=10 $ 100 uA to the buffer
 XOC ib_cmp pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 mult=1 m=1 $ 10 uA to the comparators
 XOD vb_div pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 mult=20 m=20 $ 200 uA into the vb_div replica
 XND vb_div vb_div vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=1 m=1 $ replica of the CML clock device, 50 uA/um
@@ -91,6 +89,10 @@ XS1 vth_hi vfb vss sky130_fd_pr__res_high_po_1p41 l=5.39 mult=1 m=1 $ 1.35 V - v
 XS2 vfb vmid vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ vref - 0.9 V at 80 uA
 XS3 vmid vth_lo vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA, 5.6 kOhm
 XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA
+XOV ib_vco pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ SCRATCH
+XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ SCRATCH
+XOB ib_buf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ SCRATCH
+XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ SCRATCH
 XOP ib_cp pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=5 m=5 $ ib_cp 50 uA, 5/8 of the string; W 23 not 24 takes out the +4% of its larger Vds (into the pump's 0.8 V diode)
 * ---- wire loads: the outputs run to their blocks across the floor plan (~300 um at ~0.1 fF/um) ----
 Cw1 ib_vco vss 30f $ wire load

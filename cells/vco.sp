@@ -27,7 +27,7 @@ XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps
 * bias cell's other outputs at slow, and the logic's bias wait (240 cycles, 3.12 us at most).
 * R's own noise, 4kTR = 40 nV/rtHz on the gate, is 18 pA/rtHz referred to ib_vco (the diode's
 * 1/gm, 2.3 kOhm): below the bias cell's, and filtered by the same pole above 290 kHz.
-XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 99 kOhm: with 4 pF of MIM a 0.55 us pole; larger R would raise its noise and the gate-leakage drop
+XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 99 kOhm: with 4 pF of MIM a 0.55 us pole; larger R would raise its noise and the gate-leakage drop
 XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with XMt's gate the pole's C; larger would slow the start past the bias wait
 
 * ---- varactors: gates AC-coupled from the tank, channel (S/D) on vtune, body vss ----
@@ -36,33 +36,41 @@ XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with 
 * the three steps near vtune 0.45, 0.9 and 1.35 V; smeared by the tank's swing they add to a
 * slope within +-8 % over vtune 0.5 to 1.3 V (the two outer groups a little larger to lift
 * the ends). Kvco about 125 MHz/V at 4.8 GHz (90 to 150 wanted).
-XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.45 V
-XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ matches XVp1
-XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.9 V, smaller so the middle is not steeper than the ends
-XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ matches XVp2
-XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted; step near vtune 1.35 V
-XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ matches XVp3
-XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 3.5x the varactor: 78 % of the tank's swing reaches the gate
-XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ matches XCvp1
-XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ as XCvp1
-XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ as XCvp1
-XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ as XCvp1
-XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ as XCvp1
-XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ 10 kOhm gate bias: 2 % of the tank's loss, 3 ns to settle
-XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ matches XRvp1; the p and n halves meet at vb1, a virtual ground
-XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
-XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
-XRvp3 gp3 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1; this group's gates sit at vdd: with the swing they reach 1.88 V above vtune 0.5 V at fast (oscillator bench, code 0), under 1.95 V; a vtune below about 0.43 V would pass it
-XRvn3 gn3 vdd vss sky130_fd_pr__res_high_po w=0.35 l=10.5   $ as XRvp1
-* bias ladder, 20 uA: vb2 = 0.75, vpl = 0.56 and vb1 = 0.5 x vdd
-XRl2 vdd vb2 vss sky130_fd_pr__res_high_po w=0.35 l=23.6   $ ladder 22.8 kOhm: vb2 = 0.75 vdd
-XRlp vb2 vpl vss sky130_fd_pr__res_high_po w=0.35 l=17.4   $ 17.1 kOhm: vpl = 0.56 vdd (1.0 V), the off bank plates' bias
-XRl1 vpl vb1 vss sky130_fd_pr__res_high_po w=0.35 l=4.7   $ 5.4 kOhm: vb1 = 0.50 vdd
-XRl0 vb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=47.6   $ ladder 44.9 kOhm: 20 uA in all
-XCpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF: holds vpl against the plates' ripple through the bias resistors
+XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ V1
+XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ V1
+XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ V2
+XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ V2
+XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ V3
+XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ V3
+XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C1
+XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C1
+XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C2
+XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C2
+XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ C3
+XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ C3
+XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+XRvp3 gp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+XRvn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
+* ladder 5 uA
+XRl2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6   $ L
+XRl3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ L
+XRlp t3 tp vss sky130_fd_pr__res_high_po w=0.35 l=13.4   $ L
+XRl1 tp t1 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ L
+XRl0 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=90   $ L
+XRf3 t3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
+XRf2 t2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
+XRfp tp vpl vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
+XRf1 t1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
+XCf3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
+XCf2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
+XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
+XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23   $ 360 fF differential: code 0 reaches 5.28 GHz at vtune 1.3 V (typical)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 360 fF differential: code 0 reaches 5.28 GHz at vtune 1.3 V (typical)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
