@@ -1,28 +1,44 @@
-"""Oscillator bench (signoff bench `vco`): every band at vtune 0.5, 0.9 and 1.3 V, with its real loads.
+"""Oscillator bench (signoff bench `vco`): every band at vtune 0.5, 0.9 and 1.3 V, with its real
+loads; every band at vtune 0 and vdd for the device voltage; the supply pushing.
 
 Deck: the oscillator (cells vco) on its coil (top/coil.sp, centre tap to vdd), fed by the bias
 cell (ib_vco, ib_buf, vb_div); the 50-Ohm buffer (buf50) into 10 nF and 50 Ohm; the first divider
 (cmldiv_a) on the tank. vtune is a DC source (in DC, vtune = vctrl). A short differential current
-kick starts each run; the frequency is the average over 32 periods of tankp - tankn (zero crossings,
+kick starts each run; the frequency is the average over 16 periods of tankp - tankn (zero crossings,
 interpolated by .meas) after 14 periods of start-up, and is checked settled: the two halves of the
 window must agree within 0.05 %, and the swing within 2 %.
 
-Two ngspice processes, codes 0-15 and 16-31, each one .control loop of 48 transients (alter on the
-band sources and vtune; the models load once). A third short deck runs the band nearest 4.8 GHz at
-vtune 0.5, 0.7, 0.9, 1.1 and 1.3 V for the Kvco slope, and an AC run gives vtune's input capacitance.
+Two ngspice processes, codes 0-15 and 16-31, each one .control loop (alter on the band sources
+and vtune; the models load once) of 48 band runs (9 ns) and 32 short runs at vtune 0 and vdd
+(5.5 ns: 14 periods to settle, 6 read; swing settled within 2 %), which only the device voltage
+reads. Then, side by side: one process runs the band nearest 4.8 GHz at vtune 0.5, 0.7, 0.9, 1.1
+and 1.3 V for the Kvco slope and an AC run for vtune's input capacitance; the other the supply
+pushing.
 
-Device voltage (row device_voltage, review L3): every 1.8 V MOSFET of vco, buf50 and cmldiv_a is
-read from $SIGNOFF_NETLIST (through any subcircuit levels below them); each band deck saves only the
-tank, the supply current and those devices' terminals, and at vtune 0.5 and 1.3 V measures over the
-same settled window the largest and smallest difference across each node pair that is some device's
-gate-source, gate-drain or drain-source. max_device_v is the largest magnitude; the device(s), band
-and vtune go to stderr, max_device_band and max_device_vtune are printed as extras, and
-$SIGNOFF_DIR/device_v.csv lists each device's largest value.
+Device voltage (row device_voltage, review L3, the third review T4): every 1.8 V MOSFET of vco,
+buf50 and cmldiv_a is read from $SIGNOFF_NETLIST (through any subcircuit levels below them), and
+the oscillator's 3.3 V native varactors beside them; each band deck saves only the tank, the supply
+current and those devices' terminals, and at vtune 0, 0.5, 1.3 V and vdd measures over the settled
+window the largest and smallest difference across each node pair that is some device's gate-source,
+gate-drain or drain-source. max_device_v is the largest magnitude over the 1.8 V devices (the
+row); max_varactor_3v3_v the same over the 3.3 V varactors (held to 1.95 V by design, printed
+only); the device(s), band and vtune go to stderr, max_device_band and max_device_vtune are printed
+as extras, and $SIGNOFF_DIR/device_v.csv lists each device's largest value.
 
-Figures (the architecture, "Figures"): fmin_ghz, fmax_ghz, overlap_pct, max_device_v; extras kvco_min_mhz_v,
-kvco_max_mhz_v, swing_min_mv, band_width_min_mhz, band_width_lock_min_mhz (bands holding a lock
-point), step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and buf50 supply),
-vtune_cap_ff, points_per_s. Also writes $SIGNOFF_DIR/bands.csv and kvco_fine.csv.
+Supply pushing (row supply_pushing, the third review T2): the band nearest 4.8 GHz at vtune 0.9 V
+(held), a 10 mV peak sine at 20 MHz on both supplies of the deck (the oscillator, coil and buffer;
+the bias cell and the divider); 3 ns to start, then 4 periods of the tone (203 ns at 4 ps). Each
+period of the tank (rising zero crossings, interpolated) gives a frequency; a least-squares fit to
+a cubic in time (the slow settling after the start) plus a sine and a cosine at 20 MHz gives the
+deviation's peak, divided by 10 mV.
+
+Figures (the architecture, "Figures"): fmin_ghz, fmax_ghz, overlap_pct, max_device_v,
+min_swing_mv (every band at vtune 0.5 and 1.3 V), pushing_mhz_v; extras max_varactor_3v3_v,
+pushing_band, kvco_min_mhz_v, kvco_max_mhz_v (every 0.2 V step of the fine grid, and the 0.4 V
+chords of every band holding a lock point), swing_min_mv (also at 0.9 V), band_width_min_mhz,
+band_width_lock_min_mhz (bands holding a lock point), step_ratio_max, margin_low_pct,
+margin_high_pct, ivdd_ma (vco and buf50 supply), vtune_cap_ff, points_per_s. Also writes
+$SIGNOFF_DIR/bands.csv and kvco_fine.csv.
 """
 import os
 import re
@@ -342,7 +358,9 @@ def main():
             key = tuple(sorted((a, b)))
             pair_devs.setdefault(key, []).append(f"{name} {kind}")
     pairs = sorted(pair_devs)
-    spice.log(f"vco bench: {len(devs)} devices of 1.8 V in vco, buf50 and cmldiv_a, {len(pairs)} node pairs")
+    n_hv = sum("(3.3 V)" in n for n, _ in devs)
+    spice.log(f"vco bench: {len(devs) - n_hv} devices of 1.8 V in vco, buf50 and cmldiv_a, {n_hv} varactors "
+              f"of 3.3 V, {len(pairs)} node pairs")
     rails = (0.0, spice.VDD)
     halves = [[(c, v) for c in range(0, 16) for v in VT], [(c, v) for c in range(16, 32) for v in VT]]
     shorts = [[(c, v) for c in range(0, 16) for v in rails], [(c, v) for c in range(16, 32) for v in rails]]
@@ -457,7 +475,7 @@ def main():
             for dv in pair_devs[pr]:
                 rows.append((v, dv, c, vt))
         for v, dv, c, vt in sorted(rows, reverse=True):
-            fh.write(f"{dv.split()[0]},{dv.split()[-1]},{v:.4f},{c},{vt}\n")
+            fh.write(f"{dv.rsplit(' ', 1)[0]},{dv.split()[-1]},{v:.4f},{c},{vt}\n")
     vmax, pr, wc, wv = worst
     spice.log(f"largest device voltage {vmax:.3f} V: {', '.join(pair_devs[pr])} "
               f"(nodes {pr[0]}, {pr[1]}), band {wc}, vtune {wv} V")

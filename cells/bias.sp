@@ -1,8 +1,8 @@
 * bias: the synthesizer's bias generator.
 * Job: from vdd alone, make every block's bias current and reference voltage, and start by itself.
 *  - core A, a beta-multiplier (constant gm, 10 uA a branch), feeds the currents whose job is a
-*    gm: ib_vco 100 uA, ib_buf 100 uA, ib_cmp 10 uA and the 200 uA of the vb_div replica; it also
-*    biases the two OTAs below.
+*    gm: ib_cmp 10 uA and the 200 uA of the vb_div replica (it tracks the CML clock device); it
+*    also biases the two OTAs below.
 *  - core P, a bandgap cell (Kuijk): an OTA holds a = b, where a is one PNP and b is R0 over 24
 *    PNPs, both fed through equal resistors Ra from vbg; so I = VT ln 24 / R0 (PTAT) and
 *    vbg = Vbe + I Ra is flat in temperature (PTAT plus CTAT): vref, about 1.226 V.
@@ -10,6 +10,15 @@
 *    vref / R(res_high_po), so ib_cp (5/8 of it) times R1 (also a res_high_po) is flat over
 *    corners and temperature. The string's other taps give vth_hi, vmid and vth_lo as ratios of
 *    vref; the loop holds the vref tap, so vmid's source resistance is only about 3 kOhm.
+*  - ib_vco and ib_buf (92 uA at typical) set the oscillator's swing and the buffer's current,
+*    which must not follow core A's 1/(mu R^2) (61 to 177 uA from ss -40 C to ff 125 C: the third
+*    review, T1). Each is 8 units of the string current (vref / R, 80 % of it) plus 2 units of
+*    core P's PTAT branch current (VT ln 24 / R0, 20 %). res_high_po rises with temperature
+*    (tc1 0.51e-3): vref / R alone fell 9 % from -40 to 125 C on top of the resistor's +-14 %
+*    corner spread (82 to 117 uA, +-17 %); the PTAT share cancels the temperature part, leaving
+*    the corner: ib_vco 91.9 / 79.8 / 106.6 / 105.7 / 80.4 uA at tt / slow / fast / fast_hot /
+*    slow_cold, +-14.3 % about 93.2 uA (ib_buf +-14.2 %), operating points into the receivers'
+*    diodes.
 * Ports: vdd, vss supply; pd power-down (1 = every current off); ib_vco, ib_buf, ib_cmp, ib_cp
 *  currents sourced INTO the receiving block's diode-connected NMOS; vb_div gate bias of the CML
 *  clock pairs; vmid 0.9 V (hold level of vctrl); vth_lo 0.45 V and vth_hi 1.35 V (window
@@ -89,10 +98,13 @@ XS1 vth_hi vfb vss sky130_fd_pr__res_high_po_1p41 l=5.39 mult=1 m=1 $ 1.35 V - v
 XS2 vfb vmid vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ vref - 0.9 V at 80 uA
 XS3 vmid vth_lo vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA, 5.6 kOhm
 XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA
-XOV ib_vco pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ SCRATCH
-XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ SCRATCH
-XOB ib_buf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ SCRATCH
-XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ SCRATCH
+* ib_vco and ib_buf: 8 string units (as XOP, W 23 for the larger Vds into a 1.0 V diode; L 2 for
+* matching: with L 1 the ratio to ib_cp moved 2.14 to 2.66 over the corners) plus 2 PTAT units
+* from pg (short and narrow: 10 um2 of gate each, a third of pg's own, to keep core P's pole).
+XOV ib_vco pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R
+XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ 18 uA at typical, PTAT / R: cancels res_high_po's temperature rise
+XOB ib_buf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ as XOV, to the buffer
+XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ as XOVp
 XOP ib_cp pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=5 m=5 $ ib_cp 50 uA, 5/8 of the string; W 23 not 24 takes out the +4% of its larger Vds (into the pump's 0.8 V diode)
 * ---- wire loads: the outputs run to their blocks across the floor plan (~300 um at ~0.1 fF/um) ----
 Cw1 ib_vco vss 30f $ wire load

@@ -1,76 +1,96 @@
 * vco: the synthesizer's 4.8 GHz LC oscillator core (the coil is top/coil.sp, centre tap to vdd).
-* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 4 mA, 7.2 mW) whose gate is
-* filtered by an RC after the diode (the bias cell's and the diode's noise cut above 0.3 MHz); three pairs of
-* AC-coupled inversion-mode MOS varactors on staggered gate bias, their channels on vtune, so the
-* frequency rises with vtune; a 5-bit binary MIM bank with differential NMOS switches (b = 1
-* switches its capacitance in; code 0 is the highest band); a fixed MIM across the tank.
+* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 3.7 mA at typical, 3.2 to 4.3 mA
+* over the five corners, since ib_vco is a bandgap current over res_high_po, 80 to 107 uA) whose
+* gate is filtered by an RC after the diode; three pairs of AC-coupled inversion-mode MOS varactors
+* on staggered gate bias, their channels on vtune, so the frequency rises with vtune; a 5-bit
+* binary MIM bank with differential NMOS switches (b = 1 switches its capacitance in; code 0 is
+* the highest band); a fixed MIM across the tank. Every varactor gate bias and the off plates'
+* bias come from one vdd ladder through RC filters (pole 0.8 MHz, below the loop's bandwidth), so
+* a supply tone above the loop's bandwidth does not reach them (the third review, T2).
 * Tank: L = 1.5 nH differential; 1.20 to 1.78 pF a side for 5.30 to 4.36 GHz at typical.
-* Ports: vdd vss; vtune (0.5 to 1.3 V, from the filter); ib_vco (100 uA sourced in by bias);
-*        b0..b4 (band code, CMOS levels, b0 the LSB); tankp tankn (the tank, DC level vdd)
+* Ports: vdd vss; vtune (0.5 to 1.3 V in lock, 0 to vdd in acquisition, from the filter); ib_vco
+*        (about 92 uA sourced in by bias); b0..b4 (band code, CMOS levels, b0 the LSB); tankp
+*        tankn (the tank, DC level vdd)
 .subckt vco vdd vss vtune ib_vco b0 b1 b2 b3 b4 tankp tankn
 
 * ---- negative resistance: cross-coupled pair and tail mirror ----
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ gm 21 mS at 2 mA: gm/2 x Rp = 3.6 in the lowest band (Rp 340 Ohm diff); lvt keeps the tail node near 1 V
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ matches XM1
-XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.45 V at 100 uA; L = 1 um against flicker noise in the tail
-XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 4.1 mA; Vdsat 0.36 V, and its Vds (0.98 V) near the diode's (1.04 V) holds the ratio; gate on the filtered node gt
-* Tail gate filter. Unfiltered, the bias cell's noise on ib_vco (its core A devices, 62 pA/rtHz at
-* 1 MHz) and the diode's own reach the tail x40, and through the oscillator's pushing (-1.1 MHz/uA)
-* they set L(1 MHz) near -86.5 dBc/Hz, 1/f^3 up to about 3 MHz, inside the loop's 2 to 4 MHz region.
-* R from the diode to the tail's gate and a MIM on the gate: no DC current flows in R but the
-* tail's gate leakage (2.7 mV across R at slow, 125 C: tail -0.8 %), so the mirror ratio holds.
-* Pole: R x (MIM + XMt's gate, about 1.5 pF) = 0.55 us, 290 kHz at typical (the transfer from
-* ib_vco to the tail falls 3.6x at 1 MHz, 10x at 3 MHz), about x1.32 at slow (the architecture's
-* res_high_po and MIM corners). The pole is as low as the start allows: the swing follows the tail
-* current (V = (2/pi) I Rp), and the tail comes within 10 % of its current 1.9 us (typical) and
-* 2.2 us (slow) after pd release, the bias cell's own start included: under the 2.5 us of the
-* bias cell's other outputs at slow, and the logic's bias wait (240 cycles, 3.12 us at most).
-* R's own noise, 4kTR = 40 nV/rtHz on the gate, is 18 pA/rtHz referred to ib_vco (the diode's
-* 1/gm, 2.3 kOhm): below the bias cell's, and filtered by the same pole above 290 kHz.
-XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 99 kOhm: with 4 pF of MIM a 0.55 us pole; larger R would raise its noise and the gate-leakage drop
+XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.43 V at 92 uA; L = 1 um against flicker noise in the tail
+XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 3.7 mA at typical; Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
+* Tail gate filter. Unfiltered, the bias cell's noise on ib_vco and the diode's own reach the tail
+* x40, and through the oscillator's pushing by its current they would set L(1 MHz) near
+* -86.5 dBc/Hz (with the earlier constant-gm ib_vco), 1/f^3 up to about 3 MHz, inside the loop's
+* 2 to 4 MHz region. R from the diode to the tail's gate and a MIM on the gate: no DC current flows
+* in R but the tail's gate leakage, so the mirror ratio holds. Pole: R x (MIM + XMt's gate, about
+* 5.5 pF) = 0.37 us, 430 kHz at typical (the transfer from ib_vco to the tail falls 2.5x at 1 MHz,
+* 7x at 3 MHz), about x1.3 at slow and slow_cold (res_high_po and MIM corners). The pole is as low
+* as the start allows: the bias cell's ib_vco (core P) reaches 90 % 0.86 us after a 10 ns supply
+* ramp at slow_cold, and the tail current then 90 % at 1.93 us and 97 % at 2.46 us (slow_cold;
+* 1.16 us to 90 % at fast_hot), inside the logic's bias wait (240 cycles, 3.12 us at most). A
+* 99 kOhm R (0.55 us) gave 2.70 us to 90 % at slow_cold.
+* R's own noise, 4kTR = 33 nV/rtHz on the gate, is 14 pA/rtHz referred to ib_vco (the diode's
+* 1/gm, about 2.3 kOhm), filtered by the same pole.
+XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 66 kOhm: with 4 pF of MIM a 0.37 us pole; 99 kOhm started the tail too late at slow_cold
 XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with XMt's gate the pole's C; larger would slow the start past the bias wait
 
 * ---- varactors: gates AC-coupled from the tank, channel (S/D) on vtune, body vss ----
-* Each group's C falls from Cox*W*L (inverted) to about a quarter as vtune rises past its gate
-* bias less Vth (about 0.45 V, lvt). Gate bias 0.50, 0.75 and 1.0 x vdd (0.9, 1.35, 1.8 V) puts
-* the three steps near vtune 0.45, 0.9 and 1.35 V; smeared by the tank's swing they add to a
-* slope within +-8 % over vtune 0.5 to 1.3 V (the two outer groups a little larger to lift
-* the ends). Kvco about 125 MHz/V at 4.8 GHz (90 to 150 wanted).
-XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ V1
-XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ V1
-XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ V2
-XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ V2
-XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ V3
-XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ V3
-XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C1
-XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C1
-XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C2
-XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C2
-XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ C3
-XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ C3
-XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-XRvp3 gp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-XRvn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ RG
-* ladder 5 uA
-XRl2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6   $ L
-XRl3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ L
-XRlp t3 tp vss sky130_fd_pr__res_high_po w=0.35 l=13.4   $ L
-XRl1 tp t1 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ L
-XRl0 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=90   $ L
-XRf3 t3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
-XRf2 t2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
-XRfp tp vpl vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
-XRf1 t1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ F
-XCf3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
-XCf2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
-XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
-XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ F
+* Each group's C falls from its inverted value to about a quarter (lvt; about 0.4, native) as vtune
+* rises past its gate bias less the device's threshold (with body effect, about 0.55 V for lvt at
+* vtune 0.9 V and typical, and about -0.15 V for the native 3.3 V device). A fraction a of the
+* tank's swing, a = Cc / (Cc + Cvar), about 0.75 here, reaches each gate on top of its bias, so
+* at vtune 0 a gate sees its bias plus a x the tank's single-ended peak (up to 0.7 V at fast,
+* code 0), and at vtune = vdd, vdd less its bias plus the same. Both must stay under 1.95 V (the
+* kit's 1.8 V model range; the third review, T4). So no lvt gate may sit above about 0.73 vdd:
+* group 1 (lvt) at 0.47 vdd and group 2 (lvt) at 0.72 vdd. The top step, near vtune 1.2 V, would
+* need an lvt gate at vdd (2.41 V at vtune 0, fast: T4) and, at ss -40 C (threshold highest, vdd
+* lowest), above vdd itself; group 3 is therefore a native 3.3 V device (nfet_03v3_nvt, thick
+* oxide, threshold near 0): its step sits at about its bias plus 0.1 V, so 0.63 vdd (1.13 V at
+* typical) places it, and its gate stays within 1.75 V of its channel everywhere. Thick oxide has
+* about 0.4 x the lvt's capacitance a um2, so group 3 is 3 x wider for the same step.
+* Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (scratch decks, code 14):
+* 130, 124, 116, 108 MHz/V at 4.78 to 4.88 GHz (tt); 126, 115, 106, 98 at 4.62 to 4.70 GHz
+* (slow_cold); 112, 125, 120, 113 at 4.92 to 5.01 GHz (fast_hot); 136, 133, 127, 124 (fast).
+XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.35 V at typical
+XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.35 V at typical
+XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
+XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
+XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ native 3.3 V, about 88 fF inverted, 33 fF depleted; step near vtune 1.2 V
+XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ native 3.3 V, about 88 fF inverted, 33 fF depleted; step near vtune 1.2 V
+XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 3.5x the varactor: a = 0.78
+XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 3.5x the varactor: a = 0.78
+XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
+XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
+XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.76
+XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.76
+XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+XRvp3 gp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+XRvn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
+* Bias ladder from vdd, 10 uA: taps t2 = 0.72, t3 = 0.63, tp = 0.56 (the off plates' vpl, about 1.0 V)
+* and t1 = 0.47 x vdd. Each tap reaches its node through a 100 kOhm res_high_po onto 2 pF of MIM:
+* pole 0.8 MHz at typical (0.6 MHz at slow), below the loop's 2 to 4 MHz bandwidth, so a supply
+* tone at 20 MHz reaches the varactor gates and plates 25x attenuated. No DC current flows in the
+* filter or gate resistors (gates and the bbar inverters draw none). Start: vb3 within 5 % 1.92 us
+* after a 10 ns supply ramp at slow_cold (99 % at 3.17 us), within the logic's bias wait.
+XRl2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6   $ 0.28 of the ladder's 180 kOhm
+XRl3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ 0.09
+XRlp t3 tp vss sky130_fd_pr__res_high_po w=0.35 l=13.4   $ 0.07
+XRl1 tp t1 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ 0.09
+XRl0 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=90   $ 0.47: 10 uA in all
+XRf3 t3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kOhm filter: with XCf3 a 0.8 MHz pole
+XRf2 t2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
+XRfp tp vpl vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
+XRf1 t1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
+XCf3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
+XCf2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
+XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vpl against the plates' ripple
+XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 360 fF differential: code 0 reaches 5.28 GHz at vtune 1.3 V (typical)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 348 fF differential: centres the band plan (band 14 at 4.83 GHz, vtune 0.9 V, typical)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
