@@ -9,11 +9,15 @@ interpolated by .meas) after 14 periods of start-up, and is checked settled: the
 window must agree within 0.05 %, and the swing within 2 %.
 
 Two ngspice processes, codes 0-15 and 16-31, each one .control loop (alter on the band sources
-and vtune; the models load once) of 48 band runs (9 ns) and 32 short runs at vtune 0 and vdd
-(5.5 ns: 14 periods to settle, 6 read; swing settled within 2 %), which only the device voltage
-reads. Then, side by side: one process runs the band nearest 4.8 GHz at vtune 0.5, 0.7, 0.9, 1.1
-and 1.3 V for the Kvco slope and an AC run for vtune's input capacitance; the other the supply
-pushing.
+and vtune; the models load once) of 32 band runs at vtune 0.5 and 1.3 V (9 ns) and 32 short runs
+at vtune 0 and vdd (5.5 ns: 14 periods to settle, 6 read; swing settled within 2 %), which only the
+device voltage reads. Then, side by side: one process runs vtune 0.9 V in every band that holds a
+lock point (the Kvco chords there), 0.7 and 1.1 V in the band nearest 4.8 GHz (with 0.5, 0.9 and
+1.3 V, the fine grid for the Kvco slope), and an AC run for vtune's input capacitance; the other
+the supply pushing in that band. The band is first taken from the 0.5 / 1.3 V midpoints; if,
+with 0.9 V known, another band is nearest 4.8 GHz at 0.9 V, its fine points and the pushing run
+again there. Bands without a lock point are not run at 0.9 V: their centres (for step_ratio_max)
+are the 0.5 / 1.3 V midpoints.
 
 Device voltage (row device_voltage, review L3, the third review T4): every 1.8 V MOSFET of vco,
 buf50 and cmldiv_a is read from $SIGNOFF_NETLIST (through any subcircuit levels below them), and
@@ -27,7 +31,7 @@ as extras, and $SIGNOFF_DIR/device_v.csv lists each device's largest value.
 
 Supply pushing (row supply_pushing, the third review T2): the band nearest 4.8 GHz at vtune 0.9 V
 (held), a 10 mV peak sine at 20 MHz on both supplies of the deck (the oscillator, coil and buffer;
-the bias cell and the divider); 3 ns to start, then 4 periods of the tone (203 ns at 4 ps). Each
+the bias cell and the divider); 3 ns to start, then 3 periods of the tone (153 ns at 4 ps). Each
 period of the tank (rising zero crossings, interpolated) gives a frequency; a least-squares fit to
 a cubic in time (the slow settling after the start) plus a sine and a cosine at 20 MHz gives the
 deviation's peak, divided by 10 mV.
@@ -62,7 +66,7 @@ N_SKIP_S, N_AVG_S, T_STOP_S = 14, 6, "5.5n"
 # supply pushing: a 10 mV peak tone at 20 MHz on every supply, the band nearest 4.8 GHz, vtune held
 PUSH_VT, PUSH_F, PUSH_A = 0.9, 20e6, 0.01
 PUSH_SETTLE = 3e-9                # the oscillator's start and the kick, before the window
-PUSH_CYCLES = 4                   # 20 MHz periods read
+PUSH_CYCLES = 3                   # 20 MHz periods read
 
 
 DEV_CELLS = (("xvco", "vco", {"vdd": "vdd_osc", "vss": "0", "vtune": "vtune", "ib_vco": "ib_vco",
@@ -362,7 +366,8 @@ def main():
     spice.log(f"vco bench: {len(devs) - n_hv} devices of 1.8 V in vco, buf50 and cmldiv_a, {n_hv} varactors "
               f"of 3.3 V, {len(pairs)} node pairs")
     rails = (0.0, spice.VDD)
-    halves = [[(c, v) for c in range(0, 16) for v in VT], [(c, v) for c in range(16, 32) for v in VT]]
+    edges = (VT[0], VT[-1])                # 0.5 and 1.3 V: every band; 0.9 V only where a lock point is
+    halves = [[(c, v) for c in range(0, 16) for v in edges], [(c, v) for c in range(16, 32) for v in edges]]
     shorts = [[(c, v) for c in range(0, 16) for v in rails], [(c, v) for c in range(16, 32) for v in rails]]
     devfiles = [f"device_v{k}.txt" for k in range(2)]
     os.makedirs(spice.RUNDIR, exist_ok=True)
@@ -404,54 +409,74 @@ def main():
         proc_s += stats["seconds"]
 
     f = {k: v[0] for k, v in meas.items()}
-    # the band nearest 4.8 GHz at 0.9 V: a fine vtune grid and the vtune input capacitance in one
-    # process, the supply pushing beside it
-    near = min(range(32), key=lambda c: abs(f[(c, 0.9)] - 4.8))
-    fine_runs = [(near, v) for v in VT_FINE]
-
-    def fine_and_cap():
-        out = spice.run("vco_fine", deck(f"vco: band {near}, fine vtune", fine_runs))
-        return out, spice.run("vco_cin", cap_deck())
-
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        jf = ex.submit(fine_and_cap)
-        jp = ex.submit(spice.run, "vco_push", push_deck(near))
-        (figs_f, _, st_f), (figs_c, _, st_c) = jf.result()
-        figs_p, _, st_p = jp.result()
-    fine = parse(figs_f, fine_runs)
-    points += sum(int(spice.need(figs_f, tagof(c, v) + "_n")) for c, v in fine_runs)
-    points += int(spice.need(figs_p, "push_n"))
-    proc_s += st_f["seconds"] + st_p["seconds"]
-    cin = [spice.need(figs_c, f"cin_{v}") for v in ("0.5", "0.9", "1.3")]
-    push = pushing(os.path.join(spice.RUNDIR, "push.txt"))
-
-    # ---- figures ----
-    fmin = min(f.values())
-    fmax = max(f.values())
     lo = {c: min(f[(c, 0.5)], f[(c, 1.3)]) for c in range(32)}
     hi = {c: max(f[(c, 0.5)], f[(c, 1.3)]) for c in range(32)}
+    # bands that hold a lock point (some vtune in 0.5 to 1.3 V gives 4.68 to 4.92 GHz)
+    lock_bands = [c for c in range(32) if lo[c] <= LOCK_HI and hi[c] >= LOCK_LO]
+    if not lock_bands:
+        raise spice.SimError("no band reaches 4.68 to 4.92 GHz")
+    # Second pass, two processes side by side: vtune 0.9 V in every band that holds a lock point,
+    # 0.7 and 1.1 V in the band whose 0.5 / 1.3 V midpoint is nearest 4.8 GHz (the fine grid), and
+    # vtune's input capacitance; beside it the supply pushing in that band. If, with 0.9 V known,
+    # another band is nearest 4.8 GHz at 0.9 V, its fine points and the pushing run again there.
+    near = min(lock_bands, key=lambda c: abs((f[(c, 0.5)] + f[(c, 1.3)]) / 2 - 4.8))
+
+    def second(band, mids):
+        runs = [(c, 0.9) for c in mids] + [(band, 0.7), (band, 1.1)]
+        out = spice.run(f"vco_mid{band}", deck(f"vco: 0.9 V in the lock bands, fine grid of band {band}", runs))
+        return runs, out, (spice.run("vco_cin", cap_deck()) if mids else None)
+
+    def push_run(band):
+        return spice.run(f"vco_push{band}", push_deck(band))
+
+    mids = lock_bands
+    for attempt in range(2):
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            js = ex.submit(second, near, mids)
+            jp = ex.submit(push_run, near)
+            runs2, (figs2, _, st2), cin_out = js.result()
+            figs_p, _, st_p = jp.result()
+        meas.update(parse(figs2, runs2))
+        points += sum(int(spice.need(figs2, tagof(c, v) + "_n")) for c, v in runs2)
+        points += int(spice.need(figs_p, "push_n"))
+        proc_s += st2["seconds"] + st_p["seconds"]
+        if cin_out is not None:
+            figs_c = cin_out[0]
+        f = {k: v[0] for k, v in meas.items()}
+        nearest = min(lock_bands, key=lambda c: abs(f[(c, 0.9)] - 4.8))
+        if nearest == near:
+            break
+        spice.log(f"vco bench: band {nearest}, not {near}, is nearest 4.8 GHz at 0.9 V: its fine "
+                  f"points and the pushing again")
+        near, mids = nearest, []
+    else:
+        raise spice.SimError("the band nearest 4.8 GHz at 0.9 V moved twice")
+    fine = {(near, v): meas[(near, v)] for v in VT_FINE}
+    cin = [spice.need(figs_c, f"cin_{v}") for v in ("0.5", "0.9", "1.3")]
+    push = pushing(os.path.join(spice.RUNDIR, f"push.txt"))
+
+    # ---- figures ----
+    fmin = min(f[(c, v)] for c in range(32) for v in (0.5, 1.3))
+    fmax = max(f[(c, v)] for c in range(32) for v in (0.5, 1.3))
     width = {c: hi[c] - lo[c] for c in range(32)}
     for c in range(32):
-        if not f[(c, 0.5)] < f[(c, 0.9)] < f[(c, 1.3)]:
+        if not f[(c, 0.5)] < f.get((c, 0.9), f[(c, 0.5)] + 1e-9) < f[(c, 1.3)]:
             raise spice.SimError(f"band {c}: frequency does not rise with vtune")
     overlap, step_ratio = [], []
     for c in range(31):
         upper, lower = c, c + 1       # code 0 is the highest band
         narrow = min(width[upper], width[lower])
         overlap.append((hi[lower] - lo[upper]) / narrow * 100)
-        step_ratio.append(abs(f[(upper, 0.9)] - f[(lower, 0.9)]) / narrow)
+        # band centres as the 0.5 / 1.3 V midpoints (0.9 V is run only in the lock bands)
+        step_ratio.append(abs(f[(upper, 0.5)] + f[(upper, 1.3)] - f[(lower, 0.5)] - f[(lower, 1.3)]) / 2 / narrow)
     # Kvco: every segment of the fine grid in the band nearest 4.8 GHz, and at every lock point
     kv = [(fine[(near, b)][0] - fine[(near, a)][0]) / (b - a) * 1e3
           for a, b in zip(VT_FINE[:-1], VT_FINE[1:])]
-    for c in range(32):
+    for c in lock_bands:
         for a, b in ((0.5, 0.9), (0.9, 1.3)):
             if LOCK_LO <= f[(c, a)] <= LOCK_HI or LOCK_LO <= f[(c, b)] <= LOCK_HI:
                 kv.append((f[(c, b)] - f[(c, a)]) / (b - a) * 1e3)
-    # bands that hold a lock point (some vtune in 0.5 to 1.3 V gives 4.68 to 4.92 GHz)
-    lock_bands = [c for c in range(32) if lo[c] <= LOCK_HI and hi[c] >= LOCK_LO]
-    if not lock_bands:
-        raise spice.SimError("no band reaches 4.68 to 4.92 GHz")
-    swing = min(v[1] for (c, vt), v in meas.items() if vt in (0.5, 1.3))
+    swing = min(meas[(c, v)][1] for c in range(32) for v in (0.5, 1.3))
     swing_all = min(v[1] for v in meas.values())
     ivdd = max(v[2] for v in meas.values())
 
@@ -459,8 +484,9 @@ def main():
     with open(os.path.join(spice.RUNDIR, "bands.csv"), "w") as fh:
         fh.write("code,f_0v5_ghz,f_0v9_ghz,f_1v3_ghz,swing_min_mv\n")
         for c in range(32):
-            sw = min(meas[(c, v)][1] for v in VT) * 1e3
-            fh.write(f"{c},{f[(c, 0.5)]:.5f},{f[(c, 0.9)]:.5f},{f[(c, 1.3)]:.5f},{sw:.0f}\n")
+            sw = min(meas[(c, v)][1] for v in VT if (c, v) in meas) * 1e3
+            f09 = f"{f[(c, 0.9)]:.5f}" if (c, 0.9) in f else ""
+            fh.write(f"{c},{f[(c, 0.5)]:.5f},{f09},{f[(c, 1.3)]:.5f},{sw:.0f}\n")
     with open(os.path.join(spice.RUNDIR, "kvco_fine.csv"), "w") as fh:
         fh.write("code,vtune_v,f_ghz\n")
         for v in VT_FINE:
