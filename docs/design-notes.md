@@ -529,6 +529,141 @@ fast 568, 5.0 min.
 - The coil's parasitic shunt (100 fF an end) and Q are estimates; the kit's MIM model has no
   bottom-plate parasitic, so the drawn bank will add some fixed C (margin 2.8 % at slow's top).
 
+#### Over the whole operating range (third review, T1, T2, T4)
+
+What changed (cells/bias.sp, cells/vco.sp, benches/vco.py; the ports are as before):
+
+- **T1, the oscillator's current.** ib_vco and ib_buf no longer come from core A (1/(mu R^2),
+  61 to 177 uA over the five corners). Each is 8 units of core P's string current (vref over
+  res_high_po_1p41, the current that sets ib_cp) plus 2 units of core P's PTAT branch current
+  (VT ln 24 / R0). res_high_po rises about 9 % from -40 to 125 C (tc1 0.51e-3), so vref / R alone
+  fell with heat on top of the resistor's +-14 % corner spread; the PTAT share cancels the heat,
+  and what is left is the resistor's corner. vb_div stays on core A.
+- **T4, the varactors.** Groups 1 and 2 stay lvt (17/0.5 and 14/0.5, 250 fF coupling) with their
+  gates at 0.47 and 0.72 vdd (0.50 and 0.75 before). Group 3, whose gate sat at vdd (2.41 V gate to
+  channel at vtune 0, fast, code 0), is now a native 3.3 V device (nfet_03v3_nvt 52/0.5, 272 fF
+  coupling) at 0.63 vdd: its threshold is near 0 V, so it places the top step near vtune 1.2 V with
+  its gate near 1.1 V. The fixed MIM went from 360 to 348 fF (band 15 at 4.81 GHz, vtune 0.9 V, tt).
+- **T2, the supply.** The three gate biases and the off plates' vpl come from one 10 uA vdd ladder
+  (taps 0.72 / 0.63 / 0.56 / 0.47 vdd), each tap through 100 kOhm of res_high_po onto 2 pF of MIM
+  (pole 0.8 MHz, below the loop's bandwidth; 25x down at 20 MHz). No DC current flows in the filter
+  or gate resistors. The gate resistors went from 10 to 5 kOhm, so the tank's common mode (vdd
+  through the coil's centre tap) reaches a gate through its coupling capacitor about 0.2 x at 20 MHz
+  instead of about 0.35 x. The tail's gate filter went from 99 to 66 kOhm (below).
+- **The bench** prints max_device_v over vtune 0, 0.5, 1.3 V and vdd in every band (short runs of
+  5.5 ns at the rails: 14 periods to settle, 6 read, swing settled within 2 %), min_swing_mv (every
+  band at 0.5 and 1.3 V), pushing_mhz_v (a 10 mV peak sine at 20 MHz on both supplies of the deck,
+  the band nearest 4.8 GHz at vtune 0.9 V held, 3 ns then 3 periods of the tone at 4 ps; the period
+  of every tank cycle fitted to a cubic in time plus a sine and a cosine at 20 MHz), and, beside
+  them, max_varactor_3v3_v (group 3's gate to channel; not a row, since the row covers the 1.8 V
+  devices, but held to 1.95 V all the same). vtune 0.9 V is now run only in the bands that hold a
+  lock point (11 to 15 of 32); 16 periods are averaged after 14 (32 before), runs are 9 ns
+  (12.5 before).
+
+Bias operating points (scratch decks: the bias cell into the receivers' diodes, each corner's
+header as signoff writes it, `ngspice -b`, 21 Dec 2026, 19:33 to 19:37):
+
+| corner | core A, before (uA) | vref / R only, L 2 (uA) | final ib_vco / ib_buf (uA) | ib_cp (uA) |
+|---|---|---|---|---|
+| tt | 99.6 | 98.2 | 91.9 / 92.5 | 49.9 |
+| slow (ss, 125 C, R high) | 99.9 | 82.2 | 79.8 / 80.5 | 41.8 |
+| fast (ff, -40 C, R low) | 104.8 | 116.9 | 106.6 / 107.2 | 59.4 |
+| fast_hot (ff, 125 C, R low) | 176.5 (review) | 107.2 | 105.7 / 106.5 | 54.5 |
+| slow_cold (ss, -40 C, R high) | 61.4 (review) | 89.8 | 80.4 / 80.9 | 45.7 |
+| spread about the centre | | +-17.4 % | +-14.3 % / +-14.2 % | |
+
+Start-up (scratch transients from a 10 ns supply ramp, bias, oscillator, buffer and divider, the
+tank at rest, 1 ns steps, 21 Dec 2026, 19:44): the bias cell's ib_vco reaches 90 % at 0.86 us at
+slow_cold (0.32 to 0.64 us elsewhere; 8 % overshoot at fast_hot, settled by 0.53 us). The
+oscillator's supply current (the tail) reaches 90 % at 1.93 us and 97 % at 2.46 us at slow_cold,
+90 % at 1.16 us at fast_hot; vb3 is within 5 % at 1.92 us and 99 % at 3.17 us at slow_cold. All
+within the logic's bias wait (240 cycles of clk_logic, 3.12 us at the highest reference). The
+swing follows the tail within tens of ns (not run on the whole 3 us with the tank oscillating:
+that deck needed about 16 minutes a corner).
+
+Oscillator bench, final circuit (`signoff sim signoff/powlo.toml vco --corner X`, commit
+6a84f2a, 21 Dec 2026, fast at 20:02, tt 20:05, slow 20:08, slow_cold 20:11, fast_hot 20:14):
+
+| figure | tt | slow | fast | fast_hot | slow_cold | row |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 4.3933 | 4.1772 | 4.6032 | 4.5683 | 4.2010 | <= 4.68 |
+| fmax_ghz | 5.2958 | 5.1032 | 5.4684 | 5.4025 | 5.1654 | >= 4.92 |
+| overlap_pct | 69.7 | 66.9 | 70.6 | 67.4 | 66.8 | >= 25 |
+| max_device_v (V) | 1.854 | 1.759 | 1.931 | 1.925 | 1.778 | <= 1.95 |
+| min_swing_mv | 771 | 553 | 1003 | 938 | 620 | >= 400 |
+| pushing_mhz_v | 11.7 | 17.1 | 5.8 | 6.0 | 18.2 | <= 40 |
+| max_varactor_3v3_v (V) | 1.538 | 1.415 | 1.666 | 1.651 | 1.420 | (1.95, by design) |
+| largest lvt varactor (V, band 0, vtune 0) | 1.737 | 1.596 | 1.885 | 1.868 | 1.602 | |
+| kvco_min / max (MHz/V) | 98.8 / 136.1 | 98.7 / 137.7 | 98.1 / 129.0 | 94.1 / 117.5 | 102.6 / 144.5 | 90 to 150 |
+| band_width_min / lock bands (MHz) | 73.1 / 85.2 | 63.5 / 86.3 | 82.5 / 82.5 | 75.8 / 77.6 | 65.0 / 88.6 | 72 (budget) |
+| step_ratio_max | 0.311 | 0.339 | 0.301 | 0.332 | 0.340 | <= 0.75 |
+| margin_low / high (%) | 6.13 / 7.64 | 10.74 / 3.72 | 1.64 / 11.15 | 2.39 / 9.81 | 10.24 / 4.99 | |
+| ivdd_ma (vco + buf50) | 10.83 | 9.25 | 12.71 | 12.22 | 9.60 | |
+| vtune_cap_ff | 411 | 420 | 405 | 438 | 384 | (405 before) |
+| pushing band, its deviation at 20 MHz, fit residual | 15, 116.5 kHz, 30.6 kHz rms | 8, 171.2, 46.3 | 24, 57.8, 153.5 | 22, 59.6, 106.8 | 9, 182.2, 32.9 | |
+| points, process-seconds, wall | 306 k, 305 s, 2 min 49 s | 301 k, 255 s, 2 min 28 s | 314 k, 355 s, 3 min 23 s | 311 k, 321 s, 3 min 2 s | 301 k, 338 s, 3 min 17 s | |
+
+Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to 1.3 V (kvco_fine.csv of the
+same runs): tt (band 15) 128, 120, 114, 106; slow (8) 129, 125, 114, 104; fast (24) 122, 114, 109,
+107; fast_hot (22) 103, 113, 108, 100; slow_cold (9) 137, 126, 119, 107 MHz/V.
+
+The largest 1.8 V device voltage is, at every corner but slow, an on bank switch (gate at vdd,
+plates dipping below vss), as before; it is unchanged by this work: 1.931 V at fast leaves 19 mV.
+At the rails the largest is group 2's lvt varactor at vtune 0 (1.885 V at fast, band 0: 65 mV
+left); group 3, at vdd before, saw 2.41 V there.
+
+Bench cost. Before, on the old circuit and bench (`signoff sim signoff/powlo.toml vco --corner
+tt`, commit f7ce022, 21 Dec 2026, 19:23, the machine nearly idle): 2 min 7 s wall, 1370 points a
+second; 96 runs of 12.5 ns and 5 more, about 300 k points. After: 301 to 314 k points a corner (the
+table), 2 min 28 s to 3 min 23 s wall at load 12 to 15 on 8 cores; the same tt corner with the
+first version of the new bench (vtune 0.9 V in every band, 4 tone periods) took 368 k points,
+4 min 19 s at 19:47. In simulated time a process: 464 ns then at most 153 ns (before 600 then
+62.5), so the wall time a corner alone should fall about 7 %; the points stay about 300 k.
+
+Design failures and attempts:
+
+1. **ib_vco from the string with L 1 mirrors** (w 12 l 1, to spare core P's output node a large
+   gate): the ratio to ib_cp moved from 2.14 (slow) to 2.66 (fast), ib_vco 89.6 to 158 uA. Fix:
+   L 2 mirrors as XOP (82.2 to 116.9 uA, +-17.4 %: still past 15 %, the heat on top of the corner).
+2. **Three PTAT units** a side (w 2.5 l 1): 84.6 to 115.4 uA, +-15.4 %, now highest at fast_hot
+   (too much PTAT). Two units: +-14.3 %.
+3. **Every varactor group with a small coupling fraction** (a = 0.3: lvt groups 3.3x wider, 122 fF
+   coupling; gates at 0.45 / 0.68 / 0.91 vdd): device voltage 1.920 V at fast, but vtune's input
+   capacitance 1087 fF (tt bench, 19:34) against 405: the filter's R3-C3 pole would fall from about
+   61 to 17 MHz. Dropped.
+4. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): the whole bench at slow_cold (19:41)
+   gave max_device_v 1.782 V, pushing 19.2 MHz/V, but Kvco 66.9 to 158.2 MHz/V: at ss -40 C the lvt
+   threshold with body effect is about 0.8 V at vtune 1.2 V, so the top step needs a gate near
+   2.0 V, above vdd (1.71 V) and, with any swing, past 1.95 V at vtune 0. No lvt bias serves.
+5. **The varactors' body on vtune** (an isolated p-well, no body effect): Kvco fell to 57 to
+   93 MHz/V at fast on 0.2 V steps: the channel then accumulates as vtune passes the gate. Reverted.
+6. **All three groups native** (100/52/62 um at 0.2 / 0.42 / 0.64 vdd): Kvco on 0.2 V steps ran
+   from 43.5 (fast_hot, vtune 0.3 to 0.5 V) to 170 MHz/V (slow_cold): the native threshold moves
+   about 0.3 V from fast_hot to slow_cold, and group 1 cannot sit low enough (at vtune = vdd its
+   gate must stay within 1.95 V). Dropped: lvt groups 1 and 2, native group 3 (final).
+7. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3 within 5 % only at 3.45 us at
+   slow_cold, after the bias wait. Fix: 100 kOhm on a 10 uA ladder (1.92 us).
+8. **Tail gate filter 99 kOhm with the slower core P current**: the tail at 90 % at 2.70 us at
+   slow_cold. Fix: 66 kOhm (1.93 us), the pole 290 to 430 kHz.
+9. **The pushing fit with a straight line for the drift** left 128 kHz rms at slow_cold (the
+   varactor gates' average settles through their bias filter for a microsecond after the start):
+   a cubic takes it out (33 kHz rms at slow_cold; 154 kHz rms at fast, where the deviation itself
+   is 58 kHz; 718 periods give the deviation to about +-8 kHz there).
+10. **The first pushing runs**, with all gate resistors at 5 kOhm and every bias filtered: 21.7
+    MHz/V at tt (attempt 3's varactors) and 19.2 at slow_cold (attempt 4's). The review's rerun
+    of the old circuit: -113 MHz/V (both supplies 1.80 to 1.82 V, DC), -32 MHz/V with the ladder
+    on a fixed 1.8 V.
+
+Open:
+- The on bank switch's 1.931 V at fast (19 mV left) is the old design's (review L3); its gate
+  takes vdd from the band code. The band width at slow and slow_cold in the lowest bands (63.5 and
+  65 MHz) stays under the 72 MHz budget, as before (bands holding a lock point: 77.6 MHz or more).
+- Kvco at fast_hot's lowest lock points is 94.1 MHz/V, 4 MHz/V over the 90 of the band plan.
+- Group 3 is a thick-oxide native device: it needs its own layer and the 3.3 V device rules in a
+  drawing, and its model's 3.3 V rating is not checked by any row (printed as max_varactor_3v3_v).
+- The loop model refits Kvco from this bench's circuit; its rows at fast_hot and slow_cold on the
+  new oscillator are below.
+
 ### Divider chain
 Chain: tank -> cmldiv_a (/2) -> cmldiv_b (/2) -> cml2cmos -> tspcdiv x3 -> fb (f/32).
 
