@@ -90,7 +90,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vp
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 348 fF differential: centres the band plan (band 14 at 4.83 GHz, vtune 0.9 V, typical)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 348 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
@@ -98,7 +98,8 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 348 fF differential
 * about 1.0 V with most of the tank's swing: in the oscillator bench (code 0, the largest swing)
 * they stay above 0.42 V, so the junctions stay reverse biased, and the off switch sees at most
 * 1.65 V gate to plate and 1.21 V plate to plate at fast (plates at vdd gave 2.5 V). An on switch
-* has vdd on its gate and its plates dip 45 mV below vss: 1.94 V at fast, the oscillator's largest.
+* has vdd on its gate and its plates dip about 40 mV below vss: 1.931 V at fast, the largest of any
+* 1.8 V device in the oscillator bench (vtune 0 to vdd, every band).
 * Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 25 at 4.8 GHz.
 * The bank's 515 fF a side spans 4.36 to 5.30 GHz with the varactors; the LSB (18 fF) steps about
 * 28 MHz against bands about 95 MHz wide.
