@@ -12,12 +12,13 @@
 *    vref; the loop holds the vref tap, so vmid's source resistance is only about 3 kOhm.
 *  - ib_vco and ib_buf (92 uA at typical) set the oscillator's swing and the buffer's current,
 *    which must not follow core A's 1/(mu R^2) (61 to 177 uA from ss -40 C to ff 125 C: the third
-*    review, T1). Each is 8 units of the string current (vref / R, 80 % of it) plus 2 units of
-*    core P's PTAT branch current (VT ln 24 / R0, 20 %). res_high_po rises with temperature
+*    review, T1). Each is 8 units of the string current (vref / R, about 84 % of it, copied
+*    through a second mirror so as not to load the string loop's node pf) plus 2 small units of
+*    core P's PTAT branch current (VT ln 24 / R0, about 16 %). res_high_po rises with temperature
 *    (tc1 0.51e-3): vref / R alone fell 9 % from -40 to 125 C on top of the resistor's +-14 %
 *    corner spread (82 to 117 uA, +-17 %); the PTAT share cancels the temperature part, leaving
-*    the corner: ib_vco 91.9 / 79.8 / 106.6 / 105.7 / 80.4 uA at tt / slow / fast / fast_hot /
-*    slow_cold, +-14.3 % about 93.2 uA (ib_buf +-14.2 %), operating points into the receivers'
+*    the corner: ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA at tt / slow / fast / fast_hot /
+*    slow_cold, +-15.2 % about 90.1 uA (ib_buf +-15.1 %), operating points into the receivers'
 *    diodes.
 * Ports: vdd, vss supply; pd power-down (1 = every current off); ib_vco, ib_buf, ib_cmp, ib_cp
 *  currents sourced INTO the receiving block's diode-connected NMOS; vb_div gate bias of the CML
@@ -98,13 +99,23 @@ XS1 vth_hi vfb vss sky130_fd_pr__res_high_po_1p41 l=5.39 mult=1 m=1 $ 1.35 V - v
 XS2 vfb vmid vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ vref - 0.9 V at 80 uA
 XS3 vmid vth_lo vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA, 5.6 kOhm
 XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA
-* ib_vco and ib_buf: 8 string units (as XOP, W 23 for the larger Vds into a 1.0 V diode; L 2 for
-* matching: with L 1 the ratio to ib_cp moved 2.14 to 2.66 over the corners) plus 2 PTAT units
-* from pg (short and narrow: 10 um2 of gate each, a third of pg's own, to keep core P's pole).
-XOV ib_vco pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R
-XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ 18 uA at typical, PTAT / R: cancels res_high_po's temperature rise
-XOB ib_buf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ as XOV, to the buffer
-XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 mult=2 m=2 $ as XOVp
+* ib_vco and ib_buf: the string current's copy through a second mirror, so that their 16 units of
+* gate do not load pf (they slowed the string loop's start at slow_cold, and its second pole):
+* one string unit (10 uA) into an NMOS diode, x8 out of it into a PMOS diode (80 uA), whose node
+* pv carries the 8-unit copies (as XOP: W 23 for the 1.0 V receiver diode, L 2 for matching);
+* plus 2 PTAT units from pg (short and narrow: 4 um2 of gate each, to keep core P's pole).
+* Loaded directly on pf, the 16 units delayed the string current 0.3 us after pd release at
+* slow_cold (bias ready 3.15 us, past the logic's 3.12 us wait; 2.99 us with this second mirror).
+XVR1 nv pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 mult=1 m=1 $ one string unit, 10 uA: W 22 not 24 takes out its larger Vds (about 1 V against XMF's 0.36 V)
+XVN1 nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=1 m=1 $ NMOS diode at 10 uA; L 4 against the ratio's drift with corner and temperature (L 2 gave +-16.1 %)
+XVN2 pv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=8 m=8 $ x8: 80 uA into the PMOS diode
+XVP2 pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ PMOS diode, 8 units: pv is a low-impedance node (1/gm about 1 kOhm), its pole with the outputs' gates near 16 MHz
+XPDv1 pv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: pv to vdd
+XPDv2 nv pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: nv to vss
+XOV ib_vco pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R
+XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ 14 uA at typical, PTAT / R: cancels res_high_po's temperature rise
+XOB ib_buf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ as XOV, to the buffer
+XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ as XOVp
 XOP ib_cp pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=5 m=5 $ ib_cp 50 uA, 5/8 of the string; W 23 not 24 takes out the +4% of its larger Vds (into the pump's 0.8 V diode)
 * ---- wire loads: the outputs run to their blocks across the floor plan (~300 um at ~0.1 fF/um) ----
 Cw1 ib_vco vss 30f $ wire load
