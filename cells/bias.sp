@@ -103,7 +103,7 @@ XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at
 * gate do not load pf (they slowed the string loop's start at slow_cold, and its second pole):
 * one string unit (10 uA) into an NMOS diode, x8 out of it into a PMOS diode (80 uA), whose node
 * pv carries the 8-unit copies (as XOP: W 23 for the 1.0 V receiver diode, L 2 for matching);
-* plus 2 PTAT units from pg (short and narrow: 4 um2 of gate each, to keep core P's pole).
+* plus 2 PTAT units from pg (short and narrow: under 2 um2 of gate each, to keep core P's pole).
 * Loaded directly on pf, the 16 units delayed the string current 0.3 us after pd release at
 * slow_cold (bias ready 3.15 us, past the logic's 3.12 us wait; 2.99 us with this second mirror).
 XVR1 nv pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 mult=1 m=1 $ one string unit, 10 uA: W 22 not 24 takes out its larger Vds (about 1 V against XMF's 0.36 V)

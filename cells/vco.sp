@@ -1,6 +1,6 @@
 * vco: the synthesizer's 4.8 GHz LC oscillator core (the coil is top/coil.sp, centre tap to vdd).
-* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 3.7 mA at typical, 3.2 to 4.3 mA
-* over the five corners, since ib_vco is a bandgap current over res_high_po, 80 to 107 uA) whose
+* Cross-coupled NMOS pair over an NMOS tail mirror (x40 of ib_vco: 3.5 mA at typical, 3.1 to 4.2 mA
+* over the five corners, since ib_vco is a bandgap current over res_high_po, 76 to 104 uA) whose
 * gate is filtered by an RC after the diode; three pairs of AC-coupled inversion-mode MOS varactors
 * on staggered gate bias, their channels on vtune, so the frequency rises with vtune; a 5-bit
 * binary MIM bank with differential NMOS switches (b = 1 switches its capacitance in; code 0 is
@@ -9,15 +9,15 @@
 * a supply tone above the loop's bandwidth does not reach them (the third review, T2).
 * Tank: L = 1.5 nH differential; 1.20 to 1.78 pF a side for 5.30 to 4.36 GHz at typical.
 * Ports: vdd vss; vtune (0.5 to 1.3 V in lock, 0 to vdd in acquisition, from the filter); ib_vco
-*        (about 92 uA sourced in by bias); b0..b4 (band code, CMOS levels, b0 the LSB); tankp
+*        (about 89 uA sourced in by bias); b0..b4 (band code, CMOS levels, b0 the LSB); tankp
 *        tankn (the tank, DC level vdd)
 .subckt vco vdd vss vtune ib_vco b0 b1 b2 b3 b4 tankp tankn
 
 * ---- negative resistance: cross-coupled pair and tail mirror ----
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ gm 21 mS at 2 mA: gm/2 x Rp = 3.6 in the lowest band (Rp 340 Ohm diff); lvt keeps the tail node near 1 V
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ matches XM1
-XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.43 V at 92 uA; L = 1 um against flicker noise in the tail
-XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 3.7 mA at typical; Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
+XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.43 V at 89 uA; L = 1 um against flicker noise in the tail
+XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 3.5 mA at typical; Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
 * Tail gate filter. Unfiltered, the bias cell's noise on ib_vco and the diode's own reach the tail
 * x40, and through the oscillator's pushing by its current they would set L(1 MHz) near
 * -86.5 dBc/Hz (with the earlier constant-gm ib_vco), 1/f^3 up to about 3 MHz, inside the loop's
@@ -25,9 +25,9 @@ XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps
 * in R but the tail's gate leakage, so the mirror ratio holds. Pole: R x (MIM + XMt's gate, about
 * 5.5 pF) = 0.37 us, 430 kHz at typical (the transfer from ib_vco to the tail falls 2.5x at 1 MHz,
 * 7x at 3 MHz), about x1.3 at slow and slow_cold (res_high_po and MIM corners). The pole is as low
-* as the start allows: the bias cell's ib_vco (core P) reaches 90 % 0.86 us after a 10 ns supply
-* ramp at slow_cold, and the tail current then 90 % at 1.93 us and 97 % at 2.46 us (slow_cold;
-* 1.16 us to 90 % at fast_hot), inside the logic's bias wait (240 cycles, 3.12 us at most). A
+* as the start allows: the bias cell's ib_vco (core P) reaches 90 % 0.88 us after a 10 ns supply
+* ramp at slow_cold, and the tail current then 90 % at 2.01 us and 97 % at 2.54 us (slow_cold;
+* 1.22 us to 90 % at fast_hot), inside the logic's bias wait (240 cycles, 3.12 us at most). A
 * 99 kOhm R (0.55 us) gave 2.70 us to 90 % at slow_cold.
 * R's own noise, 4kTR = 33 nV/rtHz on the gate, is 14 pA/rtHz referred to ib_vco (the diode's
 * 1/gm, about 2.3 kOhm), filtered by the same pole.

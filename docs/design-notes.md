@@ -535,10 +535,12 @@ What changed (cells/bias.sp, cells/vco.sp, benches/vco.py; the ports are as befo
 
 - **T1, the oscillator's current.** ib_vco and ib_buf no longer come from core A (1/(mu R^2),
   61 to 177 uA over the five corners). Each is 8 units of core P's string current (vref over
-  res_high_po_1p41, the current that sets ib_cp) plus 2 units of core P's PTAT branch current
-  (VT ln 24 / R0). res_high_po rises about 9 % from -40 to 125 C (tc1 0.51e-3), so vref / R alone
-  fell with heat on top of the resistor's +-14 % corner spread; the PTAT share cancels the heat,
-  and what is left is the resistor's corner. vb_div stays on core A.
+  res_high_po_1p41, the current that sets ib_cp), copied through a second mirror (one string unit
+  into an NMOS diode, x8 into a PMOS diode, 8-unit copies off that node), plus 2 small units of
+  core P's PTAT branch current (VT ln 24 / R0). res_high_po rises about 9 % from -40 to 125 C
+  (tc1 0.51e-3), so vref / R alone fell with heat on top of the resistor's +-14 % corner spread;
+  the PTAT share cancels the heat, and what is left is the resistor's corner. vb_div stays on
+  core A.
 - **T4, the varactors.** Groups 1 and 2 stay lvt (17/0.5 and 14/0.5, 250 fF coupling) with their
   gates at 0.47 and 0.72 vdd (0.50 and 0.75 before). Group 3, whose gate sat at vdd (2.41 V gate to
   channel at vtune 0, fast, code 0), is now a native 3.3 V device (nfet_03v3_nvt 52/0.5, 272 fF
@@ -561,25 +563,33 @@ What changed (cells/bias.sp, cells/vco.sp, benches/vco.py; the ports are as befo
   (12.5 before).
 
 Bias operating points (scratch decks: the bias cell into the receivers' diodes, each corner's
-header as signoff writes it, `ngspice -b`, 21 Dec 2026, 19:33 to 19:37):
+header as signoff writes it, `ngspice -b`, 21 Dec 2026, 19:33 to 20:41):
 
-| corner | core A, before (uA) | vref / R only, L 2 (uA) | final ib_vco / ib_buf (uA) | ib_cp (uA) |
-|---|---|---|---|---|
-| tt | 99.6 | 98.2 | 91.9 / 92.5 | 49.9 |
-| slow (ss, 125 C, R high) | 99.9 | 82.2 | 79.8 / 80.5 | 41.8 |
-| fast (ff, -40 C, R low) | 104.8 | 116.9 | 106.6 / 107.2 | 59.4 |
-| fast_hot (ff, 125 C, R low) | 176.5 (review) | 107.2 | 105.7 / 106.5 | 54.5 |
-| slow_cold (ss, -40 C, R high) | 61.4 (review) | 89.8 | 80.4 / 80.9 | 45.7 |
-| spread about the centre | | +-17.4 % | +-14.3 % / +-14.2 % | |
+| corner | core A, before (uA) | vref / R only, on pf (uA) | 8 + 2 units on pf (uA) | final ib_vco / ib_buf (uA) | ib_cp (uA) |
+|---|---|---|---|---|---|
+| tt | 99.6 | 98.2 | 91.9 | 88.6 / 89.2 | 49.9 |
+| slow (ss, 125 C, R high) | 99.9 | 82.2 | 79.8 | 76.4 / 77.0 | 41.8 |
+| fast (ff, -40 C, R low) | 104.8 | 116.9 | 106.6 | 103.8 / 104.4 | 59.4 |
+| fast_hot (ff, 125 C, R low) | 176.5 (review) | 107.2 | 105.7 | 103.0 / 103.8 | 54.5 |
+| slow_cold (ss, -40 C, R high) | 61.4 (review) | 89.8 | 80.4 | 76.5 / 76.9 | 45.7 |
+| spread about the centre | | +-17.4 % | +-14.3 % | +-15.2 % / +-15.1 % | |
 
-Start-up (scratch transients from a 10 ns supply ramp, bias, oscillator, buffer and divider, the
-tank at rest, 1 ns steps, 21 Dec 2026, 19:44): the bias cell's ib_vco reaches 90 % at 0.86 us at
-slow_cold (0.32 to 0.64 us elsewhere; 8 % overshoot at fast_hot, settled by 0.53 us). The
-oscillator's supply current (the tail) reaches 90 % at 1.93 us and 97 % at 2.46 us at slow_cold,
-90 % at 1.16 us at fast_hot; vb3 is within 5 % at 1.92 us and 99 % at 3.17 us at slow_cold. All
-within the logic's bias wait (240 cycles of clk_logic, 3.12 us at the highest reference). The
-swing follows the tail within tens of ns (not run on the whole 3 us with the tank oscillating:
-that deck needed about 16 minutes a corner).
+The final column misses the +-15 % of the brief by 0.2 %: the resistor's corner alone is +-14.3 %
+(its sheet 325 +45 / -48 Ohm), and the second mirror adds about 1 % between ss and ff.
+
+Start-up (scratch transients, 21 Dec 2026, 20:41, final bias cell). From a 10 ns supply ramp, the
+bias cell alone: ib_vco at 90 % at 0.88 us at slow_cold (0.34 to 0.64 us elsewhere; 7.6 %
+overshoot at fast_hot, settled by 0.36 us). Bias, oscillator, buffer and divider (the tank at
+rest, 1 ns steps): the oscillator's supply current (the tail) at 90 % at 2.01 us and 97 % at
+2.54 us at slow_cold, 90 % at 1.22 us at fast_hot; vb3 within 5 % at 1.92 us and 99 % at 3.17 us
+at slow_cold. From pd release with the supply up (the model bench's own bias deck at slow_cold,
+rerun by hand with this cell; bands as that bench's: ib_cp 2 %, vmid 5 mV, the oscillator's
+current 10 %): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us (2.92, 2.99 and
+1.12 us with the old cell): within the logic's bias wait (240 cycles of clk_logic, 3.12 us at the
+highest reference), with 0.13 us left, as before. Core P itself starts about 1.1 us after pd
+release at slow_cold (the old cell's too); that, not the oscillator, sets the margin. The swing
+follows the tail within tens of ns (not run on the whole 3 us with the tank oscillating: that deck
+needed about 16 minutes a corner).
 
 Oscillator bench, final circuit (`signoff sim signoff/powlo.toml vco --corner X`, commit
 6a84f2a, 21 Dec 2026, fast at 20:02, tt 20:05, slow 20:08, slow_cold 20:11, fast_hot 20:14):
@@ -627,29 +637,39 @@ Design failures and attempts:
    L 2 mirrors as XOP (82.2 to 116.9 uA, +-17.4 %: still past 15 %, the heat on top of the corner).
 2. **Three PTAT units** a side (w 2.5 l 1): 84.6 to 115.4 uA, +-15.4 %, now highest at fast_hot
    (too much PTAT). Two units: +-14.3 %.
-3. **Every varactor group with a small coupling fraction** (a = 0.3: lvt groups 3.3x wider, 122 fF
+3. **16 units of gate on pf** (the string loop's output, 1350 um2 against 614 before): the model
+   bench at slow_cold (`signoff sim signoff/powlo.toml model --corner slow_cold`, 20:32, on commit
+   35ff0ed, the circuit of 6a84f2a) stopped with "bias pd: ib_cp not settled by the end of the run": after pd release the
+   string current started about 0.3 us later (pf slews 0.5 V at the OTA's 10 uA), and bias ready
+   moved from 2.99 to 3.15 us, past the 3.12 us wait (the same deck by hand: ib_cp settled to 1.13
+   of its allowed band in the last 0.4 us, against 0.75 before). The larger pf also lowered the
+   loop's second pole (about 29 to 13 MHz, a hand estimate). Fix: a second mirror (one string
+   unit onto pf, 46 um2): 2.91 / 2.99 us, 0.74 of the band. With L 2 NMOS in it the spread was
+   +-16.1 % (the chain's ratio drifted with temperature); L 4 and 1.5 PTAT units: +-15.2 %. L 1.5
+   output mirrors on pf instead (less gate): +-16.6 %.
+4. **Every varactor group with a small coupling fraction** (a = 0.3: lvt groups 3.3x wider, 122 fF
    coupling; gates at 0.45 / 0.68 / 0.91 vdd): device voltage 1.920 V at fast, but vtune's input
    capacitance 1087 fF (tt bench, 19:34) against 405: the filter's R3-C3 pole would fall from about
    61 to 17 MHz. Dropped.
-4. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): the whole bench at slow_cold (19:41)
+5. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): the whole bench at slow_cold (19:41)
    gave max_device_v 1.782 V, pushing 19.2 MHz/V, but Kvco 66.9 to 158.2 MHz/V: at ss -40 C the lvt
    threshold with body effect is about 0.8 V at vtune 1.2 V, so the top step needs a gate near
    2.0 V, above vdd (1.71 V) and, with any swing, past 1.95 V at vtune 0. No lvt bias serves.
-5. **The varactors' body on vtune** (an isolated p-well, no body effect): Kvco fell to 57 to
+6. **The varactors' body on vtune** (an isolated p-well, no body effect): Kvco fell to 57 to
    93 MHz/V at fast on 0.2 V steps: the channel then accumulates as vtune passes the gate. Reverted.
-6. **All three groups native** (100/52/62 um at 0.2 / 0.42 / 0.64 vdd): Kvco on 0.2 V steps ran
+7. **All three groups native** (100/52/62 um at 0.2 / 0.42 / 0.64 vdd): Kvco on 0.2 V steps ran
    from 43.5 (fast_hot, vtune 0.3 to 0.5 V) to 170 MHz/V (slow_cold): the native threshold moves
    about 0.3 V from fast_hot to slow_cold, and group 1 cannot sit low enough (at vtune = vdd its
    gate must stay within 1.95 V). Dropped: lvt groups 1 and 2, native group 3 (final).
-7. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3 within 5 % only at 3.45 us at
+8. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3 within 5 % only at 3.45 us at
    slow_cold, after the bias wait. Fix: 100 kOhm on a 10 uA ladder (1.92 us).
-8. **Tail gate filter 99 kOhm with the slower core P current**: the tail at 90 % at 2.70 us at
+9. **Tail gate filter 99 kOhm with the slower core P current**: the tail at 90 % at 2.70 us at
    slow_cold. Fix: 66 kOhm (1.93 us), the pole 290 to 430 kHz.
-9. **The pushing fit with a straight line for the drift** left 128 kHz rms at slow_cold (the
+10. **The pushing fit with a straight line for the drift** left 128 kHz rms at slow_cold (the
    varactor gates' average settles through their bias filter for a microsecond after the start):
    a cubic takes it out (33 kHz rms at slow_cold; 154 kHz rms at fast, where the deviation itself
    is 58 kHz; 718 periods give the deviation to about +-8 kHz there).
-10. **The first pushing runs**, with all gate resistors at 5 kOhm and every bias filtered: 21.7
+11. **The first pushing runs**, with all gate resistors at 5 kOhm and every bias filtered: 21.7
     MHz/V at tt (attempt 3's varactors) and 19.2 at slow_cold (attempt 4's). The review's rerun
     of the old circuit: -113 MHz/V (both supplies 1.80 to 1.82 V, DC), -32 MHz/V with the ladder
     on a fixed 1.8 V.
