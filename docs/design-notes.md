@@ -591,44 +591,48 @@ release at slow_cold (the old cell's too); that, not the oscillator, sets the ma
 follows the tail within tens of ns (not run on the whole 3 us with the tank oscillating: that deck
 needed about 16 minutes a corner).
 
-Oscillator bench, final circuit (`signoff sim signoff/powlo.toml vco --corner X`, commit
-6a84f2a, 21 Dec 2026, fast at 20:02, tt 20:05, slow 20:08, slow_cold 20:11, fast_hot 20:14):
+Oscillator bench, final circuit (`signoff sim signoff/powlo.toml vco --corner X`, commits 6532bd0
+and 369666e (the same circuit; comments only between them), 21 Dec 2026, tt 20:42, slow 20:44,
+fast 20:46, fast_hot 20:48, slow_cold 20:50, one corner at a time):
 
 | figure | tt | slow | fast | fast_hot | slow_cold | row |
 |---|---|---|---|---|---|---|
-| fmin_ghz | 4.3933 | 4.1772 | 4.6032 | 4.5683 | 4.2010 | <= 4.68 |
-| fmax_ghz | 5.2958 | 5.1032 | 5.4684 | 5.4025 | 5.1654 | >= 4.92 |
-| overlap_pct | 69.7 | 66.9 | 70.6 | 67.4 | 66.8 | >= 25 |
-| max_device_v (V) | 1.854 | 1.759 | 1.931 | 1.925 | 1.778 | <= 1.95 |
-| min_swing_mv | 771 | 553 | 1003 | 938 | 620 | >= 400 |
-| pushing_mhz_v | 11.7 | 17.1 | 5.8 | 6.0 | 18.2 | <= 40 |
-| max_varactor_3v3_v (V) | 1.538 | 1.415 | 1.666 | 1.651 | 1.420 | (1.95, by design) |
-| largest lvt varactor (V, band 0, vtune 0) | 1.737 | 1.596 | 1.885 | 1.868 | 1.602 | |
-| kvco_min / max (MHz/V) | 98.8 / 136.1 | 98.7 / 137.7 | 98.1 / 129.0 | 94.1 / 117.5 | 102.6 / 144.5 | 90 to 150 |
-| band_width_min / lock bands (MHz) | 73.1 / 85.2 | 63.5 / 86.3 | 82.5 / 82.5 | 75.8 / 77.6 | 65.0 / 88.6 | 72 (budget) |
-| step_ratio_max | 0.311 | 0.339 | 0.301 | 0.332 | 0.340 | <= 0.75 |
-| margin_low / high (%) | 6.13 / 7.64 | 10.74 / 3.72 | 1.64 / 11.15 | 2.39 / 9.81 | 10.24 / 4.99 | |
-| ivdd_ma (vco + buf50) | 10.83 | 9.25 | 12.71 | 12.22 | 9.60 | |
+| fmin_ghz | 4.3937 | 4.1768 | 4.6056 | 4.5704 | 4.2004 | <= 4.68 |
+| fmax_ghz | 5.3018 | 5.1074 | 5.4741 | 5.4071 | 5.17 | >= 4.92 |
+| overlap_pct | 69.4 | 66.9 | 70.6 | 67.4 | 66.9 | >= 25 |
+| max_device_v (V) | 1.852 | 1.757 | 1.932 | 1.924 | 1.774 | <= 1.95 |
+| min_swing_mv | 743 | 528 | 980 | 915 | 590 | >= 400 |
+| pushing_mhz_v | 12.1 | 17.2 | 7.7 | 6.9 | 18.8 | <= 40 |
+| max_varactor_3v3_v (V) | 1.525 | 1.4 | 1.655 | 1.64 | 1.403 | (1.95, by design) |
+| largest lvt varactor (V) | 1.722 | 1.581 | 1.873 | 1.856 | 1.584 | |
+| kvco_min / max (MHz/V) | 98.8 / 135.2 | 98.9 / 138.8 | 98.1 / 129.7 | 94.3 / 118.2 | 103.3 / 145.4 | 90 to 150 |
+| band_width_min / lock bands (MHz) | 73.2 / 85.5 | 63.6 / 86.5 | 82.7 / 82.7 | 76 / 77.9 | 65.3 / 88.9 | 72 (budget) |
+| step_ratio_max | 0.314 | 0.339 | 0.302 | 0.333 | 0.339 | <= 0.75 |
+| margin_low / high (%) | 6.12 / 7.76 | 10.75 / 3.81 | 1.59 / 11.26 | 2.34 / 9.9 | 10.25 / 5.08 | |
+| ivdd_ma (vco + buf50) | 10.46 | 8.88 | 12.4 | 11.92 | 9.16 | |
 | vtune_cap_ff | 411 | 420 | 405 | 438 | 384 | (405 before) |
-| pushing band, its deviation at 20 MHz, fit residual | 15, 116.5 kHz, 30.6 kHz rms | 8, 171.2, 46.3 | 24, 57.8, 153.5 | 22, 59.6, 106.8 | 9, 182.2, 32.9 | |
-| points, process-seconds, wall | 306 k, 305 s, 2 min 49 s | 301 k, 255 s, 2 min 28 s | 314 k, 355 s, 3 min 23 s | 311 k, 321 s, 3 min 2 s | 301 k, 338 s, 3 min 17 s | |
+| pushing band; deviation at 20 MHz; fit residual | 15; 121.2 kHz; 48.5 kHz rms | 8; 171.8 kHz; 38.4 kHz rms | 24; 76.6 kHz; 129.5 kHz rms | 22; 68.7 kHz; 86.8 kHz rms | 9; 187.6 kHz; 34.9 kHz rms | |
+| points, process-seconds, wall | 303 k, 219 s, 2 min 2 s | 301 k, 196 s, 1 min 51 s | 313 k, 258 s, 2 min 24 s | 311 k, 202 s, 1 min 53 s | 301 k, 218 s, 2 min 7 s | |
 
 Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to 1.3 V (kvco_fine.csv of the
-same runs): tt (band 15) 128, 120, 114, 106; slow (8) 129, 125, 114, 104; fast (24) 122, 114, 109,
-107; fast_hot (22) 103, 113, 108, 100; slow_cold (9) 137, 126, 119, 107 MHz/V.
+same runs): tt (band 15) 129, 122, 114, 106; slow (8) 130, 126, 114, 104; fast (24) 123, 114, 109,
+107; fast_hot (22) 104, 114, 108, 99; slow_cold (9) 137, 126, 119, 110 MHz/V.
 
-The largest 1.8 V device voltage is, at every corner but slow, an on bank switch (gate at vdd,
-plates dipping below vss), as before; it is unchanged by this work: 1.931 V at fast leaves 19 mV.
-At the rails the largest is group 2's lvt varactor at vtune 0 (1.885 V at fast, band 0: 65 mV
-left); group 3, at vdd before, saw 2.41 V there.
+The largest 1.8 V device voltage is, at every corner, an on bank switch (gate at vdd, plates
+dipping below vss), as before; it is unchanged by this work: 1.932 V at fast leaves 18 mV. At the
+rails the largest is group 2's lvt varactor at vtune 0 (1.873 V at fast, band 0: 77 mV left);
+group 3, at vdd before, saw 2.41 V there. The same bench on the first bias version (direct
+mirrors on pf, commit 6a84f2a, 20:02 to 20:14) gave the same rows met: max_device_v 1.854 /
+1.759 / 1.931 / 1.925 / 1.778 V, min_swing_mv 771 / 553 / 1003 / 938 / 620, pushing 11.7 / 17.1 /
+5.8 / 6.0 / 18.2 MHz/V (tt / slow / fast / fast_hot / slow_cold).
 
 Bench cost. Before, on the old circuit and bench (`signoff sim signoff/powlo.toml vco --corner
-tt`, commit f7ce022, 21 Dec 2026, 19:23, the machine nearly idle): 2 min 7 s wall, 1370 points a
-second; 96 runs of 12.5 ns and 5 more, about 300 k points. After: 301 to 314 k points a corner (the
-table), 2 min 28 s to 3 min 23 s wall at load 12 to 15 on 8 cores; the same tt corner with the
-first version of the new bench (vtune 0.9 V in every band, 4 tone periods) took 368 k points,
-4 min 19 s at 19:47. In simulated time a process: 464 ns then at most 153 ns (before 600 then
-62.5), so the wall time a corner alone should fall about 7 %; the points stay about 300 k.
+tt`, commit f7ce022, 21 Dec 2026, 19:23): 2 min 7 s wall, 1370 points a second, about 300 k
+points (96 runs of 12.5 ns and 5 more). After (the table): 2 min 2 s wall at tt at 1385 points a
+second (20:42, a like load), 1 min 51 s to 2 min 24 s at the five corners, 301 to 313 k points.
+The first version of the new bench (vtune 0.9 V in every band, 4 tone periods) took 368 k points
+and 4 min 19 s at tt (19:47, heavier load). In simulated time a process: 464 ns, then at most
+153 ns (before: 600, then 62.5).
 
 Design failures and attempts:
 
