@@ -551,7 +551,9 @@ What changed (cells/bias.sp, cells/vco.sp, benches/vco.py; the ports are as befo
   (pole 0.8 MHz, below the loop's bandwidth; 25x down at 20 MHz). No DC current flows in the filter
   or gate resistors. The gate resistors went from 10 to 5 kOhm, so the tank's common mode (vdd
   through the coil's centre tap) reaches a gate through its coupling capacitor about 0.2 x at 20 MHz
-  instead of about 0.35 x. The tail's gate filter went from 99 to 66 kOhm (below).
+  instead of about 0.35 x (a hand estimate: the resistor against the coupling and varactor
+  capacitance; the pushing itself is measured, below). The tail's gate filter went from 99 to
+  66 kOhm (below).
 - **The bench** prints max_device_v over vtune 0, 0.5, 1.3 V and vdd in every band (short runs of
   5.5 ns at the rails: 14 periods to settle, 6 read, swing settled within 2 %), min_swing_mv (every
   band at 0.5 and 1.3 V), pushing_mhz_v (a 10 mV peak sine at 20 MHz on both supplies of the deck,
