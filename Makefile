@@ -104,18 +104,25 @@ build/model/powlo_model_selftest: $(MODEL_SRC)
 	g++ -O2 -std=c++17 -Wall model/selftest.cpp -o $@
 
 # ---- The drawn blocks: layout/CELL.tcl (Magic, the kit's device generators) ----
-# layout: build each drawn block into build/layout (.mag and .gds, never committed) and draw its
-# PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE). Each block's own sign-off:
-# signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
+# gds: build each drawn block into build/layout (.mag and .gds, never committed); what every
+# configuration that simulates or checks the drawn blocks needs, and all that CI needs.
+# layout: gds, then each block's PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE).
+# Each block's own sign-off: signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
 DRAWN := cmldiv_a cmldiv_b cml2cmos
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-.PHONY: layout
-layout:
+.PHONY: gds layout
+gds:
+	@command -v magic >/dev/null || { echo "gds: magic not found"; exit 1; }
+	@test -f $(MAGICRC) || { echo "gds: no $(MAGICRC)"; exit 1; }
 	@mkdir -p build
 	@for c in $(DRAWN); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout_$$c.log 2>&1 \
-	    || { tail -20 build/layout_$$c.log; echo "layout: magic failed on $$c"; exit 1; }; \
-	  test -f build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; exit 1; }; \
+	    || { tail -20 build/layout_$$c.log; echo "gds: magic failed on $$c"; exit 1; }; \
+	  test -f build/layout/$$c.gds || { tail -20 build/layout_$$c.log; echo "gds: no build/layout/$$c.gds"; exit 1; }; \
+	done
+
+layout: gds
+	@for c in $(DRAWN); do \
 	  $(PYTHON_EXE) tools/layout_png.py build/layout/$$c.gds docs/img/layout_$$c.png 700 900 || exit 1; \
 	done

@@ -18,6 +18,8 @@
          error and the spur. Figures: locked, power_mw, lock_time_us, final_ppm, phase_error_ps,
          phase_error_max_ps, phase_error_win1_ps and phase_error_win2_ps (the mean detector phase
          error over the first and the second half of the locked window, the design review's L1),
+         locked_pe_ps (the magnitude of the mean detector phase error over the last 0.15 us: row
+         locked_phase_error, the third review's T3; locked_pe_edges, the edges it averages),
          vtune_final_v, f_osc_ghz, spur_dbc_out (the tank's sideband at fref) and
          spur_half_dbc_out (at fref/2: the locked detector phase error alternates from one
          reference cycle to the next). Samples (one a reference cycle: time, vtune,
@@ -76,6 +78,7 @@ PUMP_CODE = spice.PUMP_CODE # the design point
 BAND_TSTOP = 8e-9           # one oscillator run: start-up, then 10 cycles measured after 5 ns
 LOCK_PPM = 500.0            # 0.05 %
 LOCK_PS = 200.0
+LOCKED_PE_WINDOW = 0.15e-6  # loop.locked_pe_ps: the cold lock's last 0.15 us (the architecture)
 SETTLE_V = 2e-3             # lock time: vtune within 2 mV (about 50 ppm) of its final value
 
 # The step case (its times are passed as they are to the model's step case)
@@ -428,6 +431,13 @@ def analyse(w, trel, tpow, tstop, csvfile):
     win1_ps = float(np.mean(pe_win[:half])) * 1e12
     win2_ps = float(np.mean(pe_win[half:])) * 1e12
     vtune_final = float(np.mean(vt[win]))
+    # the locked loop's own offset (the third review, T3; row locked_phase_error): the magnitude
+    # of the mean detector phase error over the cold lock's last LOCKED_PE_WINDOW
+    last = tr >= tstop - LOCKED_PE_WINDOW
+    if last.sum() < 10:
+        raise spice.SimError(f"only {last.sum()} reference edges in the last "
+                             f"{LOCKED_PE_WINDOW * 1e6:.2f} us")
+    locked_pe_ps = abs(float(np.mean(pe[last]))) * 1e12
     locked = 1 if (abs(final_ppm) < LOCK_PPM and phase_error_max_ps < LOCK_PS) else 0
 
     # lock time: from the hold release until vtune stays within SETTLE_V of its final value
@@ -459,6 +469,7 @@ def analyse(w, trel, tpow, tstop, csvfile):
     return {"locked": locked, "lock_time_us": lock_time_us, "final_ppm": final_ppm,
             "phase_error_ps": phase_error_ps, "phase_error_max_ps": phase_error_max_ps,
             "phase_error_win1_ps": win1_ps, "phase_error_win2_ps": win2_ps,
+            "locked_pe_ps": locked_pe_ps, "locked_pe_edges": int(last.sum()),
             "vtune_final_v": vtune_final, "f_osc_ghz": f_osc / 1e9, "spur_dbc_out": spur_dbc,
             "spur_half_dbc_out": spur_half_dbc}
 
@@ -805,8 +816,9 @@ def main(band=None):
             spice.log("vtune had not settled within 2 mV before the final window: no lock time")
         for name in ("final_ppm", "phase_error_ps", "phase_error_max_ps", "phase_error_win1_ps",
                      "phase_error_win2_ps", "vtune_final_v", "f_osc_ghz", "spur_dbc_out",
-                     "spur_half_dbc_out"):
+                     "spur_half_dbc_out", "locked_pe_ps"):
             spice.emit(name, r[name])
+        spice.emit("locked_pe_edges", r["locked_pe_edges"], "{:d}")
         pps = (st["points"] or 0) / st["seconds"] if st["seconds"] > 0 else 0
         spice.emit("points_per_s", pps)
         spice.emit("points_per_s_cold", pps)

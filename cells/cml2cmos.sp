@@ -22,12 +22,5 @@ XCn ad inn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=1      $ same as XCp
 XRn ad bd vss sky130_fd_pr__res_high_po_0p35 l=64 mult=1      $ same as XRp
 XN1d bd ad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  $ same as XN1: same Miller input capacitance
 XP1d bd ad vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1  $ same as XP1
-Cw_bd bd vss 1f       $ wire load: stands for the buffer gate XN2 and XP2 put on b
 * ---- estimated wire loads ----
-Cw_inp inp vss 2f     $ wire load: route from cmldiv_b and the capacitor bottom plate
-Cw_inn inn vss 2f     $ wire load
-Cw_a a vss 1f         $ wire load
-Cw_ad ad vss 1f       $ wire load
-Cw_b b vss 1f         $ wire load
-Cw_out out vss 3f     $ wire load: route to the first tspcdiv
 .ends cml2cmos

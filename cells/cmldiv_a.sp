@@ -39,16 +39,4 @@ XS4 outp outn ssh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1  $ cross pair,
 XL3 outp vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1  $ triode load, same as XL1
 XL4 outn vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1  $ triode load, same as XL1
 * ---- estimated wire loads ----
-Cw_inp inp vss 4f  $ wire load: tank feed and the capacitor bottom plate
-Cw_inn inn vss 4f  $ wire load
-Cw_cp cp vss 2f  $ wire load
-Cw_cn cn vss 2f  $ wire load
-Cw_mp mp vss 3f  $ wire load
-Cw_mn mn vss 3f  $ wire load
-Cw_outp outp vss 5f  $ wire load: output to cmldiv_b
-Cw_outn outn vss 5f  $ wire load
-Cw_sme sme vss 1f  $ wire load
-Cw_smh smh vss 1f  $ wire load
-Cw_sse sse vss 1f  $ wire load
-Cw_ssh ssh vss 1f  $ wire load
 .ends cmldiv_a

@@ -35,16 +35,4 @@ XS4 outp outn ssh vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1  $ cross pai
 XL3 outp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1     $ triode load, same as XL1
 XL4 outn vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1     $ triode load, same as XL1
 * ---- estimated wire loads ----
-Cw_inp inp vss 3f     $ wire load: route from cmldiv_a and the capacitor bottom plate
-Cw_inn inn vss 3f     $ wire load
-Cw_cp cp vss 1f       $ wire load
-Cw_cn cn vss 1f       $ wire load
-Cw_mp mp vss 2f       $ wire load
-Cw_mn mn vss 2f       $ wire load
-Cw_outp outp vss 4f   $ wire load: output to cml2cmos
-Cw_outn outn vss 4f   $ wire load
-Cw_sme sme vss 1f     $ wire load
-Cw_smh smh vss 1f     $ wire load
-Cw_sse sse vss 1f     $ wire load
-Cw_ssh ssh vss 1f     $ wire load
 .ends cmldiv_b
