@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: setup setup-plot lock test behav plots
 
 # Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Verilator, g++, Python 3
-# with NumPy.
+# with NumPy; for the drawn blocks Magic with the kit's rc file, netgen and KLayout.
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff not found"; exit 1; }
@@ -19,6 +19,10 @@ setup:
 	@command -v g++ >/dev/null || { echo "setup: g++ not found"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@for t in magic netgen klayout; do command -v $$t >/dev/null || { echo "setup: $$t not found"; exit 1; }; done
+	@for f in magic/sky130A.magicrc magic/sky130A.tech magic/sky130A.tcl netgen/sky130A_setup.tcl; do \
+	  test -f $(PDK_ROOT)/sky130A/libs.tech/$$f || { echo "setup: no $(PDK_ROOT)/sky130A/libs.tech/$$f"; exit 1; }; done
+	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds || { echo "setup: no sky130_fd_pr GDS library under $(PDK_ROOT)"; exit 1; }
 
 setup-plot: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -26,7 +30,7 @@ setup-plot: setup
 # The lock job makes its plot and prints its figures from whatever ran, then names the unmet rows;
 # its exit status is the simulation's (rows gate in `make test`).
 LOOP_TT = build/signoff/powlo.sim.loop/spec/loop/tt
-lock: setup-plot
+lock: setup-plot gds
 	@status=0; signoff sim signoff/powlo.toml loop --corner tt || status=$$?; \
 	echo "--- lock plot ---"; \
 	$(PYTHON) tools/plots.py lock $(LOOP_TT) docs/img/lock_tt.png && echo "docs/img/lock_tt.png" || status=1; \
@@ -39,10 +43,19 @@ lock: setup-plot
 	if [ $$status -ne 0 ]; then echo "make lock: the run ended with status $$status (rows above marked UNMET are not met yet)"; fi; \
 	exit $$status
 
-test: setup
-	signoff run signoff/powlo.toml
-	@echo "--- signoff/pending (unmet or not built yet) ---"
-	@cat signoff/pending
+# The tests: the drawn blocks' GDS (make gds), then every configuration: each drawn block's own
+# (drc, lvs, pex, its sensitivity row) and the synthesizer's, which simulates those blocks'
+# extraction. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
+CELL_CONFIGS = $(DRAWN:%=signoff/%.toml)
+test: setup gds
+	@status=0; \
+	for c in $(CELL_CONFIGS) signoff/powlo.toml; do \
+	  echo "=== signoff run $$c ==="; \
+	  signoff run $$c || { echo "make test: $$c ended with status $$?"; status=1; }; \
+	done; \
+	echo "--- signoff/pending (unmet or not built yet) ---"; \
+	cat signoff/pending; \
+	exit $$status
 
 behav: setup
 	cd behav && ngspice -b loop.sp

@@ -634,8 +634,121 @@ COIL_MM2 = 0.09          # the 1.5 nH spiral (top/coil.sp: about 250 um across) 
                          # keep-out: 300 um x 300 um
 
 
-def area_estimate():
-    """Device area from the netlist (W x L of MOS, MIM w x l, resistor w x l, PNP), in mm2."""
+DRAWN = ("cmldiv_a", "cmldiv_b", "cml2cmos")   # drawn blocks: build/layout/CELL.gds (make gds)
+
+
+def gds_bbox_um2(path, top):
+    """Area of the bounding box of cell TOP in the GDSII file PATH, in um2: every boundary, box
+    and path (its width added) of TOP and of the cells it places (SREF, AREF; rotation by
+    multiples of 90 degrees and reflection), texts left out."""
+    import struct
+    data = open(path, "rb").read()
+    cells, units, i = {}, 1e-3, 0
+    cur = el = None
+    while i + 4 <= len(data):
+        n, rt = struct.unpack(">HB", data[i:i + 3])
+        body = data[i + 4:i + n]
+        i += max(n, 4)
+        if rt == 0x03:                                   # UNITS: user unit, metre a database unit
+            units = struct.unpack(">d", _gds_real(body[8:16]))[0] / 1e-6
+        elif rt == 0x06:                                 # STRNAME
+            cur = cells.setdefault(body.rstrip(b"\0").decode(), {"shapes": [], "refs": []})
+        elif rt in (0x08, 0x09, 0x2D):                   # BOUNDARY, PATH, BOX
+            el = {"kind": "shape", "w": 0}
+        elif rt in (0x0A, 0x0B):                         # SREF, AREF
+            el = {"kind": "ref", "refl": False, "angle": 0.0, "cr": (1, 1)}
+        elif rt == 0x0C:                                 # TEXT
+            el = {"kind": "text"}
+        elif el is not None and rt == 0x0F:              # WIDTH
+            el["w"] = abs(struct.unpack(">i", body[:4])[0])
+        elif el is not None and rt == 0x12:              # SNAME
+            el["sname"] = body.rstrip(b"\0").decode()
+        elif el is not None and rt == 0x1A:              # STRANS
+            el["refl"] = bool(body[0] & 0x80)
+        elif el is not None and rt == 0x1C:              # ANGLE
+            el["angle"] = struct.unpack(">d", _gds_real(body[:8]))[0]
+        elif el is not None and rt == 0x13:              # COLROW
+            el["cr"] = struct.unpack(">hh", body[:4])
+        elif el is not None and rt == 0x10:              # XY
+            v = struct.unpack(f">{len(body) // 4}i", body)
+            el["xy"] = list(zip(v[0::2], v[1::2]))
+        elif el is not None and rt == 0x11:              # ENDEL
+            if el["kind"] == "shape":
+                h = el["w"] / 2
+                xs = [x for x, _ in el["xy"]]
+                ys = [y for _, y in el["xy"]]
+                cur["shapes"].append((min(xs) - h, min(ys) - h, max(xs) + h, max(ys) + h))
+            elif el["kind"] == "ref":
+                cur["refs"].append(el)
+            el = None
+
+    def bbox(name):
+        c = cells[name]
+        pts = [(x, y) for b in c["shapes"] for x, y in ((b[0], b[1]), (b[2], b[3]))]
+        for r in c["refs"]:
+            sub = bbox(r["sname"])
+            if sub is None:
+                continue
+            corners = [(x, y) for x in (sub[0], sub[2]) for y in (sub[1], sub[3])]
+            a = int(round(r["angle"] / 90)) % 4
+            origins = [r["xy"][0]]
+            if len(r["xy"]) == 3:                        # AREF: the array's far corners
+                (x0, y0), (xc, yc), (xr, yr) = r["xy"]
+                nc, nr = r["cr"]
+                origins += [(x0 + (xc - x0) * (nc - 1) / nc + (xr - x0) * (nr - 1) / nr,
+                             y0 + (yc - y0) * (nc - 1) / nc + (yr - y0) * (nr - 1) / nr)]
+            for x, y in corners:
+                if r["refl"]:
+                    y = -y
+                for _ in range(a):
+                    x, y = -y, x
+                for ox, oy in origins:
+                    pts.append((x + ox, y + oy))
+        if not pts:
+            return None
+        xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+        return min(xs), min(ys), max(xs), max(ys)
+
+    if top not in cells:
+        raise spice.SimError(f"{path}: no cell {top}")
+    b = bbox(top)
+    return (b[2] - b[0]) * (b[3] - b[1]) * units ** 2
+
+
+def _gds_real(b):
+    """GDSII's 8-byte excess-64 real as an IEEE double's bytes."""
+    import struct
+    sign = -1 if b[0] & 0x80 else 1
+    exp = (b[0] & 0x7F) - 64
+    mant = int.from_bytes(b[1:8], "big") / 2 ** 56
+    return struct.pack(">d", sign * mant * 16.0 ** exp)
+
+
+def drawn_areas_um2():
+    """{cell: bounding-box area in um2} of the drawn blocks, read from the built layout
+    (build/layout/CELL.gds, the file signoff extracts; benches share no results, but reading the
+    built layout is allowed)."""
+    out = {}
+    for c in DRAWN:
+        path = os.path.join(spice.ROOT, "build", "layout", f"{c}.gds")
+        if not os.path.exists(path):
+            raise spice.SimError(f"{path} missing: make gds builds it")
+        out[c] = gds_bbox_um2(path, c)
+    return out
+
+
+def cell_counts():
+    """{cell: instances in top/powlo_analog.sp}."""
+    inst = {}
+    top = open(spice.top("top/powlo_analog.sp")).read()
+    for m in re.finditer(r"^x\S+\s+.*?\s(\w+)\s*$", top, re.M | re.I):
+        inst[m.group(1).lower()] = inst.get(m.group(1).lower(), 0) + 1
+    return inst
+
+
+def area_estimate(skip=()):
+    """Device area from the netlist (W x L of MOS, MIM w x l, resistor w x l, PNP), in mm2, times
+    LAYOUT_FACTOR, plus the coil; the cells in SKIP (the drawn ones) left out."""
     text = _netlist_text()
     inst = {}
     # the cells' instance counts in the top level
@@ -645,6 +758,8 @@ def area_estimate():
     total = 0.0
     for m in re.finditer(r"^\s*\.subckt\s+(\w+)\s.*?^\s*\.ends", text, re.I | re.M | re.S):
         cell = m.group(1).lower()
+        if cell in skip:
+            continue
         a = 0.0
         for line in m.group(0).splitlines():
             if not line.lower().startswith("x"):

@@ -12,8 +12,12 @@ Figures printed here besides the model's own (passed through as the model printe
   fit_noise_minutes        the same with benches/noise.py's measurement, run after the fits
   fit_points_per_s         accepted time points a second of one process, oscillator decks
   lpf_fit_err_pct          worst error of the fitted filter network against the cell's AC runs
-  area_mm2                 an estimate (see fit.area_estimate): device area from the netlist
-                           times a layout factor, plus the coil
+  area_mm2                 the drawn blocks' layout bounding boxes (area_drawn_CELL_um2,
+                           area_drawn_mm2; build/layout/CELL.gds) plus an estimate of the rest
+                           (area_estimated_mm2, see fit.area_estimate): device area from the
+                           netlist times a layout factor, plus the coil
+  fit_osc_process_minutes  process minutes of the oscillator decks
+  fit_grid_bands           bands on the whole vtune grid (grid_bands)
 A failed simulation, a missing model binary or a failed model run exits non-zero.
 
 fit_band_choice() is the loop mode's share: only what the model's band search and the step
@@ -35,8 +39,16 @@ import fit  # noqa: E402
 PARAMS = "model_params.txt"
 MODEL = os.path.join(spice.ROOT, "build", "model", "powlo_model")
 LOCK = os.path.join(spice.ROOT, "build", "model_make.lock")
-OSC_CHUNKS = 4                       # oscillator decks (8 bands each), two at a time
-BAND_CHOICE_VT = [0.85, 0.95]        # the grid points either side of vmid
+BAND_CHOICE_VT = [0.85, 0.95]        # the grid points either side of vmid: every band, first
+LOCK_WINDOW = (4.68e9, 4.92e9)       # a lock point lies within this (model.bandwidth_mhz)
+GRID_MARGIN = 40e6                   # a band takes the whole grid when its chord through the two
+                                     # points, carried to the grid's ends (0.45 and 1.35 V), comes
+                                     # within this of the window, and so do its two neighbours: the
+                                     # chord's error at the ends is about 0.45 V x a quarter of the
+                                     # slope's change over the band (review L2: 96.5 MHz/V local at
+                                     # 0.5 V against a 114.7 chord at slow), under 20 MHz; each run
+                                     # prints the largest it met on the whole-grid bands
+                                     # (fit_chord_err_mhz)
 
 
 def _noise():
@@ -52,11 +64,29 @@ def _noise():
     return noise.measure(spice)
 
 
+def grid_bands(f2):
+    """The bands that hold a lock point, or may (GRID_MARGIN), and their neighbours, from the first
+    pass F2 ({code: [f at 0.85 V, f at 0.95 V]}): these take the whole vtune grid. The rest keep
+    their two points, all the model asks of them (the band search reads f at vmid)."""
+    (va, vb), (lo, hi) = BAND_CHOICE_VT, LOCK_WINDOW
+    near = set()
+    for c, (fa, fb) in f2.items():
+        k = (fb - fa) / (vb - va)
+        ends = [fa + k * (v - va) for v in (fit.VT_GRID[0], fit.VT_GRID[-1])]
+        if max(ends) >= lo - GRID_MARGIN and min(ends) <= hi + GRID_MARGIN:
+            near |= {c - 1, c, c + 1}
+    return sorted(c for c in near if c in f2)
+
+
 def run_fits(band_choice=False):
-    """Every fit, two processes at a time. Returns (params, notes)."""
+    """Every fit, two processes at a time. Returns (params, notes).
+
+    The oscillator: first every band at BAND_CHOICE_VT (two decks of 16 bands); the loop mode
+    stops there, the model mode then runs the rest of the grid in the bands that grid_bands()
+    names (two decks)."""
     t0 = time.time()
-    vts = BAND_CHOICE_VT if band_choice else fit.VT_GRID
-    chunks = 2 if band_choice else OSC_CHUNKS
+    vts = BAND_CHOICE_VT
+    chunks = 2
     per = 32 // chunks
     with ThreadPoolExecutor(max_workers=2) as ex:
         osc = [ex.submit(fit.osc_curves, list(range(k * per, (k + 1) * per)), vts, f"fit_osc{k}")
@@ -77,17 +107,52 @@ def run_fits(band_choice=False):
             return band, fit.chain_delay(band, pump.result()["hold.vmid"])
         chn = ex.submit(chain)
 
-        p = {"corner": spice.CORNER, "vdd": spice.VDD, "temp_c": spice.TEMP, "osc.vt": vts}
+        p = {"corner": spice.CORNER, "vdd": spice.VDD, "temp_c": spice.TEMP,
+             "osc.vt": vts if band_choice else fit.VT_GRID}
         notes = {}
         pts = secs = 0
         swing = []
+        f2 = {}
         for j in osc:
             f, st = j.result()
-            for c, row in f.items():
-                p[f"osc.f.{c}"] = row
+            f2.update(f)
             pts += st["points"]
             secs += st["seconds"]
             swing.append(st["swing_min"])
+        if band_choice:
+            for c, row in f2.items():
+                p[f"osc.f.{c}"] = row
+        else:
+            full = grid_bands(f2)
+            rest = [v for v in fit.VT_GRID if v not in vts]
+            h = (len(full) + 1) // 2
+            osc2 = [ex.submit(fit.osc_curves, cs, rest, f"fit_osc_grid{k}")
+                    for k, cs in enumerate([full[:h], full[h:]]) if cs]
+            fg = {}
+            for j in osc2:
+                f, st = j.result()
+                fg.update(f)
+                pts += st["points"]
+                secs += st["seconds"]
+                swing.append(st["swing_min"])
+            for c, row in f2.items():
+                if c in fg:
+                    at = dict(zip(rest, fg[c]))
+                    at.update(zip(vts, row))
+                    p[f"osc.f.{c}"] = [at[v] for v in fit.VT_GRID]
+                else:
+                    p[f"osc.vt.{c}"] = vts
+                    p[f"osc.f.{c}"] = row
+            notes["grid_bands"] = full
+            # the chord's error at the grid's ends where it could be measured
+            (va, vb), err = vts, 0.0
+            for c in fg:
+                fa, fb = f2[c]
+                row = p[f"osc.f.{c}"]
+                for i in (0, -1):
+                    v = fit.VT_GRID[i]
+                    err = max(err, abs(fa + (fb - fa) / (vb - va) * (v - va) - row[i]))
+            notes["chord_err"] = err
         notes["osc_points"], notes["osc_seconds"] = pts, secs
         notes["swing_min"] = min(swing)
         for k, j in [("pump", pump), ("pfd", pfd), ("lpf", lpf), ("win", win)]:
@@ -207,6 +272,10 @@ def fit_step_band(p, band):
 
 
 def _log_notes(p, n):
+    if "grid_bands" in n:
+        spice.log(f"fit: the whole vtune grid in bands {n['grid_bands']} (they hold a lock point or "
+                  f"come within {GRID_MARGIN / 1e6:.0f} MHz of one, and their neighbours); "
+                  f"{BAND_CHOICE_VT} V in the others")
     spice.log(f"fit: oscillator {n['osc_points']} points in {n['osc_seconds']:.0f} process-s "
               f"({n['osc_points'] / n['osc_seconds']:.0f} points/s), tank swing min "
               f"{n['swing_min']:.3f} V differential peak")
@@ -291,7 +360,8 @@ def main():
     _log_notes(p, n)
     os.makedirs(spice.RUNDIR, exist_ok=True)
     path = os.path.join(spice.RUNDIR, PARAMS)
-    write_params(path, p)
+    write_params(path, p, f"the whole osc.vt grid in bands {n['grid_bands']}; the others on their "
+                          f"own two-point grids osc.vt.B")
     spice.log(f"model bench: parameters in {path}")
     missing = [k for k in ("noise.f", "noise.vco_dbc", "noise.cp_a2hz", "noise.div_s2hz",
                            "noise.ref_dbc") if k not in p]
@@ -306,6 +376,9 @@ def main():
     spice.emit("fit_minutes", n["fit_minutes"], "{:.2f}")
     spice.emit("fit_noise_minutes", n["minutes"], "{:.2f}")
     spice.emit("fit_points_per_s", n["osc_points"] / n["osc_seconds"], "{:.0f}")
+    spice.emit("fit_osc_process_minutes", n["osc_seconds"] / 60, "{:.2f}")
+    spice.emit("fit_grid_bands", len(n["grid_bands"]), "{:d}")
+    spice.emit("fit_chord_err_mhz", n["chord_err"] / 1e6, "{:.2f}")
     spice.emit("lpf_fit_err_pct", n["lpf"]["_fit_err"] * 100, "{:.3g}")
     spice.emit("cp_cout_ff", p["cp.cout"] * 1e15)
     for k, v in n.get("noise_extra", {}).items():
@@ -313,12 +386,23 @@ def main():
             spice.emit(k, v)
         else:
             spice.log(f"noise: {k} = {v}")
-    area = fit.area_estimate()
-    spice.log(f"model bench: area_mm2 is an ESTIMATE: device area from the netlist's W x L, MIM, "
-              f"resistor and PNP sizes (each with a spacing allowance) times a layout factor "
-              f"{fit.LAYOUT_FACTOR}, plus the coil {fit.COIL_MM2} mm2 (300 x 300 um); the logic's "
-              f"standard cells are not counted")
-    spice.emit("area_mm2", area, "{:.3f}")
+    # area: the drawn blocks' bounding boxes from their built layouts, the rest estimated
+    drawn, count = fit.drawn_areas_um2(), fit.cell_counts()
+    drawn_mm2 = sum(a * count.get(c, 0) for c, a in drawn.items()) / 1e6
+    est = fit.area_estimate(skip=tuple(drawn))
+    est_drawn = fit.area_estimate() - est
+    for c, a in drawn.items():
+        spice.emit(f"area_drawn_{c}_um2", a, "{:.1f}")
+    spice.emit("area_drawn_mm2", drawn_mm2, "{:.5f}")
+    spice.emit("area_estimated_mm2", est, "{:.3f}")
+    spice.log(f"model bench: area_mm2 = the drawn blocks' layout bounding boxes ("
+              + ", ".join(f"{c} {a:.1f} um2" for c, a in drawn.items())
+              + f", {drawn_mm2:.5f} mm2; the estimate below gave them {est_drawn:.5f} mm2) plus an "
+              f"ESTIMATE for every other block ({est:.3f} mm2, area_estimated_mm2): device area "
+              f"from the netlist's W x L, MIM, resistor and PNP sizes (each with a spacing "
+              f"allowance) times a layout factor {fit.LAYOUT_FACTOR}, plus the coil {fit.COIL_MM2} "
+              f"mm2 (300 x 300 um); the logic's standard cells are not counted")
+    spice.emit("area_mm2", drawn_mm2 + est, "{:.3f}")
 
     build_model()
     for name, value in model(path, "all", failed_case_ok=True):
