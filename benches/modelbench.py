@@ -51,8 +51,10 @@ GRID_MARGIN = 40e6                   # a band takes the whole grid when its chor
                                      # (fit_chord_err_mhz)
 
 
-def _noise():
-    """noise.* keys from benches/noise.py when it is there, else {} (said on stderr)."""
+def _noise(reset_s):
+    """noise.* keys from benches/noise.py when it is there, else {} (said on stderr). RESET_S, the
+    fit's pfd.reset_s, stands for the detector's reset pulse in the pump's noise (no deck of its
+    own)."""
     try:
         import noise  # noqa: F401
     except ImportError as e:
@@ -61,7 +63,7 @@ def _noise():
     if not hasattr(noise, "measure"):
         spice.log("model bench: benches/noise.py has no measure(): noise.* keys left out")
         return {}
-    return noise.measure(spice)
+    return noise.measure(spice, reset_s)
 
 
 def grid_bands(f2):
@@ -184,7 +186,7 @@ def run_fits(band_choice=False):
     notes["fit_minutes"] = (time.time() - t0) / 60
     # the noise measurement after the pool: it may run two processes of its own
     if not band_choice:
-        nz = _noise()
+        nz = _noise(p["pfd.reset_s"])
         extra = {k: v for k, v in nz.items() if not k.startswith("noise.")}
         p.update({k: v for k, v in nz.items() if k.startswith("noise.")})
         notes["noise_extra"] = extra

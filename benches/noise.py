@@ -45,8 +45,10 @@ prints the extra figures and each source at 1 MHz, and writes noise.csv into $SI
      Gamma_eff,dc,tail / (2 pi q_max).
 2. Pump. .noise of cp fed by the bias cell (its noise on ib_cp included), the design code, vctrl held at
    vmid (0.9 V) by a source whose current is the output: idle, up on, down on, both on. In lock
-   both switches are on for the detector's reset pulse t_r (measured here on the pfd with
-   coincident ref and fb edges) once a reference period T = 1/fref: the pump's charge per period
+   both switches are on for the detector's reset pulse t_r once a reference period T = 1/fref
+   (in the model bench, the fit's pfd.reset_s: the up pulse at the pump's zero-charge offset,
+   vctrl = vmid, where the locked loop sits; run alone, measured here on the pfd with coincident
+   ref and fb edges): the pump's charge per period
    is the pulse's integral of the both-on noise current, so its in-lock PSD is
    d^2 sum_k S_on(|f + k fref|) sinc^2(pi (f + k fref) t_r) + S_idle(f), d = t_r / T (noise slower
    than the pulse counts d^2 times, white noise about d times). The plain rule d * S_on + S_idle
@@ -602,9 +604,13 @@ def read_cpn(spice, name):
     return d[:, 0], d[:, 1] ** 2
 
 
-def pump_psd(spice, figs_cp, figs_pfd):
-    """In-lock pump current PSD on GRID (A^2/Hz) and extra figures."""
-    wu, wd = spice.need(figs_pfd, "pfd_up_w", "pfd_dn_w")
+def pump_psd(spice, figs_cp, figs_pfd, reset_s=None):
+    """In-lock pump current PSD on GRID (A^2/Hz) and extra figures. The reset pulse: the mean of
+    up's and dn's widths in FIGS_PFD (pfd_deck), or RESET_S when that deck did not run."""
+    if figs_pfd is None:
+        wu = wd = reset_s
+    else:
+        wu, wd = spice.need(figs_pfd, "pfd_up_w", "pfd_dn_w")
     if not (0 < wu < 2e-9 and 0 < wd < 2e-9):
         raise spice.SimError(f"pfd reset pulse out of range: up {wu}, dn {wd} s")
     tr = (wu + wd) / 2
@@ -910,8 +916,10 @@ def chain_jitter(spice, pool, f0, vd, counted):
 
 
 # ---------------------------------------------------------------- the measurement
-def measure(spice):
-    """Every noise key of the model's parameter file at this corner, plus extra figures."""
+def measure(spice, reset_s=None):
+    """Every noise key of the model's parameter file at this corner, plus extra figures.
+    RESET_S: the detector's reset pulse width from the caller's own fit at this corner (the model
+    bench's pfd.reset_s); None measures it here (pfd_deck)."""
     t_start = time.time()
     cost = {"points": 0, "seconds": 0.0}
     temp_k = spice.TEMP + 273.15
@@ -952,7 +960,7 @@ def measure(spice):
         # 3. noise currents of the oscillator, the pump, the detector's reset, the chain
         j_osc = pool.submit(spice.run, "noise_osc", osc_noise_deck(spice, code, pts, "o"))
         j_cp = pool.submit(spice.run, "noise_cp", cp_deck(spice))
-        j_pfd = pool.submit(spice.run, "noise_pfd", pfd_deck(spice))
+        j_pfd = None if reset_s else pool.submit(spice.run, "noise_pfd", pfd_deck(spice))
         j_push = [pool.submit(spice.run, f"noise_push{k}", push_deck(spice, code, k * PUSH_I))
                   for k in (-1, 1)]
         figs_osc = counted(j_osc.result())
@@ -962,13 +970,13 @@ def measure(spice):
             ta, tb = spice.need(fg, "ta", "tb")
             fpush.append(32 / (tb - ta))
         figs_cp = counted(j_cp.result())
-        figs_pfd = counted(j_pfd.result())
+        figs_pfd = counted(j_pfd.result()) if j_pfd else None
         div, div_extra = chain_jitter(spice, pool, f0, vd, counted)
 
     osn = [read_osn(spice, "o", k) for k in range(N_BIAS)]
     ht = [spice.need(figs_osc, f"ht{k}") for k in range(N_BIAS)]
     vco, vco_extra = oscillator_pn(spice, f0, vd, itail, (ph, gam), osn, ht, temp_k)
-    cp, cp_extra = pump_psd(spice, figs_cp, figs_pfd)
+    cp, cp_extra = pump_psd(spice, figs_cp, figs_pfd, reset_s)
     ref = [ref_profile(f) for f in GRID]
 
     extra = {"noise_band": code}
