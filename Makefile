@@ -45,14 +45,22 @@ lock: setup-plot gds
 
 # The tests: the drawn blocks' GDS (make gds), then every configuration: each drawn block's own
 # (drc, lvs, pex, its sensitivity row) and the synthesizer's, which simulates those blocks'
-# extraction. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
-CELL_CONFIGS = $(DRAWN:%=signoff/%.toml)
+# extraction. The three block configurations run at once, then the synthesizer's: alone each
+# took 1.0 to 1.6 minutes wall and 2.7 to 4.4 CPU-minutes (three ngspice processes, one a
+# corner; 21 Dec 2026), against 70 or more for the synthesizer's, whose loop must keep its six
+# cores. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
 test: setup gds
-	@status=0; \
-	for c in $(CELL_CONFIGS) signoff/powlo.toml; do \
-	  echo "=== signoff run $$c ==="; \
-	  signoff run $$c || { echo "make test: $$c ended with status $$?"; status=1; }; \
+	@mkdir -p build/test; status=0; pids=""; \
+	for c in $(DRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	set -- $$pids; \
+	for c in $(DRAWN); do \
+	  s=0; wait $$1 || s=$$?; shift; \
+	  echo "=== signoff run signoff/$$c.toml ==="; cat build/test/$$c.log; \
+	  if [ $$s -ne 0 ]; then echo "make test: signoff/$$c.toml ended with status $$s"; status=1; fi; \
 	done; \
+	echo "=== signoff run signoff/powlo.toml ==="; \
+	s=0; signoff run signoff/powlo.toml || s=$$?; \
+	if [ $$s -ne 0 ]; then echo "make test: signoff/powlo.toml ended with status $$s"; status=1; fi; \
 	echo "--- signoff/pending (unmet or not built yet) ---"; \
 	cat signoff/pending; \
 	exit $$status

@@ -1220,3 +1220,102 @@ wire loads): miscounts 0 and 0; the ideal-sine sweep divides by 32 from 3.8 to 6
 supply current cmldiv_a 1.507 against 1.426 mA (+5.7 %), cmldiv_b 0.710 against 0.651 mA
 (+9.1 %), cml2cmos 0.061 against 0.057 mA, the dividers together 2.320 against 2.176 mA. Slow,
 fast and every other bench on the extracted blocks not run yet.
+
+### The loop on the extracted blocks (issue 3/4)
+
+**What changed.** cmldiv_a, cmldiv_b and cml2cmos lose the lines their schematics marked as wire
+loads (the `Cw_*` capacitors whose comment reads "wire load": 12, 12 and 7 lines, cml2cmos's
+`Cw_bd` among them) and get their `layout` keys in `signoff/powlo.toml`, so every bench of the
+synthesizer simulates their Magic extraction: the netlist signoff hands over (`cells.spice` of
+each run folder) now opens "cmldiv_a, extracted by Magic", and the same for cmldiv_b and
+cml2cmos, with the extracted devices and coupling capacitances in place of the schematic
+(checked in the loop and chain runs below). `make gds` builds the three GDS files without their
+plots (`make layout` adds the plots); `make test` builds them, then runs each drawn block's own
+configuration and the synthesizer's, and fails if any ends SIGNOFF FAIL or ERROR; `make lock`
+builds them too. `.ci/run` checks for Magic, netgen, KLayout and the kit's rc, technology, DRC and
+GDS files, and stops before any simulation if one is missing (`make gds` passes with an empty HOME).
+`signoff run signoff/powlo.toml --only lock` reads the configuration: PASS, 2 of 2 items (21 Dec
+2026, 19:25).
+
+**The locked loop's own phase error (the third review, T3).** The loop bench prints
+`locked_pe_ps`: the magnitude of the mean detector phase error (fb edge minus ref edge) over the
+cold lock's reference edges in its last 0.15 us (22 edges; `locked_pe_edges`), for the row
+locked_phase_error. The existing figures (the two windows of review L1, phase_error_ps over the
+last 0.3 us) are unchanged.
+
+**The loop at tt on the extracted blocks** (`signoff sim signoff/powlo.toml loop --corner tt`,
+21 Dec 2026, 19:24:26 to 19:57:30: 33.1 minutes wall, 60.0 CPU-minutes by `time`; the machine
+shared with the other helpers' runs, load 4 to 15), against the tt figures of the CI run of
+9ad258b (schematics with estimated wire loads):
+
+| figure | extracted dividers (this run) | CI run of 9ad258b |
+|---|---|---|
+| loop.locked | 1 | 1 |
+| locked_pe_ps (row locked_phase_error, at most 50 ps) | 24.48 | not printed (windows below) |
+| locked phase error, two windows of 0.15 us (ps) | -25.12 / -24.62 | -16.93 / -16.69 |
+| power_mw (analog deck) | 27.80 | 27.41 |
+| step_error_pct (row 20 %) | 10.95 | 11.00 |
+| band, model's search; direct search | 14; 14 (4.7941 GHz at vmid) | 14; 14 |
+| lock time after release (us) | 0.855 | 0.71 |
+| vtune locked (V) | 0.950 | |
+| output sideband at fref / fref/2 (dBc) | -79.2 / -68.1 | -83.3 / -68.2 |
+| step case: peak vtune deviation (mV); phase error before / 1.1 us after (ps) | -48.9; -19.3 / -16.6 | -48.9; -19.4 / -16.7 |
+| minutes: fits; cold; step (points a second) | 1.82; 30.8 (244.9); 30.2 (233.9) | cold 46.4, step 42.3 (152 to 174, under the whole run's load) |
+
+The dividers' extraction moves the cold lock's offset by 8 ps (-16.8 to -24.9 ps) while the step
+process, which locks at fb's own rate near vmid, sits where it sat (-19.3 against -19.4 ps): the
+change follows the cold lock's point on the tuning curve (vtune 0.950 V here, the extracted
+cmldiv_a loading the tank a little more), where the pump's zero-charge offset is another; not
+measured further. The row holds at tt (24.5 ps against 50). At slow the schematic loop sat at
+-44.46 / -42.81 ps (CI run of 9ad258b): if the same 8 ps add there, about 52 ps, over the row;
+slow and fast on the extracted blocks are not run yet (the next whole run measures them).
+
+The divider chain on the extracted blocks (`signoff sim signoff/powlo.toml chain --corner tt`,
+20:10:21 to 20:12:19, 2.0 minutes wall, 3.7 CPU-minutes): miscounts 0, the ideal sine divides by
+32 from 3.8 to 6.2 GHz, supply currents cmldiv_a 1.507, cmldiv_b 0.710, cml2cmos 0.061 mA, as in
+the drawings' first look above.
+
+**The model bench's work** (review L6 with five corners: the model's rows now hold at fast_hot and
+slow_cold too). Two cuts, no row cut:
+- The oscillator's tuning curves: every band at 0.85 and 0.95 V first (as the loop bench's band
+  choice), then the rest of the grid (0.45 to 1.35 V in 0.1 V steps) only in the bands whose
+  chord through those two points, carried to 0.45 and 1.35 V, comes within 40 MHz of the lock
+  window 4.68 to 4.92 GHz, and in their two neighbours; the other bands keep their two points
+  (their own grid `osc.vt.B` in the parameter file), all the model asks of them (its band search
+  reads f at vmid; its lock points need f within the window). At tt: bands 5 to 23 on the whole
+  grid, 216 points against 320. The largest error of the chord at 0.45 and 1.35 V on the whole-grid
+  bands is printed (`fit_chord_err_mhz`): 5.37 MHz at tt, against the 40 MHz margin.
+- The pump's noise takes the detector's reset pulse from the fit's own `pfd.reset_s` (the up
+  pulse at the pump's zero-charge offset, vctrl = vmid, where the locked loop sits: 297.4 ps)
+  instead of a transient of its own with coincident edges (299.3 ps; 8206 points, about 100
+  CPU-seconds). `benches/noise.py` run alone still measures it.
+
+Measured at tt on the extracted blocks, `signoff sim signoff/powlo.toml model --corner tt`:
+before, the tree of commit 6fdc362 in a scratch copy with its two pools cut to one process so that
+it fit beside the loop bench (19:25:52 to 19:57:54, 32.0 minutes wall at nice 19 under load 8 to
+15, 15.1 CPU-minutes); after, commit b1468df with its two processes (20:02:47 to 20:09:01, 6.2
+minutes wall, 11.2 CPU-minutes). The work by count: oscillator time points 519,262 to 350,121
+(-33 %), one noise transient fewer; CPU-minutes -26 %. Every model row's figure:
+
+| figure (row) | before | after |
+|---|---|---|
+| jitter_ps (jitter, jitter_stretch) | 0.7753 | 0.7718 |
+| bandwidth_mhz, 45 lock points (bandwidth) | 2.27 to 3.00 | 2.27 to 3.00 |
+| phase_margin_deg (phase_margin) | 56.61 | 56.61 |
+| lock_us (lock_time) | 19.72 | 19.72 |
+| relock_us (relock_time) | 1.194 | 1.194 |
+| relock_band_changes (relock_keeps_band) | 0 | 0 |
+| pn_1mhz_dbc_hz (phase_noise_1mhz) | -103.79 | -103.81 |
+| area_mm2 (area) | 0.197, estimated | 0.197: drawn 0.00300 + estimated 0.194 |
+
+**Area.** `model.area_mm2` now adds the drawn blocks' layout bounding boxes, read by the model
+bench from build/layout/CELL.gds (a small GDSII reader in benches/fit.py: cmldiv_a 1696.0,
+cmldiv_b 797.5, cml2cmos 501.6 um2, equal to KLayout's bounding boxes and signoff's lvs areas),
+to the estimate of every other block (device areas times 3, plus the coil), printed apart as
+`area_estimated_mm2` (0.194 mm2) beside `area_drawn_mm2` (0.00300 mm2; the estimate had given the
+three 0.00287 mm2).
+
+Design failures met (cause, fix):
+- A `layout` key alone does not put a block's extraction into `make lock` or `make test`: both
+  need the GDS first, which nothing built (signoff builds nothing). Fix: `make gds`, a
+  prerequisite of both.
