@@ -1315,6 +1315,32 @@ to the estimate of every other block (device areas times 3, plus the coil), prin
 `area_estimated_mm2` (0.194 mm2) beside `area_drawn_mm2` (0.00300 mm2; the estimate had given the
 three 0.00287 mm2).
 
+**The drawn blocks' own configurations in CI.** Each alone on this tree (`signoff run
+signoff/CELL.toml`, 21 Dec 2026, 20:14:20 to 20:18:31, three ngspice processes each, one a
+corner; other helpers' runs on the machine): cmldiv_a SIGNOFF PASS in 1.56 minutes wall (4.4
+CPU-minutes; sensitivity check 92 s), cmldiv_b SIGNOFF PASS in 1.64 (4.4), cml2cmos SIGNOFF FAIL in
+1.00 (2.7): sensitivity 327.5 mV at slow against 300 (the drawing's figure, unchanged; 117.5 to
+327.5 mV over the corners). drc 0, lvs matched, pex passed for all three. `make test` runs the
+three at once (11.4 CPU-minutes in all, the longest 1.6 minutes alone: about 2 minutes on eight
+cores, estimated, not run so here), then the synthesizer's: run one after another they would add
+4.2 minutes to the critical path; beside the synthesizer's run they would take three of the
+loop's cores at nice 0 during its fits.
+
+**The whole run's minutes with five corners (a plan by count, not a measurement).** The loop's six
+transistor processes hold six cores: 42 to 48 minutes each in the CI run of 9ad258b (152 to 174
+points a second under the whole run's load; 234 to 245 in the loop run above, with a lighter
+machine), after 2 to 4 minutes of fits. On the two cores they leave, at nice 19 (CPU-minutes; tt
+measured here, other corners taken equal): model 5 x 11.2 = 56; chain 3 x 3.7 = 11; vco 5 x about
+17 = 85 (the first CI run's 2 x 8.4 minutes a corner, before the oscillator's own cut); pfdcp 3 x
+about 20 = 60 (the first CI run's 9 minutes of nominal decks and 30 samples of 0.2 to 0.4 a
+corner); pcheck 5 short runs; logic 0.3: about 215 CPU-minutes, of which
+about 100 fit beside a 50-minute loop. The rest, about 115, runs on eight cores after it; signoff
+starts the commands in the locked rows' order (loop, model, vco, chain, pfdcp, pcheck), so the
+detector-and-pump bench, about 10 to 20 minutes of serial decks, starts last, near the loop's end,
+and sets the run's end as in the run of 9ad258b: about 2 + 50 + 20 = 72 minutes at that run's
+machine speed, under the 100-minute limit and near the 70-minute target; at the speed of the run
+of 495c45b (loop processes at 100 to 111 points a second) the loop alone takes 80 to 88.
+
 Design failures met (cause, fix):
 - A `layout` key alone does not put a block's extraction into `make lock` or `make test`: both
   need the GDS first, which nothing built (signoff builds nothing). Fix: `make gds`, a
