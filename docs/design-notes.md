@@ -1290,12 +1290,15 @@ slow_cold too). Two cuts, no row cut:
   instead of a transient of its own with coincident edges (299.3 ps; 8206 points, about 100
   CPU-seconds). `benches/noise.py` run alone still measures it.
 
-Measured at tt on the extracted blocks, `signoff sim signoff/powlo.toml model --corner tt`:
-before, the tree of commit 6fdc362 in a scratch copy with its two pools cut to one process so that
-it fit beside the loop bench (19:25:52 to 19:57:54, 32.0 minutes wall at nice 19 under load 8 to
-15, 15.1 CPU-minutes); after, commit b1468df with its two processes (20:02:47 to 20:09:01, 6.2
-minutes wall, 11.2 CPU-minutes). The work by count: oscillator time points 519,262 to 350,121
-(-33 %), one noise transient fewer; CPU-minutes -26 %. Every model row's figure:
+Measured at tt on the extracted blocks, `signoff sim signoff/powlo.toml model --corner tt`, each
+alone of this worktree's runs (other helpers' runs on the machine, load 5 to 7): before, the tree
+of commit 6fdc362 in a scratch copy (20:18:54 to 20:28:14: 9.3 minutes wall, 16.8 CPU-minutes by
+`time`; fits 5.94 minutes, 9.11 with the noise); after, commit b1468df (20:02:47 to 20:09:01: 6.2
+minutes wall, 11.2 CPU-minutes; fits 3.48, 5.99 with the noise). Both at nice 19 with their two
+processes, as in CI. The work by count: oscillator time points 519,262 to 350,121 (-33 %), one
+noise transient fewer; wall and CPU-minutes -33 %. (A first "before" run with its pools cut to one
+process, beside the loop bench, 19:25:52 to 19:57:54, took 32.0 minutes and 15.1 CPU-minutes
+under load 8 to 15, with the same figures.) Every model row's figure:
 
 | figure (row) | before | after |
 |---|---|---|
