@@ -1,6 +1,8 @@
 # Powlo: 4.8 GHz integer-N synthesizer IP on SKY130.
 #   make lock    the main job: the typical whole-loop lock transient on transistors, and its plot
-#   make test    the tests: the whole sign-off run (what .ci/run calls), then the pending list
+#   make test    the tests (what .ci/run calls): the drawn blocks' GDS, each drawn block's sign-off run
+#                and the synthesizer's whole one, then the pending list
+#   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 # Both lock and test do their own set-up on a fresh machine (make setup).
