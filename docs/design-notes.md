@@ -1266,9 +1266,20 @@ The dividers' extraction moves the cold lock's offset by 8 ps (-16.8 to -24.9 ps
 process, which locks at fb's own rate near vmid, sits where it sat (-19.3 against -19.4 ps): the
 change follows the cold lock's point on the tuning curve (vtune 0.950 V here, the extracted
 cmldiv_a loading the tank a little more), where the pump's zero-charge offset is another; not
-measured further. The row holds at tt (24.5 ps against 50). At slow the schematic loop sat at
--44.46 / -42.81 ps (CI run of 9ad258b): if the same 8 ps add there, about 52 ps, over the row;
-slow and fast on the extracted blocks are not run yet (the next whole run measures them).
+measured further. The row holds at tt (24.5 ps against 50).
+
+**The loop at slow on the extracted blocks** (`signoff sim signoff/powlo.toml loop --corner slow`,
+20:29:39 to 20:52:29: 22.8 minutes wall, 42.7 CPU-minutes; load 3 to 6), against slow in the CI
+run of 9ad258b: locked 1 (1); the model's band search and the direct search both band 6 (7 and 6;
+4.8023 GHz at vmid); **locked_pe_ps 29.82** (row 50), windows -37.74 / -30.11 ps (-44.46 /
+-42.81), vtune 0.892 V; power 25.17 mW (24.98); lock time 1.275 us (1.28); step_error_pct 8.01 %
+(8.36); step case -39.7 ps before its step and -27.1 ps 1.1 us after (-39.5 / -27.0); output
+sidebands -87.0 / -75.9 dBc (-75.4 / -72.6). Minutes: fits 2.07, cold 20.3 (371.6 points a
+second), step 18.7 (395.3). So at slow the offset fell rather than grew: the cold lock now sits
+in band 6 near vmid, where the step case sits too. But its two windows are 7.6 ps apart (1.6 ps
+in the schematic run), so the locked loop's offset is still moving 1.8 us after release at slow:
+the row's figure depends on where the window falls (review L1, pending, asks within 5 ps). Fast
+on the extracted blocks is not run (the next whole run measures it).
 
 The divider chain on the extracted blocks (`signoff sim signoff/powlo.toml chain --corner tt`,
 20:10:21 to 20:12:19, 2.0 minutes wall, 3.7 CPU-minutes): miscounts 0, the ideal sine divides by
