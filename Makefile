@@ -1,6 +1,8 @@
 # Powlo: 4.8 GHz integer-N synthesizer IP on SKY130.
 #   make lock    the main job: the typical whole-loop lock transient on transistors, and its plot
-#   make test    the tests: the whole sign-off run (what .ci/run calls), then the pending list
+#   make test    the tests (what .ci/run calls): the drawn blocks' GDS, each drawn block's sign-off run
+#                and the synthesizer's whole one, then the pending list
+#   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 # Both lock and test do their own set-up on a fresh machine (make setup).
@@ -11,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: setup setup-plot lock test behav plots
 
 # Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Verilator, g++, Python 3
-# with NumPy.
+# with NumPy; for the drawn blocks Magic with the kit's rc file, netgen and KLayout.
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff not found"; exit 1; }
@@ -19,6 +21,10 @@ setup:
 	@command -v g++ >/dev/null || { echo "setup: g++ not found"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@for t in magic netgen klayout; do command -v $$t >/dev/null || { echo "setup: $$t not found"; exit 1; }; done
+	@for f in magic/sky130A.magicrc magic/sky130A.tech magic/sky130A.tcl netgen/sky130A_setup.tcl; do \
+	  test -f $(PDK_ROOT)/sky130A/libs.tech/$$f || { echo "setup: no $(PDK_ROOT)/sky130A/libs.tech/$$f"; exit 1; }; done
+	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds || { echo "setup: no sky130_fd_pr GDS library under $(PDK_ROOT)"; exit 1; }
 
 setup-plot: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -26,7 +32,7 @@ setup-plot: setup
 # The lock job makes its plot and prints its figures from whatever ran, then names the unmet rows;
 # its exit status is the simulation's (rows gate in `make test`).
 LOOP_TT = build/signoff/powlo.sim.loop/spec/loop/tt
-lock: setup-plot
+lock: setup-plot gds
 	@status=0; signoff sim signoff/powlo.toml loop --corner tt || status=$$?; \
 	echo "--- lock plot ---"; \
 	$(PYTHON) tools/plots.py lock $(LOOP_TT) docs/img/lock_tt.png && echo "docs/img/lock_tt.png" || status=1; \
@@ -39,10 +45,27 @@ lock: setup-plot
 	if [ $$status -ne 0 ]; then echo "make lock: the run ended with status $$status (rows above marked UNMET are not met yet)"; fi; \
 	exit $$status
 
-test: setup
-	signoff run signoff/powlo.toml
-	@echo "--- signoff/pending (unmet or not built yet) ---"
-	@cat signoff/pending
+# The tests: the drawn blocks' GDS (make gds), then every configuration: each drawn block's own
+# (drc, lvs, pex, its sensitivity row) and the synthesizer's, which simulates those blocks'
+# extraction. The three block configurations run at once, then the synthesizer's: alone each
+# took 1.0 to 1.6 minutes wall and 2.7 to 4.4 CPU-minutes (three ngspice processes, one a
+# corner; 21 Dec 2026), against 70 or more for the synthesizer's, whose loop must keep its six
+# cores. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
+test: setup gds
+	@mkdir -p build/test; status=0; pids=""; \
+	for c in $(DRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	set -- $$pids; \
+	for c in $(DRAWN); do \
+	  s=0; wait $$1 || s=$$?; shift; \
+	  echo "=== signoff run signoff/$$c.toml ==="; cat build/test/$$c.log; \
+	  if [ $$s -ne 0 ]; then echo "make test: signoff/$$c.toml ended with status $$s"; status=1; fi; \
+	done; \
+	echo "=== signoff run signoff/powlo.toml ==="; \
+	s=0; signoff run signoff/powlo.toml || s=$$?; \
+	if [ $$s -ne 0 ]; then echo "make test: signoff/powlo.toml ended with status $$s"; status=1; fi; \
+	echo "--- signoff/pending (unmet or not built yet) ---"; \
+	cat signoff/pending; \
+	exit $$status
 
 behav: setup
 	cd behav && ngspice -b loop.sp
@@ -104,18 +127,25 @@ build/model/powlo_model_selftest: $(MODEL_SRC)
 	g++ -O2 -std=c++17 -Wall model/selftest.cpp -o $@
 
 # ---- The drawn blocks: layout/CELL.tcl (Magic, the kit's device generators) ----
-# layout: build each drawn block into build/layout (.mag and .gds, never committed) and draw its
-# PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE). Each block's own sign-off:
-# signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
+# gds: build each drawn block into build/layout (.mag and .gds, never committed); what every
+# configuration that simulates or checks the drawn blocks needs, and all that CI needs.
+# layout: gds, then each block's PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE).
+# Each block's own sign-off: signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
 DRAWN := cmldiv_a cmldiv_b cml2cmos
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-.PHONY: layout
-layout:
+.PHONY: gds layout
+gds:
+	@command -v magic >/dev/null || { echo "gds: magic not found"; exit 1; }
+	@test -f $(MAGICRC) || { echo "gds: no $(MAGICRC)"; exit 1; }
 	@mkdir -p build
 	@for c in $(DRAWN); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout_$$c.log 2>&1 \
-	    || { tail -20 build/layout_$$c.log; echo "layout: magic failed on $$c"; exit 1; }; \
-	  test -f build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; exit 1; }; \
+	    || { tail -20 build/layout_$$c.log; echo "gds: magic failed on $$c"; exit 1; }; \
+	  test -f build/layout/$$c.gds || { tail -20 build/layout_$$c.log; echo "gds: no build/layout/$$c.gds"; exit 1; }; \
+	done
+
+layout: gds
+	@for c in $(DRAWN); do \
 	  $(PYTHON_EXE) tools/layout_png.py build/layout/$$c.gds docs/img/layout_$$c.png 700 900 || exit 1; \
 	done
