@@ -1278,8 +1278,17 @@ sidebands -87.0 / -75.9 dBc (-75.4 / -72.6). Minutes: fits 2.07, cold 20.3 (371.
 second), step 18.7 (395.3). So at slow the offset fell rather than grew: the cold lock now sits
 in band 6 near vmid, where the step case sits too. But its two windows are 7.6 ps apart (1.6 ps
 in the schematic run), so the locked loop's offset is still moving 1.8 us after release at slow:
-the row's figure depends on where the window falls (review L1, pending, asks within 5 ps). Fast
-on the extracted blocks is not run (the next whole run measures it).
+the row's figure depends on where the window falls (review L1, pending, asks within 5 ps).
+
+**The loop at fast on the extracted blocks** (`signoff sim signoff/powlo.toml loop --corner fast`,
+20:59:44 to 21:17:58: 18.2 minutes wall, 34.7 CPU-minutes; load about 3), against fast in the CI
+run of 9ad258b: locked 1 (1); band 22 by both searches (23 and 23; 4.8079 GHz at vmid);
+**locked_pe_ps 1.21** (row 50), windows +1.16 / +1.08 ps (-6.31 / -6.40), vtune 0.837 V; power
+31.76 mW (31.26); lock time 0.668 us (0.74); step_error_pct 12.06 % (11.41); step case -4.9 ps
+before its step and -2.0 ps after (-4.9 / -2.1); output sidebands -96.3 / -68.8 dBc (-85.5 /
+-67.3). Minutes: fits 1.56, cold 16.3 (462.3 points a second), step 15.5 (460.8). Every loop row
+(lock_typical, loop_locks, model_agreement, power, locked_phase_error) is met at tt, slow and fast
+on the extracted blocks in these three single-bench runs; no whole run has been made on them.
 
 The divider chain on the extracted blocks (`signoff sim signoff/powlo.toml chain --corner tt`,
 20:10:21 to 20:12:19, 2.0 minutes wall, 3.7 CPU-minutes): miscounts 0, the ideal sine divides by
