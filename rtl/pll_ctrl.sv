@@ -30,13 +30,14 @@ module pll_ctrl (
   // ---------------------------------------------------------------------------------------------
   // Counts (clk cycles; time at 146.25 MHz, 13.68 ns a cycle)
   // ---------------------------------------------------------------------------------------------
-  // Bias and oscillator start-up before the first count: 240 cycles, 3.12 us at the highest
-  // reference (13.0 ns a cycle), 3.28 us at the lowest. The model bench measured bias_ready_ns
-  // 2008 ns at tt and 2523 ns at slow from pd release (the filter's C1 charging through the hold
-  // switch pulls vmid and ib_cp; 20 Dec 2026, signoff sim of the model bench): 24% margin over
-  // the slowest (the second review's rule 2). With 110 cycles the first search window counted a
-  // half-started oscillator and the search kept a code two off at slow.
-  localparam logic [9:0] BIAS_WAIT  = 10'd240;
+  // Bias and oscillator start-up before the first count: 288 cycles, 3.74 us at the highest
+  // reference (13.0 ns a cycle), 3.94 us at the lowest. Bias ready from pd release is slowest at
+  // slow_cold: 2.99 us (ib_cp 2.91 us, vmid 2.99 us; the oscillator's bias cell, 21 Dec 2026,
+  // design notes "Over the whole operating range"), where 240 cycles left only 4 %; 288 keeps
+  // the 25 % margin of the second review's rule 2 (it was 24 % over slow's 2.52 us). With 110
+  // cycles the first search window counted a half-started oscillator and the search kept a code
+  // two off at slow.
+  localparam logic [9:0] BIAS_WAIT  = 10'd288;
   // After each band change, before a count: 8 cycles = 109 ns (the bank settles in a few ns; the
   // Gray-code synchronisers lag 2 to 3 cycles).
   localparam logic [9:0] SETTLE     = 10'd8;

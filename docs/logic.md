@@ -54,7 +54,7 @@ where it is longest in time.
 
 | name | cycles | time | why |
 |---|---|---|---|
-| BIAS_WAIT | 240 | 3.12 to 3.28 us | bias and oscillator start before the first count: the model bench's bias_ready_ns, slowest at slow (2523 ns from pd release; 2008 ns at tt), with 24% margin at the highest reference (rule 2 below) |
+| BIAS_WAIT | 288 | 3.74 to 3.94 us | bias and oscillator start before the first count: bias ready from pd release, slowest at slow_cold (2.99 us with the oscillator's bias cell of the third review's repairs; 2.52 us at slow, 2.01 us at tt), with 25% margin at the highest reference (rule 2 below); 240 cycles left 4% at slow_cold |
 | SETTLE | 8 | 109 ns | after each band change, before a count: the bank settles in ns; the synchronisers lag 2 to 3 cycles |
 | SWIN | 128 | 1.75 us | a search count: 256 fb edges expected, +-1 edge = +-0.39%, below one band step |
 | NOFB_MIN | 128 edges | | a search count under half the target means no fb (the lowest band at slow still gives 0.85 of the target at 153.75 MHz) |
@@ -240,9 +240,10 @@ The bench keeps the code's whole current, as above; the timer does not scale wit
    count is set from the slowest corner's measured start-up of the bias and the oscillator (from
    power-down and from a supply ramp, in ngspice), with margin; the model gives no valid fb before
    the start-up time measured at its corner.
-   *How the RTL meets it:* BIAS_WAIT is 240 cycles (3.12 us at the highest reference), 24% over
-   the slowest measured bias_ready_ns (2523 ns at slow, from pd release; the model bench, 20 Dec
-   2026). With the first placeholder (110 cycles) the model's search at slow counted a half-started
+   *How the RTL meets it:* BIAS_WAIT is 288 cycles (3.74 us at the highest reference), 25% over
+   the slowest measured start, 2.99 us at slow_cold from pd release (the oscillator's bias cell of
+   the third review's repairs, 21 Dec 2026). The 240 cycles before were 24% over slow (2523 ns,
+   the model bench, 20 Dec 2026) but only 4% over slow_cold once that corner was measured. With the first placeholder (110 cycles) the model's search at slow counted a half-started
    oscillator, kept a code two off, and lock_us was 28.3 us. *Tested by:* the model's case (model.lock_us at 146.25 MHz, fast, -40 C); the logic
    bench gives no fb for 1 us after reset release and every lock_from_cold run locks.
 3. **The running sum restarts.** The lock detector's running sum of (count - 64) is cleared at each
