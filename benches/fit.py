@@ -166,7 +166,9 @@ def _bias_receivers(vdd_node="vdd", hold=True):
     """The bias cell with its real receivers: cp (idle, the design code), lpf with the hold switch on
     (vctrl held at vmid, as at reset), window_comp on vtune, the oscillator (band 16, its vtune
     from the filter; not kicked, the tank's start is taken from the chain deck), buf50 into
-    50 Ohm, cmldiv_a and cmldiv_b on vb_div. Ammeters on ib_cp and the oscillator's supply."""
+    50 Ohm, and the input networks of cmldiv_a and cmldiv_b on the tank and vb_div (their
+    latches left out: benches/fixtures/cmldiv_a_input.sp). Ammeters on ib_cp and the
+    oscillator's supply."""
     v = vdd_node
     bits = [(CODE_FIT >> k) & 1 for k in range(4)]
     icp = " ".join(v if b else "0" for b in bits)
@@ -182,8 +184,13 @@ Xcoil tankp tankn vdd_osc coil
 Xbuf vdd_osc 0 ib_buf tankp tankn out buf50
 Cac out pad 10p
 Rload pad 0 50
-Xdiva {v} 0 vb_div tankp tankn d2p d2n cmldiv_a
-Xdivb {v} 0 vb_div d2p d2n d4p d4n cmldiv_b
+* the two CML dividers' loads on the tank and on vb_div, without their latches: with no clock
+* the drawn latches run on their own (about 2 GHz), and in the 10 us supply ramp they set the time
+* step (over 30 minutes at slow_cold and at tt on the extracted blocks); the bias is what is timed
+.include {spice.top('benches/fixtures/cmldiv_a_input.sp')}
+.include {spice.top('benches/fixtures/cmldiv_b_input.sp')}
+Xdiva 0 vb_div tankp tankn cmldiv_a_input
+Xdivb 0 vb_div {v} {v} cmldiv_b_input
 """
 
 
