@@ -242,9 +242,15 @@ def kvco(text):
     # coarse map, then the codes around the interpolated crossing
     codes = np.array([0, 8, 16, 24, 31], float)
     fa = np.array(fs)
-    if not (fa[0] >= 4.8e9 >= fa[-1]):
-        raise spice.SimError(f"4.8 GHz outside the bands at vtune 0.9 V: {fs}")
-    c_est = float(np.interp(4.8e9, fa[::-1], codes[::-1]))
+    if fa[0] >= 4.8e9 >= fa[-1]:
+        c_est = float(np.interp(4.8e9, fa[::-1], codes[::-1]))
+    else:
+        # 4.8 GHz past an end of the range at vtune 0.9 V: the band nearest it is at that end.
+        # This oscillator carries no buffer or divider, so it sits above the loaded one: at fast
+        # on the repaired oscillator code 31 gave 4.817 GHz (CI run of 29d1a66).
+        c_est = 31.0 if fa[-1] > 4.8e9 else 0.0
+        spice.log(f"pfdcp: 4.8 GHz outside the bands at vtune 0.9 V ({fs}); the nearest band is "
+                  f"at code {c_est:.0f}")
     cand = sorted({max(0, min(31, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)})
     dv = 0.05
     runs = [(c, 0.9) for c in cand]
@@ -525,26 +531,39 @@ echo ac_done = 1
 
 
 def fit_lpf(f, z):
-    """Fit vtune/I = (K + b s) / (s (1 + a1 s + a2 s^2)) up to 300 MHz (above it the resistors'
-    own capacitance adds poles): zero K/b, poles the roots of 1 + a1 s + a2 s^2."""
+    """Fit vtune/I = (n0 + n1 s + n2 s^2) / (s (1 + a1 s + a2 s^2 + a3 s^3)) up to 300 MHz (above
+    it the resistors' own capacitance adds poles). The filter gives the lower zero and two of the
+    poles; the varactors' gate network (the coupling capacitors and the 5 kOhm gate resistors onto
+    their filtered bias, third review T2) adds a pole-zero doublet near 100 MHz: the upper zero and
+    the pole nearest it. The form of one zero and two poles, which served before, was 6.4 % off
+    with that gate network (CI run of 29d1a66, tt); this form 0.15 % (tt) and 0.29 % (slow) on the
+    same AC data."""
     sel = f <= 3e8
     f, z = f[sel], z[sel]
     w0 = 2 * np.pi * 1e7                      # frequency scale for conditioning
     sn = 2j * np.pi * f / w0
-    # z sn + a1 z sn^2 + a2 z sn^3 - K - b sn = 0, each row weighted by 1 / |z sn|
+    # z sn (1 + a1 sn + a2 sn^2 + a3 sn^3) - (n0 + n1 sn + n2 sn^2) = 0, rows weighted by 1 / |z sn|
     w = 1.0 / np.abs(z * sn)
-    A = np.stack([z * sn ** 2, z * sn ** 3, -np.ones_like(sn), -sn], axis=1) * w[:, None]
+    A = np.stack([z * sn ** 2, z * sn ** 3, z * sn ** 4,
+                  -np.ones_like(sn), -sn, -sn ** 2], axis=1) * w[:, None]
     y = -(z * sn) * w
     x, *_ = np.linalg.lstsq(np.vstack([A.real, A.imag]), np.concatenate([y.real, y.imag]),
                             rcond=None)
-    a1, a2, K, b = x
-    zf = (K + b * sn) / (sn * (1 + a1 * sn + a2 * sn ** 2))
+    a1, a2, a3, n0, n1, n2 = x
+    zf = (n0 + n1 * sn + n2 * sn ** 2) / (sn * (1 + a1 * sn + a2 * sn ** 2 + a3 * sn ** 3))
     err = float(np.max(np.abs(zf / z - 1)))
-    p = np.roots([a2, a1, 1.0])
-    if err > 0.05 or np.any(np.abs(p.imag) > 1e-3 * np.abs(p)):
-        raise spice.SimError(f"lpf fit off by {err:.3f} or complex poles {p}")
-    poles = sorted(abs(p.real) * w0 / (2 * np.pi))
-    return K / b * w0 / (2 * np.pi), poles[0], poles[1]
+    zs, ps = np.roots([n2, n1, n0]), np.roots([a3, a2, a1, 1.0])
+    roots = np.concatenate([zs, ps])
+    if err > 0.05 or np.any(np.abs(roots.imag) > 1e-3 * np.abs(roots)) or np.any(roots.real >= 0):
+        raise spice.SimError(f"lpf fit off by {err:.3f}, or zeros {zs} or poles {ps} not real "
+                             f"and negative")
+    zs = sorted(abs(zs.real) * w0 / (2 * np.pi))
+    ps = sorted(abs(ps.real) * w0 / (2 * np.pi))
+    dp = min(ps, key=lambda q: abs(np.log(q / zs[1])))     # the doublet's pole
+    poles = [q for q in ps if q != dp]
+    spice.log(f"lpf fit: {err * 100:.2f} % at worst; the varactor gates' doublet: zero "
+              f"{zs[1] / 1e6:.1f} MHz, pole {dp / 1e6:.1f} MHz")
+    return zs[0], poles[0], poles[1]
 
 
 def main():

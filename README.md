@@ -10,9 +10,12 @@ devices; the control logic `pll_ctrl` in SystemVerilog (start-up sequencer, band
 loss-of-lock detection with a phase check, relock, registers); and an event-driven C++ loop model
 around the Verilated logic, fitted from ngspice at each corner.
 
-Status: second milestone: the logic, the model and every row of the specification at the
-typical, slow and fast corners (schematic, estimated wire loads). Nothing is drawn yet; the
-logic's placed-and-routed flow, the drawn dividers and the datasheet come next.
+Status: third milestone: the two CML dividers and the CML-to-CMOS converter are drawn (Magic Tcl
+scripts on the kit's device generators) and every bench of the synthesizer simulates their
+extraction; the oscillator holds its rows over the whole operating range (five corners: the
+specification's three and fast_hot, slow_cold); the phase check is a transistor cell beside the
+detector. The logic's placed-and-routed flow, the datasheet and the planted faults come next
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -32,10 +35,10 @@ logic's placed-and-routed flow, the drawn dividers and the datasheet come next.
   +--> tspcdiv (fb/2) --> fb_half 75 MHz ------------------------------------+
 ```
 
-N = 32 = 2 (cmldiv_a) x 2 (cmldiv_b) x 8 (three TSPC stages). One 1.8 V supply. The logic also
-reads a phase check (pe_wide: a latch beside the detector set by an up or dn pulse wider than
-1.0 ns, cleared by its pe_clr); the logic and the model have it, its transistor cell is not built
-yet (on `signoff/pending`).
+N = 32 = 2 (cmldiv_a) x 2 (cmldiv_b) x 8 (three TSPC stages). One 1.8 V supply. Beside the
+detector, the phase check (`phase_check`) sets the logic's pe_wide when an up or dn pulse stays
+high longer than its width (0.8 to 1.25 ns at every corner), and the logic clears it with pe_clr
+(review L7): lock needs the phase as well as the count.
 
 ## Results
 
@@ -108,14 +111,26 @@ from its loop bench (the model's step beside it, as the loop bench compares them
 the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
-### Drawn blocks (first drawings; not yet in the synthesizer's run)
+### Drawn blocks
 
 `make layout` builds the three drawn blocks (Magic Tcl scripts in layout/, the kit's device
-generators) and their plots. Each block's own configuration, run on 21 Dec 2026 on a tree with
-the schematic's wire loads deleted (which lvs needs; they leave the schematics when the
-synthesizer's run takes the extracted blocks, still pending): drc 0 and lvs matched for all three;
-sensitivity at tt / slow / fast cmldiv_a 57.5 / 110 / 35 mV (row 200), cmldiv_b 65 / 80 / 65 mV
-(row 300), cml2cmos 200 / 327.5 / 117.5 mV (row 300: unmet at slow, pending).
+generators, wired by explicit paths and vias) into build/layout and draws their plots; `make gds`
+builds the GDS alone, which `make test` and `make lock` do first. Each block has its own
+configuration, `signoff/CELL.toml` (drc, lvs, pex and its locked row `sensitivity` on its
+extraction, with its neighbour's input as a fixture), and the synthesizer's configuration gives
+each its `layout` key, so every bench simulates the extraction. Redrawn after the third review
+(T6, T7): via columns under metal2 straps on every current-carrying terminal, rails sized for the
+current at 125 C (each terminal's current against its rating: docs/design-notes.md), cmldiv_b's
+switch sources on a metal2 vss track, cml2cmos with a dummy buffer and doubled first inverters.
+
+| block (configuration) | drc | lvs | area | wiring (pex) | sensitivity tt / slow / fast | row | verdict |
+|---|---|---|---|---|---|---|---|
+| cmldiv_a (signoff/cmldiv_a.toml) | 0 | match | 1697.1 um2 | 142.1 fF | 57.5 / 132.5 / 35 mV | <= 200 mV | SIGNOFF PASS |
+| cmldiv_b (signoff/cmldiv_b.toml) | 0 | match | 1007.8 um2 | 108.5 fF | 50 / 65 / 57.5 mV | <= 300 mV | SIGNOFF PASS |
+| cml2cmos (signoff/cml2cmos.toml) | 0 | match | 501.6 um2 | 31.3 fF | 110 / 140 / 72.5 mV | <= 300 mV | SIGNOFF PASS |
+
+From the CI run of 29d1a66 (below). Schematic against extracted for each block and for the loop:
+docs/design-notes.md, "Schematic against extracted, side by side".
 
 ![cmldiv_a](docs/img/layout_cmldiv_a.png)
 ![cmldiv_b](docs/img/layout_cmldiv_b.png)
@@ -124,12 +139,13 @@ sensitivity at tt / slow / fast cmldiv_a 57.5 / 110 / 35 mV (row 200), cmldiv_b 
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator,
-g++, the SKY130 kit under $PDK_ROOT, and `signoff` on the PATH; Python's NumPy and matplotlib are
-installed if missing):
+g++, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff` on the PATH;
+Python's NumPy and matplotlib are installed if missing):
 
     make lock     # the main job: the typical whole-loop lock on transistors (cold lock and the
                   # 100 ps step, against the model), its plot, its figures and its unmet rows
-    make test     # the tests: the whole sign-off run, then the pending list (what CI runs)
+    make test     # the tests: the drawn blocks' GDS, their three configurations and the
+                  # synthesizer's whole sign-off run, then the pending list (what CI runs)
 
 `make lock` makes its plot and prints its figures from whatever ran, then names the rows it left
 unmet; its exit status is the simulation's. Other targets: `make logic-bench` (the logic's bench,
@@ -137,8 +153,9 @@ about 30 s), `make model` (build/model/powlo_model), `make plots RUN=build/signo
 plots of docs/img from a whole run), `make behav` (the behavioural loop that the transistor
 blocks were swapped into one at a time).
 
-The project needs `signoff`, its sign-off tool (`signoff help`): `make test` is
-`signoff run signoff/powlo.toml`, which judges every row of the specification at every corner.
+The project needs `signoff`, its sign-off tool (`signoff help`): `make test` runs
+`signoff run signoff/CELL.toml` for the three drawn blocks and `signoff run signoff/powlo.toml`,
+which judges every row of the specification at every corner.
 Only its last line SIGNOFF PASS is signed off. Until the whole specification is built it ends
 SIGNOFF OPEN: every row, cell and fault not met or not built yet is on `signoff/pending`, which
 CI prints. While designing, one bench at one corner:
@@ -153,7 +170,8 @@ CI prints. While designing, one bench at one corner:
 | `rtl/` | `pll_ctrl.sv`, the control logic (synthesisable SystemVerilog for sky130_fd_sc_hd) |
 | `model/` | the event-driven C++17 loop model, one header a block, around the Verilated logic |
 | `behav/` | the behavioural loop and its stand-ins |
-| `benches/` | the sign-off benches: `loop` and `model` (one script: loop.py with looptran.py, modelbench.py, fit.py, noise.py), `vco`, `chain`, `pfdcp`, and `logic/` (the logic's Verilator bench) |
-| `signoff/` | the configuration, the locked limits, the pending list, and `faults/` (planted test bugs, as patches) |
+| `benches/` | the sign-off benches: `loop` and `model` (one script: loop.py with looptran.py, modelbench.py, fit.py, noise.py), `vco`, `pfdcp` (scripts that write their decks), the plain decks `chain.sp`, `chain_sine.sp` (with chain_count.py), `pcheck.sp` and the drawn blocks' `sens_CELL.sp`, `fixtures/` (the oscillator, the divider chain and the neighbours' input networks, for the plain decks and the bias-start fits; the vco and model scripts still write the oscillator themselves), and `logic/` (the logic's Verilator bench) |
+| `layout/` | one Magic Tcl script a drawn block (cmldiv_a, cmldiv_b, cml2cmos), placing the kit's device generators |
+| `signoff/` | the configurations (the synthesizer's and each drawn block's), the locked limits, the pending list, and `faults/` (planted test bugs, as patches) |
 | `docs/` | design notes, the design-review table, bench costs, the logic's document, plots |
-| `tools/` | the plot generator |
+| `tools/` | the plot generators (loop plots; layout plots with KLayout) |
