@@ -30,7 +30,9 @@ def read_csv(path):
     with open(path) as f:
         rows = [r for r in csv.reader(f) if r and not r[0].startswith("#")]
     head, body = rows[0], rows[1:]
-    return head, [[float(x) for x in r] for r in body]
+    # an empty cell is a point the bench did not run (the vco bench runs vtune 0.9 V only in the
+    # bands that hold a lock point): NaN, which the plots leave out
+    return head, [[float(x) if x != "" else float("nan") for x in r] for r in body]
 
 
 def bands(rundir, out):
@@ -39,7 +41,9 @@ def bands(rundir, out):
     volts = [float(head[i][2:-4].replace("v", ".")) for i in cols]
     fig, ax = plt.subplots(figsize=(5, 4), dpi=100)
     for r in rows:
-        ax.plot(volts, [r[i] for i in cols], lw=0.8, color="C0" if int(r[0]) % 2 else "C1")
+        pts = [(v, r[i]) for v, i in zip(volts, cols) if r[i] == r[i]]   # NaN: not run
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.8, marker=".", ms=3,
+                color="C0" if int(r[0]) % 2 else "C1")
     ax.axhspan(4.68, 4.92, color="0.85", zorder=0, label="4.68 to 4.92 GHz")
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("frequency (GHz)")

@@ -12,9 +12,10 @@ around the Verilated logic, fitted from ngspice at each corner.
 
 Status: third milestone: the two CML dividers and the CML-to-CMOS converter are drawn (Magic Tcl
 scripts on the kit's device generators) and every bench of the synthesizer simulates their
-extraction; the oscillator holds its rows over the whole operating range (five corners: the
-specification's three and fast_hot, slow_cold); the phase check is a transistor cell beside the
-detector. The logic's placed-and-routed flow, the datasheet and the planted faults come next
+extraction; the oscillator's rows hold over the whole operating range (five corners: the
+specification's three and fast_hot, slow_cold), and the model's too but for the bandwidth at
+fast_hot (1.99 MHz against 2); the phase check is a transistor cell beside the detector. The
+logic's placed-and-routed flow, the datasheet and the planted faults come next
 (`signoff/pending`).
 
 ## Block diagram
@@ -42,58 +43,65 @@ high longer than its width (0.8 to 1.25 ns at every corner), and the logic clear
 
 ## Results
 
-Figures from the CI run of commit 9ad258b (one whole `signoff run signoff/powlo.toml` through
-`.ci/run`, clean clone, empty HOME, 21 Dec 2026, started 12:04, 69 min 41 s, SIGNOFF OPEN: only
-rows on `signoff/pending` unmet), on
-schematic netlists with estimated wire loads, at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high
-R and C) and fast (ff, 1.89 V, -40 C, low R and C). The pump runs at its design code 12 (650 uA,
-of which about 0.6 stays on the filter: docs/design-notes.md, "The pump on its filter").
+Figures from the CI run of commit 0f92676 (`.ci/run` on a clean clone with an empty HOME, 21 Dec
+2026, started 23:01: the three drawn blocks' configurations, then one whole `signoff run
+signoff/powlo.toml`), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
+1.89 V, -40 C, low R and C), fast_hot (ff, 1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V,
+-40 C, high R and C). The rows of the oscillator and the model hold at all five corners; the
+others at the specification's three. **Extracted**: cmldiv_a, cmldiv_b and cml2cmos are their
+Magic extractions (capacitance only) in every bench that holds them (loop, model, chain; the vco
+bench's cmldiv_a load); every other block is its schematic. The pump runs at its design code 12
+(650 uA, of which about 0.6 stays on the filter).
 
-| row (bench) | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| lock_typical, loop_locks (loop) | locked = 1 | 1 | 1 | 1 | met |
-| model_agreement (loop) | <= 20 % | 11.0 | 8.4 | 11.4 | met (the runs of e14686d and 3a2f282 each lost one corner to a time-step stop, a reference corner met by the 4 ps step grid to within rounding; fixed in 9ad258b, design notes) |
-| power, analog deck (loop) | <= 40 mW at tt | 27.41 | (24.98) | (31.26) | met at tt; the logic's power not in it yet (pending) |
-| jitter, 10 kHz to 75 MHz (model) | <= 1.5 ps | 0.773 | 0.854 | 0.787 | met |
-| bandwidth, every lock point (model) | 2 to 4 MHz | 2.28 to 3.02 | 2.25 to 3.16 | 2.15 to 2.75 | met |
-| phase_margin, every lock point (model) | >= 50 deg | 56.54 | 53.67 | 56.37 | met |
-| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 19.72 | 21.53 | 21.53 | met |
-| relock_time, +-0.5 % (model) | <= 2.5 us | 1.194 | 1.525 | 0.857 | met |
-| relock_keeps_band (model) | 0 | 0 | 0 | 0 | met |
-| range_low (vco) | <= 4.68 GHz | 4.370 | 4.156 | 4.583 | met |
-| range_high (vco) | >= 4.92 GHz | 5.252 | 5.048 | 5.440 | met |
-| band_overlap, worst pair (vco) | >= 25 % | 73.3 | 70.0 | 72.6 | met |
-| device_voltage (vco) | <= 1.95 V | 1.869 | 1.791 | 1.938 | met |
-| divider_chain, miscounts (chain) | 0 | 0 | 0 | 0 | met |
-| reference_spur (pfdcp) | <= -40 dBc | -62.32 | -61.91 | -69.07 | met |
-| static_phase_error, worst of 30 samples (pfdcp) | <= 50 ps | 21.7 | 32.6 | 18.6 | met |
-| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.773 | | | met |
-| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -103.89 | (-104.36) | (-101.26) | met |
-| area (model bench, reported) | | 0.197 mm2 | | | an estimate: device areas x 3 plus a 0.09 mm2 coil, no logic |
-| logic_bench (logic) | 0 failures | 0 of 15 cases | | | met |
-| logic_setup_slack, logic_hold_slack, logic_drc (flow) | | | | | the flow is not built yet: pending |
+| row (bench; netlist) | limit | tt | slow | fast | fast_hot | slow_cold | status |
+|---|---|---|---|---|---|---|---|
+| lock_typical, loop_locks (loop; extracted dividers) | locked = 1 | 1 | 1 | 1 | | | met |
+| model_agreement (loop; extracted dividers) | <= 20 % | 17.58 | 15.89 | 14.65 | | | met |
+| locked_phase_error (loop; extracted dividers) | <= 50 ps | 18.58 | 38.33 | 1.54 | | | met |
+| power, analog deck (loop; extracted dividers) | <= 40 mW at tt | 25.80 | (20.89) | (31.88) | | | met at tt; the logic's power not in it yet (pending) |
+| jitter, 10 kHz to 75 MHz (model; extracted dividers) | <= 1.5 ps | 0.717 | 0.768 | 0.784 | 0.734 | 0.664 | met |
+| bandwidth, every lock point (model) | 2 to 4 MHz | 2.11 to 2.91 | 2.13 to 3.01 | 2.02 to 2.71 | **1.99** to 2.65 | 2.43 to 3.61 | **unmet at fast_hot** (pending) |
+| phase_margin, every lock point (model) | >= 50 deg | 56.42 | 53.76 | 55.79 | 55.90 | 52.84 | met |
+| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.88 | 20.88 | 19.86 | 20.36 | 19.02 | met |
+| relock_time, +-0.5 % (model) | <= 2.5 us | 1.205 | 1.556 | 0.843 | 0.930 | 1.427 | met |
+| relock_keeps_band (model) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| range_low (vco; extracted cmldiv_a) | <= 4.68 GHz | 4.386 | 4.170 | 4.597 | 4.562 | 4.193 | met |
+| range_high (vco) | >= 4.92 GHz | 5.287 | 5.092 | 5.459 | 5.392 | 5.153 | met |
+| band_overlap, worst pair (vco) | >= 25 % | 69.5 | 67.0 | 70.6 | 67.4 | 67.1 | met |
+| device_voltage, vtune 0 to vdd (vco) | <= 1.95 V | 1.851 | 1.755 | 1.931 | 1.924 | 1.771 | met |
+| tank_swing (vco) | >= 400 mV | 746 | 532 | 979 | 915 | 593 | met |
+| supply_pushing, 20 MHz (vco) | <= 40 MHz/V | 15.7 | 25.1 | 8.7 | 7.2 | 32.8 | met |
+| divider_chain, miscounts (chain; extracted dividers) | 0 | 0 | 0 | 0 | | | met |
+| reference_spur (pfdcp; schematic) | <= -40 dBc | -67.11 | -66.65 | -67.71 | | | met |
+| static_phase_error, worst of 30 samples (pfdcp; schematic) | <= 50 ps | 20.3 | 28.3 | 18.9 | | | met |
+| phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 | met |
+| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.717 | | | | | met |
+| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.93 | (-105.95) | (-101.06) | (-102.45) | (-105.01) | met |
+| area (model bench, reported) | | 0.217 mm2 | | | | | the three drawn blocks' layouts (0.0032 mm2) plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil); no logic |
+| logic_bench (logic) | 0 failures | 0 of 15 cases | | | | | met |
+| sensitivity of each drawn block (its own configuration; extracted) | cmldiv_a <= 200, the others <= 300 mV | see "Drawn blocks" | | | | | met |
+| logic_setup_slack, logic_hold_slack, logic_drc (flow) | | | | | | | the flow is not built yet: pending |
 
 Figures in brackets are printed at a corner the row does not judge.
 
 More figures of the same run:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 14; 14 | 7; 6 | 23; 23 |
-| transistor loop: lock time after hold release (us; vtune read as its mean over five tank periods) | 0.71 | 1.28 | 0.74 |
-| transistor loop: locked detector phase error, two successive windows (ps) | -16.93 / -16.69 | -44.46 / -42.81 | -6.31 / -6.40 |
-| transistor loop: step from its lock point, peak vtune deviation (mV) and phase error before / 1.1 us after (ps) | -48.9; -19.4 / -16.7 | -49.4; -39.5 / -27.0 | -48.0; -4.9 / -2.1 |
-| the idle pump's and hold switch's capacitance on vctrl, in the model's C2 (fF) | 251 | 249 | 258 |
-| transistor loop: output sideband at fref / fref/2 (dBc) | -83.3 / -68.2 | -75.4 / -72.6 | -85.5 / -67.3 |
-| pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.607; -10.1 | 0.630; -25.2 | 0.551; +15.7 |
-| pfdcp: offset 0.5 / 1 / 2 us after a 1 us one-sided stretch, against the undisturbed zero (ps) | -19.9 / -21.6 / -25.3 against -10.8 | -9.3 / -7.4 / -5.9 against -25.3 | -21.8 / -31.4 / -31.3 against 12.6 |
-| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.371 / 0.662 / 0.075 / 0.131 | 0.295 / 0.772 / 0.097 / 0.192 | 0.514 / 0.576 / 0.059 / 0.138 |
-| model: the stated reference profile's jitter, shown apart (ps) | 3.80 | 3.93 | 3.67 |
-| oscillator alone, L(1 MHz) (dBc/Hz) | -97.0 | -99.6 | -93.9 |
-| bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 2007 | 2521 | 1578 |
-| model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.927 / 1.013 | 0.763 / 0.843 | 0.856 / 1.032 |
-| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 7.99 | 1, 8.20 | 1, 8.21 |
-| divider sweep, ideal 200 mV sine (GHz, divides by 32) | 3.8 to 6.2 | 3.8 to 6.2 | 3.8 to 6.2 |
+| figure | tt | slow | fast | fast_hot | slow_cold |
+|---|---|---|---|---|---|
+| band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 15; 15 | 8; 7 | 23; 23 | | |
+| transistor loop: lock time after hold release (us) | 0.895 | vtune not settled within 2 mV before the last window | 0.735 | | |
+| transistor loop: locked detector phase error, two successive windows (ps) | -18.95 / -18.72 | -33.32 / -38.30 | +1.58 / +1.41 | | |
+| transistor loop: step from its lock point, peak vtune deviation (mV); phase error before / 1.1 us after (ps) | 49.96; -20.4 / -16.9 | 50.30; -42.2 / -26.8 | 49.26; -5.4 / -2.2 | | |
+| transistor loop: output sideband at fref / fref/2 (dBc) | -83.7 / -70.1 | -70.3 / -65.9 | -97.8 / -70.1 | | |
+| pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.613; -10.1 | 0.636; -24.8 | 0.572; +2.4 | | |
+| oscillator's bias current ib_vco (uA; now from the bandgap core) | 88.6 | 76.4 | 103.8 | 103.0 (scratch op, 20:41) | 76.5 (scratch op, 20:41) |
+| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.269 / 0.648 / 0.070 / 0.128 | 0.114 / 0.734 / 0.085 / 0.174 | 0.494 / 0.591 / 0.057 / 0.137 | 0.414 / 0.576 / 0.076 / 0.172 | 0.082 / 0.638 / 0.063 / 0.151 |
+| model: the stated reference profile's jitter, shown apart (ps) | 3.61 | 3.58 | 3.55 | 3.65 | 3.89 |
+| oscillator alone, L(1 MHz) (dBc/Hz) | -100.0 | -111.0 | -94.6 | -95.9 | -113.4 |
+| bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 1993 | 2500 | 1570 | 1383 | 2968 |
+| model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.954 / 0.784 | 0.991 / 0.977 | 0.909 / 0.907 | 0.902 / 0.920 | 0.918 / 0.857 |
+| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 8.21 | 1, 8.04 | 1, 8.19 | 1, 8.20 | 1, 8.01 |
+| phase check width, the model's and the logic's (ns) | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 |
 
 The reference's own noise is not counted in the jitter row (the architecture, Loop); with the
 stated profile (-120 dBc/Hz at 150 MHz out to 10 MHz) it alone would give about 3.8 ps, so an
@@ -106,9 +114,10 @@ the synthesizer's own.
 ![Phase noise by source, model, tt](docs/img/pn_tt.png)
 
 The plots are made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of
-commit e14686d at tt: the tuning curves from its vco bench, the transistor lock and the 100 ps step
-from its loop bench (the model's step beside it, as the loop bench compares them: 11.0 %), and
-the model's plots from its model bench's fitted parameters. Design notes, the review table, the logic's document
+commit 0f92676 at tt: the tuning curves from its vco bench (vtune 0.9 V is run only in the bands
+that hold a lock point), the transistor lock and the 100 ps step from its loop bench (the model's
+step beside it, as the loop bench compares them: 17.6 %), and the model's plots from its model
+bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
 ### Drawn blocks

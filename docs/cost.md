@@ -1,5 +1,35 @@
 # Cost of the benches
 
+## The CI run of commit 0f92676 (21 Dec 2026, 23:01; five corners, the drawn blocks extracted)
+
+One `.ci/run` on a clean clone with an empty HOME, eight cores: `make gds`, the three drawn
+blocks' configurations at once, then `signoff run signoff/powlo.toml`: SIGNOFF OPEN (the drawn
+blocks SIGNOFF PASS) after **37 min 6 s** wall (`time`: 291 CPU-minutes user). Nothing else ran on
+the machine but reading its folders. The run of 29d1a66 before it (22:20, 39 min 2 s, 306
+CPU-minutes) ran the same work but for the detector-and-pump bench, which stopped early there
+(design notes, "Integration").
+
+Wall minutes a command, from the first to the last file of its folder (minutes from the run's
+start; the three cell configurations took the first 1.3 minutes):
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 27.4 (1.3 to 28.7) | 27.4 | 28.4 | | | fits 2.87 / 2.86 / 3.23 min; cold / step process 24.2 / 22.5, 24.2 / 22.7, 24.8 / 23.6 min at 304 to 320 points a second |
+| model | 25.4 | 23.7 | 27.7 | 25.2 | 25.9 | started at 1.3 min beside the loop, nice 19; fits with the noise 23.6 to 27.6 min |
+| vco | 5.2 | 4.9 | 5.1 | 4.0 | 3.9 | started at 25.0 to 28.7 min |
+| chain (deck) | 1.3 | 1.3 | 1.3 | | | started at 28.7 to 29.7 min; chain_sine, with no row, not run |
+| pfdcp, nominal | 6.7 | 5.8 | 6.7 | | | started at 30.0 to 30.3 min |
+| pfdcp, mismatch samples | 90 in all, 0.22 min each | | | | | |
+| pcheck (deck) | 1.5 | 1.4 | 1.6 | 1.5 | 1.6 | started at 35.3 min |
+| logic | 0.2 | | | | | started at 36.0 min |
+
+What it showed: the model's five corners ran beside the loop within its 28 minutes, and the vco
+bench's five after them.
+The loop's processes ran at 304 to 320 points a second (152 to 174 in the run of 9ad258b, 100 to
+111 in that of 495c45b): they took 24 minutes each, so the whole run came to 37 minutes, under
+the 70-minute target. The same work's minutes have moved with the machine's speed before by more
+than that target's margin (the runs below); this run is one measurement.
+
 ## The CI run of commit 9ad258b (21 Dec 2026, 12:04)
 
 One whole `.ci/run` on a clean clone with an empty HOME, eight cores: SIGNOFF OPEN after 69 min

@@ -2220,3 +2220,136 @@ Design failures met (cause, fix):
 - A `layout` key alone does not put a block's extraction into `make lock` or `make test`: both
   need the GDS first, which nothing built (signoff builds nothing). Fix: `make gds`, a
   prerequisite of both.
+
+### Integration: the repairs and the drawn blocks together (21 Dec 2026)
+
+The oscillator over five corners, the phase check, the three redrawn blocks and the loop on their
+extractions were built side by side on separate branches and joined on main (commits up to
+29d1a66). What the joined tree met that no branch had:
+
+- **The bias wait at slow_cold.** The logic waited 240 clk_logic cycles (3.12 us at the highest
+  reference), set from slow's 2.52 us with 24 % margin; bias ready from pd release at slow_cold is
+  2.99 us (ib_cp 2.91 us, vmid 2.99 us; the oscillator's subsection above), 4 % inside it. Fix:
+  BIAS_WAIT 288 cycles (3.74 us), 25 % over slow_cold, about 0.66 us more on every lock time;
+  `make -s logic-bench` failures = 0 after it (21:27).
+- **The bias-start decks on the extracted dividers.** The model bench at slow_cold on the joined
+  tree (`signoff sim signoff/powlo.toml model --corner slow_cold`, started 21:30) spent over 30
+  minutes in its 10 us supply-ramp deck, and the first whole run of the joined tree (started
+  22:00, stopped at 22:10) found the loop bench at tt held 7 minutes in the same deck while its
+  transistor processes waited. Cause: the deck carried cmldiv_a and cmldiv_b only for their load on
+  vb_div and the tank, with no clock; the drawn latches run on their own with no clock (about 2 GHz,
+  the blocks' subsections above), and on the extractions' small asymmetries they started during
+  the slow ramp, which set a time step of picoseconds over microseconds. A first guess, the tank
+  starting (a 50 Ohm damper across it), changed nothing (scratch copy at slow_cold, still running
+  after 10 minutes); the same deck without the two dividers ran in 4 s (2888 points; the tank's
+  differential swing from 7 to 8 us had been 0.53 mV peak to peak, the latches' kick-back, with
+  the dividers in). Fix: the dividers' input networks in their place (the coupling capacitors, the
+  bias resistors to vb_div and the clock switches' gates: benches/fixtures/cmldiv_a_input.sp, and
+  cmldiv_b_input.sp, which the sensitivity decks already used), so vb_div and the tank carry the
+  same load; the whole run of 29d1a66 ran every bias deck in 2817 to 2888 points.
+- **The bandwidth row at fast_hot on the extracted dividers.** The model bench at fast_hot on the
+  joined tree (`signoff sim signoff/powlo.toml model --corner fast_hot --out
+  build/signoff/model_fh`, 21:30 to 21:36): 1.9914 MHz at band 24, vtune 0.5 V (Kvco 90.5 MHz/V),
+  against 1.9732 MHz on the dividers' schematics (20:53); every other model row met there (jitter
+  0.7336 ps, phase margin 55.90 deg, lock 20.36 us, relock 0.930 us, no band change). Unmet,
+  pending with its one attempt.
+- **The oscillator bench on the extracted cmldiv_a** (`signoff sim signoff/powlo.toml vco --corner
+  fast --out build/signoff/vco_fast`, 21:52): 43 devices of 1.8 V read in vco, buf50 and the
+  extracted cmldiv_a (and the two native varactors apart); range 4.5971 to 5.4587 GHz, overlap
+  70.6 %, device voltage 1.931 V, swing 979 mV, pushing 8.7 MHz/V: within 0.5 % of the branch's run
+  on the dividers' schematics (4.6056, 5.4741, 70.6, 1.932, 980, 7.7) but for the pushing (8.7
+  against 7.7 MHz/V; the fit gives the deviation at fast to about +-8 kHz, +-0.8 MHz/V, the
+  oscillator's subsection above).
+- **The divider-chain deck on the extracted blocks** (`signoff sim signoff/powlo.toml chain
+  --corner tt --out build/signoff/chain_tt`, 21:52): miscounts 0, 66123 points at 851 a second.
+- **A pending row under which nothing fails fails the configuration** (seen on a scratch clone
+  with a made-up row for cmldiv_a's met sensitivity row, 21:53: "nothing fails under the pending
+  row ...: remove the row", SIGNOFF FAIL): the list is kept to what the CI run fails.
+- **The first whole run of the joined tree** (CI run of 29d1a66: `.ci/run` on a clean clone with
+  an empty HOME, 22:20 to 22:59, 39 min 2 s, SIGNOFF FAIL): every row measured but one; the
+  detector-and-pump bench ended with an error at all three corners, so reference_spur had no
+  value (its 30 mismatch samples a corner, which judge static_phase_error, all ran: 20.3 / 28.3
+  / 18.9 ps worst). Two causes, both the repaired oscillator's: (1) its AC fit of the filter
+  with the varactors' load, one zero and two poles up to 300 MHz, was 6.4 % off at tt and slow
+  (its own bound 5 %): the varactors' gates now reach their filtered bias through 5 kOhm, which
+  adds a pole-zero doublet near 100 MHz (zero 108.6 / pole 126.5 MHz at tt). Fix: the fit takes
+  two zeros and three poles and reports the filter's zero and two poles apart from the doublet
+  (0.15 % and 0.29 % on that run's AC data; the filter's zero 0.576 MHz, poles 12.04 and
+  55.6 MHz at tt). (2) At fast, 4.8 GHz lay below the bench's unloaded oscillator at vtune 0.9 V
+  in every band (code 31: 4.817 GHz), and the band search stopped: the band nearest 4.8 GHz is
+  now taken at the range's end. The other benches' figures of that run are those of the run of
+  0f92676 after the fix (the fix touched only benches/pfdcp.py; figures compared below).
+
+### Schematic against extracted, side by side (issue 3/4)
+
+Each drawn block alone at tt, its schematic with no wire loads against its Magic extraction
+(capacitance only), from the blocks' own subsections above (scratch decks of 21 Dec 2026 on
+signoff's tt header with the block's sensitivity fixtures; sensitivity from the block's own
+configuration, `signoff run signoff/CELL.toml`, and from its deck with the schematic in place of
+the extraction):
+
+| block | figure | schematic | extracted | moved | run |
+|---|---|---|---|---|---|
+| cmldiv_a | supply current, 4.8 GHz | 1.40 mA | 1.60 mA | +14 % | scratch 19:48 |
+| cmldiv_a | input load, inp / inn | 20.2 / 20.5 fF | 32.5 / 32.5 fF | +60 % | scratch 19:48 |
+| cmldiv_a | sensitivity, worst (tt; slow) | 50 mV; 72.5 mV | 57.5 mV; 132.5 mV | +15 %; +83 % | scratch 19:49 to 19:51; signoff run 19:46 |
+| cmldiv_a | delay, input to output crossing | 35 ps | 60 ps | +71 % | scratch 19:48 |
+| cmldiv_b | supply current, 2.4 GHz | 0.628 mA | 0.748 mA | +19 % | scratch 20:03 |
+| cmldiv_b | input load, a side | 10.5 to 10.6 fF | 17.2 to 17.3 fF | +63 % | scratch 20:03 |
+| cmldiv_b | sensitivity, worst (tt) | 95 mV | 50 mV | -47 % | signoff sim --schematic 20:04; signoff run 20:05 |
+| cmldiv_b | delay | 36.7 ps | 67.5 ps | +84 % | scratch 20:03 |
+| cml2cmos | supply current, converting 1.2 GHz | 56.4 uA | 84.5 uA | +50 % | scratch 19:33 |
+| cml2cmos | input load, large signal, inp / inn | 3.20 / 3.17 fF | 9.20 / 9.15 fF | x 2.9 | scratch 19:28 to 19:33 |
+| cml2cmos | sensitivity, worst (tt) | 50 mV | 110 mV | x 2.2 | scratch 19:28 to 19:33; signoff run 19:38 |
+| cml2cmos | delay, rise / fall | 94.1 / 102.3 ps | 149.5 / 159.5 ps | +59 % / +56 % | scratch 19:28 to 19:33 |
+
+Causes of what moved more than 10 %, as far as they were checked:
+- Delay and input load of all three: the drawn wiring's capacitance on the load and gate nodes,
+  which the schematics without wire loads do not carry (pex wiring 142.1, 108.5 and 31.3 fF), and
+  on cmldiv_a's input the coupling capacitors' top-plate exits (9.65 fF across each); the CML
+  latches' delay is their load resistance times that capacitance, so it grows about as the node
+  capacitance does (cmldiv_b's load nodes carry 10 to 11.5 fF of wiring each).
+- Supply current of the two CML dividers: a likely cause, not checked: with more capacitance the
+  latch pairs spend longer between their states with both sides conducting, so the tail-less
+  stages draw more and swing less (cmldiv_a's output swing fell from 1.46 to 1.24 V).
+- cml2cmos's current and sensitivity compare the schematic before the redraw's circuit change
+  with the redrawn block: the first inverters were doubled (0.84 / 1.68 um) and a dummy buffer
+  drawn on bd, which is most of the +28 uA; its sensitivity at tt rose with the wiring on node b
+  (the design notes of its redraw), and its slow-corner miss of the first drawing (327.5 mV) is
+  met on the redrawn block (140 mV).
+- cmldiv_b's sensitivity fell on the extracted block: its latches free-run at 2.00 GHz extracted
+  against 4.95 GHz on the schematic, nearer its 1.9 to 3.1 GHz input range, and a latch that runs
+  on its own near its input frequency locks to a smaller input (measured figures; the mechanism
+  is the usual one for such dividers, not simulated apart).
+
+The loop on the extracted blocks, at its three corners, in three runs that tell the drawing and
+the oscillator's repairs apart: (A) the CI run of 9ad258b (schematics with estimated wire loads,
+the oscillator before the third review); (B) the loop bench on the extracted blocks with that
+oscillator (`signoff sim signoff/powlo.toml loop --corner X` of the loop's branch: tt 19:24, slow
+20:29, fast 20:59; the subsection "The loop on the extracted blocks" above); (C) the CI run of
+29d1a66 (the extracted redrawn blocks, the repaired oscillator, the phase check, started 22:20).
+
+| figure (loop bench) | tt A / B / C | slow A / B / C | fast A / B / C |
+|---|---|---|---|
+| band (model's search; direct search) | 14;14 / 14;14 / 15;15 | 7;6 / 6;6 / 8;7 | 23;23 / 22;22 / 23;23 |
+| lock time after release (us) | 0.71 / 0.855 / 0.895 | 1.28 / 1.275 / not settled within 2 mV before the last window | 0.74 / 0.668 / 0.735 |
+| power, analog deck (mW) | 27.41 / 27.80 / 25.80 | 24.98 / 25.17 / 20.89 | 31.26 / 31.76 / 31.88 |
+| step_error_pct (row 20) | 11.00 / 10.95 / 17.58 | 8.36 / 8.01 / 15.89 | 11.41 / 12.06 / 14.65 |
+| locked phase error, two windows (ps) | -16.93, -16.69 / -25.12, -24.62 / -18.95, -18.72 | -44.46, -42.81 / -37.74, -30.11 / -33.32, -38.30 | -6.31, -6.40 / +1.16, +1.08 / +1.58, +1.41 |
+| locked_pe_ps (row 50) | not printed / 24.48 / 18.58 | not printed / 29.82 / 38.33 | not printed / 1.21 / 1.54 |
+
+What moved more than 10 %, and its cause as far as it was checked:
+- step_error_pct rose from 8 to 12 % to 15 to 18 % between B and C, not between A and B: the
+  drawing left it where it was, the oscillator's repairs moved it. A likely cause, not checked:
+  the varactor gates' bias is now filtered at 0.8 MHz (100 kOhm onto 2 pF, T2), and a step of
+  vtune moves charge through the gates' 5 kOhm resistors onto that node, so the frequency follows
+  vtune with a slow part inside the loop's bandwidth that the model's static f(vtune) does not
+  have. The row (20 %) holds at all three corners.
+- Power fell 6 % at tt and 17 % at slow: the oscillator's and buffer's current now comes from
+  core P (ib_vco 88.6 / 76.4 / 103.8 uA at tt / slow / fast, against about 100 uA before).
+- The locked phase error: the drawing moved it at tt (-16.8 to -24.9 ps), the repaired
+  oscillator's lock point moved it back (-18.8 ps); at slow the windows are 5 ps apart and vtune
+  had not settled within 2 mV before the last window in C: the locked loop's offset still follows
+  its acquisition (review L1, pending). Mismatch is not simulated in the locked loop.
+- Lock time at tt +26 % (A to C): the extraction's share (0.71 to 0.855 us in B); not analysed
+  further.

@@ -12,7 +12,8 @@ README's test command, through `.ci/run`) on a clean clone with an empty HOME, e
 Other runs are `signoff sim signoff/powlo.toml BENCH --corner X` of the same day, named with
 their hour: the loop bench at tt of 15:52 (cells with the new pump, before the oscillator's tail
 filter) and the pfdcp bench at tt of 18:32 (with the balanced deck's fix) are named where used. Corners: tt; slow = ss, 1.71 V, 125 C, high R and C; fast = ff, 1.89 V, -40 C, low R
-and C. Everything is schematic with estimated wire loads; nothing is drawn yet.
+and C. Up to the third review's section, everything is schematic with estimated wire loads; from
+it on, the three drawn blocks are their extractions (that section's header).
 
 ## Design review of the plan, before any circuit (findings R1 to R7)
 
@@ -48,7 +49,7 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
 | L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
 | L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.525 / 0.864 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -21.4 to +3.1 ps across corners and references | CI run, model bench |
-| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet. The CI run of 3a2f282 took 96 min 9 s and that of 9ad258b, the same work, 69 min 41 s (its loop at 152 to 174 points a second, against 113 to 114 for the fast processes of the run before): the machine's speed alone moves it across the target, so it stays pending | CI run; CI runs of e14686d, 3a2f282 and 9ad258b |
+| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet. The CI run of 3a2f282 took 96 min 9 s and that of 9ad258b, the same work, 69 min 41 s (its loop at 152 to 174 points a second, against 113 to 114 for the fast processes of the run before): the machine's speed alone moves it across the target, so it stays pending. The CI run of 0f92676 (five corners, the drawn blocks extracted): 37 min 6 s, the loop's processes 24 minutes each at 304 to 320 points a second: under 70, off the pending list, as one measurement | CI run; CI runs of e14686d, 3a2f282, 9ad258b and 0f92676 |
 | L7 a count cannot tell a dead pump from a lock | the phase check (pe_wide from a latch beside the detector, set by a pulse over 1.0 ns) over 12 windows; logic bench pump-dead case at residuals 0.05, 0.15, 0.29%; lock_us within 25 us | lock high in 0 of 54 pump-dead runs; lock_us 19.72 / 21.53 / 21.53 us; a 0.5% relock keeps lock (peak detector pulse 0.25 ns in the logic bench). The transistor latch is not built yet (pending phase_check) | logic bench and model bench in the CI run |
 | L8 the README's main command fails for a new user | `make lock` plots and prints its figures from whatever ran, then names the unmet rows; both README commands on a fresh clone with an empty HOME | `make test` through `.ci/run` on a clean clone of 495c45b with an empty HOME: SIGNOFF OPEN in 93 min 41 s (the CI run). `make lock` on another fresh clone of 495c45b with an empty HOME (20 Dec 2026, 23:56 to 01:06, 70 min 9 s, nothing else running but a one-process diagnostic deck for its first 36 minutes): it ran the loop bench at tt, made docs/img/lock_tt.png, printed the bench's figures (the same as the CI run's at tt: locked, 27.41 mW, step_error_pct 27.51) and its four rows with model against transistors marked UNMET, and exited 1 as its status is the simulation's | CI run; make lock on a fresh clone, 23:56 |
 | lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, open) | loop bench at tt, 15:52 |
@@ -56,3 +57,25 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 | lesser: the tuning curves need the divider dividing | the model's oscillator fit runs cmldiv_a dividing (checked within 0.2% at every point) | every point of every band at every corner | CI run, model bench |
 | lesser: the pfdcp spur is an upper bound of the output sideband | both printed | pfdcp.spur_dbc -62.32 / -61.91 / -69.07 dBc (tt / slow / fast); the locked loop's output sideband at fref -83.3 / -75.4 / -73.7 dBc, and at fref/2 -68.2 / -72.6 / -67.7 dBc (a cycle-to-cycle alternation of the detector phase, design notes) | CI run, pfdcp and loop benches |
 
+## Review of the logic-and-model landing (T1 to T7 and the lesser points)
+
+Runs named here besides the CI runs above: `signoff sim signoff/powlo.toml BENCH --corner X` and
+`signoff run signoff/CELL.toml` of 21 Dec 2026 with their hour, and scratch decks on signoff's
+corner headers (the design notes give each). Corners fast_hot = ff, 1.89 V, 125 C, low R and C;
+slow_cold = ss, 1.71 V, -40 C, high R and C. **CI run of 0f92676**: `.ci/run` on a clean clone with
+an empty HOME, 21 Dec 2026, started 23:01 (the three drawn blocks' configurations, then the
+synthesizer's on their extractions); the run of 29d1a66 before it (22:20) gave the same figures
+but for the detector-and-pump bench, which it ended with an error (design notes, "Integration").
+
+| finding | test or run | result | run |
+|---|---|---|---|
+| T1 the oscillator's current follows the beta-multiplier; the three corners hide it | ib_vco and ib_buf from core P (8 units of the string current, vref over res_high_po, plus 2 of its PTAT branch); bias operating points at the five corners; rows device_voltage and tank_swing (vco bench) and bandwidth, phase_margin, jitter at all five (model bench) | ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA (tt / slow / fast / fast_hot / slow_cold): +-15.2 % about its centre (before 61 to 177 uA), just past the +-15 % aimed at (the resistor's own corner spread is +-14.3 %); tank swing 746 / 532 / 979 / 915 / 593 mV (row 400); model rows at the five corners: jitter 0.664 to 0.784 ps, phase margin at least 52.84 deg, lock 19.02 to 20.88 us, relock 0.843 to 1.556 us with no band change; bandwidth 2.02 to 3.61 MHz at four corners; bandwidth at fast_hot 1.9914 MHz, unmet (pending powlo:spec:bandwidth) | scratch operating points 20:41; CI run of 0f92676 (vco and model benches); model at fast_hot 21:30 |
+| T2 supply pushing as large as Kvco | every varactor group's gate bias and the off plates' vpl from one 10 uA ladder, each tap through 100 kOhm onto 2 pF (0.8 MHz); gate resistors 5 kOhm; row supply_pushing (10 mV at 20 MHz on every supply, band nearest 4.8 GHz, vtune 0.9 V held) | 15.7 / 25.1 / 8.7 / 7.2 / 32.8 MHz/V (tt / slow / fast / fast_hot / slow_cold; row 40; the review's rerun of the old circuit: -113 MHz/V at DC) | CI run of 0f92676, vco bench |
+| T3 the static phase error is met on a bench the locked loop does not reproduce | row locked_phase_error: the cold lock's mean detector phase error over its last 0.15 us (22 reference edges), on the extracted dividers | 18.58 / 38.33 / 1.54 ps (tt / slow / fast; row 50). Review L1 stays as recorded (pending review-L1): mismatch is not simulated in the locked loop | CI run of 0f92676, loop bench |
+| T4 acquisition drives the varactors past their rating | group 3 is a native 3.3 V device (nfet_03v3_nvt) at 0.63 vdd, groups 1 and 2 lvt at 0.47 and 0.72 vdd; row device_voltage over every band at vtune 0, 0.5, 1.3 V and vdd, 1.8 V devices of vco, buf50 and cmldiv_a (extracted) | 1.851 / 1.755 / 1.931 / 1.924 / 1.771 V (tt / slow / fast / fast_hot / slow_cold; row 1.95; before 2.41 V at vtune 0, fast); group 3's gate to channel 1.526 / 1.402 / 1.655 / 1.640 / 1.405 V (a 3.3 V device, printed, not a row) | CI run of 0f92676, vco bench |
+| T5 the phase check exists only in the logic and the model | cells/phase_check.sp (RC timer onto an lvt gate, a ratio trip, a latch) beside the pfd on top/powlo_analog.sp, a matched one on upb/dnb; row phase_check_width (deck pcheck: the pfd's own drive, a bisection on the pulse width, the clear checked on every try); the model bench measures the width at its corner; the logic bench's pump-dead case at the narrowest and widest measured widths | width 1.015 / 1.181 / 0.855 / 0.859 / 1.130 ns (tt / slow / fast / fast_hot / slow_cold; row 0.8 to 1.25); pump-dead case 108 runs, lock high in 0, logic bench failures = 0; the model at tt took 1.0145 ns, lock_us 19.721 (before, with the stated 1.0 ns: 19.72) | CI run of 0f92676 (pcheck, logic and model benches); logic bench 20:47 and model at tt 20:47 to 20:53 on the phase check's branch |
+| T6 cmldiv_b's clock switches return to vss through the guard ring | redraw: a 1.2 um metal2 vss track over the switch row carrying the port, each source up to it on a 0.5 um strap, tied to both spines through six cuts; each switch source's resistance to vss by Magic's extraction with resistance; the block's sensitivity row | 23.31 to 23.45 Ohm (127 to 138 before; the drawn metal and cuts 2.34 to 2.48 Ohm, the rest the single-finger switch's own source contacts): under 20 Ohm missed after two attempts (w 5 read 91 Ohm by the same extraction and cost 30 mV at slow), pending review-T6-cmldiv_b; sensitivity 50 / 65 / 57.5 mV (row 300), unchanged with the measured resistances in the netlist; cmldiv_a's switches 11.8 to 11.9 Ohm (18.4 to 18.9 before) | Magic 19:54 (cmldiv_b), 19:46 (cmldiv_a); signoff run signoff/cmldiv_b.toml 20:05 and in the CI run of 0f92676 |
+| T7 one via cut on every current-carrying terminal | redraw of all three: a via1 column along each source and drain under a metal2 strap, via2 arrays to metal3 rows, rails widened; each terminal's and rail's current at ff, 1.89 V, 125 C on the extracted block against the kit's technology LEF ratings (given at 90 C) taken to 125 C by Black's law with an assumed 0.9 eV (x 0.28; the kit gives no derating) | worst use of a rating 83 % (cmldiv_a: a shared strap of XS5/XS6, 0.58 mA), 88 % (cmldiv_b: a switch drain's four via1 cuts, 0.292 of 0.33 mA), 35 % (cml2cmos); rails 67 / 81 / 32 %; the three blocks SIGNOFF PASS: sensitivity cmldiv_a 57.5 / 132.5 / 35 mV (row 200), cmldiv_b 50 / 65 / 57.5, cml2cmos 110 / 140 / 72.5 (row 300) | scratch decks 19:51 (cmldiv_a), 19:57 (cmldiv_b), 19:29 to 19:35 (cml2cmos); the three configurations in the CI run of 0f92676 |
+| lesser: cml2cmos's dummy side has no buffer | the dummy buffer drawn on bd, matched to the real one; inputs' admittance at 1.2 GHz | large signal inp / inn 78.8 / 78.5 uS (59.8 / 68.0 before); small signal 7.27 / 7.15 fF but 57.7 / 34.8 uS (outd unloaded); with the first inverters doubled the slow miss went from 327.5 to 140 mV (the dummy buffer alone: 327.5 mV) | scratch 19:33; signoff run signoff/cml2cmos.toml 19:38 |
+| lesser: cmldiv_a's gates contacted at one end | the clock switches' top contacts wired against not, with a lumped gate resistance in the sens deck at slow | wiring the top contacts cost 5.5 fF on each clock node: 192.5 against 177.5 mV at slow, so they stay unwired; the gate resistance is outside the capacitance-only extraction (up to 45 mV at slow by the lumped estimate) | scratch 19:44 to 19:46 |
+| lesser: the MIM cells' own wiring capacitance | not rerun: the extraction counts the top-plate exits (9.65 fF across each of cmldiv_a's 200 fF coupling capacitors) | as recorded by the review (about 0.5 % optimistic on the clock swing) | read |
