@@ -680,15 +680,38 @@ Design failures and attempts:
     of the old circuit: -113 MHz/V (both supplies 1.80 to 1.82 V, DC), -32 MHz/V with the ladder
     on a fixed 1.8 V.
 
+The loop model on the new oscillator (`signoff sim signoff/powlo.toml model --corner X`):
+
+| figure | fast_hot, first bias (6a84f2a, 20:17) | fast_hot, final (369666e, 20:53) | row |
+|---|---|---|---|
+| bandwidth_mhz (lowest, highest) | 1.9675, 2.6312 | 1.9732, 2.6429 | 2 to 4: missed |
+| lowest bandwidth at | band 25, vtune 0.5 V, 4.685 GHz, Kvco 89.3 MHz/V | band 25, vtune 0.5 V, 4.6875 GHz, Kvco 89.5 MHz/V | |
+| phase_margin_deg | 55.838 | 55.852 | >= 50 |
+| jitter_ps (vco share) | 0.7119 (0.389) | 0.7211 (0.403) | <= 1.5 |
+| lock_us | 19.24 | 21.01 | <= 25 |
+| relock_us, band changes | 0.9262, 0 | 0.9256, 0 | <= 2.5, 0 |
+| pn_1mhz_dbc_hz | -102.91 | -102.63 | <= -100 (stretch) |
+| bias_ready_ns | 1407 | 1384 | |
+
+At slow_cold the first bias version stopped in the model bench's bias fit (attempt 3 below);
+the final circuit's run there had not finished when this was written (started 20:58).
+tt was not run on the final circuit (it could not finish before this session's end).
+
+The bandwidth row at fast_hot is missed by 1.3 %: the model's own Kvco at its lowest lock point
+(band 25, vtune 0.5 V) is 89.5 MHz/V, under the band plan's 90; the oscillator bench's smallest
+at fast_hot (0.4 V chords at the lock points, 0.2 V steps in band 22) is 94.3 MHz/V: the slope
+falls towards vtune 0.5 V at fast_hot, where the lvt steps sit highest (threshold lowest). Next
+attempt, not run: group 1's gate lower (0.44 vdd; at vtune = vdd it has 0.35 V to spare) or 10 %
+wider, to lift the slope at 0.5 V at fast_hot; slow_cold's top chord (145.4 MHz/V) bounds how far.
+
 Open:
-- The on bank switch's 1.931 V at fast (19 mV left) is the old design's (review L3); its gate
-  takes vdd from the band code. The band width at slow and slow_cold in the lowest bands (63.5 and
-  65 MHz) stays under the 72 MHz budget, as before (bands holding a lock point: 77.6 MHz or more).
-- Kvco at fast_hot's lowest lock points is 94.1 MHz/V, 4 MHz/V over the 90 of the band plan.
+- The on bank switch's 1.932 V at fast (18 mV left) is the old design's (review L3); its gate
+  takes vdd from the band code. The band width at slow and slow_cold in the lowest bands (63.6 and
+  65.3 MHz) stays under the 72 MHz budget, as before (bands holding a lock point: 77.9 MHz or more).
+- Kvco at fast_hot's lowest lock point: 94.3 MHz/V at least on the bench, 89.5 MHz/V in the
+  model's fit, and the bandwidth row missed there (above).
 - Group 3 is a thick-oxide native device: it needs its own layer and the 3.3 V device rules in a
   drawing, and its model's 3.3 V rating is not checked by any row (printed as max_varactor_3v3_v).
-- The loop model refits Kvco from this bench's circuit; its rows at fast_hot and slow_cold on the
-  new oscillator are below.
 
 ### Divider chain
 Chain: tank -> cmldiv_a (/2) -> cmldiv_b (/2) -> cml2cmos -> tspcdiv x3 -> fb (f/32).
