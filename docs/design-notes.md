@@ -694,7 +694,10 @@ The loop model on the new oscillator (`signoff sim signoff/powlo.toml model --co
 | bias_ready_ns | 1407 | 1384 | |
 
 At slow_cold the first bias version stopped in the model bench's bias fit (attempt 3 below);
-the final circuit's run there had not finished when this was written (started 20:58).
+the final circuit's run there (started 20:58) passed that bias fit and the oscillator fits, but its
+noise deck noise_chain_tran ran 32 minutes on one process without ending (5 minutes in all for the
+whole bench at fast_hot) and was stopped at 21:36 for this session's end: no slow_cold model
+figure, a run not finished, not a pass.
 tt was not run on the final circuit (it could not finish before this session's end).
 
 The bandwidth row at fast_hot is missed by 1.3 %: the model's own Kvco at its lowest lock point
