@@ -2288,6 +2288,12 @@ extractions were built side by side on separate branches and joined on main (com
   oscillator's subsection above).
 - **The divider-chain deck on the extracted blocks** (`signoff sim signoff/powlo.toml chain
   --corner tt --out build/signoff/chain_tt`, 21:52): miscounts 0, 66123 points at 851 a second.
+- **The model at slow_cold.** On the oscillator's branch (the dividers' schematics) the model
+  bench's noise deck at slow_cold did not end in 32 minutes (above): its operating point failed
+  every gmin and source stepping, and ngspice fell back to a transient operating point. On the
+  joined tree the same deck's operating point converged by true gmin stepping (a scratch op run,
+  21:40), and the model bench at slow_cold ran in 25.9 minutes in the CI run of 0f92676 with
+  every row met there. Why the branch's deck stalled was not run down further.
 - **A pending row under which nothing fails fails the configuration** (seen on a scratch clone
   with a made-up row for cmldiv_a's met sensitivity row, 21:53: "nothing fails under the pending
   row ...: remove the row", SIGNOFF FAIL): the list is kept to what the CI run fails.
