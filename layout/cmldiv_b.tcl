@@ -7,7 +7,7 @@
 #   MIM coupling caps XCp | XCn at the bottom, the clock tracks cp | cn just above them;
 #   four device rows mirrored about x = 0, every device in the same orientation with its own
 #   guard ring (substrate or n-well taps beside every device), neighbours' rings shared:
-#     R1 clock switches  XM5 XS6 | XM6 XS5     (cp gates left, cn gates right)
+#     R1 clock switches  XM5 XS6 | XM6 XS5     (cp gates left, cn gates right; 2.3 um pitch)
 #     R2 master latch    XM3 XM1 | XM2 XM4     (mn drains left, mp drains right, sme on the axis)
 #     R3 slave latch     XS3 XS1 | XS2 XS4     (outn drains left, outp drains right, sse on the axis)
 #     R4 triode loads    XL4 XL2 | XL1 XL3     (under the vdd rail)
@@ -17,11 +17,13 @@
 #   horizontal metal2 tracks, metal3 verticals in the margins join a net's tracks (left: sme ssh
 #   mn outn, right: sse smh mp outp).
 #   vss (third review, T6 and T7): a 1.4 um metal2 track right above the switch row carries the
-#   port; the four switch sources rise into it on their own 0.5 um metal2 straps (no cut between
+#   port; the four switch sources rise into it on their own 0.65 um metal2 straps (no cut between
 #   strip and track), and it ends on both 1 um metal1 spines (outer edges) through eight via1
 #   cuts each. The level above joins vss on this track.
-#   Each switch source is 23.3 to 23.5 Ohm from the vss port by Magic's extraction with resistance,
-#   2.3 to 2.5 of it drawn wiring and the rest the w 4 device's own contacts (design notes).
+#   Each switch source has two contact columns: the generator's, and one drawn 0.36 um further out
+#   where no gate neighbours it (the switches' rings moved out 0.36 um a side for it). By Magic's
+#   extraction with resistance each source is 16.0 to 16.2 Ohm from the vss port (23.3 to 23.5 with
+#   the one column), 1.3 to 1.5 of it drawn wiring (design notes, cmldiv_b's switch sources).
 #
 # Current ratings used for the sizes (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, Tj =
 # 90 C: metal1/metal2 2.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut), taken to 125 C
@@ -95,6 +97,9 @@ set FET {l 0.15 nf 1 topc 0 botc 1}
 # stands 0.3 um apart, its ring bridged in local interconnect.
 set xc {-2.37 -0.79 0.79 2.37}
 set xo {-2.84 -0.79 0.79 2.84}
+# The clock switches' rings stand 0.36 um further out on both sides (set_x_to_guard 0.785 against
+# the generator's 0.425), for a second contact column on each source (third review, T6): 2.3 um pitch.
+set xs1 {-3.45 -1.15 1.15 3.45}
 # Metal3 verticals (left | right) and vss spines (metal1, 1 um wide).
 array set xv {sme -3.9 ssh -4.7 mn -5.5 outn -6.3 sse 3.9 smh 4.7 mp 5.5 outp 6.3}
 set xsp 7.2
@@ -108,6 +113,8 @@ array set sdbot {n4 -1.845 n3 -1.345 n15 -0.595 p15 -0.57}
 array set ringtop {n4 2.715 n3 2.215 n15 1.465 p15 1.49}
 array set hy {n4 2.63 n3 2.13 n15 1.38 p15 1.405}
 array set wid {n4 4 n3 3 n15 1.5 p15 1.5}
+array set hx {n4 1.15 n3 0.79 n15 0.79 p15 0.79}
+array set more {n4 {set_x_to_guard 0.785} n3 {} n15 {} p15 {}}
 
 # One transistor, placed with its gate pad bottom at yg: the gate in metal1 down to the via on
 # its track yG (no DC current: one cut); each source/drain strip (left, right) strapped in
@@ -115,16 +122,17 @@ array set wid {n4 4 n3 3 n15 1.5 p15 1.5}
 #   Y         a metal1 stub up to its 1.3 um track at Y, four via1 cuts there; the stub is 0.5 um
 #             wide, widened away from the device's other strip (0.15 um from it, as the strips)
 #   "drain Y" the same (a clock switch's drain)
-#   "vss Y"   the metal2 strap widened to 0.5 um (outward) and carried on up into the vss track
-#             at Y (a clock switch's source)
+#   "vss Y"   a second contact column 0.36 um further out (diffusion, licon, li, mcon, and a
+#             metal1 + via1 column as on the generator's), then the metal2 strap over both columns
+#             (0.65 um) carried on up into the vss track at Y (a clock switch's source)
 #   "ring Y"  tied by a tap contact to the n-well ring's top bar and carried on in metal1 up to
 #             the vdd rail at Y (a load's source)
 # The net names in the call are the schematic's, for the reader. Returns the origin y.
 proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
-    global gpad sdtop sdbot hy wid ringtop N P FET
+    global gpad sdtop sdbot hy hx wid ringtop more N P FET
     set y [expr {$yg - $gpad($kind)}]
     set gen [expr {$kind eq "p15" ? $P : $N}]
-    eval dev $gen $name 0.79 $hy($kind) $x $y w $wid($kind) $FET
+    eval dev $gen $name $hx($kind) $hy($kind) $x $y w $wid($kind) $FET $more($kind)
     vw m1 $x [expr {$yG - 0.16}] [expr {$yg + 0.1}] 0.29
     v1 $x $yG
     foreach side {-1 1} spec [list $lspec $rspec] {
@@ -140,9 +148,14 @@ proc fet {name kind x yg gnet yG lnet lspec rnet rspec} {
                 rect m1 [expr {$xs - $side * 0.145}] [expr {$yt - 0.1}] [expr {$xs + $side * 0.355}] $to
             }
             vss {
-                set xi [expr {$xs - $side * 0.145}]
-                set xo [expr {$xs + $side * 0.355}]
-                rect m2 $xi $yb $xo $to
+                set xk [expr {$xs + $side * 0.36}]
+                rect ndiff $xs $yb [expr {$xk + $side * 0.145}] $yt
+                rect ndc [expr {$xk - 0.085}] [expr {$yb + 0.06}] [expr {$xk + 0.085}] [expr {$yt - 0.06}]
+                rect mcon [expr {$xk - 0.085}] [expr {$yb + 0.06}] [expr {$xk + 0.085}] [expr {$yt - 0.06}]
+                rect li $xs [expr {$yb - 0.02}] [expr {$xk + $side * 0.085}] [expr {$yt + 0.02}]
+                rect m1 $xs $yb $xk $yt
+                v1col $xk $yb $yt
+                rect m2 [expr {$xs - $side * 0.145}] $yb [expr {$xk + $side * 0.145}] $to
             }
             default {
                 rect m1 [expr {$xs - $side * 0.145}] [expr {$yt - 0.1}] [expr {$xs + $side * 0.355}] [expr {$to + 0.64}]
@@ -167,8 +180,9 @@ proc chan {ybot widths} {
     return $ys
 }
 
-# ---- R1: clock switches, w 4. Gates on cp (left pair) and cn (right pair); sources up into the
-# vss track; drains to the tail tracks. Same orientation, mirrored positions.
+# ---- R1: clock switches, w 4. Gates on cp (left pair) and cn (right pair); sources, each with
+# two contact columns, up into the vss track; drains to the tail tracks. Same orientation,
+# mirrored positions.
 set y_clk 0.0                       ;# cp | cn, right above the coupling capacitors
 set g1 1.065
 set y1 [expr {$g1 - $gpad(n4)}]
@@ -176,10 +190,10 @@ set y1 [expr {$g1 - $gpad(n4)}]
 set yC1 [chan [expr {$y1 + $ringtop(n4)}] {1.4 1.3 1.3 0.3 0.3 0.3}]
 set y_vss [lindex $yC1 0]
 set g2 [expr {$ctop + 0.3}]
-fet XM5 n4 [lindex $xc 0] $g1 cp $y_clk  vss [list vss $y_vss]  sme [list drain [lindex $yC1 1]]  ;# master track switch: outer left, nearest its tail's vertical
-fet XS6 n4 [lindex $xc 1] $g1 cp $y_clk  vss [list vss $y_vss]  ssh [list drain [lindex $yC1 2]]  ;# slave hold switch, also clocked by cp: inner left
-fet XM6 n4 [lindex $xc 2] $g1 cn $y_clk  smh [list drain [lindex $yC1 2]]  vss [list vss $y_vss]  ;# master hold switch: mirror of XS6
-fet XS5 n4 [lindex $xc 3] $g1 cn $y_clk  sse [list drain [lindex $yC1 1]]  vss [list vss $y_vss]  ;# slave track switch: mirror of XM5
+fet XM5 n4 [lindex $xs1 0] $g1 cp $y_clk  vss [list vss $y_vss]  sme [list drain [lindex $yC1 1]]  ;# master track switch: outer left, nearest its tail's vertical
+fet XS6 n4 [lindex $xs1 1] $g1 cp $y_clk  vss [list vss $y_vss]  ssh [list drain [lindex $yC1 2]]  ;# slave hold switch, also clocked by cp: inner left
+fet XM6 n4 [lindex $xs1 2] $g1 cn $y_clk  smh [list drain [lindex $yC1 2]]  vss [list vss $y_vss]  ;# master hold switch: mirror of XS6
+fet XS5 n4 [lindex $xs1 3] $g1 cn $y_clk  sse [list drain [lindex $yC1 1]]  vss [list vss $y_vss]  ;# slave track switch: mirror of XM5
 
 # ---- R2: master latch, tracking pair (w 3) inside, cross pair (w 1.5) outside ----
 set y2i [expr {$g2 - $gpad(n3)}]
@@ -225,7 +239,7 @@ proc track {net y x1 x2 {w 0.3}} {
     hw m2 $a $b $y $w
 }
 set t {}
-foreach {net i x1 x2} {sme 1 -2.15 -2.15  sse 1 2.15 2.15  ssh 2 -0.57 -0.57  smh 2 0.57 0.57} { lappend t $net [lindex $yC1 $i] $x1 $x2 1.3 }
+foreach {net i x1 x2} {sme 1 -3.23 -3.23  sse 1 3.23 3.23  ssh 2 -0.93 -0.93  smh 2 0.93 0.93} { lappend t $net [lindex $yC1 $i] $x1 $x2 1.3 }
 foreach {net i x1 x2} {outn 3 -0.79 -0.79  outp 3 0.79 0.79  mp 4 -2.84 -2.84  mn 5 2.84 2.84} { lappend t $net [lindex $yC1 $i] $x1 $x2 0.3 }
 foreach {net i x1 x2} {mn 0 -2.62 -1.01  mp 0 1.01 2.62  sme 1 -0.57 0.57  smh 2 -3.06 3.06} { lappend t $net [lindex $yC2 $i] $x1 $x2 1.3 }
 foreach {net i x1 x2} {mp 3 -0.79 -0.79  mn 4 0.79 0.79  outp 5 -2.84 -2.84  outn 6 2.84 2.84} { lappend t $net [lindex $yC2 $i] $x1 $x2 0.3 }
@@ -243,13 +257,13 @@ foreach {net a b} [list \
 }
 
 # ---- vss: the metal2 track over the switch row, ending on both metal1 spines (1 um wide) through
-# six via1 cuts each; the loads' gate track; the guard rings of each row tied to the spines at
+# eight via1 cuts each; the loads' gate track; the guard rings of each row tied to the spines at
 # their outer sides (rings of neighbours overlap, so a row is one tap) ----
 hw m2 [expr {-$xsp - 0.5}] [expr {$xsp + 0.5}] $y_vss 1.4
 foreach s {-1 1} {
     vw m1 [expr {$s * $xsp}] [expr {$y1 - 2.0}] [expr {[lindex $yC3 3] + 0.5}] 1.0
     rect via1 [expr {$s * $xsp - 0.29}] [expr {$y_vss - 0.61}] [expr {$s * $xsp + 0.29}] [expr {$y_vss + 0.61}]  ;# 2 x 4 cuts
-    foreach yr [list $y1 $y2o $y3o] xr [list [expr {$s * 3.16}] [expr {$s * 3.63}] [expr {$s * 3.63}]] {
+    foreach yr [list $y1 $y2o $y3o] xr [list [expr {$s * 4.6}] [expr {$s * 3.63}] [expr {$s * 3.63}]] {
         mc $xr $yr
         hw m1 [expr {$s * $xsp}] $xr $yr 0.3
     }
@@ -272,8 +286,8 @@ foreach xs {-5.73 4.27} {
     v3 $xs $y_clk
     v2 $xs $y_clk
 }
-track cp $y_clk -8.6 -0.79
-track cn $y_clk 0.79 8.6
+track cp $y_clk -8.6 -1.15
+track cn $y_clk 1.15 8.6
 
 # ---- gate bias resistors outside the vss spines: bottom end on the clock net, top end on vb_div;
 # their guard rings tied to the spines ----
