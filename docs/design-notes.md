@@ -2017,6 +2017,89 @@ old load); delay 36.7 ps schematic, 67.5 ps extracted (65.6 to 69.4); sensitivit
 3.1 GHz) 95 mV schematic (`signoff sim signoff/cmldiv_b.toml sens --corner tt --schematic`, 20:04 to
 20:05), 50 mV extracted (the judgement above).
 
+**Attempt 3 on the clock switches' source resistance (under 20 Ohm, third review T6)**, 22 Dec
+2026, 01:03 to 01:16. The circuit is kept: each switch w 4, nf 1, the same schematic. Only the
+drawing of the four switch sources changes (layout/cmldiv_b.tcl, commit 1be3c0a).
+
+*What changed*: each switch source gets a second contact column on its outer side, where no gate
+neighbours it. The diffusion is widened 0.36 um away from the gate, and the new column has its own
+licon and mcon column (11 cuts each, as on the generator's column) and its own metal1 strap with a
+via1 column (12 cuts). Local interconnect and metal1 join it to the generator's column, and the
+metal2 strap, now 0.65 um wide (0.5 before), covers both columns and runs up into the vss track as
+before. To make room, the switches' rings stand 0.36 um further out on both sides. This uses the
+generator's own parameter `set_x_to_guard` (0.785, against its 0.425). The switch row's pitch goes
+from 1.58 to 2.3 um, and its rings are tied to the spines at their new outer sides. The drains,
+their stubs and the tail tracks move with their devices. The block's outline and area (1007.8 um2),
+the other rows, the mirroring (XM5 | XS5, XS6 | XM6) and every tap stay as they were. A source now
+has 22 licon, 22 mcon and 24 via1 cuts (11, 11 and 12 before). Magic drc 0 (`make gds`).
+
+*Options on the generator's device alone* (attempt 2's scratch rebuilt: one w 4
+`sky130_fd_pr__nfet_01v8_lvt` from `magic::gencell`, l 0.15, each source strip strapped by a
+via1 column to a metal2 bar carrying the label; the flow of own check (b); 01:04 to 01:12):
+
+| drawing | Ohm | the extraction's model of the source |
+|---|---|---|
+| w 4, nf 1, as drawn before | 23.40 | lumped: one terminal resistor (4.35 Ohm) into a node that holds the cuts (9 of 185 Ohm and one 86.5 Ohm path) |
+| 2 x 2 (nf 2, both outer strips on vss, the two gates' pads joined below) | 45.35 | ladder, as w 5 in attempt 2 |
+| 2 x 2, a second column on each outer source | 22.05 | ladder |
+| w 4, nf 1, a second column drawn as its own licon and mcon column at 0.36 um pitch | 15.92 | lumped, 16 cuts of 185 Ohm at the node |
+| the same with a third column | 14.90 | lumped, 25 cuts |
+| w 4, nf 1, the second column drawn as one 0.51 um contact area with the first (attempt 2's option) | 21.16 | one 17.9 Ohm contact resistor |
+
+This scratch reads the device as drawn before at 23.40 Ohm, against attempt 2's 23.56 (the
+straps differ slightly). With two fingers the extraction falls into the ladder model that w 5
+met in attempt 2. Plain 2 x 2 reads 45.35 Ohm here (22.17 in attempt 2's scratch), and second
+columns on its outer sources bring it only to 22.05 Ohm. The single finger keeps the lumped
+model, and there a separate column adds its cuts in parallel: 15.92 Ohm. A merged 0.51 um contact
+area is read as one resistor of about 10 cuts (21.16 Ohm). Attempt 2's 20.25 Ohm was that kind
+of drawing. A third column saves 1 Ohm more for another 0.36 um of ring on each side: not taken.
+These are the figures of Magic's model, whose 185 Ohm a cut sets most of them. That is the flow
+the review named.
+
+*Own check (b) on the block* (the flow of own check (b) above, rebuilt as a scratch script that
+solves the vss network from each source terminal to the port's node. On the kept drawing it gives
+23.31 to 23.45 Ohm again (01:03). Here it ran on the GDS of commit 1be3c0a at 01:11, and gave the
+same figures on the pre-commit GDS of identical geometry at 01:05):
+
+| | XM5 | XS6 | XM6 | XS5 |
+|---|---|---|---|---|
+| source to the vss port, attempt 3 | 16.24 | 16.04 | 16.04 | 16.24 Ohm |
+| of which wiring (contacts and the terminal resistor shorted) | 1.48 | 1.28 | 1.28 | 1.48 Ohm |
+| the same network, terminal resistor left out (attempt 2's second row) | 11.89 | 11.69 | 11.69 | 11.89 Ohm |
+| as drawn before (the table of own check (b) above) | 23.45 | 23.31 | 23.31 | 23.45 Ohm |
+
+**Under 20 Ohm is met: 16.04 to 16.24 Ohm, 3.8 Ohm of margin.** The extraction keeps its lumped
+model on all four sources, with 16 contact resistors at each source's node. At 0.292 mA,
+16.24 Ohm lifts a source by 4.7 mV (6.8 mV before).
+
+*Judgement*: `signoff run signoff/cmldiv_b.toml -j 1` (one ngspice process at a time),
+01:05:41 to 01:09:06: SIGNOFF PASS. drc passed (the kit's deck and Magic), lvs matched, pex
+107.4 fF (108.5 before), area 1007.8 um2, sensitivity 50 / 65 / 57.5 mV at tt / slow / fast (row
+<= 300 mV). Per frequency (1.9, 2.1 ... 3.1 GHz): tt 50 50 42.5 35 35 27.5 27.5; slow 65 50 42.5
+27.5 27.5 27.5 27.5; fast 57.5 57.5 50 50 42.5 35 35 mV. These are the kept drawing's figures
+frequency for frequency (19:53 to 19:57 above). The extra source diffusion sits at vss on a vss
+body, so its junction does not load the circuit.
+
+*Divider chain on the new drawing*: `signoff sim signoff/powlo.toml chain --corner tt --out
+build/signoff/chain_tt`, 01:11:01 to 01:12:44: miscounts 0 (row divider_chain, at most 0),
+66123 points. The run simulates the three drawn blocks' extraction (cmldiv_b's as redrawn here).
+The circuit is unchanged, so the chain was not run at slow or fast. An earlier start at
+01:10:09 ended with no value because `make layout` was rewriting the GDS at the same moment; it
+was rerun as above.
+
+*Own check (a) on the changed terminal* (the switch sources' cuts and strap changed). Scratch deck
+on the extraction of this signoff run (its fast corner's netlist): ff models, res/cap low, 1.89 V,
+125 C, 0.6 V peak a side, cml2cmos's input as load, a 0 V source in each drain, averages over
+input cycles 32 to 96; 01:13. At 3.1 GHz the switch currents are 0.286 / 0.169 / 0.154 / 0.292 mA
+(XM5, XS6, XM6, XS5) and the block draws 0.901 mA (the four loads). The same deck on the kept
+drawing's extraction (the CI run of 0f92676) gives 0.286 / 0.170 / 0.154 / 0.292 mA. At 2.4 GHz
+the block draws 0.865 mA. Each source's new rating at 125 C: mcon 22 x 0.102 = 2.24 mA, via1 24 x
+0.082 = 1.97 mA, the 0.65 um metal2 strap 0.51 mA (0.40 before), all above 0.292 mA. No other
+terminal's cuts or track widths changed; the switches' tail tracks only moved and got shorter with
+their drains. The drains keep 11 mcon and 12 via1 cuts, a 0.5 um stub and four via1 cuts on their
+track, as in the table of own check (a), and the largest figure there stays a switch drain's four
+via1 cuts, 0.292 of 0.33 mA.
+
 ### The divider-chain bench as a plain deck
 
 The chain bench was a Python script that wrote three decks (the bias cell's operating point, the
