@@ -2018,7 +2018,7 @@ old load); delay 36.7 ps schematic, 67.5 ps extracted (65.6 to 69.4); sensitivit
 20:05), 50 mV extracted (the judgement above).
 
 **Attempt 3 on the clock switches' source resistance (under 20 Ohm, third review T6)**, 22 Dec
-2026, 01:03 to 01:16. The circuit is kept: each switch w 4, nf 1, the same schematic. Only the
+2026, 01:03 to 01:19. The circuit is kept: each switch w 4, nf 1, the same schematic. Only the
 drawing of the four switch sources changes (layout/cmldiv_b.tcl, commit 1be3c0a).
 
 *What changed*: each switch source gets a second contact column on its outer side, where no gate
@@ -2078,7 +2078,10 @@ model on all four sources, with 16 contact resistors at each source's node. At 0
 <= 300 mV). Per frequency (1.9, 2.1 ... 3.1 GHz): tt 50 50 42.5 35 35 27.5 27.5; slow 65 50 42.5
 27.5 27.5 27.5 27.5; fast 57.5 57.5 50 50 42.5 35 35 mV. These are the kept drawing's figures
 frequency for frequency (19:53 to 19:57 above). The extra source diffusion sits at vss on a vss
-body, so its junction does not load the circuit.
+body, so its junction does not load the circuit. The committed state (commit 9b6240a, GDS rebuilt
+by `make gds`, Magic drc 0) was judged again with `signoff run signoff/cmldiv_b.toml -j 1`,
+01:14:35 to 01:18:35: SIGNOFF PASS with the same figures (pex 107.4 fF, sensitivity 50 / 65 /
+57.5 mV).
 
 *Divider chain on the new drawing*: `signoff sim signoff/powlo.toml chain --corner tt --out
 build/signoff/chain_tt`, 01:11:01 to 01:12:44: miscounts 0 (row divider_chain, at most 0),
