@@ -74,7 +74,7 @@ but for the detector-and-pump bench, which it ended with an error (design notes,
 | T3 the static phase error is met on a bench the locked loop does not reproduce | row locked_phase_error: the cold lock's mean detector phase error over its last 0.15 us (22 reference edges), on the extracted dividers | 18.58 / 38.33 / 1.54 ps (tt / slow / fast; row 50). Review L1 stays as recorded (pending review-L1): mismatch is not simulated in the locked loop | CI run of 0f92676, loop bench |
 | T4 acquisition drives the varactors past their rating | group 3 is a native 3.3 V device (nfet_03v3_nvt) at 0.63 vdd, groups 1 and 2 lvt at 0.47 and 0.72 vdd; row device_voltage over every band at vtune 0, 0.5, 1.3 V and vdd, 1.8 V devices of vco, buf50 and cmldiv_a (extracted) | 1.851 / 1.755 / 1.931 / 1.924 / 1.771 V (tt / slow / fast / fast_hot / slow_cold; row 1.95; before 2.41 V at vtune 0, fast); group 3's gate to channel 1.526 / 1.402 / 1.655 / 1.640 / 1.405 V (a 3.3 V device, printed, not a row) | CI run of 0f92676, vco bench |
 | T5 the phase check exists only in the logic and the model | cells/phase_check.sp (RC timer onto an lvt gate, a ratio trip, a latch) beside the pfd on top/powlo_analog.sp, a matched one on upb/dnb; row phase_check_width (deck pcheck: the pfd's own drive, a bisection on the pulse width, the clear checked on every try); the model bench measures the width at its corner; the logic bench's pump-dead case at the narrowest and widest measured widths | width 1.015 / 1.181 / 0.855 / 0.859 / 1.130 ns (tt / slow / fast / fast_hot / slow_cold; row 0.8 to 1.25); pump-dead case 108 runs, lock high in 0, logic bench failures = 0; the model at tt took 1.0145 ns, lock_us 19.721 (before, with the stated 1.0 ns: 19.72) | CI run of 0f92676 (pcheck, logic and model benches); logic bench 20:47 and model at tt 20:47 to 20:53 on the phase check's branch |
-| T6 cmldiv_b's clock switches return to vss through the guard ring | redraw: a 1.2 um metal2 vss track over the switch row carrying the port, each source up to it on a 0.5 um strap, tied to both spines through six cuts; each switch source's resistance to vss by Magic's extraction with resistance; the block's sensitivity row | 23.31 to 23.45 Ohm (127 to 138 before; the drawn metal and cuts 2.34 to 2.48 Ohm, the rest the single-finger switch's own source contacts): under 20 Ohm missed after two attempts (w 5 read 91 Ohm by the same extraction and cost 30 mV at slow), pending review-T6-cmldiv_b; sensitivity 50 / 65 / 57.5 mV (row 300), unchanged with the measured resistances in the netlist; cmldiv_a's switches 11.8 to 11.9 Ohm (18.4 to 18.9 before) | Magic 19:54 (cmldiv_b), 19:46 (cmldiv_a); signoff run signoff/cmldiv_b.toml 20:05 and in the CI run of 0f92676 |
+| T6 cmldiv_b's clock switches return to vss through the guard ring | redraw: a 1.2 um metal2 vss track over the switch row carrying the port, each source up to it on a strap, tied to both spines; attempt 3: a second contact column on each switch source (the switch rings moved out 0.36 um a side, the switch still w 4, one finger, the schematic unchanged); each switch source's resistance to vss by Magic's extraction with resistance; the block's sensitivity row | 16.04 to 16.24 Ohm, under 20: met (127 to 138 at first, 23.31 to 23.45 after the redraw; the drawn metal and cuts 1.28 to 1.48 Ohm of it); attempt 2 (w 5) read 91 Ohm by the same extraction and cost 30 mV at slow, reverted; sensitivity 50 / 65 / 57.5 mV (row 300), as before; divider chain at tt 0 miscounts; cmldiv_a's switches 11.8 to 11.9 Ohm | Magic 22 Dec 2026 01:11 (cmldiv_b, drawing of ef59951), 21 Dec 19:46 (cmldiv_a); signoff run signoff/cmldiv_b.toml -j 1, 22 Dec 01:05 and 01:14; signoff sim chain --corner tt, 01:11 |
 | T7 one via cut on every current-carrying terminal | redraw of all three: a via1 column along each source and drain under a metal2 strap, via2 arrays to metal3 rows, rails widened; each terminal's and rail's current at ff, 1.89 V, 125 C on the extracted block against the kit's technology LEF ratings (given at 90 C) taken to 125 C by Black's law with an assumed 0.9 eV (x 0.28; the kit gives no derating) | worst use of a rating 83 % (cmldiv_a: a shared strap of XS5/XS6, 0.58 mA), 88 % (cmldiv_b: a switch drain's four via1 cuts, 0.292 of 0.33 mA), 35 % (cml2cmos); rails 67 / 81 / 32 %; the three blocks SIGNOFF PASS: sensitivity cmldiv_a 57.5 / 132.5 / 35 mV (row 200), cmldiv_b 50 / 65 / 57.5, cml2cmos 110 / 140 / 72.5 (row 300) | scratch decks 19:51 (cmldiv_a), 19:57 (cmldiv_b), 19:29 to 19:35 (cml2cmos); the three configurations in the CI run of 0f92676 |
 | lesser: cml2cmos's dummy side has no buffer | the dummy buffer drawn on bd, matched to the real one; inputs' admittance at 1.2 GHz | large signal inp / inn 78.8 / 78.5 uS (59.8 / 68.0 before); small signal 7.27 / 7.15 fF but 57.7 / 34.8 uS (outd unloaded); with the first inverters doubled the slow miss went from 327.5 to 140 mV (the dummy buffer alone: 327.5 mV) | scratch 19:33; signoff run signoff/cml2cmos.toml 19:38 |
 | lesser: cmldiv_a's gates contacted at one end | the clock switches' top contacts wired against not, with a lumped gate resistance in the sens deck at slow | wiring the top contacts cost 5.5 fF on each clock node: 192.5 against 177.5 mV at slow, so they stay unwired; the gate resistance is outside the capacitance-only extraction (up to 45 mV at slow by the lumped estimate) | scratch 19:44 to 19:46 |
