@@ -165,8 +165,13 @@ def device_voltage():
     log(f"vco bench: {len(devs) - n_hv} devices of 1.8 V in vco, buf50 and cmldiv_a, {n_hv} varactors "
         f"of 3.3 V, {len(pairs)} node pairs")
     lv_pair = {pr: any("(3.3 V)" not in d for d in ds) for pr, ds in pair_devs.items()}
-    vtags = (0, 50, 130, int(round(VDD * 100)))
-    files = [(c, t, os.path.join(DIR, f"dv_c{c}_v{t}.raw")) for c in range(32) for t in vtags]
+    # ties (a pair across the rails, exactly vdd at several points) go to the first point in the
+    # order of the script bench this deck replaced: codes 0 to 15, then 16 to 31, each half its
+    # runs at 0.5 and 1.3 V first, then at 0 and vdd
+    rails = (0, int(round(VDD * 100)))
+    files = [(c, t, os.path.join(DIR, f"dv_c{c}_v{t}.raw"))
+             for half in (range(0, 16), range(16, 32))
+             for c, t in [(c, t) for c in half for t in (50, 130)] + [(c, t) for c in half for t in rails]]
     absent = [os.path.basename(f) for _, _, f in files if not os.path.exists(f)]
     if absent:
         fail(f"{len(absent)} device-voltage windows not written, e.g. {absent[:3]}")

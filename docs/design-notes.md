@@ -434,7 +434,8 @@ is about 15 CPU-minutes; the three corners took 23 minutes of wall time on 2 cor
    mismatch. With the matching loop it carries only switching transients: tails 100 uA each.
 
 ### Oscillator, coil and 50-Ohm buffer
-Files: `cells/vco.sp`, `top/coil.sp`, `cells/buf50.sp`, `benches/vco.py`. Interfaces as in
+Files: `cells/vco.sp`, `top/coil.sp`, `cells/buf50.sp`, `benches/vco.sp` and `benches/vco_post.py`
+(before 22 Dec 2026 `benches/vco.py`). Interfaces as in
 "Interfaces between blocks" above: ib_vco and ib_buf 100 uA sourced into our
 diode-connected NMOS, tank DC level vdd through the coil's centre tap, code 0 the highest band,
 frequency rising with vtune.
@@ -2385,3 +2386,103 @@ What moved more than 10 %, and its cause as far as it was checked:
   its acquisition (review L1, pending). Mismatch is not simulated in the locked loop.
 - Lock time at tt +26 % (A to C): the extraction's share (0.71 to 0.855 us in B); not analysed
   further.
+
+### The oscillator bench as a plain deck
+
+The oscillator bench was a Python script (benches/vco.py) that wrote five decks, with the
+oscillator written out in each: two band decks side by side (codes 0 to 15 and 16 to 31), the
+deck of 0.9 V in the lock bands and the fine grid, the capacitance deck and the pushing deck, the
+last two pairs again when the band nearest 4.8 GHz at 0.9 V was not the one first guessed from
+the 0.5 / 1.3 V midpoints. It is now one plain ngspice deck that signoff runs, with a post script
+for what the control language lacks:
+
+- benches/vco.sp (bench `vco`: `deck`, `post`, the same `cell` list and `minutes`): the
+  oscillator fixture (benches/fixtures/oscillator.sp) with cmldiv_a added on the tank, the same
+  supplies, kick, options, stop times, steps, windows and settled checks as before. The runs are
+  a job list in `.control` (band code, vtune, short run or not) and one loop over it; the jobs of
+  the second and third steps are added to the list when known: 0.9 V in every band holding a lock
+  point, then 0.7 and 1.1 V in the band nearest 4.8 GHz at 0.9 V. That band is now chosen at
+  0.9 V directly: the script's second pass always ended there too (its guess from the midpoints
+  was rerun when wrong, as at slow in the CI run of 0f92676: band 8, not 7), so only the wasted
+  runs are gone. vtune's capacitance (AC at 1 MHz, code 16) and the pushing run follow. Every
+  figure but four is computed in the deck (vectors, loops, `if`), and bands.csv and
+  kvco_fine.csv are written there (tools/plots.py reads bands.csv as before).
+- Device voltage: at vtune 0, 0.5, 1.3 V and vdd in every band the deck writes the run's settled
+  window (`cutout` from the first counted zero crossing to the last: the run's own time points)
+  with every node voltage, as a binary raw file a run (`save nointernals`: the kit devices'
+  internal body nodes, 300 of 420 vectors, are left out). benches/vco_post.py reads the device
+  list from the deck as signoff ran it (run.sp, its instances, through the fixture: xosc.xvco...)
+  and the cells signoff supplied (cells.spice: cmldiv_a's extraction), checks that every device
+  terminal is among the written nodes, takes each node pair's extremes, prints max_device_v,
+  max_device_band, max_device_vtune and max_varactor_3v3_v, writes device_v.csv and removes the
+  windows (about 70 MB a corner).
+- Supply pushing: the deck writes push.txt; the post script's fit is the script's, unchanged.
+- points_per_s: the deck's time points over the process's elapsed time ('rusage all'); it was the
+  points over the sum of the two processes' wall seconds. Not comparable across the change.
+
+Equivalence: `signoff sim signoff/powlo.toml vco --corner X --out build/signoff/vco_X` with the
+deck (22 Dec 2026: fast and fast_hot 01:17:41 to 01:23:20, slow_cold 01:22:44 to 01:27:10, tt
+01:23:56 to 01:27:44, slow 01:27:48 to 01:31:19; two of these runs at once beside other runs on
+the machine, load 5 to 7 on 8 cores), against the CI run of 0f92676 (benches/vco.py, the same
+circuits: the extracted cmldiv_a; 21 Dec 2026, 23:26 to 23:34):
+
+| figure (old / new) | tt | slow | fast | fast_hot | slow_cold |
+|---|---|---|---|---|---|
+| fmin_ghz | 4.3864 / 4.3864 | 4.1702 / 4.1702 | 4.5971 / 4.5971 | 4.5621 / 4.5621 | 4.1926 / 4.1926 |
+| fmax_ghz | 5.2868 / 5.2868 | 5.0922 / 5.0922 | 5.4587 / 5.4587 | 5.3924 / 5.3924 | 5.1530 / 5.153 |
+| overlap_pct | 69.5 / 69.47 | 67.0 / 66.968 | 70.6 / 70.614 | 67.4 / 67.429 | 67.1 / 67.141 |
+| max_device_v | 1.851 / 1.851 | 1.755 / 1.755 | 1.931 / 1.931 | 1.924 / 1.924 | 1.771 / 1.771 |
+| min_swing_mv | 746 / 745.69 | 532 / 531.59 | 979 / 979.49 | 915 / 914.79 | 593 / 593.47 |
+| pushing_mhz_v | 15.7 / 15.7 | 25.1 / 25.1 | 8.7 / 8.7 | 7.2 / 7.2 | 32.8 / 32.8 |
+| max_device_band | 31 / 31 | 11 / 11 | 31 / 31 | 31 / 31 | 31 / 31 |
+| max_device_vtune | 1.30 / 1.3 | 1.30 / 1.3 | 1.30 / 1.3 | 1.30 / 1.3 | 1.30 / 1.3 |
+| max_varactor_3v3_v | 1.526 / 1.526 | 1.402 / 1.402 | 1.655 / 1.655 | 1.640 / 1.64 | 1.405 / 1.405 |
+| pushing_band | 15 / 15 | 8 / 8 | 23 / 23 | 21 / 21 | 9 / 9 |
+| kvco_min_mhz_v | 98.3 / 98.354 | 98.2 / 98.154 | 98.7 / 98.714 | 94.8 / 94.751 | 102.9 / 102.89 |
+| kvco_max_mhz_v | 136.0 / 136 | 139.8 / 139.79 | 130.4 / 130.4 | 117.5 / 117.47 | 144.0 / 144.04 |
+| swing_min_mv | 746 / 745.69 | 532 / 531.59 | 979 / 979.49 | 915 / 914.79 | 593 / 593.47 |
+| band_width_min_mhz | 72.9 / 72.929 | 63.2 / 63.238 | 82.2 / 82.164 | 75.6 / 75.56 | 65.2 / 65.197 |
+| band_width_lock_min_mhz | 85.0 / 84.969 | 85.9 / 85.894 | 83.2 / 83.189 | 78.3 / 78.341 | 88.4 / 88.444 |
+| step_ratio_max | 0.313 / 0.31327 | 0.338 / 0.33829 | 0.302 / 0.30188 | 0.333 / 0.33281 | 0.337 / 0.33687 |
+| margin_low_pct | 6.27 / 6.2725 | 10.89 / 10.893 | 1.77 / 1.7721 | 2.52 / 2.5181 | 10.42 / 10.415 |
+| margin_high_pct | 7.46 / 7.455 | 3.50 / 3.5008 | 10.95 / 10.949 | 9.60 / 9.601 | 4.74 / 4.7359 |
+| ivdd_ma | 10.46 / 10.463 | 8.88 / 8.8809 | 12.40 / 12.404 | 11.92 / 11.921 | 9.15 / 9.1512 |
+| vtune_cap_ff | 411 / 410.51 | 420 / 419.52 | 405 / 404.76 | 438 / 438.06 | 384 / 384.05 |
+| points_per_s | 523 / 1353 | 672 / 1453 | 536 / 933 | 686 / 1194 | 719 / 1144 |
+
+Every figure is the script's within its printed rounding (the largest difference, 0.12 %, is
+vtune_cap_ff 411 against 410.51 and margin_low_pct 1.77 against 1.7721 at fast: the script printed
+three and two digits); the pushing figure, a fit with about +-0.8 MHz/V of uncertainty at fast, is
+the same to its printed digit at every corner, and so are the fit's own numbers in the log (tt:
+720 periods, 157.3 kHz peak, residual 100.4 kHz rms, drift 117.2 kHz, as in the CI run). The
+deck's time points equal the script's at tt, fast, fast_hot and slow_cold (306063, 313173,
+308773, 301488); at slow 303752 against 346544, the script's second fine grid and pushing run.
+bands.csv and kvco_fine.csv agree within 4e-6 (the script's five decimals); device_v.csv has the
+same 126 rows within 0.1 mV, and the band and vtune beside a device's largest value differ only
+where that value is the same to 0.1 mV at several points (the tail and mirror diode, and devices
+across the rails at exactly vdd), at fast and fast_hot.
+
+Minutes a corner: the script, in the CI run (two processes side by side, nice 19, the whole run's
+load): 5.2 / 4.9 / 5.1 / 4.0 / 3.9 minutes wall at tt / slow / fast / fast_hot / slow_cold (its own
+count: 309, 291, 306, 241, 235 s; 586, 516, 584, 450, 419 process-seconds; the run folders' file
+times agree). The deck, one process: 3.8 / 3.5 / 5.6 / 4.3 / 4.4 minutes wall (ngspice's elapsed
+226, 209, 336, 259, 263 s), well inside the bench's 110 minutes and under the script's
+process-seconds at every corner; in a whole CI run it is one process a corner where the script
+took two, at the ordinary priority where the script's ngspice ran at nice 19 (as for the chain
+decks).
+
+benches/vco.py is removed; nothing imported it (benches/pfdcp.py writes its own short oscillator
+decks).
+
+Failures met (cause, fix):
+- A scratch copy of the deck outside signoff gave every frequency 0.1 to 0.25 % low (band 0 at
+  0.5 V: 5.15588 against 5.16803 GHz), and so did the CI run's own deck run again by hand. Cause:
+  signoff runs ngspice with the kit's `set ngbehavior=hsa` (a .spiceinit of its own); without it
+  the kit's models read differently. Fix: scratch runs with SPICE_USERINIT_DIR naming a folder
+  whose .spiceinit holds that line; the CI run's deck then gave its numbers to the last digit.
+- `if a > b` and `let x = a*(a <= b)` in `.control` wrote files and gave wrong values: `<` and `>`
+  are redirections there. Fix: lt, gt, le, ge, and, or.
+- Each `meas` prints `name = value`, which signoff reads as a figure of the bench (ta, tb, ...
+  appeared beside the figures, as ranges over the runs). Fix: every meas line ends `>> meas.log`.
+- `set nointernals` leaves the kit devices' internal nodes in the saved vectors (2.8 MB a band
+  window); `save nointernals` drops them (0.75 MB).
