@@ -6,8 +6,9 @@ $SIGNOFF_NETLIST, one thread a process), checks every printed figure with spice.
 dict of parameter-file keys (plus a few keys starting with '_' that are notes for the log, never
 written). Nothing is typed in.
 
-  osc_curves(codes)   osc.f.N on the grid osc.vt: the oscillator with its real loads (vco on
-                      top/coil.sp, bias, buf50 into 10 pF and 50 Ohm, cmldiv_a on the tank, kicked
+  osc_curves(codes)   osc.f.N on the grid osc.vt: the oscillator with its real loads (the
+                      oscillator fixture: vco on top/coil.sp, bias, buf50 into 10 nF and 50 Ohm;
+                      cmldiv_a on the tank, kicked
                       so that it divides; checked dividing at every point). One short transient a
                       point, each from its own operating point, so the varactors' gate bias is
                       settled (a vtune step inside one transient settles with about 18 ns through
@@ -73,18 +74,14 @@ def _head(title, coil=True):
 
 
 def osc_fixture(vt="0.9", tank_kick=True):
-    """The oscillator with its real loads; band sources vb0..vb4 at 0 (alter them)."""
+    """The oscillator with its real loads: the oscillator fixture (benches/fixtures/oscillator.sp:
+    vco on the coil, the bias cell, buf50 into 10 nF and 50 Ohm), its two supplies on one source,
+    and cmldiv_a on the tank; band sources vb0..vb4 at 0 (alter them). The deck's head leaves the
+    coil to the fixture (_head(..., coil=False))."""
     vdd = spice.VDD
-    s = f"""Vvdd vdd 0 {vdd}
-Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
-* the pump's and comparators' bias inputs: diodes like their own (cp W 10 L 1, window_comp W 2 L 2)
-XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
-XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
-Xcoil tankp tankn vdd coil
-Xbuf vdd 0 ib_buf tankp tankn out buf50
-Cac out pad 10p
-Rload pad 0 50
+    s = f""".include {spice.top('benches/fixtures/oscillator.sp')}
+Vvdd vdd 0 {vdd}
+Xosc vdd vdd 0 vtune b0 b1 b2 b3 b4 tankp tankn vb_div pad oscillator
 Xdiva vdd 0 vb_div tankp tankn d2p d2n cmldiv_a
 Vt vtune 0 {vt}
 """
@@ -102,7 +99,7 @@ def _band_alters(code):
 
 
 def osc_deck(codes, vts, tag):
-    lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}") + osc_fixture(),
+    lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}", coil=False) + osc_fixture(),
              ".options method=trap reltol=1e-4", ".control", "set num_threads=1"]
     n1, n2, n3 = 1, 1 + N_HALF, 1 + 2 * N_HALF
     for c in codes:
@@ -244,7 +241,7 @@ def bias_case(name):
 # ---------------------------------------------------------------- divider chain
 def chain_deck(band, vt, data, tstop):
     vdd = spice.VDD
-    return (_head(f"fit: divider chain delay and first valid fb, band {band}") + osc_fixture(vt) +
+    return (_head(f"fit: divider chain delay and first valid fb, band {band}", coil=False) + osc_fixture(vt) +
             "* the rest of the chain, and fb's loads (the fb/2 divider, the detector's input)\n"
             "Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b\n"
             "Xc2c vdd 0 d4p d4n d4 cml2cmos\n"

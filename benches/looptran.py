@@ -3,8 +3,9 @@
 1. Block figures of bias, window comparator and hold switch (benches/blocks.py), and the hold's
    disturbance of vmid (hold_disturbance): bias + hold_switch + lpf with the pump node left at a
    window edge (1.35 V and 0.45 V, held by the filter's capacitors), then hold engaging.
-2. Band choice from this corner's own oscillator (band_direct): short transients of vco + coil +
-   bias + buf50 (into its 50 Ohm load) + cmldiv_a (as the tank's load) with vtune tied to vmid,
+2. Band choice from this corner's own oscillator (band_direct): short transients of the
+   oscillator fixture (vco + coil + bias + buf50 into its 50 Ohm load) + cmldiv_a (as the tank's
+   load) with vtune tied to vmid,
    one band code at a time in one ngspice run: a binary search MSB first (code 0 is the highest
    band, each set bit lowers f; a bit stays set while f stays at or above 4.8 GHz), then the code
    and its two neighbours, keeping the one nearest 4.8 GHz. main(band) may be given another band
@@ -110,24 +111,17 @@ def osc_deck():
     lines = [
         "* loop bench, band choice: oscillator at vtune = vmid, binary search over band codes",
         spice.includes().rstrip("\n"),
-        f".include {spice.top('top/coil.sp')}",
+        f".include {spice.top('benches/fixtures/oscillator.sp')}",
         ".options method=trap reltol=1e-3",
         f"Vvdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
     ]
     for k in range(5):
         lines.append(f"Vb{k} b{k} 0 0")
     lines += [
-        "xbias vdd 0 pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias",
-        "xvco vdd 0 vmid ib_vco b0 b1 b2 b3 b4 tankp tankn vco",
-        "xcoil tankp tankn vdd coil",
-        "xbuf vdd 0 ib_buf tankp tankn out buf50",
-        "Cout out outc 10p",
-        "Rload outc 0 50",
+        "* the oscillator fixture (vco on the coil, the bias cell with pd low and its receivers'",
+        "* diodes, buf50 into 10 nF and 50 Ohm), vtune on the bias cell's own vmid (xosc.vmid)",
+        "xosc vdd vdd 0 xosc.vmid b0 b1 b2 b3 b4 tankp tankn vb_div pad oscillator",
         "xdiva vdd 0 vb_div tankp tankn d2p d2n cmldiv_a",
-        "* the pumps' and comparator's bias outputs into their own diode loads' level",
-        "Rcp ib_cp 0 10k",
-        "Rcmp ib_cmp 0 50k",
         "* a 50 fC kick starts the oscillator off its balanced operating point",
         "Ikick 0 tankp pulse(0 1m 0 10p 10p 30p 1)",
         "Bd vd 0 V = v(tankp) - v(tankn)",

@@ -198,8 +198,9 @@ def run_fits(band_choice=False):
 
 COMMENTS = {
     "osc.vt": "vtune grid, V",
-    "osc.f.0": "oscillator frequency, Hz, band code N at each osc.vt: vco on its coil, bias, buf50 "
-               "into 10 pF and 50 Ohm, cmldiv_a on the tank, kicked and checked dividing; one "
+    "osc.f.0": "oscillator frequency, Hz, band code N at each osc.vt: the oscillator fixture (vco "
+               "on its coil, bias, buf50 into 10 nF and 50 Ohm), cmldiv_a on the tank, kicked and "
+               "checked dividing; one "
                "transient a point from its own operating point",
     "osc.start_s": "bias.ready_s plus the chain's first valid fb edge after the oscillator's kick",
     "div.delay_s": "tank zero crossing to fb rising edge through the whole chain (mean)",

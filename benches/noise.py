@@ -7,7 +7,7 @@ Run alone (`python3 benches/noise.py` with the SIGNOFF_* variables of a signoff 
 prints the extra figures and each source at 1 MHz, and writes noise.csv into $SIGNOFF_DIR.
 
 1. Oscillator (Hajimiri and Lee's impulse sensitivity function, ISF). The oscillator with its
-   real loads (vco on its coil, the bias cell, buf50 into 10 pF and 50 Ohm, cmldiv_a dividing) in the band nearest 4.8 GHz at vtune 0.9 V (found here: two probe bands, a fit of
+   real loads (the oscillator fixture: vco on its coil, the bias cell, buf50 into 10 nF and 50 Ohm; cmldiv_a dividing) in the band nearest 4.8 GHz at vtune 0.9 V (found here: two probe bands, a fit of
    1/f^2 against the code, then the predicted band and its neighbour).
    - ISF: one transient, 200 steps a cycle, of two identical copies of the fixture in one circuit
      (so both share one time grid): copy A runs free, copy B takes N_KICK small differential
@@ -98,22 +98,17 @@ def ref_profile(f):
 
 # ---------------------------------------------------------------- oscillator fixture
 def fixture(spice, kick=True):
-    """The oscillator bench's fixture as a local subcircuit, so that one circuit can hold copies.
-    Ports: vdd, the tank, the coil's centre tap (its 0-V source reads the tail current), the band
-    bits and vtune. KICK: the start-up kick of the oscillator bench (2 mA for 50 ps)."""
+    """The oscillator fixture (benches/fixtures/oscillator.sp: vco on the coil, the bias cell,
+    buf50 into 10 nF and 50 Ohm) with cmldiv_a on the tank, as a local subcircuit, so that one
+    circuit can hold copies. Ports: vdd, the tank, the coil's centre tap (the oscillator's supply,
+    through a 0-V source from vdd), the band bits and vtune. KICK: the start-up kick of the
+    oscillator bench (2 mA for 50 ps). The tail current is read as the coil's current (its two
+    inductors, tank to centre tap)."""
     return f"""{spice.includes().rstrip()}
-.include {spice.top('top/coil.sp')}
+.include {spice.top('benches/fixtures/oscillator.sp')}
 .subckt oscfix vdd tankp tankn ct b0 b1 b2 b3 b4 vtune
-Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
-* the pump's and comparators' bias inputs: their diode-connected NMOS, as in the oscillator bench
-XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
-Xcoil tankp tankn ct coil
+Xosc vdd ct 0 vtune b0 b1 b2 b3 b4 tankp tankn vb_div pad oscillator
 Vct vdd ct 0
-Xbuf vdd 0 ib_buf tankp tankn out buf50
-Cac out pad 10p
-Rload pad 0 50
 Xdiv vdd 0 vb_div tankp tankn divp divn cmldiv_a
 {"Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)" if kick else "* no start-up kick"}
 .ends
@@ -142,7 +137,8 @@ meas tran ta when vd=0 rise=14
 meas tran tb when vd=0 rise=46
 meas tran vhi max vd from=$&ta to=$&tb
 meas tran vlo min vd from=$&ta to=$&tb
-meas tran itail avg i(v.xa.vct) from=$&ta to=$&tb
+let icoil = i(l.xa.xosc.xcoil.l_p) + i(l.xa.xosc.xcoil.l_n)
+meas tran itail avg icoil from=$&ta to=$&tb
 let np = length(time)
 echo "ta = $&ta"
 echo "tb = $&tb"
@@ -171,7 +167,7 @@ PUSH_I = 2e-6            # A: the pushing check's step on the tail's bias line, 
 def push_deck(spice, code, di):
     """The probe with DI more current into the tail's bias line (ib_vco, 100 uA)."""
     return probe_deck(spice, code).replace(
-        "XA vdd tp tn ct", f"* pushing check: {di * 1e6:+.1f} uA into ib_vco\nIpush 0 xa.ib_vco DC {di:.4e}\n"
+        "XA vdd tp tn ct", f"* pushing check: {di * 1e6:+.1f} uA into ib_vco\nIpush 0 xa.xosc.ib_vco DC {di:.4e}\n"
         "XA vdd tp tn ct", 1)
 
 
