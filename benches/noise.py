@@ -317,7 +317,8 @@ M2 = "onoise.m.xvco.xm2.msky130_fd_pr__nfet_01v8_lvt"
 
 
 def osc_noise_deck(spice, code, points, tag):
-    """The fixture without its coil, the tank held by Vp and Vn at each of POINTS = [(vp, vn)];
+    """The fixture without its coil (written out here: the oscillator fixture holds the coil), the
+    tank held by Vp and Vn at each of POINTS = [(vp, vn)];
     i_d = (i(Vp) - i(Vn))/2 as v(hd) (1 V per A). At each point: .noise 1 kHz to 10 GHz with each
     device's share, and an AC run from a 1 A test current into ib_vco (the tail's bias line): the
     signed transfer of the tail current's slow noise to i_d at that phase."""
@@ -331,7 +332,7 @@ XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
 Xbuf vdd 0 ib_buf tankp tankn out buf50
-Cac out pad 10p
+Cac out pad 10n
 Rload pad 0 50
 Xdiv vdd 0 vb_div tankp tankn divp divn cmldiv_a
 * the tank held at one instant of the cycle; the differential current read noiselessly
