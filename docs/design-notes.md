@@ -2486,3 +2486,97 @@ Failures met (cause, fix):
   appeared beside the figures, as ranges over the runs). Fix: every meas line ends `>> meas.log`.
 - `set nointernals` leaves the kit devices' internal nodes in the saved vectors (2.8 MB a band
   window); `save nointernals` drops them (0.75 MB).
+
+**The oscillator fixture written once.** Three more benches wrote the oscillator out again; each
+now instantiates benches/fixtures/oscillator.sp (ports and contents unchanged) and adds what it
+needs around its ports:
+- benches/fit.py, `osc_fixture` (the model's tuning curves, `osc_curves`, and the divider-chain
+  deck, `chain_delay`): the fixture with both supplies on one source and cmldiv_a on the tank,
+  its tank kick and the divider's 20 aC kick as before.
+- benches/noise.py, `fixture` (the band probes, the pushing check and the two ISF decks): the
+  fixture and cmldiv_a inside the local subcircuit `oscfix` that lets one circuit hold two copies;
+  the 0-V source between vdd and the coil's centre tap now feeds the fixture's oscillator supply
+  (vco, coil and buffer), so the tail current is read as the coil's own current (its two
+  inductors), the same quantity.
+- benches/looptran.py, `osc_deck` (the loop bench's band search at vtune = vmid): the fixture
+  with its vtune port on the bias cell's own vmid (`xosc.vmid`, the node inside the fixture).
+Where these differed from the fixture: the buffer's coupling capacitor was 10 pF (all three), the
+fixture's is 10 nF (the oscillator bench's, which the rows judge); fit.py's stand-in diodes for
+the pump's and comparators' bias inputs were W 10 / L 1 and W 2 / L 2, the fixture's are both
+W 2 / L 1; looptran.py had 10 kOhm and 50 kOhm resistors there and its own power-down source at 0.
+Left as they were, since they are not this oscillator: fit.py's `_bias_receivers` (the bias cell
+with its real receivers, the pump, filter, hold switch and comparators, and power-down switched:
+the fixture's bias cell has power-down tied low and stand-in diodes), fit.py's `filter_ac` (the
+oscillator not running, its vtune input as the filter's load, with the same bias cell feeding the
+pump and the hold switch's vmid, both inside the fixture), and noise.py's `osc_noise_deck` (the
+oscillator without its coil, the tank held by sources: the fixture holds the coil). The detector
+and pump bench's short oscillator decks are that bench's (converted elsewhere).
+
+Each affected sub-deck before (the tree of 829c5a6) and after, at tt on the CI run of 0f92676's
+header and cells (model bench folder), run by hand through the benches' own functions
+(scratch driver under build/, SPICE_USERINIT_DIR as above; 22 Dec 2026, 01:27 to 01:38):
+
+| sub-deck | figure | before | after |
+|---|---|---|---|
+| fit.osc_curves, bands 14 / 15 / 16 | f at vtune 0.85 V (GHz) | 4.822066 / 4.796585 / 4.768054 | 4.822725 / 4.797237 / 4.768622 |
+| | f at vtune 0.95 V (GHz) | 4.833642 / 4.808116 / 4.779448 | 4.834324 / 4.808733 / 4.779981 |
+| | smallest swing (V); time points | 0.8806; 9714 | 0.8781; 9714 |
+| fit.chain_delay, band 15, 0.9 V | div.delay_s (ps) | 685.83 | 685.86 |
+| | first valid fb edge (ns); chain's f (GHz) | 11.3097; 4.801652 | 11.3085; 4.802318 |
+| noise probe, band 15 | f0 (GHz); V_d (V); I_tail (mA) | 4.802295; 0.910787; 3.580160 | 4.802951; 0.908330; 3.580170 |
+| noise pushing check, +-2 uA on ib_vco | df/di (MHz/uA) | -0.957 | -0.934 |
+| noise ISF, small kick, band 15 | f0 at 200 steps (GHz); V_d (V) | 4.807352; 0.910227 | 4.808017; 0.907766 |
+| | phase steps: rms; largest; smallest (mrad) | 5.236; 8.070; -8.216 | 5.246; 8.076; -8.218 |
+| looptran band search, tt | band; f at vmid (GHz); tank peak (V) | 15; 4.799600; 0.9105 | 15; 4.800134; 0.9079 |
+
+Not the same to the digit: every oscillator frequency is 0.011 to 0.014 % higher and the swing
+0.27 to 0.29 % lower, the pushing check's df/di 2.4 % smaller. Cause, checked: the coupling
+capacitor alone. The old tuning-curve deck with only its capacitor set to 10 nF gives the new
+frequencies to the last digit, with only its diodes set to the fixture's it gives the old ones;
+the old pushing decks with only the capacitor changed give the new ones to the last digit.
+The tail current reads the same through the coil (3.58016 against 3.58017 mA). The ISF's phase
+steps move by at most 0.13 mrad (the kicks land 0.005 rad later in the cycle with the shorter
+period). The loop bench's band search keeps band 15, which straddles 4.8 GHz at tt (4.7996 GHz
+before, 4.8001 after), so its search path changed (15 now kept by the binary search, with 14 and
+16 as neighbours) and its result did not.
+
+The model bench at tt on the new tree (`signoff sim signoff/powlo.toml model --corner tt --out
+build/signoff/model_tt`, 22 Dec 2026, 01:37:26 to 01:43:09, 5.7 minutes wall; and again after the
+noise-current deck below, `--out build/signoff/model_tt2`, 01:49:37 to 01:55:57, 6.3 minutes: every
+figure the same but the minutes and vco_in_white_pa_rthz 13.7202 against 13.7203), against the CI
+run of 0f92676 at tt:
+
+| figure (row) | CI run of 0f92676 | new tree |
+|---|---|---|
+| jitter_ps (jitter, jitter_stretch) | 0.7168 | 0.7144 |
+| bandwidth_mhz, 45 lock points (bandwidth) | 2.1098 to 2.9097 | 2.1101 to 2.9145 |
+| phase_margin_deg (phase_margin) | 56.416 | 56.399 |
+| lock_us (lock_time) | 20.8831 | 20.8831 |
+| relock_us (relock_time) | 1.2054 | 1.2053 |
+| relock_band_changes (relock_keeps_band) | 0 | 0 |
+| pn_1mhz_dbc_hz (phase_noise_1mhz) | -104.93 | -105.06 |
+| area_mm2 (area) | 0.217 | 0.217 |
+| vco_f0_ghz; vco_swing_mv (noise band 15) | 4.80735; 910.227 | 4.80802; 907.766 |
+| isf_gamma_rms; isf_gamma_dc | 0.696452; -0.0676592 | 0.695941; -0.0701314 |
+| vco_tail_gamma_dc | -3.51554 | -3.40023 |
+| vco_pn_1mhz_dbc_hz (its slow part) | -100.041 (-100.18) | -100.296 (-100.444) |
+| jitter_vco_ps | 0.2686 | 0.2612 |
+| vco_push_mhz_ua (the pushing check) | -0.956696 | -0.933528 |
+| bw_max_kvco_mhz_v (band 10, 0.7 V) | 136.94 | 137.19 |
+
+Every model row holds as before, within 0.4 % (the jitter) and 0.13 dB (the phase noise at 1 MHz);
+the fitted pump, filter, detector, bias start, area and band choices are the same to the digit. What
+moved is the oscillator's own noise: the ISF's mean (isf_gamma_dc, a small difference of large
+parts over the cycle) moved 3.7 % and the tail's slow noise with it, so the oscillator's phase
+noise at 1 MHz fell 0.26 dB and its jitter share 2.8 %: the coupling capacitor's change in the
+waveform (swing -0.27 %), as above. The noise-current deck (the fixture without its coil, which
+keeps its own copy) was then given the fixture's 10 nF as well: its numbers are the same within
+0.03 % with either capacitor (the run's noise_osc deck both ways, 01:51: the tail transfer ht at
+all 16 bias points to six digits, the noise spectra within 0.03 %), so the model figures stayed.
+
+`duplicates --repo benches` after the change: 3 pairs, none of them the oscillator
+(modelbench.py 120-126 ~ 136-142, noise.py 265-270 ~ 881-886 and pfdcp.py 212-218 ~ 452-458, all
+alike by shape only); before it, 6 (among them fit.py 79-89 ~ vco.py 298-307, the oscillator
+written twice, and vco.py against itself). The tool reads no .sp deck. The oscillator is still
+written out in fit.py `_bias_receivers` and `filter_ac`, noise.py `osc_noise_deck` (reasons above)
+and in the detector and pump bench's decks.
