@@ -1,4 +1,4 @@
-vco: every band at vtune 0.5, 1.3, 0 and vdd; 0.9 V in the lock bands; the fine grid, vtune's input capacitance and the supply pushing in the band nearest 4.8 GHz
+vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's capacitance, supply pushing
 * Rows range_low, range_high, band_overlap, device_voltage, tank_swing, supply_pushing.
 * The oscillator fixture (vco on its coil, centre tap at the oscillator's supply; the bias cell;
 * buf50 into 10 nF and 50 Ohm) with the first divider, cmldiv_a, on the tank. The oscillator, its
@@ -26,7 +26,8 @@ vco: every band at vtune 0.5, 1.3, 0 and vdd; 0.9 V in the lock bands; the fine 
 * vdd in every band, the settled window of each run (cutout, the run's own samples) is written
 * with every node voltage as dv_cCODE_vVT.raw (VT in hundredths of a volt); the post script reads
 * the device list of vco, buf50 and cmldiv_a from the cells signoff supplied and takes each
-* device's Vgs, Vgd and Vds over them.
+* device's Vgs, Vgd and Vds over them (and removes the windows once read).
+* The measures' own lines go to meas.log, so that only the figures are printed as name = number.
 * Printed here: fmin_ghz, fmax_ghz, overlap_pct (every pair of adjacent bands, as a share of the
 * narrower), min_swing_mv (every band at 0.5 and 1.3 V), swing_min_mv (also at 0.9, 0.7, 1.1 V),
 * pushing_band, kvco_min_mhz_v and kvco_max_mhz_v (every 0.2 V step of the fine grid, and the 0.4
