@@ -2471,6 +2471,10 @@ process-seconds at every corner; in a whole CI run it is one process a corner wh
 took two, at the ordinary priority where the script's ngspice ran at nice 19 (as for the chain
 decks).
 
+The deck as committed last (f22229a: a shorter title and header comments) ran again at tt
+(`--out build/signoff/vco_tt_final`, 01:59:10 to 02:02:56, 3.8 minutes): every figure and file as
+in the tt run above.
+
 benches/vco.py is removed; nothing imported it (benches/pfdcp.py writes its own short oscillator
 decks).
 
@@ -2536,7 +2540,8 @@ frequencies to the last digit, with only its diodes set to the fixture's it give
 the old pushing decks with only the capacitor changed give the new ones to the last digit.
 The tail current reads the same through the coil (3.58016 against 3.58017 mA). The ISF's phase
 steps move by at most 0.13 mrad (the kicks land 0.005 rad later in the cycle with the shorter
-period). The loop bench's band search keeps band 15, which straddles 4.8 GHz at tt (4.7996 GHz
+period); the old ISF deck with only its capacitor at 10 nF and its kicks placed from the new
+probe's f0 gives the new phase steps within 6e-8 rad (scratch run, 01:58 to 02:03). The loop bench's band search keeps band 15, which straddles 4.8 GHz at tt (4.7996 GHz
 before, 4.8001 after), so its search path changed (15 now kept by the binary search, with 14 and
 16 as neighbours) and its result did not.
 
