@@ -2391,9 +2391,9 @@ What moved more than 10 %, and its cause as far as it was checked:
 
 The oscillator bench was a Python script (benches/vco.py) that wrote five decks, with the
 oscillator written out in each: two band decks side by side (codes 0 to 15 and 16 to 31), the
-deck of 0.9 V in the lock bands and the fine grid, the capacitance deck and the pushing deck, the
-last two pairs again when the band nearest 4.8 GHz at 0.9 V was not the one first guessed from
-the 0.5 / 1.3 V midpoints. It is now one plain ngspice deck that signoff runs, with a post script
+deck of 0.9 V in the lock bands and the fine grid, the capacitance deck and the pushing deck; the
+fine grid and the pushing ran again when the band nearest 4.8 GHz at 0.9 V was not the one first
+guessed from the 0.5 / 1.3 V midpoints. It is now one plain ngspice deck that signoff runs, with a post script
 for what the control language lacks:
 
 - benches/vco.sp (bench `vco`: `deck`, `post`, the same `cell` list and `minutes`): the
@@ -2405,7 +2405,7 @@ for what the control language lacks:
   0.9 V directly: the script's second pass always ended there too (its guess from the midpoints
   was rerun when wrong, as at slow in the CI run of 0f92676: band 8, not 7), so only the wasted
   runs are gone. vtune's capacitance (AC at 1 MHz, code 16) and the pushing run follow. Every
-  figure but four is computed in the deck (vectors, loops, `if`), and bands.csv and
+  figure but the post script's six is computed in the deck (vectors, loops, `if`), and bands.csv and
   kvco_fine.csv are written there (tools/plots.py reads bands.csv as before).
 - Device voltage: at vtune 0, 0.5, 1.3 V and vdd in every band the deck writes the run's settled
   window (`cutout` from the first counted zero crossing to the last: the run's own time points)
