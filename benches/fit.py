@@ -441,32 +441,28 @@ set ihv = "$&ih"
             "_seconds": st["seconds"]}
 
 
-# ---------------------------------------------------------------- detector (reuses pfdcp's deck)
+# ---------------------------------------------------------------- detector (pfdcp's deck)
 def detector(vmid):
-    import pfdcp
-    text = _netlist_text()
-    pfdcp.VCS = (round(vmid, 4),)      # the zero-charge search at vctrl = vmid only
-    deck, _ = pfdcp.spe_deck(text)
-    th = spice.VDD / 2
-    t0 = pfdcp.SETTLE * pfdcp.T + pfdcp.TD - 0.5e-9
-    # add the input-to-switch delay: ref's rising edge to up's, at the last offset
-    deck = deck.replace("echo pulse_0 = $&wup",
-                        "echo pulse_0 = $&wup\n"
-                        f"meas tran trr when v(ref)={th} rise=1 from={t0:.5e}\n"
-                        "let pdl = upr - trr\necho pdelay_0 = $&pdl")
-    if "pdelay_0" not in deck:
-        raise spice.SimError("detector: the detector and pump bench's deck changed shape")
+    """The detector and pump bench's deck, benches/pfdcp.sp, as it stands, with fit_vc = vmid:
+    its zero-charge search at vctrl = vmid alone (pfd.reset_s, the up pulse at the zero; pfd.delay_s,
+    ref's rising edge to up's there), then the pump on its real filter from vmid (pfd.offset_s, its
+    zero-charge offset; cp.share, its charge slope over the held one). The deck prints the fit_*
+    figures only when its own checks held (bias steady, the search converged, a positive slope);
+    it includes this corner's header and cells through a two-line wrapper, its fixture through its
+    own path."""
+    deck = ("* fit_pfd: the detector and pump bench's deck at vctrl = vmid\n" + spice.includes() +
+            f".include {os.path.join(spice.ROOT, 'benches', 'pfdcp.sp')}\n"
+            f".param fit_vc={round(vmid, 4)}\n.end\n")
     figs, log, st = spice.run("fit_pfd", deck)
-    res, npts = pfdcp.parse_spe(log)
-    _, oz, slope, wup = res[0]
-    if not slope > 0:
-        raise spice.SimError(f"detector: held charge slope {slope:.3e} A is not positive")
-    # the same on the real filter: the charge that stays on it, and its zero-charge offset
-    slope_f, o_f = pfdcp.filter_zero(oz, vmid, "fit_pfd_filter")
-    return {"pfd.reset_s": wup, "pfd.offset_s": o_f,
-            "pfd.delay_s": spice.need(figs, "pdelay_0"), "cp.share": slope_f / slope,
+    err = re.findall(r"^pfdcp error: .*$", log, re.M)
+    if err:
+        raise spice.SimError("detector: " + "; ".join(err))
+    oz, slope, wup, pdl, o_f, slope_f, npts = spice.need(
+        figs, "fit_offset_held_s", "fit_slope_a", "fit_reset_s", "fit_delay_s",
+        "fit_offset_filter_s", "fit_slope_filter_a", "spe_points")
+    return {"pfd.reset_s": wup, "pfd.offset_s": o_f, "pfd.delay_s": pdl, "cp.share": slope_f / slope,
             "_offset_held": oz, "_slope": slope, "_slope_filter": slope_f,
-            "_points": npts, "_seconds": st["seconds"]}
+            "_points": int(npts), "_seconds": st["seconds"]}
 
 
 # ---------------------------------------------------------------- filter (AC)

@@ -1,0 +1,687 @@
+* pfdcp: the detector and pump bench (rows static_phase_error and reference_spur)
+* The circuit is benches/fixtures/detector_pump.sp: pfd and cp with the real bias cell, the filter
+* and the oscillator, each part connected as a measurement needs (its parameters). Fref 150 MHz,
+* period T; first reference edge at td = 1 ns; pump code 12.
+*
+* Every run (the nominal one and each mismatch sample) prints
+*  static_phase_error_ps  worst |zero-charge input offset| over vctrl 0.5, 0.9 and 1.3 V: pfd + cp
+*     (+ hold_switch off, as leakage) with vctrl held by Vc; at each vctrl, run a at fb offset 0,
+*     run b at -qa / 650 uA (at least 5 ps away), and when b neither brackets the zero with a nor
+*     lands within 3 ps of it (by the slope of a and b), run c at their secant zero; q is the net
+*     charge through Vm over one cycle (0.5 ns before the first edge to one T later; the pump
+*     starts idle, .ic). The zero is the secant zero of the last two runs; it must lie between
+*     them or within 3 ps of the last, with a positive slope. Trap, reltol 1e-4, abstol 1e-14,
+*     chgtol 1e-17, steps at most 100 ps. The bias must be steady: ib_cp moves under 2 mV.
+*  spe_points: the time points of those runs; the post script prints points_per_s (over the
+*     process's elapsed time at the search's end, model load included).
+* A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
+*  reset_ps, icp_slope_ua  the up pulse at the zero-charge offset and the charge slope, vctrl 0.9 V
+*  offset_filter_ps, icp_share  pfd + cp into the real filter with the varactors (tank tied to
+*     vdd, band 16), from 0.9 V: fb at the held zero and 20 ps either side, the net charge through
+*     Vm a cycle (mean of cycles 1 and 2), a line through the three; its zero, and its slope over
+*     the held slope (the share of a pulse's charge that stays on the filter). Gear, reltol 1e-3,
+*     abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
+*  offset_after_0p5us_ps, _1us_ps, _2us_ps, offset_ref_*, offset_recovery_ps  (review L1) the same
+*     circuit; for 150 cycles (1 us) ref leads fb by 1 ns, 1 kOhm from vf to 0.9 V taking the
+*     pulses' charge; then fb returns to offset_filter_ps; at 0.5, 1 and 2 us the zero-charge
+*     offset is that offset less the net charge a cycle (mean of 8 cycles) over the filter's slope.
+*     offset_ref: offset_filter_ps moved as the held search's zero moves from 0.9 V to that
+*     reading's mean vctrl (linear between its three points, held at the ends); offset_recovery
+*     the largest difference. Steps at most 200 ps, stop 3.061 us.
+*  band_code, kvco_mhz_v, kvco_0p5_mhz_v, kvco_1p3_mhz_v  the oscillator alone on the bias cell,
+*     short transients (tran 4 ps, 14 ns; a 200 uA kick; f from the 20th to the 50th rising zero
+*     crossing of tankp - tankn; trap, reltol 1e-4): codes 0, 8, 16, 24, 31 at vtune 0.9 V, then
+*     the codes around the interpolated 4.8 GHz crossing (floor -1 to +2; at the range's end when
+*     4.8 GHz lies past it), the band nearest 4.8 GHz, its slope at 0.5, 0.9, 1.3 V (+-50 mV).
+*  spur_dbc, a1_vtune_uv, a1_vctrl_uv, pfdcp_power_mw  the balanced state: pfd + cp at each
+*     vctrl's zero-charge offset, into the filter and the oscillator's varactors (on the coil, no
+*     tail current, that band), from vc; 14 cycles, the last 6 whole cycles linearized at 1 ps, a
+*     line removed, the fref line by a DFT; spur 20 log10(Kvco A1(vtune) / (2 fref)), the worst
+*     over the three vctrl; the supply of pfd + cp at 0.9 V. Gear, reltol 1e-4, abstol 1e-13,
+*     chgtol 1e-16 (with 1e-14 and 1e-17 the run at 0.9 V stopped at tt, "timestep too small"),
+*     steps at most 10 ps.
+*  icp_ua, icp_r1_v_m40, _27, _125  DC: the pump with up or dn held on into vctrl held at 0.9 V;
+*     Icp the sink's current (the up current is trimmed to it in operation) at the corner's
+*     temperature; Icp x R1 at -40, 27, 125 C, R1 the filter's own (100 uA through it).
+*  lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz  the post script's fit of the filter's AC response
+*     with the varactors (lpf_ac.txt, 10 kHz to 2 GHz, 200 points a decade; reltol 1e-5).
+* A failed check prints "pfdcp error: ..." and leaves its figure out; the post script
+* (benches/pfdcp_post.py) then fails the run.
+*
+* The model bench's detector fit runs this deck with fit_vc set (benches/fit.py): the search at
+* vctrl = fit_vc alone, the input-to-pulse delay, and the filter's zero from fit_vc.
+.include fixtures/detector_pump.sp
+.param fit_vc=0
+Vmc mcs 0 {MC_MM_SWITCH}
+Vfit fitn 0 {fit_vc}
+Btc tcorner 0 V = temper
+
+.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+
+.control
+set num_threads=1
+let vd = @vdd[dc]
+let th = vd/2
+let mc = @vmc[dc]
+let fitvc = @vfit[dc]
+let fit = fitvc gt 0
+let failed = 0
+let npts = 0
+if fit
+  set vclist = ( $&fitvc )
+  let nvc = 1
+else
+  set vclist = ( 0.5 0.9 1.3 )
+  let nvc = 3
+end
+let vcs = vector(3)
+let ozs = vector(3)
+let sls = vector(3)
+let wups = vector(3)
+let maxdrift = 0
+let ndrift = 0
+let spe = 0
+
+* ---- the zero-charge search, vctrl held ----
+let k = 0
+foreach vcv $vclist
+  set ks = "$&k"
+  alterparam vc = $vcv
+  alterparam toff = 0
+  reset
+  option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+  tran 1p 7.16667e-09 0 100p
+  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
+  meas tran ib0 find v(ib_cp) at=1e-10
+  meas tran ib1 find v(ib_cp) at=7.15667e-09
+  let npt = length(time)
+  let dib = abs(ib1 - ib0)
+  set np = "$&npt"
+  set dr = "$&dib"
+  set qa = "$&qx"
+  echo probe $ks a: 0 $qa $np
+  let ob = -$qa / 6.5e-04
+  if abs(ob) < 5e-12
+    let ob = 5e-12
+  end
+  set ob = "$&ob"
+  destroy all
+  let npts = npts + $np
+  let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
+  let ndrift = ndrift + 1
+  alterparam toff = $ob
+  reset
+  option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+  tran 1p 7.16667e-09 0 100p
+  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
+  meas tran ib0 find v(ib_cp) at=1e-10
+  meas tran ib1 find v(ib_cp) at=7.15667e-09
+  let npt = length(time)
+  let dib = abs(ib1 - ib0)
+  set np = "$&npt"
+  set dr = "$&dib"
+  set qb = "$&qx"
+  echo probe $ks b: $ob $qb $np
+  let sl = ($qb - $qa) / $ob
+  let far = abs($qb) - 3e-12 * abs(sl)
+  let same = $qa * $qb
+  * the last two runs: a and b, or b and c
+  set o1 = 0
+  set q1 = $qa
+  set o2 = $ob
+  set q2 = $qb
+  if (far > 0) & (same > 0)
+    let oc = $ob - $qb / sl
+    set oc = "$&oc"
+    destroy all
+    let npts = npts + $np
+    let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
+    let ndrift = ndrift + 1
+    alterparam toff = $oc
+    reset
+    option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+    tran 1p 7.16667e-09 0 100p
+    meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
+    meas tran ib0 find v(ib_cp) at=1e-10
+    meas tran ib1 find v(ib_cp) at=7.15667e-09
+    let npt = length(time)
+    let dib = abs(ib1 - ib0)
+    set np = "$&npt"
+    set dr = "$&dib"
+    set qc = "$&qx"
+    echo probe $ks c: $oc $qc $np
+    set o1 = $ob
+    set q1 = $qb
+    set o2 = $oc
+    set q2 = $qc
+  end
+  * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
+  meas tran upr when v(up)=$&th rise=1 from=5.00000e-10
+  meas tran upf when v(up)=$&th fall=1 from=5.00000e-10
+  meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10
+  let wup = upf - upr
+  let pdl = upr - trr
+  set wup = "$&wup"
+  set pdl = "$&pdl"
+  destroy all
+  let npts = npts + $np
+  let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
+  let ndrift = ndrift + 1
+  let slope = ($q2 - $q1) / ($o2 - $o1)
+  let oz = $o2 - $q2 / slope
+  let lo = $o1 + ($o2 - $o1)*($o2 lt $o1)
+  let hi = $o1 + ($o2 - $o1)*($o2 gt $o1)
+  let inside = (oz ge lo) and (oz le hi)
+  let near = abs(oz - $o2) lt 3e-12
+  if (slope > 0) & (inside | near)
+    echo vctrl $vcv: zero-charge offset $&oz s, slope $&slope A, up pulse $wup s, ref to up $pdl s
+  else
+    echo pfdcp error: the zero-charge search did not converge at vctrl $vcv
+    let failed = 1
+  end
+  if fit
+    echo "fit_offset_held_s = $&oz"
+    echo "fit_slope_a = $&slope"
+    echo "fit_reset_s = $wup"
+    echo "fit_delay_s = $pdl"
+  end
+  let vcs[k] = $vcv
+  let ozs[k] = oz
+  let sls[k] = slope
+  let wups[k] = $wup
+  let aoz = abs(oz)*1e12
+  let spe = spe + (aoz - spe)*(aoz gt spe)
+  let k = k + 1
+end
+if (ndrift < 2*nvc) | (maxdrift > 2e-3)
+  echo pfdcp error: the bias was not steady in the search runs (ib_cp moved $&maxdrift V)
+  let failed = 1
+end
+rusage all
+echo "spe_points = $&npts"
+if failed = 0
+  if fit = 0
+    echo "static_phase_error_ps = $&spe"
+  end
+end
+
+if (mc = 0) & (failed = 0)
+  * ---- the pump's charge on its real filter, from vc0 (0.9 V; fit_vc for the fit) ----
+  if fit
+    let kz = 0
+  else
+    let kz = 1
+  end
+  let vc0 = vcs[kz]
+  let ozh = ozs[kz]
+  let fo = vector(3)
+  let fq = vector(3)
+  let fo[0] = ozh - 20e-12
+  let fo[1] = ozh
+  let fo[2] = ozh + 20e-12
+  alterparam on_held = 0
+  alterparam on_filt = 1
+  alterparam on_hold = 0
+  alterparam on_short = 1
+  alterparam vc = $&vc0
+  alter vb4 dc = 0
+  let j = 0
+  repeat 3
+    let foj = fo[j]
+    set fos = "$&foj"
+    alterparam toff = $fos
+    reset
+    option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
+    * band 16
+    alter vb4 dc = $&vd
+    tran 1p 2.05000e-08 0 100p
+    meas tran qf integ i(vm) from=7.16667e-09 to=2.05000e-08
+    set qfs = "$&qf"
+    destroy all
+    let fq[j] = $qfs / 2
+    echo filter charge: offset $fos s, $qfs C over 2 cycles
+    let j = j + 1
+  end
+  let fslope = (fq[2] - fq[0]) / (fo[2] - fo[0])
+  let ofilt = mean(fo) - mean(fq) / fslope
+  let share = fslope / sls[kz]
+  if fslope > 0
+    echo vctrl $&vc0 on the real filter: zero-charge offset $&ofilt s, slope $&fslope A
+  else
+    echo pfdcp error: the charge slope on the filter is not positive
+    let failed = 1
+  end
+  if fit
+    echo "fit_offset_filter_s = $&ofilt"
+    echo "fit_slope_filter_a = $&fslope"
+    rusage all
+  end
+end
+
+if (mc = 0) & (fit = 0) & (failed = 0)
+  let x = wups[1]*1e12
+  echo "reset_ps = $&x"
+  let x = sls[1]*1e6
+  echo "icp_slope_ua = $&x"
+  let x = ofilt*1e12
+  echo "offset_filter_ps = $&x"
+  echo "icp_share = $&share"
+
+  * ---- review L1: the offset after a one-sided stretch, on the real filter from 0.9 V ----
+  * ref leads fb by 1 ns for 150 cycles (to tret = td + 150 T = 1.001 us), then fb returns to the
+  * filter's own zero (switched at tret - T/4, where both fb waveforms are low)
+  alterparam on_rec = 1
+  alterparam tret = 1.001e-06
+  alterparam tsw = 9.99333e-07
+  alterparam toff = 1e-9
+  alterparam toff2 = $&ofilt
+  reset
+  option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
+  alter vb4 dc = $&vd
+  tran 1p 3.06100e-06 0 200p
+  rusage all
+  let rq = vector(3)
+  let rv = vector(3)
+  meas tran q0 integ i(vm) from=1.50050e-06 to=1.55383e-06
+  meas tran v0 avg v(vctrl) from=1.50050e-06 to=1.55383e-06
+  meas tran t0 find v(xcp.vt) at=1.50050e-06
+  meas tran q1 integ i(vm) from=2.00050e-06 to=2.05383e-06
+  meas tran v1 avg v(vctrl) from=2.00050e-06 to=2.05383e-06
+  meas tran t1 find v(xcp.vt) at=2.00050e-06
+  meas tran q2 integ i(vm) from=3.00050e-06 to=3.05383e-06
+  meas tran v2 avg v(vctrl) from=3.00050e-06 to=3.05383e-06
+  meas tran t2 find v(xcp.vt) at=3.00050e-06
+  meas tran vts find v(xcp.vt) at=1.00100e-06
+  meas tran vt0 find v(xcp.vt) at=1.00000e-09
+  meas tran vcs avg v(vctrl) from=9.34333e-07 to=1.00100e-06
+  let npt = length(time)
+  echo recovery: trim vt $&vt0 V at the start, $&vts V at the stretch's end (vctrl $&vcs V); $&npt points
+  set rq0 = "$&q0"
+  set rq1 = "$&q1"
+  set rq2 = "$&q2"
+  set rv0 = "$&v0"
+  set rv1 = "$&v1"
+  set rv2 = "$&v2"
+  echo recovery: trim vt $&t0 $&t1 $&t2 V at the readings
+  destroy all
+  let rq[0] = $rq0 / 8
+  let rq[1] = $rq1 / 8
+  let rq[2] = $rq2 / 8
+  let rv[0] = $rv0
+  let rv[1] = $rv1
+  let rv[2] = $rv2
+  let worst = 0
+  let j = 0
+  foreach nm 0p5us 1us 2us
+    let ozr = ofilt - rq[j] / fslope
+    * the held zero at this vctrl, linear between the three points, held at the ends
+    let x = rv[j]
+    let zr = ozs[0]
+    if x > vcs[0]
+      let zr = ozs[0] + (ozs[1] - ozs[0]) * (x - vcs[0]) / (vcs[1] - vcs[0])
+    end
+    if x > vcs[1]
+      let zr = ozs[1] + (ozs[2] - ozs[1]) * (x - vcs[1]) / (vcs[2] - vcs[1])
+    end
+    if x > vcs[2]
+      let zr = ozs[2]
+    end
+    let ref = ofilt + zr - ozs[1]
+    let d = abs(ozr - ref)
+    let worst = worst + (d - worst)*(d gt worst)
+    let qj = rq[j]
+    echo recovery $nm: net charge $&qj C a cycle, vctrl $&x V
+    let ozr = ozr*1e12
+    let ref = ref*1e12
+    echo "offset_after_{$nm}_ps = $&ozr"
+    echo "offset_ref_{$nm}_ps = $&ref"
+    let j = j + 1
+  end
+  let worst = worst*1e12
+  echo "offset_recovery_ps = $&worst"
+
+  * ---- the oscillator's gain: the oscillator alone on the bias cell ----
+  alterparam on_rec = 0
+  alterparam tret = 1
+  alterparam tsw = 1
+  alterparam toff = 0
+  alterparam toff2 = 0
+  alterparam clk = 0
+  alterparam on_held = 1
+  alterparam on_filt = 0
+  alterparam on_hold = 0
+  alterparam on_short = 0
+  alterparam on_osc = 1
+  alterparam ikick = 200u
+  * the runs: codes 0, 8, 16, 24, 31 at 0.9 V; then up to 4 codes at 0.9 V; then 6 slope points
+  let codes = vector(5)
+  let codes[1] = 8
+  let codes[2] = 16
+  let codes[3] = 24
+  let codes[4] = 31
+  let fa = vector(5)
+  let cand = vector(4)
+  let fn = vector(4)
+  let fs = vector(6)
+  let vts = vector(6)
+  let minf = 1e12
+  let vt = 0.9
+  let j = 0
+  * stage 1: the coarse map
+  repeat 5
+    let c = codes[j]
+    alterparam vc = $&vt
+    reset
+    option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
+    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
+    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
+    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
+    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
+    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
+    alter vb0 dc = $&bb0
+    alter vb1 dc = $&bb1
+    alter vb2 dc = $&bb2
+    alter vb3 dc = $&bb3
+    alter vb4 dc = $&bb4
+    tran 4p 14n 0 4p
+    let vdf = v(tankp) - v(tankn)
+    meas tran ta when vdf=0 rise=20
+    meas tran tb when vdf=0 rise=50
+    let fosc = 30/(tb - ta)
+    set fos = "$&fosc"
+    destroy all
+    let fa[j] = $fos
+    let minf = minf + ($fos - minf)*($fos lt minf)
+    echo oscillator: code $&c, vtune $&vt V: $fos Hz
+    let j = j + 1
+  end
+  * the band nearest 4.8 GHz: interpolate the code (f falls as the code rises); past an end of
+  * the range, that end (this oscillator carries no buffer or divider and sits above the loaded
+  * one: at fast, code 31 gave 4.817 GHz in the CI run of 29d1a66)
+  if (fa[0] ge 4.8e9) & (fa[4] le 4.8e9)
+    let cest = 0
+    let j = 0
+    repeat 4
+      if (fa[j] ge 4.8e9) & (fa[j+1] le 4.8e9)
+        let cest = codes[j] + (codes[j+1] - codes[j]) * (fa[j] - 4.8e9) / (fa[j] - fa[j+1])
+      end
+      let j = j + 1
+    end
+  else
+    if fa[4] > 4.8e9
+      let cest = 31
+    else
+      let cest = 0
+    end
+    echo pfdcp: 4.8 GHz outside the bands at vtune 0.9 V; the nearest band is at code $&cest
+  end
+  * floor - 1 to floor + 2, within 0 to 31, each once
+  let nc = 0
+  let dd = -1
+  repeat 4
+    let c = floor(cest) + dd
+    let c = c + (0 - c)*(c lt 0)
+    let c = c + (31 - c)*(c gt 31)
+    if (nc = 0)
+      let cand[nc] = c
+      let nc = nc + 1
+    else
+      if c > cand[nc-1]
+        let cand[nc] = c
+        let nc = nc + 1
+      end
+    end
+    let dd = dd + 1
+  end
+  let j = 0
+  while j < nc
+    let c = cand[j]
+    alterparam vc = $&vt
+    reset
+    option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
+    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
+    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
+    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
+    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
+    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
+    alter vb0 dc = $&bb0
+    alter vb1 dc = $&bb1
+    alter vb2 dc = $&bb2
+    alter vb3 dc = $&bb3
+    alter vb4 dc = $&bb4
+    tran 4p 14n 0 4p
+    let vdf = v(tankp) - v(tankn)
+    meas tran ta when vdf=0 rise=20
+    meas tran tb when vdf=0 rise=50
+    let fosc = 30/(tb - ta)
+    set fos = "$&fosc"
+    destroy all
+    let fn[j] = $fos
+    let minf = minf + ($fos - minf)*($fos lt minf)
+    echo oscillator: code $&c, vtune $&vt V: $fos Hz
+    let j = j + 1
+  end
+  let band = cand[0]
+  let best = abs(fn[0] - 4.8e9)
+  let j = 1
+  while j < nc
+    if abs(fn[j] - 4.8e9) < best
+      let best = abs(fn[j] - 4.8e9)
+      let band = cand[j]
+    end
+    let j = j + 1
+  end
+  echo "band_code = $&band"
+  let vts[0] = 0.45
+  let vts[1] = 0.55
+  let vts[2] = 0.85
+  let vts[3] = 0.95
+  let vts[4] = 1.25
+  let vts[5] = 1.35
+  let c = band
+  let j = 0
+  repeat 6
+    let vt = vts[j]
+    alterparam vc = $&vt
+    reset
+    option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
+    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
+    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
+    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
+    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
+    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
+    alter vb0 dc = $&bb0
+    alter vb1 dc = $&bb1
+    alter vb2 dc = $&bb2
+    alter vb3 dc = $&bb3
+    alter vb4 dc = $&bb4
+    tran 4p 14n 0 4p
+    let vdf = v(tankp) - v(tankn)
+    meas tran ta when vdf=0 rise=20
+    meas tran tb when vdf=0 rise=50
+    let fosc = 30/(tb - ta)
+    set fos = "$&fosc"
+    destroy all
+    let fs[j] = $fos
+    let minf = minf + ($fos - minf)*($fos lt minf)
+    echo oscillator: code $&c, vtune $&vt V: $fos Hz
+    let j = j + 1
+  end
+  let kv = vector(3)
+  let kv[0] = (fs[1] - fs[0]) / 0.1
+  let kv[1] = (fs[3] - fs[2]) / 0.1
+  let kv[2] = (fs[5] - fs[4]) / 0.1
+  let x = kv[1]/1e6
+  echo "kvco_mhz_v = $&x"
+  let x = kv[0]/1e6
+  echo "kvco_0p5_mhz_v = $&x"
+  let x = kv[2]/1e6
+  echo "kvco_1p3_mhz_v = $&x"
+  if (minf le 1e9)
+    echo pfdcp error: an oscillator frequency is missing or wrong
+    let failed = 1
+  end
+
+  * ---- the balanced state: pfd + cp at each vctrl's zero-charge offset, into the filter and
+  *      the oscillator's varactors (tank on the coil, no tail current, the band found above) ----
+  alterparam clk = 1
+  alterparam ikick = 0
+  alterparam on_osc = 0
+  alterparam on_held = 0
+  alterparam on_filt = 1
+  alterparam on_hold = 1
+  alterparam on_short = 0
+  let spur = -1e9
+  let a1t = 0
+  let a1c = 0
+  let j = 0
+  repeat 3
+    let x = vcs[j]
+    set vcj = "$&x"
+    let x = ozs[j]
+    set ozj = "$&x"
+    alterparam vc = $vcj
+    alterparam toff = $ozj
+    reset
+    option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
+    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
+    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
+    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
+    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
+    alter vb0 dc = $&bb0
+    alter vb1 dc = $&bb1
+    alter vb2 dc = $&bb2
+    alter vb3 dc = $&bb3
+    alter vb4 dc = $&bb4
+    tran 1p 9.43333e-08 0 10p
+    meas tran ipc avg i(vpc) from=5.10000e-08 to=9.10000e-08
+    set ipcs = "$&ipc"
+    linearize v(vtune) v(vctrl)
+    * the last 6 whole cycles (51 to 91 ns), a line removed, the fref line
+    let m = (time ge 5.1e-08) and (time lt 9.1e-08)
+    let nm = mean(m)
+    let tm = mean(m*time)/nm
+    let wt = 2*pi*150e6*time
+    let y = v(vtune)
+    let ym = mean(m*y)/nm
+    let b = mean(m*(time - tm)*(y - ym)) / mean(m*(time - tm)^2)
+    let r = y - ym - b*(time - tm)
+    let cr = mean(m*r*cos(wt))/nm
+    let ci = mean(m*r*sin(wt))/nm
+    let a1 = 2*sqrt(cr^2 + ci^2)
+    set at = "$&a1"
+    set mvt = "$&ym"
+    let y = v(vctrl)
+    let ym = mean(m*y)/nm
+    let b = mean(m*(time - tm)*(y - ym)) / mean(m*(time - tm)^2)
+    let r = y - ym - b*(time - tm)
+    let cr = mean(m*r*cos(wt))/nm
+    let ci = mean(m*r*sin(wt))/nm
+    let a1 = 2*sqrt(cr^2 + ci^2)
+    set ac = "$&a1"
+    destroy all
+    let kj = kv[j]
+    let sp = 20*log10(abs(kj) * $at / (2*150e6))
+    echo balanced, vctrl $vcj: A1 vtune $at V, vctrl $ac V, spur $&sp dBc (Kvco $&kj Hz/V, mean vtune $mvt V, supply $ipcs A)
+    let spur = spur + (sp - spur)*(sp gt spur)
+    let a1t = a1t + ($at - a1t)*($at gt a1t)
+    let a1c = a1c + ($ac - a1c)*($ac gt a1c)
+    if j = 1
+      let ipc1 = $ipcs
+    end
+    let j = j + 1
+  end
+  echo "spur_dbc = $&spur"
+  let x = abs(ipc1)*vd*1e3
+  echo "pfdcp_power_mw = $&x"
+  let x = a1t*1e6
+  echo "a1_vtune_uv = $&x"
+  let x = a1c*1e6
+  echo "a1_vctrl_uv = $&x"
+
+  * ---- the filter's AC response with the varactors (band 0, tank on the coil), 0.9 V bias ----
+  alterparam clk = 0
+  alterparam toff = 0
+  alterparam on_held = 1
+  alterparam on_filt = 0
+  alterparam on_hold = 0
+  alterparam on_hin = 1
+  alterparam on_acb = 1
+  alterparam vc = 0.9
+  reset
+  option reltol=1e-5 abstol=1e-12 chgtol=1e-14
+  op
+  let x = v(tcorner)
+  set tcs = "$&x"
+  destroy all
+  ac dec 200 10k 2g
+  let z = v(vtune)
+  wrdata lpf_ac.txt real(z) imag(z)
+  destroy all
+  echo pfdcp: AC of the filter written (lpf_ac.txt)
+
+  * ---- DC: the pump with up or dn held on into 0.9 V, R1 in place, at -40, 27, 125 C ----
+  alterparam on_acb = 0
+  alterparam on_filt = 1
+  alterparam on_r1i = 1
+  reset
+  option reltol=1e-5 abstol=1e-12 chgtol=1e-14
+  let havec = 0
+  foreach tc -40 27 125
+    option temp = $tc
+    alter vu1 dc = $&vd
+    alter vu1b dc = 0
+    alter vd1 dc = 0
+    alter vd1b dc = $&vd
+    op
+    let x = i(vm)
+    set iu = "$&x"
+    let x = (v(xlpf.vz) - v(lin))/100u
+    set r1 = "$&x"
+    destroy all
+    alter vu1 dc = 0
+    alter vu1b dc = $&vd
+    alter vd1 dc = $&vd
+    alter vd1b dc = 0
+    op
+    let x = i(vm)
+    set idn = "$&x"
+    destroy all
+    if $iu * $idn >= 0
+      echo pfdcp error: up and down currents not opposite at $tc C: $iu $idn
+      let failed = 1
+    end
+    echo $tc C: Icp up $iu A, down $idn A, R1 $r1 Ohm
+    let icpr1 = abs($idn) * $r1
+    if $tc = -40
+      echo "icp_r1_v_m40 = $&icpr1"
+    end
+    if $tc = 27
+      echo "icp_r1_v_27 = $&icpr1"
+    end
+    if $tc = 125
+      echo "icp_r1_v_125 = $&icpr1"
+    end
+    if $tc = $tcs
+      set icorner = $idn
+      let havec = 1
+    end
+  end
+  * Icp at the corner's own temperature
+  if havec = 0
+    echo pfdcp error: the corner's temperature $tcs C is not one of the DC points
+    let failed = 1
+  else
+    let x = abs($icorner)*1e6
+    echo "icp_ua = $&x"
+  end
+end
+if mc = 0
+  echo pfdcp: nominal run
+else
+  echo pfdcp: mismatch sample
+end
+rusage all
+.endc
+.end
