@@ -280,8 +280,6 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   alter vb4 dc = $&vd
   tran 1p 3.06100e-06 0 200p
   rusage all
-  let rq = vector(3)
-  let rv = vector(3)
   meas tran q0 integ i(vm) from=1.50050e-06 to=1.55383e-06
   meas tran v0 avg v(vctrl) from=1.50050e-06 to=1.55383e-06
   meas tran t0 find v(xcp.vt) at=1.50050e-06
@@ -293,9 +291,9 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   meas tran t2 find v(xcp.vt) at=3.00050e-06
   meas tran vts find v(xcp.vt) at=1.00100e-06
   meas tran vt0 find v(xcp.vt) at=1.00000e-09
-  meas tran vcs avg v(vctrl) from=9.34333e-07 to=1.00100e-06
+  meas tran vcst avg v(vctrl) from=9.34333e-07 to=1.00100e-06
   let npt = length(time)
-  echo recovery: trim vt $&vt0 V at the start, $&vts V at the stretch's end (vctrl $&vcs V); $&npt points
+  echo recovery: trim vt $&vt0 V at the start, $&vts V at the stretch's end (vctrl $&vcst V); $&npt points
   set rq0 = "$&q0"
   set rq1 = "$&q1"
   set rq2 = "$&q2"
@@ -304,6 +302,8 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   set rv2 = "$&v2"
   echo recovery: trim vt $&t0 $&t1 $&t2 V at the readings
   destroy all
+  let rq = vector(3)
+  let rv = vector(3)
   let rq[0] = $rq0 / 8
   let rq[1] = $rq1 / 8
   let rq[2] = $rq2 / 8
@@ -353,89 +353,29 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   alterparam on_short = 0
   alterparam on_osc = 1
   alterparam ikick = 200u
-  * the runs: codes 0, 8, 16, 24, 31 at 0.9 V; then up to 4 codes at 0.9 V; then 6 slope points
-  let codes = vector(5)
-  let codes[1] = 8
-  let codes[2] = 16
-  let codes[3] = 24
-  let codes[4] = 31
-  let fa = vector(5)
-  let cand = vector(4)
-  let fn = vector(4)
-  let fs = vector(6)
-  let vts = vector(6)
-  let minf = 1e12
-  let vt = 0.9
+  * one table of runs (code rc, vtune rv), filled in three stages: codes 0, 8, 16, 24, 31 at
+  * 0.9 V; then up to 4 codes at 0.9 V around the crossing; then the band nearest 4.8 GHz at
+  * 50 mV either side of 0.5, 0.9 and 1.3 V
+  let rc = vector(15)
+  let rv = vector(15)
+  let rf = vector(15)
+  let rc[0] = 0
+  let rc[1] = 8
+  let rc[2] = 16
+  let rc[3] = 24
+  let rc[4] = 31
   let j = 0
-  * stage 1: the coarse map
   repeat 5
-    let c = codes[j]
-    alterparam vc = $&vt
-    reset
-    option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
-    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
-    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
-    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
-    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
-    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
-    alter vb0 dc = $&bb0
-    alter vb1 dc = $&bb1
-    alter vb2 dc = $&bb2
-    alter vb3 dc = $&bb3
-    alter vb4 dc = $&bb4
-    tran 4p 14n 0 4p
-    let vdf = v(tankp) - v(tankn)
-    meas tran ta when vdf=0 rise=20
-    meas tran tb when vdf=0 rise=50
-    let fosc = 30/(tb - ta)
-    set fos = "$&fosc"
-    destroy all
-    let fa[j] = $fos
-    let minf = minf + ($fos - minf)*($fos lt minf)
-    echo oscillator: code $&c, vtune $&vt V: $fos Hz
+    let rv[j] = 0.9
     let j = j + 1
   end
-  * the band nearest 4.8 GHz: interpolate the code (f falls as the code rises); past an end of
-  * the range, that end (this oscillator carries no buffer or divider and sits above the loaded
-  * one: at fast, code 31 gave 4.817 GHz in the CI run of 29d1a66)
-  if (fa[0] ge 4.8e9) & (fa[4] le 4.8e9)
-    let cest = 0
-    let j = 0
-    repeat 4
-      if (fa[j] ge 4.8e9) & (fa[j+1] le 4.8e9)
-        let cest = codes[j] + (codes[j+1] - codes[j]) * (fa[j] - 4.8e9) / (fa[j] - fa[j+1])
-      end
-      let j = j + 1
-    end
-  else
-    if fa[4] > 4.8e9
-      let cest = 31
-    else
-      let cest = 0
-    end
-    echo pfdcp: 4.8 GHz outside the bands at vtune 0.9 V; the nearest band is at code $&cest
-  end
-  * floor - 1 to floor + 2, within 0 to 31, each once
-  let nc = 0
-  let dd = -1
-  repeat 4
-    let c = floor(cest) + dd
-    let c = c + (0 - c)*(c lt 0)
-    let c = c + (31 - c)*(c gt 31)
-    if (nc = 0)
-      let cand[nc] = c
-      let nc = nc + 1
-    else
-      if c > cand[nc-1]
-        let cand[nc] = c
-        let nc = nc + 1
-      end
-    end
-    let dd = dd + 1
-  end
+  let nrun = 5
+  let end2 = 99
+  let minf = 1e12
   let j = 0
-  while j < nc
-    let c = cand[j]
+  while j < nrun
+    let c = rc[j]
+    let vt = rv[j]
     alterparam vc = $&vt
     reset
     option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
@@ -456,61 +396,77 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     let fosc = 30/(tb - ta)
     set fos = "$&fosc"
     destroy all
-    let fn[j] = $fos
+    let rf[j] = $fos
     let minf = minf + ($fos - minf)*($fos lt minf)
     echo oscillator: code $&c, vtune $&vt V: $fos Hz
     let j = j + 1
-  end
-  let band = cand[0]
-  let best = abs(fn[0] - 4.8e9)
-  let j = 1
-  while j < nc
-    if abs(fn[j] - 4.8e9) < best
-      let best = abs(fn[j] - 4.8e9)
-      let band = cand[j]
+    if j = 5
+      * the band nearest 4.8 GHz: interpolate the code (f falls as the code rises); past an end
+      * of the range, that end (this oscillator carries no buffer or divider and sits above the
+      * loaded one: at fast, code 31 gave 4.817 GHz in the CI run of 29d1a66)
+      if (rf[0] ge 4.8e9) & (rf[4] le 4.8e9)
+        let cest = 0
+        let i = 0
+        repeat 4
+          if (rf[i] ge 4.8e9) & (rf[i+1] le 4.8e9)
+            let cest = rc[i] + (rc[i+1] - rc[i]) * (rf[i] - 4.8e9) / (rf[i] - rf[i+1])
+          end
+          let i = i + 1
+        end
+      else
+        if rf[4] > 4.8e9
+          let cest = 31
+        else
+          let cest = 0
+        end
+        echo pfdcp: 4.8 GHz outside the bands at vtune 0.9 V; the nearest band is at code $&cest
+      end
+      * floor - 1 to floor + 2, within 0 to 31, each once
+      let dd = -1
+      repeat 4
+        let c = floor(cest) + dd
+        let c = c + (0 - c)*(c lt 0)
+        let c = c + (31 - c)*(c gt 31)
+        if (nrun = 5) or (c > rc[nrun-1])
+          let rc[nrun] = c
+          let rv[nrun] = 0.9
+          let nrun = nrun + 1
+        end
+        let dd = dd + 1
+      end
+      let end2 = nrun
     end
-    let j = j + 1
+    if j = end2
+      let band = rc[5]
+      let best = abs(rf[5] - 4.8e9)
+      let i = 6
+      while i < end2
+        if abs(rf[i] - 4.8e9) < best
+          let best = abs(rf[i] - 4.8e9)
+          let band = rc[i]
+        end
+        let i = i + 1
+      end
+      echo "band_code = $&band"
+      let i = 0
+      repeat 6
+        let rc[nrun + i] = band
+        let i = i + 1
+      end
+      let rv[nrun] = 0.45
+      let rv[nrun + 1] = 0.55
+      let rv[nrun + 2] = 0.85
+      let rv[nrun + 3] = 0.95
+      let rv[nrun + 4] = 1.25
+      let rv[nrun + 5] = 1.35
+      let nrun = nrun + 6
+    end
   end
-  echo "band_code = $&band"
-  let vts[0] = 0.45
-  let vts[1] = 0.55
-  let vts[2] = 0.85
-  let vts[3] = 0.95
-  let vts[4] = 1.25
-  let vts[5] = 1.35
   let c = band
-  let j = 0
-  repeat 6
-    let vt = vts[j]
-    alterparam vc = $&vt
-    reset
-    option method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-14
-    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
-    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
-    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
-    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
-    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
-    alter vb0 dc = $&bb0
-    alter vb1 dc = $&bb1
-    alter vb2 dc = $&bb2
-    alter vb3 dc = $&bb3
-    alter vb4 dc = $&bb4
-    tran 4p 14n 0 4p
-    let vdf = v(tankp) - v(tankn)
-    meas tran ta when vdf=0 rise=20
-    meas tran tb when vdf=0 rise=50
-    let fosc = 30/(tb - ta)
-    set fos = "$&fosc"
-    destroy all
-    let fs[j] = $fos
-    let minf = minf + ($fos - minf)*($fos lt minf)
-    echo oscillator: code $&c, vtune $&vt V: $fos Hz
-    let j = j + 1
-  end
   let kv = vector(3)
-  let kv[0] = (fs[1] - fs[0]) / 0.1
-  let kv[1] = (fs[3] - fs[2]) / 0.1
-  let kv[2] = (fs[5] - fs[4]) / 0.1
+  let kv[0] = (rf[end2 + 1] - rf[end2]) / 0.1
+  let kv[1] = (rf[end2 + 3] - rf[end2 + 2]) / 0.1
+  let kv[2] = (rf[end2 + 5] - rf[end2 + 4]) / 0.1
   let x = kv[1]/1e6
   echo "kvco_mhz_v = $&x"
   let x = kv[0]/1e6
