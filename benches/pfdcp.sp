@@ -498,13 +498,45 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     set ozj = "$&x"
     alterparam vc = $vcj
     alterparam toff = $ozj
-    reset
-    option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
     let bb0 = vd*(floor(c/1) - 2*floor(c/2))
     let bb1 = vd*(floor(c/2) - 2*floor(c/4))
     let bb2 = vd*(floor(c/4) - 2*floor(c/8))
     let bb3 = vd*(floor(c/8) - 2*floor(c/16))
     let bb4 = vd*(floor(c/16) - 2*floor(c/32))
+    * the operating point with the .ic: ngspice's own sequence (gmin, then source stepping)
+    * first; where it fails, it falls back to a transient without the .ic (vctrl not at vc at
+    * t = 0), and 50 true gmin steps are tried (fast needs them; tt fails with them)
+    let tryk = 0
+    let okop = 0
+    while (okop = 0) & (tryk < 2)
+      reset
+      if tryk = 0
+        option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+      else
+        option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 gminsteps=50
+      end
+      alter vb0 dc = $&bb0
+      alter vb1 dc = $&bb1
+      alter vb2 dc = $&bb2
+      alter vb3 dc = $&bb3
+      alter vb4 dc = $&bb4
+      tran 1p 2e-11 0 10p
+      let v0 = v(vctrl)[0]
+      set v0s = "$&v0"
+      destroy all
+      let okop = abs($v0s - $vcj) lt 1e-3
+      let tryk = tryk + 1
+    end
+    if okop = 0
+      echo pfdcp error: no operating point at vctrl $vcj in the balanced state
+      let failed = 1
+    end
+    reset
+    if tryk = 1
+      option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+    else
+      option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 gminsteps=50
+    end
     alter vb0 dc = $&bb0
     alter vb1 dc = $&bb1
     alter vb2 dc = $&bb2
