@@ -269,11 +269,12 @@ if (mc = 0) & (fit = 0) & (failed = 0)
 
   * ---- review L1: the offset after a one-sided stretch, on the real filter from 0.9 V ----
   * ref leads fb by 1 ns for 150 cycles (to tret = td + 150 T = 1.001 us), then fb returns to the
-  * filter's own zero (switched at tret - T/4, where both fb waveforms are low)
+  * filter's own zero
   alterparam on_rec = 1
   alterparam tret = 1.001e-06
-  alterparam tsw = 9.99333e-07
   alterparam toff = 1e-9
+  alterparam npa = 150
+  alterparam td2 = 1.001e-06
   alterparam toff2 = $&ofilt
   reset
   option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
@@ -343,8 +344,9 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   * ---- the oscillator's gain: the oscillator alone on the bias cell ----
   alterparam on_rec = 0
   alterparam tret = 1
-  alterparam tsw = 1
   alterparam toff = 0
+  alterparam npa = 0
+  alterparam td2 = 1
   alterparam toff2 = 0
   alterparam clk = 0
   alterparam on_held = 1
