@@ -35,7 +35,8 @@
 *     4.8 GHz lies past it), the band nearest 4.8 GHz, its slope at 0.5, 0.9, 1.3 V (+-50 mV).
 *  spur_dbc, a1_vtune_uv, a1_vctrl_uv, pfdcp_power_mw  the balanced state: pfd + cp at each
 *     vctrl's zero-charge offset, into the filter and the oscillator's varactors (on the coil, no
-*     tail current, that band), from vc; 14 cycles, the last 6 whole cycles linearized at 1 ps, a
+*     tail current, bank code 0: the bank sits on the tank, which the coil holds at vdd at fref;
+*     with the band's code on, no operating point was found at fast), from vc; 14 cycles, the last 6 whole cycles linearized at 1 ps, a
 *     line removed, the fref line by a DFT; spur 20 log10(Kvco A1(vtune) / (2 fref)), the worst
 *     over the three vctrl; the supply of pfd + cp at 0.9 V. Gear, reltol 1e-4, abstol 1e-13,
 *     chgtol 1e-16 (with 1e-14 and 1e-17 the run at 0.9 V stopped at tt, "timestep too small"),
@@ -481,7 +482,7 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   end
 
   * ---- the balanced state: pfd + cp at each vctrl's zero-charge offset, into the filter and
-  *      the oscillator's varactors (tank on the coil, no tail current, the band found above) ----
+  *      the oscillator's varactors (tank on the coil, no tail current, the bank's code 0) ----
   alterparam clk = 1
   alterparam ikick = 0
   alterparam on_osc = 0
@@ -500,53 +501,15 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     set ozj = "$&x"
     alterparam vc = $vcj
     alterparam toff = $ozj
-    let bb0 = vd*(floor(c/1) - 2*floor(c/2))
-    let bb1 = vd*(floor(c/2) - 2*floor(c/4))
-    let bb2 = vd*(floor(c/4) - 2*floor(c/8))
-    let bb3 = vd*(floor(c/8) - 2*floor(c/16))
-    let bb4 = vd*(floor(c/16) - 2*floor(c/32))
-    * the operating point with the .ic: ngspice's own sequence (gmin, then source stepping)
-    * first; where it fails, it falls back to a transient without the .ic (vctrl not at vc at
-    * t = 0), and 50 true gmin steps are tried (fast needs them; tt fails with them)
-    let tryk = 0
-    let okop = 0
-    while (okop = 0) & (tryk < 2)
-      reset
-      if tryk = 0
-        option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
-      else
-        option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 gminsteps=50
-      end
-      alter vb0 dc = $&bb0
-      alter vb1 dc = $&bb1
-      alter vb2 dc = $&bb2
-      alter vb3 dc = $&bb3
-      alter vb4 dc = $&bb4
-      tran 1p 2e-11 0 10p
-      let v0 = v(vctrl)[0]
-      set v0s = "$&v0"
-      destroy all
-      let okop = abs($v0s - $vcj) lt 1e-3
-      let tryk = tryk + 1
-    end
-    if okop = 0
-      echo pfdcp error: no operating point at vctrl $vcj in the balanced state
-      let failed = 1
-    end
     reset
-    if tryk = 1
-      option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
-    else
-      option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 gminsteps=50
-    end
-    alter vb0 dc = $&bb0
-    alter vb1 dc = $&bb1
-    alter vb2 dc = $&bb2
-    alter vb3 dc = $&bb3
-    alter vb4 dc = $&bb4
+    option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
     tran 1p 9.43333e-08 0 10p
     meas tran ipc avg i(vpc) from=5.10000e-08 to=9.10000e-08
     set ipcs = "$&ipc"
+    * the run must start from its operating point with the .ic (vctrl at vc), not from ngspice's
+    * fallback, a transient that leaves the .ic out
+    let v0 = v(vctrl)[0]
+    set v0s = "$&v0"
     linearize v(vtune) v(vctrl)
     * the last 6 whole cycles (51 to 91 ns), a line removed, the fref line
     let m = (time ge 5.1e-08) and (time lt 9.1e-08)
@@ -571,6 +534,10 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     let a1 = 2*sqrt(cr^2 + ci^2)
     set ac = "$&a1"
     destroy all
+    if abs($v0s - $vcj) > 1e-3
+      echo pfdcp error: no operating point at vctrl $vcj in the balanced state
+      let failed = 1
+    end
     let kj = kv[j]
     let sp = 20*log10(abs(kj) * $at / (2*150e6))
     echo balanced, vctrl $vcj: A1 vtune $at V, vctrl $ac V, spur $&sp dBc (Kvco $&kj Hz/V, mean vtune $mvt V, supply $ipcs A)
