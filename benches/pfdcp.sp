@@ -17,7 +17,8 @@
 * A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
 *  reset_ps, icp_slope_ua  the up pulse at the zero-charge offset and the charge slope, vctrl 0.9 V
 *  offset_filter_ps, icp_share  pfd + cp into the real filter with the varactors (tank tied to
-*     vdd, band 16), from 0.9 V: fb at the held zero and 20 ps either side, the net charge through
+*     vdd, the bank's code 0: with the tank tied its code cannot reach vtune, and with code 16
+*     on no operating point with the .ic was found at fast), from 0.9 V: fb at the held zero and 20 ps either side, the net charge through
 *     Vm a cycle (mean of cycles 1 and 2), a line through the three; its zero, and its slope over
 *     the held slope (the share of a pulse's charge that stays on the filter). Gear, reltol 1e-3,
 *     abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
@@ -225,7 +226,6 @@ if (mc = 0) & (failed = 0)
   alterparam on_hold = 0
   alterparam on_short = 1
   alterparam vc = $&vc0
-  alter vb4 dc = 0
   let j = 0
   repeat 3
     let foj = fo[j]
@@ -233,8 +233,6 @@ if (mc = 0) & (failed = 0)
     alterparam toff = $fos
     reset
     option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
-    * band 16
-    alter vb4 dc = $&vd
     tran 1p 2.05000e-08 0 100p
     meas tran qf integ i(vm) from=7.16667e-09 to=2.05000e-08
     set qfs = "$&qf"
@@ -279,7 +277,6 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   alterparam toff2 = $&ofilt
   reset
   option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
-  alter vb4 dc = $&vd
   tran 1p 3.06100e-06 0 200p
   rusage all
   meas tran q0 integ i(vm) from=1.50050e-06 to=1.55383e-06
