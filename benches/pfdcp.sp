@@ -236,7 +236,13 @@ if (mc = 0) & (failed = 0)
     tran 1p 2.05000e-08 0 100p
     meas tran qf integ i(vm) from=7.16667e-09 to=2.05000e-08
     set qfs = "$&qf"
+    let v0 = v(vctrl)[0]
+    set v0s = "$&v0"
     destroy all
+    if abs($v0s - vc0) > 1e-3
+      echo pfdcp error: no operating point at vctrl $&vc0 for the filter's charge
+      let failed = 1
+    end
     let fq[j] = $qfs / 2
     echo filter charge: offset $fos s, $qfs C over 2 cycles
     let j = j + 1
@@ -299,8 +305,14 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   set rv0 = "$&v0"
   set rv1 = "$&v1"
   set rv2 = "$&v2"
+  let v0 = v(vctrl)[0]
+  set v0s = "$&v0"
   echo recovery: trim vt $&t0 $&t1 $&t2 V at the readings
   destroy all
+  if abs($v0s - 0.9) > 1e-3
+    echo pfdcp error: no operating point at vctrl 0.9 for the recovery
+    let failed = 1
+  end
   let rq = vector(3)
   let rv = vector(3)
   let rq[0] = $rq0 / 8
