@@ -2385,3 +2385,191 @@ What moved more than 10 %, and its cause as far as it was checked:
   its acquisition (review L1, pending). Mismatch is not simulated in the locked loop.
 - Lock time at tt +26 % (A to C): the extraction's share (0.71 to 0.855 us in B); not analysed
   further.
+
+### The detector-and-pump bench as a plain deck
+
+The pfdcp bench was a Python script that wrote seven decks (the zero-charge search, the pump's
+charge on its filter, the recovery after a stretch, three oscillator decks, the balanced state,
+and a DC and AC deck), ran the recovery in a second process beside the others, and wrote the
+oscillator with its coil out again in four of them. It is now one plain ngspice deck that signoff
+runs, with one post script:
+
+- benches/fixtures/detector_pump.sp: the bench's circuit, each part once: the bias cell, pfd and
+  cp (code 12) on their measured supply, the hold switch, the ammeter Vm on the pump's output,
+  the held source, lpf, the oscillator (vco on top/coil.sp), ref and fb, the recovery's sink, the
+  filter's AC drive and R1's DC current. How the parts are joined for each measurement is set by
+  parameters (on_held, on_filt, on_hold, on_osc, on_short, on_hin, on_acb, on_r1i, on_rec: a
+  joint is 1 mOhm when on, 1 TOhm when off), changed with alterparam and reset.
+- benches/pfdcp.sp (bench `pfdcp`, `deck =`, its `cell` list and 110 minutes kept): the same
+  measurements in `.control`, with the same stop times, steps, tolerances and search steps: the
+  secant search on the net charge (alterparam of fb's delay), the filter's line through three
+  charges, the recovery's readings and their reference (the interpolation between the three
+  held points), the band search (interpolated code, the codes around it, the nearest),
+  the oscillator's slopes, the balanced state's fref line (a line removed, a DFT as means over
+  the 6 cycles: `mean()` on the linearized vectors), the spur, the DC currents and R1 at three
+  temperatures (the corner's own read from a B source's `temper`). A mismatch sample's header
+  sets MC_MM_SWITCH = 1; the deck reads it from a source's DC value (`@vmc[dc]`) and stops after
+  the search, as before.
+- benches/pfdcp_post.py: the filter's AC fit (two zeros, three poles: a least-squares solve and
+  the roots, which the control language lacks) and points_per_s (the search's time points over
+  the elapsed time at its end, from `rusage all`); it fails the run on a "pfdcp error" line or a
+  missing figure.
+- benches/fit.py's `detector`: runs benches/pfdcp.sp as it stands through a wrapper (this
+  corner's header and cells, `.include` of the deck, `.param fit_vc = vmid` after it): the deck
+  then searches at vmid alone, measures ref's edge to up's, and fits the filter's zero from vmid,
+  printing fit_* figures. The search's arithmetic is in the deck alone; nothing imports
+  benches/pfdcp.py, which is removed.
+
+Why one circuit with joints, not one circuit a measurement: a deck is one netlist. A second
+netlist loaded from `.control` (`source`) carries neither the corner's models nor its parameters
+(scratch deck, 22 Dec 01:05: "can't find model", "Undefined parameter"), and `.if` on a parameter
+breaks the kit's files (the chain bench's notes). Every measurement's circuit side by side in one
+netlist would simulate all of them in each transient, about four times the devices of the
+recovery's (the longest run, 373 s in the CI run of 0f92676).
+
+Changes to the work, each needed and checked:
+- The recovery's ref and fb are pulse sources (fb: 150 pulses 1 ns after ref, then, in series, the
+  return to the filter's zero) where the script wrote PWL sources with their edge times printed
+  to 7 digits, which is 1 ps from 1 to 3 us: the script's fb edges after the stretch sat on
+  average 0.11 ps (tt) and 0.15 ps (slow) off their offset, in a pattern that repeats every three
+  cycles (T = 6666.667 ps); the pulses are exact.
+- The oscillator's bank has code 0 in the filter's charge, the recovery and the balanced state
+  (the script: code 16 in the first two, the band nearest 4.8 GHz, 31 at fast, in the last). With
+  a code on, no operating point with the .ic was found at fast in this circuit (with fb made of
+  two pulse sources; an earlier version with a B source found the filter's) by any of
+  ngspice's homotopies (dynamic and true gmin stepping, source stepping; also gminsteps 20, 50,
+  100, srcsteps 20 to 100, itl1 500, rshunt 1e10 to 1e15), and ngspice fell back to a transient
+  without the .ic: vctrl started at 0.54 V in the filter's runs (offset_filter 15.8 ps against
+  2.08) and at 0.02 to 0.3 V in the balanced ones (A1 on vtune 64 mV). The script's own balanced
+  deck found its operating point at fast only by source stepping, and any one of the joints at
+  1 mOhm or 1 TOhm added to that deck alone (the pump's inputs, the oscillator's ib_vco, the hold
+  switch, the tank's ties) made source stepping fail there too (scratch decks, 22 Dec 02:00 to
+  02:10); with code 0 every one of these operating points is found at once. The bank sits on the
+  tank, which is tied to vdd in the first two and held there by the coil at fref in the last:
+  at fast, A1 on vtune with code 0 against code 31 (scratch runs of the balanced part, 22 Dec
+  02:21, and 01:50 on the earlier version): 381.88 / 180.86 / 1327.46 uV against 381.96 /
+  180.63 / 1327.24 uV at 0.5 / 0.9 / 1.3 V, and the filter's charges with code 0 equal those of the earlier run with code 16
+  that converged (-1.93973e-14 and 1.7115e-14 C). Each of these runs now checks that it starts
+  at vctrl = vc and fails the bench otherwise.
+- The search measures the pump's current through Vm (the script: through the held source, the
+  same current; the filter, open, hangs beside the held source here). The hold switch is on vctrl
+  in the search and the balanced state, off (open) in the filter's and the recovery's runs, as
+  before. The filter's charge and the recovery keep the tank tied to vdd (now through 1 mOhm, the
+  coil beside it).
+- The model's detector fit: the filter's charge starts at round(vmid, 4) (0.9006 V at tt) where
+  the script started it at vmid (0.900585 V).
+
+Failures met:
+- `Iac 0 lin dc 0 ac 1` with a parameter named dc: "unknown parameter". Cause: a parameter's name
+  is replaced in a source's value fields. Fix: the joints' parameters are named on_*.
+- `let x = a > b` wrote a file named b. Cause: `>` and `<` redirect in a command. Fix: gt, lt,
+  ge, le and `and` in `let` (`>` stays in `if`).
+- `$&v[1]`, `$&expr`: "no such variable". Cause: `$&` takes a vector's name only. Fix: `let`
+  first.
+- `repeat $&n` inside a block ran once ("Undefined number"). Cause: the count is read when the
+  block is read. Fix: `while`.
+- Options lost: `reset` restores the deck's .options and the sources' values (an `option
+  method=gear` before reset gave trap's result on an LC deck). Fix: options and alters after each
+  reset.
+- `vector(1)` is a scalar and cannot be indexed (the fit's single vctrl). Fix: vectors of 3.
+- A measure named vcs shadowed the search's vctrl list, and vectors made while a transient's plot
+  was current vanished with it. Fix: another name; bookkeeping after `destroy all`.
+- `rusage elapsed` prints nothing. Fix: `rusage all`.
+- The filter's charge window first ended one cycle early (the slope came out half). Fix: 20.5 ns,
+  as the script.
+- A B source that switched fb from the stretch to the return stopped the balanced run at fast and
+  0.9 V ("timestep too small" on its branch at 64.3 ns). Fix: two pulse sources in series, the
+  first limited to 150 pulses.
+- Scratch runs outside signoff gave another oscillator (5.478 against 5.494 GHz at code 0, tt).
+  Cause: signoff's start-up file (`set ngbehavior=hsa`, numdgt 10) was missing. Fix: scratch runs
+  with SPICE_USERINIT_DIR set to a signoff run's spice folder.
+
+Numerical resolution of the zero-charge search. A cycle's net charge is a few fC out of about
+190 fC that each pulse moves; at the search's trap and reltol 1e-4 it is repeatable to about
+0.1 fC, 0.1 to 0.25 ps of offset, and any change to the netlist that moves the time steps moves
+it by that much. On the script's own deck (scratch runs, 22 Dec 01:58 to 02:02, its logs
+reproduced to the digit): four 1 mOhm resistors between pfd and cp moved tt's offset at 1.3 V
+from -7.218 to -7.301 ps (1.1 %) and tt sample 18's worst from 12.170 to 12.119 ps; the run
+order of the three vctrl and an unconnected B source moved nothing. Between two versions of this
+deck that differ only in how fb is made (a B source, then two pulse sources), sample 1 went from
+8.753 to 8.629 ps and sample 18 from 11.944 to 12.126 ps. So single samples and offsets read
+within about 0.25 ps of the script's, and those under about 20 ps can differ by more than 1 %;
+none was tuned.
+
+Equivalence. Before: the CI run of 0f92676 (21 Dec 2026, the pfdcp bench from 23:31 to 23:39 at
+tt, slow and fast; benches/pfdcp.py, the same circuits). After: `signoff sim signoff/powlo.toml
+pfdcp --corner X --samples 0 -j 1 --out build/signoff/X5` on commit 50e04a4, 22 Dec 2026: tt 02:35
+to 02:43 and fast 02:35 to 02:44 side by side, slow 02:44 to 02:51; the 30 samples at tt from
+`signoff sim signoff/powlo.toml pfdcp --corner tt -j 1 --out build/signoff/t3` (02:06 to 02:23,
+commit d32d87c: the same fixture and search as 50e04a4, whose later changes touch only the
+filter's, the recovery's and the balanced runs; its nominal search gave the tt run's 7.6311 ps). Each
+machine shared with the other helpers' runs (load 4 to 9 on 8 cores). Figures more than 1 % off
+are marked:
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| static_phase_error_ps | 7.64949 | 7.6311 | 13.5436 | 13.5514 | 8.93599 | 8.93208 |
+| reset_ps | 297.401 | 297.376 | 380.733 | 380.735 | 229.731 | 229.729 |
+| icp_slope_ua | 690.859 | 685.258 | 570.541 | 570.624 | 802.588 | 796.866 |
+| offset_filter_ps | -10.1072 | -10.0826 | -25.1882 | -25.216 | 2.08385 | 2.08753 |
+| icp_share | 0.614631 | 0.619577 | 0.631461 | 0.631377 | 0.568893 | 0.572748 |
+| band_code | 22 | 22 | 14 | 14 | 31 | 31 |
+| kvco_mhz_v | 103 | 103.3 | 104.5 | 104.5 | 102.8 | 102.5 |
+| kvco_0p5_mhz_v | 111.4 | 111.1 | 107.4 | 107.4 | 108.5 | 108.3 |
+| kvco_1p3_mhz_v | 94.1 | 94.3 | 101.6 | 101.5 | 93 | 92.8 |
+| spur_dbc | -67.1077 | -67.1111 | -66.6547 | -66.6627 | -67.714 | -67.731 |
+| a1_vtune_uv | 1406.52 | 1402.99 | 1372.44 | 1372.52 | 1327.21 | 1327.46 |
+| a1_vctrl_uv | 4535.94 | 4525.31 | 5389.27 | 5389.59 | 3684.01 | 3685.08 |
+| pfdcp_power_mw | 2.00536 | 2.00536 | 1.64182 | 1.64181 | 2.45568 | 2.45568 |
+| icp_ua | 649.438 | 649.438 | 544.033 | 544.033 | 772.911 | 772.911 |
+| icp_r1_v_m40 | 7.56631 | 7.56631 | 7.57166 | 7.57166 | 7.54044 | 7.54044 |
+| icp_r1_v_27 | 7.5842 | 7.5842 | 7.60483 | 7.60483 | 7.55989 | 7.55988 |
+| icp_r1_v_125 | 7.57857 | 7.57856 | 7.60819 | 7.60819 | 7.55983 | 7.55983 |
+| lpf_zero_mhz | 0.575938 | 0.575938 | 0.428637 | 0.428637 | 0.779468 | 0.779468 |
+| lpf_pole2_mhz | 12.0424 | 12.0424 | 9.24158 | 9.24186 | 15.3214 | 15.3216 |
+| lpf_pole3_mhz | 55.6375 | 55.6376 | 43.3029 | 43.304 | 71.1402 | 71.1406 |
+| offset_after_0p5us_ps | -19.8786 | -19.7479 | -9.27522 | -9.41548 (-1.5 %) | -10.3011 | -10.4027 |
+| offset_after_1us_ps | -21.5473 | -21.3426 | -7.43097 | -7.71218 (-3.8 %) | -14.0434 | -14.222 (-1.3 %) |
+| offset_after_2us_ps | -25.2473 | -25.0502 | -5.8962 | -6.23239 (-5.7 %) | -23.2748 | -23.5597 (-1.2 %) |
+| offset_ref_0p5us_ps | -10.7601 | -10.7464 | -25.3063 | -25.3363 | -0.0457446 | -0.0523863 (-14.5 %) |
+| offset_ref_1us_ps | -10.8643 | -10.8511 | -25.2467 | -25.2764 | -0.53916 | -0.553041 (-2.6 %) |
+| offset_ref_2us_ps | -11.1226 | -11.1113 | -24.6449 | -24.7183 | -1.96558 | -1.99769 (-1.6 %) |
+| offset_recovery_ps | 14.1247 | 13.9389 (-1.3 %) | 18.7487 | 18.4859 (-1.4 %) | 21.3092 | 21.562 (+1.2 %) |
+| points_per_s | 271.461 | 310.149 (+14.3 %) | 297.049 | 356.467 (+20.0 %) | 233.464 | 278.754 (+19.4 %) |
+
+What is more than 1 % off, and why:
+- points_per_s: a speed, set by the machine's load (the same deck gave 271.6 and 310.1 at tt in
+  two runs of this session).
+- The offset_after readings and offset_recovery_ps (0.1 to 0.35 ps): the script's PWL edges.
+  Its own slow recovery deck, run again (scratch, 22 Dec 02:52 to 02:58: the CI run's readings to
+  the digit) and with the same edges written to 13 digits, gives -9.414 / -7.734 / -6.261 ps at
+  0.5 / 1 / 2 us with the script's own o_f and slope, against -9.275 / -7.431 / -5.896 rounded,
+  and -9.415 / -7.712 / -6.232 from this deck: the rounding is the whole difference at slow (0.14
+  to 0.37 ps), this deck and the exact edges agree within 0.03 ps. offset_ref at fast differs by
+  0.007 to 0.03 ps on values near zero.
+- Nothing else: every other figure is within 0.9 %, most within 0.3 %; band, Icp, Icp x R1, the
+  supply and the filter's zero and poles to 5 digits.
+
+The mismatch samples at tt (row static_phase_error, 30 samples; the row's figure is the worst):
+20.2665 ps (sample 3) against 20.2737 (-0.04 %). Single samples: 27 of 30 within 1 %; sample 1
+8.629 against 8.854 ps (-2.5 %), sample 8 17.456 against 17.267 (+1.1 %), sample 9 11.658
+against 11.526 (+1.1 %): the search's resolution (above), 0.13 to 0.22 ps.
+
+The model's detector figures (fit.py's `detector` alone at tt on the CI run's model header and
+cells, vmid 0.900585 V, 22 Dec 02:44, commit 50e04a4; before: commit 829c5a6's fit.py and pfdcp.py, which gave
+the CI run's model parameters to the digit): pfd.reset_s 297.344 ps (297.359), pfd.offset_s
+-10.152 ps (-10.143), pfd.delay_s 229.622 ps (229.627), cp.share 0.6153 (0.6130): all within
+0.4 %. The whole model bench was not run.
+
+Speed, the nominal run a corner in one process (the script: about 6.7 minutes in two, 9 to 10
+process-minutes): tt 8.0, fast 8.7, slow 7.2 minutes wall (ngspice's own elapsed time 478 s at
+tt, of which the search 16 s and the recovery about 286 s), with another of this session's runs
+beside it; a sample 14 to 21 s (median 16.6 s, 0.28 minutes; the script's search process 12 to 21
+s, median 15.2 s). The deck runs at signoff's ordinary priority, where the script's ngspice ran
+at nice 19.
+
+`duplicates` on benches/ (22 Dec 02:39): no pair the change adds (it reads the 12 Python files,
+not SPICE decks); the four pairs it lists are in vco.py, fit.py's oscillator part, modelbench.py
+and noise.py, none of this change. In the deck itself the search's run (tran and three
+measures) stands three times, as in the script's deck.
+
