@@ -2448,9 +2448,9 @@ Changes to the work, each needed and checked:
   tank, which is tied to vdd in the first two and held there by the coil at fref in the last:
   at fast, A1 on vtune with code 0 against code 31 (scratch runs of the balanced part, 22 Dec
   02:21, and 01:50 on the earlier version): 381.88 / 180.86 / 1327.46 uV against 381.96 /
-  180.63 / 1327.24 uV at 0.5 / 0.9 / 1.3 V, and the filter's charges with code 0 equal those of the earlier run with code 16
-  that converged (-1.93973e-14 and 1.7115e-14 C). Each of these runs now checks that it starts
-  at vctrl = vc and fails the bench otherwise.
+  180.63 / 1327.24 uV at 0.5 / 0.9 / 1.3 V, and the filter's charges with code 0 equal those of
+  the earlier run with code 16 that converged (-1.93973e-14 and 1.7115e-14 C). Each of these
+  runs now checks that it starts at vctrl = vc and fails the bench otherwise.
 - The search measures the pump's current through Vm (the script: through the held source, the
   same current; the filter, open, hangs beside the held source here). The hold switch is on vctrl
   in the search and the balanced state, off (open) in the filter's and the recovery's runs, as
@@ -2502,8 +2502,8 @@ pfdcp --corner X --samples 0 -j 1 --out build/signoff/X5` on commit 50e04a4, 22 
 to 02:43 and fast 02:35 to 02:44 side by side, slow 02:44 to 02:51; the 30 samples at tt from
 `signoff sim signoff/powlo.toml pfdcp --corner tt -j 1 --out build/signoff/t3` (02:06 to 02:23,
 commit d32d87c: the same fixture and search as 50e04a4, whose later changes touch only the
-filter's, the recovery's and the balanced runs; its nominal search gave the tt run's 7.6311 ps). Each
-machine shared with the other helpers' runs (load 4 to 9 on 8 cores). Figures more than 1 % off
+filter's, the recovery's and the balanced runs; its nominal search gave the tt run's 7.6311 ps).
+Each machine shared with the other helpers' runs (load 4 to 9 on 8 cores). Figures more than 1 % off
 are marked:
 
 | figure | tt before | tt after | slow before | slow after | fast before | fast after |
@@ -2556,10 +2556,10 @@ The mismatch samples at tt (row static_phase_error, 30 samples; the row's figure
 against 11.526 (+1.1 %): the search's resolution (above), 0.13 to 0.22 ps.
 
 The model's detector figures (fit.py's `detector` alone at tt on the CI run's model header and
-cells, vmid 0.900585 V, 22 Dec 02:44, commit 50e04a4; before: commit 829c5a6's fit.py and pfdcp.py, which gave
-the CI run's model parameters to the digit): pfd.reset_s 297.344 ps (297.359), pfd.offset_s
--10.152 ps (-10.143), pfd.delay_s 229.622 ps (229.627), cp.share 0.6153 (0.6130): all within
-0.4 %. The whole model bench was not run.
+cells, vmid 0.900585 V, 22 Dec 02:44, commit 50e04a4; before: commit 829c5a6's fit.py and
+pfdcp.py, which gave the CI run's model parameters to the digit): pfd.reset_s 297.344 ps
+(297.359), pfd.offset_s -10.152 ps (-10.143), pfd.delay_s 229.622 ps (229.627), cp.share 0.6153
+(0.6130): all within 0.4 %. The whole model bench was not run.
 
 Speed, the nominal run a corner in one process (the script: about 6.7 minutes in two, 9 to 10
 process-minutes): tt 8.0, fast 8.7, slow 7.2 minutes wall (ngspice's own elapsed time 478 s at
