@@ -42,27 +42,38 @@ XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with 
 * at vtune 0 a gate sees its bias plus a x the tank's single-ended peak (up to 0.7 V at fast,
 * code 0), and at vtune = vdd, vdd less its bias plus the same. Both must stay under 1.95 V (the
 * kit's 1.8 V model range; the third review, T4). So no lvt gate may sit above about 0.73 vdd:
-* group 1 (lvt) at 0.47 vdd and group 2 (lvt) at 0.72 vdd. The top step, near vtune 1.2 V, would
+* group 1 (lvt) at 0.44 vdd and group 2 (lvt) at 0.72 vdd. The top step, near vtune 1.2 V, would
 * need an lvt gate at vdd (2.41 V at vtune 0, fast: T4) and, at ss -40 C (threshold highest, vdd
 * lowest), above vdd itself; group 3 is therefore a native 3.3 V device (nfet_03v3_nvt, thick
 * oxide, threshold near 0): its step sits at about its bias plus 0.1 V, so 0.63 vdd (1.13 V at
 * typical) places it, and its gate stays within 1.75 V of its channel everywhere. Thick oxide has
 * about 0.4 x the lvt's capacitance a um2, so group 3 is 3 x wider for the same step.
+* The ends of the lock range set the loop's lowest bandwidth (the loop's budget: Kvco 90 to
+* 150 MHz/V at every lock point). At ff 125 C the lvt steps sit highest and the slope at vtune 0.5 V
+* fell to 90.5 MHz/V at 4.70 GHz (bandwidth 1.99 MHz), while at ss -40 C the same point is the
+* steepest of all (158 MHz/V, bandwidth 3.61 MHz against 4). Group 1 is therefore 20 % wider, which
+* lifts the slope at 0.5 V at every corner, and its gate 0.03 vdd lower, which takes back at
+* ss -40 C (where group 1's step lies below 0.5 V) what the width added there: scratch decks of the
+* model's oscillator fit, band 24 at fast_hot 0.45 to 0.55 V: 90.5 -> 100.1 MHz/V; band 4 at
+* slow_cold: 158.4 -> 156.3. Group 3 is 8 % wider, for the top end (vtune 1.3 V: 91.3 -> 95.1 at tt,
+* 90.5 -> 94.4 at fast). Width alone (+10 % on group 1) gave 94.9 at fast_hot but 164.3 at slow_cold;
+* the gate alone lower (0.44 vdd) left fast_hot at 91.0 (the slope from 0.55 to 1.05 V fell
+* instead).
 * Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (scratch decks, code 14):
 * 130, 124, 116, 108 MHz/V at 4.78 to 4.88 GHz (tt); 126, 115, 106, 98 at 4.62 to 4.70 GHz
 * (slow_cold); 112, 125, 120, 113 at 4.92 to 5.01 GHz (fast_hot); 136, 133, 127, 124 (fast).
-XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.35 V at typical
-XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.35 V at typical
+XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=20.4 L=0.5 nf=4 ad=3.0 as=3.0 pd=7.2 ps=7.2   $ 85 fF inverted, 22 fF depleted; step near vtune 0.3 V at typical; 20 % wider than 17 um for the slope at vtune 0.5 V at ff 125 C
+XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=20.4 L=0.5 nf=4 ad=3.0 as=3.0 pd=7.2 ps=7.2   $ matches XVp1
 XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
 XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
-XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ native 3.3 V, about 88 fF inverted, 33 fF depleted; step near vtune 1.2 V
-XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=52 L=0.5 nf=12 ad=7.5 as=7.5 pd=18 ps=18   $ native 3.3 V, about 88 fF inverted, 33 fF depleted; step near vtune 1.2 V
-XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 3.5x the varactor: a = 0.78
-XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 3.5x the varactor: a = 0.78
+XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=56 L=0.5 nf=12 ad=8.1 as=8.1 pd=19.4 ps=19.4   $ native 3.3 V, about 95 fF inverted, 36 fF depleted; step near vtune 1.2 V; 8 % wider than 52 um for the slope at vtune 1.3 V
+XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=56 L=0.5 nf=12 ad=8.1 as=8.1 pd=19.4 ps=19.4   $ matches XVp3
+XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 2.9x the varactor: a = 0.75
+XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 2.9x the varactor: a = 0.75
 XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
 XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
-XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.76
-XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.76
+XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.74
+XCvn3 tankn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.74
 XRvp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
 XRvn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
 XRvp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
@@ -70,7 +81,7 @@ XRvn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no 
 XRvp3 gp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
 XRvn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no DC current: the tank's common mode at 20 MHz reaches the gate through Cc + Cvar (20 kOhm) only 0.2 x; 4 % of the tank's loss
 * Bias ladder from vdd, 10 uA: taps t2 = 0.72, t3 = 0.63, tp = 0.56 (the off plates' vpl, about 1.0 V)
-* and t1 = 0.47 x vdd. Each tap reaches its node through a 100 kOhm res_high_po onto 2 pF of MIM:
+* and t1 = 0.44 x vdd (0.47 before the slope at vtune 0.5 V was set; above). Each tap reaches its node through a 100 kOhm res_high_po onto 2 pF of MIM:
 * pole 0.8 MHz at typical (0.6 MHz at slow), below the loop's 2 to 4 MHz bandwidth, so a supply
 * tone at 20 MHz reaches the varactor gates and plates 25x attenuated. No DC current flows in the
 * filter or gate resistors (gates and the bbar inverters draw none). Start: vb3 within 5 % 1.92 us
@@ -78,8 +89,8 @@ XRvn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm gate bias, no 
 XRl2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6   $ 0.28 of the ladder's 180 kOhm
 XRl3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ 0.09
 XRlp t3 tp vss sky130_fd_pr__res_high_po w=0.35 l=13.4   $ 0.07
-XRl1 tp t1 vss sky130_fd_pr__res_high_po w=0.35 l=17.2   $ 0.09
-XRl0 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=90   $ 0.47: 10 uA in all
+XRl1 tp t1 vss sky130_fd_pr__res_high_po w=0.35 l=23.0   $ 0.12
+XRl0 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=84.2   $ 0.44: with XRl1, the 0.56 of tp as before; 10 uA in all
 XRf3 t3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kOhm filter: with XCf3 a 0.8 MHz pole
 XRf2 t2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
 XRfp tp vpl vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
@@ -90,7 +101,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vp
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0   $ 348 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94   $ 345 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical); 3 fF less than before takes back the 10 MHz that the wider groups 1 and 3 added
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
