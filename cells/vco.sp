@@ -49,27 +49,31 @@ XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with 
 * typical) places it, and its gate stays within 1.75 V of its channel everywhere. Thick oxide has
 * about 0.4 x the lvt's capacitance a um2, so group 3 is 3 x wider for the same step.
 * The ends of the lock range set the loop's lowest bandwidth (the loop's budget: Kvco 90 to
-* 150 MHz/V at every lock point). At ff 125 C the lvt steps sit highest and the slope at vtune 0.5 V
-* fell to 90.5 MHz/V at 4.70 GHz (bandwidth 1.99 MHz), while at ss -40 C the same point is the
-* steepest of all (158 MHz/V, bandwidth 3.61 MHz against 4). Group 1 is therefore 20 % wider, which
-* lifts the slope at 0.5 V at every corner, and its gate 0.03 vdd lower, which takes back at
-* ss -40 C (where group 1's step lies below 0.5 V) what the width added there: scratch decks of the
-* model's oscillator fit, band 24 at fast_hot 0.45 to 0.55 V: 90.5 -> 100.1 MHz/V; band 4 at
-* slow_cold: 158.4 -> 156.3. Group 3 is 8 % wider, for the top end (vtune 1.3 V: 91.3 -> 95.1 at tt,
-* 90.5 -> 94.4 at fast). Width alone (+10 % on group 1) gave 94.9 at fast_hot but 164.3 at slow_cold;
-* the gate alone lower (0.44 vdd) left fast_hot at 91.0 (the slope from 0.55 to 1.05 V fell
-* instead).
-* Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (scratch decks, code 14):
-* 130, 124, 116, 108 MHz/V at 4.78 to 4.88 GHz (tt); 126, 115, 106, 98 at 4.62 to 4.70 GHz
-* (slow_cold); 112, 125, 120, 113 at 4.92 to 5.01 GHz (fast_hot); 136, 133, 127, 124 (fast).
-XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=20.4 L=0.5 nf=4 ad=3.0 as=3.0 pd=7.2 ps=7.2   $ 85 fF inverted, 22 fF depleted; step near vtune 0.3 V at typical; 20 % wider than 17 um for the slope at vtune 0.5 V at ff 125 C
-XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=20.4 L=0.5 nf=4 ad=3.0 as=3.0 pd=7.2 ps=7.2   $ matches XVp1
+* 150 MHz/V at every lock point). At ff 125 C the slope at vtune 0.5 V fell to 90.5 MHz/V at
+* 4.70 GHz (bandwidth 1.99 MHz), while at ss -40 C the same point is the steepest of all
+* (158 MHz/V, bandwidth 3.61 MHz against 4). Group 1 therefore couples more of its swing (345 fF,
+* a = 0.83 against 0.78: its share of the tank's C, Cc^2 / (Cc + Cvar)^2, rises 8 %), which lifts
+* the slope at 0.5 V at every corner, and its gate sits 0.03 vdd lower, which takes back at
+* ss -40 C (where group 1's step lies below 0.5 V) what the coupling added there: scratch decks of
+* the model's oscillator fit, band 24 at fast_hot 0.45 to 0.55 V: 90.5 -> 96.5 MHz/V; band 4 at
+* slow_cold: 158.4 -> 152.3. Group 3 is 8 % wider, for the top end (vtune 1.25 to 1.35 V: 91.3 ->
+* 95.1 at tt, 90.5 -> 94.4 at fast, 95.3 -> 100.8 at slow_cold). Group 1 20 % wider instead of
+* its coupling (100.1 at fast_hot, 156.3 at slow_cold) did as well in the oscillator, but the
+* detector-and-pump deck of the model's fit, whose varactor load is this cell, then found no
+* operating point at slow_cold (gmin and source stepping failed) and started from vtune 0.66 V
+* instead of its 0.90 V (the design notes, "The bandwidth at fast_hot"); the gate alone lower
+* left fast_hot at 91.0.
+* Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (the oscillator bench,
+* 4.74 to 4.85 GHz): 130, 117, 113, 109 MHz/V (tt, band 15); 133, 124, 114, 107 (slow, 8);
+* 125, 109, 109, 112 (fast, 23); 112, 115, 106, 100 (fast_hot, 21); 130, 124, 123, 115 (slow_cold, 9).
+XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.3 V at typical
+XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ matches XVp1
 XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
 XVn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
 XVp3 vtune gp3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=56 L=0.5 nf=12 ad=8.1 as=8.1 pd=19.4 ps=19.4   $ native 3.3 V, about 95 fF inverted, 36 fF depleted; step near vtune 1.2 V; 8 % wider than 52 um for the slope at vtune 1.3 V
 XVn3 vtune gn3 vtune vss sky130_fd_pr__nfet_03v3_nvt W=56 L=0.5 nf=12 ad=8.1 as=8.1 pd=19.4 ps=19.4   $ matches XVp3
-XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 2.9x the varactor: a = 0.75
-XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF coupling, 2.9x the varactor: a = 0.75
+XCvp1 tankp gp1 sky130_fd_pr__cap_mim_m3_1 w=13 l=13   $ 345 fF coupling, 4.9x the varactor: a = 0.83, for the slope at vtune 0.5 V at ff 125 C (250 fF, a = 0.78, before)
+XCvn1 tankn gn1 sky130_fd_pr__cap_mim_m3_1 w=13 l=13   $ matches XCvp1
 XCvp2 tankp gp2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
 XCvn2 tankn gn2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 250 fF: a = 0.81
 XCvp3 tankp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5   $ 272 fF: a = 0.74
@@ -101,7 +105,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vp
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94   $ 345 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical); 3 fF less than before takes back the 10 MHz that the wider groups 1 and 3 added
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94   $ 345 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical); 3 fF less than before takes back most of what the wider group 3 and group 1's coupling added
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
