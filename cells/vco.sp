@@ -56,16 +56,17 @@ XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with 
 * the slope at 0.5 V at every corner, and its gate sits 0.03 vdd lower, which takes back at
 * ss -40 C (where group 1's step lies below 0.5 V) what the coupling added there: scratch decks of
 * the model's oscillator fit, band 24 at fast_hot 0.45 to 0.55 V: 90.5 -> 96.5 MHz/V; band 4 at
-* slow_cold: 158.4 -> 152.3. Group 3 is 8 % wider, for the top end (vtune 1.25 to 1.35 V: 91.3 ->
-* 95.1 at tt, 90.5 -> 94.4 at fast, 95.3 -> 100.8 at slow_cold). Group 1 20 % wider instead of
+* slow_cold: 158.4 -> 152.3. Group 3 is 8 % wider, for the top end (vtune 1.25 to 1.35 V in the
+* lowest lock band: 91.3 -> 95.9 MHz/V at tt, 95.3 -> 100.8 at slow_cold, 87.5 -> 88.1 at
+* fast_hot, the model's fits before and after). Group 1 20 % wider instead of
 * its coupling (100.1 at fast_hot, 156.3 at slow_cold) did as well in the oscillator, but the
 * detector-and-pump deck of the model's fit, whose varactor load is this cell, then found no
 * operating point at slow_cold (gmin and source stepping failed) and started from vtune 0.66 V
 * instead of its 0.90 V (the design notes, "The bandwidth at fast_hot"); the gate alone lower
 * left fast_hot at 91.0.
 * Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (the oscillator bench,
-* 4.74 to 4.85 GHz): 130, 117, 113, 109 MHz/V (tt, band 15); 133, 124, 114, 107 (slow, 8);
-* 125, 109, 109, 112 (fast, 23); 112, 115, 106, 100 (fast_hot, 21); 130, 124, 123, 115 (slow_cold, 9).
+* 4.74 to 4.86 GHz): 125, 116, 113, 109 MHz/V (tt, band 15); 127, 121, 113, 107 (slow, 8);
+* 122, 109, 109, 112 (fast, 23); 106, 111, 104, 98 (fast_hot, 22); 128, 124, 123, 115 (slow_cold, 9).
 XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.3 V at typical
 XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ matches XVp1
 XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
