@@ -2385,3 +2385,173 @@ What moved more than 10 %, and its cause as far as it was checked:
   its acquisition (review L1, pending). Mismatch is not simulated in the locked loop.
 - Lock time at tt +26 % (A to C): the extraction's share (0.71 to 0.855 us in B); not analysed
   further.
+
+### The bandwidth at fast_hot (attempts 2 and 3)
+
+The row (model.bandwidth_mhz, 2 to 4 MHz at every lock point at all five corners) was missed
+at fast_hot only in the CI run of 0f92676 (21 Dec 2026, 23:01): 1.9914 MHz at band 24, vtune
+0.5 V, 4.6978 GHz, Kvco 90.5 MHz/V, Icp 420.3 uA on the filter. Attempt 1 was the oscillator's
+current held within +-15 % over the corners (above, "Over the whole operating range").
+
+**Where the lock points lie.** The model's AC figures (model/ac.h: Icp and Kvco at each lock
+point, the fitted filter, the detector's half-period delay) recomputed by a scratch script from
+that run's model_params.txt give back its figures to the last digit (1.9914 / 2.6539 MHz at
+fast_hot, 2.4257 / 3.6128 MHz and 52.84 deg at slow_cold) and list every lock point:
+- fast_hot: the vtune 0.5 V points are the lowest (Kvco 90.5 to 99.3 MHz/V, bandwidth 1.99 to
+  2.16 MHz), then the 1.3 V points (band 28, Kvco 87.5 MHz/V: 2.0623 MHz). The pump gives 7 %
+  less current at vctrl 0.5 V than at 1.3 V (420.3 against 452.5 uA on the filter), so at a like
+  Kvco the 0.5 V end is the lower one.
+- slow_cold: the 0.5 V points are the highest (Kvco 139 to 158 MHz/V, 3.23 to 3.61 MHz, phase
+  margin 54.8 to 52.8 deg, the worst of all corners).
+- tt, slow and fast: lowest at vtune 1.3 V (2.1098, 2.1315, 2.0186 MHz: the fast corner had
+  0.9 % to spare), highest at 0.5 to 0.7 V.
+So the lever has to lift the slope at vtune 0.5 V at fast_hot without lifting it at slow_cold,
+and the 1.3 V points come next, 3.6 % above fast_hot's floor and 0.9 % above fast's.
+
+**The levers, on scratch decks** (the model's own oscillator fit deck, fit_osc_grid: vco on its
+coil with bias, buf50 and cmldiv_a, one transient a point, each corner's header as signoff
+writes it; the unchanged cell gives the CI run's frequencies to the hertz; Kvco on 0.1 V steps,
+22 Dec 2026, 01:03 to 01:46):
+
+| variant | fast_hot, band 24, 0.45 to 0.55 V | slow_cold, band 4, 0.45 to 0.55 V | 1.25 to 1.35 V (tt b21 / fast b30 / fast_hot b28 / slow_cold b14) |
+|---|---|---|---|
+| as in the CI run | 90.5 | 158.4 | 91.3 / 90.5 / 87.5 / 95.3 |
+| group 1's gate 0.44 vdd (0.47) | 91.0 | 146.6 | - / - / 86.2 / 95.3 |
+| group 1's gate 0.41 vdd | 90.9 | 133.5 | - / - / 85.1 / 95.5 |
+| group 1 10 % wider (18.7 um) | 94.9 | 164.3 | 91.6 / 91.0 / 87.4 / 94.9 |
+| group 1 20 % wider (20.4 um) | 99.3 | 170.9 | 91.3 / 90.1 / 87.8 / 95.1 |
+| group 1 20.4 um at 0.44 vdd | 100.5 | 156.7 | 91.1 / 90.3 / 86.2 / 94.9 |
+| the same, group 3 8 % wider (56 um) | 100.1 | 156.3 | 95.1 / 94.4 / 88.0 / 99.5 |
+| group 1 17 um at 0.44 vdd, its coupling 345 fF (250), group 3 56 um | 96.5 | 152.3 | - / - / 88.1 / 100.8 |
+
+The gate alone lower, as the note of attempt 1 proposed, does not lift fast_hot's 0.5 V slope
+(the slope from 0.55 to 1.05 V falls instead), but it lowers slow_cold's: there group 1's step
+lies below 0.5 V. Width alone lifts both corners alike. Together they lift fast_hot and hold
+slow_cold. Group 3 lifts the 1.3 V end at tt, slow, fast and slow_cold by about 4 %, at fast_hot
+by 0.6 %.
+
+Levers of the loop's budget, weighed and not taken: the design pump code 13 (700 uA, against 12)
+lifts every corner alike, x1.077: by the same equations on the CI run's parameters fast_hot
+2.1241 MHz, but slow_cold 3.8482 MHz and 51.48 deg (an estimate; the pump's share and the
+detector's fit not rerun at code 13), and the code is the logic's reset value and every bench's
+design code. R1 up lifts every corner alike too and moves the filter's zero, the spur and the
+step comparison at every corner. The varactors act where the miss is.
+
+**Attempt 2** (commit 899621b): group 1 20 % wider (17 -> 20.4 um) with its gate at 0.44 vdd
+(the ladder's two lowest resistors 23.0 and 84.2 um against 17.2 and 90, so tp stays at 0.56 vdd
+and the ladder's current at 10 uA), group 3 8 % wider (52 -> 56 um), the fixed MIM 345 fF
+(348), which takes back the 10 MHz the wider groups moved the bands down.
+Oscillator bench (`signoff sim signoff/powlo.toml vco --corner X`, 22 Dec 2026, fast_hot 01:21,
+slow_cold 01:23, tt 01:26, slow 01:28, fast 01:30): every row met.
+
+| figure | tt | slow | fast | fast_hot | slow_cold | row |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 4.3871 | 4.1709 | 4.5969 | 4.5601 | 4.1945 | <= 4.68 |
+| fmax_ghz | 5.2868 | 5.0939 | 5.4569 | 5.3904 | 5.156 | >= 4.92 |
+| overlap_pct | 69.7 | 67.4 | 70.8 | 68 | 67.5 | >= 25 |
+| max_device_v (V) | 1.849 | 1.754 | 1.93 | 1.923 | 1.768 | <= 1.95 |
+| min_swing_mv | 747 | 532 | 981 | 916 | 594 | >= 400 |
+| pushing_mhz_v | 16.1 | 25.4 | 8.6 | 7.4 | 32.8 | <= 40 |
+| kvco_min / max (MHz/V) | 100.3 / 135.5 | 100.2 / 142.0 | 100.0 / 129.1 | 93.8 / 122.2 | 108.3 / 140.6 | |
+| vtune_cap_ff | 428 | 441 | 418 | 460 | 404 | |
+
+Model bench (`signoff sim signoff/powlo.toml model --corner X`, 22 Dec 2026):
+
+| figure | fast_hot (01:12) | tt (01:39) | slow_cold (01:33) |
+|---|---|---|---|
+| bandwidth_mhz, lowest / highest | 2.0700 / 2.6763 | 2.1949 / 2.9220 | 1.7486 / 2.5014 (a fit's artefact, below) |
+| lowest at | band 28, 1.3 V, Kvco 88.0 MHz/V | band 21, 1.3 V, 95.7 | band 14, 1.3 V, 100.0, Icp 283.1 uA |
+| phase_margin_deg | 55.588 | 55.871 | 57.954 |
+| jitter_ps | 0.7346 | 0.7198 | 0.9251 |
+| lock_us; relock_us | 20.2807; 0.9436 | 21.6335; 1.2055 | 19.8644; 1.4474 |
+| pn_1mhz_dbc_hz | -102.44 | -104.74 | -101.32 |
+
+fast_hot's old floor (band 24, 0.5 V) rose to 2.1842 MHz; the floor is now at 1.3 V. At slow_cold
+the oscillator's fit was as the scratch decks had it (Kvco 157.7 MHz/V at band 4, 0.5 V), but the
+pump's share on the filter came out 0.465 against 0.697 in the CI run (297.8 against 447.1 uA
+of zero-charge slope, offset +7.44 against -16.31 ps), so every lock point's Icp fell by a third.
+Cause: the model's detector-and-pump deck (fit_pfd_filter: pfd, cp and lpf with the vco cell as
+vtune's load, its tank tied to vdd, vctrl, vtune and the filter's inner node set by .ic to
+0.897 V) finds no operating point at slow_cold on this cell: gmin stepping fails (it fails on the
+CI run's cell too, where source stepping then succeeds), source stepping fails, and ngspice's
+fallback transient operating point does not hold the .ic: the deck started from vtune 0.659 V
+(and the pump's trim node at 0.812 V against 0.882 V), so it measured the pump at the wrong
+vctrl. The CI run's deck rerun by hand gives its charges back to the last digit
+(-6.3272, 1.87784, 11.5555 fC a cycle); with this cell, -11.3196, -5.76024, 0.59316 fC. Any group
+1 wider than about 17.1 um (17.5, 18 to 21 um, nf 2 to 8) fails alike; the gate lower, group 3
+wider and the fixed MIM do not; tt, slow, fast and fast_hot converge on every variant. It is a
+numerical fault of the deck (vctrl has no DC path while the pump idles, and the matching loop's
+integrator is open at DC), not of the circuit; but signoff runs that deck, so attempt 2 cannot
+be kept. The model at slow was stopped at 01:47 when attempt 3 was chosen (no figure).
+
+**Attempt 3** (commit 3f41c2e; comments only in 870a89e): group 1 back to 17 um, its coupling
+capacitors 345 fF (13 x 13 um, 250 before: a = 0.83 against 0.78, so its share of the tank's
+capacitance, Cc^2 / (Cc + Cvar)^2, rises 8 %), its gate still 0.44 vdd; group 3 56 um and the
+fixed MIM 345 fF as in attempt 2. The detector-and-pump deck converges at all five corners on
+this cell (by hand: vtune starts at its .ic value, 0.897 V at slow_cold, as on the CI run's cell).
+Oscillator bench (`signoff sim signoff/powlo.toml vco --corner X`, 22 Dec 2026, fast_hot 01:58,
+slow_cold 02:01, tt 02:04, slow 02:06, fast 02:08; CI run of 0f92676 in brackets): every row met.
+
+| figure | tt | slow | fast | fast_hot | slow_cold | row |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 4.3917 (4.3864) | 4.1754 (4.1702) | 4.6018 (4.5971) | 4.5658 (4.5621) | 4.198 (4.1926) | <= 4.68 |
+| fmax_ghz | 5.2931 (5.2868) | 5.0994 (5.0922) | 5.4639 (5.4587) | 5.3969 (5.3924) | 5.1618 (5.153) | >= 4.92 |
+| overlap_pct | 69.2 (69.5) | 66.6 (67.0) | 70.4 (70.6) | 67.2 (67.4) | 67.2 (67.1) | >= 25 |
+| max_device_v (V) | 1.85 (1.851) | 1.754 (1.755) | 1.931 (1.931) | 1.923 (1.924) | 1.769 (1.771) | <= 1.95 |
+| min_swing_mv | 746 (746) | 532 (532) | 979 (979) | 914 (915) | 594 (593) | >= 400 |
+| pushing_mhz_v | 16.0 (15.7) | 25.0 (25.1) | 8.8 (8.7) | 7.2 (7.2) | 33.0 (32.8) | <= 40 |
+| kvco_min / max (MHz/V, 0.4 V chords) | 100.2 / 132.1 | 99.7 / 135.1 | 98.9 / 126.7 | 92.0 / 118.1 | 108.3 / 139.0 | |
+| vtune_cap_ff | 416 (411) | 426 (420) | 408 (405) | 442 (438) | 395 (384) | |
+| group 1's largest, gate to channel (V) | 1.566 at vtune vdd | 1.448 | 1.689 | 1.683 | 1.465 | 1.95 |
+| largest lvt varactor (group 2 at vtune 0, V) | 1.722 | 1.582 | 1.868 | 1.853 | 1.585 | 1.95 |
+| max_varactor_3v3_v (V) | 1.517 | 1.396 | 1.641 | 1.628 | 1.399 | (1.95) |
+
+The largest 1.8 V device is still the on bank switch of band 31 (vtune 1.3 V), as before;
+group 1's gate, 0.03 vdd lower and with more swing, keeps 0.26 V at vtune = vdd at fast.
+Kvco in the band nearest 4.8 GHz on 0.2 V steps (kvco_fine.csv of the same runs): tt (band 15)
+125, 116, 113, 109; slow (8) 127, 121, 113, 107; fast (23) 122, 109, 109, 112; fast_hot (22)
+106, 111, 104, 98; slow_cold (9) 128, 124, 123, 115 MHz/V.
+
+Model bench (`signoff sim signoff/powlo.toml model --corner X`, 22 Dec 2026: fast_hot 01:46,
+slow_cold 01:52, tt 02:11, slow 02:17, fast 02:23; CI run of 0f92676 in brackets): every row met.
+
+| figure | tt | slow | fast | fast_hot | slow_cold | row |
+|---|---|---|---|---|---|---|
+| bandwidth_mhz, lowest | 2.2070 (2.1098) | 2.2123 (2.1315) | 2.0703 (2.0186) | **2.0747 (1.9914)** | 2.5434 (2.4257) | >= 2 |
+| bandwidth_mhz, highest | 2.8056 (2.9097) | 2.8874 (3.0066) | 2.5889 (2.7113) | 2.5996 (2.6539) | 3.4780 (3.6128) | <= 4 |
+| lowest at (band, vtune, Kvco MHz/V, Icp uA) | 21, 1.3, 95.9, 413.6 | 13, 1.3, 94.8, 359.5 | 29, 0.9, 96.3, 444.1 | 28, 1.3, 88.1, 452.6 | 14, 1.3, 100.8, 424.3 | |
+| highest at | 9, 0.5, 134.1 | 4, 0.7, 134.3 | 18, 0.7, 126.6 | 16, 0.7, 119.8 | 4, 0.5, 152.3 | |
+| phase_margin_deg | 56.469 (56.416) | 54.104 (53.761) | 55.72 (55.788) | 55.851 (55.896) | 53.170 (52.838) | >= 50 |
+| jitter_ps | 0.7193 (0.7168) | 0.772 (0.7675) | 0.7978 (0.7842) | 0.7392 (0.7336) | 0.6694 (0.6641) | <= 1.5 |
+| pn_1mhz_dbc_hz | -104.77 (-104.93) | -105.91 (-105.95) | -100.67 (-101.06) | -102.29 (-102.45) | -104.99 (-105.01) | <= -100 at tt |
+| lock_us | 20.8831 (20.8831) | 20.8831 (20.8831) | 20.2807 (19.8644) | 19.8644 (20.361) | 20.8831 (19.0232) | <= 25 |
+| relock_us; band changes | 1.2043; 0 (1.2054) | 1.5566; 0 (1.5563) | 0.8339; 0 (0.8428) | 0.9292; 0 (0.93) | 1.4192; 0 (1.4267) | <= 2.5; 0 |
+
+At fast_hot the old floor (band 24, 0.5 V) is now 2.1061 MHz and the 0.5 V points begin at
+band 25 (4.6822 GHz, 2.0804 MHz); the floor is the 1.3 V end (band 28, 2.0747 MHz, 3.7 % to
+spare). At fast the floor moved from 1.3 V to the middle (band 29, vtune 0.9 V, Kvco 96.3 MHz/V):
+group 1's lower gate flattens the middle at ff, and it keeps 3.5 % where it had 0.9 %. The top of
+the row fell at every corner (slow_cold 3.4780 MHz against 3.6128) and the worst phase margin
+rose (53.17 deg against 52.84).
+
+Detector and pump bench (`signoff sim signoff/powlo.toml pfdcp --corner tt --samples 0`, 22 Dec
+2026, 02:30; CI run in brackets): spur_dbc -67.3243 (-67.1077; row -40), met; nominal static
+phase error 7.6495 ps (7.64949), Kvco at vctrl 0.9 / 0.5 / 1.3 V 100.5 / 115.9 / 95.1 MHz/V
+(103 / 111.4 / 94.1), A1 on vtune 1357.5 uV (1406.52), the filter's poles 11.78 and 54.57 MHz
+(12.04, 55.64: vtune's larger load), offset_recovery_ps 14.152 (14.1247). The mismatch samples
+were not run (--samples 0).
+
+Loop at tt: running at the time of this note (below, once it ends).
+
+Left open:
+- Not run on attempt 3: the divider-chain bench (row divider_chain; the oscillator's range moved
+  by at most +0.2 %, fmin and fmax 4 to 9 MHz up at every corner), the loop at slow and fast
+  (no time before the deadline), and pfdcp's mismatch samples.
+- The model's detector-and-pump deck (fit_pfd_filter) holds vctrl only by .ic, with no DC path to
+  it while the pump idles: gmin stepping fails at slow_cold and fast on the CI run's cell as well,
+  and when source stepping fails too the fit measures the pump at the wrong vctrl and says
+  nothing. A held source on vctrl for the operating point, or a check that the transient starts
+  at the .ic value, would make the fit safe against a circuit change such as attempt 2's. The
+  bench is not this work's to edit.
+- Kvco at slow_cold's top lock point is 152.3 MHz/V (158.4 before), still above the budget's 150
+  (a budget, not a row; the bandwidth there is 3.478 MHz against 4).
