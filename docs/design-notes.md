@@ -2422,7 +2422,7 @@ writes it; the unchanged cell gives the CI run's frequencies to the hertz; Kvco 
 | group 1 20 % wider (20.4 um) | 99.3 | 170.9 | 91.3 / 90.1 / 87.8 / 95.1 |
 | group 1 20.4 um at 0.44 vdd | 100.5 | 156.7 | 91.1 / 90.3 / 86.2 / 94.9 |
 | the same, group 3 8 % wider (56 um) | 100.1 | 156.3 | 95.1 / 94.4 / 88.0 / 99.5 |
-| group 1 17 um at 0.44 vdd, its coupling 345 fF (250), group 3 56 um | 96.5 | 152.3 | - / - / 88.1 / 100.8 |
+| group 1 17 um at 0.44 vdd, its coupling 345 fF (250), group 3 56 um, fixed MIM 345 fF | 96.5 | 152.3 | - / - / 88.1 / 100.8 |
 
 The gate alone lower, as the note of attempt 1 proposed, does not lift fast_hot's 0.5 V slope
 (the slope from 0.55 to 1.05 V falls instead), but it lowers slow_cold's: there group 1's step
@@ -2479,7 +2479,8 @@ fallback transient operating point does not hold the .ic: the deck started from 
 vctrl. The CI run's deck rerun by hand gives its charges back to the last digit
 (-6.3272, 1.87784, 11.5555 fC a cycle); with this cell, -11.3196, -5.76024, 0.59316 fC. Any group
 1 wider than about 17.1 um (17.5, 18 to 21 um, nf 2 to 8) fails alike; the gate lower, group 3
-wider and the fixed MIM do not; tt, slow, fast and fast_hot converge on every variant. It is a
+wider and the fixed MIM do not; at tt, slow, fast and fast_hot the deck starts at its .ic value
+on both attempt 2's cell and the CI run's. It is a
 numerical fault of the deck (vctrl has no DC path while the pump idles, and the matching loop's
 integrator is open at DC), not of the circuit; but signoff runs that deck, so attempt 2 cannot
 be kept. The model at slow was stopped at 01:47 when attempt 3 was chosen (no figure).
