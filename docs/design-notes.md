@@ -2542,12 +2542,18 @@ phase error 7.6495 ps (7.64949), Kvco at vctrl 0.9 / 0.5 / 1.3 V 100.5 / 115.9 /
 (12.04, 55.64: vtune's larger load), offset_recovery_ps 14.152 (14.1247). The mismatch samples
 were not run (--samples 0).
 
-Loop at tt: running at the time of this note (below, once it ends).
+Whole loop (`signoff sim signoff/powlo.toml loop --corner tt`, 22 Dec 2026, 02:36 to 03:03; CI
+run in brackets): every row met. Locked in band 15 (the model's and the direct search agree),
+lock 0.868 us after release (0.895); model_agreement (step_error_pct) 16.959 % (17.5821; row
+20); power 25.7912 mW (25.7984; row 40); locked_phase_error 13.4796 ps (18.5837; row 50);
+output spur -87.40 dBc at fref and -70.75 dBc at fref/2 (-83.68, -70.08); step peak -50.09 mV
+at 43.4 ns. The loop at slow and fast was not run (it could not end before the deadline).
 
 Left open:
 - Not run on attempt 3: the divider-chain bench (row divider_chain; the oscillator's range moved
   by at most +0.2 %, fmin and fmax 4 to 9 MHz up at every corner), the loop at slow and fast
-  (no time before the deadline), and pfdcp's mismatch samples.
+  (rows loop_locks, model_agreement, locked_phase_error there; no time before the deadline),
+  pfdcp at slow and fast and its mismatch samples (static_phase_error).
 - The model's detector-and-pump deck (fit_pfd_filter) holds vctrl only by .ic, with no DC path to
   it while the pump idles: gmin stepping fails at slow_cold and fast on the CI run's cell as well,
   and when source stepping fails too the fit measures the pump at the wrong vctrl and says
