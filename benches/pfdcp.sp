@@ -47,6 +47,7 @@
 *     temperature; Icp x R1 at -40, 27, 125 C, R1 the filter's own (100 uA through it).
 *  lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz  the post script's fit of the filter's AC response
 *     with the varactors (lpf_ac.txt, 10 kHz to 2 GHz, 200 points a decade; reltol 1e-5).
+* The measures' own lines go to meas.log, so that only the figures above are printed as name = number.
 * A failed check prints "pfdcp error: ..." and leaves its figure out; the post script
 * (benches/pfdcp_post.py) then fails the run.
 *
@@ -93,9 +94,9 @@ foreach vcv $vclist
   reset
   option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
   tran 1p 7.16667e-09 0 100p
-  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
-  meas tran ib0 find v(ib_cp) at=1e-10
-  meas tran ib1 find v(ib_cp) at=7.15667e-09
+  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
+  meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
+  meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
   let npt = length(time)
   let dib = abs(ib1 - ib0)
   set np = "$&npt"
@@ -115,9 +116,9 @@ foreach vcv $vclist
   reset
   option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
   tran 1p 7.16667e-09 0 100p
-  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
-  meas tran ib0 find v(ib_cp) at=1e-10
-  meas tran ib1 find v(ib_cp) at=7.15667e-09
+  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
+  meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
+  meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
   let npt = length(time)
   let dib = abs(ib1 - ib0)
   set np = "$&npt"
@@ -143,9 +144,9 @@ foreach vcv $vclist
     reset
     option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
     tran 1p 7.16667e-09 0 100p
-    meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09
-    meas tran ib0 find v(ib_cp) at=1e-10
-    meas tran ib1 find v(ib_cp) at=7.15667e-09
+    meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
+    meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
+    meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
     let npt = length(time)
     let dib = abs(ib1 - ib0)
     set np = "$&npt"
@@ -158,9 +159,9 @@ foreach vcv $vclist
     set q2 = $qc
   end
   * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
-  meas tran upr when v(up)=$&th rise=1 from=5.00000e-10
-  meas tran upf when v(up)=$&th fall=1 from=5.00000e-10
-  meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10
+  meas tran upr when v(up)=$&th rise=1 from=5.00000e-10 >> meas.log
+  meas tran upf when v(up)=$&th fall=1 from=5.00000e-10 >> meas.log
+  meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10 >> meas.log
   let wup = upf - upr
   let pdl = upr - trr
   set wup = "$&wup"
@@ -234,7 +235,7 @@ if (mc = 0) & (failed = 0)
     reset
     option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
     tran 1p 2.05000e-08 0 100p
-    meas tran qf integ i(vm) from=7.16667e-09 to=2.05000e-08
+    meas tran qf integ i(vm) from=7.16667e-09 to=2.05000e-08 >> meas.log
     set qfs = "$&qf"
     let v0 = v(vctrl)[0]
     set v0s = "$&v0"
@@ -285,18 +286,18 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16
   tran 1p 3.06100e-06 0 200p
   rusage all
-  meas tran q0 integ i(vm) from=1.50050e-06 to=1.55383e-06
-  meas tran v0 avg v(vctrl) from=1.50050e-06 to=1.55383e-06
-  meas tran t0 find v(xcp.vt) at=1.50050e-06
-  meas tran q1 integ i(vm) from=2.00050e-06 to=2.05383e-06
-  meas tran v1 avg v(vctrl) from=2.00050e-06 to=2.05383e-06
-  meas tran t1 find v(xcp.vt) at=2.00050e-06
-  meas tran q2 integ i(vm) from=3.00050e-06 to=3.05383e-06
-  meas tran v2 avg v(vctrl) from=3.00050e-06 to=3.05383e-06
-  meas tran t2 find v(xcp.vt) at=3.00050e-06
-  meas tran vts find v(xcp.vt) at=1.00100e-06
-  meas tran vt0 find v(xcp.vt) at=1.00000e-09
-  meas tran vcst avg v(vctrl) from=9.34333e-07 to=1.00100e-06
+  meas tran q0 integ i(vm) from=1.50050e-06 to=1.55383e-06 >> meas.log
+  meas tran v0 avg v(vctrl) from=1.50050e-06 to=1.55383e-06 >> meas.log
+  meas tran t0 find v(xcp.vt) at=1.50050e-06 >> meas.log
+  meas tran q1 integ i(vm) from=2.00050e-06 to=2.05383e-06 >> meas.log
+  meas tran v1 avg v(vctrl) from=2.00050e-06 to=2.05383e-06 >> meas.log
+  meas tran t1 find v(xcp.vt) at=2.00050e-06 >> meas.log
+  meas tran q2 integ i(vm) from=3.00050e-06 to=3.05383e-06 >> meas.log
+  meas tran v2 avg v(vctrl) from=3.00050e-06 to=3.05383e-06 >> meas.log
+  meas tran t2 find v(xcp.vt) at=3.00050e-06 >> meas.log
+  meas tran vts find v(xcp.vt) at=1.00100e-06 >> meas.log
+  meas tran vt0 find v(xcp.vt) at=1.00000e-09 >> meas.log
+  meas tran vcst avg v(vctrl) from=9.34333e-07 to=1.00100e-06 >> meas.log
   let npt = length(time)
   echo recovery: trim vt $&vt0 V at the start, $&vts V at the stretch's end (vctrl $&vcst V); $&npt points
   set rq0 = "$&q0"
@@ -403,8 +404,8 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     alter vb4 dc = $&bb4
     tran 4p 14n 0 4p
     let vdf = v(tankp) - v(tankn)
-    meas tran ta when vdf=0 rise=20
-    meas tran tb when vdf=0 rise=50
+    meas tran ta when vdf=0 rise=20 >> meas.log
+    meas tran tb when vdf=0 rise=50 >> meas.log
     let fosc = 30/(tb - ta)
     set fos = "$&fosc"
     destroy all
@@ -513,7 +514,7 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     reset
     option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
     tran 1p 9.43333e-08 0 10p
-    meas tran ipc avg i(vpc) from=5.10000e-08 to=9.10000e-08
+    meas tran ipc avg i(vpc) from=5.10000e-08 to=9.10000e-08 >> meas.log
     set ipcs = "$&ipc"
     * the run must start from its operating point with the .ic (vctrl at vc), not from ngspice's
     * fallback, a transient that leaves the .ic out
