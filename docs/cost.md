@@ -1,5 +1,34 @@
 # Cost of the benches
 
+## The CI run of commit 48c1045 (22 Dec 2026, 03:32; the vco and pfdcp benches as plain decks)
+
+One `.ci/run` on a clean clone with an empty HOME, eight cores: `make gds`, the three drawn
+blocks' configurations at once (SIGNOFF PASS each), then `signoff run signoff/powlo.toml`:
+SIGNOFF OPEN after **40 min 55 s** wall (`time`: 312 CPU-minutes user). Nothing else ran on the
+machine. A first start of the same work at 03:22 (commit f6ad7d3) was stopped after three
+minutes to send the detector-and-pump deck's measure lines to a file (48c1045); no figure of it
+is used.
+
+Wall minutes a command or deck, from the first to the last file of its folder (minutes from the
+run's start; the three cell configurations took the first 1.2 minutes):
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 28.4 (1.2 to 29.7) | 28.3 | 30.5 | | | cold / step process 25.5 / 25.2, 25.3 / 24.2, 27.1 / 25.0 min at 278 to 298 points a second; fits 2.67 / 2.67 / 3.02 min |
+| model | 27.6 | 23.4 | 29.5 | 27.1 | 28.9 | started at 1.2 min beside the loop |
+| vco (deck, one process) | 3.7 | 3.5 | 4.9 | 3.7 | 4.1 | started at 24.7 to 29.5 min (the script's two processes: 3.9 to 5.2 min in the run of 0f92676) |
+| chain (deck) | 1.4 | 1.4 | 1.5 | | | started at 29.7 to 30.8 min |
+| pfdcp, nominal (deck, one process) | 8.7 | 7.8 | 9.2 | | | started at 31.1 to 31.7 min (the script's two processes: 5.8 to 6.7 min); it ended the run at 40.9 min |
+| pfdcp, mismatch samples | 90 in all, 0.27 min each | | | | | (0.22 with the script) |
+| pcheck (deck) | 1.6 | 1.4 | 1.6 | 1.5 | 1.6 | started at 37.4 to 37.7 min |
+| logic | 0.2 | | | | | started at 38.9 min |
+
+What it showed: the same shape as the run of 0f92676 (37 min 6 s): the loop and the model's five
+corners side by side for the first 30 minutes, then the oscillator, chain and detector-and-pump
+benches. The detector-and-pump deck, one process where the script had two, is now the last to
+end, 3.8 minutes later than before. The loop's processes ran at 278 to 298 points a second (304
+to 320 in the run of 0f92676). One measurement; the whole run is under the 70-minute target.
+
 ## The CI run of commit 0f92676 (21 Dec 2026, 23:01; five corners, the drawn blocks extracted)
 
 One `.ci/run` on a clean clone with an empty HOME, eight cores: `make gds`, the three drawn
