@@ -3036,3 +3036,70 @@ Left open:
   bench is not this work's to edit.
 - Kvco at slow_cold's top lock point is 152.3 MHz/V (158.4 before), still above the budget's 150
   (a budget, not a row; the bandwidth there is 3.478 MHz against 4).
+
+### Integration: the plain decks, the varactors' attempt 3 and cmldiv_b's third drawing together (22 Dec 2026)
+
+Joined on main in this order: cmldiv_b's attempt 3 (ef59951: a second contact column on each
+clock-switch source, "Redrawn: cmldiv_b"), the oscillator bench as a plain deck with the fixture
+included by the model's and loop's scripts (branch vcodeck), the detector-and-pump bench as a
+plain deck (branch pfdeck), and the bandwidth's attempt 3 on the varactors (branch bw). Two
+changes came with the joining:
+- The oscillator fixture's two diode loads on the bias cell's pump and comparator outputs were
+  both w 2 l 1 while its comment called them the synthesizer's own; they now take the receivers'
+  input sizes (the pump's XB1, w 10 l 1; the comparators' XDB, w 2 l 2) and the comment says so
+  (2bd8dc6). The oscillator bench at tt after it (`signoff sim signoff/powlo.toml vco --corner
+  tt`, 02:04 to 02:09) printed every figure as the CI run of 0f92676 did.
+- The detector-and-pump deck's measures printed their own "name = value" lines (qx, ib0, upr,
+  q0 and some twenty more), which reached the report as figures; they now go to meas.log, as in
+  the oscillator deck (48c1045). `signoff sim signoff/powlo.toml pfdcp --corner tt --samples 2`
+  (03:22 to 03:31): spur -67.353 dBc, static phase error 7.64 ps nominal, 7.22 and 8.85 ps in
+  samples 1 and 2, only the bench's figures printed; the model at tt the same as before it.
+
+The model's detector fit and attempt 2's failure. Attempt 2 (group 1 wider) was dropped because
+the model's old pump-on-filter deck found no operating point at slow_cold and measured the pump
+from vtune 0.66 V without saying so (the bandwidth section above). That deck is gone: the
+model's detector fit now runs the detector-and-pump bench's own deck (fit_vc set), whose
+filter-charge runs check that they start at vctrl = vc and print "pfdcp error" otherwise, which
+ends the model bench. So the same fault would now stop the bench rather than give a wrong
+figure; attempt 2's cell was not run on the new deck.
+
+The model on the joined tree (`signoff sim signoff/powlo.toml model --corner X --out
+build/signoff/pre_model_X`, the five at once, 03:08 to 03:21, commit 0660b25): every row met.
+
+| figure | tt | slow | fast | fast_hot | slow_cold | row |
+|---|---|---|---|---|---|---|
+| bandwidth_mhz, lowest / highest | 2.2115 / 2.8194 | 2.2112 / 2.8939 | 2.0627 / 2.5643 | 2.0556 / 2.5907 | 2.5538 / 3.4923 | 2 to 4 |
+| phase_margin_deg | 56.42 | 54.065 | 55.7 | 55.816 | 53.089 | >= 50 |
+| jitter_ps | 0.7153 | 0.7722 | 0.7913 | 0.7333 | 0.6681 | <= 1.5 |
+| lock_us; relock_us | 20.88; 1.204 | 20.88; 1.556 | 20.88; 0.834 | 19.86; 0.927 | 20.88; 1.419 | <= 25; <= 2.5 |
+| pn_1mhz_dbc_hz | -104.93 | (-105.94) | (-100.88) | (-102.09) | (-105.00) | <= -100 at tt |
+
+fast_hot's lowest point is 2.0556 MHz here against 2.0747 MHz in the branch's own run (01:46):
+the merge brought the new detector fit (cp.share at tt 0.6153 against 0.6130 from the old
+deck, "The detector-and-pump bench as a plain deck"), and the pump's share on the filter enters
+every lock point's gain. The detector-and-pump bench at slow and fast on the joined tree
+(`signoff sim signoff/powlo.toml pfdcp --corner X --samples 0`, 03:08 to 03:17): spur -67.110 /
+-67.771 dBc, static phase error (nominal) 13.54 / 8.94 ps.
+
+The CI run of 48c1045 (`.ci/run` on a clean clone with an empty HOME, 22 Dec 2026, 03:32 to
+04:13: SIGNOFF OPEN in 40 min 55 s, exit 0; docs/cost.md) gave the model's figures above to the
+last digit at all five corners, and every row of the synthesizer met at its corners but the
+flow's three (not built). Against the run of 0f92676 (the same benches as scripts, the old
+varactors, cmldiv_b's second drawing):
+
+| figure | 0f92676 (tt / slow / fast) | 48c1045 (tt / slow / fast) | moved by |
+|---|---|---|---|
+| model_agreement (%) | 17.58 / 15.89 / 14.65 | 17.93 / 16.06 / 15.48 | the varactors (Kvco's shape) |
+| locked_phase_error (ps) | 18.58 / 38.33 / 1.54 | 13.47 / 37.18 / 2.79 | the varactors, and the loop's lock point |
+| power (mW, tt) | 25.80 | 25.79 | |
+| reference_spur (dBc) | -67.11 / -66.65 / -67.71 | -67.35 / -67.11 / -67.77 | Kvco at the band nearest 4.8 GHz |
+| static_phase_error, worst sample (ps) | 20.3 / 28.3 / 18.9 | 20.25 / 28.28 / 18.88 | the deck's search (within 0.3 %) |
+| bandwidth, lowest (MHz; fast_hot 1.9914 / 2.0556) | 2.1098 / 2.1315 / 2.0186 | 2.2115 / 2.2112 / 2.0627 | the varactors |
+| tank_swing (mV) | 746 / 532 / 979 | 746 / 532 / 979 | |
+| supply_pushing (MHz/V) | 15.7 / 25.1 / 8.7 | 16.0 / 25.0 / 8.8 | |
+| divider_chain, miscounts | 0 / 0 / 0 | 0 / 0 / 0 | |
+| sensitivity of cmldiv_b (mV) | 50 / 65 / 57.5 | 50 / 65 / 57.5 | (wiring 107.4 fF, 108.5 before) |
+
+Review L1 at slow in this run: the cold lock's last two windows -27.17 / -37.06 ps (9.9 ps
+apart; 5.0 in the run of 0f92676), the pump's zero-charge offset on its filter -25.03 ps; still
+pending.
