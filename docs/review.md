@@ -44,7 +44,7 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) Attempt 3 (the follower and the sense on vctrl's 52 ns mean): the recovery came to 7.5 ps off at slow but the pump's share on the filter fell from 0.63 to 0.48 (a quarter of the loop's gain); reverted. The CI run of e14686d, step process from its lock point: at slow -39.7 ps before the step and -27.1 ps 1.1 us after it; windows unchanged; unmet at slow (pending review-L1) | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7); attempt 3: pfdcp at slow in a scratch worktree, 21 Dec 2026 03:22; CI run of e14686d |
+| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) Attempt 3 (the follower and the sense on vctrl's 52 ns mean): the recovery came to 7.5 ps off at slow but the pump's share on the filter fell from 0.63 to 0.48 (a quarter of the loop's gain); reverted. The CI run of e14686d, step process from its lock point: at slow -39.7 ps before the step and -27.1 ps 1.1 us after it; windows unchanged; unmet at slow (pending review-L1). The CI run of 48c1045 (plain decks, the varactors' attempt 3): (a) -19.8 / -21.4 / -25.1 ps against -10.8 (tt), -9.5 / -8.0 / -6.9 against -25.2 (slow), -10.4 / -14.1 / -23.6 against -0.1 to -2.0 (fast): offset_recovery 14.0 / 17.8 / 21.6 ps; (b) windows -13.78 / -13.61 (tt), -27.17 / -37.06 (slow, 9.9 apart), +2.83 / +2.66 ps (fast) against the zero on the filter -10.07 / -25.03 / +2.09 ps: unmet at slow | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7); attempt 3: pfdcp at slow in a scratch worktree, 21 Dec 2026 03:22; CI runs of e14686d and 48c1045 |
 | L2 bandwidth near 2.0 MHz at the lowest-gain lock points; chords hide it | the model fitted from local slopes (+-0.05 V about each lock point) on the oscillator with buf50 and a dividing cmldiv_a (each band at vtune 0.45 to 1.35 V in 0.1 V steps, one transient a point), with the share of the pump's charge that stays on its real filter (cp.share) | with the share measured, code 7 gave 1.52 to 1.99 MHz at tt (model at tt on the tt fit, 21:00): the default pump code moved to 12 (one register value, no band table). With it: lowest local Kvco at a lock point 100.2 / 96.4 / 104.0 MHz/V (tt / slow / fast); bandwidth at least 2.32 / 2.29 / 2.17 MHz, phase margin at least 59.12 / 56.54 / 58.18 deg: every lock point within 2 to 4 MHz and over 50 deg | CI run, model bench |
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
 | L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
@@ -69,12 +69,12 @@ but for the detector-and-pump bench, which it ended with an error (design notes,
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| T1 the oscillator's current follows the beta-multiplier; the three corners hide it | ib_vco and ib_buf from core P (8 units of the string current, vref over res_high_po, plus 2 of its PTAT branch); bias operating points at the five corners; rows device_voltage and tank_swing (vco bench) and bandwidth, phase_margin, jitter at all five (model bench) | ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA (tt / slow / fast / fast_hot / slow_cold): +-15.2 % about its centre (before 61 to 177 uA), just past the +-15 % aimed at (the resistor's own corner spread is +-14.3 %); tank swing 746 / 532 / 979 / 915 / 593 mV (row 400); model rows at the five corners: jitter 0.664 to 0.784 ps, phase margin at least 52.84 deg, lock 19.02 to 20.88 us, relock 0.843 to 1.556 us with no band change; bandwidth 2.02 to 3.61 MHz at four corners; bandwidth at fast_hot 1.9914 MHz, unmet (pending powlo:spec:bandwidth) | scratch operating points 20:41; CI run of 0f92676 (vco and model benches); model at fast_hot 21:30 |
+| T1 the oscillator's current follows the beta-multiplier; the three corners hide it | ib_vco and ib_buf from core P (8 units of the string current, vref over res_high_po, plus 2 of its PTAT branch); bias operating points at the five corners; rows device_voltage and tank_swing (vco bench) and bandwidth, phase_margin, jitter at all five (model bench) | ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA (tt / slow / fast / fast_hot / slow_cold): +-15.2 % about its centre (before 61 to 177 uA), just past the +-15 % aimed at (the resistor's own corner spread is +-14.3 %); tank swing 746 / 532 / 979 / 915 / 593 mV (row 400); model rows at the five corners: jitter 0.664 to 0.784 ps, phase margin at least 52.84 deg, lock 19.02 to 20.88 us, relock 0.843 to 1.556 us with no band change; bandwidth 2.02 to 3.61 MHz at four corners; bandwidth at fast_hot 1.9914 MHz, unmet. Attempt 2 (varactor group 1 wider) dropped: the model's old pump-on-filter deck found no operating point at slow_cold. Attempt 3: group 1's gate 0.44 vdd (0.47) and its coupling 345 fF (250), group 3 56 um (52), the fixed MIM 345 fF: bandwidth 2.2115 / 2.2112 / 2.0627 / 2.0556 / 2.5538 MHz lowest, 3.4923 highest (slow_cold), phase margin at least 53.09 deg, every oscillator row met at five corners: met | scratch operating points 20:41; CI run of 0f92676 (vco and model benches); model at fast_hot 21:30; CI run of 48c1045 (22 Dec 2026) |
 | T2 supply pushing as large as Kvco | every varactor group's gate bias and the off plates' vpl from one 10 uA ladder, each tap through 100 kOhm onto 2 pF (0.8 MHz); gate resistors 5 kOhm; row supply_pushing (10 mV at 20 MHz on every supply, band nearest 4.8 GHz, vtune 0.9 V held) | 15.7 / 25.1 / 8.7 / 7.2 / 32.8 MHz/V (tt / slow / fast / fast_hot / slow_cold; row 40; the review's rerun of the old circuit: -113 MHz/V at DC) | CI run of 0f92676, vco bench |
-| T3 the static phase error is met on a bench the locked loop does not reproduce | row locked_phase_error: the cold lock's mean detector phase error over its last 0.15 us (22 reference edges), on the extracted dividers | 18.58 / 38.33 / 1.54 ps (tt / slow / fast; row 50). Review L1 stays as recorded (pending review-L1): mismatch is not simulated in the locked loop | CI run of 0f92676, loop bench |
+| T3 the static phase error is met on a bench the locked loop does not reproduce | row locked_phase_error: the cold lock's mean detector phase error over its last 0.15 us (22 reference edges), on the extracted dividers | 18.58 / 38.33 / 1.54 ps (tt / slow / fast; row 50); 13.47 / 37.18 / 2.79 ps after the varactors' change (met). Review L1 stays as recorded (pending review-L1): mismatch is not simulated in the locked loop | CI runs of 0f92676 and 48c1045, loop bench |
 | T4 acquisition drives the varactors past their rating | group 3 is a native 3.3 V device (nfet_03v3_nvt) at 0.63 vdd, groups 1 and 2 lvt at 0.47 and 0.72 vdd; row device_voltage over every band at vtune 0, 0.5, 1.3 V and vdd, 1.8 V devices of vco, buf50 and cmldiv_a (extracted) | 1.851 / 1.755 / 1.931 / 1.924 / 1.771 V (tt / slow / fast / fast_hot / slow_cold; row 1.95; before 2.41 V at vtune 0, fast); group 3's gate to channel 1.526 / 1.402 / 1.655 / 1.640 / 1.405 V (a 3.3 V device, printed, not a row) | CI run of 0f92676, vco bench |
 | T5 the phase check exists only in the logic and the model | cells/phase_check.sp (RC timer onto an lvt gate, a ratio trip, a latch) beside the pfd on top/powlo_analog.sp, a matched one on upb/dnb; row phase_check_width (deck pcheck: the pfd's own drive, a bisection on the pulse width, the clear checked on every try); the model bench measures the width at its corner; the logic bench's pump-dead case at the narrowest and widest measured widths | width 1.015 / 1.181 / 0.855 / 0.859 / 1.130 ns (tt / slow / fast / fast_hot / slow_cold; row 0.8 to 1.25); pump-dead case 108 runs, lock high in 0, logic bench failures = 0; the model at tt took 1.0145 ns, lock_us 19.721 (before, with the stated 1.0 ns: 19.72) | CI run of 0f92676 (pcheck, logic and model benches); logic bench 20:47 and model at tt 20:47 to 20:53 on the phase check's branch |
-| T6 cmldiv_b's clock switches return to vss through the guard ring | redraw: a 1.2 um metal2 vss track over the switch row carrying the port, each source up to it on a strap, tied to both spines; attempt 3: a second contact column on each switch source (the switch rings moved out 0.36 um a side, the switch still w 4, one finger, the schematic unchanged); each switch source's resistance to vss by Magic's extraction with resistance; the block's sensitivity row | 16.04 to 16.24 Ohm, under 20: met (127 to 138 at first, 23.31 to 23.45 after the redraw; the drawn metal and cuts 1.28 to 1.48 Ohm of it); attempt 2 (w 5) read 91 Ohm by the same extraction and cost 30 mV at slow, reverted; sensitivity 50 / 65 / 57.5 mV (row 300), as before; divider chain at tt 0 miscounts; cmldiv_a's switches 11.8 to 11.9 Ohm | Magic 22 Dec 2026 01:11 (cmldiv_b, drawing of ef59951), 21 Dec 19:46 (cmldiv_a); signoff run signoff/cmldiv_b.toml -j 1, 22 Dec 01:05 and 01:14; signoff sim chain --corner tt, 01:11 |
+| T6 cmldiv_b's clock switches return to vss through the guard ring | redraw: a 1.2 um metal2 vss track over the switch row carrying the port, each source up to it on a strap, tied to both spines; attempt 3: a second contact column on each switch source (the switch rings moved out 0.36 um a side, the switch still w 4, one finger, the schematic unchanged); each switch source's resistance to vss by Magic's extraction with resistance; the block's sensitivity row | 16.04 to 16.24 Ohm, under 20: met (127 to 138 at first, 23.31 to 23.45 after the redraw; the drawn metal and cuts 1.28 to 1.48 Ohm of it); attempt 2 (w 5) read 91 Ohm by the same extraction and cost 30 mV at slow, reverted; sensitivity 50 / 65 / 57.5 mV (row 300), as before; divider chain at tt 0 miscounts; cmldiv_a's switches 11.8 to 11.9 Ohm | Magic 22 Dec 2026 01:11 (cmldiv_b, drawing of ef59951), 21 Dec 19:46 (cmldiv_a); signoff run signoff/cmldiv_b.toml -j 1, 22 Dec 01:05 and 01:14; signoff sim chain --corner tt, 01:11; CI run of 48c1045 (cmldiv_b SIGNOFF PASS, the chain 0 miscounts at tt / slow / fast) |
 | T7 one via cut on every current-carrying terminal | redraw of all three: a via1 column along each source and drain under a metal2 strap, via2 arrays to metal3 rows, rails widened; each terminal's and rail's current at ff, 1.89 V, 125 C on the extracted block against the kit's technology LEF ratings (given at 90 C) taken to 125 C by Black's law with an assumed 0.9 eV (x 0.28; the kit gives no derating) | worst use of a rating 83 % (cmldiv_a: a shared strap of XS5/XS6, 0.58 mA), 88 % (cmldiv_b: a switch drain's four via1 cuts, 0.292 of 0.33 mA), 35 % (cml2cmos); rails 67 / 81 / 32 %; the three blocks SIGNOFF PASS: sensitivity cmldiv_a 57.5 / 132.5 / 35 mV (row 200), cmldiv_b 50 / 65 / 57.5, cml2cmos 110 / 140 / 72.5 (row 300) | scratch decks 19:51 (cmldiv_a), 19:57 (cmldiv_b), 19:29 to 19:35 (cml2cmos); the three configurations in the CI run of 0f92676 |
 | lesser: cml2cmos's dummy side has no buffer | the dummy buffer drawn on bd, matched to the real one; inputs' admittance at 1.2 GHz | large signal inp / inn 78.8 / 78.5 uS (59.8 / 68.0 before); small signal 7.27 / 7.15 fF but 57.7 / 34.8 uS (outd unloaded); with the first inverters doubled the slow miss went from 327.5 to 140 mV (the dummy buffer alone: 327.5 mV) | scratch 19:33; signoff run signoff/cml2cmos.toml 19:38 |
 | lesser: cmldiv_a's gates contacted at one end | the clock switches' top contacts wired against not, with a lumped gate resistance in the sens deck at slow | wiring the top contacts cost 5.5 fF on each clock node: 192.5 against 177.5 mV at slow, so they stay unwired; the gate resistance is outside the capacitance-only extraction (up to 45 mV at slow by the lumped estimate) | scratch 19:44 to 19:46 |
