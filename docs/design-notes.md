@@ -3087,16 +3087,18 @@ last digit at all five corners, and every row of the synthesizer met at its corn
 flow's three (not built). Against the run of 0f92676 (the same benches as scripts, the old
 varactors, cmldiv_b's second drawing):
 
-| figure | 0f92676 (tt / slow / fast) | 48c1045 (tt / slow / fast) | moved by |
+| figure | 0f92676 (tt / slow / fast, and fast_hot / slow_cold for the rows held at five) | 48c1045 (the same corners) | moved by |
 |---|---|---|---|
 | model_agreement (%) | 17.58 / 15.89 / 14.65 | 17.93 / 16.06 / 15.48 | the varactors (Kvco's shape) |
 | locked_phase_error (ps) | 18.58 / 38.33 / 1.54 | 13.47 / 37.18 / 2.79 | the varactors, and the loop's lock point |
 | power (mW, tt) | 25.80 | 25.79 | |
 | reference_spur (dBc) | -67.11 / -66.65 / -67.71 | -67.35 / -67.11 / -67.77 | Kvco at the band nearest 4.8 GHz |
 | static_phase_error, worst sample (ps) | 20.3 / 28.3 / 18.9 | 20.25 / 28.28 / 18.88 | the deck's search (within 0.3 %) |
-| bandwidth, lowest (MHz; fast_hot 1.9914 / 2.0556) | 2.1098 / 2.1315 / 2.0186 | 2.2115 / 2.2112 / 2.0627 | the varactors |
-| tank_swing (mV) | 746 / 532 / 979 | 746 / 532 / 979 | |
-| supply_pushing (MHz/V) | 15.7 / 25.1 / 8.7 | 16.0 / 25.0 / 8.8 | |
+| bandwidth, lowest (MHz) | 2.1098 / 2.1315 / 2.0186 / 1.9914 / 2.4257 | 2.2115 / 2.2112 / 2.0627 / 2.0556 / 2.5538 | the varactors |
+| bandwidth, highest (MHz) | 2.9097 / 3.0066 / 2.7113 / 2.6539 / 3.6128 | 2.8194 / 2.8939 / 2.5643 / 2.5907 / 3.4923 | the varactors |
+| tank_swing (mV) | 746 / 532 / 979 / 915 / 593 | 746 / 532 / 979 / 914 / 594 | |
+| supply_pushing (MHz/V) | 15.7 / 25.1 / 8.7 / 7.2 / 32.8 | 16.0 / 25.0 / 8.8 / 7.2 / 33.0 | |
+| device_voltage (V) | 1.851 / 1.755 / 1.931 / 1.924 / 1.771 | 1.850 / 1.754 / 1.931 / 1.923 / 1.769 | |
 | divider_chain, miscounts | 0 / 0 / 0 | 0 / 0 / 0 | |
 | sensitivity of cmldiv_b (mV) | 50 / 65 / 57.5 | 50 / 65 / 57.5 | (wiring 107.4 fF, 108.5 before) |
 
