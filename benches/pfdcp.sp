@@ -90,57 +90,15 @@ let k = 0
 foreach vcv $vclist
   set ks = "$&k"
   alterparam vc = $vcv
-  alterparam toff = 0
-  reset
-  option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
-  tran 1p 7.16667e-09 0 100p
-  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
-  meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
-  meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
-  let npt = length(time)
-  let dib = abs(ib1 - ib0)
-  set np = "$&npt"
-  set dr = "$&dib"
-  set qa = "$&qx"
-  echo probe $ks a: 0 $qa $np
-  let ob = -$qa / 6.5e-04
-  if abs(ob) < 5e-12
-    let ob = 5e-12
-  end
-  set ob = "$&ob"
-  destroy all
-  let npts = npts + $np
-  let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
-  let ndrift = ndrift + 1
-  alterparam toff = $ob
-  reset
-  option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
-  tran 1p 7.16667e-09 0 100p
-  meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
-  meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
-  meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
-  let npt = length(time)
-  let dib = abs(ib1 - ib0)
-  set np = "$&npt"
-  set dr = "$&dib"
-  set qb = "$&qx"
-  echo probe $ks b: $ob $qb $np
-  let sl = ($qb - $qa) / $ob
-  let far = abs($qb) - 3e-12 * abs(sl)
-  let same = $qa * $qb
-  * the last two runs: a and b, or b and c
+  * run a at fb offset 0, run b at -qa / 650 uA (at least 5 ps away), run c at their secant zero
+  * when b neither brackets the zero with a nor lands within 3 ps of it; (o1, q1) and (o2, q2)
+  * are the last two runs
+  set on = 0
   set o1 = 0
-  set q1 = $qa
-  set o2 = $ob
-  set q2 = $qb
-  if (far > 0) & (same > 0)
-    let oc = $ob - $qb / sl
-    set oc = "$&oc"
-    destroy all
-    let npts = npts + $np
-    let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
-    let ndrift = ndrift + 1
-    alterparam toff = $oc
+  set q1 = 0
+  set n = 0
+  foreach run a b c
+    alterparam toff = $on
     reset
     option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
     tran 1p 7.16667e-09 0 100p
@@ -151,25 +109,52 @@ foreach vcv $vclist
     let dib = abs(ib1 - ib0)
     set np = "$&npt"
     set dr = "$&dib"
-    set qc = "$&qx"
-    echo probe $ks c: $oc $qc $np
-    set o1 = $ob
-    set q1 = $qb
-    set o2 = $oc
-    set q2 = $qc
+    set q = "$&qx"
+    echo probe $ks $run: $on $q $np
+    set more = 0
+    if $n = 0
+      let nx = -$q / 6.5e-04
+      if abs(nx) < 5e-12
+        let nx = 5e-12
+      end
+      set next = "$&nx"
+      set more = 1
+    end
+    if $n = 1
+      let sl = ($q - $q1) / ($on - $o1)
+      let far = abs($q) - 3e-12 * abs(sl)
+      let same = $q1 * $q
+      if (far > 0) & (same > 0)
+        let nx = $on - $q / sl
+        set next = "$&nx"
+        set more = 1
+      end
+    end
+    if $more = 0
+      * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
+      meas tran upr when v(up)=$&th rise=1 from=5.00000e-10 >> meas.log
+      meas tran upf when v(up)=$&th fall=1 from=5.00000e-10 >> meas.log
+      meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10 >> meas.log
+      let wup = upf - upr
+      let pdl = upr - trr
+      set wup = "$&wup"
+      set pdl = "$&pdl"
+    end
+    destroy all
+    let npts = npts + $np
+    let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
+    let ndrift = ndrift + 1
+    set o2 = $on
+    set q2 = $q
+    if $more = 0
+      break
+    end
+    set o1 = $on
+    set q1 = $q
+    set on = $next
+    let nn = $n + 1
+    set n = "$&nn"
   end
-  * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
-  meas tran upr when v(up)=$&th rise=1 from=5.00000e-10 >> meas.log
-  meas tran upf when v(up)=$&th fall=1 from=5.00000e-10 >> meas.log
-  meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10 >> meas.log
-  let wup = upf - upr
-  let pdl = upr - trr
-  set wup = "$&wup"
-  set pdl = "$&pdl"
-  destroy all
-  let npts = npts + $np
-  let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
-  let ndrift = ndrift + 1
   let slope = ($q2 - $q1) / ($o2 - $o1)
   let oz = $o2 - $q2 / slope
   let lo = $o1 + ($o2 - $o1)*($o2 lt $o1)
