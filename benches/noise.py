@@ -328,8 +328,8 @@ Vdd vdd 0 {spice.VDD}
 Vt vtune 0 {VT}
 {bits(spice, code)}
 Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
-XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Xvco vdd 0 vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
 Xbuf vdd 0 ib_buf tankp tankn out buf50
 Cac out pad 10n
@@ -497,7 +497,7 @@ BIAS_LOADS = """Xbias vdd 0 0 ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_
 * the bias cell's other current outputs into diode-connected NMOS like their blocks' own
 XLvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XLbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
-XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XLcm ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 """
 CP_STATES = (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1), ("both", 1, 1))
 
