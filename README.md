@@ -45,7 +45,8 @@ high longer than its width (0.8 to 1.25 ns at every corner), and the logic clear
 
 Figures from the CI run of commit 48c1045 (`.ci/run` on a clean clone with an empty HOME, 22 Dec
 2026, started 03:32: the three drawn blocks' configurations, then one whole `signoff run
-signoff/powlo.toml`; SIGNOFF OPEN, only the flow's rows open), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
+signoff/powlo.toml`; SIGNOFF OPEN, only the flow's rows open; the CI run of bc827f7 at 04:32, after two
+mends of the benches, gave every row the same figures), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
 1.89 V, -40 C, low R and C), fast_hot (ff, 1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V,
 -40 C, high R and C). The rows of the oscillator and the model hold at all five corners; the
 others at the specification's three. **Extracted**: cmldiv_a, cmldiv_b and cml2cmos are their

@@ -1,5 +1,15 @@
 # Cost of the benches
 
+## The CI run of commit bc827f7 (22 Dec 2026, 04:32)
+
+The same work after two mends (the detector-and-pump deck's zero-charge search as one loop over its
+runs; noise.py's diode loads): `.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN after
+**35 min 41 s** wall (274 CPU-minutes user), every row's figure in spec/values.csv the same as in
+the run of 48c1045 below. Wall minutes a command: loop 24.9 / 24.2 / 25.9 (tt / slow / fast);
+model 23.8 / 21.1 / 25.6 / 23.7 / 24.8 (tt / slow / fast / fast_hot / slow_cold); vco 3.2 / 3.0 / 4.2 /
+3.3 / 3.6; chain 1.2 / 1.2 / 1.3; pfdcp nominal 7.7 / 7.1 / 8.3, its 90 samples beside them;
+pcheck 1.5 / 1.4 / 1.5 / 1.4 / 1.5; logic 0.2. The pfdcp deck at fast ended the run at 35.7 minutes.
+
 ## The CI run of commit 48c1045 (22 Dec 2026, 03:32; the vco and pfdcp benches as plain decks)
 
 One `.ci/run` on a clean clone with an empty HOME, eight cores: `make gds`, the three drawn

@@ -3105,3 +3105,19 @@ varactors, cmldiv_b's second drawing):
 Review L1 at slow in this run: the cold lock's last two windows -27.17 / -37.06 ps (9.9 ps
 apart; 5.0 in the run of 0f92676), the pump's zero-charge offset on its filter -25.03 ps; still
 pending.
+
+Mends after that run, from reading the change again (22 Dec 2026):
+- The detector-and-pump deck wrote its zero-charge search's run block (alter, transient, the
+  charge and bias measures, the bookkeeping) three times, for runs a, b and c; it is now one loop
+  over the runs that sets the next offset (56c7ed7). `signoff sim signoff/powlo.toml pfdcp` at tt
+  with samples 1 to 4, at slow and at fast (04:23 to 04:32) printed every figure as the CI run of
+  48c1045 did.
+- Failure: noise.py's coil-less copy of the oscillator fixture and its pump noise deck still gave
+  the bias cell's pump and comparator outputs w 2 l 1 diodes (the second called "like their
+  blocks' own"). Cause: the fixture's sizes were mended, its copies were not. Fix: the receivers'
+  input sizes there too (bc827f7); the model at tt after it printed every row's figure as before.
+- The CI run of bc827f7 (04:32 to 05:08, SIGNOFF OPEN in 35 min 41 s, exit 0; docs/cost.md) gave
+  every row's figure at every corner the same as the run of 48c1045.
+- Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
+  five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
+  search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
