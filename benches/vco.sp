@@ -33,7 +33,9 @@ vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's
 * pushing_band, kvco_min_mhz_v and kvco_max_mhz_v (every 0.2 V step of the fine grid, and the 0.4
 * V chords of every lock band that hold a lock point), band_width_min_mhz,
 * band_width_lock_min_mhz, step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and
-* buf50 supply, largest over the band runs), vtune_cap_ff, npts (time points of every transient).
+* buf50 supply, largest over the band runs), vtune_cap_ff, out_pk_mv and out_dbm (the buffer's
+* peak output on the 50 Ohm load after the 10 nF coupling, the band nearest 4.8 GHz at 0.9 V, over
+* the same settled window), npts (time points of every transient).
 * Written: bands.csv and kvco_fine.csv. The post script (benches/vco_post.py) adds max_device_v,
 * max_device_band, max_device_vtune, max_varactor_3v3_v, pushing_mhz_v (a least-squares fit of
 * the period frequencies) and points_per_s, and writes device_v.csv.
@@ -67,6 +69,7 @@ let vd = @vaux[dc]
 * results by band: index 32*iv + code, iv = 0 to 4 for vtune 0.5, 0.7, 0.9, 1.1, 1.3 V
 let fr = vector(160)*0
 let sw = vector(160)*0
+let po = vector(160)*0
 let ivdd = 0
 let npts = 0
 let bad = 0
@@ -135,6 +138,8 @@ while j lt nj
   meas tran hi2 max vdf from=$&tb to=$&tc >> meas.log
   meas tran lo2 min vdf from=$&tb to=$&tc >> meas.log
   meas tran iosc avg i(vosc) from=$&ta to=$&tc >> meas.log
+  meas tran phi max v(pad) from=$&ta to=$&tc >> meas.log
+  meas tran plo min v(pad) from=$&ta to=$&tc >> meas.log
   let fa = (n2 - n1)/(tb - ta)
   let fb = (n3 - n2)/(tc - tb)
   let f = (n3 - n1)/(tc - ta)
@@ -153,6 +158,7 @@ while j lt nj
   if short eq 0
     let fr[32*iv + c] = f/1e9
     let sw[32*iv + c] = smin
+    let po[32*iv + c] = (phi - plo)/2
     if (0 - iosc) gt ivdd
       let ivdd = 0 - iosc
     end
@@ -415,6 +421,10 @@ if bad eq 0
   echo "margin_high_pct = $&mhi"
   echo "ivdd_ma = $&ima"
   echo "vtune_cap_ff = $&cin"
+  let opk = po[64 + near]*1e3
+  let odbm = 10*log10((opk*1e-3)^2/(2*50)/1e-3)
+  echo "out_pk_mv = $&opk"
+  echo "out_dbm = $&odbm"
   echo "npts = $&npts"
 end
 rusage all
