@@ -65,8 +65,8 @@ module pll_ctrl (
   // windows only, the logic bench's pump-dead case raised lock in 12 of 54 runs.
   localparam logic [3:0] LOCK_WINS  = 4'd4;
   localparam logic [3:0] PH_WINS    = 4'd12;
-  // First phase-only window: (PH_WINS - LOCK_WINS) windows before the end of the budget.
-  localparam logic [9:0] PH_START   = ACQ_WAIT - 10'd32 * {6'd0, PH_WINS - LOCK_WINS};
+  // First phase-only window: (PH_WINS - LOCK_WINS) windows before the end of the budget (ph_start,
+  // from the budget in force, below).
   localparam logic signed [9:0] SUM_IN  = 10'sd2;   // lock needs the sum within +-2 edges
   localparam logic signed [9:0] SUM_OUT = 10'sd4;   // the sum reaching +-4 edges is a loss of lock
   // win_lo and win_hi ignored after each hold release: 219 cycles = 3.0 us (review R6).
@@ -79,6 +79,16 @@ module pll_ctrl (
   // from each release (a band step's too), so that a genuine one-code relock (lock 420 cycles
   // after its release) ends in lock, not in a search.
   localparam logic [9:0] UNLOCK_T   = 10'd585;
+  // Pump code 0 (50 uA, about 31 uA of it on the filter): the loop's unity-gain frequency falls
+  // to about 0.4 MHz, below the filter's zero (0.58 MHz), and its phase margin to about 34 deg (by
+  // hand, Kvco 120 MHz/V), so its phase rings down slowly: in the logic bench, with the pump's
+  // measured share on the filter, the detector's pulses fell under 20 ps only 9 to 10 us after a
+  // release (code 1: 5 us; code 2: 3 us; tt, 150 MHz), and with the counts above lock rose at
+  // 52 ps. At code 0 the acquisition budget and the unlock timer are each 438 cycles (6.0 us)
+  // longer: 730 cycles (10.0 us) and 1023 cycles (14.0 us), the same 165 cycles from lock to the
+  // full search as at every other code. The code is taken at each hold release; every other code
+  // keeps the counts above (the default code 12 among them).
+  localparam logic [9:0] ACQ_EXTRA  = 10'd438;
   // Band steps in a row without lock; one more out-of-range verdict then starts a full search
   // (bounds the walk when the loop itself is broken, e.g. a pump stuck on).
   localparam logic [1:0] MAX_STEPS  = 2'd2;
@@ -347,6 +357,10 @@ module pll_ctrl (
   logic signed [9:0] sum;
   logic [3:0] good, phc;
   logic       force_loss;               // from the relock timers: comparator out of range 1 us
+  logic       cp0;                      // pump code 0 at the last hold release: the longer counts
+  wire [9:0] acq_wait = cp0 ? ACQ_WAIT + ACQ_EXTRA : ACQ_WAIT;
+  wire [9:0] ph_start = acq_wait - 10'd32 * {6'd0, PH_WINS - LOCK_WINS};
+  wire [9:0] unlock_t = cp0 ? UNLOCK_T + ACQ_EXTRA : UNLOCK_T;
 
   wire [7:0] wcnt_sum = {1'b0, wcnt} + dedge[7:0];
   wire [6:0] wcnt_end = (dedge > 9'd127 || wcnt_sum > 8'd127) ? 7'd127 : wcnt_sum[6:0];
@@ -365,20 +379,21 @@ module pll_ctrl (
   always_ff @(posedge clk or negedge rstn_i)
     if (!rstn_i) begin
       acq <= 10'd0; won <= 1'b0; wc <= 5'd0; wcount <= 1'b0; wcnt <= 7'd0; wgap <= 1'b0; wcmp <= 1'b0;
-      sum <= 10'sd0; good <= 4'd0; phc <= 4'd0; locked <= 1'b0; loss <= 1'b0; pe_clr <= 1'b0;
+      sum <= 10'sd0; good <= 4'd0; phc <= 4'd0; locked <= 1'b0; loss <= 1'b0; pe_clr <= 1'b0; cp0 <= 1'b0;
     end else begin
       loss <= 1'b0;
       pe_clr <= 1'b0;
       if (!run) begin
         acq <= 10'd0; won <= 1'b0; wc <= 5'd0; wcount <= 1'b0; sum <= 10'sd0; good <= 4'd0; phc <= 4'd0;
         locked <= 1'b0;
+        cp0 <= (icp_r == 4'd0);
       end else begin
         if (rel) pe_clr <= 1'b1;
-        if (acq != ACQ_WAIT) acq <= acq + 10'd1;
-        if (!won && acq == PH_START - 10'd3) pe_clr <= 1'b1;     // high in cycle PH_START - 2
-        if (!won && acq == PH_START - 10'd1) begin
+        if (acq != acq_wait) acq <= acq + 10'd1;
+        if (!won && acq == ph_start - 10'd3) pe_clr <= 1'b1;     // high in cycle ph_start - 2
+        if (!won && acq == ph_start - 10'd1) begin
           won <= 1'b1; wc <= 5'd0; wcnt <= 7'd0; wgap <= 1'b0; wcmp <= 1'b0;
-          wcount <= (PH_START >= ACQ_WAIT);
+          wcount <= (ph_start >= acq_wait);
         end
         if (won) begin
           wc   <= wc + 5'd1;                                 // wraps to 0 after 31
@@ -387,7 +402,7 @@ module pll_ctrl (
           wcmp <= w_last ? 1'b0 : w_cmpbad;
           if (wc == LWIN_LAST - 5'd2) pe_clr <= 1'b1;           // high in cycle 30
           if (w_last) begin
-            wcount <= (acq >= ACQ_WAIT - 10'd1);
+            wcount <= (acq >= acq_wait - 10'd1);
             phc <= phc_n;
             if (!locked) begin
               if (w_good) begin
@@ -428,7 +443,7 @@ module pll_ctrl (
       else oorc <= oorc + 10'd1;
       // unlocked time since the last hold release (a search's or a band step's); cleared by lock
       if (locked || rel || !run) ulc <= 10'd0;
-      else if (ulc != UNLOCK_T) ulc <= ulc + 10'd1;
+      else if (ulc != unlock_t) ulc <= ulc + 10'd1;
       // comparator during the last 32 cycles of a band-step hold
       if (st != S_STEP || tmr < STEP_HOLD - 10'd32) cmp_hold_or <= 1'b0;
       else cmp_hold_or <= cmp_hold_or | oor;
@@ -442,7 +457,7 @@ module pll_ctrl (
   wire   step_ok  = !cmpf_r && !ovr_en_r &&
                     !(wl_s && wh_s) && !(wl_s && band_r == 5'd31) && !(wh_s && band_r == 5'd0);
   assign step_req = oor_fire && step_ok && (nsteps != MAX_STEPS);
-  assign full_req = run && ((ulc == UNLOCK_T) || (oor_fire && step_ok && nsteps == MAX_STEPS));
+  assign full_req = run && ((ulc == unlock_t) || (oor_fire && step_ok && nsteps == MAX_STEPS));
 
   // reg_wdata[6:5] are written to no register
   /* verilator lint_off UNUSEDSIGNAL */

@@ -19,7 +19,10 @@
 // 72.2%), and the band nearest 4.8 GHz at vmid 14 (tt), 6 (slow) and 23 (fast) against the
 // run's 14, 7 and 23 (the bench prints these at its start).
 //
-// Pump and filter: Icp = 50 uA x (1 + icp) into vctrl; the filter of the lpf cell (R1 11.7 kOhm,
+// Pump and filter: the share of Icp = 50 uA x (1 + icp) that the transistor pump leaves on the
+// filter, into vctrl: the model bench's cp.share at the corner (the pump's zero-charge slope on
+// the real filter over its slope with vctrl held; CI run of commit bc827f7, 22 Dec 2026: 0.616 at
+// tt, 0.636 at slow, 0.569 at fast); the filter of the lpf cell (R1 11.7 kOhm,
 // C1 23.6 pF, C2 0.67 pF, R3 15 kOhm, C3 0.33 pF with the varactors and wire loads); the hold
 // switch is 2 kOhm to vmid 0.9 V. vctrl is clipped to the rails (0 to 1.8 V).
 // Detector: an ideal three-state PFD (no dead zone, no offset); hold forces it idle.
@@ -41,6 +44,7 @@
 struct Corner {
   const char* name;
   double fmin, fmax, k48;   // Hz, Hz, Hz/V
+  double share;             // the pump's share of its current on the filter (cp.share)
   double F0 = 0, a = 0;
   double kv(double F) const { return k48 * std::pow(F / 4.8e9, 3); }
   double F(int c) const { return F0 / std::sqrt(1.0 + a * c); }
@@ -129,7 +133,7 @@ struct Loop {
     return true;
   }
   int icp_code() const { return dut->icp; }
-  double icp_a() const { return pump_dead ? 0.0 : 50e-6 * (1 + dut->icp); }
+  double icp_a() const { return pump_dead ? 0.0 : cor.share * 50e-6 * (1 + dut->icp); }
 
   void pulse_end(double te) {
     double w = te - pfd_t0;

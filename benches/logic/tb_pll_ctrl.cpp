@@ -14,9 +14,9 @@
 static VerilatedContext* ctx;
 static int failures = 0;
 static Corner corners[3] = {
-  {"tt", 4.369e9, 5.262e9, 128e6},
-  {"slow", 4.156e9, 5.059e9, 129e6},
-  {"fast", 4.582e9, 5.450e9, 122e6},
+  {"tt", 4.369e9, 5.262e9, 128e6, 0.616},
+  {"slow", 4.156e9, 5.059e9, 129e6, 0.636},
+  {"fast", 4.582e9, 5.450e9, 122e6, 0.569},
 };
 static const double CLK_146 = 2.0 / 146.25e6;     // clk period at the lowest reference, 13.68 ns
 static const long BUDGET_CYC = 1827;              // 25 us in those cycles (the architecture, Budgets)
@@ -325,10 +325,12 @@ static void case_override() {
   report("override_locked", good, buf);
 }
 
+// pump codes 0 and 15 at the lowest, middle and highest reference, with the pump's measured share
+// on the filter (loop.h): at code 0 (about 31 uA on the filter) the loop is slowest
 static void case_pumpcode() {
   bool ok = true; std::string d;
-  for (int code : {0, 15}) for (auto& c : corners) {
-    Bench b(c, 150e6, 530 + code);
+  for (int code : {0, 15}) for (auto& c : corners) for (double f : {146.25e6, 150e6, 153.75e6}) {
+    Bench b(c, f, 530 + code);
     b.L->write(2, code);
     bool lk = b.run_to_lock(60);
     b.tr.icp_want = code;
@@ -336,11 +338,11 @@ static void case_pumpcode() {
     bool good = lk && b.tr.icp_ok && b.dut->icp == code && b.tr.pulse_at_lock < 20e-12 && b.tr.searches == 1 &&
                 b.tr.count_st_from(0, S_STEP) == 0 && b.dut->lock;
     if (!good) ok = false;
-    std::snprintf(buf, sizeof buf, " code %d %s: lock at %.1f us, pulse %.0f ps, steps %d, searches %d;", code, c.name,
-                  b.tr.lock_rise_us, b.tr.pulse_at_lock * 1e12, b.tr.count_st_from(0, S_STEP), b.tr.searches);
+    std::snprintf(buf, sizeof buf, " code %d %s %.2f MHz: lock at %.1f us, pulse %.0f ps, steps %d, searches %d;", code, c.name,
+                  f / 1e6, b.tr.lock_rise_us, b.tr.pulse_at_lock * 1e12, b.tr.count_st_from(0, S_STEP), b.tr.searches);
     d += buf;
   }
-  report("pump_code_0_15", ok, "150 MHz, icp output follows, the loop locks in the searched band:" + d);
+  report("pump_code_0_15", ok, "146.25, 150 and 153.75 MHz, icp output follows, the loop locks in the searched band, detector pulse under 20 ps at lock:" + d);
 }
 
 static void case_refstop() {
