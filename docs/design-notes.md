@@ -3121,3 +3121,101 @@ Mends after that run, from reading the change again (22 Dec 2026):
 - Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
   five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
   search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
+
+## Planted faults: divider feedback, bank bit, lock sum (issue 4/4, 22 Dec 2026)
+
+Three of the specification's planted faults, each a patch under signoff/faults/ whose first lines
+say it is a deliberate test bug, listed in signoff/powlo.toml as a [[fault]] with fails =
+"spec:ROW", so signoff plants it in a copy and reruns that one row at each of its corners.
+
+| fault | patch | what it breaks | row, bench | caught: the row's figure (clean figure, CI run of bc827f7) |
+|---|---|---|---|---|
+| tspc-feedback | tspc-feedback-cut.patch | cells/tspcdiv.sp: the gate of the first stage's pull-down (XN1) on vss in place of q | divider_chain, chain (tt, slow, fast) | miscounts 3 / 3 / 3 (0 / 0 / 0) |
+| vco-bank-bit | vco-bank-bit-open.patch | cells/vco.sp: the gate of bit 3's switch (XS3) on vss in place of b3 | band_overlap, vco (five corners) | overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (69.17 / 66.62 / 70.40 / 67.21 / 67.23 %; tt / slow / fast / fast_hot / slow_cold) |
+| lock-sum | lock-sum-never-cleared.patch | rtl/pll_ctrl.sv: the lock detector's running sum cleared only by the reset, and adding every count window's error | logic_bench, logic (no corner) | failures 2 (0) |
+
+- **TSPC feedback cut.** The divider's only feedback is q driving the first stage (XP1 and XN1):
+  the patch leaves XP1 on q and ties XN1's gate to vss, as a cut wire from q to that gate would
+  (a floating gate cannot be simulated; vss is the state of a gate whose charge has leaked to
+  the substrate). Node a, once high, is never pulled down, b then evaluates low at every rising
+  clock and q stays high: every tspcdiv stops. In the chain bench fb stood at vdd (1.7999 to
+  1.8001 V over the last three quarters of each run) at all three settings, so the post script
+  counted 0 fb edges (no division) at each: miscounts 3, and the deck ended without an ngspice
+  error (its three "n is a scalar" warnings are the clean run's too). Check by hand: `signoff sim
+  signoff/powlo.toml chain --corner tt --out build/signoff/f1` in a copy of the worktree with the
+  patch (05:53 to 05:55, 1.2 min).
+- **Bank bit left open.** A switch whose control line is cut never closes. Which bit: a lost bit k
+  changes nothing where bit k is off; where the count carries out of bit k into bit k + 1 (code
+  2^(k+1) - 1 to 2^(k+1)) the bank should add one LSB and adds 2^k + 1. With bands about 100 MHz
+  wide and an LSB of about 28 MHz (the bench at tt), bit 0 gives a two-LSB step (the bands still
+  overlap about 40 %), bit 1 three (about 12 %, under the row's 25 %), bit 2 five and bit 3 nine
+  (gaps). Bit 3's step is the widest, and lies between codes 15 and 16, inside the output range;
+  bit 4 has no higher bit: its loss folds codes 16 to 31 onto 0 to 15, which the row's formula (the
+  lower band's top against the upper band's bottom) does not see as a gap, so it would fail the
+  range (range_low) and not band_overlap. These are by reasoning from the band table; only bit 3
+  was simulated. With bit 3 open, at tt (`signoff sim signoff/powlo.toml vco --corner tt --out
+  build/signoff/f2` in a patched copy, 05:53 to 05:57, 3.2 min): code 15 ran 4.964 to 5.070 GHz
+  (code 7 clean: 4.971 to 5.076) and code 16 4.731 to 4.822 GHz, so no band reaches 4.822 to 4.964
+  GHz, the top of the output range (4.68 to 4.92 GHz) with it; overlap_pct -155.79; every other
+  figure was printed (the deck's own checks passed), range_low 4.560 GHz and range_high 5.293 GHz
+  still met, and no ngspice error.
+- **Lock sum never cleared.** The architecture and the second review's rule 3 ask that the sum of
+  (count - 64) be cleared at each hold release and, while unlocked, whenever it leaves +-2. A first
+  patch that only dropped the four clears (keeping the sum where it was at a bad window) was not
+  caught: failures 0, because the sum then takes only windows that keep it within +-2 and stays
+  bounded by itself. A sum that is never cleared goes on adding every count window's error: that
+  is the patch (the reset still clears it). The logic bench then fails rule3_drop5 (five
+  reference edges dropped while locked: lock does not come back within 20 us, a full search and 5
+  to 7 band changes follow, at each corner) and ref_stop (locked, a 5 us reference stop: lock low
+  20 us after); the other 13 cases pass. The bench had a case for this already (rule3_drop5 is the
+  test that the logic's document, "pll_ctrl: the logic of the synthesizer", section "Rules added by
+  the second review of the plan", names for rule 3), so no case was added. The patch was remade on the RTL
+  of commit 74f315f (pump code 0, below) and still gives failures = 2 (`make -s logic-bench` in a
+  patched copy, 06:10).
+
+Runs through signoff: `signoff run signoff/powlo.toml --only faults -j 5 --out
+build/signoff/faults1` (commit eabd1bb, the RTL before 74f315f; 05:58 to 06:15, the machine shared
+with the other helpers' runs). Each fault's own rerun (its folder's run.log) failed its row as
+above: tspc-feedback "fail divider_chain: 3 (at most 0) at tt; 3 values from 3 to 3" in 218 s (two
+ngspice processes at a time: tt and slow together, then fast); vco-bank-bit "fail band_overlap:
+-196.528 % (at least 25) at slow; 5 values from -196.53 to -125.92, 5 outside" in 1031 s (tt and
+slow together, 6.3 min; fast and fast_hot, 7.4 min; slow_cold, 3.5 min); lock-sum "fail
+logic_bench: 2 (at most 0) at tt" in 9 s. None crashed. The faults check itself ended ERROR: with
+`--only faults`, signoff first reruns the whole specification on a clean copy (its command:
+`--only =spec --items=`, every row, the loop bench first), which takes as long as a whole run and
+is the CI's work, so that clean run was stopped after 3 minutes, and each fault's verdict then
+read "signoff exited with 143". In a whole run the faults check compares with the spec check's own
+results and needs no clean rerun: on a stub configuration in a scratch folder (two command
+benches, two rows, one fault; 06:03) a whole `signoff run` ran the fault's row after the spec
+check had ended and printed "pass f: caught by spec:r", while `--only faults` ran the clean
+copy's whole spec first.
+
+Cost in a whole run (from the above; the faults start once the spec check has ended, and signoff
+shares its cores among them: -j 5 over the four reruns above gave each -j 1, and each still ran
+two corners at a time): vco-bank-bit is the long one, five vco corners, 3 to 4 minutes each in
+the CI run of bc827f7 (3.0 to 4.2), so about 10 to 17 minutes after the spec check; tspc-feedback
+about 2.5 to 3.6 minutes; lock-sum seconds. The CI run of bc827f7 took 35.7 minutes, so with
+these three the whole run should end near 50 to 55 minutes, under 70, before the pump's two faults
+are counted.
+
+### Pump code 0: the acquisition budget and the unlock timer at code 0 (attempt 1, met)
+
+The open case logic-pump-code-0 (the logic's document, section "Pump code 0"): with the pump's measured share
+on the filter in the logic bench (cp.share of the CI run of bc827f7: 0.616 tt, 0.636 slow, 0.569
+fast), code 0 on the RTL of 6d408f7 locked at 150 MHz with the detector's pulse at 52 / 39 / 22 ps
+when lock rose (the case asks under 20 ps; the model's rule 1, 50 ps), and at 146.25 MHz, fast,
+not within 60 us (three searches). Cause: at code 0 (31 uA on the filter) the loop's unity-gain
+frequency is about 0.4 MHz, below the filter's zero (0.58 MHz), phase margin near 34 deg by hand,
+and its phase settles under 20 ps 9 to 10 us after a release, while lock rises 5.6 to 5.75 us
+after it and the full search comes at 8 us. Fix (commit 74f315f): at code 0, read at each hold
+release, the acquisition budget and the unlock timer are each 438 cycles (6.0 us) longer (730 and
+1023 cycles); every other code keeps its counts. 292 cycles more was tried first: 31 ps at lock at
+fast, 146.25 MHz. With 438: codes 0 to 15 at three corners and three references (144 scratch
+runs), pulse at lock 4 ps at most, lock by 28.7 us from reset at code 0. The bench's pump now
+carries the measured share in every case, and pump_code_0_15 runs 146.25, 150 and 153.75 MHz:
+`make -s logic-bench` (06:12): failures = 0 (on the RTL of 6d408f7: 1, pump_code_0_15). The model
+at tt on the new RTL (`signoff sim signoff/powlo.toml model --corner tt --out build/signoff/mtt`,
+06:01 to 06:07, a scratch copy at 74f315f, 2 processes) printed every figure as the CI run of
+bc827f7 did (lock_us 20.8831, relock_us 1.2042, relock_band_changes 0, r6_relock_us_max 8.1947),
+but its own minutes: the model runs the default code 12. Yosys: 1564 generic cells, 260
+flip-flops (1540 and 259 before): the flow's figures may move by that.

@@ -60,6 +60,7 @@ where it is longest in time.
 | NOFB_MIN | 128 edges | | a search count under half the target means no fb (the lowest band at slow still gives 0.85 of the target at 153.75 MHz) |
 | WALK_MAX | 2 steps | | 5 binary + 2 walk decisions x 136 cycles = 952, within 1000 |
 | ACQ_WAIT | 292 | 4.0 us | acquisition budget after a hold release, before the count windows |
+| ACQ_EXTRA | 438 | 6.0 us | added to ACQ_WAIT and to UNLOCK_T when the pump code was 0 at the hold release (730 and 1023 cycles, 10.0 and 14.0 us): at code 0 the loop's phase settles 9 to 10 us after a release (below, "Pump code 0") |
 | LWIN | 32 | 438 ns | lock-detect window: 64 fb edges expected |
 | LOCK_WINS | 4 | 1.75 us | count windows with the running sum within +-2 for lock |
 | PH_WINS | 12 | 5.25 us | windows in a row with the phase check clean for lock (the first 8 run at the end of the acquisition budget) |
@@ -67,7 +68,7 @@ where it is longest in time.
 | BLANK | 219 | 3.0 us | win_lo and win_hi ignored after each hold release (review R6) |
 | OOR_T | 73 | 1.0 us | comparator out of range this long: loss of lock and a band step |
 | STEP_HOLD | 73 | 1.0 us | a band step holds vctrl at vmid (R1 C1 = 0.28 us); also the first wait of a search begun from the running loop |
-| UNLOCK_T | 585 | 8.0 us | unlocked this long since the last hold release: a full search |
+| UNLOCK_T | 585 | 8.0 us | unlocked this long since the last hold release: a full search (1023 cycles, 14.0 us, at pump code 0) |
 | MAX_STEPS | 2 | | band steps in a row without lock; the next out-of-range verdict starts a full search |
 | NOFB_RETRY | 585 | 8.0 us | after a search that found no fb, hold, then search again |
 | GAP_EDGES | 5 edges | | fb edges read in one clk cycle that mean clk stopped (normal running gives at most 3: the highest band at fast over the lowest reference is 1.18 x 2 edges a cycle; one more if a synchroniser resolves late) |
@@ -106,8 +107,10 @@ first count, so that C1 has come back to vmid.
 
 ## Lock detect (with the phase check)
 
-After a hold release, windows of 32 cycles run back to back from cycle 36 (PH_START = ACQ_WAIT -
-8 x 32); the windows from cycle 292 (ACQ_WAIT) on are count windows. At each window's last cycle:
+After a hold release, windows of 32 cycles run back to back from cycle 36 (ph_start = the budget
+- 8 x 32); the windows from cycle 292 (ACQ_WAIT) on are count windows. At pump code 0 (the code
+at the release) the budget is 730 cycles, so the windows run from cycle 474 and count from 730.
+At each window's last cycle:
 
 - phase: the synchronised `pe_wide`. `pe_clr` is high in each window's second-last cycle (30) and
   two cycles before the first window starts; the latch read through the two flip-flops at a
@@ -152,7 +155,7 @@ after four good count windows and twelve clean phase windows once the loop has p
 | other register writes during a search | pump code drives `icp` at once; override value stored; status write-1-to-clear works; writes to band in use and reserved addresses ignored; the search is undisturbed | writes_in_search |
 | band_override_en set, or the override value changed while set, in SEARCH, STEP or RUN | the band changes at once to the override, lock falls (lost_lock not set: the change was asked for), hold STEP_HOLD at vmid, release, lock detect; no search. In BIAS or NOFB the write is kept for the search, which then makes one count at that band | override_locked |
 | band_override_en cleared in SEARCH, STEP or RUN | a full search (the searched band may be stale) | override_locked |
-| pump code 0 or 15 | `icp` follows; the sequence is unchanged and the loop locks in the searched band (the bench: 17.9 to 21.5 us from reset at 150 MHz) | pump_code_0_15 |
+| pump code 0 or 15 | `icp` follows; the loop locks in the searched band. At code 0 (taken at each hold release) the acquisition budget and the unlock timer are 438 cycles longer, so lock comes 6 us later (the bench, with the pump's measured share on the filter: 23.8 to 28.7 us from reset at code 0, 18.1 to 22.7 us at code 15, at 146.25, 150 and 153.75 MHz; detector pulse at lock 3 ps or less) | pump_code_0_15 |
 | the reference stops (clk stops) and returns | the logic stands still while clk stops; on return the fb counts of the first cycle are a gap (ref_gap set). In a search: that count is voided and done again at the same code. Locked: the window with the gap is a loss of lock; no hold, the loop relocks in its band (a band step only if the comparator stays out of range 1 us, a search only after 8 us) | ref_stop, rule3_drop5 |
 | no fb at all | every search ends at its first count with no_fb set; hold stays, lock never rises, another search every NOFB_RETRY (8 us) | no_fb |
 | comparator stuck high or stuck low (either output stuck at 1) | read out of range at vmid at the end of the search: cmp_fault set; lock never rises (it needs the comparator in range), no band steps; a full search every 8 us, which clears cmp_fault if the comparator reads in range again | cmp_stuck_high, cmp_stuck_low |
@@ -174,9 +177,10 @@ reference period; clk = ref/2 and fb_half = fb/2 evaluated at their edges in tim
 initial divider and oscillator phases from fixed seeds; an oscillator law per corner fitted to the
 README's results (the CI run of commit 25ebd37, 20 Dec 2026: range_low, range_high, Kvco over lock
 points): f(code, vtune) = F0 / sqrt(1 + a code) + Kvco (vtune - 0.9 V), Kvco = K48 (f / 4.8 GHz)^3;
-no fb for 1 us after reset release; an ideal three-state detector; the pump (50 uA x (1 + icp),
-the code's whole current: the transistor pump leaves about 0.6 of it on the filter, below)
-into the lpf cell's R1 C1, C2, R3 C3; the hold switch as 2 kOhm to vmid; the window comparator
+no fb for 1 us after reset release; an ideal three-state detector; the pump's share on the filter
+of 50 uA x (1 + icp) (the model bench's cp.share at the corner, the CI run of commit bc827f7: 0.616
+at tt, 0.636 at slow, 0.569 at fast; until 22 Dec 2026 the bench's pump kept the code's whole
+current) into the lpf cell's R1 C1, C2, R3 C3; the hold switch as 2 kOhm to vmid; the window comparator
 at 0.45 and 1.35 V with 20 mV hysteresis; the phase check latch at a set width of 1.0 ns, except
 in the pump-dead case (L7_pump_dead), which runs at the narrowest and at the widest width that the
 transistor cell phase_check measured over the five corners (bench pcheck, benches/pcheck.sp; the
@@ -184,19 +188,58 @@ two widths and the runs that measured them are named in the bench's source and p
 line). The loop model takes the width measured at its own corner (pc.width_s, the model bench
 runs the same deck).
 
-Cases (run of 20 Dec 2026, working tree): R1 (468 searches over three corners, 52 references from
-146.25 to 153.75 MHz in 0.1% steps and 3 phases: kept code the nearest in 357, one off in 111,
-never further; search cycles max 954); lock_from_cold (worst 1486 cycles, 20.3 us, against 1827);
-relock_0.5pct (band kept, lock never falls, detector pulse peak 0.24 to 0.25 ns); R6; L7_pump_dead;
-rule3_drop5; restart_in_search; writes_in_search; override_locked; pump_code_0_15; ref_stop; no_fb;
-pump_stuck_on; cmp_stuck_high; cmp_stuck_low.
+Cases (`make -s logic-bench`, 22 Dec 2026 06:12, commit 74f315f: failures = 0): R1 (468 searches
+over three corners, 52 references from 146.25 to 153.75 MHz in 0.1% steps and 3 phases: kept code
+the nearest in 362, one off in 106, never further; search cycles max 954); lock_from_cold (worst
+1528 cycles, 20.9 us, against 1827; 420 cycles after the release in every run); relock_0.5pct
+(band kept, lock never falls, detector pulse peak 0.23 to 0.27 ns); R6; L7_pump_dead;
+rule3_drop5 (lock back 5.68 us after five dropped reference edges, no band change, no search);
+restart_in_search; writes_in_search; override_locked; pump_code_0_15 (codes 0 and 15 at 146.25,
+150 and 153.75 MHz at each corner: lock in the searched band with one search and no band step,
+detector pulse under 20 ps when lock rises); ref_stop; no_fb; pump_stuck_on; cmp_stuck_high;
+cmp_stuck_low.
 
-Open (20 Dec 2026, evening): with the pump's measured share in the bench's pump (0.6 of the code's
-current on the filter, the detector and pump bench at tt) the case pump_code_0_15 misses at code 0,
-tt: 30 uA in effect gives a loop near 0.2 MHz whose phase is not clean within the 8 us full-search
-timer, so a second search runs and lock comes at 37.9 us (slow and fast, and code 15, still pass).
-The bench keeps the code's whole current, as above; the timer does not scale with the pump code
-(signoff/pending, logic-pump-code-0).
+The planted fault lock-sum (signoff/faults/lock-sum-never-cleared.patch, row logic_bench: the
+running sum cleared only by the reset, and adding every count window's error) fails two cases:
+rule3_drop5 (lock does not come back within the 20 us watched; a full search and 5 to 7 band
+changes follow) and ref_stop (lock low 20 us after a 5 us stop): failures = 2.
+
+### Pump code 0 (open 20 Dec 2026, closed 22 Dec 2026)
+
+Seen (20 Dec 2026, evening): with the pump's measured share in the bench's pump (0.6 of the
+code's current on the filter, the detector and pump bench at tt) the case pump_code_0_15 missed
+at code 0, tt: 30 uA in effect gives a slow loop whose phase was not clean within the 8 us
+full-search timer, so a second search ran and lock came at 37.9 us.
+
+Seen again on the RTL of 6d408f7 (22 Dec 2026, scratch runs of the bench with the share of the CI
+run of bc827f7 at each corner): code 0 now locked in its first search at 150 MHz, but with the
+detector's pulse at 52 ps (tt), 39 ps (slow) and 22 ps (fast) when lock rose, against the case's
+20 ps (and the model's 50 ps, the second review's rule 1); at 146.25 MHz, fast, it did not lock
+within 60 us (three searches). The largest pulse in each us after the release at code 0, tt, 150
+MHz: 4819, 2471, 944, 600, 361, 138, 70, 52, 20, 8 ps: under 20 ps only 9 to 10 us after the
+release (code 1: 5 us; code 2: 3 us; code 3 and up: 2 to 3 us). Lock rises 420 cycles (5.6 to
+5.75 us) after a release. Why: at code 0 the loop's unity-gain frequency is about 0.4 MHz, below
+the filter's zero (0.58 MHz), with a phase margin near 34 deg (by hand, 31 uA, Kvco 120 MHz/V),
+so its phase rings down over several us; the phase check (set width about 1 ns) cannot see 50 ps.
+
+Fix: at code 0 the acquisition budget and the unlock timer are both ACQ_EXTRA = 438 cycles
+(6.0 us) longer, 730 and 1023 cycles; the code is read at each hold release, and every other code
+keeps the counts it had (so the model's rows at the default code 12 stay as they were). Tried
+first: 292 cycles more (584 and 877): at fast, 146.25 MHz, the pulse at lock was 31 ps (share
+0.569); with 438, the largest pulse at lock over codes 0 to 15, three corners and three references
+(144 scratch runs) was 4 ps, and lock came by 28.7 us from reset at code 0 (18 to 23 us at the
+other codes). With a share of 0.5 at every corner (below any measured), one run still locked at
+26 ps (code 0, fast, 146.25 MHz). The bench's pump now carries the measured share at every case
+(all cases passed with it before the fix, but pump_code_0_15), and pump_code_0_15 runs the three
+references.
+
+Runs: `make -s logic-bench` (22 Dec 2026 06:12, commit 74f315f): failures = 0, pump_code_0_15 as
+above; the same bench on the RTL of 6d408f7: failures = 1 (pump_code_0_15). The model at tt on
+this RTL (`signoff sim signoff/powlo.toml model --corner tt --out build/signoff/mtt`, 06:01 to
+06:07, a scratch copy of the worktree at 74f315f): every figure printed the same as in the CI run
+of bc827f7 (lock_us 20.8831, relock_us 1.2042, relock_band_changes 0, r6_relock_us_max 8.1947,
+jitter 0.7153 ps, bandwidth 2.2115 to 2.8194 MHz), but the run's own minutes. Yosys (`synth -top
+pll_ctrl; stat`): 1564 generic cells, 260 flip-flops (1540 and 259 on the RTL of 6d408f7).
 
 ## Departures from the architecture's plan, with reasons
 
