@@ -144,7 +144,7 @@ after four good count windows and twelve clean phase windows once the loop has p
 - Out of range for OOR_T (1 us) in a row: loss of lock and one band step toward the centre (win_hi:
   code - 1, a higher band; win_lo: code + 1), hold STEP_HOLD (1 us) at vmid, release. No step past
   either end of the bank, none while band_override_en is set, none while cmp_fault is set.
-- Unlocked for UNLOCK_T (8 us) in a row, the count starting afresh at each hold release, or an
+- Unlocked for UNLOCK_T (8 us; 14 us at pump code 0) in a row, the count starting afresh at each hold release, or an
   out-of-range verdict after MAX_STEPS (2) band steps without lock: a full search.
 
 ## Responses to bad inputs
