@@ -262,6 +262,9 @@ pll_ctrl; stat`): 1564 generic cells, 260 flip-flops (1540 and 259 on the RTL of
   past 8 us counted from the loss of lock, in a full search.
 - BIAS_WAIT 240 cycles (3.1 to 3.3 us) instead of the first guess 73: the measured start-up is 2.0 us at tt and 2.5 us at slow, as the filter's C1 charges through the hold switch and pulls vmid.
 - A full search begun from the running loop holds 1 us before its first count.
+- At pump code 0 the acquisition budget is 10.0 us and the full search comes after 14 us unlocked
+  (the plan: 4.0 and 8 us for every code): the loop at that code settles its phase 9 to 10 us after
+  a release (section "Pump code 0").
 - cmp_fault, ref_gap and no_fb are this design's status bits 6, 7 and 5.
 
 ## Rules added by the second review of the plan
