@@ -5,12 +5,13 @@
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
+#   make datasheet RUN=... COMMIT=... DATE=...  the datasheet's generated tables from a whole run
 # Both lock and test do their own set-up on a fresh machine (make setup).
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup setup-plot lock test behav plots
+.PHONY: setup setup-plot lock test behav plots datasheet
 
 # Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Verilator, g++, Python 3
 # with NumPy; for the drawn blocks Magic with the kit's rc file, netgen and KLayout.
@@ -84,6 +85,16 @@ plots: setup-plot model
 	$(PYTHON) tools/plots.py pn $(MODEL_RUN)/model_pn.csv docs/img/pn_tt.png
 	build/model/powlo_model $(MODEL_RUN)/model_params.txt trace 150e6 $(MODEL_RUN)/model_trace.csv
 	$(PYTHON) tools/plots.py modellock $(MODEL_RUN)/model_trace.csv $(LOOP_RUN)/loop_lock.csv docs/img/model_lock_tt.png
+
+# The datasheet's figure tables (docs/datasheet.md, between its two marker comments) from one whole
+# sign-off run: RUN its folder (build/signoff/powlo; the drawn blocks' runs beside it), COMMIT and
+# DATE name it. The model binary is run on each corner's fitted parameters for the phase noise
+# curve (seconds); the rest of the datasheet is written by hand.
+COMMIT ?=
+DATE ?=
+datasheet: model
+	@test -n "$(RUN)" -a -n "$(COMMIT)" -a -n "$(DATE)" || { echo "datasheet: give RUN=folder COMMIT=hash DATE='22 Dec 2026, 04:32'"; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) $(COMMIT) "$(DATE)" --into docs/datasheet.md
 
 # ---- The logic (rtl/pll_ctrl.sv) and its bench: targets logic-bench ----
 # logic-bench: lint the RTL, build the Verilator bench (benches/logic/) into build/logic/, run it.
