@@ -3121,3 +3121,39 @@ Mends after that run, from reading the change again (22 Dec 2026):
 - Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
   five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
   search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
+
+### The datasheet and its generator (issue 4/4)
+
+The datasheet is hand-written but for its figure tables, which `tools/datasheet.py` writes between
+two marker comments from one whole sign-off run (`make datasheet RUN=build/signoff/powlo
+COMMIT=... DATE=...`; first from the CI run of bc827f7, 22 Dec 2026, 04:32). It reads only the
+run: the rows' figures and status (values.csv, report.json), each bench's printed figures at each
+corner (command.log of the loop and model scripts, run.log and post.log of the plain decks, the
+oscillator's bands.csv), and the drawn blocks' own runs beside it. It prints "not in this run" for
+a figure a bench ran without printing (the loop's lock_time_us at slow, where vtune did not
+settle within 2 mV before the last window) and "not measured in this run" for the power by block
+and the logic's power until the loop bench prints power_BLOCK_mw and logic_mw.
+
+- Marks. signoff's values.csv says schematic for every row (its notes name the schematic blocks
+  bench by bench), so the generator marks each figure by the decks that made it: extracted when a
+  deck instantiates a drawn block that signoff handed the bench from its extraction (the bench's
+  cells.spice says which), schematic otherwise, model for the loop model's output, derived for
+  arithmetic on the run's figures. The model bench's bias start-up decks come out schematic (they
+  load the bias with the dividers' input networks, not the blocks), its oscillator noise decks
+  extracted (cmldiv_a on the tank).
+- Phase noise at 100 kHz, 1 MHz and 10 MHz: the model binary of the tree on each corner's
+  model_params.txt, the curve read linear in log f. On the run of bc827f7 it gives the run's own
+  jitter and L(1 MHz) at all five corners (checked by the generator, within 0.0005 ps).
+- The plots: bands_tt and lock_tt remade from the run of bc827f7 are pixel-identical to those of
+  docs/img (made from the run of 48c1045), model_lock_tt identical but for its title; pn_tt differs
+  by a hair (the fitted impulse sensitivity, 0.6954 against 0.6959). The three layout PNGs remade
+  from build/layout (tools/layout_png.py, 22 Dec 2026, 06:00) are pixel-identical to the committed
+  ones.
+- Found while checking the sources (none changed here): the README says the stated reference
+  profile alone gives "about 3.8 ps", the run's model prints 3.49 to 3.94 ps (3.58 at tt); the
+  architecture's Kvco budget of 90 to 150 MHz/V at every lock point is missed by the model's local
+  slopes at fast_hot (87.4, band 29, 1.3 V) and slow_cold (152.3, band 4, 0.5 V), while the
+  oscillator bench's steps and chords read 92.0 to 139.0 over the five corners; the bandwidth and
+  phase-margin rows hold there. buf50's header states 7.5 mA measured at tt with an earlier bias
+  cell; ib_buf is now 89.2 uA at tt (loop bench), about 6.2 mA by the x70 mirror. No bench of the
+  run prints the output's level into 50 Ohm.

@@ -1,0 +1,485 @@
+# Powlo: 4.8 GHz integer-N frequency synthesizer IP on SKY130
+
+Datasheet. The figure tables in "Electrical characteristics" are generated from one whole sign-off
+run (named there); the rest is written by hand, and every figure quoted in it names its source.
+Where the two differ, the generated tables hold.
+
+## What it is
+
+Powlo is the local-oscillator synthesizer of a highly integrated wireless transceiver: a
+fourth-order type-II charge-pump PLL that multiplies a 146.25 to 153.75 MHz on-chip reference by
+32, for an output of 4.68 to 4.92 GHz. It is delivered as hand-written SPICE subcircuits on the
+SKY130 kit's devices (`cells/`, joined by `top/powlo_analog.sp`), three of them drawn in Magic
+(`layout/`), and the control logic `pll_ctrl` in synthesisable SystemVerilog for sky130_fd_sc_hd
+(`rtl/pll_ctrl.sv`). Every figure is judged by the project's sign-off run on transistor benches in
+ngspice and on an event-driven C++ loop model around the Verilated logic, fitted from ngspice at
+each corner.
+
+## Features
+
+Figures from the CI run of commit bc827f7 (22 Dec 2026, 04:32), as in the tables below.
+
+- 4.68 to 4.92 GHz out, 146.25 to 153.75 MHz in, N = 32 (2 x 2 CML, 8 TSPC).
+- LC oscillator, 1.5 nH coil (kept off the drawn blocks as a pi model), 32 bands of a 5-bit MIM bank
+  and three split MOS varactor groups; bands overlap by 66.6 % or more of the narrower band.
+- Loop bandwidth 2.06 to 3.49 MHz and phase margin 53.1 deg or more at every lock point of every
+  band over five corners (model).
+- Jitter 0.67 to 0.79 ps rms, 10 kHz to 75 MHz, the synthesizer's own sources (model); L(1 MHz)
+  -104.9 dBc/Hz at tt.
+- Reference spur -67.1 dBc or better (detector-and-pump bench).
+- Cold start to lock, band search included, 20.9 us at most; relock after a 0.5 % reference step
+  1.56 us at most, in the same band (model).
+- 25.8 mW in lock at tt (transistors; the logic not yet counted).
+- Start-up sequencer, binary band search, lock detection by count and phase, loss-of-lock and relock
+  with a window comparator on the control voltage, eight-register interface.
+
+## Block diagram
+
+```
+ ref 146.25-153.75 MHz (CMOS)
+  |---------------------------> tspcdiv (ref/2) --> clk_logic 75 MHz --> pll_ctrl (logic)
+  v                                                                       ^  ^      |
+ pfd --up/dn--> cp --> vctrl --> lpf (R1 C1, C2 | R3 C3) --> vtune        |  |   band[4:0], hold,
+  ^   |          ^                                            |  |        |  |   icp[3:0], lock
+  |   +-> phase_check (pe_wide, pe_clr) ----------------------|--|--------+  |
+  |        hold_switch <- vmid (bias)           window_comp <-+  +--> vco |  |
+  |                                     win_lo, win_hi -------------------+  |
+  |                                     coil (pi model) --- tankp/tankn      |
+  |                                     buf50 <-- tank --> out (50 ohm)      |
+  |                                     MIM AC coupling, vb_div bias         |
+  fb 150 MHz <- tspcdiv x3 <- cml2cmos <- cmldiv_b <- cmldiv_a <- tank        |
+  |                                                                          |
+  +--> tspcdiv (fb/2) --> fb_half 75 MHz ------------------------------------+
+```
+
+| block | what it is | view |
+|---|---|---|
+| bias | beta-multiplier (gm currents) and a bandgap core over res_high_po (the oscillator's and buffer's currents, the pump's temperature-flat ib_cp), vmid 0.9 V, vth_lo 0.45 V, vth_hi 1.35 V, vb_div | schematic |
+| pfd | TSPC phase-frequency detector, reset through a delay (about 300 ps pulse at tt) against dead zone; hold forces up and dn off | schematic |
+| cp | switched pump over L = 1 um sources, Icp = 50 uA x (1 + code); a bounded matching loop trims up to down while both switches are idle | schematic |
+| lpf | third-order passive filter, cap_mim_m3_1 and res_high_po, 24.3 pF in all | schematic |
+| hold_switch | transmission gate holding vctrl at vmid during the band search | schematic |
+| vco | cross-coupled NMOS pair, NMOS tail, three AC-coupled varactor groups, 5-bit MIM bank | schematic |
+| coil | 1.5 nH differential pi model, Q = 10 at 4.8 GHz, centre tap to vdd | model, never drawn |
+| buf50 | NMOS source follower on tankp into 50 Ohm, matched dummy gate on tankn | schematic |
+| cmldiv_a, cmldiv_b | tail-less static CML dividers by 2, PMOS loads, lvt pairs, clock AC-coupled and biased at vb_div | drawn, extracted |
+| cml2cmos | AC-coupled self-biased inverter and buffer, with a matched dummy side | drawn, extracted |
+| tspcdiv | nine-transistor TSPC divider by 2; five instances (three in the chain, ref/2, fb/2) | schematic |
+| window_comp | two comparators with 20 mV hysteresis on vtune (win_lo below 0.45 V, win_hi above 1.35 V) | schematic |
+| phase_check | RC timer and latch beside the pfd: pe_wide when up or dn stays high longer than 0.85 to 1.18 ns | schematic |
+| pll_ctrl | control logic: sequencer, band search, lock and loss-of-lock, relock, registers | RTL (synthesised by Yosys; the placed-and-routed flow is not built yet) |
+
+## Pins
+
+The IP is two parts that the integrator joins: the analog top `powlo_analog` (ports in the order
+of `top/powlo_analog.sp`) and the logic `pll_ctrl`. Every digital level is CMOS, 0 to vdd.
+
+### The integrator's pins
+
+| pin | part | dir | level | driven by / loads |
+|---|---|---|---|---|
+| vdd | powlo_analog (and pll_ctrl's cells) | supply | 1.8 V +-5 % | every block; the coil's centre tap. One supply for the oscillator, dividers, buffer, loop and logic |
+| vss | both | ground | 0 V | |
+| ref | powlo_analog | in | rail-to-rail CMOS, 146.25 to 153.75 MHz | drives the pfd's ref input and the ref/2 tspcdiv's clock (both TSPC gates); the benches drive it from an ideal source, 0 to vdd, 100 ps edges, 50 % duty |
+| out | powlo_analog | out | about 0.9 V DC (the follower's source, by buf50's design) plus the oscillator's signal | buf50's source follower (nfet_01v8_lvt 120/0.15) over a x70 mirror of ib_buf (about 6.2 mA at tt by the mirror ratio); AC-couple it off chip (the benches: 10 nF into 50 Ohm to vss) |
+| pd | powlo_analog | in | CMOS, 1 = bias off | the bias cell's power-down: every bias current off. Tied to vss in every bench; the start-up from its release is measured (bias-ready time) |
+| rst_n | pll_ctrl | in | CMOS, active low | asynchronous assert, released through two flip-flops on clk; registers take writes from the third clk cycle after release |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | pll_ctrl | in | CMOS | register write, sampled on clk's rising edge: the writing master must be synchronous to clk_logic (ref/2) |
+| reg_rdata[7:0] | pll_ctrl | out | CMOS | combinational read of reg_addr |
+| lock | pll_ctrl | out | CMOS, 1 = locked | a flip-flop of the logic (lock detection by count and phase, below) |
+| tankp, tankn | powlo_analog | analog | DC vdd; 0.53 to 1.29 V differential peak over bands and corners (the oscillator bench's smallest swing of each band, bands.csv) | the coil's two ends (in `top/powlo_analog.sp` the pi model `coil` sits here, centre tap to vdd); also loaded by buf50 and cmldiv_a. Bring out nothing else onto them |
+
+### Between the two parts (wired by the integrator)
+
+| powlo_analog | pll_ctrl | dir (from the analog side) | what it is |
+|---|---|---|---|
+| clk_logic | clk | out | ref/2 from a tspcdiv, 73.1 to 76.9 MHz |
+| fb_half | fb_half | out | fb/2 from a tspcdiv; both edges counted by the logic, never sampled as data |
+| win_lo, win_hi | win_lo, win_hi | out | window comparator: vtune below 0.45 V, above 1.35 V (asynchronous; two flip-flops in the logic) |
+| pe_wide | pe_wide | out | the phase check's latch (asynchronous; two flip-flops) |
+| pe_clr | pe_clr | in | clears the phase check's latch, one clk cycle high |
+| b0 to b4 | band[0] to band[4] | in | band code, b0 the LSB; code 0 is the highest band |
+| hold | hold | in | 1: pump off and vctrl held at vmid |
+| icp0 to icp3 | icp[0] to icp[3] | in | pump code, Icp = 50 uA x (1 + code) |
+
+Benches' own nodes, to be left unloaded: `fb` (f/32, drives the pfd and the fb/2 divider), `vtune`
+(the varactors and the comparator: any load adds to the filter's C3 and any leakage to the static
+phase error) and `vctrl` (the pump node).
+
+## Register map
+
+Writes are synchronous to clk_logic; reads are combinational. From the logic's document
+("Registers").
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | ctrl | 0 enable; 1 restart (self-clearing, reads 0); 2 band_override_en | 0x01 | read/write |
+| 1 | band override | [4:0] the band used while band_override_en is set | 16 | read/write |
+| 2 | pump code | [3:0] drives icp at once; Icp = 50 uA x (1 + code) | 12 (650 uA; about 0.6 of it stays on the filter) | read/write |
+| 3 | status | 0 lock; 1 busy; 2 win_lo; 3 win_hi; 4 lost_lock (sticky); 5 no_fb; 6 cmp_fault; 7 ref_gap (sticky) | 0 | read; writing 1 to bit 4 or 7 clears it |
+| 4 | band in use | [4:0] the band output | 16 | read only |
+| 5 to 7 | reserved | | | read 0, writes ignored |
+
+Every row is judged at the reset values (pump code 12, no band override). Writing enable 0 holds
+the loop (hold 1, lock low, band kept); restart begins a fresh start-up and band search.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply vdd | 1.71 to 1.89 V (1.8 V +-5 %) |
+| temperature | -40 to 125 C |
+| reference | 146.25 to 153.75 MHz, rail-to-rail CMOS (see "The reference") |
+| output | 4.68 to 4.92 GHz (32 x the reference) into 50 Ohm, AC-coupled off chip |
+| coil | as the pi model of "The coil" |
+
+The five corners at which the figures are judged:
+
+| corner | process | vdd | temperature | resistors and capacitors | what it covers |
+|---|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical | the typical part |
+| slow | ss | 1.71 V | 125 C | high | slow devices, low supply, hot (the specification's slow corner) |
+| fast | ff | 1.89 V | -40 C | low | fast devices, high supply, cold (the specification's fast corner) |
+| fast_hot | ff | 1.89 V | 125 C | low | where a constant-gm current is highest: the oscillator's and the model's rows |
+| slow_cold | ss | 1.71 V | -40 C | high | where a constant-gm current is lowest: the oscillator's and the model's rows |
+
+The transistor loop, the divider chain and the detector-and-pump rows are judged at tt, slow and
+fast; the oscillator's, the phase check's and the model's at all five. Mismatch: 30 samples a
+corner on the detector-and-pump bench (row static_phase_error).
+
+## How each figure is marked
+
+- **model**: computed by the C++ loop model with the Verilated logic, fitted at that corner from that
+  corner's own ngspice runs. Its fits' oscillator and noise decks carry cmldiv_a on the tank, and its
+  divider-chain decks all three drawn blocks, from their extraction.
+- **extracted**: a transistor figure from a deck that instantiates one of the drawn blocks
+  (cmldiv_a, cmldiv_b, cml2cmos), which signoff hands every bench from its Magic extraction
+  (capacitance only). These are the loop bench's transistor decks (the whole analog top), the
+  divider chain, the oscillator bench (cmldiv_a on the tank as its load), the model bench's
+  oscillator noise decks, and each drawn block's own configuration. Every other block is its
+  schematic in them.
+- **schematic**: a transistor figure from a deck that holds no drawn block: the detector-and-pump
+  bench, the phase-check bench, the bias start-up and the bias operating-point decks.
+- **RTL** (the logic bench in Verilator), **layout** (the drawn blocks' bounding boxes),
+  **estimate** (stated by its bench), **derived** (arithmetic on the run's figures, its formula given).
+
+The generator reads which drawn blocks each bench received from that bench's `cells.spice` in the
+run and marks a figure by the decks that made it (`tools/datasheet.py`). signoff's own row table
+says "met on the schematic" for every row of the synthesizer (the netlist column of its values
+reads schematic throughout), while its report's notes list, bench by bench, the blocks it simulated
+from their schematics; the marks here follow the decks.
+
+## Electrical characteristics
+
+<!-- BEGIN generated tables: written by tools/datasheet.py from the run of commit bc827f7 (22 Dec 2026, 04:32); `make datasheet RUN=... COMMIT=... DATE=...` rewrites them, do not edit by hand -->
+
+Generated by tools/datasheet.py from the whole sign-off run of commit bc827f7 (22 Dec 2026, 04:32): `signoff run signoff/powlo.toml`, verdict SIGNOFF OPEN; folder spec/ of that run. Corners: tt (tt, 1.8 V, 27 C); slow (ss, 1.71 V, 125 C, high R and C); fast (ff, 1.89 V, -40 C, low R and C); fast_hot (ff, 1.89 V, 125 C, low R and C); slow_cold (ss, 1.71 V, -40 C, high R and C).
+
+A blank cell: the row is not judged, or the bench does not run, at that corner. "not in this run": the bench ran there but the run holds no such figure.
+
+Which benches simulated the drawn blocks from their extraction (their cells.spice in this run):
+
+- loop (ran at tt, slow, fast): drawn blocks from their extraction: cmldiv_a, cmldiv_b, cml2cmos
+- model (ran at tt, slow, fast, fast_hot, slow_cold): drawn blocks from their extraction: cmldiv_a, cmldiv_b, cml2cmos
+- vco (ran at tt, slow, fast, fast_hot, slow_cold): drawn blocks from their extraction: cmldiv_a
+- chain (ran at tt, slow, fast): drawn blocks from their extraction: cmldiv_a, cmldiv_b, cml2cmos
+- pfdcp (ran at tt, slow, fast): drawn blocks from their extraction: none
+- pcheck (ran at tt, slow, fast, fast_hot, slow_cold): drawn blocks from their extraction: none
+
+### The specification's rows
+
+| row | figure | limit | mark | tt | slow | fast | fast_hot | slow_cold | status |
+|---|---|---|---|---|---|---|---|---|---|
+| lock_typical | loop.locked | >= 1 | extracted | 1 |  |  |  |  | met |
+| loop_locks | loop.locked | >= 1 | extracted | 1 | 1 | 1 |  |  | met |
+| model_agreement | loop.step_error_pct | <= 20 % | extracted against model | 17.927 | 16.057 | 15.478 |  |  | met |
+| power | loop.power_mw | <= 40 mW | extracted | 25.79 |  |  |  |  | met |
+| jitter | model.jitter_ps | <= 1.5 ps | model | 0.7153 | 0.7722 | 0.7913 | 0.7333 | 0.6681 | met |
+| bandwidth | model.bandwidth_mhz | 2 to 4 MHz | model | 2.2115 to 2.8194 | 2.2112 to 2.8939 | 2.0627 to 2.5643 | 2.0556 to 2.5907 | 2.5538 to 3.4923 | met |
+| phase_margin | model.phase_margin_deg | >= 50 deg | model | 56.42 | 54.065 | 55.7 | 55.816 | 53.089 | met |
+| lock_time | model.lock_us | <= 25 us | model | 20.883 | 20.883 | 20.883 | 19.864 | 20.883 | met |
+| relock_time | model.relock_us | <= 2.5 us | model | 1.2042 | 1.5564 | 0.8337 | 0.9266 | 1.4191 | met |
+| relock_keeps_band | model.relock_band_changes | <= 0 | model | 0 | 0 | 0 | 0 | 0 | met |
+| range_low | vco.fmin_ghz | <= 4.68 GHz | extracted | 4.3917 | 4.1754 | 4.6018 | 4.5658 | 4.198 | met |
+| range_high | vco.fmax_ghz | >= 4.92 GHz | extracted | 5.2931 | 5.0994 | 5.4639 | 5.397 | 5.1618 | met |
+| band_overlap | vco.overlap_pct | >= 25 % | extracted | 69.17 | 66.618 | 70.397 | 67.206 | 67.231 | met |
+| device_voltage | vco.max_device_v | <= 1.95 V | extracted | 1.85 | 1.754 | 1.931 | 1.923 | 1.769 | met |
+| tank_swing | vco.min_swing_mv | >= 400 mV | extracted | 746.27 | 532.2 | 979.41 | 913.85 | 594.44 | met |
+| supply_pushing | vco.pushing_mhz_v | <= 40 MHz/V | extracted | 16 | 25 | 8.8 | 7.2 | 33 | met |
+| divider_chain | chain.miscounts | <= 0 | extracted | 0 | 0 | 0 |  |  | met |
+| reference_spur | pfdcp.spur_dbc | <= -40 dBc | schematic | -67.353 | -67.11 | -67.771 |  |  | met |
+| static_phase_error | pfdcp.static_phase_error_ps | <= 50 ps | schematic | 20.248 (worst of 30 samples) | 28.284 (worst of 30 samples) | 18.88 (worst of 30 samples) |  |  | met |
+| locked_phase_error | loop.locked_pe_ps | <= 50 ps | extracted | 13.474 | 37.182 | 2.7851 |  |  | met |
+| phase_check_width | pcheck.width_ns | 0.8 to 1.25 ns | schematic | 1.0145 | 1.1809 | 0.85489 | 0.85859 | 1.1301 | met |
+| jitter_stretch | model.jitter_ps | <= 1 ps | model | 0.7153 |  |  |  |  | stretch: met |
+| phase_noise_1mhz | model.pn_1mhz_dbc_hz | <= -100 dBc/Hz | model | -104.93 |  |  |  |  | stretch: met |
+| area | model.area_mm2 | reported | layout and estimate | 0.218 |  |  |  |  | stretch: reported |
+| logic_bench | logic.failures | <= 0 | RTL | 0 |  |  |  |  | met |
+| logic_setup_slack | flow.setup_slack_ns | >= 0 ns | routed logic | not in this run |  |  |  |  | pending: pll_ctrl's OpenROAD flow is not built yet: no flow bench |
+| logic_hold_slack | flow.hold_slack_ns | >= 0 ns | routed logic | not in this run |  |  |  |  | pending: pll_ctrl's OpenROAD flow is not built yet: no flow bench |
+| logic_drc | flow.drc_violations | <= 0 | routed logic | not in this run |  |  |  |  | pending: pll_ctrl's OpenROAD flow is not built yet: no flow bench |
+
+Bandwidth: lowest to highest over every lock point; both must lie within the limit. Static phase error: the worst magnitude of the mismatch samples (the nominal part below).
+
+### The designer's figures
+
+Phase noise curves: build/model/powlo_model of this tree run on each corner's model_params.txt of the run (`powlo_model PARAMS all CSV`, as `make plots` does) and read at the offset, linear in log f between the curve's points (200 a decade). "Own sources": oscillator, pump, filter resistors, dividers and detector; the reference apart. The binary's jitter agrees with the run's at every corner (within 0.0005 ps).
+
+#### Oscillator and tuning
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| lowest band (code 31) at vtune 0.5 / 1.3 V (GHz) | extracted | 4.392 / 4.464 | 4.175 / 4.238 | 4.602 / 4.683 | 4.566 / 4.641 | 4.198 / 4.264 | vco: bands.csv |
+| highest band (code 0) at vtune 0.5 / 1.3 V (GHz) | extracted | 5.175 / 5.293 | 4.991 / 5.099 | 5.338 / 5.464 | 5.284 / 5.397 | 5.045 / 5.162 | vco: bands.csv |
+| margin past 4.68 GHz below / 4.92 GHz above (%) | extracted | 6.16 / 7.58 | 10.78 / 3.65 | 1.67 / 11.05 | 2.44 / 9.69 | 10.30 / 4.91 | vco: margin_low_pct, margin_high_pct |
+| narrowest band: of those holding a lock point / of all (MHz) | extracted | 84.1 / 72.1 | 85.5 / 62.8 | 81.1 / 81.1 | 76.8 / 75.0 | 88.9 / 65.6 | vco: band_width_lock_min_mhz, band_width_min_mhz |
+| Kvco over the lock points, least / greatest (MHz/V; 0.2 V steps in the band nearest 4.8 GHz and 0.4 V chords of every band holding a lock point) | extracted | 100.2 / 132.1 | 99.7 / 135.0 | 98.9 / 126.7 | 92.0 / 118.1 | 108.3 / 139.0 | vco: kvco_min_mhz_v, kvco_max_mhz_v |
+| Kvco, local slope (+-0.05 V) at the lowest-bandwidth lock point (MHz/V) | model | 95.90 (band 21, 1.30 V) | 94.85 (band 13, 1.30 V) | 96.49 (band 29, 0.90 V) | 87.43 (band 29, 1.30 V) | 100.8 (band 14, 1.30 V) | model: bw_min_kvco_mhz_v |
+| Kvco, local slope at the highest-bandwidth lock point (MHz/V) | model | 134.5 (band 9, 0.50 V) | 134.8 (band 4, 0.70 V) | 126.1 (band 18, 0.70 V) | 119.6 (band 16, 0.70 V) | 152.3 (band 4, 0.50 V) | model: bw_max_kvco_mhz_v |
+| Kvco at the noise point, the band nearest 4.8 GHz (MHz/V) | model | 114.1 (band 15, 0.83 V) | 114.9 (band 8, 0.95 V) | 109.6 (band 23, 0.79 V) | 104.0 (band 22, 1.00 V) | 126.2 (band 9, 0.86 V) | model: noise_kvco_mhz_v |
+| Kvco of the oscillator alone (no buffer, no divider) at vtune 0.5 / 0.9 / 1.3 V (MHz/V) | schematic | 115.7 / 100.7 / 95.2 (band 22) | 112.0 / 101.5 / 100.0 (band 14) | 114.8 / 98.4 / 95.6 (band 31) |  |  | pfdcp: kvco_*_mhz_v, band_code |
+| vtune's input capacitance, largest of 0.5 / 0.9 / 1.3 V (fF) | extracted | 416 | 426 | 408 | 442 | 395 | vco: vtune_cap_ff |
+| oscillator and buffer supply, largest over the band runs | extracted | 10.46 mA, 18.83 mW | 8.882 mA, 15.19 mW | 12.41 mA, 23.45 mW | 11.92 mA, 22.53 mW | 9.154 mA, 15.65 mW | vco: ivdd_ma (times the corner's vdd) |
+| largest 3.3 V varactor voltage (V; not a row) | extracted | 1.517 | 1.396 | 1.641 | 1.628 | 1.399 | vco: max_varactor_3v3_v |
+
+#### Loop dynamics
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| pump code; lock points judged | model | 12; 47 | 12; 40 | 12; 56 | 12; 55 | 12; 39 | model: ac_pump_code, ac_lock_points |
+| bandwidth, lowest (MHz) | model | 2.212 (band 21, 1.30 V) | 2.211 (band 13, 1.30 V) | 2.063 (band 29, 0.90 V) | 2.056 (band 29, 1.30 V) | 2.554 (band 14, 1.30 V) | model: bandwidth_mhz, bw_min_band, bw_min_vtune_v |
+| bandwidth, highest (MHz) | model | 2.819 (band 9, 0.50 V) | 2.894 (band 4, 0.70 V) | 2.564 (band 18, 0.70 V) | 2.591 (band 16, 0.70 V) | 3.492 (band 4, 0.50 V) | model: bandwidth_mhz, bw_max_band, bw_max_vtune_v |
+| phase margin, lowest (deg) | model | 56.42 (band 9, 0.50 V) | 54.06 (band 4, 0.70 V) | 55.70 (band 29, 0.90 V) | 55.82 (band 29, 1.30 V) | 53.09 (band 4, 0.50 V) | model: phase_margin_deg, pm_min_band, pm_min_vtune_v |
+| pump current at the design code, held vctrl (uA); share left on the filter | schematic | 649.4; 0.618 | 544.0; 0.636 | 772.9; 0.569 |  |  | pfdcp: icp_ua, icp_share |
+| Icp x R1 at -40 / 27 / 125 C (V) | schematic | 7.566 / 7.584 / 7.579 | 7.572 / 7.605 / 7.608 | 7.540 / 7.560 / 7.560 |  |  | pfdcp: icp_r1_v_m40, _27, _125 |
+| filter zero / second pole / third pole, with the varactors (MHz) | schematic | 0.576 / 11.78 / 54.6 | 0.429 / 9.07 / 42.5 | 0.780 / 14.96 / 69.9 |  |  | pfdcp: lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz |
+| detector reset pulse (ps) | schematic | 297.4 | 380.7 | 229.7 |  |  | pfdcp: reset_ps |
+
+#### Phase noise and jitter (band nearest 4.8 GHz)
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| closed loop L(100 kHz), own sources (dBc/Hz) | model | -95.1 | -95.1 | -94.8 | -96.1 | -97.2 | model binary on model_params.txt: total_dbc_hz |
+| closed loop L(1 MHz), own sources (dBc/Hz) | model | -104.9 | -105.9 | -100.9 | -102.1 | -105.0 | the same curve |
+| closed loop L(10 MHz), own sources (dBc/Hz) | model | -125.1 | -123.5 | -126.3 | -125.2 | -122.8 | the same curve |
+| closed loop L(100 kHz / 1 MHz / 10 MHz) with the stated reference (dBc/Hz) | model | -88.7 / -88.2 / -103.4 | -88.7 / -88.5 / -104.2 | -88.6 / -87.6 / -103.8 | -88.9 / -87.8 / -103.8 | -89.1 / -88.6 / -101.5 | the same curve, total_dbc_hz and ref_dbc_hz summed |
+| L(1 MHz) as the model bench printed it (row phase_noise_1mhz) | model | -104.93 | -105.94 | -100.88 | -102.09 | -105.00 | model: pn_1mhz_dbc_hz |
+| jitter 10 kHz to 75 MHz, own sources (ps rms; row jitter) | model | 0.715 | 0.772 | 0.791 | 0.733 | 0.668 | model: jitter_ps |
+| jitter by source: oscillator / pump / filter resistors / dividers and detector (ps) | model | 0.267 / 0.647 / 0.069 / 0.128 | 0.111 / 0.739 / 0.086 / 0.175 | 0.499 / 0.597 / 0.056 / 0.135 | 0.429 / 0.567 / 0.071 / 0.167 | 0.086 / 0.641 / 0.064 / 0.153 | model: jitter_vco_ps, jitter_cp_ps, jitter_r_ps, jitter_div_ps |
+| the stated reference profile alone (ps); its L at 1 MHz offset from 150 MHz (dBc/Hz) | model | 3.58; -120 | 3.61; -120 | 3.49; -120 | 3.53; -120 | 3.94; -120 | model: jitter_ref_ps, ref_1mhz_dbc_hz |
+| jitter with the stated reference, root-sum-square (ps) | derived | 3.652 | 3.695 | 3.576 | 3.604 | 3.996 | sqrt(jitter_ps^2 + jitter_ref_ps^2) |
+| how much quieter than the stated profile a reference must be for the total to stay at the jitter row's limit (dB) | derived | 8.7 | 9.0 | 8.7 | 8.6 | 9.3 | 20 log10(jitter_ref_ps / sqrt(limit^2 - jitter_ps^2)) |
+| free-running oscillator L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | extracted | -70.3 / -100.3 / -134.4 | -84.5 / -111.4 / -132.9 | -66.0 / -94.9 / -133.8 | -67.8 / -96.2 / -133.5 | -83.3 / -112.2 / -134.8 | model bench's oscillator noise decks: vco_pn_*_dbc_hz |
+| white supply noise that alone would take the jitter to the row's limit (uV/rtHz, above the loop's lowest bandwidth) | derived | 3.75 | 2.34 | 6.36 | 7.97 | 2.00 | 2 pi 4.8 GHz sqrt(limit^2 - jitter_ps^2) / (pushing sqrt(1/bandwidth_min - 1/75 MHz)) |
+
+#### Spurs and phase error
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| reference spur, balanced ripple on vtune (dBc; row reference_spur) | schematic | -67.35 | -67.11 | -67.77 |  |  | pfdcp: spur_dbc |
+| locked transistor loop, output sideband at fref / fref/2 (dBc) | extracted | -87.5 / -70.8 | -72.0 / -66.7 | -93.9 / -71.0 |  |  | loop: spur_dbc_out, spur_half_dbc_out |
+| static phase error, nominal part (ps; vctrl 0.5, 0.9, 1.3 V) | schematic | 7.64 | 13.54 | 8.94 |  |  | pfdcp (nominal run): static_phase_error_ps |
+| static phase error, worst mismatch sample (ps) | schematic | 20.25 (30 samples) | 28.28 (30 samples) | 18.88 (30 samples) |  |  | values.csv: static_phase_error samples |
+| pump's zero-charge offset on its own filter, nominal (ps) | schematic | -10.07 | -25.03 | 2.09 |  |  | pfdcp: offset_filter_ps |
+| locked transistor loop, mean detector phase error, last two windows (ps) | extracted | -13.78 / -13.61 | -27.17 / -37.06 | 2.83 / 2.66 |  |  | loop: phase_error_win1_ps, phase_error_win2_ps |
+
+#### Timing
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| cold start to lock at 146.25 / 150 / 153.75 MHz (us) | model | 20.88 / 20.36 / 18.10 (bands 20 / 15 / 11) | 20.88 / 20.36 / 19.86 (bands 12 / 8 / 4) | 20.88 / 18.55 / 19.86 (bands 30 / 23 / 18) | 19.02 / 18.55 / 19.86 (bands 27 / 21 / 16) | 20.88 / 18.55 / 19.86 (bands 13 / 9 / 5) | model: lock_us_146, lock_us_150, lock_us_154, band_* |
+| relock after +0.5 % / -0.5 % (us) | model | 1.199 / 1.204 | 1.554 / 1.556 | 0.834 / 0.822 | 0.904 / 0.927 | 1.418 / 1.419 | model: relock_us_up, relock_us_dn |
+| relock in the lowest-Kvco band, +0.5 % / -0.5 % (us) | model | 1.191 / 1.203 | 1.570 / 1.565 | 0.795 / 0.803 | 0.870 / 0.899 | 1.435 / 1.435 | model: lowkvco_relock_us_* |
+| bias ready: 10 ns ramp / 10 us ramp / pd release (ns) | schematic | 1534 / 7 / 1994 | 2064 / 97 / 2499 | 1113 / 2 / 1570 | 1145 / 2 / 1384 | 2130 / 637 / 2977 | model: bias_ready_*_ns |
+| bias ready, slowest (ns) | schematic | 1994 | 2499 | 1570 | 1384 | 2977 | model: bias_ready_ns |
+| transistor loop, hold release to lock from vmid (us) | extracted | 0.868 | not in this run | 0.735 |  |  | loop: lock_time_us |
+| phase check width, up / dn (ns; row phase_check_width is the larger) | schematic | 1.014 / 1.011 | 1.181 / 1.171 | 0.855 / 0.850 | 0.859 / 0.850 | 1.130 / 1.128 | pcheck: width_up_ns, width_dn_ns |
+
+#### Power
+
+Total: the transistor deck's average supply power over its last 0.3 us in lock (the loop bench; row power at tt). By block and the logic: only if the run's loop bench printed them. The block benches' own supply figures below are not in lock and do not add up to the total.
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| total in lock (mW) | extracted | 25.79 | 20.88 | 31.87 |  |  | loop: power_mw |
+| by block (mW) | extracted | not measured in this run | not measured in this run | not measured in this run |  |  | loop: power_BLOCK_mw |
+| logic, pll_ctrl (mW) | estimate | not measured in this run | not measured in this run | not measured in this run |  |  | loop: logic_mw |
+| bias, window comparator, hold switch, operating point (mW) | schematic | 1.251 | 1.089 | 1.480 |  |  | loop: blocks_mw |
+| pfd and pump, balanced at vctrl 0.9 V (mW) | schematic | 2.01 | 1.64 | 2.46 |  |  | pfdcp: pfdcp_power_mw |
+
+#### Area
+
+Printed by the model bench at every corner; shown at tt, the row's corner.
+
+| figure | mark | tt | slow | fast | fast_hot | slow_cold | source in the run |
+|---|---|---|---|---|---|---|---|
+| drawn blocks, layout bounding boxes | layout | cmldiv_a 1697.1 um2, cmldiv_b 1007.8 um2, cml2cmos 501.6 um2 |  |  |  |  | model: area_drawn_*_um2 |
+| every other block, estimate (mm2): device areas x 3 and a 0.09 mm2 coil; no logic | estimate | 0.214 |  |  |  |  | model: area_estimated_mm2 |
+| total (mm2; row area) | layout and estimate | 0.218 |  |  |  |  | model: area_mm2 |
+
+### The drawn blocks, each in its own configuration
+
+`signoff run signoff/CELL.toml` of the same CI run (its folder CELL beside the run's folder), on the block's extraction with its neighbour's input as a fixture (mark: extracted). Sensitivity: the largest, over the block's input range, of the smallest input sine (peak, a side) that it divides or converts.
+
+| block | sensitivity tt / slow / fast (mV) | limit | drc | lvs | wiring (pex) | area | verdict |
+|---|---|---|---|---|---|---|---|
+| cmldiv_a | 57.5 / 132.5 / 35.0 | <= 200 mV | pass | pass | 142.1 fF | 1697.1 um2 | PASS |
+| cmldiv_b | 50.0 / 65.0 / 57.5 | <= 300 mV | pass | pass | 107.4 fF | 1007.8 um2 | PASS |
+| cml2cmos | 110.0 / 140.0 / 72.5 | <= 300 mV | pass | pass | 31.3 fF | 501.6 um2 | PASS |
+
+<!-- END generated tables -->
+
+## Plots
+
+All at tt. Made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of commit
+48c1045 (22 Dec 2026, started 03:32), whose row figures the run of bc827f7 repeated; the layouts
+by `tools/layout_png.py` (`make layout`).
+
+![Tuning curves of the 32 bands at tt](img/bands_tt.png)
+
+Tuning curves of the 32 bands at tt (extracted: the oscillator bench with cmldiv_a on the tank):
+every band at vtune 0.5 and 1.3 V, and 0.9 V in the bands that hold a lock point; the shaded strip
+is the output range, 4.68 to 4.92 GHz. The same plot remade from the run of bc827f7 is identical.
+
+![Lock transient on transistors at tt](img/lock_tt.png)
+
+The transistor loop at tt (extracted): vtune and the detector's phase error from the hold release
+at vmid in band 15 (lock after 0.868 us), then, in a second process, the response of vtune to a
+100 ps reference delay with the model's beside it (they differ by 17.9 % of the transistors'
+peak at the worst sample, row model_agreement). Identical when remade from the run of bc827f7.
+
+![The model's cold lock beside the transistors' at tt](img/model_lock_tt.png)
+
+Left: the model's cold start at 150 MHz, tt, from reset release: bias wait, the band search
+(codes visited; band 15 kept), the hold released at 14.76 us, lock at 20.36 us. Right: the
+transistor loop's lock from vmid, as above. Identical when remade from the run of bc827f7 but for
+the title's text.
+
+![Phase noise by source, model, tt](img/pn_tt.png)
+
+Closed-loop phase noise at 4.8 GHz by source (model, tt): oscillator, pump, filter resistors,
+dividers and detector, their total, and the stated reference profile apart (not in the total).
+Made from the fitted parameters of the run of 48c1045; those of bc827f7 differ by a hair (the
+oscillator's impulse sensitivity, 0.6954 against 0.6959 rms), and the table above reads that run's
+curve.
+
+![Layout of cmldiv_a](img/layout_cmldiv_a.png)
+![Layout of cmldiv_b](img/layout_cmldiv_b.png)
+![Layout of cml2cmos](img/layout_cml2cmos.png)
+
+The three drawn blocks as their Magic scripts build them at this commit (the PNGs remade from
+build/layout/*.gds on 22 Dec 2026, 06:00, are pixel-identical to these): cmldiv_a (1697.1 um2),
+cmldiv_b (1007.8 um2), cml2cmos (501.6 um2); the MIM coupling capacitors at the input end.
+
+The logic's placed and routed layout: (added with the logic's flow).
+
+## Integration notes
+
+### The coil
+
+`top/coil.sp`: a centre-tapped differential spiral as a pi model, never drawn in the IP.
+
+| element | value | why |
+|---|---|---|
+| L_p, L_n | 0.75 nH each, 1.5 nH differential | the tank's swing is the tail current times Rp = Q w L; 1.5 nH gives the lowest band its swing |
+| R_p, R_n (series, to the centre tap) | 2.262 Ohm each | Q = w L / R = 10 at 4.8 GHz, rising with f as a spiral's does here |
+| C_p, C_n (each end to vss) | 100 fF | the winding's capacitance to the substrate, for a 1.5 nH spiral of about 250 um on the top metals |
+| ct | to vdd | the tank's DC level is vdd |
+
+What the integrator's coil must give, against the margins of the run of bc827f7 (first-order,
+the coil changed alone, f going as 1/sqrt(L C)): the band plan covers 4.68 GHz with 1.67 % to
+spare at fast and 4.92 GHz with 3.65 % at slow (margin_low_pct, margin_high_pct), so the inductance
+may lie from about 3 % under to about 7 % over 1.5 nH, and added capacitance at the tank costs the
+top band's margin at slow at the same rate (a relative increase of the tank's whole capacitance,
+1.2 pF a side in the top band by the oscillator's design). The smallest swing, 532 mV at slow
+against the tank_swing row's 400 mV, lets the coil's Q fall to about 7.5 if the swing is taken as
+proportional to the tank's parallel resistance and all of that to the coil. These are estimates
+from the run's margins, not simulated coils; the benches simulate only this model.
+
+### The reference
+
+- Levels: rail-to-rail CMOS, 0 to vdd, about 100 ps edges (the benches' source), into two TSPC
+  gates: the pfd's ref input and the ref/2 divider's clock. Only rising edges are compared.
+- Frequency: 146.25 to 153.75 MHz; lock time is judged at 146.25, 150 and 153.75 MHz.
+- Phase noise: the model takes a stated reference profile, not a measured one: -120 dBc/Hz at
+  150 MHz, flat to 10 MHz, then falling 20 dB a decade to a -150 dBc/Hz floor (`benches/noise.py`;
+  ref_1mhz_dbc_hz in the model's output). Multiplied by 32 (30 dB) inside the loop's bandwidth it
+  dominates: alone it gives 3.49 to 3.94 ps over the five corners, the synthesizer's own sources
+  0.67 to 0.79 ps (the tables). The jitter row does not count the reference. For the total to stay
+  within the row's 1.5 ps, the reference must be some 9 dB quieter than that profile (8.6 to 9.3 dB
+  by corner, the tables: about -129 dBc/Hz flat at 150 MHz).
+
+### Supply and decoupling
+
+- Every bench drives vdd from an ideal source at the corner's value: no package, bond wire, supply
+  resistance or added decoupling is simulated. The IP draws 25.8 mW in lock at tt (about 14.3 mA at
+  1.8 V; 20.9 mW at slow, 31.9 mW at fast), the logic not counted; the oscillator and buffer draw
+  up to 10.5 mA at tt (the oscillator bench's ivdd_ma, the largest over its band runs).
+- The oscillator's sensitivity to its supply above the loop's bandwidth is the row supply_pushing:
+  7.2 to 33 MHz/V at 20 MHz (slow_cold the largest). The varactors' and the bank's biases are
+  filtered at 0.8 MHz; below the loop's bandwidth the loop corrects.
+- The jitter row assumes a noiseless supply: the model has no supply source. A white supply noise
+  from the loop's bandwidth to 75 MHz, turned into phase by the pushing figure, would alone take
+  the jitter to the row's 1.5 ps at 2.0 uV/rtHz at slow_cold (3.75 at tt; the tables, "derived").
+  A supply tone of amplitude A at fm above the bandwidth gives sidebands of 20 log10(K A / (2 fm))
+  dBc: 1 mV at 20 MHz with K = 33 MHz/V is -62 dBc. The jitter from supply noise goes with its
+  density: 1 uV/rtHz would add about 0.67 ps at slow_cold (half of 1.34 ps), 0.95 ps in all with the
+  synthesizer's own 0.67 ps. Decouple vdd on chip for a density of that order or less from about
+  1 to 75 MHz; how much capacitance that takes depends on the integrator's supply network, which no
+  bench here holds.
+
+### The 50 Ohm output
+
+buf50 is an NMOS source follower on tankp (tankn carries a matched dummy gate, so the tank stays
+symmetric), its source current a x70 mirror of ib_buf (89.2 uA at tt by the loop bench: about
+6.2 mA by the ratio). Its output sits near 0.9 V DC, so it must be AC-coupled off chip into 50 Ohm
+(the benches: 10 nF). The run of bc827f7 prints no output level; the oscillator's first bench
+(design notes, "Oscillator, coil and 50-Ohm buffer", "Choices") gave +-0.29 V into 50 Ohm
+(-0.8 dBm) at code 16 with an earlier bias cell that gave 7.5 mA, before the bias was rebuilt.
+
+### Start-up and lock
+
+After rst_n rises, the logic waits 288 clk_logic cycles (3.74 to 3.94 us) for the bias and the
+oscillator, 25 % over the slowest measured start (2977 ns from pd release at slow_cold, the tables),
+searches the band with hold high (at most 954 cycles), releases hold and raises lock once four
+count windows agree within +-2 fb edges and the phase check has been clean for twelve windows.
+The wait counts from rst_n's release: when pd is used, release pd no later than rst_n.
+
+## Known limits
+
+Every open item of the project's pending list, in plain words, with the best figure there is.
+
+- **The logic's place and route (rows logic_setup_slack, logic_hold_slack, logic_drc).** pll_ctrl's
+  OpenROAD flow is not built yet, so its setup and hold slack and its DRC are not judged. It is
+  verified as RTL only: the logic bench's 15 cases pass (this run), and a Yosys synthesis on the tt
+  Liberty gave 1284 cells, 13 046 um2 (the logic's document, 20 Dec 2026).
+- **The logic's power (logic-power).** Not yet estimated or added: the power row's 25.8 mW at tt is
+  the analog deck alone, against 40 mW (the plan budgets 1.0 mW for the logic).
+- **The datasheet (datasheet).** This document; it leaves the list when it lands.
+- **Planted faults not yet in place (fault-tspc-feedback, fault-vco-bank-bit, fault-pump-mismatch,
+  fault-lock-sum, fault-pump-polarity).** The sign-off does not yet show that it catches a cut TSPC
+  feedback, an open bank bit, an inverted pump-matching loop, a lock sum never cleared, or swapped
+  up and dn. The inverted matching loop exists as a patch and makes the detector-and-pump bench end
+  in an error at tt (its zero-charge search does not bracket the shifted zero near -143 ps), which
+  is no catch. These are checks of the checks, not of the circuit.
+- **Pump code 0 (logic-pump-code-0).** At pump code 0, tt, the logic bench (with the pump's measured
+  share on the filter) locks only after a second band search, at 37.9 us against 25: the 8 us
+  full-search timer does not scale with the pump code. Keep the pump code at its reset value 12,
+  the code every row is judged at.
+- **Static phase error of the locked loop at slow (review-L1).** The row static_phase_error holds on
+  the detector-and-pump bench with mismatch (28.28 ps worst of 30 samples at slow), and the row
+  locked_phase_error holds for the nominal part (13.47 / 37.18 / 2.79 ps at tt / slow / fast). But at
+  slow the locked transistor loop's last two windows read -27.17 and -37.06 ps, 9.9 ps apart (the
+  review asks within 5) and 12 ps from the pump's own zero on its filter (-25.03 ps), with vtune
+  not settled within 2 mV: the matching loop still follows vctrl's relaxation after one-sided
+  pulses. Mismatch is not simulated in the locked loop, so a real part's locked phase error at
+  slow is not verified.
+
+Thinnest margins among the met rows (the tables): bandwidth 2.056 MHz at fast_hot against 2 MHz;
+device voltage 1.931 V at fast against 1.95 V; the output range's low end 1.67 % past 4.68 GHz at
+fast. The architecture's Kvco budget of 90 to 150 MHz/V at every lock point (a budget, not a row)
+is missed by the model's local slopes at two points: 87.4 MHz/V at fast_hot (band 29, 1.3 V) and
+152.3 MHz/V at slow_cold (band 4, 0.5 V), while the oscillator bench's 0.2 V steps and 0.4 V chords
+read 92.0 to 139.0; the bandwidth and phase-margin rows, which those points set, hold. The
+transistor loop's lock time after the hold release at slow is not printed by its bench (vtune did
+not settle within 2 mV before its last window), though the loop locks there (row loop_locks).
