@@ -421,6 +421,8 @@ from the run's margins, not simulated coils; the benches simulate only this mode
 - The jitter row assumes a noiseless supply: the model has no supply source. A white supply noise
   from the loop's bandwidth to 75 MHz, turned into phase by the pushing figure, would alone take
   the jitter to the row's 1.5 ps at 2.0 uV/rtHz at slow_cold (3.75 at tt; the tables, "derived").
+  That reckoning takes the pushing measured at 20 MHz as flat over the span and the loop as
+  removing all of it below its lowest bandwidth; neither is simulated.
   A supply tone of amplitude A at fm above the bandwidth gives sidebands of 20 log10(K A / (2 fm))
   dBc: 1 mV at 20 MHz with K = 33 MHz/V is -62 dBc. The jitter from supply noise goes with its
   density: 1 uV/rtHz would add about 0.67 ps at slow_cold (half of 1.34 ps), 0.95 ps in all with the
