@@ -41,7 +41,7 @@ static double loglog(const std::vector<double>& f, const std::vector<double>& y,
 }
 
 static void ac_figures(const Params& p, const Oscillator& osc, const ChargePump& cp, int code) {
-  double fcmin = 1e99, fcmax = 0, pmmin = 1e99;
+  double fcmin = 1e99, fcmax = 0, pmmin = 1e99, kmin = 1e99, kmax = 0;
   std::string wmin, wmax, wpm;
   struct Pt { int b; double v, k, icp; } pmin{}, pmax{}, ppm{};
   int npts = 0;
@@ -51,6 +51,8 @@ static void ac_figures(const Params& p, const Oscillator& osc, const ChargePump&
       if (f < 4.68e9 || f > 4.92e9) continue;
       ++npts;
       double k = osc.kvco(b, v), icp = cp.Icp(v, code);
+      kmin = std::min(kmin, k);
+      kmax = std::max(kmax, k);
       LinearLoop L(p, icp, k, Divider::N / f);
       double fc = L.fc(), pm = L.phase_margin_deg();
       char buf[200];
@@ -61,6 +63,7 @@ static void ac_figures(const Params& p, const Oscillator& osc, const ChargePump&
     }
   if (!npts) { fail("no lock point of any band lies within 4.68 to 4.92 GHz"); return; }
   std::printf("ac_pump_code = %d\nac_lock_points = %d\n", code, npts);
+  std::printf("kvco_lock_min_mhz_v = %.2f\nkvco_lock_max_mhz_v = %.2f\n", kmin / 1e6, kmax / 1e6);
   std::printf("bandwidth_mhz = %.4f\nbandwidth_mhz = %.4f\nphase_margin_deg = %.3f\n", fcmin / 1e6, fcmax / 1e6, pmmin);
   std::fprintf(stderr, "# lowest bandwidth at: %s\n# highest bandwidth at: %s\n# lowest phase margin at: %s\n", wmin.c_str(), wmax.c_str(), wpm.c_str());
   for (auto& w : {std::make_pair("bw_min", pmin), std::make_pair("bw_max", pmax), std::make_pair("pm_min", ppm)})
@@ -117,11 +120,14 @@ static void noise_figures(const Params& p, const Oscillator& osc, const ChargePu
                    10 * std::log10(c.cp / 2), 10 * std::log10(c.r / 2), 10 * std::log10(c.div / 2), 10 * std::log10(c.ref / 2));
     }
   }
-  {
-    auto c = L.out(1e6, 2 * std::pow(10, loglog(nf, nv, 1e6, true) / 10), loglog(nf, nc, 1e6, false), sr1, sr3,
-                   loglog(nf, nd, 1e6, false), 0, fref);
-    pn1m = 10 * std::log10((c.vco + c.cp + c.r + c.div) / 2);
-  }
+  // L(fm) of the synthesizer's own sources (the reference apart, as in the jitter row)
+  auto pn_at = [&](double fm) {
+    auto c = L.out(fm, 2 * std::pow(10, loglog(nf, nv, fm, true) / 10), loglog(nf, nc, fm, false), sr1, sr3,
+                   loglog(nf, nd, fm, false), 0, fref);
+    return 10 * std::log10((c.vco + c.cp + c.r + c.div) / 2);
+  };
+  pn1m = pn_at(1e6);
+  double pn100k = pn_at(1e5), pn10m = pn_at(1e7);
   if (out) std::fclose(out);
   auto ps = [&](double s2) { return std::sqrt(s2) / (2 * M_PI * f0) * 1e12; };
   std::printf("noise_band = %d\nnoise_vtune_v = %.4f\nnoise_kvco_mhz_v = %.2f\nnoise_icp_ua = %.2f\n", b, v, k / 1e6, icp * 1e6);
@@ -129,6 +135,7 @@ static void noise_figures(const Params& p, const Oscillator& osc, const ChargePu
   std::printf("jitter_vco_ps = %.4f\njitter_cp_ps = %.4f\njitter_r_ps = %.4f\njitter_div_ps = %.4f\n", ps(acc[0]), ps(acc[1]), ps(acc[2]), ps(acc[3]));
   std::printf("jitter_ref_ps = %.4f\n", ps(acc[4]));
   std::printf("pn_1mhz_dbc_hz = %.2f\n", pn1m);
+  std::printf("pn_100khz_dbc_hz = %.2f\npn_10mhz_dbc_hz = %.2f\n", pn100k, pn10m);
 }
 
 // The cold lock (the architecture, Figures, model.lock_us): reset release at t = 0, the filter at
