@@ -10,8 +10,13 @@
 *     lands within 3 ps of it (by the slope of a and b), run c at their secant zero; q is the net
 *     charge through Vm over one cycle (0.5 ns before the first edge to one T later; the pump
 *     starts idle, .ic). The zero is the secant zero of the last two runs; it must lie between
-*     them or within 3 ps of the last, with a positive slope. Trap, reltol 1e-4, abstol 1e-14,
-*     chgtol 1e-17, steps at most 100 ps. The bias must be steady: ib_cp moves under 2 mV.
+*     them or within 3 ps of the last, with a positive slope. When c does not meet that (a zero far
+*     from 0, where the charge's slope changes along the way: an inverted matching loop's near
+*     -150 ps), further secant runs d to j follow, each at the zero of the last two, held within
+*     +-1 ns (the search's reach), until the same test is met: at most ten runs a vctrl. A zero met
+*     with a negative slope (the pump's polarity reversed), a zero not met within ten runs or
+*     within +-1 ns, is an error. Trap, reltol 1e-4, abstol 1e-14, chgtol 1e-17, steps at most
+*     100 ps. The bias must be steady: ib_cp moves under 2 mV.
 *  spe_points: the time points of those runs; the post script prints points_per_s (over the
 *     process's elapsed time at the search's end, model load included).
 * A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
@@ -91,13 +96,15 @@ foreach vcv $vclist
   set ks = "$&k"
   alterparam vc = $vcv
   * run a at fb offset 0, run b at -qa / 650 uA (at least 5 ps away), run c at their secant zero
-  * when b neither brackets the zero with a nor lands within 3 ps of it; (o1, q1) and (o2, q2)
-  * are the last two runs
+  * when b neither brackets the zero with a nor lands within 3 ps of it; runs d to j only when c
+  * does not meet that test either (each at the secant zero of the last two, within +-1 ns);
+  * (o1, q1) and (o2, q2) are the last two runs
   set on = 0
   set o1 = 0
   set q1 = 0
   set n = 0
-  foreach run a b c
+  set why = none
+  foreach run a b c d e f g h i j
     alterparam toff = $on
     reset
     option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
@@ -128,6 +135,34 @@ foreach vcv $vclist
         let nx = $on - $q / sl
         set next = "$&nx"
         set more = 1
+      end
+    end
+    if $n > 1
+      * from c on: stop where the zero of the last two runs lies between them or within 3 ps of
+      * the last (the test after the search); else, up to run j, a further run at that zero
+      * within +-1 ns
+      let dq = $q - $q1
+      if dq = 0
+        set why = flat
+      else
+        let sl = dq / ($on - $o1)
+        let nx = $on - $q / sl
+        let same = $q1 * $q
+        let far = abs(nx - $on) - 3e-12
+        if (same > 0) & (far > 0)
+          let nx = nx + (-1e-09 - nx)*(nx lt -1e-09)
+          let nx = nx + (1e-09 - nx)*(nx gt 1e-09)
+          if $n = 9
+            set why = runs
+          else
+            if abs(nx - $on) < 1e-15
+              set why = reach
+            else
+              set next = "$&nx"
+              set more = 1
+            end
+          end
+        end
       end
     end
     if $more = 0
@@ -164,7 +199,11 @@ foreach vcv $vclist
   if (slope > 0) & (inside | near)
     echo vctrl $vcv: zero-charge offset $&oz s, slope $&slope A, up pulse $wup s, ref to up $pdl s
   else
-    echo pfdcp error: the zero-charge search did not converge at vctrl $vcv
+    if (slope < 0) & (inside | near)
+      echo pfdcp error: the net charge falls as fb lags (slope $&slope A at $&oz s): the pump's polarity is reversed at vctrl $vcv
+    else
+      echo pfdcp error: the zero-charge search did not converge at vctrl $vcv ($why; last runs at $o1 and $o2 s)
+    end
     let failed = 1
   end
   if fit
