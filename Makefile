@@ -101,6 +101,22 @@ logic-bench:
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
 
+# ---- The loop's sign (benches/sign.sp): target sign-bench ----
+# sign-bench: the own test of the planted fault pump-polarity (signoff/powlo.toml): at tt, ref
+# leading fb must raise vtune and the oscillator's frequency. One ngspice process of about half a
+# minute, in build/sign (its start-up file as signoff's: one thread, the kit's hsa behaviour). It
+# prints the deck's figures and fails unless the deck printed loop_sign = 1.
+SIGN_BUILD := build/sign
+.PHONY: sign-bench
+sign-bench:
+	@mkdir -p $(SIGN_BUILD)
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n' >$(SIGN_BUILD)/.spiceinit
+	@cd $(SIGN_BUILD) && rm -f meas.log && SPICE_USERINIT_DIR=$(CURDIR)/$(SIGN_BUILD) \
+	  ngspice -b $(CURDIR)/benches/sign.sp >sign.log 2>&1 \
+	  || { tail -20 sign.log; echo "sign-bench: ngspice failed"; exit 1; }
+	@grep -E '^(sign bench: |sign_[a-z_]+ = |loop_sign = )' $(SIGN_BUILD)/sign.log || true
+	@grep -qx 'loop_sign = 1' $(SIGN_BUILD)/sign.log || { echo "sign-bench: loop_sign = 1 not printed"; exit 1; }
+
 # ---- The loop model (model/): target model ----
 # The Verilated logic (rtl/pll_ctrl.sv) inside the C++17 loop model: build/model/powlo_model.
 # MODEL_RTL may name another file with the same ports (the model's own stand-in while testing).

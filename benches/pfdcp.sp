@@ -200,7 +200,7 @@ foreach vcv $vclist
     echo vctrl $vcv: zero-charge offset $&oz s, slope $&slope A, up pulse $wup s, ref to up $pdl s
   else
     if (slope < 0) & (inside | near)
-      echo pfdcp error: the net charge falls as fb lags (slope $&slope A at $&oz s): the pump's polarity is reversed at vctrl $vcv
+      echo pfdcp error: the net charge falls as fb lags (slope $&slope A at $&oz s): the pump polarity is reversed at vctrl $vcv
     else
       echo pfdcp error: the zero-charge search did not converge at vctrl $vcv ($why; last runs at $o1 and $o2 s)
     end
