@@ -11,12 +11,13 @@
 *     must start there): fb lags ref by 200 ps every cycle for 10 cycles (to 67.7 ns, just before
 *     the 11th reference edge). sign_dvtune_mv: vtune at the end less 0.9 V. In 67 ns the charge
 *     sits mostly on C2 and the varactors (R1 C1 is 276 ns): the proportional path's mean current
-*     (about 20 uA) times R1 moves vtune by a few hundred mV, within the pump's range either way.
+*     (about 20 uA) times R1 moves vtune by some 0.1 to 0.2 V (+171 mV on the clean design, 22
+*     Dec 2026), within the pump's range either way.
 *     Gear, reltol 1e-3, abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
 *  2. The oscillator alone on the bias cell, vtune held at 0.85 and 0.95 V, bank code 16 (mid
 *     range): f from the 20th to the 50th rising zero crossing of tankp - tankn after a 200 uA
 *     kick (tran 4 ps, 14 ns; trap, reltol 1e-4), as the detector-and-pump bench's gain runs.
-*     sign_kvco_mhz_v: the slope (about +100 MHz/V).
+*     sign_kvco_mhz_v: the slope (+113 MHz/V on the clean design).
 *  loop_sign = 1 when both are of one sign (the loop corrects), -1 when of opposite signs; 0 when
 *     either is under its floor (1 mV, 5 MHz/V): no sign seen.
 * A failed check prints "sign bench: ..." and no loop_sign; the Makefile's target fails unless

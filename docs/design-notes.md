@@ -3121,3 +3121,121 @@ Mends after that run, from reading the change again (22 Dec 2026):
 - Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
   five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
   search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
+
+### Planted faults: the pump's matching loop and polarity
+
+Two planted faults of the pump, each a patch that signoff applies to a copy of the project (their
+first lines say they are deliberate test bugs), in signoff/powlo.toml under their own heading:
+`pump-mismatch` (signoff/faults/pump-matching-inverted.patch) and `pump-polarity`
+(signoff/faults/pump-polarity-swapped.patch).
+
+#### The zero-charge search's mend
+
+With the matching loop inverted, the detector-and-pump deck ended with "the zero-charge search did
+not converge" (the issue's hand run at tt: zero near -143 ps), an error and so no catch: a deck
+that cannot measure a 150 ps offset is a weak bench. Cause: the net charge a cycle is not one line
+over that span. A scratch sweep of the patched pump at tt (22 Dec 05:58; the CI run's cells with
+the sense inputs swapped, vctrl held) gave at vctrl 0.5 V +72.8 fC at offset 0, +21.8 fC at -100
+ps, -0.13 fC at -150 ps, -22.6 fC at -200 ps: a slope of 655 uA near 0 and 440 uA near the zero.
+Run b (at -qa / 650 uA, -112 ps) and the secant run c (-145 ps) both fell short on the same side,
+and the secant of b and c placed the zero 20 ps past c, outside the test (between the last two
+runs, or within 3 ps of the last). The zeros at 0.9 and 1.3 V (-64 and -32 ps) were found in three
+runs.
+
+Mend (35e411a): runs a, b and c are as before, and stop where they stopped; only when c does not
+meet the test do further secant runs d to j follow, each at the zero of the last two, held within
++-1 ns (the search's reach), until the same test is met; at most ten runs a vctrl. A zero not met
+within ten runs or within +-1 ns is an error, as before. A zero met with a negative slope is now
+named as such ("the pump polarity is reversed") rather than "did not converge"; it is an error as
+before. So the clean design's runs are the same runs, and the model's detector fit (which runs
+this deck with fit_vc) cannot move.
+
+Checks:
+- Scratch search at tt (22 Dec 06:04, the CI run's run.sp with the deck's new control part, the
+  sample's stop): clean, the same probes, offsets and charges as the CI run of bc827f7 to the
+  digit; inverted loop, 0.5 V in four runs (a 0, b -112.0, c -145.0, d -149.7 ps), zero
+  -149.689 ps; 0.9 V -64.04 ps, 1.3 V -32.07 ps; static_phase_error_ps 149.689.
+- `signoff sim signoff/powlo.toml pfdcp --corner tt --samples 0 --out build/signoff/clean_tt`
+  (22 Dec 06:08 to 06:16, commit 35e411a): all 29 figures of run.log and post.log equal the CI run
+  of bc827f7 at tt (its spec/pfdcp/tt) to every printed digit, but points_per_s (344.326 against
+  340.723: a speed, the machine's load): static_phase_error_ps 7.63774, spe_points 4949,
+  reset_ps 297.388, icp_slope_ua 685.224, offset_filter_ps -10.0707, icp_share 0.618028,
+  offset_after 0.5 / 1 / 2 us -19.7858 / -21.4093 / -25.1019, offset_ref -10.7603 / -10.8693 /
+  -11.1398, offset_recovery_ps 13.9621, band_code 22, kvco_mhz_v 100.7 (0.5 V 115.7, 1.3 V 95.2),
+  spur_dbc -67.3531, pfdcp_power_mw 2.00536, a1_vtune_uv 1351.54, a1_vctrl_uv 4519.35, icp_r1_v
+  7.56631 / 7.5842 / 7.57856, icp_ua 649.438, lpf 0.575972 / 11.7817 / 54.5705 MHz; every search,
+  filter, recovery, oscillator, balanced and DC line of run.log is the same text.
+- The same command on a copy with the inverted loop (same hour): the nominal run ends cleanly
+  with static_phase_error_ps 149.69 (its search 20.5 s against 14.5 s), offset_filter_ps -72.338,
+  icp_slope_ua 502.17, spur_dbc -66.803; the other figures near the clean ones.
+
+#### pump-mismatch: the matching loop inverted, caught by static_phase_error
+
+The patch (written with review L1; its hunks' line numbers brought up to the present cp.sp, its
+text unchanged) swaps the held vctrl and the held dump on both sense pairs, so the loop drives the
+up current away from the down current until the trim reaches its bound. `fails =
+"spec:static_phase_error"`: rerun alone, the row is its 30 mismatch samples at each of tt, slow
+and fast (90 runs of the search; the nominal run belongs to reference_spur and is not rerun).
+
+Run: the command that the faults check runs in its patched copy, run by hand in a copy of commit
+faed51c with the patch applied (`patch -p1 --batch --forward`): `signoff run signoff/powlo.toml
+--only =spec --items=static_phase_error -j 1` (22 Dec 06:17 to 06:47; -j 1 is what the faults
+check gives each fault with five faults on eight cores: the run's cores over the number of
+faults). Result: static_phase_error fails, 249.765 ps (limit 50) at slow sample 16; 90 values
+from 88.522 to 249.76 ps, every one outside: tt 126.66 to 184.64, slow 176.67 to 249.76, fast
+88.52 to 139.88 ps. Every sample converged (7 to 12 search runs over its three vctrl; none
+reached ten at one vctrl). The clean row passes in the CI run (28.28 ps worst, slow), so the
+item goes from pass to fail: a catch. Cost: 30 min 0 s wall, one ngspice process at a time
+(29.8 CPU-minutes); a sample's median 21.1 / 22.3 / 16.4 s (tt / slow / fast; ngspice's own
+elapsed time), against 13.7 / 13.3 / 15.0 s for the clean samples of the CI run of bc827f7: the
+patched search takes 7 to 12 runs over its three vctrl where the clean one takes 6 to 9.
+
+`signoff run --only faults` was not run: without the spec check in the same run, the faults
+check first runs the clean spec check whole for its "before" (every bench, a whole CI run's
+work), which a helper's run on a shared machine may not take. In the CI run the spec check has
+run before the faults (they come last), so the fault's cost there is this rerun alone.
+
+#### pump-polarity: up and dn swapped, caught by the sign bench
+
+Patch: the pump's port list names dn dnb where up upb stand, so every instance of the cell (the
+top level's, the benches') drives the sink from the detector's up and the source from its dn. Of
+the two realistic forms of the mistake, the swap in the top level's instance line reaches only
+the whole-loop bench (25-minute runs at three corners), while the cell's port list against its
+instances reaches every deck that holds the pump, the sign bench among them.
+
+Why no row catches it: the zero-charge offsets mirror about zero (scratch search at tt, 22 Dec
+06:14: -7.62 / +4.42 / +7.18 ps at 0.5 / 0.9 / 1.3 V against the clean +7.64 / -4.34 / -7.39,
+with the charge's slope -626 to -688 uA), so
+static_phase_error would read about 7.6 ps, met; the search now ends with "the pump polarity is
+reversed", an error and no catch. A [[goal]] on the slope's sign cannot serve either: signoff's
+faults check refuses fails = "goals" (not a check that can catch a fault; seen in its faults
+check, not tried).
+
+The catch, an own test: benches/sign.sp by `make sign-bench` (one ngspice process at tt on the
+kit's models and the cells' schematics, on the detector-and-pump bench's own circuit): pfd + cp
+into the real filter from 0.9 V, fb 200 ps behind ref for 10 cycles; then the oscillator alone at
+code 16, vtune 0.85 and 0.95 V. loop_sign = 1 when vtune rises and the frequency rises with
+vtune. The fault: `command = "make -s sign-bench"`, `says = "the loop sign is reversed"`.
+
+Runs (22 Dec, `make -s sign-bench` in copies of commit faed51c, as the faults check does it):
+clean 06:17:20, vtune +171.38 mV, 113 MHz/V, loop_sign = 1, exit 0, 23.4 s wall; patched
+06:17:44, vtune -121.876 mV, 112.9 MHz/V, loop_sign = -1, "sign bench: the loop sign is
+reversed: ref leading fb lowers the oscillator frequency", exit 2, 23.6 s wall. The faults check
+runs it twice (clean and patched copy): under a minute, one process at a time.
+
+Failures met while writing the sign bench:
+- The pump's vtune figure came out empty. Cause: vectors made while the transient's plot is
+  current go with `destroy all` (as in the detector-and-pump deck). Fix: kept as strings first.
+- An apostrophe in an `echo` line is dropped ("the oscillators frequency", "the pumps polarity").
+  Fix: no apostrophes in printed text, so that `says` matches what is printed.
+- A 1 ns lead moved vctrl by 475 mV in 10 cycles (vtune +549 mV): in 67 ns the charge sits on C2
+  and the varactors, and the proportional path's mean current (about 100 uA) times R1 heads past
+  the pump's range. Fix: 200 ps (vctrl +145 mV, vtune +171 mV on the clean design; -102 / -122 mV
+  reversed).
+
+Cost in the CI run (estimate from these runs; both faults run after the spec check, beside the
+other planted faults, each with the run's cores over the number of faults): pump-mismatch about
+30 minutes on one core, pump-polarity under one minute. After the CI run of bc827f7 (35.7
+minutes), the faults would end near 66 minutes plus the copies of the project: within the
+70-minute target by little. If a whole run exceeds it, signoff offers `release = true` on the
+fault (planted only in release runs), which leaves the row and its samples as they are.
