@@ -3221,7 +3221,10 @@ Runs (22 Dec, `make -s sign-bench` in copies of commit faed51c, as the faults ch
 clean 06:17:20, vtune +171.38 mV, 113 MHz/V, loop_sign = 1, exit 0, 23.4 s wall; patched
 06:17:44, vtune -121.876 mV, 112.9 MHz/V, loop_sign = -1, "sign bench: the loop sign is
 reversed: ref leading fb lowers the oscillator frequency", exit 2, 23.6 s wall. The faults check
-runs it twice (clean and patched copy): under a minute, one process at a time.
+itself on this entry alone (a scratch configuration, not committed: the locked limits and this
+[[fault]]; `signoff run ... --only faults -j 2`, 22 Dec 06:48, commit 2a3fc0b): "pass
+pump-polarity: the command exited with 2 and printed 'the loop sign is reversed'", 50 s wall for
+the clean and the patched copy, one ngspice process at a time.
 
 Failures met while writing the sign bench:
 - The pump's vtune figure came out empty. Cause: vectors made while the transient's plot is
