@@ -3138,8 +3138,8 @@ over that span. A scratch sweep of the patched pump at tt (22 Dec 05:58; the CI 
 the sense inputs swapped, vctrl held) gave at vctrl 0.5 V +72.8 fC at offset 0, +21.8 fC at -100
 ps, -0.13 fC at -150 ps, -22.6 fC at -200 ps: a slope of 655 uA near 0 and 440 uA near the zero.
 Run b (at -qa / 650 uA, -112 ps) and the secant run c (-145 ps) both fell short on the same side,
-and the secant of b and c placed the zero 20 ps past c, outside the test (between the last two
-runs, or within 3 ps of the last). The zeros at 0.9 and 1.3 V (-64 and -32 ps) were found in three
+and the secant of b and c placed the zero 4.7 ps past c (-149.7 ps), outside the test (between
+the last two runs, or within 3 ps of the last). The zeros at 0.9 and 1.3 V (-64 and -32 ps) were found in three
 runs.
 
 Mend (35e411a): runs a, b and c are as before, and stop where they stopped; only when c does not
@@ -3167,7 +3167,8 @@ Checks:
   filter, recovery, oscillator, balanced and DC line of run.log is the same text.
 - The same command on a copy with the inverted loop (same hour): the nominal run ends cleanly
   with static_phase_error_ps 149.69 (its search 20.5 s against 14.5 s), offset_filter_ps -72.338,
-  icp_slope_ua 502.17, spur_dbc -66.803; the other figures near the clean ones.
+  icp_slope_ua 502.17, spur_dbc -66.803, offset_recovery_ps 6.58; the oscillator's, the DC and
+  the filter's figures as the clean run's within 0.1 % (band 22, kvco_mhz_v 100.6, icp_ua 649.44).
 
 #### pump-mismatch: the matching loop inverted, caught by static_phase_error
 
