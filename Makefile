@@ -52,6 +52,12 @@ lock: setup-plot gds
 # took 1.0 to 1.6 minutes wall and 2.7 to 4.4 CPU-minutes (three ngspice processes, one a
 # corner; 21 Dec 2026), against 70 or more for the synthesizer's, whose loop must keep its six
 # cores. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
+# The synthesizer's run has -j 10 (signoff's default is the machine's 8 cores): once the rows are
+# judged, the faults check gives each of its five planted faults -j divided by five, so 2 where
+# the default gives 1: the pump-mismatch fault's 90 mismatch samples and the bank-bit fault's five
+# oscillator corners then take about half as long (30 and 17 minutes on one core each, 22 Dec
+# 2026). While the rows run, it starts ten commands at once where eight would start.
+SIGNOFF_JOBS ?= 10
 test: setup gds
 	@mkdir -p build/test; status=0; pids=""; \
 	for c in $(DRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
@@ -61,8 +67,8 @@ test: setup gds
 	  echo "=== signoff run signoff/$$c.toml ==="; cat build/test/$$c.log; \
 	  if [ $$s -ne 0 ]; then echo "make test: signoff/$$c.toml ended with status $$s"; status=1; fi; \
 	done; \
-	echo "=== signoff run signoff/powlo.toml ==="; \
-	s=0; signoff run signoff/powlo.toml || s=$$?; \
+	echo "=== signoff run -j $(SIGNOFF_JOBS) signoff/powlo.toml ==="; \
+	s=0; signoff run -j $(SIGNOFF_JOBS) signoff/powlo.toml || s=$$?; \
 	if [ $$s -ne 0 ]; then echo "make test: signoff/powlo.toml ended with status $$s"; status=1; fi; \
 	echo "--- signoff/pending (unmet or not built yet) ---"; \
 	cat signoff/pending; \
@@ -111,6 +117,22 @@ logic-bench:
 	  || { cat $(LOGIC_BUILD)/build.log; echo "logic-bench: build failed"; exit 1; }
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
+
+# ---- The loop's sign (benches/sign.sp): target sign-bench ----
+# sign-bench: the own test of the planted fault pump-polarity (signoff/powlo.toml): at tt, ref
+# leading fb must raise vtune and the oscillator's frequency. One ngspice process of about half a
+# minute, in build/sign (its start-up file as signoff's: one thread, the kit's hsa behaviour). It
+# prints the deck's figures and fails unless the deck printed loop_sign = 1.
+SIGN_BUILD := build/sign
+.PHONY: sign-bench
+sign-bench:
+	@mkdir -p $(SIGN_BUILD)
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n' >$(SIGN_BUILD)/.spiceinit
+	@cd $(SIGN_BUILD) && rm -f meas.log && SPICE_USERINIT_DIR=$(CURDIR)/$(SIGN_BUILD) \
+	  ngspice -b $(CURDIR)/benches/sign.sp >sign.log 2>&1 \
+	  || { tail -20 sign.log; echo "sign-bench: ngspice failed"; exit 1; }
+	@grep -E '^(sign bench: |sign_[a-z_]+ = |loop_sign = )' $(SIGN_BUILD)/sign.log || true
+	@grep -qx 'loop_sign = 1' $(SIGN_BUILD)/sign.log || { echo "sign-bench: loop_sign = 1 not printed"; exit 1; }
 
 # ---- The loop model (model/): target model ----
 # The Verilated logic (rtl/pll_ctrl.sv) inside the C++17 loop model: build/model/powlo_model.
