@@ -100,6 +100,16 @@ logic-bench:
 	  || { cat $(LOGIC_BUILD)/build.log; echo "logic-bench: build failed"; exit 1; }
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
+# logic-power: the logic's power estimate alone (benches/logic_power.py), the same steps the loop
+# bench runs in its own run folder at each of its corners: Yosys to sky130_fd_sc_hd tt, the
+# Verilator run of the locked state (benches/logic/power_tb.cpp), OpenSTA report_power at 76.9 MHz.
+# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast.
+LOGIC_POWER_CORNER ?= tt
+.PHONY: logic-power
+logic-power:
+	@rm -rf build/logic_power
+	@$(PYTHON) benches/logic_power.py build/logic_power $(LOGIC_POWER_CORNER)
+
 
 # ---- The loop model (model/): target model ----
 # The Verilated logic (rtl/pll_ctrl.sv) inside the C++17 loop model: build/model/powlo_model.

@@ -3,7 +3,9 @@
     python3 benches/loop.py model   fit the loop model at this corner from its own ngspice runs,
                                     run the model, print every model.* figure
     python3 benches/loop.py loop    fit what the band choice and the step comparison need, then the
-                                    corner's whole transistor deck and the comparison
+                                    corner's whole transistor deck and the comparison, and the
+                                    logic's power estimate (benches/logic_power.py) beside the
+                                    deck: loop.power_mw = the transistors' + the logic's
 
 Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/spice.py) and share no results.
 """
@@ -23,14 +25,36 @@ def model_cmd(params_path, *args):
     return {k: float(v) for k, v in modelbench.model(params_path, *args)}
 
 
+def logic_result(fut):
+    """The logic's power estimate from its thread: prints logic_mw, its annotation share and its
+    time, and the line that says what it is; returns logic_mw, or (None, the reason)."""
+    import logic_power  # noqa: E402
+    try:
+        fig = fut.result()
+    except logic_power.EstimateError as e:
+        spice.log(f"the logic's power estimate failed: {e}")
+        return None, str(e)
+    spice.log(logic_power.comment(fig, spice.CORNER))
+    spice.emit("logic_mw", fig["logic_mw"])
+    spice.emit("logic_nets_annotated_pct", fig["logic_nets_annotated_pct"])
+    spice.emit("logic_seconds", fig["logic_seconds"], "{:.1f}")
+    spice.log("logic power, OpenSTA report_activity_annotation (pins): " +
+              ", ".join(f"{k} {v}" for k, v in fig["logic_sta_annotation"].items()))
+    return fig["logic_mw"], None
+
+
 def loop_main():
     """Loop mode: fit what the band choice and the step comparison need, let the model's band
     search (the Verilated logic) pick the band, run the corner's whole transistor deck in it
     (cold lock and the 100 ps step, benches/looptran.py), run the model's step case at the same
-    band and corner, and print loop.step_error_pct."""
+    band and corner, and print loop.step_error_pct. Beside the transistor deck, the logic's power
+    estimate runs in the run folder's logic_power/ (benches/logic_power.py, at nice 19 like every
+    run off the loop's critical path); loop.power_mw is the transistors' power in lock plus it."""
+    import concurrent.futures
     import time
     import modelbench  # noqa: E402
     import looptran  # noqa: E402
+    import logic_power  # noqa: E402
 
     spice.NICE = False   # the whole run's critical path keeps its priority (benches/spice.py)
     t0 = time.time()
@@ -45,7 +69,22 @@ def loop_main():
     write(ppath)
     spice.emit("fit_minutes", (time.time() - t0) / 60, "{:.2f}")
 
-    st = looptran.main(band=band)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as ex:
+        flogic = ex.submit(logic_power.estimate, os.path.join(spice.RUNDIR, "logic_power"),
+                           spice.CORNER, True)
+        err = None
+        try:
+            st = looptran.main(band=band)
+        except spice.SimError as e:
+            err = e
+        logic_mw, logic_err = logic_result(flogic)
+    ptr = looptran.POWER.get("transistors_mw")
+    if logic_mw is not None and ptr is not None:
+        spice.emit("power_mw", ptr + logic_mw)
+    if err is not None:
+        if logic_err is not None:
+            raise spice.SimError(f"{err}; and the logic's power estimate failed: {logic_err}")
+        raise err
 
     t1 = time.time()
     mcsv = os.path.join(spice.RUNDIR, "model_step.csv")
@@ -55,6 +94,8 @@ def loop_main():
     tcsv = os.path.join(spice.RUNDIR, "loop_step.csv")
     spice.emit("step_error_pct", looptran.step_error_pct(tcsv, mcsv, st["tstep"]))
     spice.emit("model_step_seconds", model_s, "{:.2f}")
+    if logic_err is not None:
+        raise spice.SimError(f"the logic's power estimate failed: {logic_err} (no power_mw)")
 
 
 if __name__ == "__main__":

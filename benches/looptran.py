@@ -16,7 +16,11 @@
    (bias and oscillator start, vctrl at vmid):
    cold  hold released mid-way through a low half-cycle of ref, a quarter period before a rising
          edge; LOCK_CYCLES cycles to lock and POWER_CYCLES (0.3 us) in lock for power, the final
-         error and the spur. Figures: locked, power_mw, lock_time_us, final_ppm, phase_error_ps,
+         error and the spur. Figures: locked, power_transistors_mw (the deck's supply power
+         over that 0.3 us; loop.power_mw adds the logic's estimate, benches/loop.py), the power
+         of each block over the same window from the ammeters in top/powlo_analog.sp
+         (power_BLOCK_mw, BLOCK as in POWER_BLOCKS) and their sum's difference from the deck's
+         total (power_blocks_diff_pct), lock_time_us, final_ppm, phase_error_ps,
          phase_error_max_ps, phase_error_win1_ps and phase_error_win2_ps (the mean detector phase
          error over the first and the second half of the locked window, the design review's L1),
          locked_pe_ps (the magnitude of the mean detector phase error over the last 0.15 us: row
@@ -75,6 +79,14 @@ LOCK_CYCLES = 210           # 1.4 us to lock: the transistor loop settled vtune 
                             # 26 minutes a simulated microsecond on one loaded core
 POWER_CYCLES = 45           # 0.3 us in lock: power, final error, spur; cold total 270 cycles,
                             # 1.8 us
+# Power by block: the ammeters of top/powlo_analog.sp (0 V sources vam_NAME on each block's
+# supply), as (figure name, ammeter). The vco's includes the coil's centre tap; pfd includes the
+# two phase checks; tspc the five tspcdiv (three in the chain, ref/2 and fb/2).
+POWER_BLOCKS = [("bias", "vam_bias"), ("pfd", "vam_pfd"), ("cp", "vam_cp"),
+                ("hold", "vam_hold"), ("vco", "vam_vco"), ("buf50", "vam_buf"),
+                ("cmldiv_a", "vam_diva"), ("cmldiv_b", "vam_divb"), ("cml2cmos", "vam_c2c"),
+                ("tspc", "vam_tspc"), ("window_comp", "vam_win")]
+POWER_SUM_TOL_PCT = 0.1     # the blocks' sum against the deck's total
 PUMP_CODE = spice.PUMP_CODE # the design point
 BAND_TSTOP = 8e-9           # one oscillator run: start-up, then 10 cycles measured after 5 ns
 LOCK_PPM = 500.0            # 0.05 %
@@ -207,10 +219,11 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF, high=0.5):
 
 
 def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control=(), nodesets=(),
-             op_only=False):
+             op_only=False, saves=()):
     """A deck of the whole analog loop (top/powlo_analog.sp) in band BAND, the design pump code; writes
     VECTORS to RAWFILE (binary) after the transient. NODESETS (op_nodesets) start its operating
-    point; OP_ONLY: the operating point alone, every node printed."""
+    point; OP_ONLY: the operating point alone, every node printed. SAVES: further vectors kept
+    for the .control lines (not written to RAWFILE)."""
     vdd = spice.VDD
     bits = [(band >> k) & 1 for k in range(5)]
     icp = [(PUMP_CODE >> k) & 1 for k in range(4)]
@@ -243,7 +256,7 @@ def top_deck(title, band, ref_lines, hold_line, tstop, rawfile, vectors, control
         "Ikb 0 xtop.d4p pulse(0 1u 20p 1p 1p 20p 1)",
     ]
     if not op_only:
-        lines.append(".save " + " ".join(vectors) + " i(vvdd)")
+        lines.append(".save " + " ".join(list(vectors) + list(saves)) + " i(vvdd)")
     lines += [
         "* the operating point of tank, latches and TSPC loops needs finer source stepping at",
         "* some settings; optran bounds ngspice's last resort, a transient to the operating",
@@ -335,10 +348,18 @@ def cold_deck(band, rawfile, nodesets=()):
         f"let power_mw_sim = -iavg*{vdd}*1e3",
         "print power_mw_sim",
     ]
+    # each block's supply current through its ammeter (positive into the block)
+    for name, am in POWER_BLOCKS:
+        control += [
+            f"meas tran i_{name} avg i(v.xtop.{am}) from={tpow:.7e} to={tstop:.7e}",
+            f"let pblk_{name}_mw = i_{name}*{vdd}*1e3",
+            f"print pblk_{name}_mw",
+        ]
+    saves = [f"i(v.xtop.{am})" for _, am in POWER_BLOCKS]
     vec = ["v(vtune)", "v(vctrl)", "v(ref)", "v(fb)", "v(tankp)", "v(tankn)", "v(win_lo)",
            "v(win_hi)"]
     deck = top_deck("the cold lock, from vmid in the chosen band", band, ref_pulse(T0),
-                    hold_pwl(TREL), tstop, rawfile, vec, control, nodesets)
+                    hold_pwl(TREL), tstop, rawfile, vec, control, nodesets, saves=saves)
     return deck, tpow, tstop
 
 
@@ -489,9 +510,11 @@ def run_cold(band, nodesets):
     figs, log, st = spice.run("loop_cold", deck)
     fallback_note("cold lock", log)
     power_mw = spice.need(figs, "power_mw_sim")
+    blocks_mw = {name: spice.need(figs, f"pblk_{name}_mw") for name, _ in POWER_BLOCKS}
     w = take_raw(rawfile, "cold-lock")
     r = analyse(w, TREL, tpow, tstop, os.path.join(spice.RUNDIR, "loop_lock.csv"))
     r["power_mw"] = power_mw
+    r["blocks_mw"] = blocks_mw
     r["stats"] = st
     return r
 
@@ -757,6 +780,9 @@ def hold_disturbance():
     return out, st
 
 
+POWER = {}   # main() leaves the cold lock's supply power here for benches/loop.py
+
+
 def main(band=None):
     """The loop bench. BAND: the band to lock in (the model's band search); None takes the
     direct oscillator search's. Returns the step case's reference and times (step_times)."""
@@ -805,7 +831,19 @@ def main(band=None):
         r = fc.result()
         st = r["stats"]
         spice.emit("locked", r["locked"], "{:d}")
-        spice.emit("power_mw", r["power_mw"])
+        # the transistors' power; benches/loop.py adds the logic's estimate into power_mw
+        spice.emit("power_transistors_mw", r["power_mw"])
+        for name, _ in POWER_BLOCKS:
+            spice.emit(f"power_{name}_mw", r["blocks_mw"][name])
+        total = sum(r["blocks_mw"].values())
+        diff = (total - r["power_mw"]) / r["power_mw"] * 100
+        spice.emit("power_blocks_sum_mw", total)
+        spice.emit("power_blocks_diff_pct", diff)
+        spice.log(f"power by block: the ammeters' sum {total:.4f} mW against the supply's "
+                  f"{r['power_mw']:.4f} mW, {diff:+.4f} % "
+                  + ("(within" if abs(diff) <= POWER_SUM_TOL_PCT else "(OUTSIDE")
+                  + f" {POWER_SUM_TOL_PCT} %)")
+        POWER["transistors_mw"] = r["power_mw"]
         if r["lock_time_us"] is not None:
             spice.emit("lock_time_us", r["lock_time_us"])
         else:

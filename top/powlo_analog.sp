@@ -23,45 +23,62 @@
 *
 * Loop: ref, fb -> pfd -> cp -> vctrl -> lpf -> vtune -> vco (tank with coil) -> cmldiv_a ->
 * cmldiv_b -> cml2cmos -> tspcdiv x3 -> fb.
+*
+* Ammeters: each block's supply comes from vdd through its own 0 V source, vam_BLOCK, so that a
+* deck reads each block's current as i(v.XTOP.vam_BLOCK) (the loop bench's power by block). They
+* carry no voltage: every block sees vdd. Every connection to vdd inside this subcircuit passes
+* through one of them, so their currents sum to the supply's.
 
 .subckt powlo_analog vdd vss pd ref hold b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 out fb clk_logic
 + fb_half win_lo win_hi vtune vctrl tankp tankn pe_clr pe_wide
 
 * bias: every reference current and voltage of the loop
-xbias vdd vss pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
+vam_bias vdd vdd_bias 0            $ ammeter: bias
+xbias vdd_bias vss pd ib_vco ib_cp ib_buf ib_cmp vb_div vmid vth_lo vth_hi bias
 
 * detector, pump, filter and the hold switch on the pump node
-xpfd vdd vss ref fb hold up upb dn dnb pfd
-xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
+vam_pfd vdd vdd_pfd 0              $ ammeter: pfd and the two phase checks
+vam_cp vdd vdd_cp 0                $ ammeter: cp
+vam_hold vdd vdd_hold 0            $ ammeter: hold_switch
+xpfd vdd_pfd vss ref fb hold up upb dn dnb pfd
+xcp vdd_cp vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 vctrl cp
 xlpf vctrl vtune vss lpf
-xhold vdd vss hold vmid vctrl hold_switch
+xhold vdd_hold vss hold vmid vctrl hold_switch
 
 * phase check beside the detector on up and dn (review L7); its NOR loads up and dn equally. A
 * second one on upb and dnb, cleared for good and its output open, gives the complements the same
 * load, as the pump's dummy NAND does, so each true/complement pair still turns over together
-xpc vdd vss up dn pe_clr pe_wide phase_check
-xpcd vdd vss upb dnb vdd pe_dummy phase_check
+xpc vdd_pfd vss up dn pe_clr pe_wide phase_check
+xpcd vdd_pfd vss upb dnb vdd_pfd pe_dummy phase_check
 
 * oscillator: core, bank and varactors; the coil's centre tap at vdd
-xvco vdd vss vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
-xcoil tankp tankn vdd coil
+vam_vco vdd vdd_vco 0              $ ammeter: vco core and bank, and the coil's centre tap (the
+*                                    tail's current reaches the tank through it)
+xvco vdd_vco vss vtune ib_vco b0 b1 b2 b3 b4 tankp tankn vco
+xcoil tankp tankn vdd_vco coil
 
 * output buffer into 50 Ohm
-xbuf vdd vss ib_buf tankp tankn out buf50
+vam_buf vdd vdd_buf 0              $ ammeter: buf50
+xbuf vdd_buf vss ib_buf tankp tankn out buf50
 
 * divider chain: 2 x 2 (CML) x 8 (TSPC) = 32
-xdiva vdd vss vb_div tankp tankn d2p d2n cmldiv_a
-xdivb vdd vss vb_div d2p d2n d4p d4n cmldiv_b
-xc2c vdd vss d4p d4n d4 cml2cmos
-xt1 vdd vss d4 d8 tspcdiv
-xt2 vdd vss d8 d16 tspcdiv
-xt3 vdd vss d16 fb tspcdiv
+vam_diva vdd vdd_diva 0            $ ammeter: cmldiv_a
+vam_divb vdd vdd_divb 0            $ ammeter: cmldiv_b
+vam_c2c vdd vdd_c2c 0              $ ammeter: cml2cmos
+vam_tspc vdd vdd_tspc 0            $ ammeter: the five tspcdiv (three here, ref/2 and fb/2 below)
+xdiva vdd_diva vss vb_div tankp tankn d2p d2n cmldiv_a
+xdivb vdd_divb vss vb_div d2p d2n d4p d4n cmldiv_b
+xc2c vdd_c2c vss d4p d4n d4 cml2cmos
+xt1 vdd_tspc vss d4 d8 tspcdiv
+xt2 vdd_tspc vss d8 d16 tspcdiv
+xt3 vdd_tspc vss d16 fb tspcdiv
 
 * the logic's clock and the counted feedback
-xtref vdd vss ref clk_logic tspcdiv
-xtfb vdd vss fb fb_half tspcdiv
+xtref vdd_tspc vss ref clk_logic tspcdiv
+xtfb vdd_tspc vss fb fb_half tspcdiv
 
 * window comparator on vtune (after R3-C3)
-xwin vdd vss ib_cmp vtune vth_lo vth_hi win_lo win_hi window_comp
+vam_win vdd vdd_win 0              $ ammeter: window_comp
+xwin vdd_win vss ib_cmp vtune vth_lo vth_hi win_lo win_hi window_comp
 
 .ends powlo_analog

@@ -112,6 +112,8 @@ struct Loop {
   std::vector<Op> ops;
   int last_rdata = 0;
   std::function<void(Loop&)> on_cycle;   // after each clk rising edge
+  std::function<void(double)> on_edge;   // after each clk or fb_half edge, with its time (s); the
+                                         // activity dump of the logic's power estimate
 
   Loop(Vpll_ctrl* d, const Corner& c, double f, uint64_t seed) : dut(d), cor(c), fref(f) {
     Rng r(seed);
@@ -167,6 +169,7 @@ struct Loop {
     } else {
       dut->clk = 0; dut->eval();
     }
+    if (on_edge) on_edge(te);
   }
   void fb_edge(double te) {
     if (!dut->hold) {
@@ -175,6 +178,7 @@ struct Loop {
     }
     fbh = !fbh;
     dut->fb_half = fbh; dut->eval();
+    if (on_edge) on_edge(te);
   }
   // filter over h seconds with the detector state held
   void filt(double h, double tend) {
