@@ -296,9 +296,15 @@ def op_nodesets(band, tries=3):
     oscillator's tail gate far from DC: vmid rose from 0.59 V to 0.89 V and the oscillator drifted
     11 MHz over the first 1.5 us of the cold lock at fast (design notes). So `op` is run again from
     the last answer's nodes until one ends without that fallback: from the fallback's state, with
-    the latches resolved, gmin stepping converges."""
+    the latches resolved, gmin stepping converges. An answer reached by gmin stepping is taken
+    once more as the start of a plain `op`: gmin stepping can end a few mV off the point that
+    Newton then finds from there (with the ammeters in top/powlo_analog.sp it left the pump's
+    smpb at 1.3 mV against 0.6 uV and smp 20 uV above vdd at tt, and the transients started
+    from those nodesets stopped on "timestep too small" at 40 fs; design notes, "The logic's
+    power and power by block")."""
     nodesets = []
-    for k in range(tries):
+    refined = False
+    for k in range(tries + 1):
         deck = top_deck("the operating point, hold = 1", band, ref_pulse(T0),
                         f"Vhold hold 0 {spice.VDD}", 0, None, [], nodesets=nodesets, op_only=True)
         # `print all` lists every node as "name = value", which spice.run reads as figures
@@ -306,8 +312,16 @@ def op_nodesets(band, tries=3):
         for need in ("vtune", "vctrl", "xtop.vmid", "xtop.xlpf.vz", "xtop.xvco.gt"):
             if need not in d:
                 raise spice.SimError(f"operating point: node {need} not printed")
-        items = [f"v({n})={v:.7g}" for n, v in d.items()]
+        # vdd itself takes no nodeset: it is held by Vvdd, and with the ammeters of
+        # top/powlo_analog.sp it touches only voltage sources, so it has no diagonal element,
+        # which KLU needs for a .nodeset ("the needed element doesn't exist in the matrix")
+        items = [f"v({n})={v:.7g}" for n, v in d.items() if n != "vdd"]
         nodesets = [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        if not fell_back(log) and "gmin stepping" in log and not refined:
+            refined = True
+            spice.log(f"operating point, op {k + 1}: reached by gmin stepping; op again from "
+                      "its nodes")
+            continue
         if not fell_back(log):
             spice.log(f"operating point (op {k + 1}): vmid {d['xtop.vmid']:.4f} V, C1 "
                       f"{d['xtop.xlpf.vz']:.4f} V, tail gate {d['xtop.xvco.gt']:.4f} V")
