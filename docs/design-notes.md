@@ -3121,3 +3121,144 @@ Mends after that run, from reading the change again (22 Dec 2026):
 - Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
   five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
   search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
+
+### The logic's power and power by block (issue 4/4)
+
+The row `power` reads "power in lock, transistors, logic included", and the loop bench printed
+the transistor deck's supply power alone (25.79 mW at tt in the CI run of bc827f7). Now the loop
+bench (benches/loop.py, loop mode) also estimates the logic's power in its own run folder, every
+run, and adds it: `power_mw = power_transistors_mw + logic_mw`; and the cold lock's deck reads
+each block's supply current through an ammeter.
+
+#### The logic's estimate (benches/logic_power.py; `make logic-power` runs it alone)
+
+Four tool runs in the folder (logic_power/ in the loop bench's run folder), each with its log:
+1. Yosys (benches/logic/synth.tcl, `read_slang`) synthesises rtl/pll_ctrl.sv to
+   sky130_fd_sc_hd with the tt Liberty (tt_025C_1v80): `synth -flatten -nofsm` (the state
+   registers keep the RTL's names and encoding, so the activity file names them), dfflibmap and
+   abc with the Liberty, no lpflow or probe cells (left free, abc took 13 lpflow_inputiso1p and
+   19 lpflow_isobufsrc cells, isolation cells of a power-gated flow), hilomap, `rename
+   -enumerate` (the same names in the Verilog and the JSON netlist). 1361 cells, 13274 um2, of
+   which 259 flip-flops (234 dfrtp, 15 dfrtn on fb_half's falling edge, 10 dfstp). One netlist for
+   every corner.
+2. Verilator builds the logic bench's behavioural loop (benches/logic/loop.h) around the RTL with
+   tracing, driven by a small driver (benches/logic/power_tb.cpp) as the logic bench's cold-lock
+   case drives it: tt law, fref 150 MHz (clk_logic 75 MHz), seed 77. Reset, bias wait, band
+   search, release, lock at clk cycle 1528 (20.37 us); 64 cycles later the dump starts on a clk
+   rising edge and holds every clk and fb_half edge of **4096 clk_logic cycles** (54.61 us, 128
+   lock-detect windows), in femtoseconds from that edge; lock stays high in every one of them
+   (the driver exits 1 otherwise). loop.h has one addition for this: an optional hook called after
+   each clk and fb_half edge with its time (the logic bench leaves it empty; its cases and lines
+   are as they were: `make logic-bench`, failures = 0, 22 Dec 06:14).
+3. OpenSTA's read_vcd and read_saif set activities on pins only (a name in the file must be a
+   port or an instance's pin), and a register of the RTL is a net of the netlist. First try: the
+   Verilator VCD read as it is with `-scope TOP/pll_ctrl` annotated 38 pins, the ports, and gave
+   0.832 mW with 0.03 uW combinational: every register was taken as idle. So the bench turns the
+   VCD into a SAIF file in the netlist's names: each net whose name the synthesis kept takes the
+   activity (toggle count, time high) of the RTL signal of that name, set on the pin that drives
+   it (the flip-flop's Q, a gate's output or the input port). A net that carries two RTL names of
+   unequal activity would end the estimate as a disagreement between RTL and netlist (none).
+   clk and fb_half are left out: their pins follow the clocks of step 4.
+4. OpenSTA (benches/logic/power.tcl) reads the corner's Liberty and the netlist, creates clk and
+   fb_half at 13.0 ns (76.9 MHz, the highest clk_logic; fb_half runs at that rate in lock), reads
+   the SAIF, propagates activity from it through the unnamed combinational nets, and
+   `report_power`; its Total is logic_mw. No wires: no parasitics, pin loads only.
+
+Annotation: 288 of the netlist's 1377 driven nets (20.9 %) take their activity from the file: the
+16 input bits other than the two clocks, all 259 flip-flop outputs and 13 named gate outputs; the
+other 1089 are unnamed combinational nets whose activity OpenSTA propagates from those (it
+assumes their inputs independent). `report_activity_annotation` counts pins: saif 288,
+unannotated 4733 (the load pins take their driver's activity through the wire, the clock pins the
+clocks'). 186 of the 288 nets do not toggle in lock. The clocks are what sets the flip-flops'
+clock power: with both clocks at 13.33 ns in place of 13.0 the sequential internal power fell by
+2.4 %, as the period.
+
+At the slow and fast corners the kit ships no sky130_fd_sc_hd library at 1.71 V 125 C nor at
+1.89 V -40 C; the estimate takes the nearest shipped ones, **ss_100C_1v60 at slow** (lower
+supply than 1.71 V, cooler than 125 C) and **ff_n40C_1v95 at fast** (higher supply than 1.89 V),
+and names the library in its comment line. The row judges tt only, with the tt library.
+
+Tried and dropped: simulating the synthesised netlist itself in Verilator with the kit's cell
+models, so that every pin would carry its own activity. The models' sequential primitives race in
+Verilator: the reset synchroniser's two flip-flops passed reset in one edge (the search started 2
+cycles early), and the band search never moved the band. Building it with every signal public
+also took over ten minutes (stopped).
+
+Figures (`make logic-power`, 22 Dec 2026 06:13, 11.9 s wall, 10.8 s CPU; the same steps run by
+`python3 benches/logic_power.py FOLDER slow|fast` at 06:14):
+
+| corner (Liberty) | logic_mw | internal | switching | leakage |
+|---|---|---|---|---|
+| tt (tt_025C_1v80) | 1.630 | 1.263 | 0.367 | 5.6 nW |
+| slow (ss_100C_1v60) | 1.308 | | | |
+| fast (ff_n40C_1v95) | 1.876 | | | |
+
+At tt the flip-flops take 0.877 mW (mostly their clock pins at 76.9 MHz) and the combinational
+cells 0.753 mW. The estimate is the netlist at its pin loads: wires would add to the switching
+part (0.37 mW).
+
+The loop bench runs the estimate in a thread beside its two transistor processes, at nice 19
+like every run off the loop's critical path (12.1 s there), and prints `logic_mw`,
+`logic_nets_annotated_pct`, `logic_seconds`, a plain line saying what the estimate is (synthesised
+netlist, the Liberty, the clocks, the Verilator activity of 4096 locked cycles, the share from
+the file, no wires), then `power_mw`. A failure of synthesis, the Verilator build or run, the
+activity file or STA (or a missing Total line) ends the bench with a non-zero exit and the
+reason after its other figures, and no power_mw.
+
+#### Power by block
+
+top/powlo_analog.sp now feeds each block from vdd through its own 0 V source (vam_bias,
+vam_pfd for the pfd and both phase checks, vam_cp, vam_hold, vam_vco for the core, its bank and
+the coil's centre tap, vam_buf, vam_diva, vam_divb, vam_c2c, vam_tspc for the five tspcdiv,
+vam_win), commented as ammeters; its ports are as they were, and only the loop bench's decks
+include it (benches/fit.py reads its instance lines for counts and area, which are unchanged).
+The cold lock's deck averages each current over the same last 0.3 us in lock as the supply's
+power and prints power_BLOCK_mw, their sum and its difference from the supply's total.
+
+Two failures on the way (the first `signoff sim signoff/powlo.toml loop --corner tt`, 06:14,
+ended at 06:17 with both transient processes stopped at once):
+- KLU: "The needed element doesn't exist in the matrix ... Please specify an existing element
+  for .nodeset", then "doAnalyses: out of memory". Cause: the bench sets a .nodeset on every node
+  of the operating point, vdd included; with the ammeters vdd touches only voltage sources, which
+  give it no diagonal element. Fix: no nodeset on vdd (it is held by Vvdd; no other node is so).
+- Then "Timestep too small; time = 4e-14 ... trouble with node xtop.xbias.pg" (scratch decks
+  with signoff's header and the hs compatibility mode). Cause: the operating point, reached by
+  gmin stepping as before, ended with the pump's smpb at 1.3 mV (0.62 uV in the CI run of
+  bc827f7) and smp 20 uV above vdd; transients started from those nodesets stopped at 40 fs (with
+  the CI run's nodesets, or only smpb set back to 0.62 uV, they ran). Fix: an operating point
+  reached by gmin stepping is taken once more as the start of a plain `op`, which converges from
+  there by Newton alone to smpb 0.62 uV (one more op of about 1 s).
+
+Run: `signoff sim signoff/powlo.toml loop --corner tt --out build/signoff/pwtt`, 22 Dec 2026
+06:20 to 06:49 (fits 2.51 min; cold and step processes from 06:23:22, 24.2 and 22.8 min; bench
+24.5 min; the other helpers' runs shared the machine), exit 0, every row of the bench met at tt:
+
+| block | power in lock, tt (mW) | share |
+|---|---|---|
+| buf50 (into 50 Ohm) | 11.552 | 44.8 % |
+| vco core and bank, with the coil's centre tap | 6.430 | 24.9 % |
+| cmldiv_a | 2.926 | 11.3 % |
+| cp | 1.690 | 6.6 % |
+| cmldiv_b | 1.325 | 5.1 % |
+| bias | 1.196 | 4.6 % |
+| pfd and the two phase checks | 0.378 | 1.5 % |
+| cml2cmos | 0.156 | 0.6 % |
+| tspcdiv, five | 0.082 | 0.3 % |
+| window_comp | 0.055 | 0.2 % |
+| hold_switch | 0.00000002 | 0 |
+| sum of the blocks | 25.790 | the supply's 25.790, +0.00001 % |
+| the transistors (power_transistors_mw) | 25.790 | |
+| the logic, estimated (logic_mw) | 1.630 | |
+| **power_mw (row power, at most 40)** | **27.421** | |
+
+Against the CI run of bc827f7 (the same circuits without ammeters, loop bench at tt): the
+transistors' power is the same to the last printed digit (25.7902 mW), and every block figure,
+the band choice, the lock time, phase_error_max_ps, f_osc_ghz, locked_pe_edges and the step's
+times are unchanged; the rest moved by numerical noise: final_ppm -1.993 to -1.979,
+phase_error_ps -13.692 to -13.696, locked_pe_ps 13.474 to 13.483 (row locked_phase_error),
+vtune_final_v 0.872035 to 0.871995, spur_dbc_out -87.50 to -87.44, spur_half_dbc_out -70.78 to
+-70.69, step_peak_mv 50.087 to 50.082, step_pre_ppm -33.49 to -33.56, step_vtune_end_mv 0.999
+to 0.990, step_error_pct 17.9265 to 17.9284 (row model_agreement). power_mw moved from 25.79 to
+27.42 by the logic's 1.63 mW. The transient processes ran at 312 points a second against 344 and
+348 in the CI run (24.2 and 22.8 min against 22.0 and 20.6); the machine was shared with other
+runs here, so this run does not separate the ammeters' cost from the load.
