@@ -3190,8 +3190,8 @@ Figures (`make logic-power`, 22 Dec 2026 06:13, 11.9 s wall, 10.8 s CPU; the sam
 | corner (Liberty) | logic_mw | internal | switching | leakage |
 |---|---|---|---|---|
 | tt (tt_025C_1v80) | 1.630 | 1.263 | 0.367 | 5.6 nW |
-| slow (ss_100C_1v60) | 1.308 | | | |
-| fast (ff_n40C_1v95) | 1.876 | | | |
+| slow (ss_100C_1v60) | 1.308 | 1.015 | 0.285 | 8.2 uW |
+| fast (ff_n40C_1v95) | 1.876 | 1.440 | 0.437 | 8.8 nW |
 
 At tt the flip-flops take 0.877 mW (mostly their clock pins at 76.9 MHz) and the combinational
 cells 0.753 mW. The estimate is the netlist at its pin loads: wires would add to the switching
@@ -3252,8 +3252,8 @@ Run: `signoff sim signoff/powlo.toml loop --corner tt --out build/signoff/pwtt`,
 | **power_mw (row power, at most 40)** | **27.421** | |
 
 Against the CI run of bc827f7 (the same circuits without ammeters, loop bench at tt): the
-transistors' power is the same to the last printed digit (25.7902 mW), and every block figure,
-the band choice, the lock time, phase_error_max_ps, f_osc_ghz, locked_pe_edges and the step's
+transistors' power is the same to the last printed digit (25.7902 mW), and the bias, comparator
+and hold-switch figures, the band choice, the lock time, phase_error_max_ps, f_osc_ghz, locked_pe_edges and the step's
 times are unchanged; the rest moved by numerical noise: final_ppm -1.993 to -1.979,
 phase_error_ps -13.692 to -13.696, locked_pe_ps 13.474 to 13.483 (row locked_phase_error),
 vtune_final_v 0.872035 to 0.871995, spur_dbc_out -87.50 to -87.44, spur_half_dbc_out -70.78 to
