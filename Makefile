@@ -4,6 +4,7 @@
 #                and the synthesizer's whole one, then the pending list
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
+#   make logic-power  the logic's power estimate alone (build/logic_power; the loop bench runs it too)
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 # Both lock and test do their own set-up on a fresh machine (make setup).
 

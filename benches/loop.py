@@ -27,7 +27,7 @@ def model_cmd(params_path, *args):
 
 def logic_result(fut):
     """The logic's power estimate from its thread: prints logic_mw, its annotation share and its
-    time, and the line that says what it is; returns logic_mw, or (None, the reason)."""
+    time, and the line that says what it is; returns (logic_mw, None), or (None, the reason)."""
     import logic_power  # noqa: E402
     try:
         fig = fut.result()
