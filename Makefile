@@ -4,6 +4,7 @@
 #                and the synthesizer's whole one, then the pending list
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
+#   make logic-power  the logic's power estimate alone (build/logic_power; the loop bench runs it too)
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 #   make datasheet RUN=... COMMIT=... DATE=...  the datasheet's generated tables from a whole run
 # Both lock and test do their own set-up on a fresh machine (make setup).
@@ -116,6 +117,16 @@ logic-bench:
 	  rtl/pll_ctrl.sv benches/logic/tb_pll_ctrl.cpp >$(LOGIC_BUILD)/build.log 2>&1 \
 	  || { cat $(LOGIC_BUILD)/build.log; echo "logic-bench: build failed"; exit 1; }
 	@$(LOGIC_BUILD)/tb_pll_ctrl
+
+# logic-power: the logic's power estimate alone (benches/logic_power.py), the same steps the loop
+# bench runs in its own run folder at each of its corners: Yosys to sky130_fd_sc_hd tt, the
+# Verilator run of the locked state (benches/logic/power_tb.cpp), OpenSTA report_power at 76.9 MHz.
+# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast.
+LOGIC_POWER_CORNER ?= tt
+.PHONY: logic-power
+logic-power:
+	@rm -rf build/logic_power
+	@$(PYTHON) benches/logic_power.py build/logic_power $(LOGIC_POWER_CORNER)
 
 
 # ---- The loop's sign (benches/sign.sp): target sign-bench ----
