@@ -29,7 +29,7 @@ int main(int argc, char** argv) {
   auto ctx = std::make_unique<VerilatedContext>();
   ctx->traceEverOn(true);
   auto dut = std::make_unique<Vpll_ctrl>(ctx.get());
-  Corner tt{"tt", 4.369e9, 5.262e9, 128e6};   // the logic bench's tt law (loop.h)
+  Corner tt{"tt", 4.369e9, 5.262e9, 128e6, 0.616};   // the logic bench's tt law and the pump's share on the filter (loop.h)
   tt.fit();
   Loop L(dut.get(), tt, 150e6, 77);
 
