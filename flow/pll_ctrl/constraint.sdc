@@ -1,0 +1,99 @@
+# pll_ctrl on sky130_fd_sc_hd: the constraints of Powlo's logic, every port stated.
+# Units are the kit Liberty's: ns and pF. Read by the OpenROAD flow (flow/pll_ctrl/config.mk) at
+# floorplan and again once the clock tree is built (post_cts.tcl), and by the flow bench's own
+# timing sessions (sta_corner.tcl).
+
+current_design pll_ctrl
+
+# ---- Clocks ----
+# clk = clk_logic = ref/2 from the transistor tspcdiv: 13.0 ns at the highest reference, 153.75 MHz.
+create_clock -name clk -period 13.0 [get_ports clk]
+# fb_half = fb/2 = f/64 from the second tspcdiv, at its fastest over the whole band plan: band 0 at
+# fast with vtune at 1.3 V ran at 5.464 GHz (oscillator bench, CI run of bc827f7), 11.7 ns at f/64;
+# 11.0 ns (5.82 GHz) leaves 6 % for vtune driven past 1.3 V toward the rail during acquisition.
+# Both of its edges clock a counter (rcnt/rgray on the rising, fcnt/fgray on the falling edge).
+create_clock -name fb_half -period 11.0 [get_ports fb_half]
+# A divided reference has ps of jitter; 0.2 ns covers it and the supply's push on the tspcdiv's edge.
+set_clock_uncertainty -setup 0.20 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# On-chip variation: 5 % early and late on cells and nets, as a block is timed at sign-off.
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# ---- Port groups ----
+set analog_in  [get_ports {win_lo win_hi pe_wide}]
+set host_in    [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set async_in   [get_ports {win_lo win_hi pe_wide rst_n}]
+set analog_out [get_ports {band[*] hold icp[*] pe_clr}]
+set host_out   [get_ports {lock reg_rdata[*]}]
+
+# ---- Drivers ----
+# The tspcdiv's q (PMOS 1.26 um, two NMOS 0.84 um in series), the window comparator's output
+# inverters (PMOS 1 um, NMOS 0.5 um) and the phase check's (PMOS 2 um, NMOS 1 um) are each about
+# a kit inv_1 (PMOS 1.0 um, NMOS 0.65 um).
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {clk fb_half}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $analog_in
+# The host's bus and reset: a kit buf_2 each (a host register's output buffer).
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $host_in
+
+# ---- Loads (pF): the receiving gates at about 10 fF/um2 of gate area, plus 0.02 pF of wire ----
+# band: the bank's switch (nfet_01v8_lvt W 5, 10, 20, 40, 80 um at L 0.15 for b0 to b4) and its
+# bbar inverter
+set_load 0.035 [get_ports {band[0]}]
+set_load 0.040 [get_ports {band[1]}]
+set_load 0.055 [get_ports {band[2]}]
+set_load 0.085 [get_ports {band[3]}]
+set_load 0.150 [get_ports {band[4]}]
+# hold: the pfd's hold inverter and the hold switch's inverter and NMOS gate (W 4 um)
+set_load 0.030 [get_ports hold]
+# icp: the pump's code inverter and its four pass gates (W 0.5 um each)
+set_load 0.030 [get_ports {icp[*]}]
+# pe_clr: the phase check's latch NOR, its enable NOR and its clear NMOS
+set_load 0.030 [get_ports pe_clr]
+# lock and reg_rdata: a host register's input and its wire
+set_load 0.020 $host_out
+
+# ---- Port budgets, counted from the mean clock arrival at the registers ----
+# (at_mean_arrival gives '-clock clk' before the tree and adds the register nearest the mean
+# arrival as -reference_pin once ::clock_tree_built is set: the host shares clk_logic's tree.)
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# Register bus, launched by a host register on clk_logic: its clock-to-Q at slow (about 0.5 ns)
+# and its route, 4.0 ns at most; at least its clock-to-Q at fast, 0.2 ns.
+set_input_delay {*}$outside -max 4.0 $host_in
+set_input_delay {*}$outside -min 0.2 $host_in
+
+# lock and reg_rdata (reg_rdata is a combinational read of reg_addr) are caught by a host register
+# on the next edge of clk_logic: 4.0 ns for its route and setup; its hold is met by its own route.
+set_output_delay {*}$outside -max 4.0 $host_out
+set_output_delay {*}$outside -min 0.0 $host_out
+
+# band, hold, icp and pe_clr go to analog cells that no clock samples. They must have reached them
+# within 4.0 ns of clk's edge: clk_logic rises 0.2 to 0.4 ns after a reference edge, and the next
+# reference edge, where the pfd acts on hold, comes 6.5 ns after it at 153.75 MHz; 2 ns are left
+# for the wire across the block and the cells' input inverters. 13.0 - 4.0 = 9.0 ns outside.
+set_output_delay {*}$outside -max 9.0 $analog_out
+set_output_delay {*}$outside -min 0.0 $analog_out
+
+# ---- Asynchronous inputs and the crossing ----
+# win_lo, win_hi (the window comparator), pe_wide (the phase check's latch) and rst_n's release
+# come at any time: each enters a two-flip-flop synchroniser (rst_n also clears the fb_half
+# counters, whose differences alone are used). Each keeps a bound of 2.0 ns from its port to its
+# first flip-flop, clock latency aside, so that the synchronisers' resolution time is not spent
+# on the wire; no hold check, since the synchroniser resolves either way.
+set_input_delay 0.0 -clock clk $async_in
+set_max_delay 2.0 -ignore_clock_latency -from $async_in
+set_false_path -hold -from $async_in
+
+# fb_half -> clk: the Gray copies rgray and fgray, read by clk through two flip-flops. One bit
+# changes per fb_half edge, so the eight bits of a copy must reach their first flip-flops within
+# less than one fb_half period (11.0 ns) of each other: a bound of half of it, 5.5 ns from launch
+# to capture, clock latency aside, holds the skew below that; no hold check (the synchroniser
+# resolves either way).
+set_max_delay 5.5 -ignore_clock_latency -from [get_clocks fb_half] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks fb_half] -to [get_clocks clk]
