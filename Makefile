@@ -101,6 +101,33 @@ logic-bench:
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
 
+# ---- The logic's OpenROAD flow (flow/pll_ctrl/): targets flow and flow-bench ----
+# flow: pll_ctrl through the OpenROAD flow under $(FLOW_HOME) (sky130hd, corners slow and fast,
+# 2 threads) into build/flow, afresh each time (no earlier run's result is reused): the routed
+# GDS, DEF, netlist and extraction (results/sky130hd/pll_ctrl/base/6_final.*), then its abstract
+# (pll_ctrl.lef and pll_ctrl_slow.lib, _fast.lib). Its log is build/flow/flow.log.
+# flow-bench: flow, then the figures (flow/pll_ctrl/figures.py): setup slack at slow and hold
+# slack at fast (one OpenSTA session a corner on the routed design), the detailed router's DRC
+# count, cells, area, utilisation and power; a missing or unparsed report exits non-zero.
+# The flow's own `make lvs` fails as installed; no row asks for it (docs/design-notes.md).
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pll_ctrl/config.mk FLOW_HOME=$(FLOW_HOME)
+.PHONY: flow flow-bench
+flow:
+	@for t in yosys openroad klayout; do command -v $$t >/dev/null || { echo "flow: $$t not found"; exit 1; }; done
+	@test -f $(FLOW_HOME)/Makefile || { echo "flow: no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
+	@cd $(FLOW_WORK) && { $(ORFS) && $(ORFS) generate_abstract; } >$(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -40 $(FLOW_WORK)/flow.log; echo "flow: the OpenROAD flow failed (build/flow/flow.log)"; exit 1; }
+
+# The corners' Liberty files as the flow's configuration names them; tt (for power) is the kit's.
+flow-bench: flow
+	@cd $(FLOW_WORK) && slow=$$($(ORFS) -s print-SLOW_LIB_FILES | sed -n 's/^SLOW_LIB_FILES: //p') \
+	  && fast=$$($(ORFS) -s print-FAST_LIB_FILES | sed -n 's/^FAST_LIB_FILES: //p') \
+	  && cd $(CURDIR) && python3 flow/pll_ctrl/figures.py $(FLOW_WORK) $(CURDIR)/flow/pll_ctrl/constraint.sdc \
+	    "$$slow" "$$fast" $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # ---- The loop model (model/): target model ----
 # The Verilated logic (rtl/pll_ctrl.sv) inside the C++17 loop model: build/model/powlo_model.
 # MODEL_RTL may name another file with the same ports (the model's own stand-in while testing).
