@@ -105,10 +105,12 @@ logic-bench:
 # flow: pll_ctrl through the OpenROAD flow under $(FLOW_HOME) (sky130hd, corners slow and fast,
 # 2 threads) into build/flow, afresh each time (no earlier run's result is reused): the routed
 # GDS, DEF, netlist and extraction (results/sky130hd/pll_ctrl/base/6_final.*), then its abstract
-# (pll_ctrl.lef and pll_ctrl_slow.lib, _fast.lib). Its log is build/flow/flow.log.
+# (pll_ctrl.lef and pll_ctrl_slow.lib, _fast.lib) and the flow's KLayout DRC of the GDS. Its log
+# is build/flow/flow.log.
 # flow-bench: flow, then the figures (flow/pll_ctrl/figures.py): setup slack at slow and hold
 # slack at fast (one OpenSTA session a corner on the routed design), the detailed router's DRC
-# count, cells, area, utilisation and power; a missing or unparsed report exits non-zero.
+# count (and beside it the KLayout deck's and the antenna check's), cells, area, utilisation and
+# power; a missing or unparsed report exits non-zero.
 # The flow's own `make lvs` fails as installed; no row asks for it (docs/design-notes.md).
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
@@ -118,7 +120,7 @@ flow:
 	@for t in yosys openroad klayout; do command -v $$t >/dev/null || { echo "flow: $$t not found"; exit 1; }; done
 	@test -f $(FLOW_HOME)/Makefile || { echo "flow: no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
-	@cd $(FLOW_WORK) && { $(ORFS) && $(ORFS) generate_abstract; } >$(FLOW_WORK)/flow.log 2>&1 \
+	@cd $(FLOW_WORK) && { $(ORFS) && $(ORFS) generate_abstract drc; } >$(FLOW_WORK)/flow.log 2>&1 \
 	  || { tail -40 $(FLOW_WORK)/flow.log; echo "flow: the OpenROAD flow failed (build/flow/flow.log)"; exit 1; }
 
 # The corners' Liberty files as the flow's configuration names them; tt (for power) is the kit's.

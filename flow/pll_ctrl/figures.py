@@ -6,7 +6,7 @@ Prints `name = number` lines:
   setup_slack_ns    worst setup slack at the slow corner (its own OpenSTA session, sta_corner.tcl)
   hold_slack_ns     worst hold slack at the fast corner (likewise)
   drc_violations    the detailed router's DRC report of the routed design (5_route_drc.rpt)
-  and, beside them: the other slack at each corner, the flow's cell count, cell area and core
+  and, beside them: the KLayout deck's DRC count and the antenna check's, the other slack at each corner, the flow's cell count, cell area and core
   utilisation (its final metrics), and power at tt, slow and fast (OpenSTA's default activity).
 A report that is missing or does not parse prints no figure for its row and the script exits 1.
 """
@@ -74,6 +74,18 @@ else:
         show("drc_violations", count, "{:d}")
 
 # ---- Beside the rows ----
+# The flow's KLayout deck on the final GDS (front-end rules too, which the router does not see)
+# and the antenna check after routing.
+try:
+    lyrdb = open(os.path.join(reports, "6_drc.lyrdb")).read()
+    show("klayout_drc_violations", lyrdb.count("<value>"), "{:d}")
+except OSError as e:
+    fail(f"no KLayout DRC report ({e})")
+try:
+    ant = re.findall(r"ANT-0002\] Found (\d+) net violations", open(route_log).read())
+    show("antenna_violations", int(ant[-1]), "{:d}")
+except (OSError, IndexError) as e:
+    fail(f"the router's log gives no antenna count ({e!r})")
 for name in ("setup_slack_fast_ns", "hold_slack_slow_ns"):
     if name in sta:
         show(name, sta[name])
