@@ -32,8 +32,10 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
 
 # Timing corners: the flow repairs both at once. The specification's slow corner is ss, 1.71 V,
 # 125 C and its fast corner ff, 1.89 V, -40 C; the kit's nearest libraries:
-#  slow: ss_100C_1v60. 0.11 V under the corner's supply outweighs its 25 C less (at 1.6 V the
-#        cells slow with heat): the slowest of the kit's ss set that is not below 1.6 V.
+#  slow: ss_100C_1v60, 0.11 V under the corner's supply and 25 C under its temperature. Near
+#        1.6 V the kit's ss cells are slower cold than hot (on one routed design ss_n40C_1v60 left
+#        -1.84 ns where ss_100C_1v60 left +0.54), so both differences make it slower than the
+#        corner: the nearest library, and on the safe side.
 #  fast: ff_n40C_1v95. The corner's temperature, 0.06 V above its supply: faster than the corner,
 #        so hold is judged a little harder than the specification asks.
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -6,8 +6,10 @@ Prints `name = number` lines:
   setup_slack_ns    worst setup slack at the slow corner (its own OpenSTA session, sta_corner.tcl)
   hold_slack_ns     worst hold slack at the fast corner (likewise)
   drc_violations    the detailed router's DRC report of the routed design (5_route_drc.rpt)
-  and, beside them: the KLayout deck's DRC count and the antenna check's, the other slack at each corner, the flow's cell count, cell area and core
-  utilisation (its final metrics), and power at tt, slow and fast (OpenSTA's default activity).
+  and, beside them: the KLayout deck's DRC count and the antenna check's, the other slack at each
+  corner, setup at the two ss libraries at -40 C that bracket the operating range's slow_cold,
+  the flow's cell count, cell area and core utilisation (its final metrics), and power at tt,
+  slow and fast (OpenSTA's default activity).
 A report that is missing or does not parse prints no figure for its row and the script exits 1.
 """
 import json
@@ -34,8 +36,12 @@ def show(name, value, fmt="{:.4f}"):
 
 
 # ---- One timing session a corner (slow, fast, and tt for power) ----
+# Beside them, setup at -40 C: the operating range's slow_cold (ss, 1.71 V, -40 C) has no library
+# in the kit; its neighbours at 1.60 V and 1.76 V bracket it (the cells are slower cold there).
+kit = os.path.dirname(tt_lib)
+cold = [(c, os.path.join(kit, f"sky130_fd_sc_hd__{c}.lib")) for c in ("ss_n40C_1v60", "ss_n40C_1v76")]
 sta = {}
-for corner, lib in (("slow", slow_lib), ("fast", fast_lib), ("tt", tt_lib)):
+for corner, lib in [("slow", slow_lib), ("fast", fast_lib), ("tt", tt_lib)] + cold:
     log = os.path.join(work, f"sta_{corner}.log")
     env = dict(os.environ, POWLO_RESULTS=results, POWLO_LIB=lib, POWLO_SDC=sdc,
                POWLO_CORNER=corner)
@@ -86,7 +92,8 @@ try:
     show("antenna_violations", int(ant[-1]), "{:d}")
 except (OSError, IndexError) as e:
     fail(f"the router's log gives no antenna count ({e!r})")
-for name in ("setup_slack_fast_ns", "hold_slack_slow_ns"):
+for name in ("setup_slack_fast_ns", "hold_slack_slow_ns", "setup_slack_ss_n40C_1v60_ns",
+             "setup_slack_ss_n40C_1v76_ns"):
     if name in sta:
         show(name, sta[name])
 metrics = os.path.join(logs, "6_report.json")
