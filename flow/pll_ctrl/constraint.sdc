@@ -63,8 +63,9 @@ set_load 0.020 $host_out
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# Register bus, launched by a host register on clk_logic: its clock-to-Q at slow (about 0.5 ns)
-# and its route, 4.0 ns at most; at least its clock-to-Q at fast, 0.2 ns.
+# Register bus, launched by a host register on clk_logic: its clock-to-Q at slow (0.6 to 0.9 ns
+# for a dfrtp_1 at ss_100C_1v60) and its route, 4.0 ns at most; at least its clock-to-Q at fast,
+# 0.2 ns (0.19 ns at ff_n40C_1v95).
 set_input_delay {*}$outside -max 4.0 $host_in
 set_input_delay {*}$outside -min 0.2 $host_in
 
@@ -74,9 +75,10 @@ set_output_delay {*}$outside -max 4.0 $host_out
 set_output_delay {*}$outside -min 0.0 $host_out
 
 # band, hold, icp and pe_clr go to analog cells that no clock samples. They must have reached them
-# within 4.0 ns of clk's edge: clk_logic rises 0.2 to 0.4 ns after a reference edge, and the next
-# reference edge, where the pfd acts on hold, comes 6.5 ns after it at 153.75 MHz; 2 ns are left
-# for the wire across the block and the cells' input inverters. 13.0 - 4.0 = 9.0 ns outside.
+# within 4.0 ns of clk's edge: clk_logic rises one TSPC stage's delay after a reference edge, and
+# the next reference edge, where the pfd acts on hold, comes 6.5 ns after that edge at 153.75 MHz;
+# the rest is for the TSPC stage, the wire to the cells and their input inverters.
+# 13.0 - 4.0 = 9.0 ns outside.
 set_output_delay {*}$outside -max 9.0 $analog_out
 set_output_delay {*}$outside -min 0.0 $analog_out
 

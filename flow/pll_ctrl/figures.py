@@ -39,7 +39,7 @@ def show(name, value, fmt="{:.4f}"):
 # Beside them, setup at -40 C: the operating range's slow_cold (ss, 1.71 V, -40 C) has no library
 # in the kit; its neighbours at 1.60 V and 1.76 V bracket it (the cells are slower cold there).
 kit = os.path.dirname(tt_lib)
-cold = [(c, os.path.join(kit, f"sky130_fd_sc_hd__{c}.lib")) for c in ("ss_n40C_1v60", "ss_n40C_1v76")]
+cold = [(c.lower(), os.path.join(kit, f"sky130_fd_sc_hd__{c}.lib")) for c in ("ss_n40C_1v60", "ss_n40C_1v76")]
 sta = {}
 for corner, lib in [("slow", slow_lib), ("fast", fast_lib), ("tt", tt_lib)] + cold:
     log = os.path.join(work, f"sta_{corner}.log")
@@ -92,8 +92,8 @@ try:
     show("antenna_violations", int(ant[-1]), "{:d}")
 except (OSError, IndexError) as e:
     fail(f"the router's log gives no antenna count ({e!r})")
-for name in ("setup_slack_fast_ns", "hold_slack_slow_ns", "setup_slack_ss_n40C_1v60_ns",
-             "setup_slack_ss_n40C_1v76_ns"):
+for name in ("setup_slack_fast_ns", "hold_slack_slow_ns", "setup_slack_ss_n40c_1v60_ns",
+             "setup_slack_ss_n40c_1v76_ns"):
     if name in sta:
         show(name, sta[name])
 metrics = os.path.join(logs, "6_report.json")

@@ -3121,3 +3121,122 @@ Mends after that run, from reading the change again (22 Dec 2026):
 - Seen and left: the oscillator deck (benches/vco.sp) and the chain deck write the band code's
   five bits out twice each (the same five lines of arithmetic and alters); the loop bench's band
   search ties vtune to the fixture's inner node xosc.vmid (the fixture has no vmid port).
+
+## The logic's flow (pll_ctrl on sky130_fd_sc_hd)
+
+`make flow` takes rtl/pll_ctrl.sv through the OpenROAD flow under $FLOW_HOME (platform sky130hd)
+with the design configuration flow/pll_ctrl/config.mk, the constraints flow/pll_ctrl/constraint.sdc
+and the step after the clock tree flow/pll_ctrl/post_cts.tcl, into build/flow (WORK_HOME; nothing
+is written under $FLOW_HOME), afresh each time, 2 threads. It leaves the routed GDS, DEF, netlist
+and extraction (results/sky130hd/pll_ctrl/base/6_final.*), the abstract (pll_ctrl.lef,
+pll_ctrl_slow.lib, pll_ctrl_fast.lib) and the flow's KLayout DRC of the GDS. `make flow-bench`
+(bench `flow`, `no_corners`, rows at tt) then prints the figures with flow/pll_ctrl/figures.py:
+setup slack at slow and hold slack at fast, each from its own OpenSTA session on the routed design
+with that corner's Liberty alone (flow/pll_ctrl/sta_corner.tcl: 6_final.odb, the flow's OpenRCX
+extraction 6_final.spef, the project's SDC read with the tree marked built), and the detailed
+router's DRC count (5_route_drc.rpt, checked against the router's own final count). Beside them:
+the KLayout deck's count and the antenna check's, the other slack at each corner, setup at two
+libraries at -40 C (below), cells, area and utilisation from the flow's final metrics, and power.
+A report that is missing or does not parse prints no figure for its row and fails the bench.
+
+Choices:
+- Clocks. clk at 13.0 ns (153.75 MHz / 2). fb_half at 11.0 ns: band 0 at fast with vtune at 1.3 V
+  ran at 5.464 GHz (the oscillator bench's bands.csv, CI run of bc827f7), 11.7 ns at f/64; 11.0 ns
+  (5.82 GHz) leaves 6 % for vtune driven toward the rail during acquisition. Uncertainty 0.2 ns
+  setup, 0.05 ns hold; derates of 5 %, early and late, on cells and nets.
+- The crossing. fb_half to clk (the Gray copies rgray and fgray into rg_s1 and fg_s1): set_max_delay
+  5.5 ns, clock latency aside, and no hold check. One bit of a copy changes per fb_half edge, so
+  the bits must arrive within less than one fb_half period of each other: half of it bounds the
+  skew. No clock groups (they would remove the bound). Yosys merges rgray[7] with rcnt[7] (equal
+  registers); the path starts at rcnt[7] then, with the same bound.
+- Asynchronous inputs. win_lo, win_hi, pe_wide and rst_n: input delay 0 on clk, a bound of 2.0 ns
+  from the port to the first flip-flop (or, for rst_n, to the clear pins of the reset synchroniser
+  and of the fb_half counters), clock latency aside, and no hold check.
+- Port budgets count from the mean clock arrival at the registers (at_mean_arrival of the sign-off
+  tool's SDC library): the host shares clk_logic's tree. The register bus: input delay 4.0 ns max
+  (a host register's clock-to-Q at slow, 0.6 to 0.9 ns, and its route), 0.2 ns min (its
+  clock-to-Q at fast, 0.19 ns). lock and reg_rdata (a combinational read of reg_addr) to a host
+  register on the next edge: output delay 4.0 ns max, 0 min. band, hold, icp and pe_clr to analog
+  cells that no clock samples: they must be there within 4.0 ns of clk's edge, before the next
+  reference edge at 6.5 ns where the pfd acts on hold (output delay 9.0 ns max, 0 min).
+- Drivers and loads. clk, fb_half, win_lo, win_hi, pe_wide: a kit inv_1 each (the tspcdiv's,
+  comparator's and phase check's output stages are about that size); the host's bus and rst_n a
+  buf_2. Loads from the receiving gates at about 10 fF/um2 plus 20 fF of wire: band[4:0] 0.15,
+  0.085, 0.055, 0.04, 0.035 pF (the bank switches of 80 down to 5 um), hold, icp and pe_clr
+  0.03 pF, lock and reg_rdata 0.02 pF.
+- Corners. CORNERS = slow fast. slow: ss_100C_1v60 (the specification's slow is ss, 1.71 V,
+  125 C). fast: ff_n40C_1v95 (fast is ff, 1.89 V, -40 C; 0.06 V above it, so hold is judged a
+  little harder). Near 1.6 V the kit's ss cells are slower cold than hot (on the same routed
+  design: ss_100C_1v60 +0.54 ns, ss_n40C_1v60 -1.84 ns), so ss_100C_1v60, 0.11 V and 25 C under
+  the corner, is slower than it on both counts. HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.2.
+- The tree and the port budgets: SKIP_CTS_REPAIR_TIMING = 1, and post_cts.tcl reads the SDC again
+  with ::clock_tree_built set (the input and output delays take their reference pin), then repairs
+  setup and hold at both corners and legalises (the closing notes of the sign-off tool).
+- Synthesis against the slow Liberty (LIB_FILES = SLOW_LIB_FILES: with CORNERS set, LIB_FILES
+  serves synthesis alone), no adder map, and the kit's or3, or4, xor3, xnor3 and mux4 cells left
+  unused (below). ABC_CLOCK_PERIOD_IN_PS = 13000 (the flow would read the SDC's 13.0 as ps; 10000
+  and 9000 gave the same netlist, ABC's speed script does not read it).
+- Floorplan from the cell count: CORE_UTILIZATION 45 % of a square core, 5 um margin, placement
+  density 0.60. Yosys maps 1761 cells, 15 878 um2 (259 flip-flops); the core is 187.7 x 185.0 um
+  (34 713 um2) in a 197.84 um square die. After repair: 2469 cells with 455 tap cells, 20 119 um2,
+  58.0 % of the core. One conb_1 (rst_s1's constant D); the KLayout deck (npc.2 among its rules)
+  finds nothing beside it, so no padding was needed.
+
+Runs (all on 22 Dec 2026; the flow by hand is `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/pll_ctrl/config.mk` from build/flow):
+1. 05:55 to 06:00, stock synthesis (tt Liberty, the kit's full-adder map): setup -8.05 ns at slow.
+   Cause: the lock detector's window sum (fg_s2 through gray2bin, the two edge differences, their
+   sum, the window count, werr and sum_n to sum and good) ran through eight fa_2 ripple carries
+   of 0.77 ns each at slow; ABC mapped against tt, where the same netlist had +1.83 ns unplaced
+   (slow is about 2.1 times tt). Synthesis check alone (OpenSTA on 1_2_yosys.v, no wires):
+   -11.14 ns at slow.
+2. 06:01 to 06:07, synthesis against ss_100C_1v60 and no adder map (unplaced +0.28 ns): routed,
+   -0.45 ns at slow (sum[0]); the repair after the tree and after global routing could not close
+   it. The path's slowest cells: or4_4 (1.16 to 1.22 ns), or3_4 (0.84 to 0.95), mux4_2 (1.14),
+   xor3_2 (0.93).
+3. 06:08 to 06:14, those cells left unused (unplaced +1.08 ns): routed, setup +0.54 ns at slow
+   (sum[0] again), hold +0.105 ns at fast, no DRC violation. Tried and left: SWAP_ARITH_OPERATORS
+   with OPENROAD_HIERARCHICAL (the stock gcd's) gave -3.63 ns unplaced.
+4. `signoff sim signoff/powlo.toml flow --out build/signoff/flowsim` (06:16 to 06:22, 6.0 min)
+   and `--out build/signoff/flowsim2` (06:38 to 06:45, 6 min 57 s, three or four other helpers'
+   ngspice processes running): the same figures to the last digit, the three rows met:
+
+| figure | value | from |
+|---|---|---|
+| setup_slack_ns (slow, ss_100C_1v60) | 0.5394 | sum[0]: the window sum again |
+| hold_slack_ns (fast, ff_n40C_1v95) | 0.1052 | removal of rstn_i at sum[4]; D pins 0.14 (fg_s2) |
+| drc_violations (detailed router) | 0 | 5_route_drc.rpt; the KLayout deck 0, antennas 0 |
+| setup slack at fast; hold slack at slow | 1.6437; 0.2904 | |
+| setup at ss_n40C_1v60; at ss_n40C_1v76 | -1.8389; +1.1545 | the bracket of slow_cold, below |
+| cells (of them tap cells); area | 2469 (455); 20 119 um2, 58.0 % of 34 713 um2 | the flow's final metrics |
+| power at tt; slow; fast (mW) | 2.06; 1.63; 2.37 | OpenSTA's default activity |
+
+   The ports' own slacks at slow: band, hold, icp and pe_clr 1.20 ns and more (band[4], the
+   0.15 pF load, is the least), reg_rdata 1.90 ns, the bounds 1.19 ns (rst_n to fgray's clears)
+   and 1.38 ns (win_lo, win_hi, pe_wide to their first flip-flops), the Gray crossing 4.32 ns
+   (rcnt[7] to rg_s1[7], 0.87 ns of its 5.5). check_setup is clean at every corner (no unclocked register, no unconstrained
+   endpoint, no loop). The flow's own final report (slow and fast in one session) gave the same
+   worst setup, 0.54 ns, and hold 0.096 ns against this session's 0.105.
+5. The fresh clone (`git clone /work/wt/flow /tmp/flowclone`, commit 2d46038; `env -i
+   HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME make -s flow-bench`, 06:22
+   to 06:29): the same figures, 382.6 s wall with a load average of 3.8 to 4.8 on the 8 cores.
+   Nothing was written under $FLOW_HOME (find -newer after each run) nor in the empty HOME.
+
+slow_cold (ss, 1.71 V, -40 C), where the operating range reaches, is no row of the logic's, and
+the kit has no ss library there. Its neighbours bracket it: ss_n40C_1v60 (0.11 V under) leaves
+-1.84 ns, ss_n40C_1v76 (0.05 V over) +1.15 ns; in between, by the supply alone, about +0.2 ns, an
+estimate and no measurement. Attempt (06:29 to 06:37): a third corner, ss_n40C_1v60, repaired
+with the others and synthesis against it: -2.02 ns there, and slow fell to -0.19 ns. The path is
+the RTL's: the window sum (gray decode, two differences, their sum, the saturating window count,
+the error and the running sum, and the compare to lock) in one 13.0 ns cycle. It is reported, not
+mended here (the RTL is left as it is): a register after dedge would split it, at one cycle more
+of latency in every count, which the logic bench would have to see again.
+
+The flow's `make lvs` fails as installed: KLayout stops reading the concatenated netlist
+(6_final.cdl with the platform's sky130hd.cdl) at "Can't find a value for a R, C or L device"
+(run of 06:23, exit status 2). No row asks for the logic's LVS, so nothing stands in for it here;
+a check of the routed logic would take Magic's extraction of 6_final.gds against 6_final.v in
+netgen.
+
+Power here is not the power row's: the flow's clocks are their fastest (fb_half at 11.0 ns) and
+OpenSTA's default activity (0.1 of the clock's rate at the inputs) is no measured activity.
