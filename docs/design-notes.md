@@ -3220,7 +3220,8 @@ DESIGN_CONFIG=flow/pll_ctrl/config.mk` from build/flow):
 5. The fresh clone (`git clone /work/wt/flow /tmp/flowclone`, commit 2d46038; `env -i
    HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME make -s flow-bench`, 06:22
    to 06:29): the same figures, 382.6 s wall with a load average of 3.8 to 4.8 on the 8 cores.
-   Nothing was written under $FLOW_HOME (find -newer after each run) nor in the empty HOME.
+   Nothing was written under $FLOW_HOME (find -newer after each run); in the empty HOME the tools
+   left only their own empty settings folders (.klayout, and .local/state/yosys/history).
 
 slow_cold (ss, 1.71 V, -40 C), where the operating range reaches, is no row of the logic's, and
 the kit has no ss library there. Its neighbours bracket it: ss_n40C_1v60 (0.11 V under) leaves
