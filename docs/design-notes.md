@@ -3235,6 +3235,11 @@ the error and the running sum, and the compare to lock) in one 13.0 ns cycle. It
 mended here (the RTL is left as it is): a register after dedge would split it, at one cycle more
 of latency in every count, which the logic bench would have to see again.
 
+A second attempt (06:54 to 07:01, FLOW_VARIANT m1 by hand): SETUP_SLACK_MARGIN 1.0 in place of
+0.2, so that the repair pushes the slow corner further: slow +0.51 ns, ss_n40C_1v60 -2.15 ns,
+ss_n40C_1v76 +1.38 ns, fast hold +0.138 ns, no DRC violation: no gain (the repair can size and
+buffer, not shorten the path), so the margin stays 0.2.
+
 The flow's `make lvs` fails as installed: KLayout stops reading the concatenated netlist
 (6_final.cdl with the platform's sky130hd.cdl) at "Can't find a value for a R, C or L device"
 (run of 06:23, exit status 2). No row asks for the logic's LVS, so nothing stands in for it here;
@@ -3242,4 +3247,6 @@ a check of the routed logic would take Magic's extraction of 6_final.gds against
 netgen.
 
 Power here is not the power row's: the flow's clocks are their fastest (fb_half at 11.0 ns) and
-OpenSTA's default activity (0.1 of the clock's rate at the inputs) is no measured activity.
+OpenSTA's default activity (0.1 of the clock's rate at the inputs) is no measured activity. Of the
+2.06 mW at tt, the clock tree takes 0.92 mW and the flip-flops' own internal power 0.92 mW, both
+set by the clocks rather than by the data; the architecture's budget for the logic is 1.0 mW.
