@@ -20,12 +20,12 @@ export SDC_FILE           = $(POWLO_FLOW)/constraint.sdc
 # ABC takes its target in ps; the flow would read the SDC's 13.0 (ns) as 13 ps.
 export ABC_CLOCK_PERIOD_IN_PS = 13000
 # No adder map: the kit's full-adder cells chain as ripple carries (0.77 ns a bit at slow, and the
-# lock detector's window sum runs through four adders in one cycle); ABC's own mapping is shorter.
+# lock detector's window sum runs through a chain of adders in one cycle); ABC's own is shorter.
 export ADDER_MAP_FILE :=
 # The kit's wide OR and three-input XOR cells and its mux4 are slow at ss (or4_4 1.2 ns, or3_4
 # 0.9 ns, mux4_2 1.1 ns, xor3_2 0.9 ns on the window sum's path at 1.6 V, 100 C): left unused,
-# ABC builds those functions of NOR, NAND and AOI cells, 1.5 ns shorter on that path. The
-# platform appends its own list to this one.
+# ABC builds those functions of NOR, NAND and AOI cells, about 1 ns shorter on that path (routed,
+# -0.45 ns became +0.54 ns at slow). The platform appends its own list to this one.
 export DONT_USE_CELLS = sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
   sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
   sky130_fd_sc_hd__xor3_* sky130_fd_sc_hd__xnor3_* sky130_fd_sc_hd__mux4_*
@@ -43,7 +43,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Synthesis maps against the slow corner, where setup binds (the cells are about 2.1 times slower
-# there than at tt, and ABC mapped against tt left the window sum 11 ns too long at slow). With
+# there than at tt, and ABC mapped against tt, with the adder map, left the window sum 8 ns too
+# long at slow once routed). With
 # CORNERS set, LIB_FILES serves synthesis alone; `override` keeps the platform's later
 # assignment (tt_025C_1v80) from replacing it.
 override export LIB_FILES = $(SLOW_LIB_FILES)
@@ -59,8 +60,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(POWLO_FLOW)/post_cts.tcl
 export POWLO_SDC              = $(POWLO_FLOW)/constraint.sdc
 
-# Floorplan from the cell count: Yosys maps the RTL to about 1300 cells, 13 000 um2 at tt; with the
-# flow's buffers and the tap cells, 45 % of a square core leaves room to route on met1 to met5.
+# Floorplan from the cell count: Yosys maps the RTL to 1761 cells, 15 900 um2 (259 flip-flops);
+# 45 % of a square core (187 um a side) leaves room for the repair's buffers and the tap cells
+# (20 100 um2 in all once routed, 58 % of the core) and to route on met1 to met5 with no violation.
 # 5 um of margin keeps the pins off the core rows.
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
