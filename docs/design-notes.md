@@ -3217,8 +3217,10 @@ DESIGN_CONFIG=flow/pll_ctrl/config.mk` from build/flow):
    (rcnt[7] to rg_s1[7], 0.87 ns of its 5.5). check_setup is clean at every corner (no unclocked register, no unconstrained
    endpoint, no loop). The flow's own final report (slow and fast in one session) gave the same
    worst setup, 0.54 ns, and hold 0.096 ns against this session's 0.105.
-   The run of the branch's last sources, `--out build/signoff/flowsim3` at commit 00f5ed5
-   (06:46:37 to 06:53:18, 6 min 41 s), printed the same figures again, the three rows met.
+   `--out build/signoff/flowsim3` at commit 00f5ed5 (06:46:37 to 06:53:18, 6 min 41 s) and
+   `--out build/signoff/flowsim4` at commit d475d8a, the branch's last flow sources (07:01:54 to
+   07:08:23, 6 min 29 s, load average 4.7 to 5.2), printed the same figures to the last digit,
+   the three rows met.
 5. The fresh clone (`git clone /work/wt/flow /tmp/flowclone`, commit 2d46038; `env -i
    HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME make -s flow-bench`, 06:22
    to 06:29): the same figures, 382.6 s wall with a load average of 3.8 to 4.8 on the 8 cores.
