@@ -3223,7 +3223,9 @@ DESIGN_CONFIG=flow/pll_ctrl/config.mk` from build/flow):
    the three rows met.
 5. The fresh clone (`git clone /work/wt/flow /tmp/flowclone`, commit 2d46038; `env -i
    HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME make -s flow-bench`, 06:22
-   to 06:29): the same figures, 382.6 s wall with a load average of 3.8 to 4.8 on the 8 cores.
+   to 06:29): the same figures, 382.6 s wall with a load average of 3.8 to 4.8 on the 8 cores;
+   again at commit f4dbbf1 (07:09:06 to 07:15:36): the same figures, 389.8 s wall, load average
+   4.7 to 5.4.
    Nothing was written under $FLOW_HOME (find -newer after each run); in the empty HOME the tools
    left only their own empty settings folders (.klayout, and .local/state/yosys/history).
 
