@@ -39,7 +39,8 @@ module pll_ctrl (
   // two off at slow.
   localparam logic [9:0] BIAS_WAIT  = 10'd288;
   // After each band change, before a count: 8 cycles = 109 ns (the bank settles in a few ns; the
-  // Gray-code synchronisers lag 2 to 3 cycles).
+  // Gray-code synchronisers and the edge register dedge_r lag 3 to 4 cycles: the first edges
+  // counted are those of the fifth cycle after the change, the sixth without dedge_r).
   localparam logic [9:0] SETTLE     = 10'd8;
   // Search count window: 128 cycles = 1.75 us, 256 fb edges expected; +-1 edge = +-0.39%, below
   // one band step (about 0.5% near 4.8 GHz: bands about 100 MHz wide with 70 to 75% overlap).
@@ -134,11 +135,19 @@ module pll_ctrl (
       rg_s1 <= rgray; rg_s2 <= rg_s1; fg_s1 <= fgray; fg_s2 <= fg_s1;
       rprev <= gray2bin(rg_s2); fprev <= gray2bin(fg_s2);
     end
-  // fb edges since the last clk cycle (modulo 256 for each counter)
+  // fb edges since the last clk cycle (modulo 256 for each counter), registered: the Gray decode
+  // and the two differences take one cycle, the counts that add them up the next (at ss, -40 C,
+  // 1.60 V the whole path in one 13.0 ns cycle ran 1.9 ns over; the logic's document, section
+  // "Timing"). Every count below reads dedge_r and gap_r, so every edge still lands in exactly
+  // one count, one cycle later than it would without the register.
   wire [7:0] dr = gray2bin(rg_s2) - rprev;
   wire [7:0] df = gray2bin(fg_s2) - fprev;
   wire [8:0] dedge = {1'b0, dr} + {1'b0, df};
-  wire       gap = (dedge >= GAP_EDGES);        // clk stopped (the reference stopped or dropped edges)
+  logic [8:0] dedge_r;                          // the edges of the cycle before
+  logic       gap_r;                            // clk stopped (the reference stopped or dropped edges)
+  always_ff @(posedge clk or negedge rstn_i)
+    if (!rstn_i) begin dedge_r <= 9'd0; gap_r <= 1'b0; end
+    else         begin dedge_r <= dedge; gap_r <= (dedge >= GAP_EDGES); end
 
   // Comparator and phase check: two flip-flops each.
   logic wl_s1, wl_s, wh_s1, wh_s, pe_s1, pe_s;
@@ -243,7 +252,7 @@ module pll_ctrl (
       if (req_restart || (wr_stat && reg_wdata[4])) lost_r <= 1'b0;
       else if (loss)                                lost_r <= 1'b1;
       if (wr_stat && reg_wdata[7])                  gapseen_r <= 1'b0;
-      else if (gap && (st == S_SEARCH || st == S_RUN)) gapseen_r <= 1'b1;
+      else if (gap_r && (st == S_SEARCH || st == S_RUN)) gapseen_r <= 1'b1;
       if (st == S_SEARCH && srch_nofb)              nofb_r <= 1'b1;
       else if (st == S_SEARCH && srch_done)         nofb_r <= 1'b0;
       // The comparator must read in range while vtune is held at vmid: checked over the last
@@ -266,13 +275,13 @@ module pll_ctrl (
   logic [4:0] mcode;                    // walk: the code measured before the present one
   logic signed [10:0] merr;             // and its count error
 
-  wire [9:0] sdelta = {1'b0, dedge};
+  wire [9:0] sdelta = {1'b0, dedge_r};
   wire [9:0] scnt_end = (scnt + sdelta > 10'd511) ? 10'd511 : scnt + sdelta;   // this window's count
   wire signed [10:0] serr = $signed({1'b0, scnt_end}) - $signed({1'b0, STARGET});
   wire signed [10:0] sabs = serr[10] ? -serr : serr;
   wire signed [10:0] mabs = merr[10] ? -merr : merr;
   wire s_last = (sr == SR_COUNT) && (sc == SWIN - 10'd1);
-  wire s_gapw = sgap | gap;
+  wire s_gapw = sgap | gap_r;
   wire s_pos  = !serr[10] && (serr != 11'sd0);     // f above the target: a larger code
   wire s_neg  = serr[10];
 
@@ -342,9 +351,11 @@ module pll_ctrl (
     end
 
   // ---------------------------------------------------------------------------------------------
-  // Lock detect: windows of 32 cycles from PH_START after a release; the count windows are those
-  // from ACQ_WAIT on. pe_clr is high in the second-last cycle of each window (cycle 30), and two
-  // cycles before the first one starts. The latch read at a window's last cycle (cycle 31) through
+  // Lock detect: windows of 32 cycles from ph_start + 1 after a release; the count windows are
+  // those from acq_wait + 1 on, a cycle later than without the edge register dedge_r, so that a
+  // count window holds the edges it held without it (the first count window those of the cycles
+  // from acq_wait - 2 on: the acquisition budget is kept whole). pe_clr is high in the
+  // second-last cycle of each window (cycle 30), and two cycles before the first one starts. The latch read at a window's last cycle (cycle 31) through
   // the two flip-flops is its state at the end of cycle 29: it covers the 31 cycles since the
   // clear (cycle 31 of the window before, then 0 to 29); cycle 30, the clear's, is not seen.
   // ---------------------------------------------------------------------------------------------
@@ -362,13 +373,13 @@ module pll_ctrl (
   wire [9:0] ph_start = acq_wait - 10'd32 * {6'd0, PH_WINS - LOCK_WINS};
   wire [9:0] unlock_t = cp0 ? UNLOCK_T + ACQ_EXTRA : UNLOCK_T;
 
-  wire [7:0] wcnt_sum = {1'b0, wcnt} + dedge[7:0];
-  wire [6:0] wcnt_end = (dedge > 9'd127 || wcnt_sum > 8'd127) ? 7'd127 : wcnt_sum[6:0];
+  wire [7:0] wcnt_sum = {1'b0, wcnt} + dedge_r[7:0];
+  wire [6:0] wcnt_end = (dedge_r > 9'd127 || wcnt_sum > 8'd127) ? 7'd127 : wcnt_sum[6:0];
   wire signed [9:0] werr = $signed({3'b000, wcnt_end}) - $signed(LTARGET);
   wire signed [9:0] sum_n = sum + werr;
   wire w_last   = won && (wc == LWIN_LAST);
   wire w_phbad  = pe_s;
-  wire w_gapbad = wgap | gap;
+  wire w_gapbad = wgap | gap_r;
   wire w_cmpbad = wcmp | oor;
   wire w_sumin  = (sum_n <= SUM_IN) && (sum_n >= -SUM_IN);
   wire w_sumout = (sum_n >= SUM_OUT) || (sum_n <= -SUM_OUT);
@@ -390,8 +401,8 @@ module pll_ctrl (
       end else begin
         if (rel) pe_clr <= 1'b1;
         if (acq != acq_wait) acq <= acq + 10'd1;
-        if (!won && acq == ph_start - 10'd3) pe_clr <= 1'b1;     // high in cycle ph_start - 2
-        if (!won && acq == ph_start - 10'd1) begin
+        if (!won && acq == ph_start - 10'd2) pe_clr <= 1'b1;     // high in cycle ph_start - 1
+        if (!won && acq == ph_start) begin                         // window cycle 0 at ph_start + 1
           won <= 1'b1; wc <= 5'd0; wcnt <= 7'd0; wgap <= 1'b0; wcmp <= 1'b0;
           wcount <= (ph_start >= acq_wait);
         end
@@ -402,7 +413,7 @@ module pll_ctrl (
           wcmp <= w_last ? 1'b0 : w_cmpbad;
           if (wc == LWIN_LAST - 5'd2) pe_clr <= 1'b1;           // high in cycle 30
           if (w_last) begin
-            wcount <= (acq >= acq_wait - 10'd1);
+            wcount <= (acq >= acq_wait);                      // the next window from acq_wait + 1 on
             phc <= phc_n;
             if (!locked) begin
               if (w_good) begin
