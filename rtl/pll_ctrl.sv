@@ -58,10 +58,11 @@ module pll_ctrl (
   localparam logic [9:0] LTARGET    = 10'd64;
   // Lock: LOCK_WINS count windows with the running sum within +-SUM_IN and the comparator in
   // range, and the phase check clean over the last PH_WINS windows. The phase-only windows run
-  // during the end of the acquisition budget, so a loop that has acquired within 36 cycles of a
-  // release locks at the architecture's 292 + 4 x 32 = 420 cycles (5.75 us). PH_WINS x 32 cycles
-  // must be longer than the longest phase-clean stretch of a loop with a dead pump at the smallest
-  // band residual the review L7 names (0.05%): 2 x PC_WIDTH / 0.0005 = 4.0 us at PC_WIDTH 1.0 ns.
+  // during the end of the acquisition budget, so a loop that has acquired within 37 cycles of a
+  // release locks at the architecture's 292 + 4 x 32 = 420 cycles (5.75 us) and one more, the
+  // edge register's (dedge_r, below): 421 cycles. PH_WINS x 32 cycles must be longer than the
+  // longest phase-clean stretch of a loop with a dead pump at the smallest band residual the
+  // review L7 names (0.05%): 2 x PC_WIDTH / 0.0005 = 4.0 us at PC_WIDTH 1.0 ns.
   // 12 windows last 5.0 us at 153.75 MHz (25% margin); with the phase checked over the 4 count
   // windows only, the logic bench's pump-dead case raised lock in 12 of 54 runs.
   localparam logic [3:0] LOCK_WINS  = 4'd4;
@@ -77,7 +78,7 @@ module pll_ctrl (
   // A band step holds vctrl at mid-rail this long: 73 cycles = 1.0 us (R1 C1 = 0.28 us).
   localparam logic [9:0] STEP_HOLD  = 10'd73;
   // Unlocked this long since the last hold release: a full search. 585 cycles = 8.0 us. Counted
-  // from each release (a band step's too), so that a genuine one-code relock (lock 420 cycles
+  // from each release (a band step's too), so that a genuine one-code relock (lock 421 cycles
   // after its release) ends in lock, not in a search.
   localparam logic [9:0] UNLOCK_T   = 10'd585;
   // Pump code 0 (50 uA, about 31 uA of it on the filter): the loop's unity-gain frequency falls
