@@ -3651,3 +3651,74 @@ Power here is not the power row's: the flow's clocks are their fastest (fb_half 
 OpenSTA's default activity (0.1 of the clock's rate at the inputs) is no measured activity. Of the
 2.06 mW at tt, the clock tree takes 0.92 mW and the flip-flops' own internal power 0.92 mW, both
 set by the clocks rather than by the data; the architecture's budget for the logic is 1.0 mW.
+
+## The logic at slow_cold: the window-sum path split
+
+Cause. The flow bench on main (`signoff sim signoff/powlo.toml flow`, 22 Dec 2026 07:15 to 07:22)
+met its rows (setup 0.4684 ns at ss_100C_1v60, hold 0.1164 ns at ff_n40C_1v95, 0 DRC) but left
+setup_slack_ss_n40c_1v60_ns = -1.9438 (setup_slack_ss_n40c_1v76_ns +1.2358), the kit's two
+libraries that bracket the operating range's slow_cold (ss, 1.71 V, -40 C). The worst path ran in
+one 13.0 ns cycle from the Gray copies after their synchronisers (fg_s2) through gray2bin, the two
+edge differences and their sum (dedge), the search's window count, its error and the |error|
+compare to srch_result (the lock detector's window count, werr, sum_n and the compare to lock
+were its twin): 13.4 ns of data path after the clock's 1.75 ns.
+
+Fix (attempt 1, met; commit 1f84cae). A register after dedge: `dedge_r` and, beside it, `gap_r`
+(dedge >= GAP_EDGES), so that the decode and differences take one cycle and the counts that add
+them up the next. Every count reads `dedge_r` and `gap_r`, so each fb edge still lands in exactly
+one window and a clk gap still voids the window that counts its edges. The search keeps SETTLE at
+8 cycles and 136 cycles a decision (its first counted edges are now those of the fifth cycle
+after a band change, the sixth before; the bank settles in a few ns). The lock detector's windows
+start one cycle later (ph_start + 1; count windows from acq_wait + 1), so that the first count
+window holds the edges it held before and the acquisition budget is kept whole: lock rises 421
+cycles after a release instead of 420. The logic's document, "pll_ctrl: the logic of the
+synthesizer", gives the accounting in its section "Timing".
+
+Runs (22 Dec 2026):
+- `make -s logic-bench` (07:24 at 1f84cae, 07:29 at cd2c5a6): failures = 0, every case passing;
+  R1 as before (kept code the nearest in 362 of 468, one off in 106, search at most 954 cycles);
+  lock_from_cold worst 1529 cycles (1528 before), 421 cycles after the release in every run.
+- The planted fault lock-sum, remade on the new RTL (hunks at lines 396 and 421, its header kept):
+  in a patched copy `make -s logic-bench` (07:29): failures = 2 (rule3_drop5, ref_stop), as before.
+- `make -s logic-power` (07:25): logic_mw = 1.118 (internal 0.997, switching 0.121), 1384 cells;
+  the same target at 86c444a, the RTL before the register (07:26): 1.499 (internal 1.189,
+  switching 0.311), 1353 cells. The flip-flops' part rose by 0.03 mW (sequential 0.912 against
+  0.881 mW, an OpenSTA session on each folder's netlist and activity file); the combinational part
+  fell from 0.619 to 0.206 mW. The Verilator activity annotates only the registers (22 % of nets);
+  OpenSTA propagates the rest, and without the register the adders after the XOR decode took that
+  decode's propagated activity, where now they take the annotated `dedge_r`, which holds steady
+  in lock. Read as a change of estimate, not a measured saving.
+- `signoff sim signoff/powlo.toml flow --out build/signoff/cold1` (07:24:53 to 07:33:11, 8.3
+  minutes, 2 threads, a model run beside it), the three rows met:
+
+| figure | this run | main, 07:15 |
+|---|---|---|
+| setup_slack_ns (slow, ss_100C_1v60) | 1.2155 | 0.4684 |
+| hold_slack_ns (fast, ff_n40C_1v95) | 0.1337 | 0.1164 |
+| drc_violations; KLayout; antennas | 0; 0; 0 | 0; 0; 0 |
+| setup_slack_fast_ns; hold_slack_slow_ns | 1.6647; 0.3389 | 1.6776; 0.3019 |
+| setup_slack_ss_n40c_1v60_ns | +0.3041 | -1.9438 |
+| setup_slack_ss_n40c_1v76_ns | +1.2066 | +1.2358 |
+| cells (tap cells); area; core; utilisation | 2310 (461); 18 090 um2; 35 569 um2; 50.9 % | 2439 (461); 19 172 um2; 35 396 um2; 54.2 % |
+| power at tt; slow; fast (mW, default activity) | 2.3152; 1.83; 2.67 | 2.2323; 1.77; 2.57 |
+
+  The worst paths now (the bench's own timing logs and OpenSTA sessions with the same script's
+  settings on the same routed design, 07:33): at ss_n40C_1v60 the register bus, reg_addr with
+  its 4.0 ns input budget, through the request decode to srch_result, +0.30 ns; the count's two
+  halves +2.80 ns (the decode to `dedge_r`) and +1.77 ns (`dedge_r` to the lock detector's
+  good[0]). At ss_100C_1v60, rst_n's 2.0 ns bound to the fb_half counters' clears (rgray, +1.22)
+  and band[4] (+1.23); the halves +4.28 and +3.22. At ss_n40C_1v76 the same rst_n bound (+1.21;
+  +1.24 before, so that figure moved with the placement only) and band[4] +1.49; the halves +5.60
+  and +4.88. Hold at fast: rg_s2[3], a synchroniser's D pin.
+- `signoff sim signoff/powlo.toml model --corner tt --out build/signoff/mtt` (07:24:55 to
+  07:30:31, 2 processes), against the clean run of 04:57 (its command.log): lock_us 20.8967
+  (20.8831), lock_us_150 20.3743 (20.3610), lock_us_154 18.1083 (18.0953), r6_relock_us_max
+  8.2082 (8.1947): each one clk_logic cycle later (13.7, 13.3, 13.0 and 13.5 ns), the register's.
+  relock_us 1.2042, relock_us_up 1.1988, relock_band_changes 0 and every r6 count (128 runs, 0
+  failed, 1 band change each) unchanged. Every other figure the same but the run's own minutes and
+  speeds (fit_minutes 3.60 against 14.34, noise_minutes 1.71 against 9.41, the machine less
+  loaded) and four figures the clean run's bench did not print yet (kvco_lock_max_mhz_v 134.51,
+  kvco_lock_min_mhz_v 95.90, pn_100khz_dbc_hz -95.14, pn_10mhz_dbc_hz -125.13).
+
+slow_cold itself still has no library; with both neighbours now positive (+0.30 ns at 1.60 V,
++1.21 ns at 1.76 V) the corner between them is bracketed from both sides with margin.

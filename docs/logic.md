@@ -55,7 +55,7 @@ where it is longest in time.
 | name | cycles | time | why |
 |---|---|---|---|
 | BIAS_WAIT | 288 | 3.74 to 3.94 us | bias and oscillator start before the first count: bias ready from pd release, slowest at slow_cold (2.99 us with the oscillator's bias cell of the third review's repairs; 2.52 us at slow, 2.01 us at tt), with 25% margin at the highest reference (rule 2 below); 240 cycles left 4% at slow_cold |
-| SETTLE | 8 | 109 ns | after each band change, before a count: the bank settles in ns; the synchronisers lag 2 to 3 cycles |
+| SETTLE | 8 | 109 ns | after each band change, before a count: the bank settles in ns; the synchronisers and the edge register lag 3 to 4 cycles, so a count's first edges are those of the fifth cycle after the change (section "Timing") |
 | SWIN | 128 | 1.75 us | a search count: 256 fb edges expected, +-1 edge = +-0.39%, below one band step |
 | NOFB_MIN | 128 edges | | a search count under half the target means no fb (the lowest band at slow still gives 0.85 of the target at 153.75 MHz) |
 | WALK_MAX | 2 steps | | 5 binary + 2 walk decisions x 136 cycles = 952, within 1000 |
@@ -107,25 +107,28 @@ first count, so that C1 has come back to vmid.
 
 ## Lock detect (with the phase check)
 
-After a hold release, windows of 32 cycles run back to back from cycle 36 (ph_start = the budget
-- 8 x 32); the windows from cycle 292 (ACQ_WAIT) on are count windows. At pump code 0 (the code
-at the release) the budget is 730 cycles, so the windows run from cycle 474 and count from 730.
-At each window's last cycle:
+After a hold release, windows of 32 cycles run back to back from cycle 37 (ph_start + 1, ph_start
+= the budget - 8 x 32); the windows from cycle 293 (ACQ_WAIT + 1) on are count windows. The one
+cycle past the budget is the edge register's (section "Timing"): the first count window holds the
+edges of the cycles from 290 on, as it did without that register. At pump code 0 (the code at the
+release) the budget is 730 cycles, so the windows run from cycle 475 and count from 731. At each
+window's last cycle:
 
 - phase: the synchronised `pe_wide`. `pe_clr` is high in each window's second-last cycle (30) and
   two cycles before the first window starts; the latch read through the two flip-flops at a
   window's last cycle (31) is its state at the end of cycle 29, so it covers the 31 cycles since
-  the clear: the phase check's window trails the count window by the synchronisers' two cycles,
-  and only the clear's own cycle is not seen (a drifting phase stays past the set width for many
+  the clear (the window's cycles -1 to 29), while the count holds the edges of its cycles -3 to 28
+  (the synchronisers' two cycles and the edge register's one); only the clear's own cycle is not
+  seen (a drifting phase stays past the set width for many
   cycles, so one blind cycle in 32 does not matter).
 - count windows: the fb edges in the window minus 64 are added to the running sum. While unlocked,
   a window with the sum within +-2, the comparator in range in every cycle of it, no clk gap and
   the phase clean adds one to the good-window count; any other count window clears the sum and
   the good-window count (the four-window count restarts).
 - lock rises when the good-window count reaches 4 and the phase check has been clean for the last
-  12 windows. With a loop that has acquired by cycle 36 after the release, that is at cycle 420
-  (5.75 us), as in the architecture's budget (bench: 420 cycles after release at every corner and
-  reference).
+  12 windows. With a loop that has acquired by cycle 37 after the release, that is at cycle 421
+  (5.76 us): the architecture's budget of 420 and the edge register's cycle (bench: 421 cycles
+  after release at every corner and reference).
 
 The sum is cleared at each hold release, at each loss of lock, and, while unlocked, whenever it
 leaves +-2.
@@ -166,6 +169,50 @@ after four good count windows and twelve clean phase windows once the loop has p
 Nothing hangs: every state but RUN and OFF leaves by a count; RUN leaves by a count (UNLOCK_T)
 whenever lock is low; OFF is left only by a register write, as asked.
 
+## Timing
+
+One clock, clk at 13.0 ns (153.75 MHz / 2), with the fb_half counters and the crossing as the
+design notes' section "The logic's flow (pll_ctrl on sky130_fd_sc_hd)" sets them. The fb edge
+counts take two cycles:
+
+1. the Gray copies after their two flip-flops are decoded, each counter's difference from the
+   cycle before is taken, and the two are added: `dedge`, registered as `dedge_r` with
+   `gap_r = (dedge >= GAP_EDGES)` beside it;
+2. the counts that add `dedge_r` up: the search's window count and its error against 256, the
+   lock window's saturating count, its error against 64, the running sum and its bounds.
+
+In one cycle the whole path (decode, differences, window count, error, sum, the compare to lock
+or the search's choice) left -1.94 ns of setup at the kit's ss_n40C_1v60 library, one of the two
+that bracket the operating range's slow_cold (ss, 1.71 V, -40 C); split, the worst path there is
++0.30 ns and no longer the count's (below). The register adds one cycle to every count, accounted
+for as follows:
+
+- Window boundaries: every count reads `dedge_r` and every window is a run of whole cycles back to
+  back, so each fb edge lands in exactly one window, as before; only which cycles a window's
+  edges come from moves, one cycle earlier.
+- The search's windows: 128 cycles of `dedge_r` each, still 256 edges expected; the wait before
+  them stays SETTLE (8 cycles) and each decision 136 cycles (search at most 954 cycles), and the
+  first edges counted are those of the fifth cycle after the band change (the sixth before),
+  some 65 ns after it, where the bank settles in a few ns.
+- The gap detector: `gap_r` comes from the same `dedge` as `dedge_r` and is registered with it, so
+  a clk gap voids the search window or fails the lock window that counts its edges, as before.
+- The acquisition budget: the lock windows start one cycle later (cycle ph_start + 1 after a
+  release; the count windows from ACQ_WAIT + 1), so the first count window holds the edges of the
+  cycles from ACQ_WAIT - 2 on, as without the register: the budget of 292 cycles is kept whole,
+  and lock rises 421 cycles after a release (420 before). At pump code 0 the same holds at 730.
+
+Runs (22 Dec 2026, commit 1f84cae; its successors change comments only): `signoff sim
+signoff/powlo.toml flow --out build/signoff/cold1` (07:24:53 to 07:33): setup_slack_ns (slow,
+ss_100C_1v60) 1.2155, hold_slack_ns (fast, ff_n40C_1v95) 0.1337, drc_violations 0;
+setup_slack_ss_n40c_1v60_ns +0.3041 (-1.9438 before, main's flow bench of 07:15),
+setup_slack_ss_n40c_1v76_ns +1.2066 (+1.2358 before; there the worst path is rst_n's bound to
+the fb_half counters' clears, not the count). At ss_n40C_1v60 the worst path is now the register
+bus (reg_addr, its 4.0 ns input budget) through the request decode to the search's registers; the
+count's two halves leave +2.80 ns (to `dedge_r`) and +1.77 ns (from `dedge_r` to the lock
+detector's good-window count), from OpenSTA sessions on the same routed design at 07:33 (design
+notes, section "The logic at slow_cold: the window-sum path split"). The logic bench (`make -s
+logic-bench`, 07:29, commit cd2c5a6): failures = 0.
+
 ## The logic bench (bench `logic`)
 
 `make -s logic-bench`: lints the RTL, builds `benches/logic/tb_pll_ctrl.cpp` with Verilator
@@ -188,10 +235,11 @@ two widths and the runs that measured them are named in the bench's source and p
 line). The loop model takes the width measured at its own corner (pc.width_s, the model bench
 runs the same deck).
 
-Cases (`make -s logic-bench`, 22 Dec 2026 06:12, commit 74f315f: failures = 0): R1 (468 searches
-over three corners, 52 references from 146.25 to 153.75 MHz in 0.1% steps and 3 phases: kept code
-the nearest in 362, one off in 106, never further; search cycles max 954); lock_from_cold (worst
-1528 cycles, 20.9 us, against 1827; 420 cycles after the release in every run); relock_0.5pct
+Cases (`make -s logic-bench`, 22 Dec 2026 07:29, commit cd2c5a6, the edge register: failures =
+0): R1 (468 searches over three corners, 52 references from 146.25 to 153.75 MHz in 0.1% steps
+and 3 phases: kept code the nearest in 362, one off in 106, never further; search cycles max 954);
+lock_from_cold (worst 1529 cycles, 20.9 us, against 1827; 421 cycles after the release in every
+run; 1528 and 420 before the edge register, run of 06:12 at commit 74f315f); relock_0.5pct
 (band kept, lock never falls, detector pulse peak 0.23 to 0.27 ns); R6; L7_pump_dead;
 rule3_drop5 (lock back 5.68 us after five dropped reference edges, no band change, no search);
 restart_in_search; writes_in_search; override_locked; pump_code_0_15 (codes 0 and 15 at 146.25,
@@ -247,8 +295,8 @@ pll_ctrl; stat`): 1564 generic cells, 260 flip-flops (1540 and 259 on the RTL of
   the 4 count windows only (the plan) the bench's pump-dead case raised lock in 12 of 54 runs, all
   at a residual of 0.05%: the phase drifts 0.5 ns/us, so it stays under PC_WIDTH (1.0 ns) for up to
   2 x 1.0 ns / 0.0005 = 4.0 us, longer than four windows (1.75 us). Twelve windows last 5.0 us at
-  153.75 MHz (25% margin). Lock still comes 420 cycles after a release; a relock after a loss of
-  lock takes 12 windows (5.1 to 5.5 us) instead of 4, and a 0.5% relock must not drop lock (its
+  153.75 MHz (25% margin). Lock still comes 421 cycles after a release (420 and the edge
+  register's cycle); a relock after a loss of lock takes 12 windows (5.1 to 5.5 us) instead of 4, and a 0.5% relock must not drop lock (its
   detector pulse peaks at 0.25 ns in the bench against 1.0 ns). By hand, a dead pump at a band
   residual under 2 x 1.0 ns / 5.0 us = 0.04% can still stay under PC_WIDTH for twelve windows and
   show lock until its phase drifts past 1 ns; the bench runs 0.05% and above, as review L7 asks.
@@ -258,7 +306,7 @@ pll_ctrl; stat`): 1564 generic cells, 260 flip-flops (1540 and 259 on the RTL of
   residual becomes 2 x 1.181 ns / 5.0 us = 0.047%. The pump-dead case passes at both widths
   (108 runs, lock high in 0; `make -s logic-bench`, 21 Dec 2026 20:47).
 - UNLOCK_T counted from each hold release, a band step's included, with at most 2 steps before a
-  search: otherwise a genuine one-code relock (1 us out of range + 1 us hold + 420 cycles) ends
+  search: otherwise a genuine one-code relock (1 us out of range + 1 us hold + 421 cycles) ends
   past 8 us counted from the loss of lock, in a full search.
 - BIAS_WAIT 240 cycles (3.1 to 3.3 us) instead of the first guess 73: the measured start-up is 2.0 us at tt and 2.5 us at slow, as the filter's C1 charges through the hold switch and pulls vmid.
 - A full search begun from the running loop holds 1 us before its first count.
@@ -266,6 +314,10 @@ pll_ctrl; stat`): 1564 generic cells, 260 flip-flops (1540 and 259 on the RTL of
   (the plan: 4.0 and 8 us for every code): the loop at that code settles its phase 9 to 10 us after
   a release (section "Pump code 0").
 - cmp_fault, ref_gap and no_fb are this design's status bits 6, 7 and 5.
+- The fb edge count is registered (`dedge_r`) before the counts add it up, for timing over the
+  whole operating range (section "Timing"): every count is one cycle later, and the lock windows
+  start one cycle later so that the acquisition budget is kept; lock comes 421 cycles after a
+  release, not the plan's 420.
 
 ## Rules added by the second review of the plan
 
