@@ -3634,7 +3634,8 @@ with the others and synthesis against it: -2.02 ns there, and slow fell to -0.19
 the RTL's: the window sum (gray decode, two differences, their sum, the saturating window count,
 the error and the running sum, and the compare to lock) in one 13.0 ns cycle. It is reported, not
 mended here (the RTL is left as it is): a register after dedge would split it, at one cycle more
-of latency in every count, which the logic bench would have to see again.
+of latency in every count, which the logic bench would have to see again. (Mended since: section "The
+logic at slow_cold: the window-sum path split", below.)
 
 A second attempt (06:54 to 07:01, FLOW_VARIANT m1 by hand): SETUP_SLACK_MARGIN 1.0 in place of
 0.2, so that the repair pushes the slow corner further: slow +0.51 ns, ss_n40C_1v60 -2.15 ns,
@@ -3675,7 +3676,7 @@ cycles after a release instead of 420. The logic's document, "pll_ctrl: the logi
 synthesizer", gives the accounting in its section "Timing".
 
 Runs (22 Dec 2026):
-- `make -s logic-bench` (07:24 at 1f84cae, 07:29 at cd2c5a6): failures = 0, every case passing;
+- `make -s logic-bench` (07:24 on the tree committed as 1f84cae, 07:29 on that of cd2c5a6): failures = 0, every case passing;
   R1 as before (kept code the nearest in 362 of 468, one off in 106, search at most 954 cycles);
   lock_from_cold worst 1529 cycles (1528 before), 421 cycles after the release in every run.
 - The planted fault lock-sum, remade on the new RTL (hunks at lines 396 and 421, its header kept):
@@ -3711,7 +3712,7 @@ Runs (22 Dec 2026):
   +1.24 before, so that figure moved with the placement only) and band[4] +1.49; the halves +5.60
   and +4.88. Hold at fast: rg_s2[3], a synchroniser's D pin.
 - `signoff sim signoff/powlo.toml model --corner tt --out build/signoff/mtt` (07:24:55 to
-  07:30:31, 2 processes), against the clean run of 04:57 (its command.log): lock_us 20.8967
+  07:30:31, 2 processes), against the clean tt run of the model bench of 04:57: lock_us 20.8967
   (20.8831), lock_us_150 20.3743 (20.3610), lock_us_154 18.1083 (18.0953), r6_relock_us_max
   8.2082 (8.1947): each one clk_logic cycle later (13.7, 13.3, 13.0 and 13.5 ns), the register's.
   relock_us 1.2042, relock_us_up 1.1988, relock_band_changes 0 and every r6 count (128 runs, 0
