@@ -3721,5 +3721,10 @@ Runs (22 Dec 2026):
   loaded) and four figures the clean run's bench did not print yet (kvco_lock_max_mhz_v 134.51,
   kvco_lock_min_mhz_v 95.90, pn_100khz_dbc_hz -95.14, pn_10mhz_dbc_hz -125.13).
 
+- Again at b413d9c, the branch's last RTL (comments changed since 1f84cae): `signoff sim
+  signoff/powlo.toml flow --out build/signoff/cold2` (07:34:14 to 07:41): every figure the same to
+  the last digit, the three rows met. `make -s logic-bench` there (07:34): failures = 0;
+  `verilator --lint-only -Wall rtl/pll_ctrl.sv` clean.
+
 slow_cold itself still has no library; with both neighbours now positive (+0.30 ns at 1.60 V,
 +1.21 ns at 1.76 V) the corner between them is bracketed from both sides with margin.
