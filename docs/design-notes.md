@@ -3722,7 +3722,7 @@ Runs (22 Dec 2026):
   kvco_lock_min_mhz_v 95.90, pn_100khz_dbc_hz -95.14, pn_10mhz_dbc_hz -125.13).
 
 - Again at b413d9c, the branch's last RTL (comments changed since 1f84cae): `signoff sim
-  signoff/powlo.toml flow --out build/signoff/cold2` (07:34:14 to 07:41): every figure the same to
+  signoff/powlo.toml flow --out build/signoff/cold2` (07:34:14 to 07:38:41): every figure the same to
   the last digit, the three rows met. `make -s logic-bench` there (07:34): failures = 0;
   `verilator --lint-only -Wall rtl/pll_ctrl.sv` clean.
 
