@@ -7,12 +7,14 @@ and R6, the review of the first landing's L5 and L7, and the second review's thr
 section here). Its bench is `make -s logic-bench` (bench `logic`): the RTL in Verilator against a
 behavioural loop in C++ (`benches/logic/`).
 
-Status (run of `make -s logic-bench` and Yosys 0.69 on 20 Dec 2026, working tree before its
-commit): the bench's 15 cases pass (`failures = 0`); `verilator --lint-only -Wall` is clean;
-`yosys -p "read_verilog -sv rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 1551 generic cells,
-259 of them flip-flops, no latch (1557 through `read_slang`); mapped on the tt Liberty file
-(`dfflibmap`, `abc`, no cell excluded) 1284 cells, 13 046 um2. Not done yet: the OpenROAD flow
-(rows logic_setup_slack, logic_hold_slack, logic_drc).
+Status (22 Dec 2026): the bench's 15 cases pass (`make -s logic-bench`, `failures = 0`, 07:34 on
+the RTL with the edge count registered); `verilator --lint-only -Wall` is clean. The OpenROAD flow
+(bench `flow`, section "Timing") places and routes it on sky130_fd_sc_hd and meets the rows
+logic_setup_slack, logic_hold_slack and logic_drc (`signoff sim signoff/powlo.toml flow`, 07:24 and
+07:34: setup 1.2155 ns at slow, hold 0.1337 ns at fast, 0 DRC violations; 2310 cells with 461 tap
+cells, 18 090 um2). The flow's own `make lvs` fails as installed (KLayout cannot read the
+platform's CDL), so the routed logic has no LVS; no row asks for one and no check stands in. The
+loop bench estimates its power (logic_mw, in the power row).
 
 ## Ports
 
