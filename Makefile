@@ -15,7 +15,8 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: setup setup-plot lock test behav plots datasheet
 
 # Tools the project needs: ngspice 45, the kit under $(PDK_ROOT), signoff, Verilator, g++, Python 3
-# with NumPy; for the drawn blocks Magic with the kit's rc file, netgen and KLayout.
+# with NumPy; for the drawn blocks Magic with the kit's rc file, netgen and KLayout; for the logic Yosys,
+# OpenROAD and OpenSTA (the flow scripts under FLOW_HOME: make flow checks them).
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff not found"; exit 1; }
@@ -23,7 +24,7 @@ setup:
 	@command -v g++ >/dev/null || { echo "setup: g++ not found"; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
-	@for t in magic netgen klayout; do command -v $$t >/dev/null || { echo "setup: $$t not found"; exit 1; }; done
+	@for t in magic netgen klayout yosys openroad sta; do command -v $$t >/dev/null || { echo "setup: $$t not found"; exit 1; }; done
 	@for f in magic/sky130A.magicrc magic/sky130A.tech magic/sky130A.tcl netgen/sky130A_setup.tcl; do \
 	  test -f $(PDK_ROOT)/sky130A/libs.tech/$$f || { echo "setup: no $(PDK_ROOT)/sky130A/libs.tech/$$f"; exit 1; }; done
 	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds || { echo "setup: no sky130_fd_pr GDS library under $(PDK_ROOT)"; exit 1; }
