@@ -10,13 +10,13 @@ devices; the control logic `pll_ctrl` in SystemVerilog (start-up sequencer, band
 loss-of-lock detection with a phase check, relock, registers); and an event-driven C++ loop model
 around the Verilated logic, fitted from ngspice at each corner.
 
-Status: third milestone: the two CML dividers and the CML-to-CMOS converter are drawn (Magic Tcl
-scripts on the kit's device generators) and every bench of the synthesizer simulates their
-extraction; the oscillator's and the model's rows hold over the whole operating range (five
-corners: the specification's three and fast_hot, slow_cold); the phase check is a transistor cell
-beside the detector; the oscillator, divider-chain, detector-and-pump and phase-check benches are
-plain ngspice decks on fixtures written once. The logic's placed-and-routed flow, the logic's
-power, the datasheet and the planted faults come next (`signoff/pending`).
+Status: the whole specification is built. Every row is met at its corners in the CI run of commit
+9d8f4d9 (`signoff run signoff/powlo.toml`: SIGNOFF PASS; the three drawn blocks' configurations
+SIGNOFF PASS each), with the two CML dividers and the CML-to-CMOS converter simulated from their
+Magic extraction, the logic placed and routed by the OpenROAD flow on sky130_fd_sc_hd, its power
+estimated into the power row, and five planted faults caught. One review case stays open
+(`signoff/pending`: review L1, the locked loop's phase error at slow). The integrator's datasheet:
+`docs/datasheet.md`.
 
 ## Block diagram
 
@@ -43,10 +43,9 @@ high longer than its width (0.8 to 1.25 ns at every corner), and the logic clear
 
 ## Results
 
-Figures from the CI run of commit 48c1045 (`.ci/run` on a clean clone with an empty HOME, 22 Dec
-2026, started 03:32: the three drawn blocks' configurations, then one whole `signoff run
-signoff/powlo.toml`; SIGNOFF OPEN, only the flow's rows open; the CI run of bc827f7 at 04:32, after two
-mends of the benches, gave every row the same figures), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
+Figures from the CI run of commit 9d8f4d9 (`.ci/run` on a clean clone with an empty HOME, 22 Dec
+2026, started 07:42, 55 min 40 s: the three drawn blocks' configurations, then one whole `signoff
+run -j 10 signoff/powlo.toml`; SIGNOFF PASS), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
 1.89 V, -40 C, low R and C), fast_hot (ff, 1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V,
 -40 C, high R and C). The rows of the oscillator and the model hold at all five corners; the
 others at the specification's three. **Extracted**: cmldiv_a, cmldiv_b and cml2cmos are their
@@ -57,13 +56,13 @@ bench's cmldiv_a load); every other block is its schematic. The pump runs at its
 | row (bench; netlist) | limit | tt | slow | fast | fast_hot | slow_cold | status |
 |---|---|---|---|---|---|---|---|
 | lock_typical, loop_locks (loop; extracted dividers) | locked = 1 | 1 | 1 | 1 | | | met |
-| model_agreement (loop; extracted dividers) | <= 20 % | 17.93 | 16.06 | 15.48 | | | met |
-| locked_phase_error (loop; extracted dividers) | <= 50 ps | 13.47 | 37.18 | 2.79 | | | met |
-| power, analog deck (loop; extracted dividers) | <= 40 mW at tt | 25.79 | (20.88) | (31.87) | | | met at tt; the logic's power not in it yet (pending) |
+| model_agreement (loop; extracted dividers) | <= 20 % | 17.93 | 16.06 | 15.45 | | | met |
+| locked_phase_error (loop; extracted dividers) | <= 50 ps | 13.48 | 37.18 | 2.78 | | | met |
+| power, transistors plus the logic's estimate (loop; extracted dividers) | <= 40 mW at tt | 26.91 (25.79 + 1.12) | (21.79) | (33.16) | | | met |
 | jitter, 10 kHz to 75 MHz (model; extracted dividers) | <= 1.5 ps | 0.715 | 0.772 | 0.791 | 0.733 | 0.668 | met |
 | bandwidth, every lock point (model) | 2 to 4 MHz | 2.21 to 2.82 | 2.21 to 2.89 | 2.06 to 2.56 | 2.06 to 2.59 | 2.55 to 3.49 | met |
 | phase_margin, every lock point (model) | >= 50 deg | 56.42 | 54.07 | 55.70 | 55.82 | 53.09 | met |
-| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.88 | 20.88 | 20.88 | 19.86 | 20.88 | met |
+| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.90 | 20.90 | 20.90 | 19.88 | 20.90 | met |
 | relock_time, +-0.5 % (model) | <= 2.5 us | 1.204 | 1.556 | 0.834 | 0.927 | 1.419 | met |
 | relock_keeps_band (model) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | range_low (vco; extracted cmldiv_a) | <= 4.68 GHz | 4.392 | 4.175 | 4.602 | 4.566 | 4.198 | met |
@@ -78,10 +77,12 @@ bench's cmldiv_a load); every other block is its schematic. The pump runs at its
 | phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 | met |
 | jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.715 | | | | | met |
 | phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.93 | (-105.94) | (-100.88) | (-102.09) | (-105.00) | met |
-| area (model bench, reported) | | 0.218 mm2 | | | | | the three drawn blocks' layouts (0.0032 mm2) plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil); no logic |
+| area (model bench, reported) | | 0.218 mm2 | | | | | the three drawn blocks' layouts (0.0032 mm2) plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil); the routed logic's 0.036 mm2 of core is not in it |
 | logic_bench (logic) | 0 failures | 0 of 15 cases | | | | | met |
 | sensitivity of each drawn block (its own configuration; extracted) | cmldiv_a <= 200, the others <= 300 mV | see "Drawn blocks" | | | | | met |
-| logic_setup_slack, logic_hold_slack, logic_drc (flow) | | | | | | | the flow is not built yet: pending |
+| logic_setup_slack, slow Liberty (flow; routed) | >= 0 ns | 1.2155 | | | | | met |
+| logic_hold_slack, fast Liberty (flow; routed) | >= 0 ns | 0.1337 | | | | | met |
+| logic_drc (flow; routed) | 0 | 0 | | | | | met (the flow's KLayout deck and antennas 0 too) |
 
 Figures in brackets are printed at a corner the row does not judge.
 
@@ -91,7 +92,7 @@ More figures of the same run:
 |---|---|---|---|---|---|
 | band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 15; 15 | 8; 8 | 23; 23 | | |
 | transistor loop: lock time after hold release (us) | 0.868 | vtune not settled within 2 mV before the last window | 0.735 | | |
-| transistor loop: locked detector phase error, two successive windows (ps) | -13.78 / -13.61 | -27.17 / -37.06 | +2.83 / +2.66 | | |
+| transistor loop: locked detector phase error, two successive windows (ps) | -13.78 / -13.62 | -27.17 / -37.07 | +2.84 / +2.65 | | |
 | transistor loop: step from its lock point, peak vtune deviation (mV); phase error before / 1.1 us after (ps) | 50.09; -20.6 / -16.9 | 50.67; -42.6 / -27.0 | 49.64; -5.5 / -2.3 | | |
 | transistor loop: output sideband at fref / fref/2 (dBc) | -87.5 / -70.8 | -72.0 / -66.7 | -93.9 / -71.0 | | |
 | pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.618; -10.1 | 0.636; -25.0 | 0.569; +2.1 | | |
@@ -101,11 +102,11 @@ More figures of the same run:
 | oscillator alone, L(1 MHz) (dBc/Hz) | -100.3 | -111.4 | -94.9 | -96.2 | -112.2 |
 | bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 1994 | 2499 | 1570 | 1384 | 2977 |
 | model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.911 / 0.954 | 0.937 / 0.923 | 1.078 / 0.866 | 0.859 / 0.877 | 0.869 / 0.807 |
-| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 8.19 | 1, 8.03 | 1, 8.18 | 1, 8.22 | 1, 7.99 |
+| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 8.21 | 1, 8.05 | 1, 8.20 | 1, 8.23 | 1, 8.00 |
 | phase check width, the model's and the logic's (ns) | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 |
 
 The reference's own noise is not counted in the jitter row (the architecture, Loop); with the
-stated profile (-120 dBc/Hz at 150 MHz out to 10 MHz) it alone would give about 3.8 ps, so an
+stated profile (-120 dBc/Hz at 150 MHz out to 10 MHz) it alone would give 3.5 to 3.9 ps, so an
 integrator's reference must be some 10 dB quieter than that profile for the total to stay near
 the synthesizer's own.
 
@@ -115,7 +116,7 @@ the synthesizer's own.
 ![Phase noise by source, model, tt](docs/img/pn_tt.png)
 
 The plots are made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of
-commit 48c1045 at tt: the tuning curves from its vco bench (vtune 0.9 V is run only in the bands
+commit 9d8f4d9 at tt: the tuning curves from its vco bench (vtune 0.9 V is run only in the bands
 that hold a lock point), the transistor lock and the 100 ps step from its loop bench (the model's
 step beside it, as the loop bench compares them: 17.9 %), and the model's plots from its model
 bench's fitted parameters. Design notes, the review table, the logic's document
@@ -139,12 +140,31 @@ switch sources on a metal2 vss track (two contact columns each, 16 Ohm to vss), 
 | cmldiv_b (signoff/cmldiv_b.toml) | 0 | match | 1007.8 um2 | 107.4 fF | 50 / 65 / 57.5 mV | <= 300 mV | SIGNOFF PASS |
 | cml2cmos (signoff/cml2cmos.toml) | 0 | match | 501.6 um2 | 31.3 fF | 110 / 140 / 72.5 mV | <= 300 mV | SIGNOFF PASS |
 
-From the CI run of 48c1045 (above). Schematic against extracted for each block and for the loop:
+From the CI run of 9d8f4d9 (above). Schematic against extracted for each block and for the loop:
 docs/design-notes.md, "Schematic against extracted, side by side".
 
 ![cmldiv_a](docs/img/layout_cmldiv_a.png)
 ![cmldiv_b](docs/img/layout_cmldiv_b.png)
 ![cml2cmos](docs/img/layout_cml2cmos.png)
+
+### Logic, power and planted faults
+
+- **Flow** (bench `flow`, `make flow-bench`): pll_ctrl through the OpenROAD flow on sky130hd
+  (`flow/pll_ctrl/`: clk 13.0 ns, fb_half 11.0 ns, the analog neighbours' delays in the SDC;
+  corners slow = ss_100C_1v60, fast = ff_n40C_1v95), then OpenSTA on the routed design one
+  corner at a time: setup 1.2155 ns at slow, hold 0.1337 ns at fast, 0 DRC violations; 2310 cells
+  (461 tap), 35 569 um2 of core at 50.9 %; setup +0.30 ns at ss_n40C_1v60 (slow_cold has no kit
+  library). The flow's `make lvs` fails as installed, so the logic has no LVS; no row asks for one.
+- **Power** (loop bench): 26.91 mW at tt = 25.79 mW of transistors (by block: buf50 11.55, vco
+  6.43, cmldiv_a 2.93, cp 1.69, cmldiv_b 1.33, bias 1.20, pfd and phase checks 0.38, cml2cmos 0.16,
+  tspcdiv 0.08, window_comp 0.05) + 1.12 mW of logic, an estimate (Yosys to sky130_fd_sc_hd tt,
+  4096 locked cycles of Verilator activity, OpenSTA report_power at 76.9 MHz).
+- **Planted faults** (`signoff/faults/`, each a patch signoff applies to a copy; all five caught in
+  that run): the TSPC divider's feedback cut (divider_chain: 3 miscounts), bank bit 3 left open
+  (band_overlap: -196.5 %), the pump's matching loop inverted (static_phase_error: 88.5 to 249.8
+  ps over its 90 samples), the lock detector's running sum never cleared (logic_bench: 2
+  failures), up and dn swapped at the pump (the own test `make sign-bench`: "the loop sign is
+  reversed").
 
 ## Commands
 
@@ -166,9 +186,8 @@ blocks were swapped into one at a time).
 The project needs `signoff`, its sign-off tool (`signoff help`): `make test` runs
 `signoff run signoff/CELL.toml` for the three drawn blocks and `signoff run signoff/powlo.toml`,
 which judges every row of the specification at every corner.
-Only its last line SIGNOFF PASS is signed off. Until the whole specification is built it ends
-SIGNOFF OPEN: every row, cell and fault not met or not built yet is on `signoff/pending`, which
-CI prints. While designing, one bench at one corner:
+Only its last line SIGNOFF PASS is signed off. Anything not met or not built stands on
+`signoff/pending`, which CI prints (now one review case, which no check of signoff holds). While designing, one bench at one corner:
 `signoff sim signoff/powlo.toml BENCH --corner tt`.
 
 ## Layout of the project
