@@ -1,5 +1,30 @@
 # Cost of the benches
 
+## The CI run of commit 9d8f4d9 (22 Dec 2026, 07:42; the flow, the logic's power, five planted faults)
+
+`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else on the machine: the three
+drawn blocks' configurations, then `signoff run -j 10 signoff/powlo.toml`: SIGNOFF PASS after
+**55 min 40 s** wall (`time`: 365 CPU-minutes user). The rows took 39.1 minutes (spec check 2348 s),
+the faults check 15.4 minutes after them (923 s). Wall minutes a command (from the run's start):
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 29.9 | 28.6 | 31.8 | | | with the logic's power estimate beside it (12 s at nice 19) and one more operating point |
+| model | 38.1 | 37.9 | 39.1 | 38.2 | 38.4 | all five from 1.2 min, nice 19; ten commands at once (-j 10) where eight started before |
+| vco | 3.3 | 3.1 | 4.9 | 3.7 | 4.0 | started at 1.2 to 8.2 min |
+| chain | 1.3 | 1.3 | 1.6 | | | |
+| pfdcp, nominal | 9.0 | 8.1 | 8.7 | | | its 90 samples beside them, 0.2 to 0.3 min each |
+| pcheck | 1.5 | 1.4 | 1.6 | 1.5 | 1.5 | |
+| logic | 0.2 | | | | | |
+| flow | 4.7 | | | | | 34.9 to 39.6 min, 2 threads |
+
+Planted faults, all started at 40 minutes, each with -j 2 (10 divided by five faults): lock-sum
+under a minute; pump-polarity (make sign-bench on a clean and a patched copy) about one minute;
+tspc-feedback (chain at three corners) 2 minutes; vco-bank-bit (the oscillator deck at five
+corners) 10 minutes; pump-mismatch (static_phase_error's 90 mismatch samples) 15 minutes, which
+ended the run. With signoff's default -j 8 each fault would get one core: the pump-mismatch rerun
+alone took 30 minutes so (22 Dec, 06:17, a patched copy), which would have put the run near 70.
+
 ## The CI run of commit bc827f7 (22 Dec 2026, 04:32)
 
 The same work after two mends (the detector-and-pump deck's zero-charge search as one loop over its

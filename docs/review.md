@@ -79,3 +79,21 @@ but for the detector-and-pump bench, which it ended with an error (design notes,
 | lesser: cml2cmos's dummy side has no buffer | the dummy buffer drawn on bd, matched to the real one; inputs' admittance at 1.2 GHz | large signal inp / inn 78.8 / 78.5 uS (59.8 / 68.0 before); small signal 7.27 / 7.15 fF but 57.7 / 34.8 uS (outd unloaded); with the first inverters doubled the slow miss went from 327.5 to 140 mV (the dummy buffer alone: 327.5 mV) | scratch 19:33; signoff run signoff/cml2cmos.toml 19:38 |
 | lesser: cmldiv_a's gates contacted at one end | the clock switches' top contacts wired against not, with a lumped gate resistance in the sens deck at slow | wiring the top contacts cost 5.5 fF on each clock node: 192.5 against 177.5 mV at slow, so they stay unwired; the gate resistance is outside the capacitance-only extraction (up to 45 mV at slow by the lumped estimate) | scratch 19:44 to 19:46 |
 | lesser: the MIM cells' own wiring capacitance | not rerun: the extraction counts the top-plate exits (9.65 fF across each of cmldiv_a's 200 fF coupling capacitors) | as recorded by the review (about 0.5 % optimistic on the clock swing) | read |
+
+## The last milestone: flow, power, faults, datasheet (issue 4/4)
+
+Run named: **CI run of 9d8f4d9**, 22 Dec 2026, started 07:42, 55 min 40 s, SIGNOFF PASS.
+
+| finding | test or run | result | run |
+|---|---|---|---|
+| the logic's place and route (rows logic_setup_slack, logic_hold_slack, logic_drc) | bench flow: the OpenROAD flow on sky130hd (slow = ss_100C_1v60, fast = ff_n40C_1v95), OpenSTA on the routed design one corner at a time, the router's DRC count | setup 1.2155 ns, hold 0.1337 ns, 0 DRC (KLayout deck 0, antennas 0); 2310 cells; the flow's `make lvs` fails as installed, no LVS of the logic | CI run of 9d8f4d9 |
+| the logic at slow_cold (no row, no kit library) | the same bench at ss_n40C_1v60 and ss_n40C_1v76; the fb edge count registered (dedge_r) to split the window-sum path | +0.3041 / +1.2066 ns (before the register: -1.9438 / +1.2358) | CI run of 9d8f4d9; flow bench on main 22 Dec 07:15 |
+| power row "logic included" | the loop bench's own estimate: Yosys to sky130_fd_sc_hd tt, 4096 locked Verilator cycles, OpenSTA report_power at 76.9 MHz; ammeters per block | 26.91 mW = 25.79 + 1.12 at tt; blocks sum to the supply's total | CI run of 9d8f4d9 |
+| planted fault: TSPC feedback cut | [[fault]] tspc-feedback, fails spec:divider_chain | caught: 3 miscounts at each corner | CI run of 9d8f4d9 |
+| planted fault: bank bit left open | [[fault]] vco-bank-bit, fails spec:band_overlap | caught: -125.9 to -196.5 % at the five corners | CI run of 9d8f4d9 |
+| planted fault: matching loop inverted (L1 (c)) | [[fault]] pump-mismatch, fails spec:static_phase_error (the pfdcp search now reaches up to 1 ns where its three runs do not converge; unchanged figures otherwise) | caught: 90 of 90 samples over 50 ps, 88.5 to 249.8 ps | CI run of 9d8f4d9 |
+| planted fault: lock sum never cleared | [[fault]] lock-sum, fails spec:logic_bench | caught: 2 failures (rule3_drop5, ref_stop) | CI run of 9d8f4d9 |
+| planted fault: up and dn swapped at the pump | [[fault]] pump-polarity, own test make sign-bench (benches/sign.sp at tt) | caught: "the loop sign is reversed" (clean: loop_sign 1, +171 mV, 113 MHz/V) | CI run of 9d8f4d9 |
+| pump code 0 did not lock cleanly (logic-pump-code-0) | longer acquisition budget and unlock timer at code 0; the logic bench's pump with the measured share | code 0 locks in 23.8 to 28.7 us with a pulse of 3 ps or less; logic bench failures 0 | make logic-bench 22 Dec 07:34; CI run of 9d8f4d9 (logic_bench 0) |
+| datasheet with each figure marked model, schematic or extracted | tools/datasheet.py on the whole run's folder | docs/datasheet.md, tables from that run | CI run of 9d8f4d9 |
+
