@@ -3728,3 +3728,17 @@ Runs (22 Dec 2026):
 
 slow_cold itself still has no library; with both neighbours now positive (+0.30 ns at 1.60 V,
 +1.21 ns at 1.76 V) the corner between them is bracketed from both sides with margin.
+
+### Integration of issue 4/4 (22 Dec 2026)
+
+- The logic's power estimate stopped with "no lock within 40 us of reset release" once the
+  branches were joined (`make logic-power`, 06:50). Cause: the join of faultsa gave the logic
+  bench's `Corner` a field for the pump's share on the filter, and the power driver's tt corner,
+  written before it, left that field at zero, so its pump gave no current. Fix: the driver's tt
+  corner carries the bench's tt share, 0.616 (bbbb5b6); logic_mw 1.4993 at tt then, 1.118 after
+  the edge register (CI run of 9d8f4d9).
+- The planted faults would have taken the whole run near 70 minutes: the faults check gives each
+  fault signoff's cores divided by the number of faults (8 / 5 = 1), and the pump-mismatch fault's
+  90 samples took 30 minutes on one core (06:17). Fix: `make test` runs the synthesizer's signoff
+  with -j 10 (two cores a fault); in the CI run of 9d8f4d9 the faults took 15.4 minutes and the
+  whole run 55 min 40 s.
