@@ -568,7 +568,8 @@ antiphase neighbours); metal4 jumps over the row; gates wired from their bottom 
   load terminal against 0.29 mA a cut at 90 C) and 0.23 um metal1 stubs. Fix: the redrawing above;
   worst use 83 % of a rating at 125 C (Drawn blocks: layout practice).
 - **Source resistance of the clock switches**: 18.4 to 18.9 Ohm in the first drawing; 11.8 to 11.9
-  Ohm redrawn (of which 10.8 is Magic's terminal resistance; 21 Dec 19:46).
+  Ohm redrawn (of which 10.8 is Magic's terminal resistance; 21 Dec 19:46). cmldiv_b's notes read
+  cmldiv_a as drawn at 17.8 to 18.3 Ohm by their flow (19:35); the later run (19:46) is kept.
 
 ### Redrawn: cmldiv_a (third review, T6, T7): sensitivity at slow, attempts
 
@@ -752,7 +753,8 @@ vdd) and benches/chain_sine.sp (the design review's R2 sweep, 3.8 to 6.2 GHz ide
 benches/fixtures/divider_chain.sp (each stage on its own supply, fb's loads, the two start kicks),
 with benches/chain_count.py counting crossings. Signed off: miscounts 0 at tt, slow, fast on the
 extracted blocks (CI run of 9d8f4d9). Supply currents at tt on the extracted blocks: cmldiv_a
-1.507, cmldiv_b 0.710, cml2cmos 0.061 mA (chain at tt, 21 Dec 20:10, cmldiv_b's second drawing).
+1.507, cmldiv_b 0.710, cml2cmos 0.061 mA (chain at tt, 21 Dec 20:10, the first drawings; the
+redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
 
 ### Design failures and fixes
 
@@ -1040,7 +1042,7 @@ cells unused: +0.54 ns, met (flow bench 06:16 to 06:22). SWAP_ARITH_OPERATORS wi
 
 Not run or not possible: the flow's `make lvs` fails as installed (KLayout stops on "Can't find a
 value for a R, C or L device" in the platform's CDL); no row asks for it; a check would take Magic's
-extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.32 mW at tt) is OpenSTA's
+extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.3152 mW at tt, flow bench, 22 Dec 07:24) is OpenSTA's
 default activity at the fastest clocks, not the power row's.
 
 ### The logic at slow_cold: the window-sum path split
@@ -1114,7 +1116,7 @@ Design failures and fixes:
 - **Pump operating points with the trim railed** (the integrator is open at DC): held at its idle
   value in the .noise decks. **ISF copies misaligned** (a false crossing at t = 0): first 10 cycles
   skipped. **Pump noise in lock**: the sampled sum (sinc^2 fold about multiples of fref), 5.4
-  pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule.
+  pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule (noise.py, 20 Dec).
 - **The noise script's design code read before its module had `spice`** (a NameError found by an
   import check before any run): read from the module imported once.
 - **The oscillator fixture's copies**: benches/fit.py, noise.py and looptran.py wrote the oscillator
@@ -1146,7 +1148,7 @@ configurations).
   leaked): every tspcdiv stops, fb stands at vdd, miscounts 3 at tt, slow, fast (row divider_chain,
   clean 0; 05:53 and 05:58 to 06:15).
 - **vco-bank-bit** (bit 3's switch gate on vss): codes 15 and 16 leave 4.822 to 4.964 GHz
-  uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean about 67 to 70).
+  uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean 66.6 to 70.4, CI run of bc827f7).
   Bit 3's step is the widest inside the output range; bit 4's loss would fold codes and fail the
   range rows instead (reasoned, not simulated; only bit 3 was).
 - **lock-sum** (the running sum cleared only by reset, adding every window's error): logic bench
