@@ -952,7 +952,7 @@ recovery deck, and the locked loop's two successive windows against the pump's z
   because the sense still reads vctrl's relaxation after one-sided pulses (R1 x C2 = 7.7 ns).
 - **Attempt 2 (reverted)**: the matching loop 5 times slower (1 uA tails). The recovery at code 12
   still read 10.2 to 13.7 ps off the undisturbed zero 0.5 to 2 us later, the step's late vtune tail
-  stayed (pfdcp at tt, 20 Dec 21:43), and its settling (about 12 us by hand) was not simulated:
+  stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43), and its settling (about 12 us by hand) was not simulated:
   no gain shown. (These notes number it so: the earlier notes named only attempt 3.)
 - **Attempt 3 (reverted)**: the follower and the sense read vlp, vctrl through a 99 kOhm, 0.52 pF
   low-pass (52 ns). Recovery at slow 7.5 ps off 2 us later (18.8 before; pfdcp at slow, 21 Dec
@@ -966,12 +966,14 @@ recovery deck, and the locked loop's two successive windows against the pump's z
 
 ### CI time (review L6)
 
-Target 70 minutes. Attempt 3 (the step 1.6 us from its lock point, KLU): 101 min 23 s (CI run of
-e14686d), the 1.8 us cold processes the critical path; the same work took 69 min 41 s in the run
-of 9ad258b (the loop at 152 to 174 points a second against 113 to 114), so the machine's speed
-alone moves the figure across the target. Every other ngspice run at
-nice 19, the loop's at normal priority. 55 min 40 s with the planted faults (CI run of 9d8f4d9,
-`make test` with -j 10: the faults check gives each fault the cores over the number of faults, and
+Target 70 minutes (the numbering, as for L1, is these notes'). (1) The loop transient from the
+bias's operating point, 2.0 us: 72 min 48 s (the first CI run, 20 Dec). (2) Cold lock and step in
+two processes of at most 1.8 us, every other ngspice run at nice 19: 93 min 41 s (CI run of
+495c45b). (3) The step 1.6 us from its lock point, KLU: 101 min 23 s (CI run of e14686d), the cold
+processes the critical path. The same work took 69 min 41 s in the run of 9ad258b (the loop at 152
+to 174 points a second against 113 to 114): the machine's speed alone moves the figure. 37 min 6 s
+on five corners (CI run of 0f92676); 55 min 40 s with the planted faults (CI run of 9d8f4d9, `make
+test` with -j 10: the faults check gives each fault the cores over the number of faults, and
 pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/cost.md.
 
 ## The logic (pll_ctrl)
@@ -1110,9 +1112,9 @@ Design failures and fixes:
 - **Pump current constant over an interval** (vctrl moves 0.6 V/ns in one-sided pulses: 0.7 mV of
   vtune error). Fix: linear in vctrl over each interval: 4 uV.
 - **The step case started unlike the deck**: aligned at the release, as the deck is.
-- **vtune steps settle slowly** (tau 18 ns through the ladder): one transient a point.
-- **ngspice notes split result lines**: results echoed after the last analysis.
-- **A transient stopped at exactly tstop** (60 ns, cause not found): tstop 60.13 ns.
+- **vtune steps settle slowly** (tau 18 ns through the ladder): one transient a point. **ngspice
+  notes split result lines**: results echoed last. **A stop at exactly 60 ns** (cause not found):
+  tstop 60.13 ns.
 - **Pump operating points with the trim railed** (the integrator is open at DC): held at its idle
   value in the .noise decks. **ISF copies misaligned** (a false crossing at t = 0): first 10 cycles
   skipped. **Pump noise in lock**: the sampled sum (sinc^2 fold about multiples of fref), 5.4
@@ -1132,7 +1134,6 @@ Open:
 - The fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included; a
   centre-tap ammeter is the right measure (review L4).
 - The pump's noise current is not multiplied by cp.share (a bound).
-- README's "about 3.8 ps" for the reference profile alone: the model prints 3.49 to 3.94 (bc827f7).
 
 ## Planted faults
 
