@@ -734,11 +734,10 @@ two at lock.
 - **Width 16 % longer hot than cold** with Ct a regular-threshold PMOS (1.260 ns slow, 1.085
   slow_cold): cold at ss its gate sat near threshold at the trip. Fix: an lvt PMOS: 1.311 against
   1.313 ns at slow and slow_cold (ideal drive).
-- **A stronger pair made it worse** (extra gate on the timing node): reverted. **vref's decoupling was an off transistor** (drain on vref, gate at vss): vref dipped 25 to 60 mV as
-  the tail switched on. Fix: a gate capacitor; Ct w 3.2 to 3.05.
-- **The dummy's pair drew 0.1 mA all the time** (upb and dnb are high but for the pulses). Fix: the
-  tail on en = x AND NOT pe_clr, the dummy's pe_clr high; the pair now resolves shorter pulses
-  (0.801 ns at fast, 0.1 % over the row's bottom). Fix: Ct w 3.3 um.
+- **A stronger pair made it worse** (extra gate on the timing node): reverted. **vref's decoupling
+  was an off transistor** (vref dipped 25 to 60 mV as the tail switched on): a gate capacitor; Ct w
+  3.05. **The dummy's pair drew 0.1 mA all the time** (upb, dnb high but for the pulses): its tail
+  on en = x AND NOT pe_clr, pe_clr high; now resolving shorter pulses (0.801 ns at fast): Ct w 3.3.
 - **The bench's pfd started half set**: dn pulses of 5.9 ns. Fix: .ic on its two states, as pfdcp.
 
 The logic and the model take the width as measured: the logic bench's pump-dead case runs at
