@@ -1,7 +1,11 @@
 // loop.h: the event-driven loop. Events in time order (a priority queue): reference edges, fb
 // edges, the detector's delayed inputs and its reset, phase-check times, comparator outputs,
 // logic clocks (clk = ref/2 toggles on each reference rising edge) and fb_half (toggles on each fb
-// edge). Between two events the pump current is constant, or, while a pump switch is on, linear in
+// edge). The reference may stop (held low or high) and return (RunConfig.ref_stop_*): while it is
+// stopped there are no reference edges and so no clk edges, but fb and fb_half run on, and the
+// logic is evaluated at every fb_half edge and every change of its asynchronous inputs, so an
+// output that changes between clk edges (lock, hold) takes effect at the time it changes.
+// Between two events the pump current is constant, or, while a pump switch is on, linear in
 // vctrl about its value at the interval's start (Iup and Idn depend on vctrl; re-linearised whenever
 // vctrl may have moved dv_pump); the filter advances exactly (lpf.h) and the oscillator's phase is
 // integrated on the filter's vtune(t) (vco.h); an fb crossing inside an interval is found by Newton
@@ -42,6 +46,17 @@ struct RunConfig {
   bool stop_on_release = false;  // stop at the first hold release (band search only)
   double phase_at_hold = -1;     // >= 0: when hold engages after the reference step, the divider's
                                  // phase is set to this (cycles): the R6 runs' release phase
+  // The reference stops (the architecture, Figures, model.ref_loss_us): after lock has been high
+  // ref_stop_after_lock, at the first reference rising edge that leaves clk at level ref_stop_clk
+  // (-1: any), the reference stops. Held high, that rising edge is its last edge; held low, the
+  // falling edge half a period later is. Its return's first edge comes ref_stop_for after its last
+  // edge (held high: a falling edge, the rising edge half a period after it; held low: a rising
+  // edge), and the run ends tend_after_return after the return.
+  double ref_stop_after_lock = -1;  // > 0: stop the reference once lock has been high this long
+  bool ref_stop_high = false;
+  int ref_stop_clk = -1;
+  double ref_stop_for = 20e-6;
+  double tend_after_return = 25e-6;
 };
 
 struct Record {
@@ -49,9 +64,15 @@ struct Record {
   std::vector<char> ref_lock, ref_hold;
   std::vector<int> ref_band;
   std::vector<double> fb_t;
-  std::vector<double> lock_rise, lock_fall, hold_fall;
+  std::vector<double> lock_rise, lock_fall, hold_fall, hold_rise;
   std::vector<std::pair<double, int>> band_changes;
   double t_step = -1, tend = 0;
+  // the reference stop: its last rising edge, its last edge, its return's first edge (-1: none);
+  // the band and clk level at the stop; vtune's extremes while it was stopped
+  double t_ref_last_rise = -1, t_ref_last = -1, t_ref_return = -1;
+  int stop_band = -1;
+  bool stop_clk = false;
+  double stop_vt_min = 1e9, stop_vt_max = -1e9;
 };
 
 struct Loop {
@@ -82,7 +103,7 @@ struct Loop {
   bool hold = true, clk = false, osc_on = false, lock = false, pe_clr = false;
   bool win_lo_out = false, win_hi_out = false;
   int code = 7, band = 0;
-  bool stepped = false, delay_stepped = false;
+  bool stepped = false, delay_stepped = false, ref_stopped = false;
   double lock_since = -1, stop_time;
   bool done = false;
 
@@ -118,7 +139,7 @@ struct Loop {
   void apply_logic() {
     bool h = logic->hold();
     if (h != hold) {
-      if (!h) rec.hold_fall.push_back(t);
+      (h ? rec.hold_rise : rec.hold_fall).push_back(t);
       if (!h && cfg.stop_on_release) done = true;
       if (h && cfg.phase_at_hold >= 0 && rec.t_step >= 0) div.phase = cfg.phase_at_hold;
       hold = h;
@@ -171,6 +192,10 @@ struct Loop {
     return true;
   }
   void sense() {
+    if (ref_stopped && t < rec.t_ref_return) {
+      rec.stop_vt_min = std::min(rec.stop_vt_min, lpf.vt());
+      rec.stop_vt_max = std::max(rec.stop_vt_max, lpf.vt());
+    }
     if (win.sense(lpf.vt())) push(t + win.delay_s, WIN_OUT, 0, win.lo_state, win.hi_state);
   }
   void to_logic_inputs() { if (logic) { logic->inputs(win_lo_out, win_hi_out, pc.pe_wide); apply_logic(); } }
@@ -202,6 +227,18 @@ struct Loop {
             push(stop_time, STOP);
           }
           double tn = t + tref;
+          if (cfg.ref_stop_after_lock > 0 && !ref_stopped && lock && t - lock_since >= cfg.ref_stop_after_lock &&
+              (cfg.ref_stop_clk < 0 || int(clk) == cfg.ref_stop_clk)) {
+            ref_stopped = true;
+            rec.t_ref_last_rise = t;
+            rec.t_ref_last = cfg.ref_stop_high ? t : t + 0.5 * tref;
+            rec.t_ref_return = rec.t_ref_last + cfg.ref_stop_for;
+            rec.stop_band = band;
+            rec.stop_clk = clk;
+            tn = cfg.ref_stop_high ? rec.t_ref_return + 0.5 * tref : rec.t_ref_return;
+            stop_time = rec.t_ref_return + cfg.tend_after_return;
+            push(stop_time, STOP);
+          }
           if (cfg.delay_step_at >= 0 && !delay_stepped && tn >= cfg.delay_step_at) { delay_stepped = true; tn += cfg.delay_step; rec.t_step = tn; }
           push(tn, REF);
           break;

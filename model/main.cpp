@@ -2,10 +2,12 @@
 //   powlo_model PARAMS all [NOISE_CSV]   every model figure (the architecture, Figures)
 //   powlo_model PARAMS band FREF         the logic's band search at FREF from reset release
 //   powlo_model PARAMS trace FREF CSV    the cold lock of `all` at FREF, one CSV row a reference cycle
+//   powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]   the reference-stop runs of `all` (or one, with its CSV)
 //   powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV TREF1   the transistor loop bench's step case
 // Figures print as `name = number`. A failed case prints its figure as the run's end time with a
 // `..._failed = 1` line, and the program then exits with status 2; a missing key stops the part of
 // `all` that needs it (the other parts still run) and the program exits with 1.
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -279,6 +281,129 @@ static void r6_figures(const Params& p, const Oscillator& osc, int phases) {
   if (nfail) fail("R6: " + std::to_string(nfail) + " runs without exactly one band change and a relock");
 }
 
+// The reference stops (the architecture, Figures, model.ref_loss_us): a cold lock at 150 MHz (as
+// the lock case's), 1 us in lock, then the reference stops, held low and, in separate runs, held
+// high, each with clk (ref/2) left low and left high, for ref_stop_for; the run goes on 25 us after
+// its return. A run fails when lock does not fall within 5 us of the last reference edge, rises
+// again while the reference is stopped, or does not rise within 25 us of the return. The figure is
+// the largest time from the last reference edge to lock low, printed only when no run failed.
+struct RefLossRun {
+  bool stopped = false, fell = false, stayed_low = true, relocked = false;
+  double detect = 0, hold_after = -1, relock = 0;
+  int band_stop = -1, band_relock = -1, relock_bad_cycles = 0;
+  double vt_min = 0, vt_max = 0;
+  Record rec;
+};
+static RefLossRun ref_loss_run(const Params& p, double fref, bool high, int clk_level, double stop_for, const char* csv) {
+  RunConfig c;
+  c.fref = fref;
+  c.tend = 60e-6;  // the cold lock's limit; the stop moves the run's end on
+  c.ref_stop_after_lock = 1e-6;
+  c.ref_stop_high = high;
+  c.ref_stop_clk = clk_level;
+  c.ref_stop_for = stop_for;
+  c.tend_after_return = 25e-6;
+  Loop loop(p, c);
+  loop.run();
+  RefLossRun r;
+  const Record& rec = loop.rec;
+  r.rec = rec;
+  r.stopped = rec.t_ref_last >= 0;
+  if (!r.stopped) return r;
+  const double t0 = rec.t_ref_last, tr = rec.t_ref_return;
+  r.band_stop = rec.stop_band;
+  r.vt_min = rec.stop_vt_min;
+  r.vt_max = rec.stop_vt_max;
+  for (double tf : rec.lock_fall)
+    if (tf >= rec.t_ref_last_rise && tf < tr) { r.fell = true; r.detect = tf - t0; break; }
+  if (!r.fell) r.detect = tr - t0;  // lock high throughout the stop
+  for (double th : rec.hold_rise)
+    if (th >= rec.t_ref_last_rise && th < tr) { r.hold_after = th - t0; break; }
+  for (double tl : rec.lock_rise)
+    if (tl >= rec.t_ref_last_rise && tl < tr && r.fell) r.stayed_low = false;
+  for (double tl : rec.lock_rise)
+    if (tl >= tr) {
+      r.relocked = true;
+      r.relock = tl - tr;
+      auto it = std::upper_bound(rec.ref_t.begin(), rec.ref_t.end(), tl);
+      r.band_relock = it == rec.ref_t.end() ? loop.band : rec.ref_band[it - rec.ref_t.begin()];
+      break;
+    }
+  if (!r.relocked) r.relock = rec.tend - tr;
+  // the lock case's check on every cycle after the return with lock high: |ferr| <= 10 ppm and
+  // the phase error within 10 ps of its settled value (the run's last 64 cycles)
+  Series s = series(rec);
+  for (size_t k = 0; k < s.n; ++k)
+    if (rec.ref_t[k] >= tr && !good(rec, s, k) && rec.ref_lock[k]) ++r.relock_bad_cycles;
+  if (csv) {
+    std::FILE* out = std::fopen(csv, "w");
+    if (!out) throw std::runtime_error(std::string("cannot write ") + csv);
+    std::fprintf(out, "time_s,vtune_v,band,hold,lock,phase_error_s\n");
+    for (size_t k = 0; k < rec.ref_t.size(); ++k) {
+      std::fprintf(out, "%.12e,%.9f,%d,%d,%d,", rec.ref_t[k], rec.ref_vt[k], rec.ref_band[k], int(rec.ref_hold[k]), int(rec.ref_lock[k]));
+      if (k < s.n) std::fprintf(out, "%.6e", s.e[k]);
+      std::fprintf(out, "\n");
+    }
+    std::fclose(out);
+  }
+  return r;
+}
+
+static bool ref_loss_ok(const RefLossRun& r) {
+  return r.stopped && r.fell && r.detect <= 5e-6 && r.stayed_low && r.relocked && r.relock <= 25e-6 && r.relock_bad_cycles == 0;
+}
+
+// every stop: held low and high, each with clk left low and high; prints each run and the figure
+static void ref_loss_figures(const Params& p, double stop_for) {
+  const double fref = 150e6;
+  double worst = 0, worst_level[2] = {0, 0};
+  bool all_ok = true;
+  for (int high = 0; high < 2; ++high)
+    for (int ck = 0; ck < 2; ++ck) {
+      RefLossRun r = ref_loss_run(p, fref, high, ck, stop_for, nullptr);
+      bool ok = ref_loss_ok(r);
+      char tag[32];
+      std::snprintf(tag, sizeof tag, "%s_clk%d", high ? "high" : "low", ck);
+      if (!r.stopped) {
+        std::printf("ref_loss_failed_%s = 1\n", tag);
+        fail(std::string("reference stop ") + tag + ": not locked before the stop (run's end " + std::to_string(r.rec.tend * 1e6) + " us)");
+        all_ok = false;
+        continue;
+      }
+      std::printf("ref_loss_us_%s = %.4f\n", tag, r.detect * 1e6);
+      std::printf("ref_loss_hold_us_%s = %.4f\n", tag, r.hold_after < 0 ? -1.0 : r.hold_after * 1e6);
+      std::printf("ref_loss_relock_us_%s = %.4f\n", tag, r.relock * 1e6);
+      std::printf("ref_loss_band_stop_%s = %d\nref_loss_band_relock_%s = %d\n", tag, r.band_stop, tag, r.band_relock);
+      std::printf("ref_loss_vtune_min_%s = %.4f\nref_loss_vtune_max_%s = %.4f\n", tag, r.vt_min, tag, r.vt_max);
+      std::printf("ref_loss_relock_bad_cycles_%s = %d\n", tag, r.relock_bad_cycles);
+      std::fprintf(stderr, "# reference stopped %s (clk left %s) at %.4f us, %.1f us after lock; returned at %.4f us: lock %s%s; hold %s; "
+                   "vtune %.3f to %.3f V while stopped; lock again %s, band %d -> %d\n",
+                   high ? "high" : "low", ck ? "high" : "low", r.rec.t_ref_last * 1e6, 1.0, r.rec.t_ref_return * 1e6,
+                   r.fell ? ("fell " + std::to_string(r.detect * 1e6) + " us after the last edge").c_str() : "stayed high through the stop",
+                   r.stayed_low ? "" : " and rose again during the stop",
+                   r.hold_after < 0 ? "not raised during the stop" : ("raised " + std::to_string(r.hold_after * 1e6) + " us after the last edge").c_str(),
+                   r.vt_min, r.vt_max,
+                   r.relocked ? (std::to_string(r.relock * 1e6) + " us after the return").c_str() : "never by the run's end",
+                   r.band_stop, r.band_relock);
+      if (!ok) {
+        all_ok = false;
+        std::printf("ref_loss_failed_%s = 1\n", tag);
+        std::string why = !r.fell ? "lock stayed high while the reference was stopped"
+                        : r.detect > 5e-6 ? "lock fell more than 5 us after the last reference edge"
+                        : !r.stayed_low ? "lock rose again while the reference was stopped"
+                        : !r.relocked || r.relock > 25e-6 ? "lock did not return within 25 us of the reference's return"
+                        : "lock high after the return while the frequency or phase error was out of its limits";
+        fail(std::string("reference stop ") + tag + ": " + why);
+      }
+      worst = std::max(worst, r.detect);
+      worst_level[high] = std::max(worst_level[high], r.detect);
+    }
+  std::printf("ref_loss_us_low = %.4f\nref_loss_us_high = %.4f\n", worst_level[0] * 1e6, worst_level[1] * 1e6);
+  // the figure only when every run passed: a failed run prints no figure, so the row cannot pass
+  if (all_ok) std::printf("ref_loss_us = %.4f\n", worst * 1e6);
+  else std::printf("ref_loss_failed = 1\n");
+}
+
 static int cmd_all(const Params& p, const char* csv) {
   auto t0 = std::chrono::steady_clock::now();
   Oscillator osc(p);
@@ -300,6 +425,7 @@ static int cmd_all(const Params& p, const char* csv) {
   part("lock", [&] { lock_figures(p); });
   part("relock", [&] { relock_figures(p, osc); });
   part("r6", [&] { r6_figures(p, osc, 64); });
+  part("ref_loss", [&] { ref_loss_figures(p, 20e-6); });
   std::printf("model_seconds = %.2f\n", seconds_since(t0));
   return missing ? 1 : failed ? 2 : 0;
 }
@@ -382,13 +508,32 @@ static int cmd_trace(const Params& p, double fref, const char* csv) {
   return 0;
 }
 
+// refloss: the reference-stop runs of `all` alone (STOP_US: the stop's length, 20 in `all`), or one
+// of them (LEVEL low|high, CLK 0|1) with its CSV, one row a reference cycle as `trace` writes
+static int cmd_refloss(const Params& p, double stop_for, const char* level, int ck, const char* csv) {
+  if (!level) {
+    ref_loss_figures(p, stop_for);
+    return failed ? 2 : 0;
+  }
+  std::string lv = level;
+  if (lv != "low" && lv != "high") throw std::runtime_error("refloss: LEVEL is low or high");
+  RefLossRun r = ref_loss_run(p, 150e6, lv == "high", ck, stop_for, csv);
+  if (!r.stopped) { fail("reference stop: not locked before the stop"); return 2; }
+  std::printf("ref_loss_us = %.4f\nref_loss_hold_us = %.4f\nref_loss_relock_us = %.4f\nref_loss_band_relock = %d\n", r.detect * 1e6,
+              r.hold_after * 1e6, r.relock * 1e6, r.band_relock);
+  if (!ref_loss_ok(r)) { fail("reference stop " + lv + ": a check failed"); return 2; }
+  return 0;
+}
+
 int main(int argc, char** argv) {
   try {
-    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | trace FREF CSV | step FREF BAND TREL TSTEP TEND CSV TREF1");
+    if (argc < 3) throw std::runtime_error("usage: powlo_model PARAMS all [NOISE_CSV] | band FREF | trace FREF CSV | refloss STOP_US [LEVEL CLK CSV] | step FREF BAND TREL TSTEP TEND CSV TREF1");
     Params p(argv[1]);
     std::string cmd = argv[2];
     if (cmd == "all") return cmd_all(p, argc > 3 ? argv[3] : nullptr);
     if (cmd == "band" && argc == 4) return cmd_band(p, std::atof(argv[3]));
+    if (cmd == "refloss" && (argc == 4 || argc == 7))
+      return cmd_refloss(p, std::atof(argv[3]) * 1e-6, argc == 7 ? argv[4] : nullptr, argc == 7 ? std::atoi(argv[5]) : 0, argc == 7 ? argv[6] : nullptr);
     if (cmd == "trace" && argc == 5) return cmd_trace(p, std::atof(argv[3]), argv[4]);
     if (cmd == "step" && argc == 10)
       return cmd_step(p, std::atof(argv[3]), std::atoi(argv[4]), std::atof(argv[5]), std::atof(argv[6]), std::atof(argv[7]), argv[8],
