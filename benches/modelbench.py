@@ -22,6 +22,11 @@ Figures printed here besides the model's own (passed through as the model printe
   fit_grid_bands           bands on the whole vtune grid (grid_bands)
 A failed simulation, a missing model binary or a failed model run exits non-zero.
 
+ref_loss_us (row ref_loss_detect) and what its runs saw (ref_loss_us_low, ref_loss_us_high, each
+run's time to lock low, time to hold, relock time after the return and band: ref_loss_*_TAG) come
+from the model's `all` like its other figures (the model's README, "Reference stop"). A failed
+reference-stop run prints ref_loss_failed = 1 and no ref_loss_us, so the row reads no figure.
+
 fit_band_choice() is the loop mode's share: only what the model's band search and the step
 comparison need (the oscillator at vtune 0.85 and 0.95 V in every band, pump, detector, filter,
 hold, comparator, divider delay and start-up).

@@ -291,7 +291,7 @@ struct RefLossRun {
   bool stopped = false, fell = false, stayed_low = true, relocked = false;
   double detect = 0, hold_after = -1, relock = 0;
   int band_stop = -1, band_relock = -1, relock_bad_cycles = 0;
-  double vt_min = 0, vt_max = 0;
+  double vt_min = 0, vt_max = 0, after_lock = 0;
   Record rec;
 };
 static RefLossRun ref_loss_run(const Params& p, double fref, bool high, int clk_level, double stop_for, const char* csv) {
@@ -306,6 +306,7 @@ static RefLossRun ref_loss_run(const Params& p, double fref, bool high, int clk_
   Loop loop(p, c);
   loop.run();
   RefLossRun r;
+  r.after_lock = c.ref_stop_after_lock;
   const Record& rec = loop.rec;
   r.rec = rec;
   r.stopped = rec.t_ref_last >= 0;
@@ -378,7 +379,7 @@ static void ref_loss_figures(const Params& p, double stop_for) {
       std::printf("ref_loss_relock_bad_cycles_%s = %d\n", tag, r.relock_bad_cycles);
       std::fprintf(stderr, "# reference stopped %s (clk left %s) at %.4f us, %.1f us after lock; returned at %.4f us: lock %s%s; hold %s; "
                    "vtune %.3f to %.3f V while stopped; lock again %s, band %d -> %d\n",
-                   high ? "high" : "low", ck ? "high" : "low", r.rec.t_ref_last * 1e6, 1.0, r.rec.t_ref_return * 1e6,
+                   high ? "high" : "low", ck ? "high" : "low", r.rec.t_ref_last * 1e6, r.after_lock * 1e6, r.rec.t_ref_return * 1e6,
                    r.fell ? ("fell " + std::to_string(r.detect * 1e6) + " us after the last edge").c_str() : "stayed high through the stop",
                    r.stayed_low ? "" : " and rose again during the stop",
                    r.hold_after < 0 ? "not raised during the stop" : ("raised " + std::to_string(r.hold_after * 1e6) + " us after the last edge").c_str(),

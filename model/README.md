@@ -11,6 +11,7 @@ contract 2); a key the model needs and the file lacks stops the model with a mes
     build/model/powlo_model PARAMS all [CSV]     # every model figure; CSV: L(f) by source (tools/plots.py pn)
     build/model/powlo_model PARAMS band FREF     # the logic's band search at FREF (Hz): band, search_us
     build/model/powlo_model PARAMS trace FREF CSV  # the cold lock of `all` at FREF, one CSV row a reference cycle
+    build/model/powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]  # the reference-stop runs of `all` (or one of them, with its CSV)
     build/model/powlo_model PARAMS step FREF BAND TREL TSTEP TEND CSV TREF1
     build/model/powlo_model_selftest PARAMS      # the exact parts against brute force
 
@@ -32,7 +33,7 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 | `win.h` | window comparator | win_lo sets below win.lo_fall, clears above win.lo_rise; win_hi sets above win.hi_rise, clears below win.hi_fall; outputs win.delay_s after the decision |
 | `pc.h` | phase check latch | pe_wide set when up or dn is still high pc.width_s after it rose; cleared while pe_clr is high |
 | `logic.h`, `logic.cpp` | logic | the Verilated pll_ctrl: clk = ref/2 (toggles on each reference edge), fb_half, win_lo, win_hi, pe_wide in; band, hold, icp, lock, pe_clr out |
-| `loop.h` | the loop | a priority queue of events: reference edges, fb edges, the detector's delayed inputs and reset, phase-check times, comparator outputs, oscillator start. Between events the pump current is constant, or, while a switch is on, linear in vctrl about the interval's start (re-linearised every 5 mV of vctrl), which the exact advance takes as a conductance; an fb crossing inside an interval is found by Newton on the exact phase integral |
+| `loop.h` | the loop | a priority queue of events: reference edges (which may stop and return: see "Reference stop" below), fb edges, the detector's delayed inputs and reset, phase-check times, comparator outputs, oscillator start. Between events the pump current is constant, or, while a switch is on, linear in vctrl about the interval's start (re-linearised every 5 mV of vctrl), which the exact advance takes as a conductance; an fb crossing inside an interval is found by Newton on the exact phase integral |
 | `judge.h` | the figures' checks | phase error e_k = nearest fb edge − reference edge; frequency error over 16 fb periods; settled value = mean of the last 64 cycles |
 | `ac.h` | linear loop, noise | G(s) = Icp/(2π)·Z(s)·2πKvco/(N s)·e^(−s Tref/2), Z, H1, H3 from the nodal matrix of lpf.h; closed-loop transfer of each noise source |
 | `main.cpp` | command line | the cases below |
@@ -70,6 +71,7 @@ reference period apart).
   happens at 64 evenly spread detector phases on each side. Expected: exactly one band change and
   a relock in every run. (The band override cannot make this case: with band_override_en set the
   logic takes no band step, and clearing it starts a full search.)
+- **Reference stop** (`ref_loss_us`, row `ref_loss_detect`): see below.
 - `model_seconds`: the model's own run time.
 
 `trace` runs the cold lock of `all`'s lock case at FREF (the same function and run configuration:
@@ -83,6 +85,40 @@ and in the last cycles whose nearest fb edge the run did not reach. It prints `l
 lock rose, or the run's end when not locked) and `band` (the band at the run's end); the lock check
 of `all` is applied to this longer run and a failure prints `lock_check_failed = 1` and exits 2.
 `tools/plots.py modellock` draws it beside the transistor loop's lock transient.
+
+## Reference stop
+
+The architecture's model.ref_loss_us. The cold lock of `all` at 150 MHz, 1 us in lock, then the
+reference stops at a rising edge and returns 20 us after its last edge; the run goes on 25 us after
+the return. Four runs: held low (its last edge the falling edge half a period after the last
+rising edge; it returns with a rising edge) and held high (its last edge that rising edge; it
+returns with a falling edge, the rising edge half a period later), each with clk (ref/2, which
+toggles on each reference rising edge) left low and left high, since a watchdog may see either
+level. While the reference is stopped there are no reference edges and so no clk edges; the
+oscillator, the dividers and fb_half run on, the detector sees only fb edges (dn stays high, the
+pump pulls vctrl down) until the logic raises hold. The model never waits for a clk edge to move
+the logic: the Verilated logic is evaluated at every fb_half edge (both edges, each fb edge) and at
+every change of its asynchronous inputs (win_lo, win_hi, pe_wide), and its outputs are read after
+each evaluation, so a lock or hold that changes between clk edges takes effect at that instant
+(hold: the detector cleared, the pump off and vctrl pulled to vmid through hold.ron).
+
+Each run prints, with a tag `low_clk0`, `low_clk1`, `high_clk0`, `high_clk1`: `ref_loss_us_TAG`
+(last reference edge to lock low; the whole stop when lock stayed high), `ref_loss_hold_us_TAG`
+(last edge to hold high, −1 when hold was not raised during the stop), `ref_loss_relock_us_TAG`
+(return to lock high), `ref_loss_band_stop_TAG` and `ref_loss_band_relock_TAG`, vtune's extremes
+while stopped, and `ref_loss_relock_bad_cycles_TAG`: the reference cycles after the return with lock
+high that fail the lock case's check (|ferr| ≤ 10 ppm, phase error within 10 ps of its settled
+value), so that a lock left standing or raised at once on the return is not taken for a relock.
+Then `ref_loss_us_low` and `ref_loss_us_high` (each the larger of its two clk levels). A run fails
+when lock does not fall within 5 us of the last edge, rises again while the reference is stopped,
+does not rise within 25 us of the return, or is high after the return in a cycle that fails the
+check; each failed run prints `ref_loss_failed_TAG = 1`. `ref_loss_us` (the largest of the four) is
+printed only when no run failed; otherwise `ref_loss_failed = 1` is printed, no figure, and the
+program exits with 2, so the row cannot pass on a failed run.
+
+`refloss STOP_US` runs these four alone with a stop of STOP_US (20 in `all`); `refloss STOP_US
+LEVEL CLK CSV` runs one (LEVEL low or high, CLK 0 or 1) and writes `time_s,vtune_v,band,hold,lock,
+phase_error_s` one row a reference cycle, as `trace` does.
 
 `step` forces band BAND and the logic's reset pump code (12), starts the filter at vmid and the
 reference (period 1/FREF) with its first edge at TREF1, as the transistor step deck's, the
