@@ -7,8 +7,10 @@
 //
 // Clocked by clk = clk_logic = ref/2. Every time below is a count of clk cycles; the time in the
 // comment is at the lowest reference, 146.25 MHz (13.68 ns a cycle), where every wait is longest.
-// Synchronous logic throughout, except the two fb_half edge counters (clocked by fb_half itself)
-// and the two-flip-flop synchronisers. Every wait ends by a count: nothing waits on an input alone.
+// Synchronous logic throughout, except the two fb_half edge counters and the loss-of-reference
+// watchdog (clocked by fb_half itself), the two-flip-flop synchronisers, and the watchdog's
+// asynchronous clear of lock (and set of hold). Every wait ends by a count: nothing waits on an
+// input alone.
 module pll_ctrl (
   input  logic       clk,       // clk_logic = ref/2
   input  logic       rst_n,     // asynchronous assert, released synchronously inside
@@ -98,8 +100,25 @@ module pll_ctrl (
   localparam logic [9:0] NOFB_RETRY = 10'd585;
   // fb edges read in one clk cycle that can only mean clk stopped: at most 3 in normal running
   // (the highest band at the fast corner over the lowest reference, 1.18 x 2 edges a cycle), one
-  // more if a synchroniser resolves late.
+  // more if a synchroniser resolves late. The counts are differences modulo 256 a counter, so the
+  // gap detector sees only stops shorter than 256 fb_half cycles; every stop longer than the
+  // watchdog's limit (WD_LIMIT + 3 = 19 fb_half cycles at most, below) is the watchdog's, so the
+  // gap detector has only the short ones to see: those leave under 30 edges a counter, far from
+  // a wrap (the fourth review's lesser point: a stop of a multiple of 256 fb_half cycles, +-2
+  // edges, read as a small count).
   localparam logic [8:0] GAP_EDGES  = 9'd5;
+  // Loss-of-reference watchdog (the fourth review, V1). clk's activity reaches the fb_half domain
+  // as ctog, a flip-flop that toggles every 4 clk cycles (each level 52.0 to 54.7 ns, longer than
+  // any fb_half period, so no change is missed); the watchdog counts fb_half rising edges since
+  // the last change it saw and trips at WD_LIMIT. In normal running a change comes every 4 clk
+  // cycles: at most 54.7 ns / 11.0 ns + 2 = 6.97, so 6 edges (7 if a synchroniser resolves late;
+  // fastest fb_half 11.0 ns, the clock constraint's, against the slowest clk, 13.68 ns), and 7 at
+  // most after reset (the first toggle comes in the first cycle after the logic's reset release).
+  // WD_LIMIT 16 is over twice that. Trip: at most WD_LIMIT + 3 fb_half periods after the last clk
+  // edge (the change's two synchroniser flip-flops and its edge detect): 19 x 14.1 ns = 0.27 us at
+  // the slowest fb_half of a lock at 146.25 MHz with vtune run down to 0 V (2.5 % low); within
+  // the 1 us of the architecture for any fb_half period up to 52 ns (fb above 1.2 GHz).
+  localparam logic [4:0] WD_LIMIT   = 5'd16;
 
   // ---------------------------------------------------------------------------------------------
   // Reset: asserted asynchronously, released on a clk edge through two flip-flops.
@@ -150,6 +169,63 @@ module pll_ctrl (
     if (!rstn_i) begin dedge_r <= 9'd0; gap_r <= 1'b0; end
     else         begin dedge_r <= dedge; gap_r <= (dedge >= GAP_EDGES); end
 
+  // ---------------------------------------------------------------------------------------------
+  // Loss-of-reference watchdog (the fourth review, V1). Every register above runs on clk, which
+  // stops with the reference; the watchdog runs on fb_half (the oscillator runs on).
+  //   clk domain:     cdiv counts clk cycles; ctog = cdiv[2] toggles every 4 cycles.
+  //   fb_half domain: ctog through two flip-flops (tg_s1, tg_s2) and an edge detect (tg_s3); wdc
+  //                   counts fb_half rising edges since the last change seen; ref_gone rises when
+  //                   it reaches WD_LIMIT and falls at the first change seen once clk runs again.
+  //   clk domain:     go_s1 and rg_c are set asynchronously by ref_gone and released on clk edges
+  //                   (two, as a reset synchroniser), so rg_c is high from the trip until two clk
+  //                   edges after ref_gone falls. rg_c clears lock's flip-flop (and the whole lock
+  //                   detector) and sets hold's asynchronously: no clk edge is needed for either.
+  //                   rl_s1, rl_s2 take rg_c as an asynchronous input (two flip-flops); rl_ev, its
+  //                   rise, tells the sequencer when clk runs again: the reference came back.
+  // Reset: rst_n clears the fb_half domain at once (ref_gone low: the reference is taken as
+  // present), so a reset with fb_half not yet started blocks nothing: the watchdog counts only
+  // fb_half edges, and clk's toggles start at the logic's reset release.
+  // ---------------------------------------------------------------------------------------------
+  logic [2:0] cdiv;
+  always_ff @(posedge clk or negedge rstn_i)
+    if (!rstn_i) cdiv <= 3'd3;                  // the first toggle in the first cycle after reset
+    else         cdiv <= cdiv + 3'd1;
+  wire ctog = cdiv[2];
+
+  logic       locked;                   // the lock detector's verdict: the lock output's flip-flop
+  logic       tg_s1, tg_s2, tg_s3, gone_lk;
+  logic       ref_gone /*verilator public_flat_rd*/;
+  logic [4:0] wdc /*verilator public_flat_rd*/;
+  wire        tg_chg = tg_s2 ^ tg_s3;
+  wire        wd_trip = !tg_chg && (wdc >= WD_LIMIT - 5'd1);
+  always_ff @(posedge fb_half or negedge rst_n)
+    if (!rst_n) begin
+      tg_s1 <= 1'b0; tg_s2 <= 1'b0; tg_s3 <= 1'b0; wdc <= 5'd0; ref_gone <= 1'b0; gone_lk <= 1'b0;
+    end else begin
+      tg_s1 <= ctog; tg_s2 <= tg_s1; tg_s3 <= tg_s2;
+      if (tg_chg)               wdc <= 5'd0;
+      else if (wdc != WD_LIMIT) wdc <= wdc + 5'd1;
+      ref_gone <= wd_trip;
+      // lock as it stood at the trip (clk has stopped, so lock is steady): lost_lock on return
+      if (!tg_chg && wdc == WD_LIMIT - 5'd1) gone_lk <= locked;   // the trip's own edge
+    end
+
+  logic go_s1, rg_c;
+  always_ff @(posedge clk or posedge ref_gone)
+    if (ref_gone) begin go_s1 <= 1'b1; rg_c <= 1'b1; end
+    else          begin go_s1 <= 1'b0; rg_c <= go_s1; end
+  // The lock detector's (lock's) clear and hold's set: the logic's reset, or the watchdog.
+  wire rg_rst_n = rstn_i & ~rg_c;
+
+  logic rl_s1, rl_s2, rl_s3;
+  always_ff @(posedge clk or negedge rstn_i)
+    if (!rstn_i) begin rl_s1 <= 1'b0; rl_s2 <= 1'b0; rl_s3 <= 1'b0; end
+    else         begin rl_s1 <= rg_c; rl_s2 <= rl_s1; rl_s3 <= rl_s2; end
+  // The reference came back after a trip: high for one cycle, two clk edges after clk restarts.
+  // The first fb count after the return (every edge of the stop, modulo 256) reaches dedge_r one
+  // cycle after rl_ev: each user of rl_ev below keeps it out of any count.
+  wire rl_ev = rl_s2 & ~rl_s3;
+
   // Comparator and phase check: two flip-flops each.
   logic wl_s1, wl_s, wh_s1, wh_s, pe_s1, pe_s;
   always_ff @(posedge clk or negedge rstn_i)
@@ -159,15 +235,17 @@ module pll_ctrl (
 
   // ---------------------------------------------------------------------------------------------
   // Registers. 0 ctrl {0 enable, 1 restart (self-clearing), 2 band_override_en}; 1 band override;
-  // 2 pump code; 3 status (read only but for the write-1-to-clear bits 4 and 7); 4 band in use.
+  // 2 pump code; 3 status (read only but for the write-1-to-clear bits 4 and 7); 4 band in use;
+  // 5 reference status (read only but for the write-1-to-clear bit 0, ref_lost).
   // ---------------------------------------------------------------------------------------------
-  logic       en_r, ovr_en_r, lost_r, gapseen_r, nofb_r, cmpf_r;
+  logic       en_r, ovr_en_r, lost_r, gapseen_r, nofb_r, cmpf_r, reflost_r;
   logic [4:0] ovr_band_r;
-  logic [3:0] icp_r;
+  logic [3:0] icp_r, icp_q;
   wire wr_ctrl = reg_we && (reg_addr == 3'd0);
   wire wr_ovr  = reg_we && (reg_addr == 3'd1);
   wire wr_icp  = reg_we && (reg_addr == 3'd2);
   wire wr_stat = reg_we && (reg_addr == 3'd3);
+  wire wr_refs = reg_we && (reg_addr == 3'd5);
 
   // Requests from register writes, decoded against the current values.
   wire req_off     = wr_ctrl && !reg_wdata[0];                         // disable: hold, idle
@@ -188,7 +266,14 @@ module pll_ctrl (
       if (wr_ovr)  ovr_band_r <= reg_wdata[4:0];
       if (wr_icp)  icp_r <= reg_wdata[3:0];
     end
-  assign icp = icp_r;
+  // The pump code reaches the pump only while hold is high (pump off): a write in the running loop
+  // would switch units' gates onto the pump's bias under current (the fourth review's lesser
+  // point: a dip of vbp and a phase hit), so it waits for the next hold (a band step, a search,
+  // a reference loss, restart or disable). The register reads back what was written.
+  always_ff @(posedge clk or negedge rstn_i)
+    if (!rstn_i)     icp_q <= 4'd12;
+    else if (hold_r) icp_q <= icp_r;
+  assign icp = icp_q;
 
   // ---------------------------------------------------------------------------------------------
   // Sequencer
@@ -205,7 +290,7 @@ module pll_ctrl (
   logic       srch_go, srch_done, srch_fin, srch_nofb, srch_cmp;
   logic [4:0] srch_code, srch_result;
   // from the lock detector and the relock timers
-  logic       locked, loss, step_req, step_up, full_req, cmp_win_or;
+  logic       loss, step_req, step_up, full_req, cmp_win_or;
 
   st_t st_nx;
   always_comb begin
@@ -220,7 +305,8 @@ module pll_ctrl (
       S_SEARCH: if (srch_fin) st_nx = S_RUN; else if (srch_nofb) st_nx = S_NOFB;
       S_NOFB:   if (tmr == NOFB_RETRY - 10'd1) st_nx = S_SEARCH;
       S_STEP:   if (tmr == STEP_HOLD - 10'd1) st_nx = S_RUN;
-      S_RUN:    if (full_req) st_nx = S_SEARCH; else if (step_req) st_nx = S_STEP;
+      // the reference came back after a trip: hold STEP_HOLD at vmid in the same band, release
+      S_RUN:    if (rl_ev) st_nx = S_STEP; else if (full_req) st_nx = S_SEARCH; else if (step_req) st_nx = S_STEP;
       default:  st_nx = S_BIAS;
     endcase
   end
@@ -230,17 +316,22 @@ module pll_ctrl (
 
   always_ff @(posedge clk or negedge rstn_i)
     if (!rstn_i) begin
-      st <= S_BIAS; tmr <= 10'd0; band_r <= 5'd16; hold_r <= 1'b1; rel <= 1'b0;
+      st <= S_BIAS; tmr <= 10'd0; band_r <= 5'd16; rel <= 1'b0;
     end else begin
       st     <= st_nx;
-      tmr    <= (st_nx != st || req_ovr_new) ? 10'd0 : tmr + 10'd1;
-      hold_r <= (st_nx != S_RUN);                     // released on a clk edge
+      // a band-step hold counts afresh from the reference's return
+      tmr    <= (st_nx != st || req_ovr_new || rl_ev) ? 10'd0 : tmr + 10'd1;
       rel    <= (st_nx == S_RUN) && (st != S_RUN);
       if (st_nx == S_STEP && req_ovr_new)        band_r <= wr_ovr ? reg_wdata[4:0] : ovr_band_r;
-      else if (st == S_RUN && st_nx == S_STEP)   band_r <= step_up ? band_r + 5'd1 : band_r - 5'd1;
+      else if (st == S_RUN && st_nx == S_STEP && !rl_ev) band_r <= step_up ? band_r + 5'd1 : band_r - 5'd1;
       else if (st == S_SEARCH && srch_done)      band_r <= srch_result;  // a cycle before the release
       else if (st == S_SEARCH && sr != SR_IDLE)  band_r <= srch_code;
     end
+  // hold: set asynchronously by the watchdog (rg_c) as well as by the reset, so that the pump is
+  // off and vctrl goes to vmid while the reference is gone; otherwise it changes on clk edges.
+  always_ff @(posedge clk or negedge rg_rst_n)
+    if (!rg_rst_n) hold_r <= 1'b1;
+    else           hold_r <= (st_nx != S_RUN);          // released on a clk edge
   assign band = band_r;
   assign hold = hold_r;
   wire run = (st == S_RUN);
@@ -248,12 +339,17 @@ module pll_ctrl (
   // Status flags.
   always_ff @(posedge clk or negedge rstn_i)
     if (!rstn_i) begin
-      lost_r <= 1'b0; gapseen_r <= 1'b0; nofb_r <= 1'b0; cmpf_r <= 1'b0;
+      lost_r <= 1'b0; gapseen_r <= 1'b0; nofb_r <= 1'b0; cmpf_r <= 1'b0; reflost_r <= 1'b0;
     end else begin
-      if (req_restart || (wr_stat && reg_wdata[4])) lost_r <= 1'b0;
-      else if (loss)                                lost_r <= 1'b1;
-      if (wr_stat && reg_wdata[7])                  gapseen_r <= 1'b0;
-      else if (gap_r && (st == S_SEARCH || st == S_RUN)) gapseen_r <= 1'b1;
+      // lost_lock: also when the watchdog cleared a lock (gone_lk: lock at the trip, steady since)
+      if (loss || (rl_ev && gone_lk))               lost_r <= 1'b1;
+      else if (req_restart || (wr_stat && reg_wdata[4])) lost_r <= 1'b0;
+      // ref_gap: clk stopped while counting, short stops (gap_r) and long ones (the watchdog's)
+      if ((gap_r || rl_ev) && (st == S_SEARCH || st == S_RUN)) gapseen_r <= 1'b1;
+      else if (wr_stat && reg_wdata[7])             gapseen_r <= 1'b0;
+      // ref_lost: the watchdog tripped (set when clk runs again; write 1 to clear)
+      if (rl_ev)                                    reflost_r <= 1'b1;
+      else if (wr_refs && reg_wdata[0])             reflost_r <= 1'b0;
       if (st == S_SEARCH && srch_nofb)              nofb_r <= 1'b1;
       else if (st == S_SEARCH && srch_done)         nofb_r <= 1'b0;
       // The comparator must read in range while vtune is held at vmid: checked over the last
@@ -282,7 +378,8 @@ module pll_ctrl (
   wire signed [10:0] sabs = serr[10] ? -serr : serr;
   wire signed [10:0] mabs = merr[10] ? -merr : merr;
   wire s_last = (sr == SR_COUNT) && (sc == SWIN - 10'd1);
-  wire s_gapw = sgap | gap_r;
+  // a clk gap in this window: a short stop (gap_r) or the reference back after a trip (rl_ev)
+  wire s_gapw = sgap | gap_r | rl_ev;
   wire s_pos  = !serr[10] && (serr != 11'sd0);     // f above the target: a larger code
   wire s_neg  = serr[10];
 
@@ -304,8 +401,9 @@ module pll_ctrl (
       end else if (st != S_SEARCH || srch_done || srch_fin || srch_nofb) begin
         sr <= SR_IDLE;
       end else if (sr == SR_WAIT) begin
-        sc <= sc + 10'd1;
-        if (sc == (slong ? STEP_HOLD : SETTLE) - 10'd1) begin slong <= 1'b0; sr <= SR_COUNT; sc <= 10'd0; scnt <= 10'd0; sgap <= 1'b0; scmp <= 1'b0; end
+        sc <= rl_ev ? 10'd0 : sc + 10'd1;     // back from a trip: the wait again, so that the
+                                              // stop's edges (dedge_r, next cycle) are not counted
+        if (!rl_ev && sc == (slong ? STEP_HOLD : SETTLE) - 10'd1) begin slong <= 1'b0; sr <= SR_COUNT; sc <= 10'd0; scnt <= 10'd0; sgap <= 1'b0; scmp <= 1'b0; end
       end else if (sr == SR_COUNT) begin
         sc <= sc + 10'd1;
         scnt <= scnt_end;
@@ -388,8 +486,10 @@ module pll_ctrl (
   wire w_good   = wcount && w_sumin && !w_cmpbad && !w_gapbad && !w_phbad;
   wire w_loss   = w_last && wcount && (w_sumout || w_phbad || w_gapbad);
 
-  always_ff @(posedge clk or negedge rstn_i)
-    if (!rstn_i) begin
+  // Cleared asynchronously by the reset and by the watchdog (rg_rst_n): lock falls with no clk
+  // edge when the reference stops; the detector starts afresh after the return's hold.
+  always_ff @(posedge clk or negedge rg_rst_n)
+    if (!rg_rst_n) begin
       acq <= 10'd0; won <= 1'b0; wc <= 5'd0; wcount <= 1'b0; wcnt <= 7'd0; wgap <= 1'b0; wcmp <= 1'b0;
       sum <= 10'sd0; good <= 4'd0; phc <= 4'd0; locked <= 1'b0; loss <= 1'b0; pe_clr <= 1'b0; cp0 <= 1'b0;
     end else begin
@@ -487,6 +587,7 @@ module pll_ctrl (
       3'd3:    reg_rdata = {gapseen_r, cmpf_r, nofb_r, lost_r, wh_s, wl_s,
                             (st == S_BIAS || st == S_SEARCH || st == S_NOFB || st == S_STEP), locked};
       3'd4:    reg_rdata = {3'd0, band_r};
+      3'd5:    reg_rdata = {7'd0, reflost_r};
       default: reg_rdata = 8'd0;
     endcase
   end
