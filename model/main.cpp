@@ -521,7 +521,7 @@ static int cmd_refloss(const Params& p, double stop_for, const char* level, int 
   RefLossRun r = ref_loss_run(p, 150e6, lv == "high", ck, stop_for, csv);
   if (!r.stopped) { fail("reference stop: not locked before the stop"); return 2; }
   std::printf("ref_loss_us = %.4f\nref_loss_hold_us = %.4f\nref_loss_relock_us = %.4f\nref_loss_band_relock = %d\n", r.detect * 1e6,
-              r.hold_after * 1e6, r.relock * 1e6, r.band_relock);
+              r.hold_after < 0 ? -1.0 : r.hold_after * 1e6, r.relock * 1e6, r.band_relock);
   if (!ref_loss_ok(r)) { fail("reference stop " + lv + ": a check failed"); return 2; }
   return 0;
 }
