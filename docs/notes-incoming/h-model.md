@@ -95,6 +95,12 @@ Other stop lengths, model binary of 3b2b94e on the tt parameters of the 19:48 ru
 the figure): 0.3, 1, 5 and 50 us stops all pass, ref_loss_us 0.2379 us each; relock 6.61 to
 6.62 us (a 0.3 us stop with clk left low: 7.04 us).
 
+## Cost
+The model bench's fits with the noise measurement took 5.76 / 5.13 / 7.11 / 6.18 / 5.60 wall minutes
+(tt / slow / fast / fast_hot / slow_cold, fit_noise_minutes of the runs above, two corners at once
+on the shared machine); the four reference-stop runs add under half a second to the model's `all`
+(model_seconds 5.4 at tt).
+
 ## Open
 - The model takes clk as toggling at each reference rising edge and fb_half at each fb edge with
   no delay of their own; the static buffers on clk_logic and fb_half (the integration's change)
