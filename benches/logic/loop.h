@@ -29,10 +29,15 @@
 // Window comparator on vtune: win_lo rises below 0.44 V and falls above 0.46 V; win_hi rises
 // above 1.36 V and falls below 1.34 V (0.45 and 1.35 V with 20 mV hysteresis).
 // Phase check: a latch set when up or dn has been high for pc_width since the last pe_clr;
-// cleared while pe_clr is high. pc_width is 1.0 ns (the stated design value) except in the
-// pump-dead case, which runs at the narrowest and the widest width that the phase_check cell
-// measured over the five corners (benches/pcheck.sp; the widths and their runs in
-// tb_pll_ctrl.cpp).
+// cleared while pe_clr is high. As in the loop model (its detector and phase check): a pulse of
+// the detector lasts the phase error plus the detector's reset pulse (pfd_reset; up and dn clear
+// together that long after the later edge), so the latch sets at a phase error of
+// pc_width - pfd_reset. pc_width and pfd_reset are the corner's measured values (tb_pll_ctrl.cpp
+// names the run); the pump-dead case runs at the narrowest and the widest width that the
+// phase_check cell measured over the five corners, each with its own corner's reset pulse. The
+// pump's charge during the reset pulse (both currents on) is left out: it nets near zero.
+// Hold (which the logic may raise at any time, the watchdog's asynchronous set) turns the
+// detector idle and the pump off at once.
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -45,6 +50,7 @@ struct Corner {
   const char* name;
   double fmin, fmax, k48;   // Hz, Hz, Hz/V
   double share;             // the pump's share of its current on the filter (cp.share)
+  double pc_w, pfd_reset;   // the phase check's set width and the detector's reset pulse, s
   double F0 = 0, a = 0;
   double kv(double F) const { return k48 * std::pow(F / 4.8e9, 3); }
   double F(int c) const { return F0 / std::sqrt(1.0 + a * c); }
@@ -79,7 +85,8 @@ struct Loop {
   static constexpr int NSUB = 16;
   static constexpr double VDD = 1.8, VMID = 0.9;
   static constexpr double R1 = 11.7e3, C1 = 23.6e-12, C2 = 0.67e-12, R3 = 15e3, C3 = 0.33e-12, RON = 2e3;
-  double pc_width = 1.0e-9;     // the phase check's set width, s
+  double pc_width;              // the phase check's set width, s
+  double pfd_reset;             // the detector's reset pulse, s (added to every pulse's width)
 
   Vpll_ctrl* dut;
   Corner cor;
@@ -89,6 +96,8 @@ struct Loop {
   long nref = 0;                // reference periods run
   bool clk = false;
   std::vector<std::pair<double, double>> ref_gaps;   // [t0, t1): no reference edges
+  bool ref_stop = false;        // no reference edges while set (a stop measured in fb_half cycles)
+  long fbh_rises = 0;           // fb_half rising edges since reset
   // oscillator
   double phi;                   // oscillator cycles since the last fb edge, 0 to 32
   bool fbh;                     // fb_half
@@ -98,7 +107,7 @@ struct Loop {
   int pfd = 0;                  // 0 idle, 1 up, -1 dn
   double pfd_t0 = 0;
   bool pump_dead = false;
-  int pump_stuck = 0;           // +1: the pump's up current stuck on (outside hold)
+  int pump_stuck = 0;           // +1: the pump's up current stuck on, -1: its down current (outside hold)
   double last_pulse = 0, max_pulse_since = 0;   // signed width of the last finished pulse
   // filter
   double v1 = VMID, v2 = VMID, v3 = VMID;
@@ -119,7 +128,8 @@ struct Loop {
   std::function<void(double)> on_edge;   // after each clk or fb_half edge, with its time (s); the
                                          // activity dump of the logic's power estimate
 
-  Loop(Vpll_ctrl* d, const Corner& c, double f, uint64_t seed) : dut(d), cor(c), fref(f) {
+  Loop(Vpll_ctrl* d, const Corner& c, double f, uint64_t seed)
+      : pc_width(c.pc_w), pfd_reset(c.pfd_reset), dut(d), cor(c), fref(f) {
     Rng r(seed);
     phi = 32.0 * r.uni();
     fbh = r.uni() < 0.5;
@@ -131,6 +141,7 @@ struct Loop {
   int st() const { return dut->rootp->pll_ctrl__DOT__st; }
   double vtune() const { return v3; }
   bool ref_on(double tt) const {
+    if (ref_stop) return false;
     for (auto& g : ref_gaps) if (tt >= g.first && tt < g.second) return false;
     return true;
   }
@@ -141,7 +152,7 @@ struct Loop {
     double w = te - pfd_t0;
     last_pulse = pfd > 0 ? w : -w;
     if (w > max_pulse_since) max_pulse_since = w;
-    if (w >= pc_width && !pe_clr_on) pe = true;
+    if (w + pfd_reset >= pc_width && !pe_clr_on) pe = true;
   }
   void ref_edge(double te) {
     if (!dut->hold) {
@@ -181,11 +192,13 @@ struct Loop {
       else if (pfd == 0) { pfd = -1; pfd_t0 = te; }
     }
     fbh = !fbh;
+    if (fbh) fbh_rises++;
     dut->fb_half = fbh; dut->eval();
     if (on_edge) on_edge(te);
   }
   // filter over h seconds with the detector state held
   void filt(double h, double tend) {
+    if (dut->hold) pfd = 0;
     double i = (pump_stuck && !dut->hold ? pump_stuck : pfd) * icp_a();
     int n = h > 0.15e-9 ? int(h / 0.15e-9) + 1 : 1;
     double dt = h / n;
@@ -198,7 +211,7 @@ struct Loop {
       if (v2 < 0) v2 = 0;
       if (v2 > VDD) v2 = VDD;
     }
-    if (pfd != 0 && tend - pfd_t0 >= pc_width && !pe_clr_on) pe = true;
+    if (pfd != 0 && tend - pfd_t0 + pfd_reset >= pc_width && !pe_clr_on) pe = true;
   }
   // one reference period
   void period() {

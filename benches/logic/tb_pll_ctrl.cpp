@@ -13,10 +13,14 @@
 
 static VerilatedContext* ctx;
 static int failures = 0;
+// The phase check's set width (row phase_check_width, bench pcheck: pcheck.width_ns) and the
+// detector's reset pulse (bench pfdcp: reset_ps, the loop model's pfd.reset_s) at each corner,
+// both from the CI run of commit 9d8f4d9 (the datasheet's tables): the latch sets at a phase
+// error of width - reset, 0.717 ns (tt), 0.800 ns (slow), 0.625 ns (fast), as in the loop model.
 static Corner corners[3] = {
-  {"tt", 4.369e9, 5.262e9, 128e6, 0.616},
-  {"slow", 4.156e9, 5.059e9, 129e6, 0.636},
-  {"fast", 4.582e9, 5.450e9, 122e6, 0.569},
+  {"tt", 4.369e9, 5.262e9, 128e6, 0.616, 1.0145e-9, 297.4e-12},
+  {"slow", 4.156e9, 5.059e9, 129e6, 0.636, 1.1809e-9, 380.7e-12},
+  {"fast", 4.582e9, 5.450e9, 122e6, 0.569, 0.85489e-9, 229.7e-12},
 };
 static const double CLK_146 = 2.0 / 146.25e6;     // clk period at the lowest reference, 13.68 ns
 static const long BUDGET_CYC = 1827;              // 25 us in those cycles (the architecture, Budgets)
@@ -196,10 +200,12 @@ static void case_r6() {
 // ---------------------------------------------------------------------------------------------
 // L7 / second review rule 1: pump dead after release, band residual 0.05, 0.15, 0.29%: lock low.
 // Run at the narrowest and the widest set width that the phase_check cell measured over the five
-// corners (row phase_check_width, benches/pcheck.sp): PC_NARROW_RUN and PC_WIDE_RUN name the runs.
-static const double PC_NARROW = 0.85489e-9;
+// corners (row phase_check_width, benches/pcheck.sp): PC_NARROW_RUN and PC_WIDE_RUN name the runs;
+// each with the detector's reset pulse at its own corner (fast 229.7 ps, slow 380.7 ps, bench
+// pfdcp in the CI run of commit 9d8f4d9), so the latch sets at 0.625 and 0.800 ns of phase error.
+static const double PC_NARROW = 0.85489e-9, PC_NARROW_RESET = 229.7e-12;
 static const char* PC_NARROW_RUN = "fast, signoff sim signoff/powlo.toml pcheck --corner fast, 21 Dec 2026 20:40";
-static const double PC_WIDE = 1.1809e-9;
+static const double PC_WIDE = 1.1809e-9, PC_WIDE_RESET = 380.7e-12;
 static const char* PC_WIDE_RUN = "slow, signoff sim signoff/powlo.toml pcheck --corner slow, 21 Dec 2026 20:39";
 static void case_pumpdead() {
   bool ok = true; int runs = 0, bad = 0; std::string d;
@@ -209,6 +215,7 @@ static void case_pumpdead() {
     double f = c.f(b0, 0.9) * (1.0 + sgn * r) / 32.0;
     Bench b(c, f, 300 + s + runs % 54);
     b.L->pc_width = w;
+    b.L->pfd_reset = (w == PC_NARROW) ? PC_NARROW_RESET : PC_WIDE_RESET;
     b.L->pump_dead = true;
     b.L->write(1, b0);
     b.L->write(0, 0x05);        // enable, band override: the band and its residual are fixed
@@ -222,8 +229,8 @@ static void case_pumpdead() {
     }
   }
   ok = bad == 0;
-  std::snprintf(buf, sizeof buf, "%d runs (phase check width %.3f ns, %s, and %.3f ns, %s; 3 corners, residual +-0.05/0.15/0.29%%, 3 phases), 45 us each: lock high in %d",
-                runs, PC_NARROW * 1e9, PC_NARROW_RUN, PC_WIDE * 1e9, PC_WIDE_RUN, bad);
+  std::snprintf(buf, sizeof buf, "%d runs (phase check width %.3f ns, %s, reset pulse %.1f ps, and %.3f ns, %s, reset pulse %.1f ps; 3 corners, residual +-0.05/0.15/0.29%%, 3 phases), 45 us each: lock high in %d",
+                runs, PC_NARROW * 1e9, PC_NARROW_RUN, PC_NARROW_RESET * 1e12, PC_WIDE * 1e9, PC_WIDE_RUN, PC_WIDE_RESET * 1e12, bad);
   report("L7_pump_dead", ok, buf + d);
 }
 
@@ -345,6 +352,28 @@ static void case_pumpcode() {
   report("pump_code_0_15", ok, "146.25, 150 and 153.75 MHz, icp output follows, the loop locks in the searched band, detector pulse under 20 ps at lock:" + d);
 }
 
+// a pump-code write in the running loop: read back at once, the icp output unchanged (no switch
+// of the pump's units under current) and lock kept until the next hold, which takes it
+static void case_pumpwrite() {
+  Bench b(corners[0], 150e6, 580);
+  bool lk = b.run_to_lock(40);
+  b.run_us(1);
+  int code0 = b.dut->icp;
+  b.L->write(2, 5);
+  bool icp_kept = true, lock_kept = true;
+  double t1 = b.L->t + 5e-6;
+  while (b.L->t < t1) { b.L->period(); if (b.dut->icp != code0) icp_kept = false; if (!b.dut->lock) lock_kept = false; }
+  int rd = b.read(2);
+  b.L->write(0, 0x03);                       // restart: a hold
+  int icp_hold = -1; bool hold_seen = false;
+  double t2 = b.L->t + 1e-6;
+  while (b.L->t < t2) { b.L->period(); if (b.dut->hold) { hold_seen = true; icp_hold = b.dut->icp; } }
+  bool good = lk && icp_kept && lock_kept && rd == 5 && hold_seen && icp_hold == 5;
+  std::snprintf(buf, sizeof buf, "tt 150 MHz, locked, code 5 written: reads back %d, icp kept at %d for 5 us %d, lock kept %d; at the next hold (restart) icp %d",
+                rd, code0, (int)icp_kept, (int)lock_kept, icp_hold);
+  report("pump_code_write_running", good, buf);
+}
+
 static void case_refstop() {
   bool ok = true; std::string d;
   {  // locked, the reference stops 5 us
@@ -391,6 +420,136 @@ static void case_refstop() {
     d += buf;
   }
   report("ref_stop", ok, d.substr(1));
+}
+
+// ---------------------------------------------------------------------------------------------
+// Loss of reference (the fourth review, V1): locked, the reference stops with clk_logic left low
+// and left high, for a short stop (40 fb_half cycles, about 0.5 us), 128 fb_half cycles (256 fb
+// edges), 255, 256 and 257 fb_half cycles (a multiple of 256 edges of each counter, +-2 edges) and
+// 50 us; lock, hold and the watchdog are read at every clk and fb_half edge DURING the stop.
+// Wanted: lock low within 1 us of the last reference edge (the last rising edge: the reference's
+// own level during a stop does not reach the logic, only clk_logic's does), hold high from then to
+// the return, ref_lost set (address 5) and lost_lock, lock again within 25 us of the return, the
+// band kept and no search. At 146.25 and 153.75 MHz, three corners.
+static void case_refloss() {
+  bool ok = true; std::string d; int runs = 0, bad = 0;
+  double worst_fall = 0, worst_relock = 0; std::string worst_fall_at, worst_relock_at;
+  for (auto& c : corners) for (double f : {146.25e6, 153.75e6}) for (int lvl = 0; lvl < 2; lvl++)
+  for (long n : {40L, 128L, 255L, 256L, 257L, -50L}) {   // fb_half cycles; -50: 50 us
+    Bench b(c, f, 600 + runs);
+    runs++;
+    bool lk = b.run_to_lock(40);
+    b.run_us(2);
+    // stop once clk_logic has just been left at the level wanted
+    while (b.L->clk != (lvl == 1)) b.L->period();
+    double t_last = b.L->t - 1.0 / b.L->fref;    // the last reference edge
+    int band0 = b.dut->band;
+    long c0 = b.L->cyc;
+    b.L->ref_stop = true;
+    long r0 = b.L->fbh_rises;
+    double t_fall = -1, t_hold = -1; bool hold_dropped = false, lock_again_in_stop = false;
+    b.L->on_edge = [&](double te) {
+      if (!b.L->ref_stop) return;
+      if (t_fall < 0 && !b.dut->lock) t_fall = te;
+      if (t_fall >= 0 && b.dut->lock) lock_again_in_stop = true;
+      if (t_hold < 0 && b.dut->hold) t_hold = te;
+      if (t_hold >= 0 && !b.dut->hold) hold_dropped = true;
+    };
+    if (n > 0) { while (b.L->fbh_rises - r0 < n) b.L->period(); }
+    else       { b.run_us(-n); }
+    long stop_fbh = b.L->fbh_rises - r0;
+    double stop_us = (b.L->t - t_last) * 1e6;
+    bool hold_end = b.dut->hold;
+    b.L->ref_stop = false;
+    b.L->on_edge = nullptr;
+    double t_ret = b.L->t;
+    long lock_back = -1;
+    while (b.L->t - t_ret < 30e-6) {
+      b.L->period();
+      if (lock_back < 0 && b.dut->lock) lock_back = b.L->cyc;
+    }
+    double relock_us = -1;
+    if (lock_back >= 0) {
+      // time of that cycle: cycles since the return at 2 reference periods each
+      relock_us = (lock_back - c0) * 2.0 / b.L->fref * 1e6;
+    }
+    int st3 = b.read(3), st5 = b.read(5);
+    double fall_us = t_fall >= 0 ? (t_fall - t_last) * 1e6 : -1;
+    bool good = lk && t_fall >= 0 && fall_us <= 1.0 && !lock_again_in_stop && t_hold >= 0 && t_hold <= t_fall + 1e-12 &&
+                !hold_dropped && hold_end && (st5 & 1) && (st3 & 0x10) && lock_back >= 0 && relock_us <= 25.0 &&
+                b.tr.band_changes_from(c0) == 0 && b.tr.count_st_from(c0, S_SEARCH) == 0;
+    char at[96];
+    std::snprintf(at, sizeof at, "%s %.2f MHz clk %s %ld fb_half cycles (%.2f us)", c.name, f / 1e6, lvl ? "high" : "low", stop_fbh, stop_us);
+    if (fall_us > worst_fall) { worst_fall = fall_us; worst_fall_at = at; }
+    if (relock_us > worst_relock) { worst_relock = relock_us; worst_relock_at = at; }
+    if (!good) {
+      ok = false; bad++;
+      std::snprintf(buf, sizeof buf, " MISS %s: lock before %d, lock low %.3f us after the last edge%s, hold high %d (from %.3f us, dropped %d), ref_lost %d, lost_lock %d, lock back %.2f us after the return, band changes %d, searches %d;",
+                    at, (int)lk, fall_us, lock_again_in_stop ? " (rose again in the stop)" : "", (int)hold_end,
+                    t_hold >= 0 ? (t_hold - t_last) * 1e6 : -1.0, (int)hold_dropped, st5 & 1, (st3 >> 4) & 1, relock_us,
+                    b.tr.band_changes_from(c0), b.tr.count_st_from(c0, S_SEARCH));
+      d += buf;
+    }
+  }
+  std::snprintf(buf, sizeof buf, "%d runs (3 corners, 146.25 and 153.75 MHz, clk left low and high, stops of 40, 128, 255, 256, 257 fb_half cycles and 50 us), missed %d;"
+                " lock low at most %.3f us after the last reference edge (limit 1; %s), lock back at most %.2f us after the return (limit 25; %s)",
+                runs, bad, worst_fall, worst_fall_at.c_str(), worst_relock, worst_relock_at.c_str());
+  report("ref_loss", ok, buf + d);
+}
+
+// No false trip of the watchdog: the fastest fb_half against the slowest clk (the highest band,
+// code 0, with the pump's up current stuck on so vtune runs to the rail, at fast, 146.25 MHz) and
+// the slowest (code 31 with the down current stuck on, at slow, 153.75 MHz), 20 us each after the
+// hold release; and every lock from cold (three corners, 146.25, 150 and 153.75 MHz) with the
+// oscillator starting 5 us after reset release instead of 1 us (the watchdog must not block a
+// start-up with fb_half not yet running). The watchdog's count is read at every fb_half edge.
+static void case_nofalsetrip() {
+  bool ok = true; std::string d; int maxw_all = 0;
+  auto watch = [](Bench& b, int& maxw, bool& trip) {
+    b.L->on_edge = [&b, &maxw, &trip](double) {
+      int w = b.dut->rootp->pll_ctrl__DOT__wdc;
+      if (b.L->rst_n && w > maxw) maxw = w;
+      if (b.dut->rootp->pll_ctrl__DOT__ref_gone) trip = true;
+    };
+  };
+  struct X { int corner; double f; int code; int stuck; };
+  for (X x : {X{2, 146.25e6, 0, +1}, X{1, 153.75e6, 31, -1}}) {
+    Bench b(corners[x.corner], x.f, 700 + x.code);
+    int maxw = 0; bool trip = false;
+    watch(b, maxw, trip);
+    b.L->write(1, x.code);
+    b.L->write(0, 0x05);
+    while (b.tr.release_cyc < 0 && b.L->us() < 40) b.L->period();
+    b.L->pump_stuck = x.stuck;
+    double t1 = b.L->t + 20e-6, fb_lo = 1e99, fb_hi = 0;
+    while (b.L->t < t1) {
+      b.L->period();
+      double fb = b.L->cor.f(b.dut->band, std::min(std::max(b.L->v3, 0.0), Loop::VDD)) / 64;
+      fb_lo = std::min(fb_lo, fb); fb_hi = std::max(fb_hi, fb);
+    }
+    double fbh_mhz = (x.stuck > 0 ? fb_hi : fb_lo) / 1e6;
+    int st5 = b.read(5);
+    bool good = !trip && !(st5 & 1) && b.tr.release_cyc >= 0;
+    if (!good) ok = false;
+    maxw_all = std::max(maxw_all, maxw);
+    std::snprintf(buf, sizeof buf, " %s %.2f MHz code %d pump %s stuck: fb_half %s %.1f MHz against clk %.2f MHz, watchdog count max %d, tripped %d, ref_lost %d;",
+                  corners[x.corner].name, x.f / 1e6, x.code, x.stuck > 0 ? "up" : "down", x.stuck > 0 ? "up to" : "down to", fbh_mhz, x.f / 2e6, maxw, (int)trip, st5 & 1);
+    d += buf;
+  }
+  int cold_max = 0; bool cold_ok = true;
+  for (auto& c : corners) for (double f : {146.25e6, 150e6, 153.75e6}) {
+    Bench b(c, f, 77);
+    b.L->t_osc = 5e-6;
+    int maxw = 0; bool trip = false;
+    watch(b, maxw, trip);
+    bool lk = b.run_to_lock(45);
+    cold_max = std::max(cold_max, maxw);
+    if (!lk || trip || (b.read(5) & 1)) cold_ok = false;
+  }
+  ok = ok && cold_ok;
+  std::snprintf(buf, sizeof buf, " lock from cold with fb from 5 us after reset (9 runs): all locked with no trip %d, watchdog count max %d (limit 16)", (int)cold_ok, cold_max);
+  d += buf;
+  report("ref_loss_no_false_trip", ok, "the watchdog's count (trips at 16):" + d);
 }
 
 static void case_nofb() {
@@ -460,7 +619,10 @@ int main(int argc, char** argv) {
   case_regwrites();
   case_override();
   case_pumpcode();
+  case_pumpwrite();
   case_refstop();
+  case_refloss();
+  case_nofalsetrip();
   case_nofb();
   case_pumpstuck();
   case_cmpstuck("cmp_stuck_high", true);
