@@ -99,3 +99,25 @@ set_false_path -hold -from $async_in
 # resolves either way).
 set_max_delay 5.5 -ignore_clock_latency -from [get_clocks fb_half] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks fb_half] -to [get_clocks clk]
+
+# ---- The loss-of-reference watchdog (the fourth review, V1) ----
+# Its counter (wdc, ref_gone) and its synchroniser (tg_s1 to tg_s3) and gone_lk run on fb_half's
+# rising edge: fb_half's own clock above times them (11.0 ns).
+# clk -> fb_half: ctog (one flip-flop, one bit, changing every 4 clk cycles) into the two-flip-flop
+# synchroniser tg_s1, tg_s2; and lock (locked) into gone_lk, loaded only at the watchdog's trip,
+# when clk has stood still for 16 fb_half cycles and lock is steady. As for the crossing the other
+# way: a bound of half an fb_half period, clock latency aside, so that the wire does not spend the
+# synchroniser's resolution time; no hold check (the synchroniser resolves either way).
+set_max_delay 5.5 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks fb_half]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks fb_half]
+# fb_half -> clk: ref_gone sets go_s1 and rg_c asynchronously; its release (ref_gone falling) is
+# timed as a recovery and removal at those two flip-flops under the fb_half -> clk bound above
+# (5.5 ns; no removal check), and go_s1 -> rg_c is the release's two-flip-flop synchroniser.
+# The asynchronous clear of lock and set of hold: rg_c (through rg_rst_n = rstn_i & ~rg_c) clears
+# the lock detector's flip-flops and sets hold's. Its release is rg_c's own clk edge: timed as
+# clk's recovery and removal at those flip-flops. Its assertion (ref_gone rising, through the set
+# arcs of go_s1 and rg_c, the clears of the lock detector and hold's set to the ports lock and
+# hold) comes while clk stands still: no clock samples it then, so it has no clock relation to
+# time. OpenSTA does not time through set and clear arcs (sta_preset_clear_arcs_enabled is 0 in the
+# flow's OpenSTA); it is declared here as well, so that it stays untimed if that changes.
+set_false_path -from [get_clocks fb_half] -to [get_ports {lock hold}]
