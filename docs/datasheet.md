@@ -116,13 +116,23 @@ Writes are synchronous to clk_logic; reads are combinational. From the logic's d
 |---|---|---|---|---|
 | 0 | ctrl | 0 enable; 1 restart (self-clearing, reads 0); 2 band_override_en | 0x01 | read/write |
 | 1 | band override | [4:0] the band used while band_override_en is set | 16 | read/write |
-| 2 | pump code | [3:0] drives icp at once; Icp = 50 uA x (1 + code) | 12 (650 uA; about 0.6 of it stays on the filter) | read/write |
+| 2 | pump code | [3:0] Icp = 50 uA x (1 + code). Reads back what was written; icp takes it only while hold is high (pump off): at once during start-up, a search, a band-step hold or with enable 0, and at the next hold when written in the running loop (band step, full search, reference loss, restart or disable), so no pump unit is switched under current | 12 (650 uA; about 0.6 of it stays on the filter) | read/write |
 | 3 | status | 0 lock; 1 busy; 2 win_lo; 3 win_hi; 4 lost_lock (sticky); 5 no_fb; 6 cmp_fault; 7 ref_gap (sticky) | 0 | read; writing 1 to bit 4 or 7 clears it |
 | 4 | band in use | [4:0] the band output | 16 | read only |
-| 5 to 7 | reserved | | | read 0, writes ignored |
+| 5 | reference status | 0 ref_lost (sticky: the loss-of-reference watchdog tripped, below) | 0 | read; writing 1 to bit 0 clears it |
+| 6, 7 | reserved | | | read 0, writes ignored |
 
 Every row is judged at the reset values (pump code 12, no band override). Writing enable 0 holds
 the loop (hold 1, lock low, band kept); restart begins a fresh start-up and band search.
+
+Loss of reference: a watchdog clocked by fb_half (the oscillator runs on when the reference stops)
+trips after 16 fb_half edges with no sign of clk_logic, clearing lock and raising hold (pump off,
+vctrl to vmid) asynchronously: lock falls within 0.3 us of the last reference edge (the logic
+bench, case ref_loss). lock may therefore fall between clk_logic edges; a host clocked by
+clk_logic sees it low at its first edge once the reference is back. When the reference returns:
+ref_lost, ref_gap and lost_lock (if it was locked) are set, the loop holds 1 us at vmid in the
+same band, releases and locks again about 7 us after the return (the logic bench; the loop
+model's row ref_loss_detect times it at every corner).
 
 ## Operating conditions
 
