@@ -266,14 +266,6 @@ module pll_ctrl (
       if (wr_ovr)  ovr_band_r <= reg_wdata[4:0];
       if (wr_icp)  icp_r <= reg_wdata[3:0];
     end
-  // The pump code reaches the pump only while hold is high (pump off): a write in the running loop
-  // would switch units' gates onto the pump's bias under current (the fourth review's lesser
-  // point: a dip of vbp and a phase hit), so it waits for the next hold (a band step, a search,
-  // a reference loss, restart or disable). The register reads back what was written.
-  always_ff @(posedge clk or negedge rstn_i)
-    if (!rstn_i)     icp_q <= 4'd12;
-    else if (hold_r) icp_q <= icp_r;
-  assign icp = icp_q;
 
   // ---------------------------------------------------------------------------------------------
   // Sequencer
@@ -334,6 +326,15 @@ module pll_ctrl (
     else           hold_r <= (st_nx != S_RUN);          // released on a clk edge
   assign band = band_r;
   assign hold = hold_r;
+
+  // The pump code reaches the pump only while hold is high (pump off): a write in the running loop
+  // would switch units' gates onto the pump's bias under current (the fourth review's lesser
+  // point: a dip of vbp and a phase hit), so it waits for the next hold (a band step, a search,
+  // a reference loss, restart or disable). The register reads back what was written.
+  always_ff @(posedge clk or negedge rstn_i)
+    if (!rstn_i)     icp_q <= 4'd12;
+    else if (hold_r) icp_q <= icp_r;
+  assign icp = icp_q;
   wire run = (st == S_RUN);
 
   // Status flags.
