@@ -29,7 +29,9 @@ int main(int argc, char** argv) {
   auto ctx = std::make_unique<VerilatedContext>();
   ctx->traceEverOn(true);
   auto dut = std::make_unique<Vpll_ctrl>(ctx.get());
-  Corner tt{"tt", 4.369e9, 5.262e9, 128e6, 0.616};   // the logic bench's tt law and the pump's share on the filter (loop.h)
+  // the logic bench's tt law, the pump's share on the filter, the phase check's width and the
+  // detector's reset pulse at tt (loop.h; tb_pll_ctrl.cpp names their run)
+  Corner tt{"tt", 4.369e9, 5.262e9, 128e6, 0.616, 1.0145e-9, 297.4e-12};
   tt.fit();
   Loop L(dut.get(), tt, 150e6, 77);
 
