@@ -7,10 +7,11 @@ and R6, the review of the first landing's L5 and L7, and the second review's thr
 section here). Its bench is `make -s logic-bench` (bench `logic`): the RTL in Verilator against a
 behavioural loop in C++ (`benches/logic/`).
 
-Status (22 Dec 2026, 20:15): with the loss-of-reference watchdog (the fourth review, V1; section
+Status (22 Dec 2026, 20:35): with the loss-of-reference watchdog (the fourth review, V1; section
 "Loss of reference"), the bench's 18 cases pass (`make -s logic-bench`, `failures = 0`, 19:58 and
-20:13 on the RTL of 0e1905c), and the flow bench at 0e1905c meets the three rows (setup 1.2685 ns
-at slow, hold 0.1222 ns at fast, 0 DRC; 19:49 to 19:57; section "Timing"). Before it: the
+20:13 on the RTL of 0e1905c, 20:25 on 0878597, which moves one flip-flop's code and no function),
+and the flow bench meets the three rows (at 0878597: setup 0.7791 ns at slow, hold 0.1410 ns at
+fast, 0 DRC; 20:26 to 20:33; section "Timing"). Before it: the
 bench's 15 cases passed (`make -s logic-bench`, `failures = 0`, 07:34 on
 the RTL with the edge count registered); `verilator --lint-only -Wall` is clean. The OpenROAD flow
 (bench `flow`, section "Timing") places and routes it on sky130_fd_sc_hd and meets the rows
@@ -302,7 +303,14 @@ watchdog's own paths there: fb_half group +7.32 ns (gone_lk), recovery +9.41 ns,
 rg_c's release +0.19 ns. A rewrite of band's override condition without the next state (flow
 bench 20:03 to 20:11, not kept) gave -0.2214 ns on another register-bus path (reg_addr to the
 search's scnt), with setup 1.0831 and hold 0.1180: the register bus's paths at that library move
-by tenths of a ns from one placement to the next. Open: the register bus at ss_n40C_1v60.
+by tenths of a ns from one placement to the next.
+
+Flow bench at 0878597 (the RTL as it stands, 20:26 to 20:33): setup_slack_ns 0.7791 (slow),
+hold_slack_ns 0.1410 (fast), drc_violations 0 (KLayout 0, antenna 0); setup at fast 1.5867, hold
+at slow 0.3645; 2487 cells (518 tap cells), 19 367 um2, utilisation 50.5 %. The worst path at slow
+and at ss_n40C_1v60 (-0.1296 ns there; +1.0199 at ss_n40C_1v76) is the register read, reg_addr to
+reg_rdata[2] (its 4.0 ns input and 4.0 ns output budgets, the read one mux wider for address 5).
+Open: the register bus at ss_n40C_1v60 (not a row).
 
 ## The logic bench (bench `logic`)
 
@@ -372,7 +380,7 @@ The watchdog's asynchronous clear removed in a scratch copy (`rg_rst_n = rstn_i`
 The planted fault lock-sum (signoff/faults/lock-sum-never-cleared.patch, row logic_bench: the
 running sum cleared only by the lock detector's asynchronous clear, and adding every count
 window's error) fails rule3_drop5 (lock does not come back within the 20 us watched; a full search
-and 5 to 7 band changes follow): failures = 1 (22 Dec 2026 20:00, remade on the RTL of 0e1905c).
+and 5 to 7 band changes follow): failures = 1 (22 Dec 2026 20:00 on the RTL of 0e1905c; remade on 0878597, 20:33: failures = 1).
 Before the watchdog it failed ref_stop too; the watchdog's clear is the lock detector's clear, so
 a stop long enough to trip it clears the sum as well.
 

@@ -96,7 +96,14 @@ fault likelier; the relock case's largest pulse is 0.27 ns against 0.625, and ev
    rule3_drop5 tests it; signoff/powlo.toml's comment says so too. Caught: failures = 1
    (rule3_drop5, lock not back within 20 us, 5 to 7 band changes), 20:00, patched copy of the
    worktree at bdbb18c's sources.
-4. The flow's ss_n40C_1v60 figure (not a row: one of the two kit libraries that bracket
+4. The logic's power estimate (`make -s logic-power`, 20:15) failed on the RTL of 0e1905c:
+   Yosys's slang front end refused `hold_r` used (by the pump code's flip-flop) before its
+   declaration; Verilator and the flow's synthesis had taken it. Fix: that flip-flop moved after
+   the sequencer (0878597, no change of function). Then power_tb found no lock: the logic bench's
+   Corner had gained the phase check's width and reset pulse, left at zero in power_tb, so the
+   latch was always set. Fix: power_tb's tt corner carries them (adc7388). logic_mw 1.20132
+   (tt, estimate before place and route, 20:20; 1.12 before the watchdog).
+5. The flow's ss_n40C_1v60 figure (not a row: one of the two kit libraries that bracket
    slow_cold) fell from +0.3041 ns (the flow bench of 07:24) to -0.0535 ns with the watchdog (flow
    bench at 0e1905c, 19:49 to 19:57). The worst path is the register bus (reg_wdata, its 4.0 ns
    input budget) through the override's decode and the sequencer's next state to band[4]; the
@@ -107,7 +114,11 @@ fault likelier; the relock case's largest pulse is 0.27 ns against 0.625, and ev
      register-bus path (reg_addr[0] to the search's scnt[0]), setup at slow 1.0831, hold at fast
      0.1180, 0 DRC. Not kept (RTL back to 0e1905c). The register bus's paths at that library move
      by tenths of a ns between placements; the input buffer on the bus is a hold-repair delay cell
-     (clkdlybuf4s15_1, 0.9 ns). Open, for whoever owns the flow: the bus at ss_n40C_1v60.
+     (clkdlybuf4s15_1, 0.9 ns).
+   - At 0878597 (the RTL as it stands): -0.1296 ns, reg_addr[0] to reg_rdata[2], the combinational
+     read (4.0 ns in, 4.0 ns out) one mux wider for address 5; the same path is the worst at slow
+     too (+0.7791 ns, the row's figure). Open, for whoever owns the flow: the register bus at
+     ss_n40C_1v60.
 
 ## Runs (22 Dec 2026, worktree of h-logic)
 
@@ -129,6 +140,12 @@ fault likelier; the relock case's largest pulse is 0.27 ns against 0.625, and ev
   asynchronous group (recovery) +9.41 ns; removal of rg_c's release at the lock detector's
   flip-flops +0.19 ns (ss_n40C_1v60).
 - `make -s flow-bench` with attempt 2's RTL (20:03 to 20:11): above, not kept.
+- `make -s flow-bench` at 0878597 (the RTL as it stands; 20:26 to 20:33): setup_slack_ns 0.7791
+  (slow), hold_slack_ns 0.1410 (fast), drc_violations 0 (KLayout 0, antenna 0); setup at fast
+  1.5867, hold at slow 0.3645; ss_n40C_1v60 -0.1296, ss_n40C_1v76 1.0199; 2487 cells (518 tap),
+  19 367 um2.
+- `make -s logic-bench` at 0878597 (20:25): failures = 0. The planted fault lock-sum remade on it
+  (exact lines), patched copy (20:33): failures = 1 (rule3_drop5).
 - Not run: the loop model with this RTL (h-model's row ref_loss_detect), the logic's routed power
   (h-integ), any signoff run.
 
@@ -140,5 +157,5 @@ fault likelier; the relock case's largest pulse is 0.27 ns against 0.625, and ev
 | the gap detector's mod-256 differences miss a stop of a multiple of 256 fb_half cycles and skew a search count | every stop longer than 19 fb_half cycles trips the watchdog, whose return voids the search window (or restarts its wait) or ends the run in a hold; the gap detector keeps the short stops (under 30 edges a counter); case ref_loss at 255, 256 and 257 fb_half cycles (and 128) | caught in every run (lock low, ref_lost set); ref_stop's stop in a search: that decision counted again at the same code | make -s logic-bench 22 Dec 19:58 (RTL of 0e1905c) |
 | a pump-code write while running switches pump units under current | icp takes the register only while hold is high (the register reads back what was written); logic document and datasheet register table say so; case pump_code_write_running | code 5 written in lock: reads back 5, icp stays 12 and lock high for 5 us, icp 5 at the next hold; pump_code_0_15 and writes_in_search pass. The hit itself was not measured | make -s logic-bench 22 Dec 19:58 (RTL of 0e1905c) |
 | the logic bench compares the bare phase error with the measured width, which includes the reset pulse | the bench's phase check as the loop model's: each pulse is the phase error plus the detector's reset pulse, each corner's width and reset pulse from the CI run of 9d8f4d9 (trip at 0.717 / 0.800 / 0.625 ns, tt / slow / fast); pump-dead case at the fast and slow widths with their own reset pulses | every case passes (L7_pump_dead 108 runs, lock high in 0; relock_0.5pct peak pulse 0.27 ns, lock kept) | make -s logic-bench 22 Dec 19:58 (RTL of 0e1905c) |
-| planted fault lock-sum on the new RTL | remade (exact lines); [[fault]] lock-sum fails spec:logic_bench | caught: failures = 1 (rule3_drop5; ref_stop no longer, the watchdog's clear clears the sum) | patched copy, make -s logic-bench 22 Dec 20:00 |
-| the watchdog's paths in the flow | SDC: clk -> fb_half bounded 5.5 ns (no hold); the asynchronous assertion of lock's clear and hold's set declared (no clock relation), its release timed as clk's recovery and removal | rows met: setup 1.2685 ns (slow), hold 0.1222 ns (fast), 0 DRC; ss_n40C_1v60 (not a row) -0.0535 ns on the register bus (open) | make -s flow-bench at 0e1905c, 22 Dec 19:49 to 19:57 |
+| planted fault lock-sum on the new RTL | remade (exact lines); [[fault]] lock-sum fails spec:logic_bench | caught: failures = 1 (rule3_drop5; ref_stop no longer, the watchdog's clear clears the sum) | patched copy, make -s logic-bench 22 Dec 20:00 (on 0e1905c) and 20:33 (on 0878597) |
+| the watchdog's paths in the flow | SDC: clk -> fb_half bounded 5.5 ns (no hold); the asynchronous assertion of lock's clear and hold's set declared (no clock relation), its release timed as clk's recovery and removal | rows met: setup 0.7791 ns (slow), hold 0.1410 ns (fast), 0 DRC; ss_n40C_1v60 (not a row) -0.1296 ns on the register read (open) | make -s flow-bench at 0878597, 22 Dec 20:26 to 20:33 (at 0e1905c, 19:49 to 19:57: 1.2685, 0.1222, 0; -0.0535) |
