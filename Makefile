@@ -54,6 +54,12 @@ lock: setup-plot gds
 # took 1.0 to 1.6 minutes wall and 2.7 to 4.4 CPU-minutes (three ngspice processes, one a
 # corner; 21 Dec 2026), against 70 or more for the synthesizer's, whose loop must keep its six
 # cores. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
+# UNDRAWN: the blocks whose own configuration stands before their drawing (`layout = ""`: drc, lvs,
+# pex and lef only noted; the row on the schematic, on signoff/pending until the drawing lands):
+# the oscillator (signoff/vco.toml, row range_margin at five corners, 64 short transients each,
+# 2 to 3 minutes a corner on one core, 22 Dec 2026). It runs beside the drawn blocks', and not in
+# `make gds`: it has no layout yet.
+UNDRAWN := vco
 # The synthesizer's run has -j 10 (signoff's default is the machine's 8 cores): once the rows are
 # judged, the faults check gives each of its five planted faults -j divided by five, so 2 where
 # the default gives 1: the pump-mismatch fault's 90 mismatch samples and the bank-bit fault's five
@@ -62,9 +68,9 @@ lock: setup-plot gds
 SIGNOFF_JOBS ?= 10
 test: setup gds
 	@mkdir -p build/test; status=0; pids=""; \
-	for c in $(DRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	for c in $(DRAWN) $(UNDRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
 	set -- $$pids; \
-	for c in $(DRAWN); do \
+	for c in $(DRAWN) $(UNDRAWN); do \
 	  s=0; wait $$1 || s=$$?; shift; \
 	  echo "=== signoff run signoff/$$c.toml ==="; cat build/test/$$c.log; \
 	  if [ $$s -ne 0 ]; then echo "make test: signoff/$$c.toml ended with status $$s"; status=1; fi; \
