@@ -26,7 +26,10 @@ Figures from the CI run of commit 9d8f4d9 (22 Dec 2026, started 07:42; SIGNOFF P
   band over five corners (model).
 - Jitter 0.67 to 0.79 ps rms, 10 kHz to 75 MHz, the synthesizer's own sources (model); L(1 MHz)
   -104.9 dBc/Hz at tt.
-- Reference spur -67.1 dBc or better (detector-and-pump bench).
+- Reference spur at fref -67.1 dBc or better (detector-and-pump bench, row reference_spur); in the
+  locked transistor loop the output's fref/2 sideband is the larger, -66.7 dBc at slow (-70.7 at tt,
+  -71.2 at fast; loop bench, spur_half_dbc_out, extracted dividers), beside -72.0 dBc at fref there
+  (spur_dbc_out); the CI run above, "Electrical characteristics".
 - Cold start to lock, band search included, 20.9 us at most; relock after a 0.5 % reference step
   1.56 us at most, in the same band (model).
 - 26.9 mW in lock at tt: 25.8 mW of transistors (loop bench) and 1.1 mW of logic (an estimate:
