@@ -45,12 +45,12 @@ Figures with the committed fixture (ee5c8b6), nominal runs (`--samples 0`), agai
 Runs: tt 20:16 to 20:33 and fast 20:16 to 20:35 (`signoff sim -j 1 --out build/signoff/pfdcp.X
 --samples 0 --corner X signoff/powlo.toml pfdcp`); slow with its 30 samples (the same command
 without `--samples`) from 20:16. The slow run ran from 20:16 to 20:47 and met both rows: reference_spur -67.0839 dBc, static_phase_error 29.5657 ps at sample 8 (limit 50). What moved: the spur by at most 0.03 dB (slow -67.08 against -67.11). The worst slow sample rose from 28.28 to 29.57 ps. It is another draw (sample 8 here), and 20.4 ps of headroom is left. The nominal
-static error moved by 0.04 to 0.07 ps. In the first run, before the .ic, the slow samples' worst
+static error moved by 0.04 to 0.10 ps. In the first run, before the .ic, the slow samples' worst
 valid sample was 27.66 ps (sample 22, 29 of 30 valid). Other nominal figures at tt against the
 clean run of 35e411a: icp_slope_ua 689.18 (685.22), offset_filter_ps -10.09 (-10.07),
 offset_recovery_ps 13.89 (13.96), a1_vtune_uv 1355.8 (1351.5), pfdcp_power_mw 2.0088 (2.0054:
 the ammeter still reads pfd + cp; the 3.4 uW is the detector's larger load). The up/dn against
-upb/dnb asymmetry of the checks' loads moves the zero-charge offset by under 0.1 ps nominal.
+upb/dnb asymmetry of the checks' loads moves the zero-charge offset by about 0.1 ps or less nominal.
 
 Planted faults. pump-matching-inverted.patch and pump-polarity-swapped.patch patch cells/cp.sp,
 not the fixture. Both still apply (`git apply --check` on ee5c8b6), so neither was remade. Their
