@@ -115,6 +115,8 @@ HOLD_TSTOP = 4e-6           # about ten times the filter's time constant through
 HOLD_RECOVER = 0.01         # ib_cp back within 1 % of its value before hold
 HOLD_T_LATE = 50e-9         # after the hold switch has emptied C2 (a few ns), C1 still pulls
 VARACTOR_C = 0.3e-12        # the varactors' load on vtune as the filter's design assumes
+HOLD_T_BAND = 1e-6          # a band step's hold at mid-rail (the logic), then released
+HOLD_IB_MAX = 0.02          # ib_vco and ib_buf move under 2 % (the architecture, "Hold engaging")
 
 
 def osc_deck():
@@ -702,17 +704,19 @@ def step_error_pct(trans_csv, model_csv, tstep):
 
 def hold_deck(rawfile):
     """bias + hold_switch + lpf (with the varactors' load) twice: the pump node and filter left
-    at vth_hi (1.35 V) and at vth_lo (0.45 V), then hold engaging at HOLD_T_ON."""
+    railed, at vdd and at 0 V (a band step's hold starts from a comparator trip, and the pump may
+    have driven vctrl to a rail: the architecture, Budgets, "Hold engaging"), then hold engaging
+    at HOLD_T_ON."""
     vdd = spice.VDD
     lines = [
-        "* loop bench: vmid and ib_cp as hold engages with the pump node at a window edge",
+        "* loop bench: vmid, ib_cp, ib_vco and ib_buf as hold engages with the pump node railed",
         spice.includes().rstrip("\n"),
         ".options method=trap reltol=1e-4",
         f"Vdd vdd 0 {vdd}",
         "Vpd pd 0 0",
         f"Vhold hold 0 pwl(0 0 {HOLD_T_ON:.4e} 0 {HOLD_T_ON + 100e-12:.4e} {vdd})",
     ]
-    for c, v in (("h", 1.35), ("l", 0.45)):
+    for c, v in (("h", vdd), ("l", 0.0)):
         lines += [
             f"XB{c} vdd 0 pd ib_vco_{c} ib_cp_{c} ib_buf_{c} ib_cmp_{c} vb_div_{c} vmid_{c} "
             f"vth_lo_{c} vth_hi_{c} bias",
@@ -730,7 +734,7 @@ def hold_deck(rawfile):
             f".ic v(vctrl_{c})={v} v(vtune_{c})={v} v(xl{c}.vz)={v}",
         ]
     vec = ["v(vmid_h)", "v(vmid_l)", "v(vctrl_h)", "v(vctrl_l)", "i(vm_cp_h)", "i(vm_cp_l)",
-           "i(vm_vco_h)", "i(vm_vco_l)"]
+           "i(vm_vco_h)", "i(vm_vco_l)", "i(vm_buf_h)", "i(vm_buf_l)"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -745,12 +749,15 @@ def hold_deck(rawfile):
 
 
 def hold_disturbance():
-    """The hold engaging from a window edge (the design review, lesser points), with the pump
-    node and filter left at 1.35 V (_hi) and at 0.45 V (_lo): vmid's largest excursion (mV, in
-    the first few ns, while the hold switch empties C2 and the wire loads) and at HOLD_T_LATE
-    after engaging (C1's share through R1, decaying with the filter's time constant); ib_cp's
-    largest change and its change at HOLD_T_LATE (%); the time until ib_cp is back within
-    HOLD_RECOVER of its value before hold (us); ib_vco's largest change (%)."""
+    """The hold engaging on a railed vctrl (the design review, lesser points; the architecture,
+    Budgets, "Hold engaging"), with the pump node and filter left at vdd (_hi) and at 0 V (_lo):
+    vmid's largest excursion (mV, in the first few ns, while the hold switch empties C2 and the
+    wire loads) and at HOLD_T_LATE after engaging (C1's share through R1, decaying with the
+    filter's time constant); vctrl's distance from vmid's own value before hold when a band
+    step's hold ends, HOLD_T_BAND after engaging (mV); ib_cp's largest change and its change at
+    HOLD_T_LATE (%); the time until ib_cp is back within HOLD_RECOVER of its value before hold
+    (us); ib_vco's and ib_buf's largest change (%, the currents that set the oscillator's tail
+    and the buffer's: under HOLD_IB_MAX) and ib_vco's change at HOLD_T_BAND (%)."""
     rawfile = os.path.join(spice.RUNDIR, "loop_hold.raw")
     _, _, st = spice.run("loop_hold", hold_deck(rawfile))
     w = take_raw(rawfile, "hold")
@@ -772,6 +779,10 @@ def hold_disturbance():
         vm = vec(f"v(vmid_{c})")
         ib = np.abs(vec(f"vm_cp_{c}"))
         iv = np.abs(vec(f"vm_vco_{c}"))
+        ibf = np.abs(vec(f"vm_buf_{c}"))
+        vc = vec(f"v(vctrl_{c})")
+        ibf0 = float(np.mean(ibf[before]))
+        dbuf = (ibf[after] - ibf0) / ibf0
         vm0 = float(np.mean(vm[before]))
         ib0 = float(np.mean(ib[before]))
         iv0 = float(np.mean(iv[before]))
@@ -790,6 +801,14 @@ def hold_disturbance():
         out[f"hold_{tag}_ibcp_late_pct"] = float(np.interp(HOLD_T_LATE, ta, di)) * 100
         out[f"hold_{tag}_recover_us"] = rec * 1e6
         out[f"hold_{tag}_ibvco_pct"] = float(dvco[kc]) * 100
+        out[f"hold_{tag}_ibvco_band_pct"] = float(np.interp(HOLD_T_BAND, ta, dvco)) * 100
+        out[f"hold_{tag}_ibbuf_pct"] = float(dbuf[int(np.argmax(np.abs(dbuf)))]) * 100
+        out[f"hold_{tag}_vctrl_band_mv"] = float(np.interp(HOLD_T_BAND, ta, vc[after]) - vm0) * 1e3
+    for tag in ("hi", "lo"):
+        worst = max(abs(out[f"hold_{tag}_ibvco_pct"]), abs(out[f"hold_{tag}_ibbuf_pct"]))
+        spice.log(f"hold from vctrl {tag}: ib_vco and ib_buf move at most {worst:.2f} % "
+                  + ("(within" if worst < HOLD_IB_MAX * 100 else "(OVER")
+                  + f" the architecture's {HOLD_IB_MAX * 100:.0f} %)")
     spice.log(f"hold deck: {st['seconds']:.1f} s, {st['points']} time points")
     return out, st
 

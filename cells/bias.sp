@@ -84,7 +84,12 @@ XPDp1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down:
 XPDp2 x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: second stage off
 
 * ---- OTA2: forces the string tap vfb to vref = vbg; output pf drives the string's PMOS ----
-XN21 pf vbg t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ input pair, lvt for tail headroom; 64 um2 for ~1.5 mV offset
+* OTA2 takes vref through an RC (vbg2): when the hold pulls vmid, vfb falls 0.2 V in a few ns,
+* and the pair's gate-source capacitances (t2 follows vfb, then vbg follows t2) pulled vbg itself 55 mV
+* for 20 ns, into OTA3 and so into ib_vco (1.7 to 2.0 %). The RC keeps that kick on vbg2.
+XRI vbg vbg2 vss sky130_fd_pr__res_high_po w=1 l=152 mult=1 m=1 $ ~50 kOhm: with XCI 100 ns, far slower than the kick, far faster than the start (1.4 to 3 us)
+XCI vbg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ ~1.9 pF: five times the pair's 0.36 pF gate-source capacitance
+XN21 pf vbg2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ input pair, lvt for tail headroom; 64 um2 for ~1.5 mV offset
 XN22 p2 vfb t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ matched pair
 XP21 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load diode on the vfb side: vfb up -> pf up; W/L 6 at 5 uA like XMF's 12 at 10 uA, so p2 ~ pf
 XP22 pf p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load mirror
@@ -99,20 +104,25 @@ XS1 vth_hi vfb vss sky130_fd_pr__res_high_po_1p41 l=5.39 mult=1 m=1 $ 1.35 V - v
 XS2 vfb vmid vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ vref - 0.9 V at 80 uA
 XS3 vmid vth_lo vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA, 5.6 kOhm
 XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA
-* ib_vco and ib_buf: the string current's copy through a second mirror, so that their 16 units of
-* gate do not load pf (they slowed the string loop's start at slow_cold, and its second pole):
-* one string unit (10 uA) into an NMOS diode, x8 out of it into a PMOS diode (80 uA), whose node
-* pv carries the 8-unit copies (as XOP: W 23 for the 1.0 V receiver diode, L 2 for matching);
-* plus 2 PTAT units from pg (short and narrow: under 2 um2 of gate each, to keep core P's pole).
-* Loaded directly on pf, the 16 units delayed the string current 0.3 us after pd release at
-* slow_cold (bias ready 3.15 us, past the logic's 3.12 us wait; 2.99 us with this second mirror).
-XVR1 nv pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 mult=1 m=1 $ one string unit, 10 uA: W 22 not 24 takes out its larger Vds (about 1 V against XMF's 0.36 V)
-XVN1 nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=1 m=1 $ NMOS diode at 10 uA; L 4 against the ratio's drift with corner and temperature (L 2 gave +-16.1 %)
-XVN2 pv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=8 m=8 $ x8: 80 uA into the PMOS diode
-XVP2 pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ PMOS diode, 8 units: pv is a low-impedance node (1/gm about 1 kOhm), its pole with the outputs' gates near 16 MHz
-XPDv1 pv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: pv to vdd
-XPDv2 nv pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: nv to vss
-XOV ib_vco pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R
+* ---- ib_vco and ib_buf: a replica string of their own. The hold switch may engage on a railed
+*      vctrl and pull vmid (0.1 to 1.6 V for a few ns, C1's share for a microsecond); OTA2 then
+*      moves pf to keep vfb at vref, and every current mirrored from pf follows (the oscillator's
+*      tail moved +-38 % at once and 3 % a microsecond later when they came from pf). OTA3 forces
+*      the same vref onto a copy of the string's lower part (XS2 + XS3 + XS4, no tap brought out),
+*      fed by a copy of XMF (pv): the same vref / R as the string, on a node that nothing outside
+*      the cell touches. ----
+XN31 pv vbg t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ as XN21: ~1.5 mV offset
+XN32 p3 vfv t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ matched pair
+XP31 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load diode on the vfv side, as XP21
+XP32 pv p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load mirror
+XN3T t3 na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 m=1 $ tail 10 uA from core A, as XN2T
+XCC3 pv vfv sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1 $ ~2 pF Miller, as XCC: the 16 output units' gates add to pv, which only lowers the crossing
+XMV vfv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 mult=8 m=8 $ copy of XMF, 80 uA; its drain at vref (Vds 0.5 to 0.7 V) against XMF's 0.36 to 0.54 V
+XV2 vfv vr1 vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ copy of XS2
+XV3 vr1 vr2 vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ copy of XS3
+XV4 vr2 vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ copy of XS4: vfv = vref at the string's own vref / R
+XPDv pv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: pv to vdd
+XOV ib_vco pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R; W 23 against XMV's 24 for its larger Vds (about 0.8 V into the receiver's diode)
 XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ 14 uA at typical, PTAT / R: cancels res_high_po's temperature rise
 XOB ib_buf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ as XOV, to the buffer
 XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ as XOVp
