@@ -755,7 +755,7 @@ def hold_disturbance():
     wire loads) and at HOLD_T_LATE after engaging (C1's share through R1, decaying with the
     filter's time constant); vctrl's distance from vmid's own value before hold when a band
     step's hold ends, HOLD_T_BAND after engaging (mV); ib_cp's largest change and its change at
-    HOLD_T_LATE (%); the time until ib_cp is back within HOLD_RECOVER of its value before hold
+    HOLD_T_LATE (%); the time until ib_cp is back within HOLD_RECOVER of its settled value
     (us); ib_vco's and ib_buf's largest change (%, the currents that set the oscillator's tail
     and the buffer's: under HOLD_IB_MAX) and ib_vco's change at HOLD_T_BAND (%)."""
     rawfile = os.path.join(spice.RUNDIR, "loop_hold.raw")
@@ -784,7 +784,12 @@ def hold_disturbance():
         ibf0 = float(np.mean(ibf[before]))
         dbuf = (ibf[after] - ibf0) / ibf0
         vm0 = float(np.mean(vm[before]))
-        ib0 = float(np.mean(ib[before]))
+        # ib_cp's and vctrl's reference is the run's end (the cell's own value, the filter settled
+        # at vmid), not the value before hold: with vctrl at a rail the off hold switch leaks into
+        # vmid (its PMOS at Vgs = 0 with vctrl at vdd: +4.8 mV at fast_hot) and moves ib_cp 2 %
+        end = t >= t[-1] - 0.1e-6
+        ib0 = float(np.mean(ib[end]))
+        vmend = float(np.mean(vm[end]))
         iv0 = float(np.mean(iv[before]))
         dv = vm[after] - vm0
         di = (ib[after] - ib0) / ib0
@@ -803,7 +808,8 @@ def hold_disturbance():
         out[f"hold_{tag}_ibvco_pct"] = float(dvco[kc]) * 100
         out[f"hold_{tag}_ibvco_band_pct"] = float(np.interp(HOLD_T_BAND, ta, dvco)) * 100
         out[f"hold_{tag}_ibbuf_pct"] = float(dbuf[int(np.argmax(np.abs(dbuf)))]) * 100
-        out[f"hold_{tag}_vctrl_band_mv"] = float(np.interp(HOLD_T_BAND, ta, vc[after]) - vm0) * 1e3
+        out[f"hold_{tag}_vctrl_band_mv"] = float(np.interp(HOLD_T_BAND, ta, vc[after]) - vmend) * 1e3
+        out[f"hold_{tag}_vmid_pre_mv"] = (vm0 - vmend) * 1e3
     for tag in ("hi", "lo"):
         worst = max(abs(out[f"hold_{tag}_ibvco_pct"]), abs(out[f"hold_{tag}_ibbuf_pct"]))
         spice.log(f"hold from vctrl {tag}: ib_vco and ib_buf move at most {worst:.2f} % "

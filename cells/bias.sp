@@ -12,14 +12,15 @@
 *    vref; the loop holds the vref tap, so vmid's source resistance is only about 3 kOhm.
 *  - ib_vco and ib_buf (92 uA at typical) set the oscillator's swing and the buffer's current,
 *    which must not follow core A's 1/(mu R^2) (61 to 177 uA from ss -40 C to ff 125 C: the third
-*    review, T1). Each is 8 units of the string current (vref / R, about 84 % of it, copied
-*    through a second mirror so as not to load the string loop's node pf) plus 2 small units of
-*    core P's PTAT branch current (VT ln 24 / R0, about 16 %). res_high_po rises with temperature
-*    (tc1 0.51e-3): vref / R alone fell 9 % from -40 to 125 C on top of the resistor's +-14 %
-*    corner spread (82 to 117 uA, +-17 %); the PTAT share cancels the temperature part, leaving
-*    the corner: ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA at tt / slow / fast / fast_hot /
-*    slow_cold, +-15.2 % about 90.1 uA (ib_buf +-15.1 %), operating points into the receivers'
-*    diodes.
+*    review, T1). Each is 8 units of vref / R (about 84 % of it) from a replica of the string's
+*    lower part held at vref by its own OTA3, plus 2 small units of core P's PTAT branch current
+*    (VT ln 24 / R0, about 16 %). res_high_po rises with temperature (tc1 0.51e-3): vref / R alone
+*    fell 9 % from -40 to 125 C on top of the resistor's +-14 % corner spread; the PTAT share
+*    cancels the temperature part, leaving the corner: ib_vco 88.2 / 75.7 / 102.9 / 100.5 / 77.7 uA
+*    at tt / slow / fast / fast_hot / slow_cold, +-15.2 % about 89.3 uA, operating points into the
+*    receivers' diodes. The replica keeps them off the string that holds vmid: the hold switch
+*    may engage on a railed vctrl and pull vmid (the architecture, Budgets, "Hold engaging"), and
+*    OTA2 then moves the string's PMOS gate pf; ib_cp still follows pf (the pump is off in hold).
 * Ports: vdd, vss supply; pd power-down (1 = every current off); ib_vco, ib_buf, ib_cmp, ib_cp
 *  currents sourced INTO the receiving block's diode-connected NMOS; vb_div gate bias of the CML
 *  clock pairs; vmid 0.9 V (hold level of vctrl); vth_lo 0.45 V and vth_hi 1.35 V (window
@@ -84,12 +85,7 @@ XPDp1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down:
 XPDp2 x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: second stage off
 
 * ---- OTA2: forces the string tap vfb to vref = vbg; output pf drives the string's PMOS ----
-* OTA2 takes vref through an RC (vbg2): when the hold pulls vmid, vfb falls 0.2 V in a few ns,
-* and the pair's gate-source capacitances (t2 follows vfb, then vbg follows t2) pulled vbg itself 55 mV
-* for 20 ns, into OTA3 and so into ib_vco (1.7 to 2.0 %). The RC keeps that kick on vbg2.
-XRI vbg vbg2 vss sky130_fd_pr__res_high_po w=1 l=152 mult=1 m=1 $ ~50 kOhm: with XCI 100 ns, far slower than the kick, far faster than the start (1.4 to 3 us)
-XCI vbg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ ~1.9 pF: five times the pair's 0.36 pF gate-source capacitance
-XN21 pf vbg2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ input pair, lvt for tail headroom; 64 um2 for ~1.5 mV offset
+XN21 pf vbg t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ input pair, lvt for tail headroom; 64 um2 for ~1.5 mV offset
 XN22 p2 vfb t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ matched pair
 XP21 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load diode on the vfb side: vfb up -> pf up; W/L 6 at 5 uA like XMF's 12 at 10 uA, so p2 ~ pf
 XP22 pf p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load mirror
@@ -111,7 +107,14 @@ XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at
 *      the same vref onto a copy of the string's lower part (XS2 + XS3 + XS4, no tap brought out),
 *      fed by a copy of XMF (pv): the same vref / R as the string, on a node that nothing outside
 *      the cell touches. ----
-XN31 pv vbg t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ as XN21: ~1.5 mV offset
+* OTA3 takes vref through an RC (vbg2): when the hold pulls vmid, vfb falls 0.2 V in a few ns and
+* OTA2's pair (its gate-source capacitances: t2 follows vfb, vbg follows t2) pulls vbg itself 55 mV
+* for about 20 ns; straight into OTA3 that moved ib_vco 1.7 to 2.0 %. The RC sits on OTA3's input,
+* not OTA2's: there it delayed the string's start (vmid and ib_cp, the bias-ready path) past the end
+* of the start bench at slow_cold, as did 1.9 pF on vbg (charged by XPT's 10 uA).
+XRI vbg vbg2 vss sky130_fd_pr__res_high_po w=1 l=608 mult=1 m=1 $ ~200 kOhm: with XCI about 100 ns, five times the kick, well inside the start (1.4 to 3 us)
+XCI vbg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1 $ ~0.5 pF: small, so the core's start does not charge it through XRI
+XN31 pv vbg2 t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ as XN21: ~1.5 mV offset
 XN32 p3 vfv t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ matched pair
 XP31 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load diode on the vfv side, as XP21
 XP32 pv p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load mirror
