@@ -18,7 +18,8 @@ written). Nothing is typed in.
   bias_ready()        bias.ready_s, and the three starts it is the slowest of (10 ns and 10 us
                       supply ramps, pd release), on the bias cell with its real receivers.
   chain_delay(band)   div.delay_s and the time from the oscillator's kick to the first valid fb
-                      edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv).
+                      edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv); an
+                      fb period is valid when it lasts 32 tank periods (fb_periods_ok).
   pump()              cp.* (matching loop settled, DC), hold.ron, hold.vmid.
   detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge
                       search, at vctrl = vmid only); pfd.offset_s and cp.share from the pump on
@@ -269,6 +270,29 @@ def _crossings(t, y, level, edge=0):
     return t[i] - a[i] * (t[i + 1] - t[i]) / (b[i] - a[i])
 
 
+DIV_N = 32
+DIV_PERIOD_TOL = 0.25   # an fb period is 32 tank periods within a quarter of one
+
+
+def fb_periods_ok(tfb, tz_r):
+    """For each interval between successive rising fb edges TFB: True when it lasts 32 tank
+    periods within DIV_PERIOD_TOL, the tank period being the mean of the rising tank crossings
+    TZ_R inside it. Counting the crossings inside each interval is not a test of the division:
+    fb's period alternates by about 14 ps (the converter's delay follows the first TSPC stage's
+    state: 6.482 / 6.496 ns at ss, -40 C, 1.71 V, 4.93 GHz), and where an fb edge falls within a
+    few ps of a tank crossing, single intervals count 31 and 33 while the chain divides by 32.
+    A missing or extra edge of the chain moves an interval by a whole tank period."""
+    ok = []
+    for a, b in zip(tfb[:-1], tfb[1:]):
+        inside = tz_r[(tz_r >= a) & (tz_r < b)]
+        if len(inside) < DIV_N // 2:
+            ok.append(False)     # the tank is not running through this interval
+            continue
+        per = (inside[-1] - inside[0]) / (len(inside) - 1)
+        ok.append(bool(abs((b - a) / per - DIV_N) < DIV_PERIOD_TOL))
+    return ok
+
+
 def chain_delay(band, vt):
     """div.delay_s (mean over the settled fb edges) and the first valid fb edge after the kick."""
     vdd = spice.VDD
@@ -286,8 +310,7 @@ def chain_delay(band, vt):
     tfb = _crossings(t, fb, vdd / 2, +1)
     if len(tfb) < 4:
         raise spice.SimError(f"chain: fb gave {len(tfb)} rising edges in {tstop * 1e9:.0f} ns")
-    # valid fb periods: 32 rising tank crossings between successive fb edges
-    ok = [np.count_nonzero((tz_r >= a) & (tz_r < b)) == 32 for a, b in zip(tfb[:-1], tfb[1:])]
+    ok = fb_periods_ok(tfb, tz_r)
     bad = [i for i, v in enumerate(ok) if not v]
     first = 0 if not bad else bad[-1] + 1
     if first > len(tfb) - 3:
