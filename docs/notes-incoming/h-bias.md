@@ -117,7 +117,10 @@ pump's 0.25 pF; at 75 MHz the R1 branch is open beside it) is a square wave of 1
 on vctrl, about 0.4 mV at 75 MHz on vtune after R3 and the varactors (pole near 33 MHz), so about
 50 kHz of frequency deviation at 120 MHz/V, a phase deviation of about 0.6 to 1.2 mrad at 75 MHz
 (the larger with the 14 ps alternation of slow_cold): a sideband of about -70 to -64 dBc, the size
-of the -66.7 dBc printed at slow. A buffer between fb and the fb/2 divider (the design notes' open item) would remove it.
+of the -66.7 dBc printed at slow. The loop bench at tt on the new bias (signoff sim, 20:21 to
+20:56) agrees: the locked detector phase alternates 6.0 ps (even and odd cycles -10.3 / -16.3 ps
+over the last 0.3 us, from its loop_lock.csv) and spur_half_dbc_out is -70.8 dBc, the low end of
+the estimate. A buffer between fb and the fb/2 divider (the design notes' open item) would remove it.
 
 ## The whole-loop deck's "timestep too small" after a fast supply edge
 
@@ -136,8 +139,14 @@ few tens of fF; it is a symptom node, not yet a cause. Open.
   20:05 to 20:15, about 4 s each.
 - `signoff sim signoff/powlo.toml loop --corner tt`, commit 7a5458b (fit.chain_delay of the same
   commit; its change came at 20:25, after the fits had run), started 20:21: fits, blocks and hold
-  figures above; the whole-loop figures below if it ended before the deadline.
-- The oscillator bench at tt: queued after the loop bench.
+  figures above.
+  Ended 20:56: every row met at tt (lock_typical, loop_locks, model_agreement 18.14 % (at most
+  20), power 26.818 mW, locked_phase_error 13.13 ps); locked 1, lock_time_us 0.868, final_ppm
+  -1.92, phase_error_ps -13.34 (max 16.62), f_osc 4.79999 GHz, vtune_final 0.869 V, spur_dbc_out
+  -88.0 dBc, spur_half_dbc_out -70.8 dBc, step_locked_before 1, step_peak_mv 50.1, power of the
+  bias 1.199 mW, 27.8 minutes in ngspice.
+- The oscillator bench at tt: started after the loop bench (20:56); its figures are not in these
+  notes (it ended after the deadline, or did not: see the report).
 
 ## Proposed review-table lines
 | item | test | result | run |
