@@ -12,14 +12,15 @@
 *    vref; the loop holds the vref tap, so vmid's source resistance is only about 3 kOhm.
 *  - ib_vco and ib_buf (92 uA at typical) set the oscillator's swing and the buffer's current,
 *    which must not follow core A's 1/(mu R^2) (61 to 177 uA from ss -40 C to ff 125 C: the third
-*    review, T1). Each is 8 units of the string current (vref / R, about 84 % of it, copied
-*    through a second mirror so as not to load the string loop's node pf) plus 2 small units of
-*    core P's PTAT branch current (VT ln 24 / R0, about 16 %). res_high_po rises with temperature
-*    (tc1 0.51e-3): vref / R alone fell 9 % from -40 to 125 C on top of the resistor's +-14 %
-*    corner spread (82 to 117 uA, +-17 %); the PTAT share cancels the temperature part, leaving
-*    the corner: ib_vco 88.6 / 76.4 / 103.8 / 103.0 / 76.5 uA at tt / slow / fast / fast_hot /
-*    slow_cold, +-15.2 % about 90.1 uA (ib_buf +-15.1 %), operating points into the receivers'
-*    diodes.
+*    review, T1). Each is 8 units of vref / R (about 84 % of it) from a replica of the string's
+*    lower part held at vref by its own OTA3, plus 2 small units of core P's PTAT branch current
+*    (VT ln 24 / R0, about 16 %). res_high_po rises with temperature (tc1 0.51e-3): vref / R alone
+*    fell 9 % from -40 to 125 C on top of the resistor's +-14 % corner spread; the PTAT share
+*    cancels the temperature part, leaving the corner: ib_vco 88.2 / 75.7 / 102.9 / 100.5 / 77.7 uA
+*    at tt / slow / fast / fast_hot / slow_cold, +-15.2 % about 89.3 uA, operating points into the
+*    receivers' diodes. The replica keeps them off the string that holds vmid: the hold switch
+*    may engage on a railed vctrl and pull vmid (the architecture, Budgets, "Hold engaging"), and
+*    OTA2 then moves the string's PMOS gate pf; ib_cp still follows pf (the pump is off in hold).
 * Ports: vdd, vss supply; pd power-down (1 = every current off); ib_vco, ib_buf, ib_cmp, ib_cp
 *  currents sourced INTO the receiving block's diode-connected NMOS; vb_div gate bias of the CML
 *  clock pairs; vmid 0.9 V (hold level of vctrl); vth_lo 0.45 V and vth_hi 1.35 V (window
@@ -99,20 +100,32 @@ XS1 vth_hi vfb vss sky130_fd_pr__res_high_po_1p41 l=5.39 mult=1 m=1 $ 1.35 V - v
 XS2 vfb vmid vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ vref - 0.9 V at 80 uA
 XS3 vmid vth_lo vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA, 5.6 kOhm
 XS4 vth_lo vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ 0.45 V at 80 uA
-* ib_vco and ib_buf: the string current's copy through a second mirror, so that their 16 units of
-* gate do not load pf (they slowed the string loop's start at slow_cold, and its second pole):
-* one string unit (10 uA) into an NMOS diode, x8 out of it into a PMOS diode (80 uA), whose node
-* pv carries the 8-unit copies (as XOP: W 23 for the 1.0 V receiver diode, L 2 for matching);
-* plus 2 PTAT units from pg (short and narrow: under 2 um2 of gate each, to keep core P's pole).
-* Loaded directly on pf, the 16 units delayed the string current 0.3 us after pd release at
-* slow_cold (bias ready 3.15 us, past the logic's 3.12 us wait; 2.99 us with this second mirror).
-XVR1 nv pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 mult=1 m=1 $ one string unit, 10 uA: W 22 not 24 takes out its larger Vds (about 1 V against XMF's 0.36 V)
-XVN1 nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=1 m=1 $ NMOS diode at 10 uA; L 4 against the ratio's drift with corner and temperature (L 2 gave +-16.1 %)
-XVN2 pv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=8 m=8 $ x8: 80 uA into the PMOS diode
-XVP2 pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ PMOS diode, 8 units: pv is a low-impedance node (1/gm about 1 kOhm), its pole with the outputs' gates near 16 MHz
-XPDv1 pv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: pv to vdd
-XPDv2 nv pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: nv to vss
-XOV ib_vco pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R
+* ---- ib_vco and ib_buf: a replica string of their own. The hold switch may engage on a railed
+*      vctrl and pull vmid (0.1 to 1.6 V for a few ns, C1's share for a microsecond); OTA2 then
+*      moves pf to keep vfb at vref, and every current mirrored from pf follows (the oscillator's
+*      tail moved +-38 % at once and 3 % a microsecond later when they came from pf). OTA3 forces
+*      the same vref onto a copy of the string's lower part (XS2 + XS3 + XS4, no tap brought out),
+*      fed by a copy of XMF (pv): the same vref / R as the string, on a node that nothing outside
+*      the cell touches. ----
+* OTA3 takes vref through an RC (vbg2): when the hold pulls vmid, vfb falls 0.2 V in a few ns and
+* OTA2's pair (its gate-source capacitances: t2 follows vfb, vbg follows t2) pulls vbg itself 55 mV
+* for about 20 ns; straight into OTA3 that moved ib_vco 1.7 to 2.0 %. The RC sits on OTA3's input,
+* not OTA2's: there it delayed the string's start (vmid and ib_cp, the bias-ready path) past the end
+* of the start bench at slow_cold, as did 1.9 pF on vbg (charged by XPT's 10 uA).
+XRI vbg vbg2 vss sky130_fd_pr__res_high_po w=1 l=608 mult=1 m=1 $ ~200 kOhm: with XCI about 100 ns, five times the kick, well inside the start (1.4 to 3 us)
+XCI vbg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1 $ ~0.5 pF: small, so the core's start does not charge it through XRI
+XN31 pv vbg2 t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ as XN21: ~1.5 mV offset
+XN32 p3 vfv t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 mult=1 m=1 $ matched pair
+XP31 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load diode on the vfv side, as XP21
+XP32 pv p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 mult=1 m=1 $ load mirror
+XN3T t3 na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=1 m=1 $ tail 10 uA from core A, as XN2T
+XCC3 pv vfv sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1 $ ~2 pF Miller, as XCC: the 16 output units' gates add to pv, which only lowers the crossing
+XMV vfv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 mult=8 m=8 $ copy of XMF, 80 uA; its drain at vref (Vds 0.5 to 0.7 V) against XMF's 0.36 to 0.54 V
+XV2 vfv vr1 vss sky130_fd_pr__res_high_po_1p41 l=16.59 mult=1 m=1 $ copy of XS2
+XV3 vr1 vr2 vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ copy of XS3
+XV4 vr2 vss vss sky130_fd_pr__res_high_po_1p41 l=23.18 mult=1 m=1 $ copy of XS4: vfv = vref at the string's own vref / R
+XPDv pv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1 $ power-down: pv to vdd
+XOV ib_vco pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ 74 uA at typical, vref / R; W 23 against XMV's 24 for its larger Vds (about 0.8 V into the receiver's diode)
 XOVp ib_vco pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ 14 uA at typical, PTAT / R: cancels res_high_po's temperature rise
 XOB ib_buf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=2 mult=8 m=8 $ as XOV, to the buffer
 XOBp ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 mult=2 m=2 $ as XOVp
