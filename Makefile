@@ -130,6 +130,23 @@ logic-power:
 	@$(PYTHON) benches/logic_power.py build/logic_power $(LOGIC_POWER_CORNER)
 
 
+# ---- The clock buffer's delay (benches/clkbuf_delay.sp): target clkbuf-delay ----
+# clkbuf-delay: tspcdiv -> clkbuf -> 25, 50 and 100 fF at 153.75 MHz, at slow and fast (the
+# figures the SDC's clock-source lines state), one ngspice process a corner, seconds each, in
+# build/clkbuf/CORNER (its corner.sp: the kit's process section, temperature and supply).
+CLKBUF_CORNERS = slow:ss:125:1.71 fast:ff:-40:1.89
+.PHONY: clkbuf-delay
+clkbuf-delay:
+	@for c in $(CLKBUF_CORNERS); do set -- $$(echo $$c | tr : ' '); d=build/clkbuf/$$1; mkdir -p $$d; \
+	  printf '* corner %s\n.lib %s %s\n.temp %s\n.param vdd=%s\n' $$1 \
+	    $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$2 $$3 $$4 >$$d/corner.sp; \
+	  printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$$d/.spiceinit; \
+	  (cd $$d && SPICE_USERINIT_DIR=$(CURDIR)/$$d ngspice -b $(CURDIR)/benches/clkbuf_delay.sp >run.log 2>&1) \
+	    || { tail -20 $$d/run.log; echo "clkbuf-delay: ngspice failed at $$1"; exit 1; }; \
+	  grep -q '^Error' $$d/run.log && { grep '^Error' $$d/run.log; echo "clkbuf-delay: a measure failed at $$1"; exit 1; }; \
+	  echo "--- $$1 ---"; grep -E '^[a-z_]+_(ns|kohm) = [-+0-9.eE]+$$' $$d/run.log; \
+	done
+
 # ---- The loop's sign (benches/sign.sp): target sign-bench ----
 # sign-bench: the own test of the planted fault pump-polarity (signoff/powlo.toml): at tt, ref
 # leading fb must raise vtune and the oscillator's frequency. One ngspice process of about half a

@@ -242,11 +242,11 @@ def bias_case(name):
 def chain_deck(band, vt, data, tstop):
     vdd = spice.VDD
     return (_head(f"fit: divider chain delay and first valid fb, band {band}", coil=False) + osc_fixture(vt) +
-            "* the rest of the chain, and fb's loads (the fb/2 divider, the detector's input)\n"
+            "* the rest of the chain, and fb's loads (the fb/2 divider and its clock buffer, the detector's input)\n"
             "Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b\n"
             "Xc2c vdd 0 d4p d4n d4 cml2cmos\n"
             "Xt1 vdd 0 d4 d8 tspcdiv\nXt2 vdd 0 d8 d16 tspcdiv\nXt3 vdd 0 d16 fb tspcdiv\n"
-            "Xtfb vdd 0 fb fb_half tspcdiv\nCpfd fb 0 5f\n"
+            "Xtfb vdd 0 fb fbh_q tspcdiv\nXbfb vdd 0 fbh_q fb_half clkbuf\nCpfd fb 0 5f\n"
             "Ikb 0 d4p PULSE(0 1u 20p 1p 1p 20p 1)\n"
             ".options method=trap reltol=1e-4\n.options srcsteps=50\n"
             ".control\nset num_threads=1\noptran 1 1 1 10p 1n 0\n" +

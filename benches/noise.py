@@ -713,6 +713,7 @@ CHAIN_INST = [("xdiva", "vdd 0 vb_div tp tn d2p d2n", "cmldiv_a"),
               ("xt2", "vdd 0 d8 d16", "tspcdiv"),
               ("xt3", "vdd 0 d16 fb", "tspcdiv"),
               ("xtfb", "vdd 0 fb fbh", "tspcdiv"),
+              ("xbfb", "vdd 0 fbh fbhy", "clkbuf"),
               ("xpfd", "vdd 0 fb fb hold up upb dn dnb", "pfd")]
 
 

@@ -22,7 +22,8 @@
 *                        since the last clear (to pll_ctrl, CMOS)
 *
 * Loop: ref, fb -> pfd -> cp -> vctrl -> lpf -> vtune -> vco (tank with coil) -> cmldiv_a ->
-* cmldiv_b -> cml2cmos -> tspcdiv x3 -> fb.
+* cmldiv_b -> cml2cmos -> tspcdiv x3 -> fb; ref -> tspcdiv -> clkbuf -> clk_logic and
+* fb -> tspcdiv -> clkbuf -> fb_half.
 *
 * Ammeters: each block's supply comes from vdd through its own 0 V source, vam_BLOCK, so that a
 * deck reads each block's current as i(v.XTOP.vam_BLOCK) (the loop bench's power by block). They
@@ -66,6 +67,7 @@ vam_diva vdd vdd_diva 0            $ ammeter: cmldiv_a
 vam_divb vdd vdd_divb 0            $ ammeter: cmldiv_b
 vam_c2c vdd vdd_c2c 0              $ ammeter: cml2cmos
 vam_tspc vdd vdd_tspc 0            $ ammeter: the five tspcdiv (three here, ref/2 and fb/2 below)
+*                                    and the two clock buffers after ref/2 and fb/2
 xdiva vdd_diva vss vb_div tankp tankn d2p d2n cmldiv_a
 xdivb vdd_divb vss vb_div d2p d2n d4p d4n cmldiv_b
 xc2c vdd_c2c vss d4p d4n d4 cml2cmos
@@ -73,9 +75,12 @@ xt1 vdd_tspc vss d4 d8 tspcdiv
 xt2 vdd_tspc vss d8 d16 tspcdiv
 xt3 vdd_tspc vss d16 fb tspcdiv
 
-* the logic's clock and the counted feedback
-xtref vdd_tspc vss ref clk_logic tspcdiv
-xtfb vdd_tspc vss fb fb_half tspcdiv
+* the logic's clock and the counted feedback: each TSPC output (dynamic while its clock is low)
+* leaves through a static clock buffer before it clocks the logic (the fourth review)
+xtref vdd_tspc vss ref clk_q tspcdiv
+xtfb vdd_tspc vss fb fbh_q tspcdiv
+xbref vdd_tspc vss clk_q clk_logic clkbuf
+xbfb vdd_tspc vss fbh_q fb_half clkbuf
 
 * window comparator on vtune (after R3-C3)
 vam_win vdd vdd_win 0              $ ammeter: window_comp

@@ -6,9 +6,9 @@
 current_design pll_ctrl
 
 # ---- Clocks ----
-# clk = clk_logic = ref/2 from the transistor tspcdiv: 13.0 ns at the highest reference, 153.75 MHz.
+# clk = clk_logic = ref/2 from the transistor tspcdiv and its clkbuf: 13.0 ns at the highest reference, 153.75 MHz.
 create_clock -name clk -period 13.0 [get_ports clk]
-# fb_half = fb/2 = f/64 from the second tspcdiv, at its fastest over the whole band plan: band 0 at
+# fb_half = fb/2 = f/64 from the second tspcdiv and its clkbuf, at its fastest over the whole band plan: band 0 at
 # fast with vtune at 1.3 V ran at 5.464 GHz (oscillator bench, CI run of bc827f7), 11.7 ns at f/64;
 # 11.0 ns (5.82 GHz) leaves 6 % for vtune driven past 1.3 V toward the rail during acquisition.
 # Both of its edges clock a counter (rcnt/rgray on the rising, fcnt/fgray on the falling edge).
@@ -31,10 +31,30 @@ set analog_out [get_ports {band[*] hold icp[*] pe_clr}]
 set host_out   [get_ports {lock reg_rdata[*]}]
 
 # ---- Drivers ----
-# The tspcdiv's q (PMOS 1.26 um, two NMOS 0.84 um in series), the window comparator's output
-# inverters (PMOS 1 um, NMOS 0.5 um) and the phase check's (PMOS 2 um, NMOS 1 um) are each about
-# a kit inv_1 (PMOS 1.0 um, NMOS 0.65 um).
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {clk fb_half}]
+# clk and fb_half: each tspcdiv's q leaves through the static clock buffer clkbuf (two inverters;
+# its output stage PMOS 5.04 um, NMOS 3.36 um). Measured on the cell (benches/clkbuf_delay.sp,
+# `make clkbuf-delay`: ref at 153.75 MHz with 50 ps edges -> tspcdiv -> clkbuf -> 25, 50 and
+# 100 fF, 50 fF the design load; ngspice 45, 22 Dec 2026), at slow (ss, 1.71 V, 125 C) and fast
+# (ff, 1.89 V, -40 C):
+#   output stage's drive, delay slope over 25 to 100 fF: rise 1.23 / 0.89 kOhm, fall 0.90 /
+#     0.56 kOhm (slow / fast); the kit's nearest, clkinv_4, is 2.06 / 1.02 kOhm rise and 2.48 /
+#     1.06 kOhm fall (its ss_100C_1v60 and ff_n40C_1v95 tables), a little weaker: the safe side
+#   its input edge n (10-90 %): falling 0.090 / 0.051 ns (y rises), rising 0.148 / 0.119 ns
+#   ref rising edge to n (the source latency up to the output stage): 0.189 / 0.119 ns for y
+#     rising, 0.158 / 0.101 ns for y falling
+#   for the record, at 50 fF: ref to y 0.289 / 0.186 ns rising, 0.246 / 0.152 ns falling; y's
+#     edges 0.154 / 0.109 ns rising, 0.104 / 0.064 ns falling
+# fb_half comes from fb through the same tspcdiv and clkbuf.
+set_driving_cell -max -lib_cell sky130_fd_sc_hd__clkinv_4 -pin Y \
+  -input_transition_fall 0.090 -input_transition_rise 0.148 [get_ports {clk fb_half}]
+set_driving_cell -min -lib_cell sky130_fd_sc_hd__clkinv_4 -pin Y \
+  -input_transition_fall 0.051 -input_transition_rise 0.119 [get_ports {clk fb_half}]
+set_clock_latency -source -rise -max 0.189 [get_clocks {clk fb_half}]
+set_clock_latency -source -fall -max 0.158 [get_clocks {clk fb_half}]
+set_clock_latency -source -rise -min 0.119 [get_clocks {clk fb_half}]
+set_clock_latency -source -fall -min 0.101 [get_clocks {clk fb_half}]
+# The window comparator's output inverters (PMOS 1 um, NMOS 0.5 um) and the phase check's (PMOS
+# 2 um, NMOS 1 um) are each about a kit inv_1 (PMOS 1.0 um, NMOS 0.65 um).
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $analog_in
 # The host's bus and reset: a kit buf_2 each (a host register's output buffer).
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
@@ -75,7 +95,8 @@ set_output_delay {*}$outside -max 4.0 $host_out
 set_output_delay {*}$outside -min 0.0 $host_out
 
 # band, hold, icp and pe_clr go to analog cells that no clock samples. They must have reached them
-# within 4.0 ns of clk's edge: clk_logic rises one TSPC stage's delay after a reference edge, and
+# within 4.0 ns of clk's edge: clk_logic rises one TSPC stage's and its clkbuf's delay (0.29 ns at slow, 50 fF) after a
+# reference edge, and
 # the next reference edge, where the pfd acts on hold, comes 6.5 ns after that edge at 153.75 MHz;
 # the rest is for the TSPC stage, the wire to the cells and their input inverters.
 # 13.0 - 4.0 = 9.0 ns outside.
