@@ -4,7 +4,8 @@
 #                and the synthesizer's whole one, then the pending list
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
-#   make logic-power  the logic's power estimate alone (build/logic_power; the loop bench runs it too)
+#   make logic-power  the logic's power estimate from its routed design (build/logic_power; the loop
+#                bench runs it too, at tt)
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 #   make datasheet RUN=... COMMIT=... DATE=...  the datasheet's generated tables from a whole run
 # Both lock and test do their own set-up on a fresh machine (make setup).
@@ -120,9 +121,11 @@ logic-bench:
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
 # logic-power: the logic's power estimate alone (benches/logic_power.py), the same steps the loop
-# bench runs in its own run folder at each of its corners: Yosys to sky130_fd_sc_hd tt, the
-# Verilator run of the locked state (benches/logic/power_tb.cpp), OpenSTA report_power at 76.9 MHz.
-# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast.
+# bench runs in its own run folder at tt: the logic's OpenROAD flow (2 threads, about 6 minutes)
+# for the routed netlist and its wires' extraction, the Verilator run of the locked state at
+# 153.75 MHz (benches/logic/power_tb.cpp), OpenSTA report_power at 76.875 MHz on the routed design.
+# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast (the
+# Liberty of the power; the routed design is the same).
 LOGIC_POWER_CORNER ?= tt
 .PHONY: logic-power
 logic-power:

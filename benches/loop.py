@@ -4,8 +4,9 @@
                                     run the model, print every model.* figure
     python3 benches/loop.py loop    fit what the band choice and the step comparison need, then the
                                     corner's whole transistor deck and the comparison, and the
-                                    logic's power estimate (benches/logic_power.py) beside the
-                                    deck: loop.power_mw = the transistors' + the logic's
+                                    logic's power estimate from its routed design
+                                    (benches/logic_power.py) beside the deck at tt:
+                                    loop.power_mw = the transistors' + the logic's
 
 Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/spice.py) and share no results.
 """
@@ -25,6 +26,11 @@ def model_cmd(params_path, *args):
     return {k: float(v) for k, v in modelbench.model(params_path, *args)}
 
 
+# The corners where the logic's power estimate runs (the routed design's flow beside the
+# transistor deck): where the row power is judged.
+POWER_CORNERS = ("tt",)
+
+
 def logic_result(fut):
     """The logic's power estimate from its thread: prints logic_mw, its annotation share and its
     time, and the line that says what it is; returns (logic_mw, None), or (None, the reason)."""
@@ -38,6 +44,7 @@ def logic_result(fut):
     spice.emit("logic_mw", fig["logic_mw"])
     spice.emit("logic_nets_annotated_pct", fig["logic_nets_annotated_pct"])
     spice.emit("logic_seconds", fig["logic_seconds"], "{:.1f}")
+    spice.emit("logic_flow_seconds", fig["logic_flow_seconds"], "{:.1f}")
     spice.log("logic power, OpenSTA report_activity_annotation (pins): " +
               ", ".join(f"{k} {v}" for k, v in fig["logic_sta_annotation"].items()))
     return fig["logic_mw"], None
@@ -48,8 +55,10 @@ def loop_main():
     search (the Verilated logic) pick the band, run the corner's whole transistor deck in it
     (cold lock and the 100 ps step, benches/looptran.py), run the model's step case at the same
     band and corner, and print loop.step_error_pct. Beside the transistor deck, the logic's power
-    estimate runs in the run folder's logic_power/ (benches/logic_power.py, at nice 19 like every
-    run off the loop's critical path); loop.power_mw is the transistors' power in lock plus it."""
+    estimate runs in the run folder's logic_power/ (benches/logic_power.py: the logic's own
+    OpenROAD flow, 2 threads, then OpenSTA on the routed design; at nice 19 like every run off the
+    loop's critical path), at tt only (POWER_CORNERS); loop.power_mw is the transistors' power in
+    lock plus it, printed where the estimate ran."""
     import concurrent.futures
     import time
     import modelbench  # noqa: E402
@@ -70,14 +79,23 @@ def loop_main():
     spice.emit("fit_minutes", (time.time() - t0) / 60, "{:.2f}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as ex:
-        flogic = ex.submit(logic_power.estimate, os.path.join(spice.RUNDIR, "logic_power"),
-                           spice.CORNER, True)
+        # the routed design's flow costs 2 threads for about 6 minutes: it runs where the row
+        # power is judged (tt) and nowhere else
+        flogic = None
+        if spice.CORNER in POWER_CORNERS:
+            flogic = ex.submit(logic_power.estimate, os.path.join(spice.RUNDIR, "logic_power"),
+                               spice.CORNER, True)
+        else:
+            spice.log(f"the logic's power is estimated only at {', '.join(POWER_CORNERS)} (the "
+                      f"row power's corner; its routed design costs a flow run): at "
+                      f"{spice.CORNER} no logic_mw and no power_mw, the transistors' power alone "
+                      f"as power_transistors_mw")
         err = None
         try:
             st = looptran.main(band=band)
         except spice.SimError as e:
             err = e
-        logic_mw, logic_err = logic_result(flogic)
+        logic_mw, logic_err = logic_result(flogic) if flogic else (None, None)
     ptr = looptran.POWER.get("transistors_mw")
     if logic_mw is not None and ptr is not None:
         spice.emit("power_mw", ptr + logic_mw)

@@ -81,7 +81,8 @@ POWER_CYCLES = 45           # 0.3 us in lock: power, final error, spur; cold tot
                             # 1.8 us
 # Power by block: the ammeters of top/powlo_analog.sp (0 V sources vam_NAME on each block's
 # supply), as (figure name, ammeter). The vco's includes the coil's centre tap; pfd includes the
-# two phase checks; tspc the five tspcdiv (three in the chain, ref/2 and fb/2).
+# two phase checks; tspc the five tspcdiv (three in the chain, ref/2 and fb/2) and the two
+# clock buffers after ref/2 and fb/2.
 POWER_BLOCKS = [("bias", "vam_bias"), ("pfd", "vam_pfd"), ("cp", "vam_cp"),
                 ("hold", "vam_hold"), ("vco", "vam_vco"), ("buf50", "vam_buf"),
                 ("cmldiv_a", "vam_diva"), ("cmldiv_b", "vam_divb"), ("cml2cmos", "vam_c2c"),

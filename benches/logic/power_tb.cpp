@@ -2,13 +2,14 @@
 // (benches/logic_power.py; the architecture, Figures: loop.power_mw).
 //
 // pll_ctrl (Verilated, with tracing) in the logic bench's behavioural loop (loop.h), driven as
-// that bench drives it: the tt oscillator law, fref 150 MHz (clk_logic 75 MHz), seed 77 as its
-// cold-lock case. Reset, bias wait, band search, release, lock; SETTLE clk cycles after lock
+// that bench drives it: the tt oscillator law, phase-check width and detector reset pulse (its tt
+// corner), fref FREF (default 150 MHz; the estimate runs it at 153.75 MHz, the highest
+// reference), seed 77 as its cold-lock case. Reset, bias wait, band search, release, lock; SETTLE clk cycles after lock
 // rises, the dump starts at a clk rising edge and holds every clk and fb_half edge (and so every
 // register change) of the next CYCLES clk cycles, in femtoseconds from that edge; it ends at the
 // clk rising edge CYCLES later, so the file lasts exactly CYCLES clk periods.
 //
-//   power_tb VCD CYCLES      writes VCD; prints `name = number` lines; exits 1 if the loop does
+//   power_tb VCD CYCLES [FREF]  writes VCD; prints `name = number` lines; exits 1 if the loop does
 //                            not lock within 40 us or lock falls during the dump
 #include <cstdint>
 #include <cstdio>
@@ -21,9 +22,11 @@
 static const long SETTLE = 64;   // clk cycles in lock before the dump starts
 
 int main(int argc, char** argv) {
-  if (argc < 3) { std::fprintf(stderr, "usage: power_tb VCD CYCLES\n"); return 2; }
+  if (argc < 3) { std::fprintf(stderr, "usage: power_tb VCD CYCLES [FREF]\n"); return 2; }
   const char* vcd = argv[1];
   const long cycles = std::atol(argv[2]);
+  const double fref = argc > 3 ? std::atof(argv[3]) : 150e6;
+  if (!(fref >= 146e6 && fref <= 154e6)) { std::fprintf(stderr, "power_tb: FREF outside 146.25 to 153.75 MHz\n"); return 2; }
   if (cycles < 1) { std::fprintf(stderr, "power_tb: CYCLES must be 1 or more\n"); return 2; }
 
   auto ctx = std::make_unique<VerilatedContext>();
@@ -33,7 +36,7 @@ int main(int argc, char** argv) {
   // detector's reset pulse at tt (loop.h; tb_pll_ctrl.cpp names their run)
   Corner tt{"tt", 4.369e9, 5.262e9, 128e6, 0.616, 1.0145e-9, 297.4e-12};
   tt.fit();
-  Loop L(dut.get(), tt, 150e6, 77);
+  Loop L(dut.get(), tt, fref, 77);
 
   VerilatedVcdC tfp;
   long lock_cyc = -1, start_cyc = -1;
@@ -79,7 +82,8 @@ int main(int argc, char** argv) {
     }
   }
   std::printf("lock_cycle = %ld\n", lock_cyc);
-  std::printf("lock_us = %.4f\n", lock_cyc * 2.0 / 150e6 * 1e6);
+  std::printf("lock_us = %.4f\n", lock_cyc * 2.0 / fref * 1e6);
+  std::printf("fref_mhz = %.4f\n", fref * 1e-6);
   std::printf("dump_start_cycle = %ld\n", start_cyc);
   std::printf("dump_cycles = %ld\n", cycles);
   std::printf("dump_ns = %.3f\n", last * 1e-6);
