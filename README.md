@@ -157,8 +157,9 @@ docs/design-notes.md, "Schematic against extracted, side by side".
   library). The flow's `make lvs` fails as installed, so the logic has no LVS; no row asks for one.
 - **Power** (loop bench): 26.91 mW at tt = 25.79 mW of transistors (by block: buf50 11.55, vco
   6.43, cmldiv_a 2.93, cp 1.69, cmldiv_b 1.33, bias 1.20, pfd and phase checks 0.38, cml2cmos 0.16,
-  tspcdiv 0.08, window_comp 0.05) + 1.12 mW of logic, an estimate (Yosys to sky130_fd_sc_hd tt,
-  4096 locked cycles of Verilator activity, OpenSTA report_power at 76.9 MHz).
+  tspcdiv 0.08, window_comp 0.05) + 1.12 mW of logic, an estimate (in that run: Yosys to
+  sky130_fd_sc_hd tt, 4096 locked cycles of Verilator activity, OpenSTA report_power at 76.9 MHz;
+  the loop bench now takes it at tt from the routed logic and its wires at 153.75 MHz).
 - **Planted faults** (`signoff/faults/`, each a patch signoff applies to a copy; all five caught in
   that run): the TSPC divider's feedback cut (divider_chain: 3 miscounts), bank bit 3 left open
   (band_overlap: -196.5 %), the pump's matching loop inverted (static_phase_error: 88.5 to 249.8

@@ -29,8 +29,9 @@ Figures from the CI run of commit 9d8f4d9 (22 Dec 2026, started 07:42; SIGNOFF P
 - Reference spur -67.1 dBc or better (detector-and-pump bench).
 - Cold start to lock, band search included, 20.9 us at most; relock after a 0.5 % reference step
   1.56 us at most, in the same band (model).
-- 26.9 mW in lock at tt: 25.8 mW of transistors (loop bench) and 1.1 mW of logic (an estimate:
-  synthesised netlist, Verilator activity, OpenSTA).
+- 26.9 mW in lock at tt: 25.8 mW of transistors (loop bench) and 1.1 mW of logic (an estimate;
+  the loop bench now takes it from the routed logic, its wires and clock tree, Verilator activity
+  at 153.75 MHz, OpenSTA: figures of the CI run of 9d8f4d9, before that change).
 - Start-up sequencer, binary band search, lock detection by count and phase, loss-of-lock and relock
   with a window comparator on the control voltage, eight-register interface.
 
@@ -94,8 +95,8 @@ of `top/powlo_analog.sp`) and the logic `pll_ctrl`. Every digital level is CMOS,
 
 | powlo_analog | pll_ctrl | dir (from the analog side) | what it is |
 |---|---|---|---|
-| clk_logic | clk | out | ref/2 from a tspcdiv, 73.1 to 76.9 MHz |
-| fb_half | fb_half | out | fb/2 from a tspcdiv; both edges counted by the logic, never sampled as data |
+| clk_logic | clk | out | ref/2 from a tspcdiv through a static clock buffer (clkbuf), 73.1 to 76.9 MHz |
+| fb_half | fb_half | out | fb/2 from a tspcdiv through a static clock buffer (clkbuf); both edges counted by the logic, never sampled as data |
 | win_lo, win_hi | win_lo, win_hi | out | window comparator: vtune below 0.45 V, above 1.35 V (asynchronous; two flip-flops in the logic) |
 | pe_wide | pe_wide | out | the phase check's latch (asynchronous; two flip-flops) |
 | pe_clr | pe_clr | in | clears the phase check's latch, one clk cycle high |
@@ -478,9 +479,11 @@ The pending list holds one open item; every row of the specification is met in t
 - **The logic has no LVS.** The OpenROAD flow's own `make lvs` fails as installed (KLayout cannot
   read the platform's CDL); no row asks for the logic's LVS and no check stands in. Its DRC (the
   router's, the flow's KLayout deck, antennas) is clean.
-- **The logic's power is an estimate** (1.12 mW at tt): the synthesised netlist before place and
-  route, no wires, 21 % of its nets annotated from the Verilator run and the rest propagated by
-  OpenSTA. The routed flow reports 2.32 mW with its default activity at the fastest clocks.
+- **The logic's power is an estimate**, made at tt only (the row power's corner): OpenSTA on the
+  routed design (its clock tree, the repair's buffers and the extraction of its wires) at the
+  highest reference, 153.75 MHz (clk_logic 76.875 MHz), its registers' and ports' activity from a
+  Verilator run of the locked state and the rest propagated by OpenSTA. The 1.12 mW above is the
+  earlier estimate on the synthesised netlist before place and route (CI run of 9d8f4d9).
 - **The logic at slow_cold** has no kit library (ss, 1.71 V, -40 C): setup is +0.30 ns at
   ss_n40C_1v60 and +1.21 ns at ss_n40C_1v76, the two libraries that bracket it (bench flow).
 - **Pump polarity** is caught by the project's own sign test (`make sign-bench`, tt), not by a

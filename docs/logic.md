@@ -25,9 +25,9 @@ loop bench estimates its power (logic_mw, in the power row).
 
 | port | dir | what it is |
 |---|---|---|
-| `clk` | in | clk_logic = ref/2, 73.1 to 76.9 MHz, from the transistor tspcdiv |
+| `clk` | in | clk_logic = ref/2, 73.1 to 76.9 MHz, from the transistor tspcdiv through its static clock buffer (clkbuf) |
 | `rst_n` | in | reset, active low; asserted asynchronously, released on a clk edge through two flip-flops |
-| `fb_half` | in | fb/2 from the transistor tspcdiv. Both edges counted by two free-running 8-bit counters clocked by fb_half itself (rising and falling edge), each with a registered Gray copy; clk reads the Gray copies through two flip-flops. Never sampled as data by clk. Those counters are reset by `rst_n` directly: only their differences are used. Its rising edge also clocks the loss-of-reference watchdog (section "Loss of reference"), also reset by `rst_n` directly |
+| `fb_half` | in | fb/2 from the transistor tspcdiv through its static clock buffer (clkbuf). Both edges counted by two free-running 8-bit counters clocked by fb_half itself (rising and falling edge), each with a registered Gray copy; clk reads the Gray copies through two flip-flops. Never sampled as data by clk. Those counters are reset by `rst_n` directly: only their differences are used. Its rising edge also clocks the loss-of-reference watchdog (section "Loss of reference"), also reset by `rst_n` directly |
 | `win_lo`, `win_hi` | in | window comparator on vtune (below vth_lo, above vth_hi); asynchronous, two flip-flops each |
 | `pe_wide` | in | phase check (the transistor cell phase_check beside the pfd, a port of powlo_analog): a latch set when up or dn stays high longer than its set width since the last `pe_clr`; the width is measured, 0.8 to 1.25 ns at every corner (row phase_check_width, bench pcheck); asynchronous, two flip-flops |
 | `pe_clr` | out | clears that latch; high for one clk cycle: in the second cycle after each hold release and two cycles before each lock-detect window starts |
