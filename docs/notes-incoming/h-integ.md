@@ -60,7 +60,10 @@ into build/logic_power (LOGIC_POWER_CORNER picks the Liberty).
 Figure, developed on the routed design of the first full `make logic-power` attempt (tt, RTL of
 h-logic's dc47512 merged; its steps 2 to 4 run by hand on that flow's result, 20:36): **2.360 mW** (internal 1.736, switching 0.624, leakage 7.8 nW; sequential 1.006, combinational 0.369, clock tree 0.985 mW); 316 of 1847 driven nets
 and 16 of 16 input ports from the Verilator run. The routed flow's own default activity gave
-2.19 mW (flow bench below). The full `make logic-power` rerun on the final merge: see the report.
+2.19 mW (flow bench below). **`make logic-power` end to end on the final merge (h-logic's 848828a,
+tt, 20:51 to 20:57): logic_mw 2.451 mW** (internal 1.737, switching 0.714 mW, leakage 8.0 nW);
+2487 cells, 1957 nets in the extraction, 332 of 1957 driven nets from the Verilator run (17.0 %);
+the flow 326 s, the whole estimate 343 s.
 
 Cost for docs/cost.md: the flow 5.5 to 6 minutes wall on 2 threads (about 11 to 12 CPU-minutes)
 once a loop-bench run, at tt, at nice 19 beside the transistor deck's two ngspice processes; the
@@ -100,4 +103,4 @@ Verilator build and run and OpenSTA about half a minute more on one core.
 
 ## Proposed review-table lines
 | clk_logic and fb_half dynamic TSPC nodes on the clock tree (fourth review, lesser) | cells/clkbuf.sp after xtref and xtfb; make clkbuf-delay at slow and fast; the SDC's clock-source lines; model bench at tt | ref -> clk_logic 0.289 / 0.186 ns (slow / fast, 50 fF), edges 0.15 / 0.11 ns; model rows at tt met; flow bench setup 0.7773 ns, hold 0.1397 ns, 0 DRC | h-integ, 22 Dec 2026 |
-| logic power before place and route at 150 MHz (fourth review, lesser) | benches/logic_power.py on the routed design (flow, extraction, Verilator activity at 153.75 MHz), in the loop bench at tt | 2.360 mW at tt (make logic-power steps, 20:36) | h-integ, 22 Dec 2026 |
+| logic power before place and route at 150 MHz (fourth review, lesser) | benches/logic_power.py on the routed design (flow, extraction, Verilator activity at 153.75 MHz), in the loop bench at tt | 2.451 mW at tt (make logic-power, 20:57; was 1.12 mW before place and route) | h-integ, 22 Dec 2026 |
