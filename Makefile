@@ -4,7 +4,8 @@
 #                and the synthesizer's whole one, then the pending list
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
-#   make logic-power  the logic's power estimate alone (build/logic_power; the loop bench runs it too)
+#   make logic-power  the logic's power estimate from its routed design (build/logic_power; the loop
+#                bench runs it too, at tt)
 #   make plots   the plots of docs/img from the latest runs (RUN=build/signoff/powlo: a whole run's)
 #   make datasheet RUN=... COMMIT=... DATE=...  the datasheet's generated tables from a whole run
 # Both lock and test do their own set-up on a fresh machine (make setup).
@@ -126,15 +127,34 @@ logic-bench:
 	@$(LOGIC_BUILD)/tb_pll_ctrl
 
 # logic-power: the logic's power estimate alone (benches/logic_power.py), the same steps the loop
-# bench runs in its own run folder at each of its corners: Yosys to sky130_fd_sc_hd tt, the
-# Verilator run of the locked state (benches/logic/power_tb.cpp), OpenSTA report_power at 76.9 MHz.
-# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast.
+# bench runs in its own run folder at tt: the logic's OpenROAD flow (2 threads, about 6 minutes)
+# for the routed netlist and its wires' extraction, the Verilator run of the locked state at
+# 153.75 MHz (benches/logic/power_tb.cpp), OpenSTA report_power at 76.875 MHz on the routed design.
+# Into build/logic_power/ (emptied first); LOGIC_POWER_CORNER = tt (default), slow or fast (the
+# Liberty of the power; the routed design is the same).
 LOGIC_POWER_CORNER ?= tt
 .PHONY: logic-power
 logic-power:
 	@rm -rf build/logic_power
 	@$(PYTHON) benches/logic_power.py build/logic_power $(LOGIC_POWER_CORNER)
 
+
+# ---- The clock buffer's delay (benches/clkbuf_delay.sp): target clkbuf-delay ----
+# clkbuf-delay: tspcdiv -> clkbuf -> 25, 50 and 100 fF at 153.75 MHz, at slow and fast (the
+# figures the SDC's clock-source lines state), one ngspice process a corner, seconds each, in
+# build/clkbuf/CORNER (its corner.sp: the kit's process section, temperature and supply).
+CLKBUF_CORNERS = slow:ss:125:1.71 fast:ff:-40:1.89
+.PHONY: clkbuf-delay
+clkbuf-delay:
+	@for c in $(CLKBUF_CORNERS); do set -- $$(echo $$c | tr : ' '); d=build/clkbuf/$$1; mkdir -p $$d; \
+	  printf '* corner %s\n.lib %s %s\n.temp %s\n.param vdd=%s\n' $$1 \
+	    $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$2 $$3 $$4 >$$d/corner.sp; \
+	  printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$$d/.spiceinit; \
+	  (cd $$d && SPICE_USERINIT_DIR=$(CURDIR)/$$d ngspice -b $(CURDIR)/benches/clkbuf_delay.sp >run.log 2>&1) \
+	    || { tail -20 $$d/run.log; echo "clkbuf-delay: ngspice failed at $$1"; exit 1; }; \
+	  grep -q '^Error' $$d/run.log && { grep '^Error' $$d/run.log; echo "clkbuf-delay: a measure failed at $$1"; exit 1; }; \
+	  echo "--- $$1 ---"; grep -E '^[a-z_]+_(ns|kohm) = [-+0-9.eE]+$$' $$d/run.log; \
+	done
 
 # ---- The loop's sign (benches/sign.sp): target sign-bench ----
 # sign-bench: the own test of the planted fault pump-polarity (signoff/powlo.toml): at tt, ref
