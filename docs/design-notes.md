@@ -3,7 +3,7 @@
 How these notes are kept:
 - The interfaces and moved budgets first; then one section a block (bias, window_comp,
   hold_switch, pfd, cp, lpf, the oscillator with buf50 and the coil, cmldiv_a, cmldiv_b, cml2cmos,
-  tspcdiv, phase_check); the divider chain, the drawn blocks' layout practice, the loop on
+  tspcdiv, clkbuf, phase_check); the divider chain, the drawn blocks' layout practice, the loop on
   transistors, the logic, the model, the planted faults and the bench practice. Each gives its
   choices and reasons, each design failure (cause, fix), every attempt at a missed limit (what
   changed, its figure, kept or reverted), and what is open. Every figure names its run (bench,
@@ -11,7 +11,8 @@ How these notes are kept:
   on signoff's corner header unless said.
 - The signed-off figures are those of README's results table (CI run of 9d8f4d9, SIGNOFF PASS,
   22 Dec 2026). A figure here is the one a choice rests on, and may be older; where a later run
-  changed it, the later one is given.
+  changed it, the later one is given. The fourth review's work (V1, V2 and its lesser points, 22
+  Dec) is from bench runs named by commit and hour, before the whole CI run of its merge.
 - The history of runs (the narrative of each CI run, superseded intermediate figures, the
   equivalence runs of each bench rewrite figure by figure) is in git: `git log -p
   docs/design-notes.md`. The benches' and runs' minutes are in docs/cost.md; the review items and
@@ -29,7 +30,7 @@ levels, 1 = vdd.
 | net | from | to | what it carries |
 |---|---|---|---|
 | `pd` | port | bias | power-down, active high; tied to vss in every deck |
-| `ib_vco`, `ib_buf` | bias | vco, buf50 | planned 100 uA each, sourced into the receiver's diode-connected NMOS (x40 into the tail, x70 into the follower); since the third review (T1) from the bandgap core: 88.6 / 76.4 / 103.8 uA ib_vco at tt / slow / fast (CI run of 9d8f4d9) |
+| `ib_vco`, `ib_buf` | bias | vco, buf50 | planned 100 uA each, sourced into the receiver's diode-connected NMOS (x40 into the tail, x70 into the follower); since the third review (T1) from the bandgap core, since the fourth off a replica of the string: ib_vco 88.2 / 75.7 / 102.9 uA at tt / slow / fast (bias) |
 | `ib_cp` | bias | cp | 50 uA at tt, k vbg / R(res_high_po), so that Icp x R1 (R1 also res_high_po) holds over corners and temperature |
 | `ib_cmp` | bias | window_comp | 10 uA |
 | `vb_div` | bias | cmldiv_a, cmldiv_b | Vgs of a diode-connected nfet_01v8_lvt W 4 L 0.15 at 200 uA (50 uA/um), decoupled in bias, fed to the clock gates through res_high_po |
@@ -40,8 +41,9 @@ levels, 1 = vdd.
 | `vtune` | lpf | vco, window_comp | 0.5 to 1.3 V; frequency rises with vtune (Kvco > 0) |
 | `vctrl` | cp, hold_switch | lpf | the pump node |
 | `up`, `upb`, `dn`, `dnb` | pfd | cp, phase_check | up = 1 while ref leads fb: the pump sources into vctrl; dn = 1 sinks |
-| `hold` | logic | pfd, hold_switch | 1 = pump off and vctrl held at vmid |
-| `icp0`..`icp3` | logic | cp | Icp = 50 uA x (1 + code); design code 12 (650 uA, about 400 uA of it on the filter: cp); code 7 was the first design point |
+| `hold` | logic | pfd, hold_switch | 1 = pump off and vctrl held at vmid; set asynchronously when the reference stops (the logic, V1) |
+| `icp0`..`icp3` | logic | cp | Icp = 50 uA x (1 + code); design code 12 (650 uA, about 400 uA of it on the filter: cp); code 7 was the first design point; changes only while hold is high (the logic) |
+| `clk_logic`, `fb_half` | tspcdiv, clkbuf | logic | ref/2 and fb/2, each a tspcdiv's q through clkbuf (static) |
 | `pe_clr`, `pe_wide` | logic, phase_check | phase_check, logic | pe_wide set by an up or dn pulse wider than the check's width; pe_clr clears it (review L7, third review T5) |
 | `win_lo`, `win_hi` | window_comp | logic | 1 while vtune is below vth_lo, above vth_hi |
 | `out` | buf50 | pad | into 50 Ohm, AC-coupled off chip |
@@ -67,12 +69,14 @@ R3 C3 = 2.8 ns (C3 the varactors' load). The filter as built differs (lpf).
   while the oscillator bench's 0.4 V chords read 92.0 to 139.0 over the five corners (vco bench,
   22 Dec 01:58 to 02:08, commit 3f41c2e); the bandwidth and phase-margin rows, which the budget
   serves, hold there.
-- **Bias start (1 us).** The bias is ready 2.9 to 3.0 us after pd release at slow_cold (bias); the
-  logic's bias wait is 288 cycles of clk_logic (the logic).
+- **Bias start (1 us).** The bias is ready 2.9 to 3.0 us after pd release at slow_cold (bias; 2981
+  ns with the fourth review's replica); the logic's bias wait is 288 cycles of clk_logic (3.74 us).
 - **pfd + cp power (1.5 mW).** 1.52 mW at tt at code 7 (pfdcp bench, 20 Dec 09:21); 2.005 mW at
   the design code 12 (pfdcp bench at tt, CI run of 0f92676). Not moved by any document; open.
-- **Logic power (1.0 mW).** logic_mw 1.118 mW at tt, an estimate (CI run of 9d8f4d9; the logic);
-  the power row, which counts it, holds at 26.91 mW.
+- **Logic power (1.0 mW).** logic_mw 1.118 mW at tt by the estimate before place and route (CI run
+  of 9d8f4d9; the power row, which counts it, held at 26.91 mW); 2.451 mW at tt from the routed
+  design (`make logic-power`, 22 Dec 20:51 to 20:57; the logic, power). Missed; the loop bench with
+  the routed estimate has not run.
 - The divider chain uses 3.9 mW of its 10.5 mW (chain bench at tt, 20 Dec 09:07, schematics).
 
 ## bias
@@ -99,26 +103,46 @@ bench runs before its transients.
   Over the corners the taps move +-3 mV (vmid 0.8968 to 0.9009 V, -40..125 C, three processes,
   scratch, 20 Dec). Cost: 80 uA (0.14 mW), needed anyway for vmid's 5 kOhm.
 - **The oscillator's current (third review, T1).** ib_vco and ib_buf are each 8 units of core
-  P's string current (vref over res_high_po), copied through a second mirror (one string unit into
-  an NMOS diode, x8 into a PMOS diode, 8-unit copies off that node), plus 2 small units of core
-  P's PTAT branch (VT ln 24 / R0). res_high_po rises about 9 % from -40 to 125 C, so vref / R
-  alone fell with heat on top of the resistor's corner spread; the PTAT share cancels the heat and
-  leaves the resistor's corner. Bias operating points (scratch, each corner's header, 21 Dec
-  19:33 to 20:41):
+  P's string current (vref over res_high_po) plus 2 small units of core P's PTAT branch (VT ln 24 /
+  R0). res_high_po rises about 9 % from -40 to 125 C, so vref / R alone fell with heat on top of
+  the resistor's corner spread; the PTAT share cancels the heat and leaves the resistor's corner.
+  Until the fourth review the 8 units were copied from pf (the string's PMOS gate) through a second
+  mirror; now from a replica (next item). Bias operating points (third review: scratch, each
+  corner's header, 21 Dec 19:33 to 20:41; replica: local runs of blocks.measure on the corner
+  headers, commit 7a5458b, 22 Dec 20:05 to 20:15):
 
-| corner | core A, before (uA) | vref / R only | 8 + 2 units | final ib_vco / ib_buf | ib_cp |
-|---|---|---|---|---|---|
-| tt | 99.6 | 98.2 | 91.9 | 88.6 / 89.2 | 49.9 |
-| slow | 99.9 | 82.2 | 79.8 | 76.4 / 77.0 | 41.8 |
-| fast | 104.8 | 116.9 | 106.6 | 103.8 / 104.4 | 59.4 |
-| fast_hot | 176.5 | 107.2 | 105.7 | 103.0 / 103.8 | 54.5 |
-| slow_cold | 61.4 | 89.8 | 80.4 | 76.5 / 76.9 | 45.7 |
-| spread | | +-17.4 % | +-14.3 % | +-15.2 % / +-15.1 % | |
+| corner | core A, before (uA) | vref / R only | 8 + 2 units | second mirror ib_vco / ib_buf | replica ib_vco / ib_buf | ib_cp |
+|---|---|---|---|---|---|---|
+| tt | 99.6 | 98.2 | 91.9 | 88.6 / 89.2 | 88.2 / 88.7 | 49.9 |
+| slow | 99.9 | 82.2 | 79.8 | 76.4 / 77.0 | 75.7 / 76.3 | 41.8 |
+| fast | 104.8 | 116.9 | 106.6 | 103.8 / 104.4 | 102.9 / 103.5 | 59.4 |
+| fast_hot | 176.5 | 107.2 | 105.7 | 103.0 / 103.8 | 100.5 / 101.3 | 54.5 |
+| slow_cold | 61.4 | 89.8 | 80.4 | 76.5 / 76.9 | 77.7 / 78.1 | 45.7 |
+| spread | | +-17.4 % | +-14.3 % | +-15.2 % / +-15.1 % | +-15.2 % (ib_vco) | |
 
   T1 asks +-15 %: missed by 0.2 %. The resistor's corner alone is +-14.3 % (sheet 325 +45 / -48
-  Ohm); the second mirror adds about 1 % between ss and ff.
+  Ohm); the second mirror added about 1 % between ss and ff.
+- **ib_vco and ib_buf off a replica of the string (fourth review, hold engaging).** Taken from pf,
+  they followed the hold: engaging on a railed vctrl empties C2 into vmid (then C1 drains through
+  R1, tau about 0.38 us), vmid moves 0.6 to 0.8 V for a few ns, OTA2 moves pf to keep vfb at vref,
+  and every current off pf follows (ib_vco -38.0 / +39.4 %, -3.2 / +3.1 % at 1 us: hold deck at tt
+  on commit 227e4a7). Now the string's lower part (XS2 to XS4) is copied as XV2 to XV4 (no tap),
+  fed by a copy of XMF (XMV, gate pv) and held at vref by OTA3 (a copy of OTA2, 10 uA tail from
+  core A, 2 pF Miller); XOV and XOB mirror pv, a node nothing outside the cell touches. The second
+  mirror is gone: about the same supply current, one loop more. OTA3 takes vref through 200 kOhm
+  and 0.5 pF (vbg2): OTA2's pair kicks vbg when vfb falls (attempts below). vmid stays the
+  string's tap (3.0 kOhm at tt), so hold still pulls vctrl to vmid; ib_cp still follows pf in hold,
+  where the pump is off.
 - **Power-down**: pd = 1 pulls every PMOS gate to vdd and every NMOS gate to vss and disables both
   start-ups: 0.2 nA to 82 nA (blocks.measure, 20 Dec).
+- **Hold engaging on the replica** (the hold deck, benches/looptran.py hold_disturbance: bias, hold
+  switch, filter and 0.3 pF of varactors; vctrl and the filter at vdd or 0 V, hold at 20 ns; local
+  runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_vco and ib_buf at most +0.18 / -0.13 % at tt, -0.28 %
+  at worst (fast), under 0.01 % at 1 us at every corner (into their receivers' diodes, before the
+  tail's RC); vmid +588 to +733 / -751 to -784 mV; vctrl - vmid at 1 us 4.0 (fast) to 28.9 mV
+  (slow_cold); ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us
+  (slow). Through signoff (loop bench at tt, 7a5458b, 20:21): hold_hi_ibvco_pct 0.199,
+  hold_lo_ibvco_pct -0.141.
 
 ### Figures
 
@@ -135,6 +159,10 @@ the first bias cell, before T1, so ib_vco and ib_buf are those of the table abov
 | bias_start_ns (ib_vco to 90 %) | 192 | 237 | 154 | 1 us budget |
 | bias_ma; bias_pd_ua | 0.600; 0.002 | 0.581; 0.082 | 0.649; 0.0002 | |
 | blocks_mw (bias, window_comp, hold_switch) | 1.134 | 1.046 | 1.288 | 1.4 at tt |
+
+With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_cp, vmid and the thresholds the
+same within 0.01 uA and 0.1 mV at tt, slow, fast; vmid 0.8968 to 0.9008 V over the five corners;
+bias_ma 0.666 / 0.609 / 0.751 / 0.927 / 0.520 (tt / slow / fast / fast_hot / slow_cold).
 
 Icp x R1 at the design code 12 (pfdcp bench, CI run of 0f92676; the same to 5 digits on commit
 50e04a4): 7.566 / 7.584 / 7.579 V at -40 / 27 / 125 C at tt, 7.572 / 7.605 / 7.608 at slow,
@@ -162,6 +190,11 @@ current 10 %): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us. Co
 about 1.1 us after pd release at slow_cold; that sets the margin. The start is long because the
 filter's C1 charges through the hold switch and pulls vmid, the string that also sets ib_cp. The
 logic's wait (288 cycles, 3.74 us at the highest reference) is set from these (the logic).
+With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15), bias ready from pd release / a 10
+ns / a 10 us ramp: 2013 / 1566 / 7, 2529 / 2074 / 87, 1585 / 1163 / 0, 1396 / 1145 / 1, 2981 /
+2217 / 197 ns (tt / slow / fast / fast_hot / slow_cold; the slowest before 1994 / 2499 / 1570 /
+1384 / 2977); the model bench's own fit at tt on the extracted cells (loop bench, 20:21) read 2005
+ns from pd release (vmid).
 
 ### Design failures and fixes
 
@@ -197,13 +230,26 @@ logic's wait (288 cycles, 3.74 us at the highest reference) is set from these (t
     10 uA, bias ready moved 2.99 to 3.15 us, past the 3.12 us wait then in force. Fix: the second
     mirror (one string unit on pf, 46 um2): 2.91 / 2.99 us. With L 2 NMOS in it +-16.1 %; L 4 and
     1.5 PTAT units: +-15.2 %; L 1.5 output mirrors on pf instead: +-16.6 %.
+14. **The replica's reference kicked** (fourth review; local runs at tt and slow_cold, 22 Dec): when
+    vfb falls 0.2 V in a few ns, OTA2's pair pulls vbg (t2 follows vfb through XN22's gate-source
+    capacitance, vbg follows t2 through XN21's; vbg -55 mV for about 20 ns at tt from vctrl 0 V).
+    (1) Replica and OTA3 alone: ib_vco 1.68 %, ib_buf 1.98 %. (2) 50 kOhm and 1.9 pF on OTA2's
+    input: 0.28 %, but slow_cold's start from pd release not settled within the start bench's 4.1
+    us ("bias pd: ib_cp not settled"; the 1.9 pF on vbg, charged by XPT's 10 uA, delayed core P by
+    about 0.15 us); 1 pF the same (vmid). (3) The same RC on OTA3's input: slow_cold still not
+    settled (vmid). (4) Kept: 200 kOhm and 0.5 pF on OTA3's input: 0.18 % at tt, ready 2981 ns.
+15. **The hold deck from vctrl = vdd at fast_hot** stopped on "ib_cp not back within 1 % by 4 us":
+    with vctrl at vdd the off switch's PMOS leaks into vmid (+6.4 mV), so ib_cp before hold was 2 %
+    off its settled value. Fix in the bench: ib_cp's recovery and vctrl's distance are taken
+    against the run's settled end; the offset is printed (hold_hi_vmid_pre_mv). The leak: hold_switch.
 
 ### Open
 
 - ib_vco's spread +-15.2 % against T1's +-15 % (above).
 - The cell's DC solution depends on the solver's path in some decks (the pump bench saw its OTA
   output at 1.06 V where the steady state is 1.15 V: cp, failure 7).
-- Hold engaging from a window edge pulls vmid, which also sets ib_cp (hold_switch, Open).
+- ib_cp follows the hold (it comes from the string, which must hold vmid): back within 1 % 1.08 to
+  1.96 us after hold engages (the deck above), around the band step's 1 us hold.
 
 ## window_comp
 
@@ -232,13 +278,19 @@ kOhm (tt / slow / fast; limit 2), leakage 0.0010 / 0.0175 / 0.0011 nA at the cor
 Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4 or 1.4 V): no ringing;
 vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's 3 kOhm and Ron).
 
+Hold engaging from a window edge pulls vmid (loop bench's hold deck at tt, 20 Dec 15:52: +312 /
+-376 mV for a few ns, ib_cp -26.7 / +30.6 %, back within 1 % after 1.2 us; the switch empties C2
+through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us). Settled in the fourth review:
+vmid is still pulled (+588 to +733 / -751 to -784 mV from the rails), but ib_vco and ib_buf now
+come off a replica of the string and move at most 0.28 %; ib_cp, which follows, serves a pump that
+is off in hold, and is back within 1 % in 1.08 to 1.96 us, around the band step's 1 us hold (bias).
+
 ### Open
 
-- **Hold engaging from a window edge pulls vmid** (loop bench's hold deck at tt, 20 Dec 15:52):
-  +312 / -376 mV for a few ns and ib_cp -26.7 / +30.6 %, back within 1 % after 1.2 us (the switch
-  empties C2 through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us). The logic's band step
-  holds 1 us before its first count. A buffered vmid, or the hold level off the ib_cp string,
-  would remove it.
+- With vctrl at vdd and hold off, the switch's PMOS (lvt, Vgs = 0) leaks into vmid: +6.4 mV at
+  fast_hot (vctrl 1.89 V), which moves ib_cp and the thresholds (hold deck, local run, 7a5458b, 22
+  Dec): the switch's rule above (both sides 0.4 to 1.4 V when off) does not hold with a railed
+  vctrl. Not changed.
 
 ## pfd
 
@@ -325,6 +377,20 @@ side would simulate four times the devices in each transient.
   transient without it (vctrl from 0.54 V); with code 0 every one converges. A1 on vtune at fast,
   code 0 against 31: 381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec
   02:21).
+- **The phase checks' loads (fourth review)**: the fixture loads the detector's outputs as the top
+  level does: a phase_check on up and dn with pe_clr low (as in lock; the logic's one pe_clr cycle
+  in 32 is left out), so its NOR and its pair switch with each pulse, and a second on upb and dnb,
+  cleared, output open. Both sit on vdd, not vddpc, so Vpc still reads pfd + cp alone and
+  pfdcp_power_mw keeps its definition; the latch is cleared by .ic (failure 15). phase_check is in
+  the bench's cells. Nominal (`--samples 0`) at tt / slow / fast (commit ee5c8b6, 22 Dec 20:16 to
+  20:35): spur_dbc -67.326 / -67.084 / -67.772 dBc (CI run of 9d8f4d9: -67.35 / -67.11 / -67.77);
+  static_phase_error_ps 7.594 / 13.650 / 8.867 (before 7.638 at tt, 35e411a; 13.55 / 8.93, 50e04a4);
+  at tt icp_slope_ua 689.18 (685.22), offset_filter_ps -10.09 (-10.07), offset_recovery_ps 13.89
+  (13.96), a1_vtune_uv 1355.8 (1351.5), pfdcp_power_mw 2.0088 (2.0054). The asymmetry of the two
+  checks' loads moves the nominal zero by about 0.1 ps or less. Slow with its 30 samples (20:16 to
+  20:47): reference_spur -67.0839 dBc, static_phase_error 29.5657 ps (sample 8; 30 of 30 valid,
+  9.04 to 29.57; the CI run's worst 28.28): met; the netlist has more devices, so the draws are
+  not the CI run's.
 
 ### Design failures and fixes
 
@@ -360,6 +426,15 @@ side would simulate four times the devices in each transient.
 14. **The recovery deck drifted off its reference** (8 to 10 fC a cycle with fb at the held zero):
     fb returns to the filter's own zero. PWL edges written to 7 digits (0.14 to 0.37 ps at slow):
     pulse sources.
+15. **The phase check's latch bistable in the fixture** (pe_clr low, its state at the operating
+    point left open): slow mismatch sample 8 stopped "Timestep too small; time = 1.51069e-09 ...
+    trouble with node vb4#branch" in the three search runs at vctrl 1.3 V (pfdcp at slow, 22 Dec
+    19:13 to about 19:37; reproduced outside signoff on that sample's deck). signoff voided the row
+    ("1 of 30 runs gave no value"); the deck went on with the cut transients' charge and printed
+    static_phase_error_ps = 61.2954, a wrong figure. Fix: the fixture's .ic clears the latch,
+    v(xpc.q) = 0, as the logic leaves it after a pe_clr pulse: the same deck then ends cleanly (zeros
+    -5.02 / -24.11 / -29.57 ps at 0.5 / 0.9 / 1.3 V). Before the .ic the worst valid slow sample
+    was 27.66 ps (sample 22, 29 of 30 valid).
 
 ### Open
 
@@ -371,6 +446,8 @@ side would simulate four times the devices in each transient.
 - The matching loop still reads vctrl's relaxation after one-sided pulses (R1 x C2 = 7.7 ns): the
   locked offset follows the acquisition's history at slow (the loop, review L1).
 - pfd + cp power 2.005 mW at tt at code 12 against the 1.5 mW budget line.
+- The deck does not check that a search transient reached its end (failure 15: only signoff's
+  voiding kept a wrong figure out).
 
 ## lpf
 
@@ -521,8 +598,31 @@ One plain deck, a job list in `.control`: every band at 0.5 and 1.3 V, 0.9 V in 
 0.7 and 1.1 V in the band nearest 4.8 GHz; short runs at vtune 0, 0.5, 1.3 V and vdd in every band
 write each window's node voltages, from which benches/vco_post.py takes every device's largest
 terminal voltage (checking every terminal was written); pushing with a 10 mV, 20 MHz sine on both
-supplies, each tank period fitted to a cubic plus the tone. Equal to the former script to its
-printed rounding at five corners (22 Dec 01:17 to 01:31, against the CI run of 0f92676).
+supplies, each tank period fitted to a cubic plus the tone.
+
+### The oscillator's own configuration (signoff/vco.toml, bench osc)
+
+signoff/vco.toml includes the locked signoff/vco.limits.toml (row range_margin,
+osc.range_margin_pct): cell vco (no layout yet) and one bench, osc: benches/osc.sp, a plain deck
+on the oscillator fixture with cmldiv_a's input network on the tank (biased from the bias cell's
+vb_div; no latches, as the row's definition asks); the bias cell and buf50 by .include, since the
+configuration lists only vco. Every band at vtune 0.5 and 1.3 V with the vco bench's band run (9 ns
+at 4 ps, 16 periods after 14, settled within 0.05 %); a run not settled, or a band not rising with
+vtune, prints no figure. 64 transients, 2 to 3 minutes a corner on one core. `make test` runs it
+beside the drawn blocks' configurations (UNDRAWN := vco); `make test` itself not run yet.
+
+On the schematic (osc, commit b9f812e, cells/vco.sp of 227e4a7; 22 Dec 19:33 to 20:12), fmin /
+fmax GHz, range_margin_pct: tt 4.4071 / 5.3192, 5.832; slow 4.1890 / 5.1253, 4.172; fast 4.6188 /
+5.4913, **1.308**; fast_hot 4.5827 / 5.4238, **2.079**; slow_cold 4.2123 / 5.1892, 5.472 (limit
+3: missed at fast and fast_hot). The low end sets the margin at each corner; the vco bench, with
+the full cmldiv_a on the tank, read 4.602 GHz at fast (1.7 %): the latches add load. `signoff run
+-j 2 signoff/vco.toml` (22 Dec, from 20:35): SIGNOFF OPEN, exit 0, with two pending rows
+(range_margin: no layout yet; range_margin/schematic: 1.308 % at fast); with the first alone,
+SIGNOFF FAIL. signoff serves this configuration. The figures move when V2 lands in cells/vco.sp.
+
+### Temperature after lock (the fourth review, V2)
+
+(folded in after the CI run)
 
 ### Open
 
@@ -692,9 +792,46 @@ at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20 De
 
 Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (+-0.03 tank periods): a
 sideband at fref/2 at the output, -70.8 / -66.7 / -71.0 dBc (tt / slow / fast, CI run of 9d8f4d9)
-against -87.5 / -72.0 / -93.9 at fref; a buffer on fb before the fb/2 divider would remove it. The
-locked detector phase alternates about 6 ps from cycle to cycle (-19.3 / -13.3 ps, loop bench at tt,
-20 Dec 15:52); that cause is likely, not simulated apart.
+against -87.5 / -72.0 / -93.9 at fref; a buffer on fb before the fb/2 divider would remove it (clkbuf,
+below, buffers fb_half after it, not fb). The locked detector phase alternates about 6 ps from
+cycle to cycle (-19.3 / -13.3 ps, loop bench at tt, 20 Dec 15:52). Fourth review: fb's period
+alternates by about 14 ps at ss, -40 C, 1.71 V, 4.93 GHz (6.482 / 6.496 ns; the chain fit's
+failure, the model). By estimate (not a separate simulation): the loop deck's supply and reference
+are ideal and the logic is not in it, so fb/2's state is its one fref/2 source; 7 to 14 ps of
+period alternation is a phase alternation of half that, the pump's alternating charge (about
+400 uA x 7 ps, +-1.4 fC) on C2 and the pump's 0.25 pF a 1.5 mV square wave on vctrl, about 0.4 mV
+at 75 MHz on vtune, about 50 kHz of deviation at 120 MHz/V: 0.6 to 1.2 mrad, a sideband of about
+-70 to -64 dBc. The loop bench at tt on the replica bias (signoff sim, commit 7a5458b, 22 Dec 20:21
+to 20:56) agrees: the detector phase alternates 6.0 ps (even / odd cycles -10.3 / -16.3 ps over the
+last 0.3 us), spur_half_dbc_out -70.8 dBc. The datasheet's features name the fref/2 sideband beside
+the fref spur (-66.7 dBc at slow, loop bench, CI run of 9d8f4d9).
+
+## clkbuf
+
+Cell cells/clkbuf.sp (fourth review): clk_logic and fb_half were a tspcdiv's q, a dynamic node that
+floats while the TSPC's clock is low, driving the logic's clock tree. Each now leaves through
+clkbuf, two static inverters, in top/powlo_analog.sp (xbref after xtref, xbfb after xtfb; the
+tspcdiv outputs are the inner nodes clk_q and fbh_q; ports unchanged). Its current runs through the
+TSPC ammeter (the loop bench's `tspc` share holds the two buffers).
+- First inverter PMOS 1.26, NMOS 0.84 um (the tspcdiv's own output devices): about 3 fF on q, less
+  than the kit clkbuf_16 (7.4 fF) q drove before as the tree's root.
+- Second inverter PMOS 5.04, NMOS 3.36 um: fan-out 4; design load 50 fF (the tree's root buffer and
+  the wire from the analog edge).
+
+Measured (benches/clkbuf_delay.sp, `make clkbuf-delay`: ref at 153.75 MHz, 50 ps edges -> tspcdiv
+-> clkbuf -> 25, 50, 100 fF; kit schematics, 22 Dec 19:46; tt by hand with the same deck), at 50
+fF, slow / tt / fast, rise / fall: ref -> q 0.113 / 0.063, 0.090 / 0.045, 0.076 / 0.034 ns; q -> y
+0.176 / 0.183, 0.139 / 0.144, 0.110 / 0.118 ns; ref -> y 0.289 / 0.246, 0.229 / 0.189, 0.186 / 0.152
+ns; y 10-90 % 0.154 / 0.104, 0.130 / 0.078, 0.109 / 0.064 ns; the output stage's drive (delay slope,
+25 to 100 fF) 1.23 / 0.90, 1.07 / 0.69, 0.89 / 0.56 kOhm. The rise is about 1.5 times the fall;
+the duty shift, about 40 ps, is nothing against fb_half's 11 ns, whose both edges count. The SDC's
+clock-source lines state this (the logic's flow).
+
+fit.py's chain deck and noise.py's chain list carry the buffer after the fb/2 tspcdiv (fb itself
+unchanged); the chain fixtures build fb_half only as fb's load and never read it. Model bench at tt
+with the buffer (commit 1bfbc3b, 22 Dec 20:04 to 20:21): div.delay_s 0.686 ns; jitter 0.7152 ps,
+bandwidth 2.2115 MHz, phase margin 56.42 deg, lock 20.8967 us, relock 1.2042 us: met. Open: the
+model toggles clk and fb_half on the edges themselves, without the buffers' few hundred ps.
 
 ## phase_check
 
@@ -779,7 +916,6 @@ redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
   (CI run of 495c45b); its filter nodes are set by .ic, the tail gate and vmid are not. Not changed.
 - No .noise run of the chain was made; the model's jitter by source gives the dividers 0.128 ps at
   tt (CI run of 9d8f4d9) against the architecture's 0.35 ps for dividers, converter and detector.
-- The chain uses 3.9 mW of its 10.5 mW (chain bench at tt, 20 Dec, schematics).
 
 ## Drawn blocks: layout practice
 
@@ -855,20 +991,13 @@ from the block's own configuration):
 - cmldiv_b's sensitivity fell: its latches free-run at 2.00 GHz extracted against 4.95 GHz, nearer
   the range (measured figures; the mechanism not simulated apart).
 
-The loop on the drawing: (A) CI run of 9ad258b (schematics with estimated wire loads, the
-oscillator before the third review); (B) loop bench on the extracted blocks with that oscillator
-(21 Dec 19:24, 20:29, 20:59); (C) CI run of 29d1a66 (extracted, repaired oscillator, phase check).
-
-| figure | tt A / B / C | slow A / B / C | fast A / B / C |
-|---|---|---|---|
-| step_error_pct (row 20) | 11.00 / 10.95 / 17.58 | 8.36 / 8.01 / 15.89 | 11.41 / 12.06 / 14.65 |
-| locked phase error, two windows (ps) | -16.9 / -25.1 / -19.0 | -44.5, -42.8 / -37.7, -30.1 / -33.3, -38.3 | -6.3 / +1.2 / +1.6 |
-| power, analog (mW) | 27.41 / 27.80 / 25.80 | 24.98 / 25.17 / 20.89 | 31.26 / 31.76 / 31.88 |
-| lock time after release (us) | 0.71 / 0.855 / 0.895 | 1.28 / 1.275 / not settled | 0.74 / 0.668 / 0.735 |
-
-The drawing left step_error_pct where it was; the oscillator's repairs moved it (likely, not
-checked: vtune steps move charge through the varactors' 5 kOhm gate resistors onto their 0.8 MHz
-bias filter, a slow part the model's static f(vtune) lacks). Power fell with ib_vco from core P.
+The loop on the drawing, step_error_pct (row 20) at tt / slow / fast: 11.00 / 8.36 / 11.41 %
+on schematics with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with
+that oscillator (loop bench, 21 Dec 19:24 to 20:59), 17.58 / 15.89 / 14.65 extracted with the
+repaired oscillator (CI run of 29d1a66). The drawing left it where it was; the oscillator's repairs
+moved it (likely, not checked: vtune steps move charge through the varactors' 5 kOhm gate resistors
+onto their 0.8 MHz bias filter, a slow part the model's static f(vtune) lacks). Analog power at tt
+fell 27.41 to 25.80 mW with ib_vco from core P.
 
 ## The loop on transistors
 
@@ -952,7 +1081,7 @@ recovery deck, and the locked loop's two successive windows against the pump's z
 - **Attempt 2 (reverted)**: the matching loop 5 times slower (1 uA tails). The recovery at code 12
   still read 10.2 to 13.7 ps off the undisturbed zero 0.5 to 2 us later, the step's late vtune tail
   stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43), and its settling (about 12 us by hand) was not simulated:
-  no gain shown. (These notes number it so: the earlier notes named only attempt 3.)
+  no gain shown.
 - **Attempt 3 (reverted)**: the follower and the sense read vlp, vctrl through a 99 kOhm, 0.52 pF
   low-pass (52 ns). Recovery at slow 7.5 ps off 2 us later (18.8 before; pfdcp at slow, 21 Dec
   03:22), but the pump's share on the filter fell from 0.630 to 0.479: the switched drains start each
@@ -975,12 +1104,19 @@ on five corners (CI run of 0f92676); 55 min 40 s with the planted faults (CI run
 test` with -j 10: the faults check gives each fault the cores over the number of faults, and
 pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/cost.md.
 
+### Open
+
+- The whole-loop deck stops on "timestep too small" after a 1 ns supply edge and, at slow_cold,
+  after the hold release's edge (fourth review, lesser): open, diagnosis pending.
+
 ## The logic (pll_ctrl)
 
 rtl/pll_ctrl.sv, as the architecture plans it ("Logic (pll_ctrl)"), with review L7's phase input
 (pe_wide, pe_clr) from phase_check; its document is docs/logic.md. Bench `logic` (Verilator, a
 behavioural loop whose tuning law spans the corners' bands; 15 cases): failures = 0 (CI run of
-9d8f4d9). Yosys `synth -top pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
+9d8f4d9); with the fourth review's cases (ref_loss, ref_loss_no_false_trip,
+pump_code_write_running) failures = 0 (`make -s logic-bench` at 0878597, 22 Dec 20:25). Yosys
+`synth -top pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
 
 ### Design failures and fixes
 
@@ -988,7 +1124,8 @@ behavioural loop whose tuning law spans the corners' bands; 15 cases): failures 
   pump-dead case raised lock in 12 of 54 runs (the phase drifts 0.5 ns/us and stays under 1.0 ns
   for up to 4 us, longer than 4 windows). Fix: the phase clean over 12 windows (5.0 us at 153.75
   MHz), the first 8 inside the acquisition wait, so lock still comes 420 cycles after a release: 0
-  of 54. With the widths measured on transistors (up to 1.181 ns), 0 of 108 (21 Dec 20:47).
+  of 54. With the widths measured on transistors (up to 1.181 ns), 0 of 108 (21 Dec 20:47); with
+  the reset pulse added like with like (below), 0 of 108 (22 Dec 19:58).
 - **Override switched off while running gave the wrong band**: the search started from the old
   override value. Fix: it starts from the value being written.
 - **Bench writes lost**: writes in the first two cycles after reset are dropped (the reset
@@ -1010,6 +1147,59 @@ behavioural loop whose tuning law spans the corners' bands; 15 cases): failures 
   runs (codes 0 to 15, three corners, three references): pulse at lock at most 4 ps.
 - **The window-sum path at slow_cold** (below).
 
+### Loss of reference (the fourth review, V1)
+
+Every sequencer register runs on clk = ref/2, so nothing clocked by clk can see the reference stop;
+the watchdog runs on fb_half, which the oscillator keeps running (`make -s logic-bench`, 22 Dec,
+RTL of 0e1905c unless said).
+- **clk's activity**: `ctog`, the top bit of a 3-bit counter on clk, toggles every 4 cycles; its
+  levels (52.0 to 54.7 ns) outlast any fb_half period (11.0 to about 16 ns), where a toggle every
+  cycle (13 ns) would let a slow fb_half miss some. Two flip-flops on fb_half and an edge detect.
+- **Limit**: `wdc` counts fb_half edges since the last change seen; `ref_gone` rises at WD_LIMIT =
+  16, falls at the first change once clk runs. Normal running gives at most 6 (54.7 / 11.0 + 2; 7
+  with a late synchroniser, 7 after reset): 16 is over twice that. The trip comes at most 19
+  fb_half periods after the last clk edge: 0.27 us at the slowest fb_half of a lock.
+- **Asynchronous clear**: ref_gone sets go_s1 and rg_c asynchronously (released on two clk edges);
+  rg_c clears the whole lock detector, lock's flip-flop among them, and sets hold's: lock falls and
+  the pump stops with no clk edge. (A watchdog that only masked lock let the stale verdict out on
+  the return: the model, reference stop.)
+- **Return**: rl_ev, two clk edges after clk restarts, starts a band-step hold in the same band (1
+  us at vmid), then release: lock 421 cycles later, about 7 us after the return. The stop changed
+  neither the oscillator nor the reference; a search would add up to 13 us. In a search, the
+  decision whose window held the stop is counted again at the same code. rst_n clears the fb_half
+  domain with ref_gone low. Status: ref_lost (address 5, bit 0, sticky), ref_gap (bit 7), lost_lock
+  (bit 4). Not covered: fb_half stopped too (the oscillator dead).
+- **The gap detector's wrap**: its differences are modulo 256, so a stop of a multiple of 256
+  fb_half cycles read as small and could skew a search decision by 4 edges. Every stop over 19
+  fb_half cycles now trips the watchdog, whose return voids the search window (or restarts its
+  wait) or ends the run in a hold; the gap detector keeps stops under 30 edges, far from a wrap.
+- **The pump code**: a write while running switched units onto the pump's bias under current (the
+  review's estimate: vbp dips 0.4 V). `icp` is now a flip-flop taking the register while hold is
+  high (at once in start-up, a search, a band-step hold or with enable 0; at the next hold when
+  written while running); the register reads back what was written. Chosen over stating the hit:
+  never measured, and the rule costs nothing (the logic's own changes come at holds already).
+- **The bench's phase check, like with like**: the model's check trips at a phase error of the
+  width minus the reset pulse; the bench compared the bare phase error with the width. It now adds
+  the reset pulse, each corner's from the CI run of 9d8f4d9 (widths 1.0145 / 1.1809 / 0.85489 ns,
+  reset 297.4 / 380.7 / 229.7 ps): trips at 0.717 / 0.800 / 0.625 ns (tt / slow / fast).
+
+Figures (19:58 and 20:13): ref_loss, 72 runs (clk left low and high; stops of 40, 128, 255 to 257
+fb_half cycles and 50 us; three corners; 146.25 and 153.75 MHz): lock low at most 0.253 us after
+the last edge, hold high to the return, ref_lost and lost_lock set, lock back at most 7.23 us after
+the return, no band change or search. ref_stop (5 us in a search): vtune 0.90 V on the return, lock
+after 20 us. ref_loss_no_false_trip: count at most 4 (code 0, fast, up stuck: fb_half 86.5 MHz
+against clk 73.12), 3 (code 31, slow, dn stuck), 6 over nine cold locks; no trip.
+pump_code_write_running: code 5 reads back 5, icp stays 12 with lock for 5 us, 5 at the next hold.
+With the asynchronous clear removed (scratch copy, 20:01) ref_loss missed all 72 runs.
+
+Design failures: (1) **the bench's pump ran on while hold rose between clk edges** (19:36: ref_stop
+returned with vtune 0.10 V): the bench now idles the detector and the pump whenever hold is high.
+(2) **Lint, SYNCASYNCNET**: ref_gone was both an asynchronous set and data to gone_lk; gone_lk now
+loads where wdc goes 15 to 16. (3) **The planted fault lock-sum**: the watchdog's clear also clears
+the sum, so ref_stop passes under it; no design change, the patch remade (planted faults). (4)
+**Yosys's slang front end refused hold_r** used before its declaration (20:15): the pump code's
+flip-flop moved after the sequencer (0878597, no change of function).
+
 ### The logic's flow (pll_ctrl on sky130_fd_sc_hd)
 
 `make flow`: the OpenROAD flow under $FLOW_HOME (sky130hd) with flow/pll_ctrl/config.mk,
@@ -1019,11 +1209,17 @@ routed design with that corner's Liberty alone and the flow's SPEF, and the rout
 missing or unparsed report fails the bench. Choices:
 - **Clocks**: clk 13.0 ns (153.75 MHz / 2); fb_half 11.0 ns (band 0 at fast at vtune 1.3 V ran
   5.464 GHz, 11.7 ns at f/64; 6 % for vtune driven toward the rail). Uncertainty 0.2 ns setup, 0.05
-  hold; 5 % derates.
+  hold; 5 % derates. Clock sources (since clkbuf): driving cell clkinv_4 on clk and fb_half (the
+  kit's nearest to clkbuf's output stage, a little weaker: 2.06 / 2.48 kOhm at ss_100C_1v60, 1.02 /
+  1.06 at ff_n40C_1v95, rise / fall), the measured input edge of that stage (-max slow, -min fast)
+  and the source latency from ref's edge to it (0.189 / 0.158 ns max, 0.119 / 0.101 min); before,
+  an inv_1 with no latency.
 - **The crossing** fb_half to clk (the Gray copies): set_max_delay 5.5 ns, no hold check, no clock
   groups (they would remove the bound): one bit changes per fb_half edge, so half a period bounds
   the skew. **Asynchronous inputs** win_lo, win_hi, pe_wide, rst_n: 2.0 ns to the first flip-flop
-  (rst_n to the synchroniser's and the fb_half counters' clears), no hold check.
+  (rst_n to the synchroniser's and the fb_half counters' clears), no hold check. **The watchdog**
+  (V1): clk to fb_half bounded 5.5 ns, no hold; the asynchronous assertion of lock's clear and
+  hold's set declared with no clock relation, its release timed as clk's recovery and removal.
 - **Port budgets** from the mean clock arrival (the host shares clk_logic's tree): register bus in
   4.0 ns max, 0.2 min; lock and reg_rdata out 4.0 max; band, hold, icp, pe_clr 9.0 max (there
   before the next reference edge where the pfd acts on hold). Drivers inv_1 (buf_2 for the bus and
@@ -1043,8 +1239,17 @@ cells unused: +0.54 ns, met (flow bench 06:16 to 06:22). SWAP_ARITH_OPERATORS wi
 
 Not run or not possible: the flow's `make lvs` fails as installed (KLayout stops on "Can't find a
 value for a R, C or L device" in the platform's CDL); no row asks for it; a check would take Magic's
-extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.3152 mW at tt, flow bench, 22 Dec 07:24) is OpenSTA's
-default activity at the fastest clocks, not the power row's.
+extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.3152 mW at tt, flow
+bench, 22 Dec 07:24; 2.19 mW at the merge of 848828a with the clock-source lines, 20:40 to 20:49) is
+OpenSTA's default activity at the fastest clocks, not the power row's.
+
+With the watchdog (flow bench): at 0e1905c (19:49 to 19:57) setup 1.2685 ns (slow), hold 0.1222
+(fast), DRC 0, 2343 cells; the watchdog's paths: fb_half's worst setup endpoint gone_lk +7.32 ns,
+the asynchronous group's recovery +9.41, removal of rg_c's release at the lock detector +0.19 ns (at
+ss_n40C_1v60). At 0878597 (20:26 to 20:33): setup 0.7791, hold 0.1410, DRC 0, 2487 cells (518 tap),
+19 367 um2; the worst path at slow is the register read, reg_addr[0] to reg_rdata[2], one mux wider
+for address 5. With the clock-source lines, at the merge of 848828a (20:40 to 20:49): setup 0.7773,
+hold 0.1397, DRC 0 (KLayout 0, antenna 0), 2487 cells, 19 365 um2, 50.5 %.
 
 ### The logic at slow_cold: the window-sum path split
 
@@ -1061,29 +1266,47 @@ differences, their sum, the window count, the error and its compare) in one 13.0
   one clk_logic cycle later (lock_us 20.8967 at tt, 22 Dec 07:24). Flow (07:24): setup +1.2155 ns at
   slow, hold +0.1337 ns at fast, ss_n40C_1v60 +0.3041, ss_n40C_1v76 +1.2066, DRC 0, 2310 cells, 18 090
   um2; the same in the CI run of 9d8f4d9. docs/logic.md, "Timing", gives the accounting.
+- **Since the watchdog (not a row)**: ss_n40C_1v60 -0.0535 ns at 0e1905c (reg_wdata[0] to band[4]:
+  the register bus, its 4.0 ns input budget, through the override's decode and the next state).
+  Attempt 2: band's override update from the register decode alone (same function): -0.2214 ns on
+  another bus path, reg_addr[0] to scnt[0] (20:03 to 20:11); not kept: the bus's paths move by
+  tenths of a ns between placements (its input buffer is a hold-repair delay cell,
+  clkdlybuf4s15_1, 0.9 ns). At 0878597: -0.1296 ns (reg_addr[0] to reg_rdata[2]); with the clock
+  sources' clkinv_4 and latency: -0.3353 (ss_n40C_1v76 +0.8309), the latency moving the register
+  read against its port budget. Open: the register bus at ss_n40C_1v60.
 
 ### The logic's power estimate
 
-benches/logic_power.py (`make logic-power`; run by the loop bench in a thread at nice 19, its
-figure added to power_mw): Yosys synthesises the RTL to sky130_fd_sc_hd with the tt Liberty
-(`synth -flatten -nofsm`, so the registers keep the RTL's names; no lpflow or probe cells, which abc
-had taken as isolation cells); Verilator runs the logic bench's loop in lock for 4096 clk_logic
-cycles (54.61 us) after a cold lock; the VCD becomes a SAIF in the netlist's names (each kept net
-takes its RTL signal's activity); OpenSTA propagates the rest and `report_power` at 13.0 ns clocks
-gives logic_mw. No wires. slow and fast take ss_100C_1v60 and ff_n40C_1v95 and say so; the row
-judges tt.
-- **Failure**: the Verilator VCD read directly annotated only the 38 ports: 0.832 mW with every
-  register idle. Fix: the SAIF (288 of 1377 driven nets annotated).
+benches/logic_power.py (`make logic-power`, into build/logic_power; LOGIC_POWER_CORNER picks the
+Liberty). Since the fourth review from the routed design: (1) the logic's OpenROAD flow
+(flow/pll_ctrl/config.mk, 2 threads, in the bench's own folder); (2) power_tb (Verilator) at fref
+153.75 MHz (argument FREF), 4096 locked cycles after a cold lock; (3) the VCD's bits as a Tcl array
+by RTL name; OpenSTA in OpenROAD reads 6_final.odb (the written Verilog leaves out the antenna
+diodes that 6_final.spef names), the tt Liberty and 6_final.spef, creates both clocks at 13.008 ns
+with propagated trees, and sets each activity on the pin driving the routed net of that name (the
+flow keeps the RTL's register names), the rest propagated; report_power's Total is logic_mw. The
+loop bench runs it beside its transistor deck at tt only (POWER_CORNERS; the row judges tt, and a
+flow at three corners would add 2 threads for about 6 minutes each); at slow and fast it prints no
+logic_mw or power_mw and says so. Before: Yosys's netlist before place and route, no tree or wires,
+activity of the RTL signals through a SAIF.
+- **Failure**: the Verilator VCD read directly annotated only the 38 ports (0.832 mW, every register
+  idle). Fix: activity by RTL name on the kept nets (a SAIF then, the routed nets now).
 - **Tried and dropped**: the synthesised netlist in Verilator with the kit's cell models: their
-  sequential primitives race (the reset synchroniser passed reset in one edge; the search never
-  moved).
-- **Failure at integration**: the estimate stopped with "no lock within 40 us" once the bench's
-  `Corner` gained the pump's share, which the power driver's tt corner left at zero. Fix: 0.616
-  (bbbb5b6).
-- Figures: 1.630 mW at tt at first (22 Dec 06:13), 1.499 on the RTL before the edge register,
-  1.118 after it (07:25; CI run of 9d8f4d9). The combinational part fell 0.619 to 0.206 mW because
-  the adders now take the annotated `dedge_r`, steady in lock, rather than the decode's propagated
-  activity: a change of estimate, not a measured saving.
+  sequential primitives race (the reset synchroniser passed reset in one edge).
+- **power_tb's tt corner left a new field of the logic bench's Corner at zero**, twice: the pump's
+  share ("no lock within 40 us"; fix 0.616, bbbb5b6), then the phase check's width and reset pulse
+  (the latch always set, no lock; fix adc7388).
+- **read_spef on 6_final.v** warned that ANTENNA_* instances and nets were not found. Fix: read
+  6_final.odb; the bench fails on any 'not found' from the extraction.
+- **`get_nets -of_objects` on an unconnected output pin returns NULL** (STA-2204 in get_full_name).
+  Fix: skip NULL.
+- Figures at tt: before place and route 1.630 mW (22 Dec 06:13), 1.118 with dedge_r (07:25; CI run
+  of 9d8f4d9; the edge register's drop is a change of estimate, not a measured saving), 1.20132 with
+  the watchdog (20:20). Routed: 2.360 mW on the flow of the first full attempt, steps 2 to 4 by hand
+  (20:36; sequential 1.006, combinational 0.369, clock tree 0.985 mW). `make logic-power` end to end
+  on the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714, leakage
+  8.0 nW); 2487 cells, 332 of 1957 driven nets from Verilator; the flow 326 s, the whole 343 s.
+- Open: the loop bench with the routed estimate has not run: power_mw at tt unverified.
 
 ## The model
 
@@ -1129,9 +1352,53 @@ Design failures and fixes:
   with the drawn dividers (its operating point failed); on the joined tree it converged by true gmin
   stepping and the model ran in 25.9 minutes (CI run of 0f92676). Why it stalled was not run down.
 
+- **The chain fit counted 31 and 33** (fourth review): fit.chain_delay judged each fb interval by
+  the rising tank crossings inside it; fb's period alternates by about 14 ps (6.482 / 6.496 ns at
+  ss, -40 C, 1.71 V, 4.93 GHz), so where an fb edge falls within a few ps of a crossing single
+  intervals count 33 and 31 and the bench stopped ("fb does not divide by 32") although the chain
+  divides. Fix (09ab2dd): fb_periods_ok: an interval is valid when it lasts 32 tank periods within
+  a quarter of one (the tank period the mean of the crossings inside it); a missing or extra edge
+  moves it by a whole period. Checked on synthetic edges only (alternating +-7 ps, 3 ps before a
+  crossing: 33, 31, ... by the old rule, every interval passes by the new; one extra tank period
+  fails that interval only); the reviewer's case not rerun.
+
+### Reference stop (the fourth review, V1; row ref_loss_detect)
+
+model.ref_loss_us: from the model's cold lock at 150 MHz, 1 us in lock, the reference stops at a
+rising edge and returns 20 us after its last edge; 25 us more. Four runs: held low and held high
+(they differ in the last edge and the return's first rising edge), each with clk left low and left
+high (a watchdog may see either level: 7 ns apart on the merged logic, 0.2311 against 0.2379 us at
+tt). The figure is the largest time from the last edge to lock low, printed only when all four
+pass. No clk edge is needed: the Verilated logic is evaluated at every fb edge and every change of
+win_lo, win_hi, pe_wide, so hold or lock take effect at that instant; while the reference is gone
+dn stays high and the pump pulls vctrl down until hold. Stricter than the definition, on purpose:
+a run also fails if lock rises again during the stop, or if any cycle after the return with lock
+high fails the lock check (10 ppm, 10 ps); a failed run prints no ref_loss_us (the row reads not
+measured) but prints what it saw. `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs the
+four in under half a second on any corner's parameters. Failures on the way:
+- **The logic without a watchdog** (harness commit 6b075a5 on the logic of 227e4a7; model bench at
+  tt, fast, fast_hot, slow_cold 19:21 to 19:27; slow on the parameters of 19:06): every run failed:
+  lock high through the stop, no hold, vtune to 0.000 V, lock falling only after the return (the gap
+  detector) and back 5.81 to 5.82 us later with 40 to 42 bad locked cycles.
+- **A stand-in watchdog that only masked lock** (Verilated outside the project, never committed):
+  lock fell 0.208 to 0.218 us after the last edge, but the lock detector's flip-flop was never
+  cleared, so lock rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
+  logic): the watchdog clears the lock detector and holds at vmid. The check after the return
+  found it; it stays.
+
+On the merged watchdog (model bench at each corner, commit 3b2b94e, 22 Dec 19:47 to 20:14; every
+other model row met): ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast /
+fast_hot / slow_cold; the four runs 0.2274 to 0.2453); hold with lock in every run; relock 6.613 to
+6.623 us after the return (the logic's own: two clk edges, the 1 us hold, 292 cycles of acquisition,
+the lock windows), band unchanged (15, 8, 23, 21, 9); vtune down to 0.020 to 0.034 V before hold,
+then back to vmid; no failing cycle after the return. Stops of 0.3, 1, 5 and 50 us on the tt
+parameters pass, 0.2379 us each. The four runs add under half a second (model_seconds 5.4 at tt).
+
 Open:
 - The fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included; a
   centre-tap ammeter is the right measure (review L4).
+- The reference stop: clkbuf's delays are not in the model (clkbuf); no plot of the stop's
+  transient was made (`refloss ... CSV` writes its trace).
 - The pump's noise current is not multiplied by cp.share (a bound).
 
 ## Planted faults
@@ -1153,7 +1420,10 @@ configurations).
   range rows instead (reasoned, not simulated; only bit 3 was).
 - **lock-sum** (the running sum cleared only by reset, adding every window's error): logic bench
   failures 2 (rule3_drop5, ref_stop). A first patch that only dropped the clears was not caught
-  (failures 0: the sum then stays bounded by itself).
+  (failures 0: the sum then stays bounded by itself). Remade on the watchdog's RTL (exact lines):
+  failures 1 (rule3_drop5, lock not back within 20 us, 5 to 7 band changes); ref_stop no longer
+  catches it, since the watchdog's clear also clears the sum (patched copies, `make -s
+  logic-bench`, 22 Dec 20:00 on 0e1905c and 20:33 on 0878597).
 
 ### Planted faults: the pump's matching loop and polarity
 
@@ -1167,7 +1437,9 @@ configurations).
   ref, then the oscillator at 0.85 and 0.95 V; loop_sign = 1 when vtune and frequency both rise):
   clean +171.38 mV, 113 MHz/V; patched -121.876 mV, "the loop sign is reversed", exit 2 (06:17).
   A 1 ns lead first drove vctrl 475 mV past the pump's range in 10 cycles: 200 ps.
-Signed off: every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10).
+Signed off: every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10). Both pump
+patches patch cells/cp.sp and still apply on the detector-and-pump fixture with its phase checks
+(`git apply --check`, ee5c8b6); their catch there not rerun.
 
 ## Bench practice (ngspice and signoff)
 
