@@ -93,7 +93,30 @@ Run named: **CI run of 9d8f4d9**, 22 Dec 2026, started 07:42, 55 min 40 s, SIGNO
 | planted fault: bank bit left open | [[fault]] vco-bank-bit, fails spec:band_overlap | caught: -125.9 to -196.5 % at the five corners | CI run of 9d8f4d9 |
 | planted fault: matching loop inverted (L1 (c)) | [[fault]] pump-mismatch, fails spec:static_phase_error (the pfdcp search now reaches up to 1 ns where its three runs do not converge; unchanged figures otherwise) | caught: 90 of 90 samples over 50 ps, 88.5 to 249.8 ps | CI run of 9d8f4d9 |
 | planted fault: lock sum never cleared | [[fault]] lock-sum, fails spec:logic_bench | caught: 2 failures (rule3_drop5, ref_stop) | CI run of 9d8f4d9 |
+| planted fault: lock sum never cleared, remade on the watchdog's RTL | [[fault]] lock-sum (exact lines), fails spec:logic_bench | caught: 1 failure (rule3_drop5); ref_stop no longer catches it, because the watchdog's clear also clears the sum | make -s logic-bench on a patched copy, 22 Dec 20:33 (on 0878597; 20:00 on 0e1905c) |
 | planted fault: up and dn swapped at the pump | [[fault]] pump-polarity, own test make sign-bench (benches/sign.sp at tt) | caught: "the loop sign is reversed" (clean: loop_sign 1, +171 mV, 113 MHz/V) | CI run of 9d8f4d9 |
 | pump code 0 did not lock cleanly (logic-pump-code-0) | longer acquisition budget and unlock timer at code 0; the logic bench's pump with the measured share | code 0 locks in 23.8 to 28.7 us with a pulse of 3 ps or less; logic bench failures 0 | make logic-bench 22 Dec 07:34; CI run of 9d8f4d9 (logic_bench 0) |
 | datasheet with each figure marked model, schematic or extracted | tools/datasheet.py on the whole run's folder | docs/datasheet.md, tables from that run | CI run of 9d8f4d9 |
 
+
+## Review of the whole-specification landing (V1, V2 and the lesser points)
+
+Runs named here are of 22 Dec 2026, each with its commit and hour: `signoff sim signoff/powlo.toml
+BENCH --corner X` (or signoff/vco.toml), `make` targets, and the benches' own functions run at one
+corner on signoff's corner headers ("local runs"). The whole CI run's figures are added after it.
+
+| finding | test or run | result | run |
+|---|---|---|---|
+| V1 lock stays high while the reference is gone | (a) a watchdog clocked by fb_half, cleared by clk's toggle (every 4 cycles, two flip-flops), trips at 16 fb_half edges, clears the lock detector and sets hold asynchronously; ref_lost sticky (address 5); on the return a 1 us hold at vmid in the same band, then release. Logic bench case ref_loss: clk left low and high; stops of 40, 128, 255, 256, 257 fb_half cycles and 50 us; three corners, 146.25 and 153.75 MHz; case ref_loss_no_false_trip; the same with the asynchronous clear removed. (b) row ref_loss_detect at every corner: the model's cold lock at 150 MHz, 1 us in lock, the reference stopped 20 us held low and held high, each with clk left low and high, then 25 us after its return; lock must fall within 5 us and stay low, rise within 25 us of the return, and every cycle after the return with lock high must pass the lock check (10 ppm, 10 ps) | (a) 72 of 72 runs: lock low at most 0.253 us after the last reference edge (limit 1), hold high to the return, ref_lost and lost_lock set, lock back at most 7.23 us after the return (limit 25), no band change or search; watchdog count at most 6 in normal running and start-up (limit 16); with the asynchronous clear removed, 72 of 72 missed. (b) without the watchdog (the logic of 227e4a7) every run fails at every corner (lock high through the stop, vtune at 0 V, 40 to 42 bad locked cycles after the return); with it ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot / slow_cold), hold with lock, relock 6.61 to 6.62 us after the return in the same band, no bad cycle. The flow with the watchdog: setup 0.7791 ns (slow), hold 0.1410 ns (fast), 0 DRC | (a) make -s logic-bench 19:58 and 20:13 (RTL of 0e1905c); scratch copy 20:01; make -s flow-bench at 0878597, 20:26 to 20:33. (b) model bench, `signoff sim ... model --corner X`, commit 3b2b94e, 19:47 to 20:14 (the old logic: commit 6b075a5, 19:21 to 19:27) |
+| V2 a lock cannot hold over the die's temperature swing | the oscillator's varactor bias (cells/vco.sp; design notes, the oscillator, "Temperature after lock (the fourth review, V2)") | see below, after the CI run | see below, after the CI run |
+| lesser: hold engaging on a railed vctrl moved the oscillator's and the buffer's currents | ib_vco and ib_buf off a replica of the string held by its own OTA (vmid stays the string's tap); the loop bench's hold deck from vctrl 0 V and vdd (hold_{hi,lo}_ibvco_pct, ibbuf_pct), five corners | ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us (before: -38.0 / +39.4 % at tt); vmid 0.8968 to 0.9008 V; bias_ready_ns 2013 / 2529 / 1585 / 1396 / 2981 (within the logic's 3.74 us); ib_cp, which serves a pump off in hold, back within 1 % in 1.08 to 1.96 us; through signoff at tt hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141 | local runs of the hold deck and blocks.measure, commit 7a5458b, 20:05 to 20:15; loop bench at tt, `signoff sim`, 7a5458b, 20:21 |
+| lesser: clk_logic and fb_half are dynamic TSPC nodes on the clock tree | cells/clkbuf.sp (two static inverters) after xtref and xtfb; make clkbuf-delay at slow and fast (tt by hand); the SDC's clock-source lines (clkinv_4, measured edge and latency); model bench at tt; flow bench | ref -> clk_logic 0.289 / 0.186 ns (slow / fast, 50 fF), edges 0.15 / 0.11 ns; model rows at tt met (jitter 0.7152 ps, bandwidth 2.2115 MHz, phase margin 56.42 deg); flow setup 0.7773 ns, hold 0.1397 ns, 0 DRC; ss_n40C_1v60 (not a row) -0.3353 ns, open | make clkbuf-delay 19:46; model bench at tt, commit 1bfbc3b, 20:04 to 20:21; make -s flow-bench at the merge of 848828a, 20:40 to 20:49 |
+| lesser: the logic's power taken before place and route at 150 MHz | benches/logic_power.py on the routed design (the OpenROAD flow, its extraction, Verilator activity at 153.75 MHz set on the routed nets by name), run by the loop bench at tt | 2.451 mW at tt (was 1.12 mW before place and route); the loop bench with it not yet run | make logic-power on the merge of 848828a, 20:51 to 20:57 |
+| lesser: the logic bench compares the bare phase error with the measured width, which includes the reset pulse | the bench's phase check as the loop model's: each pulse is the phase error plus the detector's reset pulse, each corner's width and reset pulse from the CI run of 9d8f4d9 (trip at 0.717 / 0.800 / 0.625 ns, tt / slow / fast); pump-dead case at the fast and slow widths with their own reset pulses | every case passes (L7_pump_dead 108 runs, lock high in 0; relock_0.5pct peak pulse 0.27 ns, lock kept) | make -s logic-bench 19:58 (RTL of 0e1905c) |
+| lesser: the gap detector's mod-256 differences miss a stop of a multiple of 256 fb_half cycles and skew a search count | every stop longer than 19 fb_half cycles trips the watchdog, whose return voids the search window (or restarts its wait) or ends the run in a hold; the gap detector keeps the short stops (under 30 edges a counter); case ref_loss at 128, 255, 256 and 257 fb_half cycles | caught in every run (lock low, ref_lost set); ref_stop's stop in a search: that decision counted again at the same code | make -s logic-bench 19:58 (RTL of 0e1905c) |
+| lesser: a pump-code write while running switches pump units under current | icp takes the register only while hold is high (the register reads back what was written); the logic's document and the datasheet's register table say so; case pump_code_write_running | code 5 written in lock: reads back 5, icp stays 12 and lock high for 5 us, icp 5 at the next hold; pump_code_0_15 and writes_in_search pass. The hit itself was not measured | make -s logic-bench 19:58 (RTL of 0e1905c) |
+| lesser: the detector-and-pump fixture had no phase-check NORs on up/dn and upb/dnb | the fixture carries both phase checks as the top level does (up/dn running, upb/dnb cleared; the latch cleared by .ic); rows static_phase_error and reference_spur rerun | spur -67.33 / -67.084 / -67.77 dBc (tt / slow / fast); static error nominal 7.59 / 13.650 / 8.87 ps; worst of 30 samples at slow 29.57 ps (sample 8; 30 of 30 valid, 9.04 to 29.57); before the .ic one sample stopped and signoff voided the row (design notes, cp, failure 15) | `signoff sim signoff/powlo.toml pfdcp --corner X`, commit ee5c8b6, 20:16 to 20:47 |
+| lesser: the datasheet's spur headline omitted the fref/2 sideband | datasheet, Features: the fref/2 sideband named beside the fref spur | -66.7 dBc at slow named (loop bench, spur_half_dbc_out) | CI run of 9d8f4d9 |
+| lesser: Kvco at 1.71 V at fast_hot | Kvco at a 1.71 V supply at fast_hot | see below, after the CI run | see below, after the CI run |
+| lesser (outside the signed-off cases): the chain fit counted 31 / 33 where fb's alternating period put an edge near a tank crossing; the alternation sets the fref/2 sideband | fit.fb_periods_ok: each fb period 32 tank periods within 0.25; the fref/2 sideband estimated from the period alternation (7 to 14 ps) and read on the locked loop at tt | synthetic check passes the alternating case and fails a miscount; the reviewer's case (ss, -40 C, 1.71 V, 4.93 GHz) not rerun. Estimate -70 to -64 dBc; the loop at tt: detector phase alternation 6.0 ps, spur_half_dbc_out -70.8 dBc (a buffer on fb before the fb/2 divider would remove it: open) | synthetic edges, no simulation; loop bench at tt, `signoff sim`, commit 7a5458b, 20:21 to 20:56 |
+| lesser: the whole-loop deck stops on "timestep too small" after a 1 ns supply edge and at the hold release at slow_cold | - | open: diagnosis pending | - |
