@@ -182,7 +182,8 @@ sign-bench:
 # slack at fast (one OpenSTA session a corner on the routed design), the detailed router's DRC
 # count (and beside it the KLayout deck's and the antenna check's), cells, area, utilisation and
 # power; a missing or unparsed report exits non-zero.
-# The flow's own `make lvs` fails as installed; no row asks for it (docs/design-notes.md).
+# The flow's own `make lvs` fails as installed; no row asks for it (design notes, "The logic's
+# flow (pll_ctrl on sky130_fd_sc_hd)").
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pll_ctrl/config.mk FLOW_HOME=$(FLOW_HOME)

@@ -214,7 +214,7 @@ def ref_pwl(delay, tstop, tstep=None, dstep=0.0, period=TREF, high=0.5):
     # slow lay 2.578 ns = 6 ps + 643 steps of 4 ps after the rising edge before it: the steps
     # ngspice takes after a corner (0.4, 0.8, 1.6, 3.2 ps, then its 4 ps maximum) met that
     # corner to within rounding, and the deck stopped there on "timestep too small" (the design
-    # notes, "The CI run of commit 3a2f282"); at full precision none of the step decks' intervals
+    # notes, "The loop bench"); at full precision none of the step decks' intervals
     # at tt, slow or fast is such a sum to within 1e-18 s (checked on the three decks' parameters)
     body = [f"{t:.15e} {v:g}" for t, v in pts]
     rows = ["+ " + " ".join(body[i:i + 4]) for i in range(0, len(body), 4)]
@@ -297,14 +297,15 @@ def op_nodesets(band, tries=3):
     ngspice's own operating point can fail gmin and source stepping (it did for the transient
     decks at fast) and fall back to a 1 ns transient, which leaves the filter's C1, vmid and the
     oscillator's tail gate far from DC: vmid rose from 0.59 V to 0.89 V and the oscillator drifted
-    11 MHz over the first 1.5 us of the cold lock at fast (design notes). So `op` is run again from
+    11 MHz over the first 1.5 us of the cold lock at fast (design notes, "The loop bench"). So
+    `op` is run again from
     the last answer's nodes until one ends without that fallback: from the fallback's state, with
     the latches resolved, gmin stepping converges. An answer reached by gmin stepping is taken
     once more as the start of a plain `op`: gmin stepping can end a few mV off the point that
     Newton then finds from there (with the ammeters in top/powlo_analog.sp it left the pump's
     smpb at 1.3 mV against 0.6 uV and smp 20 uV above vdd at tt, and the transients started
-    from those nodesets stopped on "timestep too small" at 40 fs; design notes, "The logic's
-    power and power by block")."""
+    from those nodesets stopped on "timestep too small" at 40 fs; design notes, "The loop
+    bench")."""
     nodesets = []
     refined = False
     for k in range(tries + 1):
@@ -422,7 +423,8 @@ def cycle_samples(w):
     edge nearest, fb - ref) and vtune just before the edge: its mean over VT_WINDOW (five tank
     periods) centred VT_BEFORE before the edge. vtune carries the tank's ripple through the
     varactors (about +-7 mV at tt); a point sample takes it at a phase that moves with the loop's
-    phase and reads it as a vtune deviation (design notes: attempt 3 on model_agreement)."""
+    phase and reads it as a vtune deviation (design notes, "Model against transistors on the step
+    (row model_agreement): attempts", attempt 3)."""
     vdd = spice.VDD
     t = w["time"]
     tr = rising(t, w["v(ref)"], vdd / 2)
@@ -570,7 +572,8 @@ def step_deck(band, rawfile, st, nodesets):
     # the reference's 50 % crossing is 50 ps into its 100 ps edge. It is high for 40 % of its
     # period: the detector and the ref/2 divider take its rising edges only, and with 50 % its
     # falling edges met fb's in lock, where the fast corner's step transient stopped on
-    # "timestep too small" at one such coincidence (1.035 us, CI run of e14686d; design notes)
+    # "timestep too small" at one such coincidence (1.035 us, CI run of e14686d; design notes,
+    # "The loop bench")
     ref = ref_pwl(st["tref1"] - 50e-12, st["tend"], st["tstep"], STEP_DELAY, st["period"], 0.4)
     return top_deck(title, band, ref, hold_pwl(TREL), st["tend"], rawfile, vec, (), nodesets)
 

@@ -10,7 +10,7 @@
 *   outp, outn    CML output, f/4, about 0.75 V peak a side, to cml2cmos
 * At tt, 2.4 GHz in at 0.6 V peak a side, cml2cmos's input as load: supply current 0.63 mA on this
 * schematic, 0.75 mA drawn (extracted, budget 2 mA); input load a side 10.6 fF and 45 uS here,
-* 17.3 fF and 43 uS drawn (design notes, "Redrawn: cmldiv_b").
+* 17.3 fF and 43 uS drawn (design notes, "Schematic against extracted, side by side").
 .subckt cmldiv_b vdd vss vb_div inp inn outp outn
 * ---- clock coupling and bias ----
 XCp cp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1          $ 100 fF against ~12 fF of gates: 89 % of the swing reaches cp

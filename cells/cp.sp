@@ -107,7 +107,7 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 $ 0.5 pF: holds dump th
 * the down current within its bounds (-5 to +15 %) and dump settles on vctrl. Unity gain near 0.3 MHz at code 12
 * (hand estimate: 0.2 MHz at code 7). The sense still sees vctrl relax through R1 x C2 (7.7 ns,
 * longer than a reference cycle) after every one-sided pulse: it is blind to the pulses, not to
-* what they leave on vctrl (docs/design-notes.md).
+* what they leave on vctrl (design notes, "Pump matching (review L1)").
 XND1 xo upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ xo = NAND(upb, dnb) = up OR dn: minimum gates on upb, dnb
 XND2 xo dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NAND pull-up
 XND3 xo upb xnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series pair

@@ -13,7 +13,7 @@
 *  well over an lvt threshold), so its capacitance follows the gate oxide, about +-1 % over the
 *  kit's corners and flat in temperature, where a MIM capacitor moves +-13 % together with the
 *  resistors; a regular-threshold PMOS there, nearer moderate inversion when cold, made the width
-*  16 % longer hot than cold at ss (the design notes, "The phase check on transistors"). Rt is res_xhigh_po: +-15 % over the process
+*  16 % longer hot than cold at ss (the design notes, "phase_check", design failures). Rt is res_xhigh_po: +-15 % over the process
 *  corners and flat in temperature, the spread that is left. The comparator's and the gates' delay,
 *  about a fifth of the width, spreads as an inverter chain does and adds a few per cent.
 * Power: 3.5 uA static (the divider); the comparator's pair draws about 0.1 mA only while a pulse

@@ -15,7 +15,8 @@
 # drains and the resistor end are all on them, so their wires are the shortest (4.2 um to the
 # resistor), the same on both sides; a is behind a 60 fF capacitor, where 1 fF of wire costs under
 # 2 % of the swing.
-# Current (the design notes give the table): at most 0.36 mA from vdd (ff, 1.89 V, 125 C, no input,
+# Current (design notes, "Drawn blocks: layout practice"; the full table is in their history):
+# at most 0.36 mA from vdd (ff, 1.89 V, 125 C, no input,
 # all four inverters at their trip points; 0.14 mA converting 1.6 GHz). A 1 um met1 rail carries
 # 0.79 mA at 125 C (the kit's 2.8 mA/um at 90 C, derated), and every source reaches its rail in met1
 # (no via in any supply path); each drain pad has the generator's 2 (NMOS) or 4 (PMOS) mcon cuts.
@@ -104,8 +105,9 @@ place sky130_fd_pr__res_high_po_0p35 XRn -8.48 5.45 1 l 11.25 nx 6 snake 1 viagb
 # ---- supply rails ----
 # device metal (every NMOS w 0.84 at y 0.21, every PMOS w 1.68 at y 4.08): NMOS pads y -0.365 ..
 # 0.475, gate contact from 0.635, ring metal -0.955 .. -0.725; PMOS pads 3.42 .. 5.10, gate contact
-# up to 3.215, ring metal 5.46 .. 5.69. Rails of 1.0 um of met1 (the design notes give each
-# rail's current against its rating at 125 C), each over its devices' ring metal, so every
+# up to 3.215, ring metal 5.46 .. 5.69. Rails of 1.0 um of met1 (each rail's current against its
+# rating at 125 C: design notes, "cml2cmos" and "Drawn blocks: layout practice"), each over
+# its devices' ring metal, so every
 # source reaches its rail through 0.36 um of its own pad's met1 and the ring's contacts.
 rect metal1 -11.3 -1.725 11.3 -0.725  ;# vss: the width of the cell, over the NMOS and resistor ring metal
 rect metal1  -5.0  5.46  5.0  6.46    ;# vdd: over the PMOS n-tap ring metal

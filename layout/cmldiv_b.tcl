@@ -23,7 +23,8 @@
 #   Each switch source has two contact columns: the generator's, and one drawn 0.36 um further out
 #   where no gate neighbours it (the switches' rings moved out 0.36 um a side for it). By Magic's
 #   extraction with resistance each source is 16.0 to 16.2 Ohm from the vss port (23.3 to 23.5 with
-#   the one column), 1.3 to 1.5 of it drawn wiring (design notes, cmldiv_b's switch sources).
+#   the one column), 1.3 to 1.5 of it drawn wiring (design notes, cmldiv_b, "The clock
+#   switches' source resistance (third review, T6: under 20 Ohm): attempts").
 #
 # Current ratings used for the sizes (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef, Tj =
 # 90 C: metal1/metal2 2.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA a cut), taken to 125 C

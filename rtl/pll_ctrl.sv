@@ -35,7 +35,7 @@ module pll_ctrl (
   // Bias and oscillator start-up before the first count: 288 cycles, 3.74 us at the highest
   // reference (13.0 ns a cycle), 3.94 us at the lowest. Bias ready from pd release is slowest at
   // slow_cold: 2.99 us (ib_cp 2.91 us, vmid 2.99 us; the oscillator's bias cell, 21 Dec 2026,
-  // design notes "Over the whole operating range"), where 240 cycles left only 4 %; 288 keeps
+  // design notes "bias", "Start-up and bias ready"), where 240 cycles left only 4 %; 288 keeps
   // the 25 % margin of the second review's rule 2 (it was 24 % over slow's 2.52 us). With 110
   // cycles the first search window counted a half-started oscillator and the search kept a code
   // two off at slow.

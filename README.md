@@ -131,7 +131,7 @@ configuration, `signoff/CELL.toml` (drc, lvs, pex and its locked row `sensitivit
 extraction, with its neighbour's input as a fixture), and the synthesizer's configuration gives
 each its `layout` key, so every bench simulates the extraction. Redrawn after the third review
 (T6, T7): via columns under metal2 straps on every current-carrying terminal, rails sized for the
-current at 125 C (each terminal's current against its rating: docs/design-notes.md), cmldiv_b's
+current at 125 C (each terminal's current against its rating: the design notes, "Drawn blocks: layout practice"), cmldiv_b's
 switch sources on a metal2 vss track (two contact columns each, 16 Ohm to vss), cml2cmos with a dummy buffer and doubled first inverters.
 
 | block (configuration) | drc | lvs | area | wiring (pex) | sensitivity tt / slow / fast | row | verdict |

@@ -71,7 +71,7 @@ blocks' configurations at once, then `signoff run signoff/powlo.toml`: SIGNOFF O
 blocks SIGNOFF PASS) after **37 min 6 s** wall (`time`: 291 CPU-minutes user). Nothing else ran on
 the machine but reading its folders. The run of 29d1a66 before it (22:20, 39 min 2 s, 306
 CPU-minutes) ran the same work but for the detector-and-pump bench, which stopped early there
-(design notes, "Integration").
+(design notes, "cp", "The detector-and-pump bench (pfdcp)").
 
 Wall minutes a command, from the first to the last file of its folder (minutes from the run's
 start; the three cell configurations took the first 1.3 minutes):
@@ -124,7 +124,7 @@ does not meet review L6 (pending, with both runs).
 ## The CI run of commit e14686d (21 Dec 2026, 05:12; third attempt on L6)
 
 One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone with an empty HOME,
-eight cores. It ended SIGNOFF FAIL (the loop bench at fast exited 1: design notes) after 101 min
+eight cores. It ended SIGNOFF FAIL (the loop bench at fast exited 1: design notes, "The loop bench") after 101 min
 23 s wall (`time`: 758 CPU-minutes user). One scratch ngspice process (a copy of the fast step
 deck) shared the machine from 87 to 101 minutes. What changed for cost: the step process 1.6 us
 (from 1.9 us), KLU in every loop transient, one or two `op` runs before them.
@@ -145,7 +145,7 @@ What it showed: the loop's cold processes (1.8 us, unchanged) are the critical p
 the whole run's load KLU did not make them faster (93.5 to 103 points a second against 100 to
 111 in the run of 495c45b; on a held run alone at tt it had saved 18 %). The other benches,
 about 300 CPU-minutes at nice 19, ran on the cores the loop left and finished 15 minutes after
-it. Three attempts on the 70-minute target are now recorded (design notes); it stays unmet
+it. Three attempts on the 70-minute target are now recorded (design notes, "CI time (review L6)"); it stays unmet
 (pending review-L6).
 
 ## The CI run of commit 495c45b (20 Dec 2026, 22:18; logic, model and corners, pump at code 12)
@@ -188,7 +188,7 @@ One whole `signoff run signoff/powlo.toml` through `.ci/run` on a clean clone wi
 eight cores (AMD EPYC, one thread a core). It ended SIGNOFF FAIL after 100 min 1 s wall
 (320 CPU-minutes counted by `time`): the loop bench timed out at its 100-minute limit at all three
 corners, with both transistor processes of each corner still running, and the pfdcp bench at tt
-stopped on a convergence failure of its balanced deck (fixed since, design notes). Every other
+stopped on a convergence failure of its balanced deck (fixed since, design notes, "cp", design failure 12). Every other
 bench finished. Other work of this session shared the machine for parts of the run (a vco and a
 model bench until about 17:25, scratch decks of the pfdcp fix from 18:17, a pfdcp and a vco bench
 from 18:32): the figures below are not those of an idle machine.

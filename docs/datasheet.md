@@ -478,7 +478,7 @@ The pending list holds one open item; every row of the specification is met in t
   review asks within 5) and 12 ps from the pump's own zero on its filter (-25.03 ps), with vtune
   not settled within 2 mV: the matching loop still follows vctrl's relaxation after one-sided
   pulses. Mismatch is not simulated in the locked loop, so a real part's locked phase error at
-  slow is not verified. Three attempts are recorded in the design notes.
+  slow is not verified. Three attempts are recorded in the design notes, "Pump matching (review L1)".
 - **The logic has no LVS.** The OpenROAD flow's own `make lvs` fails as installed (KLayout cannot
   read the platform's CDL); no row asks for the logic's LVS and no check stands in. Its DRC (the
   router's, the flow's KLayout deck, antennas) is clean.

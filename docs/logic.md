@@ -46,7 +46,7 @@ Every output but `reg_rdata` comes straight from a flip-flop.
 |---|---|---|---|---|
 | 0 | ctrl | 0 enable; 1 restart (self-clearing, reads 0); 2 band_override_en | 0x01 | read/write |
 | 1 | band override | [4:0] the band used while band_override_en is set | 16 | read/write |
-| 2 | pump code | [3:0] reads back what was written; `icp` takes it on each clk edge while hold is high: at once during the bias wait, a search, a band-step hold or with enable 0, and at the next hold when written in the running loop (a band step, a full search, a reference loss, restart or disable). A switch of the pump's units under current would dip its bias (the fourth review's lesser point) | 12 (650 uA, the design point: about 400 uA of it stays on the filter, the bank drains taking the rest, the design notes) | read/write |
+| 2 | pump code | [3:0] reads back what was written; `icp` takes it on each clk edge while hold is high: at once during the bias wait, a search, a band-step hold or with enable 0, and at the next hold when written in the running loop (a band step, a full search, a reference loss, restart or disable). A switch of the pump's units under current would dip its bias (the fourth review's lesser point) | 12 (650 uA, the design point: about 400 uA of it stays on the filter, the bank drains taking the rest, the design notes, "cp", Choices) | read/write |
 | 3 | status | 0 lock; 1 busy (bias wait, search, no-fb wait or band-step hold); 2 win_lo; 3 win_hi (both after their synchronisers); 4 lost_lock (sticky: lock fell without being asked, the watchdog's clear of a lock included); 5 no_fb (the last search saw no fb); 6 cmp_fault (the comparator read out of range while vtune was held at vmid); 7 ref_gap (sticky: clk stopped while counting, a short stop or the watchdog's) | 0 | read; writing 1 to bit 4 or 7 clears it (restart also clears bit 4) |
 | 4 | band in use | [4:0] the `band` output | 16 | read only |
 | 5 | reference status | 0 ref_lost (sticky: the loss-of-reference watchdog tripped; set when clk runs again) | 0 | read; writing 1 to bit 0 clears it |

@@ -36,7 +36,7 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 
 | case | what held | test or run | result | run |
 |---|---|---|---|---|
-| 1 lock detect rises after every band search | four 32-cycle windows resolve only 0.78% while the search leaves the oscillator within about 0.3% at vmid, so lock would rise whether or not the loop acquired | (a) logic bench, case L7_pump_dead: pump dead after release, band residuals +-0.05, 0.15, 0.29%, three phases, three corners' laws, 45 us each; (b) the model's lock check on every lock_us run (lock high while the frequency error is over 10 ppm or the phase error more than 10 ps from settled fails the figure) | (a) lock high in 0 of 54 runs (with the phase checked over 4 windows only, 12 of 54: hence 12 phase-clean windows, design notes); (b) no run failed the check at any corner | (a) logic bench in the CI run; (b) CI run, model bench |
+| 1 lock detect rises after every band search | four 32-cycle windows resolve only 0.78% while the search leaves the oscillator within about 0.3% at vmid, so lock would rise whether or not the loop acquired | (a) logic bench, case L7_pump_dead: pump dead after release, band residuals +-0.05, 0.15, 0.29%, three phases, three corners' laws, 45 us each; (b) the model's lock check on every lock_us run (lock high while the frequency error is over 10 ppm or the phase error more than 10 ps from settled fails the figure) | (a) lock high in 0 of 54 runs (with the phase checked over 4 windows only, 12 of 54: hence 12 phase-clean windows, design notes, "The logic (pll_ctrl)", design failures); (b) no run failed the check at any corner | (a) logic bench in the CI run; (b) CI run, model bench |
 | 2 cold start assumes the bias is ready in 1 us | no bench measured start-up | bias_ready_ns (the architecture, Figures) from 10 ns and 10 us supply ramps and pd release, printed by the model bench; the sequencer's wait set from the slowest; the model gives no fb before the measured start | bias_ready_ns 2007 / 2521 / 1578 ns (tt / slow / fast; pd release the slowest start at each); the logic waits 240 cycles, 3.12 us at the highest reference, 24% over slow; with the first 110-cycle wait the model's search at slow kept a code two off and locked in 28.3 us, now 21.53 us | CI run, model bench; the 28.3 us from the model bench at slow, 16:00 |
 | 3 the running sum cannot return after a loss of lock by count | nothing in the plan cleared the running sum | logic bench, case rule3_drop5: five reference edges dropped while locked, comparator in range, at each corner's law | lock falls and returns after 5.68 us, no band change, no search, at all three | logic bench in the CI run |
 
@@ -44,18 +44,18 @@ Each case held for the plan as written; its rule is in the logic's document (doc
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) Attempt 3 (the follower and the sense on vctrl's 52 ns mean): the recovery came to 7.5 ps off at slow but the pump's share on the filter fell from 0.63 to 0.48 (a quarter of the loop's gain); reverted. The CI run of e14686d, step process from its lock point: at slow -39.7 ps before the step and -27.1 ps 1.1 us after it; windows unchanged; unmet at slow (pending review-L1). The CI run of 48c1045 (plain decks, the varactors' attempt 3): (a) -19.8 / -21.4 / -25.1 ps against -10.8 (tt), -9.5 / -8.0 / -6.9 against -25.2 (slow), -10.4 / -14.1 / -23.6 against -0.1 to -2.0 (fast): offset_recovery 14.0 / 17.8 / 21.6 ps; (b) windows -13.78 / -13.61 (tt), -27.17 / -37.06 (slow, 9.9 apart), +2.83 / +2.66 ps (fast) against the zero on the filter -10.07 / -25.03 / +2.09 ps: unmet at slow | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7); attempt 3: pfdcp at slow in a scratch worktree, 21 Dec 2026 03:22; CI runs of e14686d and 48c1045 |
+| L1 the pump's matching loop integrates the PLL's own phase error | (a) pfdcp: a recovery deck on the real filter, 1 us with ref 1 ns ahead, then fb at the filter's own zero-charge offset: the zero-charge offset 0.5, 1 and 2 us later against the undisturbed zero on the filter (moved with vctrl as the held deck's zero moves); (b) the locked transistor loop's phase error in two successive windows (loop bench, cold lock, last 0.3 us in two halves) against the detector and pump bench's zero at vctrl 0.9 V; (c) the inverted matching loop as a patch (signoff/faults/pump-matching-inverted.patch) applied by hand to a copy at tt | (a) -19.9 / -21.6 / -25.3 ps against -10.8 (tt), -9.3 / -7.4 / -5.9 against -25.3 (slow), -21.8 / -31.4 / -31.3 against +12.6 (fast): 14.2 / 18.8 / 42.6 ps off at worst, not recovering within 2 us. (b) windows -16.93 / -16.69 ps (tt), -44.46 / -42.81 (slow), +6.35 / +2.74 (fast): within 5 ps of each other at every corner, but against the zero on the filter (-10.1 / -25.2 / +15.7 ps) 6.8 / 19.3 / 9.4 ps off, and at slow the step process sat at -16.4 ps before its step and -35.6 ps 1.1 us after it: the locked offset follows the acquisition's history by up to 28 ps, unmet at slow. The share of a pulse's charge that stays on the filter (0.55 to 0.64, design notes, "cp", Choices) also sets the filter's zero apart from the held one (-4.4 against -10.1 ps at tt). (c) with the patch the zero-charge search cannot bracket the offset at vctrl 0.5 V (zero near -143 ps): the pfdcp bench ends with an error, which is no catch; not in the configuration (pending fault-pump-mismatch) Attempt 3 (the follower and the sense on vctrl's 52 ns mean): the recovery came to 7.5 ps off at slow but the pump's share on the filter fell from 0.63 to 0.48 (a quarter of the loop's gain); reverted. The CI run of e14686d, step process from its lock point: at slow -39.7 ps before the step and -27.1 ps 1.1 us after it; windows unchanged; unmet at slow (pending review-L1). The CI run of 48c1045 (plain decks, the varactors' attempt 3): (a) -19.8 / -21.4 / -25.1 ps against -10.8 (tt), -9.5 / -8.0 / -6.9 against -25.2 (slow), -10.4 / -14.1 / -23.6 against -0.1 to -2.0 (fast): offset_recovery 14.0 / 17.8 / 21.6 ps; (b) windows -13.78 / -13.61 (tt), -27.17 / -37.06 (slow, 9.9 apart), +2.83 / +2.66 ps (fast) against the zero on the filter -10.07 / -25.03 / +2.09 ps: unmet at slow | (a), (b) CI run, pfdcp and loop benches; (c) pfdcp deck by hand at tt, 16:40 (code 7); attempt 3: pfdcp at slow in a scratch worktree, 21 Dec 2026 03:22; CI runs of e14686d and 48c1045 |
 | L2 bandwidth near 2.0 MHz at the lowest-gain lock points; chords hide it | the model fitted from local slopes (+-0.05 V about each lock point) on the oscillator with buf50 and a dividing cmldiv_a (each band at vtune 0.45 to 1.35 V in 0.1 V steps, one transient a point), with the share of the pump's charge that stays on its real filter (cp.share) | with the share measured, code 7 gave 1.52 to 1.99 MHz at tt (model at tt on the tt fit, 21:00): the default pump code moved to 12 (one register value, no band table). With it: lowest local Kvco at a lock point 100.2 / 96.4 / 104.0 MHz/V (tt / slow / fast); bandwidth at least 2.32 / 2.29 / 2.17 MHz, phase margin at least 59.12 / 56.54 / 58.18 deg: every lock point within 2 to 4 MHz and over 50 deg | CI run, model bench |
 | L3 1.8 V devices past their rated voltage | row device_voltage: vco.max_device_v over every band at vtune 0.5 and 1.3 V, 45 devices of vco, buf50 and cmldiv_a | 1.869 / 1.791 / 1.938 V (tt / slow / fast; row 1.95; the old cell 2.237 V tt, 2.498 V fast); the worst is an on bank switch (band 31, vtune 1.3 V), 12 mV under the limit at fast. chain and pfdcp re-run for the moved bands: below | CI run, vco bench |
-| L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes) | CI run, model bench |
+| L4 bias ready measured on the wrong output | bias_ready_ns, the last of ib_cp (2%), vmid, vth_lo, vth_hi (5 mV), vb_div (2%) and the tank's swing, from 10 ns and 10 us ramps and pd release | 2007 / 2521 / 1578 ns (tt / slow / fast), pd release the slowest (the filter's C1 charging through the hold switch pulls vmid); the logic waits 240 cycles (3.12 us at the highest reference). The tank's part reads the oscillator's whole supply current, buf50's included: a centre-tap ammeter is the right measure (design notes, "The model", Open) | CI run, model bench |
 | L5 lock and relock judged against an absolute 50 ps | model: lock and relock end when the frequency error stays under 10 ppm and the phase error within 10 ps of its settled value, lock high | relock_us 1.194 / 1.525 / 0.864 us (tt / slow / fast; row 2.5), no band change; settled offsets in the model -21.4 to +3.1 ps across corners and references | CI run, model bench |
-| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; docs/design-notes.md): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet. The CI run of 3a2f282 took 96 min 9 s and that of 9ad258b, the same work, 69 min 41 s (its loop at 152 to 174 points a second, against 113 to 114 for the fast processes of the run before): the machine's speed alone moves it across the target, so it stays pending. The CI run of 0f92676 (five corners, the drawn blocks extracted): 37 min 6 s, the loop's processes 24 minutes each at 304 to 320 points a second: under 70, off the pending list, as one measurement | CI run; CI runs of e14686d, 3a2f282, 9ad258b and 0f92676 |
+| L6 the benches do not fit CI | the loop's and the model's rows first; no transistor-loop process over 1.8 us (cold lock and step side by side); every other ngspice run at nice 19; every bench's minutes in docs/cost.md | the CI run took 93 min 41 s (target 70): the loop's six processes kept six cores but ran 68 to 83 minutes each under the whole run's load (57 and 61 alone at tt), and the other benches, sharing two cores for those 80 minutes, ended 2 to 12 minutes after the loop. Unmet (pending review-L6) Attempt 3 (the step process 1.6 us from its lock point; KLU in the loop's transients; design notes, "CI time (review L6)"): the CI run of e14686d took 101 min 23 s; KLU gave no speed under the whole run's load and the 1.8 us cold processes (73 to 81 min) stayed the critical path. Three attempts recorded, unmet. The CI run of 3a2f282 took 96 min 9 s and that of 9ad258b, the same work, 69 min 41 s (its loop at 152 to 174 points a second, against 113 to 114 for the fast processes of the run before): the machine's speed alone moves it across the target, so it stays pending. The CI run of 0f92676 (five corners, the drawn blocks extracted): 37 min 6 s, the loop's processes 24 minutes each at 304 to 320 points a second: under 70, off the pending list, as one measurement | CI run; CI runs of e14686d, 3a2f282, 9ad258b and 0f92676 |
 | L7 a count cannot tell a dead pump from a lock | the phase check (pe_wide from a latch beside the detector, set by a pulse over 1.0 ns) over 12 windows; logic bench pump-dead case at residuals 0.05, 0.15, 0.29%; lock_us within 25 us | lock high in 0 of 54 pump-dead runs; lock_us 19.72 / 21.53 / 21.53 us; a 0.5% relock keeps lock (peak detector pulse 0.25 ns in the logic bench). The transistor latch is not built yet (pending phase_check) | logic bench and model bench in the CI run |
 | L8 the README's main command fails for a new user | `make lock` plots and prints its figures from whatever ran, then names the unmet rows; both README commands on a fresh clone with an empty HOME | `make test` through `.ci/run` on a clean clone of 495c45b with an empty HOME: SIGNOFF OPEN in 93 min 41 s (the CI run). `make lock` on another fresh clone of 495c45b with an empty HOME (20 Dec 2026, 23:56 to 01:06, 70 min 9 s, nothing else running but a one-process diagnostic deck for its first 36 minutes): it ran the loop bench at tt, made docs/img/lock_tt.png, printed the bench's figures (the same as the CI run's at tt: locked, 27.41 mW, step_error_pct 27.51) and its four rows with model against transistors marked UNMET, and exited 1 as its status is the simulation's | CI run; make lock on a fresh clone, 23:56 |
-| lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, open) | loop bench at tt, 15:52 |
+| lesser: hold engaging from a window edge pulls vmid | the loop bench's hold deck: the pump node at 1.35 V and at 0.45 V, then hold | vmid +312 / -376 mV for a few ns, ib_cp -26.7 / +30.6%, back within 1% after 1.2 us (tt); the logic's band step holds 1 us before release; a buffered vmid would remove it (design notes, "hold_switch"; settled in the fourth review, below) | loop bench at tt, 15:52 |
 | lesser: comments that said what the circuit does not | cp.sp and cml2cmos.sp comments | vbp in the pump measured 0.57 to 0.59 V at tt (Vsg 1.21 to 1.23 V: the review's "1.0 to 1.2 V" is Vsg), now stated; the converter's input high-pass corner stated near 300 MHz | read |
 | lesser: the tuning curves need the divider dividing | the model's oscillator fit runs cmldiv_a dividing (checked within 0.2% at every point) | every point of every band at every corner | CI run, model bench |
-| lesser: the pfdcp spur is an upper bound of the output sideband | both printed | pfdcp.spur_dbc -62.32 / -61.91 / -69.07 dBc (tt / slow / fast); the locked loop's output sideband at fref -83.3 / -75.4 / -73.7 dBc, and at fref/2 -68.2 / -72.6 / -67.7 dBc (a cycle-to-cycle alternation of the detector phase, design notes) | CI run, pfdcp and loop benches |
+| lesser: the pfdcp spur is an upper bound of the output sideband | both printed | pfdcp.spur_dbc -62.32 / -61.91 / -69.07 dBc (tt / slow / fast); the locked loop's output sideband at fref -83.3 / -75.4 / -73.7 dBc, and at fref/2 -68.2 / -72.6 / -67.7 dBc (a cycle-to-cycle alternation of the detector phase, design notes, "tspcdiv", Open) | CI run, pfdcp and loop benches |
 
 ## Review of the logic-and-model landing (T1 to T7 and the lesser points)
 
@@ -65,7 +65,7 @@ corner headers (the design notes give each). Corners fast_hot = ff, 1.89 V, 125 
 slow_cold = ss, 1.71 V, -40 C, high R and C. **CI run of 0f92676**: `.ci/run` on a clean clone with
 an empty HOME, 21 Dec 2026, started 23:01 (the three drawn blocks' configurations, then the
 synthesizer's on their extractions); the run of 29d1a66 before it (22:20) gave the same figures
-but for the detector-and-pump bench, which it ended with an error (design notes, "Integration").
+but for the detector-and-pump bench, which it ended with an error (design notes, "cp", "The detector-and-pump bench (pfdcp)").
 
 | finding | test or run | result | run |
 |---|---|---|---|
