@@ -56,11 +56,10 @@ R3 C3 = 2.8 ns (C3 the varactors' load). The filter as built differs (lpf).
 ### Budgets moved (the architecture, "Budgets"), with the reason
 
 - **Band width (72 MHz a band).** Its reason (a 0.5 % step plus 25 % overshoot from mid-band stays
-  0.1 V inside the window) concerns the bands that hold a lock point (4.68 to 4.92 GHz); the
-  budget is read so. Kvco rises with f cubed and the bands differ 1.8x across the range, so the
-  lowest bands are narrower: band_width_min 72.9 / 63.2 / 82.2 / 75.6 / 65.2 MHz, lock bands at
-  least 85.0 / 85.9 / 83.2 / 78.3 / 88.4 MHz (tt / slow / fast / fast_hot / slow_cold, vco bench,
-  CI run of 0f92676, 21 Dec). Attempts in the oscillator's section.
+  0.1 V inside the window) concerns the lock bands (4.68 to 4.92 GHz); Kvco rises with f cubed, so
+  the lowest bands are narrower: minimum 72.9 / 63.2 / 82.2 / 75.6 / 65.2 MHz, lock bands at least
+  85.0 / 85.9 / 83.2 / 78.3 / 88.4 (tt / slow / fast / fast_hot / slow_cold, vco bench, CI run of
+  0f92676). Attempts: the oscillator.
 - **Oscillator and buffer current (11 mA).** 11.8 mA at tt with the first bias (vco bench, 20 Dec);
   with the bias of the third review (T1) 10.46 mA at tt, 12.40 at fast, 8.88 at slow (vco bench,
   CI run of 0f92676). The power row (40 mW) holds.
@@ -122,26 +121,21 @@ bench runs before its transients.
 
   T1 asks +-15 %: missed by 0.2 %. The resistor's corner alone is +-14.3 % (sheet 325 +45 / -48
   Ohm); the second mirror added about 1 % between ss and ff.
-- **ib_vco and ib_buf off a replica of the string (fourth review, hold engaging).** Taken from pf,
-  they followed the hold: engaging on a railed vctrl empties C2 into vmid (then C1 drains through
-  R1, tau about 0.38 us), vmid moves 0.6 to 0.8 V for a few ns, OTA2 moves pf to keep vfb at vref,
-  and every current off pf follows (ib_vco -38.0 / +39.4 %, -3.2 / +3.1 % at 1 us: hold deck at tt
-  on commit 227e4a7). Now the string's lower part (XS2 to XS4) is copied as XV2 to XV4 (no tap),
-  fed by a copy of XMF (XMV, gate pv) and held at vref by OTA3 (a copy of OTA2, 10 uA tail from
-  core A, 2 pF Miller); XOV and XOB mirror pv, a node nothing outside the cell touches. The second
-  mirror is gone: about the same supply current, one loop more. OTA3 takes vref through 200 kOhm
-  and 0.5 pF (vbg2): OTA2's pair kicks vbg when vfb falls (attempts below). vmid stays the
-  string's tap (3.0 kOhm at tt), so hold still pulls vctrl to vmid; ib_cp still follows pf in hold,
-  where the pump is off.
+- **ib_vco and ib_buf off a replica of the string (fourth review, hold engaging).** Off pf (the
+  string's PMOS gate) they followed the hold: engaging on a railed vctrl empties C2 into vmid, OTA2
+  moves pf to hold vfb at vref, and every current off pf follows (ib_vco -38.0 / +39.4 %, -3.2 /
+  +3.1 % at 1 us; hold deck at tt on 227e4a7). Now a replica of the string's lower part (XV2 to
+  XV4, no tap) fed by XMV (gate pv, touched by nothing outside the cell) is held at vref by OTA3 (a
+  copy of OTA2), and XOV, XOB mirror pv; the second mirror is gone (about the same current, one loop
+  more). OTA3 takes vref through 200 kOhm and 0.5 pF (failure 14). vmid stays the string's tap, so
+  hold still pulls vctrl to vmid; ib_cp still follows pf, for a pump that is off in hold.
 - **Power-down**: pd = 1 pulls every PMOS gate to vdd and every NMOS gate to vss and disables both
   start-ups: 0.2 nA to 82 nA (blocks.measure, 20 Dec).
-- **Hold engaging on the replica** (the hold deck, benches/looptran.py hold_disturbance: bias, hold
-  switch, filter and 0.3 pF of varactors; vctrl and the filter at vdd or 0 V, hold at 20 ns; local
-  runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_vco and ib_buf at most +0.18 / -0.13 % at tt, -0.28 %
-  at worst (fast), under 0.01 % at 1 us at every corner (into their receivers' diodes, before the
-  tail's RC); vmid +588 to +733 / -751 to -784 mV; vctrl - vmid at 1 us 4.0 (fast) to 28.9 mV
-  (slow_cold); ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us
-  (slow). Through signoff (loop bench at tt, 7a5458b, 20:21): hold_hi_ibvco_pct 0.199,
+- **Hold engaging on the replica** (hold deck, benches/looptran.py hold_disturbance: bias, switch,
+  filter, 0.3 pF of varactors, from vctrl at vdd and 0 V; local runs, 7a5458b, 22 Dec 20:05 to
+  20:15): ib_vco and ib_buf (into their receivers' diodes) at most 0.28 % (fast), under 0.01 % at 1
+  us; vmid +588 to +733 / -751 to -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after
+  1.08 (fast) to 1.96 us (slow). Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199,
   hold_lo_ibvco_pct -0.141.
 
 ### Figures
@@ -160,9 +154,8 @@ the first bias cell, before T1, so ib_vco and ib_buf are those of the table abov
 | bias_ma; bias_pd_ua | 0.600; 0.002 | 0.581; 0.082 | 0.649; 0.0002 | |
 | blocks_mw (bias, window_comp, hold_switch) | 1.134 | 1.046 | 1.288 | 1.4 at tt |
 
-With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_cp, vmid and the thresholds the
-same within 0.01 uA and 0.1 mV at tt, slow, fast; vmid 0.8968 to 0.9008 V over the five corners;
-bias_ma 0.666 / 0.609 / 0.751 / 0.927 / 0.520 (tt / slow / fast / fast_hot / slow_cold).
+With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_cp, vmid and the thresholds
+within 0.01 uA and 0.1 mV of these; bias_ma 0.666 / 0.609 / 0.751 (0.927 fast_hot, 0.520 slow_cold).
 
 Icp x R1 at the design code 12 (pfdcp bench, CI run of 0f92676; the same to 5 digits on commit
 50e04a4): 7.566 / 7.584 / 7.579 V at -40 / 27 / 125 C at tt, 7.572 / 7.605 / 7.608 at slow,
@@ -190,11 +183,9 @@ current 10 %): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us. Co
 about 1.1 us after pd release at slow_cold; that sets the margin. The start is long because the
 filter's C1 charges through the hold switch and pulls vmid, the string that also sets ib_cp. The
 logic's wait (288 cycles, 3.74 us at the highest reference) is set from these (the logic).
-With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15), bias ready from pd release / a 10
-ns / a 10 us ramp: 2013 / 1566 / 7, 2529 / 2074 / 87, 1585 / 1163 / 0, 1396 / 1145 / 1, 2981 /
-2217 / 197 ns (tt / slow / fast / fast_hot / slow_cold; the slowest before 1994 / 2499 / 1570 /
-1384 / 2977); the model bench's own fit at tt on the extracted cells (loop bench, 20:21) read 2005
-ns from pd release (vmid).
+With the replica (same runs), bias ready from pd release 2013 / 2529 / 1585 / 1396 / 2981 ns (tt /
+slow / fast / fast_hot / slow_cold; 1994 / 2499 / 1570 / 1384 / 2977 before); the model bench's own
+fit at tt (loop bench, 20:21) 2005 ns.
 
 ### Design failures and fixes
 
@@ -230,18 +221,15 @@ ns from pd release (vmid).
     10 uA, bias ready moved 2.99 to 3.15 us, past the 3.12 us wait then in force. Fix: the second
     mirror (one string unit on pf, 46 um2): 2.91 / 2.99 us. With L 2 NMOS in it +-16.1 %; L 4 and
     1.5 PTAT units: +-15.2 %; L 1.5 output mirrors on pf instead: +-16.6 %.
-14. **The replica's reference kicked** (fourth review; local runs at tt and slow_cold, 22 Dec): when
-    vfb falls 0.2 V in a few ns, OTA2's pair pulls vbg (t2 follows vfb through XN22's gate-source
-    capacitance, vbg follows t2 through XN21's; vbg -55 mV for about 20 ns at tt from vctrl 0 V).
-    (1) Replica and OTA3 alone: ib_vco 1.68 %, ib_buf 1.98 %. (2) 50 kOhm and 1.9 pF on OTA2's
-    input: 0.28 %, but slow_cold's start from pd release not settled within the start bench's 4.1
-    us ("bias pd: ib_cp not settled"; the 1.9 pF on vbg, charged by XPT's 10 uA, delayed core P by
-    about 0.15 us); 1 pF the same (vmid). (3) The same RC on OTA3's input: slow_cold still not
-    settled (vmid). (4) Kept: 200 kOhm and 0.5 pF on OTA3's input: 0.18 % at tt, ready 2981 ns.
-15. **The hold deck from vctrl = vdd at fast_hot** stopped on "ib_cp not back within 1 % by 4 us":
-    with vctrl at vdd the off switch's PMOS leaks into vmid (+6.4 mV), so ib_cp before hold was 2 %
-    off its settled value. Fix in the bench: ib_cp's recovery and vctrl's distance are taken
-    against the run's settled end; the offset is printed (hold_hi_vmid_pre_mv). The leak: hold_switch.
+14. **The replica's reference kicked** (local runs at tt and slow_cold, 22 Dec): when vfb falls 0.2
+    V in a few ns, OTA2's pair pulls vbg through XN22's and XN21's gate-source capacitance (-55 mV
+    for about 20 ns at tt). (1) Replica alone: ib_vco 1.68 %, ib_buf 1.98 %. (2) 50 kOhm, 1.9 pF on
+    OTA2's input: 0.28 %, but slow_cold's start from pd release not settled in the start bench's 4.1
+    us (1.9 pF more on vbg, charged by XPT's 10 uA); 1 pF the same. (3) The same RC on OTA3's input:
+    still not settled (vmid). (4) Kept: 200 kOhm, 0.5 pF on OTA3's input: 0.18 %, ready 2981 ns.
+15. **The hold deck from vctrl = vdd at fast_hot** stopped ("ib_cp not back within 1 % by 4 us"):
+    the off switch's PMOS leaks into vmid (+6.4 mV), so ib_cp before hold was 2 % off. Fix in the
+    bench: judged against the run's settled end; the offset printed (hold_hi_vmid_pre_mv).
 
 ### Open
 
@@ -278,19 +266,16 @@ kOhm (tt / slow / fast; limit 2), leakage 0.0010 / 0.0175 / 0.0011 nA at the cor
 Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4 or 1.4 V): no ringing;
 vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's 3 kOhm and Ron).
 
-Hold engaging from a window edge pulls vmid (loop bench's hold deck at tt, 20 Dec 15:52: +312 /
--376 mV for a few ns, ib_cp -26.7 / +30.6 %, back within 1 % after 1.2 us; the switch empties C2
-through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us). Settled in the fourth review:
-vmid is still pulled (+588 to +733 / -751 to -784 mV from the rails), but ib_vco and ib_buf now
-come off a replica of the string and move at most 0.28 %; ib_cp, which follows, serves a pump that
-is off in hold, and is back within 1 % in 1.08 to 1.96 us, around the band step's 1 us hold (bias).
+Hold engaging from a window edge pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376 mV for a
+few ns; the switch empties C2 through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us), and
+with it ib_cp (back within 1 % after 1.2 us). Settled in the fourth review: ib_vco and ib_buf come
+off a replica and move at most 0.28 %; ib_cp serves a pump that is off in hold (bias).
 
 ### Open
 
 - With vctrl at vdd and hold off, the switch's PMOS (lvt, Vgs = 0) leaks into vmid: +6.4 mV at
-  fast_hot (vctrl 1.89 V), which moves ib_cp and the thresholds (hold deck, local run, 7a5458b, 22
-  Dec): the switch's rule above (both sides 0.4 to 1.4 V when off) does not hold with a railed
-  vctrl. Not changed.
+  fast_hot (hold deck, local run, 7a5458b, 22 Dec), moving ib_cp and the thresholds: the rule
+  above (both sides 0.4 to 1.4 V when off) fails with a railed vctrl. Not changed.
 
 ## pfd
 
@@ -377,20 +362,13 @@ side would simulate four times the devices in each transient.
   transient without it (vctrl from 0.54 V); with code 0 every one converges. A1 on vtune at fast,
   code 0 against 31: 381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec
   02:21).
-- **The phase checks' loads (fourth review)**: the fixture loads the detector's outputs as the top
-  level does: a phase_check on up and dn with pe_clr low (as in lock; the logic's one pe_clr cycle
-  in 32 is left out), so its NOR and its pair switch with each pulse, and a second on upb and dnb,
-  cleared, output open. Both sit on vdd, not vddpc, so Vpc still reads pfd + cp alone and
-  pfdcp_power_mw keeps its definition; the latch is cleared by .ic (failure 15). phase_check is in
-  the bench's cells. Nominal (`--samples 0`) at tt / slow / fast (commit ee5c8b6, 22 Dec 20:16 to
-  20:35): spur_dbc -67.326 / -67.084 / -67.772 dBc (CI run of 9d8f4d9: -67.35 / -67.11 / -67.77);
-  static_phase_error_ps 7.594 / 13.650 / 8.867 (before 7.638 at tt, 35e411a; 13.55 / 8.93, 50e04a4);
-  at tt icp_slope_ua 689.18 (685.22), offset_filter_ps -10.09 (-10.07), offset_recovery_ps 13.89
-  (13.96), a1_vtune_uv 1355.8 (1351.5), pfdcp_power_mw 2.0088 (2.0054). The asymmetry of the two
-  checks' loads moves the nominal zero by about 0.1 ps or less. Slow with its 30 samples (20:16 to
-  20:47): reference_spur -67.0839 dBc, static_phase_error 29.5657 ps (sample 8; 30 of 30 valid,
-  9.04 to 29.57; the CI run's worst 28.28): met; the netlist has more devices, so the draws are
-  not the CI run's.
+- **The phase checks' loads (fourth review)**: a phase_check on up and dn with pe_clr low (as in
+  lock), a second on upb and dnb, cleared, output open, as on the top level; both on vdd, so Vpc
+  still reads pfd + cp alone; the latch cleared by .ic (failure 15). Commit ee5c8b6, 22 Dec: nominal
+  (20:16 to 20:35) spur_dbc -67.326 / -67.084 / -67.772 dBc (CI run of 9d8f4d9: -67.35 / -67.11 /
+  -67.77), static_phase_error_ps 7.594 / 13.650 / 8.867 (7.638, 13.55, 8.93 before), pfdcp_power_mw
+  2.0088 at tt (2.0054); slow with 30 samples (20:16 to 20:47) 29.5657 ps (sample 8, 30 valid;
+  another draw than the CI run's 28.28), spur -67.0839 dBc: met.
 
 ### Design failures and fixes
 
@@ -426,15 +404,10 @@ side would simulate four times the devices in each transient.
 14. **The recovery deck drifted off its reference** (8 to 10 fC a cycle with fb at the held zero):
     fb returns to the filter's own zero. PWL edges written to 7 digits (0.14 to 0.37 ps at slow):
     pulse sources.
-15. **The phase check's latch bistable in the fixture** (pe_clr low, its state at the operating
-    point left open): slow mismatch sample 8 stopped "Timestep too small; time = 1.51069e-09 ...
-    trouble with node vb4#branch" in the three search runs at vctrl 1.3 V (pfdcp at slow, 22 Dec
-    19:13 to about 19:37; reproduced outside signoff on that sample's deck). signoff voided the row
-    ("1 of 30 runs gave no value"); the deck went on with the cut transients' charge and printed
-    static_phase_error_ps = 61.2954, a wrong figure. Fix: the fixture's .ic clears the latch,
-    v(xpc.q) = 0, as the logic leaves it after a pe_clr pulse: the same deck then ends cleanly (zeros
-    -5.02 / -24.11 / -29.57 ps at 0.5 / 0.9 / 1.3 V). Before the .ic the worst valid slow sample
-    was 27.66 ps (sample 22, 29 of 30 valid).
+15. **The phase check's latch bistable in the fixture** (pe_clr low): slow sample 8 stopped
+    ("Timestep too small ... vb4#branch") at vctrl 1.3 V (pfdcp at slow, 22 Dec 19:13); signoff
+    voided the row, but the deck printed static_phase_error_ps = 61.2954 from the cut transients.
+    Fix: .ic v(xpc.q) = 0, as the logic leaves it after a pe_clr pulse: that deck then ends cleanly.
 
 ### Open
 
@@ -602,23 +575,16 @@ supplies, each tank period fitted to a cubic plus the tone.
 
 ### The oscillator's own configuration (signoff/vco.toml, bench osc)
 
-signoff/vco.toml includes the locked signoff/vco.limits.toml (row range_margin,
-osc.range_margin_pct): cell vco (no layout yet) and one bench, osc: benches/osc.sp, a plain deck
-on the oscillator fixture with cmldiv_a's input network on the tank (biased from the bias cell's
-vb_div; no latches, as the row's definition asks); the bias cell and buf50 by .include, since the
-configuration lists only vco. Every band at vtune 0.5 and 1.3 V with the vco bench's band run (9 ns
-at 4 ps, 16 periods after 14, settled within 0.05 %); a run not settled, or a band not rising with
-vtune, prints no figure. 64 transients, 2 to 3 minutes a corner on one core. `make test` runs it
-beside the drawn blocks' configurations (UNDRAWN := vco); `make test` itself not run yet.
-
-On the schematic (osc, commit b9f812e, cells/vco.sp of 227e4a7; 22 Dec 19:33 to 20:12), fmin /
-fmax GHz, range_margin_pct: tt 4.4071 / 5.3192, 5.832; slow 4.1890 / 5.1253, 4.172; fast 4.6188 /
-5.4913, **1.308**; fast_hot 4.5827 / 5.4238, **2.079**; slow_cold 4.2123 / 5.1892, 5.472 (limit
-3: missed at fast and fast_hot). The low end sets the margin at each corner; the vco bench, with
-the full cmldiv_a on the tank, read 4.602 GHz at fast (1.7 %): the latches add load. `signoff run
--j 2 signoff/vco.toml` (22 Dec, from 20:35): SIGNOFF OPEN, exit 0, with two pending rows
-(range_margin: no layout yet; range_margin/schematic: 1.308 % at fast); with the first alone,
-SIGNOFF FAIL. signoff serves this configuration. The figures move when V2 lands in cells/vco.sp.
+Row range_margin (locked signoff/vco.limits.toml): bench osc, benches/osc.sp, on the oscillator
+fixture with cmldiv_a's input network alone on the tank (the row's definition; bias cell and buf50
+by .include, the configuration listing only vco); every band at vtune 0.5 and 1.3 V with the vco
+bench's band run; an unsettled run or a band not rising prints no figure; 2 to 3 minutes a corner.
+`make test` runs it (UNDRAWN := vco; not run yet). On the schematic (commit b9f812e, cells/vco.sp of
+227e4a7, 22 Dec 19:33 to 20:12) range_margin_pct 5.832 / 4.172 / **1.308** / **2.079** / 5.472 (tt
+/ slow / fast / fast_hot / slow_cold; limit 3), the low end setting it (fmin 4.6188 GHz at fast;
+the vco bench, with cmldiv_a's latches loading the tank, 4.602). `signoff run -j 2
+signoff/vco.toml` (from 20:35): SIGNOFF OPEN with two pending rows (range_margin: no layout;
+range_margin/schematic); signoff serves it. The figures move when V2 lands in cells/vco.sp.
 
 ### Temperature after lock (the fourth review, V2)
 
@@ -795,43 +761,27 @@ sideband at fref/2 at the output, -70.8 / -66.7 / -71.0 dBc (tt / slow / fast, C
 against -87.5 / -72.0 / -93.9 at fref; a buffer on fb before the fb/2 divider would remove it (clkbuf,
 below, buffers fb_half after it, not fb). The locked detector phase alternates about 6 ps from
 cycle to cycle (-19.3 / -13.3 ps, loop bench at tt, 20 Dec 15:52). Fourth review: fb's period
-alternates by about 14 ps at ss, -40 C, 1.71 V, 4.93 GHz (6.482 / 6.496 ns; the chain fit's
-failure, the model). By estimate (not a separate simulation): the loop deck's supply and reference
-are ideal and the logic is not in it, so fb/2's state is its one fref/2 source; 7 to 14 ps of
-period alternation is a phase alternation of half that, the pump's alternating charge (about
-400 uA x 7 ps, +-1.4 fC) on C2 and the pump's 0.25 pF a 1.5 mV square wave on vctrl, about 0.4 mV
-at 75 MHz on vtune, about 50 kHz of deviation at 120 MHz/V: 0.6 to 1.2 mrad, a sideband of about
--70 to -64 dBc. The loop bench at tt on the replica bias (signoff sim, commit 7a5458b, 22 Dec 20:21
-to 20:56) agrees: the detector phase alternates 6.0 ps (even / odd cycles -10.3 / -16.3 ps over the
-last 0.3 us), spur_half_dbc_out -70.8 dBc. The datasheet's features name the fref/2 sideband beside
-the fref spur (-66.7 dBc at slow, loop bench, CI run of 9d8f4d9).
+alternates by about 14 ps at ss, -40 C, 1.71 V, 4.93 GHz (the chain fit's failure, the model). By
+estimate (no separate simulation; the loop deck's supply and reference are ideal, so fb/2 is its
+one fref/2 source): 7 to 14 ps of alternation puts +-1.4 fC a cycle on C2, 0.4 mV at 75 MHz on
+vtune, 0.6 to 1.2 mrad: -70 to -64 dBc. The loop bench at tt (commit 7a5458b, 22 Dec 20:21 to
+20:56) agrees: detector alternation 6.0 ps (-10.3 / -16.3), spur_half_dbc_out -70.8 dBc. The
+datasheet's features name this sideband beside the fref spur (-66.7 dBc at slow, CI run of 9d8f4d9).
 
 ## clkbuf
 
-Cell cells/clkbuf.sp (fourth review): clk_logic and fb_half were a tspcdiv's q, a dynamic node that
-floats while the TSPC's clock is low, driving the logic's clock tree. Each now leaves through
-clkbuf, two static inverters, in top/powlo_analog.sp (xbref after xtref, xbfb after xtfb; the
-tspcdiv outputs are the inner nodes clk_q and fbh_q; ports unchanged). Its current runs through the
-TSPC ammeter (the loop bench's `tspc` share holds the two buffers).
-- First inverter PMOS 1.26, NMOS 0.84 um (the tspcdiv's own output devices): about 3 fF on q, less
-  than the kit clkbuf_16 (7.4 fF) q drove before as the tree's root.
-- Second inverter PMOS 5.04, NMOS 3.36 um: fan-out 4; design load 50 fF (the tree's root buffer and
-  the wire from the analog edge).
-
-Measured (benches/clkbuf_delay.sp, `make clkbuf-delay`: ref at 153.75 MHz, 50 ps edges -> tspcdiv
--> clkbuf -> 25, 50, 100 fF; kit schematics, 22 Dec 19:46; tt by hand with the same deck), at 50
-fF, slow / tt / fast, rise / fall: ref -> q 0.113 / 0.063, 0.090 / 0.045, 0.076 / 0.034 ns; q -> y
-0.176 / 0.183, 0.139 / 0.144, 0.110 / 0.118 ns; ref -> y 0.289 / 0.246, 0.229 / 0.189, 0.186 / 0.152
-ns; y 10-90 % 0.154 / 0.104, 0.130 / 0.078, 0.109 / 0.064 ns; the output stage's drive (delay slope,
-25 to 100 fF) 1.23 / 0.90, 1.07 / 0.69, 0.89 / 0.56 kOhm. The rise is about 1.5 times the fall;
-the duty shift, about 40 ps, is nothing against fb_half's 11 ns, whose both edges count. The SDC's
-clock-source lines state this (the logic's flow).
-
-fit.py's chain deck and noise.py's chain list carry the buffer after the fb/2 tspcdiv (fb itself
-unchanged); the chain fixtures build fb_half only as fb's load and never read it. Model bench at tt
-with the buffer (commit 1bfbc3b, 22 Dec 20:04 to 20:21): div.delay_s 0.686 ns; jitter 0.7152 ps,
-bandwidth 2.2115 MHz, phase margin 56.42 deg, lock 20.8967 us, relock 1.2042 us: met. Open: the
-model toggles clk and fb_half on the edges themselves, without the buffers' few hundred ps.
+Cell cells/clkbuf.sp (fourth review): clk_logic and fb_half were a tspcdiv's q, a dynamic node
+floating while the TSPC's clock is low, driving the clock tree. Each now leaves through two static
+inverters (top/powlo_analog.sp: xbref after xtref, xbfb after xtfb; ports unchanged; current in the
+TSPC ammeter). First inverter 1.26 / 0.84 um (the tspcdiv's own output devices: 3 fF on q, against
+the kit clkbuf_16's 7.4 fF it drove before); second 5.04 / 3.36 um, fan-out 4, into a design load of
+50 fF (the tree's root buffer and the wire). `make clkbuf-delay` (ref 153.75 MHz -> tspcdiv ->
+clkbuf -> 25 to 100 fF; 22 Dec 19:46), at 50 fF, slow / tt / fast, rise / fall: ref -> clk 0.289 /
+0.246, 0.229 / 0.189, 0.186 / 0.152 ns; edges 0.154 / 0.104, 0.130 / 0.078, 0.109 / 0.064 ns;
+drive 1.23 / 0.90, 1.07 / 0.69, 0.89 / 0.56 kOhm. The 40 ps duty shift is nothing against fb_half's
+11 ns. The SDC's clock-source lines state this (the logic's flow). fit.py's and noise.py's chains
+carry it (fb unchanged). Model bench at tt with it (1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns,
+every row met. Open: the model toggles clk and fb_half on the edges, without the buffers' delay.
 
 ## phase_check
 
@@ -1183,22 +1133,16 @@ RTL of 0e1905c unless said).
   the reset pulse, each corner's from the CI run of 9d8f4d9 (widths 1.0145 / 1.1809 / 0.85489 ns,
   reset 297.4 / 380.7 / 229.7 ps): trips at 0.717 / 0.800 / 0.625 ns (tt / slow / fast).
 
-Figures (19:58 and 20:13): ref_loss, 72 runs (clk left low and high; stops of 40, 128, 255 to 257
-fb_half cycles and 50 us; three corners; 146.25 and 153.75 MHz): lock low at most 0.253 us after
-the last edge, hold high to the return, ref_lost and lost_lock set, lock back at most 7.23 us after
-the return, no band change or search. ref_stop (5 us in a search): vtune 0.90 V on the return, lock
-after 20 us. ref_loss_no_false_trip: count at most 4 (code 0, fast, up stuck: fb_half 86.5 MHz
-against clk 73.12), 3 (code 31, slow, dn stuck), 6 over nine cold locks; no trip.
-pump_code_write_running: code 5 reads back 5, icp stays 12 with lock for 5 us, 5 at the next hold.
-With the asynchronous clear removed (scratch copy, 20:01) ref_loss missed all 72 runs.
-
-Design failures: (1) **the bench's pump ran on while hold rose between clk edges** (19:36: ref_stop
-returned with vtune 0.10 V): the bench now idles the detector and the pump whenever hold is high.
-(2) **Lint, SYNCASYNCNET**: ref_gone was both an asynchronous set and data to gone_lk; gone_lk now
-loads where wdc goes 15 to 16. (3) **The planted fault lock-sum**: the watchdog's clear also clears
-the sum, so ref_stop passes under it; no design change, the patch remade (planted faults). (4)
-**Yosys's slang front end refused hold_r** used before its declaration (20:15): the pump code's
-flip-flop moved after the sequencer (0878597, no change of function).
+Figures (19:58, 20:13; the cases in the review table, fourth review): ref_loss, 72 runs (stops of
+40 to 257 fb_half cycles and 50 us, clk left low and high, three corners, two references): lock low
+at most 0.253 us after the last edge, hold to the return, back at most 7.23 us after it, no band
+change; ref_loss_no_false_trip: count at most 6, no trip; with the asynchronous clear removed
+(scratch copy, 20:01) all 72 missed. Design failures: (1) **the bench's pump ran on while hold
+rose between clk edges** (19:36: vtune 0.10 V on ref_stop's return): the bench idles detector and
+pump whenever hold is high. (2) **Lint SYNCASYNCNET**: ref_gone was both an asynchronous set and
+gone_lk's data; gone_lk loads where wdc goes 15 to 16. (3) **lock-sum** no longer caught by
+ref_stop (planted faults). (4) **Yosys's slang refused hold_r** used before its declaration
+(20:15): the pump code's flip-flop moved after the sequencer (0878597, same function).
 
 ### The logic's flow (pll_ctrl on sky130_fd_sc_hd)
 
@@ -1243,13 +1187,11 @@ extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.3152 
 bench, 22 Dec 07:24; 2.19 mW at the merge of 848828a with the clock-source lines, 20:40 to 20:49) is
 OpenSTA's default activity at the fastest clocks, not the power row's.
 
-With the watchdog (flow bench): at 0e1905c (19:49 to 19:57) setup 1.2685 ns (slow), hold 0.1222
-(fast), DRC 0, 2343 cells; the watchdog's paths: fb_half's worst setup endpoint gone_lk +7.32 ns,
-the asynchronous group's recovery +9.41, removal of rg_c's release at the lock detector +0.19 ns (at
-ss_n40C_1v60). At 0878597 (20:26 to 20:33): setup 0.7791, hold 0.1410, DRC 0, 2487 cells (518 tap),
-19 367 um2; the worst path at slow is the register read, reg_addr[0] to reg_rdata[2], one mux wider
-for address 5. With the clock-source lines, at the merge of 848828a (20:40 to 20:49): setup 0.7773,
-hold 0.1397, DRC 0 (KLayout 0, antenna 0), 2487 cells, 19 365 um2, 50.5 %.
+With the watchdog (flow bench, 22 Dec): at 0e1905c (19:49 to 19:57) setup 1.2685 ns, hold 0.1222,
+its own paths wide (gone_lk +7.32 ns, recovery +9.41, removal +0.19 at ss_n40C_1v60); at 0878597
+(20:26 to 20:33) setup 0.7791 (the register read, reg_addr[0] to reg_rdata[2], one mux wider for
+address 5), hold 0.1410; with the clock-source lines, at the merge of 848828a (20:40 to 20:49)
+setup 0.7773, hold 0.1397, DRC 0, 2487 cells, 19 365 um2.
 
 ### The logic at slow_cold: the window-sum path split
 
@@ -1266,47 +1208,33 @@ differences, their sum, the window count, the error and its compare) in one 13.0
   one clk_logic cycle later (lock_us 20.8967 at tt, 22 Dec 07:24). Flow (07:24): setup +1.2155 ns at
   slow, hold +0.1337 ns at fast, ss_n40C_1v60 +0.3041, ss_n40C_1v76 +1.2066, DRC 0, 2310 cells, 18 090
   um2; the same in the CI run of 9d8f4d9. docs/logic.md, "Timing", gives the accounting.
-- **Since the watchdog (not a row)**: ss_n40C_1v60 -0.0535 ns at 0e1905c (reg_wdata[0] to band[4]:
-  the register bus, its 4.0 ns input budget, through the override's decode and the next state).
-  Attempt 2: band's override update from the register decode alone (same function): -0.2214 ns on
-  another bus path, reg_addr[0] to scnt[0] (20:03 to 20:11); not kept: the bus's paths move by
-  tenths of a ns between placements (its input buffer is a hold-repair delay cell,
-  clkdlybuf4s15_1, 0.9 ns). At 0878597: -0.1296 ns (reg_addr[0] to reg_rdata[2]); with the clock
-  sources' clkinv_4 and latency: -0.3353 (ss_n40C_1v76 +0.8309), the latency moving the register
-  read against its port budget. Open: the register bus at ss_n40C_1v60.
+- **Since the watchdog (not a row)**, ss_n40C_1v60: -0.0535 ns at 0e1905c (reg_wdata[0] to
+  band[4] through the override's decode and the next state). Attempt 2, band's override from the
+  decode alone: -0.2214 ns on another bus path (20:03 to 20:11), not kept: the bus's paths move by
+  tenths of a ns between placements (its input buffer a 0.9 ns hold-repair cell). -0.1296 at
+  0878597; -0.3353 with the clock-source lines (latency against the bus's budget). Open.
 
 ### The logic's power estimate
 
-benches/logic_power.py (`make logic-power`, into build/logic_power; LOGIC_POWER_CORNER picks the
-Liberty). Since the fourth review from the routed design: (1) the logic's OpenROAD flow
-(flow/pll_ctrl/config.mk, 2 threads, in the bench's own folder); (2) power_tb (Verilator) at fref
-153.75 MHz (argument FREF), 4096 locked cycles after a cold lock; (3) the VCD's bits as a Tcl array
-by RTL name; OpenSTA in OpenROAD reads 6_final.odb (the written Verilog leaves out the antenna
-diodes that 6_final.spef names), the tt Liberty and 6_final.spef, creates both clocks at 13.008 ns
-with propagated trees, and sets each activity on the pin driving the routed net of that name (the
-flow keeps the RTL's register names), the rest propagated; report_power's Total is logic_mw. The
-loop bench runs it beside its transistor deck at tt only (POWER_CORNERS; the row judges tt, and a
-flow at three corners would add 2 threads for about 6 minutes each); at slow and fast it prints no
-logic_mw or power_mw and says so. Before: Yosys's netlist before place and route, no tree or wires,
-activity of the RTL signals through a SAIF.
-- **Failure**: the Verilator VCD read directly annotated only the 38 ports (0.832 mW, every register
-  idle). Fix: activity by RTL name on the kept nets (a SAIF then, the routed nets now).
-- **Tried and dropped**: the synthesised netlist in Verilator with the kit's cell models: their
-  sequential primitives race (the reset synchroniser passed reset in one edge).
-- **power_tb's tt corner left a new field of the logic bench's Corner at zero**, twice: the pump's
-  share ("no lock within 40 us"; fix 0.616, bbbb5b6), then the phase check's width and reset pulse
-  (the latch always set, no lock; fix adc7388).
-- **read_spef on 6_final.v** warned that ANTENNA_* instances and nets were not found. Fix: read
-  6_final.odb; the bench fails on any 'not found' from the extraction.
-- **`get_nets -of_objects` on an unconnected output pin returns NULL** (STA-2204 in get_full_name).
-  Fix: skip NULL.
-- Figures at tt: before place and route 1.630 mW (22 Dec 06:13), 1.118 with dedge_r (07:25; CI run
-  of 9d8f4d9; the edge register's drop is a change of estimate, not a measured saving), 1.20132 with
-  the watchdog (20:20). Routed: 2.360 mW on the flow of the first full attempt, steps 2 to 4 by hand
-  (20:36; sequential 1.006, combinational 0.369, clock tree 0.985 mW). `make logic-power` end to end
-  on the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714, leakage
-  8.0 nW); 2487 cells, 332 of 1957 driven nets from Verilator; the flow 326 s, the whole 343 s.
-- Open: the loop bench with the routed estimate has not run: power_mw at tt unverified.
+benches/logic_power.py (`make logic-power`), since the fourth review from the routed design: the
+logic's OpenROAD flow (2 threads, in the bench's folder); power_tb (Verilator) at 153.75 MHz, 4096
+locked cycles; OpenSTA in OpenROAD on 6_final.odb with the tt Liberty and 6_final.spef, both clocks
+at 13.008 ns with propagated trees, each Verilator activity set on the pin driving the routed net of
+its RTL name (the flow keeps register names), the rest propagated; report_power's Total is
+logic_mw. The loop bench runs it at tt only (the row's corner; three flows would add 2 threads for
+about 6 minutes each) and prints no logic_mw or power_mw at slow and fast. Before: Yosys's netlist
+before place and route, no tree or wires, activity through a SAIF.
+- **Failures**: the VCD read directly annotated only the 38 ports (0.832 mW, every register idle):
+  activity by RTL name on the kept nets. power_tb's corner left a new field of the bench's Corner at
+  zero, twice: the pump's share (no lock; 0.616, bbbb5b6), the phase check's width and reset pulse
+  (latch always set; adc7388). read_spef on 6_final.v missed the antenna cells: read 6_final.odb,
+  fail on any 'not found'. `get_nets -of_objects` on an open output pin returns NULL (STA-2204):
+  skipped. Dropped: the netlist in Verilator with the kit's cell models (their primitives race).
+- Figures at tt: before place and route 1.630 mW (06:13), 1.118 with dedge_r (CI run of 9d8f4d9; a
+  change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, `make logic-power` on
+  the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of 1957
+  nets from Verilator, 343 s (an earlier routed flow, steps by hand, 20:36: 2.360, clock tree 0.985).
+  Open: the loop bench with it has not run.
 
 ## The model
 
@@ -1353,46 +1281,32 @@ Design failures and fixes:
   stepping and the model ran in 25.9 minutes (CI run of 0f92676). Why it stalled was not run down.
 
 - **The chain fit counted 31 and 33** (fourth review): fit.chain_delay judged each fb interval by
-  the rising tank crossings inside it; fb's period alternates by about 14 ps (6.482 / 6.496 ns at
-  ss, -40 C, 1.71 V, 4.93 GHz), so where an fb edge falls within a few ps of a crossing single
-  intervals count 33 and 31 and the bench stopped ("fb does not divide by 32") although the chain
-  divides. Fix (09ab2dd): fb_periods_ok: an interval is valid when it lasts 32 tank periods within
-  a quarter of one (the tank period the mean of the crossings inside it); a missing or extra edge
-  moves it by a whole period. Checked on synthetic edges only (alternating +-7 ps, 3 ps before a
-  crossing: 33, 31, ... by the old rule, every interval passes by the new; one extra tank period
-  fails that interval only); the reviewer's case not rerun.
+  the tank crossings inside it; fb's period alternates by about 14 ps (6.482 / 6.496 ns at ss, -40
+  C, 1.71 V, 4.93 GHz), so with an fb edge a few ps from a crossing it stopped ("fb does not divide
+  by 32") although the chain divides. Fix (09ab2dd, fb_periods_ok): an interval is valid when it
+  lasts 32 tank periods within a quarter. Checked on synthetic edges only (the alternating case
+  passes, an extra period fails its interval); the reviewer's case not rerun.
 
 ### Reference stop (the fourth review, V1; row ref_loss_detect)
 
-model.ref_loss_us: from the model's cold lock at 150 MHz, 1 us in lock, the reference stops at a
-rising edge and returns 20 us after its last edge; 25 us more. Four runs: held low and held high
-(they differ in the last edge and the return's first rising edge), each with clk left low and left
-high (a watchdog may see either level: 7 ns apart on the merged logic, 0.2311 against 0.2379 us at
-tt). The figure is the largest time from the last edge to lock low, printed only when all four
-pass. No clk edge is needed: the Verilated logic is evaluated at every fb edge and every change of
-win_lo, win_hi, pe_wide, so hold or lock take effect at that instant; while the reference is gone
-dn stays high and the pump pulls vctrl down until hold. Stricter than the definition, on purpose:
-a run also fails if lock rises again during the stop, or if any cycle after the return with lock
-high fails the lock check (10 ppm, 10 ps); a failed run prints no ref_loss_us (the row reads not
-measured) but prints what it saw. `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs the
-four in under half a second on any corner's parameters. Failures on the way:
-- **The logic without a watchdog** (harness commit 6b075a5 on the logic of 227e4a7; model bench at
-  tt, fast, fast_hot, slow_cold 19:21 to 19:27; slow on the parameters of 19:06): every run failed:
-  lock high through the stop, no hold, vtune to 0.000 V, lock falling only after the return (the gap
-  detector) and back 5.81 to 5.82 us later with 40 to 42 bad locked cycles.
-- **A stand-in watchdog that only masked lock** (Verilated outside the project, never committed):
-  lock fell 0.208 to 0.218 us after the last edge, but the lock detector's flip-flop was never
-  cleared, so lock rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
-  logic): the watchdog clears the lock detector and holds at vmid. The check after the return
-  found it; it stays.
-
-On the merged watchdog (model bench at each corner, commit 3b2b94e, 22 Dec 19:47 to 20:14; every
-other model row met): ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast /
-fast_hot / slow_cold; the four runs 0.2274 to 0.2453); hold with lock in every run; relock 6.613 to
-6.623 us after the return (the logic's own: two clk edges, the 1 us hold, 292 cycles of acquisition,
-the lock windows), band unchanged (15, 8, 23, 21, 9); vtune down to 0.020 to 0.034 V before hold,
-then back to vmid; no failing cycle after the return. Stops of 0.3, 1, 5 and 50 us on the tt
-parameters pass, 0.2379 us each. The four runs add under half a second (model_seconds 5.4 at tt).
+From the cold lock at 150 MHz, 1 us in lock, the reference stops at a rising edge for 20 us, then 25
+us more. Four runs: held low and high (they differ in the last edge and the return), each with clk
+left low and high (a watchdog may see either: 7 ns apart on the merged logic). The figure, the
+largest time from the last edge to lock low, prints only when all four pass. The Verilated logic is
+evaluated at every fb edge and comparator change, so hold and lock act at once; while the
+reference is gone dn stays high. Stricter than the definition, on purpose: a run also fails if lock
+rises during the stop or any locked cycle after the return fails the lock check (10 ppm, 10 ps).
+`powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
+- **The logic without a watchdog** (harness 6b075a5 on 227e4a7's logic; model bench, 19:21 to
+  19:27): every run failed: lock high through the stop, vtune to 0 V, back 5.8 us after the return
+  with 40 to 42 bad locked cycles.
+- **A stand-in watchdog that only masked lock** (outside the project, never committed): lock fell
+  after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
+  logic): the watchdog clears the lock detector. The check after the return found it; it stays.
+- On the merged watchdog (model bench at each corner, 3b2b94e, 22 Dec 19:47 to 20:14; every other
+  row met): ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot /
+  slow_cold); hold with lock; relock 6.613 to 6.623 us after the return in the same band; vtune down
+  to 0.020 to 0.034 V before hold; no failing cycle. Stops of 0.3 to 50 us at tt: 0.2379 us each.
 
 Open:
 - The fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included; a
