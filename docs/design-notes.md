@@ -988,7 +988,8 @@ the reference at fb's own rate in the hold, so the loop starts at its lock point
 - `locked_pe_ps` (row locked_phase_error, third review T3): the mean detector phase error over the
   cold lock's last 0.15 us (22 edges).
 - **Power by block**: top/powlo_analog.sp feeds each block through its own 0 V source; the cold
-  lock averages each over the last 0.3 us; the logic's estimate is added (power_mw). At tt
+  lock averages each over the last 0.3 us; the logic's estimate is added (power_mw; at tt only since
+  it comes from the routed design, the logic). At tt
   (`--out build/signoff/pwtt`, 22 Dec 06:20 to 06:49): buf50 11.552, vco core and bank 6.430,
   cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325, bias 1.196, pfd and phase checks 0.378, cml2cmos 0.156,
   tspcdiv x5 0.082, window_comp 0.055 mW; sum 25.790 = the supply's; with the logic then 27.421 mW.
@@ -1167,7 +1168,7 @@ missing or unparsed report fails the bench. Choices:
 - **Port budgets** from the mean clock arrival (the host shares clk_logic's tree): register bus in
   4.0 ns max, 0.2 min; lock and reg_rdata out 4.0 max; band, hold, icp, pe_clr 9.0 max (there
   before the next reference edge where the pfd acts on hold). Drivers inv_1 (buf_2 for the bus and
-  rst_n); loads from the receiving gates (band[4:0] 0.15 to 0.035 pF, the others 0.02 to 0.03 pF).
+  rst_n; the clocks above); loads from the receiving gates (band[4:0] 0.15 to 0.035 pF, the others 0.02 to 0.03 pF).
 - **Corners**: slow ss_100C_1v60, fast ff_n40C_1v95 (the kit ships no ss 1.71 V 125 C nor ff 1.89 V
   -40 C); near 1.6 V the kit's ss cells are slower cold than hot, and ss_100C_1v60 is slower than
   the slow corner on both counts. Margins: hold 0.1 ns, setup 0.2 ns.
