@@ -154,8 +154,8 @@ the first bias cell, before T1, so ib_vco and ib_buf are those of the table abov
 | bias_ma; bias_pd_ua | 0.600; 0.002 | 0.581; 0.082 | 0.649; 0.0002 | |
 | blocks_mw (bias, window_comp, hold_switch) | 1.134 | 1.046 | 1.288 | 1.4 at tt |
 
-With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): ib_cp, vmid and the thresholds
-within 0.01 uA and 0.1 mV of these; bias_ma 0.666 / 0.609 / 0.751 (0.927 fast_hot, 0.520 slow_cold).
+With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): the same within 0.01 uA and 0.1 mV;
+bias_ma 0.666 / 0.609 / 0.751 (0.927 fast_hot, 0.520 slow_cold).
 
 Icp x R1 at the design code 12 (pfdcp bench, CI run of 0f92676; the same to 5 digits on commit
 50e04a4): 7.566 / 7.584 / 7.579 V at -40 / 27 / 125 C at tt, 7.572 / 7.605 / 7.608 at slow,
@@ -267,9 +267,9 @@ Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4 or 1.
 vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's 3 kOhm and Ron).
 
 Hold engaging from a window edge pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376 mV for a
-few ns; the switch empties C2 through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us), and
-with it ib_cp (back within 1 % after 1.2 us). Settled in the fourth review: ib_vco and ib_buf come
-off a replica and move at most 0.28 %; ib_cp serves a pump that is off in hold (bias).
+few ns; C2 empties through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us). Settled in the
+fourth review: ib_vco and ib_buf, which followed it, come off a replica; ib_cp still follows,
+for a pump that is off in hold (bias).
 
 ### Open
 
@@ -363,12 +363,11 @@ side would simulate four times the devices in each transient.
   code 0 against 31: 381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec
   02:21).
 - **The phase checks' loads (fourth review)**: a phase_check on up and dn with pe_clr low (as in
-  lock), a second on upb and dnb, cleared, output open, as on the top level; both on vdd, so Vpc
-  still reads pfd + cp alone; the latch cleared by .ic (failure 15). Commit ee5c8b6, 22 Dec: nominal
-  (20:16 to 20:35) spur_dbc -67.326 / -67.084 / -67.772 dBc (CI run of 9d8f4d9: -67.35 / -67.11 /
-  -67.77), static_phase_error_ps 7.594 / 13.650 / 8.867 (7.638, 13.55, 8.93 before), pfdcp_power_mw
-  2.0088 at tt (2.0054); slow with 30 samples (20:16 to 20:47) 29.5657 ps (sample 8, 30 valid;
-  another draw than the CI run's 28.28), spur -67.0839 dBc: met.
+  lock) and one on upb and dnb, cleared, output open, as on the top level; both on vdd, so Vpc still
+  reads pfd + cp alone; the latch cleared by .ic (failure 15). Rows rerun (commit ee5c8b6, 22 Dec
+  20:16 to 20:47; figures in the review table, fourth review): spur and nominal static error moved
+  at most 0.03 dB and 0.1 ps; slow's worst of 30 samples 29.57 ps (another draw than the CI run's
+  28.28): met. pfdcp_power_mw 2.0088 at tt (2.0054).
 
 ### Design failures and fixes
 
