@@ -1,5 +1,5 @@
-vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's capacitance, supply pushing
-* Rows range_low, range_high, band_overlap, device_voltage, tank_swing, supply_pushing.
+vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's capacitance, supply pushing, temperature drift
+* Rows range_low, range_high, band_overlap, device_voltage, tank_swing, supply_pushing, temperature_drift.
 * The oscillator fixture (vco on its coil, centre tap at the oscillator's supply; the bias cell;
 * buf50 into 10 nF and 50 Ohm) with the first divider, cmldiv_a, on the tank. The oscillator, its
 * coil and the buffer on their own supply source (Vosc, to read their current), the bias cell and
@@ -22,6 +22,12 @@ vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's
 * 5. Supply pushing in the band of 3, vtune 0.9 V held: a 10 mV peak sine at 20 MHz on both
 *    supplies; 3 ns to start, then 3 periods of the tone (153 ns at 4 ps); the tank's difference
 *    is written to push.txt.
+* 6. Temperature drift (row temperature_drift, the fourth review V2), at tt, slow and fast: every
+*    band at -40 and at 125 C (ngspice's option temp; a check diode shows the models move and
+*    finds the corner's own temperature), vtune 0.9 V and 0.3 V steps toward the other
+*    temperature's frequency at 0.9 V (0.1 V steps in the band nearest 4.8 GHz); drift.csv.
+* 7. At fast_hot only: Kvco in the band nearest 4.8 GHz at vdd 1.71 V (the fourth review's lesser
+*    point), vtune 0.5 to 1.3 V in 0.2 V steps, printed beside the 1.89 V steps.
 * Device voltage (row device_voltage, review L3, the third review T4): at vtune 0, 0.5, 1.3 V and
 * vdd in every band, the settled window of each run (cutout, the run's own samples) is written
 * with every node voltage as dv_cCODE_vVT.raw (VT in hundredths of a volt); the post script reads
@@ -35,10 +41,12 @@ vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's
 * band_width_lock_min_mhz, step_ratio_max, margin_low_pct, margin_high_pct, ivdd_ma (vco and
 * buf50 supply, largest over the band runs), vtune_cap_ff, out_pk_mv and out_dbm (the buffer's
 * peak output on the 50 Ohm load after the 10 nF coupling, the band nearest 4.8 GHz at 0.9 V, over
-* the same settled window), npts (time points of every transient).
+* the same settled window), npts (time points of every transient); at fast_hot kvco_1v71_band,
+* kvco_1v71_f0v9_ghz, kvco_1v71_min_mhz_v, kvco_1v71_max_mhz_v and kvco_1v89_min_mhz_v.
 * Written: bands.csv and kvco_fine.csv. The post script (benches/vco_post.py) adds max_device_v,
 * max_device_band, max_device_vtune, max_varactor_3v3_v, pushing_mhz_v (a least-squares fit of
-* the period frequencies) and points_per_s, and writes device_v.csv.
+* the period frequencies), drift_mv, drift_band, drift_from_c, drift_near_band_mv and
+* drift_interp_err_mv (tt, slow and fast) and points_per_s, and writes device_v.csv.
 * A run that is not settled, a measure that fails or a band that does not rise with vtune prints
 * no figure.
 .include fixtures/oscillator.sp
@@ -56,6 +64,11 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 0
+* the models' temperature check (step 6): a diode-connected nfet_01v8_lvt at 10 uA, apart from the
+* oscillator; its Vgs at the corner's own temperature, at -40 and at 125 C shows that the
+* temperature set in .control moves the models, and which of the three the corner's own is
+Ichk 0 chk 10u
+Xchk chk chk 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
 * start-up kick: 2 mA for 50 ps across the tank (100 fC, about 70 mV)
 Ik tankp tankn PWL(0 0 10p 2m 60p 2m 70p 0)
 .options method=trap reltol=1e-4
@@ -73,6 +86,47 @@ let po = vector(160)*0
 let ivdd = 0
 let npts = 0
 let bad = 0
+* the models' temperature check (step 6): the check diode's Vgs at the corner's own temperature,
+* at -40 and at 125 C (option temp), then back to the corner's own, checked
+* vchk: the check diode's Vgs at the corner's own temperature, at -40 and at 125 C
+let vchk = vector(4)*0
+let tcorner = 27
+let drun = 0
+op
+let vchk[0] = v(chk)
+destroy all
+option temp=-40
+op
+let vchk[1] = v(chk)
+destroy all
+option temp=125
+op
+let vchk[2] = v(chk)
+destroy all
+if abs(vchk[0] - vchk[1]) lt 1e-6
+  let tcorner = -40
+end
+if abs(vchk[0] - vchk[2]) lt 1e-6
+  let tcorner = 125
+end
+let chk0 = vchk[0]*1e3
+let chkc = vchk[1]*1e3
+let chkh = vchk[2]*1e3
+echo "vco: temperature check, the check diode's Vgs: $&chk0 mV at the corner's own temperature, $&chkc mV at -40 C, $&chkh mV at 125 C; the corner's own taken as $&tcorner C"
+if abs(vchk[1] - vchk[2]) lt 0.05
+  echo "vco: the models' temperature does not move (the check diode's Vgs at -40 and 125 C)"
+  let bad = bad + 1
+end
+* back to the corner's own temperature, checked
+set ctmp = "$&tcorner"
+option temp=$ctmp
+op
+let vchk[3] = v(chk)
+destroy all
+if abs(vchk[3] - vchk[0]) gt 1e-9
+  echo "vco: the corner's own temperature was not restored (taken as $&tcorner C)"
+  let bad = bad + 1
+end
 * the job list: band code, vtune, 1 for a short run; jobs of steps 2 and 3 are added when known
 let jc = vector(200)*0
 let jv = vector(200)*0
@@ -271,6 +325,199 @@ if nlock gt 0
   destroy all
 end
 
+* 6. temperature drift (row temperature_drift, the fourth review V2), at tt, slow and fast only:
+* the corner's own temperature is found from the check diode (the one of -40 and 125 C whose Vgs
+* it matches, else 27 C), its process from vdd (1.8 V tt, 1.71 V ss, 1.89 V ff), so the row's
+* three corners run it and fast_hot and slow_cold (the same process and supply as fast and slow:
+* the same figure) do not. Every band at -40 and at 125 C (option temp, checked above): vtune
+* 0.9 V at both; then, at each temperature, steps of 0.3 V from 0.9 V toward the other
+* temperature's frequency at 0.9 V until a run reaches it (at most 0 V or vdd). In the band nearest
+* 4.8 GHz also 0.1 V steps over the same span, for the interpolation's error. Each run is a band
+* run (9 ns, the same settling checks); written to drift.csv, the post script interpolates.
+if abs(vd - 1.8) lt 0.01
+  let drun = 1
+end
+if (abs(vd - 1.71) lt 0.01) and (tcorner eq 125)
+  let drun = 1
+end
+if (abs(vd - 1.89) lt 0.01) and (tcorner eq -40)
+  let drun = 1
+end
+if (drun eq 1) and (nlock gt 0)
+  echo "temp_c,code,vtune_v,f_ghz" > drift.csv
+  * the supplies' tone of step 5 off again
+  set vdv = "$&vd"
+  alter @vosc[sin] = [ $vdv 0 20e6 ]
+  alter @vaux[sin] = [ $vdv 0 20e6 ]
+  * f9: each band's frequency at 0.9 V, index 32*ti + code (ti 0: -40 C, 1: 125 C)
+  let f9 = vector(64)*0
+  let dn = vector(64)*0
+  let ext = 0
+  while ext lt 19
+    let ti = 0
+    while ti lt 2
+      let tv = -40 + 165*ti
+      set tvs = "$&tv"
+      option temp=$tvs
+      let c = 0
+      while c lt 32
+        let k = 32*ti + c
+        let ko = 32*(1 - ti) + c
+        let dir = 1 - 2*(f9[ko] lt f9[k])
+        let vtv = 0.9 + dir*0.3*ext
+        if c eq near
+          * the fine check band: 0.1 V steps
+          let vtv = 0.9 + dir*0.1*ext
+        end
+        if vtv lt 0
+          let vtv = 0
+        end
+        if vtv gt vd
+          let vtv = vd
+        end
+        if dn[k] eq 0
+          * each drift run from the circuit's fresh state (reset): started from the previous run's
+          * end, the operating point at the other temperature failed (Newton, gmin and source
+          * stepping; tt, -40 C, code 16) and the transient operating point did not end; from the
+          * fresh state it converges, as the check's at the start of the deck. reset undoes the
+          * temperature and every alter: all are set again here
+          reset
+          option temp=$tvs
+          alter @vosc[sin] = [ $vdv 0 20e6 ]
+          alter @vaux[sin] = [ $vdv 0 20e6 ]
+          let b0 = vd*(floor(c/1) - 2*floor(c/2))
+          let b1 = vd*(floor(c/2) - 2*floor(c/4))
+          let b2 = vd*(floor(c/4) - 2*floor(c/8))
+          let b3 = vd*(floor(c/8) - 2*floor(c/16))
+          let b4 = vd*(floor(c/16) - 2*floor(c/32))
+          alter vt dc = $&vtv
+          alter vb0 dc = $&b0
+          alter vb1 dc = $&b1
+          alter vb2 dc = $&b2
+          alter vb3 dc = $&b3
+          alter vb4 dc = $&b4
+          save v(tankp) v(tankn)
+          tran 4p 9n 0 4p
+          let npts = npts + length(time)
+          let vdf = v(tankp) - v(tankn)
+          meas tran ta when vdf=0 rise=14 >> meas.log
+          meas tran tb when vdf=0 rise=22 >> meas.log
+          meas tran tc2 when vdf=0 rise=30 >> meas.log
+          meas tran hi1 max vdf from=$&ta to=$&tb >> meas.log
+          meas tran lo1 min vdf from=$&ta to=$&tb >> meas.log
+          meas tran hi2 max vdf from=$&tb to=$&tc2 >> meas.log
+          meas tran lo2 min vdf from=$&tb to=$&tc2 >> meas.log
+          let fa = 8/(tb - ta)
+          let fb = 8/(tc2 - tb)
+          let f = 16/(tc2 - ta)
+          let sa = (hi1 - lo1)/2
+          let sb = (hi2 - lo2)/2
+          let smax = sa*(sa ge sb) + sb*(sb gt sa)
+          if abs(fa - fb)/f gt 5e-4
+            echo "vco: drift, code $&c, $&tv C, vtune $&vtv V: frequency not settled ($&fa then $&fb Hz)"
+            let bad = bad + 1
+          end
+          if abs(sa - sb)/smax gt 0.02
+            echo "vco: drift, code $&c, $&tv C, vtune $&vtv V: swing not settled ($&sa then $&sb V)"
+            let bad = bad + 1
+          end
+          let fg = f/1e9
+          echo "$&tv,$&c,$&vtv,$&fg" >> drift.csv
+          if ext eq 0
+            let f9[k] = fg
+          else
+            * reached the other temperature's frequency at 0.9 V, or the rail
+            if (dir*(fg - f9[ko]) ge 0) or (vtv le 0) or (vtv ge vd)
+              let dn[k] = 1
+            end
+            * the check band goes on to the coarse grid's own end (0.3 V steps)
+            if (c eq near) and (dn[k] eq 1) and (ext - 3*floor(ext/3) ne 0)
+              let dn[k] = 0
+            end
+          end
+          destroy all
+        end
+        let c = c + 1
+      end
+      let ti = ti + 1
+    end
+    let ext = ext + 1
+  end
+  let nopen = 0
+  let k = 0
+  while k lt 64
+    if dn[k] eq 0
+      let nopen = nopen + 1
+    end
+    let k = k + 1
+  end
+  if nopen gt 0
+    echo "vco: drift: $&nopen band and temperature sweeps did not reach the other temperature's frequency"
+    let bad = bad + 1
+  end
+  option temp=$ctmp
+end
+
+* 7. Kvco at vdd 1.71 V at fast_hot (the fourth review's lesser point; printed, not a row): the
+* band nearest 4.8 GHz at 0.9 V (at 1.89 V), vtune 0.5 to 1.3 V in 0.2 V steps, both supplies at
+* 1.71 V; printed beside the same band's 1.89 V steps (the fine grid above)
+let klo = 0
+if (abs(vd - 1.89) lt 0.01) and (tcorner eq 125) and (near ge 0)
+  let klo = 1
+  let fl = vector(5)*0
+  let vl = 1.71
+  let c = near
+  let b0 = vl*(floor(c/1) - 2*floor(c/2))
+  let b1 = vl*(floor(c/2) - 2*floor(c/4))
+  let b2 = vl*(floor(c/4) - 2*floor(c/8))
+  let b3 = vl*(floor(c/8) - 2*floor(c/16))
+  let b4 = vl*(floor(c/16) - 2*floor(c/32))
+  alter vb0 dc = $&b0
+  alter vb1 dc = $&b1
+  alter vb2 dc = $&b2
+  alter vb3 dc = $&b3
+  alter vb4 dc = $&b4
+  alter vosc dc = 1.71
+  alter vaux dc = 1.71
+  alter @vosc[sin] = [ 1.71 0 20e6 ]
+  alter @vaux[sin] = [ 1.71 0 20e6 ]
+  let iv = 0
+  while iv lt 5
+    let vtv = 0.5 + 0.2*iv
+    alter vt dc = $&vtv
+    save v(tankp) v(tankn)
+    tran 4p 9n 0 4p
+    let npts = npts + length(time)
+    let vdf = v(tankp) - v(tankn)
+    meas tran ta when vdf=0 rise=14 >> meas.log
+    meas tran tb when vdf=0 rise=22 >> meas.log
+    meas tran tc2 when vdf=0 rise=30 >> meas.log
+    let fa = 8/(tb - ta)
+    let fb = 8/(tc2 - tb)
+    let f = 16/(tc2 - ta)
+    if abs(fa - fb)/f gt 5e-4
+      echo "vco: 1.71 V, vtune $&vtv V: frequency not settled ($&fa then $&fb Hz)"
+      let bad = bad + 1
+    end
+    let fl[iv] = f/1e9
+    destroy all
+    let iv = iv + 1
+  end
+  let kl = vector(4)
+  let kh = vector(4)
+  let iv = 0
+  while iv lt 4
+    let kl[iv] = (fl[iv+1] - fl[iv])/0.2*1e3
+    let kh[iv] = (fr[32*(iv+1) + near] - fr[32*iv + near])/0.2*1e3
+    let iv = iv + 1
+  end
+  echo "vco: band $&near, Kvco on 0.2 V steps over vtune 0.5 to 1.3 V at 1.71 V: $&kl MHz/V; at 1.89 V: $&kh MHz/V"
+  let kvl_min = vecmin(kl)
+  let kvl_max = vecmax(kl)
+  let kvh_min = vecmin(kh)
+  let f9l = fl[2]
+end
+
 * ---- figures ----
 * the band edges, widths, overlaps and steps (code 0 is the highest band)
 let f05 = fr[0,31]
@@ -425,6 +672,13 @@ if bad eq 0
   let odbm = 10*log10((opk*1e-3)^2/(2*50)/1e-3)
   echo "out_pk_mv = $&opk"
   echo "out_dbm = $&odbm"
+  if klo eq 1
+    echo "kvco_1v71_band = $&near"
+    echo "kvco_1v71_f0v9_ghz = $&f9l"
+    echo "kvco_1v71_min_mhz_v = $&kvl_min"
+    echo "kvco_1v71_max_mhz_v = $&kvl_max"
+    echo "kvco_1v89_min_mhz_v = $&kvh_min"
+  end
   echo "npts = $&npts"
 end
 rusage all

@@ -19,6 +19,17 @@ least-squares fit to a cubic in time (the slow settling of the varactor bias fil
 start) plus a sine and a cosine at 20 MHz gives the deviation's peak, divided by 10 mV:
 pushing_mhz_v.
 
+Temperature drift (row temperature_drift, the fourth review V2): from drift.csv (every band at
+-40 and at 125 C, vtune 0.9 V and steps of 0.3 V toward the other temperature's frequency at 0.9 V;
+the band nearest 4.8 GHz in 0.1 V steps), for each band and each direction, the other
+temperature's frequency at 0.9 V is found on this temperature's points by linear interpolation
+between the two adjacent points that bracket it; the vtune change from 0.9 V, the largest over
+bands and both directions, is drift_mv, with drift_band and drift_from_c (the temperature at which
+the lock was made). drift_interp_err_mv: in the band nearest 4.8 GHz, the difference between the
+0.3 V grid's figure and the 0.1 V grid's (the interpolation's error, both directions). The deck
+writes drift.csv only at tt, slow and fast (process and supply from vdd, the temperature found by
+its check); there it must exist.
+
 points_per_s: the deck's npts (every transient's time points) over the process's elapsed time
 ('rusage all' in run.log).
 
@@ -243,6 +254,69 @@ def pushing():
     print(f"pushing_mhz_v = {dev / PUSH_A / 1e6:.1f}")
 
 
+def drift():
+    """The temperature drift figures (module docstring); None where the deck does not run them."""
+    t = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    runs = (abs(VDD - 1.8) < 0.01 or (abs(VDD - 1.71) < 0.01 and t == 125)
+            or (abs(VDD - 1.89) < 0.01 and t == -40))
+    path = os.path.join(DIR, "drift.csv")
+    if not runs:
+        return
+    if not os.path.exists(path):
+        fail("drift.csv was not written by the simulation")
+    pts = {}
+    with open(path) as fh:
+        for line in fh.read().splitlines()[1:]:
+            tc, c, vt, f = line.split(",")
+            pts.setdefault((int(round(float(c))), int(round(float(tc)))), []).append((float(vt), float(f)))
+    codes = sorted({c for c, _ in pts})
+    if len(codes) != 32 or any((c, tc) not in pts for c in codes for tc in (-40, 125)):
+        fail(f"drift.csv: {len(codes)} bands, not every band at both temperatures")
+    f09 = {}
+    for key, p in pts.items():
+        at = [f for v, f in p if abs(v - 0.9) < 1e-6]
+        if not at:
+            fail(f"drift.csv: band {key[0]} at {key[1]} C has no run at 0.9 V")
+        f09[key] = at[0]
+
+    def held(p, target):
+        p = sorted(set(p))
+        for (v0, f0), (v1, f1) in zip(p, p[1:]):
+            if f1 <= f0:
+                fail(f"drift: frequency does not rise with vtune ({v0} to {v1} V)")
+            if f0 <= target <= f1:
+                return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+        return None
+
+    counts = {c: sum(len(pts[(c, tc)]) for tc in (-40, 125)) for c in codes}
+    near = max(codes, key=lambda c: counts[c])   # the 0.1 V check band has the most points
+    worst, err, near_mv = (-1.0, None, None), 0.0, 0.0
+    for c in codes:
+        for t_from, t_to in ((-40, 125), (125, -40)):
+            p = pts[(c, t_to)]
+            v = held(p, f09[(c, t_from)])
+            if v is None:
+                fail(f"drift: band {c}, its {t_from} C frequency at 0.9 V not reached at {t_to} C")
+            mv = abs(v - 0.9) * 1e3
+            if c == near:
+                coarse = [(x, f) for x, f in p if abs((x - 0.9) / 0.3 - round((x - 0.9) / 0.3)) < 1e-6
+                          or x <= 1e-9 or x >= VDD - 1e-9]
+                vc = held(coarse, f09[(c, t_from)])
+                if vc is None:
+                    fail(f"drift: band {c}, the 0.3 V grid does not reach its frequency")
+                err = max(err, abs(vc - v) * 1e3)
+                near_mv = max(near_mv, mv)
+            if mv > worst[0]:
+                worst = (mv, c, t_from)
+    log(f"drift: {len(codes)} bands; largest {worst[0]:.1f} mV in band {worst[1]} from a lock at "
+        f"{worst[2]} C; band {near} (0.1 V grid) {near_mv:.1f} mV, the 0.3 V grid differs by {err:.1f} mV")
+    print(f"drift_mv = {worst[0]:.1f}")
+    print(f"drift_band = {worst[1]:d}")
+    print(f"drift_from_c = {worst[2]:d}")
+    print(f"drift_near_band_mv = {near_mv:.1f}")
+    print(f"drift_interp_err_mv = {err:.1f}")
+
+
 def points_per_s(text):
     npts = re.findall(r"^npts = (\S+)", text, re.M)
     secs = re.findall(r"Total elapsed time \(seconds\) = (\S+)", text)
@@ -258,6 +332,7 @@ def main():
         fail("the deck printed no figures (a run not settled or a check failed: run.log)")
     device_voltage()
     pushing()
+    drift()
     points_per_s(text)
 
 
