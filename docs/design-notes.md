@@ -585,9 +585,61 @@ the vco bench, with cmldiv_a's latches loading the tank, 4.602). `signoff run -j
 signoff/vco.toml` (from 20:35): SIGNOFF OPEN with two pending rows (range_margin: no layout;
 range_margin/schematic); signoff serves it. The figures move when V2 lands in cells/vco.sp.
 
-### Temperature after lock (the fourth review, V2)
+### Temperature after lock (the fourth review, V2): four attempts, row unmet
 
-(folded in after the CI run)
+Row temperature_drift (at most 250 mV, tt, slow and fast): the vtune change that holds a lock's
+frequency (vtune 0.9 V at one end) from -40 to 125 C and back, every band.
+
+The bench (benches/vco.sp, step 6). `option temp=` in `.control` sets the temperature; a
+diode-connected nfet_01v8_lvt at 10 uA beside the oscillator checks it in every run (tt: 646.6 /
+673.8 / 614.3 mV at 27 / -40 / 125 C), so signoff's own temperature line does not override it and
+the models move; the same check finds the corner's own temperature, which with vdd tells tt, slow
+and fast (the drift runs there only; fast_hot and slow_cold share fast's and slow's process and
+supply). Every band at -40 and 125 C at vtune 0.9 V, then 0.3 V steps toward the other end's
+frequency, interpolated linearly; the band nearest 4.8 GHz also in 0.1 V steps: the grid's error
+(drift_interp_err_mv) 3.7 to 5.9 mV. About 400 to 490 s a corner with the drift (218 s before).
+Step 7, at fast_hot only: Kvco in the band nearest 4.8 GHz at vdd 1.71 V beside 1.89 V (a lesser
+point of the same review; printed, no row).
+- Design failure (bench): started from the previous run's end, the operating point at the other
+  temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and the
+  transient operating point ngspice then tries never ended (an oscillator; 15 minutes, killed).
+  Fix: each drift run starts from the fresh circuit (`reset`, then temperature, sources and alters
+  set again); checked at slow (build/signoff/a4_slow, 21:08, 437 s).
+
+The circuit tried: the three varactor gate biases as taps on one ladder whose foot is an lvt Vgs
+multiplier (W 60 L 0.5, weak inversion, about 6 uA from vdd through 77 kOhm), so every tap falls
+about 1.4e-3 of itself a degree (group 2's tap 1.42 / 1.30 / 1.12 V at -40 / 27 / 125 C, tt), faster
+than the thresholds' 1 mV/C, which also takes back the tank's other drift; vpl on a plain vdd
+divider (a falling plate bias raises the off switches' junction capacitance hot: 18 mV more drift,
+tt band 15); the RC filters (0.8 MHz) and the port list kept. Test decks at tt band 15 (vtune 0.5
+to 1.3 V in 0.2 V steps, cold-to-hot / hot-to-cold): fixed fractions of vdd over 0.4 V; multiplier
+W 20: 280 / 250 mV; W 60: 228 / 211; W 60, vpl fixed: 210 / 197; group 3's bias fixed: 340 / 235.
+
+| attempt | change | drift_mv tt / slow / fast | Kvco min fast_hot / max slow_cold (MHz/V) | run |
+|---|---|---|---|---|
+| 1 | multiplier ladder, group 3's tap 0.869 of group 2's | not measured (bench not built) | 87.4 / 136.2 | vco bench, 22 Dec 19:56 |
+| 2 | group 3's tap 0.90 | tt hung (the failure above) / 222.7 / 190.8 | 84.3 / not run | vco bench, 20:04 |
+| 3 | group 3's tap 0.81 (the top of the range at ff 125 C) | 198.3 / 201.0 / 172.5: met | 91.4 / 150.7 | vco bench, 20:29 (cell of 4a83138); slow 21:08 |
+| 4 | attempt 3 with group 3's tap back on a 0.63 vdd divider | 313.4 / 310.1 / 290.0 | 65.0 / 157.7 | vco bench, 21:20 (branch h-vco4, not kept) |
+
+Attempt 3 met the row and every oscillator row at five corners (device voltage 1.932 V at fast,
+pushing 32.0 MHz/V at slow_cold), but the model's bandwidth at fast_hot fell to **1.9002 MHz**
+(limit 2; 2.0556 before), at band 30, vtune 1.3 V, 4.681 GHz, local Kvco 79.8 MHz/V (model bench
+at fast_hot, 22 Dec 20:52; tt 2.284, slow_cold 3.644 met). Cause: the biases follow the lvt
+threshold in process as well as in temperature, so at ff 125 C they are lowest and group 3's step
+falls below the top of the lock range, whose slope falls; at ss -40 C the same tracking makes the
+top steepest (150.7 MHz/V). Attempt 4 took group 3 off the multiplier: the gap between group 2's
+falling step and group 3's fixed one made the spread wider still (65.0 at fast_hot) and the drift
+returned over the limit. So a bias law with less process share is needed: a bandgap-referenced
+CTAT (a PNP's Vbe, whose process spread is small) blended with a fixed share, or group 3 split in
+two steps; not tried.
+
+Kept: the oscillator of the whole-specification landing (fixed fractions of vdd), so that the
+bandwidth row, met before, stays met. The row stays unmet on signoff/pending with its figures: the
+kept oscillator drifts 445.9 mV at slow (band 0, from -40 C) and 420.6 mV at fast (band 16) (vco
+bench on main's cell, 22 Dec 21:28 to 21:40); tt in the CI run. The datasheet states this drift:
+a lock the search leaves near vmid can cross vth_hi (or vth_lo) over the full swing, and the relock
+rule then steps the band.
 
 ### Open
 
