@@ -1,22 +1,20 @@
 # Powlo design notes
 
 How these notes are kept:
-- The interfaces and moved budgets first; then one section a block (bias, window_comp,
-  hold_switch, pfd, cp, lpf, the oscillator with buf50 and the coil, cmldiv_a, cmldiv_b, cml2cmos,
-  tspcdiv, clkbuf, phase_check); the divider chain, the drawn blocks' layout practice, the loop on
-  transistors, the logic, the model, the planted faults and the bench practice. Each gives its
-  choices and reasons, each design failure (cause, fix), every attempt at a missed limit (what
-  changed, its figure, kept or reverted), and what is open. Every figure names its run (bench,
-  corner, commit or CI run, date; all 2026, UTC); "scratch" is a deck under build/, not committed,
-  on signoff's corner header unless said.
+- The interfaces and moved budgets first; then one section a block (bias to phase_check), the
+  divider chain, the drawn blocks' layout practice, the loop on transistors, the logic, the model,
+  the planted faults and the bench practice. Each gives its choices and reasons (a size's reason
+  stands beside its device in the cell, and is not repeated here), each design failure (cause,
+  fix), every attempt at a missed limit (what changed, its figure, kept or reverted), and what is
+  open. Every figure names its run (bench, corner, commit or CI run, date; all 2026, UTC);
+  "scratch" is a deck under build/, not committed, on signoff's corner header unless said.
 - The signed-off figures are those of README's results table (CI run of 9d8f4d9, SIGNOFF PASS,
   22 Dec 2026). A figure here is the one a choice rests on, and may be older; where a later run
-  changed it, the later one is given. The fourth review's work (V1, V2 and its lesser points, 22
-  Dec) is from bench runs named by commit and hour, before the whole CI run of its merge.
-- The history of runs (the narrative of each CI run, superseded intermediate figures, the
-  equivalence runs of each bench rewrite figure by figure) is in git: `git log -p
-  docs/design-notes.md`. The benches' and runs' minutes are in docs/cost.md; the review items and
-  their tests in docs/review.md; the logic's own document in docs/logic.md.
+  changed it, the later one is given. The fourth review's work (22 Dec) is from bench runs named by
+  commit and hour, before the whole CI run of its merge.
+- In git (`git log -p docs/design-notes.md`): the history of runs, superseded intermediate figures,
+  each bench rewrite's equivalence runs. Elsewhere: minutes in docs/cost.md; review items, tests,
+  results and runs in docs/review.md; the logic's own document docs/logic.md.
 - Corners: tt (1.8 V, 27 C); slow (ss, 1.71 V, 125 C, high R and C); fast (ff, 1.89 V, -40 C, low
   R and C); fast_hot (ff, 1.89 V, 125 C, low R and C); slow_cold (ss, 1.71 V, -40 C, high R and C).
 
@@ -68,47 +66,38 @@ R3 C3 = 2.8 ns (C3 the varactors' load). The filter as built differs (lpf).
   while the oscillator bench's 0.4 V chords read 92.0 to 139.0 over the five corners (vco bench,
   22 Dec 01:58 to 02:08, commit 3f41c2e); the bandwidth and phase-margin rows, which the budget
   serves, hold there.
-- **Bias start (1 us).** The bias is ready 2.9 to 3.0 us after pd release at slow_cold (bias; 2981
-  ns with the fourth review's replica); the logic's bias wait is 288 cycles of clk_logic (3.74 us).
+- **Bias start (1 us).** Bias ready 2.9 to 3.0 us after pd release at slow_cold (bias); the logic's
+  bias wait is 288 cycles of clk_logic (3.74 us).
 - **pfd + cp power (1.5 mW).** 1.52 mW at tt at code 7 (pfdcp bench, 20 Dec 09:21); 2.005 mW at
   the design code 12 (pfdcp bench at tt, CI run of 0f92676). Not moved by any document; open.
-- **Logic power (1.0 mW).** logic_mw 1.118 mW at tt by the estimate before place and route (CI run
-  of 9d8f4d9; the power row, which counts it, held at 26.91 mW); 2.451 mW at tt from the routed
-  design (`make logic-power`, 22 Dec 20:51 to 20:57; the logic, power). Missed; the loop bench with
-  the routed estimate has not run.
+- **Logic power (1.0 mW).** 1.118 mW at tt before place and route (CI run of 9d8f4d9; the power row
+  held at 26.91 mW); 2.451 mW routed (the logic, power). Missed; the loop bench with the routed
+  estimate has not run.
 - The divider chain uses 3.9 mW of its 10.5 mW (chain bench at tt, 20 Dec 09:07, schematics).
 
 ## bias
 
-Cell cells/bias.sp. Its figures come from benches/blocks.py (`measure(run)`), which the loop
-bench runs before its transients.
+Cell cells/bias.sp: its header states each part's job and reason, its devices their sizes' reasons.
+Its figures come from benches/blocks.py (`measure(run)`), which the loop bench runs first.
 
 ### Choices
 
-- **Core A**, a beta-multiplier (1x / 4x NMOS, 12.5 kOhm res_high_po, 10 uA a branch, lvt PMOS
-  mirrors) with a current-sense start-up. It gives ib_cmp, the 200 uA of the vb_div replica
-  (nfet_01v8_lvt W 4 L 0.15 diode, 1.9 pF MIM) and the OTAs' tails. Constant-gm: it moves with
-  temperature (62 to 181 uA over the -40..125 C x process grid, scratch, 20 Dec), which is why the
-  oscillator's current no longer comes from it (T1, below). vb_div stays on it.
-- **Core P**, a Kuijk bandgap: one PMOS feeds vbg; equal 100 kOhm resistors go to one vertical
-  PNP (a) and to 16.4 kOhm over 24 PNPs (b); a PMOS-input OTA (lvt, 200 um2 pair) holds a = b
-  through a second NMOS stage. vbg = 1.229 V at tt; 1.2245 to 1.2296 V over -40..125 C at tt, slow
-  and fast (scratch, 20 Dec).
-- **The string.** OTA2 forces vbg onto a tap of a res_high_po_1p41 string (the filter's R1
-  device) carrying 80 uA: taps vth_hi 1.35 V, vref, vmid 0.9 V, vth_lo 0.45 V. ib_cp is 5/8 of the
-  string current, so ib_cp = k vbg / R and Icp x R1 holds. vmid's source resistance is 3 kOhm.
-- **vmid and the thresholds are absolute.** A divider of vdd moves vmid 45 mV with the +-5 %
-  supply and the window with it, while the tuning range and the band plan are absolute voltages.
-  Over the corners the taps move +-3 mV (vmid 0.8968 to 0.9009 V, -40..125 C, three processes,
-  scratch, 20 Dec). Cost: 80 uA (0.14 mW), needed anyway for vmid's 5 kOhm.
-- **The oscillator's current (third review, T1).** ib_vco and ib_buf are each 8 units of core
-  P's string current (vref over res_high_po) plus 2 small units of core P's PTAT branch (VT ln 24 /
-  R0). res_high_po rises about 9 % from -40 to 125 C, so vref / R alone fell with heat on top of
-  the resistor's corner spread; the PTAT share cancels the heat and leaves the resistor's corner.
-  Until the fourth review the 8 units were copied from pf (the string's PMOS gate) through a second
-  mirror; now from a replica (next item). Bias operating points (third review: scratch, each
-  corner's header, 21 Dec 19:33 to 20:41; replica: local runs of blocks.measure on the corner
-  headers, commit 7a5458b, 22 Dec 20:05 to 20:15):
+- **Core A**, a beta-multiplier with a current-sense start-up, gives ib_cmp, the 200 uA of the
+  vb_div replica and the OTAs' tails. Constant-gm, so it moves with temperature (62 to 181 uA over
+  the -40..125 C x process grid, scratch, 20 Dec): the oscillator's current no longer comes from it
+  (T1, below). **Core P**, a Kuijk bandgap (24 PNPs, lvt 200 um2 OTA pair): vbg = 1.229 V at tt;
+  1.2245 to 1.2296 V over -40..125 C at tt, slow and fast (scratch, 20 Dec).
+- **The string**: OTA2 forces vbg onto a tap of a res_high_po_1p41 string (the filter's R1 device,
+  80 uA), so ib_cp (5/8 of it) = k vbg / R and Icp x R1 holds. **vmid and the thresholds are
+  absolute**: a divider of vdd would move vmid 45 mV with the +-5 % supply and the window with it,
+  while the tuning range and the band plan are absolute voltages. Over the corners the taps move
+  +-3 mV (vmid 0.8968 to 0.9009 V, -40..125 C, three processes, scratch, 20 Dec). Cost: 80 uA (0.14
+  mW), needed anyway for vmid's 5 kOhm.
+- **The oscillator's current (third review, T1)**: ib_vco and ib_buf are each 8 units of vref /
+  R(res_high_po) plus 2 small units of core P's PTAT current; res_high_po rises about 9 % from -40
+  to 125 C, and the PTAT share cancels that, leaving the resistor's corner. Operating points (third
+  review: scratch, each corner's header, 21 Dec 19:33 to 20:41; replica: local runs of
+  blocks.measure on the corner headers, commit 7a5458b, 22 Dec 20:05 to 20:15):
 
 | corner | core A, before (uA) | vref / R only | 8 + 2 units | second mirror ib_vco / ib_buf | replica ib_vco / ib_buf | ib_cp |
 |---|---|---|---|---|---|---|
@@ -123,25 +112,22 @@ bench runs before its transients.
   Ohm); the second mirror added about 1 % between ss and ff.
 - **ib_vco and ib_buf off a replica of the string (fourth review, hold engaging).** Off pf (the
   string's PMOS gate) they followed the hold: engaging on a railed vctrl empties C2 into vmid, OTA2
-  moves pf to hold vfb at vref, and every current off pf follows (ib_vco -38.0 / +39.4 %, -3.2 /
-  +3.1 % at 1 us; hold deck at tt on 227e4a7). Now a replica of the string's lower part (XV2 to
-  XV4, no tap) fed by XMV (gate pv, touched by nothing outside the cell) is held at vref by OTA3 (a
-  copy of OTA2), and XOV, XOB mirror pv; the second mirror is gone (about the same current, one loop
-  more). OTA3 takes vref through 200 kOhm and 0.5 pF (failure 14). vmid stays the string's tap, so
-  hold still pulls vctrl to vmid; ib_cp still follows pf, for a pump that is off in hold.
-- **Power-down**: pd = 1 pulls every PMOS gate to vdd and every NMOS gate to vss and disables both
-  start-ups: 0.2 nA to 82 nA (blocks.measure, 20 Dec).
-- **Hold engaging on the replica** (hold deck, benches/looptran.py hold_disturbance: bias, switch,
-  filter, 0.3 pF of varactors, from vctrl at vdd and 0 V; local runs, 7a5458b, 22 Dec 20:05 to
-  20:15): ib_vco and ib_buf (into their receivers' diodes) at most 0.28 % (fast), under 0.01 % at 1
-  us; vmid +588 to +733 / -751 to -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after
-  1.08 (fast) to 1.96 us (slow). Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199,
-  hold_lo_ibvco_pct -0.141.
+  moves pf, and every current off pf follows (ib_vco -38.0 / +39.4 %, -3.2 / +3.1 % at 1 us; hold
+  deck at tt on 227e4a7). Now a replica of the string's lower part, on a gate nothing outside the
+  cell touches, is held at vref by OTA3 through 200 kOhm and 0.5 pF (failure 14); the second mirror
+  is gone. vmid stays the string's tap; ib_cp still follows pf, for a pump that is off in hold. On
+  the replica (hold deck, benches/looptran.py hold_disturbance, from vctrl at vdd and 0 V; same local
+  runs): ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us; vmid +588 to +733 / -751 to
+  -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us (slow).
+  Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141.
+- **Power-down**: every gate to its off rail, both start-ups disabled: 0.2 nA to 82 nA
+  (blocks.measure, 20 Dec).
 
 ### Figures
 
-blocks.measure at tt / slow / fast (a scratch configuration running benches/blocks.py, 20 Dec;
-the first bias cell, before T1, so ib_vco and ib_buf are those of the table above):
+blocks.measure at tt / slow / fast (a scratch configuration running benches/blocks.py, 20 Dec, the
+first bias cell; with the replica, 7a5458b, 22 Dec 20:05 to 20:15, the same within 0.01 uA and 0.1
+mV, bias_ma 0.666 / 0.609 / 0.751, 0.927 fast_hot, 0.520 slow_cold):
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
@@ -154,65 +140,49 @@ the first bias cell, before T1, so ib_vco and ib_buf are those of the table abov
 | bias_ma; bias_pd_ua | 0.600; 0.002 | 0.581; 0.082 | 0.649; 0.0002 | |
 | blocks_mw (bias, window_comp, hold_switch) | 1.134 | 1.046 | 1.288 | 1.4 at tt |
 
-With the replica (local runs, 7a5458b, 22 Dec 20:05 to 20:15): the same within 0.01 uA and 0.1 mV;
-bias_ma 0.666 / 0.609 / 0.751 (0.927 fast_hot, 0.520 slow_cold).
-
-Icp x R1 at the design code 12 (pfdcp bench, CI run of 0f92676; the same to 5 digits on commit
-50e04a4): 7.566 / 7.584 / 7.579 V at -40 / 27 / 125 C at tt, 7.572 / 7.605 / 7.608 at slow,
-7.540 / 7.560 / 7.560 at fast: 7.540 to 7.608 V, +-0.45 %. ib_cp itself runs 41.8 to 59.4 uA
-(k/R by intent; the pump must take it).
-
-Other checks (scratch decks, 20 Dec, first bias cell):
-- Start-up from 0 V with supply ramps of 10 ns to 10 us at tt, slow, fast, ss -40 C, ff 125 C, and
-  pd released with the supply up: every case ends at the operating point.
-- Loop gain: core P crosses at 1.7 / 1.3 / 2.4 MHz with 63 / 67 / 59 deg (tt / slow / fast); the
-  string loop at 2.8 / 2.0 / 3.9 MHz with 64 / 69 / 58 deg.
-- Mismatch (kit MC_MM_SWITCH = 1, tt, 30 seeds): vbg sigma 0.88 %, Icp x R1 1.16 %, vmid 8.0 mV,
-  vth_hi 12.3 mV, vth_lo 4.3 mV. Not a sign-off row.
-- Output current noise at tt: ib_vco 277 / 114 / 59 / 16 pA/rtHz at 10 kHz / 100 kHz / 1 MHz /
-  10 MHz; ib_cp 21 / 17 / 17 / 5. The oscillator filters its tail gate for this (vco).
+Icp x R1 at the design code 12 (pfdcp bench, CI run of 0f92676; the same to 5 digits on 50e04a4):
+7.566 / 7.584 / 7.579 V at -40 / 27 / 125 C at tt, 7.572 / 7.605 / 7.608 at slow, 7.540 / 7.560 /
+7.560 at fast: +-0.45 %. ib_cp itself runs 41.8 to 59.4 uA (k/R by intent; the pump takes it).
+Other checks (scratch decks, 20 Dec, first bias cell): start-up from 0 V with supply ramps of 10 ns
+to 10 us at tt, slow, fast, ss -40 C, ff 125 C, and from pd with the supply up: every case ends at
+the operating point. Loop gain: core P 1.7 / 1.3 / 2.4 MHz with 63 / 67 / 59 deg (tt / slow /
+fast); the string loop 2.8 / 2.0 / 3.9 MHz with 64 / 69 / 58 deg. Mismatch (MC_MM_SWITCH = 1, tt,
+30 seeds; no row): vbg sigma 0.88 %, Icp x R1 1.16 %, vmid 8.0 mV, vth_hi 12.3 mV, vth_lo 4.3 mV.
+Current noise at tt: ib_vco 277 / 114 / 59 / 16 pA/rtHz at 10 kHz / 100 kHz / 1 MHz / 10 MHz;
+ib_cp 21 / 17 / 17 / 5; the oscillator filters its tail gate for this (vco).
 
 ### Start-up and bias ready
 
 Final cell (scratch transients, 21 Dec 20:41): from a 10 ns supply ramp, ib_vco at 90 % at 0.88 us
-at slow_cold (0.34 to 0.64 us elsewhere; 7.6 % overshoot at fast_hot). With the oscillator,
-buffer and dividers: the tail current at 90 % at 2.01 us at slow_cold, 1.22 us at fast_hot; vb3 of
-the varactor ladder within 5 % at 1.92 us at slow_cold. From pd release with the supply up (the
-model bench's bias deck at slow_cold, by hand; bands: ib_cp 2 %, vmid 5 mV, the oscillator's
-current 10 %): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us. Core P itself starts
-about 1.1 us after pd release at slow_cold; that sets the margin. The start is long because the
-filter's C1 charges through the hold switch and pulls vmid, the string that also sets ib_cp. The
-logic's wait (288 cycles, 3.74 us at the highest reference) is set from these (the logic).
-With the replica (same runs), bias ready from pd release 2013 / 2529 / 1585 / 1396 / 2981 ns (tt /
-slow / fast / fast_hot / slow_cold; 1994 / 2499 / 1570 / 1384 / 2977 before); the model bench's own
-fit at tt (loop bench, 20:21) 2005 ns.
+at slow_cold (0.34 to 0.64 us elsewhere; 7.6 % overshoot at fast_hot); with the oscillator, buffer
+and dividers the tail current at 90 % at 2.01 us at slow_cold, 1.22 us at fast_hot, vb3 of the
+varactor ladder within 5 % at 1.92 us at slow_cold. From pd release with the supply up (the model
+bench's bias deck at slow_cold, by hand; bands: ib_cp 2 %, vmid 5 mV, the oscillator's current 10
+%): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us. Core P starts about 1.1 us after
+pd release; the rest is the filter's C1 charging through the hold switch and pulling vmid, the
+string that also sets ib_cp. The logic's wait is set from these (the logic). With the replica
+(same runs as above), bias ready from pd release 2013 / 2529 / 1585 / 1396 / 2981 ns (tt / slow /
+fast / fast_hot / slow_cold; 1994 / 2499 / 1570 / 1384 / 2977 before); the model bench's own fit
+at tt (loop bench, 20:21) 2005 ns.
 
 ### Design failures and fixes
 
-1. **Self-biased PTAT core starved**: with standard-Vt PMOS (Vsg 1.1 V) the core's NMOS sat in
-   triode, 0.8 uA instead of 5. Fix: lvt PMOS and NMOS in the core.
-2. **Small PNP**: W0p68L0p68 at 5 uA added 2 to 13 mV to Delta-Vbe (Re 219 Ohm, IKF 33 uA). Fix:
-   the W3p40L3p40 device.
-3. **Model bin fails at ss -40 C**: pfet_01v8 W 0.42 L 20 stops the run ("Pclm is not
-   positive"). Fix: L 8 and L 16 devices only.
-4. **Core A stuck at 2 uA at ss -40 C** (standard-Vt PMOS diode plus the 4x NMOS and RA). Fix: lvt
-   PMOS.
-5. **Start-up 1.2 us**: a 1 uA injector charging 7 pF of mirror gates. Fix: a current-sense
-   start-up (~50 uA injector) and L 1 mirrors in core A: 150 to 240 ns.
-6. **Corner spread of the PTAT core**: its two NMOS saw different Vds, 50 mV on vref. Fix: an OTA
-   holds the two nodes.
+1. **Self-biased PTAT core starved** (standard-Vt PMOS, Vsg 1.1 V: the NMOS in triode, 0.8 uA
+   for 5): lvt PMOS and NMOS. 2. **Small PNP** (W0p68L0p68 at 5 uA: +2 to 13 mV on Delta-Vbe, Re 219
+   Ohm, IKF 33 uA): W3p40L3p40. 3. **Model bin fails at ss -40 C** (pfet_01v8 W 0.42 L 20: "Pclm is
+   not positive"): L 8 and L 16 only. 4. **Core A stuck at 2 uA at ss -40 C**: lvt PMOS.
+5. **Start-up 1.2 us** (a 1 uA injector charging 7 pF of mirror gates): a current-sense start-up
+   (~50 uA injector) and L 1 mirrors in core A: 150 to 240 ns. 6. **Corner spread of the PTAT
+   core** (its two NMOS at different Vds, 50 mV on vref): an OTA holds the two nodes.
 7. **ib_cp mirror 7 % high** (its PMOS Vds ~1 V against 0.45 V in the string). A cascode off a
    string tap was worse (+-1.7 %: lvt Vth moves 0.2 V with temperature). Fix: L 2 for both PMOS
    and W 23 for 24: +-0.7 %.
-8. **vref mismatch sigma 10.8 %** with an OTA-held two-PMOS core (a 1.6 % current mismatch across
-   Ra, times Ra/R0 = 9). Fix: the Kuijk core, a larger OTA pair, low-gm loads, and Delta-Vbe from
-   24 PNPs (Ra/R0 6): 0.88 %.
-9. **Limit cycle at fast** (~0.5 us): the start-up sensed "off" while the core settled and
-   re-injected. Fix: sense threshold 0.5 uA, and the start-up ties the OTA's output to its
-   balanced level instead of pulling pg.
-10. **Core P phase margin 42 to 53 deg.** Fix: OTA1 tail 5 uA, L 2 PMOS at pg, M6 two load devices
-    (no systematic offset): 59 to 67 deg.
-11. **vmid source resistance 4.8 kOhm at slow** with a 60 uA string. Fix: 80 uA: 3.6 kOhm.
+8. **vref mismatch sigma 10.8 %** with an OTA-held two-PMOS core (1.6 % current mismatch times
+   Ra/R0 = 9): the Kuijk core, a larger OTA pair, low-gm loads, 24 PNPs (Ra/R0 6): 0.88 %.
+9. **Limit cycle at fast** (~0.5 us; the start-up sensed "off" while the core settled): sense
+   threshold 0.5 uA, and the start-up ties the OTA's output to its balanced level.
+10. **Core P phase margin 42 to 53 deg**: OTA1 tail 5 uA, L 2 PMOS at pg, M6 two load devices: 59
+    to 67 deg. 11. **vmid source resistance 4.8 kOhm at slow** with a 60 uA string: 80 uA: 3.6 kOhm.
 12. **ib_vco from the string with L 1 mirrors** (T1): the ratio to ib_cp moved from 2.14 (slow) to
     2.66 (fast). Fix: L 2 mirrors (+-17.4 %, still the heat on top of the corner), then the PTAT
     units: three a side gave +-15.4 % with the top at fast_hot (too much PTAT), two +-14.3 %.
@@ -222,22 +192,21 @@ fit at tt (loop bench, 20:21) 2005 ns.
     mirror (one string unit on pf, 46 um2): 2.91 / 2.99 us. With L 2 NMOS in it +-16.1 %; L 4 and
     1.5 PTAT units: +-15.2 %; L 1.5 output mirrors on pf instead: +-16.6 %.
 14. **The replica's reference kicked** (local runs at tt and slow_cold, 22 Dec): when vfb falls 0.2
-    V in a few ns, OTA2's pair pulls vbg through XN22's and XN21's gate-source capacitance (-55 mV
-    for about 20 ns at tt). (1) Replica alone: ib_vco 1.68 %, ib_buf 1.98 %. (2) 50 kOhm, 1.9 pF on
-    OTA2's input: 0.28 %, but slow_cold's start from pd release not settled in the start bench's 4.1
-    us (1.9 pF more on vbg, charged by XPT's 10 uA); 1 pF the same. (3) The same RC on OTA3's input:
-    still not settled (vmid). (4) Kept: 200 kOhm, 0.5 pF on OTA3's input: 0.18 %, ready 2981 ns.
+    V in a few ns, OTA2's pair pulls vbg through its gate-source capacitance (-55 mV for about 20 ns
+    at tt). (1) Replica alone: ib_vco 1.68 %, ib_buf 1.98 %. (2) 50 kOhm, 1.9 pF on OTA2's input:
+    0.28 %, but slow_cold's start from pd release not settled in the start bench's 4.1 us (1.9 pF
+    more on vbg, charged by 10 uA); 1 pF the same. (3) The same RC on OTA3's input: still not
+    settled (vmid). (4) Kept: 200 kOhm, 0.5 pF on OTA3's input: 0.18 %, ready 2981 ns.
 15. **The hold deck from vctrl = vdd at fast_hot** stopped ("ib_cp not back within 1 % by 4 us"):
     the off switch's PMOS leaks into vmid (+6.4 mV), so ib_cp before hold was 2 % off. Fix in the
     bench: judged against the run's settled end; the offset printed (hold_hi_vmid_pre_mv).
 
 ### Open
 
-- ib_vco's spread +-15.2 % against T1's +-15 % (above).
-- The cell's DC solution depends on the solver's path in some decks (the pump bench saw its OTA
-  output at 1.06 V where the steady state is 1.15 V: cp, failure 7).
-- ib_cp follows the hold (it comes from the string, which must hold vmid): back within 1 % 1.08 to
-  1.96 us after hold engages (the deck above), around the band step's 1 us hold.
+- ib_vco's spread +-15.2 % against T1's +-15 % (above). ib_cp follows the hold (it comes from the
+  string, which must hold vmid): back within 1 % 1.08 to 1.96 us after hold engages, around the
+  band step's 1 us hold. The cell's DC solution depends on the solver's path in some decks (the
+  pump bench saw its OTA output at 1.06 V where the steady state is 1.15 V: cp, failure 7).
 
 ## window_comp
 
@@ -261,15 +230,10 @@ Cell cells/hold_switch.sp: lvt transmission gate, NMOS W 4 L 0.15, PMOS W 8 L 0.
 in 0.4 to 1.4 V, so when off the NMOS gate is at least 0.4 V below its source and the PMOS gate at
 least 0.3 V above: only junctions leak. blocks.measure (20 Dec): Ron at most 0.959 / 1.329 / 0.650
 kOhm (tt / slow / fast; limit 2), leakage 0.0010 / 0.0175 / 0.0011 nA at the corner's temperature
-(limit 1 nA at 125 C).
-
-Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4 or 1.4 V): no ringing;
-vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's 3 kOhm and Ron).
-
-Hold engaging from a window edge pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376 mV for a
-few ns; C2 empties through vmid's 3 kOhm, then C1 drains through R1, tau ~0.38 us). Settled in the
-fourth review: ib_vco and ib_buf, which followed it, come off a replica; ib_cp still follows,
-for a pump that is off in hold (bias).
+(limit 1 nA at 125 C). Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4
+or 1.4 V): no ringing; vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's
+3 kOhm and Ron). Engaging from a window edge pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376
+mV for a few ns, then C1 drains through R1, tau ~0.38 us): what follows from it is in bias.
 
 ### Open
 
@@ -279,16 +243,14 @@ for a pump that is off in hold (bias).
 
 ## pfd
 
-Cell cells/pfd.sp. Two dynamic D flip-flops (D = 1) clocked by ref and fb, three stages each: a
-precharge stage cleared by rst, a static NAND(n1, clock) whose fall is the output edge, and an
-output stage that holds while the clock is low and is cleared by rst whatever the clock does (a
-flip-flop cleared only at its first stage keeps up high when the reset comes while ref is
-already low). rst = delayed(qu AND qd) OR hold: a NAND, two inverters of L 0.25 um, and a NAND
-whose second input is hold inverted. Output stage: from a = not q, the true path through an
-always-on transmission gate and the complement through an inverter, each into an equal final
-inverter (24/12 um) that drives about 120 fF of pump switch gates. The up pulse at zero phase
-error (reset_ps) is 297.4 / 380.7 / 229.7 ps (tt / slow / fast; pfdcp bench, CI run of 0f92676),
-above the 150 ps minimum. The phase check and its dummy load up/dn and upb/dnb equally (phase_check).
+Cell cells/pfd.sp (its header and device comments give the stages). Two dynamic D flip-flops
+(D = 1) clocked by ref and fb, three stages each; the output stage is cleared by rst whatever the
+clock does (a flip-flop cleared only at its first stage keeps up high when the reset comes while
+ref is already low). rst = delayed(qu AND qd) OR hold. The true and complement outputs each leave
+through an equal final inverter (24/12 um, about 120 fF of pump switch gates). The up pulse at zero
+phase error (reset_ps) is 297.4 / 380.7 / 229.7 ps (tt / slow / fast; pfdcp bench, CI run of
+0f92676), above the 150 ps minimum. The phase check and its dummy load up/dn and upb/dnb equally
+(phase_check).
 
 Design failure: **unequal pump edges.** The first output stage drove the pump gates from an
 inverter on one side and through a transmission gate on the other: at slow up rose in 179 ps and
@@ -298,38 +260,34 @@ offsets at tt +7.7 / +4.6 / +7.8 ps at vctrl 0.5 / 0.9 / 1.3 V, pfdcp bench `--s
 
 ## cp
 
-Cell cells/cp.sp.
+Cell cells/cp.sp (its header states the structure, device comments each size's reason).
 
 ### Choices
 
 - **Sources**: unit of 50 uA, NMOS 10/1 um and PMOS 32/1 um (Vdsat 0.20 V typical, 0.24 V slow),
   one unit always on and 1, 2, 4, 8 units on icp0..icp3 by switching the group's gates between the
   bias line and the off rail (NMOS pass gates; a PMOS pass gate would not pass vbp = 0.5 V).
-- **Steering**: each bank's current goes through a transmission gate (lvt NMOS 12/0.15, PMOS
-  48/0.15 um) to vctrl or to a dump node; the sources never turn off. Drop 50 mV at 400 uA and
-  1.3 V at slow, where the headroom is set.
-- **Dump follower**: an NMOS-pair and a PMOS-pair five-transistor OTA in parallel (100 uA tails,
-  lvt pairs and lvt mirror loads) hold dump at vctrl from 0.45 to 1.35 V, so the banks' drains
-  (about 0.4 pF PMOS side, 0.2 pF NMOS side) do not share charge with the filter.
-- **Matching loop**: idle, both banks run through dump, so dump - vctrl is Iup - Idn through the
-  follower's 1/gm. The sense reads dump and vctrl through two equal sample-and-hold switches that
-  close only after up and dn have both been idle for a blanking time (3.0 ns at tt, a 7.5 uA copy
-  of the PMOS unit into a small capacitor); two symmetrical OTAs (lvt NMOS pair 8/2, PMOS pair 16/2
-  um, mirrors at L 4 um, 5 uA tails) integrate the difference on Ct = 1.9 pF; vt steers a 10 uA
-  tail into the PMOS diode, so the up current moves only -5 % to +15 %. Unity gain near 0.3 MHz at
-  code 12 (hand estimate, not simulated). This is review L1's attempt 1 (the loop).
+- **Steering** through transmission gates (lvt NMOS 12/0.15, PMOS 48/0.15 um) to vctrl or to a
+  dump node; the sources never turn off. Drop 50 mV at 400 uA and 1.3 V at slow, where the headroom
+  is set. **Dump follower**: an NMOS-pair and a PMOS-pair OTA in parallel (100 uA tails, lvt) hold
+  dump at vctrl from 0.45 to 1.35 V, so the banks' drains (about 0.4 pF PMOS side, 0.2 pF NMOS
+  side) do not share charge with the filter.
+- **Matching loop** (review L1's attempt 1): idle, both banks run through dump, so dump - vctrl is
+  Iup - Idn through the follower's 1/gm. Two equal sample-and-hold switches read dump and vctrl only
+  after up and dn have both been idle for a blanking time (3.0 ns at tt); two symmetrical OTAs (lvt
+  NMOS pair 8/2, PMOS pair 16/2 um, mirrors at L 4 um, 5 uA tails) integrate the difference on Ct =
+  1.9 pF; vt steers a 10 uA tail into the PMOS diode, so the up current moves only -5 % to +15 %.
+  Unity gain near 0.3 MHz at code 12 (hand estimate, not simulated).
 - **Design code 12** (650 uA; rtl/pll_ctrl.sv's reset value, every bench's PUMP_CODE), so that
-  about 400 uA reach the filter as designed (the design review, L2, allows the default to move):
-  a bank's drain switched onto vctrl with the pulse rides on vctrl's step on C2 and, when the
-  switch turns back to dump, takes its part of the charge with it; about C2 / (C2 + Cs) stays (Cs
-  the switched drains and junctions, some 0.4 pF against C2's 0.66 pF), whatever the code. The
-  share on the filter: 0.618 / 0.636 / 0.569, zero-charge offset on the filter -10.1 / -25.0 /
-  +2.1 ps (tt / slow / fast, CI run of 9d8f4d9). At code 7 the model's loop gain had been 1.6 times
-  the transistors' (scratch decks of pfd + cp into the real filter, 20 Dec 15:32 to 15:58: slope
-  about the zero 427 uA held against 256 uA on the filter).
+  about 400 uA reach the filter as designed (the design review, L2, allows the default to move): a
+  bank's drain switched onto vctrl rides on vctrl's step on C2 and, when switched back to dump,
+  takes its part of the charge with it; about C2 / (C2 + Cs) stays (Cs some 0.4 pF against C2's
+  0.66 pF), whatever the code. The share on the filter: 0.618 / 0.636 / 0.569, zero-charge offset on
+  the filter -10.1 / -25.0 / +2.1 ps (tt / slow / fast, CI run of 9d8f4d9). At code 7 the model's
+  loop gain had been 1.6 times the transistors' (scratch decks of pfd + cp into the real filter, 20
+  Dec 15:32 to 15:58: slope about the zero 427 uA held against 256 uA on the filter).
 - The pump's own capacitance on vctrl, idle, with the hold switch: 223 to 275 fF from 3 to 300 MHz
-  (the follower's inputs, the sense gates through their sample switches, junctions; AC at each
-  corner, 21 Dec); the model adds it to C2 (the model).
+  (AC at each corner, 21 Dec); the model adds it to C2 (the model).
 
 ### The detector-and-pump bench (pfdcp)
 
@@ -337,31 +295,23 @@ One plain deck, benches/pfdcp.sp, on the fixture benches/fixtures/detector_pump.
 at code 12, hold switch, ammeter Vm, held source, lpf, the oscillator on its coil, ref and fb, the
 recovery's sink, the filter's AC drive), each measurement's circuit chosen by joints (1 mOhm on,
 1 TOhm off; parameters on_*) with alterparam and reset; benches/pfdcp_post.py fits the filter's
-AC. A deck is one netlist: a second netlist sourced from `.control` carries neither the corner's
-models nor its parameters, `.if` on a parameter breaks the kit's files, and every circuit side by
-side would simulate four times the devices in each transient.
-- `static_phase_error_ps`: zero-charge offset at vctrl 0.5 / 0.9 / 1.3 V held by a source, ref and
-  fb at 150 MHz, the detector's states cleared by .ic (so the first cycle is the steady one,
-  checked against 2 and 3 cycles: within 0.3 ps). Runs a (offset 0), b (a pump-current estimate
-  away, at least 5 ps), c (their secant), then d to j only if c misses the test (at most ten runs a
-  vctrl, within +-1 ns); a zero found on a negative slope is an error naming the polarity. Each
-  run fails if ib_cp moved. Repeatable to about 0.1 fC of some 190 fC a pulse: 0.1 to 0.25 ps.
-- `icp_share`, `offset_filter_ps`: the pump on its real filter at three offsets 20 ps apart about
-  the held zero; each run checks that it starts at vctrl = vc.
-- The recovery (review L1): 1 us with ref 1 ns ahead, then fb at the filter's own zero; offsets
-  0.5, 1, 2 us later against the undisturbed zero moved with vctrl.
-- `kvco_mhz_v`, `spur_dbc` (pfd + cp at each zero into lpf and the oscillator; DFT at fref of the
-  last six cycles after removing the drift), `icp_ua` (DC on the sink: with the sink idle the
-  matching loop sits at its limit, so the up current is read as the charge slope, icp_slope_ua),
-  `icp_r1_v_*` (R1 the filter's own device, temperature in the deck), `lpf_*_mhz` (two zeros and
-  three poles: the varactors' 5 kOhm gate resistors add a doublet near 100 MHz; one zero and two
-  poles missed the fit's 5 % at tt and slow, CI run of 29d1a66). The band search takes the range's
-  end when 4.8 GHz lies outside every band at 0.9 V (code 31 at fast: 4.817 GHz, same run).
-- The oscillator's bank is at code 0 in the filter, recovery and balanced runs: with a code on, no
-  operating point with the .ic was found at fast by any homotopy and ngspice fell back to a
-  transient without it (vctrl from 0.54 V); with code 0 every one converges. A1 on vtune at fast,
-  code 0 against 31: 381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec
-  02:21).
+AC. The deck's header states every measurement, its circuit and its options. Why one netlist: a
+second netlist sourced from `.control` carries neither the corner's models nor its parameters,
+`.if` on a parameter breaks the kit's files, and every circuit side by side would simulate four
+times the devices in each transient. Choices, each with its reason:
+- The zero-charge search starts cleared by .ic (the first cycle is the steady one: within 0.3 ps of
+  2 and 3 cycles); runs a, b (at least 5 ps away), c (secant), then d to j only if c misses (failure
+  13); a zero on a negative slope is an error naming the polarity; a run whose ib_cp moved fails.
+  Repeatable to about 0.1 fC of some 190 fC a pulse: 0.1 to 0.25 ps.
+- `icp_ua` on the sink: with the sink idle the matching loop sits at its limit, so the up current is
+  read as the charge slope (failure 6). `lpf_*_mhz`: two zeros and three poles, since the
+  varactors' 5 kOhm gate resistors add a doublet near 100 MHz; one zero and two poles missed the
+  fit's 5 % at tt and slow (CI run of 29d1a66). The band search takes the range's end when 4.8 GHz
+  lies outside every band at 0.9 V (code 31 at fast: 4.817 GHz, same run).
+- The oscillator's bank at code 0 in the filter, recovery and balanced runs: with a code on, no
+  operating point with the .ic was found at fast by any homotopy (ngspice fell back to a transient
+  from vctrl 0.54 V); with code 0 every one converges. A1 on vtune at fast, code 0 against 31:
+  381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec 02:21).
 - **The phase checks' loads (fourth review)**: a phase_check on up and dn with pe_clr low (as in
   lock) and one on upb and dnb, cleared, output open, as on the top level; both on vdd, so Vpc still
   reads pfd + cp alone; the latch cleared by .ic (failure 15). Rows rerun (commit ee5c8b6, 22 Dec
@@ -371,31 +321,28 @@ side would simulate four times the devices in each transient.
 
 ### Design failures and fixes
 
-1. **pfet_01v8_lvt at L 0.15 um** has no model bin. Fix: the switches' PMOS are pfet_01v8.
-2. **Switch drop** 100 to 190 mV at 400 uA with 8/24 um gates. Fix: lvt NMOS 12, PMOS 48 um.
+1. **pfet_01v8_lvt at L 0.15 um** has no model bin: the switches' PMOS are pfet_01v8.
+2. **Switch drop** 100 to 190 mV at 400 uA with 8/24 um gates: lvt NMOS 12, PMOS 48 um.
 3. **Dump follower out of range**: regular-Vt mirror loads (Vsg 1.2 V) took the NMOS pair out of
-   saturation at 1.3 V; dump ran 67 to 96 mV low: +140 ps at 1.3 V (tt). Fix: lvt mirror loads:
-   +51 ps.
-4. **Follower error from the idle mismatch**: channel-length modulation makes Iup - Idn about
-   +-4 % at the range's ends; through the follower's 1/gm (~0.5 kOhm) into 0.6 pF of drains, 40 to
-   70 ps. Fix: the matching loop (then a trim of the PMOS diode): tt +29 / +8 / +12 ps.
-5. **Operating point of the bias cell**: in decks starting the detector in hold (or moving vctrl
-   with `alter`), ib_cp drifted 60 to 50 uA for over 100 ns and the first cycles' charge was wrong
-   by up to 30 fC. Fix in the bench: start cleared by .ic with hold = 0; fail a run whose ib_cp
-   moves more than 2 mV.
+   saturation at 1.3 V, dump 67 to 96 mV low: +140 ps at 1.3 V (tt). Lvt mirror loads: +51 ps.
+4. **Follower error from the idle mismatch** (channel-length modulation: Iup - Idn about +-4 % at
+   the range's ends, through ~0.5 kOhm into 0.6 pF of drains, 40 to 70 ps): the matching loop (then
+   a trim of the PMOS diode): tt +29 / +8 / +12 ps.
+5. **The bias cell's operating point** in decks starting in hold (or moving vctrl with `alter`):
+   ib_cp drifted 60 to 50 uA for over 100 ns, the first cycles' charge wrong by up to 30 fC. In the
+   bench: start cleared by .ic with hold = 0; a run whose ib_cp moves more than 2 mV fails.
 6. **One-sided DC current**: with only up on, the idle sink pulls dump to the rail and the trim to
-   its limit (430 against 356 uA at slow). Fix: Icp read on the sink; the up current by the charge
-   slope.
+   its limit (430 against 356 uA at slow): Icp read on the sink, the up current by the charge slope.
 7. **Random offset of the sense pairs**: 4/1 and 8/1 um pairs with 1 um mirrors spread 12 ps rms
-   (30 samples, tt). Fix: 8/2 and 16/2 um pairs, mirrors at L 4 um: 6 to 7 ps rms.
+   (30 samples, tt): 8/2 and 16/2 um pairs, mirrors at L 4 um: 6 to 7 ps rms.
 8. **Idle tank under trap** stopped the balanced run: gear there. **A sample balanced at offset
    0** put run b 0.1 fs away (the secant was noise): run b at least 5 ps away.
-10. **Power** 1.69 mW at code 7 with 150 uA follower tails. Fix: 100 uA once the matching loop
-    carried the mismatch.
-11. **A +-10 % trim about 50 uA railed at vctrl 1.3 V** (+15.8 ps). Fix: span -5 % to +15 %.
+10. **Power** 1.69 mW at code 7 with 150 uA follower tails: 100 uA once the matching loop carried
+    the mismatch. 11. **A +-10 % trim about 50 uA railed at vctrl 1.3 V** (+15.8 ps): span -5 % to
+    +15 %.
 12. **The balanced deck stopped at tt** ("timestep too small" at the third edge, node vb4#branch)
-    once the oscillator's tail gate had its RC (CI run of fcbbfc0, 20 Dec). Fix: abstol 1e-13,
-    chgtol 1e-16; A1 moved under 0.1 %.
+    once the oscillator's tail gate had its RC (CI run of fcbbfc0, 20 Dec): abstol 1e-13, chgtol
+    1e-16; A1 moved under 0.1 %.
 13. **The search could not bracket the inverted loop's -150 ps** (the planted fault): the net
     charge is not one line over that span (655 uA near 0, 440 uA near the zero; scratch, 22 Dec
     05:58). Fix (35e411a): runs d to j; the clean design's runs are unchanged to the digit (pfdcp
@@ -415,9 +362,8 @@ side would simulate four times the devices in each transient.
   centre it, not tried.
 - At slow, vctrl 1.3 V, the nominal offset went from -8.8 ps (first pump) to -22.2 ps with the
   sample-and-hold sense; sample-and-hold, blanking and trim authority ruled out; cause not found.
-- The matching loop still reads vctrl's relaxation after one-sided pulses (R1 x C2 = 7.7 ns): the
-  locked offset follows the acquisition's history at slow (the loop, review L1).
-- pfd + cp power 2.005 mW at tt at code 12 against the 1.5 mW budget line.
+- The locked offset follows the acquisition's history at slow (the loop, review L1). pfd + cp
+  power 2.005 mW at tt at code 12 against the 1.5 mW budget line (Budgets moved).
 - The deck does not check that a search transient reached its end (failure 15: only signoff's
   voiding kept a wrong figure out).
 
@@ -436,9 +382,8 @@ Measured with the varactors' load at vtune 0.9 V (pfdcp bench, two zeros and thr
 of 0f92676): zero 0.576 / 0.429 / 0.779 MHz, poles 12.04 / 9.24 / 15.32 and 55.6 / 43.3 / 71.1 MHz
 (tt / slow / fast); with the varactors of attempt 3 (vco) 11.78 and 54.57 MHz at tt (pfdcp at tt,
 22 Dec 02:30). Phase margin: the model's rows (53.09 deg worst, slow_cold, CI run of 9d8f4d9).
-
-Open: the filter's AC run is of lpf and the varactors alone; the pump's load on vctrl is
-measured apart (cp) and carried by the model.
+Open: the filter's AC run is of lpf and the varactors alone; the pump's load on vctrl is measured
+apart (cp) and carried by the model.
 
 ## The oscillator, the coil and buf50
 
@@ -448,34 +393,32 @@ input sizes as loads, buf50 through 10 nF into 50 Ohm) with cmldiv_a's extractio
 
 ### Choices
 
+Each size's reason is beside its device in cells/vco.sp; the main ones:
 - **Coil**: 1.5 nH differential, series R 2.26 Ohm a half for Q = 10 at 4.8 GHz, 100 fF shunt an
   end (Q and shunt are estimates). The tail current is fixed, so the swing is V = (2/pi) I Rp with
   Rp = Q w L: 1.5 nH gives Rp = 340 Ohm in the lowest band (1.0 nH gave 0.52 V). The tank then
   needs 1.20 to 1.78 pF a side against about 0.45 pF of fixed loads; a fixed MIM (345 fF since
   attempt 3 below) sets code 0.
-- **Pair** nfet_01v8_lvt 60/0.15 (gm 21 mS at 2.05 mA, tt; gm/2 x Rp = 3.6 in the lowest band);
-  lvt keeps the tail node at 0.98 V. **Tail** 160/1 against a 4/1 diode, x40; its gate reaches the
-  diode through an RC low-pass of res_high_po and MIM (66 kOhm, pole 290 to 430 kHz), since the
-  bias cell's noise, x40 into the tail and turned into phase by pushing, set the oscillator's
-  noise (failure 10).
-- **Bank**: binary, 18.2 fF a side LSB to 291 fF MSB, each bit two MIMs and a differential
-  nfet_01v8_lvt switch sized for Q = 25 (Ron 730 Ohm um measured at Vgs = vdd, W 5 to 80 um). Off,
-  the plates sit at vpl = 0.56 vdd (a ladder tap, about 1.0 V) through the bbar inverters (lvt
-  PMOS, source and well at vpl), so the junctions are reverse biased and no gate-to-plate voltage
-  passes 1.95 V (review L3). Step about 28 MHz against bands 80 to 115 MHz wide.
+- **Pair** nfet_01v8_lvt 60/0.15 (gm/2 x Rp = 3.6 in the lowest band; lvt keeps the tail node at
+  0.98 V). **Tail** 160/1, x40, its gate through an RC low-pass (66 kOhm, pole 290 to 430 kHz),
+  since the bias cell's noise, x40 into the tail and turned into phase by pushing, set the
+  oscillator's noise (failure 10).
+- **Bank**: binary, 18.2 fF a side LSB to 291 fF MSB, each bit two MIMs and a differential lvt
+  switch sized for Q = 25 (Ron 730 Ohm um measured). Off, the plates sit at vpl = 0.56 vdd through
+  the bbar inverters, so the junctions are reverse biased and no gate-to-plate voltage passes
+  1.95 V (review L3). Step about 28 MHz against bands 80 to 115 MHz wide.
 - **Varactors** (three groups of inversion-mode devices, channel on vtune, gates AC-coupled and
   biased from the ladder): group 1 lvt 17/0.5 um, 345 fF coupling, gate at 0.44 vdd; group 2 lvt
   14/0.5, 250 fF, 0.72 vdd; group 3 a native 3.3 V device (nfet_03v3_nvt 56/0.5, 272 fF) at 0.63
   vdd: its threshold near 0 V places the top step near vtune 1.2 V with its gate near 1.1 V (an lvt
   group there needed a gate above vdd at ss -40 C; failures 4 to 7).
-- **Supply (third review, T2)**: the three gate biases and vpl come from one 10 uA vdd ladder, each
-  tap through 100 kOhm of res_high_po onto 2 pF of MIM (pole 0.8 MHz, below the loop's
-  bandwidth), no DC current in the filter or gate resistors; gate resistors 5 kOhm (the tank's
+- **Supply (third review, T2)**: the gate biases and vpl from one 10 uA vdd ladder, each tap through
+  100 kOhm onto 2 pF (pole 0.8 MHz, below the loop's bandwidth); gate resistors 5 kOhm (the tank's
   common mode reaches a gate about 0.2x at 20 MHz instead of 0.35x, hand estimate).
-- **buf50**: nfet_01v8_lvt follower 120/0.15 on tankp, x70 mirror of ib_buf; the dummy on tankn is
-  the same device with drain and source at vdd (82 fF against the follower's 80; the two halves
-  peak within 4 mV, 48 mV without it). Pad swing +-0.29 V into 50 Ohm at code 16 with the first
-  bias (vco bench at tt, 20 Dec); no bench prints the output level now (the datasheet notes it).
+- **buf50**: lvt follower 120/0.15 on tankp, x70 mirror of ib_buf; a dummy of the same device on
+  tankn (the two halves peak within 4 mV, 48 mV without it). Pad swing +-0.29 V into 50 Ohm at code
+  16 with the first bias (vco bench at tt, 20 Dec); no bench prints the output level now (the
+  datasheet notes it).
 
 ### Figures
 
@@ -489,7 +432,6 @@ The largest 1.8 V device is, at every corner, an on bank switch (band 31, vtune 
 plates dipping below vss): 1.931 V at fast, 19 mV left. At the rails the largest lvt varactor is
 group 2 at vtune 0 (1.868 V at fast); group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most
 1.641 V (max_varactor_3v3_v, not a row: the row covers 1.8 V devices).
-Start-up with the tank: bias (Start-up and bias ready).
 
 ### Design failures and fixes
 
@@ -517,9 +459,8 @@ Start-up with the tank: bias (Start-up and bias ready).
     tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R to speed the start gained 0.5 us but
     left the tail 3 % low at slow: dropped.
 11. **Tail gate filter 99 kOhm with core P's slower current**: the tail at 90 % at 2.70 us at
-    slow_cold. Fix: 66 kOhm (1.93 us).
-12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3 within 5 % at 3.45 us at slow_cold.
-    Fix: 100 kOhm on 10 uA (1.92 us).
+    slow_cold. Fix: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
+    within 5 % at 3.45 us at slow_cold. Fix: 100 kOhm on 10 uA (1.92 us).
 13. **Pushing fit with a straight line for the drift** left 128 kHz rms at slow_cold (the gate
     biases settle through their filter). Fix: a cubic (33 kHz rms). The old circuit's pushing (the
     third review's rerun) was -113 MHz/V; now 7.2 to 33.0 MHz/V (CI run of 9d8f4d9).
@@ -539,45 +480,41 @@ Row model.bandwidth_mhz, 2 to 4 MHz at every lock point at five corners. Missed 
 - **Attempt 1**: the oscillator's current held within about +-15 % (bias, T1): 1.9732 MHz at band
   25, vtune 0.5 V, Kvco 89.5 MHz/V (model bench at fast_hot, commit 369666e, 21 Dec 20:53); on the
   extracted dividers 1.9914 MHz (band 24, 0.5 V, Kvco 90.5; CI run of 0f92676). Missed.
-- **Where the lock points lie** (the model's AC equations recomputed from that run's parameters, to
-  the last digit): fast_hot lowest at vtune 0.5 V (Kvco 90.5 to 99.3), then at 1.3 V (band 28,
-  2.0623 MHz); the pump gives 7 % less current at vctrl 0.5 V than at 1.3 V. slow_cold highest at
-  0.5 V (3.61 MHz, phase margin 52.8 deg). So the lever must lift the slope at 0.5 V at fast_hot
-  without lifting slow_cold. Scratch decks (the model's oscillator fit deck, 22 Dec 01:03 to 01:46),
-  Kvco at 0.45 to 0.55 V, fast_hot band 24 / slow_cold band 4: as built 90.5 / 158.4; group 1's gate
-  0.44 vdd 91.0 / 146.6; group 1 20 % wider 99.3 / 170.9; both 100.5 / 156.7; group 1 17 um at
-  0.44 vdd with 345 fF coupling, group 3 56 um 96.5 / 152.3. The gate alone lowers slow_cold; width
-  alone lifts both. Weighed and not taken: pump code 13 (x1.077 everywhere: slow_cold would reach
-  3.85 MHz and 51.5 deg, estimate) and R1 up (moves the zero, spur and step comparison everywhere).
+- **Where the lock points lie** (the model's AC equations on that run's parameters): fast_hot
+  lowest at vtune 0.5 V (Kvco 90.5 to 99.3), then at 1.3 V (band 28, 2.0623 MHz); the pump gives 7 %
+  less current at 0.5 V than at 1.3 V. slow_cold highest at 0.5 V (3.61 MHz, 52.8 deg). So the
+  lever must lift the slope at 0.5 V at fast_hot without lifting slow_cold. Scratch decks (the
+  model's oscillator fit deck, 22 Dec 01:03 to 01:46), Kvco at 0.45 to 0.55 V, fast_hot band 24 /
+  slow_cold band 4: as built 90.5 / 158.4; group 1's gate 0.44 vdd 91.0 / 146.6; group 1 20 % wider
+  99.3 / 170.9; both 100.5 / 156.7; group 1 17 um at 0.44 vdd with 345 fF coupling, group 3 56 um
+  96.5 / 152.3. Weighed and not taken: pump code 13 (x1.077 everywhere: slow_cold would reach 3.85
+  MHz and 51.5 deg, estimate) and R1 up (moves the zero, spur and step comparison everywhere).
 - **Attempt 2** (commit 899621b, reverted): group 1 20.4 um at 0.44 vdd, group 3 56 um, fixed MIM
   345 fF. Oscillator rows met at five corners; model at fast_hot 2.0700 MHz (22 Dec 01:12). At
-  slow_cold 1.7486 MHz: the model's pump-on-filter deck found no operating point on this cell (gmin
-  and source stepping failed) and measured the pump from vtune 0.659 V, share 0.465 against
-  0.697. A numerical fault of that deck (vctrl has no DC path while the pump idles), but signoff
-  runs it, so the cell could not be kept. (That deck is gone: the model now runs the pfdcp deck,
-  which checks its start; the model.)
+  slow_cold 1.7486 MHz: the model's old pump-on-filter deck found no operating point on this cell
+  and measured the pump from vtune 0.659 V, share 0.465 against 0.697 (a numerical fault: vctrl has
+  no DC path while the pump idles; that deck is gone, the model).
 - **Attempt 3** (commit 3f41c2e, kept): group 1 back to 17 um at 0.44 vdd, its coupling 345 fF (its
   share of the tank's capacitance rises 8 %), group 3 56 um, fixed MIM 345 fF. Oscillator rows met
   at five corners (22 Dec 01:58 to 02:08). Model (22 Dec 01:46 to 02:23): lowest bandwidth 2.2070 /
   2.2123 / 2.0703 / 2.0747 / 2.5434 MHz (tt / slow / fast / fast_hot / slow_cold), highest 3.4780
   (slow_cold), phase margin 53.17 deg at worst; fast_hot's floor now the 1.3 V end (band 28). On the
-  joined tree with the new detector fit 2.0556 MHz at fast_hot (cp.share 0.6153 against 0.6130);
-  signed off 2.06 to 2.59 MHz there (CI run of 9d8f4d9). Met.
+  joined tree 2.0556 MHz at fast_hot (cp.share 0.6153 against 0.6130); signed off 2.06 to 2.59 MHz
+  there (CI run of 9d8f4d9). Met.
 
 ### The oscillator bench (vco)
 
-One plain deck, a job list in `.control`: every band at 0.5 and 1.3 V, 0.9 V in the lock bands,
-0.7 and 1.1 V in the band nearest 4.8 GHz; short runs at vtune 0, 0.5, 1.3 V and vdd in every band
-write each window's node voltages, from which benches/vco_post.py takes every device's largest
-terminal voltage (checking every terminal was written); pushing with a 10 mV, 20 MHz sine on both
-supplies, each tank period fitted to a cubic plus the tone.
+One plain deck, a job list in `.control` (its header lists the steps): every band at 0.5 and 1.3
+V, the lock bands and the band nearest 4.8 GHz at more points; short runs at vtune 0, 0.5, 1.3 V
+and vdd write each window's node voltages, from which vco_post.py takes every device's largest
+terminal voltage (checking every terminal was written); pushing from a supply tone, each tank
+period fitted to a cubic plus the tone.
 
 ### The oscillator's own configuration (signoff/vco.toml, bench osc)
 
 Row range_margin (locked signoff/vco.limits.toml): bench osc, benches/osc.sp, on the oscillator
-fixture with cmldiv_a's input network alone on the tank (the row's definition; bias cell and buf50
-by .include, the configuration listing only vco); every band at vtune 0.5 and 1.3 V with the vco
-bench's band run; an unsettled run or a band not rising prints no figure; 2 to 3 minutes a corner.
+fixture with cmldiv_a's input network alone on the tank (the row's definition); every band at vtune
+0.5 and 1.3 V; an unsettled run or a band not rising prints no figure; 2 to 3 minutes a corner.
 `make test` runs it (UNDRAWN := vco; not run yet). On the schematic (commit b9f812e, cells/vco.sp of
 227e4a7, 22 Dec 19:33 to 20:12) range_margin_pct 5.832 / 4.172 / **1.308** / **2.079** / 5.472 (tt
 / slow / fast / fast_hot / slow_cold; limit 3), the low end setting it (fmin 4.6188 GHz at fast;
@@ -590,16 +527,15 @@ range_margin/schematic); signoff serves it. The figures move when V2 lands in ce
 Row temperature_drift (at most 250 mV, tt, slow and fast): the vtune change that holds a lock's
 frequency (vtune 0.9 V at one end) from -40 to 125 C and back, every band.
 
-The bench (benches/vco.sp, step 6). `option temp=` in `.control` sets the temperature; a
-diode-connected nfet_01v8_lvt at 10 uA beside the oscillator checks it in every run (tt: 646.6 /
-673.8 / 614.3 mV at 27 / -40 / 125 C), so signoff's own temperature line does not override it and
-the models move; the same check finds the corner's own temperature, which with vdd tells tt, slow
-and fast (the drift runs there only; fast_hot and slow_cold share fast's and slow's process and
-supply). Every band at -40 and 125 C at vtune 0.9 V, then 0.3 V steps toward the other end's
-frequency, interpolated linearly; the band nearest 4.8 GHz also in 0.1 V steps: the grid's error
-(drift_interp_err_mv) 3.7 to 5.9 mV. About 400 to 490 s a corner with the drift (218 s before).
-Step 7, at fast_hot only: Kvco in the band nearest 4.8 GHz at vdd 1.71 V beside 1.89 V (a lesser
-point of the same review; printed, no row).
+The bench (benches/vco.sp, step 6; its header gives the method). `option temp=` in `.control` sets
+the temperature, since signoff's own temperature line would override it; a diode-connected lvt
+check device shows the models move (tt: 646.6 / 673.8 / 614.3 mV at 27 / -40 / 125 C) and finds the
+corner's own temperature, which with vdd tells tt, slow and fast (fast_hot and slow_cold share
+fast's and slow's process and supply). Every band at -40 and 125 C at vtune 0.9 V, then 0.3 V
+steps, interpolated linearly; the grid's error (drift_interp_err_mv, from 0.1 V steps in the band
+nearest 4.8 GHz) 3.7 to 5.9 mV. About 400 to 490 s a corner with the drift (218 s before). Step 7,
+at fast_hot only: Kvco at vdd 1.71 V beside 1.89 V (a lesser point of the same review; printed, no
+row).
 - Design failure (bench): started from the previous run's end, the operating point at the other
   temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and the
   transient operating point ngspice then tries never ended (an oscillator; 15 minutes, killed).
@@ -611,9 +547,9 @@ multiplier (W 60 L 0.5, weak inversion, about 6 uA from vdd through 77 kOhm), so
 about 1.4e-3 of itself a degree (group 2's tap 1.42 / 1.30 / 1.12 V at -40 / 27 / 125 C, tt), faster
 than the thresholds' 1 mV/C, which also takes back the tank's other drift; vpl on a plain vdd
 divider (a falling plate bias raises the off switches' junction capacitance hot: 18 mV more drift,
-tt band 15); the RC filters (0.8 MHz) and the port list kept. Test decks at tt band 15 (vtune 0.5
-to 1.3 V in 0.2 V steps, cold-to-hot / hot-to-cold): fixed fractions of vdd over 0.4 V; multiplier
-W 20: 280 / 250 mV; W 60: 228 / 211; W 60, vpl fixed: 210 / 197; group 3's bias fixed: 340 / 235.
+tt band 15). Test decks at tt band 15 (vtune 0.5 to 1.3 V in 0.2 V steps, cold-to-hot /
+hot-to-cold): fixed fractions of vdd over 0.4 V; multiplier W 20: 280 / 250 mV; W 60: 228 / 211;
+W 60, vpl fixed: 210 / 197; group 3's bias fixed: 340 / 235.
 
 | attempt | change | drift_mv tt / slow / fast | Kvco min fast_hot / max slow_cold (MHz/V) | run |
 |---|---|---|---|---|
@@ -629,17 +565,16 @@ at fast_hot, 22 Dec 20:52; tt 2.284, slow_cold 3.644 met). Cause: the biases fol
 threshold in process as well as in temperature, so at ff 125 C they are lowest and group 3's step
 falls below the top of the lock range, whose slope falls; at ss -40 C the same tracking makes the
 top steepest (150.7 MHz/V). Attempt 4 took group 3 off the multiplier: the gap between group 2's
-falling step and group 3's fixed one made the spread wider still (65.0 at fast_hot) and the drift
-returned over the limit. So a bias law with less process share is needed: a bandgap-referenced
-CTAT (a PNP's Vbe, whose process spread is small) blended with a fixed share, or group 3 split in
-two steps; not tried.
+falling step and group 3's fixed one widened the spread (65.0 at fast_hot) and the drift returned
+over the limit. A bias law with less process share is needed: a bandgap-referenced CTAT (a PNP's
+Vbe, whose process spread is small) blended with a fixed share, or group 3 split in two steps; not
+tried.
 
 Kept: the oscillator of the whole-specification landing (fixed fractions of vdd), so that the
-bandwidth row, met before, stays met. The row stays unmet on signoff/pending with its figures: the
-kept oscillator drifts 445.9 mV at slow (band 0, from -40 C) and 420.6 mV at fast (band 16) (vco
-bench on main's cell, 22 Dec 21:28 to 21:40); tt in the CI run. The datasheet states this drift:
-a lock the search leaves near vmid can cross vth_hi (or vth_lo) over the full swing, and the relock
-rule then steps the band.
+bandwidth row stays met. The row stays unmet on signoff/pending: the kept oscillator drifts 445.9
+mV at slow (band 0, from -40 C) and 420.6 mV at fast (band 16) (vco bench on main's cell, 22 Dec
+21:28 to 21:40); tt in the CI run. The datasheet states this drift: a lock the search leaves near
+vmid can cross vth_hi (or vth_lo) over the full swing, and the relock rule then steps the band.
 
 ### Open
 
@@ -660,52 +595,46 @@ Cell cells/cmldiv_a.sp, drawn by layout/cmldiv_a.tcl, own configuration signoff/
 
 Tail-less static CML master-slave /2, nfet_01v8_lvt pairs, pfet_01v8 triode loads with the gate at
 vss. Clock through 200 fF MIM a side, gates biased at vb_div through ~19 kOhm res_high_po (corner
-42 MHz). Clock switches W 8 um (class-AB switches whose quiescent current follows the vb_div
-replica, 50 uA/um), tracking pairs 6 um, cross pairs 3 um (half the tracking pair: the latch follows
-its input and runs on its own, so its sensitivity curve centres in the range), loads 3/0.15 um
-(~1 kOhm: loop gain above one, 0.6 V peak a side). The schematic carries no wire loads; the
-extraction carries the wiring (lvs compares the two).
-
-**The drawing (third review, T6, T7).** One NMOS row of six mirrored pairs, a pair sharing its
-inner terminal and a ring side; every source and drain a via1 column along its whole width (9, 18,
-25 cuts) under a metal2 strap to a metal3 row (a master net and its slave image share a row) and a
-via2 array; switch-node rows under the NMOS row, vss and load-node rows over it, the PMOS loads in
-one n-well under a 2 um metal3 vdd rail. Gate tracks in the order cp cn mp outp mn outn (no
-antiphase neighbours); metal4 jumps over the row; gates wired from their bottom contacts (below).
+42 MHz). Clock switches W 8 um (class-AB, quiescent current following the vb_div replica, 50
+uA/um), tracking pairs 6 um, cross pairs 3 um (half the tracking pair: the latch follows its input
+and runs on its own, so its sensitivity curve centres in the range), loads 3/0.15 um (~1 kOhm: loop
+gain above one, 0.6 V peak a side). The schematic carries no wire loads; the extraction carries
+the wiring (lvs compares the two). **The drawing (third review, T6, T7)**, in layout/cmldiv_a.tcl's
+header: one NMOS row of six mirrored pairs, every source and drain a via1 column along its whole
+width under metal2 and metal3 straps, master and slave images sharing rows, no antiphase
+neighbours among the gate tracks, metal4 jumps over the row (the attempts below give the reasons).
 
 ### Design failures and fixes
 
-- **Latch feedback of the wrong sign** (a non-inverting ring latched). Fix: master tracking gates
-  crossed.
-- **Loads too strong** (PMOS 8 to 12 um: gain below one; 4 to 6 um: latches too strong against the
-  tracking pairs). Fix: 3/0.15 um with cross pairs at half the tracking pairs.
+- **Latch feedback of the wrong sign** (a non-inverting ring latched): master tracking gates
+  crossed. **Loads too strong** (PMOS 8 to 12 um: gain below one; 4 to 6 um: latches too strong
+  against the tracking pairs): 3/0.15 um with cross pairs at half the tracking pairs.
 - **vb_div below 0.65 V stops the dividers** (0.47 mA with a 0.6 V stub). The replica gives about
   0.8 V; the chain divides 3.8 to 6.2 GHz for vb_div 0.7 to 0.9 V at tt (scratch, 20 Dec).
 - **T7: one via1 cut a terminal** in the first drawing (0.38 to 0.43 mA through each switch and
-  load terminal against 0.29 mA a cut at 90 C) and 0.23 um metal1 stubs. Fix: the redrawing above;
-  worst use 83 % of a rating at 125 C (Drawn blocks: layout practice).
+  load terminal against 0.29 mA a cut at 90 C) and 0.23 um metal1 stubs: the redrawing; worst use
+  83 % of a rating at 125 C (Drawn blocks: layout practice).
 - **Source resistance of the clock switches**: 18.4 to 18.9 Ohm in the first drawing; 11.8 to 11.9
-  Ohm redrawn (of which 10.8 is Magic's terminal resistance; 21 Dec 19:46). cmldiv_b's notes read
-  cmldiv_a as drawn at 17.8 to 18.3 Ohm by their flow (19:35); the later run (19:46) is kept.
+  Ohm redrawn (of which 10.8 is Magic's terminal resistance; 21 Dec 19:46, kept over cmldiv_b's
+  flow's 17.8 to 18.3 Ohm at 19:35).
 
 ### Redrawn: cmldiv_a (third review, T6, T7): sensitivity at slow, attempts
 
-The first drawing gave 57.5 / 110 / 35 mV (tt / slow / fast, 21 Dec 13:00 to 13:36). The redrawing
-for T7 first lost that. The cause throughout: the load nodes set the top frequency, and wide straps
-carry capacitance in proportion to their length and their neighbours; the cure was short straps
-and no antiphase neighbours. Load-node wiring is the sum of extracted capacitance on mp, mn, outp,
-outn (first drawing 15.3 to 16.3 fF).
+The first drawing gave 57.5 / 110 / 35 mV (tt / slow / fast, 21 Dec 13:00 to 13:36); the redrawing
+for T7 first lost that. Cause throughout: the load nodes set the top frequency, and wide straps
+carry capacitance in proportion to their length and their neighbours; cure: short straps, no
+antiphase neighbours. Load-node wiring is the extracted capacitance on mp, mn, outp, outn (first
+drawing 15.3 to 16.3 fF).
 1. Straps up to nine metal3 rows, one net a row, gates joined at both ends (commit 89d7d32): 170 mV
    at tt, 1000 mV at slow (5.7 and 6.0 GHz did not divide; 21 Dec 19:31 to 19:35); 24.4 to 27.3 fF.
 2. Master and slave sharing rows, facing straps of one net (ce0b304): 237.5 mV at slow; 21.2 to
-   21.7 fF.
-3. Switch-node rows under the NMOS row (95a8e40): 215 mV at slow; 19.5 to 20.9 fF.
+   21.7 fF. 3. Switch-node rows under the NMOS row (95a8e40): 215 mV at slow; 19.5 to 20.9 fF.
 4. The metal4 jumps over the row instead of at its ends, where mp ran 0.4 um beside mn for 20 um
    (6f0b6e4): 147.5 mV at slow (scratch); 18.5 to 19.8 fF.
 5. The clock switches' top contacts left unwired (9b8e656): 132.5 mV at slow. Joining them to the
    clock tracks cost 5.5 fF on cp and cn, more than the gate resistance it saved: with lumped gate
-   resistors (poly 48.2 Ohm/sq, /3 one end, /12 both) the slow figure was 192.5 mV joined, 177.5
-   unjoined (scratch, 21 Dec 19:44 to 19:46).
+   resistors (poly 48.2 Ohm/sq, /3 one end, /12 both) 192.5 mV joined, 177.5 unjoined at slow
+   (scratch, 21 Dec 19:44 to 19:46).
 Signed off: `signoff run signoff/cmldiv_a.toml` (9b8e656, 21 Dec 19:46 to 19:48, and again on
 137f2c8): SIGNOFF PASS, drc 0, lvs match, pex 142.1 fF, 1697.1 um2, 57.5 / 132.5 / 35 mV. Kept in
 every later CI run (README, 9d8f4d9).
@@ -725,27 +654,24 @@ signoff/cmldiv_b.toml (row sensitivity at most 300 mV from 1.9 to 3.1 GHz).
 
 ### Redrawn: cmldiv_b (third review, T6, T7)
 
-**The drawing.** vss: a 1.4 um metal2 track right above the switch row
-carries the vss port; each switch source rises into it on its own metal2 strap over via1 columns
-along the whole source strip, with no cut between strap and track; the track ends on both metal1
-spines (1 um) through 2 x 4 via1 cuts. Every source/drain strip is strapped in metal1 and metal2
-with a via1 column (12 / 9 / 4 cuts for w 4 / 3 / 1.5); each current-carrying stub is 0.5 um of
-metal1 landing on its 1.3 um metal2 track with four via1 cuts, each track meeting its 0.4 um
-metal3 vertical with three via2 cuts; vdd rail 1.4 um of metal1. Each clock-switch source has a
-second contact column on its outer side (attempt 3 below). Block 1007.8 um2.
+**The drawing** (layout/cmldiv_b.tcl's header gives its floor plan, straps and cut counts; block
+1007.8 um2): vss is a 1.4 um metal2 track right above the switch row carrying the port, each switch
+source rising into it on its own metal2 strap with no cut between strap and track; every
+current-carrying stub lands on its track with four via1 cuts; each clock-switch source has a second
+contact column on its outer side (attempt 3 below).
 
 **Currents against ratings (own check (a))**: sized from the extracted block's currents (ff,
 1.89 V, 125 C, 3.1 GHz: 0.289 mA in a switch, 0.898 mA in all); the first sizing, from the
 schematic's 0.232 mA, fell short (three via1 cuts, 0.246 mA at 125 C). Largest use: a switch drain's
 four via1 cuts, 0.292 of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA (scratch, 21 Dec 19:57
-and 22 Dec 01:13). If the level above took vss from one spine alone, its eight cuts (0.66 mA) would
-not carry the block: vss is joined on the metal2 track, where the port is.
+and 22 Dec 01:13). vss is joined on the metal2 track, where the port is: from one spine alone its
+eight cuts (0.66 mA) would not carry the block.
 
 **Sensitivity.** The worst lies at 1.9 GHz, the range's low end: the drawn latches run on their own
 at 2.00 GHz (2.33 first drawing, 4.95 GHz on the bare schematic; scratch, 21 Dec 19:44), so the
-extracted block is more sensitive than its schematic (50 against 95 mV at tt). Signed off 50 / 65 /
-57.5 mV (tt / slow / fast), pex 107.4 fF (`signoff run signoff/cmldiv_b.toml -j 1`, commit 9b6240a,
-22 Dec 01:14 to 01:18; the same in the CI run of 9d8f4d9).
+extracted block is more sensitive there than its schematic. Signed off 50 / 65 / 57.5 mV (tt / slow
+/ fast), pex 107.4 fF (`signoff run signoff/cmldiv_b.toml -j 1`, commit 9b6240a, 22 Dec 01:14 to
+01:18; the same in the CI run of 9d8f4d9).
 
 #### The clock switches' source resistance (third review, T6: under 20 Ohm): attempts
 
@@ -762,23 +688,21 @@ cut at each end).
    source: 91.0 to 91.2 Ohm; the slow sensitivity rose from 65 to 95 mV and cmldiv_a's load by 2.2
    fF a side, for 2.7 Ohm saved on an even-current reading. Reverted to w 4.
 3. **A second contact column on each source's outer side** (commit 1be3c0a, 22 Dec 01:03 to 01:19;
-   the switches' rings 0.36 um further out, the generator's `set_x_to_guard` 0.785; a source now
-   22 licon, 22 mcon, 24 via1 cuts): the extraction keeps its lumped model with 16 contact
-   resistors at each node: **16.04 to 16.24 Ohm, met** (wiring 1.28 to 1.48). Sensitivity, drc, lvs
-   unchanged frequency for frequency. A third column would save 1 Ohm more: not taken.
-   On the device alone (22 Dec 01:04 to 01:12): a merged 0.51 um contact area reads as one resistor
-   (21.16 Ohm; attempt 2's 20.25 was that drawing); 2 x 2 with second columns 22.05 (ladder).
+   rings 0.36 um further out, the generator's `set_x_to_guard` 0.785; a source now 22 licon, 22
+   mcon, 24 via1 cuts): the extraction keeps its lumped model with 16 contact resistors at each
+   node: **16.04 to 16.24 Ohm, met** (wiring 1.28 to 1.48). Sensitivity, drc, lvs unchanged
+   frequency for frequency. A third column would save 1 Ohm more: not taken. On the device alone
+   (22 Dec 01:04 to 01:12): a merged 0.51 um contact area reads as one resistor (21.16 Ohm; attempt
+   2's 20.25 was that drawing); 2 x 2 with second columns 22.05 (ladder).
 
 ## cml2cmos
 
 Cell cells/cml2cmos.sp, drawn by layout/cml2cmos.tcl, own configuration signoff/cml2cmos.toml
-(row sensitivity at most 300 mV, 0.9 to 1.6 GHz).
-
-Choices: 60 fF MIM into an inverter self-biased by a ~60 kOhm res_high_po, then a buffer inverter;
-inn drives an identical capacitor, inverter and a dummy buffer (output outd, unloaded), so cmldiv_b
-sees equal loads. First inverters XN1/XP1 and copies 0.84 / 1.68 um (twice the minimum). The
-drawing: all eight transistors 0.84 / 1.68 um, the halves exact mirror images, b and bd drawn
-alike, rails 1.0 um of metal1, every source reaching its rail in metal1 (no via in a supply path).
+(row sensitivity at most 300 mV, 0.9 to 1.6 GHz). 60 fF MIM into an inverter self-biased by a ~60
+kOhm res_high_po, then a buffer inverter; inn drives an identical capacitor, inverter and a dummy
+buffer (output outd, unloaded), so cmldiv_b sees equal loads. All eight transistors 0.84 / 1.68 um
+(first inverters twice the minimum, below), the halves drawn as exact mirror images, rails 1.0 um of
+metal1, every source reaching its rail in metal1 (no via in a supply path).
 
 ### Redrawn: cml2cmos (third review, T6, T7): sensitivity at slow, attempts
 
@@ -794,10 +718,8 @@ first inverter had too little current at ss, 1.71 V, 125 C (192.5 mV on the sche
 Other figures (scratch, 21 Dec 19:28 to 19:35, extracted): 84.5 uA converting 1.2 GHz at tt (+26.9
 over the first drawing); 252.4 uA at ff, 1.89 V, 125 C with no input (inverters at their trip
 points), the largest; budget 0.6 mA. Source to rail 118 / 137 Ohm (NMOS / PMOS), nearly all the
-pad's own contacts (no clock switch here). Inputs' large-signal admittance 78.8 against 78.5 uS
-(the first drawing 13 % apart).
-
-Open: outd is unloaded, so inn's small-signal conductance stays 40 % under inp's at the
+pad's own contacts. Inputs' large-signal admittance 78.8 against 78.5 uS (the first drawing 13 %
+apart). Open: outd is unloaded, so inn's small-signal conductance stays 40 % under inp's at the
 self-biased point (57.7 against 34.8 uS; large signal equal); 8 fF on outd would cost about 18 uA.
 
 ## tspcdiv
@@ -807,17 +729,14 @@ PMOS stack of stage 1 at 1.68 um, the rest 0.84 (N) / 1.26 (P) um. Three in the 
 and one as fb/2 for the logic. From each of the 8 states of (a, b, q), at 150 MHz, 1.6 and 2.4 GHz,
 at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20 Dec).
 
-Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (+-0.03 tank periods): a
-sideband at fref/2 at the output, -70.8 / -66.7 / -71.0 dBc (tt / slow / fast, CI run of 9d8f4d9)
-against -87.5 / -72.0 / -93.9 at fref; a buffer on fb before the fb/2 divider would remove it (clkbuf,
-below, buffers fb_half after it, not fb). The locked detector phase alternates about 6 ps from
-cycle to cycle (-19.3 / -13.3 ps, loop bench at tt, 20 Dec 15:52). Fourth review: fb's period
-alternates by about 14 ps at ss, -40 C, 1.71 V, 4.93 GHz (the chain fit's failure, the model). By
-estimate (no separate simulation; the loop deck's supply and reference are ideal, so fb/2 is its
-one fref/2 source): 7 to 14 ps of alternation puts +-1.4 fC a cycle on C2, 0.4 mV at 75 MHz on
-vtune, 0.6 to 1.2 mrad: -70 to -64 dBc. The loop bench at tt (commit 7a5458b, 22 Dec 20:21 to
-20:56) agrees: detector alternation 6.0 ps (-10.3 / -16.3), spur_half_dbc_out -70.8 dBc. The
-datasheet's features name this sideband beside the fref spur (-66.7 dBc at slow, CI run of 9d8f4d9).
+Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (+-0.03 tank periods; about
+14 ps at ss, -40 C, 1.71 V, 4.93 GHz, the model's chain-fit failure): a sideband at fref/2, -70.8 /
+-66.7 / -71.0 dBc (tt / slow / fast, CI run of 9d8f4d9) against -87.5 / -72.0 / -93.9 at fref. A
+buffer on fb before the fb/2 divider would remove it (clkbuf buffers fb_half after it, not fb).
+The locked detector phase alternates about 6 ps from cycle to cycle (-19.3 / -13.3 ps, loop bench
+at tt, 20 Dec 15:52; 6.0 ps, -10.3 / -16.3, at 7a5458b, 22 Dec 20:21 to 20:56, spur_half_dbc_out
+-70.8 dBc). The hand estimate (7 to 14 ps puts +-1.4 fC a cycle on C2: -70 to -64 dBc) is in the
+review table (fourth review, lesser); the datasheet's features name this sideband.
 
 ## clkbuf
 
@@ -826,13 +745,12 @@ floating while the TSPC's clock is low, driving the clock tree. Each now leaves 
 inverters (top/powlo_analog.sp: xbref after xtref, xbfb after xtfb; ports unchanged; current in the
 TSPC ammeter). First inverter 1.26 / 0.84 um (the tspcdiv's own output devices: 3 fF on q, against
 the kit clkbuf_16's 7.4 fF it drove before); second 5.04 / 3.36 um, fan-out 4, into a design load of
-50 fF (the tree's root buffer and the wire). `make clkbuf-delay` (ref 153.75 MHz -> tspcdiv ->
-clkbuf -> 25 to 100 fF; 22 Dec 19:46), at 50 fF, slow / tt / fast, rise / fall: ref -> clk 0.289 /
-0.246, 0.229 / 0.189, 0.186 / 0.152 ns; edges 0.154 / 0.104, 0.130 / 0.078, 0.109 / 0.064 ns;
-drive 1.23 / 0.90, 1.07 / 0.69, 0.89 / 0.56 kOhm. The 40 ps duty shift is nothing against fb_half's
-11 ns. The SDC's clock-source lines state this (the logic's flow). fit.py's and noise.py's chains
-carry it (fb unchanged). Model bench at tt with it (1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns,
-every row met. Open: the model toggles clk and fb_half on the edges, without the buffers' delay.
+50 fF (the tree's root buffer and the wire). `make clkbuf-delay` (22 Dec 19:46) at 50 fF, tt, rise
+/ fall: ref -> clk 0.229 / 0.189 ns, edges 0.130 / 0.078 ns, drive 1.07 / 0.69 kOhm; slow and fast
+in constraint.sdc's comments, which set the flow's clock-source lines from them (the logic's flow).
+The 40 ps duty shift is nothing against fb_half's 11 ns. fit.py's and noise.py's chains carry it
+(fb unchanged). Model bench at tt with it (1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row
+met. Open: the model toggles clk and fb_half on the edges, without the buffers' delay.
 
 ## phase_check
 
@@ -843,12 +761,12 @@ to 6 ps; row phase_check_width, 0.8 to 1.25 ns).
 
 ### Choices
 
-x = up OR dn (a NOR and two inverters) times a node: while x is high it charges from vdd through Rt
-(res_xhigh_po, about 22 kOhm) onto Ct (the gate of an lvt PMOS, w 3.3 l 2 um, about 55 fF); while
-x is low an NMOS holds it at vss. A differential pair compares it with vref = vdd/2 from two equal
-res_xhigh_po (3.5 uA, the only static current); the pair's tail is a switch on en = x AND NOT pe_clr,
-so its 0.1 mA flows only while a pulse is timed. Its trip sets a NOR latch (pe_wide); pe_clr holds
-it clear and wins over a set. Width Rt Ct ln 2 plus the gates' delay.
+x = up OR dn charges a node from vdd through Rt (res_xhigh_po, about 22 kOhm) onto Ct (the gate of
+an lvt PMOS, w 3.3 l 2 um, about 55 fF) while high; an NMOS holds it at vss while low. A
+differential pair compares it with vref = vdd/2 from two equal res_xhigh_po (3.5 uA, the only
+static current); the pair's tail is a switch on en = x AND NOT pe_clr, so its 0.1 mA flows only
+while a pulse is timed. Its trip sets a NOR latch (pe_wide); pe_clr holds it clear and wins over a
+set. Width Rt Ct ln 2 plus the gates' delay.
 - Why the spread holds: the trip is a ratio of like resistors, so vdd drops out; Ct follows the gate
   oxide (an nfet gate of 10 um2 at 1.8 V: 81.0 to 82.4 fF over the five corners, against 180 to 234
   fF for a 100 um2 MIM, which moves with the resistors; scratch AC deck); Rt moves +-15 % with the
@@ -856,31 +774,27 @@ it clear and wins over a set. Width Rt Ct ln 2 plus the gates' delay.
 - A second phase_check on upb and dnb, cleared for good, output open, gives the complements the
   same load, so each true/complement pair turns over together.
 
-Signed off: width 1.015 / 1.181 / 0.855 / 0.859 / 1.130 ns (tt / slow / fast / fast_hot /
-slow_cold, CI run of 9d8f4d9); margins 6.9 % at fast and 5.5 % at slow. The narrowest stays above
-the widest relock pulse of the review's hand estimate (0.75 ns with the reset pulse at its widest;
-the bench measured the reset pulse at up to 0.398 ns, slow_cold, 21 Dec 20:44). Power (scratch at
-tt, 21 Dec 20:54): 16.3 uA with 0.26 ns pulses every cycle, the dummy 20.2 uA: about 37 uA for the
-two at lock.
+Signed off: width in the review table (T5; CI run of 9d8f4d9), margins 6.9 % at fast and 5.5 % at
+slow. The narrowest stays above the widest relock pulse of the review's hand estimate (0.75 ns with
+the reset pulse at its widest; the bench measured the reset pulse at up to 0.398 ns, slow_cold, 21
+Dec 20:44). Power (scratch at tt, 21 Dec 20:54): 16.3 uA with 0.26 ns pulses every cycle, the dummy
+20.2 uA: about 37 uA for the two at lock. The logic and the model take the width as measured: the
+logic bench's pump-dead case at 0.855 and 1.181 ns (108 runs, lock high in 0; `make -s
+logic-bench`, 21 Dec 20:47); the model bench fits it at its corner (fit.py, phase_check_width).
 
 ### Design failures and fixes (scratch decks, 21 Dec, ideal pulses unless said)
 
-- **Comparator too slow**: a 10 uA tail from an own bias never set within a 1.5 ns pulse at slow.
-  Fix: more current, only while timing.
-- **Switched tail starved by its own bias** (its diode node pulled 0.75 to 0.55 V as the switch
-  closed: no set at slow). Fix: the tail is the switch alone.
+- **Comparator too slow**: a 10 uA tail from an own bias never set within a 1.5 ns pulse at slow:
+  more current, only while timing. **Switched tail starved by its own bias** (its diode node pulled
+  0.75 to 0.55 V as the switch closed: no set at slow): the tail is the switch alone.
 - **Width 16 % longer hot than cold** with Ct a regular-threshold PMOS (1.260 ns slow, 1.085
-  slow_cold): cold at ss its gate sat near threshold at the trip. Fix: an lvt PMOS: 1.311 against
-  1.313 ns at slow and slow_cold (ideal drive).
+  slow_cold): cold at ss its gate sat near threshold at the trip. An lvt PMOS: 1.311 against 1.313
+  ns at slow and slow_cold (ideal drive).
 - **A stronger pair made it worse** (extra gate on the timing node): reverted. **vref's decoupling
   was an off transistor** (vref dipped 25 to 60 mV as the tail switched on): a gate capacitor; Ct w
   3.05. **The dummy's pair drew 0.1 mA all the time** (upb, dnb high but for the pulses): its tail
   on en = x AND NOT pe_clr, pe_clr high; now resolving shorter pulses (0.801 ns at fast): Ct w 3.3.
 - **The bench's pfd started half set**: dn pulses of 5.9 ns. Fix: .ic on its two states, as pfdcp.
-
-The logic and the model take the width as measured: the logic bench's pump-dead case runs at
-0.855 and 1.181 ns (108 runs, lock high in 0; `make -s logic-bench`, 21 Dec 20:47); the model bench
-fits the width at its corner (benches/fit.py, phase_check_width).
 
 ## The divider chain
 
@@ -896,20 +810,19 @@ redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
 ### Design failures and fixes
 
 - **Symmetric equilibrium in simulation**: an exactly symmetric deck never leaves the tail-less
-  latches' symmetric state. Fix: a 1 uA, 20 ps kick (20 aC) into each CML stage's outp, in every
-  deck holding the chain (the first loop deck lacked it; added).
+  latches' symmetric state: a 1 uA, 20 ps kick (20 aC) into each CML stage's outp, in every deck
+  holding the chain.
 - **Endless transient operating point** (fast, codes 31 and 16, under ngbehavior=hsa): Newton,
-  gmin and source stepping failed and ngspice's optran (10 us at 100 ns steps) never ended with the
-  tank. `itl1=1000 gminsteps=50 srcsteps=50` cured fast but broke slow. Fix: `srcsteps=50` alone
-  and `optran 1 1 1 10p 1n 0`, so a failure ends the run instead of hanging it.
-- **Start-up settling read as a miscount** (32.024 from a short first period). Fix: skip two fb
-  edges; count an even number of fb periods, since the fb/2 divider's load alternates the period.
-- **The sweep as a plain deck costs more**: the former script held vb_div at the bias cell's
-  operating point from a separate short run; one deck cannot drop the bias cell (`.if` on a
-  parameter breaks the kit's files, "Undefined parameter [rrdl]"), so the bias cell stays in the
-  sweep on its own supply with vb_div held by a source at its operating point: about 1.55x the cost
-  a point (scratch, 21 Dec 20:20). Figures equal the script's within 1 % at three corners, counts
-  to the digit (21 Dec 20:08 to 20:29). The chain bench's wall time is longer than before: not met.
+  gmin and source stepping failed and ngspice's optran never ended with the tank. `itl1=1000
+  gminsteps=50 srcsteps=50` cured fast but broke slow. Fix: `srcsteps=50` alone and `optran 1 1 1
+  10p 1n 0`, so a failure ends the run instead of hanging it.
+- **Start-up settling read as a miscount** (32.024 from a short first period): skip two fb edges;
+  count an even number of fb periods, since the fb/2 divider's load alternates the period.
+- **The sweep as a plain deck costs more**: one deck cannot drop the bias cell (`.if` on a
+  parameter breaks the kit's files, "Undefined parameter [rrdl]"), so it stays in the sweep on its
+  own supply with vb_div held by a source at its operating point: about 1.55x the former script's
+  cost a point (scratch, 21 Dec 20:20); figures within 1 % at three corners, counts to the digit (21
+  Dec 20:08 to 20:29). The chain bench's wall time is longer than before: not met.
 
 ### Open
 
@@ -924,52 +837,45 @@ cmldiv_a, cmldiv_b and cml2cmos are each drawn by layout/CELL.tcl: Magic placing
 generators with `magic::gencell`, wired with explicit rectangles and vias. `make gds` builds the
 GDS (a prerequisite of `make lock` and `make test`: a `layout` key alone builds nothing, and
 signoff builds nothing); `make layout` adds the PNGs. signoff/powlo.toml gives each its `layout`
-key, so every synthesizer bench simulates its Magic extraction (capacitance only); their schematics
-carry no wire loads. Each has its own configuration signoff/CELL.toml (drc, lvs, pex and the locked
-row sensitivity) and deck benches/sens_CELL.sp: an antiphase sine at each frequency of the row, one
-run at 500 mV, then six bisection steps (7.5 mV); a pass is exactly 64 crossings of each of four
-thresholds in a 64-output-cycle window placed clear of the thresholds, plus a phase test (the
-window's second half repeats its first within 10 % rms), since free-running latches would pass a
-count. The neighbour's input is a fixture (benches/fixtures/), vb_div a replica (200 uA ideal into
-the diode), input common mode 1.4 V.
+key, so every synthesizer bench simulates its Magic extraction (capacitance only). Each has its own
+configuration signoff/CELL.toml (drc, lvs, pex and the locked row sensitivity) and deck
+benches/sens_CELL.sp, whose header gives the search; its pass is an exact count of four thresholds'
+crossings plus a phase test, since free-running latches would pass a count.
 
 **Currents against ratings (own check (a); signoff does not judge it).** Ratings: the kit's
-technology LEF (sky130_fd_sc_hd, nominal), DCCURRENTDENSITY AVERAGE at Tj = 90 C: mcon 0.36, via1
-0.29, via2 0.48 mA a cut; metal1, metal2 2.8 mA/um, metal3 6.8 mA/um; taken to 125 C by Black's
-law at equal life, Ea 0.9 eV, current exponent 2: x0.282 (mcon 0.102, via1 0.082, via2 0.136 mA a
-cut; metal1/2 0.79, metal3 1.92 mA/um). The LEF rates no li1 or licon. Currents from a scratch deck
-on the extracted block at the corner of largest current at 125 C (ff, 1.89 V, 125 C), a 0 V source
-in each terminal, averages over 32 or more cycles. RMS stayed under the LEF's ACCURRENTDENSITY RMS
-(6.1 mA/um) everywhere: the average binds. Largest uses: cmldiv_a 83 % (the shared vss strap of
-XS5 and XS6 and the shared vdd strap of XL3 and XL4, 0.92 mA in 1.4 um of metal2; 21 Dec 19:51);
-cmldiv_b a switch drain's four via1 cuts, 0.292 of 0.33 mA; cml2cmos 35 %.
+technology LEF (sky130_fd_sc_hd, nominal), DCCURRENTDENSITY AVERAGE at Tj = 90 C (mcon 0.36, via1
+0.29, via2 0.48 mA a cut; metal1, metal2 2.8 mA/um, metal3 6.8 mA/um), taken to 125 C by Black's
+law at equal life (Ea 0.9 eV, current exponent 2: x0.282). The LEF rates no li1 or licon. Currents
+from a scratch deck on the extracted block at ff, 1.89 V, 125 C (the corner of largest current at
+125 C), a 0 V source in each terminal, averages over 32 or more cycles; RMS stayed under the LEF's
+ACCURRENTDENSITY RMS (6.1 mA/um): the average binds. Largest uses: cmldiv_a 83 % (the shared vss
+strap of XS5 and XS6 and the shared vdd strap of XL3 and XL4, 0.92 mA in 1.4 um of metal2; 21 Dec
+19:51); cmldiv_b 0.292 of 0.33 mA (cmldiv_b); cml2cmos 35 %.
 
 **Source resistance (own check (b)).** Magic's extraction with resistance on a flattened copy
 (`extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 1`,
 `extresist all`, `ext2spice extresist on`), the network solved from each source terminal to the
-port's node. Magic's technology file gives 185 Ohm a diffusion contact, one column a 0.34 um of
-strip; with it the flow reproduces the third review's figures for the first drawings (18 Ohm
-cmldiv_a, 127 to 138 Ohm cmldiv_b).
+port's node. Magic's technology file gives 185 Ohm a diffusion contact; with it the flow reproduces
+the third review's figures for the first drawings (18 Ohm cmldiv_a, 127 to 138 Ohm cmldiv_b).
 
 ### Design failures met while drawing (cause, fix)
 
-- Magic with -dnull sets no edit cell after `load`: `select top cell; edit` after it.
-- A rerun drew over the previous .mag: the script deletes its .mag and .gds first.
+- Magic with -dnull sets no edit cell after `load`: `select top cell; edit` after it. A rerun drew
+  over the previous .mag: the script deletes its .mag and .gds first.
 - Guard rings of unequal-width devices overlapped in part (refused between subcells): groups of
   equal width 0.3 to 0.45 um apart, rings bridged by local interconnect or strapped to vss.
 - A MIM top plate's via stack broke capm.11 and capm.2b_a: the via 1.9 um clear, its metal3 pad
-  enlarged (met3.6).
-- Port labels on a generator's own shapes were not seen: labels on top-cell shapes.
-- One-sided gate contacts shift a generator's drawing: placed by its FIXED_BBOX origin.
-- PMOS wells 0.6 um apart broke nwell.2a: one n-well under the four PMOS.
+  enlarged (met3.6). PMOS wells 0.6 um apart broke nwell.2a: one n-well under the four PMOS.
+- Port labels on a generator's own shapes were not seen: labels on top-cell shapes. One-sided gate
+  contacts shift a generator's drawing: placed by its FIXED_BBOX origin.
 - A bent res_high_po extracted at 60.23 um against 64: six legs of 11.25 um on the 0.01 um grid.
 - Sensitivity deck: a crossing at the window's edge gave 147.5 mV for 80 (cmldiv_b at slow); each
   run now `reset` and its window clear of the thresholds at both ends.
-- **The bias-start decks on the extracted dividers** (the model's fits, 21 Dec 21:30): the deck
-  carried cmldiv_a and cmldiv_b for their load on vb_div and the tank, with no clock; the drawn
-  latches ran on their own during the 10 us ramp, so a picosecond step ran for microseconds (over
-  30 minutes). Fix: the dividers' input networks in their place (benches/fixtures/cmldiv_a_input.sp,
-  cmldiv_b_input.sp): 2817 to 2888 points a deck (CI run of 29d1a66).
+- **The bias-start decks on the extracted dividers** (the model's fits, 21 Dec 21:30): with no
+  clock the drawn latches ran on their own during the 10 us ramp, so a picosecond step ran for
+  microseconds (over 30 minutes). Fix: the dividers' input networks in their place
+  (benches/fixtures/cmldiv_a_input.sp, cmldiv_b_input.sp): 2817 to 2888 points a deck (CI run of
+  29d1a66).
 
 ### Schematic against extracted, side by side
 
@@ -982,23 +888,21 @@ from the block's own configuration):
 | cmldiv_b (2.4 GHz) | 0.628 / 0.748 mA | 10.5 / 17.2 fF | 95 / 50 mV | 36.7 / 67.5 ps |
 | cml2cmos (1.2 GHz) | 56.4 / 84.5 uA | 3.20 / 9.20 fF (large signal) | 50 / 110 mV | 94.1 / 149.5 ps rising |
 
-- Delay and input load: the drawn wiring on the load and gate nodes (pex 142.1, 108.5, 31.3 fF)
-  and cmldiv_a's capacitor top-plate exits (9.65 fF across each); a CML latch's delay is its load
-  resistance times that capacitance.
-- The CML dividers' current: likely, not checked: with more capacitance the pairs spend longer
-  with both sides conducting, drawing more and swinging less (cmldiv_a 1.46 to 1.24 V).
-- cml2cmos compares the schematic before its redraw's circuit change; the doubled first inverters
-  and the dummy buffer are most of the +28 uA.
-- cmldiv_b's sensitivity fell: its latches free-run at 2.00 GHz extracted against 4.95 GHz, nearer
-  the range (measured figures; the mechanism not simulated apart).
+Delay and input load come from the drawn wiring on the load and gate nodes (pex 142.1, 108.5, 31.3
+fF) and cmldiv_a's capacitor top-plate exits (9.65 fF across each): a CML latch's delay is its load
+resistance times that capacitance. The CML dividers' current, likely (not checked): with more
+capacitance the pairs spend longer with both sides conducting, drawing more and swinging less
+(cmldiv_a 1.46 to 1.24 V). cml2cmos compares the schematic before its redraw's circuit change (the
+doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity fell:
+its latches free-run at 2.00 GHz extracted against 4.95 GHz, nearer the range (the mechanism not
+simulated apart).
 
-The loop on the drawing, step_error_pct (row 20) at tt / slow / fast: 11.00 / 8.36 / 11.41 %
-on schematics with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with
-that oscillator (loop bench, 21 Dec 19:24 to 20:59), 17.58 / 15.89 / 14.65 extracted with the
-repaired oscillator (CI run of 29d1a66). The drawing left it where it was; the oscillator's repairs
-moved it (likely, not checked: vtune steps move charge through the varactors' 5 kOhm gate resistors
-onto their 0.8 MHz bias filter, a slow part the model's static f(vtune) lacks). Analog power at tt
-fell 27.41 to 25.80 mW with ib_vco from core P.
+The loop on the drawing, step_error_pct at tt / slow / fast: 11.00 / 8.36 / 11.41 % on schematics
+with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with that oscillator
+(loop bench, 21 Dec 19:24 to 20:59): the drawing left it where it was; the oscillator's repairs
+moved it (model_agreement below; likely, not checked: vtune steps move charge through the
+varactors' 5 kOhm gate resistors onto their 0.8 MHz bias filter, a slow part the model's static
+f(vtune) lacks). Analog power at tt fell 27.41 to 25.80 mW with ib_vco from core P.
 
 ## The loop on transistors
 
@@ -1019,32 +923,30 @@ the reference at fb's own rate in the hold, so the loop starts at its lock point
 0.3 us after release), compared with the model (row model_agreement). Choices, each from a failure:
 - **Every loop transient starts from the whole loop's DC operating point** (`op`, again from the
   last answer's nodes while ngspice's fallback stood in, at most three; then .nodeset). Cause: at
-  fast the transient's own operating point failed gmin and source stepping and fell back to a 1 ns
-  transient that left C1, vmid and the tail gate far from DC: vmid 0.59 V at 0.18 us, and the
-  oscillator crept 11 MHz over 1.5 us (held run, 21 Dec 03:20; CI run of 495c45b). With the fix fb
-  held at 149.79 MHz (4.7934 GHz; the direct search 4.7943). An answer reached by gmin stepping is
-  taken once more as the start of a plain `op`: gmin stepping had left the pump's smpb at 1.3 mV
-  (0.62 uV by Newton) and the transients stopped at 40 fs (22 Dec 06:14). No .nodeset on vdd: with
-  the ammeters vdd touches only sources, and KLU stopped ("The needed element doesn't exist").
+  fast the transient's own operating point fell back to a 1 ns transient that left C1, vmid and the
+  tail gate far from DC: vmid 0.59 V at 0.18 us, the oscillator creeping 11 MHz over 1.5 us (held
+  run, 21 Dec 03:20; CI run of 495c45b). With the fix fb held at 149.79 MHz (4.7934 GHz; the direct
+  search 4.7943). An answer reached by gmin stepping is taken once more as the start of a plain
+  `op`: gmin stepping had left the pump's smpb at 1.3 mV (0.62 uV by Newton) and the transients
+  stopped at 40 fs (22 Dec 06:14). No .nodeset on vdd: with the ammeters vdd touches only sources,
+  and KLU stopped ("The needed element doesn't exist").
 - **The step's reference high for 40 % of its period**: with 50 % its falling edges met fb's in
   lock and the fast step stopped on "timestep too small" at 1.0345547 us (CI run of e14686d).
 - **PWL corners at full precision**: written to 8 digits, one interval in 40 was 6 ps + n x 4 ps,
-  which ngspice's step doubling (0.4, 0.8, 1.6, 3.2 ps, then 4 ps) met only to within rounding;
-  the slow step stopped at 1.0030207 us (CI run of 3a2f282; itl4, gear, rshunt and minbreak
-  changed nothing). Fixed: none of the decks' intervals is such a sum to 1e-18 s.
+  which ngspice's step doubling met only to within rounding; the slow step stopped at 1.0030207 us
+  (CI run of 3a2f282; itl4, gear, rshunt and minbreak changed nothing). Fixed: none of the decks'
+  intervals is such a sum to 1e-18 s.
 - **vtune read as its mean over five tank periods** (1.04 ns) before each edge: vtune carries the
   tank's ripple (about +-7 mV) and a point sample takes it at a phase that moves with the loop.
 - **KLU** (`.options klu`): the same figures, 18 % faster on a held run alone (21 Dec), no speed
-  under a whole run's load (CI run of e14686d).
-- `locked_pe_ps` (row locked_phase_error, third review T3): the mean detector phase error over the
-  cold lock's last 0.15 us (22 edges).
-- **Power by block**: top/powlo_analog.sp feeds each block through its own 0 V source; the cold
-  lock averages each over the last 0.3 us; the logic's estimate is added (power_mw; at tt only since
-  it comes from the routed design, the logic). At tt
-  (`--out build/signoff/pwtt`, 22 Dec 06:20 to 06:49): buf50 11.552, vco core and bank 6.430,
-  cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325, bias 1.196, pfd and phase checks 0.378, cml2cmos 0.156,
-  tspcdiv x5 0.082, window_comp 0.055 mW; sum 25.790 = the supply's; with the logic then 27.421 mW.
-  Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
+  under a whole run's load (CI run of e14686d). `locked_pe_ps` (row locked_phase_error, third
+  review T3): the mean detector phase error over the cold lock's last 0.15 us (22 edges).
+- **Power by block**: each block fed through its own 0 V source (top/powlo_analog.sp), averaged over
+  the cold lock's last 0.3 us; the logic's estimate added at tt only (power_mw; it comes from the
+  routed design, the logic). At tt (`--out build/signoff/pwtt`, 22 Dec 06:20 to 06:49): buf50
+  11.552, vco core and bank 6.430, cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325, bias 1.196, pfd and
+  phase checks 0.378, cml2cmos 0.156, tspcdiv x5 0.082, window_comp 0.055 mW; sum 25.790 = the
+  supply's. Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
 - **Bench time**: the first bench (2.8 us, 0.9 M points at 215 points a second) passed signoff's
   60-minute limit at tt (20 Dec 08:12). Fixes: the transient from the operating point, a shorter
   hold, two processes, the step from its lock point.
@@ -1061,8 +963,7 @@ slow vtune does not settle within 2 mV before the last window (CI run of 9d8f4d9
 2. The pump's share on its filter in the model (cp.share) and the design code 12 (cp): 29.6 % at tt
    (20 Dec 21:07). From 130 to 400 ns after the step the sampled vtune sat up to 12 mV above the
    model's while the frequency was only 3.8 to 4.8 mV of Kvco above: a diagnostic run (tt, 00:32)
-   showed the frequency agreeing with Kvco within 0.1 MHz and the point sample 8.8 mV above the
-   cycle mean: the tank's ripple on vtune.
+   showed the point sample 8.8 mV above the cycle mean: the tank's ripple on vtune.
 3. vtune's mean sample (27.5 to 18.1 % on that diagnostic run), the pump's capacitance on vctrl in
    the model (11.4 %), the step from its lock point: 11.0 / 8.4 % at tt / slow (CI run of e14686d),
    11.41 % at fast (CI run of 3a2f282). Met. A per-pulse charge correction from the measured
@@ -1082,17 +983,17 @@ recovery deck, and the locked loop's two successive windows against the pump's z
   because the sense still reads vctrl's relaxation after one-sided pulses (R1 x C2 = 7.7 ns).
 - **Attempt 2 (reverted)**: the matching loop 5 times slower (1 uA tails). The recovery at code 12
   still read 10.2 to 13.7 ps off the undisturbed zero 0.5 to 2 us later, the step's late vtune tail
-  stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43), and its settling (about 12 us by hand) was not simulated:
-  no gain shown.
-- **Attempt 3 (reverted)**: the follower and the sense read vlp, vctrl through a 99 kOhm, 0.52 pF
+  stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43); its settling (about 12 us by hand) was not
+  simulated: no gain shown.
+- **Attempt 3 (reverted)**: the follower and the sense read vctrl through a 99 kOhm, 0.52 pF
   low-pass (52 ns). Recovery at slow 7.5 ps off 2 us later (18.8 before; pfdcp at slow, 21 Dec
-  03:22), but the pump's share on the filter fell from 0.630 to 0.479: the switched drains start each
-  pulse at vctrl's mean and share charge with vctrl in proportion to the lag, a quarter of the
-  loop's gain (bandwidth under 2 MHz at slow), and one mismatch sample at slow stopped on a step.
+  03:22), but the pump's share on the filter fell from 0.630 to 0.479 (the switched drains start each
+  pulse at vctrl's mean and share charge in proportion to the lag), a quarter of the loop's gain
+  (bandwidth under 2 MHz at slow), and one mismatch sample at slow stopped on a step.
 - Now (CI run of 9d8f4d9): windows -13.78 / -13.62 (tt), -27.17 / -37.07 (slow, 9.9 ps apart), +2.84
-  / +2.65 ps (fast), against the filter's zero -10.1 / -25.0 / +2.1 ps; row locked_phase_error met
-  (37.18 ps at slow). Open: a sense blind to the relaxation needs another structure (for example
-  the follower's output current over whole cycles); mismatch is not simulated in the locked loop.
+  / +2.65 ps (fast), against the filter's zero (cp); row locked_phase_error met (37.18 ps at slow).
+  Open: a sense blind to the relaxation needs another structure (for example the follower's output
+  current over whole cycles); mismatch is not simulated in the locked loop.
 
 ### CI time (review L6)
 
@@ -1102,8 +1003,7 @@ two processes of at most 1.8 us, every other ngspice run at nice 19: 93 min 41 s
 495c45b). (3) The step 1.6 us from its lock point, KLU: 101 min 23 s (CI run of e14686d), the cold
 processes the critical path. The same work took 69 min 41 s in the run of 9ad258b (the loop at 152
 to 174 points a second against 113 to 114): the machine's speed alone moves the figure. 37 min 6 s
-on five corners (CI run of 0f92676); 55 min 40 s with the planted faults (CI run of 9d8f4d9, `make
-test` with -j 10: the faults check gives each fault the cores over the number of faults, and
+on five corners (CI run of 0f92676); 55 min 40 s with the planted faults (CI run of 9d8f4d9, -j 10;
 pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/cost.md.
 
 ### Open
@@ -1115,86 +1015,75 @@ pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/
 
 rtl/pll_ctrl.sv, as the architecture plans it ("Logic (pll_ctrl)"), with review L7's phase input
 (pe_wide, pe_clr) from phase_check; its document is docs/logic.md. Bench `logic` (Verilator, a
-behavioural loop whose tuning law spans the corners' bands; 15 cases): failures = 0 (CI run of
-9d8f4d9); with the fourth review's cases (ref_loss, ref_loss_no_false_trip,
-pump_code_write_running) failures = 0 (`make -s logic-bench` at 0878597, 22 Dec 20:25). Yosys
-`synth -top pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
+behavioural loop whose tuning law spans the corners' bands): failures = 0 (CI run of 9d8f4d9; with
+the fourth review's cases, `make -s logic-bench` at 0878597, 22 Dec 20:25). Yosys `synth -top
+pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
 
 ### Design failures and fixes
 
 - **A dead pump could show lock**: with the phase checked over the 4 count windows only, the
   pump-dead case raised lock in 12 of 54 runs (the phase drifts 0.5 ns/us and stays under 1.0 ns
-  for up to 4 us, longer than 4 windows). Fix: the phase clean over 12 windows (5.0 us at 153.75
-  MHz), the first 8 inside the acquisition wait, so lock still comes 420 cycles after a release: 0
-  of 54. With the widths measured on transistors (up to 1.181 ns), 0 of 108 (21 Dec 20:47); with
-  the reset pulse added like with like (below), 0 of 108 (22 Dec 19:58).
-- **Override switched off while running gave the wrong band**: the search started from the old
-  override value. Fix: it starts from the value being written.
-- **Bench writes lost**: writes in the first two cycles after reset are dropped (the reset
-  synchroniser). Fix: the bench writes from the third cycle; docs/logic.md states it.
+  for up to 4 us). Fix: the phase clean over 12 windows (5.0 us at 153.75 MHz), the first 8 inside
+  the acquisition wait, so lock still comes 420 cycles after a release: 0 of 54; 0 of 108 with the
+  measured widths (21 Dec 20:47) and with the reset pulse added like with like (22 Dec 19:58).
+- **Override switched off while running gave the wrong band**: the search now starts from the value
+  being written. **Bench writes lost** in the first two cycles after reset (the reset
+  synchroniser): the bench writes from the third cycle; docs/logic.md states it.
 - **The 8 us full-search timer clashed with a band step**: counted from the loss of lock, a genuine
   one-code relock ended in a full search. Fix: counted afresh from each release, at most 2 band
   steps without lock.
 - **The bias wait** (the architecture's 1 us budget): 110 cycles against a measured start of 2.0 us
   (tt) and 2.5 us (slow): the first window counted a half-started oscillator and the model locked at
-  slow in 28.3 us (row 25). Fix: 240 cycles (24 % over slow's 2.52 us); then, with bias ready at
-  2.99 us at slow_cold (bias), 288 cycles (3.74 us, 25 % over), about 0.66 us more on every lock
-  (`make -s logic-bench`, 21 Dec 21:27: failures 0).
+  slow in 28.3 us. Fix: 240 cycles (24 % over slow's 2.52 us); then, with bias ready at 2.99 us at
+  slow_cold (bias), 288 cycles (3.74 us, 25 % over), about 0.66 us more on every lock (`make -s
+  logic-bench`, 21 Dec 21:27: failures 0).
 - **Pump code 0 (attempt 1, met)**: with the pump's measured share on the filter (0.616 / 0.636 /
   0.569), code 0 locked with the detector's pulse at 52 / 39 / 22 ps when lock rose (the case asks
   under 20 ps), and at 146.25 MHz, fast, not within 60 us. Cause: at code 0 (31 uA on the filter)
-  the unity-gain frequency is about 0.4 MHz, below the zero, and the phase settles 9 to 10 us after a
-  release while lock rises at 5.6 us. Fix (74f315f): at code 0 the acquisition budget and the unlock
-  timer are each 438 cycles (6.0 us) longer; 292 more was tried first (31 ps at fast). 144 scratch
-  runs (codes 0 to 15, three corners, three references): pulse at lock at most 4 ps.
+  the unity-gain frequency is about 0.4 MHz, below the zero, and the phase settles 9 to 10 us after
+  a release while lock rises at 5.6 us. Fix (74f315f): at code 0 the acquisition budget and the
+  unlock timer are each 438 cycles (6.0 us) longer; 292 more was tried first (31 ps at fast). 144
+  scratch runs (codes 0 to 15, three corners, three references): pulse at lock at most 4 ps.
 - **The window-sum path at slow_cold** (below).
 
 ### Loss of reference (the fourth review, V1)
 
-Every sequencer register runs on clk = ref/2, so nothing clocked by clk can see the reference stop;
-the watchdog runs on fb_half, which the oscillator keeps running (`make -s logic-bench`, 22 Dec,
-RTL of 0e1905c unless said).
-- **clk's activity**: `ctog`, the top bit of a 3-bit counter on clk, toggles every 4 cycles; its
-  levels (52.0 to 54.7 ns) outlast any fb_half period (11.0 to about 16 ns), where a toggle every
-  cycle (13 ns) would let a slow fb_half miss some. Two flip-flops on fb_half and an edge detect.
-- **Limit**: `wdc` counts fb_half edges since the last change seen; `ref_gone` rises at WD_LIMIT =
-  16, falls at the first change once clk runs. Normal running gives at most 6 (54.7 / 11.0 + 2; 7
-  with a late synchroniser, 7 after reset): 16 is over twice that. The trip comes at most 19
-  fb_half periods after the last clk edge: 0.27 us at the slowest fb_half of a lock.
-- **Asynchronous clear**: ref_gone sets go_s1 and rg_c asynchronously (released on two clk edges);
-  rg_c clears the whole lock detector, lock's flip-flop among them, and sets hold's: lock falls and
-  the pump stops with no clk edge. (A watchdog that only masked lock let the stale verdict out on
-  the return: the model, reference stop.)
-- **Return**: rl_ev, two clk edges after clk restarts, starts a band-step hold in the same band (1
-  us at vmid), then release: lock 421 cycles later, about 7 us after the return. The stop changed
-  neither the oscillator nor the reference; a search would add up to 13 us. In a search, the
-  decision whose window held the stop is counted again at the same code. rst_n clears the fb_half
-  domain with ref_gone low. Status: ref_lost (address 5, bit 0, sticky), ref_gap (bit 7), lost_lock
-  (bit 4). Not covered: fb_half stopped too (the oscillator dead).
+The mechanism, signal by signal, is in docs/logic.md, "Loss of reference"; here its choices and
+their reasons (`make -s logic-bench`, 22 Dec, RTL of 0e1905c unless said).
+- **Watchdog on fb_half**: every sequencer register runs on clk = ref/2, so nothing clocked by clk
+  can see the reference stop; the oscillator keeps fb_half running. It watches `ctog`, toggling
+  every 4 clk cycles: its levels (52.0 to 54.7 ns) outlast any fb_half period (11.0 to about 16
+  ns), where a toggle every cycle (13 ns) would let a slow fb_half miss some.
+- **WD_LIMIT = 16**: normal running gives at most 6 (54.7 / 11.0 + 2; 7 with a late synchroniser,
+  7 after reset), so 16 is over twice that; the trip comes at most 19 fb_half periods after the
+  last clk edge: 0.27 us at the slowest fb_half of a lock.
+- **Asynchronous clear of the whole lock detector** (lock's flip-flop among them) and set of hold:
+  lock falls and the pump stops with no clk edge. A watchdog that only masked lock let the stale
+  verdict out on the return (the model, reference stop).
+- **Return**: a band-step hold in the same band (1 us at vmid), then release: lock 421 cycles
+  later, about 7 us after the return; the stop changed neither oscillator nor reference, and a
+  search would add up to 13 us. Not covered: fb_half stopped too (the oscillator dead).
 - **The gap detector's wrap**: its differences are modulo 256, so a stop of a multiple of 256
   fb_half cycles read as small and could skew a search decision by 4 edges. Every stop over 19
   fb_half cycles now trips the watchdog, whose return voids the search window (or restarts its
-  wait) or ends the run in a hold; the gap detector keeps stops under 30 edges, far from a wrap.
+  wait) or ends the run in a hold; the gap detector keeps stops under 30 edges.
 - **The pump code**: a write while running switched units onto the pump's bias under current (the
-  review's estimate: vbp dips 0.4 V). `icp` is now a flip-flop taking the register while hold is
-  high (at once in start-up, a search, a band-step hold or with enable 0; at the next hold when
-  written while running); the register reads back what was written. Chosen over stating the hit:
-  never measured, and the rule costs nothing (the logic's own changes come at holds already).
-- **The bench's phase check, like with like**: the model's check trips at a phase error of the
-  width minus the reset pulse; the bench compared the bare phase error with the width. It now adds
-  the reset pulse, each corner's from the CI run of 9d8f4d9 (widths 1.0145 / 1.1809 / 0.85489 ns,
-  reset 297.4 / 380.7 / 229.7 ps): trips at 0.717 / 0.800 / 0.625 ns (tt / slow / fast).
+  review's estimate: vbp dips 0.4 V). `icp` now takes the register only while hold is high (the
+  register reads back what was written). Chosen over stating the hit: never measured, and the rule
+  costs nothing (the logic's own changes come at holds already).
+- **The bench's phase check, like with like**: the model's check trips at the width minus the reset
+  pulse; the bench compared the bare phase error with the width. It now adds the reset pulse, each
+  corner's from the CI run of 9d8f4d9 (phase_check; reset_ps at pfd): trips at 0.717 / 0.800 /
+  0.625 ns (tt / slow / fast).
 
-Figures (19:58, 20:13; the cases in the review table, fourth review): ref_loss, 72 runs (stops of
-40 to 257 fb_half cycles and 50 us, clk left low and high, three corners, two references): lock low
-at most 0.253 us after the last edge, hold to the return, back at most 7.23 us after it, no band
-change; ref_loss_no_false_trip: count at most 6, no trip; with the asynchronous clear removed
-(scratch copy, 20:01) all 72 missed. Design failures: (1) **the bench's pump ran on while hold
-rose between clk edges** (19:36: vtune 0.10 V on ref_stop's return): the bench idles detector and
-pump whenever hold is high. (2) **Lint SYNCASYNCNET**: ref_gone was both an asynchronous set and
-gone_lk's data; gone_lk loads where wdc goes 15 to 16. (3) **lock-sum** no longer caught by
-ref_stop (planted faults). (4) **Yosys's slang refused hold_r** used before its declaration
-(20:15): the pump code's flip-flop moved after the sequencer (0878597, same function).
+Figures (19:58, 20:13): in the review table, fourth review, V1 (ref_loss 72 runs and
+ref_loss_no_false_trip met; all 72 missed with the asynchronous clear removed, scratch copy 20:01).
+Design failures: (1) **the bench's pump ran on while hold rose between clk edges** (19:36: vtune
+0.10 V on ref_stop's return): the bench idles detector and pump whenever hold is high. (2) **Lint
+SYNCASYNCNET**: ref_gone was both an asynchronous set and gone_lk's data; gone_lk loads where wdc
+goes 15 to 16. (3) **lock-sum** no longer caught by ref_stop (planted faults). (4) **Yosys's slang
+refused hold_r** used before its declaration (20:15): the pump code's flip-flop moved after the
+sequencer (0878597, same function).
 
 ### The logic's flow (pll_ctrl on sky130_fd_sc_hd)
 
@@ -1202,24 +1091,20 @@ ref_stop (planted faults). (4) **Yosys's slang refused hold_r** used before its 
 constraint.sdc and post_cts.tcl into build/flow, afresh each time, 2 threads; `make flow-bench`
 (bench `flow`) prints setup slack at slow and hold at fast, each from its own OpenSTA session on the
 routed design with that corner's Liberty alone and the flow's SPEF, and the router's DRC count; a
-missing or unparsed report fails the bench. Choices:
-- **Clocks**: clk 13.0 ns (153.75 MHz / 2); fb_half 11.0 ns (band 0 at fast at vtune 1.3 V ran
-  5.464 GHz, 11.7 ns at f/64; 6 % for vtune driven toward the rail). Uncertainty 0.2 ns setup, 0.05
-  hold; 5 % derates. Clock sources (since clkbuf): driving cell clkinv_4 on clk and fb_half (the
-  kit's nearest to clkbuf's output stage, a little weaker: 2.06 / 2.48 kOhm at ss_100C_1v60, 1.02 /
-  1.06 at ff_n40C_1v95, rise / fall), the measured input edge of that stage (-max slow, -min fast)
-  and the source latency from ref's edge to it (0.189 / 0.158 ns max, 0.119 / 0.101 min); before,
-  an inv_1 with no latency.
-- **The crossing** fb_half to clk (the Gray copies): set_max_delay 5.5 ns, no hold check, no clock
-  groups (they would remove the bound): one bit changes per fb_half edge, so half a period bounds
-  the skew. **Asynchronous inputs** win_lo, win_hi, pe_wide, rst_n: 2.0 ns to the first flip-flop
-  (rst_n to the synchroniser's and the fb_half counters' clears), no hold check. **The watchdog**
-  (V1): clk to fb_half bounded 5.5 ns, no hold; the asynchronous assertion of lock's clear and
-  hold's set declared with no clock relation, its release timed as clk's recovery and removal.
-- **Port budgets** from the mean clock arrival (the host shares clk_logic's tree): register bus in
-  4.0 ns max, 0.2 min; lock and reg_rdata out 4.0 max; band, hold, icp, pe_clr 9.0 max (there
-  before the next reference edge where the pfd acts on hold). Drivers inv_1 (buf_2 for the bus and
-  rst_n; the clocks above); loads from the receiving gates (band[4:0] 0.15 to 0.035 pF, the others 0.02 to 0.03 pF).
+missing or unparsed report fails the bench. Choices (each constraint's reason is in
+constraint.sdc's comments):
+- **Clocks**: clk 13.0 ns (153.75 MHz / 2); fb_half 11.0 ns (band 0 at fast, vtune 1.3 V, 11.7 ns;
+  6 % for vtune driven toward the rail). Clock sources since clkbuf: clkinv_4 (the kit's nearest to
+  clkbuf's output stage, a little weaker), its measured input edge and the latency from ref's edge;
+  before, an inv_1 with no latency.
+- **The crossings** fb_half to clk (the Gray copies) and, for the watchdog, clk to fb_half:
+  set_max_delay 5.5 ns, no hold check, no clock groups (they would remove the bound): one bit
+  changes per edge, so half a period bounds the skew. **Asynchronous inputs** win_lo, win_hi,
+  pe_wide, rst_n: 2.0 ns to the first flip-flop, no hold check. The watchdog's asynchronous clear
+  and set carry no clock relation; its release is timed as clk's recovery and removal.
+- **Port budgets** from the mean clock arrival (the host shares clk_logic's tree): bus in 4.0 ns
+  max, 0.2 min; lock and reg_rdata out 4.0; band, hold, icp, pe_clr 9.0 (there before the next
+  reference edge, where the pfd acts on hold); drivers and loads from the receiving gates.
 - **Corners**: slow ss_100C_1v60, fast ff_n40C_1v95 (the kit ships no ss 1.71 V 125 C nor ff 1.89 V
   -40 C); near 1.6 V the kit's ss cells are slower cold than hot, and ss_100C_1v60 is slower than
   the slow corner on both counts. Margins: hold 0.1 ns, setup 0.2 ns.
@@ -1231,62 +1116,56 @@ Setup at slow, attempts (22 Dec): (1) stock synthesis (tt Liberty, full-adder ma
 lock detector's window sum through eight fa_2 ripple carries of 0.77 ns each; (2) synthesis against
 ss_100C_1v60, no adder map: -0.45 ns (or4_4, or3_4, mux4_2, xor3_2 the slowest cells); (3) those
 cells unused: +0.54 ns, met (flow bench 06:16 to 06:22). SWAP_ARITH_OPERATORS with hierarchy gave
--3.63 ns unplaced: left.
+-3.63 ns unplaced: left. With the watchdog (flow bench, 22 Dec): at 0e1905c (19:49 to 19:57) setup
+1.2685 ns, hold 0.1222, its own paths wide (gone_lk +7.32 ns, recovery +9.41, removal +0.19 at
+ss_n40C_1v60); at 0878597 (20:26 to 20:33) setup 0.7791 (the register read, reg_addr[0] to
+reg_rdata[2], one mux wider for address 5), hold 0.1410; with the clock-source lines, at the merge
+of 848828a (20:40 to 20:49) setup 0.7773, hold 0.1397, DRC 0, 2487 cells, 19 365 um2.
 
 Not run or not possible: the flow's `make lvs` fails as installed (KLayout stops on "Can't find a
 value for a R, C or L device" in the platform's CDL); no row asks for it; a check would take Magic's
 extraction of 6_final.gds against 6_final.v in netgen. The flow's power (2.3152 mW at tt, flow
-bench, 22 Dec 07:24; 2.19 mW at the merge of 848828a with the clock-source lines, 20:40 to 20:49) is
-OpenSTA's default activity at the fastest clocks, not the power row's.
-
-With the watchdog (flow bench, 22 Dec): at 0e1905c (19:49 to 19:57) setup 1.2685 ns, hold 0.1222,
-its own paths wide (gone_lk +7.32 ns, recovery +9.41, removal +0.19 at ss_n40C_1v60); at 0878597
-(20:26 to 20:33) setup 0.7791 (the register read, reg_addr[0] to reg_rdata[2], one mux wider for
-address 5), hold 0.1410; with the clock-source lines, at the merge of 848828a (20:40 to 20:49)
-setup 0.7773, hold 0.1397, DRC 0, 2487 cells, 19 365 um2.
+bench, 22 Dec 07:24; 2.19 mW at the merge of 848828a) is OpenSTA's default activity at the fastest
+clocks, not the power row's.
 
 ### The logic at slow_cold: the window-sum path split
 
 slow_cold has no ss library in the kit; ss_n40C_1v60 and ss_n40C_1v76 bracket it. Main's flow (22
 Dec 07:15) left -1.94 ns at ss_n40C_1v60 (+1.24 at 1v76): the window sum (Gray decode, two edge
 differences, their sum, the window count, the error and its compare) in one 13.0 ns cycle.
-- Attempt (06:29): ss_n40C_1v60 as a third repaired corner and synthesis against it: -2.02 ns
-  there, and slow fell to -0.19 ns. Attempt (06:54): SETUP_SLACK_MARGIN 1.0: -2.15 ns (the repair
-  sizes and buffers; it cannot shorten the path). Both left.
-- **Fix (commit 1f84cae, met)**: a register after dedge (`dedge_r`, and `gap_r` beside it), so the
-  decode and differences take one cycle and the counts the next. Each fb edge still lands in exactly
-  one window; the lock detector's windows start one cycle later so the first window holds the edges
-  it held before: lock rises 421 cycles after a release instead of 420; the model's lock times each
-  one clk_logic cycle later (lock_us 20.8967 at tt, 22 Dec 07:24). Flow (07:24): setup +1.2155 ns at
-  slow, hold +0.1337 ns at fast, ss_n40C_1v60 +0.3041, ss_n40C_1v76 +1.2066, DRC 0, 2310 cells, 18 090
-  um2; the same in the CI run of 9d8f4d9. docs/logic.md, "Timing", gives the accounting.
-- **Since the watchdog (not a row)**, ss_n40C_1v60: -0.0535 ns at 0e1905c (reg_wdata[0] to
-  band[4] through the override's decode and the next state). Attempt 2, band's override from the
-  decode alone: -0.2214 ns on another bus path (20:03 to 20:11), not kept: the bus's paths move by
-  tenths of a ns between placements (its input buffer a 0.9 ns hold-repair cell). -0.1296 at
-  0878597; -0.3353 with the clock-source lines (latency against the bus's budget). Open.
+Attempts, both left: ss_n40C_1v60 as a third repaired corner and synthesis against it (06:29):
+-2.02 ns there, slow -0.19 ns; SETUP_SLACK_MARGIN 1.0 (06:54): -2.15 ns (the repair sizes and
+buffers; it cannot shorten the path).
+- **Fix (commit 1f84cae, met)**: a register after dedge (`dedge_r`, `gap_r` beside it), so the
+  decode and differences take one cycle and the counts the next. Each fb edge still lands in
+  exactly one window; the windows start one cycle later, so lock rises 421 cycles after a release
+  instead of 420 (lock_us 20.8967 at tt, 22 Dec 07:24). Flow (07:24): setup +1.2155 ns at slow, hold
+  +0.1337 ns at fast, ss_n40C_1v60 +0.3041, ss_n40C_1v76 +1.2066, DRC 0, 2310 cells, 18 090 um2; the
+  same in the CI run of 9d8f4d9. docs/logic.md, "Timing", gives the accounting.
+- **Since the watchdog (not a row)**, ss_n40C_1v60: -0.0535 ns at 0e1905c (reg_wdata[0] to band[4]
+  through the override's decode and the next state). Attempt 2, band's override from the decode
+  alone: -0.2214 ns on another bus path (20:03 to 20:11), not kept: the bus's paths move by tenths
+  of a ns between placements. -0.1296 at 0878597; -0.3353 with the clock-source lines. Open.
 
 ### The logic's power estimate
 
-benches/logic_power.py (`make logic-power`), since the fourth review from the routed design: the
-logic's OpenROAD flow (2 threads, in the bench's folder); power_tb (Verilator) at 153.75 MHz, 4096
-locked cycles; OpenSTA in OpenROAD on 6_final.odb with the tt Liberty and 6_final.spef, both clocks
-at 13.008 ns with propagated trees, each Verilator activity set on the pin driving the routed net of
-its RTL name (the flow keeps register names), the rest propagated; report_power's Total is
-logic_mw. The loop bench runs it at tt only (the row's corner; three flows would add 2 threads for
-about 6 minutes each) and prints no logic_mw or power_mw at slow and fast. Before: Yosys's netlist
+benches/logic_power.py (`make logic-power`; its header gives the method), since the fourth review
+from the routed design: the logic's OpenROAD flow; power_tb (Verilator) at 153.75 MHz, 4096 locked
+cycles; OpenSTA on 6_final.odb with the tt Liberty and 6_final.spef, propagated clock trees, each
+Verilator activity set on the routed net of its RTL name. The loop bench runs it at tt only (the
+row's corner; three flows would add 2 threads for about 6 minutes each). Before: Yosys's netlist
 before place and route, no tree or wires, activity through a SAIF.
 - **Failures**: the VCD read directly annotated only the 38 ports (0.832 mW, every register idle):
   activity by RTL name on the kept nets. power_tb's corner left a new field of the bench's Corner at
-  zero, twice: the pump's share (no lock; 0.616, bbbb5b6), the phase check's width and reset pulse
-  (latch always set; adc7388). read_spef on 6_final.v missed the antenna cells: read 6_final.odb,
-  fail on any 'not found'. `get_nets -of_objects` on an open output pin returns NULL (STA-2204):
-  skipped. Dropped: the netlist in Verilator with the kit's cell models (their primitives race).
+  zero, twice: the pump's share (no lock; bbbb5b6), the phase check's width and reset pulse (latch
+  always set; adc7388). read_spef on 6_final.v missed the antenna cells: read 6_final.odb, fail on
+  any 'not found'. `get_nets -of_objects` on an open output pin returns NULL (STA-2204): skipped.
+  Dropped: the netlist in Verilator with the kit's cell models (their primitives race).
 - Figures at tt: before place and route 1.630 mW (06:13), 1.118 with dedge_r (CI run of 9d8f4d9; a
-  change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, `make logic-power` on
-  the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of 1957
-  nets from Verilator, 343 s (an earlier routed flow, steps by hand, 20:36: 2.360, clock tree 0.985).
-  Open: the loop bench with it has not run.
+  change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, `make logic-power`
+  on the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of
+  1957 nets from Verilator, 343 s (an earlier routed flow by hand, 20:36: 2.360). Open: the loop
+  bench with it has not run.
 
 ## The model
 
@@ -1296,9 +1175,9 @@ the exact vtune, fb edges by Newton's method. Fitted at each corner by benches/m
 benches/fit.py; noise by benches/noise.py. Choices:
 - The pump: the detector-and-pump bench's own deck (fit_vc = vmid) gives pfd.offset_s (the zero on
   the filter), pfd.reset_s, cp.share (filter slope over held slope; the model's pump currents are
-  multiplied by it) and cp.cout (the idle pump's capacitance on vctrl, 3 to 300 MHz mean, added to
-  C2). The old pump-on-filter deck had no DC path to vctrl and, without an operating point, measured
-  silently from the wrong vctrl (the varactors' attempt 2); the bench's deck checks its start.
+  multiplied by it) and cp.cout (the idle pump's capacitance on vctrl, added to C2). The old
+  pump-on-filter deck had no DC path to vctrl and, without an operating point, measured silently
+  from the wrong vctrl (the varactors' attempt 2); the bench's deck checks its start.
 - The oscillator: every band at 0.85 and 0.95 V, the whole grid (0.45 to 1.35 V) only in bands
   whose chord comes within 40 MHz of the lock window, and their neighbours (216 points against 320
   at tt; the chord's largest error 5.37 MHz, 21 Dec). The step case fits its band on the whole grid.
@@ -1308,12 +1187,11 @@ benches/fit.py; noise by benches/noise.py. Choices:
 
 Design failures and fixes:
 - **Reset in a two-state simulator**: the logic's reset flip-flop starts at 0 in Verilator, so hold
-  read 0 from the start. Fix: rst_n held low two clk cycles.
-- **False lock-check failures**: the last reference edges had no fb edge yet. Fix: only cycles whose
-  nearest fb edge is known are judged.
+  read 0 from the start: rst_n held low two clk cycles. **False lock-check failures**: the last
+  reference edges had no fb edge yet: only cycles whose nearest fb edge is known are judged.
 - **Pump current constant over an interval** (vctrl moves 0.6 V/ns in one-sided pulses: 0.7 mV of
-  vtune error). Fix: linear in vctrl over each interval: 4 uV.
-- **The step case started unlike the deck**: aligned at the release, as the deck is.
+  vtune error): linear in vctrl over each interval: 4 uV. **The step case started unlike the
+  deck**: aligned at the release, as the deck is.
 - **vtune steps settle slowly** (tau 18 ns through the ladder): one transient a point. **ngspice
   notes split result lines**: results echoed last. **A stop at exactly 60 ns** (cause not found):
   tstop 60.13 ns.
@@ -1323,57 +1201,52 @@ Design failures and fixes:
   pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule (noise.py, 20 Dec).
 - **The noise script's design code read before its module had `spice`** (a NameError found by an
   import check before any run): read from the module imported once.
-- **The oscillator fixture's copies**: benches/fit.py, noise.py and looptran.py wrote the oscillator
-  with 10 pF output coupling and other stand-in diodes; all now include the fixture (10 nF, the
-  receivers' sizes). Frequencies moved 0.011 to 0.014 %, the oscillator's L(1 MHz) 0.26 dB, every
-  model row within 0.4 % (model bench at tt, 22 Dec 01:37). noise.py's coil-less copy kept w 2 l 1
-  diodes after the fixture was mended (bc827f7 mends it).
+- **The oscillator fixture's copies**: fit.py, noise.py and looptran.py wrote the oscillator with 10
+  pF output coupling and other stand-in diodes; all now include the fixture. Frequencies moved 0.011
+  to 0.014 %, the oscillator's L(1 MHz) 0.26 dB, every model row within 0.4 % (model bench at tt, 22
+  Dec 01:37). noise.py's coil-less copy kept w 2 l 1 diodes after the fixture was mended (bc827f7
+  mends it).
 - At slow_cold the noise deck did not end in 32 minutes before the oscillator's work was joined
   with the drawn dividers (its operating point failed); on the joined tree it converged by true gmin
   stepping and the model ran in 25.9 minutes (CI run of 0f92676). Why it stalled was not run down.
-
 - **The chain fit counted 31 and 33** (fourth review): fit.chain_delay judged each fb interval by
   the tank crossings inside it; fb's period alternates by about 14 ps (6.482 / 6.496 ns at ss, -40
   C, 1.71 V, 4.93 GHz), so with an fb edge a few ps from a crossing it stopped ("fb does not divide
   by 32") although the chain divides. Fix (09ab2dd, fb_periods_ok): an interval is valid when it
-  lasts 32 tank periods within a quarter. Checked on synthetic edges only (the alternating case
-  passes, an extra period fails its interval); the reviewer's case not rerun.
+  lasts 32 tank periods within a quarter. Checked on synthetic edges only; the reviewer's case not
+  rerun.
 
 ### Reference stop (the fourth review, V1; row ref_loss_detect)
 
 From the cold lock at 150 MHz, 1 us in lock, the reference stops at a rising edge for 20 us, then 25
-us more. Four runs: held low and high (they differ in the last edge and the return), each with clk
-left low and high (a watchdog may see either: 7 ns apart on the merged logic). The figure, the
-largest time from the last edge to lock low, prints only when all four pass. The Verilated logic is
-evaluated at every fb edge and comparator change, so hold and lock act at once; while the
-reference is gone dn stays high. Stricter than the definition, on purpose: a run also fails if lock
-rises during the stop or any locked cycle after the return fails the lock check (10 ppm, 10 ps).
-`powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
-- **The logic without a watchdog** (harness 6b075a5 on 227e4a7's logic; model bench, 19:21 to
-  19:27): every run failed: lock high through the stop, vtune to 0 V, back 5.8 us after the return
-  with 40 to 42 bad locked cycles.
+us more: held low and high (they differ in the last edge and the return), each with clk left low
+and high (a watchdog may see either). The figure, the largest time from the last edge to lock low,
+prints only when all four pass. The Verilated logic is evaluated at every fb edge and comparator
+change, so hold and lock act at once. Stricter than the definition, on purpose: a run also fails if
+lock rises during the stop or any locked cycle after the return fails the lock check (10 ppm, 10
+ps). `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
 - **A stand-in watchdog that only masked lock** (outside the project, never committed): lock fell
   after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
   logic): the watchdog clears the lock detector. The check after the return found it; it stays.
-- On the merged watchdog (model bench at each corner, 3b2b94e, 22 Dec 19:47 to 20:14; every other
-  row met): ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot /
-  slow_cold); hold with lock; relock 6.613 to 6.623 us after the return in the same band; vtune down
-  to 0.020 to 0.034 V before hold; no failing cycle. Stops of 0.3 to 50 us at tt: 0.2379 us each.
+- Figures with and without the watchdog: the review table, fourth review, V1 (model bench at each
+  corner, 3b2b94e, 22 Dec 19:47 to 20:14; the old logic 6b075a5, 19:21 to 19:27). Beside them:
+  without the watchdog lock came back 5.8 us after the return; with it vtune fell to 0.020 to 0.034
+  V before hold, and stops of 0.3 to 50 us at tt gave 0.2379 us each.
 
 Open:
 - The fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included; a
   centre-tap ammeter is the right measure (review L4).
 - The reference stop: clkbuf's delays are not in the model (clkbuf); no plot of the stop's
-  transient was made (`refloss ... CSV` writes its trace).
-- The pump's noise current is not multiplied by cp.share (a bound).
+  transient was made (`refloss ... CSV` writes its trace). The pump's noise current is not
+  multiplied by cp.share (a bound).
 
 ## Planted faults
 
 Each a patch under signoff/faults/ whose first lines say it is a deliberate test bug, listed in
 signoff/powlo.toml as a [[fault]]; signoff plants it in a copy and reruns the row named at its
 corners. Runs by hand in patched copies, 22 Dec (the faults check's own `--only faults` first
-reruns the whole clean specification, a CI run's work, so it was run only on scratch
-configurations).
+reruns the whole clean specification, so it was run only on scratch configurations). Signed off:
+every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10).
 
 ### Planted faults: divider feedback, bank bit, lock sum
 
@@ -1381,38 +1254,35 @@ configurations).
   leaked): every tspcdiv stops, fb stands at vdd, miscounts 3 at tt, slow, fast (row divider_chain,
   clean 0; 05:53 and 05:58 to 06:15).
 - **vco-bank-bit** (bit 3's switch gate on vss): codes 15 and 16 leave 4.822 to 4.964 GHz
-  uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean 66.6 to 70.4, CI run of bc827f7).
-  Bit 3's step is the widest inside the output range; bit 4's loss would fold codes and fail the
-  range rows instead (reasoned, not simulated; only bit 3 was).
-- **lock-sum** (the running sum cleared only by reset, adding every window's error): logic bench
-  failures 2 (rule3_drop5, ref_stop). A first patch that only dropped the clears was not caught
-  (failures 0: the sum then stays bounded by itself). Remade on the watchdog's RTL (exact lines):
-  failures 1 (rule3_drop5, lock not back within 20 us, 5 to 7 band changes); ref_stop no longer
-  catches it, since the watchdog's clear also clears the sum (patched copies, `make -s
-  logic-bench`, 22 Dec 20:00 on 0e1905c and 20:33 on 0878597).
+  uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean 66.6 to 70.4, CI
+  run of bc827f7). Bit 3's step is the widest inside the output range; bit 4's loss would fold codes
+  and fail the range rows instead (reasoned, not simulated).
+- **lock-sum** (the running sum cleared only by reset): logic bench failures 2 (rule3_drop5,
+  ref_stop). A first patch that only dropped the clears was not caught (the sum then stays bounded
+  by itself). Remade on the watchdog's RTL: failures 1 (rule3_drop5, lock not back within 20 us, 5
+  to 7 band changes); ref_stop no longer catches it, since the watchdog's clear also clears the sum
+  (`make -s logic-bench`, 22 Dec 20:00 on 0e1905c and 20:33 on 0878597).
 
 ### Planted faults: the pump's matching loop and polarity
 
 - **pump-mismatch** (the matching loop inverted): static_phase_error 249.765 ps at slow (90 samples
   88.5 to 249.8 ps, all outside 50; 06:17 to 06:47, -j 1, 30 minutes). Needed the search's mend (cp,
   failure 13).
-- **pump-polarity** (the pump's port list with up and dn swapped, so every instance reaches it): no
-  row catches it (the zero-charge offsets mirror about zero, about 7.6 ps, met; the search ends with
-  an error, which is no catch; signoff refuses fails = "goals"). Caught by an own test,
-  benches/sign.sp (`make sign-bench`: pfd + cp into the filter from 0.9 V with fb 200 ps behind
-  ref, then the oscillator at 0.85 and 0.95 V; loop_sign = 1 when vtune and frequency both rise):
-  clean +171.38 mV, 113 MHz/V; patched -121.876 mV, "the loop sign is reversed", exit 2 (06:17).
-  A 1 ns lead first drove vctrl 475 mV past the pump's range in 10 cycles: 200 ps.
-Signed off: every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10). Both pump
-patches patch cells/cp.sp and still apply on the detector-and-pump fixture with its phase checks
-(`git apply --check`, ee5c8b6); their catch there not rerun.
+- **pump-polarity** (the pump's port list with up and dn swapped): no row catches it (the
+  zero-charge offsets mirror about zero, about 7.6 ps, met; the search ends with an error, which is
+  no catch; signoff refuses fails = "goals"). Caught by an own test, benches/sign.sp (`make
+  sign-bench`: pfd + cp into the filter from 0.9 V with fb 200 ps behind ref, then the oscillator at
+  0.85 and 0.95 V; loop_sign = 1 when vtune and frequency both rise): clean +171.38 mV, 113 MHz/V;
+  patched -121.876 mV, "the loop sign is reversed", exit 2 (06:17). A 1 ns lead first drove vctrl
+  475 mV past the pump's range in 10 cycles: 200 ps.
+Both pump patches still apply on the detector-and-pump fixture with its phase checks (`git apply
+--check`, ee5c8b6); their catch there not rerun.
 
 ## Bench practice (ngspice and signoff)
 
-- `*` starts a comment only at the line's start; device reasons follow `$ `.
-- benches/spice.py fails any log line matching "error", and ngspice echoes the title: no "error"
-  in titles. Each `meas` prints `name = value`, which signoff reads as a figure: every meas line
-  ends `>> meas.log`.
+- `*` starts a comment only at the line's start; device reasons follow `$ `. benches/spice.py fails
+  any log line matching "error", and ngspice echoes the title: no "error" in titles. Each `meas`
+  prints `name = value`, which signoff reads as a figure: every meas line ends `>> meas.log`.
 - In `.control`: `<` and `>` redirect (use lt, gt, le, ge, and); `let` writes into the current plot,
   which each `tran` changes and `destroy all` removes (keep results as variables or in the const
   plot); `$&` takes a vector name only; `repeat $&n` is read when the block is read (use `while`);
