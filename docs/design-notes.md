@@ -210,12 +210,9 @@ at tt (loop bench, 20:21) 2005 ns.
 
 ## window_comp
 
-Cell cells/window_comp.sp. Two Allstot comparators (diode loads with 1.4x cross-coupled loads
-beside them, weak-inversion input pairs), a mirror stage to a single end, CMOS inverters. High
-side NMOS pair (inputs near 1.35 V), low side PMOS lvt pair (near 0.45 V). Load on vtune 23 to
-48 fF. The logic ignores the comparators for 3 us after a release (the design review, R6: Icp x R1
-throws the pump node far from vmid).
-
+Cell cells/window_comp.sp (its header: two Allstot comparators, weak-inversion pairs, NMOS pair on
+the high side, PMOS lvt on the low). Load on vtune 23 to 48 fF. The logic ignores the comparators
+for 3 us after a release (the design review, R6: Icp x R1 throws the pump node far from vmid).
 blocks.measure (20 Dec): win_lo falls / rises at 0.4616 / 0.4390 V (tt), 0.4612 / 0.4368 (slow),
 0.4581 / 0.4393 (fast); win_hi rises / falls at 1.3600 / 1.3420, 1.3552 / 1.3362, 1.3550 / 1.3393 V:
 about 20 mV of hysteresis. Kick-back onto vtune 0.350 / 0.277 / 0.393 mV (at most 1).
@@ -243,14 +240,12 @@ mV for a few ns, then C1 drains through R1, tau ~0.38 us): what follows from it 
 
 ## pfd
 
-Cell cells/pfd.sp (its header and device comments give the stages). Two dynamic D flip-flops
-(D = 1) clocked by ref and fb, three stages each; the output stage is cleared by rst whatever the
-clock does (a flip-flop cleared only at its first stage keeps up high when the reset comes while
-ref is already low). rst = delayed(qu AND qd) OR hold. The true and complement outputs each leave
-through an equal final inverter (24/12 um, about 120 fF of pump switch gates). The up pulse at zero
-phase error (reset_ps) is 297.4 / 380.7 / 229.7 ps (tt / slow / fast; pfdcp bench, CI run of
-0f92676), above the 150 ps minimum. The phase check and its dummy load up/dn and upb/dnb equally
-(phase_check).
+Cell cells/pfd.sp (its header gives the stages). Each flip-flop's output stage is cleared by rst
+whatever the clock does (one cleared only at its first stage keeps up high when the reset comes
+while ref is already low). The final inverters (24/12 um) drive about 120 fF of pump switch gates.
+The up pulse at zero phase error (reset_ps) is 297.4 / 380.7 / 229.7 ps (tt / slow / fast; pfdcp
+bench, CI run of 0f92676), above the 150 ps minimum. The phase check and its dummy load up/dn and
+upb/dnb equally (phase_check).
 
 Design failure: **unequal pump edges.** The first output stage drove the pump gates from an
 inverter on one side and through a transmission gate on the other: at slow up rose in 179 ps and
@@ -264,20 +259,16 @@ Cell cells/cp.sp (its header states the structure, device comments each size's r
 
 ### Choices
 
-- **Sources**: unit of 50 uA, NMOS 10/1 um and PMOS 32/1 um (Vdsat 0.20 V typical, 0.24 V slow),
-  one unit always on and 1, 2, 4, 8 units on icp0..icp3 by switching the group's gates between the
-  bias line and the off rail (NMOS pass gates; a PMOS pass gate would not pass vbp = 0.5 V).
-- **Steering** through transmission gates (lvt NMOS 12/0.15, PMOS 48/0.15 um) to vctrl or to a
-  dump node; the sources never turn off. Drop 50 mV at 400 uA and 1.3 V at slow, where the headroom
-  is set. **Dump follower**: an NMOS-pair and a PMOS-pair OTA in parallel (100 uA tails, lvt) hold
-  dump at vctrl from 0.45 to 1.35 V, so the banks' drains (about 0.4 pF PMOS side, 0.2 pF NMOS
-  side) do not share charge with the filter.
-- **Matching loop** (review L1's attempt 1): idle, both banks run through dump, so dump - vctrl is
-  Iup - Idn through the follower's 1/gm. Two equal sample-and-hold switches read dump and vctrl only
-  after up and dn have both been idle for a blanking time (3.0 ns at tt); two symmetrical OTAs (lvt
-  NMOS pair 8/2, PMOS pair 16/2 um, mirrors at L 4 um, 5 uA tails) integrate the difference on Ct =
-  1.9 pF; vt steers a 10 uA tail into the PMOS diode, so the up current moves only -5 % to +15 %.
-  Unity gain near 0.3 MHz at code 12 (hand estimate, not simulated).
+- **Sources and steering** (the cell's header): 50 uA units (NMOS 10/1, PMOS 32/1 um), switched
+  on by moving each group's gates between the bias line and the off rail (NMOS pass gates; a PMOS
+  pass gate would not pass vbp = 0.5 V); the sources never turn off, their current steered by lvt
+  transmission gates (12/0.15, 48/0.15 um: 50 mV at 400 uA and 1.3 V at slow, where the headroom
+  is set) to vctrl or to dump, which a rail-to-rail follower (100 uA tails) holds at vctrl so that
+  the banks' drains (about 0.4 / 0.2 pF) share no charge with the filter.
+- **Matching loop** (review L1's attempt 1): idle, dump - vctrl is Iup - Idn through the follower's
+  1/gm; sampled only after a 3.0 ns blanking (tt), integrated on Ct = 1.9 pF by two symmetrical
+  OTAs (pairs 8/2 and 16/2 um, mirrors at L 4 um), steering a 10 uA trim: the up current moves
+  only -5 % to +15 %. Unity gain near 0.3 MHz at code 12 (hand estimate, not simulated).
 - **Design code 12** (650 uA; rtl/pll_ctrl.sv's reset value, every bench's PUMP_CODE), so that
   about 400 uA reach the filter as designed (the design review, L2, allows the default to move): a
   bank's drain switched onto vctrl rides on vctrl's step on C2 and, when switched back to dump,
@@ -287,37 +278,36 @@ Cell cells/cp.sp (its header states the structure, device comments each size's r
   loop gain had been 1.6 times the transistors' (scratch decks of pfd + cp into the real filter, 20
   Dec 15:32 to 15:58: slope about the zero 427 uA held against 256 uA on the filter).
 - The pump's own capacitance on vctrl, idle, with the hold switch: 223 to 275 fF from 3 to 300 MHz
-  (AC at each corner, 21 Dec); the model adds it to C2 (the model).
+  (AC at each corner, 21 Dec); the model adds it to C2.
 
 ### The detector-and-pump bench (pfdcp)
 
 One plain deck, benches/pfdcp.sp, on the fixture benches/fixtures/detector_pump.sp (bias, pfd, cp
-at code 12, hold switch, ammeter Vm, held source, lpf, the oscillator on its coil, ref and fb, the
-recovery's sink, the filter's AC drive), each measurement's circuit chosen by joints (1 mOhm on,
-1 TOhm off; parameters on_*) with alterparam and reset; benches/pfdcp_post.py fits the filter's
-AC. The deck's header states every measurement, its circuit and its options. Why one netlist: a
-second netlist sourced from `.control` carries neither the corner's models nor its parameters,
-`.if` on a parameter breaks the kit's files, and every circuit side by side would simulate four
-times the devices in each transient. Choices, each with its reason:
+at code 12, hold switch, lpf, the oscillator on its coil, sources, sinks and ammeter), each
+measurement's circuit chosen by joints (1 mOhm on, 1 TOhm off; parameters on_*) with alterparam and
+reset; benches/pfdcp_post.py fits the filter's AC. The deck's header states every measurement, its
+circuit and options. One netlist, since a second one sourced from `.control` carries neither the
+corner's models nor its parameters, `.if` on a parameter breaks the kit's files, and every circuit
+side by side would simulate four times the devices in each transient. Choices, each from a failure:
 - The zero-charge search starts cleared by .ic (the first cycle is the steady one: within 0.3 ps of
-  2 and 3 cycles); runs a, b (at least 5 ps away), c (secant), then d to j only if c misses (failure
+  2 and 3 cycles); runs a, b (at least 5 ps away), c (secant), d to j only if c misses (failure
   13); a zero on a negative slope is an error naming the polarity; a run whose ib_cp moved fails.
-  Repeatable to about 0.1 fC of some 190 fC a pulse: 0.1 to 0.25 ps.
-- `icp_ua` on the sink: with the sink idle the matching loop sits at its limit, so the up current is
-  read as the charge slope (failure 6). `lpf_*_mhz`: two zeros and three poles, since the
-  varactors' 5 kOhm gate resistors add a doublet near 100 MHz; one zero and two poles missed the
-  fit's 5 % at tt and slow (CI run of 29d1a66). The band search takes the range's end when 4.8 GHz
-  lies outside every band at 0.9 V (code 31 at fast: 4.817 GHz, same run).
-- The oscillator's bank at code 0 in the filter, recovery and balanced runs: with a code on, no
-  operating point with the .ic was found at fast by any homotopy (ngspice fell back to a transient
-  from vctrl 0.54 V); with code 0 every one converges. A1 on vtune at fast, code 0 against 31:
-  381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV (scratch, 22 Dec 02:21).
-- **The phase checks' loads (fourth review)**: a phase_check on up and dn with pe_clr low (as in
-  lock) and one on upb and dnb, cleared, output open, as on the top level; both on vdd, so Vpc still
-  reads pfd + cp alone; the latch cleared by .ic (failure 15). Rows rerun (commit ee5c8b6, 22 Dec
-  20:16 to 20:47; figures in the review table, fourth review): spur and nominal static error moved
-  at most 0.03 dB and 0.1 ps; slow's worst of 30 samples 29.57 ps (another draw than the CI run's
-  28.28): met. pfdcp_power_mw 2.0088 at tt (2.0054).
+  Repeatable to about 0.1 fC of some 190 fC a pulse: 0.1 to 0.25 ps. `icp_ua` on the sink, the up
+  current by the charge slope (failure 6).
+- `lpf_*_mhz`: two zeros and three poles, since the varactors' 5 kOhm gate resistors add a doublet
+  near 100 MHz; one zero and two poles missed the fit's 5 % at tt and slow (CI run of 29d1a66). The
+  band search takes the range's end when 4.8 GHz lies outside every band at 0.9 V (code 31 at
+  fast: 4.817 GHz, same run).
+- The bank at code 0 in the filter, recovery and balanced runs: with a code on, no operating point
+  with the .ic was found at fast (ngspice fell back to a transient from vctrl 0.54 V). A1 on vtune
+  at fast, code 0 against 31: 381.88 / 180.86 / 1327.46 against 381.96 / 180.63 / 1327.24 uV
+  (scratch, 22 Dec 02:21).
+- **The phase checks' loads (fourth review)**: one on up and dn with pe_clr low (as in lock), one on
+  upb and dnb, cleared, output open, as on the top level, both on vdd so that Vpc still reads pfd +
+  cp alone; the latch cleared by .ic (failure 15). Rows rerun (ee5c8b6, 22 Dec 20:16 to 20:47;
+  figures in the review table, fourth review): spur and nominal static error moved at most 0.03 dB
+  and 0.1 ps; slow's worst of 30 samples 29.57 ps (another draw than the CI run's 28.28): met.
+  pfdcp_power_mw 2.0088 at tt (2.0054).
 
 ### Design failures and fixes
 
@@ -369,14 +359,11 @@ times the devices in each transient. Choices, each with its reason:
 
 ## lpf
 
-Cell cells/lpf.sp. R1 = 11.7 kOhm (res_high_po_1p41, l 49.5 um), C1 = 23.6 pF (13 x cap_mim_m3_1
-30 x 30 um), C2 = 0.66 pF, R3 = 15 kOhm (l 63.8 um); C3 is the varactors' load. 24.3 pF in all
-(limit 40). The design point's C2 = 1 pF and R3 C3 = 2.8 ns place the poles at 5 fc and 20 fc as if
-they did not interact; the real network puts them at 10.5 and 76 MHz. C2 = 0.66 pF and R3 =
-15 kOhm put them at 12.7 and 61 MHz with C3 = 0.3 pF. The zero and both poles are set by the same
-res_high_po and MIM, so over the corners they move together, and the crossover moves only with
-Icp R1 Kvco (Icp R1 flat within 1 %): a corner's x0.75 to x1.32 costs at most 6 deg; the detector's
-delay 3.4 deg at 2.8 MHz.
+Cell cells/lpf.sp: its header gives the design point and why C2 = 0.66 pF and R3 = 15 kOhm (the
+network's interacting poles at 12.7 and 61 MHz, where the design point's values apart gave 10.5 and
+76). 24.3 pF in all (limit 40). The zero and both poles are set by the same res_high_po and MIM, so
+over the corners they move together, and the crossover moves only with Icp R1 Kvco (Icp R1 flat
+within 1 %): a corner's x0.75 to x1.32 costs at most 6 deg; the detector's delay 3.4 deg at 2.8 MHz.
 
 Measured with the varactors' load at vtune 0.9 V (pfdcp bench, two zeros and three poles, CI run
 of 0f92676): zero 0.576 / 0.429 / 0.779 MHz, poles 12.04 / 9.24 / 15.32 and 55.6 / 43.3 / 71.1 MHz
@@ -393,32 +380,28 @@ input sizes as loads, buf50 through 10 nF into 50 Ohm) with cmldiv_a's extractio
 
 ### Choices
 
-Each size's reason is beside its device in cells/vco.sp; the main ones:
-- **Coil**: 1.5 nH differential, series R 2.26 Ohm a half for Q = 10 at 4.8 GHz, 100 fF shunt an
-  end (Q and shunt are estimates). The tail current is fixed, so the swing is V = (2/pi) I Rp with
-  Rp = Q w L: 1.5 nH gives Rp = 340 Ohm in the lowest band (1.0 nH gave 0.52 V). The tank then
-  needs 1.20 to 1.78 pF a side against about 0.45 pF of fixed loads; a fixed MIM (345 fF since
-  attempt 3 below) sets code 0.
-- **Pair** nfet_01v8_lvt 60/0.15 (gm/2 x Rp = 3.6 in the lowest band; lvt keeps the tail node at
-  0.98 V). **Tail** 160/1, x40, its gate through an RC low-pass (66 kOhm, pole 290 to 430 kHz),
-  since the bias cell's noise, x40 into the tail and turned into phase by pushing, set the
-  oscillator's noise (failure 10).
-- **Bank**: binary, 18.2 fF a side LSB to 291 fF MSB, each bit two MIMs and a differential lvt
-  switch sized for Q = 25 (Ron 730 Ohm um measured). Off, the plates sit at vpl = 0.56 vdd through
-  the bbar inverters, so the junctions are reverse biased and no gate-to-plate voltage passes
-  1.95 V (review L3). Step about 28 MHz against bands 80 to 115 MHz wide.
-- **Varactors** (three groups of inversion-mode devices, channel on vtune, gates AC-coupled and
-  biased from the ladder): group 1 lvt 17/0.5 um, 345 fF coupling, gate at 0.44 vdd; group 2 lvt
-  14/0.5, 250 fF, 0.72 vdd; group 3 a native 3.3 V device (nfet_03v3_nvt 56/0.5, 272 fF) at 0.63
-  vdd: its threshold near 0 V places the top step near vtune 1.2 V with its gate near 1.1 V (an lvt
-  group there needed a gate above vdd at ss -40 C; failures 4 to 7).
-- **Supply (third review, T2)**: the gate biases and vpl from one 10 uA vdd ladder, each tap through
-  100 kOhm onto 2 pF (pole 0.8 MHz, below the loop's bandwidth); gate resistors 5 kOhm (the tank's
-  common mode reaches a gate about 0.2x at 20 MHz instead of 0.35x, hand estimate).
-- **buf50**: lvt follower 120/0.15 on tankp, x70 mirror of ib_buf; a dummy of the same device on
-  tankn (the two halves peak within 4 mV, 48 mV without it). Pad swing +-0.29 V into 50 Ohm at code
-  16 with the first bias (vco bench at tt, 20 Dec); no bench prints the output level now (the
-  datasheet notes it).
+cells/vco.sp's header and device comments give each size's reason (the varactor groups' biases and
+the device-voltage limit among them); the main ones:
+- **Coil** 1.5 nH differential, series R 2.26 Ohm a half for Q = 10 at 4.8 GHz, 100 fF shunt an
+  end (Q and shunt are estimates). With a fixed tail current the swing is (2/pi) I Rp, Rp = Q w L:
+  1.5 nH gives Rp = 340 Ohm in the lowest band (1.0 nH gave 0.52 V); the tank then needs 1.20 to
+  1.78 pF a side against about 0.45 pF of fixed loads; a fixed MIM (345 fF since attempt 3 below)
+  sets code 0. **Pair** lvt 60/0.15 (gm/2 x Rp = 3.6 in the lowest band). **Tail** x40, its gate
+  through an RC low-pass (66 kOhm, pole 290 to 430 kHz) against the bias cell's noise (failure 10).
+- **Bank**: binary, 18.2 fF a side LSB to 291 fF MSB, lvt switches sized for Q = 25 (Ron 730 Ohm um
+  measured); off plates at vpl = 0.56 vdd, so junctions stay reverse biased and no gate-to-plate
+  voltage passes 1.95 V (review L3). Step about 28 MHz against bands 80 to 115 MHz wide.
+- **Varactors**, three inversion-mode groups, channel on vtune, gates AC-coupled and biased from the
+  ladder: group 1 lvt 17/0.5 um, 345 fF, 0.44 vdd; group 2 lvt 14/0.5, 250 fF, 0.72 vdd; group 3
+  native 3.3 V (nfet_03v3_nvt 56/0.5, 272 fF) at 0.63 vdd, whose threshold near 0 V places the top
+  step near vtune 1.2 V (an lvt group there needed a gate above vdd at ss -40 C; failures 4 to 7).
+- **Supply (third review, T2)**: biases and vpl from one 10 uA vdd ladder, each tap through 100 kOhm
+  onto 2 pF (0.8 MHz, below the loop's bandwidth); gate resistors 5 kOhm (the tank's common mode
+  reaches a gate about 0.2x at 20 MHz instead of 0.35x, hand estimate).
+- **buf50**: lvt follower 120/0.15 on tankp, x70 of ib_buf, a dummy of the same device on tankn
+  (the halves peak within 4 mV, 48 mV without it). Pad swing +-0.29 V into 50 Ohm at code 16 with
+  the first bias (vco bench at tt, 20 Dec); no bench prints the output level now (the datasheet
+  notes it).
 
 ### Figures
 
@@ -428,44 +411,40 @@ Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to 1.3 V (vco ben
 fast (23) 122, 109, 109, 112; fast_hot (22) 106, 111, 104, 98; slow_cold (9) 128, 124, 123, 115
 MHz/V. vtune's input capacitance (AC at 1 MHz, code 16, largest of 0.5 / 0.9 / 1.3 V) 416 / 426 /
 408 / 442 / 395 fF (tt / slow / fast / fast_hot / slow_cold, same runs); the filter's C3 counts it.
-The largest 1.8 V device is, at every corner, an on bank switch (band 31, vtune 1.3 V: gate at vdd,
-plates dipping below vss): 1.931 V at fast, 19 mV left. At the rails the largest lvt varactor is
-group 2 at vtune 0 (1.868 V at fast); group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most
-1.641 V (max_varactor_3v3_v, not a row: the row covers 1.8 V devices).
+The largest 1.8 V device is, at every corner, an on bank switch (band 31, vtune 1.3 V): 1.931 V at
+fast, 19 mV left. At the rails the largest lvt varactor is group 2 at vtune 0 (1.868 V at fast);
+group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max_varactor_3v3_v, no row).
 
 ### Design failures and fixes
 
-1. **First cut at 9.4 GHz**: the bank was sized for 1 nH, forgetting that the fixed loads were only
-   0.57 pF a side against the 1.8 pF needed. Fix: a fixed MIM, then L = 1.5 nH.
-2. **Swing 0.52 V in the lowest band with 1 nH**: a wider pair changed nothing (it already
-   switched its whole 4 mA). Fix: 1.5 nH (Rp 340 Ohm): 0.85 V at tt.
-3. **Bank switch Ron** from a hand value 2x too low. Fix: measured 730 Ohm um; every switch resized.
+1. **First cut at 9.4 GHz**: the bank sized for 1 nH, forgetting that the fixed loads were only
+   0.57 pF a side against 1.8 pF: a fixed MIM, then 1.5 nH. 2. **Swing 0.52 V in the lowest band
+   with 1 nH** (a wider pair changed nothing: it already switched its whole 4 mA): 1.5 nH (Rp 340
+   Ohm): 0.85 V at tt. 3. **Bank switch Ron** from a hand value 2x too low: measured 730 Ohm um.
 4. **Every group with a small coupling fraction** (a = 0.3): device voltage met (1.920 V at fast),
    but vtune's load 1087 fF against 405 (vco bench at tt, 21 Dec 19:34): the R3-C3 pole would fall
    from about 61 to 17 MHz. Dropped.
 5. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): Kvco 66.9 to 158.2 MHz/V at slow_cold
-   (21 Dec 19:41): at ss -40 C the lvt threshold with body effect is about 0.8 V at vtune 1.2 V; no
-   lvt bias serves.
-6. **The varactors' body on vtune** (isolated p-well): Kvco 57 to 93 MHz/V at fast: the channel
-   accumulates as vtune passes the gate. Reverted.
-7. **All three groups native**: Kvco 43.5 (fast_hot) to 170 MHz/V (slow_cold): the native threshold
-   moves about 0.3 V across those corners. Dropped; lvt groups 1 and 2, native group 3.
-8. **Group 3 at 0.9 vdd** (before it went native) raised Kvco's middle to 155 MHz/V at tt. Reverted.
-9. **Off plates at vdd**: 2.50 V gate to plate at fast (review L3). Fix: plates at vpl: 1.65 V.
+   (21 Dec 19:41): at ss -40 C the lvt threshold with body effect is about 0.8 V at vtune 1.2 V.
+6. **The varactors' body on vtune** (isolated p-well): Kvco 57 to 93 MHz/V at fast (the channel
+   accumulates as vtune passes the gate). Reverted. 7. **All three groups native**: Kvco 43.5
+   (fast_hot) to 170 MHz/V (slow_cold): the native threshold moves about 0.3 V across those corners.
+8. **Group 3 at 0.9 vdd** (before it went native): Kvco's middle 155 MHz/V at tt. Reverted.
+9. **Off plates at vdd**: 2.50 V gate to plate at fast (review L3): plates at vpl: 1.65 V.
 10. **The oscillator's noise was the bias cell's**: L(1 MHz) free-running -86.5 dBc/Hz at tt, 30 dB
     over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, through the pushing
     (-1.13 MHz/uA by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5).
     Fix: the tail gate's RC (99 kOhm, 4.0 pF then): jitter 0.565 / 0.618 / 0.594 ps (model bench,
-    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R to speed the start gained 0.5 us but
-    left the tail 3 % low at slow: dropped.
+    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R gained 0.5 us of start but left the
+    tail 3 % low at slow: dropped.
 11. **Tail gate filter 99 kOhm with core P's slower current**: the tail at 90 % at 2.70 us at
-    slow_cold. Fix: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
-    within 5 % at 3.45 us at slow_cold. Fix: 100 kOhm on 10 uA (1.92 us).
+    slow_cold: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
+    within 5 % at 3.45 us at slow_cold: 100 kOhm on 10 uA (1.92 us).
 13. **Pushing fit with a straight line for the drift** left 128 kHz rms at slow_cold (the gate
-    biases settle through their filter). Fix: a cubic (33 kHz rms). The old circuit's pushing (the
-    third review's rerun) was -113 MHz/V; now 7.2 to 33.0 MHz/V (CI run of 9d8f4d9).
+    biases settle through their filter): a cubic (33 kHz rms). The old circuit's pushing was -113
+    MHz/V (third review's rerun); now 7.2 to 33.0 MHz/V (CI run of 9d8f4d9).
 14. **Kvco slope**: three equal groups at 0.56 / 0.78 / 1.0 vdd gave 110 to 131 MHz/V (ends 15 %
-    under the middle). Fix: stagger 0.5 / 0.75 / 1.0 vdd with 17 / 14 / 17 um: +-5 % (first cell).
+    under the middle): stagger 0.5 / 0.75 / 1.0 vdd with 17 / 14 / 17 um: +-5 % (first cell).
 
 ### The band width budget: attempts
 
@@ -504,11 +483,9 @@ Row model.bandwidth_mhz, 2 to 4 MHz at every lock point at five corners. Missed 
 
 ### The oscillator bench (vco)
 
-One plain deck, a job list in `.control` (its header lists the steps): every band at 0.5 and 1.3
-V, the lock bands and the band nearest 4.8 GHz at more points; short runs at vtune 0, 0.5, 1.3 V
-and vdd write each window's node voltages, from which vco_post.py takes every device's largest
-terminal voltage (checking every terminal was written); pushing from a supply tone, each tank
-period fitted to a cubic plus the tone.
+One plain deck, a job list in `.control` (its header lists the steps); vco_post.py takes every
+device's largest terminal voltage from the short runs' node voltages, checking every terminal was
+written; pushing from a supply tone, each tank period fitted to a cubic plus the tone.
 
 ### The oscillator's own configuration (signoff/vco.toml, bench osc)
 
@@ -518,29 +495,26 @@ fixture with cmldiv_a's input network alone on the tank (the row's definition); 
 `make test` runs it (UNDRAWN := vco; not run yet). On the schematic (commit b9f812e, cells/vco.sp of
 227e4a7, 22 Dec 19:33 to 20:12) range_margin_pct 5.832 / 4.172 / **1.308** / **2.079** / 5.472 (tt
 / slow / fast / fast_hot / slow_cold; limit 3), the low end setting it (fmin 4.6188 GHz at fast;
-the vco bench, with cmldiv_a's latches loading the tank, 4.602). `signoff run -j 2
-signoff/vco.toml` (from 20:35): SIGNOFF OPEN with two pending rows (range_margin: no layout;
-range_margin/schematic); signoff serves it. The figures move when V2 lands in cells/vco.sp.
+the vco bench, with cmldiv_a's latches on the tank, 4.602). `signoff run -j 2 signoff/vco.toml`
+(from 20:35): SIGNOFF OPEN with two pending rows (range_margin: no layout; range_margin/schematic);
+signoff serves it. The figures move when V2 lands in cells/vco.sp.
 
 ### Temperature after lock (the fourth review, V2): four attempts, row unmet
 
 Row temperature_drift (at most 250 mV, tt, slow and fast): the vtune change that holds a lock's
-frequency (vtune 0.9 V at one end) from -40 to 125 C and back, every band.
-
-The bench (benches/vco.sp, step 6; its header gives the method). `option temp=` in `.control` sets
-the temperature, since signoff's own temperature line would override it; a diode-connected lvt
-check device shows the models move (tt: 646.6 / 673.8 / 614.3 mV at 27 / -40 / 125 C) and finds the
-corner's own temperature, which with vdd tells tt, slow and fast (fast_hot and slow_cold share
-fast's and slow's process and supply). Every band at -40 and 125 C at vtune 0.9 V, then 0.3 V
-steps, interpolated linearly; the grid's error (drift_interp_err_mv, from 0.1 V steps in the band
-nearest 4.8 GHz) 3.7 to 5.9 mV. About 400 to 490 s a corner with the drift (218 s before). Step 7,
-at fast_hot only: Kvco at vdd 1.71 V beside 1.89 V (a lesser point of the same review; printed, no
-row).
+frequency (vtune 0.9 V at one end) from -40 to 125 C and back, every band. The bench
+(benches/vco.sp, step 6; its header gives the method): `option temp=` in `.control`, since
+signoff's own temperature line would override it; a check diode shows the models move (tt: 646.6 /
+673.8 / 614.3 mV at 27 / -40 / 125 C) and finds the corner's own temperature, which with vdd tells
+tt, slow and fast (fast_hot and slow_cold share their process and supply). 0.3 V steps toward the
+other end's frequency, interpolated; the grid's error (drift_interp_err_mv) 3.7 to 5.9 mV. About
+400 to 490 s a corner with the drift (218 s before). Step 7, at fast_hot only: Kvco at vdd 1.71 V
+beside 1.89 V (a lesser point of the same review; printed, no row).
 - Design failure (bench): started from the previous run's end, the operating point at the other
-  temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and the
-  transient operating point ngspice then tries never ended (an oscillator; 15 minutes, killed).
-  Fix: each drift run starts from the fresh circuit (`reset`, then temperature, sources and alters
-  set again); checked at slow (build/signoff/a4_slow, 21:08, 437 s).
+  temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and
+  ngspice's transient operating point then never ended (an oscillator; 15 minutes, killed). Fix:
+  each drift run starts from the fresh circuit (`reset`, then temperature, sources and alters set
+  again); checked at slow (build/signoff/a4_slow, 21:08, 437 s).
 
 The circuit tried: the three varactor gate biases as taps on one ladder whose foot is an lvt Vgs
 multiplier (W 60 L 0.5, weak inversion, about 6 uA from vdd through 77 kOhm), so every tap falls
@@ -582,9 +556,9 @@ vmid can cross vth_hi (or vth_lo) over the full swing, and the relock rule then 
 - Group 3 is a thick-oxide native device: it needs its own layer and the 3.3 V rules in a drawing;
   its rating is checked by no row.
 - The coil's Q and shunt are estimates; the kit's MIM model has no bottom-plate parasitic, so a
-  drawn bank adds fixed C (margin_high 3.5 % at slow, CI run of 0f92676).
-- buf50's header states 7.5 mA measured at tt with the first bias cell; ib_buf is now 89.2 uA at
-  tt (scratch op, 21 Dec 20:41), about 6.2 mA by the x70 mirror.
+  drawn bank adds fixed C (margin_high 3.5 % at slow, CI run of 0f92676). buf50's header states
+  7.5 mA measured at tt with the first bias cell; ib_buf is now 89.2 uA at tt (scratch op, 21 Dec
+  20:41), about 6.2 mA by the x70 mirror.
 
 ## cmldiv_a
 
@@ -724,33 +698,29 @@ self-biased point (57.7 against 34.8 uS; large signal equal); 8 fF on outd would
 
 ## tspcdiv
 
-Cell cells/tspcdiv.sp: nine-transistor positive-edge TSPC flip-flop with q fed back as data; the
-PMOS stack of stage 1 at 1.68 um, the rest 0.84 (N) / 1.26 (P) um. Three in the chain (f/8 to f/32)
-and one as fb/2 for the logic. From each of the 8 states of (a, b, q), at 150 MHz, 1.6 and 2.4 GHz,
-at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20 Dec).
-
-Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (+-0.03 tank periods; about
-14 ps at ss, -40 C, 1.71 V, 4.93 GHz, the model's chain-fit failure): a sideband at fref/2, -70.8 /
--66.7 / -71.0 dBc (tt / slow / fast, CI run of 9d8f4d9) against -87.5 / -72.0 / -93.9 at fref. A
-buffer on fb before the fb/2 divider would remove it (clkbuf buffers fb_half after it, not fb).
-The locked detector phase alternates about 6 ps from cycle to cycle (-19.3 / -13.3 ps, loop bench
-at tt, 20 Dec 15:52; 6.0 ps, -10.3 / -16.3, at 7a5458b, 22 Dec 20:21 to 20:56, spur_half_dbc_out
--70.8 dBc). The hand estimate (7 to 14 ps puts +-1.4 fC a cycle on C2: -70 to -64 dBc) is in the
-review table (fourth review, lesser); the datasheet's features name this sideband.
+Cell cells/tspcdiv.sp (nine-transistor TSPC /2; its header gives its stages and start). Three in
+the chain (f/8 to f/32), one as fb/2 for the logic. From each of the 8 states of (a, b, q), at 150
+MHz, 1.6 and 2.4 GHz, at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20
+Dec). Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (about 14 ps at ss,
+-40 C, 1.71 V, 4.93 GHz: the model's chain-fit failure): a sideband at fref/2, -70.8 / -66.7 / -71.0
+dBc (tt / slow / fast, CI run of 9d8f4d9) against -87.5 / -72.0 / -93.9 at fref; a buffer on fb
+before the fb/2 divider would remove it (clkbuf buffers fb_half, not fb). The locked detector phase
+alternates about 6 ps a cycle (-19.3 / -13.3 ps, loop bench at tt, 20 Dec 15:52; -10.3 / -16.3 at
+7a5458b, 22 Dec 20:21); that run's sideband and the hand estimate are in the review table (fourth
+review, lesser); the datasheet names the sideband.
 
 ## clkbuf
 
-Cell cells/clkbuf.sp (fourth review): clk_logic and fb_half were a tspcdiv's q, a dynamic node
-floating while the TSPC's clock is low, driving the clock tree. Each now leaves through two static
-inverters (top/powlo_analog.sp: xbref after xtref, xbfb after xtfb; ports unchanged; current in the
-TSPC ammeter). First inverter 1.26 / 0.84 um (the tspcdiv's own output devices: 3 fF on q, against
-the kit clkbuf_16's 7.4 fF it drove before); second 5.04 / 3.36 um, fan-out 4, into a design load of
-50 fF (the tree's root buffer and the wire). `make clkbuf-delay` (22 Dec 19:46) at 50 fF, tt, rise
+Cell cells/clkbuf.sp (fourth review; its header gives why): clk_logic and fb_half were a tspcdiv's
+dynamic q driving the clock tree; each now leaves through two static inverters (xbref after xtref,
+xbfb after xtfb in top/powlo_analog.sp; ports unchanged; in the TSPC ammeter). First inverter the
+tspcdiv's own output devices (3 fF on q, against the 7.4 fF of the clkbuf_16 it drove before);
+second fan-out 4 into a design load of 50 fF. `make clkbuf-delay` (22 Dec 19:46) at 50 fF, tt, rise
 / fall: ref -> clk 0.229 / 0.189 ns, edges 0.130 / 0.078 ns, drive 1.07 / 0.69 kOhm; slow and fast
-in constraint.sdc's comments, which set the flow's clock-source lines from them (the logic's flow).
-The 40 ps duty shift is nothing against fb_half's 11 ns. fit.py's and noise.py's chains carry it
-(fb unchanged). Model bench at tt with it (1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row
-met. Open: the model toggles clk and fb_half on the edges, without the buffers' delay.
+in constraint.sdc's comments, whose clock-source lines they set. The 40 ps duty shift is nothing
+against fb_half's 11 ns. fit.py's and noise.py's chains carry it. Model bench at tt with it
+(1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row met. Open: the model toggles clk and
+fb_half without the buffers' delay.
 
 ## phase_check
 
@@ -761,26 +731,21 @@ to 6 ps; row phase_check_width, 0.8 to 1.25 ns).
 
 ### Choices
 
-x = up OR dn charges a node from vdd through Rt (res_xhigh_po, about 22 kOhm) onto Ct (the gate of
-an lvt PMOS, w 3.3 l 2 um, about 55 fF) while high; an NMOS holds it at vss while low. A
-differential pair compares it with vref = vdd/2 from two equal res_xhigh_po (3.5 uA, the only
-static current); the pair's tail is a switch on en = x AND NOT pe_clr, so its 0.1 mA flows only
-while a pulse is timed. Its trip sets a NOR latch (pe_wide); pe_clr holds it clear and wins over a
-set. Width Rt Ct ln 2 plus the gates' delay.
-- Why the spread holds: the trip is a ratio of like resistors, so vdd drops out; Ct follows the gate
-  oxide (an nfet gate of 10 um2 at 1.8 V: 81.0 to 82.4 fF over the five corners, against 180 to 234
-  fF for a 100 um2 MIM, which moves with the resistors; scratch AC deck); Rt moves +-15 % with the
-  process and is flat in temperature. That spread is what is left.
-- A second phase_check on upb and dnb, cleared for good, output open, gives the complements the
-  same load, so each true/complement pair turns over together.
+The cell's header gives the circuit (an RC timer onto an lvt gate, a ratio trip, a latch; width
+Rt Ct ln 2 plus the gates' delay) and why its spread holds. Beside it:
+- Ct is the gate of an lvt PMOS: gate oxide moves little (an nfet gate of 10 um2 at 1.8 V: 81.0 to
+  82.4 fF over the five corners, against 180 to 234 fF for a 100 um2 MIM, which moves with the
+  resistors; scratch AC deck); Rt's +-15 % process spread is what is left.
+- The comparator's tail is a switch on en = x AND NOT pe_clr, so its 0.1 mA flows only while a pulse
+  is timed. A second phase_check on upb and dnb, cleared for good, output open, gives the
+  complements the same load, so each true/complement pair turns over together.
 
 Signed off: width in the review table (T5; CI run of 9d8f4d9), margins 6.9 % at fast and 5.5 % at
 slow. The narrowest stays above the widest relock pulse of the review's hand estimate (0.75 ns with
 the reset pulse at its widest; the bench measured the reset pulse at up to 0.398 ns, slow_cold, 21
 Dec 20:44). Power (scratch at tt, 21 Dec 20:54): 16.3 uA with 0.26 ns pulses every cycle, the dummy
-20.2 uA: about 37 uA for the two at lock. The logic and the model take the width as measured: the
-logic bench's pump-dead case at 0.855 and 1.181 ns (108 runs, lock high in 0; `make -s
-logic-bench`, 21 Dec 20:47); the model bench fits it at its corner (fit.py, phase_check_width).
+20.2 uA: about 37 uA for the two at lock. The logic bench's pump-dead case runs at 0.855 and 1.181
+ns (the logic); the model bench fits the width at its corner (fit.py, phase_check_width).
 
 ### Design failures and fixes (scratch decks, 21 Dec, ideal pulses unless said)
 
@@ -926,29 +891,26 @@ the reference at fb's own rate in the hold, so the loop starts at its lock point
   fast the transient's own operating point fell back to a 1 ns transient that left C1, vmid and the
   tail gate far from DC: vmid 0.59 V at 0.18 us, the oscillator creeping 11 MHz over 1.5 us (held
   run, 21 Dec 03:20; CI run of 495c45b). With the fix fb held at 149.79 MHz (4.7934 GHz; the direct
-  search 4.7943). An answer reached by gmin stepping is taken once more as the start of a plain
-  `op`: gmin stepping had left the pump's smpb at 1.3 mV (0.62 uV by Newton) and the transients
-  stopped at 40 fs (22 Dec 06:14). No .nodeset on vdd: with the ammeters vdd touches only sources,
-  and KLU stopped ("The needed element doesn't exist").
+  search 4.7943). An answer reached by gmin stepping starts one more plain `op`: gmin stepping had
+  left the pump's smpb at 1.3 mV (0.62 uV by Newton) and the transients stopped at 40 fs (22 Dec
+  06:14). No .nodeset on vdd (KLU stopped: "The needed element doesn't exist").
 - **The step's reference high for 40 % of its period**: with 50 % its falling edges met fb's in
   lock and the fast step stopped on "timestep too small" at 1.0345547 us (CI run of e14686d).
-- **PWL corners at full precision**: written to 8 digits, one interval in 40 was 6 ps + n x 4 ps,
-  which ngspice's step doubling met only to within rounding; the slow step stopped at 1.0030207 us
-  (CI run of 3a2f282; itl4, gear, rshunt and minbreak changed nothing). Fixed: none of the decks'
-  intervals is such a sum to 1e-18 s.
+  **PWL corners at full precision**: at 8 digits one interval in 40 was 6 ps + n x 4 ps, which
+  ngspice's step doubling met only to within rounding; the slow step stopped at 1.0030207 us (CI run
+  of 3a2f282; itl4, gear, rshunt, minbreak changed nothing): no interval is such a sum to 1e-18 s.
 - **vtune read as its mean over five tank periods** (1.04 ns) before each edge: vtune carries the
-  tank's ripple (about +-7 mV) and a point sample takes it at a phase that moves with the loop.
-- **KLU** (`.options klu`): the same figures, 18 % faster on a held run alone (21 Dec), no speed
-  under a whole run's load (CI run of e14686d). `locked_pe_ps` (row locked_phase_error, third
-  review T3): the mean detector phase error over the cold lock's last 0.15 us (22 edges).
-- **Power by block**: each block fed through its own 0 V source (top/powlo_analog.sp), averaged over
-  the cold lock's last 0.3 us; the logic's estimate added at tt only (power_mw; it comes from the
-  routed design, the logic). At tt (`--out build/signoff/pwtt`, 22 Dec 06:20 to 06:49): buf50
-  11.552, vco core and bank 6.430, cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325, bias 1.196, pfd and
-  phase checks 0.378, cml2cmos 0.156, tspcdiv x5 0.082, window_comp 0.055 mW; sum 25.790 = the
-  supply's. Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
+  tank's ripple (about +-7 mV), which a point sample takes at a phase that moves with the loop.
+  **KLU**: the same figures, 18 % faster on a held run alone (21 Dec), no speed under a whole run's
+  load (CI run of e14686d). `locked_pe_ps` (row locked_phase_error, third review T3): the mean
+  detector phase error over the cold lock's last 0.15 us (22 edges).
+- **Power by block**, each block on its own 0 V source (top/powlo_analog.sp), over the cold lock's
+  last 0.3 us, plus the logic's estimate at tt (the logic). At tt (`--out build/signoff/pwtt`, 22 Dec
+  06:20 to 06:49): buf50 11.552, vco core and bank 6.430, cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325,
+  bias 1.196, pfd and phase checks 0.378, cml2cmos 0.156, tspcdiv x5 0.082, window_comp 0.055 mW;
+  sum 25.790 = the supply's. Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
 - **Bench time**: the first bench (2.8 us, 0.9 M points at 215 points a second) passed signoff's
-  60-minute limit at tt (20 Dec 08:12). Fixes: the transient from the operating point, a shorter
+  60-minute limit at tt (20 Dec 08:12): hence the transient from the operating point, a shorter
   hold, two processes, the step from its lock point.
 
 Observed: the hold is released at an arbitrary detector phase (at fast, 4.4 ns, then 0.3 us of
@@ -1048,69 +1010,55 @@ pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
 
 ### Loss of reference (the fourth review, V1)
 
-The mechanism, signal by signal, is in docs/logic.md, "Loss of reference"; here its choices and
+docs/logic.md, "Loss of reference", gives the mechanism signal by signal; here its choices and
 their reasons (`make -s logic-bench`, 22 Dec, RTL of 0e1905c unless said).
-- **Watchdog on fb_half**: every sequencer register runs on clk = ref/2, so nothing clocked by clk
-  can see the reference stop; the oscillator keeps fb_half running. It watches `ctog`, toggling
-  every 4 clk cycles: its levels (52.0 to 54.7 ns) outlast any fb_half period (11.0 to about 16
-  ns), where a toggle every cycle (13 ns) would let a slow fb_half miss some.
-- **WD_LIMIT = 16**: normal running gives at most 6 (54.7 / 11.0 + 2; 7 with a late synchroniser,
-  7 after reset), so 16 is over twice that; the trip comes at most 19 fb_half periods after the
-  last clk edge: 0.27 us at the slowest fb_half of a lock.
-- **Asynchronous clear of the whole lock detector** (lock's flip-flop among them) and set of hold:
-  lock falls and the pump stops with no clk edge. A watchdog that only masked lock let the stale
-  verdict out on the return (the model, reference stop).
-- **Return**: a band-step hold in the same band (1 us at vmid), then release: lock 421 cycles
-  later, about 7 us after the return; the stop changed neither oscillator nor reference, and a
-  search would add up to 13 us. Not covered: fb_half stopped too (the oscillator dead).
-- **The gap detector's wrap**: its differences are modulo 256, so a stop of a multiple of 256
-  fb_half cycles read as small and could skew a search decision by 4 edges. Every stop over 19
-  fb_half cycles now trips the watchdog, whose return voids the search window (or restarts its
-  wait) or ends the run in a hold; the gap detector keeps stops under 30 edges.
-- **The pump code**: a write while running switched units onto the pump's bias under current (the
-  review's estimate: vbp dips 0.4 V). `icp` now takes the register only while hold is high (the
-  register reads back what was written). Chosen over stating the hit: never measured, and the rule
-  costs nothing (the logic's own changes come at holds already).
+- **A watchdog on fb_half**, since every sequencer register runs on clk = ref/2 and the oscillator
+  keeps fb_half running. It watches `ctog`, toggling every 4 clk cycles: its levels (52.0 to 54.7
+  ns) outlast any fb_half period (11.0 to about 16 ns), where a toggle every cycle would let a slow
+  fb_half miss some. **WD_LIMIT = 16**: normal running gives at most 6 (54.7 / 11.0 + 2; 7 with a
+  late synchroniser or after reset); the trip comes at most 19 fb_half periods after the last clk
+  edge: 0.27 us at the slowest fb_half of a lock.
+- **Asynchronous clear of the whole lock detector** and set of hold: lock falls and the pump stops
+  with no clk edge. A watchdog that only masked lock let the stale verdict out on the return (the
+  model, reference stop). **Return**: a band-step hold in the same band (1 us at vmid), then
+  release: lock about 7 us after the return; the stop changed neither oscillator nor reference,
+  and a search would add up to 13 us. Not covered: fb_half stopped too (the oscillator dead).
+- **The gap detector's wrap**: modulo-256 differences read a stop of a multiple of 256 fb_half
+  cycles as small and could skew a search decision by 4 edges. Every stop over 19 fb_half cycles
+  now trips the watchdog, whose return voids the search window (or restarts its wait) or ends the
+  run in a hold; the gap detector keeps stops under 30 edges.
+- **The pump code** takes the register only while hold is high: a write while running switched
+  units onto the pump's bias under current (the review's estimate: vbp dips 0.4 V). Chosen over
+  stating the hit: never measured, and the rule costs nothing (the logic's changes come at holds).
 - **The bench's phase check, like with like**: the model's check trips at the width minus the reset
-  pulse; the bench compared the bare phase error with the width. It now adds the reset pulse, each
-  corner's from the CI run of 9d8f4d9 (phase_check; reset_ps at pfd): trips at 0.717 / 0.800 /
-  0.625 ns (tt / slow / fast).
+  pulse; the bench compared the bare phase error with the width. It now adds each corner's reset
+  pulse (CI run of 9d8f4d9; phase_check, pfd): trips at 0.717 / 0.800 / 0.625 ns (tt / slow / fast).
 
-Figures (19:58, 20:13): in the review table, fourth review, V1 (ref_loss 72 runs and
-ref_loss_no_false_trip met; all 72 missed with the asynchronous clear removed, scratch copy 20:01).
-Design failures: (1) **the bench's pump ran on while hold rose between clk edges** (19:36: vtune
-0.10 V on ref_stop's return): the bench idles detector and pump whenever hold is high. (2) **Lint
-SYNCASYNCNET**: ref_gone was both an asynchronous set and gone_lk's data; gone_lk loads where wdc
-goes 15 to 16. (3) **lock-sum** no longer caught by ref_stop (planted faults). (4) **Yosys's slang
-refused hold_r** used before its declaration (20:15): the pump code's flip-flop moved after the
-sequencer (0878597, same function).
+Figures (19:58, 20:13): the review table, fourth review, V1. Design failures: (1) **the bench's
+pump ran on while hold rose between clk edges** (19:36: vtune 0.10 V on ref_stop's return): the
+bench idles detector and pump whenever hold is high. (2) **Lint SYNCASYNCNET**: ref_gone was both
+an asynchronous set and gone_lk's data; gone_lk loads where wdc goes 15 to 16. (3) **lock-sum** no
+longer caught by ref_stop (planted faults). (4) **Yosys's slang refused hold_r** used before its
+declaration (20:15): the pump code's flip-flop moved after the sequencer (0878597, same function).
 
 ### The logic's flow (pll_ctrl on sky130_fd_sc_hd)
 
 `make flow`: the OpenROAD flow under $FLOW_HOME (sky130hd) with flow/pll_ctrl/config.mk,
-constraint.sdc and post_cts.tcl into build/flow, afresh each time, 2 threads; `make flow-bench`
-(bench `flow`) prints setup slack at slow and hold at fast, each from its own OpenSTA session on the
-routed design with that corner's Liberty alone and the flow's SPEF, and the router's DRC count; a
-missing or unparsed report fails the bench. Choices (each constraint's reason is in
-constraint.sdc's comments):
-- **Clocks**: clk 13.0 ns (153.75 MHz / 2); fb_half 11.0 ns (band 0 at fast, vtune 1.3 V, 11.7 ns;
-  6 % for vtune driven toward the rail). Clock sources since clkbuf: clkinv_4 (the kit's nearest to
-  clkbuf's output stage, a little weaker), its measured input edge and the latency from ref's edge;
-  before, an inv_1 with no latency.
-- **The crossings** fb_half to clk (the Gray copies) and, for the watchdog, clk to fb_half:
-  set_max_delay 5.5 ns, no hold check, no clock groups (they would remove the bound): one bit
-  changes per edge, so half a period bounds the skew. **Asynchronous inputs** win_lo, win_hi,
-  pe_wide, rst_n: 2.0 ns to the first flip-flop, no hold check. The watchdog's asynchronous clear
-  and set carry no clock relation; its release is timed as clk's recovery and removal.
-- **Port budgets** from the mean clock arrival (the host shares clk_logic's tree): bus in 4.0 ns
-  max, 0.2 min; lock and reg_rdata out 4.0; band, hold, icp, pe_clr 9.0 (there before the next
-  reference edge, where the pfd acts on hold); drivers and loads from the receiving gates.
+constraint.sdc and post_cts.tcl into build/flow, afresh, 2 threads; `make flow-bench` (bench
+`flow`) prints setup slack at slow and hold at fast, each from its own OpenSTA session on the routed
+design with that corner's Liberty alone and the flow's SPEF, and the router's DRC count; a missing
+or unparsed report fails the bench. Each constraint's reason is in constraint.sdc's comments
+(clocks, clkbuf's clock-source lines, port budgets, drivers and loads, the crossings). Choices
+beside them:
+- **The crossings** (fb_half to clk, the Gray copies; clk to fb_half, the watchdog): set_max_delay
+  5.5 ns with no hold check and no clock groups, which would remove the bound. The watchdog's
+  asynchronous clear and set carry no clock relation; its release is timed as recovery and removal.
 - **Corners**: slow ss_100C_1v60, fast ff_n40C_1v95 (the kit ships no ss 1.71 V 125 C nor ff 1.89 V
   -40 C); near 1.6 V the kit's ss cells are slower cold than hot, and ss_100C_1v60 is slower than
   the slow corner on both counts. Margins: hold 0.1 ns, setup 0.2 ns.
 - **Synthesis** against the slow Liberty, no adder map, the kit's or3, or4, xor3, xnor3 and mux4
-  unused; CORE_UTILIZATION 45 %, density 0.60; SKIP_CTS_REPAIR_TIMING with the SDC read again after
-  the tree (post_cts.tcl) and repair at both corners.
+  unused (attempts below); CORE_UTILIZATION 45 %, density 0.60; SKIP_CTS_REPAIR_TIMING with the SDC
+  read again after the tree (post_cts.tcl) and repair at both corners.
 
 Setup at slow, attempts (22 Dec): (1) stock synthesis (tt Liberty, full-adder map): -8.05 ns, the
 lock detector's window sum through eight fa_2 ripple carries of 0.77 ns each; (2) synthesis against
@@ -1173,39 +1121,36 @@ model/: event-driven C++17 around the Verilated pll_ctrl, one header a block; th
 exactly in its modes (against a 10 fs Runge-Kutta: 2e-13 V), the oscillator's phase integrated on
 the exact vtune, fb edges by Newton's method. Fitted at each corner by benches/modelbench.py and
 benches/fit.py; noise by benches/noise.py. Choices:
-- The pump: the detector-and-pump bench's own deck (fit_vc = vmid) gives pfd.offset_s (the zero on
-  the filter), pfd.reset_s, cp.share (filter slope over held slope; the model's pump currents are
+- The pump from the detector-and-pump bench's own deck (fit_vc = vmid): pfd.offset_s (the zero on
+  the filter), pfd.reset_s, cp.share (filter slope over held slope; the pump currents are
   multiplied by it) and cp.cout (the idle pump's capacitance on vctrl, added to C2). The old
   pump-on-filter deck had no DC path to vctrl and, without an operating point, measured silently
   from the wrong vctrl (the varactors' attempt 2); the bench's deck checks its start.
 - The oscillator: every band at 0.85 and 0.95 V, the whole grid (0.45 to 1.35 V) only in bands
   whose chord comes within 40 MHz of the lock window, and their neighbours (216 points against 320
-  at tt; the chord's largest error 5.37 MHz, 21 Dec). The step case fits its band on the whole grid.
-- The phase check's width fitted from the pcheck deck (pc.width_s); the pump's noise takes the
-  reset pulse from the fit; the area adds the drawn blocks' GDS bounding boxes to an estimate of the
-  rest (device areas x 3 plus the coil).
+  at tt; the chord's largest error 5.37 MHz, 21 Dec); the step case's band on the whole grid.
+- The phase check's width from the pcheck deck (pc.width_s); the pump's noise takes the reset pulse
+  from the fit; the area adds the drawn blocks' GDS bounding boxes to an estimate of the rest
+  (device areas x 3 plus the coil).
 
 Design failures and fixes:
-- **Reset in a two-state simulator**: the logic's reset flip-flop starts at 0 in Verilator, so hold
-  read 0 from the start: rst_n held low two clk cycles. **False lock-check failures**: the last
-  reference edges had no fb edge yet: only cycles whose nearest fb edge is known are judged.
-- **Pump current constant over an interval** (vctrl moves 0.6 V/ns in one-sided pulses: 0.7 mV of
-  vtune error): linear in vctrl over each interval: 4 uV. **The step case started unlike the
-  deck**: aligned at the release, as the deck is.
+- **Reset in a two-state simulator** (the reset flip-flop starts at 0 in Verilator, so hold read 0):
+  rst_n held low two clk cycles. **False lock-check failures** (the last reference edges had no fb
+  edge yet): only cycles whose nearest fb edge is known are judged. **Pump current constant over an
+  interval** (vctrl moves 0.6 V/ns in one-sided pulses: 0.7 mV of vtune error): linear in vctrl
+  over each interval: 4 uV. **The step case started unlike the deck**: aligned at the release.
 - **vtune steps settle slowly** (tau 18 ns through the ladder): one transient a point. **ngspice
   notes split result lines**: results echoed last. **A stop at exactly 60 ns** (cause not found):
-  tstop 60.13 ns.
-- **Pump operating points with the trim railed** (the integrator is open at DC): held at its idle
-  value in the .noise decks. **ISF copies misaligned** (a false crossing at t = 0): first 10 cycles
-  skipped. **Pump noise in lock**: the sampled sum (sinc^2 fold about multiples of fref), 5.4
-  pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule (noise.py, 20 Dec).
+  tstop 60.13 ns. **Pump operating points with the trim railed** (the integrator is open at DC):
+  held at its idle value in the .noise decks. **ISF copies misaligned** (a false crossing at t =
+  0): first 10 cycles skipped. **Pump noise in lock**: the sampled sum (sinc^2 fold about multiples
+  of fref), 5.4 pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule (noise.py, 20 Dec).
 - **The noise script's design code read before its module had `spice`** (a NameError found by an
   import check before any run): read from the module imported once.
 - **The oscillator fixture's copies**: fit.py, noise.py and looptran.py wrote the oscillator with 10
   pF output coupling and other stand-in diodes; all now include the fixture. Frequencies moved 0.011
-  to 0.014 %, the oscillator's L(1 MHz) 0.26 dB, every model row within 0.4 % (model bench at tt, 22
-  Dec 01:37). noise.py's coil-less copy kept w 2 l 1 diodes after the fixture was mended (bc827f7
-  mends it).
+  to 0.014 %, L(1 MHz) 0.26 dB, every model row within 0.4 % (model bench at tt, 22 Dec 01:37).
+  noise.py's coil-less copy kept w 2 l 1 diodes after the fixture was mended (bc827f7 mends it).
 - At slow_cold the noise deck did not end in 32 minutes before the oscillator's work was joined
   with the drawn dividers (its operating point failed); on the joined tree it converged by true gmin
   stepping and the model ran in 25.9 minutes (CI run of 0f92676). Why it stalled was not run down.
