@@ -1,20 +1,19 @@
 # Powlo design notes
 
 How these notes are kept:
-- The interfaces and moved budgets first; then one section a block (bias to phase_check), the
-  divider chain, the drawn blocks' layout practice, the loop on transistors, the logic, the model,
-  the planted faults and the bench practice. Each gives its choices and reasons (a size's reason
-  stands beside its device in the cell, and is not repeated here), each design failure (cause,
-  fix), every attempt at a missed limit (what changed, its figure, kept or reverted), and what is
-  open. Every figure names its run (bench, corner, commit or CI run, date; all 2026, UTC);
-  "scratch" is a deck under build/, not committed, on signoff's corner header unless said.
-- The signed-off figures are those of README's results table (CI run of 9d8f4d9, SIGNOFF PASS,
-  22 Dec 2026). A figure here is the one a choice rests on, and may be older; where a later run
-  changed it, the later one is given. The fourth review's work (22 Dec) is from bench runs named by
-  commit and hour, before the whole CI run of its merge.
-- In git (`git log -p docs/design-notes.md`): the history of runs, superseded intermediate figures,
-  each bench rewrite's equivalence runs. Elsewhere: minutes in docs/cost.md; review items, tests,
-  results and runs in docs/review.md; the logic's own document docs/logic.md.
+- The interfaces and moved budgets; one section a block (bias to phase_check); the divider chain,
+  the drawn blocks, the loop on transistors, the logic, the model, the planted faults, the bench
+  practice. Each gives its choices and reasons (a size's reason stands beside its device in the
+  cell), each design failure (cause, fix), every attempt at a missed limit (what changed, its
+  figure, kept or reverted), and what is open. Every figure names its run (bench, corner, commit or
+  CI run, date; all 2026, UTC); "scratch" is a deck under build/, not committed, on signoff's
+  corner header unless said.
+- The signed-off figures are README's (CI run of 9d8f4d9, SIGNOFF PASS, 22 Dec 2026). A figure here
+  is the one a choice rests on, and may be older; a later run's replaces it. The fourth review's
+  work (22 Dec) is from bench runs named by commit and hour, before the CI run of its merge.
+- In git (`git log -p docs/design-notes.md`): the history of runs, superseded figures, each bench
+  rewrite's equivalence runs. Minutes: docs/cost.md; review items, tests, results and runs:
+  docs/review.md; the logic's own document: docs/logic.md.
 - Corners: tt (1.8 V, 27 C); slow (ss, 1.71 V, 125 C, high R and C); fast (ff, 1.89 V, -40 C, low
   R and C); fast_hot (ff, 1.89 V, 125 C, low R and C); slow_cold (ss, 1.71 V, -40 C, high R and C).
 
@@ -32,8 +31,7 @@ levels, 1 = vdd.
 | `ib_cp` | bias | cp | 50 uA at tt, k vbg / R(res_high_po), so that Icp x R1 (R1 also res_high_po) holds over corners and temperature |
 | `ib_cmp` | bias | window_comp | 10 uA |
 | `vb_div` | bias | cmldiv_a, cmldiv_b | Vgs of a diode-connected nfet_01v8_lvt W 4 L 0.15 at 200 uA (50 uA/um), decoupled in bias, fed to the clock gates through res_high_po |
-| `vmid` | bias | hold_switch | 0.9 V, source resistance at most 5 kOhm |
-| `vth_lo`, `vth_hi` | bias | window_comp | 0.45 V and 1.35 V |
+| `vmid`; `vth_lo`, `vth_hi` | bias | hold_switch; window_comp | 0.9 V, source resistance at most 5 kOhm; 0.45 V and 1.35 V |
 | `tankp`, `tankn` | vco, coil | buf50, cmldiv_a | the tank; DC level vdd through the coil's centre tap `ct`; at least 400 mV differential peak in every band |
 | `b0`..`b4` | logic | vco | band code; code 0 the highest band, each 1 adds capacitance |
 | `vtune` | lpf | vco, window_comp | 0.5 to 1.3 V; frequency rises with vtune (Kvco > 0) |
@@ -41,15 +39,13 @@ levels, 1 = vdd.
 | `up`, `upb`, `dn`, `dnb` | pfd | cp, phase_check | up = 1 while ref leads fb: the pump sources into vctrl; dn = 1 sinks |
 | `hold` | logic | pfd, hold_switch | 1 = pump off and vctrl held at vmid; set asynchronously when the reference stops (the logic, V1) |
 | `icp0`..`icp3` | logic | cp | Icp = 50 uA x (1 + code); design code 12 (650 uA, about 400 uA of it on the filter: cp); code 7 was the first design point; changes only while hold is high (the logic) |
-| `clk_logic`, `fb_half` | tspcdiv, clkbuf | logic | ref/2 and fb/2, each a tspcdiv's q through clkbuf (static) |
+| `clk_logic`, `fb_half`; `win_lo`, `win_hi` | tspcdiv, clkbuf; window_comp | logic | ref/2 and fb/2, each a tspcdiv's q through clkbuf (static); 1 while vtune is below vth_lo, above vth_hi |
 | `pe_clr`, `pe_wide` | logic, phase_check | phase_check, logic | pe_wide set by an up or dn pulse wider than the check's width; pe_clr clears it (review L7, third review T5) |
-| `win_lo`, `win_hi` | window_comp | logic | 1 while vtune is below vth_lo, above vth_hi |
 | `out` | buf50 | pad | into 50 Ohm, AC-coupled off chip |
 | divider nets | cmldiv_a, cmldiv_b, cml2cmos, tspcdiv x3 | | CML outputs, each stage AC-coupling its input; CMOS from cml2cmos on; fb = f/32 |
 
-Loop design point at typical, 4.8 GHz (fc 2.8 MHz, zero at fc/5, poles at 5 fc and 20 fc):
-Kvco 120 MHz/V, Icp 400 uA, so R1 = 2 pi fc N / (Icp Kvco) = 11.7 kOhm, C1 = 24 pF, C2 = 1 pF,
-R3 C3 = 2.8 ns (C3 the varactors' load). The filter as built differs (lpf).
+Loop design point at typical, 4.8 GHz (fc 2.8 MHz, zero at fc/5, poles at 5 fc and 20 fc; Kvco 120
+MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
 
 ### Budgets moved (the architecture, "Budgets"), with the reason
 
@@ -153,17 +149,16 @@ ib_cp 21 / 17 / 17 / 5; the oscillator filters its tail gate for this (vco).
 
 ### Start-up and bias ready
 
-Final cell (scratch transients, 21 Dec 20:41): from a 10 ns supply ramp, ib_vco at 90 % at 0.88 us
-at slow_cold (0.34 to 0.64 us elsewhere; 7.6 % overshoot at fast_hot); with the oscillator, buffer
-and dividers the tail current at 90 % at 2.01 us at slow_cold, 1.22 us at fast_hot, vb3 of the
-varactor ladder within 5 % at 1.92 us at slow_cold. From pd release with the supply up (the model
-bench's bias deck at slow_cold, by hand; bands: ib_cp 2 %, vmid 5 mV, the oscillator's current 10
-%): ib_cp 2.91 us, vmid 2.99 us, the oscillator's current 1.70 us. Core P starts about 1.1 us after
-pd release; the rest is the filter's C1 charging through the hold switch and pulling vmid, the
-string that also sets ib_cp. The logic's wait is set from these (the logic). With the replica
-(same runs as above), bias ready from pd release 2013 / 2529 / 1585 / 1396 / 2981 ns (tt / slow /
-fast / fast_hot / slow_cold; 1994 / 2499 / 1570 / 1384 / 2977 before); the model bench's own fit
-at tt (loop bench, 20:21) 2005 ns.
+Final cell (scratch transients, 21 Dec 20:41), at slow_cold from a 10 ns supply ramp: ib_vco at 90
+% at 0.88 us (0.34 to 0.64 us elsewhere; 7.6 % overshoot at fast_hot); with the oscillator, buffer
+and dividers the tail current at 90 % at 2.01 us (1.22 us at fast_hot), vb3 within 5 % at 1.92 us.
+From pd release with the supply up (the model bench's bias deck at slow_cold, by hand; bands: ib_cp
+2 %, vmid 5 mV, the oscillator's current 10 %): ib_cp 2.91 us, vmid 2.99 us, the oscillator's
+current 1.70 us. Core P starts about 1.1 us after pd release; the rest is the filter's C1 charging
+through the hold switch and pulling vmid, the string that also sets ib_cp; the logic's wait is set
+from these. With the replica (same runs as above), bias ready 2013 / 2529 / 1585 / 1396 / 2981 ns
+(tt / slow / fast / fast_hot / slow_cold; 1994 / 2499 / 1570 / 1384 / 2977 before); the model
+bench's own fit at tt (loop bench, 20:21) 2005 ns.
 
 ### Design failures and fixes
 
@@ -311,8 +306,8 @@ side by side would simulate four times the devices in each transient. Choices, e
 
 ### Design failures and fixes
 
-1. **pfet_01v8_lvt at L 0.15 um** has no model bin: the switches' PMOS are pfet_01v8.
-2. **Switch drop** 100 to 190 mV at 400 uA with 8/24 um gates: lvt NMOS 12, PMOS 48 um.
+1. **pfet_01v8_lvt at L 0.15 um** has no model bin: the switches' PMOS are pfet_01v8. 2. **Switch
+   drop** 100 to 190 mV at 400 uA with 8/24 um gates: lvt NMOS 12, PMOS 48 um.
 3. **Dump follower out of range**: regular-Vt mirror loads (Vsg 1.2 V) took the NMOS pair out of
    saturation at 1.3 V, dump 67 to 96 mV low: +140 ps at 1.3 V (tt). Lvt mirror loads: +51 ps.
 4. **Follower error from the idle mismatch** (channel-length modulation: Iup - Idn about +-4 % at
@@ -326,10 +321,9 @@ side by side would simulate four times the devices in each transient. Choices, e
 7. **Random offset of the sense pairs**: 4/1 and 8/1 um pairs with 1 um mirrors spread 12 ps rms
    (30 samples, tt): 8/2 and 16/2 um pairs, mirrors at L 4 um: 6 to 7 ps rms.
 8. **Idle tank under trap** stopped the balanced run: gear there. **A sample balanced at offset
-   0** put run b 0.1 fs away (the secant was noise): run b at least 5 ps away.
-10. **Power** 1.69 mW at code 7 with 150 uA follower tails: 100 uA once the matching loop carried
-    the mismatch. 11. **A +-10 % trim about 50 uA railed at vctrl 1.3 V** (+15.8 ps): span -5 % to
-    +15 %.
+   0** put run b 0.1 fs away (the secant was noise): run b at least 5 ps away. 10. **Power** 1.69 mW
+   at code 7 with 150 uA follower tails: 100 uA once the matching loop carried the mismatch. 11. **A
+   +-10 % trim about 50 uA railed at vctrl 1.3 V** (+15.8 ps): span -5 % to +15 %.
 12. **The balanced deck stopped at tt** ("timestep too small" at the third edge, node vb4#branch)
     once the oscillator's tail gate had its RC (CI run of fcbbfc0, 20 Dec): abstol 1e-13, chgtol
     1e-16; A1 moved under 0.1 %.
@@ -338,8 +332,7 @@ side by side would simulate four times the devices in each transient. Choices, e
     05:58). Fix (35e411a): runs d to j; the clean design's runs are unchanged to the digit (pfdcp
     at tt, 22 Dec 06:08, against the CI run of bc827f7).
 14. **The recovery deck drifted off its reference** (8 to 10 fC a cycle with fb at the held zero):
-    fb returns to the filter's own zero. PWL edges written to 7 digits (0.14 to 0.37 ps at slow):
-    pulse sources.
+    fb returns to the filter's own zero. PWL edges at 7 digits (0.14 to 0.37 ps at slow): pulses.
 15. **The phase check's latch bistable in the fixture** (pe_clr low): slow sample 8 stopped
     ("Timestep too small ... vb4#branch") at vctrl 1.3 V (pfdcp at slow, 22 Dec 19:13); signoff
     voided the row, but the deck printed static_phase_error_ps = 61.2954 from the cut transients.
@@ -349,13 +342,12 @@ side by side would simulate four times the devices in each transient. Choices, e
 
 - The pump's own vctrl trend (nominal +7.6 ps at 0.5 V against -7.4 ps at 1.3 V at tt, scratch,
   22 Dec 06:14) comes from the switches at the range's ends; an offset in each sense OTA could
-  centre it, not tried.
-- At slow, vctrl 1.3 V, the nominal offset went from -8.8 ps (first pump) to -22.2 ps with the
-  sample-and-hold sense; sample-and-hold, blanking and trim authority ruled out; cause not found.
-- The locked offset follows the acquisition's history at slow (the loop, review L1). pfd + cp
-  power 2.005 mW at tt at code 12 against the 1.5 mW budget line (Budgets moved).
-- The deck does not check that a search transient reached its end (failure 15: only signoff's
-  voiding kept a wrong figure out).
+  centre it, not tried. At slow, vctrl 1.3 V, the nominal offset went from -8.8 ps (first pump) to
+  -22.2 ps with the sample-and-hold sense; sample-and-hold, blanking and trim authority ruled out;
+  cause not found.
+- The locked offset follows the acquisition's history at slow (the loop, review L1); pfd + cp power
+  over its budget line (Budgets moved); the deck does not check that a search transient reached
+  its end (failure 15: only signoff's voiding kept a wrong figure out).
 
 ## lpf
 
@@ -405,9 +397,8 @@ the device-voltage limit among them); the main ones:
 
 ### Figures
 
-Signed off at five corners in README's table (range, overlap, device voltage, swing, pushing).
-Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to 1.3 V (vco bench, commit
-3f41c2e, 22 Dec 01:58 to 02:08): tt (band 15) 125, 116, 113, 109; slow (8) 127, 121, 113, 107;
+Signed off in README's table. Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to
+1.3 V (vco bench, commit 3f41c2e, 22 Dec 01:58 to 02:08): tt (band 15) 125, 116, 113, 109; slow (8) 127, 121, 113, 107;
 fast (23) 122, 109, 109, 112; fast_hot (22) 106, 111, 104, 98; slow_cold (9) 128, 124, 123, 115
 MHz/V. vtune's input capacitance (AC at 1 MHz, code 16, largest of 0.5 / 0.9 / 1.3 V) 416 / 426 /
 408 / 442 / 395 fF (tt / slow / fast / fast_hot / slow_cold, same runs); the filter's C3 counts it.
@@ -423,14 +414,15 @@ group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max_varact
    Ohm): 0.85 V at tt. 3. **Bank switch Ron** from a hand value 2x too low: measured 730 Ohm um.
 4. **Every group with a small coupling fraction** (a = 0.3): device voltage met (1.920 V at fast),
    but vtune's load 1087 fF against 405 (vco bench at tt, 21 Dec 19:34): the R3-C3 pole would fall
-   from about 61 to 17 MHz. Dropped.
-5. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): Kvco 66.9 to 158.2 MHz/V at slow_cold
-   (21 Dec 19:41): at ss -40 C the lvt threshold with body effect is about 0.8 V at vtune 1.2 V.
+   from about 61 to 17 MHz. Dropped. 5. **Only group 3 lvt with a = 0.3** (36/0.5 at 0.88 vdd): Kvco
+   66.9 to 158.2 MHz/V at slow_cold (21 Dec 19:41): at ss -40 C the lvt threshold with body effect
+   is about 0.8 V at vtune 1.2 V.
 6. **The varactors' body on vtune** (isolated p-well): Kvco 57 to 93 MHz/V at fast (the channel
    accumulates as vtune passes the gate). Reverted. 7. **All three groups native**: Kvco 43.5
    (fast_hot) to 170 MHz/V (slow_cold): the native threshold moves about 0.3 V across those corners.
-8. **Group 3 at 0.9 vdd** (before it went native): Kvco's middle 155 MHz/V at tt. Reverted.
-9. **Off plates at vdd**: 2.50 V gate to plate at fast (review L3): plates at vpl: 1.65 V.
+   Dropped; lvt groups 1 and 2, native group 3. 8. **Group 3 at 0.9 vdd** (before it went native):
+   Kvco's middle 155 MHz/V at tt. Reverted. 9. **Off plates at vdd**: 2.50 V gate to plate at fast
+   (review L3): plates at vpl: 1.65 V.
 10. **The oscillator's noise was the bias cell's**: L(1 MHz) free-running -86.5 dBc/Hz at tt, 30 dB
     over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, through the pushing
     (-1.13 MHz/uA by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5).
@@ -460,11 +452,10 @@ Row model.bandwidth_mhz, 2 to 4 MHz at every lock point at five corners. Missed 
   25, vtune 0.5 V, Kvco 89.5 MHz/V (model bench at fast_hot, commit 369666e, 21 Dec 20:53); on the
   extracted dividers 1.9914 MHz (band 24, 0.5 V, Kvco 90.5; CI run of 0f92676). Missed.
 - **Where the lock points lie** (the model's AC equations on that run's parameters): fast_hot
-  lowest at vtune 0.5 V (Kvco 90.5 to 99.3), then at 1.3 V (band 28, 2.0623 MHz); the pump gives 7 %
-  less current at 0.5 V than at 1.3 V. slow_cold highest at 0.5 V (3.61 MHz, 52.8 deg). So the
-  lever must lift the slope at 0.5 V at fast_hot without lifting slow_cold. Scratch decks (the
-  model's oscillator fit deck, 22 Dec 01:03 to 01:46), Kvco at 0.45 to 0.55 V, fast_hot band 24 /
-  slow_cold band 4: as built 90.5 / 158.4; group 1's gate 0.44 vdd 91.0 / 146.6; group 1 20 % wider
+  lowest at vtune 0.5 V (Kvco 90.5 to 99.3; the pump 7 % weaker there than at 1.3 V), then at 1.3 V
+  (band 28, 2.0623 MHz); slow_cold highest at 0.5 V (3.61 MHz, 52.8 deg): the lever must lift the
+  slope at 0.5 V at fast_hot alone. Scratch decks (the model's oscillator fit deck, 22 Dec 01:03 to
+  01:46), Kvco at 0.45 to 0.55 V, fast_hot band 24 / slow_cold band 4: as built 90.5 / 158.4; group 1's gate 0.44 vdd 91.0 / 146.6; group 1 20 % wider
   99.3 / 170.9; both 100.5 / 156.7; group 1 17 um at 0.44 vdd with 345 fF coupling, group 3 56 um
   96.5 / 152.3. Weighed and not taken: pump code 13 (x1.077 everywhere: slow_cold would reach 3.85
   MHz and 51.5 deg, estimate) and R1 up (moves the zero, spur and step comparison everywhere).
@@ -503,12 +494,10 @@ signoff serves it. The figures move when V2 lands in cells/vco.sp.
 
 Row temperature_drift (at most 250 mV, tt, slow and fast): the vtune change that holds a lock's
 frequency (vtune 0.9 V at one end) from -40 to 125 C and back, every band. The bench
-(benches/vco.sp, step 6; its header gives the method): `option temp=` in `.control`, since
-signoff's own temperature line would override it; a check diode shows the models move (tt: 646.6 /
-673.8 / 614.3 mV at 27 / -40 / 125 C) and finds the corner's own temperature, which with vdd tells
-tt, slow and fast (fast_hot and slow_cold share their process and supply). 0.3 V steps toward the
-other end's frequency, interpolated; the grid's error (drift_interp_err_mv) 3.7 to 5.9 mV. About
-400 to 490 s a corner with the drift (218 s before). Step 7, at fast_hot only: Kvco at vdd 1.71 V
+(benches/vco.sp, step 6; its header gives the method) sets `option temp=` in `.control`, since
+signoff's own temperature line would override it; its check diode (tt: 646.6 / 673.8 / 614.3 mV at
+27 / -40 / 125 C) also tells tt, slow and fast apart. The 0.3 V grid's error (drift_interp_err_mv)
+3.7 to 5.9 mV; 400 to 490 s a corner (218 s before). Step 7, at fast_hot only: Kvco at vdd 1.71 V
 beside 1.89 V (a lesser point of the same review; printed, no row).
 - Design failure (bench): started from the previous run's end, the operating point at the other
   temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and
@@ -567,16 +556,14 @@ Cell cells/cmldiv_a.sp, drawn by layout/cmldiv_a.tcl, own configuration signoff/
 
 ### Choices
 
-Tail-less static CML master-slave /2, nfet_01v8_lvt pairs, pfet_01v8 triode loads with the gate at
-vss. Clock through 200 fF MIM a side, gates biased at vb_div through ~19 kOhm res_high_po (corner
-42 MHz). Clock switches W 8 um (class-AB, quiescent current following the vb_div replica, 50
-uA/um), tracking pairs 6 um, cross pairs 3 um (half the tracking pair: the latch follows its input
-and runs on its own, so its sensitivity curve centres in the range), loads 3/0.15 um (~1 kOhm: loop
-gain above one, 0.6 V peak a side). The schematic carries no wire loads; the extraction carries
-the wiring (lvs compares the two). **The drawing (third review, T6, T7)**, in layout/cmldiv_a.tcl's
-header: one NMOS row of six mirrored pairs, every source and drain a via1 column along its whole
-width under metal2 and metal3 straps, master and slave images sharing rows, no antiphase
-neighbours among the gate tracks, metal4 jumps over the row (the attempts below give the reasons).
+Tail-less static CML master-slave /2 (cells/cmldiv_a.sp gives each size's reason): clock through
+200 fF MIM a side, gates at vb_div through ~19 kOhm (corner 42 MHz); clock switches 8 um following
+the vb_div replica (50 uA/um), tracking pairs 6 um, cross pairs 3 um (half the tracking pair: the
+latch follows its input and runs on its own, so its sensitivity curve centres in the range), loads
+3/0.15 um triode PMOS (~1 kOhm: loop gain above one, 0.6 V peak a side). **The drawing (third
+review, T6, T7)**, in layout/cmldiv_a.tcl's header: one NMOS row of six mirrored pairs, every source
+and drain a via1 column along its whole width under metal2 and metal3 straps, master and slave
+sharing rows, no antiphase neighbours among the gate tracks, metal4 over the row (attempts below).
 
 ### Design failures and fixes
 
@@ -628,18 +615,16 @@ signoff/cmldiv_b.toml (row sensitivity at most 300 mV from 1.9 to 3.1 GHz).
 
 ### Redrawn: cmldiv_b (third review, T6, T7)
 
-**The drawing** (layout/cmldiv_b.tcl's header gives its floor plan, straps and cut counts; block
-1007.8 um2): vss is a 1.4 um metal2 track right above the switch row carrying the port, each switch
-source rising into it on its own metal2 strap with no cut between strap and track; every
-current-carrying stub lands on its track with four via1 cuts; each clock-switch source has a second
-contact column on its outer side (attempt 3 below).
-
-**Currents against ratings (own check (a))**: sized from the extracted block's currents (ff,
-1.89 V, 125 C, 3.1 GHz: 0.289 mA in a switch, 0.898 mA in all); the first sizing, from the
-schematic's 0.232 mA, fell short (three via1 cuts, 0.246 mA at 125 C). Largest use: a switch drain's
-four via1 cuts, 0.292 of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA (scratch, 21 Dec 19:57
-and 22 Dec 01:13). vss is joined on the metal2 track, where the port is: from one spine alone its
-eight cuts (0.66 mA) would not carry the block.
+**The drawing** (layout/cmldiv_b.tcl's header gives its floor plan, straps and cut counts; 1007.8
+um2): vss a 1.4 um metal2 track right above the switch row, carrying the port, each switch source
+rising into it on its own strap with no cut between; every current-carrying stub lands on its track
+with four via1 cuts; each clock-switch source has a second contact column (attempt 3 below).
+**Currents against ratings (own check (a))**, sized from the extracted block (ff, 1.89 V, 125 C,
+3.1 GHz: 0.289 mA in a switch, 0.898 mA in all); the first sizing, from the schematic's 0.232 mA,
+fell short (three via1 cuts, 0.246 mA at 125 C). Largest use: a switch drain's four via1 cuts, 0.292
+of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA (scratch, 21 Dec 19:57 and 22 Dec 01:13). vss
+is joined on the metal2 track, where the port is: one spine's eight cuts (0.66 mA) would not carry
+the block.
 
 **Sensitivity.** The worst lies at 1.9 GHz, the range's low end: the drawn latches run on their own
 at 2.00 GHz (2.33 first drawing, 4.95 GHz on the bare schematic; scratch, 21 Dec 19:44), so the
@@ -649,25 +634,24 @@ extracted block is more sensitive there than its schematic. Signed off 50 / 65 /
 
 #### The clock switches' source resistance (third review, T6: under 20 Ohm): attempts
 
-Magic's extraction with resistance (flow in Drawn blocks: layout practice), each switch source to
-the vss port. First drawing 127 to 138 Ohm (93.7 to 104.6 Ohm of it wiring: a 0.3 um track with one
-cut at each end).
+Magic's extraction with resistance (Drawn blocks: layout practice), each switch source to the vss
+port. First drawing 127 to 138 Ohm (93.7 to 104.6 of it wiring: a 0.3 um track, one cut an end).
 1. **The vss track and straps above** (commit 3397b51, 21 Dec): 23.31 to 23.45 Ohm, of which wiring
-   2.34 to 2.48. The rest is the 4 um single-finger source: one licon column (185 Ohm a cut in
-   Magic's technology file) plus the terminal's 4.35 Ohm. With these resistors lumped in series the
-   sensitivity stayed 57.5 / 65 mV (tt / slow, scratch, 21 Dec 19:40 to 19:44). Missed by 3.3 Ohm.
-2. **Switches w 5** (scratch patch, never committed; 21 Dec 19:46 to 20:10): on the generator's
-   device alone w 5 reads 19.04 Ohm, 2 x 2 fingers 22.17, 4 x 1 28.56 (fingers do not lengthen the
-   contacted source). Drawn into the block, the extraction switched to its ladder model of the
-   source: 91.0 to 91.2 Ohm; the slow sensitivity rose from 65 to 95 mV and cmldiv_a's load by 2.2
-   fF a side, for 2.7 Ohm saved on an even-current reading. Reverted to w 4.
+   2.34 to 2.48; the rest the 4 um single-finger source (one licon column, 185 Ohm a cut in Magic's
+   technology file, plus the terminal's 4.35 Ohm). Lumped in series, the sensitivity stayed 57.5 /
+   65 mV (tt / slow, scratch, 21 Dec 19:40 to 19:44). Missed by 3.3 Ohm.
+2. **Switches w 5** (scratch patch, never committed; 21 Dec 19:46 to 20:10): the generator's device
+   alone reads 19.04 Ohm at w 5, 22.17 as 2 x 2 fingers, 28.56 as 4 x 1 (fingers do not lengthen
+   the contacted source). In the block the extraction switched to its ladder model of the source:
+   91.0 to 91.2 Ohm; the slow sensitivity rose from 65 to 95 mV and cmldiv_a's load by 2.2 fF a side,
+   for 2.7 Ohm saved on an even-current reading. Reverted to w 4.
 3. **A second contact column on each source's outer side** (commit 1be3c0a, 22 Dec 01:03 to 01:19;
-   rings 0.36 um further out, the generator's `set_x_to_guard` 0.785; a source now 22 licon, 22
-   mcon, 24 via1 cuts): the extraction keeps its lumped model with 16 contact resistors at each
-   node: **16.04 to 16.24 Ohm, met** (wiring 1.28 to 1.48). Sensitivity, drc, lvs unchanged
-   frequency for frequency. A third column would save 1 Ohm more: not taken. On the device alone
-   (22 Dec 01:04 to 01:12): a merged 0.51 um contact area reads as one resistor (21.16 Ohm; attempt
-   2's 20.25 was that drawing); 2 x 2 with second columns 22.05 (ladder).
+   rings 0.36 um further out, `set_x_to_guard` 0.785; a source now 22 licon, 22 mcon, 24 via1
+   cuts): the extraction keeps its lumped model, 16 contact resistors a node: **16.04 to 16.24 Ohm,
+   met** (wiring 1.28 to 1.48); sensitivity, drc, lvs unchanged frequency for frequency. A third
+   column would save 1 Ohm more: not taken. Device alone (22 Dec 01:04 to 01:12): a merged 0.51 um
+   contact area reads as one resistor (21.16 Ohm; attempt 2's 20.25 was that drawing); 2 x 2 with
+   second columns 22.05 (ladder).
 
 ## cml2cmos
 
@@ -690,10 +674,9 @@ first inverter had too little current at ss, 1.71 V, 125 C (192.5 mV on the sche
    Met; signed off the same (CI run of 9d8f4d9).
 
 Other figures (scratch, 21 Dec 19:28 to 19:35, extracted): 84.5 uA converting 1.2 GHz at tt (+26.9
-over the first drawing); 252.4 uA at ff, 1.89 V, 125 C with no input (inverters at their trip
-points), the largest; budget 0.6 mA. Source to rail 118 / 137 Ohm (NMOS / PMOS), nearly all the
-pad's own contacts. Inputs' large-signal admittance 78.8 against 78.5 uS (the first drawing 13 %
-apart). Open: outd is unloaded, so inn's small-signal conductance stays 40 % under inp's at the
+over the first drawing); 252.4 uA at ff, 1.89 V, 125 C with no input, the largest (budget 0.6 mA).
+Source to rail 118 / 137 Ohm (NMOS / PMOS), nearly all the pad's own contacts. Inputs' large-signal
+admittance 78.8 against 78.5 uS (the first drawing 13 % apart). Open: outd is unloaded, so inn's small-signal conductance stays 40 % under inp's at the
 self-biased point (57.7 against 34.8 uS; large signal equal); 8 fF on outd would cost about 18 uA.
 
 ## tspcdiv
@@ -763,14 +746,13 @@ ns (the logic); the model bench fits the width at its corner (fit.py, phase_chec
 
 ## The divider chain
 
-Chain: tank, cmldiv_a (/2), cmldiv_b (/2), cml2cmos, tspcdiv x3, fb (f/32). Benches: benches/chain.sp
-(row divider_chain: the oscillator fixture at three settings, code 31 at 0 V, 16 at 0.9 V, 0 at
-vdd) and benches/chain_sine.sp (the design review's R2 sweep, 3.8 to 6.2 GHz ideal sine), both on
-benches/fixtures/divider_chain.sp (each stage on its own supply, fb's loads, the two start kicks),
-with benches/chain_count.py counting crossings. Signed off: miscounts 0 at tt, slow, fast on the
-extracted blocks (CI run of 9d8f4d9). Supply currents at tt on the extracted blocks: cmldiv_a
-1.507, cmldiv_b 0.710, cml2cmos 0.061 mA (chain at tt, 21 Dec 20:10, the first drawings; the
-redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
+Chain: tank, cmldiv_a, cmldiv_b, cml2cmos, tspcdiv x3, fb (f/32). Benches (headers give their
+settings): benches/chain.sp (row divider_chain, the oscillator fixture at three settings) and
+benches/chain_sine.sp (the design review's R2 sweep, 3.8 to 6.2 GHz ideal sine), both on
+benches/fixtures/divider_chain.sp, counted by benches/chain_count.py. Signed off: miscounts 0 at
+tt, slow, fast on the extracted blocks (CI run of 9d8f4d9). Supply currents at tt extracted:
+cmldiv_a 1.507, cmldiv_b 0.710, cml2cmos 0.061 mA (chain at tt, 21 Dec 20:10, the first drawings;
+the redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
 
 ### Design failures and fixes
 
@@ -800,12 +782,11 @@ redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
 
 cmldiv_a, cmldiv_b and cml2cmos are each drawn by layout/CELL.tcl: Magic placing the kit's
 generators with `magic::gencell`, wired with explicit rectangles and vias. `make gds` builds the
-GDS (a prerequisite of `make lock` and `make test`: a `layout` key alone builds nothing, and
-signoff builds nothing); `make layout` adds the PNGs. signoff/powlo.toml gives each its `layout`
-key, so every synthesizer bench simulates its Magic extraction (capacitance only). Each has its own
-configuration signoff/CELL.toml (drc, lvs, pex and the locked row sensitivity) and deck
-benches/sens_CELL.sp, whose header gives the search; its pass is an exact count of four thresholds'
-crossings plus a phase test, since free-running latches would pass a count.
+GDS (a prerequisite of `make lock` and `make test`: signoff and a `layout` key build nothing);
+`make layout` adds the PNGs. Every synthesizer bench simulates their Magic extraction (capacitance
+only). Each has its own signoff/CELL.toml (drc, lvs, pex, row sensitivity) and deck
+benches/sens_CELL.sp (its header gives the search): an exact count of four thresholds' crossings
+plus a phase test, since free-running latches would pass a count.
 
 **Currents against ratings (own check (a); signoff does not judge it).** Ratings: the kit's
 technology LEF (sky130_fd_sc_hd, nominal), DCCURRENTDENSITY AVERAGE at Tj = 90 C (mcon 0.36, via1
@@ -858,9 +839,8 @@ fF) and cmldiv_a's capacitor top-plate exits (9.65 fF across each): a CML latch'
 resistance times that capacitance. The CML dividers' current, likely (not checked): with more
 capacitance the pairs spend longer with both sides conducting, drawing more and swinging less
 (cmldiv_a 1.46 to 1.24 V). cml2cmos compares the schematic before its redraw's circuit change (the
-doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity fell:
-its latches free-run at 2.00 GHz extracted against 4.95 GHz, nearer the range (the mechanism not
-simulated apart).
+doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity fell
+(cmldiv_b, Sensitivity; the mechanism not simulated apart).
 
 The loop on the drawing, step_error_pct at tt / slow / fast: 11.00 / 8.36 / 11.41 % on schematics
 with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with that oscillator
@@ -990,10 +970,9 @@ pll_ctrl`: 1564 cells, 260 flip-flops, no latch (commit 74f315f).
   measured widths (21 Dec 20:47) and with the reset pulse added like with like (22 Dec 19:58).
 - **Override switched off while running gave the wrong band**: the search now starts from the value
   being written. **Bench writes lost** in the first two cycles after reset (the reset
-  synchroniser): the bench writes from the third cycle; docs/logic.md states it.
-- **The 8 us full-search timer clashed with a band step**: counted from the loss of lock, a genuine
-  one-code relock ended in a full search. Fix: counted afresh from each release, at most 2 band
-  steps without lock.
+  synchroniser): the bench writes from the third cycle. **The 8 us full-search timer clashed with a
+  band step** (counted from the loss of lock, a one-code relock ended in a full search): counted
+  afresh from each release, at most 2 band steps without lock.
 - **The bias wait** (the architecture's 1 us budget): 110 cycles against a measured start of 2.0 us
   (tt) and 2.5 us (slow): the first window counted a half-started oscillator and the model locked at
   slow in 28.3 us. Fix: 240 cycles (24 % over slow's 2.52 us); then, with bias ready at 2.99 us at
@@ -1098,11 +1077,10 @@ buffers; it cannot shorten the path).
 ### The logic's power estimate
 
 benches/logic_power.py (`make logic-power`; its header gives the method), since the fourth review
-from the routed design: the logic's OpenROAD flow; power_tb (Verilator) at 153.75 MHz, 4096 locked
-cycles; OpenSTA on 6_final.odb with the tt Liberty and 6_final.spef, propagated clock trees, each
-Verilator activity set on the routed net of its RTL name. The loop bench runs it at tt only (the
-row's corner; three flows would add 2 threads for about 6 minutes each). Before: Yosys's netlist
-before place and route, no tree or wires, activity through a SAIF.
+on the routed design: the logic's OpenROAD flow, Verilator activity over 4096 locked cycles at
+153.75 MHz set on the routed nets by RTL name, OpenSTA with the tt Liberty and the flow's SPEF. The
+loop bench runs it at tt only (the row's corner; three flows would add 2 threads for about 6
+minutes each). Before: Yosys's netlist, no tree or wires, activity through a SAIF.
 - **Failures**: the VCD read directly annotated only the 38 ports (0.832 mW, every register idle):
   activity by RTL name on the kept nets. power_tb's corner left a new field of the bench's Corner at
   zero, twice: the pump's share (no lock; bbbb5b6), the phase check's width and reset pulse (latch
@@ -1163,13 +1141,11 @@ Design failures and fixes:
 
 ### Reference stop (the fourth review, V1; row ref_loss_detect)
 
-From the cold lock at 150 MHz, 1 us in lock, the reference stops at a rising edge for 20 us, then 25
-us more: held low and high (they differ in the last edge and the return), each with clk left low
-and high (a watchdog may see either). The figure, the largest time from the last edge to lock low,
-prints only when all four pass. The Verilated logic is evaluated at every fb edge and comparator
-change, so hold and lock act at once. Stricter than the definition, on purpose: a run also fails if
-lock rises during the stop or any locked cycle after the return fails the lock check (10 ppm, 10
-ps). `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
+The four runs are the review table's (fourth review, V1 (b)): held low and held high differ in the
+last edge and the return, and a watchdog may see clk either way; the figure prints only when all
+four pass. The Verilated logic is evaluated at every fb edge and comparator change, so hold and lock act
+at once. Stricter than the definition, on purpose: a run also fails if lock rises during the stop.
+`powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
 - **A stand-in watchdog that only masked lock** (outside the project, never committed): lock fell
   after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
   logic): the watchdog clears the lock detector. The check after the return found it; it stays.
@@ -1195,9 +1171,8 @@ every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10).
 
 ### Planted faults: divider feedback, bank bit, lock sum
 
-- **tspc-feedback** (tspcdiv's XN1 gate on vss in place of q, as a cut wire whose gate charge has
-  leaked): every tspcdiv stops, fb stands at vdd, miscounts 3 at tt, slow, fast (row divider_chain,
-  clean 0; 05:53 and 05:58 to 06:15).
+- **tspc-feedback** (tspcdiv's XN1 gate on vss in place of q, a cut wire whose gate charge leaked):
+  fb stands at vdd, miscounts 3 at tt, slow, fast (row divider_chain, clean 0; 05:53 to 06:15).
 - **vco-bank-bit** (bit 3's switch gate on vss): codes 15 and 16 leave 4.822 to 4.964 GHz
   uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean 66.6 to 70.4, CI
   run of bc827f7). Bit 3's step is the widest inside the output range; bit 4's loss would fold codes
@@ -1216,10 +1191,9 @@ every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10).
 - **pump-polarity** (the pump's port list with up and dn swapped): no row catches it (the
   zero-charge offsets mirror about zero, about 7.6 ps, met; the search ends with an error, which is
   no catch; signoff refuses fails = "goals"). Caught by an own test, benches/sign.sp (`make
-  sign-bench`: pfd + cp into the filter from 0.9 V with fb 200 ps behind ref, then the oscillator at
-  0.85 and 0.95 V; loop_sign = 1 when vtune and frequency both rise): clean +171.38 mV, 113 MHz/V;
-  patched -121.876 mV, "the loop sign is reversed", exit 2 (06:17). A 1 ns lead first drove vctrl
-  475 mV past the pump's range in 10 cycles: 200 ps.
+  sign-bench`; its header gives the method): clean +171.38 mV, 113 MHz/V; patched -121.876 mV, "the
+  loop sign is reversed", exit 2 (06:17). A 1 ns lead first drove vctrl 475 mV past the pump's
+  range in 10 cycles: 200 ps.
 Both pump patches still apply on the detector-and-pump fixture with its phase checks (`git apply
 --check`, ee5c8b6); their catch there not rerun.
 
