@@ -211,7 +211,6 @@ for 3 us after a release (the design review, R6: Icp x R1 throws the pump node f
 blocks.measure (20 Dec): win_lo falls / rises at 0.4616 / 0.4390 V (tt), 0.4612 / 0.4368 (slow),
 0.4581 / 0.4393 (fast); win_hi rises / falls at 1.3600 / 1.3420, 1.3552 / 1.3362, 1.3550 / 1.3393 V:
 about 20 mV of hysteresis. Kick-back onto vtune 0.350 / 0.277 / 0.393 mV (at most 1).
-
 Design failure: **comparator stuck, or 100 mV of hysteresis.** With standard-Vt PMOS loads the
 high side's pair had no Vds at a 1.35 V input; with strong-inversion inputs a 1.3x cross-coupled
 load gave +-50 mV. Fix: lvt loads and weak-inversion pairs, so the trip is n VT ln 1.4: 18 to 25 mV.
@@ -222,10 +221,10 @@ Cell cells/hold_switch.sp: lvt transmission gate, NMOS W 4 L 0.15, PMOS W 8 L 0.
 in 0.4 to 1.4 V, so when off the NMOS gate is at least 0.4 V below its source and the PMOS gate at
 least 0.3 V above: only junctions leak. blocks.measure (20 Dec): Ron at most 0.959 / 1.329 / 0.650
 kOhm (tt / slow / fast; limit 2), leakage 0.0010 / 0.0175 / 0.0011 nA at the corner's temperature
-(limit 1 nA at 125 C). Hold engaged on the real filter (scratch, 20 Dec, filter precharged to 0.4
-or 1.4 V): no ringing; vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us: R1 C1 with vmid's
-3 kOhm and Ron). Engaging from a window edge pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376
-mV for a few ns, then C1 drains through R1, tau ~0.38 us): what follows from it is in bias.
+(limit 1 nA at 125 C). Hold engaged on the real filter (scratch, 20 Dec, from 0.4 or 1.4 V): no
+ringing; vctrl within 1 mV of vmid after about 2.5 us (tau ~0.4 us). Engaging from a window edge
+pulls vmid (hold deck at tt, 20 Dec 15:52: +312 / -376 mV for a few ns, then C1 drains through R1,
+tau ~0.38 us): what follows from it is in bias.
 
 ### Open
 
@@ -742,7 +741,7 @@ ns (the logic); the model bench fits the width at its corner (fit.py, phase_chec
   was an off transistor** (vref dipped 25 to 60 mV as the tail switched on): a gate capacitor; Ct w
   3.05. **The dummy's pair drew 0.1 mA all the time** (upb, dnb high but for the pulses): its tail
   on en = x AND NOT pe_clr, pe_clr high; now resolving shorter pulses (0.801 ns at fast): Ct w 3.3.
-- **The bench's pfd started half set**: dn pulses of 5.9 ns. Fix: .ic on its two states, as pfdcp.
+  **The bench's pfd started half set** (dn pulses of 5.9 ns): .ic on its two states, as pfdcp.
 
 ## The divider chain
 
@@ -756,15 +755,14 @@ the redrawn cmldiv_a 1.506 mA, chain on a scratch configuration, 21 Dec 19:55).
 
 ### Design failures and fixes
 
-- **Symmetric equilibrium in simulation**: an exactly symmetric deck never leaves the tail-less
-  latches' symmetric state: a 1 uA, 20 ps kick (20 aC) into each CML stage's outp, in every deck
-  holding the chain.
+- **Symmetric equilibrium in simulation** (an exactly symmetric deck never leaves the latches'
+  symmetric state): a 20 aC kick (1 uA, 20 ps) into each CML stage's outp in every chain deck.
 - **Endless transient operating point** (fast, codes 31 and 16, under ngbehavior=hsa): Newton,
   gmin and source stepping failed and ngspice's optran never ended with the tank. `itl1=1000
   gminsteps=50 srcsteps=50` cured fast but broke slow. Fix: `srcsteps=50` alone and `optran 1 1 1
   10p 1n 0`, so a failure ends the run instead of hanging it.
-- **Start-up settling read as a miscount** (32.024 from a short first period): skip two fb edges;
-  count an even number of fb periods, since the fb/2 divider's load alternates the period.
+- **Start-up settling read as a miscount** (32.024 from a short first period): two fb edges
+  skipped, an even number of fb periods counted (the fb/2 divider's load alternates the period).
 - **The sweep as a plain deck costs more**: one deck cannot drop the bias cell (`.if` on a
   parameter breaks the kit's files, "Undefined parameter [rrdl]"), so it stays in the sweep on its
   own supply with vb_div held by a source at its operating point: about 1.55x the former script's
@@ -814,14 +812,13 @@ the third review's figures for the first drawings (18 Ohm cmldiv_a, 127 to 138 O
   enlarged (met3.6). PMOS wells 0.6 um apart broke nwell.2a: one n-well under the four PMOS.
 - Port labels on a generator's own shapes were not seen: labels on top-cell shapes. One-sided gate
   contacts shift a generator's drawing: placed by its FIXED_BBOX origin.
-- A bent res_high_po extracted at 60.23 um against 64: six legs of 11.25 um on the 0.01 um grid.
-- Sensitivity deck: a crossing at the window's edge gave 147.5 mV for 80 (cmldiv_b at slow); each
-  run now `reset` and its window clear of the thresholds at both ends.
+- A bent res_high_po extracted at 60.23 um against 64: six legs of 11.25 um on the 0.01 um grid. In
+  the sensitivity deck a crossing at the window's edge gave 147.5 mV for 80 (cmldiv_b at slow):
+  each run now `reset` and its window clear of the thresholds at both ends.
 - **The bias-start decks on the extracted dividers** (the model's fits, 21 Dec 21:30): with no
   clock the drawn latches ran on their own during the 10 us ramp, so a picosecond step ran for
-  microseconds (over 30 minutes). Fix: the dividers' input networks in their place
-  (benches/fixtures/cmldiv_a_input.sp, cmldiv_b_input.sp): 2817 to 2888 points a deck (CI run of
-  29d1a66).
+  microseconds (over 30 minutes). Fix: the dividers' input networks in their place (fixtures
+  cmldiv_a_input.sp, cmldiv_b_input.sp): 2817 to 2888 points a deck (CI run of 29d1a66).
 
 ### Schematic against extracted, side by side
 
@@ -1060,9 +1057,8 @@ clocks, not the power row's.
 slow_cold has no ss library in the kit; ss_n40C_1v60 and ss_n40C_1v76 bracket it. Main's flow (22
 Dec 07:15) left -1.94 ns at ss_n40C_1v60 (+1.24 at 1v76): the window sum (Gray decode, two edge
 differences, their sum, the window count, the error and its compare) in one 13.0 ns cycle.
-Attempts, both left: ss_n40C_1v60 as a third repaired corner and synthesis against it (06:29):
--2.02 ns there, slow -0.19 ns; SETUP_SLACK_MARGIN 1.0 (06:54): -2.15 ns (the repair sizes and
-buffers; it cannot shorten the path).
+Attempts, both left: ss_n40C_1v60 as a third repaired corner and synthesis corner (06:29): -2.02
+ns there, slow -0.19; SETUP_SLACK_MARGIN 1.0 (06:54): -2.15 ns (repair cannot shorten the path).
 - **Fix (commit 1f84cae, met)**: a register after dedge (`dedge_r`, `gap_r` beside it), so the
   decode and differences take one cycle and the counts the next. Each fb edge still lands in
   exactly one window; the windows start one cycle later, so lock rises 421 cycles after a release
@@ -1088,10 +1084,9 @@ minutes each). Before: Yosys's netlist, no tree or wires, activity through a SAI
   any 'not found'. `get_nets -of_objects` on an open output pin returns NULL (STA-2204): skipped.
   Dropped: the netlist in Verilator with the kit's cell models (their primitives race).
 - Figures at tt: before place and route 1.630 mW (06:13), 1.118 with dedge_r (CI run of 9d8f4d9; a
-  change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, `make logic-power`
-  on the merge of 848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of
-  1957 nets from Verilator, 343 s (an earlier routed flow by hand, 20:36: 2.360). Open: the loop
-  bench with it has not run.
+  change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, on the merge of
+  848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of 1957 nets from
+  Verilator, 343 s (by hand, 20:36: 2.360). Open: the loop bench with it has not run.
 
 ## The model
 
@@ -1163,11 +1158,9 @@ Open:
 
 ## Planted faults
 
-Each a patch under signoff/faults/ whose first lines say it is a deliberate test bug, listed in
-signoff/powlo.toml as a [[fault]]; signoff plants it in a copy and reruns the row named at its
-corners. Runs by hand in patched copies, 22 Dec (the faults check's own `--only faults` first
-reruns the whole clean specification, so it was run only on scratch configurations). Signed off:
-every fault caught (CI run of 9d8f4d9; faults 15.4 minutes with -j 10).
+Patches under signoff/faults/, each a [[fault]] in signoff/powlo.toml. Runs by hand in patched
+copies, 22 Dec (`--only faults` first reruns the whole clean specification, so it ran only on
+scratch configurations). Signed off: every fault caught (CI run of 9d8f4d9; 15.4 minutes, -j 10).
 
 ### Planted faults: divider feedback, bank bit, lock sum
 
@@ -1201,8 +1194,8 @@ Both pump patches still apply on the detector-and-pump fixture with its phase ch
 
 - `*` starts a comment only at the line's start; device reasons follow `$ `. benches/spice.py fails
   any log line matching "error", and ngspice echoes the title: no "error" in titles. Each `meas`
-  prints `name = value`, which signoff reads as a figure: every meas line ends `>> meas.log`.
-- In `.control`: `<` and `>` redirect (use lt, gt, le, ge, and); `let` writes into the current plot,
+  prints `name = value`, which signoff reads as a figure: every meas line ends `>> meas.log`. In
+  `.control`: `<` and `>` redirect (use lt, gt, le, ge, and); `let` writes into the current plot,
   which each `tran` changes and `destroy all` removes (keep results as variables or in the const
   plot); `$&` takes a vector name only; `repeat $&n` is read when the block is read (use `while`);
   `reset` restores .options and source values (set them after each reset); `vector(1)` is a scalar;
@@ -1213,7 +1206,7 @@ Both pump patches still apply on the detector-and-pump fixture with its phase ch
   Without it the kit's models read differently (frequencies 0.1 to 0.25 % low; fb's held period at
   fast 6.6905 against 6.6758 ns). Scratch runs set SPICE_USERINIT_DIR to a signoff run's spice
   folder; a 13.1 % step figure at fast (21 Dec) was such a mis-set run, not the bench's.
-- A check that can't hold fails: each deck checks its start (vctrl at its .ic, ib_cp steady, every
+  A check that can't hold fails: each deck checks its start (vctrl at its .ic, ib_cp steady, every
   device terminal written) and stops with its reason. A pending row under which nothing fails
   fails the configuration (scratch clone, 21 Dec 21:53): the pending list is what the CI run fails.
 
