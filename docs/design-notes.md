@@ -28,21 +28,18 @@ levels, 1 = vdd.
 |---|---|---|---|
 | `pd` | port | bias | power-down, active high; tied to vss in every deck |
 | `ib_vco`, `ib_buf` | bias | vco, buf50 | planned 100 uA each, sourced into the receiver's diode-connected NMOS (x40 into the tail, x70 into the follower); since the third review (T1) from the bandgap core, since the fourth off a replica of the string: ib_vco 88.2 / 75.7 / 102.9 uA at tt / slow / fast (bias) |
-| `ib_cp` | bias | cp | 50 uA at tt, k vbg / R(res_high_po), so that Icp x R1 (R1 also res_high_po) holds over corners and temperature |
-| `ib_cmp` | bias | window_comp | 10 uA |
+| `ib_cp`; `ib_cmp` | bias | cp; window_comp | 50 uA at tt, k vbg / R(res_high_po), so that Icp x R1 (R1 also res_high_po) holds over corners and temperature; 10 uA |
 | `vb_div` | bias | cmldiv_a, cmldiv_b | Vgs of a diode-connected nfet_01v8_lvt W 4 L 0.15 at 200 uA (50 uA/um), decoupled in bias, fed to the clock gates through res_high_po |
 | `vmid`; `vth_lo`, `vth_hi` | bias | hold_switch; window_comp | 0.9 V, source resistance at most 5 kOhm; 0.45 V and 1.35 V |
 | `tankp`, `tankn` | vco, coil | buf50, cmldiv_a | the tank; DC level vdd through the coil's centre tap `ct`; at least 400 mV differential peak in every band |
 | `b0`..`b4` | logic | vco | band code; code 0 the highest band, each 1 adds capacitance |
-| `vtune` | lpf | vco, window_comp | 0.5 to 1.3 V; frequency rises with vtune (Kvco > 0) |
-| `vctrl` | cp, hold_switch | lpf | the pump node |
+| `vctrl`, `vtune` | cp, hold_switch; lpf | lpf; vco, window_comp | the pump node; 0.5 to 1.3 V, frequency rising with vtune (Kvco > 0) |
 | `up`, `upb`, `dn`, `dnb` | pfd | cp, phase_check | up = 1 while ref leads fb: the pump sources into vctrl; dn = 1 sinks |
 | `hold` | logic | pfd, hold_switch | 1 = pump off and vctrl held at vmid; set asynchronously when the reference stops (the logic, V1) |
 | `icp0`..`icp3` | logic | cp | Icp = 50 uA x (1 + code); design code 12 (650 uA, about 400 uA of it on the filter: cp); code 7 was the first design point; changes only while hold is high (the logic) |
 | `clk_logic`, `fb_half`; `win_lo`, `win_hi` | tspcdiv, clkbuf; window_comp | logic | ref/2 and fb/2, each a tspcdiv's q through clkbuf (static); 1 while vtune is below vth_lo, above vth_hi |
 | `pe_clr`, `pe_wide` | logic, phase_check | phase_check, logic | pe_wide set by an up or dn pulse wider than the check's width; pe_clr clears it (review L7, third review T5) |
-| `out` | buf50 | pad | into 50 Ohm, AC-coupled off chip |
-| divider nets | cmldiv_a, cmldiv_b, cml2cmos, tspcdiv x3 | | CML outputs, each stage AC-coupling its input; CMOS from cml2cmos on; fb = f/32 |
+| `out`; divider nets | buf50; cmldiv_a, cmldiv_b, cml2cmos, tspcdiv x3 | pad | into 50 Ohm, AC-coupled off chip; CML outputs, each stage AC-coupling its input, CMOS from cml2cmos on, fb = f/32 |
 
 Loop design point at typical, 4.8 GHz (fc 2.8 MHz, zero at fc/5, poles at 5 fc and 20 fc; Kvco 120
 MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
@@ -58,17 +55,15 @@ MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
   with the bias of the third review (T1) 10.46 mA at tt, 12.40 at fast, 8.88 at slow (vco bench,
   CI run of 0f92676). The power row (40 mW) holds.
 - **Kvco 90 to 150 MHz/V at every lock point.** The model's local slopes miss it at fast_hot
-  (87.4 MHz/V, band 29, 1.3 V) and slow_cold (152.3, band 4, 0.5 V) in the CI run of bc827f7,
-  while the oscillator bench's 0.4 V chords read 92.0 to 139.0 over the five corners (vco bench,
-  22 Dec 01:58 to 02:08, commit 3f41c2e); the bandwidth and phase-margin rows, which the budget
-  serves, hold there.
+  (87.4 MHz/V, band 29, 1.3 V) and slow_cold (152.3, band 4, 0.5 V) in the CI run of bc827f7; the
+  vco bench's 0.4 V chords read 92.0 to 139.0 (commit 3f41c2e, 22 Dec 01:58 to 02:08); the
+  bandwidth and phase-margin rows, which the budget serves, hold there.
 - **Bias start (1 us).** Bias ready 2.9 to 3.0 us after pd release at slow_cold (bias); the logic's
   bias wait is 288 cycles of clk_logic (3.74 us).
 - **pfd + cp power (1.5 mW).** 1.52 mW at tt at code 7 (pfdcp bench, 20 Dec 09:21); 2.005 mW at
   the design code 12 (pfdcp bench at tt, CI run of 0f92676). Not moved by any document; open.
-- **Logic power (1.0 mW).** 1.118 mW at tt before place and route (CI run of 9d8f4d9; the power row
-  held at 26.91 mW); 2.451 mW routed (the logic, power). Missed; the loop bench with the routed
-  estimate has not run.
+- **Logic power (1.0 mW).** 1.118 mW at tt before place and route (CI run of 9d8f4d9), 2.451 mW
+  routed (the logic, power): missed; the loop bench with the routed estimate has not run.
 - The divider chain uses 3.9 mW of its 10.5 mW (chain bench at tt, 20 Dec 09:07, schematics).
 
 ## bias
@@ -112,10 +107,10 @@ Its figures come from benches/blocks.py (`measure(run)`), which the loop bench r
   deck at tt on 227e4a7). Now a replica of the string's lower part, on a gate nothing outside the
   cell touches, is held at vref by OTA3 through 200 kOhm and 0.5 pF (failure 14); the second mirror
   is gone. vmid stays the string's tap; ib_cp still follows pf, for a pump that is off in hold. On
-  the replica (hold deck, benches/looptran.py hold_disturbance, from vctrl at vdd and 0 V; same local
-  runs): ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us; vmid +588 to +733 / -751 to
-  -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us (slow).
-  Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141.
+  the replica (hold deck, benches/looptran.py hold_disturbance, from vctrl at vdd and 0 V; same
+  local runs): ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us; vmid +588 to +733 /
+  -751 to -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us
+  (slow). Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141.
 - **Power-down**: every gate to its off rail, both start-ups disabled: 0.2 nA to 82 nA
   (blocks.measure, 20 Dec).
 
@@ -169,11 +164,10 @@ bench's own fit at tt (loop bench, 20:21) 2005 ns.
 5. **Start-up 1.2 us** (a 1 uA injector charging 7 pF of mirror gates): a current-sense start-up
    (~50 uA injector) and L 1 mirrors in core A: 150 to 240 ns. 6. **Corner spread of the PTAT
    core** (its two NMOS at different Vds, 50 mV on vref): an OTA holds the two nodes.
-7. **ib_cp mirror 7 % high** (its PMOS Vds ~1 V against 0.45 V in the string). A cascode off a
-   string tap was worse (+-1.7 %: lvt Vth moves 0.2 V with temperature). Fix: L 2 for both PMOS
-   and W 23 for 24: +-0.7 %.
-8. **vref mismatch sigma 10.8 %** with an OTA-held two-PMOS core (1.6 % current mismatch times
-   Ra/R0 = 9): the Kuijk core, a larger OTA pair, low-gm loads, 24 PNPs (Ra/R0 6): 0.88 %.
+7. **ib_cp mirror 7 % high** (its PMOS Vds ~1 V against 0.45 V in the string; a cascode off a tap
+   was worse, +-1.7 %: lvt Vth moves 0.2 V with temperature): L 2, W 23 for 24: +-0.7 %. 8. **vref
+   mismatch sigma 10.8 %** with an OTA-held two-PMOS core (1.6 % current mismatch times Ra/R0 = 9):
+   the Kuijk core, a larger OTA pair, low-gm loads, 24 PNPs (Ra/R0 6): 0.88 %.
 9. **Limit cycle at fast** (~0.5 us; the start-up sensed "off" while the core settled): sense
    threshold 0.5 uA, and the start-up ties the OTA's output to its balanced level.
 10. **Core P phase margin 42 to 53 deg**: OTA1 tail 5 uA, L 2 PMOS at pg, M6 two load devices: 59
@@ -263,14 +257,14 @@ Cell cells/cp.sp (its header states the structure, device comments each size's r
   1/gm; sampled only after a 3.0 ns blanking (tt), integrated on Ct = 1.9 pF by two symmetrical
   OTAs (pairs 8/2 and 16/2 um, mirrors at L 4 um), steering a 10 uA trim: the up current moves
   only -5 % to +15 %. Unity gain near 0.3 MHz at code 12 (hand estimate, not simulated).
-- **Design code 12** (650 uA; rtl/pll_ctrl.sv's reset value, every bench's PUMP_CODE), so that
-  about 400 uA reach the filter as designed (the design review, L2, allows the default to move): a
-  bank's drain switched onto vctrl rides on vctrl's step on C2 and, when switched back to dump,
-  takes its part of the charge with it; about C2 / (C2 + Cs) stays (Cs some 0.4 pF against C2's
-  0.66 pF), whatever the code. The share on the filter: 0.618 / 0.636 / 0.569, zero-charge offset on
-  the filter -10.1 / -25.0 / +2.1 ps (tt / slow / fast, CI run of 9d8f4d9). At code 7 the model's
-  loop gain had been 1.6 times the transistors' (scratch decks of pfd + cp into the real filter, 20
-  Dec 15:32 to 15:58: slope about the zero 427 uA held against 256 uA on the filter).
+- **Design code 12** (650 uA; the logic's reset value, every bench's PUMP_CODE), so that about 400
+  uA reach the filter as designed (the design review, L2, allows the default to move): the switched
+  drains take their part of a pulse's charge back to dump (the cell's header); about C2 / (C2 + Cs)
+  stays (Cs some 0.4 pF against C2's 0.66 pF), whatever the code. The share on the filter: 0.618 /
+  0.636 / 0.569, zero-charge offset on the filter -10.1 / -25.0 / +2.1 ps (tt / slow / fast, CI run
+  of 9d8f4d9). At code 7 the model's loop gain had been 1.6 times the transistors' (scratch decks of
+  pfd + cp into the real filter, 20 Dec 15:32 to 15:58: slope about the zero 427 uA held against 256
+  uA on the filter).
 - The pump's own capacitance on vctrl, idle, with the hold switch: 223 to 275 fF from 3 to 300 MHz
   (AC at each corner, 21 Dec); the model adds it to C2.
 
@@ -396,14 +390,14 @@ the device-voltage limit among them); the main ones:
 
 ### Figures
 
-Signed off in README's table. Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to
-1.3 V (vco bench, commit 3f41c2e, 22 Dec 01:58 to 02:08): tt (band 15) 125, 116, 113, 109; slow (8) 127, 121, 113, 107;
-fast (23) 122, 109, 109, 112; fast_hot (22) 106, 111, 104, 98; slow_cold (9) 128, 124, 123, 115
-MHz/V. vtune's input capacitance (AC at 1 MHz, code 16, largest of 0.5 / 0.9 / 1.3 V) 416 / 426 /
-408 / 442 / 395 fF (tt / slow / fast / fast_hot / slow_cold, same runs); the filter's C3 counts it.
-The largest 1.8 V device is, at every corner, an on bank switch (band 31, vtune 1.3 V): 1.931 V at
-fast, 19 mV left. At the rails the largest lvt varactor is group 2 at vtune 0 (1.868 V at fast);
-group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max_varactor_3v3_v, no row).
+Signed off in README's table. Kvco in the band nearest 4.8 GHz on 0.2 V steps from vtune 0.5 to 1.3
+V (vco bench, commit 3f41c2e, 22 Dec 01:58 to 02:08): tt (band 15) 125, 116, 113, 109; slow (8) 127,
+121, 113, 107; fast (23) 122, 109, 109, 112; fast_hot (22) 106, 111, 104, 98; slow_cold (9) 128,
+124, 123, 115 MHz/V. vtune's input capacitance (AC at 1 MHz, code 16, largest of 0.5 / 0.9 / 1.3 V)
+416 / 426 / 408 / 442 / 395 fF (tt / slow / fast / fast_hot / slow_cold, same runs); the filter's C3
+counts it. The largest 1.8 V device is, at every corner, an on bank switch (band 31, vtune 1.3 V):
+1.931 V at fast, 19 mV left. At the rails the largest lvt varactor is group 2 at vtune 0 (1.868 V at
+fast); group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max_varactor_3v3_v).
 
 ### Design failures and fixes
 
@@ -426,8 +420,8 @@ group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max_varact
     over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, through the pushing
     (-1.13 MHz/uA by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5).
     Fix: the tail gate's RC (99 kOhm, 4.0 pF then): jitter 0.565 / 0.618 / 0.594 ps (model bench,
-    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R gained 0.5 us of start but left the
-    tail 3 % low at slow: dropped.
+    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R (0.5 us faster start, tail 3 % low at
+    slow): dropped.
 11. **Tail gate filter 99 kOhm with core P's slower current**: the tail at 90 % at 2.70 us at
     slow_cold: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
     within 5 % at 3.45 us at slow_cold: 100 kOhm on 10 uA (1.92 us).
@@ -450,14 +444,15 @@ Row model.bandwidth_mhz, 2 to 4 MHz at every lock point at five corners. Missed 
 - **Attempt 1**: the oscillator's current held within about +-15 % (bias, T1): 1.9732 MHz at band
   25, vtune 0.5 V, Kvco 89.5 MHz/V (model bench at fast_hot, commit 369666e, 21 Dec 20:53); on the
   extracted dividers 1.9914 MHz (band 24, 0.5 V, Kvco 90.5; CI run of 0f92676). Missed.
-- **Where the lock points lie** (the model's AC equations on that run's parameters): fast_hot
-  lowest at vtune 0.5 V (Kvco 90.5 to 99.3; the pump 7 % weaker there than at 1.3 V), then at 1.3 V
-  (band 28, 2.0623 MHz); slow_cold highest at 0.5 V (3.61 MHz, 52.8 deg): the lever must lift the
-  slope at 0.5 V at fast_hot alone. Scratch decks (the model's oscillator fit deck, 22 Dec 01:03 to
-  01:46), Kvco at 0.45 to 0.55 V, fast_hot band 24 / slow_cold band 4: as built 90.5 / 158.4; group 1's gate 0.44 vdd 91.0 / 146.6; group 1 20 % wider
-  99.3 / 170.9; both 100.5 / 156.7; group 1 17 um at 0.44 vdd with 345 fF coupling, group 3 56 um
-  96.5 / 152.3. Weighed and not taken: pump code 13 (x1.077 everywhere: slow_cold would reach 3.85
-  MHz and 51.5 deg, estimate) and R1 up (moves the zero, spur and step comparison everywhere).
+- **Where the lock points lie** (the model's AC equations on that run's parameters): fast_hot lowest
+  at vtune 0.5 V (Kvco 90.5 to 99.3; the pump 7 % weaker there than at 1.3 V), then at 1.3 V (band
+  28, 2.0623 MHz); slow_cold highest at 0.5 V (3.61 MHz, 52.8 deg): the lever must lift the slope at
+  0.5 V at fast_hot alone. Scratch decks (the model's oscillator fit deck, 22 Dec 01:03 to 01:46),
+  Kvco at 0.45 to 0.55 V, fast_hot band 24 / slow_cold band 4: as built 90.5 / 158.4; group 1's gate
+  0.44 vdd 91.0 / 146.6; group 1 20 % wider 99.3 / 170.9; both 100.5 / 156.7; group 1 17 um at 0.44
+  vdd with 345 fF coupling, group 3 56 um 96.5 / 152.3. Weighed and not taken: pump code 13 (x1.077
+  everywhere: slow_cold would reach 3.85 MHz and 51.5 deg, estimate) and R1 up (moves the zero, spur
+  and step comparison everywhere).
 - **Attempt 2** (commit 899621b, reverted): group 1 20.4 um at 0.44 vdd, group 3 56 um, fixed MIM
   345 fF. Oscillator rows met at five corners; model at fast_hot 2.0700 MHz (22 Dec 01:12). At
   slow_cold 1.7486 MHz: the model's old pump-on-filter deck found no operating point on this cell
@@ -479,9 +474,8 @@ written; pushing from a supply tone, each tank period fitted to a cubic plus the
 
 ### The oscillator's own configuration (signoff/vco.toml, bench osc)
 
-Row range_margin (locked signoff/vco.limits.toml): bench osc, benches/osc.sp, on the oscillator
-fixture with cmldiv_a's input network alone on the tank (the row's definition); every band at vtune
-0.5 and 1.3 V; an unsettled run or a band not rising prints no figure; 2 to 3 minutes a corner.
+Row range_margin (locked signoff/vco.limits.toml): benches/osc.sp (its header gives the method:
+cmldiv_a's input network alone on the tank, the row's definition), 2 to 3 minutes a corner.
 `make test` runs it (UNDRAWN := vco; not run yet). On the schematic (commit b9f812e, cells/vco.sp of
 227e4a7, 22 Dec 19:33 to 20:12) range_margin_pct 5.832 / 4.172 / **1.308** / **2.079** / 5.472 (tt
 / slow / fast / fast_hot / slow_cold; limit 3), the low end setting it (fmin 4.6188 GHz at fast;
@@ -498,11 +492,11 @@ signoff's own temperature line would override it; its check diode (tt: 646.6 / 6
 27 / -40 / 125 C) also tells tt, slow and fast apart. The 0.3 V grid's error (drift_interp_err_mv)
 3.7 to 5.9 mV; 400 to 490 s a corner (218 s before). Step 7, at fast_hot only: Kvco at vdd 1.71 V
 beside 1.89 V (a lesser point of the same review; printed, no row).
-- Design failure (bench): started from the previous run's end, the operating point at the other
-  temperature failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and
-  ngspice's transient operating point then never ended (an oscillator; 15 minutes, killed). Fix:
-  each drift run starts from the fresh circuit (`reset`, then temperature, sources and alters set
-  again); checked at slow (build/signoff/a4_slow, 21:08, 437 s).
+- Design failure (bench): from the previous run's end, the operating point at the other temperature
+  failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and ngspice's
+  transient operating point then never ended (15 minutes, killed). Fix: each drift run starts from
+  the fresh circuit (`reset`, then all set again); checked at slow (build/signoff/a4_slow, 21:08,
+  437 s).
 
 The circuit tried: the three varactor gate biases as taps on one ladder whose foot is an lvt Vgs
 multiplier (W 60 L 0.5, weak inversion, about 6 uA from vdd through 77 kOhm), so every tap falls
@@ -522,15 +516,14 @@ W 60, vpl fixed: 210 / 197; group 3's bias fixed: 340 / 235.
 
 Attempt 3 met the row and every oscillator row at five corners (device voltage 1.932 V at fast,
 pushing 32.0 MHz/V at slow_cold), but the model's bandwidth at fast_hot fell to **1.9002 MHz**
-(limit 2; 2.0556 before), at band 30, vtune 1.3 V, 4.681 GHz, local Kvco 79.8 MHz/V (model bench
-at fast_hot, 22 Dec 20:52; tt 2.284, slow_cold 3.644 met). Cause: the biases follow the lvt
-threshold in process as well as in temperature, so at ff 125 C they are lowest and group 3's step
-falls below the top of the lock range, whose slope falls; at ss -40 C the same tracking makes the
-top steepest (150.7 MHz/V). Attempt 4 took group 3 off the multiplier: the gap between group 2's
-falling step and group 3's fixed one widened the spread (65.0 at fast_hot) and the drift returned
-over the limit. A bias law with less process share is needed: a bandgap-referenced CTAT (a PNP's
-Vbe, whose process spread is small) blended with a fixed share, or group 3 split in two steps; not
-tried.
+(limit 2; 2.0556 before), at band 30, vtune 1.3 V, 4.681 GHz, local Kvco 79.8 MHz/V (model bench at
+fast_hot, 22 Dec 20:52; tt 2.284, slow_cold 3.644 met). Cause: the biases follow the lvt threshold
+in process as well as in temperature, so at ff 125 C they are lowest and group 3's step falls below
+the top of the lock range, whose slope falls; at ss -40 C the same tracking makes the top steepest
+(150.7 MHz/V). Attempt 4 took group 3 off the multiplier: the gap between group 2's falling step and
+group 3's fixed one widened the spread (65.0 at fast_hot) and the drift returned over the limit. A
+bias law with less process share is needed: a bandgap-referenced CTAT (a PNP's Vbe, whose process
+spread is small) blended with a fixed share, or group 3 split in two steps; not tried.
 
 Kept: the oscillator of the whole-specification landing (fixed fractions of vdd), so that the
 bandwidth row stays met. The row stays unmet on signoff/pending: the kept oscillator drifts 445.9
@@ -602,9 +595,8 @@ every later CI run (README, 9d8f4d9).
 ### Open
 
 - Gate resistance is not in the row (capacitance-only extraction): 45 mV at slow in the lumped
-  estimate above; multi-finger clock switches would cut it (a schematic change, not made).
-- Own check (a) took the vb_div replica at ff, 125 C; the bias cell itself there was not simulated
-  with it.
+  estimate above; multi-finger clock switches would cut it (a schematic change, not made). Own check
+  (a) took the vb_div replica at ff, 125 C; the bias cell itself there was not simulated with it.
 
 ## cmldiv_b
 
@@ -622,8 +614,7 @@ with four via1 cuts; each clock-switch source has a second contact column (attem
 3.1 GHz: 0.289 mA in a switch, 0.898 mA in all); the first sizing, from the schematic's 0.232 mA,
 fell short (three via1 cuts, 0.246 mA at 125 C). Largest use: a switch drain's four via1 cuts, 0.292
 of 0.33 mA; vss track and vdd rail 0.902 of 1.11 mA (scratch, 21 Dec 19:57 and 22 Dec 01:13). vss
-is joined on the metal2 track, where the port is: one spine's eight cuts (0.66 mA) would not carry
-the block.
+is joined on the metal2 track, at the port: one spine's eight cuts (0.66 mA) would not carry it.
 
 **Sensitivity.** The worst lies at 1.9 GHz, the range's low end: the drawn latches run on their own
 at 2.00 GHz (2.33 first drawing, 4.95 GHz on the bare schematic; scratch, 21 Dec 19:44), so the
@@ -640,10 +631,10 @@ port. First drawing 127 to 138 Ohm (93.7 to 104.6 of it wiring: a 0.3 um track, 
    technology file, plus the terminal's 4.35 Ohm). Lumped in series, the sensitivity stayed 57.5 /
    65 mV (tt / slow, scratch, 21 Dec 19:40 to 19:44). Missed by 3.3 Ohm.
 2. **Switches w 5** (scratch patch, never committed; 21 Dec 19:46 to 20:10): the generator's device
-   alone reads 19.04 Ohm at w 5, 22.17 as 2 x 2 fingers, 28.56 as 4 x 1 (fingers do not lengthen
-   the contacted source). In the block the extraction switched to its ladder model of the source:
-   91.0 to 91.2 Ohm; the slow sensitivity rose from 65 to 95 mV and cmldiv_a's load by 2.2 fF a side,
-   for 2.7 Ohm saved on an even-current reading. Reverted to w 4.
+   alone reads 19.04 Ohm at w 5, 22.17 as 2 x 2 fingers, 28.56 as 4 x 1 (fingers do not lengthen the
+   contacted source). In the block the extraction switched to its ladder model of the source: 91.0
+   to 91.2 Ohm; the slow sensitivity rose from 65 to 95 mV and cmldiv_a's load by 2.2 fF a side, for
+   2.7 Ohm saved on an even-current reading. Reverted to w 4.
 3. **A second contact column on each source's outer side** (commit 1be3c0a, 22 Dec 01:03 to 01:19;
    rings 0.36 um further out, `set_x_to_guard` 0.785; a source now 22 licon, 22 mcon, 24 via1
    cuts): the extraction keeps its lumped model, 16 contact resistors a node: **16.04 to 16.24 Ohm,
@@ -675,8 +666,9 @@ first inverter had too little current at ss, 1.71 V, 125 C (192.5 mV on the sche
 Other figures (scratch, 21 Dec 19:28 to 19:35, extracted): 84.5 uA converting 1.2 GHz at tt (+26.9
 over the first drawing); 252.4 uA at ff, 1.89 V, 125 C with no input, the largest (budget 0.6 mA).
 Source to rail 118 / 137 Ohm (NMOS / PMOS), nearly all the pad's own contacts. Inputs' large-signal
-admittance 78.8 against 78.5 uS (the first drawing 13 % apart). Open: outd is unloaded, so inn's small-signal conductance stays 40 % under inp's at the
-self-biased point (57.7 against 34.8 uS; large signal equal); 8 fF on outd would cost about 18 uA.
+admittance 78.8 against 78.5 uS (the first drawing 13 % apart). Open: outd is unloaded, so inn's
+small-signal conductance stays 40 % under inp's at the self-biased point (57.7 against 34.8 uS;
+large signal equal); 8 fF on outd would cost about 18 uA.
 
 ## tspcdiv
 
@@ -836,8 +828,7 @@ fF) and cmldiv_a's capacitor top-plate exits (9.65 fF across each): a CML latch'
 resistance times that capacitance. The CML dividers' current, likely (not checked): with more
 capacitance the pairs spend longer with both sides conducting, drawing more and swinging less
 (cmldiv_a 1.46 to 1.24 V). cml2cmos compares the schematic before its redraw's circuit change (the
-doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity fell
-(cmldiv_b, Sensitivity; the mechanism not simulated apart).
+doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity: cmldiv_b.
 
 The loop on the drawing, step_error_pct at tt / slow / fast: 11.00 / 8.36 / 11.41 % on schematics
 with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with that oscillator
@@ -882,10 +873,10 @@ the reference at fb's own rate in the hold, so the loop starts at its lock point
   load (CI run of e14686d). `locked_pe_ps` (row locked_phase_error, third review T3): the mean
   detector phase error over the cold lock's last 0.15 us (22 edges).
 - **Power by block**, each block on its own 0 V source (top/powlo_analog.sp), over the cold lock's
-  last 0.3 us, plus the logic's estimate at tt (the logic). At tt (`--out build/signoff/pwtt`, 22 Dec
-  06:20 to 06:49): buf50 11.552, vco core and bank 6.430, cmldiv_a 2.926, cp 1.690, cmldiv_b 1.325,
-  bias 1.196, pfd and phase checks 0.378, cml2cmos 0.156, tspcdiv x5 0.082, window_comp 0.055 mW;
-  sum 25.790 = the supply's. Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
+  last 0.3 us, plus the logic's estimate at tt (the logic). At tt (`--out build/signoff/pwtt`, 22
+  Dec 06:20 to 06:49): buf50 11.552, vco core and bank 6.430, cmldiv_a 2.926, cp 1.690, cmldiv_b
+  1.325, bias 1.196, pfd and phase checks 0.378, cml2cmos 0.156, tspcdiv x5 0.082, window_comp 0.055
+  mW; sum 25.790 = the supply's. Signed off 26.91 mW (25.79 + 1.12, CI run of 9d8f4d9).
 - **Bench time**: the first bench (2.8 us, 0.9 M points at 215 points a second) passed signoff's
   60-minute limit at tt (20 Dec 08:12): hence the transient from the operating point, a shorter
   hold, two processes, the step from its lock point.
@@ -911,9 +902,8 @@ slow vtune does not settle within 2 mV before the last window (CI run of 9d8f4d9
 
 ### Pump matching (review L1)
 
-The design review, L1: the matching loop integrates the PLL's own phase error. Test: the pfdcp
-recovery deck, and the locked loop's two successive windows against the pump's zero on its filter
-(within 5 ps asked). Missed at slow after three attempts; pending.
+The design review, L1: the matching loop integrates the PLL's own phase error (its tests: the review
+table). Missed at slow after three attempts; pending.
 - **Attempt 1 (kept)**: the sample-and-hold sense blind during pulses, the trim narrowed to -5 % /
   +15 % (cp). During a 1 us one-sided stretch the trim moved 19 mV where the old loop moved 0.51 V
   (pfdcp at tt, 20 Dec, code 7). But at slow the cold lock's windows sat at -44.46 / -42.81 ps
@@ -926,13 +916,13 @@ recovery deck, and the locked loop's two successive windows against the pump's z
   simulated: no gain shown.
 - **Attempt 3 (reverted)**: the follower and the sense read vctrl through a 99 kOhm, 0.52 pF
   low-pass (52 ns). Recovery at slow 7.5 ps off 2 us later (18.8 before; pfdcp at slow, 21 Dec
-  03:22), but the pump's share on the filter fell from 0.630 to 0.479 (the switched drains start each
-  pulse at vctrl's mean and share charge in proportion to the lag), a quarter of the loop's gain
-  (bandwidth under 2 MHz at slow), and one mismatch sample at slow stopped on a step.
-- Now (CI run of 9d8f4d9): windows -13.78 / -13.62 (tt), -27.17 / -37.07 (slow, 9.9 ps apart), +2.84
-  / +2.65 ps (fast), against the filter's zero (cp); row locked_phase_error met (37.18 ps at slow).
-  Open: a sense blind to the relaxation needs another structure (for example the follower's output
-  current over whole cycles); mismatch is not simulated in the locked loop.
+  03:22), but the pump's share on the filter fell from 0.630 to 0.479 (the switched drains start
+  each pulse at vctrl's mean and share charge in proportion to the lag), a quarter of the loop's
+  gain (bandwidth under 2 MHz at slow), and one mismatch sample at slow stopped on a step.
+- Now (CI run of 9d8f4d9): windows -13.78 / -13.62 (tt), -27.17 / -37.07 (slow), +2.84 / +2.65 ps
+  (fast), against the filter's zero (cp); row locked_phase_error met (37.18 ps at slow). Open: a
+  sense blind to the relaxation needs another structure (for example the follower's output current
+  over whole cycles); mismatch is not simulated in the locked loop.
 
 ### CI time (review L6)
 
@@ -995,10 +985,10 @@ their reasons (`make -s logic-bench`, 22 Dec, RTL of 0e1905c unless said).
   late synchroniser or after reset); the trip comes at most 19 fb_half periods after the last clk
   edge: 0.27 us at the slowest fb_half of a lock.
 - **Asynchronous clear of the whole lock detector** and set of hold: lock falls and the pump stops
-  with no clk edge. A watchdog that only masked lock let the stale verdict out on the return (the
-  model, reference stop). **Return**: a band-step hold in the same band (1 us at vmid), then
-  release: lock about 7 us after the return; the stop changed neither oscillator nor reference,
-  and a search would add up to 13 us. Not covered: fb_half stopped too (the oscillator dead).
+  with no clk edge (a watchdog that only masked lock failed: the model, reference stop). **Return**:
+  a band-step hold in the same band (1 us at vmid), then release: lock about 7 us after the return;
+  the stop changed neither oscillator nor reference, and a search would add up to 13 us. Not
+  covered: fb_half stopped too (the oscillator dead).
 - **The gap detector's wrap**: modulo-256 differences read a stop of a multiple of 256 fb_half
   cycles as small and could skew a search decision by 4 edges. Every stop over 19 fb_half cycles
   now trips the watchdog, whose return voids the search window (or restarts its wait) or ends the
@@ -1010,12 +1000,12 @@ their reasons (`make -s logic-bench`, 22 Dec, RTL of 0e1905c unless said).
   pulse; the bench compared the bare phase error with the width. It now adds each corner's reset
   pulse (CI run of 9d8f4d9; phase_check, pfd): trips at 0.717 / 0.800 / 0.625 ns (tt / slow / fast).
 
-Figures (19:58, 20:13): the review table, fourth review, V1. Design failures: (1) **the bench's
-pump ran on while hold rose between clk edges** (19:36: vtune 0.10 V on ref_stop's return): the
-bench idles detector and pump whenever hold is high. (2) **Lint SYNCASYNCNET**: ref_gone was both
-an asynchronous set and gone_lk's data; gone_lk loads where wdc goes 15 to 16. (3) **lock-sum** no
-longer caught by ref_stop (planted faults). (4) **Yosys's slang refused hold_r** used before its
-declaration (20:15): the pump code's flip-flop moved after the sequencer (0878597, same function).
+Figures (19:58, 20:13): the review table, V1. Design failures: (1) **the bench's pump ran on while
+hold rose between clk edges** (19:36: vtune 0.10 V on ref_stop's return): the bench idles detector
+and pump whenever hold is high. (2) **Lint SYNCASYNCNET**: ref_gone was both an asynchronous set and
+gone_lk's data; gone_lk loads where wdc goes 15 to 16. (3) **lock-sum** no longer caught by ref_stop
+(planted faults). (4) **Yosys's slang refused hold_r** used before its declaration (20:15): the pump
+code's flip-flop moved after the sequencer (0878597, same function).
 
 ### The logic's flow (pll_ctrl on sky130_fd_sc_hd)
 
@@ -1119,11 +1109,11 @@ Design failures and fixes:
   0): first 10 cycles skipped. **Pump noise in lock**: the sampled sum (sinc^2 fold about multiples
   of fref), 5.4 pA/rtHz at 1 MHz at tt against 19.8 by the duty-cycle rule (noise.py, 20 Dec).
 - **The noise script's design code read before its module had `spice`** (a NameError found by an
-  import check before any run): read from the module imported once.
-- **The oscillator fixture's copies**: fit.py, noise.py and looptran.py wrote the oscillator with 10
-  pF output coupling and other stand-in diodes; all now include the fixture. Frequencies moved 0.011
-  to 0.014 %, L(1 MHz) 0.26 dB, every model row within 0.4 % (model bench at tt, 22 Dec 01:37).
-  noise.py's coil-less copy kept w 2 l 1 diodes after the fixture was mended (bc827f7 mends it).
+  import check before any run): read from the module imported once. **The oscillator fixture's
+  copies**: fit.py, noise.py and looptran.py wrote the oscillator with 10 pF output coupling and
+  other stand-in diodes; all now include the fixture. Frequencies moved 0.011 to 0.014 %, L(1 MHz)
+  0.26 dB, every model row within 0.4 % (model bench at tt, 22 Dec 01:37). noise.py's coil-less copy
+  kept w 2 l 1 diodes after the fixture was mended (bc827f7 mends it).
 - At slow_cold the noise deck did not end in 32 minutes before the oscillator's work was joined
   with the drawn dividers (its operating point failed); on the joined tree it converged by true gmin
   stepping and the model ran in 25.9 minutes (CI run of 0f92676). Why it stalled was not run down.
@@ -1131,16 +1121,15 @@ Design failures and fixes:
   the tank crossings inside it; fb's period alternates by about 14 ps (6.482 / 6.496 ns at ss, -40
   C, 1.71 V, 4.93 GHz), so with an fb edge a few ps from a crossing it stopped ("fb does not divide
   by 32") although the chain divides. Fix (09ab2dd, fb_periods_ok): an interval is valid when it
-  lasts 32 tank periods within a quarter. Checked on synthetic edges only; the reviewer's case not
-  rerun.
+  lasts 32 tank periods within a quarter. Checked on synthetic edges only (the review table).
 
 ### Reference stop (the fourth review, V1; row ref_loss_detect)
 
 The four runs are the review table's (fourth review, V1 (b)): held low and held high differ in the
 last edge and the return, and a watchdog may see clk either way; the figure prints only when all
-four pass. The Verilated logic is evaluated at every fb edge and comparator change, so hold and lock act
-at once. Stricter than the definition, on purpose: a run also fails if lock rises during the stop.
-`powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
+four pass. The Verilated logic is evaluated at every fb edge and comparator change, so hold and lock
+act at once. Stricter than the definition, on purpose: a run also fails if lock rises during the
+stop. `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
 - **A stand-in watchdog that only masked lock** (outside the project, never committed): lock fell
   after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
   logic): the watchdog clears the lock detector. The check after the return found it; it stays.
@@ -1149,12 +1138,10 @@ at once. Stricter than the definition, on purpose: a run also fails if lock rise
   without the watchdog lock came back 5.8 us after the return; with it vtune fell to 0.020 to 0.034
   V before hold, and stops of 0.3 to 50 us at tt gave 0.2379 us each.
 
-Open:
-- The fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included; a
-  centre-tap ammeter is the right measure (review L4).
-- The reference stop: clkbuf's delays are not in the model (clkbuf); no plot of the stop's
-  transient was made (`refloss ... CSV` writes its trace). The pump's noise current is not
-  multiplied by cp.share (a bound).
+Open: the fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included;
+a centre-tap ammeter is the right measure (review L4). No plot of the stop's transient was made
+(`refloss ... CSV` writes its trace); clkbuf's delays are not in the model. The pump's noise current
+is not multiplied by cp.share (a bound).
 
 ## Planted faults
 
