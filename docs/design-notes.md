@@ -50,7 +50,7 @@ MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
   0.1 V inside the window) concerns the lock bands (4.68 to 4.92 GHz); Kvco rises with f cubed, so
   the lowest bands are narrower: minimum 72.9 / 63.2 / 82.2 / 75.6 / 65.2 MHz, lock bands at least
   85.0 / 85.9 / 83.2 / 78.3 / 88.4 (tt / slow / fast / fast_hot / slow_cold, vco bench, CI run of
-  0f92676). Attempts: the oscillator.
+  0f92676).
 - **Oscillator and buffer current (11 mA).** 11.8 mA at tt with the first bias (vco bench, 20 Dec);
   with the bias of the third review (T1) 10.46 mA at tt, 12.40 at fast, 8.88 at slow (vco bench,
   CI run of 0f92676). The power row (40 mW) holds.
@@ -111,8 +111,7 @@ Its figures come from benches/blocks.py (`measure(run)`), which the loop bench r
   local runs): ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us; vmid +588 to +733 /
   -751 to -784 mV; ib_cp -48 to -57 / +52 to +77 %, back within 1 % after 1.08 (fast) to 1.96 us
   (slow). Loop bench at tt (7a5458b, 20:21): hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141.
-- **Power-down**: every gate to its off rail, both start-ups disabled: 0.2 nA to 82 nA
-  (blocks.measure, 20 Dec).
+- **Power-down**: gates to their off rails, start-ups off: 0.2 to 82 nA (blocks.measure, 20 Dec).
 
 ### Figures
 
@@ -232,8 +231,7 @@ Cell cells/pfd.sp (its header gives the stages). Each flip-flop's output stage i
 whatever the clock does (one cleared only at its first stage keeps up high when the reset comes
 while ref is already low). The final inverters (24/12 um) drive about 120 fF of pump switch gates.
 The up pulse at zero phase error (reset_ps) is 297.4 / 380.7 / 229.7 ps (tt / slow / fast; pfdcp
-bench, CI run of 0f92676), above the 150 ps minimum. The phase check and its dummy load up/dn and
-upb/dnb equally (phase_check).
+bench, CI run of 0f92676), above the 150 ps minimum.
 
 Design failure: **unequal pump edges.** The first output stage drove the pump gates from an
 inverter on one side and through a transmission gate on the other: at slow up rose in 179 ps and
@@ -262,9 +260,8 @@ Cell cells/cp.sp (its header states the structure, device comments each size's r
   drains take their part of a pulse's charge back to dump (the cell's header); about C2 / (C2 + Cs)
   stays (Cs some 0.4 pF against C2's 0.66 pF), whatever the code. The share on the filter: 0.618 /
   0.636 / 0.569, zero-charge offset on the filter -10.1 / -25.0 / +2.1 ps (tt / slow / fast, CI run
-  of 9d8f4d9). At code 7 the model's loop gain had been 1.6 times the transistors' (scratch decks of
-  pfd + cp into the real filter, 20 Dec 15:32 to 15:58: slope about the zero 427 uA held against 256
-  uA on the filter).
+  of 9d8f4d9). At code 7 the model's loop gain had been 1.6 times the transistors' (scratch, pfd +
+  cp into the real filter, 20 Dec 15:32 to 15:58: slope 427 uA held against 256 uA on the filter).
 - The pump's own capacitance on vctrl, idle, with the hold switch: 223 to 275 fF from 3 to 300 MHz
   (AC at each corner, 21 Dec); the model adds it to C2.
 
@@ -336,8 +333,7 @@ side by side would simulate four times the devices in each transient. Choices, e
 - The pump's own vctrl trend (nominal +7.6 ps at 0.5 V against -7.4 ps at 1.3 V at tt, scratch,
   22 Dec 06:14) comes from the switches at the range's ends; an offset in each sense OTA could
   centre it, not tried. At slow, vctrl 1.3 V, the nominal offset went from -8.8 ps (first pump) to
-  -22.2 ps with the sample-and-hold sense; sample-and-hold, blanking and trim authority ruled out;
-  cause not found.
+  -22.2 ps with the sample-and-hold sense; sample-and-hold, blanking, trim authority ruled out.
 - The locked offset follows the acquisition's history at slow (the loop, review L1); pfd + cp power
   over its budget line (Budgets moved); the deck does not check that a search transient reached
   its end (failure 15: only signoff's voiding kept a wrong figure out).
@@ -385,8 +381,7 @@ the device-voltage limit among them); the main ones:
   reaches a gate about 0.2x at 20 MHz instead of 0.35x, hand estimate).
 - **buf50**: lvt follower 120/0.15 on tankp, x70 of ib_buf, a dummy of the same device on tankn
   (the halves peak within 4 mV, 48 mV without it). Pad swing +-0.29 V into 50 Ohm at code 16 with
-  the first bias (vco bench at tt, 20 Dec); no bench prints the output level now (the datasheet
-  notes it).
+  the first bias (vco bench at tt, 20 Dec); no bench prints it now (the datasheet notes it).
 
 ### Figures
 
@@ -420,8 +415,8 @@ fast); group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max
     over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, through the pushing
     (-1.13 MHz/uA by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5).
     Fix: the tail gate's RC (99 kOhm, 4.0 pF then): jitter 0.565 / 0.618 / 0.594 ps (model bench,
-    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R (0.5 us faster start, tail 3 % low at
-    slow): dropped.
+    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R (0.5 us faster start, tail 3 %
+    low at slow): dropped.
 11. **Tail gate filter 99 kOhm with core P's slower current**: the tail at 90 % at 2.70 us at
     slow_cold: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
     within 5 % at 3.45 us at slow_cold: 100 kOhm on 10 uA (1.92 us).
@@ -495,8 +490,7 @@ beside 1.89 V (a lesser point of the same review; printed, no row).
 - Design failure (bench): from the previous run's end, the operating point at the other temperature
   failed Newton, gmin and source stepping (tt, -40 C, code 16; slow, code 0), and ngspice's
   transient operating point then never ended (15 minutes, killed). Fix: each drift run starts from
-  the fresh circuit (`reset`, then all set again); checked at slow (build/signoff/a4_slow, 21:08,
-  437 s).
+  the fresh circuit (`reset`, all set again); checked at slow (build/signoff/a4_slow, 21:08, 437 s).
 
 The circuit tried: the three varactor gate biases as taps on one ladder whose foot is an lvt Vgs
 multiplier (W 60 L 0.5, weak inversion, about 6 uA from vdd through 77 kOhm), so every tap falls
@@ -694,7 +688,7 @@ second fan-out 4 into a design load of 50 fF. `make clkbuf-delay` (22 Dec 19:46)
 in constraint.sdc's comments, whose clock-source lines they set. The 40 ps duty shift is nothing
 against fb_half's 11 ns. fit.py's and noise.py's chains carry it. Model bench at tt with it
 (1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row met. Open: the model toggles clk and
-fb_half without the buffers' delay.
+fb_half with no buffer delay.
 
 ## phase_check
 
@@ -815,7 +809,7 @@ the third review's figures for the first drawings (18 Ohm cmldiv_a, 127 to 138 O
 ### Schematic against extracted, side by side
 
 Each block at tt, schematic (no wire loads) against extraction (scratch decks, 21 Dec; sensitivity
-from the block's own configuration):
+from its own configuration):
 
 | block | supply current | input load a side | sensitivity, worst at tt | delay |
 |---|---|---|---|---|
@@ -828,7 +822,8 @@ fF) and cmldiv_a's capacitor top-plate exits (9.65 fF across each): a CML latch'
 resistance times that capacitance. The CML dividers' current, likely (not checked): with more
 capacitance the pairs spend longer with both sides conducting, drawing more and swinging less
 (cmldiv_a 1.46 to 1.24 V). cml2cmos compares the schematic before its redraw's circuit change (the
-doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity: cmldiv_b.
+doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity:
+cmldiv_b.
 
 The loop on the drawing, step_error_pct at tt / slow / fast: 11.00 / 8.36 / 11.41 % on schematics
 with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with that oscillator
@@ -889,7 +884,7 @@ slow vtune does not settle within 2 mV before the last window (CI run of 9d8f4d9
 
 1. Model and deck released alike (tt, 20 Dec 16:00): step_error_pct 90 (row 20). The transistors'
    settled offset moved -16.4 to +2 ps across the step: the matching loop follows vctrl's
-   relaxation; the model has none.
+   relaxation, the model not.
 2. The pump's share on its filter in the model (cp.share) and the design code 12 (cp): 29.6 % at tt
    (20 Dec 21:07). From 130 to 400 ns after the step the sampled vtune sat up to 12 mV above the
    model's while the frequency was only 3.8 to 4.8 mV of Kvco above: a diagnostic run (tt, 00:32)
@@ -912,7 +907,7 @@ table). Missed at slow after three attempts; pending.
   because the sense still reads vctrl's relaxation after one-sided pulses (R1 x C2 = 7.7 ns).
 - **Attempt 2 (reverted)**: the matching loop 5 times slower (1 uA tails). The recovery at code 12
   still read 10.2 to 13.7 ps off the undisturbed zero 0.5 to 2 us later, the step's late vtune tail
-  stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43); its settling (about 12 us by hand) was not
+  stayed (+12 mV; pfdcp and loop at tt, 20 Dec 21:43); its settling (about 12 us by hand) not
   simulated: no gain shown.
 - **Attempt 3 (reverted)**: the follower and the sense read vctrl through a 99 kOhm, 0.52 pF
   low-pass (52 ns). Recovery at slow 7.5 ps off 2 us later (18.8 before; pfdcp at slow, 21 Dec
@@ -1093,8 +1088,7 @@ benches/fit.py; noise by benches/noise.py. Choices:
   whose chord comes within 40 MHz of the lock window, and their neighbours (216 points against 320
   at tt; the chord's largest error 5.37 MHz, 21 Dec); the step case's band on the whole grid.
 - The phase check's width from the pcheck deck (pc.width_s); the pump's noise takes the reset pulse
-  from the fit; the area adds the drawn blocks' GDS bounding boxes to an estimate of the rest
-  (device areas x 3 plus the coil).
+  from the fit; the area: the drawn blocks' GDS boxes plus an estimate (device areas x 3, the coil).
 
 Design failures and fixes:
 - **Reset in a two-state simulator** (the reset flip-flop starts at 0 in Verilator, so hold read 0):
@@ -1166,7 +1160,7 @@ scratch configurations). Signed off: every fault caught (CI run of 9d8f4d9; 15.4
 ### Planted faults: the pump's matching loop and polarity
 
 - **pump-mismatch** (the matching loop inverted): static_phase_error 249.765 ps at slow (90 samples
-  88.5 to 249.8 ps, all outside 50; 06:17 to 06:47, -j 1, 30 minutes). Needed the search's mend (cp,
+  88.5 to 249.8 ps, all outside 50; 06:17 to 06:47, -j 1, 30 min), after the search's mend (cp,
   failure 13).
 - **pump-polarity** (the pump's port list with up and dn swapped): no row catches it (the
   zero-charge offsets mirror about zero, about 7.6 ps, met; the search ends with an error, which is
