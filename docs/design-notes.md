@@ -6,8 +6,8 @@ How these notes are kept:
   practice. Each gives its choices and reasons (a size's reason stands beside its device in the
   cell), each design failure (cause, fix), every attempt at a missed limit (what changed, its
   figure, kept or reverted), and what is open. Every figure names its run (bench, corner, commit or
-  CI run, date; all 2026, UTC); "scratch" is a deck under build/, not committed, on signoff's
-  corner header unless said.
+  CI run, date; all 2026, UTC); "scratch": a deck under build/, uncommitted, on signoff's corner
+  header unless said.
 - The signed-off figures are README's (CI run of 9d8f4d9, SIGNOFF PASS, 22 Dec 2026). A figure here
   is the one a choice rests on, and may be older; a later run's replaces it. The fourth review's
   work (22 Dec) is from bench runs named by commit and hour, before the CI run of its merge.
@@ -21,8 +21,7 @@ How these notes are kept:
 
 ### Interfaces between blocks
 
-Supply `vdd` (1.8 V typical, 1.71 V slow, 1.89 V fast) and `vss`. Digital controls are CMOS
-levels, 1 = vdd.
+Supply `vdd` (1.8 V typical, 1.71 V slow, 1.89 V fast) and `vss`; digital controls CMOS, 1 = vdd.
 
 | net | from | to | what it carries |
 |---|---|---|---|
@@ -49,8 +48,7 @@ MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
 - **Band width (72 MHz a band).** Its reason (a 0.5 % step plus 25 % overshoot from mid-band stays
   0.1 V inside the window) concerns the lock bands (4.68 to 4.92 GHz); Kvco rises with f cubed, so
   the lowest bands are narrower: minimum 72.9 / 63.2 / 82.2 / 75.6 / 65.2 MHz, lock bands at least
-  85.0 / 85.9 / 83.2 / 78.3 / 88.4 (tt / slow / fast / fast_hot / slow_cold, vco bench, CI run of
-  0f92676).
+  85.0 / 85.9 / 83.2 / 78.3 / 88.4 (tt / slow / fast / fast_hot / slow_cold, vco, CI run 0f92676).
 - **Oscillator and buffer current (11 mA).** 11.8 mA at tt with the first bias (vco bench, 20 Dec);
   with the bias of the third review (T1) 10.46 mA at tt, 12.40 at fast, 8.88 at slow (vco bench,
   CI run of 0f92676). The power row (40 mW) holds.
@@ -62,8 +60,8 @@ MHz/V, Icp 400 uA): cells/lpf.sp's header, with the filter as built (lpf).
   bias wait is 288 cycles of clk_logic (3.74 us).
 - **pfd + cp power (1.5 mW).** 1.52 mW at tt at code 7 (pfdcp bench, 20 Dec 09:21); 2.005 mW at
   the design code 12 (pfdcp bench at tt, CI run of 0f92676). Not moved by any document; open.
-- **Logic power (1.0 mW).** 1.118 mW at tt before place and route (CI run of 9d8f4d9), 2.451 mW
-  routed (the logic, power): missed; the loop bench with the routed estimate has not run.
+- **Logic power (1.0 mW).** 1.118 mW at tt unrouted (CI run of 9d8f4d9), 2.451 mW routed (the
+  logic): missed; the loop bench with the routed estimate has not run.
 - The divider chain uses 3.9 mW of its 10.5 mW (chain bench at tt, 20 Dec 09:07, schematics).
 
 ## bias
@@ -222,8 +220,8 @@ tau ~0.38 us): what follows from it is in bias.
 ### Open
 
 - With vctrl at vdd and hold off, the switch's PMOS (lvt, Vgs = 0) leaks into vmid: +6.4 mV at
-  fast_hot (hold deck, local run, 7a5458b, 22 Dec), moving ib_cp and the thresholds: the rule
-  above (both sides 0.4 to 1.4 V when off) fails with a railed vctrl. Not changed.
+  fast_hot (hold deck, local run, 7a5458b, 22 Dec), moving ib_cp and the thresholds: the rule above
+  fails with a railed vctrl. Not changed.
 
 ## pfd
 
@@ -412,11 +410,10 @@ fast); group 1 keeps 0.26 V at vtune = vdd at fast; group 3 at most 1.641 V (max
    Kvco's middle 155 MHz/V at tt. Reverted. 9. **Off plates at vdd**: 2.50 V gate to plate at fast
    (review L3): plates at vpl: 1.65 V.
 10. **The oscillator's noise was the bias cell's**: L(1 MHz) free-running -86.5 dBc/Hz at tt, 30 dB
-    over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, through the pushing
-    (-1.13 MHz/uA by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5).
-    Fix: the tail gate's RC (99 kOhm, 4.0 pF then): jitter 0.565 / 0.618 / 0.594 ps (model bench,
-    tt / slow / fast, 20 Dec 17:00). A bypass NMOS across R (0.5 us faster start, tail 3 %
-    low at slow): dropped.
+    over its white part; ib_vco's 62 pA/rtHz at 1 MHz, x40 into the tail, via pushing (-1.13 MHz/uA
+    by a DC step, -1.07 from the ISF): jitter 1.583 ps at fast in the model (row 1.5). Fix: the tail
+    gate's RC (99 kOhm, 4.0 pF then): jitter 0.565 / 0.618 / 0.594 ps (model bench, tt / slow /
+    fast, 20 Dec 17:00). Dropped: a bypass NMOS across R (0.5 us faster, 3 % low at slow).
 11. **Tail gate filter 99 kOhm with core P's slower current**: the tail at 90 % at 2.70 us at
     slow_cold: 66 kOhm (1.93 us). 12. **Varactor bias filter 200 kOhm on a 5 uA ladder**: vb3
     within 5 % at 3.45 us at slow_cold: 100 kOhm on 10 uA (1.92 us).
@@ -666,16 +663,16 @@ large signal equal); 8 fF on outd would cost about 18 uA.
 
 ## tspcdiv
 
-Cell cells/tspcdiv.sp (nine-transistor TSPC /2; its header gives its stages and start). Three in
-the chain (f/8 to f/32), one as fb/2 for the logic. From each of the 8 states of (a, b, q), at 150
-MHz, 1.6 and 2.4 GHz, at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20
-Dec). Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (about 14 ps at ss,
--40 C, 1.71 V, 4.93 GHz: the model's chain-fit failure): a sideband at fref/2, -70.8 / -66.7 / -71.0
-dBc (tt / slow / fast, CI run of 9d8f4d9) against -87.5 / -72.0 / -93.9 at fref; a buffer on fb
-before the fb/2 divider would remove it (clkbuf buffers fb_half, not fb). The locked detector phase
+Cell cells/tspcdiv.sp (nine-transistor TSPC /2; its header gives its stages and start). Three in the
+chain (f/8 to f/32), one as fb/2 for the logic. From each of the 8 states of (a, b, q), at 150 MHz,
+1.6 and 2.4 GHz, at tt, slow, fast: 7 output periods in the last 14 input periods (scratch, 20 Dec).
+Open: **the fb/2 divider's load alternates fb's period** by about +-5 ps (about 14 ps at ss, -40 C,
+1.71 V, 4.93 GHz: the model's chain-fit failure): a sideband at fref/2, -70.8 / -66.7 / -71.0 dBc
+(tt / slow / fast, CI run of 9d8f4d9) against -87.5 / -72.0 / -93.9 at fref; a buffer on fb before
+the fb/2 divider would remove it (clkbuf buffers fb_half, not fb). The locked detector phase
 alternates about 6 ps a cycle (-19.3 / -13.3 ps, loop bench at tt, 20 Dec 15:52; -10.3 / -16.3 at
-7a5458b, 22 Dec 20:21); that run's sideband and the hand estimate are in the review table (fourth
-review, lesser); the datasheet names the sideband.
+7a5458b, 22 Dec 20:21); that run's sideband and the hand estimate (+-1.4 fC a cycle on C2) are in
+the review table (fourth review, lesser); the datasheet names the sideband.
 
 ## clkbuf
 
@@ -687,8 +684,7 @@ second fan-out 4 into a design load of 50 fF. `make clkbuf-delay` (22 Dec 19:46)
 / fall: ref -> clk 0.229 / 0.189 ns, edges 0.130 / 0.078 ns, drive 1.07 / 0.69 kOhm; slow and fast
 in constraint.sdc's comments, whose clock-source lines they set. The 40 ps duty shift is nothing
 against fb_half's 11 ns. fit.py's and noise.py's chains carry it. Model bench at tt with it
-(1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row met. Open: the model toggles clk and
-fb_half with no buffer delay.
+(1bfbc3b, 20:04 to 20:21): div.delay_s 0.686 ns, every row met. Open: no buffer delay in the model.
 
 ## phase_check
 
@@ -774,13 +770,14 @@ plus a phase test, since free-running latches would pass a count.
 
 **Currents against ratings (own check (a); signoff does not judge it).** Ratings: the kit's
 technology LEF (sky130_fd_sc_hd, nominal), DCCURRENTDENSITY AVERAGE at Tj = 90 C (mcon 0.36, via1
-0.29, via2 0.48 mA a cut; metal1, metal2 2.8 mA/um, metal3 6.8 mA/um), taken to 125 C by Black's
-law at equal life (Ea 0.9 eV, current exponent 2: x0.282). The LEF rates no li1 or licon. Currents
-from a scratch deck on the extracted block at ff, 1.89 V, 125 C (the corner of largest current at
-125 C), a 0 V source in each terminal, averages over 32 or more cycles; RMS stayed under the LEF's
-ACCURRENTDENSITY RMS (6.1 mA/um): the average binds. Largest uses: cmldiv_a 83 % (the shared vss
-strap of XS5 and XS6 and the shared vdd strap of XL3 and XL4, 0.92 mA in 1.4 um of metal2; 21 Dec
-19:51); cmldiv_b 0.292 of 0.33 mA (cmldiv_b); cml2cmos 35 %.
+0.29, via2 0.48 mA a cut; metal1, metal2 2.8 mA/um, metal3 6.8 mA/um), taken to 125 C by Black's law
+at equal life (Ea 0.9 eV, current exponent 2: x0.282: mcon 0.102, via1 0.082, via2 0.136 mA a cut;
+metal1/2 0.79, metal3 1.92 mA/um). The LEF rates no li1 or licon. Currents from a scratch deck on
+the extracted block at ff, 1.89 V, 125 C (the corner of largest current at 125 C), a 0 V source in
+each terminal, averages over 32 or more cycles; RMS stayed under the LEF's ACCURRENTDENSITY RMS (6.1
+mA/um): the average binds. Largest uses: cmldiv_a 83 % (the shared vss strap of XS5 and XS6 and the
+shared vdd strap of XL3 and XL4, 0.92 mA in 1.4 um of metal2; 21 Dec 19:51); cmldiv_b 0.292 of 0.33
+mA (cmldiv_b); cml2cmos 35 %.
 
 **Source resistance (own check (b)).** Magic's extraction with resistance on a flattened copy
 (`extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 1`,
@@ -808,8 +805,7 @@ the third review's figures for the first drawings (18 Ohm cmldiv_a, 127 to 138 O
 
 ### Schematic against extracted, side by side
 
-Each block at tt, schematic (no wire loads) against extraction (scratch decks, 21 Dec; sensitivity
-from its own configuration):
+At tt, schematic (no wire loads) against extraction (scratch, 21 Dec; sensitivity: own config):
 
 | block | supply current | input load a side | sensitivity, worst at tt | delay |
 |---|---|---|---|---|
@@ -822,8 +818,7 @@ fF) and cmldiv_a's capacitor top-plate exits (9.65 fF across each): a CML latch'
 resistance times that capacitance. The CML dividers' current, likely (not checked): with more
 capacitance the pairs spend longer with both sides conducting, drawing more and swinging less
 (cmldiv_a 1.46 to 1.24 V). cml2cmos compares the schematic before its redraw's circuit change (the
-doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b's sensitivity:
-cmldiv_b.
+doubled first inverters and the dummy buffer are most of the +28 uA). cmldiv_b: its section.
 
 The loop on the drawing, step_error_pct at tt / slow / fast: 11.00 / 8.36 / 11.41 % on schematics
 with estimated wire loads (CI run of 9ad258b), 10.95 / 8.01 / 12.06 extracted with that oscillator
@@ -883,8 +878,7 @@ slow vtune does not settle within 2 mV before the last window (CI run of 9d8f4d9
 ### Model against transistors on the step (row model_agreement): attempts
 
 1. Model and deck released alike (tt, 20 Dec 16:00): step_error_pct 90 (row 20). The transistors'
-   settled offset moved -16.4 to +2 ps across the step: the matching loop follows vctrl's
-   relaxation, the model not.
+   settled offset moved -16.4 to +2 ps over the step: the matching loop follows vctrl's relaxation.
 2. The pump's share on its filter in the model (cp.share) and the design code 12 (cp): 29.6 % at tt
    (20 Dec 21:07). From 130 to 400 ns after the step the sampled vtune sat up to 12 mV above the
    model's while the frequency was only 3.8 to 4.8 mV of Kvco above: a diagnostic run (tt, 00:32)
@@ -1009,8 +1003,7 @@ constraint.sdc and post_cts.tcl into build/flow, afresh, 2 threads; `make flow-b
 `flow`) prints setup slack at slow and hold at fast, each from its own OpenSTA session on the routed
 design with that corner's Liberty alone and the flow's SPEF, and the router's DRC count; a missing
 or unparsed report fails the bench. Each constraint's reason is in constraint.sdc's comments
-(clocks, clkbuf's clock-source lines, port budgets, drivers and loads, the crossings). Choices
-beside them:
+(clocks, clock sources, port budgets, drivers and loads, crossings). Choices beside them:
 - **The crossings** (fb_half to clk, the Gray copies; clk to fb_half, the watchdog): set_max_delay
   5.5 ns with no hold check and no clock groups, which would remove the bound. The watchdog's
   asynchronous clear and set carry no clock relation; its release is timed as recovery and removal.
@@ -1071,7 +1064,7 @@ minutes each). Before: Yosys's netlist, no tree or wires, activity through a SAI
 - Figures at tt: before place and route 1.630 mW (06:13), 1.118 with dedge_r (CI run of 9d8f4d9; a
   change of estimate, not a saving), 1.20132 with the watchdog (20:20); routed, on the merge of
   848828a (20:51 to 20:57): **2.451 mW** (internal 1.737, switching 0.714), 332 of 1957 nets from
-  Verilator, 343 s (by hand, 20:36: 2.360). Open: the loop bench with it has not run.
+  Verilator, 343 s (by hand, 20:36: 2.360, clock tree 0.985).
 
 ## The model
 
@@ -1125,17 +1118,16 @@ four pass. The Verilated logic is evaluated at every fb edge and comparator chan
 act at once. Stricter than the definition, on purpose: a run also fails if lock rises during the
 stop. `powlo_model PARAMS refloss STOP_US [LEVEL CLK CSV]` runs it on any corner's parameters.
 - **A stand-in watchdog that only masked lock** (outside the project, never committed): lock fell
-  after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix (the
-  logic): the watchdog clears the lock detector. The check after the return found it; it stays.
+  after 0.21 us but rose on the return's first clk edge with 40 to 41 failing cycles. Fix: the
+  watchdog clears the lock detector (the logic); the check after the return, which found it, stays.
 - Figures with and without the watchdog: the review table, fourth review, V1 (model bench at each
   corner, 3b2b94e, 22 Dec 19:47 to 20:14; the old logic 6b075a5, 19:21 to 19:27). Beside them:
   without the watchdog lock came back 5.8 us after the return; with it vtune fell to 0.020 to 0.034
   V before hold, and stops of 0.3 to 50 us at tt gave 0.2379 us each.
 
-Open: the fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included;
-a centre-tap ammeter is the right measure (review L4). No plot of the stop's transient was made
-(`refloss ... CSV` writes its trace); clkbuf's delays are not in the model. The pump's noise current
-is not multiplied by cp.share (a bound).
+Open: the fit's "tank at 90 % swing" reads the oscillator's whole supply current, buf50's included
+(a centre-tap ammeter is right: review L4). No plot of the stop's transient was made (`refloss ...
+CSV` writes it); clkbuf's delays are not in the model; pump noise unscaled by cp.share (a bound).
 
 ## Planted faults
 
@@ -1160,8 +1152,7 @@ scratch configurations). Signed off: every fault caught (CI run of 9d8f4d9; 15.4
 ### Planted faults: the pump's matching loop and polarity
 
 - **pump-mismatch** (the matching loop inverted): static_phase_error 249.765 ps at slow (90 samples
-  88.5 to 249.8 ps, all outside 50; 06:17 to 06:47, -j 1, 30 min), after the search's mend (cp,
-  failure 13).
+  88.5 to 249.8 ps, all outside 50; 06:17 to 06:47, -j 1), after the search's mend (cp, failure 13).
 - **pump-polarity** (the pump's port list with up and dn swapped): no row catches it (the
   zero-charge offsets mirror about zero, about 7.6 ps, met; the search ends with an error, which is
   no catch; signoff refuses fails = "goals"). Caught by an own test, benches/sign.sp (`make
