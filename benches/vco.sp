@@ -86,6 +86,14 @@ let po = vector(160)*0
 let ivdd = 0
 let npts = 0
 let bad = 0
+* dbad: drift runs (step 6) lost, each printed; a lost run voids the drift figure only
+let dbad = 0
+* The operating point's last fallback, ngspice's transient operating point, runs by default 10 us
+* at 100 ns steps: on a 4.8 GHz oscillator that transient did not end (tt, -40 C, code 17 of the
+* drift runs: an hour, killed, 22 Dec). Bounded here to 2 ns at 10 ps, so a run whose operating
+* point Newton, gmin and source stepping all miss starts from that short transient's state and is
+* judged by the run's own settling checks; no run that converges otherwise is changed.
+optran 1 1 1 10p 2n 0
 * the models' temperature check (step 6): the check diode's Vgs at the corner's own temperature,
 * at -40 and at 125 C (option temp), then back to the corner's own, checked
 * vchk: the check diode's Vgs at the corner's own temperature, at -40 and at 125 C
@@ -396,6 +404,10 @@ if (drun eq 1) and (nlock gt 0)
           alter vb2 dc = $&b2
           alter vb3 dc = $&b3
           alter vb4 dc = $&b4
+          * sentinels: a measure that fails keeps its old value, and these read as not settled
+          let ta = 0
+          let tb = 1
+          let tc2 = 3
           save v(tankp) v(tankn)
           tran 4p 9n 0 4p
           let npts = npts + length(time)
@@ -413,26 +425,35 @@ if (drun eq 1) and (nlock gt 0)
           let sa = (hi1 - lo1)/2
           let sb = (hi2 - lo2)/2
           let smax = sa*(sa ge sb) + sb*(sb gt sa)
+          * a drift run not settled is lost (dbad), not written, and ends its band's steps: the
+          * drift figure is then not printed (benches/vco_post.py), every other figure is
+          let dok = 1
           if abs(fa - fb)/f gt 5e-4
             echo "vco: drift, code $&c, $&tv C, vtune $&vtv V: frequency not settled ($&fa then $&fb Hz)"
-            let bad = bad + 1
+            let dbad = dbad + 1
+            let dok = 0
           end
           if abs(sa - sb)/smax gt 0.02
             echo "vco: drift, code $&c, $&tv C, vtune $&vtv V: swing not settled ($&sa then $&sb V)"
-            let bad = bad + 1
+            let dbad = dbad + 1
+            let dok = 0
           end
           let fg = f/1e9
-          echo "$&tv,$&c,$&vtv,$&fg" >> drift.csv
-          if ext eq 0
-            let f9[k] = fg
+          if dok eq 0
+            let dn[k] = 1
           else
-            * reached the other temperature's frequency at 0.9 V, or the rail
-            if (dir*(fg - f9[ko]) ge 0) or (vtv le 0) or (vtv ge vd)
-              let dn[k] = 1
-            end
-            * the check band goes on to the coarse grid's own end (0.3 V steps)
-            if (c eq near) and (dn[k] eq 1) and (ext - 3*floor(ext/3) ne 0)
-              let dn[k] = 0
+            echo "$&tv,$&c,$&vtv,$&fg" >> drift.csv
+            if ext eq 0
+              let f9[k] = fg
+            else
+              * reached the other temperature's frequency at 0.9 V, or the rail
+              if (dir*(fg - f9[ko]) ge 0) or (vtv le 0) or (vtv ge vd)
+                let dn[k] = 1
+              end
+              * the check band goes on to the coarse grid's own end (0.3 V steps)
+              if (c eq near) and (dn[k] eq 1) and (ext - 3*floor(ext/3) ne 0)
+                let dn[k] = 0
+              end
             end
           end
           destroy all
@@ -645,6 +666,7 @@ end
 
 echo "vco: $&nlock bands hold a lock point; the band nearest 4.8 GHz at 0.9 V is $&near"
 echo "vco: $&bad failed checks"
+echo "vco: $&dbad drift runs lost"
 if bad eq 0
   let mlo = (4.68 - fmin)/4.68*100
   let mhi = (fmax - 4.92)/4.92*100

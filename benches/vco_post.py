@@ -262,6 +262,15 @@ def drift():
     path = os.path.join(DIR, "drift.csv")
     if not runs:
         return
+    with open(os.path.join(DIR, "run.log")) as fh:
+        lost = re.findall(r"^vco: (\d+) drift runs lost", fh.read(), re.M)
+    if not lost:
+        fail("run.log does not say how many drift runs were lost")
+    if int(lost[-1]) > 0:
+        # a lost run (not settled; run.log names it) voids the drift figure alone: no drift_mv is
+        # printed, so the row reads no figure at this corner, and the other figures stand
+        log(f"drift: {lost[-1]} drift runs lost (not settled, named in run.log): no drift figure")
+        return
     if not os.path.exists(path):
         fail("drift.csv was not written by the simulation")
     pts = {}

@@ -483,6 +483,9 @@ def designer_tables(run, curves):
         ["jitter with the stated reference, root-sum-square (ps)", "derived", per("model", jitter_rss_ref), "sqrt(jitter_ps^2 + jitter_ref_ps^2)"],
         ["how much quieter than the stated profile a reference must be for the total to stay at the jitter row's limit (dB)", "derived", per("model", ref_headroom), "20 log10(jitter_ref_ps / sqrt(limit^2 - jitter_ps^2))"],
         ["free-running oscillator L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz)", osc_noise_m, per("model", lambda c: None if run.fig("model", c, "vco_pn_1mhz_dbc_hz") is None else f"{num(run.fig('model', c, 'vco_pn_100khz_dbc_hz'), 1)} / {num(run.fig('model', c, 'vco_pn_1mhz_dbc_hz'), 1)} / {num(run.fig('model', c, 'vco_pn_10mhz_dbc_hz'), 1)}"), "model bench's oscillator noise decks: vco_pn_*_dbc_hz"],
+        ["temperature drift: the vtune change holding a lock's frequency from -40 to 125 C and back, worst band (mV; row temperature_drift; tt, slow, fast)", vco_m, per("vco", f("vco", "drift_mv", 1), ["tt", "slow", "fast"]), "vco: drift_mv"],
+        ["temperature drift in the band nearest 4.8 GHz (mV); worst band (code)", vco_m, per("vco", lambda c: None if run.fig("vco", c, "drift_near_band_mv") is None else f"{num(run.fig('vco', c, 'drift_near_band_mv'), 1)}; {int(run.fig('vco', c, 'drift_band'))}", ["tt", "slow", "fast"]), "vco: drift_near_band_mv, drift_band"],
+        ["Kvco in the band nearest 4.8 GHz at vdd 1.71 V, least / greatest of 0.2 V steps (MHz/V); least at 1.89 V", vco_m, per("vco", lambda c: None if run.fig("vco", c, "kvco_1v71_min_mhz_v") is None else f"{num(run.fig('vco', c, 'kvco_1v71_min_mhz_v'), 1)} / {num(run.fig('vco', c, 'kvco_1v71_max_mhz_v'), 1)}; {num(run.fig('vco', c, 'kvco_1v89_min_mhz_v'), 1)}", ["fast_hot"]), "vco: kvco_1v71_min_mhz_v, kvco_1v71_max_mhz_v, kvco_1v89_min_mhz_v"],
         ["white supply noise that alone would take the jitter to the row's limit (uV/rtHz, above the loop's lowest bandwidth)", "derived", [supply_density(c) if run.ran("vco", c) and run.ran("model", c) else "" for c in CORNERS], "2 pi 4.8 GHz sqrt(limit^2 - jitter_ps^2) / (pushing sqrt(1/bandwidth_min - 1/75 MHz))"],
     ]))
     T.append(("Spurs and phase error", "", [
@@ -495,6 +498,7 @@ def designer_tables(run, curves):
     ]))
     T.append(("Timing", "", [
         ["cold start to lock at 146.25 / 150 / 153.75 MHz (us)", "model", per("model", lock3), "model: lock_us_146, lock_us_150, lock_us_154, band_*"],
+        ["reference stopped from lock at 150 MHz, held low / held high: last edge to lock low (us; row ref_loss_detect)", "model", per("model", pair("model", "ref_loss_us_low", "ref_loss_us_high", 4)), "model: ref_loss_us_low, ref_loss_us_high"],
         ["relock after +0.5 % / -0.5 % (us)", "model", per("model", pair("model", "relock_us_up", "relock_us_dn", 3)), "model: relock_us_up, relock_us_dn"],
         ["relock in the lowest-Kvco band, +0.5 % / -0.5 % (us)", "model", per("model", pair("model", "lowkvco_relock_us_up", "lowkvco_relock_us_dn", 3)), "model: lowkvco_relock_us_*"],
         ["bias ready: 10 ns ramp / 10 us ramp / pd release (ns)", bias_m, per("model", lambda c: None if run.fig("model", c, "bias_ready_pd_ns") is None else " / ".join(num(run.fig("model", c, k), 0) for k in ("bias_ready_ramp10ns_ns", "bias_ready_ramp10us_ns", "bias_ready_pd_ns"))), "model: bias_ready_*_ns"],
