@@ -90,9 +90,11 @@ let bad = 0
 let dbad = 0
 * The operating point's last fallback, ngspice's transient operating point, runs by default 10 us
 * at 100 ns steps: on a 4.8 GHz oscillator that transient did not end (tt, -40 C, code 17 of the
-* drift runs: an hour, killed, 22 Dec). Bounded here to 2 ns at 10 ps, so a run whose operating
-* point Newton, gmin and source stepping all miss starts from that short transient's state and is
-* judged by the run's own settling checks; no run that converges otherwise is changed.
+* drift runs: an hour, killed, 22 Dec). Bounded here to 2 ns at 10 ps, so the deck ends; a run
+* whose operating point Newton, gmin and source stepping all miss starts from that short
+* transient's state, with its RC-filtered biases unsettled, so the post script voids the drift
+* figure when any run needed it (run.log's "Transient op started"); no run that converges
+* otherwise is changed.
 optran 1 1 1 10p 2n 0
 * the models' temperature check (step 6): the check diode's Vgs at the corner's own temperature,
 * at -40 and at 125 C (option temp), then back to the corner's own, checked

@@ -263,9 +263,18 @@ def drift():
     if not runs:
         return
     with open(os.path.join(DIR, "run.log")) as fh:
-        lost = re.findall(r"^vco: (\d+) drift runs lost", fh.read(), re.M)
+        text = fh.read()
+    lost = re.findall(r"^vco: (\d+) drift runs lost", text, re.M)
     if not lost:
         fail("run.log does not say how many drift runs were lost")
+    # a run whose operating point only ngspice's (bounded) transient operating point found starts
+    # with its RC-filtered biases (0.2 to 0.4 us) unsettled: its frequency is not the DC one
+    # (tt, -40 C, codes 17 on: about one band step high, 22 Dec), so any such run voids the figure
+    topn = len(re.findall(r"^Note: Transient op started", text, re.M))
+    if topn:
+        log(f"drift: {topn} runs started from ngspice's transient operating point (their filtered "
+            f"biases not settled): no drift figure")
+        return
     if int(lost[-1]) > 0:
         # a lost run (not settled; run.log names it) voids the drift figure alone: no drift_mv is
         # printed, so the row reads no figure at this corner, and the other figures stand

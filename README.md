@@ -10,19 +10,29 @@ devices; the control logic `pll_ctrl` in SystemVerilog (start-up sequencer, band
 loss-of-lock detection with a phase check, relock, registers); and an event-driven C++ loop model
 around the Verilated logic, fitted from ngspice at each corner.
 
-Status: the whole specification is built. Every row is met at its corners in the CI run of commit
-9d8f4d9 (`signoff run signoff/powlo.toml`: SIGNOFF PASS; the three drawn blocks' configurations
-SIGNOFF PASS each), with the two CML dividers and the CML-to-CMOS converter simulated from their
-Magic extraction, the logic placed and routed by the OpenROAD flow on sky130_fd_sc_hd, its power
-estimated into the power row, and five planted faults caught. One review case stays open
-(`signoff/pending`: review L1, the locked loop's phase error at slow). The integrator's datasheet:
-`docs/datasheet.md`.
+Status: the whole specification is built and was signed off in the CI run of commit 9d8f4d9
+(`signoff run signoff/powlo.toml`: SIGNOFF PASS; the three drawn blocks' configurations SIGNOFF
+PASS each), with the two CML dividers and the CML-to-CMOS converter simulated from their Magic
+extraction, the logic placed and routed by the OpenROAD flow on sky130_fd_sc_hd, its power
+estimated into the power row, and five planted faults caught. The fourth design review added two
+rows, answered in this landing (see "The fourth review" below):
+- **ref_loss_detect** (V1, lock stayed high while the reference was gone): the logic now has a
+  watchdog clocked by fb_half that clears lock asynchronously, sets the sticky status bit
+  `ref_lost` (address 5) and holds the loop at vmid until the reference returns, then relocks.
+- **temperature_drift** (V2, a lock must hold from -40 to 125 C without a band step): measured by
+  the oscillator bench, and **unmet**: the kept oscillator drifts about 0.42 to 0.45 V of vtune
+  (limit 0.25 V). The one design that met it broke the loop's bandwidth at fast_hot, so it was not
+  kept (four attempts in the design notes); the row stands on `signoff/pending`.
+- The oscillator's own configuration `signoff/vco.toml` (row range_margin, for its drawing) runs
+  on the schematic and stands on `signoff/pending` until the oscillator is drawn.
+Also open on `signoff/pending`: review L1, the locked loop's phase error at slow. The integrator's
+datasheet: `docs/datasheet.md`.
 
 ## Block diagram
 
 ```
  ref 146.25-153.75 MHz (CMOS)
-  |---------------------------> tspcdiv (ref/2) --> clk_logic 75 MHz --> pll_ctrl (logic)
+  |-------------------> tspcdiv (ref/2) -> clkbuf --> clk_logic 75 MHz --> pll_ctrl (logic)
   v                                                                       ^  ^      |
  pfd --up/dn--> cp --> vctrl --> lpf (R1 C1, C2 | R3 C3) --> vtune        |  |   band[4:0], hold,
   ^              ^                                            |  |        |  |   icp[3:0], lock
@@ -33,7 +43,7 @@ estimated into the power row, and five planted faults caught. One review case st
   |                                     MIM AC coupling, vb_div bias         |
   fb 150 MHz <- tspcdiv x3 <- cml2cmos <- cmldiv_b <- cmldiv_a <- tank        |
   |                                                                          |
-  +--> tspcdiv (fb/2) --> fb_half 75 MHz ------------------------------------+
+  +--> tspcdiv (fb/2) -> clkbuf --> fb_half 75 MHz --------------------------+
 ```
 
 N = 32 = 2 (cmldiv_a) x 2 (cmldiv_b) x 8 (three TSPC stages). One 1.8 V supply. Beside the
@@ -122,6 +132,20 @@ step beside it, as the loop bench compares them: 17.9 %), and the model's plots 
 bench's fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
+### The fourth review (V1, V2 and its lesser points)
+
+Figures from the runs named in each line (22 Dec 2026); the CI run of this landing's commit judges
+every row again (its figures go into the table above once read).
+
+| item | test | figure | run |
+|---|---|---|---|
+| ref_loss_detect, <= 1 us (V1) | the model (Verilated logic) stops the reference low and high from lock at 150 MHz, each with clk left low and high | 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot / slow_cold); lock back 6.61 to 6.62 us after the return, same band | model bench at each corner, 19:47 to 20:08 |
+| the logic's reference stops | logic bench case ref_loss: lock and hold read at every edge of the stop; stops of 40, 128, 255, 256, 257 fb_half cycles and 50 us, 72 runs | lock low at most 0.253 us after the last edge; back at most 7.23 us after the return; no false trip (watchdog count at most 6 of 16) | make logic-bench, 20:25 |
+| temperature_drift, <= 250 mV (V2) | the oscillator bench at -40 and 125 C at its corner's process and supply | **unmet**: 445.9 mV at slow, 420.6 mV at fast on the kept oscillator; the attempt that met it (198.3 / 201.0 / 172.5 mV) took the bandwidth at fast_hot to 1.90 MHz and was not kept | vco bench, 21:28 to 21:40 |
+| hold engaging moves the oscillator's current, < 2 % | the loop bench's hold deck from vctrl at 0 V and at vdd | largest move of ib_vco / ib_buf 0.28 % (fast), under 0.01 % 1 us later (was +17 %) | the bench's deck functions at five corners, 20:05 to 20:15 |
+| the logic's power from the routed design | OpenROAD flow, OpenSTA on the routed netlist and its extraction, the locked Verilator activity at 153.75 MHz | 2.451 mW at tt (was 1.12 mW before place and route at 76.9 MHz) | make logic-power, 20:51 |
+| Kvco at 1.71 V at fast_hot | the oscillator bench, band nearest 4.8 GHz | 95.8 to 115.8 MHz/V at 1.71 V; least 98.3 at 1.89 V | vco bench at fast_hot of a CI start of commit e78d7ec (21:41), stopped at 22:28 after that bench had ended |
+
 ### Drawn blocks
 
 `make layout` builds the three drawn blocks (Magic Tcl scripts in layout/, the kit's device
@@ -175,8 +199,9 @@ Python's NumPy and matplotlib are installed if missing):
 
     make lock     # the main job: the typical whole-loop lock on transistors (cold lock and the
                   # 100 ps step, against the model), its plot, its figures and its unmet rows
-    make test     # the tests: the drawn blocks' GDS, their three configurations and the
-                  # synthesizer's whole sign-off run, then the pending list (what CI runs)
+    make test     # the tests: the drawn blocks' GDS, their three configurations, the
+                  # oscillator's own (on its schematic until drawn) and the synthesizer's whole
+                  # sign-off run, then the pending list (what CI runs)
 
 `make lock` makes its plot and prints its figures from whatever ran, then names the rows it left
 unmet; its exit status is the simulation's. Other targets: `make logic-bench` (the logic's bench,
@@ -185,10 +210,10 @@ plots of docs/img from a whole run), `make behav` (the behavioural loop that the
 blocks were swapped into one at a time).
 
 The project needs `signoff`, its sign-off tool (`signoff help`): `make test` runs
-`signoff run signoff/CELL.toml` for the three drawn blocks and `signoff run signoff/powlo.toml`,
+`signoff run signoff/CELL.toml` for the three drawn blocks and the oscillator, and `signoff run signoff/powlo.toml`,
 which judges every row of the specification at every corner.
 Only its last line SIGNOFF PASS is signed off. Anything not met or not built stands on
-`signoff/pending`, which CI prints (now one review case, which no check of signoff holds). While designing, one bench at one corner:
+`signoff/pending`, which CI prints (now the temperature_drift row, the oscillator's range_margin until it is drawn, and one review case). While designing, one bench at one corner:
 `signoff sim signoff/powlo.toml BENCH --corner tt`.
 
 ## Layout of the project

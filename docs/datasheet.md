@@ -468,8 +468,26 @@ The wait counts from rst_n's release: when pd is used, release pd no later than 
 
 ## Known limits
 
-The pending list holds one open item; every row of the specification is met in the CI run of
-9d8f4d9 (SIGNOFF PASS, 55 min 40 s), and each of the five planted faults is caught there.
+The pending list holds the temperature_drift row (unmet), the oscillator's range_margin (not
+drawn yet) and review L1; every other row of the specification was met in the CI run of 9d8f4d9
+(SIGNOFF PASS, 55 min 40 s), where each of the five planted faults is caught.
+
+- **A lock does not hold over the whole temperature range (the fourth review, V2; row
+  temperature_drift, unmet).** At a fixed band the oscillator's frequency at a fixed vtune falls
+  as the die warms: holding a lock's frequency from -40 to 125 C takes 445.9 mV of vtune at slow
+  and 420.6 mV at fast (the oscillator bench at its corner's process and supply, worst band; 22 Dec
+  2026, 21:28 to 21:40; the limit is 250 mV). The drift a lock holds inside the window comparator
+  (0.45 / 1.35 V less its 10 mV hysteresis) is therefore that of the lock point: a lock left near
+  vmid (0.9 V) by the search reaches vth_hi or vth_lo over a swing of about 0.45 V of vtune, roughly
+  the whole -40 to 125 C range, and a lock left nearer a threshold sooner. The relock rule then
+  steps the band: a 1 us hold at vmid, an output jump of about one band step, lock low for at
+  least 421 clk_logic cycles (5.8 us). An integrator whose die swings widely during a burst should
+  restart the search (register 0, restart) between bursts at the new temperature. Four attempts
+  are recorded in the design notes ("Temperature after lock"); the one that met the row took the
+  loop's bandwidth at fast_hot below 2 MHz.
+- **Loss of reference.** Lock falls 0.24 to 0.25 us after the reference's last edge (the model at
+  five corners, held low and held high) and the loop holds at vmid until it returns; it relocks
+  in the same band 6.6 us after the return (register 5 above).
 
 - **Static phase error of the locked loop at slow (review-L1).** The row static_phase_error holds on
   the detector-and-pump bench with mismatch (28.28 ps worst of 30 samples at slow), and the row

@@ -926,21 +926,15 @@ pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/
 
 ### Open
 
-- The whole-loop deck's "timestep too small" after a 1 ns supply edge and, at slow_cold, after
-  the hold release's edge (fourth review, lesser). Diagnosed with local decks built by
-  looptran.py's own functions (commit 6363251, 22 Dec 21:27 to 22:14, one process): on the
-  current bias both cases run; with the reviewed commit's bias (5c076ea) the tt step stops at
-  151.0 ns, where the ramp ends 0.7 fs before the reference's falling edge (ref_pulse writes the
-  period to 8 digits), with KLU under trap or gear and itl4 = 100, and runs with ngspice's sparse
-  solver from the same state (within 1.2 uV at 150.99 ns) or with the ramp moved 0.3 ns: a KLU
-  Newton failure at one breakpoint, not a circuit fault (the device ngspice names, pdb or the
-  bandgap's PNP, is a symptom). Near lock on the current design (the step case's start, +50 mV in
-  1 ns at 399.8 ns, 0.3 us after release): phase error -20.7 ps mean before, peak deviation
-  33.5 ps 10 ns after, back within 5 ps in about 80 ns; vtune's peak 17.7 mV. Open: the slow_cold
-  case not reproduced (the reviewer's deck not rebuilt); why KLU fails (read, not tested); no
-  search of the bias for nodes with no capacitance. Proposed, unrun on the loop bench (each needs
-  its three corners rerun): the sparse solver in the whole-loop decks, ref_pulse at full
-  precision, added edges placed between reference edges.
+- "Timestep too small" after a 1 ns supply edge (fourth review, lesser): local decks from
+  looptran.py's functions (commit 6363251, 22 Dec 21:27 to 22:14): the current bias runs both
+  cases; with the reviewed bias (5c076ea) the tt step stops at 151.0 ns, the ramp's end 0.7 fs
+  before the reference's edge (ref_pulse's 8 digits), under KLU (trap, gear, itl4 100) and runs
+  with the sparse solver from the same state: a KLU Newton failure at a breakpoint; the named
+  device (pdb, the PNP) is a symptom. Near lock (+50 mV in 1 ns, 0.3 us after release): phase
+  error peak deviation 33.5 ps, back within 5 ps in 80 ns; vtune 17.7 mV. Open: slow_cold not
+  reproduced; KLU's cause untested. Proposed, unrun (each needs the loop's three corners): the
+  sparse solver in the whole-loop decks, ref_pulse at full precision, edges between ref edges.
 
 ## The logic (pll_ctrl)
 
