@@ -1,5 +1,26 @@
 # Cost of the benches
 
+## The fourth review's landing (22 Dec 2026, evening): what each bench now adds
+
+Measured on this machine while the work was done, each bench alone or beside a few others (not a
+whole run); the CI run of this landing's commit is the one that times them together.
+- vco: the temperature drift (every band at -40 and 125 C, 0.3 V steps toward the other end's
+  frequency) runs at tt, slow and fast: 405 to 493 s a corner at slow and fast (218 s at tt
+  before); fast_hot and slow_cold about 226 s, unchanged but for the Kvco runs at 1.71 V at
+  fast_hot. The planted fault vco-bank-bit reruns this bench at five corners, so it carries the
+  drift too. A run whose operating point needs ngspice's transient operating point now ends
+  (bounded to 2 ns) where it did not end before.
+- loop: the logic's power from its routed design runs the logic's OpenROAD flow (2 threads, about
+  5.5 minutes at nice 19) beside the transistor deck, at tt only: about 11 to 12 CPU-minutes more.
+- model: the reference-stop runs (four, in the model binary) take under half a second; the model
+  bench alone took 5 to 7 minutes a corner (19:47 to 20:08).
+- vco configuration (signoff/vco.toml, bench osc): every band at vtune 0.5 and 1.3 V, 2 to 3
+  minutes a corner at five corners, run beside the drawn blocks' configurations before the
+  synthesizer's.
+- A CI start of commit e78d7ec (21:41) was stopped at 22:28: its vco bench at tt had spent 34
+  minutes in the transient operating point of one drift run (tt, -40 C, code 17); the bench was
+  mended (above) and CI started again.
+
 ## The CI run of commit 9d8f4d9 (22 Dec 2026, 07:42; the flow, the logic's power, five planted faults)
 
 `.ci/run` on a clean clone with an empty HOME, eight cores, nothing else on the machine: the three
