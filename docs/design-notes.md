@@ -519,7 +519,9 @@ spread is small) blended with a fixed share, or group 3 split in two steps; not 
 Kept: the oscillator of the whole-specification landing (fixed fractions of vdd), so that the
 bandwidth row stays met. The row stays unmet on signoff/pending: the kept oscillator drifts 445.9
 mV at slow (band 0, from -40 C) and 420.6 mV at fast (band 16) (vco bench on main's cell, 22 Dec
-21:28 to 21:40); tt in the CI run. The datasheet states this drift: a lock the search leaves near
+21:28 to 21:40). At tt no figure: 48 drift runs (-40 C, codes 17 on) reach an operating point only
+by ngspice's transient operating point (bounded to 2 ns; its default 10 us never ended), which leaves
+the filtered biases unsettled, so the post script voids the figure (vco bench at tt, 22:32). The datasheet states this drift: a lock the search leaves near
 vmid can cross vth_hi (or vth_lo) over the full swing, and the relock rule then steps the band.
 
 ### Open
