@@ -141,7 +141,7 @@ every row again (its figures go into the table above once read).
 |---|---|---|---|
 | ref_loss_detect, <= 1 us (V1) | the model (Verilated logic) stops the reference low and high from lock at 150 MHz, each with clk left low and high | 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot / slow_cold); lock back 6.61 to 6.62 us after the return, same band | model bench at each corner, 19:47 to 20:08 |
 | the logic's reference stops | logic bench case ref_loss: lock and hold read at every edge of the stop; stops of 40, 128, 255, 256, 257 fb_half cycles and 50 us, 72 runs | lock low at most 0.253 us after the last edge; back at most 7.23 us after the return; no false trip (watchdog count at most 6 of 16) | make logic-bench, 20:25 |
-| temperature_drift, <= 250 mV (V2) | the oscillator bench at -40 and 125 C at its corner's process and supply | **unmet**: 445.9 mV at slow, 420.6 mV at fast on the kept oscillator; the attempt that met it (198.3 / 201.0 / 172.5 mV) took the bandwidth at fast_hot to 1.90 MHz and was not kept | vco bench, 21:28 to 21:40 |
+| temperature_drift, <= 250 mV (V2) | the oscillator bench at -40 and 125 C at its corner's process and supply | **unmet**: 445.9 mV at slow, 420.6 mV at fast on the kept oscillator, not measured at tt (its drift runs at -40 C need the transient operating point, which the bench does not trust); the attempt that met it (198.3 / 201.0 / 172.5 mV) took the bandwidth at fast_hot to 1.90 MHz and was not kept | vco bench, 21:28 to 21:40 |
 | hold engaging moves the oscillator's current, < 2 % | the loop bench's hold deck from vctrl at 0 V and at vdd | largest move of ib_vco / ib_buf 0.28 % (fast), under 0.01 % 1 us later (was +17 %) | the bench's deck functions at five corners, 20:05 to 20:15 |
 | the logic's power from the routed design | OpenROAD flow, OpenSTA on the routed netlist and its extraction, the locked Verilator activity at 153.75 MHz | 2.451 mW at tt (was 1.12 mW before place and route at 76.9 MHz) | make logic-power, 20:51 |
 | Kvco at 1.71 V at fast_hot | the oscillator bench, band nearest 4.8 GHz | 95.8 to 115.8 MHz/V at 1.71 V; least 98.3 at 1.89 V | vco bench at fast_hot of a CI start of commit e78d7ec (21:41), stopped at 22:28 after that bench had ended |
