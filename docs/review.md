@@ -108,7 +108,7 @@ corner on signoff's corner headers ("local runs"). The whole CI run's figures ar
 | finding | test or run | result | run |
 |---|---|---|---|
 | V1 lock stays high while the reference is gone | (a) a watchdog clocked by fb_half, cleared by clk's toggle (every 4 cycles, two flip-flops), trips at 16 fb_half edges, clears the lock detector and sets hold asynchronously; ref_lost sticky (address 5); on the return a 1 us hold at vmid in the same band, then release. Logic bench case ref_loss: clk left low and high; stops of 40, 128, 255, 256, 257 fb_half cycles and 50 us; three corners, 146.25 and 153.75 MHz; case ref_loss_no_false_trip; the same with the asynchronous clear removed. (b) row ref_loss_detect at every corner: the model's cold lock at 150 MHz, 1 us in lock, the reference stopped 20 us held low and held high, each with clk left low and high, then 25 us after its return; lock must fall within 5 us and stay low, rise within 25 us of the return, and every cycle after the return with lock high must pass the lock check (10 ppm, 10 ps) | (a) 72 of 72 runs: lock low at most 0.253 us after the last reference edge (limit 1), hold high to the return, ref_lost and lost_lock set, lock back at most 7.23 us after the return (limit 25), no band change or search; watchdog count at most 6 in normal running and start-up (limit 16); with the asynchronous clear removed, 72 of 72 missed. (b) without the watchdog (the logic of 227e4a7) every run fails at every corner (lock high through the stop, vtune at 0 V, 40 to 42 bad locked cycles after the return); with it ref_loss_us 0.2379 / 0.2385 / 0.2375 / 0.2438 / 0.2453 us (tt / slow / fast / fast_hot / slow_cold), hold with lock, relock 6.61 to 6.62 us after the return in the same band, no bad cycle. The flow with the watchdog: setup 0.7791 ns (slow), hold 0.1410 ns (fast), 0 DRC | (a) make -s logic-bench 19:58 and 20:13 (RTL of 0e1905c); scratch copy 20:01; make -s flow-bench at 0878597, 20:26 to 20:33. (b) model bench, `signoff sim ... model --corner X`, commit 3b2b94e, 19:47 to 20:14 (the old logic: commit 6b075a5, 19:21 to 19:27) |
-| V2 a lock cannot hold over the die's temperature swing | row temperature_drift: the oscillator bench at -40 and 125 C at tt, slow and fast (every band; design notes, the oscillator, "Temperature after lock (the fourth review, V2): four attempts, row unmet") | unmet, on signoff/pending after four attempts: the kept oscillator drifts 445.9 mV (slow) and 420.6 mV (fast), limit 250. Attempt 3 (varactor biases on an lvt Vgs multiplier) met it, 198.3 / 201.0 / 172.5 mV, but took the model's bandwidth at fast_hot to 1.9002 MHz (limit 2), so it was not kept; attempt 4, 313.4 / 310.1 / 290.0 mV | vco bench on the kept cell, 22 Dec 21:28 to 21:40; attempts: vco and model benches 19:56 to 21:20 |
+| V2 a lock cannot hold over the die's temperature swing | row temperature_drift: the oscillator bench at -40 and 125 C at tt, slow and fast (every band; design notes, the oscillator, "Temperature after lock (the fourth review, V2): four attempts, row unmet") | unmet, on signoff/pending after four attempts: the kept oscillator drifts 445.9 mV (slow) and 420.6 mV (fast), limit 250; at tt no figure (48 drift runs reach their operating point only by the transient operating point, 22:32). Attempt 3 (varactor biases on an lvt Vgs multiplier) met it, 198.3 / 201.0 / 172.5 mV, but took the model's bandwidth at fast_hot to 1.9002 MHz (limit 2), so it was not kept; attempt 4, 313.4 / 310.1 / 290.0 mV | vco bench on the kept cell, 22 Dec 21:28 to 21:40; attempts: vco and model benches 19:56 to 21:20 |
 | lesser: hold engaging on a railed vctrl moved the oscillator's and the buffer's currents | ib_vco and ib_buf off a replica of the string held by its own OTA (vmid stays the string's tap); the loop bench's hold deck from vctrl 0 V and vdd (hold_{hi,lo}_ibvco_pct, ibbuf_pct), five corners | ib_vco and ib_buf at most 0.28 % (fast), under 0.01 % at 1 us (before: -38.0 / +39.4 % at tt); vmid 0.8968 to 0.9008 V; bias_ready_ns 2013 / 2529 / 1585 / 1396 / 2981 (within the logic's 3.74 us); ib_cp, which serves a pump off in hold, back within 1 % in 1.08 to 1.96 us; through signoff at tt hold_hi_ibvco_pct 0.199, hold_lo_ibvco_pct -0.141 | local runs of the hold deck and blocks.measure, commit 7a5458b, 20:05 to 20:15; loop bench at tt, `signoff sim`, 7a5458b, 20:21 |
 | lesser: clk_logic and fb_half are dynamic TSPC nodes on the clock tree | cells/clkbuf.sp (two static inverters) after xtref and xtfb; make clkbuf-delay at slow and fast (tt by hand); the SDC's clock-source lines (clkinv_4, measured edge and latency); model bench at tt; flow bench | ref -> clk_logic 0.289 / 0.186 ns (slow / fast, 50 fF), edges 0.15 / 0.11 ns; model rows at tt met (jitter 0.7152 ps, bandwidth 2.2115 MHz, phase margin 56.42 deg); flow setup 0.7773 ns, hold 0.1397 ns, 0 DRC; ss_n40C_1v60 (not a row) -0.3353 ns, open | make clkbuf-delay 19:46; model bench at tt, commit 1bfbc3b, 20:04 to 20:21; make -s flow-bench at the merge of 848828a, 20:40 to 20:49 |
 | lesser: the logic's power taken before place and route at 150 MHz | benches/logic_power.py on the routed design (the OpenROAD flow, its extraction, Verilator activity at 153.75 MHz set on the routed nets by name), run by the loop bench at tt | 2.451 mW at tt (was 1.12 mW before place and route); the loop bench with it not yet run | make logic-power on the merge of 848828a, 20:51 to 20:57 |
