@@ -115,7 +115,7 @@ corner on signoff's corner headers ("local runs"). The whole CI run's figures ar
 | lesser: the logic bench compares the bare phase error with the measured width, which includes the reset pulse | the bench's phase check as the loop model's: each pulse is the phase error plus the detector's reset pulse, each corner's width and reset pulse from the CI run of 9d8f4d9 (trip at 0.717 / 0.800 / 0.625 ns, tt / slow / fast); pump-dead case at the fast and slow widths with their own reset pulses | every case passes (L7_pump_dead 108 runs, lock high in 0; relock_0.5pct peak pulse 0.27 ns, lock kept) | make -s logic-bench 19:58 (RTL of 0e1905c) |
 | lesser: the gap detector's mod-256 differences miss a stop of a multiple of 256 fb_half cycles and skew a search count | every stop longer than 19 fb_half cycles trips the watchdog, whose return voids the search window (or restarts its wait) or ends the run in a hold; the gap detector keeps the short stops (under 30 edges a counter); case ref_loss at 128, 255, 256 and 257 fb_half cycles | caught in every run (lock low, ref_lost set); ref_stop's stop in a search: that decision counted again at the same code | make -s logic-bench 19:58 (RTL of 0e1905c) |
 | lesser: a pump-code write while running switches pump units under current | icp takes the register only while hold is high (the register reads back what was written); the logic's document and the datasheet's register table say so; case pump_code_write_running | code 5 written in lock: reads back 5, icp stays 12 and lock high for 5 us, icp 5 at the next hold; pump_code_0_15 and writes_in_search pass. The hit itself was not measured | make -s logic-bench 19:58 (RTL of 0e1905c) |
-| lesser: the detector-and-pump fixture had no phase-check NORs on up/dn and upb/dnb | the fixture carries both phase checks as the top level does (up/dn running, upb/dnb cleared; the latch cleared by .ic); rows static_phase_error and reference_spur rerun | spur -67.33 / -67.084 / -67.77 dBc (tt / slow / fast); static error nominal 7.59 / 13.650 / 8.87 ps; worst of 30 samples at slow 29.57 ps (sample 8; 30 of 30 valid, 9.04 to 29.57); before the .ic one sample stopped and signoff voided the row (design notes, cp, failure 15) | `signoff sim signoff/powlo.toml pfdcp --corner X`, commit ee5c8b6, 20:16 to 20:47 |
+| lesser: the detector-and-pump fixture had no phase-check NORs on up/dn and upb/dnb | the fixture with both phase checks as on the top level (the latch cleared by .ic): spur -67.33 / -67.08 / -67.77 dBc, worst of 30 samples at slow 29.57 ps (signoff sim, 22 Dec 20:16 to 20:47); in the CI start of 916dd8d (22:40) 2 of its 90 mismatch samples stopped on "timestep too small" (tt sample 2, vb4's branch), so the row static_phase_error could not be judged | open: the fixture change reverted to the one without the loads, which ran all 90 samples in the CI run of 9d8f4d9; the loads' asymmetry stays unseen by the static-error and spur rows | CI start of 916dd8d, 22 Dec 22:40 |
 | lesser: the datasheet's spur headline omitted the fref/2 sideband | datasheet, Features: the fref/2 sideband named beside the fref spur | -66.7 dBc at slow named (loop bench, spur_half_dbc_out) | CI run of 9d8f4d9 |
 | lesser: Kvco at 1.71 V at fast_hot | the oscillator bench at fast_hot also runs the band nearest 4.8 GHz at vdd 1.71 V, vtune 0.5 to 1.3 V in 0.2 V steps (printed, no row) | band 22: 95.8 to 115.8 MHz/V at 1.71 V, least 98.3 at 1.89 V: 2.5 % lower at the low supply | the vco bench at fast_hot of a CI start of commit e78d7ec, 22 Dec 21:41, stopped at 22:28 after that bench had ended (the drift runs at tt hung) |
 | lesser (outside the signed-off cases): the chain fit counted 31 / 33 where fb's alternating period put an edge near a tank crossing; the alternation sets the fref/2 sideband | fit.fb_periods_ok: each fb period 32 tank periods within 0.25; the fref/2 sideband estimated from the period alternation (7 to 14 ps) and read on the locked loop at tt | synthetic check passes the alternating case and fails a miscount; the reviewer's case (ss, -40 C, 1.71 V, 4.93 GHz) not rerun. Estimate -70 to -64 dBc; the loop at tt: detector phase alternation 6.0 ps, spur_half_dbc_out -70.8 dBc (a buffer on fb before the fb/2 divider would remove it: open) | synthetic edges, no simulation; loop bench at tt, `signoff sim`, commit 7a5458b, 20:21 to 20:56 |
