@@ -325,6 +325,8 @@ side by side would simulate four times the devices in each transient. Choices, e
     ("Timestep too small ... vb4#branch") at vctrl 1.3 V (pfdcp at slow, 22 Dec 19:13); signoff
     voided the row, but the deck printed static_phase_error_ps = 61.2954 from the cut transients.
     Fix: .ic v(xpc.q) = 0, as the logic leaves it after a pe_clr pulse: that deck then ends cleanly.
+    Not enough: in the CI start of 916dd8d (22:40) tt sample 2 stopped the same way (vb4's branch,
+    1.11 ns), so the loads were reverted (the fixture of 9d8f4d9) and the review point is open.
 
 ### Open
 
@@ -1168,7 +1170,7 @@ scratch configurations). Signed off: every fault caught (CI run of 9d8f4d9; 15.4
   sign-bench`; its header gives the method): clean +171.38 mV, 113 MHz/V; patched -121.876 mV, "the
   loop sign is reversed", exit 2 (06:17). A 1 ns lead first drove vctrl 475 mV past the pump's
   range in 10 cycles: 200 ps.
-Both pump patches still apply on the detector-and-pump fixture with its phase checks (`git apply
+Both pump patches still apply on the detector-and-pump fixture (with and without its phase checks; `git apply
 --check`, ee5c8b6); their catch there not rerun.
 
 ## Bench practice (ngspice and signoff)
