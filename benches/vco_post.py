@@ -254,16 +254,15 @@ def pushing():
     print(f"pushing_mhz_v = {dev / PUSH_A / 1e6:.1f}")
 
 
-def drift():
-    """The temperature drift figures (module docstring); None where the deck does not run them."""
+def drift(text):
+    """The temperature drift figures (module docstring) from run.log's TEXT and drift.csv; None
+    where the deck does not run them."""
     t = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     runs = (abs(VDD - 1.8) < 0.01 or (abs(VDD - 1.71) < 0.01 and t == 125)
             or (abs(VDD - 1.89) < 0.01 and t == -40))
     path = os.path.join(DIR, "drift.csv")
     if not runs:
         return
-    with open(os.path.join(DIR, "run.log")) as fh:
-        text = fh.read()
     lost = re.findall(r"^vco: (\d+) drift runs lost", text, re.M)
     if not lost:
         fail("run.log does not say how many drift runs were lost")
@@ -350,7 +349,7 @@ def main():
         fail("the deck printed no figures (a run not settled or a check failed: run.log)")
     device_voltage()
     pushing()
-    drift()
+    drift(text)
     points_per_s(text)
 
 
