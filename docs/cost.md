@@ -20,6 +20,11 @@ whole run); the CI run of this landing's commit is the one that times them toget
 - A CI start of commit e78d7ec (21:41) was stopped at 22:28: its vco bench at tt had spent 34
   minutes in the transient operating point of one drift run (tt, -40 C, code 17); the bench was
   mended (above) and CI started again.
+- The CI start of 916dd8d (22:40, `.ci/run` on a clean clone, empty HOME): the four block
+  configurations took about 4 minutes; the synthesizer's spec check took 2896 s (48.3 minutes)
+  and ended in ERROR on two pfdcp mismatch samples (reverted fixture, above); its faults check was
+  still running when the session ended, so no whole-run time exists for this landing. Wall minutes
+  by bench were not read from that run; the 9d8f4d9 table below is the last whole one.
 
 ## The CI run of commit 9d8f4d9 (22 Dec 2026, 07:42; the flow, the logic's power, five planted faults)
 
