@@ -25,6 +25,9 @@ whole run); the CI run of this landing's commit is the one that times them toget
   and ended in ERROR on two pfdcp mismatch samples (reverted fixture, above); its faults check was
   still running when the session ended, so no whole-run time exists for this landing. Wall minutes
   by bench were not read from that run; the 9d8f4d9 table below is the last whole one.
+- The landing's own CI (commit 042f654, the issue tracker's record of stop 21, read 23 Dec 00:45):
+  passed in 4080 s (68.0 minutes) on CI's eight cores, under the 70-minute target by two minutes.
+  Its per-bench minutes are not on record (the tracker keeps output only of a failed run).
 
 ## The CI run of commit 9d8f4d9 (22 Dec 2026, 07:42; the flow, the logic's power, five planted faults)
 
