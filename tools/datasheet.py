@@ -245,6 +245,45 @@ def rows_table(run):
     return table(head, rows)
 
 
+def model_margins(run):
+    """Each row the model judges, its worst figure's margin to the limit beside the model's own
+    measured disagreement with the transistor loop (loop.step_error_pct, row model_agreement)."""
+    dis = {c: run.values.get(("model_agreement", c)) for c in CORNERS}
+    dis = {c: max(v) for c, v in dis.items() if v}
+    worst_dis = max(dis.values()) if dis else None
+    rows = []
+    for spec in run.limits["spec"]:
+        fig = spec["figure"]
+        if not fig.startswith("model.") or fig == "model.area_mm2":
+            continue
+        judged = spec.get("corners", CORNERS)
+        for side in ("min", "max"):
+            lim = spec.get(side)
+            if lim is None:
+                continue
+            vals = [v for c in judged for v in run.values.get((spec["name"], c), [])]
+            if not vals:
+                rows.append([spec["name"], f"{side} {lim:g} {spec.get('unit', '')}", NOT_IN_RUN, ""])
+                continue
+            w = min(vals) if side == "min" else max(vals)
+            if lim == 0:
+                rows.append([spec["name"], f"{side} {lim:g}", f"{w:.5g}", "a count: met or not"])
+            else:
+                d = w - lim if side == "min" else lim - w
+                unit = spec.get("unit", "")
+                share = "" if "dB" in unit else f" ({d / abs(lim) * 100:.1f} % of the limit)"
+                rows.append([spec["name"], f"{side} {lim:g} {unit}", f"{w:.5g}", f"{d:.4g} {unit}{share}"])
+    text = ("The rows marked model are judged on the C++ loop model, fitted at each corner. The model's "
+            "measured disagreement with the transistor loop on the 100 ps reference step "
+            "(loop.step_error_pct, row model_agreement): "
+            + (", ".join(f"{c} {v:.2f} %" for c, v in dis.items()) if dis else NOT_IN_RUN)
+            + ". Beside it, each model-judged row's worst figure over its corners and its margin "
+              "to the limit (and as a share of the limit, but for a figure in dB); a margin smaller than the disagreement is a row "
+              "the transistors could miss where the model meets it (the disagreement is a step "
+              "response's, not each figure's: a guide, not a bound).")
+    return text, worst_dis, table(["row", "limit", "worst figure", "margin"], rows)
+
+
 def ok(v, spec):
     return (spec.get("min") is None or v >= spec["min"]) and (spec.get("max") is None or v <= spec["max"])
 
@@ -591,6 +630,13 @@ def generate(run, commit, date, curves, binary):
     out.append("")
     out.append("Bandwidth: lowest to highest over every lock point; both must lie within the limit. "
                "Static phase error: the worst magnitude of the mismatch samples (the nominal part below).")
+    out.append("")
+    mtext, _, mtable = model_margins(run)
+    out.append("### The model-judged rows' margins")
+    out.append("")
+    out.append(mtext)
+    out.append("")
+    out.append(mtable)
     out.append("")
     note = []
     for c in CORNERS:
