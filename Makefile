@@ -50,17 +50,16 @@ lock: setup-plot gds
 	exit $$status
 
 # The tests: the drawn blocks' GDS (make gds), then every configuration: each drawn block's own
-# (drc, lvs, pex, its sensitivity row) and the synthesizer's, which simulates those blocks'
-# extraction. The three block configurations run at once, then the synthesizer's: alone each
+# (drc, lvs, pex, its own row: sensitivity, or the oscillator's range_margin) and the synthesizer's, which simulates those blocks'
+# extraction. The four block configurations run at once, then the synthesizer's: alone each
 # took 1.0 to 1.6 minutes wall and 2.7 to 4.4 CPU-minutes (three ngspice processes, one a
 # corner; 21 Dec 2026), against 70 or more for the synthesizer's, whose loop must keep its six
 # cores. Every configuration runs; the target fails if any ends SIGNOFF FAIL or ERROR.
 # UNDRAWN: the blocks whose own configuration stands before their drawing (`layout = ""`: drc, lvs,
 # pex and lef only noted; the row on the schematic, on signoff/pending until the drawing lands):
-# the oscillator (signoff/vco.toml, row range_margin at five corners, 64 short transients each,
-# 2 to 3 minutes a corner on one core, 22 Dec 2026). It runs beside the drawn blocks', and not in
-# `make gds`: it has no layout yet.
-UNDRAWN := vco
+# none now. The oscillator (signoff/vco.toml, row range_margin at five corners, 64 short transients
+# each, 2 to 3 minutes a corner on one core, 22 Dec 2026) is drawn and runs among DRAWN.
+UNDRAWN :=
 # The synthesizer's run has -j 10 (signoff's default is the machine's 8 cores): once the rows are
 # judged, the faults check gives each of its five planted faults -j divided by five, so 2 where
 # the default gives 1: the pump-mismatch fault's 90 mismatch samples and the bank-bit fault's five
@@ -232,7 +231,7 @@ build/model/powlo_model_selftest: $(MODEL_SRC)
 # configuration that simulates or checks the drawn blocks needs, and all that CI needs.
 # layout: gds, then each block's PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE).
 # Each block's own sign-off: signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
-DRAWN := cmldiv_a cmldiv_b cml2cmos
+DRAWN := cmldiv_a cmldiv_b cml2cmos vco
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 .PHONY: gds layout

@@ -32,7 +32,7 @@ XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps
 * R's own noise, 4kTR = 33 nV/rtHz on the gate, is 14 pA/rtHz referred to ib_vco (the diode's
 * 1/gm, about 2.3 kOhm), filtered by the same pole.
 XRt ib_vco gt vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 66 kOhm: with 4 pF of MIM a 0.37 us pole; 99 kOhm started the tail too late at slow_cold
-XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with XMt's gate the pole's C; larger would slow the start past the bias wait
+XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=4   $ 4.0 pF (2000 um2, four units: the kit's MIM is at most 30 um a side): with XMt's gate the pole's C; larger would slow the start past the bias wait
 
 * ---- varactors: gates AC-coupled from the tank, channel (S/D) on vtune, body vss ----
 * Each group's C falls from its inverted value to about a quarter (lvt; about 0.4, native) as vtune
@@ -100,10 +100,10 @@ XRf3 t3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kOhm filter: with
 XRf2 t2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
 XRfp tp vpl vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
 XRf1 t1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ as XRf3
-XCf3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
-XCf2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
-XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vpl against the plates' ripple
-XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
+XCf3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
+XCf2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
+XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side); also holds vpl against the plates' ripple
+XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
 XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94   $ 345 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical); 3 fF less than before takes back most of what the wider group 3 and group 1's coupling added
@@ -155,9 +155,4 @@ XRn4 xn4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp4 bb4 b4 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn4 bb4 b4 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 
-* ---- wire loads ----
-Cwp tankp vss 15f   $ wire load
-Cwn tankn vss 15f   $ wire load
-Cwt tail vss 10f    $ wire load
-Cwv vtune vss 10f   $ wire load
 .ends
