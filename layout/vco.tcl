@@ -299,11 +299,12 @@ foreach k {4 3 2 1 0} {
     # xp: upper bar to a metal3 track, left to the MIM's plate; xn: lower bar, right
     a2 [expr {$x0 - 0.3}] [expr {$yu - 0.3}] [expr {$xn + 0.3}] [expr {$yu + 0.3}]
     a2 [expr {[lindex $c 1] - 0.3}] [expr {$yl - 0.3}] [expr {[lindex $c end-1] + 0.3}] [expr {$yl + 0.3}]
+    # (tracks 1.6 um tall: the MSB's 16.8 um track is 10.5 squares, 0.49 Ohm, against its switch's 9)
     set xj [expr {$crl + 0.9}]
-    hl $yu $xj $x0 0.6
-    r metal3 [expr {$crl + 0.2}] $ys [expr {$crl + 1.66}] [expr {$yu + 0.3}]
-    hl $yl [expr {-$xj}] [lindex $c 1] 0.6
-    r metal3 [expr {-$crl - 1.66}] [expr {$yl - 0.3}] [expr {-$crl - 0.2}] $ys
+    hl $yu $xj $x0 1.6
+    r metal3 [expr {$crl + 0.2}] $ys [expr {$crl + 1.66}] [expr {$yu + 0.8}]
+    hl $yl [expr {-$xj}] [lindex $c 1] 1.6
+    r metal3 [expr {-$crl - 1.66}] [expr {$yl - 0.8}] [expr {-$crl - 0.2}] $ys
     # plate resistors: three 7 um segments each side, the inner one's top end on xp (xn)
     set nl {}; set nr {}
     foreach i {1 2 3} { lappend nl XRp${k}_$i; lappend nr XRn${k}_$i }
