@@ -480,7 +480,9 @@ foreach d {XMt_1 XMt_2} sg {-1 1} {
     set c $mcol($d)
     a2 [expr {[lindex $c 1] - 0.35}] [expr {$yts - 0.7}] [expr {[lindex $c end-1] + 0.35}] [expr {$yts + 0.7}]
 }
-hl $yts -$xo $xo 1.4
+# the line 3.0 um tall (its lower 1.4 um on the bar, the rest over the tail's lower edge): the tail's
+# 4.1 mA (ff, 1.89 V, 125 C) reaches the port over it, 71 % of 5.8 mA at 125 C
+r metal3 -$xo [expr {$yts - 0.7}] $xo [expr {$yts + 2.3}]
 foreach sd {l r} { tp $chx($sd,vss) $yts; lappend chy($sd,vss) $yts }
 set yvssport $yts
 puts "tail: vss bar at y $yts; pair tracks $ypa $ypb $ypc $ypd"
