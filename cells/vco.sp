@@ -7,7 +7,7 @@
 * the highest band); a fixed MIM across the tank. Every varactor gate bias and the off plates'
 * bias come from one vdd ladder through RC filters (pole 0.8 MHz, below the loop's bandwidth), so
 * a supply tone above the loop's bandwidth does not reach them (the third review, T2).
-* Tank: L = 1.5 nH differential; 1.20 to 1.78 pF a side for 5.30 to 4.36 GHz at typical.
+* Tank: L = 1.5 nH differential; about 1.18 to 1.89 pF a side for 5.36 to 4.23 GHz at typical.
 * Ports: vdd vss; vtune (0.5 to 1.3 V in lock, 0 to vdd in acquisition, from the filter); ib_vco
 *        (about 89 uA sourced in by bias); b0..b4 (band code, CMOS levels, b0 the LSB); tankp
 *        tankn (the tank, DC level vdd)
@@ -106,7 +106,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter; also holds vp
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31   $ 2 pF filter
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54   $ 345 fF differential: centres the band plan (band 15 at 4.81 GHz, vtune 0.9 V, typical); 3 fF less than before takes back most of what the wider group 3 and group 1's coupling added
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ 327 fF differential: with the larger bank, sets the range between its two binding ends, fast's low end and slow's high end (5.19 and 4.69 %), and puts 4.8 GHz at vtune 0.9 V at typical (band 12; w 12.54 put it at 0.78 V). Trim for the drawing's wiring: w = l shrinks 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
@@ -116,40 +116,46 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54   $ 345 fF differenti
 * 1.65 V gate to plate and 1.21 V plate to plate at fast (plates at vdd gave 2.5 V). An on switch
 * has vdd on its gate and its plates dip about 40 mV below vss: 1.931 V at fast, the largest of any
 * 1.8 V device in the oscillator bench (vtune 0 to vdd, every band).
-* Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 25 at 4.8 GHz.
-* The bank's 515 fF a side spans 4.36 to 5.30 GHz with the varactors; the LSB (18 fF) steps about
-* 28 MHz against bands about 95 MHz wide.
-XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ LSB, 18.2 fF a side
+* Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 26 at 4.8 GHz (fingers
+* 3.4 um, W in proportion to the bit's C, as the range's margin needs a larger bank: below).
+* The bank is the range: at fast (MIMs 11 % low) the lowest band must reach 4.50 GHz and at slow
+* (MIMs 11 % high, ss at 125 C) the highest 5.11 GHz for 3.8 % at each end, room for the drawing's
+* trim. The bank of 559 fF a side (LSB 17.8 fF) left 1.3 % at fast's low end with 4.2 % at slow's
+* high end, since the fixed MIM cannot serve both; 744 fF a side (LSB 23.9 fF, x1.33) against a
+* fixed MIM 16 fF smaller gives 5.19 % at fast and 4.69 % at slow (the oscillator configuration's
+* bench, 23 Dec 2026). Code 0 to 31 spans 5.36 to 4.23 GHz at typical; the LSB steps about
+* 34 MHz against bands about 93 MHz wide (vtune 0.5 to 1.3 V, band 13, typical).
+XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ LSB, 23.9 fF a side (20.2 to 28.2 over the MIM corners)
 XCn0 tankn xn0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ matches XCp0
-XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=6.8 L=0.15 nf=2 ad=0.99 as=0.99 pd=3.2 ps=3.2   $ Ron 146 Ohm: Q 25
+XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=6.8 L=0.15 nf=2 ad=0.99 as=0.99 pd=3.2 ps=3.2   $ Ron 107 Ohm: Q 26; pd and ps as before (the fingers' ends)
 XRp0 xp0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias: loads the tank less than 1 %
 XRn0 xn0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias
 XIp0 bb0 b0 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter from vpl: drives only the bias resistors; lvt, its well at vpl, so 1.0 V of drive turns it on
 XIn0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
-XCp1 tankp xp1 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75   $ 36.4 fF a side, 2 LSB
+XCp1 tankp xp1 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75   $ 48.0 fF a side, 2 LSB
 XCn1 tankn xn1 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75   $ matches XCp1
-XS1 xp1 b1 xn1 vss sky130_fd_pr__nfet_01v8_lvt W=13.6 L=0.15 nf=4 ad=1.97 as=1.97 pd=4.4 ps=4.4   $ Ron 73 Ohm: Q 25
+XS1 xp1 b1 xn1 vss sky130_fd_pr__nfet_01v8_lvt W=13.6 L=0.15 nf=4 ad=1.97 as=1.97 pd=4.4 ps=4.4   $ Ron 54 Ohm: Q 26
 XRp1 xp1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn1 xn1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp1 bb1 b1 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
-XCp2 tankp xp2 sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78   $ 72.8 fF a side, 4 LSB
+XCp2 tankp xp2 sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78   $ 96.0 fF a side, 4 LSB
 XCn2 tankn xn2 sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78   $ matches XCp2
-XS2 xp2 b2 xn2 vss sky130_fd_pr__nfet_01v8_lvt W=27.2 L=0.15 nf=8 ad=3.94 as=3.94 pd=6.8 ps=6.8   $ Ron 36 Ohm: Q 25
+XS2 xp2 b2 xn2 vss sky130_fd_pr__nfet_01v8_lvt W=27.2 L=0.15 nf=8 ad=3.94 as=3.94 pd=6.8 ps=6.8   $ Ron 27 Ohm: Q 26
 XRp2 xp2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn2 xn2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp2 bb2 b2 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
-XCp3 tankp xp3 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65   $ 146 fF a side, 8 LSB
+XCp3 tankp xp3 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65   $ 192 fF a side, 8 LSB
 XCn3 tankn xn3 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65   $ matches XCp3
-XS3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8_lvt W=54.4 L=0.15 nf=16 ad=7.89 as=7.89 pd=11.6 ps=11.6   $ Ron 18 Ohm: Q 25
+XS3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8_lvt W=54.4 L=0.15 nf=16 ad=7.89 as=7.89 pd=11.6 ps=11.6   $ Ron 13 Ohm: Q 26
 XRp3 xp3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn3 xn3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp3 bb3 b3 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
-XCp4 tankp xp4 sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71   $ MSB, 291 fF a side, 16 LSB
+XCp4 tankp xp4 sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71   $ MSB, 384 fF a side, 16 LSB
 XCn4 tankn xn4 sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71   $ matches XCp4
-XS4 xp4 b4 xn4 vss sky130_fd_pr__nfet_01v8_lvt W=108.8 L=0.15 nf=32 ad=15.78 as=15.78 pd=21.2 ps=21.2   $ Ron 9 Ohm: Q 25
+XS4 xp4 b4 xn4 vss sky130_fd_pr__nfet_01v8_lvt W=108.8 L=0.15 nf=32 ad=15.78 as=15.78 pd=21.2 ps=21.2   $ Ron 6.7 Ohm: Q 26
 XRp4 xp4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn4 xn4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp4 bb4 b4 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
