@@ -65,8 +65,8 @@ XCt gt vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4.0 pF (2000 um2): with 
 * instead of its 0.90 V (the design notes, "The bandwidth at fast_hot"); the gate alone lower
 * left fast_hot at 91.0.
 * Kvco in the band nearest 4.8 GHz, on 0.2 V steps over vtune 0.5 to 1.3 V (the oscillator bench,
-* 4.74 to 4.86 GHz): 125, 116, 113, 109 MHz/V (tt, band 15); 127, 121, 113, 107 (slow, 8);
-* 122, 109, 109, 112 (fast, 23); 106, 111, 104, 98 (fast_hot, 22); 128, 124, 123, 115 (slow_cold, 9).
+* 4.75 to 4.87 GHz, 23 Dec 2026): 126, 116, 113, 110 MHz/V (tt, band 12); 130, 124, 116, 110 (slow,
+* 6); 122, 109, 109, 112 (fast, 18); 107, 111, 104, 98 (fast_hot, 17); 130, 126, 127, 117 (slow_cold, 7).
 XVp1 vtune gp1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ 71 fF inverted, 18 fF depleted; step near vtune 0.3 V at typical
 XVn1 vtune gn1 vtune vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.5 as=2.5 pd=6 ps=6   $ matches XVp1
 XVp2 vtune gp2 vtune vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.5 nf=4 ad=2.0 as=2.0 pd=5.5 ps=5.5   $ 59 fF inverted; step near vtune 0.75 V, smaller so the middle is not steeper than the ends
@@ -114,7 +114,7 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ 327 fF differenti
 * about 1.0 V with most of the tank's swing: in the oscillator bench (code 0, the largest swing)
 * they stay above 0.42 V, so the junctions stay reverse biased, and the off switch sees at most
 * 1.65 V gate to plate and 1.21 V plate to plate at fast (plates at vdd gave 2.5 V). An on switch
-* has vdd on its gate and its plates dip about 40 mV below vss: 1.931 V at fast, the largest of any
+* has vdd on its gate and its plates dip about 40 mV below vss: 1.929 V at fast, the largest of any
 * 1.8 V device in the oscillator bench (vtune 0 to vdd, every band).
 * Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 26 at 4.8 GHz (fingers
 * 3.4 um, W in proportion to the bit's C, as the range's margin needs a larger bank: below).
@@ -124,7 +124,8 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ 327 fF differenti
 * high end, since the fixed MIM cannot serve both; 744 fF a side (LSB 23.9 fF, x1.33) against a
 * fixed MIM 16 fF smaller gives 5.19 % at fast and 4.69 % at slow (the oscillator configuration's
 * bench, 23 Dec 2026). Code 0 to 31 spans 5.36 to 4.23 GHz at typical; the LSB steps about
-* 34 MHz against bands about 93 MHz wide (vtune 0.5 to 1.3 V, band 13, typical).
+* 34 MHz against bands about 93 MHz wide (vtune 0.5 to 1.3 V, band 12, typical), and at most 0.45
+* of a band at any corner (the oscillator bench).
 XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ LSB, 23.9 fF a side (20.2 to 28.2 over the MIM corners)
 XCn0 tankn xn0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ matches XCp0
 XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=6.8 L=0.15 nf=2 ad=0.99 as=0.99 pd=3.2 ps=3.2   $ Ron 107 Ohm: Q 26; pd and ps as before (the fingers' ends)

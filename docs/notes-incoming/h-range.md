@@ -21,7 +21,7 @@ not committed.
   13.71 um), 744 fF a side in all against 559 before (x1.33). Switches lvt, W in proportion to the
   bit's C (fingers 3.4 um: 6.8, 13.6, 27.2, 54.4, 108.8 um on nf 2 to 32), Ron 730 Ohm um, so each
   bit's Q = 2/(w C Ron) = 26 at 4.8 GHz (25 before). Binary steps kept: the LSB steps about 34 MHz
-  at tt against bands 82 MHz wide or more where a lock point lies (band_width_lock_min_mhz, vco
+  at tt against bands 77 MHz wide or more where a lock point lies (band_width_lock_min_mhz, vco
   at five corners below).
 - **Fixed MIM** 12.63 um square, 327 fF differential (343 fF before): balances fast's low end
   against slow's high end and puts 4.8 GHz at vtune 0.9 V at tt (band 12, 4.799 GHz at 0.9 V).
@@ -95,18 +95,19 @@ extracted column (CI run of 9d8f4d9):
 
 | figure | tt | slow | fast | fast_hot | slow_cold |
 |---|---|---|---|---|---|
-| range_low, fmin_ghz (<= 4.68) | 4.2066 | 3.9947 | 4.4219 | FH_FMIN | SC_FMIN |
-| range_high, fmax_ghz (>= 4.92) | 5.3150 | 5.1246 | 5.4833 | FH_FMAX | SC_FMAX |
-| band_overlap, overlap_pct (>= 25) | 69.17 -> 60.54 | 66.62 -> 56.16 | 70.40 -> 62.97 | 67.21 -> FH_OV | 67.23 -> SC_OV |
-| device_voltage, max_device_v (<= 1.95) | 1.85 -> 1.841 | 1.754 -> 1.747 | 1.931 -> 1.929 | 1.923 -> FH_DV | 1.769 -> SC_DV |
-| tank_swing, min_swing_mv (>= 400) | 746 -> 673 | 532 -> 468 | 979 -> 896 | 914 -> FH_SW | 594 -> SC_SW |
-| supply_pushing, pushing_mhz_v (<= 40) | 16 -> 18.9 | 25 -> 31.4 | 8.8 -> 8.2 | 7.2 -> FH_PU | 33 -> SC_PU |
-| Kvco over the lock points, least / greatest (MHz/V) | 102.5 / 131.0 | 102.4 / 135.5 | 101.1 / 126.2 | FH_KV | SC_KV |
-| lowest band's width, band_width_min_mhz | 64.0 | 56.0 | 72.2 | FH_BW | SC_BW |
+| range_low, fmin_ghz (<= 4.68) | 4.2066 | 3.9947 | 4.4219 | 4.3901 | 4.0147 |
+| range_high, fmax_ghz (>= 4.92) | 5.3150 | 5.1246 | 5.4833 | 5.4176 | 5.1877 |
+| band_overlap, overlap_pct (>= 25) | 69.17 -> 60.54 | 66.62 -> 56.16 | 70.40 -> 62.97 | 67.21 -> 59.43 | 67.23 -> 57.46 |
+| device_voltage, max_device_v (<= 1.95) | 1.85 -> 1.841 | 1.754 -> 1.747 | 1.931 -> 1.929 | 1.923 -> 1.920 | 1.769 -> 1.759 |
+| tank_swing, min_swing_mv (>= 400) | 746 -> 673 | 532 -> 468 | 979 -> 896 | 914 -> 818 | 594 -> 545 |
+| supply_pushing, pushing_mhz_v (<= 40) | 16 -> 18.9 | 25 -> 31.4 | 8.8 -> 8.2 | 7.2 -> 7.3 | 33 -> 38.4 |
+| Kvco over the lock points, least / greatest (MHz/V) | 102.5 / 131.0 | 102.4 / 135.5 | 101.1 / 126.2 | 92.8 / 118.6 | 111.5 / 138.8 |
+| lowest band's width, band_width_min_mhz | 64.0 | 56.0 | 72.2 | 67.3 | 59.0 |
+| band_width_lock_min_mhz (where a lock point lies) | 85.7 | 87.4 | 82.8 | 77.6 | 91.1 |
 | temperature_drift, drift_mv (<= 250; on signoff/pending) | no figure (76 runs from the transient operating point, as before) | 456.8 (band 0, from -40 C; 445.9 before) | 428.9 (band 24, from -40 C; 420.6 before) | not run there | not run there |
 
 Runs: vco at tt 01:28 to 01:38, fast 01:39 to 01:50, slow 01:50 to 01:58, fast_hot and
-slow_cold 02:14 to END. The first cell (5b8f4e7) at tt / fast: overlap 60.63 / 63.07, swing 676 /
+slow_cold 02:14 to 02:17. The first cell (5b8f4e7) at tt / fast: overlap 60.63 / 63.07, swing 676 /
 899 mV, device 1.841 / 1.928 V, pushing 19.1 / 8.1 MHz/V, drift at fast 428.4 mV (00:57 to 01:23).
 
 - **Device voltage**: the on switch's 1.931 V at fast is now 1.929 V (band 31, vtune 1.3 V): the
@@ -117,11 +118,18 @@ slow_cold 02:14 to END. The first cell (5b8f4e7) at tt / fast: overlap 60.63 / 6
 - **Band width**: the lowest band's width (not a row; the budget "lowest bands at slow under
   72 MHz" of the band width budget) falls to 56.0 MHz at slow (63.2 before), as the varactors'
   share of the tank falls in the lowest bands; where a lock point lies (4.68 to 4.92 GHz) every band
-  is 82 MHz wide or more at every corner run, and the LSB step is at most 0.45 of its band
+  is 77.6 MHz wide or more (fast_hot; 82.8 or more elsewhere), and the LSB step is at most 0.45 of its band
   (step_ratio_max), so band_overlap keeps 56 % or more.
 - **Kvco** at the lock points is unchanged within about 1 %: it depends on the tank's total C at
   the lock frequency, not on how the bank and the fixed MIM share it.
-- **Pushing** at slow 31.4 MHz/V (25 before) against 40: the band nearest 4.8 GHz moved (band 6).
+- **Pushing** rose at the slow corners: 31.4 MHz/V at slow (25 before) and **38.4 at slow_cold (33
+  before)** against 40, 1.6 MHz/V left: the row reads the band nearest 4.8 GHz at vtune 0.9 V
+  (band 7 now, 9 before), where the larger bank's off switches (their junctions on vpl, a divided
+  vdd) are a larger share of the tank. Not investigated further in this work: the thinnest row
+  after this change, for the integrator to watch on the extraction.
+- **Kvco in the band nearest 4.8 GHz**, 0.2 V steps from vtune 0.5 to 1.3 V (MHz/V): tt band 12
+  126, 116, 113, 110; slow band 6 130, 124, 116, 110; fast band 18 122, 109, 109, 112; fast_hot
+  band 17 107, 111, 104, 98; slow_cold band 7 130, 126, 127, 117 (the runs above).
 
 Model (the loop's rows), cell of 3c5f4a8:
 
@@ -143,14 +151,16 @@ before (87.4 and 152.3 before; 87.73 and 151.50 now); the rows it sets hold.
 
 signoff/faults/vco-bank-bit-open.patch no longer applied to the new cell (its context held the old
 bank sizes): remade on cells/vco.sp of 3c5f4a8, the same bug (XS3's gate on vss), its header's
-figures new. Checked on a patched copy of the tree (`patch -p1`), vco bench at tt: FAULT_RESULT.
+figures new. Checked on a patched copy of the tree (`patch -p1`), vco bench at tt (02:14 to 02:22): caught, band_overlap -243.77 % (at least 25), no band reaching
+4.706 to 4.915 GHz (code 16's top to code 15's bottom); the other rows met. Only tt was run; the
+[[fault]] reruns its row at every corner in a whole run.
 
 ## Proposed lines for the review table
 
 | finding | test or run | result | run |
 |---|---|---|---|
 | the oscillator's range margin (row range_margin) missed at fast and fast_hot on the schematic | bank x1.33 (LSB 23.9 fF), switches in proportion (Q 26), fixed MIM 327 fF; osc at five corners | 8.57 / 4.69 / 5.19 / 5.87 / 6.01 % (tt / slow / fast / fast_hot / slow_cold) on the schematic; on the extraction not run (the cell is not drawn on this branch) | osc, cell of 3c5f4a8, 23 Dec 01:28 to 01:37 |
-| planted fault: bank bit left open, remade on the new bank | [[fault]] vco-bank-bit on a patched copy, vco bench at tt | FAULT_RESULT | vco at tt, 23 Dec FAULT_TIME |
+| planted fault: bank bit left open, remade on the new bank | [[fault]] vco-bank-bit on a patched copy, vco bench at tt | caught at tt: band_overlap -243.77 % (no band reaches 4.706 to 4.915 GHz) | vco at tt on a patched copy of 3c5f4a8's tree, 23 Dec 02:14 to 02:22 |
 
 ## Open
 
@@ -160,8 +170,9 @@ figures new. Checked on a patched copy of the tree (`patch -p1`), vco bench at t
   per 15 fF a side.
 - temperature_drift stays unmet (456.8 mV at slow, 428.9 at fast; no figure at tt), not this work's
   target.
-- The lowest band's swing at slow (468 mV, 400 the row) and the loop's bandwidth at fast_hot
-  (2.0667 MHz, 2 the row) are the thinnest rows this change touches.
+- The thinnest rows this change touches: pushing at slow_cold (38.4 MHz/V, 40 the row), the
+  on switch at fast (1.929 V, 1.95), the loop's bandwidth at fast_hot (2.0667 MHz, 2) and the
+  lowest band's swing at slow (468 mV, 400).
 
 ## Attempts at the missed row range_margin
 
