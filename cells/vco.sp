@@ -106,7 +106,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 u
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ 327 fF differential: with the larger bank, sets the range between its two binding ends, fast's low end and slow's high end (5.19 and 4.69 %), and puts 4.8 GHz at vtune 0.9 V at typical (band 12; w 12.54 put it at 0.78 V). Trim for the drawing's wiring: w = l shrinks 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 327 fF differential: with the larger bank, sets the range between its two binding ends, fast's low end and slow's high end (5.19 and 4.69 %), and puts 4.8 GHz at vtune 0.9 V at typical (band 12; w 12.54 put it at 0.78 V). Trim for the drawing's wiring: w = l shrinks 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins

@@ -40,13 +40,13 @@ box 0 0 0 0
 # ---- sizes (um), as in cells/vco.sp ----
 # bank bit: MIM w l (each side), switch W nf
 array set bank {
-    0 {3.0  2.67   5  2}
-    1 {4.3  3.87  10  4}
-    2 {6.0  5.7   20  8}
-    3 {8.5  8.19  40 16}
-    4 {12.1 11.66 80 32}
+    0 {3.31  3.31    6.8  2}
+    1 {4.75  4.75   13.6  4}
+    2 {6.78  6.78   27.2  8}
+    3 {9.65  9.65   54.4 16}
+    4 {13.71 13.71 108.8 32}
 }
-set cf {12.94 12.94}                 ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
+set cf {10.0 10.0}                 ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
 # varactor group: coupling MIM w l, device generator, W nf L, gate resistor l
 array set var {
     1 {13   13   nfet_01v8_lvt 17 4  0.5 5}
