@@ -137,8 +137,10 @@ current (shares by capacitance, all bits on; the fixed MIM counts twice, it lies
 the wiring is 0.13 Ohm a side in series with the tank's capacitance (0.15 Ohm at code 0), 0.26 to
 0.30 Ohm differential against the coil's 4.52 Ohm (wL/Q at Q 10): 6 to 7 % of the coil's loss. As a
 parallel loss, (wL)^2/R = 7.9 kOhm against the coil's Rp of 452 Ohm: Rp falls to 428 Ohm, and the
-swing, set by Rp at the tail's fixed current, by about 5 %. Not checked by a scratch run with a
-resistor added (no time left).
+swing, set by Rp at the tail's fixed current, by about 5 %. Checked by a scratch run
+(build/scratch_swing/run.sp, 23 Dec 02:30): the osc bench's fixtures on the extraction of 5961dcc at
+tt, code 0, vtune 1.3 V, with 0.149 Ohm added in series at each of the coil's ports: tankp's swing
+1.0044 -> 0.9600 V peak to peak, 4.4 % less.
 
 ### Design failures met (cause, fix)
 
