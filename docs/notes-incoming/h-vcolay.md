@@ -170,9 +170,10 @@ tt, code 0, vtune 1.3 V, with 0.149 Ohm added in series at each of the coil's po
 Drawn, every bench simulates the extraction, so the patch on cells/vco.sp would no longer reach a
 simulation. Remade on layout/vco.tcl (bit 3's switch gate, and its inverter's NMOS gate on the same
 drop, on the row's vss line) with `build = "make gds"` in its [[fault]]: the patched drawing is drc
-clean in Magic and its extraction has all 16 fingers of bit 3's switch on vss (scratch, 02:12). Its
-catch (band_overlap at five corners) not yet run in signoff's faults check; one tt run of the vco
-bench on a patched copy was started (see the report).
+clean in Magic and its extraction has all 16 fingers of bit 3's switch on vss (scratch, 02:12). On a
+patched copy of commit 01cd33e (`make gds`, then `signoff sim signoff/powlo.toml vco --corner tt`, 23
+Dec 02:15 to 02:42): band_overlap -154.25 % at tt (limit 25): caught there. The other four corners
+and signoff's own faults check (which builds with `make gds` in its copy) not run.
 
 ### Proposed review-table line
 
