@@ -186,3 +186,12 @@ and signoff's own faults check (which builds with `make gds` in its copy) not ru
   range_high row at slow will miss (fmax 4.670 GHz at slow in osc, limit 4.92) until the recentring.
 - Wiring capacitance: the cuts listed under the capacitance table, not tried.
 - The resistor rings tie to vss through the substrate only.
+
+### The synthesizer's oscillator bench on the drawing (clean)
+
+`signoff sim signoff/powlo.toml vco --corner tt` on commit e5706ad (vco extracted, cmldiv_a
+extracted; 23 Dec 02:43 to 03:10): range_low 4.1719 GHz (met), range_high **4.8122 GHz (missed, at
+least 4.92)**, band_overlap 52.04 % (met; 154 % below in the patched copy), tank_swing 698.6 mV,
+device_voltage 1.832 V, supply_pushing 18 MHz/V, Kvco 94.6 to 116 MHz/V, vtune's load 621.2 fF (416
+on the schematic), temperature_drift 572.9 mV (445.9 to 420.6 before, limit 250). Other corners and
+the model and loop benches on the drawing not run.
