@@ -7,7 +7,7 @@
 * the highest band); a fixed MIM across the tank. Every varactor gate bias and the off plates'
 * bias come from one vdd ladder through RC filters (pole 0.8 MHz, below the loop's bandwidth), so
 * a supply tone above the loop's bandwidth does not reach them (the third review, T2).
-* Tank: L = 1.5 nH differential; about 1.18 to 1.89 pF a side for 5.36 to 4.23 GHz at typical.
+* Tank: L = 1.5 nH differential; about 1.2 to 1.9 pF a side (devices, MIMs and the drawing's wiring) for 5.24 to 4.28 GHz at typical.
 * Ports: vdd vss; vtune (0.5 to 1.3 V in lock, 0 to vdd in acquisition, from the filter); ib_vco
 *        (about 89 uA sourced in by bias); b0..b4 (band code, CMOS levels, b0 the LSB); tankp
 *        tankn (the tank, DC level vdd)
@@ -106,7 +106,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 u
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 327 fF differential: with the larger bank, sets the range between its two binding ends, fast's low end and slow's high end (5.19 and 4.69 %), and puts 4.8 GHz at vtune 0.9 V at typical (band 12; w 12.54 put it at 0.78 V). Trim for the drawing's wiring: w = l shrinks 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 206 fF differential: the drawing's wiring adds about 200 fF on tankp and on tankn (25 fF between them), so the fixed MIM gives back what 12.63 um (327 fF) held on the schematic's 15 fF estimate; on the extraction it balances fast's low end against slow's high end (4.26 % each, the oscillator configuration's bench, 23 Dec 2026) and puts 4.8 GHz at vtune 0.83 V at typical (band 12). Trim law: w = l shrinks about 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side above 15)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
@@ -123,7 +123,7 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 327 fF differential
 * trim. The bank of 559 fF a side (LSB 17.8 fF) left 1.3 % at fast's low end with 4.2 % at slow's
 * high end, since the fixed MIM cannot serve both; 744 fF a side (LSB 23.9 fF, x1.33) against a
 * fixed MIM 16 fF smaller gives 5.19 % at fast and 4.69 % at slow (the oscillator configuration's
-* bench, 23 Dec 2026). Code 0 to 31 spans 5.36 to 4.23 GHz at typical; the LSB steps about
+* bench, 23 Dec 2026). Code 0 to 31 spans 5.24 to 4.28 GHz at typical on the extraction; the LSB steps about
 * 34 MHz against bands about 93 MHz wide (vtune 0.5 to 1.3 V, band 12, typical), and at most 0.45
 * of a band at any corner (the oscillator bench).
 XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ LSB, 23.9 fF a side (20.2 to 28.2 over the MIM corners)
