@@ -122,7 +122,7 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 206 fF differential
 * (MIMs 11 % high, ss at 125 C) the highest 5.11 GHz for 3.8 % at each end, room for the drawing's
 * trim. The bank of 559 fF a side (LSB 17.8 fF) left 1.3 % at fast's low end with 4.2 % at slow's
 * high end, since the fixed MIM cannot serve both; 744 fF a side (LSB 23.9 fF, x1.33) against a
-* fixed MIM 16 fF smaller gives 5.19 % at fast and 4.69 % at slow (the oscillator configuration's
+* fixed MIM 16 fF smaller gives 5.19 % at fast and 4.69 % at slow on the schematic (the oscillator configuration's
 * bench, 23 Dec 2026). Code 0 to 31 spans 5.24 to 4.28 GHz at typical on the extraction; the LSB steps about
 * 34 MHz against bands about 93 MHz wide (vtune 0.5 to 1.3 V, band 12, typical), and at most 0.45
 * of a band at any corner (the oscillator bench).
