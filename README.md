@@ -23,8 +23,13 @@ rows, answered in this landing (see "The fourth review" below):
   the oscillator bench, and **unmet**: the kept oscillator drifts about 0.42 to 0.45 V of vtune
   (limit 0.25 V). The one design that met it broke the loop's bandwidth at fast_hot, so it was not
   kept (four attempts in the design notes); the row stands on `signoff/pending`.
-- The oscillator's own configuration `signoff/vco.toml` (row range_margin, for its drawing) runs
-  on the schematic and stands on `signoff/pending` until the oscillator is drawn.
+
+The oscillator is now drawn (layout/vco.tcl, see "Drawn blocks"): every synthesizer bench that holds
+it simulates its Magic extraction, and its own configuration `signoff/vco.toml` judges the row
+range_margin (at least 3 % at each end of the range, five corners) on that extraction: 6.92 / 4.26 /
+4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold), after the bank was re-sized and the
+fixed MIM trimmed for the drawing's wiring. The model now carries the varactor gates' bias network
+(a lag on a share of the oscillator's tuning, fitted at each corner), for the row model_agreement.
 Also open on `signoff/pending`: review L1, the locked loop's phase error at slow. The integrator's
 datasheet: `docs/datasheet.md`.
 
@@ -148,7 +153,7 @@ every row again (its figures go into the table above once read).
 
 ### Drawn blocks
 
-`make layout` builds the three drawn blocks (Magic Tcl scripts in layout/, the kit's device
+`make layout` builds the four drawn blocks (Magic Tcl scripts in layout/, the kit's device
 generators, wired by explicit paths and vias) into build/layout and draws their plots; `make gds`
 builds the GDS alone, which `make test` and `make lock` do first. Each block has its own
 configuration, `signoff/CELL.toml` (drc, lvs, pex and its locked row `sensitivity` on its
@@ -163,13 +168,18 @@ switch sources on a metal2 vss track (two contact columns each, 16 Ohm to vss), 
 | cmldiv_a (signoff/cmldiv_a.toml) | 0 | match | 1697.1 um2 | 142.1 fF | 57.5 / 132.5 / 35 mV | <= 200 mV | SIGNOFF PASS |
 | cmldiv_b (signoff/cmldiv_b.toml) | 0 | match | 1007.8 um2 | 107.4 fF | 50 / 65 / 57.5 mV | <= 300 mV | SIGNOFF PASS |
 | cml2cmos (signoff/cml2cmos.toml) | 0 | match | 501.6 um2 | 31.3 fF | 110 / 140 / 72.5 mV | <= 300 mV | SIGNOFF PASS |
+| vco (signoff/vco.toml) | 0 | match | 38 252 um2 | about 200 fF a side on the tank | range_margin 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold) | >= 3 % | spec met (`signoff run signoff/vco.toml`, 23 Dec 03:14 to 03:23) |
 
-From the CI run of 9d8f4d9 (above). Schematic against extracted for each block and for the loop:
+The dividers' lines from the CI run of 9d8f4d9 (above). The oscillator (drawn for this landing): its
+tank buses, bank, varactors, pair, tail and bias block, the currents of each terminal against its
+rating at 125 C and the tank wiring's resistance (0.13 Ohm a side against the coil's 4.5 Ohm, about 5 %
+of the swing) are in the design notes, "The oscillator drawn". Schematic against extracted for each block and for the loop:
 docs/design-notes.md, "Schematic against extracted, side by side".
 
 ![cmldiv_a](docs/img/layout_cmldiv_a.png)
 ![cmldiv_b](docs/img/layout_cmldiv_b.png)
 ![cml2cmos](docs/img/layout_cml2cmos.png)
+![vco](docs/img/layout_vco.png)
 
 ### Logic, power and planted faults
 
@@ -199,8 +209,8 @@ Python's NumPy and matplotlib are installed if missing):
 
     make lock     # the main job: the typical whole-loop lock on transistors (cold lock and the
                   # 100 ps step, against the model), its plot, its figures and its unmet rows
-    make test     # the tests: the drawn blocks' GDS, their three configurations, the
-                  # oscillator's own (on its schematic until drawn) and the synthesizer's whole
+    make test     # the tests: the four drawn blocks' GDS, their own configurations (the
+                  # dividers', the converter's and the oscillator's) and the synthesizer's whole
                   # sign-off run, then the pending list (what CI runs)
 
 `make lock` makes its plot and prints its figures from whatever ran, then names the rows it left
@@ -210,10 +220,10 @@ plots of docs/img from a whole run), `make behav` (the behavioural loop that the
 blocks were swapped into one at a time).
 
 The project needs `signoff`, its sign-off tool (`signoff help`): `make test` runs
-`signoff run signoff/CELL.toml` for the three drawn blocks and the oscillator, and `signoff run signoff/powlo.toml`,
+`signoff run signoff/CELL.toml` for the four drawn blocks (the oscillator among them), and `signoff run signoff/powlo.toml`,
 which judges every row of the specification at every corner.
 Only its last line SIGNOFF PASS is signed off. Anything not met or not built stands on
-`signoff/pending`, which CI prints (now the temperature_drift row, the oscillator's range_margin until it is drawn, and one review case). While designing, one bench at one corner:
+`signoff/pending`, which CI prints (now the temperature_drift row and two review cases). While designing, one bench at one corner:
 `signoff sim signoff/powlo.toml BENCH --corner tt`.
 
 ## Layout of the project
@@ -226,7 +236,7 @@ Only its last line SIGNOFF PASS is signed off. Anything not met or not built sta
 | `model/` | the event-driven C++17 loop model, one header a block, around the Verilated logic |
 | `behav/` | the behavioural loop and its stand-ins |
 | `benches/` | the sign-off benches: `loop` and `model` (one script: loop.py with looptran.py, modelbench.py, fit.py, noise.py), the plain decks `vco.sp` (with vco_post.py), `chain.sp`, `chain_sine.sp` (with chain_count.py), `pfdcp.sp` (with pfdcp_post.py), `pcheck.sp` and the drawn blocks' `sens_CELL.sp`, `fixtures/` (the oscillator, the divider chain, the detector and pump, and the neighbours' input networks, written once and included by the decks and the model's and loop's scripts), and `logic/` (the logic's Verilator bench) |
-| `layout/` | one Magic Tcl script a drawn block (cmldiv_a, cmldiv_b, cml2cmos), placing the kit's device generators |
+| `layout/` | one Magic Tcl script a drawn block (cmldiv_a, cmldiv_b, cml2cmos, vco), placing the kit's device generators |
 | `signoff/` | the configurations (the synthesizer's and each drawn block's), the locked limits, the pending list, and `faults/` (planted test bugs, as patches) |
 | `docs/` | design notes, the design-review table, bench costs, the logic's document, plots |
 | `tools/` | the plot generators (loop plots; layout plots with KLayout) |
