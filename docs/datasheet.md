@@ -64,7 +64,7 @@ Figures from the CI run of commit 9d8f4d9 (22 Dec 2026, started 07:42; SIGNOFF P
 | cp | switched pump over L = 1 um sources, Icp = 50 uA x (1 + code); a bounded matching loop trims up to down while both switches are idle | schematic |
 | lpf | third-order passive filter, cap_mim_m3_1 and res_high_po, 24.3 pF in all | schematic |
 | hold_switch | transmission gate holding vctrl at vmid during the band search | schematic |
-| vco | cross-coupled NMOS pair, NMOS tail, three AC-coupled varactor groups, 5-bit MIM bank | schematic |
+| vco | cross-coupled NMOS pair, NMOS tail, three AC-coupled varactor groups, 5-bit MIM bank | drawn, extracted (layout/vco.tcl; the coil is its pi model, never drawn) |
 | coil | 1.5 nH differential pi model, Q = 10 at 4.8 GHz, centre tap to vdd | model, never drawn |
 | buf50 | NMOS source follower on tankp into 50 Ohm, matched dummy gate on tankn | schematic |
 | cmldiv_a, cmldiv_b | tail-less static CML dividers by 2, PMOS loads, lvt pairs, clock AC-coupled and biased at vb_div | drawn, extracted |
