@@ -52,6 +52,7 @@ N_HALF = 6                     # periods in each half of the measuring window
 T_OSC = 6.4e-9                 # covers T_SKIP + 2 N_HALF + 1.5 periods down to 4.0 GHz
 SETTLE_TOL = 5e-4              # the two halves agree within 0.05 %
 DIV_TOL = 2e-3                 # cmldiv_a's output at f/2 within 0.2 %
+VM_TOL = 0.03                  # vtune's mean within 30 mV of the filter's input (11 mV seen at tt)
 FREF = 150e6
 
 
@@ -74,18 +75,37 @@ def _head(title, coil=True):
     return s
 
 
-def osc_fixture(vt="0.9", tank_kick=True):
+def osc_fixture(vt="0.9", tank_kick=True, loop_loads=False):
     """The oscillator with its real loads: the oscillator fixture (benches/fixtures/oscillator.sp:
     vco on the coil, the bias cell, buf50 into 10 nF and 50 Ohm), its two supplies on one source,
     and cmldiv_a on the tank; band sources vb0..vb4 at 0 (alter them). The deck's head leaves the
-    coil to the fixture (_head(..., coil=False))."""
+    coil to the fixture (_head(..., coil=False)).
+
+    LOOP_LOADS (the oscillator decks of the model's f(band, vtune)): vtune as the loop drives it,
+    not from an ideal source: source Vt holds vctrl and vtune reaches the varactors through the
+    filter cell's R3 with only C3 and the window comparator's inputs on it, as in the loop; and
+    cmldiv_a loaded by cmldiv_b, as in the chain. The tank's swing drives a ripple of about 35 mV
+    pp onto vtune through the varactors, and the oscillator runs 3.4 MHz lower at the same mean
+    vtune than on an ideal source; cmldiv_b moves it 0.8 MHz more (band 15 at tt, 4.80775 GHz on
+    an ideal 0.9 V, 4.80398 with these loads; the design notes' incoming record of this model's
+    varactor network). The deck then reads vtune as its mean over the measuring window."""
     vdd = spice.VDD
     s = f""".include {spice.top('benches/fixtures/oscillator.sp')}
 Vvdd vdd 0 {vdd}
 Xosc vdd vdd 0 vtune b0 b1 b2 b3 b4 tankp tankn vb_div pad oscillator
 Xdiva vdd 0 vb_div tankp tankn d2p d2n cmldiv_a
-Vt vtune 0 {vt}
 """
+    if loop_loads:
+        s += f"""Vt vctrl 0 {vt}
+Xlpf vctrl vtune 0 lpf
+* the window comparator on vtune, on the bias cell's thresholds; its bias node follows the fixture's
+* stand-in diode (a copy of the comparator's own), so it draws the bias cell's ib_cmp
+Ecmp ib_cmp_w 0 xosc.ib_cmp 0 1
+Xwin vdd 0 ib_cmp_w vtune xosc.vth_lo xosc.vth_hi win_lo win_hi window_comp
+Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b
+"""
+    else:
+        s += f"Vt vtune 0 {vt}\n"
     s += "\n".join(f"Vb{k} b{k} 0 0" for k in range(5)) + "\n"
     if tank_kick:
         s += "* start-up kick: 2 mA for 50 ps across the tank (100 fC)\n"
@@ -100,7 +120,8 @@ def _band_alters(code):
 
 
 def osc_deck(codes, vts, tag):
-    lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}", coil=False) + osc_fixture(),
+    lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}", coil=False)
+             + osc_fixture(loop_loads=True),
              ".options method=trap reltol=1e-4", ".control", "set num_threads=1"]
     n1, n2, n3 = 1, 1 + N_HALF, 1 + 2 * N_HALF
     for c in codes:
@@ -118,7 +139,8 @@ def osc_deck(codes, vts, tag):
                       f"meas tran da when dd=0 rise=1 td={T_SKIP}",
                       f"meas tran db when dd=0 rise={1 + N_HALF} td={T_SKIP}",
                       f"meas tran sw max vd from={T_SKIP}",
-                      f'set r_{t} = "$&ta $&tb $&tc $&da $&db $&sw $&npl"',
+                      "meas tran vm avg v(vtune) from=ta to=tc",
+                      f'set r_{t} = "$&ta $&tb $&tc $&da $&db $&sw $&npl $&vm"',
                       "destroy all"]
     # printed after every run, so that no note of an operating point (stderr) splits a line
     for c in codes:
@@ -129,18 +151,35 @@ def osc_deck(codes, vts, tag):
     return "\n".join(lines)
 
 
+def regrid(vm, f, vts):
+    """f at the nominal points VTS from the measured (mean vtune VM, f) pairs of one band:
+    piecewise linear through the measured points, the end segments extended (the measured means
+    lie within about 15 mV of the nominal points)."""
+    order = sorted(range(len(vm)), key=lambda i: vm[i])
+    x = [vm[i] for i in order]
+    y = [f[i] for i in order]
+    out = []
+    for v in vts:
+        k = 0 if v <= x[0] else len(x) - 2 if v >= x[-1] else max(i for i in range(len(x) - 1) if x[i] <= v)
+        out.append(y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k]))
+    return out
+
+
 def osc_curves(codes, vts=VT_GRID, tag="osc"):
-    """{code: [f at each vt]} in Hz, with points and seconds."""
+    """{code: [f at each vt]} in Hz, with points and seconds. Each point holds the filter's input
+    (vctrl) at vt and measures f and vtune's mean over the same window (vtune settles through R3
+    from the start's rectified offset, up to about 11 mV in the window); f is then carried back to
+    the nominal points along the band's own measured curve (regrid)."""
     figs, log, st = spice.run(tag, osc_deck(codes, vts, tag))
-    out, swing, pts = {}, [], 0
+    out, swing, pts, dvm = {}, [], 0, 0.0
     for c in codes:
-        row = []
+        row, vms = [], []
         for v in vts:
             t = f"c{c}_v{int(round(v * 100))}"
-            m = re.search(rf"^{t}_t = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+            m = re.search(rf"^{t}_t = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
             if not m:
                 raise spice.SimError(f"{tag}: band {c} vtune {v}: crossings missing")
-            ta, tb, tc, da, db, sw, npl = (float(x) for x in m.groups())
+            ta, tb, tc, da, db, sw, npl, vm = (float(x) for x in m.groups())
             pts += int(npl)
             if not ta < tb < tc:
                 raise spice.SimError(f"{tag}: band {c} vtune {v}: crossings out of order")
@@ -153,10 +192,15 @@ def osc_curves(codes, vts=VT_GRID, tag="osc"):
             if abs(fd / f - 1) > DIV_TOL:
                 raise spice.SimError(f"{tag}: band {c} vtune {v}: cmldiv_a not dividing "
                                      f"(2 x its output {fd / 1e9:.4f} GHz, tank {f / 1e9:.4f} GHz)")
+            if abs(vm - v) > VM_TOL:
+                raise spice.SimError(f"{tag}: band {c} vtune {v}: mean vtune {vm:.4f} V, more than "
+                                     f"{VM_TOL * 1e3:.0f} mV from the filter's input")
             row.append(f)
+            vms.append(vm)
             swing.append(sw)
-        out[c] = row
-    return out, {"points": pts, "seconds": st["seconds"], "swing_min": min(swing)}
+            dvm = max(dvm, abs(vm - v))
+        out[c] = regrid(vms, row, vts) if len(vts) > 1 else row
+    return out, {"points": pts, "seconds": st["seconds"], "swing_min": min(swing), "dvm_max": dvm}
 
 
 # ---------------------------------------------------------------- bias ready (review L4)
@@ -343,6 +387,103 @@ def chain_delay(band, vt):
     return {"div.delay_s": float(np.mean(delays)), "_t_first_fb": float(t_valid),
             "_t_swing90": t_swing90,
             "_stage_ps": [float(p * 1e12) for p in pmean], "_f_chain": f,
+            "_points": int(spice.need(figs, "npts")), "_seconds": st["seconds"]}
+
+
+# ---------------------------------------------------------------- the varactor gates' network
+GATE_T1 = 20e-9        # the vtune step: after the start (3 ns) and the first settling of vtune's mean
+GATE_DV = -0.04        # step of the filter's input, V: about the loop step's peak vtune deviation
+GATE_SPAN = 0.3e-6     # watched after the step: half the gates' time constant (0.55 us at tt)
+GATE_SKIP = 5e-9       # the fit starts this long after the step (its 1 ns ramp and the gates' 5 kOhm)
+GATE_NPER = 12         # tank periods a frequency window
+GATE_CV_FIT = (2e-9, 20e-9)   # vtune's settling through R3 (tau about 5.7 ns at tt) fitted here
+GATE_TAUS = np.geomspace(30e-9, 3e-6, 400)   # tau candidates (the best by least squares)
+
+
+def gate_deck(band, v0, data):
+    tstop = GATE_T1 + GATE_SPAN
+    vt = f"pwl(0 {v0} {GATE_T1:.4e} {v0} {GATE_T1 + 1e-9:.4e} {v0 + GATE_DV})"
+    return (_head(f"fit: the varactor gates' bias network, a vtune step in band {band}", coil=False)
+            + osc_fixture(vt, loop_loads=True) +
+            ".options method=trap reltol=1e-4\n.control\nset num_threads=1\n" +
+            "\n".join(_band_alters(band)) + "\n" +
+            f"tran {TSTEP} {tstop:.4e} 0 {TSTEP}\n"
+            "let npts = length(time)\nlet vd = v(tankp) - v(tankn)\n"
+            f"wrdata {data} vd v(vtune)\n"
+            'echo "npts = $&npts"\n.endc\n.end\n')
+
+
+def gate_lag(band, v0, r3, c3):
+    """osc.gate_share and osc.gate_tau_s (vco.h), and lpf.cvar, from one transient of the
+    oscillator with its loop loads (osc_fixture) in BAND, the filter's input stepped by GATE_DV
+    from V0 at GATE_T1.
+
+    lpf.cvar: what the oscillator and the window comparator put on vtune while the tank swings.
+    With the filter's input held by the source, vtune's mean (over each tank period) settles
+    through R3 alone: vm - v_1 = e^(-t/tau_v), fitted over GATE_CV_FIT; C = tau_v / R3, less the
+    filter's own C3 (R3 and C3 from filter_ac). The not-oscillating AC value at 1 MHz
+    (filter_ac) read 305 fF at tt, band 16, without the comparator; this reads 353 fF in band 15.
+
+    The gates: in
+    windows of GATE_NPER tank periods: f_w and vtune's mean vm_w (vtune settles through R3 in
+    about 30 ns, faster than the gates; the model's vtune does so in its filter). vco.h's equation
+    for a step of vtune from v_0 to v_1, the gates relaxing from v_0, gives after the step
+      f_w = F(v_1) + K (1 - a) (vm_w - v_1) + K a (v_0 - v_1) e^(-(t - t1)/tau)
+    with K the static slope: by least squares from GATE_SKIP on, c0 + c1 vm_w + c2 e^(-(t-t1)/tau)
+    (linear for each tau of GATE_TAUS, the best tau kept); K a = c2 / (v_0 - v_1), K = c1 + K a,
+    a = K a / K. v_0 is vtune's mean over the 10 ns before the step, v_1 over the last 50 ns."""
+    data = os.path.join(spice.RUNDIR, "fit_gate.txt")
+    figs, _, st = spice.run("fit_gate", gate_deck(band, v0, data))
+    d = np.loadtxt(data)
+    os.remove(data)
+    t, vd, vt = d[:, 0], d[:, 1], d[:, 3]
+    tz = _crossings(t, vd, 0.0, +1)
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (vt[1:] + vt[:-1]) * np.diff(t))))
+
+    def mean_vt(a, b):
+        return (np.interp(b, t, cum) - np.interp(a, t, cum)) / (b - a)
+
+    def windows(a, b):
+        z = tz[(tz >= a) & (tz <= b)]
+        k = np.arange(0, len(z) - GATE_NPER, GATE_NPER)
+        za, zb = z[k], z[k + GATE_NPER]
+        return 0.5 * (za + zb) - GATE_T1, GATE_NPER / (zb - za), mean_vt(za, zb)
+
+    v_1 = mean_vt(t[-1] - 50e-9, t[-1])
+    zc = tz[(tz > GATE_T1) & (tz < GATE_T1 + GATE_CV_FIT[1] + 1e-9)]
+    tc, vc = 0.5 * (zc[:-1] + zc[1:]) - GATE_T1, mean_vt(zc[:-1], zc[1:]) - v_1
+    sel = (tc >= GATE_CV_FIT[0]) & (tc <= GATE_CV_FIT[1])
+    if np.count_nonzero(sel) < 20 or np.any(vc[sel] * np.sign(GATE_DV) >= 0):
+        raise spice.SimError("gate fit: vtune's settling after the step not seen")
+    tau_v = -1.0 / np.polyfit(tc[sel], np.log(np.abs(vc[sel])), 1)[0]
+    cvar = tau_v / r3 - c3
+    if not 0 < cvar < 2e-12:
+        raise spice.SimError(f"gate fit: vtune's capacitance {cvar * 1e15:.0f} fF (tau {tau_v * 1e9:.2f} ns)")
+    _, fpre, _ = windows(GATE_T1 - 10e-9, GATE_T1)
+    tw, fw, vw = windows(GATE_T1 + GATE_SKIP, t[-1])
+    if len(fpre) < 2 or len(tw) < 40:
+        raise spice.SimError(f"gate fit: too few frequency windows ({len(fpre)} before the step, "
+                             f"{len(tw)} after)")
+    v_0 = mean_vt(GATE_T1 - 10e-9, GATE_T1)
+    best = None
+    for tau in GATE_TAUS:
+        m = np.c_[np.ones_like(tw), vw, np.exp(-tw / tau)]
+        c = np.linalg.lstsq(m, fw, rcond=None)[0]
+        r = float(np.sum((m @ c - fw) ** 2))
+        if best is None or r < best[0]:
+            best = (r, tau, c)
+    r, tau, (c0, c1, c2) = best
+    if tau in (GATE_TAUS[0], GATE_TAUS[-1]):
+        raise spice.SimError(f"gate fit: tau at the end of its range ({tau * 1e9:.0f} ns)")
+    ka = c2 / (v_0 - v_1)
+    k = c1 + ka
+    share = ka / k
+    if not (k > 0 and 0 <= share < 0.5):
+        raise spice.SimError(f"gate fit: K {k / 1e6:.1f} MHz/V, share {share:.4f} (0 to 0.5 "
+                             f"expected)")
+    return {"osc.gate_share": share, "osc.gate_tau_s": tau, "lpf.cvar": cvar, "_tau_v": tau_v,
+            "_k": k, "_f0": float(np.mean(fpre)), "_v0": v_0, "_v1": v_1, "_rms": (r / len(fw)) ** 0.5,
+            "_band": band, "_windows": len(fw),
             "_points": int(spice.need(figs, "npts")), "_seconds": st["seconds"]}
 
 

@@ -107,15 +107,22 @@ def run_fits(band_choice=False):
         win = ex.submit(fit.window)
         pcw = ex.submit(fit.phase_check_width)
 
-        def chain():
+        def vmid_band():
             f = {}
             for j in osc:
                 f.update(j.result()[0])
             # the band nearest 4.8 GHz at vmid (mean of the grid points 0.85 and 0.95 V)
             i85, i95 = vts.index(0.85), vts.index(0.95)
-            band = min(f, key=lambda c: abs(0.5 * (f[c][i85] + f[c][i95]) - 4.8e9))
+            return min(f, key=lambda c: abs(0.5 * (f[c][i85] + f[c][i95]) - 4.8e9))
+
+        def chain():
+            band = vmid_band()
             return band, fit.chain_delay(band, pump.result()["hold.vmid"])
         chn = ex.submit(chain)
+        # the varactor gates' network and vtune's capacitance while the tank swings, in that band
+        # (the loop mode fits them again in the step case's band when it differs: fit_step_band)
+        gate = ex.submit(lambda: fit.gate_lag(vmid_band(), pump.result()["hold.vmid"],
+                                              lpf.result()["lpf.r3"], lpf.result()["lpf.c3"]))
 
         p = {"corner": spice.CORNER, "vdd": spice.VDD, "temp_c": spice.TEMP,
              "osc.vt": vts if band_choice else fit.VT_GRID}
@@ -165,9 +172,12 @@ def run_fits(band_choice=False):
             notes["chord_err"] = err
         notes["osc_points"], notes["osc_seconds"] = pts, secs
         notes["swing_min"] = min(swing)
-        for k, j in [("pump", pump), ("pfd", pfd), ("lpf", lpf), ("win", win), ("pc", pcw)]:
+        for k, j in [("pump", pump), ("pfd", pfd), ("lpf", lpf), ("win", win), ("pc", pcw), ("gate", gate)]:
             r = j.result()
             notes[k] = {a: b for a, b in r.items() if a.startswith("_")}
+            if k == "lpf":   # the not-oscillating AC value, a note: the gate fit's lpf.cvar is kept
+                notes[k]["_cvar_ac"] = r["lpf.cvar"]
+                r = {a: b for a, b in r.items() if a != "lpf.cvar"}
             p.update({a: b for a, b in r.items() if not a.startswith("_")})
         ready = {}
         for c, j in bias.items():
@@ -179,6 +189,8 @@ def run_fits(band_choice=False):
             ready[c] = max(r["ib_cp"], r["vmid"], r["vth_lo"], r["vth_hi"], r["vb_div"], t_tank)
         band, ch = chn.result()
         notes["chain"], notes["chain_band"] = ch, band
+        notes["gate_full"] = gate.result()
+        p["_gate_band"] = notes["gate_full"]["_band"]   # a note, never written (write_params)
         # the tank at 90 % of its swing: the oscillator's supply current (its tail) within 10 %
         # of its settled value, plus the tank's own start from a kick (chain deck)
         for c in ready:
@@ -204,9 +216,11 @@ def run_fits(band_choice=False):
 COMMENTS = {
     "osc.vt": "vtune grid, V",
     "osc.f.0": "oscillator frequency, Hz, band code N at each osc.vt: the oscillator fixture (vco "
-               "on its coil, bias, buf50 into 10 nF and 50 Ohm), cmldiv_a on the tank, kicked and "
-               "checked dividing; one "
-               "transient a point from its own operating point",
+               "on its coil, bias, buf50 into 10 nF and 50 Ohm), cmldiv_a on the tank loaded by "
+               "cmldiv_b, kicked and checked dividing; vtune through the filter's R3 from a held "
+               "vctrl, with the window comparator on it; one transient a point from its own "
+               "operating point, f against vtune's mean over the same window, carried to osc.vt "
+               "along the band's measured curve",
     "osc.start_s": "bias.ready_s plus the chain's first valid fb edge after the oscillator's kick",
     "div.delay_s": "tank zero crossing to fb rising edge through the whole chain (mean)",
     "cp.vc": "vctrl grid, V",
@@ -222,7 +236,14 @@ COMMENTS = {
                 "per unit offset (the bank drains ride on vctrl during a pulse)",
     "pfd.delay_s": "ref rising edge to up rising edge (vdd/2), at that offset",
     "lpf.r1": "R1, C1, C2, R3, C3 fitted to AC impedances of the cell (ports shorted and open)",
-    "lpf.cvar": "the oscillator's vtune input capacitance at vmid, AC at 1 MHz, not oscillating",
+    "lpf.cvar": "what the oscillator and the window comparator put on vtune while the tank swings: "
+                "vtune's settling through R3 (tau / lpf.r3 - lpf.c3) after a step of the filter's "
+                "input, the gate fit's deck (fit.gate_lag)",
+    "osc.gate_share": "the varactor gates' network (vco.h): the part of a vtune step's static change "
+                      "in f that follows with osc.gate_tau_s; one transient of the oscillator with "
+                      "its loop loads, the filter's input stepped -40 mV from vmid, in the step "
+                      "case's band (loop mode) or the band nearest 4.8 GHz at vmid",
+    "osc.gate_tau_s": "its time constant, s (the same fit)",
     "cp.cout": "the idle pump's (design code) and the off hold switch's capacitance on vctrl at vmid, "
                "mean over 3 to 300 MHz of an AC run; the model adds it to lpf.c2",
     "hold.ron": "hold switch alone, on, between vmid and vmid + 10 mV (DC)",
@@ -250,9 +271,9 @@ def write_params(path, p, extra_comment=""):
     order = ["corner", "vdd", "temp_c", "osc.vt"] + [f"osc.f.{c}" for c in range(32)] + [
         "osc.start_s", "div.delay_s", "cp.vc", "cp.iup", "cp.idn", "cp.code_fit", "cp.code_gain",
         "cp.leak", "cp.share", "pfd.reset_s", "pfd.offset_s", "pfd.delay_s", "lpf.r1", "lpf.c1", "lpf.c2",
-        "lpf.r3", "lpf.c3", "lpf.cvar", "cp.cout", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
+        "lpf.r3", "lpf.c3", "lpf.cvar", "osc.gate_share", "osc.gate_tau_s", "cp.cout", "hold.ron", "hold.vmid", "win.lo_fall", "win.lo_rise",
         "win.hi_rise", "win.hi_fall", "win.delay_s", "bias.ready_s", "pc.width_s"]
-    keys = [k for k in order if k in p] + sorted(k for k in p if k not in order)
+    keys = [k for k in order if k in p] + sorted(k for k in p if k not in order and not k.startswith("_"))
     with open(path, "w") as f:
         f.write(f"# generated by benches/modelbench.py at corner {spice.CORNER}; every value "
                 f"simulated at this corner\n")
@@ -275,11 +296,31 @@ def fit_band_choice():
 
 def fit_step_band(p, band):
     """The step case's band on the whole vtune grid (its own osc.vt.BAND), so that the model's
-    step runs on measured points about the lock point, not on the band choice's chord."""
-    f, st = fit.osc_curves([band], fit.VT_GRID, "fit_osc_step")
-    p[f"osc.vt.{band}"] = fit.VT_GRID
-    p[f"osc.f.{band}"] = f[band]
-    spice.log(f"fit: band {band} on the whole grid, {st['points']} points in {st['seconds']:.0f} s")
+    step runs on measured points about the lock point, not on the band choice's chord; and the
+    varactor gates' network and vtune's capacitance again in that band when run_fits took them in
+    another (two processes at once)."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        osc = ex.submit(fit.osc_curves, [band], fit.VT_GRID, "fit_osc_step")
+        gate = None
+        if p["_gate_band"] != band:
+            gate = ex.submit(fit.gate_lag, band, p["hold.vmid"], p["lpf.r3"], p["lpf.c3"])
+        f, st = osc.result()
+        p[f"osc.vt.{band}"] = fit.VT_GRID
+        p[f"osc.f.{band}"] = f[band]
+        spice.log(f"fit: band {band} on the whole grid, {st['points']} points in {st['seconds']:.0f} s")
+        if gate:
+            g = gate.result()
+            p.update({a: b for a, b in g.items() if not a.startswith("_")})
+            p["_gate_band"] = band
+            _log_gate(g)
+
+
+def _log_gate(g):
+    spice.log(f"fit: varactor gates in band {g['_band']} from vtune {g['_v0']:.4f} V (40 mV step): "
+              f"share {g['osc.gate_share']:.4f}, tau {g['osc.gate_tau_s'] * 1e9:.0f} ns, static slope "
+              f"{g['_k'] / 1e6:.1f} MHz/V, fit rms {g['_rms'] / 1e3:.1f} kHz over {g['_windows']} "
+              f"windows; vtune's capacitance while oscillating {g['lpf.cvar'] * 1e15:.1f} fF (R3 "
+              f"settling {g['_tau_v'] * 1e9:.3f} ns); {g['_points']} points in {g['_seconds']:.0f} s")
 
 
 def _log_notes(p, n):
@@ -308,6 +349,9 @@ def _log_notes(p, n):
               f"{d['_offset_held'] * 1e12:.2f} ps with vctrl held; on the real filter "
               f"{d['_slope_filter'] * 1e6:.1f} uA and {p['pfd.offset_s'] * 1e12:.2f} ps (cp.share {p['cp.share']:.3f})")
     spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")
+    spice.log(f"fit: the oscillator's vtune input not oscillating (AC, 1 MHz, band 16, no comparator) "
+              f"{n['lpf']['_cvar_ac'] * 1e15:.1f} fF; the model takes the oscillating value below")
+    _log_gate(n["gate_full"])
     cmin, cmax = n["lpf"]["_cp_cout_span_f"]
     spice.log(f"fit: the idle pump and hold switch on vctrl: {p['cp.cout'] * 1e15:.1f} fF (from "
               f"{cmin * 1e15:.1f} to {cmax * 1e15:.1f} fF over 3 to 300 MHz), added to C2 "

@@ -8,8 +8,8 @@
 // Between two events the pump current is constant, or, while a pump switch is on, linear in
 // vctrl about its value at the interval's start (Iup and Idn depend on vctrl; re-linearised whenever
 // vctrl may have moved dv_pump); the filter advances exactly (lpf.h) and the oscillator's phase is
-// integrated on the filter's vtune(t) (vco.h); an fb crossing inside an interval is found by Newton
-// on that integral and becomes an event.
+// integrated on the filter's vtune(t), with the varactor gates' slow bias (vco.h); an fb crossing
+// inside an interval is found by Newton on that integral and becomes an event.
 #pragma once
 #include <cmath>
 #include <functional>
@@ -124,6 +124,7 @@ struct Loop {
     }
     det.calibrate(cp, hs.vmid, code, tref);
     if (!cfg.cold) lpf.x = {hs.vmid, hs.vmid, hs.vmid};
+    osc.vs = lpf.vt();  // the varactor gates at rest on the filter's starting vtune
     push(cfg.t_first_ref, REF);
     push(cfg.osc_start < 0 ? osc.start_s : cfg.osc_start, OSC_START);
     stop_time = cfg.tend;
@@ -175,6 +176,7 @@ struct Loop {
         double dphi = osc.phase(tr, h);
         if (div.phase + dphi >= Divider::N) {
           double tau = osc.time_to(tr, Divider::N - div.phase, h);
+          osc.advance(tr, tau);
           lpf.advance(tr, tau);
           t += tau;
           div.phase = 0;
@@ -184,6 +186,7 @@ struct Loop {
         }
         div.phase += dphi;
       }
+      osc.advance(tr, h);  // the varactor gates follow vtune whether or not the tank runs
       lpf.advance(tr, h);
       t += h;
       sense();
