@@ -8,13 +8,16 @@ written). Nothing is typed in.
 
   osc_curves(codes)   osc.f.N on the grid osc.vt: the oscillator with its real loads (the
                       oscillator fixture: vco on top/coil.sp, bias, buf50 into 10 nF and 50 Ohm;
-                      cmldiv_a on the tank, kicked
-                      so that it divides; checked dividing at every point). One short transient a
-                      point, each from its own operating point, so the varactors' gate bias is
-                      settled (a vtune step inside one transient settles with about 18 ns through
-                      the varactor bias ladder, far longer than the measurement). The frequency is
-                      the mean over 2 x N_HALF periods after T_SKIP; the two halves must agree
-                      within 0.05 %.
+                      cmldiv_a on the tank loaded by cmldiv_b, kicked so that it divides; checked
+                      dividing at every point; vtune through the filter cell's R3 from a held
+                      vctrl, with the window comparator on it, as in the loop). One short
+                      transient a point, each from its own operating point, so the varactors' gate
+                      bias is at rest. The frequency is the mean over 2 x N_HALF periods after
+                      T_SKIP, the two halves agreeing within 0.05 %, read against vtune's mean over
+                      the same window and carried to the grid point along the band's curve.
+  gate_lag(band, v0)  osc.gate_share, osc.gate_tau_s (the varactor gates' bias network, vco.h) and
+                      lpf.cvar (vtune's capacitance while the tank swings) from one vtune step of
+                      the same oscillator.
   bias_ready()        bias.ready_s, and the three starts it is the slowest of (10 ns and 10 us
                       supply ramps, pd release), on the bias cell with its real receivers.
   chain_delay(band)   div.delay_s and the time from the oscillator's kick to the first valid fb
@@ -86,9 +89,9 @@ def osc_fixture(vt="0.9", tank_kick=True, loop_loads=False):
     filter cell's R3 with only C3 and the window comparator's inputs on it, as in the loop; and
     cmldiv_a loaded by cmldiv_b, as in the chain. The tank's swing drives a ripple of about 35 mV
     pp onto vtune through the varactors, and the oscillator runs 3.4 MHz lower at the same mean
-    vtune than on an ideal source; cmldiv_b moves it 0.8 MHz more (band 15 at tt, 4.80775 GHz on
-    an ideal 0.9 V, 4.80398 with these loads; the design notes' incoming record of this model's
-    varactor network). The deck then reads vtune as its mean over the measuring window."""
+    vtune than on an ideal source; cmldiv_b moves it 0.8 MHz more, the comparator 0.4 MHz back
+    (band 15 at tt, 4.80775 GHz on an ideal 0.9 V, 4.80398 with these loads: scratch decks, 23
+    Dec). The deck then reads vtune as its mean over the measuring window."""
     vdd = spice.VDD
     s = f""".include {spice.top('benches/fixtures/oscillator.sp')}
 Vvdd vdd 0 {vdd}
@@ -393,7 +396,8 @@ def chain_delay(band, vt):
 # ---------------------------------------------------------------- the varactor gates' network
 GATE_T1 = 20e-9        # the vtune step: after the start (3 ns) and the first settling of vtune's mean
 GATE_DV = -0.04        # step of the filter's input, V: about the loop step's peak vtune deviation
-GATE_SPAN = 0.3e-6     # watched after the step: half the gates' time constant (0.55 us at tt)
+GATE_SPAN = 0.3e-6     # watched after the step: the part of a step's response the loop sees (the
+                       # relaxation is not one exponential: 0.6 us gave a 0.061, tau 1.38 us at tt)
 GATE_SKIP = 5e-9       # the fit starts this long after the step (its 1 ns ramp and the gates' 5 kOhm)
 GATE_NPER = 12         # tank periods a frequency window
 GATE_CV_FIT = (2e-9, 20e-9)   # vtune's settling through R3 (tau about 5.7 ns at tt) fitted here
@@ -421,8 +425,9 @@ def gate_lag(band, v0, r3, c3):
     lpf.cvar: what the oscillator and the window comparator put on vtune while the tank swings.
     With the filter's input held by the source, vtune's mean (over each tank period) settles
     through R3 alone: vm - v_1 = e^(-t/tau_v), fitted over GATE_CV_FIT; C = tau_v / R3, less the
-    filter's own C3 (R3 and C3 from filter_ac). The not-oscillating AC value at 1 MHz
-    (filter_ac) read 305 fF at tt, band 16, without the comparator; this reads 353 fF in band 15.
+    filter's own C3 (R3 and C3 from filter_ac). At tt (loop bench, 23 Dec 01:52, commit 46069b6)
+    the not-oscillating AC value at 1 MHz (filter_ac: band 16, no comparator) read 305.2 fF, this
+    353.0 fF in band 15.
 
     The gates: in
     windows of GATE_NPER tank periods: f_w and vtune's mean vm_w (vtune settles through R3 in

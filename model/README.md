@@ -26,18 +26,35 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 | `params.h` | parameter file | `key = v1 v2 ...` lines; `get`/`vec` fail naming a missing key; piecewise-linear `interp` |
 | `pfd.h` | detector | a ref edge sets up, an fb edge sets dn; both set: both clear `pfd.reset_s` later; inputs delayed `pfd.delay_s`; `hold` clears it. The measured `pfd.offset_s` is reproduced by a skew of one input: skew = e0 − offset, e0 the zero-charge offset of the model's own pump (mismatch, reset pulse, leak) at vmid |
 | `cp.h` | pump | I = leak + share·(up·Iup(vc)·k − dn·Idn(vc)·k), k = code_gain[code]/code_gain[code_fit], share = `cp.share`, the part of a pulse's charge that stays on the real filter (the bank drains ride on vctrl during a pulse and take the rest back to dump); past the table the current falls linearly to zero at its rail |
-| `lpf.h` | filter, what the pump and hold switch hang on vctrl, hold switch's conductance | (C2 + Co) vc' = I + gh(vmid − vc) − (vc − vz)/R1 − (vc − vt)/R3; C1 vz' = (vc − vz)/R1; C3 vt' = (vc − vt)/R3, C3 = lpf.c3 + lpf.cvar; Co = `cp.cout`, the idle pump's and hold switch's capacitance on vctrl. Exact advance in the modes of the symmetric C^−½ G C^−½: z(t) = e^(−μt) z0 + t φ1(−μt) w, ∫z = t φ1 z0 + t² φ2 w |
+| `lpf.h` | filter, what the pump and hold switch hang on vctrl, hold switch's conductance | (C2 + Co) vc' = I + gh(vmid − vc) − (vc − vz)/R1 − (vc − vt)/R3; C1 vz' = (vc − vz)/R1; C3 vt' = (vc − vt)/R3, C3 = lpf.c3 + lpf.cvar (lpf.cvar: what the oscillator and the window comparator put on vtune while the tank swings); Co = `cp.cout`, the idle pump's and hold switch's capacitance on vctrl. Exact advance in the modes of the symmetric C^−½ G C^−½: z(t) = e^(−μt) z0 + t φ1(−μt) w, ∫z = t φ1 z0 + t² φ2 w |
 | `hold.h` | hold switch | gh = 1/hold.ron to hold.vmid while hold = 1 |
-| `vco.h` | oscillator | f(band, vtune) piecewise linear on the fitted grid (`osc.vt`, or a band's own `osc.vt.B`); Kvco at v = (f(v+0.05) − f(v−0.05))/0.1; phase += ∫ f(vtune(t)) dt on the filter's exact vtune(t), cut into pieces of at most 0.5 mV of vtune, each at the exact mean vtune of its piece |
+| `vco.h` | oscillator, with the varactor gates' bias network | f = F(band, vtune − a (vtune − vs)), τ vs' = vtune − vs (a = `osc.gate_share`, τ = `osc.gate_tau_s`): a vtune step moves f at once by (1 − a) of its static change, the rest follows with τ (the gates relax to their ladder taps through 100 kΩ onto 2 pF). F(band, v) piecewise linear on the fitted grid (`osc.vt`, or a band's own `osc.vt.B`); Kvco at v = (F(v+0.05) − F(v−0.05))/0.1; phase += ∫ f dt on the filter's exact vtune(t), cut into pieces of at most 0.5 mV of vtune, each at the exact mean vtune of its piece with vs relaxing toward it exactly (vs(h) = vm + (vs0 − vm) e^(−h/τ)) and f at the piece's exact mean of vtune − a (vtune − vs) |
 | `div.h` | dividers | fb rising edge `div.delay_s` after the phase passes each 32 cycles; fb_half toggles on each fb edge |
 | `win.h` | window comparator | win_lo sets below win.lo_fall, clears above win.lo_rise; win_hi sets above win.hi_rise, clears below win.hi_fall; outputs win.delay_s after the decision |
 | `pc.h` | phase check latch | pe_wide set when up or dn is still high pc.width_s after it rose; cleared while pe_clr is high |
 | `logic.h`, `logic.cpp` | logic | the Verilated pll_ctrl: clk = ref/2 (toggles on each reference edge), fb_half, win_lo, win_hi, pe_wide in; band, hold, icp, lock, pe_clr out |
 | `loop.h` | the loop | a priority queue of events: reference edges (which may stop and return: see "Reference stop" below), fb edges, the detector's delayed inputs and reset, phase-check times, comparator outputs, oscillator start. Between events the pump current is constant, or, while a switch is on, linear in vctrl about the interval's start (re-linearised every 5 mV of vctrl), which the exact advance takes as a conductance; an fb crossing inside an interval is found by Newton on the exact phase integral |
 | `judge.h` | the figures' checks | phase error e_k = nearest fb edge − reference edge; frequency error over 16 fb periods; settled value = mean of the last 64 cycles |
-| `ac.h` | linear loop, noise | G(s) = Icp/(2π)·Z(s)·2πKvco/(N s)·e^(−s Tref/2), Z, H1, H3 from the nodal matrix of lpf.h; closed-loop transfer of each noise source |
+| `ac.h` | linear loop, noise | G(s) = Icp/(2π)·Z(s)·2πK(s)/(N s)·e^(−s Tref/2), K(s) = Kvco (1 + s (1 − a) τ)/(1 + s τ) (the gates' network of vco.h), Z, H1, H3 from the nodal matrix of lpf.h; closed-loop transfer of each noise source |
 | `main.cpp` | command line | the cases below |
-| `selftest.cpp` | checks | filter against Runge-Kutta at 10 fs steps; phase integral against a fine trapezoid sum; Z(s) against the hand formula |
+| `selftest.cpp` | checks | filter against Runge-Kutta at 10 fs steps; phase integral (with the gates' network at a = 0.3, τ = 20 ns, vs by Runge-Kutta alongside) against a fine trapezoid sum; the gates' network alone after a step on a held vtune against its closed form; Z(s) against the hand formula |
+
+## The oscillator's fit (benches/fit.py)
+
+- **f(band, vtune)** (`osc_curves`): one short transient a point from its operating point, the
+  oscillator with its loop loads: vtune through the filter cell's R3 from a held vctrl, the window
+  comparator on vtune, cmldiv_b on cmldiv_a. The tank drives a ripple of about 35 mV pp onto
+  vtune through the varactors, and the oscillator runs 3.4 MHz lower at the same mean vtune than
+  on an ideal source (band 15, tt); each point is read against vtune's mean over its own window
+  and carried to the grid point along the band's measured curve.
+- **The gates' network and vtune's capacitance** (`gate_lag`): one transient of the same
+  oscillator, the filter's input stepped −40 mV from vmid, watched 0.3 µs (80 000 points, 77 s at
+  tt). f in windows of 12 tank periods against vtune's mean vm in the same window: f = c0 + c1 vm
+  + c2 e^(−t/τ) by least squares (τ the best of a log grid), K a = c2/(v0 − v1), K = c1 + K a,
+  a = K a / K; lpf.cvar = τ_v / R3 − C3 from vtune's settling through R3 (τ_v, 2 to 20 ns). In
+  the step case's band (loop mode) or the band nearest 4.8 GHz at vmid (model mode). The
+  relaxation is not one exponential: over 0.6 µs the same fit reads a = 0.061, τ = 1.38 µs (tt,
+  band 15); the 0.3 µs fit describes the part of a step's response that the loop sees.
 
 Accuracy: the filter advance is exact (the self-test's worst difference against a 10 fs
 Runge-Kutta run is below 1e-12 V); the phase integral's error is zero where f is linear in vtune
