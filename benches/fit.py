@@ -125,7 +125,11 @@ def _band_alters(code):
 def osc_deck(codes, vts, tag):
     lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}", coil=False)
              + osc_fixture(loop_loads=True),
-             ".options method=trap reltol=1e-4", ".control", "set num_threads=1"]
+             ".options method=trap reltol=1e-4",
+             "* with vtune on the filter cell the operating point's gmin stepping fails at every point at",
+             "* fast, and source stepping with its default steps at some (then ngspice's transient op",
+             "* ran on for over 10 minutes; optran's 1 ns left vtune 91 mV off): 50 source steps",
+             ".options srcsteps=50", ".control", "set num_threads=1"]
     n1, n2, n3 = 1, 1 + N_HALF, 1 + 2 * N_HALF
     for c in codes:
         lines += _band_alters(c)
@@ -297,7 +301,7 @@ def chain_deck(band, vt, data, tstop):
             "Xtfb vdd 0 fb fbh_q tspcdiv\nXbfb vdd 0 fbh_q fb_half clkbuf\nCpfd fb 0 5f\n"
             "Ikb 0 d4p PULSE(0 1u 20p 1p 1p 20p 1)\n"
             ".options method=trap reltol=1e-4\n.options srcsteps=50\n"
-            ".control\nset num_threads=1\noptran 1 1 1 10p 1n 0\n" +
+            ".control\nset num_threads=1\n" +
             "\n".join(_band_alters(band)) + "\n" +
             f"tran {TSTEP} {tstop:.4e} 0 {TSTEP}\n"
             "let npts = length(time)\n"
@@ -409,11 +413,12 @@ def gate_deck(band, v0, data):
     vt = f"pwl(0 {v0} {GATE_T1:.4e} {v0} {GATE_T1 + 1e-9:.4e} {v0 + GATE_DV})"
     return (_head(f"fit: the varactor gates' bias network, a vtune step in band {band}", coil=False)
             + osc_fixture(vt, loop_loads=True) +
-            ".options method=trap reltol=1e-4\n.control\nset num_threads=1\n" +
+            ".options method=trap reltol=1e-4\n.options srcsteps=50\n"
+            ".control\nset num_threads=1\n" +
             "\n".join(_band_alters(band)) + "\n" +
             f"tran {TSTEP} {tstop:.4e} 0 {TSTEP}\n"
             "let npts = length(time)\nlet vd = v(tankp) - v(tankn)\n"
-            f"wrdata {data} vd v(vtune)\n"
+            f"wrdata {data} vd v(vtune) v(xosc.xvco.vb1) v(xosc.xvco.vb2) v(xosc.xvco.vb3)\n"
             'echo "npts = $&npts"\n.endc\n.end\n')
 
 
@@ -442,11 +447,17 @@ def gate_lag(band, v0, r3, c3):
     d = np.loadtxt(data)
     os.remove(data)
     t, vd, vt = d[:, 0], d[:, 1], d[:, 3]
+    vbs = [d[:, 5], d[:, 7], d[:, 9]]
     tz = _crossings(t, vd, 0.0, +1)
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (vt[1:] + vt[:-1]) * np.diff(t))))
 
-    def mean_vt(a, b):
-        return (np.interp(b, t, cum) - np.interp(a, t, cum)) / (b - a)
+    def cumulative(y):
+        return np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    cum = cumulative(vt)
+    cum_vb = [cumulative(y) for y in vbs]
+
+    def mean_vt(a, b, c=None):
+        c = cum if c is None else c
+        return (np.interp(b, t, c) - np.interp(a, t, c)) / (b - a)
 
     def windows(a, b):
         z = tz[(tz >= a) & (tz <= b)]
@@ -470,16 +481,26 @@ def gate_lag(band, v0, r3, c3):
         raise spice.SimError(f"gate fit: too few frequency windows ({len(fpre)} before the step, "
                              f"{len(tw)} after)")
     v_0 = mean_vt(GATE_T1 - 10e-9, GATE_T1)
+    # tau from the gate bias nodes themselves (each vb_k = b_k + c_k e^(-t/tau), one tau for the
+    # three, least squares over the same windows): the frequency alone cannot separate tau from a
+    # where the slow part is small against its noise (fast_hot: rms 13.44 to 13.50 kHz for tau
+    # 0.3 to 10 us)
+    za = tz[(tz >= GATE_T1 + GATE_SKIP)]
+    za = za[np.arange(0, len(za) - GATE_NPER, GATE_NPER)]
+    zb = za + GATE_NPER / fw[:len(za)]
+    yb = [mean_vt(za, zb, c) for c in cum_vb]
     best = None
     for tau in GATE_TAUS:
-        m = np.c_[np.ones_like(tw), vw, np.exp(-tw / tau)]
-        c = np.linalg.lstsq(m, fw, rcond=None)[0]
-        r = float(np.sum((m @ c - fw) ** 2))
+        m = np.c_[np.ones_like(za), np.exp(-(za - GATE_T1) / tau)]
+        r = sum(float(np.sum((m @ np.linalg.lstsq(m, y, rcond=None)[0] - y) ** 2)) for y in yb)
         if best is None or r < best[0]:
-            best = (r, tau, c)
-    r, tau, (c0, c1, c2) = best
+            best = (r, tau)
+    tau = best[1]
     if tau in (GATE_TAUS[0], GATE_TAUS[-1]):
-        raise spice.SimError(f"gate fit: tau at the end of its range ({tau * 1e9:.0f} ns)")
+        raise spice.SimError(f"gate fit: the gate nodes' tau at the end of its range ({tau * 1e9:.0f} ns)")
+    m = np.c_[np.ones_like(tw), vw, np.exp(-tw / tau)]
+    c0, c1, c2 = np.linalg.lstsq(m, fw, rcond=None)[0]
+    r = float(np.sum((m @ np.array([c0, c1, c2]) - fw) ** 2))
     ka = c2 / (v_0 - v_1)
     k = c1 + ka
     share = ka / k
