@@ -405,7 +405,8 @@ GATE_SPAN = 0.3e-6     # watched after the step: the part of a step's response t
 GATE_SKIP = 5e-9       # the fit starts this long after the step (its 1 ns ramp and the gates' 5 kOhm)
 GATE_NPER = 12         # tank periods a frequency window
 GATE_CV_FIT = (2e-9, 20e-9)   # vtune's settling through R3 (tau about 5.7 ns at tt) fitted here
-GATE_TAUS = np.geomspace(30e-9, 3e-6, 400)   # tau candidates (the best by least squares)
+GATE_TAUS = np.geomspace(30e-9, 3e-6, 400)   # tau candidates (the best by least squares; the
+                                             # long end taken where the watch cannot fix tau)
 
 
 def gate_deck(band, v0, data):
@@ -439,9 +440,11 @@ def gate_lag(band, v0, r3, c3):
     about 30 ns, faster than the gates; the model's vtune does so in its filter). vco.h's equation
     for a step of vtune from v_0 to v_1, the gates relaxing from v_0, gives after the step
       f_w = F(v_1) + K (1 - a) (vm_w - v_1) + K a (v_0 - v_1) e^(-(t - t1)/tau)
-    with K the static slope: by least squares from GATE_SKIP on, c0 + c1 vm_w + c2 e^(-(t-t1)/tau)
-    (linear for each tau of GATE_TAUS, the best tau kept); K a = c2 / (v_0 - v_1), K = c1 + K a,
-    a = K a / K. v_0 is vtune's mean over the 10 ns before the step, v_1 over the last 50 ns."""
+    with K the static slope. tau from the gate bias nodes vb1..vb3 (their means over the same
+    windows, b_k + c_k e^(-(t-t1)/tau), one tau for the three, the best of GATE_TAUS); then by
+    least squares from GATE_SKIP on, f_w = c0 + c1 vm_w + c2 e^(-(t-t1)/tau): K a = c2 / (v_0 -
+    v_1), K = c1 + K a, a = K a / K. v_0 is vtune's mean over the 10 ns before the step, v_1 over
+    the last 50 ns."""
     data = os.path.join(spice.RUNDIR, "fit_gate.txt")
     figs, _, st = spice.run("fit_gate", gate_deck(band, v0, data))
     d = np.loadtxt(data)
@@ -496,18 +499,24 @@ def gate_lag(band, v0, r3, c3):
         if best is None or r < best[0]:
             best = (r, tau)
     tau = best[1]
-    if tau in (GATE_TAUS[0], GATE_TAUS[-1]):
-        raise spice.SimError(f"gate fit: the gate nodes' tau at the end of its range ({tau * 1e9:.0f} ns)")
+    if tau == GATE_TAUS[0]:
+        raise spice.SimError(f"gate fit: the gate nodes' tau at the short end of its range ({tau * 1e9:.0f} ns)")
+    # Where the gates relax far slower than the watch (slow_cold, band 9: the best tau at the long
+    # end, 3 us), the watch fixes only a / tau, and a fitted with tau at the end read 0.315 (an
+    # immediate response of 0.685 of the static slope, against the grid's own): the block is then
+    # left out at that corner (a = 0, the model's oscillator as before it) and the log says so.
+    tau_at_end = tau == GATE_TAUS[-1]
     m = np.c_[np.ones_like(tw), vw, np.exp(-tw / tau)]
     c0, c1, c2 = np.linalg.lstsq(m, fw, rcond=None)[0]
     r = float(np.sum((m @ np.array([c0, c1, c2]) - fw) ** 2))
     ka = c2 / (v_0 - v_1)
     k = c1 + ka
-    share = ka / k
+    share = 0.0 if tau_at_end else ka / k
     if not (k > 0 and 0 <= share < 0.5):
         raise spice.SimError(f"gate fit: K {k / 1e6:.1f} MHz/V, share {share:.4f} (0 to 0.5 "
                              f"expected)")
     return {"osc.gate_share": share, "osc.gate_tau_s": tau, "lpf.cvar": cvar, "_tau_v": tau_v,
+            "_tau_at_end": tau_at_end,
             "_k": k, "_f0": float(np.mean(fpre)), "_v0": v_0, "_v1": v_1, "_rms": (r / len(fw)) ** 0.5,
             "_band": band, "_windows": len(fw),
             "_points": int(spice.need(figs, "npts")), "_seconds": st["seconds"]}

@@ -321,6 +321,9 @@ def _log_gate(g):
               f"{g['_k'] / 1e6:.1f} MHz/V, fit rms {g['_rms'] / 1e3:.1f} kHz over {g['_windows']} "
               f"windows; vtune's capacitance while oscillating {g['lpf.cvar'] * 1e15:.1f} fF (R3 "
               f"settling {g['_tau_v'] * 1e9:.3f} ns); {g['_points']} points in {g['_seconds']:.0f} s")
+    if g["_tau_at_end"]:
+        spice.log("fit: the gate nodes relax slower than the 0.3 us watch can resolve (tau at the long "
+                  "end of the fit's range): the gates' block is left out here, osc.gate_share = 0")
 
 
 def _log_notes(p, n):

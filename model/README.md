@@ -48,13 +48,17 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
   on an ideal source (band 15, tt); each point is read against vtune's mean over its own window
   and carried to the grid point along the band's measured curve.
 - **The gates' network and vtune's capacitance** (`gate_lag`): one transient of the same
-  oscillator, the filter's input stepped −40 mV from vmid, watched 0.3 µs (80 000 points, 77 s at
-  tt). f in windows of 12 tank periods against vtune's mean vm in the same window: f = c0 + c1 vm
-  + c2 e^(−t/τ) by least squares (τ the best of a log grid), K a = c2/(v0 − v1), K = c1 + K a,
-  a = K a / K; lpf.cvar = τ_v / R3 − C3 from vtune's settling through R3 (τ_v, 2 to 20 ns). In
-  the step case's band (loop mode) or the band nearest 4.8 GHz at vmid (model mode). The
-  relaxation is not one exponential: over 0.6 µs the same fit reads a = 0.061, τ = 1.38 µs (tt,
-  band 15); the 0.3 µs fit describes the part of a step's response that the loop sees.
+  oscillator, the filter's input stepped −40 mV from vmid, watched 0.3 µs (80 000 points, about
+  80 s at tt). τ from the gate bias nodes vb1..vb3 (their means over windows of 12 tank periods,
+  b_k + c_k e^(−t/τ), one τ for the three); then f in the same windows against vtune's mean vm:
+  f = c0 + c1 vm + c2 e^(−t/τ) by least squares, K a = c2/(v0 − v1), K = c1 + K a, a = K a / K;
+  lpf.cvar = τ_v / R3 − C3 from vtune's settling through R3 (τ_v, 2 to 20 ns). In the step case's
+  band (loop mode) or the band nearest 4.8 GHz at vmid (model mode). τ from the frequency alone
+  was tried first: at tt it read 946 ns over 0.3 µs and 1.38 µs over 0.6 µs, and at fast_hot the
+  frequency's residual hardly changed for τ from 0.3 to 10 µs (13.44 to 13.50 kHz), so τ could
+  not be told from a; the gate nodes' own relaxation can. Where even they relax slower than the
+  watch resolves (τ at the long end of the range, 3 µs: slow_cold), the block is left out at that
+  corner (a = 0) and the fit's log says so.
 
 Accuracy: the filter advance is exact (the self-test's worst difference against a 10 fs
 Runge-Kutta run is below 1e-12 V); the phase integral's error is zero where f is linear in vtune

@@ -68,18 +68,39 @@ Fits (benches/fit.py):
   0.2 MHz above its value at 20 ns; the transistor loop's oscillator sits 0.57 MHz below the new
   grid (about 5 mV of vtune; cause not found).
 - `gate_lag` (new deck `fit_gate`): the same oscillator, the filter's input stepped -40 mV from
-  vmid at 20 ns, watched 0.3 us: 80 025 points, 77 s at tt (loop bench, 01:52), one process, in the
-  fits' pool (model mode, the band nearest 4.8 GHz at vmid) and again beside the step band's grid
-  when the step band differs (loop mode). f in windows of 12 tank periods, vm vtune's mean in the
-  same window; f = c0 + c1 vm + c2 e^(-t/tau) by least squares from 5 ns after the step (tau the
-  best of a log grid, 30 ns to 3 us), K a = c2 / (v0 - v1), K = c1 + K a, a = K a / K.
-  lpf.cvar = tau_v / R3 - C3 from vtune's settling (2 to 20 ns). At tt, band 15: a = 0.0444,
-  tau = 946 ns, K 121.8 MHz/V, rms 3.6 kHz over 117 windows; lpf.cvar 353.0 fF.
+  vmid at 20 ns, watched 0.3 us: 80 025 points, 77 to 82 s (tt, fast_hot, slow_cold), one process,
+  in the fits' pool (model mode, the band nearest 4.8 GHz at vmid) and again beside the step band's
+  grid when the step band differs (loop mode). tau from the gate bias nodes vb1..vb3 (means over
+  windows of 12 tank periods, b_k + c_k e^(-t/tau), one tau for the three); f in the same windows
+  against vtune's mean vm: f = c0 + c1 vm + c2 e^(-t/tau) by least squares from 5 ns after the
+  step, K a = c2 / (v0 - v1), K = c1 + K a, a = K a / K. lpf.cvar = tau_v / R3 - C3 from vtune's
+  settling (2 to 20 ns). At tt, band 15 (commit a21df3f's rule, scratch on the tt netlist): a =
+  0.0860, tau = 2.10 us, K 127.4 MHz/V, rms 3.6 kHz over 117 windows; lpf.cvar 353.0 fF. At
+  fast_hot, band 22: a 0.0196, tau 0.99 us, lpf.cvar 380.7 fF.
 
 Design failures while fitting:
 - **A first gate fit read tau = 64 ns** (f alone against time, from 20 ns after the step): vtune's
   mean was still settling through R3 (0.8 mV left at 20 ns), and f follows it. Fix: vm of each
   window as a regressor (c1 vm), fit from 5 ns.
+- **tau from the frequency alone (46069b6, the tt loop bench's run)**: at tt 946 ns and a =
+  0.0444 over 0.3 us, but at fast_hot the frequency's residual moved only from 13.50 to 13.44 kHz
+  for tau 0.3 to 10 us (noise 13 kHz a window against tt's 3.6), and the fit stopped at the end of
+  its range: the model bench would have failed there. Fix (a21df3f): tau from the gate nodes'
+  own relaxation, a from the frequency with that tau. On the tt transistor step the two give
+  10.06 and 10.09 % (the model's step recomputed on the 01:52 run's parameters with the new a, tau).
+- **At slow_cold the gate nodes' tau reached the end of its range too** (3 us, band 9, scratch on
+  the CI start's slow_cold netlist, 03:04): they relax far slower than the 0.3 us watch shows,
+  which then fixes only a / tau; a fitted with tau at the end read 0.315 (K 197 MHz/V against the
+  grid's 147), which would have cut the model's loop gain at its bandwidth by a third. Rule
+  (commit after a21df3f): where tau lies at the long end the block is left out at that corner
+  (osc.gate_share = 0, the oscillator as before) and the log says so; the short end still fails.
+  Open: a watch that resolves slow_cold's tau, or tau from a cheaper deck of the gate network.
+- **The oscillator decks' operating point at fast**: with vtune on the filter cell, gmin stepping
+  failed at every point and source stepping (default steps) at band 24, 1.25 V; ngspice's
+  transient op then ran for over 10 minutes (scratch fit at fast, 02:42). optran (1 ns) instead
+  left vtune at 1.159 V for the 1.25 V point and the two half-windows 0.11 % apart (the fit's
+  settle check stopped it). Fix: 50 source steps, no optran: the point converges (op decks at fast,
+  02:52); the tt decks converged before without them, so the tt figures stand.
 - **The relaxation is not one exponential**: the same deck watched 0.6 us reads a = 0.061, tau =
   1.38 us (0.3 us: 0.044, 946 ns; ideal source over 1 us: 0.039, 610 ns). Kept at 0.3 us: the
   part of a step's response the loop sees, at a quarter of the cost. On the tt step the two fits
