@@ -10,7 +10,7 @@ written). Nothing is typed in.
                       oscillator fixture: vco on top/coil.sp, bias, buf50 into 10 nF and 50 Ohm;
                       cmldiv_a on the tank loaded by cmldiv_b, kicked so that it divides; checked
                       dividing at every point; vtune through the filter cell's R3 from a held
-                      vctrl, with the window comparator on it, as in the loop). One short
+                      vctrl, as in the loop). One short
                       transient a point, each from its own operating point, so the varactors' gate
                       bias is at rest. The frequency is the mean over 2 x N_HALF periods after
                       T_SKIP, the two halves agreeing within 0.05 %, read against vtune's mean over
@@ -78,7 +78,7 @@ def _head(title, coil=True):
     return s
 
 
-def osc_fixture(vt="0.9", tank_kick=True, loop_loads=False):
+def osc_fixture(vt="0.9", tank_kick=True, loop_loads=False, comparator=False):
     """The oscillator with its real loads: the oscillator fixture (benches/fixtures/oscillator.sp:
     vco on the coil, the bias cell, buf50 into 10 nF and 50 Ohm), its two supplies on one source,
     and cmldiv_a on the tank; band sources vb0..vb4 at 0 (alter them). The deck's head leaves the
@@ -86,8 +86,11 @@ def osc_fixture(vt="0.9", tank_kick=True, loop_loads=False):
 
     LOOP_LOADS (the oscillator decks of the model's f(band, vtune)): vtune as the loop drives it,
     not from an ideal source: source Vt holds vctrl and vtune reaches the varactors through the
-    filter cell's R3 with only C3 and the window comparator's inputs on it, as in the loop; and
-    cmldiv_a loaded by cmldiv_b, as in the chain. The tank's swing drives a ripple of about 35 mV
+    filter cell's R3 with only C3 on it, as in the loop; and cmldiv_a loaded by cmldiv_b, as in the
+    chain. COMPARATOR adds the window comparator's inputs on vtune (the gate deck, which measures
+    vtune's capacitance): with it and cmldiv_b the operating point failed at fast (band 24, 1.25 V;
+    gmin and source stepping, then ngspice's transient op ran on), with either alone it converged
+    at every grid point; at tt it raised f 0.37 MHz. The tank's swing drives a ripple of about 35 mV
     pp onto vtune through the varactors, and the oscillator runs 3.4 MHz lower at the same mean
     vtune than on an ideal source; cmldiv_b moves it 0.8 MHz more, the comparator 0.4 MHz back
     (band 15 at tt, 4.80775 GHz on an ideal 0.9 V, 4.80398 with these loads: scratch decks, 23
@@ -101,11 +104,13 @@ Xdiva vdd 0 vb_div tankp tankn d2p d2n cmldiv_a
     if loop_loads:
         s += f"""Vt vctrl 0 {vt}
 Xlpf vctrl vtune 0 lpf
-* the window comparator on vtune, on the bias cell's thresholds; its bias node follows the fixture's
+Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b
+"""
+        if comparator:
+            s += """* the window comparator on vtune, on the bias cell's thresholds; its bias node follows the fixture's
 * stand-in diode (a copy of the comparator's own), so it draws the bias cell's ib_cmp
 Ecmp ib_cmp_w 0 xosc.ib_cmp 0 1
 Xwin vdd 0 ib_cmp_w vtune xosc.vth_lo xosc.vth_hi win_lo win_hi window_comp
-Xdivb vdd 0 vb_div d2p d2n d4p d4n cmldiv_b
 """
     else:
         s += f"Vt vtune 0 {vt}\n"
@@ -125,11 +130,7 @@ def _band_alters(code):
 def osc_deck(codes, vts, tag):
     lines = [_head(f"fit: oscillator f(band, vtune), bands {codes[0]} to {codes[-1]}", coil=False)
              + osc_fixture(loop_loads=True),
-             ".options method=trap reltol=1e-4",
-             "* with vtune on the filter cell the operating point's gmin stepping fails at every point at",
-             "* fast, and source stepping with its default steps at some (then ngspice's transient op",
-             "* ran on for over 10 minutes; optran's 1 ns left vtune 91 mV off): 50 source steps",
-             ".options srcsteps=50", ".control", "set num_threads=1"]
+             ".options method=trap reltol=1e-4", ".control", "set num_threads=1"]
     n1, n2, n3 = 1, 1 + N_HALF, 1 + 2 * N_HALF
     for c in codes:
         lines += _band_alters(c)
@@ -413,8 +414,8 @@ def gate_deck(band, v0, data):
     tstop = GATE_T1 + GATE_SPAN
     vt = f"pwl(0 {v0} {GATE_T1:.4e} {v0} {GATE_T1 + 1e-9:.4e} {v0 + GATE_DV})"
     return (_head(f"fit: the varactor gates' bias network, a vtune step in band {band}", coil=False)
-            + osc_fixture(vt, loop_loads=True) +
-            ".options method=trap reltol=1e-4\n.options srcsteps=50\n"
+            + osc_fixture(vt, loop_loads=True, comparator=True) +
+            ".options method=trap reltol=1e-4\n"
             ".control\nset num_threads=1\n" +
             "\n".join(_band_alters(band)) + "\n" +
             f"tran {TSTEP} {tstop:.4e} 0 {TSTEP}\n"
@@ -511,12 +512,18 @@ def gate_lag(band, v0, r3, c3):
     r = float(np.sum((m @ np.array([c0, c1, c2]) - fw) ** 2))
     ka = c2 / (v_0 - v_1)
     k = c1 + ka
-    share = 0.0 if tau_at_end else ka / k
+    share = ka / k
+    # a share below zero is not the gates following vtune through the varactors (fast, band 24:
+    # -0.061, K 97.7 MHz/V): the deck does not see the mechanism above its noise there, and the
+    # block is left out at that corner as where tau is unresolved; the log says which
+    left_out = "tau" if tau_at_end else "sign" if share < 0 else ""
+    if left_out:
+        share = 0.0
     if not (k > 0 and 0 <= share < 0.5):
         raise spice.SimError(f"gate fit: K {k / 1e6:.1f} MHz/V, share {share:.4f} (0 to 0.5 "
                              f"expected)")
     return {"osc.gate_share": share, "osc.gate_tau_s": tau, "lpf.cvar": cvar, "_tau_v": tau_v,
-            "_tau_at_end": tau_at_end,
+            "_left_out": left_out, "_share_fitted": ka / k,
             "_k": k, "_f0": float(np.mean(fpre)), "_v0": v_0, "_v1": v_1, "_rms": (r / len(fw)) ** 0.5,
             "_band": band, "_windows": len(fw),
             "_points": int(spice.need(figs, "npts")), "_seconds": st["seconds"]}

@@ -218,7 +218,7 @@ COMMENTS = {
     "osc.f.0": "oscillator frequency, Hz, band code N at each osc.vt: the oscillator fixture (vco "
                "on its coil, bias, buf50 into 10 nF and 50 Ohm), cmldiv_a on the tank loaded by "
                "cmldiv_b, kicked and checked dividing; vtune through the filter's R3 from a held "
-               "vctrl, with the window comparator on it; one transient a point from its own "
+               "vctrl; one transient a point from its own "
                "operating point, f against vtune's mean over the same window, carried to osc.vt "
                "along the band's measured curve",
     "osc.start_s": "bias.ready_s plus the chain's first valid fb edge after the oscillator's kick",
@@ -321,9 +321,11 @@ def _log_gate(g):
               f"{g['_k'] / 1e6:.1f} MHz/V, fit rms {g['_rms'] / 1e3:.1f} kHz over {g['_windows']} "
               f"windows; vtune's capacitance while oscillating {g['lpf.cvar'] * 1e15:.1f} fF (R3 "
               f"settling {g['_tau_v'] * 1e9:.3f} ns); {g['_points']} points in {g['_seconds']:.0f} s")
-    if g["_tau_at_end"]:
-        spice.log("fit: the gate nodes relax slower than the 0.3 us watch can resolve (tau at the long "
-                  "end of the fit's range): the gates' block is left out here, osc.gate_share = 0")
+    if g["_left_out"]:
+        why = ("the gate nodes relax slower than the 0.3 us watch can resolve (tau at the long end "
+               "of the fit's range)" if g["_left_out"] == "tau" else
+               f"the fitted share is below zero ({g['_share_fitted']:.4f})")
+        spice.log(f"fit: {why}: the gates' block is left out here, osc.gate_share = 0")
 
 
 def _log_notes(p, n):

@@ -42,8 +42,9 @@ missing key, an unreadable file or a bad command line; 2 when a case fails (see 
 ## The oscillator's fit (benches/fit.py)
 
 - **f(band, vtune)** (`osc_curves`): one short transient a point from its operating point, the
-  oscillator with its loop loads: vtune through the filter cell's R3 from a held vctrl, the window
-  comparator on vtune, cmldiv_b on cmldiv_a. The tank drives a ripple of about 35 mV pp onto
+  oscillator with its loop loads: vtune through the filter cell's R3 from a held vctrl, and
+  cmldiv_b on cmldiv_a (the window comparator's inputs only in the gate deck below: with all
+  three the operating point failed at fast). The tank drives a ripple of about 35 mV pp onto
   vtune through the varactors, and the oscillator runs 3.4 MHz lower at the same mean vtune than
   on an ideal source (band 15, tt); each point is read against vtune's mean over its own window
   and carried to the grid point along the band's measured curve.

@@ -95,12 +95,15 @@ Design failures while fitting:
   (commit after a21df3f): where tau lies at the long end the block is left out at that corner
   (osc.gate_share = 0, the oscillator as before) and the log says so; the short end still fails.
   Open: a watch that resolves slow_cold's tau, or tau from a cheaper deck of the gate network.
-- **The oscillator decks' operating point at fast**: with vtune on the filter cell, gmin stepping
-  failed at every point and source stepping (default steps) at band 24, 1.25 V; ngspice's
-  transient op then ran for over 10 minutes (scratch fit at fast, 02:42). optran (1 ns) instead
-  left vtune at 1.159 V for the 1.25 V point and the two half-windows 0.11 % apart (the fit's
-  settle check stopped it). Fix: 50 source steps, no optran: the point converges (op decks at fast,
-  02:52); the tt decks converged before without them, so the tt figures stand.
+- **The oscillator decks' operating point at fast**: with vtune on the filter cell, the window
+  comparator on it and cmldiv_b on cmldiv_a, gmin stepping failed at every point of band 24 and
+  source stepping at 1.25 V; ngspice's transient op then ran for over 10 minutes (scratch fit at
+  fast, 02:42). optran (1 ns) left vtune at 1.159 V for that point (the fit's settle check stopped
+  it); 50 source steps failed already at 0.45 V. Operating points alone over the band's ten points
+  (03:10): lpf and cmldiv_b, or lpf and comparator, or lpf alone converge at every point; all three
+  fail at 1.25 V. Fix: the grid's decks without the comparator (at tt it raised f 0.37 MHz, away
+  from the transistor loop's oscillator), the gate deck with it (it measures vtune's capacitance,
+  at vmid only). The tt loop bench's 10.06 % ran with the comparator in the grid.
 - **The relaxation is not one exponential**: the same deck watched 0.6 us reads a = 0.061, tau =
   1.38 us (0.3 us: 0.044, 946 ns; ideal source over 1 us: 0.039, 610 ns). Kept at 0.3 us: the
   part of a step's response the loop sees, at a quarter of the cost. On the tt step the two fits
