@@ -119,7 +119,9 @@ Design failures while fitting:
 | 1 | grid through R3 with the comparator and cmldiv_b | 15.89 | | | model step on the CI start's tt parameters and transistor step, scratch |
 | 2 | 1 + the gates' block (0.038, 0.6 us, ideal-source fit) | 13.05 | | | same |
 | 3 | 2 + lpf.cvar oscillating (353 fF), block (0.0444, 946 ns) | 10.18 | | | same |
-| 4 | the whole change, fitted by the bench | **10.06** | 10.44 (est.) | FAST (est.) | tt: loop bench, 46069b6, 01:52 to 02:35; slow, fast: the bench's new fits (osc_curves, gate_lag) at that corner put into the CI start's parameters, model step against its transistor step |
+| 4 | the whole change, fitted by the bench (46069b6: comparator in the grid, tau from f) | **10.06** | 10.44 (est.) | | tt: loop bench, 46069b6, 23 Dec 01:52 to 02:35; slow: the new fits at that corner (46069b6's gate rule) put into the CI start's parameters, model step against its transistor step |
+| 5 | tau from the gate nodes (a21df3f) | 10.09 | | | model step on attempt 4's tt parameters with the new a, tau, against the same transistor step |
+| 6 | the final rule (091cd24): grid without the comparator, gate deck with it; a share below zero or tau unresolved leaves the block out | 10.70 | | 15.53 (est.; block left out: fitted share -0.061) | tt: the final fits on the tt netlist (scratch, 03:13) in attempt 4's parameters, same transistor step; fast: the same at fast on the CI start of 916dd8d |
 
 At tt (attempt 4) the largest difference is still at cycle 14 after the step (0.093 us): model
 -29.05 mV against -34.09 (5.0 mV); the model's dip is 3 to 4.6 mV deeper in cycles 2 to 6 and its
@@ -129,7 +131,7 @@ matching loop makes: "Pump matching (review L1)"). Goal at tt missed by 0.06 %, 
 
 ## Other rows of the model bench at tt
 
-Model bench at tt on 46069b6 (`signoff sim ... model --corner tt`, 23 Dec 02:36 to 02:43, alone
+Model bench at tt on 46069b6 (before attempts 5 and 6) (`signoff sim ... model --corner tt`, 23 Dec 02:36 to 02:43, alone
 on the machine but for other helpers' runs) against the CI start of 916dd8d at tt (the same cells):
 all its rows met at tt. bandwidth 2.2325 / 2.8404 -> 2.2367 / 2.7858 MHz (lowest still band 21 at
 1.30 V), phase_margin 56.345 -> 55.246 deg, jitter 0.6906 -> 0.6933 ps, pn_1mhz -106.00 -> -105.84
@@ -147,8 +149,15 @@ alone; the gate deck 80 s of one process. The other corners' model rows were not
   lpf.cvar at its oscillating value: the pump's charge in a 100 ps pulse (cp.share is fitted at 20 ps
   offsets) is the next candidate, not checked.
 - slow and fast: estimates only (the bench's new fits at that corner on the CI start's other
-  parameters); the loop bench was not run there on 46069b6.
+  parameters); the loop bench was not run there. slow was estimated with 46069b6's gate rule only.
+- At fast (band 24) the gate fit's share came out below zero (-0.061, rms 15.4 kHz a window): the
+  block is left out there; at slow_cold tau was unresolved: left out too. The fast step's error,
+  15.53 % estimated, is still dominated by the recovery at cycle 14 (as at tt before the change).
+- The final fit rule (091cd24) was not run through the loop or model bench: only scratch runs of
+  its decks (band 24 at fast, band 9 at slow_cold, band 22 at fast_hot, band 15 at tt) and the
+  model's step on them. The model bench's full grid (18 bands at tt) was not rerun at any corner
+  with it, so an operating-point failure at another band and corner is not excluded.
 
 ## Proposed review-table line
 
-| Model on the varactor network (issue "The oscillator drawn", part 2) | loop.step_error_pct at tt, slow, fast, goal 10 % (row model_agreement, limit 20 %) | tt 10.06 % (18.16 before); slow 10.44 %, fast FAST % estimated | loop bench tt on 46069b6, 23 Dec 01:52 to 02:35; slow, fast: scratch estimates, CI to confirm |
+| Model on the varactor network (issue "The oscillator drawn", part 2) | loop.step_error_pct at tt, slow, fast, goal 10 % (row model_agreement, limit 20 %) | tt 10.06 % on 46069b6 (18.16 before), 10.70 % recomputed with the final fit rule (091cd24); slow 10.44 % (46069b6's rule), fast 15.53 % (final rule), both estimated | loop bench tt on 46069b6, 23 Dec 01:52 to 02:35; the rest scratch estimates on the same or the CI start's transistor steps; CI to confirm |
