@@ -138,7 +138,16 @@ all its rows met at tt. bandwidth 2.2325 / 2.8404 -> 2.2367 / 2.7858 MHz (lowest
 dBc/Hz, lock_time 20.8967 -> 20.8967 us, relock 1.2041 -> 1.1648 us, ref_loss 0.2447 -> 0.2380 us;
 Kvco at the lock points 96.28 to 134.74 -> 101.95 to 139.56 MHz/V (the grid through R3 is steeper at
 the low end), the noise point's vtune 0.8305 -> 0.8645 V. Fits 5.3 minutes (7.0 with the noise)
-alone; the gate deck 80 s of one process. The other corners' model rows were not run.
+alone; the gate deck 80 s of one process.
+
+Model bench at fast on 39443e8 (the final fit rule; 23 Dec 03:18 to 03:26) against the CI start of
+916dd8d at fast: every row met at fast. bandwidth 2.0821 / 2.6002 -> 2.1086 / 2.6093 MHz, phase
+margin 55.742 -> 55.057 deg, jitter 0.6958 -> 0.7102 ps, pn_1mhz -102.86 -> -102.90 dBc/Hz,
+lock_time 21.6465 -> 19.8774 us, relock 0.8313 -> 0.8468 us, ref_loss 0.2385 -> 0.2308 us. The
+whole grid (18 bands) ran without an operating-point failure; the gate fit in band 23 read a share
+of -0.0663 (block left out), tau 427 ns, lpf.cvar 355.1 fF, 86 s; fits 5.3 minutes, 7.4 with the
+noise.
+slow, fast_hot and slow_cold: the model bench was not run.
 
 ## Open
 
@@ -154,9 +163,9 @@ alone; the gate deck 80 s of one process. The other corners' model rows were not
   block is left out there; at slow_cold tau was unresolved: left out too. The fast step's error,
   15.53 % estimated, is still dominated by the recovery at cycle 14 (as at tt before the change).
 - The final fit rule (091cd24) was not run through the loop or model bench: only scratch runs of
-  its decks (band 24 at fast, band 9 at slow_cold, band 22 at fast_hot, band 15 at tt) and the
-  model's step on them. The model bench's full grid (18 bands at tt) was not rerun at any corner
-  with it, so an operating-point failure at another band and corner is not excluded.
+  its decks (band 24 at fast, band 9 at slow_cold, band 22 at fast_hot, band 15 at tt), the
+  model's step on them, and the model bench at fast (its whole grid converged). The model bench
+  at tt, slow, fast_hot and slow_cold was not rerun with it.
 
 ## Proposed review-table line
 
