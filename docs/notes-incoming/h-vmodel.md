@@ -162,7 +162,7 @@ slow, fast_hot and slow_cold: the model bench was not run.
 - At fast (band 24) the gate fit's share came out below zero (-0.061, rms 15.4 kHz a window): the
   block is left out there; at slow_cold tau was unresolved: left out too. The fast step's error,
   15.53 % estimated, is still dominated by the recovery at cycle 14 (as at tt before the change).
-- The final fit rule (091cd24) was not run through the loop or model bench: only scratch runs of
+- The final fit rule (091cd24) was not run through the loop bench; besides the model bench at fast, only scratch runs of
   its decks (band 24 at fast, band 9 at slow_cold, band 22 at fast_hot, band 15 at tt), the
   model's step on them, and the model bench at fast (its whole grid converged). The model bench
   at tt, slow, fast_hot and slow_cold was not rerun with it.
