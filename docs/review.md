@@ -120,3 +120,17 @@ corner on signoff's corner headers ("local runs"). The whole CI run's figures ar
 | lesser: Kvco at 1.71 V at fast_hot | the oscillator bench at fast_hot also runs the band nearest 4.8 GHz at vdd 1.71 V, vtune 0.5 to 1.3 V in 0.2 V steps (printed, no row) | band 22: 95.8 to 115.8 MHz/V at 1.71 V, least 98.3 at 1.89 V: 2.5 % lower at the low supply | the vco bench at fast_hot of a CI start of commit e78d7ec, 22 Dec 21:41, stopped at 22:28 after that bench had ended (the drift runs at tt hung) |
 | lesser (outside the signed-off cases): the chain fit counted 31 / 33 where fb's alternating period put an edge near a tank crossing; the alternation sets the fref/2 sideband | fit.fb_periods_ok: each fb period 32 tank periods within 0.25; the fref/2 sideband estimated from the period alternation (7 to 14 ps) and read on the locked loop at tt | synthetic check passes the alternating case and fails a miscount; the reviewer's case (ss, -40 C, 1.71 V, 4.93 GHz) not rerun. Estimate -70 to -64 dBc; the loop at tt: detector phase alternation 6.0 ps, spur_half_dbc_out -70.8 dBc (a buffer on fb before the fb/2 divider would remove it: open) | synthetic edges, no simulation; loop bench at tt, `signoff sim`, commit 7a5458b, 20:21 to 20:56 |
 | lesser: the whole-loop deck stops on "timestep too small" after a 1 ns supply edge and at the hold release at slow_cold | the loop bench's cold deck (looptran.py's functions, signoff's header and cells) with a +50 mV, 1 ns supply step, 0.155 us; the cold deck at slow_cold to 110 ns; a near-lock run from the step case's start | current design: both run; near lock the phase error's peak deviation 33.5 ps, vtune's 17.7 mV, lock not judged (0.3 us after release). With the reviewed commit's bias the tt step stops at 151.0 ns under KLU (trap or gear) and runs with the sparse solver from the same state: a KLU Newton failure at a breakpoint 0.7 fs from the reference's edge. slow_cold not reproduced: open (design notes, "The loop on transistors", Open) | local decks, commit 6363251, 22 Dec 2026 21:27 to 22:14 |
+
+## The oscillator drawn (its range margin on the extraction, the model on its varactor network)
+
+Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures are added after it.
+
+| finding | test or run | result | run |
+|---|---|---|---|
+| the oscillator undrawn: the tank's wiring estimated at 15 fF a side | layout/vco.tcl (the kit's generators, explicit paths and vias; tank halves mirrored on metal4 and metal5 buses to the coil's ports); `signoff run signoff/vco.toml` (drc, lvs, pex) | drc 0, lvs match; the extraction adds about 200 fF on tankp and on tankn (73 fF to vss, 25 fF between them, 24 fF to the tail) | signoff run, 5961dcc, 01:50 to 02:05; again on the kept drawing, 03:14 to 03:23 |
+| range_margin missed at fast and fast_hot on the schematic (1.31 / 2.08 %), and on the first extraction at four corners (high end) | bank x1.33 (LSB 23.9 fF, switches in proportion, Q 26); the fixed MIM trimmed by a measured law to 10.0 um for the drawing's wiring; row range_margin at five corners on the extraction | 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold): met | `signoff run signoff/vco.toml`, 03:14 to 03:23 |
+| the band plan re-centred: the band nearest 4.8 GHz at tt near vtune 0.9 V | the oscillator bench at tt on the extraction | band 12: 4.8080 GHz at 0.9 V (4.8 GHz at 0.83 V) | vco bench at tt, 02:31 to 03:00 |
+| currents at 125 C against ratings in the drawn oscillator (as T7 for the dividers) | scratch deck on the extraction at ff, 1.89 V, 125 C, codes 31 and 0, 0 V sources in each terminal; ratings from the kit's LEF at 90 C taken to 125 C (x0.282); average for DC paths, RMS for the capacitor branches | worst 84 % (the tail strap's via3 arrays, 4.07 mA); the tail's vss line widened 1.4 to 3.0 um (151 to 71 %); tank bus 7.2 % of its RMS rating | scratch, 01:51 (design notes, "The oscillator drawn") |
+| the tank wiring's series resistance (capacitance-only extraction) | hand estimate from the drawn squares and the kit's sheet and via resistances; a scratch run with that resistance at the coil's ports | 0.13 Ohm a side (0.15 at code 0) against the coil's 4.52 Ohm; swing 4.4 % lower at tt, code 0 | scratch, 02:30 |
+| the planted fault vco-bank-bit no longer reaches a simulation once the oscillator is drawn | the patch remade on layout/vco.tcl (bit 3's switch gate on vss) with the fault's build `make gds`; a patched copy's oscillator bench at tt | band_overlap -154.25 % at tt: caught there; the whole run's faults check judges it at every corner | vco bench on a patched copy of 01cd33e, 02:15 to 02:42 |
+| model_agreement 15.5 to 17.9 % since the filtered varactor bias; the cause not checked | three causes measured: the oscillator's f(vtune) from an ideal source (the model locked 43 mV low at tt), vtune's capacitance while the tank swings (353 against 305 fF), the varactor gates' bias network (about 4 % of a step's change arriving over 0.5 to 2 us); the model's grid through R3, lpf.cvar from vtune's settling, and the block f = F(vtune - a (vtune - vs)), tau vs' = vtune - vs, fitted at each corner | step error at tt 10.06 % (18.16 before) on the first fit rule; with the kept rule 10.70 % recomputed on the same transistor step: goal 10 % missed by 0.7, the row (20 %) met; the block is left out where its share fits below zero (fast) or its tau is unresolved (slow_cold) | loop bench at tt, 46069b6, 01:52 to 02:35; the CI run judges tt, slow and fast |
