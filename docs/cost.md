@@ -1,5 +1,22 @@
 # Cost of the benches
 
+## The oscillator drawn (23 Dec 2026): what each bench now adds
+
+Measured on this machine while the work was done, each bench beside other helpers' runs (not a
+whole run); the CI run of the landing's commit times them together.
+- Every bench that holds vco simulates its extraction (about 200 fF a side on the tank in coupling
+  capacitors, no new nodes): the loop bench at tt took 35.5 minutes wall (cold process 34.9, step
+  32.7 minutes; 216.5 points a second) beside three to five other ngspice processes (23 Dec 02:40 to
+  03:16), against 29.9 in the CI run of 9d8f4d9.
+- vco configuration (signoff/vco.toml): drc, lvs and pex 12 s, the five corners' osc runs 564 s at
+  -j 3 (03:14 to 03:23).
+- model: the oscillator's grid decks now drive vtune through R3 (same points, same cost); the new
+  gate deck (`fit_gate`, one vtune step watched 0.3 us) adds 77 to 86 s of one process a corner (twice
+  in the loop bench where the step band differs from the model's). The model bench alone took 5.3
+  minutes of fits, 7.0 to 7.4 with the noise.
+- The planted fault vco-bank-bit now builds the patched drawing (`make gds`, about 7 s) before its
+  oscillator benches.
+
 ## The fourth review's landing (22 Dec 2026, evening): what each bench now adds
 
 Measured on this machine while the work was done, each bench alone or beside a few others (not a
