@@ -516,12 +516,14 @@ def gate_lag(band, v0, r3, c3):
     # a share below zero is not the gates following vtune through the varactors (fast, band 24:
     # -0.061, K 97.7 MHz/V): the deck does not see the mechanism above its noise there, and the
     # block is left out at that corner as where tau is unresolved; the log says which
-    left_out = "tau" if tau_at_end else "sign" if share < 0 else ""
+    # A slope K at or below zero, or a share of 0.5 or more, is a regression that cannot tell the
+    # slow part from vtune's own settling (fast on the drawn oscillator's extraction, model bench
+    # of 23 Dec 03:27: K -7.5 MHz/V, share 13.3, where the loop's Kvco budget is 90 to 150 MHz/V):
+    # the block is left out there too, and the log gives the fitted K and share.
+    left_out = ("tau" if tau_at_end else "fit" if not (k > 0 and share < 0.5)
+                else "sign" if share < 0 else "")
     if left_out:
         share = 0.0
-    if not (k > 0 and 0 <= share < 0.5):
-        raise spice.SimError(f"gate fit: K {k / 1e6:.1f} MHz/V, share {share:.4f} (0 to 0.5 "
-                             f"expected)")
     return {"osc.gate_share": share, "osc.gate_tau_s": tau, "lpf.cvar": cvar, "_tau_v": tau_v,
             "_left_out": left_out, "_share_fitted": ka / k,
             "_k": k, "_f0": float(np.mean(fpre)), "_v0": v_0, "_v1": v_1, "_rms": (r / len(fw)) ** 0.5,

@@ -324,6 +324,8 @@ def _log_gate(g):
     if g["_left_out"]:
         why = ("the gate nodes relax slower than the 0.3 us watch can resolve (tau at the long end "
                "of the fit's range)" if g["_left_out"] == "tau" else
+               f"the regression did not resolve the slow part (fitted slope {g['_k'] / 1e6:.1f} MHz/V, "
+               f"share {g['_share_fitted']:.4f})" if g["_left_out"] == "fit" else
                f"the fitted share is below zero ({g['_share_fitted']:.4f})")
         spice.log(f"fit: {why}: the gates' block is left out here, osc.gate_share = 0")
 
