@@ -62,6 +62,7 @@ prints the extra figures and each source at 1 MHz, and writes noise.csv into $SI
 """
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -311,9 +312,53 @@ def isf_read(spice, tag, f_deck, f0):
     return np.array(phases), np.array(dphi), np.array(drift), vd, cyc
 
 
-# device names in the .noise summaries (the vco cell's pair, tail and mirror diode)
-M1 = "onoise.m.xvco.xm1.msky130_fd_pr__nfet_01v8_lvt"
-M2 = "onoise.m.xvco.xm2.msky130_fd_pr__nfet_01v8_lvt"
+# The cross-coupled pair's devices in the .noise summaries. On the schematic they are XM1 (gate
+# tankn) and XM2 (gate tankp); on the drawing's extraction each is many one-finger devices with
+# Magic's names (X34, ...), so the pair is found in the netlist's vco cell by its connections: an
+# nfet_01v8_lvt with its gate on one tank node and its drain and source on the other and the tail.
+# M1 is every device gated by tankn, M2 every device gated by tankp; each share is the root sum of
+# squares of its devices' output noise densities (uncorrelated devices).
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def pair_devices(spice):
+    """(names gated by tankn, names gated by tankp) of the vco cell in the corner's netlist."""
+    with open(spice.NETLIST) as f:
+        text = f.read()
+    m = re.search(r"^\s*\.subckt\s+vco\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    if not m:
+        raise spice.SimError("noise: cell vco missing from the netlist")
+    lines, cur = [], ""
+    for ln in m.group(0).splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            if cur:
+                lines.append(cur)
+            cur = ln
+    lines.append(cur)
+    g_n, g_p = [], []
+    for ln in lines:
+        w = ln.split()
+        if len(w) < 6 or not w[0].lower().startswith("x") or w[5].lower() != PAIR_MODEL:
+            continue
+        d, g, src = (x.lower() for x in w[1:4])
+        if g == "tankn" and {d, src} == {"tankp", "tail"}:
+            g_n.append(w[0].lower())
+        elif g == "tankp" and {d, src} == {"tankn", "tail"}:
+            g_p.append(w[0].lower())
+    if not g_n or not g_p:
+        raise spice.SimError(f"noise: the pair not found in the vco cell ({len(g_n)} devices gated by "
+                             f"tankn, {len(g_p)} by tankp)")
+    return g_n, g_p
+
+
+def pair_expr(names):
+    """ngspice expression: the root sum of squares of the devices' onoise densities."""
+    terms = [f"onoise.m.xvco.{n}.m{PAIR_MODEL}" for n in names]
+    if len(terms) == 1:
+        return terms[0]
+    return "sqrt(" + " + ".join(f"{t}^2" for t in terms) + ")"
 
 
 def osc_noise_deck(spice, code, points, tag):
@@ -322,6 +367,7 @@ def osc_noise_deck(spice, code, points, tag):
     i_d = (i(Vp) - i(Vn))/2 as v(hd) (1 V per A). At each point: .noise 1 kHz to 10 GHz with each
     device's share, and an AC run from a 1 A test current into ib_vco (the tail's bias line): the
     signed transfer of the tail current's slow noise to i_d at that phase."""
+    m1, m2 = (pair_expr(n) for n in pair_devices(spice))
     lines = [f"""* noise: oscillator noise currents into the held tank, band {code}, vtune {VT} V
 {spice.includes().rstrip()}
 Vdd vdd 0 {spice.VDD}
@@ -353,8 +399,8 @@ alter vn dc = {vn:.5f}
 noise v(hd) iib dec 10 1k 10g 1
 setplot noise1
 let st = onoise_spectrum
-let s1 = {M1}
-let s2 = {M2}
+let s1 = {m1}
+let s2 = {m2}
 wrdata osn_{tag}_{k}.txt st s1 s2
 destroy all
 ac lin 1 1k 1k
