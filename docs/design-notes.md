@@ -1240,6 +1240,21 @@ of -0.0663 (block left out), tau 427 ns, lpf.cvar 355.1 fF, 86 s; fits 5.3 minut
 noise.
 slow, fast_hot and slow_cold: the model bench was not run.
 
+**On the drawn oscillator's extraction** (the model bench at five corners on the joined tree, 23 Dec
+03:27 to 03:48, stopped once two had failed):
+- **Design failure: the gate fit at fast** stopped the bench ("gate fit: K -7.5 MHz/V, share
+  13.3197"): on the extraction the regression of f on vtune's mean and the lag could not tell the
+  slow part from vtune's own settling. Fix (commit before b41eb41): a slope at or below zero, or a
+  share of 0.5 or more, leaves the block out at that corner as a share below zero does, and the
+  log gives the fitted slope and share.
+- **Design failure: the oscillator's noise deck at slow_cold** ("RHS onoise.m.xvco.xm1... invalid"):
+  it named the pair's devices XM1 and XM2, which the extraction splits into 24 one-finger devices
+  with Magic's names. Fix (b41eb41): noise.py finds the pair in the corner's vco cell by its
+  connections (gate on one tank node, drain and source on the other and the tail), each side's
+  share the root sum of squares of its devices; a scratch run of the deck on that slow_cold
+  netlist wrote both shares (04:15). The model bench was not rerun through to its end before the
+  CI run of b41eb41.
+
 **Open.**
 
 - The transistor loop's oscillator sits 0.57 MHz (about 5 mV) below the new grid at tt; the grid's
