@@ -151,6 +151,19 @@ every row again (its figures go into the table above once read).
 | the logic's power from the routed design | OpenROAD flow, OpenSTA on the routed netlist and its extraction, the locked Verilator activity at 153.75 MHz | 2.451 mW at tt (was 1.12 mW before place and route at 76.9 MHz) | make logic-power, 20:51 |
 | Kvco at 1.71 V at fast_hot | the oscillator bench, band nearest 4.8 GHz | 95.8 to 115.8 MHz/V at 1.71 V; least 98.3 at 1.89 V | vco bench at fast_hot of a CI start of commit e78d7ec (21:41), stopped at 22:28 after that bench had ended |
 
+### The oscillator drawn (this landing)
+
+Figures from the CI start of commit b41eb41 (`.ci/run` on a clean clone with an empty HOME, 23 Dec
+2026 from 04:02), read from its run folder while it ran; the rows of the table above are still
+those of the CI run of 9d8f4d9.
+
+| item | test | figure | run |
+|---|---|---|---|
+| range_margin, >= 3 % (the oscillator's own configuration) | `signoff run signoff/vco.toml` on the extraction: drc, lvs, pex, every band at vtune 0.5 and 1.3 V | 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold); drc 0, lvs match; SIGNOFF PASS | that CI start, and alone at 03:14 |
+| the oscillator's rows on the extraction (vco bench) | range, overlap, device voltage, swing, pushing, drift | fmin 4.281 / 4.083 / 4.465 / 4.426 / 4.114 GHz, fmax 5.236 / 5.104 / 5.337 / 5.278 / 5.173 GHz, overlap 42.9 % at least, device voltage 1.919 V at most (fast_hot), swing 490.7 mV at least (slow), pushing 38.6 MHz/V at most (slow_cold): met; drift 535.3 / 565.4 / 540.9 mV (tt / slow / fast): **unmet** (250) | that CI start |
+| model_agreement, goal 10 % (row 20 %) | the loop bench's 100 ps step, transistors against the model (grid through R3, vtune's capacitance while oscillating, the varactor gates' block where its fit resolves) | slow 12.07 %, fast 19.62 %; tt 10.06 % on the helper's schematic run of 46069b6: goal missed at slow and fast; on the extraction the gates' block was left out at every loop corner (its tau unresolved at tt and slow, the regression unresolved at fast) | that CI start; loop bench at tt, 01:52 |
+| locked_phase_error (loop) | cold lock on transistors | 36.79 / 25.53 / 3.47 ps (tt / slow / fast) | that CI start |
+
 ### Drawn blocks
 
 `make layout` builds the four drawn blocks (Magic Tcl scripts in layout/, the kit's device
