@@ -16,6 +16,18 @@ whole run); the CI run of the landing's commit times them together.
   minutes of fits, 7.0 to 7.4 with the noise.
 - The planted fault vco-bank-bit now builds the patched drawing (`make gds`, about 7 s) before its
   oscillator benches.
+- The CI start of b41eb41 (`.ci/run` on a clean clone, empty HOME, from 04:02; the first 15 minutes
+  beside two model benches of this work's own checks): the four block configurations took about 7
+  minutes (vco's 423 s of rows). The synthesizer's spec check from 04:09 (minutes wall, from the
+  bench folders' file times): vco 28 at tt, slow and fast (the drift on the extraction; 7 to 8
+  before), 11 at fast_hot and slow_cold; loop 45 / 52 / 64 at slow / fast / tt (transistor decks
+  36.1 to 36.7, then the model's step and, at tt, the logic's flow at nice 19); chain 3 to 4 a
+  corner; the model benches at nice 19 reached their oscillator grids only at about 05:05, once
+  the loop benches had ended, and had not finished at 05:18 (69 minutes). The spec check alone will
+  pass 70 minutes and with the faults check (the bank-bit fault reruns the vco bench at five
+  corners) the whole run likely 100: the oscillator's extraction in every oscillator deck is the
+  cost. Not yet cut: the vco bench's drift runs (every band at two temperatures on the extraction)
+  and the model's grid bands; the next landing must cut a bench's work, never a row.
 
 ## The fourth review's landing (22 Dec 2026, evening): what each bench now adds
 
