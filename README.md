@@ -155,13 +155,16 @@ every row again (its figures go into the table above once read).
 
 Figures from the CI start of commit b41eb41 (`.ci/run` on a clean clone with an empty HOME, 23 Dec
 2026 from 04:02), read from its run folder while it ran; the rows of the table above are still
-those of the CI run of 9d8f4d9.
+those of the CI run of 9d8f4d9. That run had not ended when this was written: its model benches and
+faults check were still running after 75 minutes, so this landing's whole run is over the 70-minute
+target (docs/cost.md); the drawn oscillator's extraction in every oscillator deck is the cost, and
+a bench's work is to be cut next.
 
 | item | test | figure | run |
 |---|---|---|---|
 | range_margin, >= 3 % (the oscillator's own configuration) | `signoff run signoff/vco.toml` on the extraction: drc, lvs, pex, every band at vtune 0.5 and 1.3 V | 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold); drc 0, lvs match; SIGNOFF PASS | that CI start, and alone at 03:14 |
 | the oscillator's rows on the extraction (vco bench) | range, overlap, device voltage, swing, pushing, drift | fmin 4.281 / 4.083 / 4.465 / 4.426 / 4.114 GHz, fmax 5.236 / 5.104 / 5.337 / 5.278 / 5.173 GHz, overlap 42.9 % at least, device voltage 1.919 V at most (fast_hot), swing 490.7 mV at least (slow), pushing 38.6 MHz/V at most (slow_cold): met; drift 535.3 / 565.4 / 540.9 mV (tt / slow / fast): **unmet** (250) | that CI start |
-| model_agreement, goal 10 % (row 20 %) | the loop bench's 100 ps step, transistors against the model (grid through R3, vtune's capacitance while oscillating, the varactor gates' block where its fit resolves) | slow 12.07 %, fast 19.62 %; tt 10.06 % on the helper's schematic run of 46069b6: goal missed at slow and fast; on the extraction the gates' block was left out at every loop corner (its tau unresolved at tt and slow, the regression unresolved at fast) | that CI start; loop bench at tt, 01:52 |
+| model_agreement, goal 10 % (row 20 %) | the loop bench's 100 ps step, transistors against the model (grid through R3, vtune's capacitance while oscillating, the varactor gates' block where its fit resolves) | tt 14.79 %, slow 12.07 %, fast 19.62 % (row met; the 10 % goal missed at all three; 10.06 % at tt on the schematic oscillator, loop bench of 46069b6); on the extraction the gates' block was left out at every loop corner (its tau unresolved at tt and slow, the regression unresolved at fast) | that CI start; loop bench at tt, 01:52 |
 | locked_phase_error (loop) | cold lock on transistors | 36.79 / 25.53 / 3.47 ps (tt / slow / fast) | that CI start |
 
 ### Drawn blocks
