@@ -134,3 +134,5 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | the tank wiring's series resistance (capacitance-only extraction) | hand estimate from the drawn squares and the kit's sheet and via resistances; a scratch run with that resistance at the coil's ports | 0.13 Ohm a side (0.15 at code 0) against the coil's 4.52 Ohm; swing 4.4 % lower at tt, code 0 | scratch, 02:30 |
 | the planted fault vco-bank-bit no longer reaches a simulation once the oscillator is drawn | the patch remade on layout/vco.tcl (bit 3's switch gate on vss) with the fault's build `make gds`; a patched copy's oscillator bench at tt | band_overlap -154.25 % at tt: caught there; the whole run's faults check judges it at every corner | vco bench on a patched copy of 01cd33e, 02:15 to 02:42 |
 | model_agreement 15.5 to 17.9 % since the filtered varactor bias; the cause not checked | three causes measured: the oscillator's f(vtune) from an ideal source (the model locked 43 mV low at tt), vtune's capacitance while the tank swings (353 against 305 fF), the varactor gates' bias network (about 4 % of a step's change arriving over 0.5 to 2 us); the model's grid through R3, lpf.cvar from vtune's settling, and the block f = F(vtune - a (vtune - vs)), tau vs' = vtune - vs, fitted at each corner | step error at tt 10.06 % (18.16 before) on the first fit rule; with the kept rule 10.70 % recomputed on the same transistor step: goal 10 % missed by 0.7, the row (20 %) met; the block is left out where its share fits below zero (fast) or its tau is unresolved (slow_cold) | loop bench at tt, 46069b6, 01:52 to 02:35; the CI run judges tt, slow and fast |
+| model_agreement on the drawn oscillator's extraction | the loop bench's step at tt, slow and fast in the CI start of b41eb41 | 14.79 / 12.07 / 19.62 % (row 20 %: met; goal 10 %: missed); the gates' block left out at all three (tau unresolved within the 0.3 us watch at tt and slow; the regression unresolved at fast) | CI start of b41eb41, 23 Dec from 04:02 (read at 05:17) |
+| the oscillator's rows on the extraction | the vco bench at five corners | range, overlap, device voltage, swing, pushing met (pushing 38.6 MHz/V at slow_cold, 40 the row); drift 535.3 / 565.4 / 540.9 mV unmet (pending) | same CI start |
