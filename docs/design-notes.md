@@ -1257,6 +1257,11 @@ slow, fast_hot and slow_cold: the model bench was not run.
 
 **Open.**
 
+- On the drawn oscillator's extraction the gates' block was left out at every loop corner in the CI
+  start of b41eb41 (tau at the long end of its range at tt and slow; the regression unresolved at
+  fast, slope -7.5 and -8.5 MHz/V in its two gate decks): step error 14.79 / 12.07 / 19.62 % (tt /
+  slow / fast), the row met, the goal not. A deck that resolves the gates' slow tau (a longer watch
+  of the gate network alone, without the tank) is the next step.
 - The transistor loop's oscillator sits 0.57 MHz (about 5 mV) below the new grid at tt; the grid's
   3 ns reading is 0.2 MHz high of that; the rest not found.
 - The gates' relaxation has a slower part than one exponential over 0.3 us shows.
