@@ -166,6 +166,7 @@ a bench's work is to be cut next.
 | the oscillator's rows on the extraction (vco bench) | range, overlap, device voltage, swing, pushing, drift | fmin 4.281 / 4.083 / 4.465 / 4.426 / 4.114 GHz, fmax 5.236 / 5.104 / 5.337 / 5.278 / 5.173 GHz, overlap 42.9 % at least, device voltage 1.919 V at most (fast_hot), swing 490.7 mV at least (slow), pushing 38.6 MHz/V at most (slow_cold): met; drift 535.3 / 565.4 / 540.9 mV (tt / slow / fast): **unmet** (250) | that CI start |
 | model_agreement, goal 10 % (row 20 %) | the loop bench's 100 ps step, transistors against the model (grid through R3, vtune's capacitance while oscillating, the varactor gates' block where its fit resolves) | tt 14.79 %, slow 12.07 %, fast 19.62 % (row met; the 10 % goal missed at all three; 10.06 % at tt on the schematic oscillator, loop bench of 46069b6); on the extraction the gates' block was left out at every loop corner (its tau unresolved at tt and slow, the regression unresolved at fast) | that CI start; loop bench at tt, 01:52 |
 | locked_phase_error (loop) | cold lock on transistors | 36.79 / 25.53 / 3.47 ps (tt / slow / fast) | that CI start |
+| phase_margin, >= 50 deg (model) | the model's AC equations at every lock point | **unmet**: 48.65 deg at slow, 47.29 at slow_cold (53.09 before the drawing); tt, fast and fast_hot had not ended; on `signoff/pending` (likely cause, not checked: the drawing's vtune line, about 600 fF on vtune against 416) | that CI start, read at 05:33 |
 
 ### Drawn blocks
 
@@ -239,7 +240,7 @@ The project needs `signoff`, its sign-off tool (`signoff help`): `make test` run
 `signoff run signoff/CELL.toml` for the four drawn blocks (the oscillator among them), and `signoff run signoff/powlo.toml`,
 which judges every row of the specification at every corner.
 Only its last line SIGNOFF PASS is signed off. Anything not met or not built stands on
-`signoff/pending`, which CI prints (now the temperature_drift row and two review cases). While designing, one bench at one corner:
+`signoff/pending`, which CI prints (now the temperature_drift and phase_margin rows and two review cases). While designing, one bench at one corner:
 `signoff sim signoff/powlo.toml BENCH --corner tt`.
 
 ## Layout of the project
