@@ -56,9 +56,10 @@ def loop_main():
     (cold lock and the 100 ps step, benches/looptran.py), run the model's step case at the same
     band and corner, and print loop.step_error_pct. Beside the transistor deck, the logic's power
     estimate runs in the run folder's logic_power/ (benches/logic_power.py: the logic's own
-    OpenROAD flow, 2 threads, then OpenSTA on the routed design; at nice 19 like every run off the
-    loop's critical path), at tt only (POWER_CORNERS); loop.power_mw is the transistors' power in
-    lock plus it, printed where the estimate ran."""
+    OpenROAD flow, 2 threads, then OpenSTA on the routed design), at tt only (POWER_CORNERS), at
+    the loop's own priority: the bench waits for it, and at nice 19 beside the other benches it
+    took 50 minutes (CI start of b41eb41, 23 Dec) against the transistor deck's 36; loop.power_mw
+    is the transistors' power in lock plus it, printed where the estimate ran."""
     import concurrent.futures
     import time
     import modelbench  # noqa: E402
@@ -84,7 +85,7 @@ def loop_main():
         flogic = None
         if spice.CORNER in POWER_CORNERS:
             flogic = ex.submit(logic_power.estimate, os.path.join(spice.RUNDIR, "logic_power"),
-                               spice.CORNER, True)
+                               spice.CORNER, False)
         else:
             spice.log(f"the logic's power is estimated only at {', '.join(POWER_CORNERS)} (the "
                       f"row power's corner; its routed design costs a flow run): at "

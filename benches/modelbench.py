@@ -119,10 +119,12 @@ def run_fits(band_choice=False):
             band = vmid_band()
             return band, fit.chain_delay(band, pump.result()["hold.vmid"])
         chn = ex.submit(chain)
-        # the varactor gates' network and vtune's capacitance while the tank swings, in that band
-        # (the loop mode fits them again in the step case's band when it differs: fit_step_band)
-        gate = ex.submit(lambda: fit.gate_lag(vmid_band(), pump.result()["hold.vmid"],
-                                              lpf.result()["lpf.r3"], lpf.result()["lpf.c3"]))
+        # the varactor gates' network and vtune's capacitance while the tank swings, in that band;
+        # the loop mode fits them only in the step case's band (fit_step_band): its band choice
+        # needs neither, and one gate deck is about 80000 points on the oscillator's extraction
+        gate = None if band_choice else ex.submit(
+            lambda: fit.gate_lag(vmid_band(), pump.result()["hold.vmid"],
+                                 lpf.result()["lpf.r3"], lpf.result()["lpf.c3"]))
 
         p = {"corner": spice.CORNER, "vdd": spice.VDD, "temp_c": spice.TEMP,
              "osc.vt": vts if band_choice else fit.VT_GRID}
@@ -173,6 +175,8 @@ def run_fits(band_choice=False):
         notes["osc_points"], notes["osc_seconds"] = pts, secs
         notes["swing_min"] = min(swing)
         for k, j in [("pump", pump), ("pfd", pfd), ("lpf", lpf), ("win", win), ("pc", pcw), ("gate", gate)]:
+            if j is None:
+                continue
             r = j.result()
             notes[k] = {a: b for a, b in r.items() if a.startswith("_")}
             if k == "lpf":   # the not-oscillating AC value, a note: the gate fit's lpf.cvar is kept
@@ -189,8 +193,16 @@ def run_fits(band_choice=False):
             ready[c] = max(r["ib_cp"], r["vmid"], r["vth_lo"], r["vth_hi"], r["vb_div"], t_tank)
         band, ch = chn.result()
         notes["chain"], notes["chain_band"] = ch, band
-        notes["gate_full"] = gate.result()
-        p["_gate_band"] = notes["gate_full"]["_band"]   # a note, never written (write_params)
+        if gate is not None:
+            notes["gate_full"] = gate.result()
+            p["_gate_band"] = notes["gate_full"]["_band"]   # a note, never written (write_params)
+        else:
+            # the band choice's parameter file: the gates' block out and vtune's capacitance not
+            # oscillating (the filter's AC fit); fit_step_band replaces all three before the step
+            notes["gate_full"] = None
+            p["_gate_band"] = None
+            p.update({"osc.gate_share": 0.0, "osc.gate_tau_s": float(fit.GATE_TAUS[0]),
+                      "lpf.cvar": notes["lpf"]["_cvar_ac"]})
         # the tank at 90 % of its swing: the oscillator's supply current (its tail) within 10 %
         # of its settled value, plus the tank's own start from a kick (chain deck)
         for c in ready:
@@ -297,8 +309,8 @@ def fit_band_choice():
 def fit_step_band(p, band):
     """The step case's band on the whole vtune grid (its own osc.vt.BAND), so that the model's
     step runs on measured points about the lock point, not on the band choice's chord; and the
-    varactor gates' network and vtune's capacitance again in that band when run_fits took them in
-    another (two processes at once)."""
+    varactor gates' network and vtune's capacitance in that band (the band choice fits neither;
+    two processes at once)."""
     with ThreadPoolExecutor(max_workers=2) as ex:
         osc = ex.submit(fit.osc_curves, [band], fit.VT_GRID, "fit_osc_step")
         gate = None
@@ -358,7 +370,11 @@ def _log_notes(p, n):
     spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")
     spice.log(f"fit: the oscillator's vtune input not oscillating (AC, 1 MHz, band 16, no comparator) "
               f"{n['lpf']['_cvar_ac'] * 1e15:.1f} fF; the model takes the oscillating value below")
-    _log_gate(n["gate_full"])
+    if n["gate_full"] is not None:
+        _log_gate(n["gate_full"])
+    else:
+        spice.log("fit: the band choice runs without the gates' deck (the gates' block out, vtune's "
+                  f"capacitance {p['lpf.cvar'] * 1e15:.1f} fF not oscillating); the step band's fit replaces both")
     cmin, cmax = n["lpf"]["_cp_cout_span_f"]
     spice.log(f"fit: the idle pump and hold switch on vctrl: {p['cp.cout'] * 1e15:.1f} fF (from "
               f"{cmin * 1e15:.1f} to {cmax * 1e15:.1f} fF over 3 to 300 MHz), added to C2 "
