@@ -7,7 +7,7 @@ benches/spice.py) and returns a dict name -> number:
   oscillator nfet W 4 L 1, buffer W 4 L 0.5, pump W 10 L 1, the real window_comp for ib_cmp):
     ib_vco_ua, ib_cp_ua, ib_buf_ua, ib_cmp_ua, vb_div_v, vmid_v, vth_lo_v, vth_hi_v,
     vmid_rout_kohm  (dV/dI at vmid for a +-10 uA test current),
-    icp_r1_v        (8 x ib_cp x R1, R1 a res_high_po_1p41 of l = 55.6 um as in lpf: the pump's
+    icp_r1_v        (8 x ib_cp x R1, R1 a res_high_po_1p41 of l = 60.2 um as in lpf: the pump's
                      code-7 current times the filter resistor with an ideal x8 mirror),
     bias_ma         (bias supply current, its sourced outputs included),
     bias_pd_ua      (bias supply current with pd = 1),
@@ -59,7 +59,7 @@ Vhold hold 0 {vdd}
 XH vddh 0 hold vmid vctrl hold_switch
 Cctrl vctrl 0 25p
 Itest 0 vmid 0
-XR1 r1a 0 0 sky130_fd_pr__res_high_po_1p41 l=55.6
+XR1 r1a 0 0 sky130_fd_pr__res_high_po_1p41 l=60.2
 Vr1 r1a 0 1
 .control
 set num_threads=1

@@ -405,7 +405,7 @@ GATE_SPAN = 0.3e-6     # watched after the step: the part of a step's response t
                        # relaxation is not one exponential: 0.6 us gave a 0.061, tau 1.38 us at tt)
 GATE_SKIP = 5e-9       # the fit starts this long after the step (its 1 ns ramp and the gates' 5 kOhm)
 GATE_NPER = 12         # tank periods a frequency window
-GATE_CV_FIT = (2e-9, 10e-9)   # vtune's settling through R3 (tau about 3 ns since R3 is 5.24 kOhm) fitted here
+GATE_CV_FIT = (2e-9, 10e-9)   # vtune's settling through R3 (tau about 2.6 ns since R3 is 4.5 kOhm) fitted here
 GATE_TAUS = np.geomspace(30e-9, 3e-6, 400)   # tau candidates (the best by least squares; the
                                              # long end taken where the watch cannot fix tau)
 
