@@ -16,7 +16,8 @@
 *     +-1 ns (the search's reach), until the same test is met: at most ten runs a vctrl. A zero met
 *     with a negative slope (the pump's polarity reversed), a zero not met within ten runs or
 *     within +-1 ns, is an error. Trap, reltol 1e-4, abstol 1e-14, chgtol 1e-17, steps at most
-*     100 ps. The bias must be steady: ib_cp moves under 2 mV.
+*     100 ps, the first step 0.1 ps (tstep 10 ps; at the run below). The bias must be steady:
+*     ib_cp moves under 2 mV.
 *  spe_points: the time points of those runs; the post script prints points_per_s (over the
 *     process's elapsed time at the search's end, model load included).
 * A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
@@ -108,7 +109,15 @@ foreach vcv $vclist
     alterparam toff = $on
     reset
     option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
-    tran 1p 7.16667e-09 0 100p
+    * tstep 10 ps: ngspice's first step is tstep / 100, here 0.1 ps; no measure reads the print
+    * points, and tmax holds every step at 100 ps or less. With tstep 1 ps (a first step of
+    * 0.01 ps) the drawn oscillator's extraction stopped the run at vctrl 1.3 V at tt, "Timestep
+    * too small ... vb4#branch" at 1.1e-14 s: the bank bit 4's source carries the gate currents of
+    * 32 one-finger switches and its wiring's coupling (0.35 fF to vtune, which slides once the
+    * .ic lets it go), about 1e-13 A, which its Newton test must hold within abstol (1e-14 A) at
+    * steps where each node's round-off is magnified by C / h; each cut of the step made that worse
+    * (the design notes, "The pfdcp bench stopped at tt on the extraction").
+    tran 10p 7.16667e-09 0 100p
     meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
     meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
     meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
