@@ -15,9 +15,9 @@
 *     -150 ps), further secant runs d to j follow, each at the zero of the last two, held within
 *     +-1 ns (the search's reach), until the same test is met: at most ten runs a vctrl. A zero met
 *     with a negative slope (the pump's polarity reversed), a zero not met within ten runs or
-*     within +-1 ns, is an error. Trap, reltol 1e-4, abstol 1e-14, chgtol 1e-17, steps at most
-*     100 ps, the first step 0.1 ps (tstep 10 ps; at the run below). The bias must be steady:
-*     ib_cp moves under 2 mV.
+*     within +-1 ns, or a run that stopped before its end, is an error. Trap, reltol 1e-4,
+*     abstol 1e-14, chgtol 1e-17, steps at most 100 ps, the first step 0.1 ps (tstep 10 ps; at
+*     the run below). The bias must be steady: ib_cp moves under 2 mV.
 *  spe_points: the time points of those runs; the post script prints points_per_s (over the
 *     process's elapsed time at the search's end, model load included).
 * A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
@@ -122,11 +122,18 @@ foreach vcv $vclist
     meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
     meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
     let npt = length(time)
+    let tend = time[npt - 1]
     let dib = abs(ib1 - ib0)
     set np = "$&npt"
+    set te = "$&tend"
     set dr = "$&dib"
     set q = "$&qx"
     echo probe $ks $run: $on $q $np
+    * a run cut short (ngspice stops a transient it cannot continue, and the control goes on)
+    if $te < 7.16e-09
+      echo pfdcp error: search run $run at vctrl $vcv stopped at $te s before its end at 7.17 ns
+      let failed = 1
+    end
     set more = 0
     if $n = 0
       let nx = -$q / 6.5e-04
