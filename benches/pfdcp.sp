@@ -116,7 +116,7 @@ foreach vcv $vclist
     * 32 one-finger switches and its wiring's coupling (0.35 fF to vtune, which slides once the
     * .ic lets it go), about 1e-13 A, which its Newton test must hold within abstol (1e-14 A) at
     * steps where each node's round-off is magnified by C / h; each cut of the step made that worse
-    * (the design notes, "The pfdcp bench stopped at tt on the extraction").
+    * (the design notes, "cp", failure "The pfdcp bench stopped at tt on the extraction").
     tran 10p 7.16667e-09 0 100p
     meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
     meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
