@@ -102,6 +102,12 @@ are the same to the digit as at fcb0e54.
 The CI start's tt samples ended, since a sample runs the search only, with its mismatch. Only the
 nominal deck stopped.
 
+The planted fault pump-matching-inverted (row static_phase_error) still applies, since cells/cp.sp
+is untouched. On a scratch copy at tt (the final deck, the CI start's tt header, 08:45) the
+nominal search with the patch gives static_phase_error_ps = 149.679: the zero at 0.5 V lies at
+-149.68 ps, found by run d. It is still over 50 ps, for its reason. The fault's samples and its
+other corners were not run.
+
 ## The bench's time by part (the nominal decks above; the three ran side by side on the shared cores)
 
 From the run logs' elapsed times, and from when each part's lines appeared in them:
