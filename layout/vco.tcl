@@ -40,11 +40,11 @@ box 0 0 0 0
 # ---- sizes (um), as in cells/vco.sp ----
 # bank bit: MIM w l (each side), switch W nf
 array set bank {
-    0 {3.31  3.31    6.8  2}
-    1 {4.75  4.75   13.6  4}
-    2 {6.78  6.78   27.2  8}
-    3 {9.65  9.65   54.4 16}
-    4 {13.71 13.71 108.8 32}
+    0 {3.31  3.31    6.8  1}
+    1 {4.75  4.75   13.6  2}
+    2 {6.78  6.78   27.2  4}
+    3 {9.65  9.65   54.4  8}
+    4 {13.71 13.71 108.8 16}
 }
 set cf {10.0 10.0}                 ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
 # varactor group: coupling MIM w l, device generator, W nf L, gate resistor l
@@ -54,7 +54,7 @@ array set var {
     3 {11.5 11.5 nfet_03v3_nvt 56 12 0.5 5}
 }
 set pair {60 12 0.15}                ;# XM1, XM2: W nf L (drawn as two halves each, a cross-quad)
-set tail {160 40 1}                  ;# XMt: W nf L (two halves)
+set tail {160 8 1}                   ;# XMt: W nf L (two halves of four 20 um fingers)
 set diode {4 1 1}                    ;# XMd
 set inv_p {1 1 0.35}                 ;# XIpk (pfet_01v8_lvt)
 set inv_n {0.5 1 0.15}               ;# XInk (nfet_01v8)
@@ -115,12 +115,17 @@ proc place {gen name cx cy flip args} {
 # generator's metal1 and a via1 column under a metal2 strip (the ring's tie). Columns: even index
 # the generator's first terminal, odd the other. Sets mcol($name) (x of each column), mhw($name)
 # (half width), mgate($name) (x y of the gate via), mring($name) (x of the ring strip).
+# wide > 0 (the tail's long fingers, whose columns carry 1 mA): each inner column's metal1 and
+# metal2 2 x wide across, the outer ones from their outer edge to 0.19 um short of that width from
+# the next column; the metal2 and via1 of even columns stop 0.6 um short of the device's lower
+# edge and of odd columns short of its upper edge, and the ring strip's 1 um short of the upper
+# edge, so comb's wide straps (din) may reach into the device: even columns leave upward, odd downward.
 proc pitch {l nf} { return [expr {($l < 0.2 && $nf > 1) ? 0.48 : $l + 0.29}] }
-proc mos {gen name cx cy wf nf l gs} {
+proc mos {gen name cx cy wf nf l gs {wide 0}} {
     global mcol mhw mgate mring mw
     set hv [expr {[string match *03v3* $gen]}]
     set p [pitch $l $nf]
-    set sw [expr {$p < 0.48 ? 0.13 : 0.16}]   ;# strap half width: 0.26 um at the 0.44 um pitch
+    set sw [expr {$wide > 0 ? $wide : $p < 0.48 ? 0.13 : 0.16}]   ;# strap half width: 0.26 um at the 0.44 um pitch
     set mw($name) $sw
     set side [expr {$gs eq "r" ? "viagl" : "viagr"}]
     place $gen $name $cx $cy 0 w $wf l $l nf $nf $side 100
@@ -129,6 +134,16 @@ proc mos {gen name cx cy wf nf l gs} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $p}]
         lappend cols $x
+        if {$wide > 0} {
+            set xa [expr {$i == 0 ? $x - 0.145 : $x - ($i == $nf ? $p - $wide - 0.19 : $wide)}]
+            set xb [expr {$i == $nf ? $x + 0.145 : $x + ($i == 0 ? $p - $wide - 0.19 : $wide)}]
+            set ya [expr {$cy - $hw + ($i % 2 == 0 ? 0.6 : 0)}]
+            set yb [expr {$cy + $hw - ($i % 2 == 1 ? 0.6 : 0)}]
+            r metal1 $xa [expr {$cy-$hw}] $xb [expr {$cy+$hw}]
+            r via1 [expr {$xa+0.03}] [expr {$ya+0.03}] [expr {$xb-0.03}] [expr {$yb-0.03}]
+            r metal2 $xa $ya $xb $yb
+            continue
+        }
         r metal1 [expr {$x-0.145}] [expr {$cy-$hw}] [expr {$x+0.145}] [expr {$cy+$hw}]
         r via1 [expr {$x-0.13}] [expr {$cy-$hw+0.03}] [expr {$x+0.13}] [expr {$cy+$hw-0.03}]
         r metal2 [expr {$x-$sw}] [expr {$cy-$hw}] [expr {$x+$sw}] [expr {$cy+$hw}]
@@ -152,17 +167,19 @@ proc mos {gen name cx cy wf nf l gs} {
     # ring tie on the other side
     set ro [expr {$hv ? 0.67 : 0.57}]
     set xr0 [expr {$gs eq "r" ? $x0 - $ro : $xn + $ro}]
+    set yr [expr {$cy + $hw - ($wide > 0 ? 1.0 : 0)}]
     r metal1 [expr {$xr0-0.145}] [expr {$cy-$hw}] [expr {$xr0+0.145}] [expr {$cy+$hw}]
-    r via1 [expr {$xr0-0.13}] [expr {$cy-$hw+0.03}] [expr {$xr0+0.13}] [expr {$cy+$hw-0.03}]
-    r metal2 [expr {$xr0-0.16}] [expr {$cy-$hw}] [expr {$xr0+0.16}] [expr {$cy+$hw}]
+    r via1 [expr {$xr0-0.13}] [expr {$cy-$hw+0.03}] [expr {$xr0+0.13}] [expr {$yr-0.03}]
+    r metal2 [expr {$xr0-0.16}] [expr {$cy-$hw}] [expr {$xr0+0.16}] $yr
     set mcol($name) $cols
     set mhw($name) $hw
     set mgate($name) [list $xg $cy]
     set mring($name) $xr0
 }
 # comb: the even columns' straps run to a metal2 bar at y = ye (height h), the odd ones to y = yo;
-# a bar spans its columns. ye or yo "" leaves those straps at the device.
-proc comb {name cy ye yo h {wx 0}} {
+# a bar spans its columns. ye or yo "" leaves those straps at the device. din: how far the wide
+# straps reach into the device (negative: they start 0.3 um outside it; a device drawn wide only)
+proc comb {name cy ye yo h {wx 0} {din -0.3}} {
     global mcol mhw mw
     set hw $mhw($name)
     set sw $mw($name)
@@ -176,10 +193,10 @@ proc comb {name cy ye yo h {wx 0}} {
                 lappend xs $x
                 if {$yt > $cy} {
                     r metal2 [expr {$x-$sw}] [expr {$cy+$hw-0.1}] [expr {$x+$sw}] [expr {$yt+$h/2.0}]
-                    r metal2 [expr {$x-$xw}] [expr {$cy+$hw+0.3}] [expr {$x+$xw}] [expr {$yt+$h/2.0}]
+                    r metal2 [expr {$x-$xw}] [expr {$cy+$hw-$din}] [expr {$x+$xw}] [expr {$yt+$h/2.0}]
                 } else {
                     r metal2 [expr {$x-$sw}] [expr {$yt-$h/2.0}] [expr {$x+$sw}] [expr {$cy-$hw+0.1}]
-                    r metal2 [expr {$x-$xw}] [expr {$yt-$h/2.0}] [expr {$x+$xw}] [expr {$cy-$hw-0.3}]
+                    r metal2 [expr {$x-$xw}] [expr {$yt-$h/2.0}] [expr {$x+$xw}] [expr {$cy-$hw+$din}]
                 }
             }
             incr i
@@ -293,12 +310,17 @@ foreach k {4 3 2 1 0} {
     mos nfet_01v8_lvt XS$k 0 $ys $wf $nf 0.15 r
     set yu [expr {$ys + $hw + 1.3}]
     set yl [expr {$ys - $hw - 1.3}]
-    comb XS$k $ys $yu $yl 0.6 0.6
+    # (one finger, bit 0: its odd column is the outer one beside the gate drop, so narrow straps
+    # and the lower via2 pad shifted 0.2 um away from the drop)
+    set d1 [expr {$nf % 2 ? 0.2 : 0}]
+    comb XS$k $ys $yu $yl 0.6 [expr {$nf % 2 ? 0 : 0.6}]
     set c $mcol(XS$k)
     set x0 [lindex $c 0]; set xn [lindex $c end]
     # xp: upper bar to a metal3 track, left to the MIM's plate; xn: lower bar, right
-    a2 [expr {$x0 - 0.3}] [expr {$yu - 0.3}] [expr {$xn + 0.3}] [expr {$yu + 0.3}]
-    a2 [expr {[lindex $c 1] - 0.3}] [expr {$yl - 0.3}] [expr {[lindex $c end-1] + 0.3}] [expr {$yl + 0.3}]
+    set xe1 [lindex $c [expr {$nf % 2 ? "end-1" : "end"}]]          ;# the last even column
+    set xo1 [lindex $c [expr {$nf % 2 ? "end" : "end-1"}]]          ;# the last odd column
+    a2 [expr {$x0 - 0.3}] [expr {$yu - 0.3}] [expr {$xe1 + 0.3}] [expr {$yu + 0.3}]
+    a2 [expr {[lindex $c 1] - 0.3 - $d1}] [expr {$yl - 0.3}] [expr {$xo1 + 0.3 - $d1}] [expr {$yl + 0.3}]
     # (tracks 1.6 um tall: the MSB's 16.8 um track is 10.5 squares, 0.49 Ohm, against its switch's 9)
     set xj [expr {$crl + 0.9}]
     hl $yu $xj $x0 1.6
@@ -309,7 +331,9 @@ foreach k {4 3 2 1 0} {
     set nl {}; set nr {}
     foreach i {1 2 3} { lappend nl XRp${k}_$i; lappend nr XRn${k}_$i }
     set lens [list [expr {$rplate/3.0}] [expr {$rplate/3.0}] [expr {$rplate/3.0}]]
-    set yb [expr {$ys - $rplate/6.0 - 1.0}]
+    # (centred on the switch, but below its lower track: the right side's drop from that track up
+    # to XRnk's top passes no other contact of the chain)
+    set yb [expr {min($ys - $rplate/6.0 - 1.0, $yl - 0.6)}]
     chain $nl {-20.5 -18.3 -16.1} $yb $lens
     chain $nr {20.5 18.3 16.1} $yb $lens
     lassign $rtop(XRp${k}_3) xa ya
@@ -464,11 +488,14 @@ set hw [expr {$wf / 2.0}]
 set p [pitch $L $nfh]
 set xt [expr {3.6 + $nfh * $p / 2.0}]
 set ytc [expr {$y - 2.7 - $hw}]
-mos nfet_01v8 XMt_1 -$xt $ytc $wf $nfh $L l
-mos nfet_01v8 XMt_2 $xt $ytc $wf $nfh $L r
+# 20 um fingers: an inner column carries two fingers' current, 1.02 mA at ff, 1.89 V, 125 C, so
+# its metal1 and metal2 are 0.9 um wide across and its strap 2.0 um wide from 0.35 um inside the
+# device to the bar (the design notes, "The oscillator drawn": currents)
+mos nfet_01v8 XMt_1 -$xt $ytc $wf $nfh $L l 0.45
+mos nfet_01v8 XMt_2 $xt $ytc $wf $nfh $L r 0.45
 set ytd [expr {$ytc + $hw + 2.0}]
 set yts [expr {$ytc - $hw - 2.0}]
-foreach d {XMt_1 XMt_2} { comb $d $ytc $ytd $yts 1.4 0.7 }
+foreach d {XMt_1 XMt_2} { comb $d $ytc $ytd $yts 1.4 2.0 0.35 }
 set xe [expr {[lindex $mcol(XMt_2) end] + 0.35}]
 a2 -$xe [expr {$ytd - 0.7}] $xe [expr {$ytd + 0.7}]
 r metal2 -$xe [expr {$ytd - 0.7}] $xe [expr {$ytd + 0.7}]
