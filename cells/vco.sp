@@ -17,7 +17,7 @@
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ gm 21 mS at 2 mA: gm/2 x Rp = 3.6 in the lowest band (Rp 340 Ohm diff); lvt keeps the tail node near 1 V
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ matches XM1
 XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.43 V at 89 uA; L = 1 um against flicker noise in the tail
-XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=8 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 3.5 mA at typical; Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
+XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=8 ad=23 as=23 pd=12 ps=12   $ tail, x40 of XMd: 3.5 mA at typical; eight 20 um fingers (gate DC: few devices in the extraction); Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
 * Tail gate filter. Unfiltered, the bias cell's noise on ib_vco and the diode's own reach the tail
 * x40, and through the oscillator's pushing by its current they would set L(1 MHz) near
 * -86.5 dBc/Hz (with the earlier constant-gm ib_vco), 1/f^3 up to about 3 MHz, inside the loop's
@@ -116,8 +116,11 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 206 fF differential
 * 1.65 V gate to plate and 1.21 V plate to plate at fast (plates at vdd gave 2.5 V). An on switch
 * has vdd on its gate and its plates dip about 40 mV below vss: 1.929 V at fast, the largest of any
 * 1.8 V device in the oscillator bench (vtune 0 to vdd, every band).
-* Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 26 at 4.8 GHz (fingers
-* 3.4 um, W in proportion to the bit's C, as the range's margin needs a larger bank: below).
+* Switch Ron 730 Ohm um (lvt, Vgs = vdd): each bit's Q = 2/(w C Ron) = 26 at 4.8 GHz (W in
+* proportion to the bit's C, as the range's margin needs a larger bank: below). Fingers 6.8 um
+* (3.4 before): the gate is DC, and half the fingers halve the switches' devices in the extraction.
+* Each column's strap (metal1 0.29 um and metal2 0.32 um, 0.205 Ohm/um) adds (4 nf - 2) R / (3 nf^2)
+* in series, R the column's 1.39 Ohm: 1.0 to 1.7 % of Ron (0.3 to 0.4 % at 3.4 um), so Q 26 -> 25.7.
 * The bank is the range: at fast (MIMs 11 % low) the lowest band must reach 4.50 GHz and at slow
 * (MIMs 11 % high, ss at 125 C) the highest 5.11 GHz for 3.8 % at each end, room for the drawing's
 * trim. The bank of 559 fF a side (LSB 17.8 fF) left 1.3 % at fast's low end with 4.2 % at slow's
@@ -128,35 +131,35 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0   $ 206 fF differential
 * of a band at any corner (the oscillator bench).
 XCp0 tankp xp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ LSB, 23.9 fF a side (20.2 to 28.2 over the MIM corners)
 XCn0 tankn xn0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ matches XCp0
-XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=6.8 L=0.15 nf=1 ad=0.99 as=0.99 pd=3.2 ps=3.2   $ Ron 107 Ohm: Q 26; pd and ps as before (the fingers' ends)
+XS0 xp0 b0 xn0 vss sky130_fd_pr__nfet_01v8_lvt W=6.8 L=0.15 nf=1 ad=1.97 as=1.97 pd=14.2 ps=14.2   $ Ron 107 Ohm: Q 26; one finger, its two columns whole (ad, pd); pd and ps of the others as before (the fingers' ends)
 XRp0 xp0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias: loads the tank less than 1 %
 XRn0 xn0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm plate bias
 XIp0 bb0 b0 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter from vpl: drives only the bias resistors; lvt, its well at vpl, so 1.0 V of drive turns it on
 XIn0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp1 tankp xp1 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75   $ 48.0 fF a side, 2 LSB
 XCn1 tankn xn1 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75   $ matches XCp1
-XS1 xp1 b1 xn1 vss sky130_fd_pr__nfet_01v8_lvt W=13.6 L=0.15 nf=2 ad=1.97 as=1.97 pd=4.4 ps=4.4   $ Ron 54 Ohm: Q 26
+XS1 xp1 b1 xn1 vss sky130_fd_pr__nfet_01v8_lvt W=13.6 L=0.15 nf=2 ad=1.97 as=1.97 pd=3.2 ps=3.2   $ Ron 54 Ohm: Q 26
 XRp1 xp1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn1 xn1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp1 bb1 b1 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp2 tankp xp2 sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78   $ 96.0 fF a side, 4 LSB
 XCn2 tankn xn2 sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78   $ matches XCp2
-XS2 xp2 b2 xn2 vss sky130_fd_pr__nfet_01v8_lvt W=27.2 L=0.15 nf=4 ad=3.94 as=3.94 pd=6.8 ps=6.8   $ Ron 27 Ohm: Q 26
+XS2 xp2 b2 xn2 vss sky130_fd_pr__nfet_01v8_lvt W=27.2 L=0.15 nf=4 ad=3.94 as=3.94 pd=4.4 ps=4.4   $ Ron 27 Ohm: Q 26
 XRp2 xp2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn2 xn2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp2 bb2 b2 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp3 tankp xp3 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65   $ 192 fF a side, 8 LSB
 XCn3 tankn xn3 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65   $ matches XCp3
-XS3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8_lvt W=54.4 L=0.15 nf=8 ad=7.89 as=7.89 pd=11.6 ps=11.6   $ Ron 13 Ohm: Q 26
+XS3 xp3 b3 xn3 vss sky130_fd_pr__nfet_01v8_lvt W=54.4 L=0.15 nf=8 ad=7.89 as=7.89 pd=6.8 ps=6.8   $ Ron 13 Ohm: Q 26
 XRp3 xp3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn3 xn3 bb3 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp3 bb3 b3 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
 XIn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ bbar inverter
 XCp4 tankp xp4 sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71   $ MSB, 384 fF a side, 16 LSB
 XCn4 tankn xn4 sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71   $ matches XCp4
-XS4 xp4 b4 xn4 vss sky130_fd_pr__nfet_01v8_lvt W=108.8 L=0.15 nf=16 ad=15.78 as=15.78 pd=21.2 ps=21.2   $ Ron 6.7 Ohm: Q 26
+XS4 xp4 b4 xn4 vss sky130_fd_pr__nfet_01v8_lvt W=108.8 L=0.15 nf=16 ad=15.78 as=15.78 pd=11.6 ps=11.6   $ Ron 6.7 Ohm: Q 26
 XRp4 xp4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XRn4 xn4 bb4 vss sky130_fd_pr__res_high_po w=0.35 l=21   $ plate bias
 XIp4 bb4 b4 vpl vpl sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ bbar inverter
