@@ -17,7 +17,7 @@
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ gm 21 mS at 2 mA: gm/2 x Rp = 3.6 in the lowest band (Rp 340 Ohm diff); lvt keeps the tail node near 1 V
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=8.7 pd=20 ps=20   $ matches XM1
 XMd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ mirror diode, Vov 0.43 V at 89 uA; L = 1 um against flicker noise in the tail
-XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=8 ad=23 as=23 pd=12 ps=12   $ tail, x40 of XMd: 3.5 mA at typical; eight 20 um fingers (gate DC: few devices in the extraction); Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
+XMt tail gt vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 nf=40 ad=23 as=23 pd=60 ps=60   $ tail, x40 of XMd: 3.5 mA at typical; 40 fingers of the diode's 4 um, so the ratio is 40 at every corner (eight 20 um fingers gave 41.6 to 42.7 at the five corners: the kit's nfet_01v8 model changes bin at 7 um of width); Vdsat 0.35 V, and its Vds (about 1 V) near the diode's holds the ratio; gate on the filtered node gt
 * Tail gate filter. Unfiltered, the bias cell's noise on ib_vco and the diode's own reach the tail
 * x40, and through the oscillator's pushing by its current they would set L(1 MHz) near
 * -86.5 dBc/Hz (with the earlier constant-gm ib_vco), 1/f^3 up to about 3 MHz, inside the loop's

@@ -54,7 +54,7 @@ array set var {
     3 {11.5 11.5 nfet_03v3_nvt 56 12 0.5 5}
 }
 set pair {60 12 0.15}                ;# XM1, XM2: W nf L (drawn as two halves each, a cross-quad)
-set tail {160 8 1}                   ;# XMt: W nf L (two halves of four 20 um fingers)
+set tail {160 40 1}                  ;# XMt: W nf L (two halves; 4 um fingers, the diode's own: see cells/vco.sp)
 set diode {4 1 1}                    ;# XMd
 set inv_p {1 1 0.35}                 ;# XIpk (pfet_01v8_lvt)
 set inv_n {0.5 1 0.15}               ;# XInk (nfet_01v8)
@@ -115,17 +115,12 @@ proc place {gen name cx cy flip args} {
 # generator's metal1 and a via1 column under a metal2 strip (the ring's tie). Columns: even index
 # the generator's first terminal, odd the other. Sets mcol($name) (x of each column), mhw($name)
 # (half width), mgate($name) (x y of the gate via), mring($name) (x of the ring strip).
-# wide > 0 (the tail's long fingers, whose columns carry 1 mA): each inner column's metal1 and
-# metal2 2 x wide across, the outer ones from their outer edge to 0.19 um short of that width from
-# the next column; the metal2 and via1 of even columns stop 0.6 um short of the device's lower
-# edge and of odd columns short of its upper edge, and the ring strip's 1 um short of the upper
-# edge, so comb's wide straps (din) may reach into the device: even columns leave upward, odd downward.
 proc pitch {l nf} { return [expr {($l < 0.2 && $nf > 1) ? 0.48 : $l + 0.29}] }
-proc mos {gen name cx cy wf nf l gs {wide 0}} {
+proc mos {gen name cx cy wf nf l gs} {
     global mcol mhw mgate mring mw
     set hv [expr {[string match *03v3* $gen]}]
     set p [pitch $l $nf]
-    set sw [expr {$wide > 0 ? $wide : $p < 0.48 ? 0.13 : 0.16}]   ;# strap half width: 0.26 um at the 0.44 um pitch
+    set sw [expr {$p < 0.48 ? 0.13 : 0.16}]   ;# strap half width: 0.26 um at the 0.44 um pitch
     set mw($name) $sw
     set side [expr {$gs eq "r" ? "viagl" : "viagr"}]
     place $gen $name $cx $cy 0 w $wf l $l nf $nf $side 100
@@ -134,16 +129,6 @@ proc mos {gen name cx cy wf nf l gs {wide 0}} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $p}]
         lappend cols $x
-        if {$wide > 0} {
-            set xa [expr {$i == 0 ? $x - 0.145 : $x - ($i == $nf ? $p - $wide - 0.19 : $wide)}]
-            set xb [expr {$i == $nf ? $x + 0.145 : $x + ($i == 0 ? $p - $wide - 0.19 : $wide)}]
-            set ya [expr {$cy - $hw + ($i % 2 == 0 ? 0.6 : 0)}]
-            set yb [expr {$cy + $hw - ($i % 2 == 1 ? 0.6 : 0)}]
-            r metal1 $xa [expr {$cy-$hw}] $xb [expr {$cy+$hw}]
-            r via1 [expr {$xa+0.03}] [expr {$ya+0.03}] [expr {$xb-0.03}] [expr {$yb-0.03}]
-            r metal2 $xa $ya $xb $yb
-            continue
-        }
         r metal1 [expr {$x-0.145}] [expr {$cy-$hw}] [expr {$x+0.145}] [expr {$cy+$hw}]
         r via1 [expr {$x-0.13}] [expr {$cy-$hw+0.03}] [expr {$x+0.13}] [expr {$cy+$hw-0.03}]
         r metal2 [expr {$x-$sw}] [expr {$cy-$hw}] [expr {$x+$sw}] [expr {$cy+$hw}]
@@ -167,19 +152,17 @@ proc mos {gen name cx cy wf nf l gs {wide 0}} {
     # ring tie on the other side
     set ro [expr {$hv ? 0.67 : 0.57}]
     set xr0 [expr {$gs eq "r" ? $x0 - $ro : $xn + $ro}]
-    set yr [expr {$cy + $hw - ($wide > 0 ? 1.0 : 0)}]
     r metal1 [expr {$xr0-0.145}] [expr {$cy-$hw}] [expr {$xr0+0.145}] [expr {$cy+$hw}]
-    r via1 [expr {$xr0-0.13}] [expr {$cy-$hw+0.03}] [expr {$xr0+0.13}] [expr {$yr-0.03}]
-    r metal2 [expr {$xr0-0.16}] [expr {$cy-$hw}] [expr {$xr0+0.16}] $yr
+    r via1 [expr {$xr0-0.13}] [expr {$cy-$hw+0.03}] [expr {$xr0+0.13}] [expr {$cy+$hw-0.03}]
+    r metal2 [expr {$xr0-0.16}] [expr {$cy-$hw}] [expr {$xr0+0.16}] [expr {$cy+$hw}]
     set mcol($name) $cols
     set mhw($name) $hw
     set mgate($name) [list $xg $cy]
     set mring($name) $xr0
 }
 # comb: the even columns' straps run to a metal2 bar at y = ye (height h), the odd ones to y = yo;
-# a bar spans its columns. ye or yo "" leaves those straps at the device. din: how far the wide
-# straps reach into the device (negative: they start 0.3 um outside it; a device drawn wide only)
-proc comb {name cy ye yo h {wx 0} {din -0.3}} {
+# a bar spans its columns. ye or yo "" leaves those straps at the device.
+proc comb {name cy ye yo h {wx 0}} {
     global mcol mhw mw
     set hw $mhw($name)
     set sw $mw($name)
@@ -193,10 +176,10 @@ proc comb {name cy ye yo h {wx 0} {din -0.3}} {
                 lappend xs $x
                 if {$yt > $cy} {
                     r metal2 [expr {$x-$sw}] [expr {$cy+$hw-0.1}] [expr {$x+$sw}] [expr {$yt+$h/2.0}]
-                    r metal2 [expr {$x-$xw}] [expr {$cy+$hw-$din}] [expr {$x+$xw}] [expr {$yt+$h/2.0}]
+                    r metal2 [expr {$x-$xw}] [expr {$cy+$hw+0.3}] [expr {$x+$xw}] [expr {$yt+$h/2.0}]
                 } else {
                     r metal2 [expr {$x-$sw}] [expr {$yt-$h/2.0}] [expr {$x+$sw}] [expr {$cy-$hw+0.1}]
-                    r metal2 [expr {$x-$xw}] [expr {$yt-$h/2.0}] [expr {$x+$xw}] [expr {$cy-$hw+$din}]
+                    r metal2 [expr {$x-$xw}] [expr {$yt-$h/2.0}] [expr {$x+$xw}] [expr {$cy-$hw-0.3}]
                 }
             }
             incr i
@@ -488,14 +471,11 @@ set hw [expr {$wf / 2.0}]
 set p [pitch $L $nfh]
 set xt [expr {3.6 + $nfh * $p / 2.0}]
 set ytc [expr {$y - 2.7 - $hw}]
-# 20 um fingers: an inner column carries two fingers' current, 1.02 mA at ff, 1.89 V, 125 C, so
-# its metal1 and metal2 are 0.9 um wide across and its strap 2.0 um wide from 0.35 um inside the
-# device to the bar (the design notes, "The oscillator drawn": currents)
-mos nfet_01v8 XMt_1 -$xt $ytc $wf $nfh $L l 0.45
-mos nfet_01v8 XMt_2 $xt $ytc $wf $nfh $L r 0.45
+mos nfet_01v8 XMt_1 -$xt $ytc $wf $nfh $L l
+mos nfet_01v8 XMt_2 $xt $ytc $wf $nfh $L r
 set ytd [expr {$ytc + $hw + 2.0}]
 set yts [expr {$ytc - $hw - 2.0}]
-foreach d {XMt_1 XMt_2} { comb $d $ytc $ytd $yts 1.4 2.0 0.35 }
+foreach d {XMt_1 XMt_2} { comb $d $ytc $ytd $yts 1.4 0.7 }
 set xe [expr {[lindex $mcol(XMt_2) end] + 0.35}]
 a2 -$xe [expr {$ytd - 0.7}] $xe [expr {$ytd + 0.7}]
 r metal2 -$xe [expr {$ytd - 0.7}] $xe [expr {$ytd + 0.7}]
