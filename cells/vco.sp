@@ -106,7 +106,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 u
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.94 l=9.94   $ 206 fF differential: the drawing's wiring adds about 200 fF on tankp and on tankn (25 fF between them), so the fixed MIM gives back what 12.63 um (327 fF) held on the schematic's 15 fF estimate; on the extraction it balances fast's low end against slow's high end (4.26 % each, the oscillator configuration's bench, 23 Dec 2026) and puts 4.8 GHz at vtune 0.83 V at typical (band 12). Trim law: w = l shrinks about 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side above 15)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97   $ 206 fF differential: the drawing's wiring adds about 200 fF on tankp and on tankn (25 fF between them), so the fixed MIM gives back what 12.63 um (327 fF) held on the schematic's 15 fF estimate; on the extraction it balances fast's low end against slow's high end (4.26 % each, the oscillator configuration's bench, 23 Dec 2026) and puts 4.8 GHz at vtune 0.83 V at typical (band 12). Trim law: w = l shrinks about 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side above 15)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins

@@ -46,7 +46,7 @@ array set bank {
     3 {9.65  9.65   54.4  8}
     4 {13.71 13.71 108.8 16}
 }
-set cf {9.94 9.94}                ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
+set cf {9.97 9.97}                ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
 # varactor group: coupling MIM w l, device generator, W nf L, gate resistor l
 array set var {
     1 {13   13   nfet_01v8_lvt 17 4  0.5 5}
