@@ -106,7 +106,7 @@ XCfp vpl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 u
 XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4   $ 2 pF filter (961 um2 in four units: the kit's MIM is at most 30 um a side)
 
 * ---- fixed tank capacitance: with the devices, the bank's off state and the loads it sets code 0 ----
-XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97   $ 206 fF differential: the drawing's wiring adds about 200 fF on tankp and on tankn (25 fF between them), so the fixed MIM gives back what 12.63 um (327 fF) held on the schematic's 15 fF estimate; on the extraction it balances fast's low end against slow's high end (4.26 % each, the oscillator configuration's bench, 23 Dec 2026) and puts 4.8 GHz at vtune 0.83 V at typical (band 12). Trim law: w = l shrinks about 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side above 15)
+XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97   $ 205 fF differential: the drawing's wiring adds about 200 fF on tankp and on tankn (25 fF between them), so the fixed MIM gives back what 12.63 um (327 fF) held on the schematic's 15 fF estimate; on the extraction it balances fast's low end against slow's high end (4.27 % and 4.25 %, the oscillator configuration's run of 02ea73b, 23 Dec 2026; 10.0 um before the switches took 6.8 um fingers, whose rows added about 3 fF a side) and puts 4.8 GHz at vtune 0.83 V at typical (band 12). Trim law: w = l shrinks about 0.10 um for each 10 fF a side added on tankp and tankn, (w + 0.15)^2 = 163.2 - Cadd/4 (Cadd in fF a side above 15)
 
 * ---- 5-bit binary bank: a MIM each side, a differential NMOS switch, plates biased by bbar ----
 * Bit k on (b = 1): bbar = 0 holds both plates at vss through the resistors and the switch joins
@@ -120,7 +120,9 @@ XCf tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97   $ 206 fF differential
 * proportion to the bit's C, as the range's margin needs a larger bank: below). Fingers 6.8 um
 * (3.4 before): the gate is DC, and half the fingers halve the switches' devices in the extraction.
 * Each column's strap (metal1 0.29 um and metal2 0.32 um, 0.205 Ohm/um) adds (4 nf - 2) R / (3 nf^2)
-* in series, R the column's 1.39 Ohm: 1.0 to 1.7 % of Ron (0.3 to 0.4 % at 3.4 um), so Q 26 -> 25.7.
+* in series, R the column's 1.39 Ohm: 1.0 to 1.7 % of Ron (0.3 to 0.4 % at 3.4 um). The model's Ron
+* of a 6.8 um finger is -3.6 to +2.9 % of a 3.4 um one's over the five corners (+2.9 % at ff 125 C),
+* so the MSB's Q moves +2.4 to -4.0 % (25 at ff 125 C).
 * The bank is the range: at fast (MIMs 11 % low) the lowest band must reach 4.50 GHz and at slow
 * (MIMs 11 % high, ss at 125 C) the highest 5.11 GHz for 3.8 % at each end, room for the drawing's
 * trim. The bank of 559 fF a side (LSB 17.8 fF) left 1.3 % at fast's low end with 4.2 % at slow's
