@@ -40,13 +40,13 @@ box 0 0 0 0
 # ---- sizes (um), as in cells/vco.sp ----
 # bank bit: MIM w l (each side), switch W nf
 array set bank {
-    0 {3.31  3.31    6.8  2}
-    1 {4.75  4.75   13.6  4}
-    2 {6.78  6.78   27.2  8}
-    3 {9.65  9.65   54.4 16}
-    4 {13.71 13.71 108.8 32}
+    0 {3.31  3.31    6.8  1}
+    1 {4.75  4.75   13.6  2}
+    2 {6.78  6.78   27.2  4}
+    3 {9.65  9.65   54.4  8}
+    4 {13.71 13.71 108.8 16}
 }
-set cf {10.0 10.0}                 ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
+set cf {9.97 9.97}                ;# XCf, fixed MIM w l (tankp top plate, tankn bottom plate)
 # varactor group: coupling MIM w l, device generator, W nf L, gate resistor l
 array set var {
     1 {13   13   nfet_01v8_lvt 17 4  0.5 5}
@@ -54,7 +54,7 @@ array set var {
     3 {11.5 11.5 nfet_03v3_nvt 56 12 0.5 5}
 }
 set pair {60 12 0.15}                ;# XM1, XM2: W nf L (drawn as two halves each, a cross-quad)
-set tail {160 40 1}                  ;# XMt: W nf L (two halves)
+set tail {160 40 1}                  ;# XMt: W nf L (two halves; 4 um fingers, the diode's own: see cells/vco.sp)
 set diode {4 1 1}                    ;# XMd
 set inv_p {1 1 0.35}                 ;# XIpk (pfet_01v8_lvt)
 set inv_n {0.5 1 0.15}               ;# XInk (nfet_01v8)
@@ -293,12 +293,17 @@ foreach k {4 3 2 1 0} {
     mos nfet_01v8_lvt XS$k 0 $ys $wf $nf 0.15 r
     set yu [expr {$ys + $hw + 1.3}]
     set yl [expr {$ys - $hw - 1.3}]
-    comb XS$k $ys $yu $yl 0.6 0.6
+    # (one finger, bit 0: its odd column is the outer one beside the gate drop, so narrow straps
+    # and the lower via2 pad shifted 0.2 um away from the drop)
+    set d1 [expr {$nf % 2 ? 0.2 : 0}]
+    comb XS$k $ys $yu $yl 0.6 [expr {$nf % 2 ? 0 : 0.6}]
     set c $mcol(XS$k)
     set x0 [lindex $c 0]; set xn [lindex $c end]
     # xp: upper bar to a metal3 track, left to the MIM's plate; xn: lower bar, right
-    a2 [expr {$x0 - 0.3}] [expr {$yu - 0.3}] [expr {$xn + 0.3}] [expr {$yu + 0.3}]
-    a2 [expr {[lindex $c 1] - 0.3}] [expr {$yl - 0.3}] [expr {[lindex $c end-1] + 0.3}] [expr {$yl + 0.3}]
+    set xe1 [lindex $c [expr {$nf % 2 ? "end-1" : "end"}]]          ;# the last even column
+    set xo1 [lindex $c [expr {$nf % 2 ? "end" : "end-1"}]]          ;# the last odd column
+    a2 [expr {$x0 - 0.3}] [expr {$yu - 0.3}] [expr {$xe1 + 0.3}] [expr {$yu + 0.3}]
+    a2 [expr {[lindex $c 1] - 0.3 - $d1}] [expr {$yl - 0.3}] [expr {$xo1 + 0.3 - $d1}] [expr {$yl + 0.3}]
     # (tracks 1.6 um tall: the MSB's 16.8 um track is 10.5 squares, 0.49 Ohm, against its switch's 9)
     set xj [expr {$crl + 0.9}]
     hl $yu $xj $x0 1.6
@@ -309,7 +314,9 @@ foreach k {4 3 2 1 0} {
     set nl {}; set nr {}
     foreach i {1 2 3} { lappend nl XRp${k}_$i; lappend nr XRn${k}_$i }
     set lens [list [expr {$rplate/3.0}] [expr {$rplate/3.0}] [expr {$rplate/3.0}]]
-    set yb [expr {$ys - $rplate/6.0 - 1.0}]
+    # (centred on the switch, but below its lower track: the right side's drop from that track up
+    # to XRnk's top passes no other contact of the chain)
+    set yb [expr {min($ys - $rplate/6.0 - 1.0, $yl - 0.6)}]
     chain $nl {-20.5 -18.3 -16.1} $yb $lens
     chain $nr {20.5 18.3 16.1} $yb $lens
     lassign $rtop(XRp${k}_3) xa ya
