@@ -24,8 +24,10 @@ vco: the oscillator's bands with their real loads, device voltage, Kvco, vtune's
 *    is written to push.txt.
 * 6. Temperature drift (row temperature_drift, the fourth review V2), at tt, slow and fast: every
 *    band at -40 and at 125 C (ngspice's option temp; a check diode shows the models move and
-*    finds the corner's own temperature), vtune 0.9 V and 0.3 V steps toward the other
-*    temperature's frequency at 0.9 V (0.1 V steps in the band nearest 4.8 GHz); drift.csv.
+*    finds the corner's own temperature), vtune 0.9 V; then one step aimed past the other
+*    temperature's frequency at 0.9 V (the gap over the band's chord Kvco of step 1, times 1.2),
+*    and 0.3 V steps on from it only where it falls short; in the band nearest 4.8 GHz also 0.1 V
+*    steps from 0.9 V, for the interpolation's error; drift.csv.
 * 7. At fast_hot only: Kvco in the band nearest 4.8 GHz at vdd 1.71 V (the fourth review's lesser
 *    point), vtune 0.5 to 1.3 V in 0.2 V steps, printed beside the 1.89 V steps.
 * Device voltage (row device_voltage, review L3, the third review T4): at vtune 0, 0.5, 1.3 V and
@@ -340,10 +342,18 @@ end
 * it matches, else 27 C), its process from vdd (1.8 V tt, 1.71 V ss, 1.89 V ff), so the row's
 * three corners run it and fast_hot and slow_cold (the same process and supply as fast and slow:
 * the same figure) do not. Every band at -40 and at 125 C (option temp, checked above): vtune
-* 0.9 V at both; then, at each temperature, steps of 0.3 V from 0.9 V toward the other
-* temperature's frequency at 0.9 V until a run reaches it (at most 0 V or vdd). In the band nearest
-* 4.8 GHz also 0.1 V steps over the same span, for the interpolation's error. Each run is a band
-* run (9 ns, the same settling checks); written to drift.csv, the post script interpolates.
+* 0.9 V at both. Then, at each temperature, one step aimed past the other temperature's frequency
+* at 0.9 V: the frequency gap over the band's own chord Kvco (step 1's runs at 0.5 and 1.3 V, at
+* the corner's own temperature), times 1.2, at least 0.05 V, to the nearest 10 mV. On the
+* drawing's extraction the step needed is 0.89 to 1.17 times the chord's (every band, both
+* directions, at tt, slow and fast: the CI start of b41eb41, 23 Dec; the curve flattens above
+* 0.9 V and steepens below), so the margin overshoots and the aimed run brackets the target with
+* the 0.9 V run at once, the target near the bracket's far end where the drift is largest; where
+* it falls short, steps of 0.3 V on from it until a run reaches it (at most 0 V or vdd). In the band nearest 4.8 GHz also 0.1 V steps from 0.9 V until one reaches
+* it: the aimed bracket's figure against the 0.1 V grid's is the interpolation's error. Each run
+* is a band run (9 ns, the same settling checks) from the circuit's reset state; written to
+* drift.csv with its sweep (start: the 0.9 V run, aim: the aimed step and any 0.3 V steps after
+* it, fine: the 0.1 V steps); the post script interpolates.
 if abs(vd - 1.8) lt 0.01
   let drun = 1
 end
@@ -354,30 +364,62 @@ if (abs(vd - 1.89) lt 0.01) and (tcorner eq -40)
   let drun = 1
 end
 if (drun eq 1) and (nlock gt 0)
-  echo "temp_c,code,vtune_v,f_ghz" > drift.csv
+  echo "temp_c,code,vtune_v,f_ghz,sweep" > drift.csv
   * the supplies' tone of step 5 off again
   set vdv = "$&vd"
   alter @vosc[sin] = [ $vdv 0 20e6 ]
   alter @vaux[sin] = [ $vdv 0 20e6 ]
-  * f9: each band's frequency at 0.9 V, index 32*ti + code (ti 0: -40 C, 1: 125 C)
+  * f9: each band's frequency at 0.9 V and va: its aimed step's vtune, index k = 32*ti + code
+  * (ti 0: -40 C, 1: 125 C). Sweeps: 32*ti + code the aimed sweep of that band and temperature,
+  * 64 + ti the 0.1 V sweep of the band nearest 4.8 GHz; dn: the sweep has ended
   let f9 = vector(64)*0
-  let dn = vector(64)*0
+  let va = vector(64)*0
+  let dn = vector(66)*0
+  let nrun = 0
+  let nmore = 0
+  let nopen = 66
   let ext = 0
-  while ext lt 19
+  while (ext lt 19) and (nopen gt 0)
     let ti = 0
     while ti lt 2
       let tv = -40 + 165*ti
       set tvs = "$&tv"
-      option temp=$tvs
-      let c = 0
-      while c lt 32
+      * s 0 to 31: the aimed sweep of band s; s 32: the 0.1 V sweep of the band nearest 4.8 GHz
+      let s = 0
+      while s lt 33
+        let c = s
+        let fine = 0
+        let ks = 32*ti + s
+        if s eq 32
+          let c = near
+          let fine = 1
+          let ks = 64 + ti
+        end
         let k = 32*ti + c
         let ko = 32*(1 - ti) + c
         let dir = 1 - 2*(f9[ko] lt f9[k])
-        let vtv = 0.9 + dir*0.3*ext
-        if c eq near
-          * the fine check band: 0.1 V steps
-          let vtv = 0.9 + dir*0.1*ext
+        let vtv = 0.9
+        set swtag = start
+        if ext gt 0
+          if fine
+            set swtag = fine
+            let vtv = 0.9 + dir*0.1*ext
+          else
+            set swtag = aim
+            if ext eq 1
+              * the aimed step: the gap over the band's chord Kvco (step 1), times the margin
+              let kv = (fr[128 + c] - fr[c])/0.8
+              let dv = 0.3
+              if kv gt 0
+                let dv = 1.2*abs(f9[ko] - f9[k])/kv
+              end
+              if dv lt 0.05
+                let dv = 0.05
+              end
+              let va[k] = 0.9 + dir*floor(dv*100 + 0.5)/100
+            end
+            let vtv = va[k] + dir*0.3*(ext - 1)
+          end
         end
         if vtv lt 0
           let vtv = 0
@@ -385,7 +427,8 @@ if (drun eq 1) and (nlock gt 0)
         if vtv gt vd
           let vtv = vd
         end
-        if dn[k] eq 0
+        * the 0.9 V run is shared: the 0.1 V sweep starts at its first step
+        if (dn[ks] eq 0) and ((ext gt 0) or (fine eq 0))
           * each drift run from the circuit's fresh state (reset): started from the previous run's
           * end, the operating point at the other temperature failed (Newton, gmin and source
           * stepping; tt, -40 C, code 16) and the transient operating point did not end; from the
@@ -413,6 +456,10 @@ if (drun eq 1) and (nlock gt 0)
           save v(tankp) v(tankn)
           tran 4p 9n 0 4p
           let npts = npts + length(time)
+          let nrun = nrun + 1
+          if (ext gt 1) and (fine eq 0)
+            let nmore = nmore + 1
+          end
           let vdf = v(tankp) - v(tankn)
           meas tran ta when vdf=0 rise=14 >> meas.log
           meas tran tb when vdf=0 rise=22 >> meas.log
@@ -427,8 +474,9 @@ if (drun eq 1) and (nlock gt 0)
           let sa = (hi1 - lo1)/2
           let sb = (hi2 - lo2)/2
           let smax = sa*(sa ge sb) + sb*(sb gt sa)
-          * a drift run not settled is lost (dbad), not written, and ends its band's steps: the
-          * drift figure is then not printed (benches/vco_post.py), every other figure is
+          * a drift run not settled is lost (dbad), not written, and ends its sweep (at 0.9 V, both
+          * of its band's sweeps at that temperature): the drift figure is then not printed
+          * (benches/vco_post.py), every other figure is
           let dok = 1
           if abs(fa - fb)/f gt 5e-4
             echo "vco: drift, code $&c, $&tv C, vtune $&vtv V: frequency not settled ($&fa then $&fb Hz)"
@@ -442,38 +490,38 @@ if (drun eq 1) and (nlock gt 0)
           end
           let fg = f/1e9
           if dok eq 0
-            let dn[k] = 1
+            let dn[ks] = 1
+            if (ext eq 0) and (c eq near)
+              let dn[64 + ti] = 1
+            end
           else
-            echo "$&tv,$&c,$&vtv,$&fg" >> drift.csv
+            echo "$&tv,$&c,$&vtv,$&fg,$swtag" >> drift.csv
             if ext eq 0
               let f9[k] = fg
             else
               * reached the other temperature's frequency at 0.9 V, or the rail
               if (dir*(fg - f9[ko]) ge 0) or (vtv le 0) or (vtv ge vd)
-                let dn[k] = 1
-              end
-              * the check band goes on to the coarse grid's own end (0.3 V steps)
-              if (c eq near) and (dn[k] eq 1) and (ext - 3*floor(ext/3) ne 0)
-                let dn[k] = 0
+                let dn[ks] = 1
               end
             end
           end
           destroy all
         end
-        let c = c + 1
+        let s = s + 1
       end
       let ti = ti + 1
     end
+    let nopen = 0
+    let k = 0
+    while k lt 66
+      if dn[k] eq 0
+        let nopen = nopen + 1
+      end
+      let k = k + 1
+    end
     let ext = ext + 1
   end
-  let nopen = 0
-  let k = 0
-  while k lt 64
-    if dn[k] eq 0
-      let nopen = nopen + 1
-    end
-    let k = k + 1
-  end
+  echo "vco: drift: $&nrun runs, $&nmore of them 0.3 V steps after an aimed step that fell short"
   if nopen gt 0
     echo "vco: drift: $&nopen band and temperature sweeps did not reach the other temperature's frequency"
     let bad = bad + 1

@@ -20,15 +20,17 @@ start) plus a sine and a cosine at 20 MHz gives the deviation's peak, divided by
 pushing_mhz_v.
 
 Temperature drift (row temperature_drift, the fourth review V2): from drift.csv (every band at
--40 and at 125 C, vtune 0.9 V and steps of 0.3 V toward the other temperature's frequency at 0.9 V;
-the band nearest 4.8 GHz in 0.1 V steps), for each band and each direction, the other
-temperature's frequency at 0.9 V is found on this temperature's points by linear interpolation
-between the two adjacent points that bracket it; the vtune change from 0.9 V, the largest over
-bands and both directions, is drift_mv, with drift_band and drift_from_c (the temperature at which
-the lock was made). drift_interp_err_mv: in the band nearest 4.8 GHz, the difference between the
-0.3 V grid's figure and the 0.1 V grid's (the interpolation's error, both directions). The deck
-writes drift.csv only at tt, slow and fast (process and supply from vdd, the temperature found by
-its check); there it must exist.
+-40 and at 125 C: vtune 0.9 V, then at each temperature one step aimed past the other
+temperature's frequency at 0.9 V and 0.3 V steps on from it where it fell short, the sweep "aim";
+the band nearest 4.8 GHz also in 0.1 V steps from 0.9 V, the sweep "fine"), for each band and
+each direction, the other temperature's frequency at 0.9 V is found on this temperature's points
+by linear interpolation between the two adjacent points that bracket it; the vtune change from
+0.9 V, the largest over bands and both directions, is drift_mv, with drift_band and drift_from_c
+(the temperature at which the lock was made). The band nearest 4.8 GHz counts with its 0.1 V
+grid's figure (drift_near_band_mv); drift_interp_err_mv is there the difference between the aimed
+sweep's figure and the 0.1 V grid's (the interpolation's error over the aimed bracket, both
+directions). The deck writes drift.csv only at tt, slow and fast (process and supply from vdd, the
+temperature found by its check); there it must exist.
 
 points_per_s: the deck's npts (every transient's time points) over the process's elapsed time
 ('rusage all' in run.log).
@@ -281,20 +283,31 @@ def drift(text):
         return
     if not os.path.exists(path):
         fail("drift.csv was not written by the simulation")
+    # (band, temperature): {sweep: [(vtune, f)]}; the 0.9 V run (sweep "start") opens both sweeps
     pts = {}
     with open(path) as fh:
-        for line in fh.read().splitlines()[1:]:
-            tc, c, vt, f = line.split(",")
-            pts.setdefault((int(round(float(c))), int(round(float(tc)))), []).append((float(vt), float(f)))
+        lines = fh.read().splitlines()
+    if not lines or lines[0] != "temp_c,code,vtune_v,f_ghz,sweep":
+        fail("drift.csv: not the header temp_c,code,vtune_v,f_ghz,sweep")
+    for line in lines[1:]:
+        tc, c, vt, f, sw = line.split(",")
+        if sw not in ("start", "aim", "fine"):
+            fail(f"drift.csv: unknown sweep {sw!r}")
+        key = (int(round(float(c))), int(round(float(tc))))
+        pts.setdefault(key, {}).setdefault(sw, []).append((float(vt), float(f)))
     codes = sorted({c for c, _ in pts})
     if len(codes) != 32 or any((c, tc) not in pts for c in codes for tc in (-40, 125)):
         fail(f"drift.csv: {len(codes)} bands, not every band at both temperatures")
     f09 = {}
     for key, p in pts.items():
-        at = [f for v, f in p if abs(v - 0.9) < 1e-6]
-        if not at:
-            fail(f"drift.csv: band {key[0]} at {key[1]} C has no run at 0.9 V")
+        at = [f for v, f in p.get("start", []) if abs(v - 0.9) < 1e-6]
+        if len(at) != 1 or len(p["start"]) != 1:
+            fail(f"drift.csv: band {key[0]} at {key[1]} C has not one run at 0.9 V")
         f09[key] = at[0]
+    fine = sorted({c for (c, _), p in pts.items() if "fine" in p})
+    if len(fine) != 1 or any("fine" not in pts[(fine[0], tc)] for tc in (-40, 125)):
+        fail(f"drift.csv: the 0.1 V sweep is in bands {fine}, not in one band at both temperatures")
+    near = fine[0]
 
     def held(p, target):
         p = sorted(set(p))
@@ -305,28 +318,26 @@ def drift(text):
                 return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
         return None
 
-    counts = {c: sum(len(pts[(c, tc)]) for tc in (-40, 125)) for c in codes}
-    near = max(codes, key=lambda c: counts[c])   # the 0.1 V check band has the most points
     worst, err, near_mv = (-1.0, None, None), 0.0, 0.0
     for c in codes:
         for t_from, t_to in ((-40, 125), (125, -40)):
             p = pts[(c, t_to)]
-            v = held(p, f09[(c, t_from)])
-            if v is None:
+            target = f09[(c, t_from)]
+            va = held(p["start"] + p.get("aim", []), target)
+            if va is None:
                 fail(f"drift: band {c}, its {t_from} C frequency at 0.9 V not reached at {t_to} C")
-            mv = abs(v - 0.9) * 1e3
+            v = va
             if c == near:
-                coarse = [(x, f) for x, f in p if abs((x - 0.9) / 0.3 - round((x - 0.9) / 0.3)) < 1e-6
-                          or x <= 1e-9 or x >= VDD - 1e-9]
-                vc = held(coarse, f09[(c, t_from)])
-                if vc is None:
-                    fail(f"drift: band {c}, the 0.3 V grid does not reach its frequency")
-                err = max(err, abs(vc - v) * 1e3)
-                near_mv = max(near_mv, mv)
+                v = held(p["start"] + p["fine"], target)
+                if v is None:
+                    fail(f"drift: band {c}, the 0.1 V grid does not reach its {t_from} C frequency")
+                err = max(err, abs(va - v) * 1e3)
+                near_mv = max(near_mv, abs(v - 0.9) * 1e3)
+            mv = abs(v - 0.9) * 1e3
             if mv > worst[0]:
                 worst = (mv, c, t_from)
     log(f"drift: {len(codes)} bands; largest {worst[0]:.1f} mV in band {worst[1]} from a lock at "
-        f"{worst[2]} C; band {near} (0.1 V grid) {near_mv:.1f} mV, the 0.3 V grid differs by {err:.1f} mV")
+        f"{worst[2]} C; band {near} (0.1 V grid) {near_mv:.1f} mV, the aimed sweep differs by {err:.1f} mV")
     print(f"drift_mv = {worst[0]:.1f}")
     print(f"drift_band = {worst[1]:d}")
     print(f"drift_from_c = {worst[2]:d}")
