@@ -349,11 +349,12 @@ end
 * directions, at tt, slow and fast: the CI start of b41eb41, 23 Dec; the curve flattens above
 * 0.9 V and steepens below), so the margin overshoots and the aimed run brackets the target with
 * the 0.9 V run at once, the target near the bracket's far end where the drift is largest; where
-* it falls short, steps of 0.3 V on from it until a run reaches it (at most 0 V or vdd). In the band nearest 4.8 GHz also 0.1 V steps from 0.9 V until one reaches
-* it: the aimed bracket's figure against the 0.1 V grid's is the interpolation's error. Each run
-* is a band run (9 ns, the same settling checks) from the circuit's reset state; written to
-* drift.csv with its sweep (start: the 0.9 V run, aim: the aimed step and any 0.3 V steps after
-* it, fine: the 0.1 V steps); the post script interpolates.
+* it falls short, steps of 0.3 V on from it until a run reaches it (at most 0 V or vdd). In the
+* band nearest 4.8 GHz also 0.1 V steps from 0.9 V until one reaches it: the aimed bracket's
+* figure against the 0.1 V grid's is the interpolation's error. Each run is a band run (9 ns, the
+* same settling checks) from the circuit's reset state; written to drift.csv with its sweep
+* (start: the 0.9 V run, aim: the aimed step and any 0.3 V steps after it, fine: the 0.1 V
+* steps); the post script interpolates.
 if abs(vd - 1.8) lt 0.01
   let drun = 1
 end
