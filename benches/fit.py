@@ -244,13 +244,16 @@ Xdivb 0 vb_div {v} {v} cmldiv_b_input
 """
 
 
+# The stops: with the filter's R1 at 14.2 kOhm (the drawn oscillator's re-sizing) vmid charges C1
+# about 17 % slower, and at slow_cold the pd case's ib_cp still moved 0.2 uA in its last 0.4 us of
+# 4.1 (model bench, 23 Dec 09:05: "not settled"; ready about 3.25 us against 3.0 before): 1 us more
 BIAS_CASES = {   # name: (supply source, pd source, reference time (s), stop (s), max step (s))
-    "ramp10ns": ("pwl(0 0 10n {vdd})", "0", 10e-9, 4e-6, 2e-9),
+    "ramp10ns": ("pwl(0 0 10n {vdd})", "0", 10e-9, 5e-6, 2e-9),
     "ramp10us": ("pwl(0 0 10u {vdd})", "0", 10e-6, 14e-6, 5e-9),
-    "pd": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 4.1e-6, 2e-9),
+    "pd": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 5.1e-6, 2e-9),
     # a diagnostic only (not in bias.ready_s): pd release with hold = 0, so the filter does not
     # load vmid (review, lesser point on engaging hold)
-    "pd_nohold": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 4.1e-6, 2e-9),
+    "pd_nohold": ("{vdd}", "pwl(0 {vdd} 100n {vdd} 100.1n 0)", 100.1e-9, 5.1e-6, 2e-9),
 }
 BIAS_SIGNALS = [("ib_cp", "i(vmcp)", "rel", 0.02), ("vmid", "v(vmid)", "abs", 5e-3),
                 ("vth_lo", "v(vth_lo)", "abs", 5e-3), ("vth_hi", "v(vth_hi)", "abs", 5e-3),
