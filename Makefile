@@ -60,12 +60,14 @@ lock: setup-plot gds
 # none now. The oscillator (signoff/vco.toml, row range_margin at five corners, 64 short transients
 # each, 2 to 3 minutes a corner on one core, 22 Dec 2026) is drawn and runs among DRAWN.
 UNDRAWN :=
-# The synthesizer's run has -j 10 (signoff's default is the machine's 8 cores): once the rows are
-# judged, the faults check gives each of its five planted faults -j divided by five, so 2 where
-# the default gives 1: the pump-mismatch fault's 90 mismatch samples and the bank-bit fault's five
-# oscillator corners then take about half as long (30 and 17 minutes on one core each, 22 Dec
-# 2026). While the rows run, it starts ten commands at once where eight would start.
-SIGNOFF_JOBS ?= 10
+# The synthesizer's run has -j 25 (signoff's default is the machine's 8 cores): once the rows are
+# judged, the faults check gives each of its five planted faults -j divided by five, so 5: the
+# bank-bit fault's five oscillator corners run side by side (the bench on the drawn oscillator's
+# extraction: about 14 minutes at tt, slow and fast with the drift, 7 at fast_hot and slow_cold,
+# 23 Dec 2026; about 28 minutes of the faults check on the 2 that -j 10 gave) and the
+# pump-mismatch fault's 90 samples on five. While the rows run, every command starts at once: the
+# loop bench keeps its priority (benches/spice.py) and the rest share what it leaves.
+SIGNOFF_JOBS ?= 25
 test: setup gds
 	@mkdir -p build/test; status=0; pids=""; \
 	for c in $(DRAWN) $(UNDRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
