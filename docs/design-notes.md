@@ -338,6 +338,136 @@ side by side would simulate four times the devices in each transient. Choices, e
   over its budget line (Budgets moved); the deck does not check that a search transient reached
   its end (failure 15: only signoff's voiding kept a wrong figure out).
 
+### The detector-and-pump bench on the drawn oscillator (23 Dec)
+
+#### Design failure 16: the pfdcp bench stopped at tt on the extraction
+
+**Seen.** In the CI start of b41eb41 (23 Dec, run folder spec/pfdcp/tt) every transient of the
+zero-charge search at vctrl 1.3 V stopped at t = 1.125e-14 s ("Timestep too small ... trouble
+with node vb4#branch"). The search found no zero at that point, so static_phase_error and
+reference_spur had no figure at tt. slow and fast ended. The schematic ran clean before the
+oscillator was drawn.
+
+**Reproduced** (scratch, 23 Dec 07:45 to 08:47). Run alone from the CI start's deck, probe a at
+1.3 V stops the same way in 3 s. It does so only with signoff's `set ngbehavior=hsa`: without it
+the same deck runs to its end. The stop happens at one point only. With tstep 1 ps it happened at
+1 of 46 vctrl values from 0.50 to 1.40 V (0.02 V apart, toff 0, tt), and that one was 1.30 V.
+Six changes each let the 1.30 V run through: abstol 1e-13, gmin 1e-15, 1 Ohm in place of Vb4, no
+.ic on vtune and vz, vtune tied to vc, or the filter joined to vf. The last two then stopped at
+other points, so they are not fixes: 1.21 V and 1.22 V with vtune tied (2 of 21 from 1.20 to
+1.40 V), and 1.29 V with the filter on vf.
+
+**Cause.** The stop comes from the Newton test on the current of bank bit 4's source, at the first
+steps of the transient. On the extraction that current is the sum of many small currents:
+- The gate currents of 32 one-finger switches. The schematic has one switch with nf = 32.
+- The wiring's coupling from b4 to its neighbours: vtune by 0.35 fF, and others. b0 to b3 couple
+  to vtune by 0.3 to 1.4 fF.
+- vtune's slide. In the operating point the .ic holds vtune at 1.3 V and supplies the current that
+  vtune draws: 0.107 nA, which is ngspice's gmin across the 80 junctions of the 40 one-finger
+  varactors. With gmin 1e-13 it is 0.0093 nA, so gmin sets it. At t = 0 the .ic lets go, and vtune
+  slides at about 500 V/s.
+
+At t = 0+ the bit sources' currents therefore step from exactly 0 (the operating point, capacitors
+open) to 1e-13 to 1e-12 A. Even with vtune tied they ring by about ±1e-13 A over the first steps
+(runs at abstol 1e-13, which pass). The test asks that a current move by less than reltol |i| +
+abstol between iterations, about 1e-14 A here. A node's round-off is multiplied by C / h, so at
+the first step of 0.01 ps (ngspice takes tstep / 100, with tstep 1 ps) the noise in those currents
+reaches that bound. A failed step is cut by 8, which makes C / h larger still, and the step falls
+to 1.25e-22 s. Whether the first step passes depends on the digits, which is why only 1.30 V at tt
+was hit. Failures 12 and 15 stopped on the same branch (vb4#branch) at later steps.
+
+The same circuit with the schematic vco in place of the extraction (scratch, 08:46) ends the
+1.30 V run with tstep 1 ps. Its vtune draws 0.016 nA (6 varactors, 12 junctions: the same gmin law) against 0.107 nA. Over the
+first 11 steps of a 5 ps run at abstol 1e-13 (steps from 0.5 fs), b4's current is 7e-15 A rms,
+against 2.4e-13 A on the extraction: below abstol there, and 24 times above it on the
+extraction.
+
+**Fix** (fcb0e54). The search's transients use tstep 10 ps, so the first step is 0.1 ps and C / h
+is ten times smaller. No measure reads the print points, tmax still holds every step at 100 ps or
+less, and reltol, abstol and chgtol are unchanged. The check: 0 stops in 138 scratch runs (46
+vctrl values 0.50 to 1.40 V at each of tt, slow and fast, on each corner's deck from the CI start),
+against the 1 in 46 at tt with 1 ps. The other parts of the deck keep their steps: they run at
+abstol 1e-13 or looser.
+
+Fixes not taken, and why:
+- A retry after a stop. signoff voids a run whose log holds "Timestep too small" (any ngspice
+  error voids a run), so a retry cannot save the run: the stop must not happen at all.
+- abstol 1e-13 in the search. It is a looser tolerance.
+- A DC path on vtune (tied to vc, or the filter on vf). It is what the real circuit has at DC, but
+  it only moved the stop to other vctrl values (above).
+
+**Also** (6617b68): a search run that stops before its end (7.17 ns) is now an error ("pfdcp error:
+search run ... stopped at ... s before its end"). Before this, the deck went on with a cut
+transient's numbers, and only signoff's voiding kept a wrong figure out. That was the last item of
+"cp", "Open" ("the deck does not check that a search transient reached its end"), so that item can
+be closed. Checked on a scratch copy with tstep 1 ps at tt: both runs at 1.3 V print the error.
+
+#### Runs (signoff sim signoff/powlo.toml pfdcp --corner C, 23 Dec 2026)
+
+Nominal decks at fcb0e54, `--samples 0`, tt, slow and fast side by side from 07:58 to 08:14. 6617b68
+adds only the end-of-run check, and the runs with samples below are at 6617b68. The commit after
+it changes one comment of the deck.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static_phase_error_ps, nominal (CI start of b41eb41) | 7.656 (none) | 13.553 (13.5423) | 8.924 (8.92521) |
+| spur_dbc (CI start of b41eb41) | -72.145 (none) | -72.348 (-72.3547) | -72.297 (-72.3093) |
+| zero-charge offsets at 0.5 / 0.9 / 1.3 V, ps | 7.656 / -4.316 / -7.284 | | |
+| band_code, kvco_mhz_v | 19, 106.7 | 13, 113.8 | 25, 97.9 |
+| offset_recovery_ps | 13.751 | 17.545 | 21.271 |
+| pfdcp_power_mw | 2.0053 | 1.6418 | 2.4557 |
+
+At tt the CI start's search ended its runs at 0.5 and 0.9 V, and this run's zeros at those points
+are 0.0003 and 0.016 ps from the CI start's (7.65599 and -4.33201 ps). At slow and fast the
+figures moved by at most 0.011 ps and 0.013 dB. The balanced runs start from the search's zeros,
+so the spur moves with them. The search repeats to 0.1 to 0.25 ps (the design notes, "cp"), so
+these moves are inside its noise.
+
+With samples (at 6617b68, `signoff sim signoff/powlo.toml pfdcp --corner C -j 1`, tt, slow and
+fast side by side from 08:15 to 08:44): every run ended, none with an error. The nominal figures
+are the same to the digit as at fcb0e54.
+
+| static_phase_error, 30 samples | tt | slow | fast |
+|---|---|---|---|
+| worst of 30 (this run) | 28.245 ps (sample 22) | 33.479 ps (sample 22) | 25.469 ps (sample 22) |
+| worst of 30 (CI start of b41eb41) | 28.2475 ps | 33.4556 ps | 25.4672 ps |
+| largest move of one sample against the CI start | 0.181 ps | 0.040 ps | 0.116 ps |
+| signoff's row | met, limit 50 ps | met | met |
+
+The CI start's tt samples ended, since a sample runs the search only, with its mismatch. Only the
+nominal deck stopped.
+
+The planted fault pump-matching-inverted (row static_phase_error) still applies, since cells/cp.sp
+is untouched. On a scratch copy at tt (the final deck, the CI start's tt header, 08:45) the
+nominal search with the patch gives static_phase_error_ps = 149.679: the zero at 0.5 V lies at
+-149.68 ps, found by run d. It is still over 50 ps, for its reason. The fault's samples and its
+other corners were not run.
+
+#### The bench's time by part (the nominal decks above; the three ran side by side on the shared cores)
+
+From the run logs' elapsed times, and from when each part's lines appeared in them:
+
+| part | tt | slow | fast |
+|---|---|---|---|
+| zero-charge search (model load included) | 30 s | 24 s | 29 s |
+| the filter's charge (3 runs) and the recovery deck (3.06 us) | 519 s | 489 s | 559 s |
+| the oscillator's gain: 15 transients of 14 ns on the extraction | 169 s (19.5 %) | 175 s (20.9 %) | 193 s (20.6 %) |
+| balanced state (3 runs of 94 ns) | 145 s | 145 s | 151 s |
+| AC and DC | 6 s | 5 s | 7 s |
+| whole nominal deck | 869 s | 838 s | 939 s |
+
+The oscillator part takes about a fifth of the nominal deck: 11 to 13 s a transient. The recovery
+deck takes more than half. Nothing that a row reads was cut.
+
+#### Open
+
+- The model bench's detector fit runs this same search (fit_vc = vmid), so its fit_* figures move
+  by the search's noise too. It was not run here.
+- Failure 15's stop, mid-run at 1.11 ns (the reference edge, where ngspice cuts its steps at a
+  breakpoint), is the same branch test met at a later step. This fix does not reach it, and the
+  phase checks' loads were not tried again here.
+
+
 ## lpf
 
 Cell cells/lpf.sp: its header gives the design point and why C2 = 0.66 pF and R3 = 15 kOhm (the
@@ -567,6 +697,112 @@ mV at slow (band 0, from -40 C) and 420.6 mV at fast (band 16) (vco bench on mai
 by ngspice's transient operating point (bounded to 2 ns; its default 10 us never ended), which leaves
 the filtered biases unsettled, so the post script voids the figure (vco bench at tt, 22:32). The datasheet states this drift: a lock the search leaves near
 vmid can cross vth_hi (or vth_lo) over the full swing, and the relock rule then steps the band.
+
+#### The drift sweep's aimed step (23 Dec, after the CI start of b41eb41)
+
+Runs of `signoff sim signoff/powlo.toml vco --corner X` on this machine, 23 Dec 2026, beside other
+runs: bc9e38f (the sweep before this change) and 85db9a5 (the change). Wall times from the
+command's start to its end; "elapsed" is ngspice's own (`rusage all`).
+
+##### The change (benches/vco.sp step 6, benches/vco_post.py)
+
+The figure's definition is unchanged (the architecture, Figures, vco.drift_mv): for each band the
+frequency at vtune 0.9 V at one temperature, the vtune that gives it at the other by linear
+interpolation between the two adjacent runs of a sweep that reaches it, the largest change over
+both directions and every band. What changed is where the sweep's runs are placed.
+
+- Before: every band at -40 and 125 C at 0.9 V, then 0.3 V steps from 0.9 V toward the other
+  temperature's frequency until a run reached it. On the extraction the drift is 430 to 570 mV, so
+  every band and direction took two steps (0.6 and 0.3 V, or 1.2 and 1.5 V): 200 transients at
+  tt (the CI start of b41eb41: 101 analyses at -40 C and 101 at 125 C, each count with the
+  temperature check's operating point).
+- Now: after the two 0.9 V runs, one step aimed past the other temperature's frequency: the gap
+  in frequency over the band's own chord Kvco (step 1's runs at 0.5 and 1.3 V, at the corner's own
+  temperature), times 1.2, at least 0.05 V, to the nearest 10 mV, clamped to 0 V and vdd. Where
+  that run falls short, 0.3 V steps on from it until one reaches the target (the old fallback).
+  The band nearest 4.8 GHz keeps its 0.1 V steps from 0.9 V, now as a sweep of its own that ends
+  at the first run past the target; it no longer runs on to the 0.3 V grid's end, since the
+  coarse figure it is checked against is the aimed sweep's, run beside it.
+- Kept: every settling check of a band run (frequency 0.05 %, swing 2 %), the sentinels of a
+  failed measure, the `reset` and the full set of alters before each run, the lost-run and
+  transient-operating-point rules that void the figure, the rail stop, and the "did not reach"
+  check that fails the deck.
+- drift.csv gains a column, `sweep`: start (the 0.9 V run), aim (the aimed step and any 0.3 V steps
+  after it), fine (the 0.1 V steps). The post script interpolates each band on start + aim; the
+  band nearest 4.8 GHz counts with its 0.1 V grid (start + fine), as before; drift_interp_err_mv is
+  now the difference there between the aimed sweep's figure and the 0.1 V grid's, both
+  directions. It fails on a header it does not know, an unknown sweep, a band and temperature
+  without exactly one 0.9 V run, or a 0.1 V sweep not in exactly one band at both temperatures.
+- The deck prints `vco: drift: N runs, M of them 0.3 V steps after an aimed step that fell short`.
+
+Why the margin is 1.2. In the CI start of b41eb41 (tt, slow and fast on the extraction, every band,
+both directions; read from its drift.csv and bands.csv) the step needed is 0.89 to 1.17 times the
+chord's: 1.10 to 1.17 toward higher vtune (the curve flattens above 0.9 V), 0.89 to 1.01 toward
+lower (it steepens below). 1.2 covers the largest with 3 % to spare, so the aimed run brackets the
+target at once, and where the drift is largest (toward higher vtune, from a lock at -40 C) the
+target sits near the bracket's far end, where a chord's error is least. A margin of 1.25 moved
+more of the bracket past the target: the same data (the band nearest 4.8 GHz on a cubic through its
+0.1 V points) put its error at up to 11 mV at slow against up to 8 mV with 1.2. Half-chords
+(0.5 to 0.9 V or 0.9 to 1.3 V, with the 0.9 V frequency taken from the two temperatures' runs)
+narrow the spread only to 0.94 to 1.13 on the same data: not used.
+
+##### Runs
+
+| run | commit, time | drift transients (analyses at -40 / 125 C) | fallback steps | drift_mv, band, from | near band, 0.1 V grid | drift_interp_err_mv | bench wall / elapsed |
+|---|---|---|---|---|---|---|---|
+| tt, CI start | b41eb41, 23 Dec from 04:09 | 200 (101 / 101) | - | 535.3, 16, -40 C | 525.8 (band 12) | 6.1 (0.3 V grid) | - / 1650.7 s |
+| tt, this machine | bc9e38f, 07:46:43 to 08:11:58 | 200 (101 / 101) | - | 535.3, 16, -40 C | 525.8 (band 12) | 6.1 (0.3 V grid) | 1515 / 1510.1 s |
+| tt | 85db9a5, 08:13:15 to 08:32:31 | 139 (70 / 71) | 0 | 534.3, 16, -40 C | 525.8 (band 12) | 2.4 (aimed) | 1156 / 1149.6 s |
+| slow, CI start | b41eb41, 23 Dec from 04:09 | 200 (101 / 101 of 246) | - | 565.4, 0, -40 C | 523.8 (band 7) | 7.0 (0.3 V grid) | - / 1655.3 s |
+| slow | 85db9a5, 08:15:20 to 08:34:06 | 139 (70 / 71 of 216) | 0 | 570.5, 0, -40 C | 523.8 (band 7) | 8.7 (aimed) | 1126 / 1121.7 s |
+| fast, CI start | b41eb41, 23 Dec from 04:09 | 200 (101 of 249 / 101) | - | 540.9, 31, -40 C | 507.1 (band 18) | 10.0 (0.3 V grid) | - / 1604.4 s |
+| fast | 85db9a5, 08:39:55 to 09:00:59 | 139 (70 of 218 / 71) | 0 | 541.2, 31, -40 C | 507.1 (band 18) | 5.2 (aimed) | 1264 / 1259.3 s |
+
+(At slow every run but the drift's cold half is at 125 C, the corner's own temperature, and at
+fast at -40 C; the drift's share is the count less the rest of the bench's, 145 and 148.)
+
+- Every other figure of the bench is the same as before to the last digit printed (tt against
+  bc9e38f on this machine; slow and fast against the CI start), but npts: 754288 to 616184 at tt,
+  749760 to 611656 at slow, 756648 to 618536 at fast (18 % fewer time points).
+- The drift transients fall from 200 to 139 a corner (30 %): 64 at 0.9 V, 64 aimed steps (none fell
+  short at tt, slow or fast), 11 of 0.1 V (5 and 6). The bench's wall time at tt fell from 1515 to
+  1156 s on this machine (24 %, both beside other runs, so a guide only); ngspice's elapsed time
+  against the CI start's: 1149.6 / 1121.7 / 1259.3 s at tt / slow / fast against 1650.7 / 1655.3 /
+  1604.4 s.
+- The aimed step against the step needed (the final bracket's interpolated vtune): 1.04 to 1.31
+  times at tt, 1.07 to 1.38 at slow, 1.02 to 1.25 at fast; never short.
+- The interpolation's error over the aimed bracket: 2.4 mV at tt (6.1 on the 0.3 V grid), 8.7 mV
+  at slow (7.0) and 5.2 mV at fast (10.0). At slow the larger error is toward lower vtune (band 7,
+  from a lock at 125 C: 416.9 mV on the aimed bracket of 0.33 to 0.9 V against 425.7 on the 0.1 V
+  grid), where the drift is smaller and the aimed step overshoots most (up to 1.38 times the step
+  needed; 1.34 in band 7); toward higher vtune it is 6.1 mV (529.9 against 523.8). drift_mv moved
+  from 535.3 to 534.3 mV at tt, 565.4 to 570.5 at slow and 540.9 to 541.2 at fast, the same band
+  each; at slow band 0 at 125 C is now read on the aimed bracket of 0.9 to 1.51 V against the old
+  1.2 to 1.5 V (a chord over a flattening curve reads high), within the error and on the side that
+  overstates the drift. The error did not grow much, so no second, interpolated step was added: it
+  would cost one more run a band and direction, the same count as the old sweep.
+
+##### Checks made
+
+- The new step 6 and the post script were first run on a scratch deck outside the project
+  (an ideal source whose frequency follows vtune, the band code and the temperature, with the
+  step's text copied from the deck): the aimed sweeps, the 0.1 V sweep and, with the margin set to
+  0.45 in that copy, the 0.3 V fallback to the rail (128 fallback steps), each read by the post
+  script. Not part of the project.
+- The planted fault vco-bank-bit (its patch is on layout/vco.tcl and applies unchanged): the vco
+  bench at tt on a copy of 85db9a5 outside the project, patched with `patch -p1` and rebuilt with
+  `make gds` (08:44:38 to 09:04:44, 1206 s wall): band_overlap -225.39 % (at least 25): caught, for
+  its reason; the post script ran to the end (drift 555.1 mV, band 24; error 3.4 mV), 139 drift
+  transients, none short. Its slow, fast, fast_hot and slow_cold runs were not made.
+
+##### Open
+
+- fast_hot and slow_cold do not run the drift (unchanged); they were not rerun here.
+- The fault check's time with the new sweep (the bank-bit fault reruns this bench at five corners)
+  was not measured as a whole: its tt run (above) had 139 drift transients; its slow and fast runs
+  were not made under the fault.
+- The drift figure itself stays unmet (534.3 / 570.5 / 541.2 mV at tt / slow / fast, limit 250):
+  the row's pending line is the integrator's to update with the new figures.
 
 ### Open
 
@@ -876,7 +1112,7 @@ f(vtune) lacks). Analog power at tt fell 27.41 to 25.80 mW with ib_vco from core
 
 Every device of cells/vco.sp from the kit's generators through `magic::gencell`, wired with
 explicit rectangles and vias (the script's header gives the floor plan; its size table mirrors
-cells/vco.sp, one line a device group). 112 x 341 um (vco.area_um2 38252 in the kept drawing's signoff run).
+cells/vco.sp, one line a device group). 112 x 341 um (vco.area_um2 38252 in the kept drawing's signoff run); 112 x 349 um (39106) since the bank switches' 6.8 um fingers (below).
 
 **Choices.**
 
@@ -969,7 +1205,7 @@ applies: the LEF rates metal by RMS, vias only by average, so their cuts are lis
 | pair middle bar via2 (78 cuts) | 4.07 mA | | | 10.6 mA | 38 % |
 | tail drain or source column (m1 + m2, 12 via1) | 0.20 mA | | | 0.48 mA; 0.98 mA | 42 %; 21 % |
 | vss line to the port (m3 3.0 um, 01cd33e) | 4.07 mA | | | 5.76 mA | 71 % (1.4 um: 151 %, failure 8) |
-| MSB MIM and switch track (m3 1.6 um), code 31 | 0 | 2.90 mA | 2.07 mA | 23.8 mA RMS | 9 % |
+| MSB MIM and switch track (m3 1.6 um), code 31 | 0 | 4.02 mA | 2.85 mA | 23.8 mA RMS | 12 % (2.07 mA, 9 %, in the first deck; 2.85 in the refingering's deck on the same extraction, below) |
 | fixed MIM's bands (m4 12.3 um), code 0 | 0 | 10.75 mA | 7.44 mA | 184 mA RMS | 4 % |
 | group 1 coupling MIM, code 31 | 0 | | 0.35 mA | | small |
 
@@ -1028,6 +1264,222 @@ and signoff's own faults check (which builds with `make gds` in its copy) not ru
 
 - Wiring capacitance: the cuts listed under the capacitance table, not tried.
 - The resistor rings tie to vss through the substrate only.
+
+### The oscillator drawn: fewer fingers where the gate is DC (23 Dec, after the CI start of b41eb41)
+
+The CI start of b41eb41 ran past CI's limit: every synthesizer bench holds the oscillator's
+extraction, which splits each finger into its own device (279 instances against 73 in the
+schematic; a 6 ns oscillator deck 2.21 s against 0.73 s). Where the gate carries no RF, wider
+fingers were drawn. Runs on this machine, 23 Dec 2026 (UTC), beside other runs.
+
+#### The change and its reason
+
+Magic's extraction splits every finger into its own device. The drawn oscillator's cell had 279
+device instances, 177 of them MOSFETs, against 73 in cells/vco.sp. Every synthesizer bench holds
+this cell, and CI's spec check ran past its time. Where a device's gate carries no RF, fewer and
+wider fingers were meant to cost nothing in the circuit.
+
+- **Bank switches XS0 to XS4** (gates b0 to b4, DC). Fingers went from 3.4 um to 6.8 um, so nf is
+  now 1 / 2 / 4 / 8 / 16 (was 2 / 4 / 8 / 16 / 32). Each bit keeps its W. ad and as are unchanged
+  (0.145 W). pd and ps follow the old rule, 2.0 + 0.6 nf, except for XS0: one finger whose two
+  columns are whole, so ad 1.97 and pd 14.2, which are also the extraction's values. This removes
+  31 of the extraction's devices. Kept.
+- **Tail XMt** (gate on the filtered DC node gt). It was tried at nf 8 (20 um fingers, commits
+  299bbae to 12771ea) and then **put back** to nf 40 (4 um fingers) in d9eb91a. See design
+  failure 1.
+- **Others of the same kind**: none. The mirror diode XMd has one finger and the five bbar
+  inverters one each. The pair XM1/XM2 and the varactors have RF gates and were left as they were.
+- **Fixed MIM XCf** trimmed by the law in its comment: 10.0 -> 9.94 um with the nf-8 tail, then
+  9.97 um with the tail back at nf 40. The bank rows are taller (below), so the tank's wiring
+  grew by a few fF a side.
+
+Layout (layout/vco.tcl):
+- The size table now holds the switches' new nf.
+- Bit 0's single finger puts its odd column (xn0) on the outer side, next to the gate drop. That
+  bit gets narrow straps and its lower via2 pad moved 0.2 um away from the drop.
+- The upper and lower via2 pads now span the last even and the last odd column, so an odd nf
+  works.
+- The plate resistors' chain now sits below the switch's lower track:
+  `yb = min(ys - rplate/6 - 1, yl - 0.6)`. See design failure 2.
+- The row heights come from the existing room rules. The longer fingers (hw 3.4 um) make bits 0
+  to 2 about 2 um taller each.
+
+**Cell size**: 112 x 349 um, vco.area_um2 39106 (signoff run of 02ea73b). It was 112 x 341 um,
+38252. With the 20 um tail fingers it was 112 x 365 um, 40902.
+
+#### Device counts and simulation time
+
+| extraction | instances | MOSFETs | capacitors | speed deck: "Total analysis time" | f |
+|---|---|---|---|---|---|
+| before (2f6ce89; equal to /work/scratch/speed/ext_cells.spice) | 279 | 177 | 437 | 2.21 s (the session's figure); 2.28 to 2.51 s here in 9 of 10 runs (07:57 to 09:00), one 3.96 s | 5.0186 GHz |
+| tail nf 8, switches 6.8 um (12771ea's layout with XCf 10.0, i.e. 299bbae) | 216 | 114 | 408 | 1.64 to 1.67 s, 4 runs 07:57 and 08:47 | 5.0087 GHz |
+| **kept: tail nf 40, switches 6.8 um (02ea73b)** | **248** | **146** | **415** | **2.01, 2.05, 2.60, 2.08, 2.03, 2.14 s** (6 runs at 08:48 and 09:00, each after an old-deck run: 2.37, 2.42, 2.37, 3.96, 2.92, 2.28 s) | 5.0191 GHz |
+
+Old and kept decks were run alternately at 08:48 and 09:00. The medians are 2.07 s against 2.40 s
+and the fastest runs 2.01 s against 2.28 s, so the kept cell takes about 12 to 14 % less time than
+the old one. The nf-8 tail would have taken about 30 %
+less. The cost goes roughly with the MOSFET count, about 9 ms a device on this deck. What remains
+is mostly the RF devices: 24 pair fingers and 40 varactor fingers, about 0.55 s. Merging parallel
+fingers in the netlist (a scratch copy of the speed deck) reached 0.89 s; drawing cannot reach that
+without changing the RF devices.
+
+#### Switch straps' resistance against Ron (the bit's Q)
+
+Each source or drain column carries metal1 0.29 um wide (0.431 Ohm/um at the LEF's 0.125 Ohm/sq)
+in parallel with metal2 0.32 um (0.391 Ohm/um), so 0.205 Ohm/um. li1 is 75 Ohm/um and can be
+ignored. Over a 6.8 um finger a column is R = 1.39 Ohm (1.55 Ohm for bit 0's 0.26 um metal2).
+
+The channel feeds each column evenly along its length. An inner column carries two fingers, an
+outer column one. The straps therefore add (4 nf - 2) R / (3 nf^2) in series with the switch.
+
+| bit | Ron (730 Ohm um / W) | straps, 6.8 um fingers | share of Ron | share at 3.4 um (before) |
+|---|---|---|---|---|
+| 0 (nf 1) | 107 Ohm | 1.03 Ohm | 0.96 % | 0.32 % |
+| 1 (nf 2) | 53.7 | 0.70 | 1.29 % | 0.38 % |
+| 2 (nf 4) | 26.8 | 0.41 | 1.51 % | 0.41 % |
+| 3 (nf 8) | 13.4 | 0.22 | 1.62 % | 0.42 % |
+| 4 (nf 16) | 6.71 | 0.112 | 1.67 % | 0.42 % |
+
+The straps alone lower the bit's Q by at most 1.3 %. No metal2 strap is needed beyond the one each
+column already carries.
+
+The kit's model also gives a 6.8 um lvt finger a different Ron a um than a 3.4 um one. Scratch
+operating points (build/scratch_ratio/s_*.sp, 08:20 to 08:50; Vgs = vdd, Vds 10 mV, W 6.8 as 2 x
+3.4 and 1 x 6.8) give Ron x W:
+
+| corner | 3.4 um fingers | 6.8 um fingers |
+|---|---|---|
+| tt | 736 Ohm um | 724 |
+| slow | 1125 | 1122 |
+| fast | 531 | 513 |
+| fast_hot | 827 | 851 (+2.9 %) |
+| slow_cold | 672 | 648 |
+
+With the straps, the MSB's Q changes by +0.4 / -1.0 / +2.2 / **-4.0** / +2.4 % (tt / slow / fast /
+fast_hot / slow_cold), so Q at fast_hot is about 25. That is just within "a few per cent". The
+oscillator bench at fast_hot (below) shows the swing unchanged.
+
+#### Currents (the currents table's rows for the tail and the bank switches)
+
+Scratch deck build/scratch_cur2/run_fin.sp (08:49): the osc bench's fixtures on the extraction of
+02ea73b at fast_hot (ff, 1.89 V, 125 C, low R and C). It has 0 V sources at the coil's two ports
+and in the MSB's left MIM's top plate. Code 31 was run at vtune 0.5 V (4.444 GHz) and code 0 at
+1.3 V (5.303 GHz), each read over 6 to 12 ns. The same deck on the old extraction (run_old.sp)
+gives the column "before".
+
+| terminal / path | before (2f6ce89) | kept (02ea73b) | rating | use |
+|---|---|---|---|---|
+| tail (both ports' averages), code 31 / code 0 | 4.07 / 4.06 mA | 4.07 / 4.06 mA | | the tail is unchanged: its rows stand as they are (strap via3 arrays 84 %, columns 0.20 mA, 42 %) |
+| MSB MIM, code 31, RMS / peak | 2.85 / 4.02 mA | 2.85 / 4.01 mA | | |
+| MSB switch inner column (m1 0.29 + m2 0.32 um), RMS | 0.18 mA (nf 32) | 0.36 mA (nf 16) | 3.72 mA RMS | 4.8 % -> 9.6 % |
+| MSB switch strap beyond the device (m2 0.6 um), RMS | 0.18 mA | 0.36 mA | 3.66 mA | 9.7 % |
+| MSB switch bar (m2 + m3, 0.6 um each), at its track end | 2.85 mA | 2.85 mA | 12.6 mA | 23 % |
+| MSB MIM and switch track (m3 1.6 um), RMS | 2.85 mA | 2.85 mA | 23.8 mA | 12 % |
+| bit 0's one finger, either column (m1 0.29 + m2 0.26 um), RMS | 0.09 mA (nf 2, outer) | 0.18 mA | 3.36 mA | 5 % |
+
+The switches carry no DC (average 0), so only the RMS applies. Their via1 and via2 cuts are listed,
+not rated, as the table's rule says.
+
+The design notes' row "MSB MIM and switch track" reads 2.07 mA RMS and 2.90 mA peak. This deck
+reads 2.85 and 4.02 mA on the old extraction too, so the difference is in the decks, not in this
+change. The row should take 2.85 mA, which is 12 % of 23.8 mA.
+
+With the 20 um tail (not kept), an inner tail column would carry 1.02 mA, against 0.48 mA for the
+old straps. The tried layout widened each inner column's metal1 and metal2 to 0.9 um and its
+strap to 2.0 um from 0.35 um inside the device, for 72 % and 65 %. It had 120 via1 cuts a column
+and 24 via2 cuts on each half's vss bar (63 %). All of that left with the tail.
+
+#### range_margin (signoff run signoff/vco.toml, -j 2 or 3; drc 0, lvs match)
+
+| commit (layout) | time | tt | slow | fast | fast_hot | slow_cold |
+|---|---|---|---|---|---|---|
+| 2f6ce89 (before; the landing's figures) | | 6.92 | 4.26 | 4.26 | 5.08 | 5.67 |
+| 299bbae (tail nf 8, switches 6.8 um, XCf 10.0) | 07:45 to 07:52 | 6.62 | 3.99 | 4.36 | 5.16 | 5.35 |
+| 12771ea (XCf 9.94) | 07:58 to 08:05 | 6.83 | 4.21 | 4.23 | 5.04 | 5.58 |
+| d9eb91a (tail back to nf 40, XCf 9.94) | 08:24 to 08:34 | 7.04 | 4.39 | 4.18 | 4.99 | 5.81 |
+| **02ea73b (XCf 9.97, kept)** | 08:35 to 08:47 | **6.93** | **4.27** | **4.25** | **5.06** | **5.69** |
+
+All runs ended SIGNOFF PASS. On 02ea73b, fmin / fmax are 4.2965 / 5.2611 GHz at tt, 4.0976 /
+5.1303 at slow, 4.4812 / 5.3631 at fast, 4.4433 / 5.3035 at fast_hot and 4.1297 / 5.2001 at
+slow_cold.
+
+XCf's law ("w = l shrinks about 0.10 um for each 10 fF a side") held here: 0.03 um, about 3 fF a
+side, moved slow by 0.12 points and fast by 0.07.
+
+#### Kvco at fast_hot (signoff sim signoff/powlo.toml vco --corner fast_hot)
+
+| figure | CI start of b41eb41 | tail nf 8 (12771ea), 08:05 to 08:14 | **kept (02ea73b)**, 08:47 to 08:56 |
+|---|---|---|---|
+| kvco_min_mhz_v / kvco_max_mhz_v | 86.87 / 111.85 | 86.90 / 111.02 | **86.88 / 112.02** |
+| kvco_1v89_min_mhz_v | 90.96 | 91.08 | **90.99** |
+| kvco_1v71_min / max (band 16) | 88.53 / 109.32 | 88.80 / 108.28 | **88.55 / 109.35** |
+| kvco_fine, band 16, vtune 0.5 to 1.3 V (GHz) | 4.74434, 4.76452, 4.78555, 4.80508, 4.82327 (slopes 100.9, 105.2, 97.7, 91.0 MHz/V) | 4.7431, 4.76308, 4.78402, 4.80351, 4.82172 | **4.74386, 4.76406, 4.78510, 4.80462, 4.82282 (slopes 101.0, 105.2, 97.6, 91.0 MHz/V)** |
+| min_swing_mv | 848.9 | 882.3 (+3.9 %) | 846.6 |
+| ivdd_ma | 11.661 | 11.864 | 11.666 |
+| max_device_v (band 1, vtune 1.89 V) | 1.919 | 1.921 | 1.919 |
+| pushing_mhz_v | 8.3 | 9.6 | 8.7 |
+| fmin / fmax (GHz) | 4.4265 / 5.2781 | 4.4289 / 5.2753 | 4.4278 / 5.2789 |
+| points_per_s (the bench's own speed figure) | 462 | 617 | 574 (the machine's load differs between these runs) |
+
+The kept cell's figures at fast_hot equal CI's within 0.3 % (Kvco), 0.3 % (swing) and 0.04 %
+(supply current). The lowest Kvco at a lock point, which sets the loop's lowest bandwidth there,
+is unchanged. The bench's rows range_low, range_high, band_overlap, device_voltage, tank_swing and
+supply_pushing were met in both of this branch's runs. temperature_drift printed no value at
+fast_hot, the same as CI, where the row is pending.
+
+#### Design failures
+
+1. **A tail of 20 um fingers raised the mirror's ratio by 4 to 7 %.** Fewer fingers do not
+   hold a mirror's ratio.
+   - Symptom: the scratch currents deck (08:06, extraction of 12771ea, fast_hot) read a tail of
+     4.23 mA against 4.07 mA on the old extraction.
+   - Cause: the kit's nfet_01v8 model changes bin at 7 um of width (`nshort_model.1`, wmin 7e-6),
+     and its delvto has a 7/w term. A 20 um finger therefore has a different current per um than
+     the diode's 4 um finger at the same bias.
+   - Measured ratio (scratch operating points build/scratch_ratio/r_*.sp, 08:10; diode W 4 L 1 at
+     89 uA, Vds 1.0 V; 40 x 4 um against 8 x 20 um):
+     | corner | 40 x 4 um | 8 x 20 um |
+     |---|---|---|
+     | tt | 39.97 | 42.00 |
+     | slow | 39.86 | 42.59 |
+     | fast | 40.05 | 41.68 |
+     | fast_hot | 39.96 | 41.64 |
+     | slow_cold | 39.96 | 42.69 |
+   - Other finger widths (w_*.sp, tt / fast_hot / slow_cold): 5 um gives 39.69 / 40.23 / 39.49;
+     8, 10 and 16 um are all over 41.6. So only the diode's own 4 um holds the ratio at every
+     corner.
+   - At fast_hot the oscillator bench read 3.9 % more swing and 0.2 mA more supply current on the
+     nf-8 tail (table above).
+   - Fix: the tail is back to 40 fingers of 4 um (d9eb91a). The ratio to the diode is exact by
+     construction again. The speed it would have saved (about 0.3 s of the deck's 2.3 s) is not
+     taken. Trimming the tail's W would leave a corner spread of -1 to +1.6 % and break "keep
+     every W and L", so it was not done.
+2. **lvs: XRnk 14 um in place of 21 um** (signoff extract after the first build). The fingers are
+   6.8 um, so the switch's lower track fell 0.2 um below the plate resistors' bottom contacts. The
+   right side's metal2 drop from that track up to XRnk_3's top then crossed the chain's bottom
+   joint and shorted one segment. Fix: the chain's bottom contacts sit at least 0.6 um below the
+   track (`min(..., yl - 0.6)`).
+3. **drc met2.2 at bit 0** (4 errors in the first build). With one finger, the odd column's strap
+   and its via2 pad lay 0.02 um from the gate drop. Fix: narrow straps for that bit and its lower
+   pad moved 0.2 um away from the drop.
+
+#### The planted fault vco-bank-bit
+
+The patch still applied, with an offset. Its hunk now names the drawing's new line 339 (b892b7b).
+The patch is otherwise unchanged: bit 3's switch gate and its bbar NMOS gate land on vss.
+
+Check: the patch on a copy of b892b7b (scratch), `make gds` (drc 0), then `signoff sim
+signoff/powlo.toml vco --corner tt` there, 08:35 to 08:56 (20 min 21 s). Result: **caught**.
+band_overlap read -230.8 % (limit at least 25; the CI run of 9d8f4d9 read -125.9 to -196.5 % at
+the five corners). The other rows of that run were met, except temperature_drift, which is
+pending anyway (556.4 mV at tt on the faulty copy).
+
+#### Open
+
+- The remaining extraction cost is in the RF devices (pair and varactors), which stay as they are
+  (their gates carry the RF).
+- cells/vco.sp's XCf comment now gives 4.27 % and 4.25 %, from the run of 02ea73b. Its "4.8 GHz at
+  vtune 0.83 V at typical (band 12)" is the older bench's figure and was not rechecked here.
 
 ## The loop on transistors
 
