@@ -472,7 +472,8 @@ deck takes more than half. Nothing that a row reads was cut.
 
 Cell cells/lpf.sp: its header gives the design point and why C2 = 0.66 pF and R3 = 15 kOhm (the
 network's interacting poles at 12.7 and 61 MHz, where the design point's values apart gave 10.5 and
-76). 24.3 pF in all (limit 40). The zero and both poles are set by the same res_high_po and MIM, so
+76). 24.3 pF in all (limit 40). Re-sized for the drawn oscillator's vtune load on 23 Dec (R1 14.2
+kOhm, C2 0.46 pF, R3 4.50 kOhm; below, "Phase margin and bandwidth on the drawn oscillator"). The zero and both poles are set by the same res_high_po and MIM, so
 over the corners they move together, and the crossover moves only with Icp R1 Kvco (Icp R1 flat
 within 1 %): a corner's x0.75 to x1.32 costs at most 6 deg; the detector's delay 3.4 deg at 2.8 MHz.
 
@@ -482,6 +483,41 @@ of 0f92676): zero 0.576 / 0.429 / 0.779 MHz, poles 12.04 / 9.24 / 15.32 and 55.6
 22 Dec 02:30). Phase margin: the model's rows (53.09 deg worst, slow_cold, CI run of 9d8f4d9).
 Open: the filter's AC run is of lpf and the varactors alone; the pump's load on vctrl is measured
 apart (cp) and carried by the model.
+
+### Phase margin and bandwidth on the drawn oscillator (23 Dec, after the CI start of b41eb41)
+
+The drawing put 530 to 600 fF on vtune while the tank oscillates (the gate deck's R3 settling at
+five corners: the varactors' channels and the drawn vtune line), against the 0.3 pF the filter was
+sized for, and the lowest Kvco at a lock point fell to 81 MHz/V (fast_hot, band 22, vtune 1.3 V).
+The project's CI run of that landing read phase margin 47.289 deg at slow_cold and 48.648 at slow,
+and bandwidth 1.9052 MHz at fast_hot (limits 50 deg and 2 to 4 MHz). Sized on the model with that
+run's fitted parameters (only lpf.r1, lpf.c2, lpf.r3 scaled; build/model/powlo_model on scratch
+copies of each corner's model_params.txt), then checked on the model bench:
+
+| attempt | filter (of the design point's R1 11.7 kOhm, C2 0.66 pF, R3 15 kOhm) | predicted | model bench | run |
+|---|---|---|---|---|
+| 0 | as landed | | bandwidth 1.9052 MHz at fast_hot; phase margin 48.648 (slow), 47.289 deg (slow_cold) | CI of b41eb41 |
+| 1 | R1 x1.12, C2 x0.7, R3 x0.35 | bandwidth 2.11 to 3.72 MHz, phase margin 52.6 deg or more | fast_hot: **1.9719** to 2.5481 MHz, 57.37 deg | model bench at fast_hot, 23 Dec 08:17 to 08:44 |
+| 2 (kept) | R1 x1.21 (14.2 kOhm), C2 x0.7 (0.46 pF), R3 x0.30 (4.50 kOhm) | 2.10 to 3.69 MHz, 52.2 deg or more | fast_hot 2.0944 to 2.6958 MHz, 57.223 deg; slow_cold 2.1812 to 3.2166 MHz, 54.261 deg | model benches, 08:48 to 09:05 and 09:10 to 09:31 |
+
+- **Attempt 1's miss**: the smaller C2 keeps less of the pump's charge on the filter: the
+  detector-and-pump fit's cp.share fell from 0.616 to 0.572 at fast_hot, a 7 % lower loop gain than
+  the scaled parameters assumed. Rerun with that share scaled in, the model reproduced the bench to
+  0.4 % (1.9787 against 1.9719 MHz), and attempt 2 was sized the same way.
+- **Design failure (bench): the gate fit stopped on the smaller R3** ("gate fit: vtune's settling
+  after the step not seen", loop bench at fast, 08:02): vtune's settling through R3 now has a
+  tau near 2.6 ns, so over the old 2 to 20 ns window its late per-period means fell within the slow
+  drift of the 300 ns run's last 50 ns and changed sign. Fix: the window is 2 to 10 ns; on a scratch
+  rerun of that deck it read 566 fF at fast (542 fF in the CI start).
+- **Design failure (bench): the bias start at slow_cold not settled** (model bench, 09:05: "bias pd:
+  ib_cp not settled by the end of the run"): with R1 21 % larger, vmid charges C1 through the hold
+  switch and R1 about 17 % slower, and ib_cp still moved 0.2 uA in the last 0.4 us of the 4.1 us
+  run. Fix: the bias start decks run 1 us longer. bias_ready_ns at slow_cold 3207 (2998 before),
+  inside the logic's bias wait (288 cycles, 3.94 us at 146.25 MHz).
+- Loop bench at fast with attempt 1's filter (08:06 to 08:46): locked, locked_pe 4.14 ps, step
+  error 17.99 % (19.62 in the CI start); the transistor decks 33.3 minutes.
+- The reference spur: R3's pole with 0.6 pF sits where 15 kOhm and 0.3 pF put it; the pfdcp bench
+  reads the filter as built (the CI run's figures in the README).
 
 ## The oscillator, the coil and buf50
 
