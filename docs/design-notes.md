@@ -497,7 +497,7 @@ copies of each corner's model_params.txt), then checked on the model bench:
 | attempt | filter (of the design point's R1 11.7 kOhm, C2 0.66 pF, R3 15 kOhm) | predicted | model bench | run |
 |---|---|---|---|---|
 | 0 | as landed | | bandwidth 1.9052 MHz at fast_hot; phase margin 48.648 (slow), 47.289 deg (slow_cold) | CI of b41eb41 |
-| 1 | R1 x1.12, C2 x0.7, R3 x0.35 | bandwidth 2.11 to 3.72 MHz, phase margin 52.6 deg or more | fast_hot: **1.9719** to 2.5481 MHz, 57.37 deg | model bench at fast_hot, 23 Dec 08:17 to 08:44 |
+| 1 | R1 x1.12, C2 x0.7, R3 x0.35 | bandwidth 2.11 to 3.72 MHz, phase margin 52.6 deg or more | fast_hot: **1.9719** to 2.5481 MHz, 57.37 deg | model bench at fast_hot, 23 Dec 07:58 to 08:44 |
 | 2 (kept) | R1 x1.21 (14.2 kOhm), C2 x0.7 (0.46 pF), R3 x0.30 (4.50 kOhm) | 2.10 to 3.69 MHz, 52.2 deg or more | fast_hot 2.0944 to 2.6958 MHz, 57.223 deg; slow_cold 2.1812 to 3.2166 MHz, 54.261 deg | model benches, 08:48 to 09:05 and 09:10 to 09:31 |
 
 - **Attempt 1's miss**: the smaller C2 keeps less of the pump's charge on the filter: the
@@ -514,7 +514,7 @@ copies of each corner's model_params.txt), then checked on the model bench:
   switch and R1 about 17 % slower, and ib_cp still moved 0.2 uA in the last 0.4 us of the 4.1 us
   run. Fix: the bias start decks run 1 us longer. bias_ready_ns at slow_cold 3207 (2998 before),
   inside the logic's bias wait (288 cycles, 3.94 us at 146.25 MHz).
-- Loop bench at fast with attempt 1's filter (08:06 to 08:46): locked, locked_pe 4.14 ps, step
+- Loop bench at fast with attempt 1's filter (07:58 to 08:46): locked, locked_pe 4.14 ps, step
   error 17.99 % (19.62 in the CI start); the transistor decks 33.3 minutes.
 - The reference spur: R3's pole with 0.6 pF sits where 15 kOhm and 0.3 pF put it; the pfdcp bench
   reads the filter as built (the CI run's figures in the README).
