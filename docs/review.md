@@ -136,3 +136,7 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | model_agreement 15.5 to 17.9 % since the filtered varactor bias; the cause not checked | three causes measured: the oscillator's f(vtune) from an ideal source (the model locked 43 mV low at tt), vtune's capacitance while the tank swings (353 against 305 fF), the varactor gates' bias network (about 4 % of a step's change arriving over 0.5 to 2 us); the model's grid through R3, lpf.cvar from vtune's settling, and the block f = F(vtune - a (vtune - vs)), tau vs' = vtune - vs, fitted at each corner | step error at tt 10.06 % (18.16 before) on the first fit rule; with the kept rule 10.70 % recomputed on the same transistor step: goal 10 % missed by 0.7, the row (20 %) met; the block is left out where its share fits below zero (fast) or its tau is unresolved (slow_cold) | loop bench at tt, 46069b6, 01:52 to 02:35; the CI run judges tt, slow and fast |
 | model_agreement on the drawn oscillator's extraction | the loop bench's step at tt, slow and fast in the CI start of b41eb41 | 14.79 / 12.07 / 19.62 % (row 20 %: met; goal 10 %: missed); the gates' block left out at all three (tau unresolved within the 0.3 us watch at tt and slow; the regression unresolved at fast) | CI start of b41eb41, 23 Dec from 04:02 (read at 05:17) |
 | the oscillator's rows on the extraction | the vco bench at five corners | range, overlap, device voltage, swing, pushing met (pushing 38.6 MHz/V at slow_cold, 40 the row); drift 535.3 / 565.4 / 540.9 mV unmet (pending) | same CI start |
+| phase_margin 47.289 deg at slow_cold and bandwidth 1.9052 MHz at fast_hot on the drawn oscillator (the project's CI run of the landing) | the loop filter re-sized for vtune's 0.53 to 0.60 pF while oscillating and the 81 MHz/V lowest lock point (R1 x1.21, C2 x0.7, R3 x0.30), sized on the model with the run's fitted parameters; the model bench at fast_hot and slow_cold; the loop bench at tt and slow | fast_hot 2.0944 to 2.6958 MHz, 57.223 deg; slow_cold 2.1812 to 3.2166 MHz, 54.261 deg (attempt 1, R1 x1.12, read 1.9719 MHz at fast_hot: the pump's share fell with C2); loop: locked at tt and slow, step error 14.71 / 12.32 %, locked_pe 8.85 / 28.06 ps | model benches 07:58 to 09:31, loop benches 09:10 to 09:53 (design notes, "Phase margin and bandwidth on the drawn oscillator") |
+| the pfdcp bench ended with no value at tt on the drawn oscillator's extraction (CI start of b41eb41) | signoff sim pfdcp at tt, slow and fast after the fix (the search's first step 0.1 ps; a run that stops before its end is an error) | ended at all three: static_phase_error nominal 7.656 / 13.553 / 8.924 ps, reference_spur -72.145 / -72.348 / -72.297 dBc (tt / slow / fast), slow and fast within 0.011 ps and 0.013 dB of the CI start; static_phase_error worst of 30 samples 28.245 / 33.479 / 25.469 ps (CI start 28.2475 / 33.4556 / 25.4672), every sample ended | signoff sim at fcb0e54 (nominal) and 6617b68 (30 samples), 23 Dec 2026 |
+| lesser: the drawn oscillator's extraction too slow for CI | bank switches at 6.8 um fingers (gate DC); the tail kept at the diode's 4 um fingers (20 um fingers moved the mirror's ratio 4 to 7 %); device count and the speed deck | 279 -> 248 instances (177 -> 146 MOSFETs); speed deck 2.40 -> 2.07 s (medians of six alternate runs each); range_margin 6.93 / 4.27 / 4.25 / 5.06 / 5.69 %; bank-bit fault still caught at tt (band_overlap -230.8 %) | signoff run signoff/vco.toml of 02ea73b, 23 Dec 08:35; speed decks 08:48; vco bench at fast_hot 08:47 |
+| the vco bench's drift sweep (the CI run past its limit, 23 Dec) | the vco bench at tt, slow and fast on 85db9a5 (one aimed step a band and direction, 0.3 V steps only where it falls short) | 139 drift transients a corner against 200, none fell short; drift 534.3 / 570.5 / 541.2 mV (535.3 / 565.4 / 540.9 on the 0.3 V steps), interpolation error 2.4 / 8.7 / 5.2 mV (6.1 / 7.0 / 10.0); bench 1156 s at tt against 1515 on the same machine; the bank-bit fault still caught at tt (band_overlap -225.39 %) | vco bench, 23 Dec 08:13 to 09:05 |
