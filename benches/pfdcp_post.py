@@ -54,11 +54,30 @@ def fit_lpf(f, z):
     zf = (n0 + n1 * sn + n2 * sn ** 2) / (sn * (1 + a1 * sn + a2 * sn ** 2 + a3 * sn ** 3))
     err = float(np.max(np.abs(zf / z - 1)))
     zs, ps = np.roots([n2, n1, n0]), np.roots([a3, a2, a1, 1.0])
+    # A zero and a pole within 1 % of each other cancel: the fit's form has one pair more than the
+    # response shows. With R3 at 4.5 kOhm (the drawn oscillator's re-sizing) the gate network's
+    # doublet lies above the fitted 300 MHz, and at tt (CI run of 2f2856a) the fit put a cancelling
+    # pair there on the positive real axis (zero and pole 384.9 and 384.7 MHz, error 0.1 %). Such a
+    # pair is dropped (as the doublet's pole is below), and the log says where it was.
+    cancel = None
+    for zi in zs:
+        for pi_ in ps:
+            if abs(zi - pi_) < 1e-2 * abs(pi_):
+                cancel = (zi, pi_)
+    if cancel is not None:
+        zs = np.array([q for q in zs if q is not cancel[0] and q != cancel[0]])
+        ps = np.array([q for q in ps if q != cancel[1]])
     roots = np.concatenate([zs, ps])
     if err > 0.05 or np.any(np.abs(roots.imag) > 1e-3 * np.abs(roots)) or np.any(roots.real >= 0):
         fail(f"lpf fit off by {err:.3f}, or zeros {zs} or poles {ps} not real and negative")
     zs = sorted(abs(zs.real) * w0 / (2 * np.pi))
     ps = sorted(abs(ps.real) * w0 / (2 * np.pi))
+    if cancel is not None:
+        c = abs(cancel[1].real) * w0 / (2 * np.pi)
+        print(f"lpf fit: {err * 100:.2f} % at worst; a zero and a pole within 1 % of each other at "
+              f"{c / 1e6:.1f} MHz (the varactor gates' doublet, or a cancelling pair of the fit) "
+              f"dropped", file=sys.stderr)
+        return zs[0], ps[0], ps[1]
     dp = min(ps, key=lambda q: abs(np.log(q / zs[1])))     # the doublet's pole
     poles = [q for q in ps if q != dp]
     print(f"lpf fit: {err * 100:.2f} % at worst; the varactor gates' doublet: zero "
