@@ -1,5 +1,41 @@
 # Cost of the benches
 
+## The CI run of commit 2f2856a (23 Dec 2026, 09:53; the drawn oscillator, after the cuts)
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the
+machine: **96 min 16 s** wall (`time`: 699.5 CPU-minutes user), exit status 1: SIGNOFF FAIL on two
+errors (below; both since mended or on `signoff/pending`). The four block configurations took 4.7
+minutes (vco's rows 273 s), the synthesizer's spec check 70.9 minutes (4251 s), its faults check
+20.8 minutes (1245 s). Under the 100 minutes the issue asks, over the project's 70 (review-L6 on
+`signoff/pending`).
+
+The cuts made before it (each measured alone in the design notes): the bank switches drawn at
+6.8 um fingers (the extraction 279 -> 248 devices, the oscillator deck about 13 % faster); the vco
+bench's drift sweep aimed from each band's chord (139 drift transients a corner against 200); the
+loop bench's gate deck only in its step band, its logic flow at the loop's priority (264 s against
+3052 s at nice 19); `make test` at -j 25, so the faults check runs the bank-bit fault's five corners
+side by side.
+
+Wall minutes a command, from the spec check's start (09:58:23), folder file times:
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 59.3 | 58.8 | 59.6 | | | fits 15 min beside every other deck (6.2 to 7.5 alone); transistor decks 37.5 to 38.2 min |
+| model | 69.9 | 69.5 | 70.8 | 70.4 | 69.4 | nice 19: its oscillator fits ran only in what the loop left until 10:58; 16 to 20 min a corner alone (fast_hot 08:48 to 09:05) |
+| vco | 38.6 | 38.0 | 39.5 | 28.1 | 26.7 | a plain deck at signoff's priority; 19 min at tt alone |
+| pfdcp, nominal | 33.2 | 31.7 | 33.7 | | | 14 to 16 min alone; its 90 samples after it |
+| chain | 12.4 | 14.1 | 11.6 | | | |
+| pcheck | 3.7 | 3.4 | 3.8 | 3.4 | 3.5 | |
+| flow, logic | 10.9, 0.4 | | | | | |
+
+What it showed: with -j 25 every command started at once, and the plain decks (vco, chain, pfdcp,
+pcheck) run at signoff's own priority beside the loop's, so the loop's fits and transistor decks
+took 59 minutes where they take about 45 alone, and the model benches (nice 19) did most of their
+work after 10:58, on eight cores, to 11:09. The faults check: the bank-bit fault's five oscillator
+corners side by side, about 20 minutes. Next: the plain decks at nice 19 as well (a `nice` of their
+own in the deck's command, or the benches as commands), so that the loop ends first, and less work
+in the model's oscillator grid.
+
 ## The oscillator drawn (23 Dec 2026): what each bench now adds
 
 Measured on this machine while the work was done, each bench beside other helpers' runs (not a
