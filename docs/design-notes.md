@@ -519,6 +519,27 @@ copies of each corner's model_params.txt), then checked on the model bench:
 - The reference spur: R3's pole with 0.6 pF sits where 15 kOhm and 0.3 pF put it; the pfdcp bench
   reads the filter as built (the CI run's figures in the README).
 
+**In the CI run of 2f2856a** (23 Dec, 09:53 to 11:30; the refingered oscillator, this filter):
+bandwidth 2.0849 to 3.2166 MHz over five corners (lowest fast_hot, highest slow_cold), phase margin
+53.393 deg at worst (slow), jitter 0.6846 to 0.8409 ps, lock_time 20.8967 us at worst, relock 1.805
+us at worst; loop: locked at tt, slow and fast, step error 14.71 / 12.32 / 17.57 %, locked_pe 8.85 /
+28.06 / 16.49 ps; reference_spur -60.89 / -62.17 dBc at slow / fast (-67 before: R3 x0.30 and C2
+x0.7 let more of the pump's ripple through; limit -40).
+- **Design failure (bench): the pfdcp post script stopped at tt** ("lpf fit off by 0.001, or zeros
+  ... not real and negative"): the filter's AC fit (two zeros, three poles up to 300 MHz) put a
+  zero and a pole at 384.9 and 384.7 MHz on the positive real axis, a pair that cancels (the
+  varactor gates' doublet lies above the fitted band with R3 at 4.5 kOhm), so reference_spur and
+  the nominal run's figures at tt had no value. Fix (after 2f2856a): a zero and a pole within 1 %
+  of each other are dropped as a cancelling pair, as the doublet's pole was; rerun on that run's
+  tt, slow and fast data: exit 0, zero 0.476 / 0.353 / 0.644 MHz, poles 10.45 / 6.54 / 13.22 and
+  166.6 / 112.6 / 219.2 MHz, fit 0.09 / 1.21 / 0.08 % (the run's spur at tt, -61.19 dBc, was in its
+  log). Not rerun through signoff.
+- **Open: one mismatch sample stopped** (fast, sample 18: "Timestep too small" at 1.1 ns,
+  vb4#branch, the reference edge): pfdcp failure 15's stop, not the first-step stop that the
+  search's 0.1 ps first step mended. The other 89 samples read 33.48 ps at worst (slow). On
+  `signoff/pending`, with the planted pump-mismatch fault, which signoff cannot judge while the row
+  errs without it.
+
 ## The oscillator, the coil and buf50
 
 Cells cells/vco.sp, top/coil.sp, cells/buf50.sp; bench benches/vco.sp with benches/vco_post.py on
