@@ -26,12 +26,18 @@ rows, answered in this landing (see "The fourth review" below):
 
 The oscillator is now drawn (layout/vco.tcl, see "Drawn blocks"): every synthesizer bench that holds
 it simulates its Magic extraction, and its own configuration `signoff/vco.toml` judges the row
-range_margin (at least 3 % at each end of the range, five corners) on that extraction: 6.92 / 4.26 /
-4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold), after the bank was re-sized and the
-fixed MIM trimmed for the drawing's wiring. The model now carries the varactor gates' bias network
-(a lag on a share of the oscillator's tuning, fitted at each corner), for the row model_agreement.
-Also open on `signoff/pending`: review L1, the locked loop's phase error at slow. The integrator's
-datasheet: `docs/datasheet.md`.
+range_margin (at least 3 % at each end of the range, five corners) on that extraction: 6.93 / 4.27 /
+4.25 / 5.06 / 5.69 % (tt / slow / fast / fast_hot / slow_cold; SIGNOFF PASS in the CI run of
+2f2856a). The drawing put about 0.55 pF on vtune while the tank oscillates, so the loop filter was
+re-sized (R1 14.2 kOhm, C2 0.46 pF, R3 4.50 kOhm): phase margin 53.4 deg and bandwidth 2.08 to 3.22
+MHz at worst over five corners. That CI run (96 min 16 s) ended SIGNOFF FAIL on two bench errors:
+the detector-and-pump post script at tt (a cancelling zero-pole pair in its filter fit; mended
+since, checked on the run's own data) and one of 90 mismatch samples at fast that stopped on
+"timestep too small" (on `signoff/pending`, with the pump-mismatch fault that cannot be judged
+behind it). The model's step error against the transistor loop reads 12.3 to 17.6 % (row 20 %; the
+10 % goal missed: the varactor gates' block does not resolve on the extraction). Also open on
+`signoff/pending`: temperature_drift, review L1 (the locked loop's phase error at slow) and review
+L6 (the CI run's 70-minute target). The integrator's datasheet: `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -58,50 +64,50 @@ high longer than its width (0.8 to 1.25 ns at every corner), and the logic clear
 
 ## Results
 
-Figures from the CI run of commit 9d8f4d9 (`.ci/run` on a clean clone with an empty HOME, 22 Dec
-2026, started 07:42, 55 min 40 s: the three drawn blocks' configurations, then one whole `signoff
-run -j 10 signoff/powlo.toml`; SIGNOFF PASS), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
+Figures from the CI run of commit 2f2856a (`.ci/run` on a clean clone with an empty HOME, 23 Dec
+2026, started 09:53, 96 min 16 s: the four drawn blocks' configurations, then one whole `signoff
+run -j 25 signoff/powlo.toml`; SIGNOFF FAIL on the two bench errors named above, every other row met
+but temperature_drift), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
 1.89 V, -40 C, low R and C), fast_hot (ff, 1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V,
 -40 C, high R and C). The rows of the oscillator and the model hold at all five corners; the
-others at the specification's three. **Extracted**: cmldiv_a, cmldiv_b and cml2cmos are their
-Magic extractions (capacitance only) in every bench that holds them (loop, model, chain; the vco
-bench's cmldiv_a load); every other block is its schematic. The pump runs at its design code 12
-(650 uA, of which about 0.6 stays on the filter).
+others at the specification's three. **Extracted**: vco, cmldiv_a, cmldiv_b and cml2cmos are their
+Magic extractions (capacitance only) in every bench that holds them; every other block is its
+schematic. The pump runs at its design code 12 (650 uA, of which about 0.6 stays on the filter).
 
 | row (bench; netlist) | limit | tt | slow | fast | fast_hot | slow_cold | status |
 |---|---|---|---|---|---|---|---|
-| lock_typical, loop_locks (loop; extracted dividers) | locked = 1 | 1 | 1 | 1 | | | met |
-| model_agreement (loop; extracted dividers) | <= 20 % | 17.93 | 16.06 | 15.45 | | | met |
-| locked_phase_error (loop; extracted dividers) | <= 50 ps | 13.48 | 37.18 | 2.78 | | | met |
-| power, transistors plus the logic's estimate (loop; extracted dividers) | <= 40 mW at tt | 26.91 (25.79 + 1.12) | (21.79) | (33.16) | | | met |
-| jitter, 10 kHz to 75 MHz (model; extracted dividers) | <= 1.5 ps | 0.715 | 0.772 | 0.791 | 0.733 | 0.668 | met |
-| bandwidth, every lock point (model) | 2 to 4 MHz | 2.21 to 2.82 | 2.21 to 2.89 | 2.06 to 2.56 | 2.06 to 2.59 | 2.55 to 3.49 | met |
-| phase_margin, every lock point (model) | >= 50 deg | 56.42 | 54.07 | 55.70 | 55.82 | 53.09 | met |
-| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.90 | 20.90 | 20.90 | 19.88 | 20.90 | met |
-| relock_time, +-0.5 % (model) | <= 2.5 us | 1.204 | 1.556 | 0.834 | 0.927 | 1.419 | met |
+| lock_typical, loop_locks (loop; extracted vco and dividers) | locked = 1 | 1 | 1 | 1 | | | met |
+| model_agreement (loop; extracted vco and dividers) | <= 20 % | 14.71 | 12.32 | 17.57 | | | met (goal 10 % missed) |
+| locked_phase_error (loop; extracted vco and dividers) | <= 50 ps | 8.85 | 28.06 | 16.49 | | | met |
+| power, transistors plus the logic's estimate (loop; extracted vco and dividers) | <= 40 mW at tt | 28.14 (25.69 + 2.45) | (20.70) | (31.77) | | | met |
+| jitter, 10 kHz to 75 MHz (model; extracted vco and dividers) | <= 1.5 ps | 0.766 | 0.841 | 0.820 | 0.737 | 0.685 | met |
+| bandwidth, every lock point (model) | 2 to 4 MHz | 2.34 to 2.91 | 2.41 to 3.05 | 2.11 to 2.64 | 2.08 to 2.70 | 2.18 to 3.22 | met |
+| phase_margin, every lock point (model) | >= 50 deg | 56.68 | 53.39 | 57.88 | 57.22 | 54.26 | met |
+| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.90 | 20.37 | 20.90 | 20.90 | 20.90 | met |
+| relock_time, +-0.5 % (model) | <= 2.5 us | 1.431 | 1.805 | 1.075 | 1.163 | 1.537 | met |
 | relock_keeps_band (model) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| range_low (vco; extracted cmldiv_a) | <= 4.68 GHz | 4.392 | 4.175 | 4.602 | 4.566 | 4.198 | met |
-| range_high (vco) | >= 4.92 GHz | 5.293 | 5.099 | 5.464 | 5.397 | 5.162 | met |
-| band_overlap, worst pair (vco) | >= 25 % | 69.2 | 66.6 | 70.4 | 67.2 | 67.2 | met |
-| device_voltage, vtune 0 to vdd (vco) | <= 1.95 V | 1.850 | 1.754 | 1.931 | 1.923 | 1.769 | met |
-| tank_swing (vco) | >= 400 mV | 746 | 532 | 979 | 914 | 594 | met |
-| supply_pushing, 20 MHz (vco) | <= 40 MHz/V | 16.0 | 25.0 | 8.8 | 7.2 | 33.0 | met |
-| divider_chain, miscounts (chain; extracted dividers) | 0 | 0 | 0 | 0 | | | met |
-| reference_spur (pfdcp; schematic) | <= -40 dBc | -67.35 | -67.11 | -67.77 | | | met |
-| static_phase_error, worst of 30 samples (pfdcp; schematic) | <= 50 ps | 20.2 | 28.3 | 18.9 | | | met |
+| range_low (vco; extracted vco and cmldiv_a) | <= 4.68 GHz | 4.282 | 4.084 | 4.466 | 4.428 | 4.116 | met |
+| range_high (vco) | >= 4.92 GHz | 5.236 | 5.105 | 5.338 | 5.279 | 5.174 | met |
+| band_overlap, worst pair (vco) | >= 25 % | 42.0 | 41.4 | 43.8 | 38.4 | 44.2 | met |
+| device_voltage, vtune 0 to vdd (vco) | <= 1.95 V | 1.826 | 1.743 | 1.914 | 1.919 | 1.741 | met |
+| tank_swing (vco) | >= 400 mV | 716 | 491 | 944 | 847 | 583 | met |
+| supply_pushing, 20 MHz (vco) | <= 40 MHz/V | 20.8 | 33.4 | 7.8 | 8.7 | 38.9 | met |
+| divider_chain, miscounts (chain; extracted vco and dividers) | 0 | 0 | 0 | 0 | | | met |
+| reference_spur (pfdcp; extracted vco) | <= -40 dBc | -61.19 (in the run's log; its post script stopped, mended since) | -60.89 | -62.17 | | | met at slow and fast; tt: error in that run |
+| static_phase_error, worst of 30 samples (pfdcp; extracted vco) | <= 50 ps | 28.3 | 33.5 | 25.5 (29 of 30: sample 18 stopped) | | | error at fast (pending) |
 | phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 | met |
-| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.715 | | | | | met |
-| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.93 | (-105.94) | (-100.88) | (-102.09) | (-105.00) | met |
-| area (model bench, reported) | | 0.218 mm2 | | | | | the three drawn blocks' layouts (0.0032 mm2) plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil); the routed logic's 0.036 mm2 of core is not in it |
+| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.766 | | | | | met |
+| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.82 | | | | | met |
+| area (model bench, reported) | | 0.229 mm2 | | | | | the three drawn dividers' layouts plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil; the drawn vco's 0.039 mm2 bounding box not yet taken from its GDS); the routed logic's core is not in it |
 | logic_bench (logic) | 0 failures | 0 of 15 cases | | | | | met |
 | sensitivity of each drawn block (its own configuration; extracted) | cmldiv_a <= 200, the others <= 300 mV | see "Drawn blocks" | | | | | met |
-| logic_setup_slack, slow Liberty (flow; routed) | >= 0 ns | 1.2155 | | | | | met |
-| logic_hold_slack, fast Liberty (flow; routed) | >= 0 ns | 0.1337 | | | | | met |
+| logic_setup_slack, slow Liberty (flow; routed) | >= 0 ns | 0.7773 | | | | | met |
+| logic_hold_slack, fast Liberty (flow; routed) | >= 0 ns | 0.1397 | | | | | met |
 | logic_drc (flow; routed) | 0 | 0 | | | | | met (the flow's KLayout deck and antennas 0 too) |
 
 Figures in brackets are printed at a corner the row does not judge.
 
-More figures of the same run:
+More figures, of the CI run of 9d8f4d9 (22 Dec, before the oscillator was drawn and the filter re-sized; not yet refreshed from the run of 2f2856a):
 
 | figure | tt | slow | fast | fast_hot | slow_cold |
 |---|---|---|---|---|---|
@@ -164,9 +170,9 @@ a bench's work is to be cut next.
 |---|---|---|---|
 | range_margin, >= 3 % (the oscillator's own configuration) | `signoff run signoff/vco.toml` on the extraction: drc, lvs, pex, every band at vtune 0.5 and 1.3 V | 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold); drc 0, lvs match; SIGNOFF PASS | that CI start, and alone at 03:14 |
 | the oscillator's rows on the extraction (vco bench) | range, overlap, device voltage, swing, pushing, drift | fmin 4.281 / 4.083 / 4.465 / 4.426 / 4.114 GHz, fmax 5.236 / 5.104 / 5.337 / 5.278 / 5.173 GHz, overlap 42.9 % at least, device voltage 1.919 V at most (fast_hot), swing 490.7 mV at least (slow), pushing 38.6 MHz/V at most (slow_cold): met; drift 535.3 / 565.4 / 540.9 mV (tt / slow / fast): **unmet** (250) | that CI start |
-| model_agreement, goal 10 % (row 20 %) | the loop bench's 100 ps step, transistors against the model (grid through R3, vtune's capacitance while oscillating, the varactor gates' block where its fit resolves) | tt 14.79 %, slow 12.07 %, fast 19.62 % (row met; the 10 % goal missed at all three; 10.06 % at tt on the schematic oscillator, loop bench of 46069b6); on the extraction the gates' block was left out at every loop corner (its tau unresolved at tt and slow, the regression unresolved at fast) | that CI start; loop bench at tt, 01:52 |
-| locked_phase_error (loop) | cold lock on transistors | 36.79 / 25.53 / 3.47 ps (tt / slow / fast) | that CI start |
-| phase_margin, >= 50 deg (model) | the model's AC equations at every lock point | **unmet**: 48.65 deg at slow, 47.29 at slow_cold (53.09 before the drawing); tt, fast and fast_hot had not ended; on `signoff/pending` (likely cause, not checked: the drawing's vtune line, about 600 fF on vtune against 416) | that CI start, read at 05:33 |
+| model_agreement (loop; extracted vco and dividers) | <= 20 % | 14.71 | 12.32 | 17.57 | | | met (goal 10 % missed) |
+| locked_phase_error (loop; extracted vco and dividers) | <= 50 ps | 8.85 | 28.06 | 16.49 | | | met |
+| phase_margin, every lock point (model) | >= 50 deg | 56.68 | 53.39 | 57.88 | 57.22 | 54.26 | met |
 
 ### Drawn blocks
 
