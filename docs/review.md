@@ -140,3 +140,8 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | the pfdcp bench ended with no value at tt on the drawn oscillator's extraction (CI start of b41eb41) | signoff sim pfdcp at tt, slow and fast after the fix (the search's first step 0.1 ps; a run that stops before its end is an error) | ended at all three: static_phase_error nominal 7.656 / 13.553 / 8.924 ps, reference_spur -72.145 / -72.348 / -72.297 dBc (tt / slow / fast), slow and fast within 0.011 ps and 0.013 dB of the CI start; static_phase_error worst of 30 samples 28.245 / 33.479 / 25.469 ps (CI start 28.2475 / 33.4556 / 25.4672), every sample ended | signoff sim at fcb0e54 (nominal) and 6617b68 (30 samples), 23 Dec 2026 |
 | lesser: the drawn oscillator's extraction too slow for CI | bank switches at 6.8 um fingers (gate DC); the tail kept at the diode's 4 um fingers (20 um fingers moved the mirror's ratio 4 to 7 %); device count and the speed deck | 279 -> 248 instances (177 -> 146 MOSFETs); speed deck 2.40 -> 2.07 s (medians of six alternate runs each); range_margin 6.93 / 4.27 / 4.25 / 5.06 / 5.69 %; bank-bit fault still caught at tt (band_overlap -230.8 %) | signoff run signoff/vco.toml of 02ea73b, 23 Dec 08:35; speed decks 08:48; vco bench at fast_hot 08:47 |
 | the vco bench's drift sweep (the CI run past its limit, 23 Dec) | the vco bench at tt, slow and fast on 85db9a5 (one aimed step a band and direction, 0.3 V steps only where it falls short) | 139 drift transients a corner against 200, none fell short; drift 534.3 / 570.5 / 541.2 mV (535.3 / 565.4 / 540.9 on the 0.3 V steps), interpolation error 2.4 / 8.7 / 5.2 mV (6.1 / 7.0 / 10.0); bench 1156 s at tt against 1515 on the same machine; the bank-bit fault still caught at tt (band_overlap -225.39 %) | vco bench, 23 Dec 08:13 to 09:05 |
+| the whole CI run on the drawn oscillator (the landing's own CI ran past its 120 minutes) | `.ci/run` on a clean clone of 2f2856a with an empty HOME, eight cores, after the cuts above and -j 25 | 96 min 16 s (spec check 70.9, faults 20.8 minutes): under the issue's 100, over the project's 70 (review-L6 on `signoff/pending`); SIGNOFF FAIL on two bench errors (next lines); every other row met but temperature_drift (530.8 / 571.2 / 531.2 mV, pending) | CI run of 2f2856a, 23 Dec 09:53 to 11:30 (docs/cost.md) |
+| model_agreement on the drawn oscillator with the re-sized filter | the loop bench's step at tt, slow and fast in that run | 14.71 / 12.32 / 17.57 % (row 20 %: met; goal 10 %: missed; the gates' block left out at every corner: tau at the long end or the share below zero) | CI run of 2f2856a |
+| the pfdcp post script stopped at tt on the re-sized filter (a cancelling zero-pole pair at 384.7 MHz in its AC fit) | a zero and a pole within 1 % of each other dropped as a pair; the post rerun on that run's tt, slow and fast data | exit 0 at all three; filter zero 0.476 / 0.353 / 0.644 MHz; reference_spur at tt -61.19 dBc in that run's log (not rerun through signoff) | scratch rerun of the post, 23 Dec 11:50 |
+| one of 90 mismatch samples stopped on "timestep too small" (fast, sample 18, 1.1 ns, vb4#branch) | none yet | on `signoff/pending` with the pump-mismatch fault, which signoff cannot judge while the row errs without it; the other 89 samples 33.48 ps at worst | CI run of 2f2856a |
+
