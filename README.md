@@ -33,8 +33,9 @@ re-sized (R1 14.2 kOhm, C2 0.46 pF, R3 4.50 kOhm): phase margin 53.4 deg and ban
 MHz at worst over five corners. That CI run (96 min 16 s) ended SIGNOFF FAIL on two bench errors:
 the detector-and-pump post script at tt (a cancelling zero-pole pair in its filter fit; mended
 since, checked on the run's own data) and one of 90 mismatch samples at fast that stopped on
-"timestep too small" (on `signoff/pending`, with the pump-mismatch fault that cannot be judged
-behind it). The model's step error against the transistor loop reads 12.3 to 17.6 % (row 20 %; the
+"timestep too small" (mended since: the fixture's band bits through their drivers' 1 kOhm; all 90
+samples and the nominal runs ended in `signoff sim` at tt, slow and fast, 23 Dec 11:55 to 12:12; not
+yet through a whole CI run). The model's step error against the transistor loop reads 12.3 to 17.6 % (row 20 %; the
 10 % goal missed: the varactor gates' block does not resolve on the extraction). Also open on
 `signoff/pending`: temperature_drift, review L1 (the locked loop's phase error at slow) and review
 L6 (the CI run's 70-minute target). The integrator's datasheet: `docs/datasheet.md`.
@@ -93,8 +94,8 @@ schematic. The pump runs at its design code 12 (650 uA, of which about 0.6 stays
 | tank_swing (vco) | >= 400 mV | 716 | 491 | 944 | 847 | 583 | met |
 | supply_pushing, 20 MHz (vco) | <= 40 MHz/V | 20.8 | 33.4 | 7.8 | 8.7 | 38.9 | met |
 | divider_chain, miscounts (chain; extracted vco and dividers) | 0 | 0 | 0 | 0 | | | met |
-| reference_spur (pfdcp; extracted vco) | <= -40 dBc | -61.19 (in the run's log; its post script stopped, mended since) | -60.89 | -62.17 | | | met at slow and fast; tt: error in that run |
-| static_phase_error, worst of 30 samples (pfdcp; extracted vco) | <= 50 ps | 28.3 | 33.5 | 25.5 (29 of 30: sample 18 stopped) | | | error at fast (pending) |
+| reference_spur (pfdcp; extracted vco) | <= -40 dBc | -61.19 (in the run's log; its post script stopped, mended since: -61.33 in `signoff sim`, 12:12) | -60.89 | -62.17 | | | met at slow and fast; tt: error in that run, met since |
+| static_phase_error, worst of 30 samples (pfdcp; extracted vco) | <= 50 ps | 28.3 | 33.5 | 25.5 (29 of 30: sample 18 stopped; with the band bits' driver resistance all 30, 25.46, `signoff sim`, 12:12) | | | error at fast in that run, met since |
 | phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 | met |
 | jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.766 | | | | | met |
 | phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.82 | | | | | met |

@@ -534,11 +534,17 @@ x0.7 let more of the pump's ripple through; limit -40).
   tt, slow and fast data: exit 0, zero 0.476 / 0.353 / 0.644 MHz, poles 10.45 / 6.54 / 13.22 and
   166.6 / 112.6 / 219.2 MHz, fit 0.09 / 1.21 / 0.08 % (the run's spur at tt, -61.19 dBc, was in its
   log). Not rerun through signoff.
-- **Open: one mismatch sample stopped** (fast, sample 18: "Timestep too small" at 1.1 ns,
-  vb4#branch, the reference edge): pfdcp failure 15's stop, not the first-step stop that the
-  search's 0.1 ps first step mended. The other 89 samples read 33.48 ps at worst (slow). On
-  `signoff/pending`, with the planted pump-mismatch fault, which signoff cannot judge while the row
-  errs without it.
+- **Design failure (bench): one mismatch sample stopped** (fast, sample 18: "Timestep too small"
+  at 1.1 ns, vb4#branch, the reference edge): pfdcp failure 15's stop, not the first-step stop that
+  the search's 0.1 ps first step mended; signoff then could not judge the planted pump-mismatch
+  fault. Cause: bit 4's ideal source carries the summed gate and coupling currents of 32 switch
+  fingers, whose noise at a breakpoint's small steps fails ngspice's current test. Fix (after
+  2f2856a): the fixture's band bits reach the oscillator through 1 kOhm, about the logic's register
+  drivers' output resistance. Sample 18 then ran (8.39 ps), samples 1, 7 and 25 moved 0.06 ps at
+  most (scratch, on that run's decks); `signoff sim signoff/powlo.toml pfdcp` at tt, slow and fast
+  (23 Dec 11:55 to 12:12): every nominal run and all 90 samples ended, static_phase_error 28.24 /
+  33.46 / 25.46 ps worst, reference_spur -61.33 / -61.00 / -62.36 dBc; `make sign-bench` loop_sign
+  1. Not yet through a whole CI run.
 
 ## The oscillator, the coil and buf50
 

@@ -143,5 +143,5 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | the whole CI run on the drawn oscillator (the landing's own CI ran past its 120 minutes) | `.ci/run` on a clean clone of 2f2856a with an empty HOME, eight cores, after the cuts above and -j 25 | 96 min 16 s (spec check 70.9, faults 20.8 minutes): under the issue's 100, over the project's 70 (review-L6 on `signoff/pending`); SIGNOFF FAIL on two bench errors (next lines); every other row met but temperature_drift (530.8 / 571.2 / 531.2 mV, pending) | CI run of 2f2856a, 23 Dec 09:53 to 11:30 (docs/cost.md) |
 | model_agreement on the drawn oscillator with the re-sized filter | the loop bench's step at tt, slow and fast in that run | 14.71 / 12.32 / 17.57 % (row 20 %: met; goal 10 %: missed; the gates' block left out at every corner: tau at the long end or the share below zero) | CI run of 2f2856a |
 | the pfdcp post script stopped at tt on the re-sized filter (a cancelling zero-pole pair at 384.7 MHz in its AC fit) | a zero and a pole within 1 % of each other dropped as a pair; the post rerun on that run's tt, slow and fast data | exit 0 at all three; filter zero 0.476 / 0.353 / 0.644 MHz; reference_spur at tt -61.19 dBc in that run's log (not rerun through signoff) | scratch rerun of the post, 23 Dec 11:50 |
-| one of 90 mismatch samples stopped on "timestep too small" (fast, sample 18, 1.1 ns, vb4#branch) | none yet | on `signoff/pending` with the pump-mismatch fault, which signoff cannot judge while the row errs without it; the other 89 samples 33.48 ps at worst | CI run of 2f2856a |
+| one of 90 mismatch samples stopped on "timestep too small" (fast, sample 18, 1.1 ns, vb4#branch); the pump-mismatch fault then not judged | the fixture's band bits through 1 kOhm (the drivers' output resistance); `signoff sim` pfdcp at tt, slow and fast; make sign-bench | every run and all 90 samples ended: static_phase_error 28.24 / 33.46 / 25.46 ps, reference_spur -61.33 / -61.00 / -62.36 dBc (the post's mend included); loop_sign 1 | signoff sim, 23 Dec 11:55 to 12:12 (not yet a whole CI run) |
 
