@@ -65,7 +65,7 @@ def fit_lpf(f, z):
             if abs(zi - pi_) < 1e-2 * abs(pi_):
                 cancel = (zi, pi_)
     if cancel is not None:
-        zs = np.array([q for q in zs if q is not cancel[0] and q != cancel[0]])
+        zs = np.array([q for q in zs if q != cancel[0]])
         ps = np.array([q for q in ps if q != cancel[1]])
     roots = np.concatenate([zs, ps])
     if err > 0.05 or np.any(np.abs(roots.imag) > 1e-3 * np.abs(roots)) or np.any(roots.real >= 0):

@@ -301,7 +301,7 @@ def drift(text):
     f09 = {}
     for key, p in pts.items():
         at = [f for v, f in p.get("start", []) if abs(v - 0.9) < 1e-6]
-        if len(at) != 1 or len(p["start"]) != 1:
+        if len(at) != 1 or len(p.get("start", [])) != 1:
             fail(f"drift.csv: band {key[0]} at {key[1]} C has not one run at 0.9 V")
         f09[key] = at[0]
     fine = sorted({c for (c, _), p in pts.items() if "fine" in p})
