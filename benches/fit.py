@@ -24,9 +24,10 @@ written). Nothing is typed in.
                       edge (the whole chain: cmldiv_a, cmldiv_b, cml2cmos, three tspcdiv); an
                       fb period is valid when it lasts 32 tank periods (fb_periods_ok).
   pump()              cp.* (matching loop settled, DC), hold.ron, hold.vmid.
-  detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's zero-charge
-                      search, at vctrl = vmid only); pfd.offset_s and cp.share from the pump on
-                      its real filter (that bench's filter charge deck).
+  detector(vmid)      pfd.reset_s, pfd.delay_s (the detector and pump bench's held zero-charge
+                      search, at vctrl = vmid only); pfd.offset_s, the offset in lock on the real
+                      filter (that bench's search for the row), and cp.share, the charge slope on
+                      the filter about it over the held one.
   filter_ac()         lpf.r1, c1, c2, r3, c3 fitted to AC runs of the cell; lpf.cvar; and what the
                       pump (idle, the design code) and the hold switch (off) hang on vctrl: cp.cout,
                       their capacitance there from an AC run.
@@ -652,9 +653,10 @@ set ihv = "$&ih"
 # ---------------------------------------------------------------- detector (pfdcp's deck)
 def detector(vmid):
     """The detector and pump bench's deck, benches/pfdcp.sp, as it stands, with fit_vc = vmid:
-    its zero-charge search at vctrl = vmid alone (pfd.reset_s, the up pulse at the zero; pfd.delay_s,
-    ref's rising edge to up's there), then the pump on its real filter from vmid (pfd.offset_s, its
-    zero-charge offset; cp.share, its charge slope over the held one). The deck prints the fit_*
+    its held zero-charge search at vctrl = vmid alone (pfd.reset_s, the up pulse at the zero;
+    pfd.delay_s, ref's rising edge to up's there), then its search in lock on the real filter from
+    vmid (pfd.offset_s, the offset in lock; cp.share, the charge slope on the filter about it over
+    the held one). The deck prints the fit_*
     figures only when its own checks held (bias steady, the search converged, a positive slope);
     it includes this corner's header and cells through a two-line wrapper, its fixture through its
     own path."""

@@ -4,44 +4,52 @@
 * period T; first reference edge at td = 1 ns; pump code 12.
 *
 * Every run (the nominal one and each mismatch sample) prints
-*  static_phase_error_ps  worst |zero-charge input offset| over vctrl 0.5, 0.9 and 1.3 V: pfd + cp
-*     (+ hold_switch off, as leakage) with vctrl held by Vc; at each vctrl, run a at fb offset 0,
-*     run b at -qa / 650 uA (at least 5 ps away), and when b neither brackets the zero with a nor
-*     lands within 3 ps of it (by the slope of a and b), run c at their secant zero; q is the net
-*     charge through Vm over one cycle (0.5 ns before the first edge to one T later; the pump
-*     starts idle, .ic). The zero is the secant zero of the last two runs; it must lie between
-*     them or within 3 ps of the last, with a positive slope. When c does not meet that (a zero far
-*     from 0, where the charge's slope changes along the way: an inverted matching loop's near
-*     -150 ps), further secant runs d to j follow, each at the zero of the last two, held within
-*     +-1 ns (the search's reach), until the same test is met: at most ten runs a vctrl. A zero met
-*     with a negative slope (the pump's polarity reversed), a zero not met within ten runs or
-*     within +-1 ns, or a run that stopped before its end, is an error. Trap, reltol 1e-4,
-*     abstol 1e-14, chgtol 1e-17, steps at most 100 ps, the first step 0.1 ps (tstep 10 ps; at
-*     the run below). The bias must be steady: ib_cp moves under 2 mV.
-*  spe_points: the time points of those runs; the post script prints points_per_s (over the
-*     process's elapsed time at the search's end, model load included).
-* A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run goes on:
-*  reset_ps, icp_slope_ua  the up pulse at the zero-charge offset and the charge slope, vctrl 0.9 V
-*  offset_filter_ps, icp_share  pfd + cp into the real filter with the varactors (tank tied to
-*     vdd, the bank's code 0: with the tank tied its code cannot reach vtune, and with code 16
-*     on no operating point with the .ic was found at fast), from 0.9 V: fb at the held zero and 20 ps either side, the net charge through
-*     Vm a cycle (mean of cycles 1 and 2), a line through the three; its zero, and its slope over
-*     the held slope (the share of a pulse's charge that stays on the filter). Gear, reltol 1e-3,
-*     abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
+*  static_phase_error_ps  the row: worst |fb - ref offset in lock| over vctrl 0.5, 0.9 and 1.3 V,
+*     the pump driving its real filter. pfd + cp into the filter, the oscillator's varactors on
+*     vtune (tank tied to vdd, bank code 0), the hold switch off on vctrl (as in lock), no source on
+*     vctrl: the filter's nodes start at vc (.ic), the detector cleared. In lock the net charge a
+*     cycle is zero, so the offset in lock is the fb offset at which the net charge through Vm over
+*     the first cycle (0.5 ns before the first edge to one T later) is zero. At each vctrl: run a
+*     at the held search's zero (the nominal run; 0 in a sample), run b at a - qa / 300 uA (at
+*     least 5 ps away; the charge slope on the filter is 150 to 400 uA), run c at their secant zero
+*     when b neither brackets the zero with a nor lands within 3 ps of it, runs d to j (each at the
+*     secant zero of the last two, within +-1 ns) when c does not meet that test either. The zero
+*     is the secant zero of the last two runs, between them or within 3 ps of the last, with a
+*     positive slope; else (a negative slope: the pump's polarity reversed; no zero within ten runs
+*     or +-1 ns; a run that stopped before its end) an error. Gear, reltol 1e-4, abstol 1e-13,
+*     chgtol 1e-16, steps at most 100 ps, the first 0.1 ps (tstep 10 ps). The first cycle stands
+*     for the locked one: the net charge of cycles 1 and 2 puts the zero within 3.3 ps of it at the
+*     five corners (the design notes, "cp", failure 17), at three times a run's time.
+*  offset_lock_0p5_ps, _0p9_ps, _1p3_ps  those zeros, signed (fb later than ref is positive)
+*  spe_points: the time points of the searches; the post script prints points_per_s (over the
+*     process's elapsed time at the searches' end, model load included).
+* The bias must be steady in every search run: ib_cp moves under 2 mV.
+* A sample (the header's MC_MM_SWITCH = 1) stops there. The nominal run also prints
+*  static_phase_error_held_ps  the same zeros with vctrl held by Vc (no filter on vctrl): run a at
+*     offset 0, run b at -qa / 650 uA, then as above; trap, reltol 1e-4, abstol 1e-14, chgtol 1e-17.
+*     It is the pump's own offset; the row adds what vctrl's movement on the filter during a pulse
+*     does to the switches' charge (the design notes, "cp", failure 17).
+*  reset_ps, icp_slope_ua  the up pulse at the held zero and the held charge slope, vctrl 0.9 V
+*  offset_filter_ps, icp_share  the zero in lock at 0.9 V (offset_lock_0p9_ps), and the charge
+*     slope on the filter over the held one (the share of a pulse's charge that stays on the
+*     filter): the net charge a cycle (mean of cycles 1 and 2) at the zero and 20 ps either side, a
+*     line through the three. Gear, reltol 1e-3, abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
+* At fast_hot and slow_cold (vdd 1.89 V at 125 C, 1.71 V at -40 C), where only the row
+* static_phase_error is judged, the nominal run stops there ("nominal run - searches only"). At
+* tt, slow and fast it goes on:
 *  offset_after_0p5us_ps, _1us_ps, _2us_ps, offset_ref_*, offset_recovery_ps  (review L1) the same
 *     circuit; for 150 cycles (1 us) ref leads fb by 1 ns, 1 kOhm from vf to 0.9 V taking the
 *     pulses' charge; then fb returns to offset_filter_ps; at 0.5, 1 and 2 us the zero-charge
 *     offset is that offset less the net charge a cycle (mean of 8 cycles) over the filter's slope.
-*     offset_ref: offset_filter_ps moved as the held search's zero moves from 0.9 V to that
-*     reading's mean vctrl (linear between its three points, held at the ends); offset_recovery
-*     the largest difference. Steps at most 200 ps, stop 3.061 us.
+*     offset_ref: the zero in lock at that reading's mean vctrl (linear between the three points,
+*     held at the ends); offset_recovery the largest difference. Steps at most 200 ps, stop 3.061 us.
 *  band_code, kvco_mhz_v, kvco_0p5_mhz_v, kvco_1p3_mhz_v  the oscillator alone on the bias cell,
 *     short transients (tran 4 ps, 14 ns; a 200 uA kick; f from the 20th to the 50th rising zero
 *     crossing of tankp - tankn; trap, reltol 1e-4): codes 0, 8, 16, 24, 31 at vtune 0.9 V, then
 *     the codes around the interpolated 4.8 GHz crossing (floor -1 to +2; at the range's end when
 *     4.8 GHz lies past it), the band nearest 4.8 GHz, its slope at 0.5, 0.9, 1.3 V (+-50 mV).
 *  spur_dbc, a1_vtune_uv, a1_vctrl_uv, pfdcp_power_mw  the balanced state: pfd + cp at each
-*     vctrl's zero-charge offset, into the filter and the oscillator's varactors (on the coil, no
+*     vctrl's zero in lock, into the filter and the oscillator's varactors (on the coil, no
 *     tail current, bank code 0: the bank sits on the tank, which the coil holds at vdd at fref;
 *     with the band's code on, no operating point was found at fast), from vc; 14 cycles, the last 6 whole cycles linearized at 1 ps, a
 *     line removed, the fref line by a DFT; spur 20 log10(Kvco A1(vtune) / (2 fref)), the worst
@@ -87,20 +95,181 @@ let vcs = vector(3)
 let ozs = vector(3)
 let sls = vector(3)
 let wups = vector(3)
+let ozf = vector(3)
+let slf = vector(3)
 let maxdrift = 0
 let ndrift = 0
 let spe = 0
+let speh = 0
+let tco = 1000
 
-* ---- the zero-charge search, vctrl held ----
+if mc = 0
+  * ---- the zero-charge search, vctrl held (the nominal run and the fit) ----
+  let k = 0
+  foreach vcv $vclist
+    set ks = "$&k"
+    alterparam vc = $vcv
+    * run a at fb offset 0, run b at -qa / 650 uA (at least 5 ps away), run c at their secant zero
+    * when b neither brackets the zero with a nor lands within 3 ps of it; runs d to j only when c
+    * does not meet that test either (each at the secant zero of the last two, within +-1 ns);
+    * (o1, q1) and (o2, q2) are the last two runs
+    set on = 0
+    set o1 = 0
+    set q1 = 0
+    set n = 0
+    set why = none
+    foreach run a b c d e f g h i j
+      alterparam toff = $on
+      reset
+      option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+      * tstep 10 ps: ngspice's first step is tstep / 100, here 0.1 ps; no measure reads the print
+      * points, and tmax holds every step at 100 ps or less. With tstep 1 ps (a first step of
+      * 0.01 ps) the drawn oscillator's extraction stopped the run at vctrl 1.3 V at tt, "Timestep
+      * too small ... vb4#branch" at 1.1e-14 s: the bank bit 4's source carries the gate currents of
+      * 32 one-finger switches and its wiring's coupling (0.35 fF to vtune, which slides once the
+      * .ic lets it go), about 1e-13 A, which its Newton test must hold within abstol (1e-14 A) at
+      * steps where each node's round-off is magnified by C / h; each cut of the step made that worse
+      * (the design notes, "cp", failure "The pfdcp bench stopped at tt on the extraction").
+      tran 10p 7.16667e-09 0 100p
+      meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
+      meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
+      meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
+      let npt = length(time)
+      let tend = time[npt - 1]
+      let dib = abs(ib1 - ib0)
+      set np = "$&npt"
+      set te = "$&tend"
+      set dr = "$&dib"
+      set q = "$&qx"
+      echo probe $ks $run: $on $q $np
+      * a run cut short (ngspice stops a transient it cannot continue, and the control goes on)
+      if $te < 7.16e-09
+        echo pfdcp error: search run $run at vctrl $vcv stopped at $te s before its end at 7.17 ns
+        let failed = 1
+      end
+      set more = 0
+      if $n = 0
+        let nx = -$q / 6.5e-04
+        if abs(nx) < 5e-12
+          let nx = 5e-12
+        end
+        set next = "$&nx"
+        set more = 1
+      end
+      if $n = 1
+        let sl = ($q - $q1) / ($on - $o1)
+        let far = abs($q) - 3e-12 * abs(sl)
+        let same = $q1 * $q
+        if (far > 0) & (same > 0)
+          let nx = $on - $q / sl
+          set next = "$&nx"
+          set more = 1
+        end
+      end
+      if $n > 1
+        * from c on: stop where the zero of the last two runs lies between them or within 3 ps of
+        * the last (the test after the search); else, up to run j, a further run at that zero
+        * within +-1 ns
+        let dq = $q - $q1
+        if dq = 0
+          set why = flat
+        else
+          let sl = dq / ($on - $o1)
+          let nx = $on - $q / sl
+          let same = $q1 * $q
+          let far = abs(nx - $on) - 3e-12
+          if (same > 0) & (far > 0)
+            let nx = nx + (-1e-09 - nx)*(nx lt -1e-09)
+            let nx = nx + (1e-09 - nx)*(nx gt 1e-09)
+            if $n = 9
+              set why = runs
+            else
+              if abs(nx - $on) < 1e-15
+                set why = reach
+              else
+                set next = "$&nx"
+                set more = 1
+              end
+            end
+          end
+        end
+      end
+      if $more = 0
+        * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
+        meas tran upr when v(up)=$&th rise=1 from=5.00000e-10 >> meas.log
+        meas tran upf when v(up)=$&th fall=1 from=5.00000e-10 >> meas.log
+        meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10 >> meas.log
+        let wup = upf - upr
+        let pdl = upr - trr
+        set wup = "$&wup"
+        set pdl = "$&pdl"
+      end
+      destroy all
+      let npts = npts + $np
+      let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
+      let ndrift = ndrift + 1
+      set o2 = $on
+      set q2 = $q
+      if $more = 0
+        break
+      end
+      set o1 = $on
+      set q1 = $q
+      set on = $next
+      let nn = $n + 1
+      set n = "$&nn"
+    end
+    let slope = ($q2 - $q1) / ($o2 - $o1)
+    let oz = $o2 - $q2 / slope
+    let lo = $o1 + ($o2 - $o1)*($o2 lt $o1)
+    let hi = $o1 + ($o2 - $o1)*($o2 gt $o1)
+    let inside = (oz ge lo) and (oz le hi)
+    let near = abs(oz - $o2) lt 3e-12
+    if (slope > 0) & (inside | near)
+      echo vctrl $vcv: zero-charge offset $&oz s, slope $&slope A, up pulse $wup s, ref to up $pdl s
+    else
+      if (slope < 0) & (inside | near)
+        echo pfdcp error: the net charge falls as fb lags (slope $&slope A at $&oz s): the pump polarity is reversed at vctrl $vcv
+      else
+        echo pfdcp error: the zero-charge search did not converge at vctrl $vcv ($why; last runs at $o1 and $o2 s)
+      end
+      let failed = 1
+    end
+    if fit
+      echo "fit_offset_held_s = $&oz"
+      echo "fit_slope_a = $&slope"
+      echo "fit_reset_s = $wup"
+      echo "fit_delay_s = $pdl"
+    end
+    let vcs[k] = $vcv
+    let ozs[k] = oz
+    let sls[k] = slope
+    let wups[k] = $wup
+    let aoz = abs(oz)*1e12
+    let speh = speh + (aoz - speh)*(aoz gt speh)
+    let k = k + 1
+  end
+end
+
+* ---- the row: the zero-charge offset in lock, the pump driving its real filter ----
+alterparam on_held = 0
+alterparam on_filt = 1
+alterparam on_hold = 1
+alterparam on_short = 1
 let k = 0
 foreach vcv $vclist
   set ks = "$&k"
   alterparam vc = $vcv
-  * run a at fb offset 0, run b at -qa / 650 uA (at least 5 ps away), run c at their secant zero
-  * when b neither brackets the zero with a nor lands within 3 ps of it; runs d to j only when c
-  * does not meet that test either (each at the secant zero of the last two, within +-1 ns);
-  * (o1, q1) and (o2, q2) are the last two runs
-  set on = 0
+  * run a at the held zero (nominal) or 0 (sample), run b at a - qa / 300 uA (at least 5 ps
+  * away), run c at their secant zero when b neither brackets the zero with a nor lands within
+  * 3 ps of it; runs d to j only when c does not meet that test either (each at the secant zero
+  * of the last two, within +-1 ns); (o1, q1) and (o2, q2) are the last two runs
+  if mc = 0
+    let x = ozs[k]
+    set on = "$&x"
+  else
+    set on = 0
+  end
   set o1 = 0
   set q1 = 0
   set n = 0
@@ -108,38 +277,39 @@ foreach vcv $vclist
   foreach run a b c d e f g h i j
     alterparam toff = $on
     reset
-    option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
-    * tstep 10 ps: ngspice's first step is tstep / 100, here 0.1 ps; no measure reads the print
-    * points, and tmax holds every step at 100 ps or less. With tstep 1 ps (a first step of
-    * 0.01 ps) the drawn oscillator's extraction stopped the run at vctrl 1.3 V at tt, "Timestep
-    * too small ... vb4#branch" at 1.1e-14 s: the bank bit 4's source carries the gate currents of
-    * 32 one-finger switches and its wiring's coupling (0.35 fF to vtune, which slides once the
-    * .ic lets it go), about 1e-13 A, which its Newton test must hold within abstol (1e-14 A) at
-    * steps where each node's round-off is magnified by C / h; each cut of the step made that worse
-    * (the design notes, "cp", failure "The pfdcp bench stopped at tt on the extraction").
+    option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+    * tstep 10 ps: the first step 0.1 ps, as in the held search (design failure 16)
     tran 10p 7.16667e-09 0 100p
     meas tran qx integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
     meas tran ib0 find v(ib_cp) at=1e-10 >> meas.log
     meas tran ib1 find v(ib_cp) at=7.15667e-09 >> meas.log
+    meas tran tcx find v(tcorner) at=1e-10 >> meas.log
     let npt = length(time)
     let tend = time[npt - 1]
     let dib = abs(ib1 - ib0)
+    let v0 = v(vctrl)[0]
+    set v0s = "$&v0"
     set np = "$&npt"
     set te = "$&tend"
     set dr = "$&dib"
     set q = "$&qx"
-    echo probe $ks $run: $on $q $np
-    * a run cut short (ngspice stops a transient it cannot continue, and the control goes on)
+    set tcs = "$&tcx"
+    echo lock $ks $run: $on $q $np
     if $te < 7.16e-09
-      echo pfdcp error: search run $run at vctrl $vcv stopped at $te s before its end at 7.17 ns
+      echo pfdcp error: lock run $run at vctrl $vcv stopped at $te s before its end at 7.17 ns
+      let failed = 1
+    end
+    if abs($v0s - $vcv) > 1e-3
+      echo pfdcp error: no operating point at vctrl $vcv for the lock run $run
       let failed = 1
     end
     set more = 0
     if $n = 0
-      let nx = -$q / 6.5e-04
-      if abs(nx) < 5e-12
-        let nx = 5e-12
+      let dx = -$q / 3.0e-04
+      if abs(dx) < 5e-12
+        let dx = 5e-12
       end
+      let nx = $on + dx
       set next = "$&nx"
       set more = 1
     end
@@ -154,9 +324,6 @@ foreach vcv $vclist
       end
     end
     if $n > 1
-      * from c on: stop where the zero of the last two runs lies between them or within 3 ps of
-      * the last (the test after the search); else, up to run j, a further run at that zero
-      * within +-1 ns
       let dq = $q - $q1
       if dq = 0
         set why = flat
@@ -181,17 +348,8 @@ foreach vcv $vclist
         end
       end
     end
-    if $more = 0
-      * the up pulse at the last offset, from up's rise to its fall; ref's rise to up's (fit only)
-      meas tran upr when v(up)=$&th rise=1 from=5.00000e-10 >> meas.log
-      meas tran upf when v(up)=$&th fall=1 from=5.00000e-10 >> meas.log
-      meas tran trr when v(ref)=$&th rise=1 from=5.00000e-10 >> meas.log
-      let wup = upf - upr
-      let pdl = upr - trr
-      set wup = "$&wup"
-      set pdl = "$&pdl"
-    end
     destroy all
+    let tco = $tcs
     let npts = npts + $np
     let maxdrift = maxdrift + ($dr - maxdrift)*($dr gt maxdrift)
     let ndrift = ndrift + 1
@@ -213,59 +371,67 @@ foreach vcv $vclist
   let inside = (oz ge lo) and (oz le hi)
   let near = abs(oz - $o2) lt 3e-12
   if (slope > 0) & (inside | near)
-    echo vctrl $vcv: zero-charge offset $&oz s, slope $&slope A, up pulse $wup s, ref to up $pdl s
+    echo vctrl $vcv in lock on its filter: zero-charge offset $&oz s, slope $&slope A
   else
     if (slope < 0) & (inside | near)
-      echo pfdcp error: the net charge falls as fb lags (slope $&slope A at $&oz s): the pump polarity is reversed at vctrl $vcv
+      echo pfdcp error: the net charge on the filter falls as fb lags (slope $&slope A at $&oz s): the pump polarity is reversed at vctrl $vcv
     else
-      echo pfdcp error: the zero-charge search did not converge at vctrl $vcv ($why; last runs at $o1 and $o2 s)
+      echo pfdcp error: the search in lock did not converge at vctrl $vcv ($why; last runs at $o1 and $o2 s)
     end
     let failed = 1
   end
   if fit
-    echo "fit_offset_held_s = $&oz"
-    echo "fit_slope_a = $&slope"
-    echo "fit_reset_s = $wup"
-    echo "fit_delay_s = $pdl"
+    echo "fit_offset_filter_s = $&oz"
   end
   let vcs[k] = $vcv
-  let ozs[k] = oz
-  let sls[k] = slope
-  let wups[k] = $wup
+  let ozf[k] = oz
+  let slf[k] = slope
   let aoz = abs(oz)*1e12
   let spe = spe + (aoz - spe)*(aoz gt spe)
+  if fit = 0
+    let x = oz*1e12
+    if k = 0
+      echo "offset_lock_0p5_ps = $&x"
+    end
+    if k = 1
+      echo "offset_lock_0p9_ps = $&x"
+    end
+    if k = 2
+      echo "offset_lock_1p3_ps = $&x"
+    end
+  end
   let k = k + 1
 end
-if (ndrift < 2*nvc) | (maxdrift > 2e-3)
+if (ndrift < 2*nvc*(2 - mc)) | (maxdrift > 2e-3)
   echo pfdcp error: the bias was not steady in the search runs (ib_cp moved $&maxdrift V)
   let failed = 1
 end
 rusage all
 echo "spe_points = $&npts"
-if failed = 0
-  if fit = 0
-    echo "static_phase_error_ps = $&spe"
+if (failed = 0) & (fit = 0)
+  echo "static_phase_error_ps = $&spe"
+  if mc = 0
+    echo "static_phase_error_held_ps = $&speh"
   end
 end
+* fast_hot (1.89 V, 125 C) and slow_cold (1.71 V, -40 C): only the row static_phase_error is
+* judged there (the locked limits), so the nominal run stops after the searches and the share
+let only = ((vd gt 1.85) & (tco gt 100)) | ((vd lt 1.75) & (tco lt 0))
 
 if (mc = 0) & (failed = 0)
-  * ---- the pump's charge on its real filter, from vc0 (0.9 V; fit_vc for the fit) ----
+  * ---- the share: the pump's charge slope on its real filter, from vc0 (0.9 V; fit_vc) ----
   if fit
     let kz = 0
   else
     let kz = 1
   end
   let vc0 = vcs[kz]
-  let ozh = ozs[kz]
+  let ofilt = ozf[kz]
   let fo = vector(3)
   let fq = vector(3)
-  let fo[0] = ozh - 20e-12
-  let fo[1] = ozh
-  let fo[2] = ozh + 20e-12
-  alterparam on_held = 0
-  alterparam on_filt = 1
-  alterparam on_hold = 0
-  alterparam on_short = 1
+  let fo[0] = ofilt - 20e-12
+  let fo[1] = ofilt
+  let fo[2] = ofilt + 20e-12
   alterparam vc = $&vc0
   let j = 0
   repeat 3
@@ -289,16 +455,14 @@ if (mc = 0) & (failed = 0)
     let j = j + 1
   end
   let fslope = (fq[2] - fq[0]) / (fo[2] - fo[0])
-  let ofilt = mean(fo) - mean(fq) / fslope
   let share = fslope / sls[kz]
   if fslope > 0
-    echo vctrl $&vc0 on the real filter: zero-charge offset $&ofilt s, slope $&fslope A
+    echo vctrl $&vc0 on the real filter: charge slope $&fslope A, share $&share
   else
     echo pfdcp error: the charge slope on the filter is not positive
     let failed = 1
   end
   if fit
-    echo "fit_offset_filter_s = $&ofilt"
     echo "fit_slope_filter_a = $&fslope"
     rusage all
   end
@@ -312,6 +476,9 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   let x = ofilt*1e12
   echo "offset_filter_ps = $&x"
   echo "icp_share = $&share"
+end
+
+if (mc = 0) & (fit = 0) & (failed = 0) & (only = 0)
 
   * ---- review L1: the offset after a one-sided stretch, on the real filter from 0.9 V ----
   * ref leads fb by 1 ns for 150 cycles (to tret = td + 150 T = 1.001 us), then fb returns to the
@@ -366,19 +533,19 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   let j = 0
   foreach nm 0p5us 1us 2us
     let ozr = ofilt - rq[j] / fslope
-    * the held zero at this vctrl, linear between the three points, held at the ends
+    * the zero in lock at this vctrl, linear between the three points, held at the ends
     let x = rv[j]
-    let zr = ozs[0]
+    let zr = ozf[0]
     if x > vcs[0]
-      let zr = ozs[0] + (ozs[1] - ozs[0]) * (x - vcs[0]) / (vcs[1] - vcs[0])
+      let zr = ozf[0] + (ozf[1] - ozf[0]) * (x - vcs[0]) / (vcs[1] - vcs[0])
     end
     if x > vcs[1]
-      let zr = ozs[1] + (ozs[2] - ozs[1]) * (x - vcs[1]) / (vcs[2] - vcs[1])
+      let zr = ozf[1] + (ozf[2] - ozf[1]) * (x - vcs[1]) / (vcs[2] - vcs[1])
     end
     if x > vcs[2]
-      let zr = ozs[2]
+      let zr = ozf[2]
     end
-    let ref = ofilt + zr - ozs[1]
+    let ref = zr
     let d = abs(ozr - ref)
     let worst = worst + (d - worst)*(d gt worst)
     let qj = rq[j]
@@ -531,7 +698,7 @@ if (mc = 0) & (fit = 0) & (failed = 0)
     let failed = 1
   end
 
-  * ---- the balanced state: pfd + cp at each vctrl's zero-charge offset, into the filter and
+  * ---- the balanced state: pfd + cp at each vctrl's zero in lock, into the filter and
   *      the oscillator's varactors (tank on the coil, no tail current, the bank's code 0) ----
   alterparam clk = 1
   alterparam ikick = 0
@@ -547,7 +714,7 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   repeat 3
     let x = vcs[j]
     set vcj = "$&x"
-    let x = ozs[j]
+    let x = ozf[j]
     set ozj = "$&x"
     alterparam vc = $vcj
     alterparam toff = $ozj
@@ -685,7 +852,11 @@ if (mc = 0) & (fit = 0) & (failed = 0)
   end
 end
 if mc = 0
-  echo pfdcp: nominal run
+  if (fit = 0) & (only = 1)
+    echo pfdcp: nominal run - searches only
+  else
+    echo pfdcp: nominal run
+  end
 else
   echo pfdcp: mismatch sample
 end

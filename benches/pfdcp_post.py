@@ -1,8 +1,8 @@
 """Post script of the detector and pump bench (benches/pfdcp.sp): the arithmetic its control
 language lacks.
 
-- points_per_s: the zero-charge search's time points (spe_points) over the process's elapsed time
-  when the search ended (the first 'rusage elapsed' in run.log, the model load included).
+- points_per_s: the zero-charge searches' time points (spe_points) over the process's elapsed time
+  when the searches ended (the first 'rusage all' in run.log, the model load included).
 - lpf_zero_mhz, lpf_pole2_mhz, lpf_pole3_mhz (the nominal run): a least-squares fit of the
   filter's AC response with the varactors (lpf_ac.txt), vtune/I = (n0 + n1 s + n2 s^2) /
   (s (1 + a1 s + a2 s^2 + a3 s^3)) up to 300 MHz (above it the resistors' own capacitance adds
@@ -22,13 +22,16 @@ import sys
 import numpy as np
 
 DIR = os.environ["SIGNOFF_DIR"]
-NOMINAL = ["static_phase_error_ps", "spe_points", "reset_ps", "icp_slope_ua", "offset_filter_ps",
-           "icp_share", "offset_after_0p5us_ps", "offset_after_1us_ps", "offset_after_2us_ps",
+LOCK = ["static_phase_error_ps", "offset_lock_0p5_ps", "offset_lock_0p9_ps", "offset_lock_1p3_ps",
+        "spe_points"]
+SEARCHES = LOCK + ["static_phase_error_held_ps", "reset_ps", "icp_slope_ua", "offset_filter_ps",
+                   "icp_share"]
+NOMINAL = SEARCHES + ["offset_after_0p5us_ps", "offset_after_1us_ps", "offset_after_2us_ps",
            "offset_ref_0p5us_ps", "offset_ref_1us_ps", "offset_ref_2us_ps", "offset_recovery_ps",
            "band_code", "kvco_mhz_v", "kvco_0p5_mhz_v", "kvco_1p3_mhz_v", "spur_dbc",
            "pfdcp_power_mw", "a1_vtune_uv", "a1_vctrl_uv", "icp_r1_v_m40", "icp_r1_v_27",
            "icp_r1_v_125", "icp_ua"]
-SAMPLE = ["static_phase_error_ps", "spe_points"]
+SAMPLE = LOCK
 
 
 def fail(msg):
@@ -92,7 +95,9 @@ def main():
         fail("; ".join(errors))
     figs = {m.group(1): float(m.group(2))
             for m in re.finditer(r"^(\w+) = (\S+)\s*$", log, re.M)}
-    if "pfdcp: nominal run" in log:
+    if "pfdcp: nominal run - searches only" in log:
+        need = SEARCHES
+    elif "pfdcp: nominal run" in log:
         need = NOMINAL
     elif "pfdcp: mismatch sample" in log:
         need = SAMPLE

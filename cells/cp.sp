@@ -6,14 +6,22 @@
 * rail-to-rail follower (an NMOS and a PMOS input pair in parallel) holds at vctrl, so the
 * sources' drains start each pulse at vctrl and no charge is shared into the filter when a switch
 * turns on. During a pulse the switched drains ride on vctrl's step on C2 and take their part of
-* the charge back to dump when the switch turns back: on the real filter 0.60 of the held charge
-* slope stays (tt, the detector and pump bench), so code 12 puts about 400 uA in effect on the
-* filter, as it was designed for. A slow matching loop trims the up
+* the charge back to dump when the switch turns back: on the real filter about 0.55 of the held
+* charge slope stays at vctrl 0.9 V (0.52 to 0.65 over the corners; less toward 1.3 V), so code 12
+* puts about 360 uA in effect on the filter. Every switch half has a half-size dummy beside it
+* (source and drain on the node it leaves, gate on the complement), which takes back at each edge
+* the half of the switch's channel charge that reaches that node. On a held vctrl that charge
+* cancels between the edges; on the real filter vctrl moves during the pulse and the part that
+* reaches vctrl moves with it, so only the dummies keep the offset in lock near the held one
+* toward 1.3 V, where the PMOS halves carry the most charge. A slow matching loop trims the up
 * current to the down current at the present vctrl, which also puts dump on vctrl. It senses only
 * while both switches have been idle for a blanking time (about 3 ns), through a sample-and-hold
 * on both of its inputs, so the loop's own phase error (one-sided pulses, when dump slews because
 * the idle bank draws more than the follower gives) does not reach it; its authority is bounded
-* to a 20 % span of the up current (-5 to +15 %) by a steered trim current.
+* by a steered trim current to -10 % to +20 to +30 % of the up current (the trim tail's 11 to
+* 19 uA over the corners), wide enough that it stays off its ends over vctrl 0.5 to 1.3 V at every
+* corner with mismatch (a railed trim leaves dump off vctrl, and the drains then share that
+* difference into vctrl at every pulse).
 * Headroom at vdd 1.71 V, vctrl 1.3 V: PMOS source Vdsat <= 0.25 V, its TG drop 50 mV at 400 uA
 * (about 80 mV at 650 uA by scale, not simulated alone).
 * Ports: vdd vss supply; up/upb (1/0 = source Icp into vctrl), dn/dnb (1/0 = sink Icp from vctrl);
@@ -23,7 +31,7 @@
 
 * ---------------- bias: vbn from ib_cp, vbp from one NMOS unit ----------------
 XB1 ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ NMOS unit diode, Vdsat 0.2 V at 50 uA, L = 1 um for output resistance
-XB2 vbp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.8 as=2.8 pd=19.6 ps=19.6 $ 47.5 uA from the PMOS diode: 5 % under a unit; the trim pair (XTA) adds 0 to 10 uA, so the up current moves within -5 to +15 % (a 20 % span centred where vctrl 0.5 to 1.3 V needs it: the PMOS bank loses Vsd at the top)
+XB2 vbp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.6 as=2.6 pd=18.6 ps=18.6 $ 45 uA from the PMOS diode: 10 % under a unit; the trim pair (XTA) adds 0 to 11-19 uA (XTT), so the up current moves within -10 % to +20-30 %: vctrl 0.5 to 1.3 V needs about -5 % to +15 % (the PMOS bank loses Vsd at the top, the NMOS bank gains), and mismatch moves that by some 5 %
 XB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ PMOS unit diode, Vdsat 0.2 V at 50 uA (0.24 V at slow); vbp measured 0.57 to 0.59 V at tt (Vsg 1.21 to 1.23 V)
 Cdb1 ib_cp vss 20f $ wire load: vbn line along the NMOS bank
 Cdb2 vbp vdd 20f $ wire load: vbp line along the PMOS bank
@@ -78,6 +86,21 @@ XSD2 sn dnb vctrl vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=14 as=14 pd=96.6 ps
 XSD3 sn dnb dump vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ idle from dump, matches XSD1
 XSD4 sn dn dump vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=14 as=14 pd=96.6 ps=96.6 $ idle from dump, matches XSD2
 
+* ---------------- dummy switches: half size, source and drain on one node, gate on the complement ----------------
+* A switch half that turns on draws its channel charge from both of its ends and gives it back to
+* both when it turns off; the dummy on the vctrl (or dump) side turns the other way at the same
+* edge and gives (or takes) the half that reaches that node. The dump-side dummies keep dump as
+* quiet as vctrl and make the gate loads on up and upb (dn and dnb) equal: each drives 18 um of
+* NMOS and 72 um of PMOS gate.
+XDM1 vctrl upb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 $ dummy of XSU1 (12 um) on vctrl, on upb: off as up turns XSU1 on
+XDM2 vctrl up vctrl vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ dummy of XSU2 (48 um) on vctrl, on up; the PMOS halves carry most of the charge near 1.3 V
+XDM3 vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 $ dummy of XSD1 on vctrl, on dnb
+XDM4 vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ dummy of XSD2 on vctrl, on dn
+XDD1 dump up dump vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 $ dummy of XSU3 (12 um) on dump, on up
+XDD2 dump upb dump vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ dummy of XSU4 (48 um) on dump, on upb
+XDD3 dump dn dump vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 $ dummy of XSD3 on dump, on dn
+XDD4 dump dnb dump vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ dummy of XSD4 on dump, on dnb
+
 * ---------------- dump follower: NMOS-input and PMOS-input OTAs in parallel ----------------
 * Each OTA: + input vctrl on its diode side, - input dump, output dump. The NMOS pair works
 * above about 0.75 V, the PMOS pair below about 1.1 V; together they cover 0.45 to 1.35 V.
@@ -102,11 +125,12 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 $ 0.5 pF: holds dump th
 * a timing node (tb) that a 7.5 uA copy of the PMOS unit current recharges; tb past the inverter's
 * threshold closes the switches. While any pulse or its recovery lasts, the sense pairs hold the
 * last idle difference. A rail-to-rail transconductor (a symmetrical OTA on an NMOS pair and one on
-* a PMOS pair, 5 uA tails) integrates vcs - dms on Ct; vt steers a 10 uA tail between the PMOS
-* diode and vdd (XTA, XTB against the NMOS diode's vbn, about 0.8 V), so the up current follows
-* the down current within its bounds (-5 to +15 %) and dump settles on vctrl. Unity gain near 0.3 MHz at code 12
-* (hand estimate: 0.2 MHz at code 7). The sense still sees vctrl relax through R1 x C2 (7.7 ns,
-* longer than a reference cycle) after every one-sided pulse: it is blind to the pulses, not to
+* a PMOS pair, 5 uA tails) integrates vcs - dms on Ct; vt steers a 11 to 19 uA tail between the
+* PMOS diode and vdd (XTA, XTB against the NMOS diode's vbn, about 0.8 V), so the up current
+* follows the down current within its bounds (-10 % to +20 to +30 %) and dump settles on vctrl.
+* Unity gain near 0.15 MHz at code 12 (hand estimate, not simulated: the trim pair's gm as before,
+* Ct twice). The sense still sees vctrl relax through R1 x C2 (6.5 ns, about a reference cycle)
+* after every one-sided pulse: it is blind to the pulses, not to
 * what they leave on vctrl (design notes, "Pump matching (review L1)").
 XND1 xo upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ xo = NAND(upb, dnb) = up OR dn: minimum gates on upb, dnb
 XND2 xo dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NAND pull-up
@@ -145,10 +169,10 @@ XS13 vt sap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ sinks the vctrl-side c
 XS14 scp sbp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 $ copies the dump-side current up
 XS15 scp scp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ PMOS diode
 XS16 vt scp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 $ sources the dump-side current into vt
-XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mult=1 $ Ct 1.9 pF: the loop's integrator
-XTT ttr ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 $ trim tail, 1/5 unit: 10 uA, the whole authority (20 % of a unit)
-XTA vbp vt ttr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 $ trim into the PMOS diode as vt rises above vbn: more up current
-XTB vdd ib_cp ttr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 $ the other half of the trim to vdd; its gate at vbn sets vt's middle
+XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1 $ Ct 3.9 pF: the loop's integrator, slow enough that the detector-and-pump bench's 1 us one-sided stretch moves vt about 16 mV at slow, with no ringing after it
+XTT ttr ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 $ trim tail, 2/5 unit: 11 to 19 uA over the corners (narrow, below its ratio), the whole authority: about twice what vctrl 0.5 to 1.3 V needs at the nominal part
+XTA vbp vt ttr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 $ trim into the PMOS diode as vt rises above vbn: more up current; half the W/L of the pair at half the tail, so its gm (the matching loop's gain) is as before and the doubled tail widens only its range
+XTB vdd ib_cp ttr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 $ the other half of the trim to vdd; its gate at vbn sets vt's middle
 
 * ---------------- wire loads ----------------
 Cw1 vctrl vss 20f $ wire load: pump output to the filter

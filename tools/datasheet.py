@@ -530,9 +530,10 @@ def designer_tables(run, curves):
     T.append(("Spurs and phase error", "", [
         ["reference spur, balanced ripple on vtune (dBc; row reference_spur)", pfd_m, per("pfdcp", f("pfdcp", "spur_dbc", 2)), "pfdcp: spur_dbc"],
         ["locked transistor loop, output sideband at fref / fref/2 (dBc)", loop_m, per("loop", pair("loop", "spur_dbc_out", "spur_half_dbc_out", 1)), "loop: spur_dbc_out, spur_half_dbc_out"],
-        ["static phase error, nominal part (ps; vctrl 0.5, 0.9, 1.3 V)", pfd_m, per("pfdcp", lambda c: None if pe_nominal(c) is None else num(pe_nominal(c), 2)), "pfdcp (nominal run): static_phase_error_ps"],
-        ["static phase error, worst mismatch sample (ps)", pfd_m, per("pfdcp", spe_worst), "values.csv: static_phase_error samples"],
-        ["pump's zero-charge offset on its own filter, nominal (ps)", pfd_m, per("pfdcp", f("pfdcp", "offset_filter_ps", 2)), "pfdcp: offset_filter_ps"],
+        ["static phase error in lock on the real filter, nominal part (ps; worst of vctrl 0.5, 0.9, 1.3 V)", pfd_m, per("pfdcp", lambda c: None if pe_nominal(c) is None else num(pe_nominal(c), 2)), "pfdcp (nominal run): static_phase_error_ps"],
+        ["offset in lock at vctrl 0.5 / 0.9 / 1.3 V, nominal (ps; fb later than ref positive)", pfd_m, per("pfdcp", lambda c: None if run.fig("pfdcp", c, "offset_lock_0p5_ps") is None else " / ".join(num(run.fig("pfdcp", c, f"offset_lock_{v}_ps"), 2) for v in ("0p5", "0p9", "1p3"))), "pfdcp: offset_lock_0p5_ps, _0p9_ps, _1p3_ps"],
+        ["static phase error in lock, worst mismatch sample (ps)", pfd_m, per("pfdcp", spe_worst), "values.csv: static_phase_error samples"],
+        ["the pump's own offset with vctrl held, nominal (ps; worst of the three)", pfd_m, per("pfdcp", f("pfdcp", "static_phase_error_held_ps", 2)), "pfdcp: static_phase_error_held_ps"],
         ["locked transistor loop, mean detector phase error, last two windows (ps)", loop_m, per("loop", pair("loop", "phase_error_win1_ps", "phase_error_win2_ps", 2)), "loop: phase_error_win1_ps, phase_error_win2_ps"],
     ]))
     T.append(("Timing", "", [

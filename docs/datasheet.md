@@ -61,7 +61,7 @@ Figures from the CI run of commit 9d8f4d9 (22 Dec 2026, started 07:42; SIGNOFF P
 |---|---|---|
 | bias | beta-multiplier (gm currents) and a bandgap core over res_high_po (the oscillator's and buffer's currents, the pump's temperature-flat ib_cp), vmid 0.9 V, vth_lo 0.45 V, vth_hi 1.35 V, vb_div | schematic |
 | pfd | TSPC phase-frequency detector, reset through a delay (about 300 ps pulse at tt) against dead zone; hold forces up and dn off | schematic |
-| cp | switched pump over L = 1 um sources, Icp = 50 uA x (1 + code); a bounded matching loop trims up to down while both switches are idle | schematic |
+| cp | switched pump over L = 1 um sources, Icp = 50 uA x (1 + code), each switch with a half-size dummy; a bounded matching loop trims up to down while both switches are idle | schematic |
 | lpf | third-order passive filter, cap_mim_m3_1 and res_high_po, 24.3 pF in all | schematic |
 | hold_switch | transmission gate holding vctrl at vmid during the band search | schematic |
 | vco | cross-coupled NMOS pair, NMOS tail, three AC-coupled varactor groups, 5-bit MIM bank | drawn, extracted (layout/vco.tcl; the coil is its pi model, never drawn) |
@@ -158,9 +158,10 @@ The five corners at which the figures are judged:
 | fast_hot | ff | 1.89 V | 125 C | low | where a constant-gm current is highest: the oscillator's and the model's rows |
 | slow_cold | ss | 1.71 V | -40 C | high | where a constant-gm current is lowest: the oscillator's and the model's rows |
 
-The transistor loop, the divider chain and the detector-and-pump rows are judged at tt, slow and
-fast; the oscillator's, the phase check's and the model's at all five. Mismatch: 30 samples a
-corner on the detector-and-pump bench (row static_phase_error).
+The transistor loop, the divider chain and the reference spur are judged at tt, slow and fast;
+the oscillator's, the phase check's, the model's and the static phase error at all five.
+Mismatch: 30 samples a corner on the detector-and-pump bench (row static_phase_error, the offset
+in lock with the pump driving its real filter).
 
 ## How each figure is marked
 
@@ -513,14 +514,13 @@ drawn yet) and review L1; every other row of the specification was met in the CI
   five corners, held low and held high) and the loop holds at vmid until it returns; it relocks
   in the same band 6.6 us after the return (register 5 above).
 
-- **Static phase error of the locked loop at slow (review-L1).** The row static_phase_error holds on
-  the detector-and-pump bench with mismatch (28.28 ps worst of 30 samples at slow), and the row
-  locked_phase_error holds for the nominal part (13.48 / 37.18 / 2.78 ps at tt / slow / fast). But at
-  slow the locked transistor loop's last two windows read -27.17 and -37.07 ps, 9.9 ps apart (the
-  review asks within 5) and 12 ps from the pump's own zero on its filter (-25.03 ps), with vtune
-  not settled within 2 mV: the matching loop still follows vctrl's relaxation after one-sided
-  pulses. Mismatch is not simulated in the locked loop, so a real part's locked phase error at
-  slow is not verified. Three attempts are recorded in the design notes, "Pump matching (review L1)".
+- **Static phase error of the locked loop at slow (review-L1).** The row static_phase_error is
+  measured in lock, the pump driving its real filter, with mismatch at five corners, and holds;
+  the row locked_phase_error holds for the nominal part. But at slow the locked transistor loop
+  sits 11.2 ps from the detector-and-pump bench's zero in lock at 0.9 V (the review asks within
+  10): the matching loop still follows vctrl's relaxation after one-sided pulses, so the locked
+  offset follows the acquisition's history. Mismatch is not simulated in the locked loop. The
+  figures and attempts are in the design notes, "Pump matching (review L1)".
 - **The logic has no LVS.** The OpenROAD flow's own `make lvs` fails as installed (KLayout cannot
   read the platform's CDL); no row asks for the logic's LVS and no check stands in. Its DRC (the
   router's, the flow's KLayout deck, antennas) is clean.

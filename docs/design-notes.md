@@ -249,19 +249,27 @@ Cell cells/cp.sp (its header states the structure, device comments each size's r
   transmission gates (12/0.15, 48/0.15 um: 50 mV at 400 uA and 1.3 V at slow, where the headroom
   is set) to vctrl or to dump, which a rail-to-rail follower (100 uA tails) holds at vctrl so that
   the banks' drains (about 0.4 / 0.2 pF) share no charge with the filter.
+- **Dummy switches** (failure 17): a half-size dummy beside every switch half, source and drain on
+  the node the switch leaves (vctrl or dump), gate on the complement, so the channel charge that a
+  switch moves into vctrl at its edges is taken back at the same edges and the offset in lock stays
+  near the held one; each of up, upb, dn, dnb drives 18 um of NMOS and 72 um of PMOS gate.
 - **Matching loop** (review L1's attempt 1): idle, dump - vctrl is Iup - Idn through the follower's
-  1/gm; sampled only after a 3.0 ns blanking (tt), integrated on Ct = 1.9 pF by two symmetrical
-  OTAs (pairs 8/2 and 16/2 um, mirrors at L 4 um), steering a 10 uA trim: the up current moves
-  only -5 % to +15 %. Unity gain near 0.3 MHz at code 12 (hand estimate, not simulated).
-- **Design code 12** (650 uA; the logic's reset value, every bench's PUMP_CODE), so that about 400
-  uA reach the filter as designed (the design review, L2, allows the default to move): the switched
-  drains take their part of a pulse's charge back to dump (the cell's header); about C2 / (C2 + Cs)
-  stays (Cs some 0.4 pF against C2's 0.66 pF), whatever the code. The share on the filter: 0.618 /
-  0.636 / 0.569, zero-charge offset on the filter -10.1 / -25.0 / +2.1 ps (tt / slow / fast, CI run
-  of 9d8f4d9). At code 7 the model's loop gain had been 1.6 times the transistors' (scratch, pfd +
-  cp into the real filter, 20 Dec 15:32 to 15:58: slope 427 uA held against 256 uA on the filter).
-- The pump's own capacitance on vctrl, idle, with the hold switch: 223 to 275 fF from 3 to 300 MHz
-  (AC at each corner, 21 Dec); the model adds it to C2.
+  1/gm; sampled only after a 3.0 ns blanking (tt), integrated on Ct = 3.9 pF by two symmetrical
+  OTAs (pairs 8/2 and 16/2 um, mirrors at L 4 um), steering a trim of 11 to 19 uA (XTT 4/1, pair
+  2/1) over a base 10 % under a unit: the up current moves within -10 % to +20 to +30 %, wide
+  enough that the trim stays off its ends over vctrl 0.5 to 1.3 V at every corner with mismatch
+  (failure 17). Unity gain near 0.15 MHz at code 12 (hand estimate, not simulated).
+- **Design code 12** (650 uA; the logic's reset value, every bench's PUMP_CODE), so that about 360
+  uA reach the filter (the design review, L2, allows the default to move): the switched drains
+  take their part of a pulse's charge back to dump (the cell's header); about C2 / (C2 + Cs) stays,
+  whatever the code. The share on the filter at 0.9 V: 0.551 / 0.560 / 0.522 / 0.549 / 0.646, the
+  offset in lock there -5.81 / -15.95 / +0.86 / -4.97 / -13.90 ps (tt / slow / fast / fast_hot /
+  slow_cold; pfdcp, 24 Dec 01:11, failure 17). At code 7 the model's loop gain had been 1.6 times
+  the transistors' (scratch, pfd + cp into the real filter, 20 Dec 15:32 to 15:58: slope 427 uA
+  held against 256 uA on the filter).
+- The pump's own capacitance on vctrl, idle, with the hold switch: the model measures it at each
+  corner (cp_cout_ff, 280 to 352 fF with the dummies, model bench 24 Dec 00:40; 223 to 275 fF
+  before them) and adds it to C2.
 
 ### The detector-and-pump bench (pfdcp)
 
@@ -277,6 +285,17 @@ side by side would simulate four times the devices in each transient. Choices, e
   13); a zero on a negative slope is an error naming the polarity; a run whose ib_cp moved fails.
   Repeatable to about 0.1 fC of some 190 fC a pulse: 0.1 to 0.25 ps. `icp_ua` on the sink, the up
   current by the charge slope (failure 6).
+- **The row in lock** (failure 17): the search runs on the real filter with the varactors on
+  vtune and vctrl free (the hold switch off on it, as in lock), from the .ic at each vctrl: run a at
+  the held zero (0 in a sample), run b by a 300 uA slope, then as the held search; the net charge
+  of the first cycle (the steady one within 3.3 ps). Its worst magnitude is the row; the zeros are
+  printed signed (offset_lock_0p5_ps and so on). The held search stays in the nominal run
+  (static_phase_error_held_ps, the pump's own offset), which a sample leaves out, so a sample costs
+  about what it did (18 to 31 s beside seven other processes, slow_cold, 23 Dec 23:05; 27 to 76 s
+  beside some fifteen, 24 Dec 00:41). At fast_hot and slow_cold, where only this row is judged,
+  the nominal run stops after the searches and the share ("nominal run - searches only": 149 and
+  164 s beside some fifteen processes), so the bench's two added corners cost mainly their 30
+  samples each. The balanced state and the recovery's reference take the zeros in lock.
 - `lpf_*_mhz`: two zeros and three poles, since the varactors' 5 kOhm gate resistors add a doublet
   near 100 MHz; one zero and two poles missed the fit's 5 % at tt and slow (CI run of 29d1a66). The
   band search takes the range's end when 4.8 GHz lies outside every band at 0.9 V (code 31 at
@@ -335,8 +354,12 @@ side by side would simulate four times the devices in each transient. Choices, e
   centre it, not tried. At slow, vctrl 1.3 V, the nominal offset went from -8.8 ps (first pump) to
   -22.2 ps with the sample-and-hold sense; sample-and-hold, blanking, trim authority ruled out.
 - The locked offset follows the acquisition's history at slow (the loop, review L1); pfd + cp power
-  over its budget line (Budgets moved); the deck does not check that a search transient reached
-  its end (failure 15: only signoff's voiding kept a wrong figure out).
+  over its budget line (Budgets moved).
+- The share of a pulse's charge that stays on the filter falls toward vctrl 1.3 V (0.27 at
+  slow_cold, 0.46 at tt, against 0.59 and 0.52 at 0.9 V: the slope over -60 to 0 ps on the filter
+  over the held one, scratch on failure 17's attempt 1, 23 Dec 22:45), while the model takes cp.share at vmid for
+  every lock point: its loop gain at lock points near 1.3 V is higher than the transistors'. Not
+  measured in a loop; not part of this work.
 
 ### The detector-and-pump bench on the drawn oscillator (23 Dec)
 
@@ -467,6 +490,84 @@ deck takes more than half. Nothing that a row reads was cut.
   breakpoint), is the same branch test met at a later step. This fix does not reach it, and the
   phase checks' loads were not tried again here.
 
+
+### The static phase error in lock (24 Dec): design failure 17
+
+**Seen.** The row static_phase_error is now defined in lock, the pump driving its real filter
+(the lock's limits file). The held search met it (worst of 30 samples 28.3 / 33.5 / 25.5 ps at tt
+/ slow / fast), but with vctrl free on the filter the zero moved toward 1.3 V. The bench's new
+measurement (benches/pfdcp.sp, its header; `signoff sim ... pfdcp --samples 0` on the pump of
+d28090e, 23 Dec 22:40 to 24 Dec 00:10), offsets in lock at vctrl 0.5 / 0.9 / 1.3 V, nominal:
+
+| corner | in lock (ps) | held (worst, ps) |
+|---|---|---|
+| tt | 16.53 / -9.27 / -46.41 | 7.62 |
+| slow | 16.71 / -26.56 / -75.30 | 13.55 |
+| fast | 16.38 / 1.58 / -32.97 | 8.95 |
+| fast_hot | 16.30 / -15.39 / -53.72 | 9.75 |
+| slow_cold | 12.80 / -14.87 / -52.10 | 11.24 |
+
+So the nominal part missed 50 ps at slow, fast_hot and slow_cold before any mismatch.
+
+**Cause** (scratch decks on signoff's corner headers, 23 Dec 22:30 to 23:20). Not the source's
+headroom: at slow_cold, vctrl 1.3 V, the PMOS sources still had 0.14 V above Vdsat. Ammeters on
+the up and dn switches' vctrl ends, over one cycle at the held zero (slow_cold, 1.3 V, -4.2 ps):
+held, up 232.16 fC and dn -231.38 fC; on the filter, up 234.93 and dn -225.99 fC, a net +8.2 fC,
+most of it at the switches' turn-on, where the switches' own charge dips vctrl by 10 mV on the
+filter and not at all when held. The switch halves draw their channel charge from both ends as
+they turn on and give it back as they turn off; on a held vctrl the part that reaches vctrl
+cancels between the two edges, on the filter vctrl moves meanwhile and it does not. Near 1.3 V the
+PMOS halves (48 um each, up and dn) carry nearly all of it and with the same sign, which is why
+the zero ran away at the top of the range. Confirmed by putting half-size dummies on vctrl alone:
+the zero in lock at 1.3 V fell from -46.8 to -8.3 ps at tt (held -8.6) and from -52.6 to -1.6 ps at
+slow_cold (held -4.4); PMOS dummies alone overshot (+6.7 / +21.7 ps), so the NMOS halves' share
+counts too; the dn PMOS halves at a third of their width left -38.0 ps (tt) and -23.5 ps (slow_cold).
+
+**Attempts** (each at five corners; 30 samples by `signoff sim ... pfdcp --corner C`):
+1. Half-size dummies on every switch half, on vctrl and on dump, gates on the complement (gate
+   loads on up and upb equal). Nominal within 17.2 ps everywhere, in lock within 5 ps of held
+   (scratch, 23 Dec 22:45). With 30 samples at slow_cold: 74.06 ps (sample 22, 1.3 V), 49.67
+   (sample 25): missed. Cause: the matching loop's trim railed at 1.3 V at slow_cold (its 7.3 uA
+   tail all on the up side, vt 0.41 V over vbn; dump 2.8 mV off vctrl nominal, 14 to 25 mV in
+   samples), and the drains share that difference into vctrl at every pulse. Kept, with:
+2. The trim's tail doubled (XTT 4/1) and the base 10 % under a unit (XB2 9/1): no corner or sample
+   tried railed. Worst of 30: 30.3 / 40.0 / 24.7 / 26.8 / 38.6 ps (tt / slow / fast / fast_hot /
+   slow_cold), spur -82.6 / -88.1 / -79.5 dBc. But the matching loop's gain rose with the pair's
+   current: in the bench's 1 us one-sided stretch at slow vt rose 111 mV (31 before) and rang,
+   offset_recovery 74.3 ps (24.2 before). Not kept as it stood.
+3. The trim pair at half its W/L (2/1), so its gm is as before: recovery 35.2 ps at slow (vt still
+   rose 83 mV), and the model's pump jitter came to 0.906 ps at tt and 1.097 at slow (model bench,
+   24 Dec 00:40; 0.648 and 0.739 in the CI run of 9d8f4d9): the pump's output noise with both
+   switches on, 1428 against 1078 pA/rtHz at 100 kHz (tt, .noise scratch as the model's). The
+   noise that the sense integrates on Ct and the trim devices' own were not told apart.
+4. Ct 1.9 to 3.9 pF (kept): vt moves 16 mV in the stretch, with no ringing (scratch at slow, 24 Dec
+   00:10); the pump's output noise with both switches on at vctrl 0.9 V, 781 / 154 pA/rtHz at
+   100 kHz / 1 MHz against 1078 / 173 before (tt; 549 / 141 against 736 / 149 at slow; .noise
+   scratch as the model's). Larger trim devices at the same W/L (4/2, 8/2) raised the 10 kHz noise
+   and were not kept.
+
+**Result** (the kept cell, `signoff sim signoff/powlo.toml pfdcp --corner C -j 2`, 24 Dec 00:41 to
+01:11, a loaded machine): static_phase_error worst of 30 samples 30.38 / 40.16 / 24.35 / 26.10 /
+41.14 ps (tt / slow / fast / fast_hot / slow_cold; sample 22 at each, at 0.5 V at slow_cold);
+nominal 10.01 / 15.95 / 11.00 / 9.62 / 13.90 ps, held 8.68 / 13.77 / 8.05 / 9.24 / 11.79 ps;
+reference_spur -83.50 / -88.84 / -79.47 dBc (-61.33 / -61.00 / -62.36 before: the switches'
+charge no longer ripples vtune); offset_recovery 13.91 / 3.39 / 10.78 ps (13.75 / 17.55 / 21.27
+before); icp_share 0.551 / 0.560 / 0.522 / 0.549 / 0.646. The bench's own method: the first cycle
+from the .ic stands for the locked one; cycles 1 and 2 put the zero within 3.3 ps of it at every
+corner and vctrl (scratch, 23 Dec 22:48, attempt 1's cell), at three times a run's time.
+
+**The other rows on the kept cell** (`signoff sim` on it, 24 Dec): model bench at five corners
+(01:12 to 01:50): jitter 0.706 to 0.802 ps, bandwidth 2.0053 to 3.1642 MHz, phase margin 53.358
+deg or more, lock 20.90 us, relock 1.818 us at most, no band change, reference stop 0.245 us at
+most; L(1 MHz) -104.89 dBc/Hz at tt. Loop bench at tt, slow and fast (00:16 to 01:26): locked at
+all three, model_agreement 11.96 / 7.24 / 15.18 %, locked_phase_error 8.71 / 27.14 / 13.90 ps,
+power 28.18 mW at tt. pcheck at five corners (attempt 3's cell, whose pfd drive and loads are
+the kept one's): 1.016 / 1.182 / 0.856 / 0.858 / 1.131 ns. The sign bench: loop_sign 1; with the
+pump-polarity patch, "the loop sign is reversed". The bandwidth at fast_hot: 2.0053 MHz where the
+CI run of 2f2856a read 2.08, since cp.share is now taken about the zero in lock; the old pump
+under the new bench reads 1.9959 MHz there (model bench at fast_hot, 24 Dec 01:40: at the held
+zero the slope on the filter was 404.8 uA, at the zero in lock 385.2, scratch), so the margin the
+old figure showed was the held zero's. 0.27 % above the limit: thin.
 
 ## lpf
 
@@ -1812,10 +1913,14 @@ table). Missed at slow after three attempts; pending.
   03:22), but the pump's share on the filter fell from 0.630 to 0.479 (the switched drains start
   each pulse at vctrl's mean and share charge in proportion to the lag), a quarter of the loop's
   gain (bandwidth under 2 MHz at slow), and one mismatch sample at slow stopped on a step.
-- Now (CI run of 9d8f4d9): windows -13.78 / -13.62 (tt), -27.17 / -37.07 (slow), +2.84 / +2.65 ps
-  (fast), against the filter's zero (cp); row locked_phase_error met (37.18 ps at slow). Open: a
-  sense blind to the relaxation needs another structure (for example the follower's output current
-  over whole cycles); mismatch is not simulated in the locked loop.
+- Now (the pump of failure 17 in "cp": dummies, a wider trim, Ct 3.9 pF): the recovery after the
+  1 us stretch reads 13.91 / 3.39 / 10.78 ps off the zero in lock (tt / slow / fast; pfdcp, 24 Dec
+  01:11; 13.75 / 17.55 / 21.27 before), vt moving 16 mV in the stretch at slow. The locked
+  transistor loop: locked_pe_ps 8.71 / 27.14 / 13.90 ps, at slow -36.63 ps before the step
+  process's step and -29.16 ps 1.1 us after it (loop bench, 24 Dec 01:26), against the zero in lock
+  at 0.9 V of -5.81 / -15.95 / +0.86 ps: at slow 11.2 ps apart, over review L1's 10. Open: a sense
+  blind to the relaxation needs another structure (for example the follower's output current over
+  whole cycles); mismatch is not simulated in the locked loop.
 
 ### CI time (review L6)
 

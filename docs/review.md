@@ -145,3 +145,9 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | the pfdcp post script stopped at tt on the re-sized filter (a cancelling zero-pole pair at 384.7 MHz in its AC fit) | a zero and a pole within 1 % of each other dropped as a pair; the post rerun on that run's tt, slow and fast data | exit 0 at all three; filter zero 0.476 / 0.353 / 0.644 MHz; reference_spur at tt -61.19 dBc in that run's log (not rerun through signoff) | scratch rerun of the post, 23 Dec 11:50 |
 | one of 90 mismatch samples stopped on "timestep too small" (fast, sample 18, 1.1 ns, vb4#branch); the pump-mismatch fault then not judged | the fixture's band bits through 1 kOhm (the drivers' output resistance); `signoff sim` pfdcp at tt, slow and fast; make sign-bench | every run and all 90 samples ended: static_phase_error 28.24 / 33.46 / 25.46 ps, reference_spur -61.33 / -61.00 / -62.36 dBc (the post's mend included); loop_sign 1 | signoff sim, 23 Dec 11:55 to 12:12 (not yet a whole CI run) |
 
+
+## The static phase error in lock (24 Dec 2026)
+
+| finding | test or run | result | run |
+|---|---|---|---|
+| offset over 50 ps at 1.3 V, pump on its filter | row in lock, five corners, 30 samples; switch dummies, wider trim, Ct 3.9 pF | -75.3 ps nominal before (slow); now 41.1 ps worst | pfdcp, 24 Dec 01:11 |
