@@ -1,7 +1,8 @@
 # Powlo: 4.8 GHz integer-N synthesizer IP on SKY130.
 #   make lock    the main job: the typical whole-loop lock transient on transistors, and its plot
 #   make test    the tests (what .ci/run calls): the drawn blocks' GDS, each drawn block's sign-off run
-#                and the synthesizer's whole one, then the pending list
+#                and the synthesizer's whole one with the own check spe-corners beside it, then the
+#                pending list
 #   make gds     the drawn blocks' GDS only (make layout adds their plots)
 #   make behav   the behavioural loop deck
 #   make logic-power  the logic's power estimate from its routed design (build/logic_power; the loop
@@ -68,6 +69,25 @@ UNDRAWN :=
 # pump-mismatch fault's 90 samples on five. While the rows run, every command starts at once: the
 # loop bench keeps its priority (benches/spice.py) and the rest share what it leaves.
 SIGNOFF_JOBS ?= 25
+# The own check that stands in where signoff cannot (signoff/pending, tool-static-phase-error-
+# corners): the row static_phase_error asks its mismatch samples at every corner, and signoff runs
+# a row's samples at the typical corner when the row names no corners. `signoff sim` runs the
+# detector-and-pump bench at the four other corners with 30 samples each (benches/pfdcp_lock.sp:
+# its nominal run stops after the searches), beside the synthesizer's run at nice 19, and
+# tools/spe_corners.py fails on a missing sample or one over the row's limit; the sim's own status
+# is printed, not judged (it ends 1 because its row reference_spur gets no figure under
+# pfdcp_lock). Alone on this machine: 5.4 minutes wall, 34.8 CPU-minutes (24 Dec 2026).
+SPE_CORNERS = slow,fast,fast_hot,slow_cold
+SPE_JOBS ?= 8
+.PHONY: spe-corners spe-corners-run
+spe-corners: setup gds
+	@$(MAKE) -s spe-corners-run
+spe-corners-run:
+	@rm -rf build/spe_corners; status=0; \
+	signoff sim signoff/powlo.toml pfdcp --corner $(SPE_CORNERS) -j $(SPE_JOBS) -D pfdcp_deck=pfdcp_lock --out build/spe_corners || status=$$?; \
+	if [ $$status -ne 0 ]; then echo "spe-corners: signoff sim ended with status $$status (its row reference_spur has no figure under pfdcp_lock; tools/spe_corners.py judges)"; fi; \
+	$(PYTHON) tools/spe_corners.py build/spe_corners/spec/values.csv $(SPE_CORNERS)
+
 test: setup gds
 	@mkdir -p build/test; status=0; pids=""; \
 	for c in $(DRAWN) $(UNDRAWN); do signoff run signoff/$$c.toml >build/test/$$c.log 2>&1 & pids="$$pids $$!"; done; \
@@ -77,9 +97,14 @@ test: setup gds
 	  echo "=== signoff run signoff/$$c.toml ==="; cat build/test/$$c.log; \
 	  if [ $$s -ne 0 ]; then echo "make test: signoff/$$c.toml ended with status $$s"; status=1; fi; \
 	done; \
+	nice -n 19 $(MAKE) -s spe-corners-run >build/test/spe_corners.log 2>&1 & spe=$$!; \
 	echo "=== signoff run -j $(SIGNOFF_JOBS) signoff/powlo.toml ==="; \
 	s=0; signoff run -j $(SIGNOFF_JOBS) signoff/powlo.toml || s=$$?; \
 	if [ $$s -ne 0 ]; then echo "make test: signoff/powlo.toml ended with status $$s"; status=1; fi; \
+	s=0; wait $$spe || s=$$?; \
+	echo "=== make spe-corners (own check: static_phase_error's samples at $(SPE_CORNERS)) ==="; \
+	tail -8 build/test/spe_corners.log; \
+	if [ $$s -ne 0 ]; then echo "make test: spe-corners ended with status $$s"; status=1; fi; \
 	echo "--- signoff/pending (unmet or not built yet) ---"; \
 	cat signoff/pending; \
 	exit $$status
@@ -229,11 +254,19 @@ build/model/powlo_model_selftest: $(MODEL_SRC)
 	g++ -O2 -std=c++17 -Wall model/selftest.cpp -o $@
 
 # ---- The drawn blocks: layout/CELL.tcl (Magic, the kit's device generators) ----
-# gds: build each drawn block into build/layout (.mag and .gds, never committed); what every
+# gds: build each drawn block into build/layout (.mag and .gds, and the PEX blocks' own extraction
+# .spice, never committed); what every
 # configuration that simulates or checks the drawn blocks needs, and all that CI needs.
 # layout: gds, then each block's PNG into docs/img (tools/layout_png.py, KLayout from $PYTHON_EXE).
 # Each block's own sign-off: signoff run signoff/CELL.toml (drc, lvs, pex and its sensitivity row).
 DRAWN := cmldiv_a cmldiv_b cml2cmos vco
+# PEX: the drawn blocks whose simulation netlist is the project's own extraction (signoff's
+# `extracted`): layout/pex.tcl extracts the GDS as the sign-off does (flat, every capacitance, no
+# wire resistance) and tools/pex_merge.py joins identical parallel devices with m, which moves no
+# nominal figure. The oscillator's 146 one-finger MOSFETs become 39, and a deck that holds it runs
+# about twice as fast (a band's short transients: 23.2 s against 12.0 s of CPU, the same crossing
+# times to the last printed digit; 24 Dec 2026). make gds builds it.
+PEX := vco
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 .PHONY: gds layout
@@ -245,6 +278,13 @@ gds:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout_$$c.log 2>&1 \
 	    || { tail -20 build/layout_$$c.log; echo "gds: magic failed on $$c"; exit 1; }; \
 	  test -f build/layout/$$c.gds || { tail -20 build/layout_$$c.log; echo "gds: no build/layout/$$c.gds"; exit 1; }; \
+	done
+	@for c in $(PEX); do \
+	  PEX_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex_$$c.log 2>&1 \
+	    || { tail -20 build/pex_$$c.log; echo "gds: magic's extraction failed on $$c"; exit 1; }; \
+	  test -f build/layout/$${c}_flat.spice || { tail -20 build/pex_$$c.log; echo "gds: no build/layout/$${c}_flat.spice"; exit 1; }; \
+	  $(PYTHON) tools/pex_merge.py build/layout/$${c}_flat.spice cells/$$c.sp build/layout/$$c.spice >>build/pex_$$c.log \
+	    || { tail -5 build/pex_$$c.log; echo "gds: tools/pex_merge.py failed on $$c"; exit 1; }; \
 	done
 
 layout: gds

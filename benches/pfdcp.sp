@@ -35,8 +35,9 @@
 *     filter): the net charge a cycle (mean of cycles 1 and 2) at the zero and 20 ps either side, a
 *     line through the three. Gear, reltol 1e-3, abstol 1e-13, chgtol 1e-16, steps at most 100 ps.
 * At fast_hot and slow_cold (vdd 1.89 V at 125 C, 1.71 V at -40 C), where only the row
-* static_phase_error is judged, the nominal run stops there ("nominal run - searches only"). At
-* tt, slow and fast it goes on:
+* static_phase_error is judged, the nominal run stops there ("nominal run - searches only"), and so
+* it does at every corner under benches/pfdcp_lock.sp (lock_only = 1: the own check `make
+* spe-corners`, signoff/pending). At tt, slow and fast it goes on:
 *  offset_after_0p5us_ps, _1us_ps, _2us_ps, offset_ref_*, offset_recovery_ps  (review L1) the same
 *     circuit; for 150 cycles (1 us) ref leads fb by 1 ns, 1 kOhm from vf to 0.9 V taking the
 *     pulses' charge; then fb returns to offset_filter_ps; at 0.5, 1 and 2 us the zero-charge
@@ -68,9 +69,10 @@
 * The model bench's detector fit runs this deck with fit_vc set (benches/fit.py): the search at
 * vctrl = fit_vc alone, the input-to-pulse delay, and the filter's zero from fit_vc.
 .include fixtures/detector_pump.sp
-.param fit_vc=0
+.param fit_vc=0 lock_only=0
 Vmc mcs 0 {MC_MM_SWITCH}
 Vfit fitn 0 {fit_vc}
+Vlko lkon 0 {lock_only}
 Btc tcorner 0 V = temper
 
 .options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
@@ -416,7 +418,9 @@ if (failed = 0) & (fit = 0)
 end
 * fast_hot (1.89 V, 125 C) and slow_cold (1.71 V, -40 C): only the row static_phase_error is
 * judged there (the locked limits), so the nominal run stops after the searches and the share
-let only = ((vd gt 1.85) & (tco gt 100)) | ((vd lt 1.75) & (tco lt 0))
+* the own check's wrapper (benches/pfdcp_lock.sp, lock_only = 1) stops there at every corner
+let lko = @vlko[dc]
+let only = ((vd gt 1.85) & (tco gt 100)) | ((vd lt 1.75) & (tco lt 0)) | (lko gt 0)
 
 if (mc = 0) & (failed = 0)
   * ---- the share: the pump's charge slope on its real filter, from vc0 (0.9 V; fit_vc) ----

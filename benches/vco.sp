@@ -364,6 +364,30 @@ end
 if (abs(vd - 1.89) lt 0.01) and (tcorner eq -40)
   let drun = 1
 end
+* Where the bands leave a gap (an adjacent pair that does not overlap at vtune 0.5 to 1.3 V: a
+* bank bit that does not switch), no band holds a lock across it, the row band_overlap fails, and
+* the drift sweep (some 140 runs a corner) is not run: drift_mv is not printed, so the row
+* temperature_drift has no figure there either.
+let gapov = 1e9
+let c = 0
+while c lt 31
+  let a0 = fr[c]
+  let a1 = fr[128 + c]
+  let b0 = fr[c + 1]
+  let b1 = fr[129 + c]
+  let alo = a0*(a0 le a1) + a1*(a1 lt a0)
+  let awd = abs(a1 - a0)
+  let bhi = b0*(b0 ge b1) + b1*(b1 gt b0)
+  let bwd = abs(b1 - b0)
+  let nar = awd*(awd le bwd) + bwd*(bwd lt awd)
+  let ov = (bhi - alo)/nar*100
+  let gapov = gapov + (ov - gapov)*(ov lt gapov)
+  let c = c + 1
+end
+if (drun eq 1) and (gapov lt 0)
+  echo "vco: the bands leave a gap (worst overlap $&gapov %): no drift sweep"
+  let drun = 0
+end
 if (drun eq 1) and (nlock gt 0)
   echo "temp_c,code,vtune_v,f_ghz,sweep" > drift.csv
   * the supplies' tone of step 5 off again

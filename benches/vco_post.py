@@ -265,6 +265,11 @@ def drift(text):
     path = os.path.join(DIR, "drift.csv")
     if not runs:
         return
+    gap = re.search(r"^vco: the bands leave a gap \(worst overlap (\S+) %\)", text, re.M)
+    if gap:
+        # the deck ran no drift sweep (its header): no drift figure; band_overlap fails on its own
+        log(f"drift: the bands leave a gap (worst overlap {gap.group(1)} %): no drift sweep, no figure")
+        return
     lost = re.findall(r"^vco: (\d+) drift runs lost", text, re.M)
     if not lost:
         fail("run.log does not say how many drift runs were lost")
