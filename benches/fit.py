@@ -656,7 +656,7 @@ def detector(vmid):
     its held zero-charge search at vctrl = vmid alone (pfd.reset_s, the up pulse at the zero;
     pfd.delay_s, ref's rising edge to up's there), then its search in lock on the real filter from
     vmid (pfd.offset_s, the offset in lock; cp.share, the charge slope on the filter about it over
-    the held one). The deck prints the fit_*
+    the held slope about the held zero, each a line over 40 ps). The deck prints the fit_*
     figures only when its own checks held (bias steady, the search converged, a positive slope);
     it includes this corner's header and cells through a two-line wrapper, its fixture through its
     own path."""
@@ -667,11 +667,14 @@ def detector(vmid):
     err = re.findall(r"^pfdcp error: .*$", log, re.M)
     if err:
         raise spice.SimError("detector: " + "; ".join(err))
-    oz, slope, wup, pdl, o_f, slope_f, npts = spice.need(
+    oz, slope, wup, pdl, o_f, slope_f, slope_h, npts = spice.need(
         figs, "fit_offset_held_s", "fit_slope_a", "fit_reset_s", "fit_delay_s",
-        "fit_offset_filter_s", "fit_slope_filter_a", "spe_points")
-    return {"pfd.reset_s": wup, "pfd.offset_s": o_f, "pfd.delay_s": pdl, "cp.share": slope_f / slope,
-            "_offset_held": oz, "_slope": slope, "_slope_filter": slope_f,
+        "fit_offset_filter_s", "fit_slope_filter_a", "fit_slope_held_a", "spe_points")
+    # the share: both slopes as lines over 40 ps (the held search's own secant, a few ps wide near
+    # its zero, is kept as a note: it moved 2 % between two netlists of the same devices)
+    return {"pfd.reset_s": wup, "pfd.offset_s": o_f, "pfd.delay_s": pdl,
+            "cp.share": slope_f / slope_h,
+            "_offset_held": oz, "_slope": slope, "_slope_held": slope_h, "_slope_filter": slope_f,
             "_points": int(npts), "_seconds": st["seconds"]}
 
 

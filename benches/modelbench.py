@@ -245,7 +245,8 @@ COMMENTS = {
     "pfd.offset_s": "zero-charge input offset (fb minus ref) of the pump on its real filter from vmid, "
                     "a line through three offsets 20 ps apart",
     "cp.share": "charge a cycle that stays on the real filter over the charge with vctrl held, "
-                "per unit offset (the bank drains ride on vctrl during a pulse)",
+                "per unit offset (the bank drains ride on vctrl during a pulse): each slope a line "
+                "over 40 ps about its own zero",
     "pfd.delay_s": "ref rising edge to up rising edge (vdd/2), at that offset",
     "lpf.r1": "R1, C1, C2, R3, C3 fitted to AC impedances of the cell (ports shorted and open)",
     "lpf.cvar": "what the oscillator and the window comparator put on vtune while the tank swings: "
@@ -364,7 +365,8 @@ def _log_notes(p, n):
     spice.log(f"fit: pump trim node {'frozen' if n['pump']['_trim_frozen'] else 'NOT FOUND, not frozen'}"
               f" (idle value {n['pump']['_vtrim']:.3f} V at code {fit.CODE_FIT}, vmid)")
     d = n["pfd"]
-    spice.log(f"fit: detector zero-charge slope {d['_slope'] * 1e6:.1f} uA (charge/time) and offset "
+    spice.log(f"fit: detector zero-charge slope {d['_slope_held'] * 1e6:.1f} uA (charge/time; the "
+              f"search's own secant {d['_slope'] * 1e6:.1f}) and offset "
               f"{d['_offset_held'] * 1e12:.2f} ps with vctrl held; on the real filter "
               f"{d['_slope_filter'] * 1e6:.1f} uA and {p['pfd.offset_s'] * 1e12:.2f} ps (cp.share {p['cp.share']:.3f})")
     spice.log(f"fit: filter network error {n['lpf']['_fit_err'] * 100:.2e} % over 10 kHz to 1 GHz")

@@ -29,7 +29,9 @@
 *     offset 0, run b at -qa / 650 uA, then as above; trap, reltol 1e-4, abstol 1e-14, chgtol 1e-17.
 *     It is the pump's own offset; the row adds what vctrl's movement on the filter during a pulse
 *     does to the switches' charge (the design notes, "cp", failure 17).
-*  reset_ps, icp_slope_ua  the up pulse at the held zero and the held charge slope, vctrl 0.9 V
+*  reset_ps, icp_slope_ua  the up pulse at the held zero, vctrl 0.9 V, and the held charge slope
+*     there: vctrl held, the net charge of the first cycle at fb = the held zero -+20 ps, the line
+*     through the two (the held search's settings)
 *  offset_filter_ps, icp_share  the zero in lock at 0.9 V (offset_lock_0p9_ps), and the charge
 *     slope on the filter over the held one (the share of a pulse's charge that stays on the
 *     filter): the net charge a cycle (mean of cycles 1 and 2) at the zero and 20 ps either side, a
@@ -459,7 +461,48 @@ if (mc = 0) & (failed = 0)
     let j = j + 1
   end
   let fslope = (fq[2] - fq[0]) / (fo[2] - fo[0])
-  let share = fslope / sls[kz]
+  * the held slope over the same span: vctrl held at vc0, fb at the held zero -+20 ps (the held
+  * search's settings). The search's own slope is the secant of its last two runs, a few ps apart
+  * near the zero, where the net charge is a few fC: the same pump on two netlists that differ only
+  * in how identical devices are written (fingers, or one device with m) gave 695.0 and 679.8 uA
+  * at tt, and so a share of 0.557 and 0.571 (the model bench in the CI runs of e88be9d and
+  * 0ad8a4b; the filter's slope 387.2 and 388.1 uA); a line over 40 ps does not hang on a few fC
+  let hzo = ozs[kz]
+  let ho = vector(2)
+  let hq = vector(2)
+  let ho[0] = hzo - 20e-12
+  let ho[1] = hzo + 20e-12
+  alterparam on_held = 1
+  alterparam on_filt = 0
+  let j = 0
+  repeat 2
+    let hoj = ho[j]
+    set hos = "$&hoj"
+    alterparam toff = $hos
+    reset
+    option method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+    tran 10p 7.16667e-09 0 100p
+    meas tran qh integ i(vm) from=5.00000e-10 to=7.16667e-09 >> meas.log
+    set qhs = "$&qh"
+    let tend = time[length(time) - 1]
+    set te = "$&tend"
+    destroy all
+    if $te < 7.16e-09
+      echo pfdcp error: held slope run at $hos s stopped at $te s before its end at 7.17 ns
+      let failed = 1
+    end
+    let hq[j] = $qhs
+    echo held charge: offset $hos s, $qhs C
+    let j = j + 1
+  end
+  alterparam on_held = 0
+  alterparam on_filt = 1
+  let hslope = (hq[1] - hq[0]) / (ho[1] - ho[0])
+  let share = fslope / hslope
+  if hslope le 0
+    echo pfdcp error: the held charge slope about the held zero is not positive
+    let failed = 1
+  end
   if fslope > 0
     echo vctrl $&vc0 on the real filter: charge slope $&fslope A, share $&share
   else
@@ -468,6 +511,7 @@ if (mc = 0) & (failed = 0)
   end
   if fit
     echo "fit_slope_filter_a = $&fslope"
+    echo "fit_slope_held_a = $&hslope"
     rusage all
   end
 end
@@ -475,7 +519,7 @@ end
 if (mc = 0) & (fit = 0) & (failed = 0)
   let x = wups[1]*1e12
   echo "reset_ps = $&x"
-  let x = sls[1]*1e6
+  let x = hslope*1e6
   echo "icp_slope_ua = $&x"
   let x = ofilt*1e12
   echo "offset_filter_ps = $&x"

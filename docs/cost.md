@@ -1,5 +1,37 @@
 # Cost of the benches
 
+## The CI run of commit e88be9d (24 Dec 2026, 01:54; the static phase error in lock)
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the
+machine: **108 min 57 s** wall (`time`: 769.8 CPU-minutes user), SIGNOFF OPEN (only
+temperature_drift, pending; the four block configurations SIGNOFF PASS, faults 5 of 5 caught). The
+spec check took 81.2 minutes (4873 s), the faults check 23.1 minutes (1388 s). The project's CI
+did not finish it within its 120 minutes: that commit did not land.
+
+Wall minutes a command, from the spec check's start (01:58:37) to its folder's last file:
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 65.5 | 67.4 | 70.8 | | | transistor decks about 46 minutes each (loop_cold's log at tt: 2764 s) |
+| model | 80.4 | 80.0 | 81.2 | 80.8 | 79.7 | nice 19: its oscillator decks fit_osc0 and fit_osc1 ran from 01:58 to 02:47 in what the others left |
+| vco | 38.2 | 38.3 | 39.2 | 26.1 | 24.7 | |
+| pfdcp, nominal | 33.7 | 32.1 | 34.1 | | | searches in lock 3.0 min at tt; the review-L1 recovery deck about 19 |
+| pfdcp, 30 samples at tt | 1.0 to 1.4 each | | | | | 01:58 to 02:04, six at a time |
+| chain | 12.2 | 12.4 | 10.9 | | | |
+| pcheck | 5.5 | 5.1 | 5.6 | 5.2 | 5.3 | |
+| flow, logic | 11.9, 0.6 | | | | | |
+
+Faults check (03:19:51 to 03:42:57): lock-sum 0.3 minutes, pump-mismatch 6.9, tspc-feedback 7.0,
+vco-bank-bit 23.0 (the oscillator bench at five corners on the patched drawing, with the drift
+sweep at tt, slow and fast on a drawing whose bands leave a gap).
+
+What it showed: the work is CPU-bound (769.8 CPU-minutes in 109 minutes, about 7.1 cores busy), and
+the decks that hold the oscillator's extraction are most of it. Cut for the next run (design
+notes, "The oscillator's own extraction"): the oscillator's own extraction with identical
+parallel devices joined (146 MOSFETs to 39; a band deck 23.2 s of CPU against 12.0 s, the same
+figures); no drift sweep where the bands leave a gap (the bank-bit fault's tail). Added: the own
+check spe-corners beside the synthesizer's run (34.8 CPU-minutes alone).
+
 ## The CI run of commit 2f2856a (23 Dec 2026, 09:53; the drawn oscillator, after the cuts)
 
 `.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the

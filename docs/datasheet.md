@@ -9,8 +9,8 @@ Where the two differ, the generated tables hold.
 Powlo is the local-oscillator synthesizer of a highly integrated wireless transceiver: a
 fourth-order type-II charge-pump PLL that multiplies a 146.25 to 153.75 MHz on-chip reference by
 32, for an output of 4.68 to 4.92 GHz. It is delivered as hand-written SPICE subcircuits on the
-SKY130 kit's devices (`cells/`, joined by `top/powlo_analog.sp`), three of them drawn in Magic
-(`layout/`), and the control logic `pll_ctrl` in synthesisable SystemVerilog for sky130_fd_sc_hd
+SKY130 kit's devices (`cells/`, joined by `top/powlo_analog.sp`), four of them drawn in Magic
+(`layout/`: the oscillator's core vco, cmldiv_a, cmldiv_b and cml2cmos), and the control logic `pll_ctrl` in synthesisable SystemVerilog for sky130_fd_sc_hd
 (`rtl/pll_ctrl.sv`). Every figure is judged by the project's sign-off run on transistor benches in
 ngspice and on an event-driven C++ loop model around the Verilated logic, fitted from ngspice at
 each corner.
@@ -166,16 +166,19 @@ in lock with the pump driving its real filter).
 ## How each figure is marked
 
 - **model**: computed by the C++ loop model with the Verilated logic, fitted at that corner from that
-  corner's own ngspice runs. Its fits' oscillator and noise decks carry cmldiv_a on the tank, and its
-  divider-chain decks all three drawn blocks, from their extraction.
-- **extracted**: a transistor figure from a deck that instantiates one of the drawn blocks
-  (cmldiv_a, cmldiv_b, cml2cmos), which signoff hands every bench from its Magic extraction
-  (capacitance only). These are the loop bench's transistor decks (the whole analog top), the
-  divider chain, the oscillator bench (cmldiv_a on the tank as its load), the model bench's
-  oscillator noise decks, and each drawn block's own configuration. Every other block is its
-  schematic in them.
-- **schematic**: a transistor figure from a deck that holds no drawn block: the detector-and-pump
-  bench, the phase-check bench, the bias start-up and the bias operating-point decks.
+  corner's own ngspice runs. Its fits' oscillator and noise decks carry the drawn oscillator and
+  cmldiv_a on the tank, and its divider-chain decks all four drawn blocks, from their extraction.
+- **extracted**: a transistor figure from a deck that instantiates one of the drawn blocks (vco,
+  cmldiv_a, cmldiv_b, cml2cmos) from its extraction (capacitance only): the dividers' is signoff's
+  own Magic extraction; the oscillator's is the project's (`make gds`: layout/pex.tcl extracts the
+  GDS as the sign-off does and tools/pex_merge.py joins identical parallel devices with m), which
+  signoff matches against the schematic and against its own extraction's capacitance. These are
+  the loop bench's transistor decks (the whole analog top), the divider chain, the oscillator
+  bench, the detector-and-pump bench (the oscillator's varactors on vtune), the model bench's
+  oscillator decks, and each drawn block's own configuration. Every other block is its schematic
+  in them.
+- **schematic**: a transistor figure from a deck that holds no drawn block: the phase-check bench,
+  the bias start-up and the bias operating-point decks.
 - **RTL** (the logic bench in Verilator), **layout** (the drawn blocks' bounding boxes),
   **estimate** (stated by its bench), **derived** (arithmetic on the run's figures, its formula given).
 

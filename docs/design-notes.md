@@ -569,6 +569,21 @@ under the new bench reads 1.9959 MHz there (model bench at fast_hot, 24 Dec 01:4
 zero the slope on the filter was 404.8 uA, at the zero in lock 385.2, scratch), so the margin the
 old figure showed was the held zero's. 0.27 % above the limit: thin.
 
+**Samples at every corner: signoff runs them at tt only.** The CI run of e88be9d (24 Dec 01:54)
+judged the row's 30 samples at tt and no other corner: the locked row names no corners, and signoff
+draws a row's samples at the typical corner then (its values.csv holds "tt sample 1" to "tt sample
+30" and no nominal line for the row); it did not run the bench at fast_hot and slow_cold at all.
+The specification asks mismatch at every corner, so the item stands on `signoff/pending`
+(tool-static-phase-error-corners) and an own check stands in: `make spe-corners` runs
+`signoff sim signoff/powlo.toml pfdcp --corner slow,fast,fast_hot,slow_cold -D
+pfdcp_deck=pfdcp_lock` (benches/pfdcp_lock.sp sets lock_only, so the nominal run stops after its
+searches and the share), and tools/spe_corners.py reads its values.csv: each corner must have all
+30 samples, each within the row's limit read from the locked limits file. `make test` runs it at
+nice 19 beside the synthesizer's run and fails if it does. Alone (24 Dec 06:18 to 06:23, beside one
+oscillator bench): 5.4 minutes wall, 34.8 CPU-minutes; worst 40.15 / 24.35 / 26.10 / 41.17 ps,
+sample 22 at each. The sim's own exit status is 1 there, since the bench's row reference_spur gets
+no figure under pfdcp_lock; it is printed, and the script judges.
+
 ## lpf
 
 Cell cells/lpf.sp: its header gives the design point and why C2 = 0.66 pF and R3 = 15 kOhm (the
@@ -1641,9 +1656,51 @@ pending anyway (556.4 mV at tt on the faulty copy).
 #### Open
 
 - The remaining extraction cost is in the RF devices (pair and varactors), which stay as they are
-  (their gates carry the RF).
+  (their gates carry the RF). Since 24 Dec the project's own extraction joins them (next section).
 - cells/vco.sp's XCf comment now gives 4.27 % and 4.25 %, from the run of 02ea73b. Its "4.8 GHz at
   vtune 0.83 V at typical (band 12)" is the older bench's figure and was not rechecked here.
+
+### The oscillator's own extraction: identical parallel devices joined (24 Dec)
+
+Why: the CI run of e88be9d took 108 min 57 s on this machine and did not finish within CI's 120
+minutes; every deck that holds the oscillator simulates its 146 one-finger MOSFETs (24 pair
+fingers, 40 tail fingers, 40 varactor fingers, 32 bank switch fingers, each a BSIM4 instance), and
+the cost goes with the MOSFET count (the table "Device counts and simulation time" above).
+
+What: signoff's `extracted` key names the project's own netlist for a drawn cell, which signoff
+matches against the schematic (lvs) and checks against its own extraction's capacitance (pex).
+`make gds` now extracts the oscillator with layout/pex.tcl (Magic: the GDS read and flattened,
+every capacitance, no wire resistance, as the sign-off's own extraction reads it) and
+tools/pex_merge.py joins devices that are the same model with every parameter equal and the same
+nets on every terminal (drain and source swapped with their ad/pd and as/ps) into one with m.
+Such devices are exact copies in parallel: one with m = N carries N times each current and charge.
+
+Checks (24 Dec, this machine):
+- The flat extraction against the one signoff handed the benches in the CI run of e88be9d: the same
+  248 devices with the same parameters, and the same capacitance between every pair of named nets
+  (largest difference under 1e-13 fF; 2073.71 fF in all).
+- Joined: 146 MOSFETs become 39 (126 devices in all). A deck of six band points (fit_osc0's first
+  three bands at vtune 0.85 and 0.95 V, the model bench's deck from that CI run, with signoff's
+  ngspice settings): the same crossing times, swing and vtune to the last printed digit, 23.2 s of
+  CPU against 12.0 s.
+- `signoff run signoff/vco.toml` (06:14 to 06:17): pex and lvs pass on the own netlist, drc 0,
+  range_margin 6.93252 / 4.27358 / 4.24722 / 5.05748 / 5.69309 % (tt / slow / fast / fast_hot /
+  slow_cold), the same five values as that CI run's vco configuration; its rows took 138 s against
+  269 s.
+- Mismatch samples draw once for a joined device where they drew once a finger, so a sample's
+  figures move a little: static_phase_error's sample 22 at tt 30.401 ps against 30.385 ps (its deck
+  from that CI run, 20.5 s of CPU against 13.6 s); the own check spe-corners (below) 40.15 / 24.35
+  / 26.10 / 41.17 ps worst at slow / fast / fast_hot / slow_cold against 40.16 / 24.35 / 26.10 /
+  41.14 ps on the finger-by-finger netlist (24 Dec 00:41 to 01:11).
+
+Beside it in the same landing: the oscillator bench runs no drift sweep where the bands leave a
+gap (an adjacent pair with no overlap between vtune 0.5 and 1.3 V: no band holds a lock across
+it, the row band_overlap fails on its own, and the drift sweep's some 140 runs a corner would read
+nothing). It matters only to the planted fault vco-bank-bit, whose five oscillator corners were
+the faults check's tail (23 minutes in the CI run of e88be9d): at tt on the finger-by-finger
+netlist (`signoff sim ... vco --corner tt` on a patched copy, 06:10 to 06:20) the deck printed
+"vco: the bands leave a gap (worst overlap -230.787 %): no drift sweep", band_overlap read
+-230.787 % (caught), and no drift_mv was printed.
 
 ## The loop on transistors
 
