@@ -10,35 +10,28 @@ devices; the control logic `pll_ctrl` in SystemVerilog (start-up sequencer, band
 loss-of-lock detection with a phase check, relock, registers); and an event-driven C++ loop model
 around the Verilated logic, fitted from ngspice at each corner.
 
-Status: the whole specification is built and was signed off in the CI run of commit 9d8f4d9
-(`signoff run signoff/powlo.toml`: SIGNOFF PASS; the three drawn blocks' configurations SIGNOFF
-PASS each), with the two CML dividers and the CML-to-CMOS converter simulated from their Magic
-extraction, the logic placed and routed by the OpenROAD flow on sky130_fd_sc_hd, its power
-estimated into the power row, and five planted faults caught. The fourth design review added two
-rows, answered in this landing (see "The fourth review" below):
-- **ref_loss_detect** (V1, lock stayed high while the reference was gone): the logic now has a
-  watchdog clocked by fb_half that clears lock asynchronously, sets the sticky status bit
-  `ref_lost` (address 5) and holds the loop at vmid until the reference returns, then relocks.
-- **temperature_drift** (V2, a lock must hold from -40 to 125 C without a band step): measured by
-  the oscillator bench, and **unmet**: the kept oscillator drifts about 0.42 to 0.45 V of vtune
-  (limit 0.25 V). The one design that met it broke the loop's bandwidth at fast_hot, so it was not
-  kept (four attempts in the design notes); the row stands on `signoff/pending`.
+Status: the whole specification is built. In the CI run of commit f058993 (`.ci/run` on a clean
+clone with an empty HOME, 24 Dec 2026, 69 min 35 s) the four drawn blocks' configurations ended
+SIGNOFF PASS each and the synthesizer's `signoff run signoff/powlo.toml` SIGNOFF OPEN: every row met
+but temperature_drift (on `signoff/pending`: the kept oscillator drifts 0.53 to 0.57 V of vtune over
+-40 to 125 C against 0.25 V; four attempts in the design notes), five planted faults caught, and the
+project's own check spe-corners met. Only a last line SIGNOFF PASS is signed off; this run's is
+SIGNOFF OPEN.
 
-The oscillator is now drawn (layout/vco.tcl, see "Drawn blocks"): every synthesizer bench that holds
-it simulates its Magic extraction, and its own configuration `signoff/vco.toml` judges the row
-range_margin (at least 3 % at each end of the range, five corners) on that extraction: 6.93 / 4.27 /
-4.25 / 5.06 / 5.69 % (tt / slow / fast / fast_hot / slow_cold; SIGNOFF PASS in the CI run of
-2f2856a). The drawing put about 0.55 pF on vtune while the tank oscillates, so the loop filter was
-re-sized (R1 14.2 kOhm, C2 0.46 pF, R3 4.50 kOhm): phase margin 53.4 deg and bandwidth 2.08 to 3.22
-MHz at worst over five corners. That CI run (96 min 16 s) ended SIGNOFF FAIL on two bench errors:
-the detector-and-pump post script at tt (a cancelling zero-pole pair in its filter fit; mended
-since, checked on the run's own data) and one of 90 mismatch samples at fast that stopped on
-"timestep too small" (mended since: the fixture's band bits through their drivers' 1 kOhm; all 90
-samples and the nominal runs ended in `signoff sim` at tt, slow and fast, 23 Dec 11:55 to 12:12; not
-yet through a whole CI run). The model's step error against the transistor loop reads 12.3 to 17.6 % (row 20 %; the
-10 % goal missed: the varactor gates' block does not resolve on the extraction). Also open on
-`signoff/pending`: temperature_drift, review L1 (the locked loop's phase error at slow) and review
-L6 (the CI run's 70-minute target). The integrator's datasheet: `docs/datasheet.md`.
+This landing (the static phase error in lock): the row static_phase_error is measured with the pump
+driving its real filter, vctrl free, at vctrl 0.5, 0.9 and 1.3 V. There the switches' channel charge
+no longer cancels as vctrl moves during a pulse, and the nominal part read -75.3 ps at slow before
+the mend: half-size dummy switches on vctrl and on the dump, the matching loop's trim tail doubled
+and its integrator 3.9 pF. Worst of 30 mismatch samples now 30.38 / 40.18 / 24.36 / 26.12 / 41.15 ps
+(tt / slow / fast / fast_hot / slow_cold; limit 50). signoff draws the row's samples at tt only (the
+row names no corners), so `make test` runs the other four corners' samples itself (`make
+spe-corners`; pending row tool-static-phase-error-corners). To fit CI's time the oscillator is now
+simulated from the project's own extraction with identical parallel devices joined (the same
+figures, its decks about twice as fast), and the pump's share on the filter is taken from two 40 ps
+lines (the held search's few-ps secant moved 2 % between equivalent netlists, which had put the
+bandwidth at fast_hot at 1.9993 MHz). Still open on `signoff/pending`: temperature_drift, review L1
+(the locked loop's phase error at slow sits 11.2 ps from the bench's zero in lock, 10 asked) and the
+fourth review's fixture loads. The integrator's datasheet: `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -65,67 +58,55 @@ high longer than its width (0.8 to 1.25 ns at every corner), and the logic clear
 
 ## Results
 
-Figures from the CI run of commit 2f2856a (`.ci/run` on a clean clone with an empty HOME, 23 Dec
-2026, started 09:53, 96 min 16 s: the four drawn blocks' configurations, then one whole `signoff
-run -j 25 signoff/powlo.toml`; SIGNOFF FAIL on the two bench errors named above, every other row met
-but temperature_drift), at tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff,
-1.89 V, -40 C, low R and C), fast_hot (ff, 1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V,
--40 C, high R and C). The rows of the oscillator and the model hold at all five corners; the
-others at the specification's three. **Extracted**: vco, cmldiv_a, cmldiv_b and cml2cmos are their
-Magic extractions (capacitance only) in every bench that holds them; every other block is its
-schematic. The pump runs at its design code 12 (650 uA, of which about 0.6 stays on the filter).
+Figures from the CI run of commit f058993 (`.ci/run` on a clean clone with an empty HOME, 24 Dec
+2026, started 07:53, 69 min 35 s: the four drawn blocks' configurations, then one whole `signoff
+run -j 25 signoff/powlo.toml` with the own check spe-corners beside it; SIGNOFF OPEN), at tt (1.8 V,
+27 C), slow (ss, 1.71 V, 125 C, high R and C), fast (ff, 1.89 V, -40 C, low R and C), fast_hot (ff,
+1.89 V, 125 C, low R and C) and slow_cold (ss, 1.71 V, -40 C, high R and C). The rows of the
+oscillator and the model hold at all five corners; the others at the specification's three.
+**Extracted**: vco, cmldiv_a, cmldiv_b and cml2cmos are their Magic extractions (capacitance only)
+in every bench that holds them (the oscillator's is the project's own: `make gds` extracts it as the
+sign-off does and joins identical parallel devices with m, and signoff matches it against the
+schematic); every other block is its schematic. The pump runs at its design code 12 (650 uA, of
+which about 0.58 stays on the filter).
 
 | row (bench; netlist) | limit | tt | slow | fast | fast_hot | slow_cold | status |
 |---|---|---|---|---|---|---|---|
 | lock_typical, loop_locks (loop; extracted vco and dividers) | locked = 1 | 1 | 1 | 1 | | | met |
-| model_agreement (loop; extracted vco and dividers) | <= 20 % | 14.71 | 12.32 | 17.57 | | | met (goal 10 % missed) |
-| locked_phase_error (loop; extracted vco and dividers) | <= 50 ps | 8.85 | 28.06 | 16.49 | | | met |
-| power, transistors plus the logic's estimate (loop; extracted vco and dividers) | <= 40 mW at tt | 28.14 (25.69 + 2.45) | (20.70) | (31.77) | | | met |
-| jitter, 10 kHz to 75 MHz (model; extracted vco and dividers) | <= 1.5 ps | 0.766 | 0.841 | 0.820 | 0.737 | 0.685 | met |
-| bandwidth, every lock point (model) | 2 to 4 MHz | 2.34 to 2.91 | 2.41 to 3.05 | 2.11 to 2.64 | 2.08 to 2.70 | 2.18 to 3.22 | met |
-| phase_margin, every lock point (model) | >= 50 deg | 56.68 | 53.39 | 57.88 | 57.22 | 54.26 | met |
-| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.90 | 20.37 | 20.90 | 20.90 | 20.90 | met |
-| relock_time, +-0.5 % (model) | <= 2.5 us | 1.431 | 1.805 | 1.075 | 1.163 | 1.537 | met |
+| model_agreement (loop; extracted vco and dividers) | <= 20 % | 12.77 | 6.60 | 16.46 | | | met (goal 10 % missed at tt and fast) |
+| locked_phase_error (loop; extracted vco and dividers) | <= 50 ps | 8.71 | 27.14 | 13.90 | | | met |
+| power, transistors plus the logic's estimate (loop; extracted vco and dividers) | <= 40 mW at tt | 28.18 | | | | | met |
+| jitter, 10 kHz to 75 MHz (model; extracted vco and dividers) | <= 1.5 ps | 0.701 | 0.778 | 0.767 | 0.687 | 0.734 | met |
+| bandwidth, every lock point (model) | 2 to 4 MHz | 2.36 to 2.93 | 2.35 to 2.96 | 2.15 to 2.69 | 2.06 to 2.66 | 2.22 to 3.25 | met (fast_hot 3 % above the limit) |
+| phase_margin, every lock point (model) | >= 50 deg | 55.65 | 52.71 | 57.16 | 56.35 | 53.24 | met |
+| lock_time, worst of 146.25 / 150 / 153.75 MHz (model) | <= 25 us | 20.90 | 20.37 | 20.90 | 20.90 | 22.76 | met |
+| relock_time, +-0.5 % (model) | <= 2.5 us | 1.424 | 1.812 | 1.081 | 1.163 | 1.531 | met |
 | relock_keeps_band (model) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| ref_loss_detect (model) | <= 1 us | 0.245 | 0.244 | 0.245 | 0.238 | 0.245 | met |
 | range_low (vco; extracted vco and cmldiv_a) | <= 4.68 GHz | 4.282 | 4.084 | 4.466 | 4.428 | 4.116 | met |
 | range_high (vco) | >= 4.92 GHz | 5.236 | 5.105 | 5.338 | 5.279 | 5.174 | met |
 | band_overlap, worst pair (vco) | >= 25 % | 42.0 | 41.4 | 43.8 | 38.4 | 44.2 | met |
 | device_voltage, vtune 0 to vdd (vco) | <= 1.95 V | 1.826 | 1.743 | 1.914 | 1.919 | 1.741 | met |
 | tank_swing (vco) | >= 400 mV | 716 | 491 | 944 | 847 | 583 | met |
 | supply_pushing, 20 MHz (vco) | <= 40 MHz/V | 20.8 | 33.4 | 7.8 | 8.7 | 38.9 | met |
+| temperature_drift (vco) | <= 250 mV | 530.8 | 571.2 | 531.2 | | | **unmet** (pending) |
 | divider_chain, miscounts (chain; extracted vco and dividers) | 0 | 0 | 0 | 0 | | | met |
-| reference_spur (pfdcp; extracted vco) | <= -40 dBc | -61.19 (in the run's log; its post script stopped, mended since: -61.33 in `signoff sim`, 12:12) | -60.89 | -62.17 | | | met at slow and fast; tt: error in that run, met since |
-| static_phase_error, worst of 30 samples (pfdcp; extracted vco) | <= 50 ps | 28.3 | 33.5 | 25.5 (29 of 30: sample 18 stopped; with the band bits' driver resistance all 30, 25.46, `signoff sim`, 12:12) | | | error at fast in that run, met since |
-| phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 | met |
-| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.766 | | | | | met |
-| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -104.82 | | | | | met |
-| area (model bench, reported) | | 0.229 mm2 | | | | | the three drawn dividers' layouts plus an estimate of the rest (device areas x 3 and a 0.09 mm2 coil; the drawn vco's 0.039 mm2 bounding box not yet taken from its GDS); the routed logic's core is not in it |
-| logic_bench (logic) | 0 failures | 0 of 15 cases | | | | | met |
+| reference_spur (pfdcp; extracted vco) | <= -40 dBc | -83.55 | -88.89 | -79.51 | | | met |
+| static_phase_error in lock, worst of 30 samples (pfdcp; extracted vco) | <= 50 ps | 30.38 | 40.18 | 24.36 | 26.12 | 41.15 | met (tt judged by signoff; the other four by the own check spe-corners) |
+| phase_check_width (pcheck; schematic) | 0.8 to 1.25 ns | 1.016 | 1.182 | 0.856 | 0.858 | 1.131 | met |
+| jitter_stretch (model, stretch) | <= 1.0 ps at tt | 0.701 | | | | | met |
+| phase_noise_1mhz (model, stretch) | <= -100 dBc/Hz at tt | -105.24 | | | | | met |
+| area (model bench, reported) | | 0.232 mm2 | | | | | the drawn blocks' layouts plus an estimate of the rest; the routed logic's core is not in it |
+| logic_bench (logic) | 0 failures | 0 | | | | | met |
 | sensitivity of each drawn block (its own configuration; extracted) | cmldiv_a <= 200, the others <= 300 mV | see "Drawn blocks" | | | | | met |
+| range_margin (vco's own configuration; extracted) | >= 3 % | 6.93 | 4.27 | 4.25 | 5.06 | 5.69 | met |
 | logic_setup_slack, slow Liberty (flow; routed) | >= 0 ns | 0.7773 | | | | | met |
 | logic_hold_slack, fast Liberty (flow; routed) | >= 0 ns | 0.1397 | | | | | met |
 | logic_drc (flow; routed) | 0 | 0 | | | | | met (the flow's KLayout deck and antennas 0 too) |
 
-Figures in brackets are printed at a corner the row does not judge.
-
-More figures, of the CI run of 9d8f4d9 (22 Dec, before the oscillator was drawn and the filter re-sized; not yet refreshed from the run of 2f2856a):
-
-| figure | tt | slow | fast | fast_hot | slow_cold |
-|---|---|---|---|---|---|
-| band picked by the model's search at 150 MHz (loop); by a direct oscillator search | 15; 15 | 8; 8 | 23; 23 | | |
-| transistor loop: lock time after hold release (us) | 0.868 | vtune not settled within 2 mV before the last window | 0.735 | | |
-| transistor loop: locked detector phase error, two successive windows (ps) | -13.78 / -13.62 | -27.17 / -37.07 | +2.84 / +2.65 | | |
-| transistor loop: step from its lock point, peak vtune deviation (mV); phase error before / 1.1 us after (ps) | 50.09; -20.6 / -16.9 | 50.67; -42.6 / -27.0 | 49.64; -5.5 / -2.3 | | |
-| transistor loop: output sideband at fref / fref/2 (dBc) | -87.5 / -70.8 | -72.0 / -66.7 | -93.9 / -71.0 | | |
-| pump: share of the charge left on the filter; its zero-charge offset on the filter (ps) | 0.618; -10.1 | 0.636; -25.0 | 0.569; +2.1 | | |
-| oscillator's bias current ib_vco (uA; from the bandgap core) | 88.6 | 76.4 | 103.8 | 103.0 (scratch op, 21 Dec 20:41) | 76.5 (scratch op, 21 Dec 20:41) |
-| model: jitter by source, oscillator / pump / resistors / dividers (ps) | 0.267 / 0.648 / 0.069 / 0.128 | 0.111 / 0.739 / 0.087 / 0.175 | 0.499 / 0.597 / 0.056 / 0.135 | 0.429 / 0.567 / 0.071 / 0.167 | 0.086 / 0.642 / 0.064 / 0.153 |
-| model: the stated reference profile's jitter, shown apart (ps) | 3.58 | 3.61 | 3.49 | 3.53 | 3.94 |
-| oscillator alone, L(1 MHz) (dBc/Hz) | -100.3 | -111.4 | -94.9 | -96.2 | -112.2 |
-| bias_ready_ns, slowest of 10 ns ramp, 10 us ramp, pd release (ns) | 1994 | 2499 | 1570 | 1384 | 2977 |
-| model: locked vtune at 146.25 / 153.75 MHz (V), comparator in range | 0.911 / 0.954 | 0.937 / 0.923 | 1.078 / 0.866 | 0.859 / 0.877 | 0.869 / 0.807 |
-| model: R6, 64 release phases a side: band changes, slowest relock (us) | 1, 8.21 | 1, 8.05 | 1, 8.20 | 1, 8.23 | 1, 8.00 |
-| phase check width, the model's and the logic's (ns) | 1.015 | 1.181 | 0.855 | 0.859 | 1.130 |
+More figures of the same run (the pump's share, the oscillator's bias, the model's jitter by
+source, locked vtune at the range's ends and more) are in the datasheet's generated tables,
+`docs/datasheet.md`, "Electrical characteristics" (`make datasheet`, tools/datasheet.py).
 
 The reference's own noise is not counted in the jitter row (the architecture, Loop); with the
 stated profile (-120 dBc/Hz at 150 MHz out to 10 MHz) it alone would give 3.5 to 3.9 ps, so an
@@ -138,10 +119,9 @@ the synthesizer's own.
 ![Phase noise by source, model, tt](docs/img/pn_tt.png)
 
 The plots are made by `tools/plots.py` (`make plots RUN=build/signoff/powlo`) from the CI run of
-commit 9d8f4d9 at tt: the tuning curves from its vco bench (vtune 0.9 V is run only in the bands
-that hold a lock point), the transistor lock and the 100 ps step from its loop bench (the model's
-step beside it, as the loop bench compares them: 17.9 %), and the model's plots from its model
-bench's fitted parameters. Design notes, the review table, the logic's document
+commit f058993 at tt: the tuning curves from its vco bench, the transistor lock and the 100 ps step from its loop bench (the model's step
+beside it, as the loop bench compares them: 12.8 %), and the model's plots from its model bench's
+fitted parameters. Design notes, the review table, the logic's document
 and the costs: `docs/design-notes.md`, `docs/review.md`, `docs/logic.md`, `docs/cost.md`.
 
 ### The fourth review (V1, V2 and its lesser points)
@@ -158,7 +138,7 @@ every row again (its figures go into the table above once read).
 | the logic's power from the routed design | OpenROAD flow, OpenSTA on the routed netlist and its extraction, the locked Verilator activity at 153.75 MHz | 2.451 mW at tt (was 1.12 mW before place and route at 76.9 MHz) | make logic-power, 20:51 |
 | Kvco at 1.71 V at fast_hot | the oscillator bench, band nearest 4.8 GHz | 95.8 to 115.8 MHz/V at 1.71 V; least 98.3 at 1.89 V | vco bench at fast_hot of a CI start of commit e78d7ec (21:41), stopped at 22:28 after that bench had ended |
 
-### The oscillator drawn (this landing)
+### The oscillator drawn (23 Dec)
 
 Figures from the CI start of commit b41eb41 (`.ci/run` on a clean clone with an empty HOME, 23 Dec
 2026 from 04:02), read from its run folder while it ran; the rows of the table above are still
@@ -171,9 +151,6 @@ a bench's work is to be cut next.
 |---|---|---|---|
 | range_margin, >= 3 % (the oscillator's own configuration) | `signoff run signoff/vco.toml` on the extraction: drc, lvs, pex, every band at vtune 0.5 and 1.3 V | 6.92 / 4.26 / 4.26 / 5.08 / 5.67 % (tt / slow / fast / fast_hot / slow_cold); drc 0, lvs match; SIGNOFF PASS | that CI start, and alone at 03:14 |
 | the oscillator's rows on the extraction (vco bench) | range, overlap, device voltage, swing, pushing, drift | fmin 4.281 / 4.083 / 4.465 / 4.426 / 4.114 GHz, fmax 5.236 / 5.104 / 5.337 / 5.278 / 5.173 GHz, overlap 42.9 % at least, device voltage 1.919 V at most (fast_hot), swing 490.7 mV at least (slow), pushing 38.6 MHz/V at most (slow_cold): met; drift 535.3 / 565.4 / 540.9 mV (tt / slow / fast): **unmet** (250) | that CI start |
-| model_agreement (loop; extracted vco and dividers) | <= 20 % | 14.71 | 12.32 | 17.57 | | | met (goal 10 % missed) |
-| locked_phase_error (loop; extracted vco and dividers) | <= 50 ps | 8.85 | 28.06 | 16.49 | | | met |
-| phase_margin, every lock point (model) | >= 50 deg | 56.68 | 53.39 | 57.88 | 57.22 | 54.26 | met |
 
 ### Drawn blocks
 
@@ -182,7 +159,10 @@ generators, wired by explicit paths and vias) into build/layout and draws their 
 builds the GDS alone, which `make test` and `make lock` do first. Each block has its own
 configuration, `signoff/CELL.toml` (drc, lvs, pex and its locked row `sensitivity` on its
 extraction, with its neighbour's input as a fixture), and the synthesizer's configuration gives
-each its `layout` key, so every bench simulates the extraction. Redrawn after the third review
+each its `layout` key, so every bench simulates the extraction; the oscillator also its
+`extracted` key, the project's own extraction (layout/pex.tcl, then tools/pex_merge.py joins
+identical parallel devices with m: 146 MOSFETs become 39, the same figures, decks about twice as
+fast; the design notes, "The oscillator's own extraction"). Redrawn after the third review
 (T6, T7): via columns under metal2 straps on every current-carrying terminal, rails sized for the
 current at 125 C (each terminal's current against its rating: the design notes, "Drawn blocks: layout practice"), cmldiv_b's
 switch sources on a metal2 vss track (two contact columns each, 16 Ohm to vss), cml2cmos with a dummy buffer and doubled first inverters.

@@ -1,5 +1,60 @@
 # Cost of the benches
 
+## The CI run of commit f058993 (24 Dec 2026, 07:53; the own extraction, the share's lines)
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the
+machine: **69 min 35 s** wall (`time`: 519.9 CPU-minutes user), exit status 0: the four block
+configurations SIGNOFF PASS, the synthesizer's run SIGNOFF OPEN (only temperature_drift, pending),
+faults 5 of 5 caught, the own check spe-corners met. `make gds` and the block configurations took
+3.3 minutes, the spec check 58.6 minutes (3516 s), the faults check 7.7 minutes (463 s; the
+bank-bit fault's five oscillator corners 08:55:54 to 09:03:24, no drift sweep). Under the
+project's 70-minute target (review L6), by 25 s.
+
+Wall minutes a command, from the spec check's start (07:57:07) to its folder's last file:
+
+| bench | tt | slow | fast | fast_hot | slow_cold |
+|---|---|---|---|---|---|
+| loop | 46.9 | 48.5 | 48.5 | | |
+| model | 57.2 | 56.8 | 58.6 | 57.9 | 57.0 |
+| vco | 21.5 | 21.5 | 22.7 | 12.7 | 13.5 |
+| pfdcp, nominal | 22.4 | 21.1 | 22.8 | | |
+| chain | 7.7 | 8.1 | 7.3 | | |
+| pcheck | 9.0 | 8.8 | 9.2 | 9.1 | 9.4 |
+| flow | 16.8 | | | | |
+
+The loop's fits took 12.9 to 13.5 minutes, its transistor decks about 35. The 25 s margin is thin:
+the machine's speed alone moved earlier runs by more (the design notes, "CI time (review L6)").
+
+## The CI run of commit 0ad8a4b (24 Dec 2026, 06:23; the oscillator's own extraction)
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, eight cores (one helper process of this
+work's own, an oscillator bench at tt, for its first 23 minutes): **72 min 58 s** wall (`time`:
+551.7 CPU-minutes user, 769.8 in the run of e88be9d), exit status 1: SIGNOFF FAIL on the row
+bandwidth at fast_hot (1.9993 MHz; mended since, design notes, "The share's held slope") and the
+planted fault vco-bank-bit (no value: signoff refused the patched copy's own netlist; mended
+since, design notes, "Planted faults: divider feedback, bank bit, lock sum"); temperature_drift
+unmet as pending. `make gds` and the four block configurations took 4.0 minutes, the spec check 66.3 minutes
+(3979 s), the faults check 2.7 minutes (159 s: the bank-bit fault stopped at once). The own check
+spe-corners at nice 19 beside the synthesizer's run: met, ended before the spec check.
+
+Wall minutes a command, from the spec check's start (06:27:43) to its folder's last file:
+
+| bench | tt | slow | fast | fast_hot | slow_cold | notes |
+|---|---|---|---|---|---|---|
+| loop | 55.7 | 54.3 | 55.1 | | | fits 17.3 to 18.1 minutes beside every plain deck; transistor decks 34.9 to 36.9 |
+| model | 65.4 | 65.0 | 66.3 | 65.3 | 65.1 | nice 19: fit_osc0 and fit_osc1 held to what the others left until the loop's decks ended |
+| vco | 28.3 | 27.2 | 29.1 | 18.3 | 17.8 | |
+| pfdcp, nominal | 29.1 | 27.9 | 29.0 | | | its 30 samples at tt from the start, 1.0 to 1.1 minutes each, six at a time |
+| chain | 9.7 | 10.5 | 8.5 | | | |
+| pcheck | 11.7 | 11.6 | 12.0 | 12.0 | 12.8 | |
+| flow, logic | 20.9, 6.3 | | | | | |
+
+What it showed: the cut took about 218 CPU-minutes off (28 %) and 36 minutes of wall time, with
+spe-corners added. The loop's fits (about 7 minutes alone) take 18 beside the plain decks, which
+run at signoff's own priority; the loop bench is still the spec check's critical path, and the
+model benches wait on it. The faults check would take some 8 more minutes with the bank-bit fault
+running (its oscillator bench at five corners, no drift sweep).
+
 ## The CI run of commit e88be9d (24 Dec 2026, 01:54; the static phase error in lock)
 
 `.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the

@@ -569,6 +569,26 @@ under the new bench reads 1.9959 MHz there (model bench at fast_hot, 24 Dec 01:4
 zero the slope on the filter was 404.8 uA, at the zero in lock 385.2, scratch), so the margin the
 old figure showed was the held zero's. 0.27 % above the limit: thin.
 
+**The share's held slope (24 Dec, after the CI run of 0ad8a4b).** That run read the row bandwidth
+1.9993 MHz at fast_hot (limit at least 2; 2.0053 in the CI run of e88be9d), and every model row
+moved a little (bandwidth at tt 2.279 to 2.329 MHz), though the oscillator's fitted curves were the
+same to the last digit. Cause: cp.share, the filter's charge slope over the held one, took the held
+slope from the held search's last two runs, a few ps apart about its zero, where the net charge is
+a few fC: 694.98 uA in that run of e88be9d and 679.79 uA on 0ad8a4b at tt (fit_pfd's log), the
+same devices written as fingers or with m; the filter's slope, a line over 40 ps, moved 0.2 %
+(387.21 / 388.10 uA). Fix: the held slope too is a line, through fb at the held zero -+20 ps,
+vctrl held, the held search's settings (two more short runs). On the two netlists (fit_pfd's deck
+of each run rerun with it, 24 Dec 07:46): 666.05 / 667.41 uA at tt, 692.97 / 693.36 uA at
+fast_hot; share 0.5811 / 0.5815 at tt and 0.5687 / 0.5663 at fast_hot. The line reads the held
+slope 4 % under the secant (the held charge is steeper within a few ps of its zero than over 40 ps,
+the span the filter's slope is taken on), so the share rises 3 to 4 % and with it every
+bandwidth: the model at fast_hot on that run's parameters with cp.share 0.56628 read 2.0632 to
+2.6633 MHz and phase margin 56.349 deg (1.9993 to 2.5809 MHz and 56.590 deg with its fitted 0.5465). The model's charge
+slope on the filter is cp.share times the DC pump current: at tt 0.5815 x 649 uA = 377 uA against
+the transistors' 388 uA on the filter, where the secant's share gave 362 uA. So the new figure is
+the nearer one; the row's margin at fast_hot (about 3 %) comes from this measurement, not from a
+change of the loop.
+
 **Samples at every corner: signoff runs them at tt only.** The CI run of e88be9d (24 Dec 01:54)
 judged the row's 30 samples at tt and no other corner: the locked row names no corners, and signoff
 draws a row's samples at the typical corner then (its values.csv holds "tt sample 1" to "tt sample
@@ -1988,7 +2008,13 @@ two processes of at most 1.8 us, every other ngspice run at nice 19: 93 min 41 s
 processes the critical path. The same work took 69 min 41 s in the run of 9ad258b (the loop at 152
 to 174 points a second against 113 to 114): the machine's speed alone moves the figure. 37 min 6 s
 on five corners (CI run of 0f92676); 55 min 40 s with the planted faults (CI run of 9d8f4d9, -j 10;
-pump-mismatch's 90 samples took 30 minutes on one core). Minutes by bench: docs/cost.md.
+pump-mismatch's 90 samples took 30 minutes on one core). 96 min 16 s on the drawn oscillator (CI
+run of 2f2856a); 108 min 57 s with the static phase error in lock (CI run of e88be9d, past CI's 120
+minutes there: not landed). (4) The oscillator's own extraction with identical parallel devices
+joined, and no drift sweep where the bands leave a gap: 72 min 58 s (CI run of 0ad8a4b, SIGNOFF FAIL
+on two errors mended since) and **69 min 35 s** (CI run of f058993, SIGNOFF OPEN): met, by 25 s,
+so the review-L6 row is off `signoff/pending`; a slower machine can pass 70 again. Minutes by
+bench: docs/cost.md.
 
 ### Open
 
@@ -2215,7 +2241,14 @@ scratch configurations). Signed off: every fault caught (CI run of 9d8f4d9; 15.4
 - **vco-bank-bit** (bit 3's switch gate on vss): codes 15 and 16 leave 4.822 to 4.964 GHz
   uncovered; overlap_pct -155.79 / -196.53 / -125.92 / -142.87 / -192.93 % (clean 66.6 to 70.4, CI
   run of bc827f7). Bit 3's step is the widest inside the output range; bit 4's loss would fold codes
-  and fail the range rows instead (reasoned, not simulated).
+  and fail the range rows instead (reasoned, not simulated). Since the oscillator's own extraction
+  (24 Dec) the patch wires the gate to vss in the schematic as well as in the drawing: in the CI run
+  of 0ad8a4b signoff refused the patched copy's own netlist ("build/layout/vco.spice is not an
+  extraction of this cell: in the layout, port vss also has 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate;
+  ... port b3 lacks ..."), which left no value and no catch (faults 4 of 5). With both views: a
+  patched copy's `signoff sim signoff/powlo.toml vco --corner tt` (07:45 to 07:50) took the netlist,
+  band_overlap -230.787 % (caught; the same figure as the drawing-only patch on the finger-by-finger
+  netlist), no drift sweep, 1048 points a second (498 on that netlist).
 - **lock-sum** (the running sum cleared only by reset): logic bench failures 2 (rule3_drop5,
   ref_stop). A first patch that only dropped the clears was not caught (the sum then stays bounded
   by itself). Remade on the watchdog's RTL: failures 1 (rule3_drop5, lock not back within 20 us, 5

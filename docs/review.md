@@ -151,3 +151,7 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | finding | test or run | result | run |
 |---|---|---|---|
 | offset over 50 ps at 1.3 V, pump on its filter | row in lock, five corners, 30 samples; switch dummies, wider trim, Ct 3.9 pF | -75.3 ps nominal before (slow); now 41.1 ps worst | pfdcp, 24 Dec 01:11 |
+| signoff judges the row's mismatch samples at tt only (the row names no corners) | the own check `make spe-corners`: 30 samples at slow, fast, fast_hot and slow_cold, judged by tools/spe_corners.py; in `make test` (pending row tool-static-phase-error-corners) | 40.18 / 24.36 / 26.12 / 41.15 ps worst (limit 50): met | CI run of f058993 |
+| the CI run of e88be9d took 108 min 57 s here and did not finish in CI's 120 minutes (review L6) | the oscillator's own extraction, identical parallel devices joined with m (146 MOSFETs to 39, the same figures); no drift sweep where the bands leave a gap | 69 min 35 s, SIGNOFF OPEN (only temperature_drift) | CI run of f058993 |
+| bandwidth 1.9993 MHz at fast_hot (CI run of 0ad8a4b): cp.share's held slope, a secant a few ps wide, moved 2 % between equivalent netlists | both slopes of the share as lines over 40 ps (the held one within 0.2 % on both netlists) | bandwidth 2.0632 MHz at fast_hot, 2.06 to 3.25 MHz over five corners; the share rose 3 to 4 %, which is the margin | CI run of f058993 |
+| the planted bank-bit fault reached no simulation with the own extraction (signoff refuses a netlist that does not match the schematic) | the patch on the schematic and the drawing alike | band_overlap fails by value: caught (faults 5 of 5) | CI run of f058993 |
