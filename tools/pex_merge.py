@@ -9,7 +9,7 @@ benches simulate (signoff's `extracted` for the cell, which signoff matches agai
 Devices join only when they are the same model with every parameter equal and the same nets on
 every terminal (a MOSFET's drain and source may be swapped, with their ad/pd and as/ps): such
 devices are exact copies in parallel, and one of them with m = N carries N times each current and
-charge, so no nominal figure moves (the drawn oscillator's extraction: 146 MOSFETs become 46, a
+charge, so no nominal figure moves (the drawn oscillator's extraction: 146 MOSFETs become 39, a
 band's short transients gave the same crossing times to the last printed digit, 24 Dec 2026). A
 mismatch sample draws once for the joined device, where it drew once for each. Capacitors and
 every other line stay as they are. Net names: Magic's generated names end in '#', which becomes
@@ -17,10 +17,6 @@ every other line stay as they are. Net names: Magic's generated names end in '#'
 """
 import re
 import sys
-
-
-def parse_params(tokens):
-    return [t for t in tokens if "=" in t]
 
 
 def main():
