@@ -11,9 +11,11 @@ every terminal (a MOSFET's drain and source may be swapped, with their ad/pd and
 devices are exact copies in parallel, and one of them with m = N carries N times each current and
 charge, so no nominal figure moves (the drawn oscillator's extraction: 146 MOSFETs become 39, a
 band's short transients gave the same crossing times to the last printed digit, 24 Dec 2026). A
-mismatch sample draws once for the joined device, where it drew once for each. Capacitors and
-every other line stay as they are. Net names: Magic's generated names end in '#', which becomes
-'_h'. The output says it is generated, and by what.
+mismatch sample draws once for the joined device, where it drew once for each. Capacitors
+keep their nets and values; they are written sorted by their nets, so that one drawing always gives
+the same text (Magic lists them in a different order each run). A line of any other kind stops the
+script (the extraction has no wire resistance). Net names: Magic's generated names end in '#',
+which becomes '_h'. The output says it is generated, and by what.
 """
 import re
 import sys
@@ -54,16 +56,22 @@ def main():
     def net(n):
         return re.sub(r"#", "_h", n)
 
-    groups, order, other = {}, [], []
+    groups, order, capl = {}, [], []
     nfet = 0
     for ln in body:
         t = ln.split()
-        if not t[0][0] in "Xx":
-            # capacitors and anything else, nets renamed
-            if t[0][0] in "Cc":
-                t[1], t[2] = net(t[1]), net(t[2])
-            other.append(" ".join(t))
+        if t[0][0] in "Cc":
+            # a coupling or ground capacitance: its two nets in name order, so that the line's
+            # text does not depend on the order Magic found them in (Magic's trailing comment,
+            # such as '$ **FLOATING', is kept)
+            if len(t) < 4 or (len(t) > 4 and not t[4].startswith("$")):
+                sys.exit(f"pex_merge: cannot read {ln}")
+            a, b = sorted((net(t[1]), net(t[2])))
+            capl.append((a, b, " ".join(t[3:])))
             continue
+        if not t[0][0] in "Xx":
+            # layout/pex.tcl extracts no wire resistance: a line of another kind is not read
+            sys.exit(f"pex_merge: no rule for {ln}")
         model_i = next(i for i, x in enumerate(t) if x.startswith("sky130_"))
         nets = [net(x) for x in t[1:model_i]]
         model = t[model_i]
@@ -94,10 +102,15 @@ def main():
             order.append(key)
         groups[key][3] += 1
 
+    # Magic lists the capacitors in an order (and numbers them) differently from one run to the
+    # next; sorted by their nets and named in that order, the netlist is the same text each time,
+    # so every extraction of one drawing gives the benches the same matrix and the same figures.
+    capl.sort()
+    caps = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(capl)]
     used = set()
     for canon, _, _, _ in groups.values():
         used.update(canon)
-    for ln in other:
+    for ln in caps:
         used.update(ln.split()[1:3])
     missing = [x for x in ports if x not in used]
     if missing:
@@ -114,12 +127,12 @@ def main():
             mm = int(p.get("m", p.get("M", "1")))
             m = f" m={n * mm}" if n * mm > 1 else ""
             f.write(f"X{k} {' '.join(canon)} {model} {ps}{m}\n")
-        for ln in other:
+        for ln in caps:
             f.write(ln + "\n")
         f.write(f".ends {name}\n")
     nx = sum(1 for l in body if l[0] in "Xx")
     print(f"pex_merge: {name}: {nx} devices ({nfet} MOSFETs) -> {len(order)} ({nmos} MOSFETs), "
-          f"{len(other)} other lines, ports {' '.join(ports)}")
+          f"{len(caps)} capacitors, ports {' '.join(ports)}")
 
 
 if __name__ == "__main__":
