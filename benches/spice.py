@@ -76,6 +76,19 @@ def run(name, deck):
                         r"could not find|unknown subckt|not found", l, re.I)
            and not re.search(r"no error|warning", l, re.I)]
     if p.returncode != 0 or bad:
+        klu = ".options klu\n"
+        if klu in deck and any(re.search(r"timestep too small", l, re.I) for l in bad):
+            # KLU's Newton can stop on 'timestep too small' where the default sparse solver goes
+            # on from the same state (the whole loop at fast, 19 ns into its step case, in the CI
+            # run of 3131edd: the bias's PNP named; the same deck without KLU ran on). The deck
+            # is run once more, whole, without KLU; its figures are the ones taken, and the
+            # stopped run's log is kept beside it as NAME.klu.log.
+            os.replace(log_path, os.path.join(RUNDIR, name + ".klu.log"))
+            log(f"{name}: KLU stopped ({'; '.join(bad[:2])}); the deck is run again with the "
+                f"default sparse solver (the stopped run's log: {name}.klu.log)")
+            return run(name, deck.replace(klu, "* .options klu: not in this run (KLU stopped on "
+                                                "'timestep too small'; NAME.klu.log)\n"
+                                                .replace("NAME", name)))
         raise SimError(f"{name}: ngspice exit {p.returncode}; " + "; ".join(bad[:5]) +
                        f" (log {log_path})")
     figs = {}
