@@ -1,5 +1,28 @@
 # Cost of the benches
 
+## The CI run of commit 3131edd (24 Dec 2026, 14:09; one netlist text a drawing)
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the
+machine: **73 min 33 s** wall (`time`: 553.6 CPU-minutes user), exit status 2: the four block
+configurations SIGNOFF PASS; the synthesizer's run SIGNOFF FAIL, because the loop's step case at
+fast stopped 19 ns in on "timestep too small" under KLU (the design notes, "One netlist text per
+drawing; KLU's stop in the step case at fast"), so three rows had no value at fast; faults 5 of 5
+caught (490 s); the own check spe-corners met (40.16 / 24.35 / 26.12 / 41.16 ps). Spec check 62.6
+minutes (3754 s). Over the 70-minute target (review-L6, pending again); the submission's CI of
+b00fc6a, the same work in another capacitor order, took 83.9 minutes and failed too.
+
+Wall minutes a command, from its folder's first file to its last:
+
+| bench | tt | slow | fast | fast_hot | slow_cold |
+|---|---|---|---|---|---|
+| loop | 54.5 | 53.7 | 53.6 | | |
+| model | 61.5 | 60.8 | 62.5 | 61.4 | 61.2 |
+| vco | 21.2 | 20.8 | 22.6 | 12.2 | 11.9 |
+| pfdcp, nominal | 21.7 | 21.0 | 21.8 | | |
+| chain | 6.1 | 7.0 | 5.7 | | |
+| pcheck | 4.5 | 4.2 | 4.7 | 4.1 | 4.3 |
+| flow | 10.5 | | | | |
+
 ## The CI run of commit f058993 (24 Dec 2026, 07:53; the own extraction, the share's lines)
 
 `.ci/run` on a clean clone with an empty HOME and CI=true, eight cores, nothing else on the

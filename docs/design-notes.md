@@ -2013,8 +2013,10 @@ run of 2f2856a); 108 min 57 s with the static phase error in lock (CI run of e88
 minutes there: not landed). (4) The oscillator's own extraction with identical parallel devices
 joined, and no drift sweep where the bands leave a gap: 72 min 58 s (CI run of 0ad8a4b, SIGNOFF FAIL
 on two errors mended since) and **69 min 35 s** (CI run of f058993, SIGNOFF OPEN): met, by 25 s,
-so the review-L6 row is off `signoff/pending`; a slower machine can pass 70 again. Minutes by
-bench: docs/cost.md.
+so the review-L6 row was taken off `signoff/pending`. (5) The same work then took 83.9 minutes in
+the submission's CI (b00fc6a, failed) and 73 min 33 s here (CI run of 3131edd, failed on the loop
+at fast; spec check 62.6 minutes): over 70 again, so review-L6 is back on `signoff/pending`.
+Minutes by bench: docs/cost.md.
 
 ### Open
 
@@ -2287,6 +2289,29 @@ Both pump patches still apply on the detector-and-pump fixture (with and without
   A check that can't hold fails: each deck checks its start (vctrl at its .ic, ib_cp steady, every
   device terminal written) and stops with its reason. A pending row under which nothing fails
   fails the configuration (scratch clone, 21 Dec 21:53): the pending list is what the CI run fails.
+
+### One netlist text per drawing; KLU's stop in the step case at fast (24 Dec)
+
+The submission of b00fc6a failed in CI (exit 2 after 5031 s, 83.9 minutes). The part of its output
+on record shows only the tail: spe-corners met with 40.17 / 24.35 / 26.12 / 41.16 ps, against 40.18
+/ 24.36 / 26.12 / 41.15 ps in the CI run of f058993 here (the same benches); which check failed is
+not in that part. Cause of the difference: Magic lists and numbers the oscillator's capacitors in a
+different order each time it extracts (three extractions of one drawing, each a different text),
+so each run's decks hold the same circuit in another order, and ngspice's sums and pivots move in
+the last digits. Fix (3131edd): tools/pex_merge.py writes the capacitors sorted by their nets;
+`make gds` twice from nothing gives the same netlist (same md5), and the three earlier
+extractions merge to the same text.
+
+The CI run of 3131edd here (`.ci/run` on a clean clone, empty HOME, 14:09 to 15:23, 73 min 33 s)
+then failed on one bench: the loop at fast, whose step case stopped 18.96 ns in on "timestep too
+small" (KLU, the bias's PNP named), so loop_locks, model_agreement and locked_phase_error had no
+value at fast (SIGNOFF FAIL; every other row as before, faults 5 of 5). The deck reruns the same way
+(KLU, to 60 ns: the same stop at 18.96 ns); without KLU it ran on to 60 ns. Whether the
+submission's CI stopped on this same deck is not known. Mend (03c063a): benches/spice.py runs a
+deck that holds `.options klu` and stops on "timestep too small" once more, whole, with the default
+sparse solver; the figures come from that run, and the stopped run's log stays beside it
+(NAME.klu.log). The design notes' earlier KLU stop (the loop section's "Open": a 1 ns supply edge)
+is the same kind. A whole CI run of 03c063a was not made in this session.
 
 ## The datasheet's generator
 
