@@ -16,7 +16,14 @@ SIGNOFF PASS each and the synthesizer's `signoff run signoff/powlo.toml` SIGNOFF
 but temperature_drift (on `signoff/pending`: the kept oscillator drifts 0.53 to 0.57 V of vtune over
 -40 to 125 C against 0.25 V; four attempts in the design notes), five planted faults caught, and the
 project's own check spe-corners met. Only a last line SIGNOFF PASS is signed off; this run's is
-SIGNOFF OPEN.
+SIGNOFF OPEN. Since that run, the CI of the submission b00fc6a failed (exit 2 after 83.9 minutes;
+the part of its output on record does not say on what), and the CI run here of 3131edd (the
+oscillator's extraction now one netlist text a drawing) failed on the loop at fast, whose step case
+stopped on "timestep too small" under KLU. Such a deck now runs once more with the default sparse
+solver (design notes, "One netlist text per drawing; KLU's stop in the step case at fast"):
+in the CI run of a6fd5c7 (15:25) the step case at fast stopped at the
+same point under KLU and went on with the sparse solver; that run had not ended when these lines
+were written, and no whole CI run of this code has ended here.
 
 This landing (the static phase error in lock): the row static_phase_error is measured with the pump
 driving its real filter, vctrl free, at vctrl 0.5, 0.9 and 1.3 V. There the switches' channel charge

@@ -2311,7 +2311,9 @@ submission's CI stopped on this same deck is not known. Mend (03c063a): benches/
 deck that holds `.options klu` and stops on "timestep too small" once more, whole, with the default
 sparse solver; the figures come from that run, and the stopped run's log stays beside it
 (NAME.klu.log). The design notes' earlier KLU stop (the loop section's "Open": a 1 ns supply edge)
-is the same kind. A whole CI run of 03c063a was not made in this session.
+is the same kind. In the CI run of a6fd5c7 (started 15:25) the step case at fast stopped at
+18.96 ns under KLU again and its rerun went on with the sparse solver; the loop at tt and slow gave
+the same figures as in the run of 3131edd. That run had not ended when this was written.
 
 ## The datasheet's generator
 

@@ -155,4 +155,4 @@ Runs of 23 Dec 2026, each with its commit and hour. The whole CI run's figures a
 | the CI run of e88be9d took 108 min 57 s here and did not finish in CI's 120 minutes (review L6) | the oscillator's own extraction, identical parallel devices joined with m (146 MOSFETs to 39, the same figures); no drift sweep where the bands leave a gap | 69 min 35 s, SIGNOFF OPEN (only temperature_drift) | CI run of f058993 |
 | bandwidth 1.9993 MHz at fast_hot (CI run of 0ad8a4b): cp.share's held slope, a secant a few ps wide, moved 2 % between equivalent netlists | both slopes of the share as lines over 40 ps (the held one within 0.2 % on both netlists) | bandwidth 2.0632 MHz at fast_hot, 2.06 to 3.25 MHz over five corners; the share rose 3 to 4 %, which is the margin | CI run of f058993 |
 | the planted bank-bit fault reached no simulation with the own extraction (signoff refuses a netlist that does not match the schematic) | the patch on the schematic and the drawing alike | band_overlap fails by value: caught (faults 5 of 5) | CI run of f058993 |
-| CI failed on b00fc6a (exit 2, 83.9 min); each extraction ordered the oscillator's capacitors anew | capacitors sorted (one text a drawing); KLU's 'timestep too small' reruns the deck with the sparse solver | loop at fast ran through; review-L6 pending again | CI run of 3131edd; loop at fast, 24 Dec 15:35 |
+| CI failed on b00fc6a (exit 2, 83.9 min); each extraction ordered the oscillator's capacitors anew | capacitors sorted (one text a drawing); KLU's 'timestep too small' reruns the deck with the sparse solver | the rerun starts at the same stop (loop at fast); review-L6 pending again | CI runs of 3131edd and a6fd5c7 (the latter unfinished here) |
