@@ -84,8 +84,11 @@ def run(name, deck):
             # is run once more, whole, without KLU; its figures are the ones taken, and the
             # stopped run's log is kept beside it as NAME.klu.log.
             os.replace(log_path, os.path.join(RUNDIR, name + ".klu.log"))
-            log(f"{name}: KLU stopped ({'; '.join(bad[:2])}); the deck is run again with the "
-                f"default sparse solver (the stopped run's log: {name}.klu.log)")
+            # the note names no ngspice message: signoff reads such words in a command's output
+            # as the command's failure (the CI run of a6fd5c7)
+            at = re.search(r"time = (\S+),", " ".join(bad))
+            log(f"{name}: KLU stopped at t = {at.group(1) if at else '?'} s; the deck runs again "
+                f"with the default sparse solver (the stopped run's log: {name}.klu.log)")
             return run(name, deck.replace(klu, "* .options klu: not in this run (KLU stopped on "
                                                 "'timestep too small'; NAME.klu.log)\n"
                                                 .replace("NAME", name)))
